@@ -1,0 +1,75 @@
+# ngspice batch runs
+
+import concurrent.futures
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:|simulation\(s\) aborted|interrupted due to error|"
+                   r"Timestep too small|no such command|is not a valid .* line|Undefined parameter|"
+                   r"Unable to open input file|could not find a valid modelname|Too (few|many) parameters", re.M)
+VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b", re.M)
+FAILED = re.compile(r"^\s*(?:Error: measure\s+(\S+)|\.?meas\w*\s+\w+\s+(\S+).*failed!)", re.M | re.I)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def signoff_files():
+    """Header, cell netlist and run folder that the sign-off command hands a bench."""
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SimulationError(f"{', '.join(missing)} not set: run the bench through signoff (signoff sim signoff/gurix.toml BENCH)")
+    header, netlist, folder = (Path(os.environ[name]) for name in names)
+    for path in (header, netlist):
+        if not path.is_file():
+            raise SimulationError(f"{path} does not exist")
+    return header, netlist, folder
+
+
+def corner():
+    """The corner's name and numbers as the sign-off command gives them."""
+    try:
+        return {"name": os.environ["SIGNOFF_CORNER"], "vdd": float(os.environ["SIGNOFF_VDD"]),
+                "vcc": float(os.environ["SIGNOFF_VCC"]), "temp": float(os.environ["SIGNOFF_TEMP"]),
+                "seed": os.environ.get("SIGNOFF_SEED", "")}
+    except (KeyError, ValueError) as error:
+        raise SimulationError(f"corner not set by signoff: {error}") from None
+
+
+def run(deck, folder, name, minutes=20):
+    """Write deck as NAME.sp in folder, run it in batch and return the log. Any error raises."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
+    path.write_text(deck if deck.endswith("\n") else deck + "\n")
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{name}: ngspice ran over {minutes} minutes") from None
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    found = [line.strip() for line in log.split("\n") if ERROR.search(line) and not FAILED.match(line)]
+    if done.returncode != 0 or found:
+        raise SimulationError(f"{name}: ngspice " + (found[0] if found else f"exit code {done.returncode}") + f" (log {folder / name}.log)")
+    return log
+
+
+def run_many(jobs, folder, workers=3, minutes=20):
+    """Run [(name, deck)] in a pool of at most workers ngspice processes; logs in order of jobs."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
+        futures = [pool.submit(run, deck, folder, name, minutes) for name, deck in jobs]
+        return [future.result() for future in futures]
+
+
+def values(log, wanted=()):
+    """{name: value} of the 'name = number' lines of a log. A wanted name that failed or is absent raises."""
+    found = {name.lower(): float(number) for name, number in VALUE.findall(log)}
+    failed = {(first or second).lower() for first, second in FAILED.findall(log)}
+    for name in wanted:
+        if name.lower() in failed or name.lower() not in found:
+            raise SimulationError(f"measure {name} found nothing")
+    return found

@@ -1,0 +1,36 @@
+# ngspice runner tests
+
+import pytest
+
+from benches.lib import ngspice
+
+
+def test_values_read_and_missing_fail():
+    log = "freq                =  3.200000e+09\nswing = 0.35\nperiod              =  failed\n.meas tran period trig ... failed!\n"
+    found = ngspice.values(log, ["freq", "swing"])
+    assert found["freq"] == pytest.approx(3.2e9)
+    assert found["swing"] == pytest.approx(0.35)
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.values(log, ["period"])
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.values(log, ["absent"])
+
+
+def test_run_reports_a_value(tmp_path):
+    deck = "* divider\nv1 a 0 1.2\nr1 a b 1k\nr2 b 0 3k\n.control\nop\nlet vb = v(b)
+print vb\n.endc\n.end\n"
+    log = ngspice.run(deck, tmp_path, "divider")
+    assert ngspice.values(log, ["vb"])["vb"] == pytest.approx(0.9)
+
+
+def test_run_fails_on_a_broken_deck(tmp_path):
+    deck = "* broken\nv1 a 0 1.2\nx1 a 0 nosuchcell\n.control\nop\n.endc\n.end\n"
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.run(deck, tmp_path, "broken")
+
+
+def test_signoff_files_need_the_environment(monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.signoff_files()

@@ -17,8 +17,7 @@ def test_values_read_and_missing_fail():
 
 
 def test_run_reports_a_value(tmp_path):
-    deck = "* divider\nv1 a 0 1.2\nr1 a b 1k\nr2 b 0 3k\n.control\nop\nlet vb = v(b)
-print vb\n.endc\n.end\n"
+    deck = "* divider\nv1 a 0 1.2\nr1 a b 1k\nr2 b 0 3k\n.control\nop\nlet vb = v(b)\nprint vb\n.endc\n.end\n"
     log = ngspice.run(deck, tmp_path, "divider")
     assert ngspice.values(log, ["vb"])["vb"] == pytest.approx(0.9)
 

@@ -1,0 +1,27 @@
+# Gurix build and benches
+
+CONFIG := signoff/gurix.toml
+CORNER ?= typ
+PYTHON ?= python3
+
+.PHONY: build test loop ring pump doubler divider bias signoff plots clean
+
+build:
+	mkdir -p build
+	signoff validate $(CONFIG)
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# Run one bench at one corner while designing
+loop ring pump doubler divider bias:
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+signoff:
+	signoff run $(CONFIG)
+
+plots:
+	$(PYTHON) scripts/plots.py
+
+clean:
+	rm -rf build

@@ -1,0 +1,219 @@
+#!/usr/bin/env python3
+# Bias-off stress bench
+
+import itertools
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from lib import ngspice  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# Hold both supplies at the top of their 5% windows, where the stress is largest
+VCC_HIGH = 1.89
+VDD_HIGH = 1.26
+
+LV_LIMIT = 1.32
+VCE_LIMIT = 1.6
+
+# vtune and band bits with the bias off (filter hold, then both rails)
+STATES = [(0.6, 0.0), (0.0, 0.0), (VDD_HIGH, 0.0), (0.6, VDD_HIGH), (0.0, VDD_HIGH)]
+
+RING_CELLS = ("ring_stage", "cap_bank", "tune_vi")
+
+MOS = re.compile(r":sg13g2_(lv|hv)_[np]mos_psp(_rf)?$")
+NPN = re.compile(r":npn13g2\w*_vbic$")
+DEVICE = re.compile(r"^\s*\d+\s*:\s*([nq]\.\S+)\s+(.*)$")
+
+# Stand-in for a missing ring: its loads to vcc with no tail current
+RING_STANDIN = """\
+xstandin_ip vcc ip 0 rppd w=2u l=1.4u ; missing ring, load only
+xstandin_in vcc in 0 rppd w=2u l=1.4u
+xstandin_qp vcc qp 0 rppd w=2u l=1.4u
+xstandin_qn vcc qn 0 rppd w=2u l=1.4u
+"""
+
+DOUBLER_STANDIN = """\
+xstandin_dp vcc double_p 0 rppd w=2u l=1.4u ; missing doubler, load only
+xstandin_dn vcc double_n 0 rppd w=2u l=1.4u
+"""
+
+
+def subcircuits(path):
+    return set(re.findall(r"(?im)^\s*\.subckt\s+(\S+)", Path(path).read_text()))
+
+
+def blocks(netlist):
+    """Deck lines for the HBT blocks as they sit in the chip, from the cells at hand."""
+    have = {name.lower() for name in subcircuits(netlist)}
+    lines, used = [], ["bias"]
+
+    # Place the ring
+    ring = ROOT / "spice" / "ring.spice"
+    if ring.is_file() and all(cell in have for cell in RING_CELLS):
+        if "ring" not in have:
+            lines.append(f".include {ring}")
+        lines.append("xring vcc vdd 0 vtune bits bits bits bits bits vbn ip in qp qn ring")
+        used.append("ring")
+    else:
+        lines.append(RING_STANDIN)
+
+    # Place the doubler and forwarded-clock buffer
+    if "doubler" in have:
+        lines.append("xdoubler vcc 0 ip in qp qn vbn double_p double_n doubler")
+        used.append("doubler")
+    else:
+        lines.append(DOUBLER_STANDIN)
+    if "fwd_buffer" in have:
+        lines.append("xfwd vcc 0 double_p double_n vbn fwd_p fwd_n fwd_buffer")
+        used.append("fwd_buffer")
+
+    # Place the serializer buffers
+    if "quad_buffer" in have:
+        lines.append("xquad_i vcc 0 ip in vbn ser_ip ser_in quad_buffer")
+        lines.append("xquad_q vcc 0 qp qn vbn ser_qp ser_qn quad_buffer")
+        used.append("quad_buffer x2")
+
+    # Place the divider's CML stages as the divider level wires them
+    # Its CMOS stages are left out, because they are AC-coupled and run from vdd,
+    # and their floating TSPC nodes stop the operating point from converging at -40 C.
+    if "cml_div2" in have:
+        lines.append("xdivide_i vcc 0 ip in vbn half_p half_n cml_div2")
+        lines.append("xdivide_q vcc 0 qp qn vbn dummy_p dummy_n cml_div2")
+        lines.append("xdivide_2 vcc 0 half_p half_n vbn quarter_p quarter_n cml_div2")
+        used.append("cml_div2 x3")
+    return "\n".join(lines), used
+
+
+def deck(header, netlist, block_lines):
+    runs = []
+    for index, (vtune, bits) in enumerate(STATES):
+        runs += [f"alter vtune dc={vtune}", f"alter vbits dc={bits}", "op", f"write state{index}.raw"]
+    run_lines = "\n".join(runs)
+    return f"""\
+.include {header}
+.include {netlist}
+
+* supplies and controls with the bias off
+vcc vcc 0 {VCC_HIGH}
+vdd vdd 0 {VDD_HIGH}
+ven en 0 0
+vtune vtune 0 0.6
+vbits bits 0 0
+
+* bias and the pump's reference diode
+xbias vcc vdd 0 en vbn icp_ref bias
+xpump_diode icp_ref icp_ref vdd vdd sg13_lv_pmos w=16u l=0.5u ad=4.8p as=4.8p pd=32.6u ps=32.6u
+
+* HBT blocks
+{block_lines}
+
+.control
+set filetype=ascii
+listing expand > devices.txt
+{run_lines}
+.endc
+.end
+"""
+
+
+def read_raw(path):
+    """{node voltage name: value} of an ascii operating-point raw file."""
+    text = Path(path).read_text().split("\n")
+    try:
+        start = text.index("Variables:")
+        values_at = text.index("Values:")
+    except ValueError:
+        raise ngspice.SimulationError(f"{path} is not an ascii raw file") from None
+    names = [line.split()[1].lower() for line in text[start + 1:values_at] if line.strip()]
+    numbers = " ".join(text[values_at + 1:]).split()
+    if len(numbers) != len(names) + 1:
+        raise ngspice.SimulationError(f"{path}: {len(names)} variables but {len(numbers) - 1} values")
+    return dict(zip(names, map(float, numbers[1:])))
+
+
+def devices(path):
+    """[(name, kind, terminals)] for every MOS and npn13G2 in ngspice's expanded netlist."""
+    found = []
+    for line in Path(path).read_text().split("\n"):
+        match = DEVICE.match(line)
+        if not match:
+            continue
+        name, rest = match[1], match[2].split()
+        model = next((index for index, word in enumerate(rest) if MOS.search(word) or NPN.search(word)), None)
+        if model is None:
+            if re.search(r"sg13g2_\w+_psp|npn13g2", line, re.I):
+                raise ngspice.SimulationError(f"unreadable device line: {line.strip()[:120]}")
+            continue
+        nodes = rest[:model]
+        if MOS.search(rest[model]):
+            kind = MOS.search(rest[model])[1]
+            if len(nodes) != 4:
+                raise ngspice.SimulationError(f"{name}: {len(nodes)} terminals, 4 expected")
+        else:
+            kind = "npn"
+            if len(nodes) < 3:
+                raise ngspice.SimulationError(f"{name}: {len(nodes)} terminals, 3 at least expected")
+            nodes = nodes[:3]
+        found.append((name, kind, nodes))
+    return found
+
+
+def voltage(table, node, device):
+    if node == "0":
+        return 0.0
+    key = f"v({node.lower()})"
+    if key not in table:
+        raise ngspice.SimulationError(f"{device}: no voltage for terminal {node}")
+    return table[key]
+
+
+def main():
+    header, netlist, folder = ngspice.signoff_files()
+    temperature = re.findall(r"(?im)^\s*\.temp\s+(\S+)", Path(header).read_text())
+    if not temperature:
+        raise ngspice.SimulationError(f"{header} sets no temperature")
+    block_lines, used = blocks(netlist)
+    print(f"bias_off: {temperature[-1]} C, vcc {VCC_HIGH} V, vdd {VDD_HIGH} V, blocks: {', '.join(used)}", flush=True)
+
+    # Solve every off state
+    print(f"bias_off: {len(STATES)} operating points", flush=True)
+    ngspice.run(deck(header, netlist, block_lines), folder, "bias_off")
+    parts = devices(Path(folder) / "devices.txt")
+    thin = [part for part in parts if part[1] == "lv"]
+    bipolar = [part for part in parts if part[1] == "npn"]
+    if not thin or not bipolar:
+        raise ngspice.SimulationError(f"{len(thin)} lv devices and {len(bipolar)} npn13G2 read, both expected")
+    print(f"bias_off: {len(thin)} lv devices, {len(bipolar)} npn13G2, {len(parts) - len(thin) - len(bipolar)} hv devices", flush=True)
+
+    # Find the worst terminal pair and VCE
+    lv_worst, vce_worst, veb_worst = (0.0, "", -1), (-9.0, "", -1), (-9.0, "", -1)
+    for index in range(len(STATES)):
+        table = read_raw(Path(folder) / f"state{index}.raw")
+        for name, _, nodes in thin:
+            levels = [voltage(table, node, name) for node in nodes]
+            spread = max(abs(first - second) for first, second in itertools.combinations(levels, 2))
+            lv_worst = max(lv_worst, (spread, name, index))
+        for name, _, nodes in bipolar:
+            collector, base, emitter = (voltage(table, node, name) for node in nodes)
+            vce_worst = max(vce_worst, (collector - emitter, name, index))
+            veb_worst = max(veb_worst, (emitter - base, name, index))
+
+    for label, (value, name, index), limit in (("lv", lv_worst, LV_LIMIT), ("vce", vce_worst, VCE_LIMIT)):
+        vtune, bits = STATES[index]
+        verdict = "over" if value > limit else "within"
+        print(f"bias_off: {label} worst {value:.3f} V at {name} (vtune {vtune} V, bits {bits} V), {verdict} {limit} V", flush=True)
+    print(f"bias_off: largest reverse emitter-base voltage {veb_worst[0]:.3f} V at {veb_worst[1]}", flush=True)
+    print(f"lv_max_v = {lv_worst[0]:.4f}")
+    print(f"vce_max_v = {vce_worst[0]:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except ngspice.SimulationError as error:
+        print(f"bias_off: {error}", file=sys.stderr)
+        sys.exit(1)

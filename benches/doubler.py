@@ -1,0 +1,297 @@
+# Doubler bench
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from benches.lib import ngspice, waves  # noqa: E402
+
+RING_HZ = 3.2e9
+TOLERANCE = 0.01
+SEARCH_STOP = 3.5e-9
+SEARCH_START = 1.0e-9
+SEARCH_STEP = 4e-12
+FINAL_STOP = 9.5e-9
+FINAL_STEP = 2.4e-12
+PERIODS = 32
+FIRST_BANDS = (0, 16)
+SEARCH_VTUNE = (0.45, 0.75)
+VTUNE_LIMITS = (0.0, 1.2)
+SEARCH_STEPS = 4
+WORKERS = 2
+
+BLOCKS = ("ring", "bias", "doubler", "fwd", "quad", "divider")
+TAILS = ("dbl_p", "dbl_n", "xdoubler.latch_i", "xdoubler.latch_q", "xfwd.tail1", "xfwd.tail2",
+         "fwd_p", "fwd_n", "xfwd.reference", "xquad_i.tail", "xquad_q.tail")
+
+
+def deck(header, netlist, band, vtune, stop, step, table):
+    """Bias, ring and its loads, doubler, fwd_buffer and link input.
+
+    Search and final runs must keep one device list in one order, because that keeps a mismatch sample the same
+    sample across them.
+    """
+    bits = "\n".join(f"vb{bit} b{bit} 0 {{vdd*{(band >> bit) & 1}}}" for bit in range(5))
+    supplies = "\n".join(f"vvcc_{block} vcc_{block} 0 {{vcc}}" for block in BLOCKS)
+    probes = " ".join(["v(ip)", "v(in)", "v(qp)", "v(qn)", "v(fwd_p)", "v(fwd_n)"]
+                      + [f"v({node})" for node in TAILS if node not in ("fwd_p", "fwd_n")]
+                      + [f"i(vvcc_{block})" for block in BLOCKS])
+    return f"""* Doubler chain
+.include {header}
+.include {netlist}
+.include {ROOT}/spice/ring.spice
+.include {ROOT}/benches/loads.spice
+
+* supplies
+{supplies}
+vvdd vdd 0 {{vdd}}
+vvcc_load vcc_load 0 {{vcc}}
+
+* controls
+ven en_source 0 {{vdd}}
+ren en_source en 1k
+vtune vtune 0 {vtune:.4f}
+{bits}
+
+* start-up kick
+ikick 0 ip pulse(0 200u 20p 10p 10p 60p 1)
+
+* chain
+xbias vcc_bias vdd 0 en vbn icp_ref bias
+xpump_diode icp_ref icp_ref vdd vdd sg13_lv_pmos w=16u l=0.5u ad=4.8p as=4.8p pd=32.6u ps=32.6u
+xring vcc_ring vdd 0 vtune b0 b1 b2 b3 b4 vbn ip in qp qn ring
+xdoubler vcc_doubler 0 ip in qp qn vbn dbl_p dbl_n doubler
+xfwd vcc_fwd 0 dbl_p dbl_n vbn fwd_p fwd_n fwd_buffer
+xquad_i vcc_quad 0 ip in vbn ser_ip ser_in quad_buffer
+xquad_q vcc_quad 0 qp qn vbn ser_qp ser_qn quad_buffer
+
+* divider first stage on I, equal dummy on Q
+xdivide_i vcc_divider 0 ip in vbn half_p half_n cml_div2
+xdivide_q vcc_divider 0 qp qn vbn dummy_p dummy_n cml_div2
+xdivide_2 vcc_divider 0 half_p half_n vbn quarter_p quarter_n cml_div2
+
+* next stages
+xlink vcc_load 0 fwd_p fwd_n link_input
+xserial_i vcc_load 0 ser_ip ser_in serial_input
+xserial_q vcc_load 0 ser_qp ser_qn serial_input
+xdummy_p dummy_p 0 cparasitic c=20f
+xdummy_n dummy_n 0 cparasitic c=20f
+xquarter_p quarter_p 0 cparasitic c=20f
+xquarter_n quarter_n 0 cparasitic c=20f
+
+.option method=trap
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save {probes}
+tran {step:.4e} {stop:.4e} 0 {step:.4e}
+wrdata {table} {probes}
+.endc
+.end
+"""
+
+
+def ring_frequency(folder, name):
+    table = waves.read_table(Path(folder) / f"{name}.txt")
+    time = table["time"]
+    signal = table["v(ip)"] - table["v(in)"]
+    cycles = len(waves.crossings(time[time >= SEARCH_START], signal[time >= SEARCH_START])) - 1
+    if cycles < 4:
+        raise waves.MeasurementError(f"{name}: {cycles} ring cycles after {SEARCH_START:.3g} s, 4 needed")
+    return waves.frequency(time, signal, SEARCH_START, cycles=cycles)
+
+
+def measure_ring(files, points):
+    """Ring frequency at each (band, vtune), two runs at a time."""
+    header, netlist, folder = files
+    jobs = []
+    for band, vtune in points:
+        name = f"search_b{band}_v{round(vtune * 10000)}"
+        jobs.append((name, deck(header, netlist, band, vtune, SEARCH_STOP, SEARCH_STEP, f"{name}.txt")))
+    ngspice.run_many(jobs, folder, workers=WORKERS)
+    return [ring_frequency(folder, name) for name, _ in jobs]
+
+
+def choose_band(files, target):
+    """Band nearest the target at mid vtune, from 1/f linear in the band code."""
+    low, high = FIRST_BANDS
+    fast, slow = measure_ring(files, [(low, 0.6), (high, 0.6)])
+    print(f"band {low}: {fast / 1e9:.4f} GHz, band {high}: {slow / 1e9:.4f} GHz at vtune 0.6 V", flush=True)
+    if not fast > slow:
+        raise waves.MeasurementError("ring frequency does not fall with band code")
+    slope = (1 / slow - 1 / fast) / (high - low)
+    return min(31, max(0, round(low + (1 / target - 1 / fast) / slope)))
+
+
+def window(files, band):
+    return list(zip(SEARCH_VTUNE, measure_ring(files, [(band, vtune) for vtune in SEARCH_VTUNE])))
+
+
+def choose_vtune(files, band, target):
+    """vtune for the target by secant steps on short runs, moving one band when the limits miss it."""
+    points = window(files, band)
+    for _ in range(SEARCH_STEPS):
+        (first, low), (second, high) = points[-2:]
+        print(f"band {band}: {low / 1e9:.4f} GHz at {first:.4f} V, {high / 1e9:.4f} GHz at {second:.4f} V", flush=True)
+        gain = (high - low) / (second - first)
+        if gain <= 0:
+            raise waves.MeasurementError(f"ring frequency does not rise with vtune at band {band}")
+        vtune = first + (target - low) / gain
+        if not VTUNE_LIMITS[0] <= vtune <= VTUNE_LIMITS[1]:
+            step = 1 if vtune < VTUNE_LIMITS[0] else -1
+            if not 0 <= band + step <= 31:
+                raise waves.MeasurementError(f"no band reaches {target / 1e9:.4g} GHz (band {band} asks {vtune:.2f} V)")
+            band += step
+            points = window(files, band)
+            continue
+        points.append((vtune, measure_ring(files, [(band, vtune)])[0]))
+        if abs(points[-1][1] / target - 1) < TOLERANCE / 4:
+            return band, vtune, gain
+    raise waves.MeasurementError(f"vtune search did not converge at band {band}")
+
+
+def final_run(files, band, vtune):
+    header, netlist, folder = files
+    name = f"final_b{band}_v{round(vtune * 10000)}"
+    ngspice.run(deck(header, netlist, band, vtune, FINAL_STOP, FINAL_STEP, f"{name}.txt"), folder, name)
+    return waves.read_table(Path(folder) / f"{name}.txt")
+
+
+def figures(table, vcc, target):
+    time = table["time"]
+    output = table["v(fwd_p)"] - table["v(fwd_n)"]
+    start = time[-1] - (PERIODS + 1.5) / (2 * target)
+    edges = waves.edges_after(time, output, start, PERIODS + 1)
+    inside = (time >= edges[0]) & (time <= edges[-1])
+    swings = []
+    for first, second in zip(edges[:-1], edges[1:]):
+        cycle = (time >= first) & (time <= second)
+        swings.append(output[cycle].max() - output[cycle].min())
+    tails = {node: float(table[f"v({node})"][inside].min()) for node in TAILS}
+    lowest = min(tails, key=tails.get)
+    currents = {block: -float(numpy.mean(table[f"i(vvcc_{block})"][inside])) for block in BLOCKS}
+    return {
+        "fout_ghz": PERIODS / (edges[-1] - edges[0]) / 1e9,
+        "alternation_ps": waves.alternation(edges) * 1e12,
+        "duty_pct": waves.duty(time, output, edges[0], PERIODS),
+        "fwd_swing_min_v": min(swings),
+        "tail_min_v": tails[lowest],
+        "ring_swing_v": float(numpy.ptp((table["v(ip)"] - table["v(in)"])[inside]) / 2),
+        **{f"i_{block}_ma": current * 1e3 for block, current in currents.items()},
+        "power_chain_mw": sum(currents.values()) * vcc * 1e3,
+    }, lowest
+
+
+def bench(fout_ghz):
+    target = fout_ghz * 1e9 / 2
+    files = ngspice.signoff_files()
+    corner = ngspice.corner()
+    files[2].mkdir(parents=True, exist_ok=True)
+    print(f"doubler bench at {corner['name']}, vcc {corner['vcc']} V, {corner['temp']} C, ring to {target / 1e9:.4g} GHz",
+          flush=True)
+
+    # find the band and vtune
+    band = choose_band(files, target)
+    band, vtune, gain = choose_vtune(files, band, target)
+    print(f"band {band}, vtune {vtune:.4f} V, ring gain {gain / 1e6:.0f} MHz/V", flush=True)
+
+    # run the chain, once more if the ring misses by over 1%
+    for attempt in range(2):
+        table = final_run(files, band, vtune)
+        found, lowest = figures(table, corner["vcc"], target)
+        error = found["fout_ghz"] * 1e9 / (2 * target) - 1
+        print(f"final run {attempt + 1}: {found['fout_ghz']:.4f} GHz at vtune {vtune:.4f} V", flush=True)
+        if abs(error) <= TOLERANCE:
+            break
+        vtune -= error * target / gain
+    else:
+        raise waves.MeasurementError(f"forwarded clock not within 1% of {2 * target / 1e9:.4g} GHz after two runs")
+
+    print(f"lowest tail node {lowest}", flush=True)
+    print(f"band = {band}")
+    print(f"vtune_v = {vtune:.4f}")
+    for key, value in found.items():
+        print(f"{key} = {value:.4f}")
+
+
+def offset_deck(header, pairs, units, seed):
+    """Copies of one pair, each its own mismatch draw, driven 2 mV either side of balance."""
+    rows = [f"* Pair offset, {units} units a side", f".include {header}", f".option seed={seed}",
+            "vcc vcc 0 {vcc}", "vcm cm 0 {vcc-0.5}"]
+    for pair in range(pairs):
+        rows.append(f"vin{pair} inp{pair} cm dc 0")
+        rows.append(f"esym{pair} inn{pair} cm inp{pair} cm -1")
+        rows.append(f"vcp{pair} vcc cp{pair} 0")
+        rows.append(f"vcn{pair} vcc cn{pair} 0")
+        rows.append(f"itail{pair} e{pair} 0 1m")
+        for unit in range(units):
+            rows.append(f"xp{pair}_{unit} cp{pair} inp{pair} e{pair} 0 npn13G2 Nx=1")
+            rows.append(f"xn{pair}_{unit} cn{pair} inn{pair} e{pair} 0 npn13G2 Nx=1")
+
+    # print each pair's current difference 2 mV either side of zero
+    rows += [".control", "set num_threads=1"]
+    for side, volts in (("up", 0.001), ("down", -0.001)):
+        rows += [f"alter vin{pair} dc={volts}" for pair in range(pairs)]
+        rows.append("op")
+        rows += [f"let {side}{pair} = i(vcp{pair}) - i(vcn{pair})" for pair in range(pairs)]
+        rows += [f"print {side}{pair}" for pair in range(pairs)]
+    rows += [".endc", ".end"]
+    return "\n".join(rows) + "\n"
+
+
+def offsets(folder, header, units, seeds, pairs):
+    found = []
+    for seed in seeds:
+        name = f"offset_u{units}_s{seed}"
+        log = ngspice.run(offset_deck(header, pairs, units, seed), folder, name)
+        values = ngspice.values(log, [f"{side}{pair}" for pair in range(pairs) for side in ("up", "down")])
+        for pair in range(pairs):
+            up, down = values[f"up{pair}"], values[f"down{pair}"]
+            found.append(-0.002 * (up + down) / (up - down))
+    return numpy.array(found)
+
+
+def offset_check(arguments):
+    """Offset sigma of a pair of one and of 16 unit instances a side under the mismatch models."""
+    header = Path(arguments.header or os.environ.get("SIGNOFF_HEADER", ""))
+    if not header.is_file():
+        raise SystemExit("offset: give a header with the mismatch models (--header FILE)")
+    if "mismatch" not in header.read_text():
+        raise SystemExit(f"offset: {header} holds no mismatch models")
+    folder = Path(arguments.folder)
+    for units in (1, 16):
+        print(f"pairs of {units} units a side, seeds {arguments.seeds}", flush=True)
+        found = offsets(folder, header.resolve(), units, arguments.seeds, arguments.pairs)
+        print(f"offset_sigma_{units}_mv = {numpy.std(found, ddof=1) * 1e3:.3f}")
+        print(f"offset_max_{units}_mv = {numpy.max(numpy.abs(found)) * 1e3:.3f}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="doubler chain at 6.4 GHz, or the doubler pair offset")
+    parser.add_argument("mode", nargs="?", default="chain", choices=("chain", "offset"))
+    parser.add_argument("--fout", type=float, default=2 * RING_HZ / 1e9, help="chain mode: forwarded clock in GHz")
+    parser.add_argument("--header", help="offset mode: model header with the mismatch models")
+    parser.add_argument("--folder", default="build/doubler_offset", help="offset mode: run folder")
+    parser.add_argument("--seeds", type=int, nargs="+", default=[1, 2, 3, 4])
+    parser.add_argument("--pairs", type=int, default=16, help="offset mode: pairs a seed")
+    arguments = parser.parse_args()
+    try:
+        if arguments.mode == "offset":
+            offset_check(arguments)
+        else:
+            bench(arguments.fout)
+    except (ngspice.SimulationError, waves.MeasurementError) as error:
+        print(f"doubler bench failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

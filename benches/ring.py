@@ -1,0 +1,251 @@
+# Ring bench
+
+import csv
+import sys
+from pathlib import Path
+
+import numpy
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from benches.lib import ngspice, waves  # noqa: E402
+
+CODES = range(32)
+WINDOW = (0.3, 0.9)
+RAILS = (0.0, 1.2)
+STALL_CODES = (0, 31)
+OUTPUT_RANGE = (4.8e9, 6.4e9)
+CYCLES = 10
+SETTLE = 0.6e-9
+MIN_SWING = 0.1
+END_RANGE = ((7.0e9, 2.6e9), (4.5e9, 1.4e9))
+WORKERS = 3
+LEVEL = ROOT / "spice" / "ring.spice"
+
+DECK = """\
+* ring band {code} at vtune {vtune} V
+.include {header}
+.include {netlist}
+.include {level}
+.options method=trap
+
+* supplies and controls
+vcc vcc 0 {{vcc}}
+vdd vdd 0 {{vdd}}
+vtune vtune 0 {vtune}
+{bits}
+
+* bias, with the pump's reference diode on icp_ref
+xbias vcc vdd 0 vdd vbn icp_ref bias
+xicp_diode icp_ref icp_ref vdd vdd sg13_lv_pmos w=16u l=0.5u ad=4.8p as=4.8p pd=32.6u ps=32.6u
+
+* ring
+xring vcc vdd 0 vtune b0 b1 b2 b3 b4 vbn ip in qp qn ring
+
+* doubler, its output toward the forwarded-clock buffer
+xdoubler vcc 0 ip in qp qn vbn doubler_p doubler_n doubler
+xdoubler_load_p doubler_p 0 cparasitic c=60f
+xdoubler_load_n doubler_n 0 cparasitic c=60f
+
+* serializer clock buffers
+xquad_i vcc 0 ip in vbn serial_ip serial_in quad_buffer
+xquad_q vcc 0 qp qn vbn serial_qp serial_qn quad_buffer
+xserial_ip serial_ip 0 cparasitic c=40f
+xserial_in serial_in 0 cparasitic c=40f
+xserial_qp serial_qp 0 cparasitic c=40f
+xserial_qn serial_qn 0 cparasitic c=40f
+
+* first divider on I and its dummy on Q
+xdivider_i vcc 0 ip in vbn divided_p divided_n cml_div2
+xdivider_q vcc 0 qp qn vbn dummy_p dummy_n cml_div2
+xdivided_p divided_p 0 cparasitic c=20f
+xdivided_n divided_n 0 cparasitic c=20f
+xdummy_p dummy_p 0 cparasitic c=20f
+xdummy_n dummy_n 0 cparasitic c=20f
+
+* kick the ring off its balanced point, then let go
+ikick vcc ip pwl(0 0 10p 200u 100p 200u 150p 0)
+.tran {step} {stop}
+.control
+set num_threads=1
+run
+set wr_singlescale
+set wr_vecnames
+wrdata {name}.txt v(ip) v(in)
+.endc
+.end
+"""
+
+
+def timing(fastest_hz, slowest_hz):
+    """Step and length of a run: 50 steps a cycle at the fastest, start-up and 11.5 cycles at the slowest frequency."""
+    return 1 / (50 * fastest_hz), SETTLE + 11.5 / slowest_hz
+
+
+def deck(files, code, vtune, name, expected_hz):
+    header, netlist = files
+    bits = "\n".join(f"vb{bit} b{bit} 0 {'{vdd}' if code >> bit & 1 else 0}" for bit in range(5))
+    step, stop = timing(*expected_hz)
+    return DECK.format(code=code, vtune=vtune, header=header, netlist=netlist, level=LEVEL, bits=bits,
+                       step=f"{step:.4g}", stop=f"{stop:.4g}", name=name)
+
+
+def ring_frequency(folder, name):
+    """Ring frequency over the last CYCLES whole cycles, after start-up, from the I phases."""
+    table = waves.read_table(Path(folder) / f"{name}.txt")
+    time, difference = table["time"], table["v(ip)"] - table["v(in)"]
+    rises = waves.crossings(time, difference)
+    rises = rises[rises >= SETTLE]
+    if len(rises) < CYCLES + 1:
+        raise waves.MeasurementError(f"{name}: {len(rises)} rising edges after {SETTLE:.3g} s, {CYCLES + 1} needed")
+    last = rises[-(CYCLES + 1):]
+    periods = numpy.diff(last)
+    if numpy.ptp(periods) > 0.02 * periods.mean():
+        raise waves.MeasurementError(f"{name}: periods still move by {100 * numpy.ptp(periods) / periods.mean():.1f}%")
+    swing = numpy.ptp(difference[time >= last[0]]) / 2
+    if swing < MIN_SWING:
+        raise waves.MeasurementError(f"{name}: differential swing {swing:.3f} V is below {MIN_SWING} V")
+    return CYCLES / (last[-1] - last[0])
+
+
+def point_name(prefix, code, vtune):
+    return f"{prefix}_{code:02d}_{round(1000 * vtune):04d}"
+
+
+def run_points(files, folder, points, prefix="ring", workers=WORKERS):
+    """Ring frequency at each (code, vtune) in a bounded pool; {(code, vtune): Hz}.
+
+    A point may carry a third item, the (fastest, slowest) frequency expected, which sets the run's step and
+    length. Without it the run is timed for the whole spread of the corners.
+    """
+    points = [point if len(point) == 3 else (*point, spread(point[0])) for point in points]
+    jobs = [(point_name(prefix, code, vtune), deck(files, code, vtune, point_name(prefix, code, vtune), expected))
+            for code, vtune, expected in points]
+    ngspice.run_many(jobs, folder, workers=workers)
+    return {(code, vtune): ring_frequency(folder, name) for (code, vtune, _), (name, _) in zip(points, jobs)}
+
+
+def spread(code):
+    """(fastest, slowest) frequency that any corner can give at a band code."""
+    return tuple(between((END_RANGE[0][side], END_RANGE[1][side]), code, CODES) for side in (0, 1))
+
+
+def between(ends, code, codes):
+    """Frequency of a code between the end codes, with 1/f taken as linear in the code."""
+    first, last = codes[0], codes[-1]
+    share = (code - first) / (last - first)
+    return 1 / ((1 - share) / ends[0] + share / ends[1])
+
+
+def band_table(files, folder, codes=CODES, window=WINDOW, workers=WORKERS):
+    """[(code, Hz at the low end of the window, Hz at the high end)] for each band code."""
+    codes = list(codes)
+    ends = (codes[0], codes[-1])
+
+    # measure the end codes first with wide timing, because the corners move them by a factor of 1.6
+    found = run_points(files, folder, [(code, vtune, END_RANGE[code == ends[-1]]) for code in ends for vtune in window],
+                       workers=workers)
+
+    # time the other codes from the end codes
+    points = []
+    for code in codes[1:-1]:
+        for vtune in window:
+            expected = between((found[(ends[0], vtune)], found[(ends[1], vtune)]), code, codes)
+            points.append((code, vtune, (expected, 0.92 * expected)))
+    found.update(run_points(files, folder, points, workers=workers))
+    return [(code, found[(code, window[0])], found[(code, window[1])]) for code in codes]
+
+
+def choose_band(table, target_hz, vtune=0.6, window=WINDOW):
+    """Code whose frequency at vtune, interpolated across the window, lies nearest the target."""
+    if not table:
+        raise waves.MeasurementError("empty band table")
+
+    def at(row):
+        _, low, high = row
+        return low + (high - low) * (vtune - window[0]) / (window[1] - window[0])
+
+    return min(table, key=lambda row: abs(at(row) - target_hz))[0]
+
+
+def gain(low_hz, high_hz, window=WINDOW):
+    """Ring gain across the window, in Hz/V and in % of the mean frequency per volt."""
+    span = window[1] - window[0]
+    hz_per_v = (high_hz - low_hz) / span
+    return hz_per_v, 100 * hz_per_v / ((high_hz + low_hz) / 2)
+
+
+def stalls(files, folder, table):
+    """(code, vtune) runs at the vtune rails that do not oscillate."""
+    rows = {code: (low, high) for code, low, high in table}
+    points = [(code, vtune, (1.3 * rows[code][1], 0.75 * rows[code][0])) for code in STALL_CODES for vtune in RAILS]
+    jobs = [(point_name("rail", code, vtune), deck(files, code, vtune, point_name("rail", code, vtune), expected))
+            for code, vtune, expected in points]
+    ngspice.run_many(jobs, folder)
+    failed = []
+    for (code, vtune, _), (name, _) in zip(points, jobs):
+        try:
+            ring_frequency(folder, name)
+        except waves.MeasurementError as error:
+            print(f"stall: {error}", flush=True)
+            failed.append((code, vtune))
+    return failed
+
+
+def write_csv(path, table):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["code", f"ring_hz_at_{WINDOW[0]}v", f"ring_hz_at_{WINDOW[1]}v"])
+        for code, low, high in table:
+            writer.writerow([code, f"{low:.6e}", f"{high:.6e}"])
+
+
+def read_csv(path):
+    """Band table written by write_csv, for the loop and doubler benches."""
+    with open(path, newline="") as handle:
+        rows = list(csv.reader(handle))
+    if len(rows) < 2 or rows[0][0] != "code":
+        raise waves.MeasurementError(f"{path} is not a band table")
+    return [(int(code), float(low), float(high)) for code, low, high in rows[1:]]
+
+
+def main():
+    header, netlist, folder = ngspice.signoff_files()
+    files = (header, netlist)
+    corner = ngspice.corner()
+    print(f"ring bench at corner {corner['name']}: {2 * len(CODES)} band runs, {WORKERS} at a time", flush=True)
+
+    # measure every band at both ends of the window
+    table = band_table(files, folder)
+    for code, low, high in table:
+        print(f"band {code:2d}: {low / 1e9:.4f} {high / 1e9:.4f} GHz", flush=True)
+    write_csv(Path(folder) / "ring_bands.csv", table)
+
+    # range and overlap on the doubled clock
+    doubled = [(2 * low, 2 * high) for _, low, high in table]
+    print(f"fout_low_ghz = {min(low for low, _ in doubled) / 1e9:.4f}")
+    print(f"fout_high_ghz = {max(high for _, high in doubled) / 1e9:.4f}")
+    print(f"overlap_min_pct = {waves.band_overlap(doubled, *OUTPUT_RANGE):.3f}")
+
+    # ring gain at the end bands
+    gains = []
+    for code in (CODES[0], CODES[-1]):
+        _, low, high = table[code]
+        hz_per_v, pct_per_v = gain(low, high)
+        gains.append(pct_per_v)
+        print(f"kvco_band{code}_mhz_per_v = {hz_per_v / 1e6:.2f}")
+        print(f"gain_band{code}_pct_per_v = {pct_per_v:.3f}")
+    print(f"gain_min_pct_per_v = {min(gains):.3f}")
+
+    # oscillation with vtune at the rails
+    print("checking start-up with vtune at 0 V and 1.2 V", flush=True)
+    print(f"stall_runs = {len(stalls(files, folder, table))}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngspice.SimulationError, waves.MeasurementError) as error:
+        print(f"ring bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,49 @@
+Design review
+=============
+
+The plan was reviewed before design by reviewers who had only the requirement and the plan, and again later by reading the plan and the requirement. Each row gives the failing case they showed, its severity, the fix, and the bench or run that covers it. A case marked open is on the pending list (signoff/pending).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The filter was sized without the 2 pi of the oscillator gain, so a 200 uA pump gave a crossover of 1.25 to 1.7 MHz and a phase margin under 50 degrees at the corners.
+     - high
+     - Icp x R1 of about 1.75 V at 18 %/V: R1 = 10 kohm, C1 = 16 pF, C2 = 0.64 pF, Icp = 50 uA x (1 + code) up to 400 uA, and a pump-code table over ratio and band.
+     - loop bench at typical (lock_typical); README quotes the crossover from the measured ring gain. The phase margin over corners and ratios waits for the model (pending).
+   * - R2
+     - Lock by a 32-cycle frequency window accepts a loop a few percent off, and the search end check accepted errors beyond the fine tuning's reach.
+     - high
+     - Lock by phase from a never-cleared edge difference, search ends on the nearer of two candidates counted over 128 cycles, fail flag when the error exceeds the fitted reach.
+     - The logic and its bench are not built yet (pending).
+   * - R3
+     - The ring gain was too low for range, overlap and the search residual once the rppd and cmim spreads were counted.
+     - high
+     - Ring gain at least 13.5 %/V at the slow corner with a tuning reference that does not fall with temperature, and a bank sized from the corner spread.
+     - ring bench at typ, slow and fast (range_low, range_high, band_overlap).
+   * - R4
+     - The kit's npn13G2 mismatch does not shrink with device size, so single-device pairs miss the alternation and duty limits.
+     - high
+     - Every pair that sets phase or duty is built of unit instances.
+     - doubler bench, 16 mismatch samples at each corner (alternation, duty_cycle).
+   * - R5
+     - The divider's NMOS tails could not be driven straight from the ring, and the doubler tails sit too low for a CML pair.
+     - high
+     - AC coupling through cap_cmim with an rppd bias at both interfaces, with the same load on the Q dummy.
+     - divider bench over the band range; ring, doubler and buffer at -40 C and 1.71 V.
+   * - R6
+     - With the bias off, thin-oxide tails on vcc nodes see more than 1.32 V.
+     - medium
+     - sg13_hv tails and mirrors on vcc nodes, no lv device above 1.32 V in any state, no npn above 1.6 V collector to emitter.
+     - bias_off bench at vcc = 1.89 V at -40, 25 and 125 C.
+   * - R7
+     - The spur estimate used the undersized loop gain.
+     - medium
+     - The estimate is stated on the forwarded clock at the final gain, and the pump matches within 3 %.
+     - pump bench (reference_spur) prints the simulated spur beside the hand estimate.

@@ -1,0 +1,30 @@
+* CML to CMOS converter
+.subckt cml2cmos vdd vss inp inn out
+
+* input coupling
+xcp gp inp cap_cmim w=8u l=8u ; 96 fF, keeps 0.8 of the CML swing
+xcn gn inn cap_cmim w=8u l=8u ; 96 fF, keeps 0.8 of the CML swing
+xcbp gp vss cparasitic c=3f ; wire estimate
+xcbn gn vss cparasitic c=3f ; wire estimate
+
+* self-biased input inverters
+xrp ap gp vss rppd w=0.5u l=96u ; 50 kohm, corner well below 550 MHz after Miller
+xrn an gn vss rppd w=0.5u l=96u ; 50 kohm, corner well below 550 MHz after Miller
+xn1p ap gp vss vss sg13_lv_nmos w=1u l=0.2u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u ; longer than minimum for gain, limits crowbar current
+xp1p ap gp vdd vdd sg13_lv_pmos w=2u l=0.2u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u ; twice the NMOS, trip near mid-rail
+xn1n an gn vss vss sg13_lv_nmos w=1u l=0.2u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u ; twin of the used side
+xp1n an gn vdd vdd sg13_lv_pmos w=2u l=0.2u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u ; twin of the used side
+
+* gain stage
+xn2p bp ap vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xp2p bp ap vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
+xn2n bn an vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u ; equal load on the unused side
+xp2n bn an vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u ; equal load on the unused side
+
+* output driver
+xn3 out bp vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u ; drives three TSPC clock inputs, about 30 fF
+xp3 out bp vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u ; drives three TSPC clock inputs, about 30 fF
+xn3d spare bn vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u ; twin of the driver, equal load on bn
+xp3d spare bn vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u ; twin of the driver, equal load on bn
+xcwo out vss cparasitic c=5f ; wire estimate
+.ends cml2cmos

@@ -1,0 +1,103 @@
+* Regenerative frequency doubler
+.subckt doubler vcc vss ip in qp qn vbn outp outn
+
+* I pair, 2f on outp
+xqip_1 collector_ip ip outp vss npn13G2 Nx=1 ; unit device, 16 a side cut the area mismatch by 4
+xqip_2 collector_ip ip outp vss npn13G2 Nx=1
+xqip_3 collector_ip ip outp vss npn13G2 Nx=1
+xqip_4 collector_ip ip outp vss npn13G2 Nx=1
+xqip_5 collector_ip ip outp vss npn13G2 Nx=1
+xqip_6 collector_ip ip outp vss npn13G2 Nx=1
+xqip_7 collector_ip ip outp vss npn13G2 Nx=1
+xqip_8 collector_ip ip outp vss npn13G2 Nx=1
+xqip_9 collector_ip ip outp vss npn13G2 Nx=1
+xqip_10 collector_ip ip outp vss npn13G2 Nx=1
+xqip_11 collector_ip ip outp vss npn13G2 Nx=1
+xqip_12 collector_ip ip outp vss npn13G2 Nx=1
+xqip_13 collector_ip ip outp vss npn13G2 Nx=1
+xqip_14 collector_ip ip outp vss npn13G2 Nx=1
+xqip_15 collector_ip ip outp vss npn13G2 Nx=1
+xqip_16 collector_ip ip outp vss npn13G2 Nx=1
+xqin_1 collector_in in outp vss npn13G2 Nx=1 ; unit device, 16 a side
+xqin_2 collector_in in outp vss npn13G2 Nx=1
+xqin_3 collector_in in outp vss npn13G2 Nx=1
+xqin_4 collector_in in outp vss npn13G2 Nx=1
+xqin_5 collector_in in outp vss npn13G2 Nx=1
+xqin_6 collector_in in outp vss npn13G2 Nx=1
+xqin_7 collector_in in outp vss npn13G2 Nx=1
+xqin_8 collector_in in outp vss npn13G2 Nx=1
+xqin_9 collector_in in outp vss npn13G2 Nx=1
+xqin_10 collector_in in outp vss npn13G2 Nx=1
+xqin_11 collector_in in outp vss npn13G2 Nx=1
+xqin_12 collector_in in outp vss npn13G2 Nx=1
+xqin_13 collector_in in outp vss npn13G2 Nx=1
+xqin_14 collector_in in outp vss npn13G2 Nx=1
+xqin_15 collector_in in outp vss npn13G2 Nx=1
+xqin_16 collector_in in outp vss npn13G2 Nx=1
+xtail_i outp vbn vss vss sg13_hv_nmos w=2u l=1u ng=1 m=20 ad=0.6p as=0.6p pd=4.6u ps=4.6u ; 1 mA, tail slews faster than the ring phase falls
+
+* I loads and latch
+xload_ip vcc collector_ip vss rppd w=2u l=1.4u ; about 200 ohm, keeps the pair out of saturation
+xload_in vcc collector_in vss rppd w=2u l=1.4u ; matches xload_ip
+xlatch_ip_1 collector_ip collector_in latch_i vss npn13G2 Nx=1 ; a quarter of the pair, regenerates without overriding it
+xlatch_ip_2 collector_ip collector_in latch_i vss npn13G2 Nx=1
+xlatch_ip_3 collector_ip collector_in latch_i vss npn13G2 Nx=1
+xlatch_ip_4 collector_ip collector_in latch_i vss npn13G2 Nx=1
+xlatch_in_1 collector_in collector_ip latch_i vss npn13G2 Nx=1 ; matches the other side
+xlatch_in_2 collector_in collector_ip latch_i vss npn13G2 Nx=1
+xlatch_in_3 collector_in collector_ip latch_i vss npn13G2 Nx=1
+xlatch_in_4 collector_in collector_ip latch_i vss npn13G2 Nx=1
+xtail_latch_i latch_i vbn vss vss sg13_hv_nmos w=2u l=1u ng=1 m=5 ad=0.6p as=0.6p pd=4.6u ps=4.6u ; 0.25 mA, a quarter of the pair current
+
+* Q pair, 2f on outn
+xqqp_1 collector_qp qp outn vss npn13G2 Nx=1 ; unit device, 16 a side cut the area mismatch by 4
+xqqp_2 collector_qp qp outn vss npn13G2 Nx=1
+xqqp_3 collector_qp qp outn vss npn13G2 Nx=1
+xqqp_4 collector_qp qp outn vss npn13G2 Nx=1
+xqqp_5 collector_qp qp outn vss npn13G2 Nx=1
+xqqp_6 collector_qp qp outn vss npn13G2 Nx=1
+xqqp_7 collector_qp qp outn vss npn13G2 Nx=1
+xqqp_8 collector_qp qp outn vss npn13G2 Nx=1
+xqqp_9 collector_qp qp outn vss npn13G2 Nx=1
+xqqp_10 collector_qp qp outn vss npn13G2 Nx=1
+xqqp_11 collector_qp qp outn vss npn13G2 Nx=1
+xqqp_12 collector_qp qp outn vss npn13G2 Nx=1
+xqqp_13 collector_qp qp outn vss npn13G2 Nx=1
+xqqp_14 collector_qp qp outn vss npn13G2 Nx=1
+xqqp_15 collector_qp qp outn vss npn13G2 Nx=1
+xqqp_16 collector_qp qp outn vss npn13G2 Nx=1
+xqqn_1 collector_qn qn outn vss npn13G2 Nx=1 ; unit device, 16 a side
+xqqn_2 collector_qn qn outn vss npn13G2 Nx=1
+xqqn_3 collector_qn qn outn vss npn13G2 Nx=1
+xqqn_4 collector_qn qn outn vss npn13G2 Nx=1
+xqqn_5 collector_qn qn outn vss npn13G2 Nx=1
+xqqn_6 collector_qn qn outn vss npn13G2 Nx=1
+xqqn_7 collector_qn qn outn vss npn13G2 Nx=1
+xqqn_8 collector_qn qn outn vss npn13G2 Nx=1
+xqqn_9 collector_qn qn outn vss npn13G2 Nx=1
+xqqn_10 collector_qn qn outn vss npn13G2 Nx=1
+xqqn_11 collector_qn qn outn vss npn13G2 Nx=1
+xqqn_12 collector_qn qn outn vss npn13G2 Nx=1
+xqqn_13 collector_qn qn outn vss npn13G2 Nx=1
+xqqn_14 collector_qn qn outn vss npn13G2 Nx=1
+xqqn_15 collector_qn qn outn vss npn13G2 Nx=1
+xqqn_16 collector_qn qn outn vss npn13G2 Nx=1
+xtail_q outn vbn vss vss sg13_hv_nmos w=2u l=1u ng=1 m=20 ad=0.6p as=0.6p pd=4.6u ps=4.6u ; 1 mA, tail slews faster than the ring phase falls
+
+* Q loads and latch
+xload_qp vcc collector_qp vss rppd w=2u l=1.4u ; about 200 ohm, keeps the pair out of saturation
+xload_qn vcc collector_qn vss rppd w=2u l=1.4u ; matches xload_qp
+xlatch_qp_1 collector_qp collector_qn latch_q vss npn13G2 Nx=1 ; a quarter of the pair, regenerates without overriding it
+xlatch_qp_2 collector_qp collector_qn latch_q vss npn13G2 Nx=1
+xlatch_qp_3 collector_qp collector_qn latch_q vss npn13G2 Nx=1
+xlatch_qp_4 collector_qp collector_qn latch_q vss npn13G2 Nx=1
+xlatch_qn_1 collector_qn collector_qp latch_q vss npn13G2 Nx=1 ; matches the other side
+xlatch_qn_2 collector_qn collector_qp latch_q vss npn13G2 Nx=1
+xlatch_qn_3 collector_qn collector_qp latch_q vss npn13G2 Nx=1
+xlatch_qn_4 collector_qn collector_qp latch_q vss npn13G2 Nx=1
+xtail_latch_q latch_q vbn vss vss sg13_hv_nmos w=2u l=1u ng=1 m=5 ad=0.6p as=0.6p pd=4.6u ps=4.6u ; 0.25 mA, a quarter of the pair current
+
+* outputs to fwd_buffer
+xwire_p outp vss cparasitic c=5f ; wire estimate
+xwire_n outn vss cparasitic c=5f ; wire estimate
+.ends doubler

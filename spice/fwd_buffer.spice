@@ -1,0 +1,81 @@
+* Forwarded-clock buffer
+.subckt fwd_buffer vcc vss inp inn vbn outp outn
+
+* input coupling
+xcouple_p base_p inp cap_cmim w=15u l=15u ; 337 fF, five times the base load
+xcouple_n base_n inn cap_cmim w=15u l=15u ; matches xcouple_p
+xplate_p inp vss cparasitic c=15f ; bottom-plate estimate
+xplate_n inn vss cparasitic c=15f ; bottom-plate estimate
+
+* input bias
+xbias_p reference base_p vss rppd w=0.5u l=3.8u ; 2 kohm, under 1 ns recovery from start-up
+xbias_n reference base_n vss rppd w=0.5u l=3.8u ; matches xbias_p
+xreference_load vcc reference vss rppd w=0.5u l=5.8u ; 3 kohm, bases 0.15 V below vcc
+xreference_tail reference vbn vss vss sg13_hv_nmos w=2u l=1u ng=1 m=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u ; one unit, 50 uA
+
+* stage 1
+xq1p_1 stage1_n base_p tail1 vss npn13G2 Nx=1 ; unit device, 16 a side cut the area mismatch by 4
+xq1p_2 stage1_n base_p tail1 vss npn13G2 Nx=1
+xq1p_3 stage1_n base_p tail1 vss npn13G2 Nx=1
+xq1p_4 stage1_n base_p tail1 vss npn13G2 Nx=1
+xq1p_5 stage1_n base_p tail1 vss npn13G2 Nx=1
+xq1p_6 stage1_n base_p tail1 vss npn13G2 Nx=1
+xq1p_7 stage1_n base_p tail1 vss npn13G2 Nx=1
+xq1p_8 stage1_n base_p tail1 vss npn13G2 Nx=1
+xq1p_9 stage1_n base_p tail1 vss npn13G2 Nx=1
+xq1p_10 stage1_n base_p tail1 vss npn13G2 Nx=1
+xq1p_11 stage1_n base_p tail1 vss npn13G2 Nx=1
+xq1p_12 stage1_n base_p tail1 vss npn13G2 Nx=1
+xq1p_13 stage1_n base_p tail1 vss npn13G2 Nx=1
+xq1p_14 stage1_n base_p tail1 vss npn13G2 Nx=1
+xq1p_15 stage1_n base_p tail1 vss npn13G2 Nx=1
+xq1p_16 stage1_n base_p tail1 vss npn13G2 Nx=1
+xq1n_1 stage1_p base_n tail1 vss npn13G2 Nx=1 ; unit device, 16 a side
+xq1n_2 stage1_p base_n tail1 vss npn13G2 Nx=1
+xq1n_3 stage1_p base_n tail1 vss npn13G2 Nx=1
+xq1n_4 stage1_p base_n tail1 vss npn13G2 Nx=1
+xq1n_5 stage1_p base_n tail1 vss npn13G2 Nx=1
+xq1n_6 stage1_p base_n tail1 vss npn13G2 Nx=1
+xq1n_7 stage1_p base_n tail1 vss npn13G2 Nx=1
+xq1n_8 stage1_p base_n tail1 vss npn13G2 Nx=1
+xq1n_9 stage1_p base_n tail1 vss npn13G2 Nx=1
+xq1n_10 stage1_p base_n tail1 vss npn13G2 Nx=1
+xq1n_11 stage1_p base_n tail1 vss npn13G2 Nx=1
+xq1n_12 stage1_p base_n tail1 vss npn13G2 Nx=1
+xq1n_13 stage1_p base_n tail1 vss npn13G2 Nx=1
+xq1n_14 stage1_p base_n tail1 vss npn13G2 Nx=1
+xq1n_15 stage1_p base_n tail1 vss npn13G2 Nx=1
+xq1n_16 stage1_p base_n tail1 vss npn13G2 Nx=1
+xtail1 tail1 vbn vss vss sg13_hv_nmos w=2u l=1u ng=1 m=30 ad=0.6p as=0.6p pd=4.6u ps=4.6u ; 1.5 mA, low load keeps 6.4 GHz gain at the slow corner
+xload1_p vcc stage1_p vss rppd w=2u l=1.4u ; about 200 ohm, 0.3 V swing
+xload1_n vcc stage1_n vss rppd w=2u l=1.4u ; matches xload1_p
+
+* stage 2
+xq2p_1 stage2_n stage1_p tail2 vss npn13G2 Nx=1 ; unit device, gain of stage 1 relaxes matching
+xq2p_2 stage2_n stage1_p tail2 vss npn13G2 Nx=1
+xq2p_3 stage2_n stage1_p tail2 vss npn13G2 Nx=1
+xq2p_4 stage2_n stage1_p tail2 vss npn13G2 Nx=1
+xq2p_5 stage2_n stage1_p tail2 vss npn13G2 Nx=1
+xq2p_6 stage2_n stage1_p tail2 vss npn13G2 Nx=1
+xq2p_7 stage2_n stage1_p tail2 vss npn13G2 Nx=1
+xq2p_8 stage2_n stage1_p tail2 vss npn13G2 Nx=1
+xq2n_1 stage2_p stage1_n tail2 vss npn13G2 Nx=1 ; unit device
+xq2n_2 stage2_p stage1_n tail2 vss npn13G2 Nx=1
+xq2n_3 stage2_p stage1_n tail2 vss npn13G2 Nx=1
+xq2n_4 stage2_p stage1_n tail2 vss npn13G2 Nx=1
+xq2n_5 stage2_p stage1_n tail2 vss npn13G2 Nx=1
+xq2n_6 stage2_p stage1_n tail2 vss npn13G2 Nx=1
+xq2n_7 stage2_p stage1_n tail2 vss npn13G2 Nx=1
+xq2n_8 stage2_p stage1_n tail2 vss npn13G2 Nx=1
+xtail2 tail2 vbn vss vss sg13_hv_nmos w=2u l=1u ng=1 m=15 ad=0.6p as=0.6p pd=4.6u ps=4.6u ; 0.75 mA
+xload2_p vcc stage2_p vss rppd w=2u l=3u ; about 400 ohm, 0.3 V swing
+xload2_n vcc stage2_n vss rppd w=2u l=3u ; matches xload2_p
+
+* output followers
+xqfollow_p_1 vcc stage2_p outp vss npn13G2 Nx=1 ; two units, light load on stage 2
+xqfollow_p_2 vcc stage2_p outp vss npn13G2 Nx=1
+xqfollow_n_1 vcc stage2_n outn vss npn13G2 Nx=1 ; matches qfollow_p
+xqfollow_n_2 vcc stage2_n outn vss npn13G2 Nx=1
+xtail_follow_p outp vbn vss vss sg13_hv_nmos w=2u l=1u ng=1 m=15 ad=0.6p as=0.6p pd=4.6u ps=4.6u ; 0.75 mA slews 60 fF by 0.3 V in 25 ps
+xtail_follow_n outn vbn vss vss sg13_hv_nmos w=2u l=1u ng=1 m=15 ad=0.6p as=0.6p pd=4.6u ps=4.6u ; matches xtail_follow_p
+.ends fwd_buffer

@@ -1,0 +1,20 @@
+* Ring with banks and tuning
+.subckt ring vcc vdd vss vtune b0 b1 b2 b3 b4 vbn ip in qp qn
+
+* stages, crossed at the return
+xstage_i vcc vss ip in qp qn vbn vtn ring_stage
+xstage_q vcc vss qp qn in ip vbn vtn ring_stage
+
+* banks
+xbank_i vss qp qn b0 b1 b2 b3 b4 cap_bank
+xbank_q vss in ip b0 b1 b2 b3 b4 cap_bank
+
+* tuning
+xtune vcc vdd vss vtune vbn vtn tune_vi
+
+* wire estimate, equal on I and Q
+xwire_ip ip vss cparasitic c=10f
+xwire_in in vss cparasitic c=10f
+xwire_qp qp vss cparasitic c=10f
+xwire_qn qn vss cparasitic c=10f
+.ends ring

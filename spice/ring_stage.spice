@@ -1,0 +1,80 @@
+* Ring stage
+.subckt ring_stage vcc vss inp inn outp outn vbn vtn
+
+* loads
+xload_p vcc outp vss rppd w=4u l=1.6u ; about 110 ohm, 0.3 V swing at typical
+xload_n vcc outn vss rppd w=4u l=1.6u ; matches xload_p
+
+* input pair
+xpair_p_1 outn inp pair_tail vss npn13G2 Nx=1 ; unit device, 16 a side cut the area mismatch by 4
+xpair_p_2 outn inp pair_tail vss npn13G2 Nx=1
+xpair_p_3 outn inp pair_tail vss npn13G2 Nx=1
+xpair_p_4 outn inp pair_tail vss npn13G2 Nx=1
+xpair_p_5 outn inp pair_tail vss npn13G2 Nx=1
+xpair_p_6 outn inp pair_tail vss npn13G2 Nx=1
+xpair_p_7 outn inp pair_tail vss npn13G2 Nx=1
+xpair_p_8 outn inp pair_tail vss npn13G2 Nx=1
+xpair_p_9 outn inp pair_tail vss npn13G2 Nx=1
+xpair_p_10 outn inp pair_tail vss npn13G2 Nx=1
+xpair_p_11 outn inp pair_tail vss npn13G2 Nx=1
+xpair_p_12 outn inp pair_tail vss npn13G2 Nx=1
+xpair_p_13 outn inp pair_tail vss npn13G2 Nx=1
+xpair_p_14 outn inp pair_tail vss npn13G2 Nx=1
+xpair_p_15 outn inp pair_tail vss npn13G2 Nx=1
+xpair_p_16 outn inp pair_tail vss npn13G2 Nx=1
+xpair_n_1 outp inn pair_tail vss npn13G2 Nx=1 ; unit device
+xpair_n_2 outp inn pair_tail vss npn13G2 Nx=1
+xpair_n_3 outp inn pair_tail vss npn13G2 Nx=1
+xpair_n_4 outp inn pair_tail vss npn13G2 Nx=1
+xpair_n_5 outp inn pair_tail vss npn13G2 Nx=1
+xpair_n_6 outp inn pair_tail vss npn13G2 Nx=1
+xpair_n_7 outp inn pair_tail vss npn13G2 Nx=1
+xpair_n_8 outp inn pair_tail vss npn13G2 Nx=1
+xpair_n_9 outp inn pair_tail vss npn13G2 Nx=1
+xpair_n_10 outp inn pair_tail vss npn13G2 Nx=1
+xpair_n_11 outp inn pair_tail vss npn13G2 Nx=1
+xpair_n_12 outp inn pair_tail vss npn13G2 Nx=1
+xpair_n_13 outp inn pair_tail vss npn13G2 Nx=1
+xpair_n_14 outp inn pair_tail vss npn13G2 Nx=1
+xpair_n_15 outp inn pair_tail vss npn13G2 Nx=1
+xpair_n_16 outp inn pair_tail vss npn13G2 Nx=1
+
+* latch
+xlatch_p_1 outn outp latch_tail vss npn13G2 Nx=1 ; unit device, 16 a side like the pair
+xlatch_p_2 outn outp latch_tail vss npn13G2 Nx=1
+xlatch_p_3 outn outp latch_tail vss npn13G2 Nx=1
+xlatch_p_4 outn outp latch_tail vss npn13G2 Nx=1
+xlatch_p_5 outn outp latch_tail vss npn13G2 Nx=1
+xlatch_p_6 outn outp latch_tail vss npn13G2 Nx=1
+xlatch_p_7 outn outp latch_tail vss npn13G2 Nx=1
+xlatch_p_8 outn outp latch_tail vss npn13G2 Nx=1
+xlatch_p_9 outn outp latch_tail vss npn13G2 Nx=1
+xlatch_p_10 outn outp latch_tail vss npn13G2 Nx=1
+xlatch_p_11 outn outp latch_tail vss npn13G2 Nx=1
+xlatch_p_12 outn outp latch_tail vss npn13G2 Nx=1
+xlatch_p_13 outn outp latch_tail vss npn13G2 Nx=1
+xlatch_p_14 outn outp latch_tail vss npn13G2 Nx=1
+xlatch_p_15 outn outp latch_tail vss npn13G2 Nx=1
+xlatch_p_16 outn outp latch_tail vss npn13G2 Nx=1
+xlatch_n_1 outp outn latch_tail vss npn13G2 Nx=1 ; unit device
+xlatch_n_2 outp outn latch_tail vss npn13G2 Nx=1
+xlatch_n_3 outp outn latch_tail vss npn13G2 Nx=1
+xlatch_n_4 outp outn latch_tail vss npn13G2 Nx=1
+xlatch_n_5 outp outn latch_tail vss npn13G2 Nx=1
+xlatch_n_6 outp outn latch_tail vss npn13G2 Nx=1
+xlatch_n_7 outp outn latch_tail vss npn13G2 Nx=1
+xlatch_n_8 outp outn latch_tail vss npn13G2 Nx=1
+xlatch_n_9 outp outn latch_tail vss npn13G2 Nx=1
+xlatch_n_10 outp outn latch_tail vss npn13G2 Nx=1
+xlatch_n_11 outp outn latch_tail vss npn13G2 Nx=1
+xlatch_n_12 outp outn latch_tail vss npn13G2 Nx=1
+xlatch_n_13 outp outn latch_tail vss npn13G2 Nx=1
+xlatch_n_14 outp outn latch_tail vss npn13G2 Nx=1
+xlatch_n_15 outp outn latch_tail vss npn13G2 Nx=1
+xlatch_n_16 outp outn latch_tail vss npn13G2 Nx=1
+
+* tails
+xtail_pair pair_tail vbn vss vss sg13_hv_nmos w=2u l=1u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u m=44 ; 2.2 mA, sets band 0 above 3.2 GHz at slow
+xtail_latch latch_tail vbn vss vss sg13_hv_nmos w=2u l=1u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u m=40 ; 2 mA, the fixed latch share
+xtail_tune pair_tail vtn vss vss sg13_hv_nmos w=2u l=1u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u m=18 ; sets the ring gain per volt
+.ends ring_stage

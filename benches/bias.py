@@ -11,6 +11,7 @@ from lib import ngspice, waves  # noqa: E402
 
 ENABLE_NS = 100
 STOP_NS = 1500
+SETTLED_HOLD = 50e-9
 SETTLE_SHARE = 0.01
 UNIT_TAILS = 400
 
@@ -60,9 +61,11 @@ def settle(time, vbn, start):
     final = vbn[-1]
     outside = numpy.nonzero(numpy.abs(vbn - final) > SETTLE_SHARE * abs(final))[0]
     if len(outside) == 0:
-        return 0.0
+        return None
+
+    # A vbn that only settles in the last stretch of the record is taken as not settled
     last = outside[-1]
-    if last >= len(time) - 2 or time[last + 1] < start:
+    if last >= len(time) - 2 or time[last + 1] < start or time[-1] - time[last + 1] < SETTLED_HOLD:
         return None
     return time[last + 1] - start
 

@@ -17,7 +17,7 @@ RATIO_CODE = 2
 MODULUS = 32
 PHASE_ERROR = 300e-12
 SETTLE_CYCLES = 100
-HOLD_VTUNE = 0.6
+HOLD_RELEASE = 1e-9
 FIRST_EDGE_STOP = 16e-9
 TRANSISTOR_CYCLES = 10
 TRANSISTOR_LEAD = 100e-12
@@ -30,17 +30,15 @@ FILTER_R1 = 10e3
 CROSSOVER_HZ = 5e6
 
 
-def deck(header, netlist, corner, vtune, band, pump_code, ref_delay, stop, reference_on=True, maxstep=5e-12):
+def deck(header, netlist, band, pump_code, ref_delay, stop, reference_on=True, starts_high=True, maxstep=5e-12):
     """Whole transistor deck of the chip with its bench loads."""
     bits = {f"b{bit}": (band >> bit) & 1 for bit in range(5)}
     bits |= {"m0": RATIO_CODE & 1, "m1": RATIO_CODE >> 1 & 1}
     bits |= {f"c{bit}": (pump_code >> bit) & 1 for bit in range(3)}
     levels = "\n".join(f"v{name} {name}_src 0 {{vdd*{level}}}\nr{name} {name}_src {name} 1k" for name, level in bits.items())
-    period = 1 / REFERENCE_HZ
+    reference = f"vref ref_src 0 {{vdd*{int(starts_high)}}}"
     if reference_on:
-        reference = f"vref ref_src 0 pulse(0 {{vdd}} {ref_delay:.6e} 100p 100p {period / 2 - 100e-12:.6e} {period:.6e})"
-    else:
-        reference = "vref ref_src 0 0"
+        reference = "vref ref_src 0 " + reference_pulse(ref_delay, starts_high)
     return f"""* Gurix closed loop
 .include {header}
 .include {netlist}
@@ -60,7 +58,7 @@ rref ref_src ref_in 50
 * static controls
 ven en_src 0 {{vdd}}
 ren en_src en 1k
-vhold hold 0 0
+vhold hold 0 pwl(0 {{vdd}} {HOLD_RELEASE:.3e} {{vdd}} {HOLD_RELEASE + 100e-12:.3e} 0)
 {levels}
 
 xchip vcc vdd 0 ref_in en hold b0 b1 b2 b3 b4 m0 m1 c0 c1 c2 fwd_p fwd_n ser_ip ser_in ser_qp ser_qn div_out gurix
@@ -71,7 +69,6 @@ xserial_i vcc 0 ser_ip ser_in serial_input
 xserial_q vcc 0 ser_qp ser_qn serial_input
 xcounter vdd 0 div_out logic_input
 
-.ic v(xchip.vtune)={vtune:.4f} v(xchip.xfilter.zero)={vtune:.4f}
 {SHUNT}
 .control
 set wr_singlescale
@@ -83,8 +80,23 @@ wrdata loop.txt v(xchip.ref_buf) v(div_out) v(xchip.vtune) v(xchip.ip) v(xchip.i
 """
 
 
+def reference_pulse(first_rise, starts_high):
+    """Reference from the 50 ohm source with 100 ps edges, first rising at first_rise.
+
+    The detector is idle at DC only while its inputs sit at one level, so the
+    reference starts at the level that div_out holds at DC.
+    """
+    period = 1 / REFERENCE_HZ
+    width = period / 2 - 100e-12
+    if starts_high:
+        return f"pulse({{vdd}} 0 {first_rise - period / 2:.6e} 100p 100p {width:.6e} {period:.6e})"
+    return f"pulse(0 {{vdd}} {first_rise:.6e} 100p 100p {width:.6e} {period:.6e})"
+
+
 def pump_code(ring_gain_hz_per_v):
     """Pump code that puts the crossover at CROSSOVER_HZ with R1: Icp = 2 pi fc N / (R1 Kvco)."""
+    if not ring_gain_hz_per_v > 0:
+        raise waves.MeasurementError(f"ring gain {ring_gain_hz_per_v:.3g} Hz/V is not positive")
     current = 2 * math.pi * CROSSOVER_HZ * MODULUS / (FILTER_R1 * ring_gain_hz_per_v)
     return min(7, max(0, round(current / 50e-6 - 1))), current
 
@@ -113,14 +125,16 @@ def choose_operating_point(files, folder):
     slope = (measured[(band, 0.7)] - measured[(band, 0.5)]) / 0.2
     if slope <= 0:
         raise waves.MeasurementError(f"band {band}: ring gain {slope:.3g} Hz/V is not positive")
-    vtune = min(0.9, max(0.3, 0.6 + (target - at(band)) / slope))
+    vtune = 0.6 + (target - at(band)) / slope
+    if not 0.3 <= vtune <= 0.9:
+        raise waves.MeasurementError(f"band {band} needs vtune {vtune:.3f} V, outside 0.3 to 0.9 V")
     return band, vtune, slope
 
 
 def phase_errors(reference, divided):
     """Time from each reference edge to the nearest div_out edge (positive: div_out late)."""
-    if len(divided) == 0:
-        raise waves.MeasurementError("no div_out edge")
+    if len(divided) == 0 or len(reference) == 0:
+        raise waves.MeasurementError("no div_out edge" if len(divided) == 0 else "no reference edge")
     nearest = numpy.searchsorted(divided, reference)
     errors = []
     for edge, index in zip(reference, nearest):
@@ -129,11 +143,10 @@ def phase_errors(reference, divided):
     return numpy.array(errors)
 
 
-def settling_deck(header, netlist, vtune, lock_vtune, slope, code, edge, stop):
+def settling_deck(header, netlist, lock_vtune, slope, code, edge, stop):
     """Transistor bias, reference buffer, detector, pump and filter around a ring and divider fitted at this corner."""
     bits = {f"c{bit}": (code >> bit) & 1 for bit in range(3)}
     levels = "\n".join(f"v{name} {name}_src 0 {{vdd*{level}}}\nr{name} {name}_src {name} 1k" for name, level in bits.items())
-    period = 1 / REFERENCE_HZ
     return f"""* Gurix settling run, behavioural ring and dividers
 .include {header}
 .include {netlist}
@@ -145,25 +158,24 @@ vvdd vdd 0 {{vdd}}
 
 * bias, reference and detector on transistors
 xbias vcc vdd 0 vdd vbn icp_ref bias
-vref ref_src 0 pulse(0 {{vdd}} {edge - 50e-12:.6e} 100p 100p {period / 2 - 100e-12:.6e} {period:.6e})
+vref ref_src 0 {reference_pulse(edge - 50e-12, True)}
 rref ref_src ref_in 50
 xref vdd 0 ref_in ref_buf ref_buffer
 xpfd vdd 0 ref_buf div_out up upb dn dnb pfd
 {levels}
 xpump vdd 0 up upb dn dnb c0 c1 c2 icp_ref vtune charge_pump
-vhold hold 0 0
+vhold hold 0 pwl(0 {{vdd}} {HOLD_RELEASE:.3e} {{vdd}} {HOLD_RELEASE + 100e-12:.3e} 0)
 xfilter vdd 0 vtune hold loop_filter
 
 * ring and dividers fitted at this corner
 * Only the excess phase of div_out is integrated, in reference cycles, so the
 * state stays small and the step control keeps its precision.
-bexcess 0 excess i={{1n*{slope / MODULUS:.6e}*(v(vtune)-{lock_vtune:.6f})}}
+bexcess 0 excess i={{1n*{slope / MODULUS:.6e}*(v(vtune)-{lock_vtune:.6f})*u(time-{HOLD_RELEASE:.3e})}}
 cexcess excess 0 1n
-bdivider div_src 0 v={{vdd/2*(1+tanh(40*sin(2*pi*({REFERENCE_HZ:.6e}*(time-{edge:.6e})+v(excess)))))}}
+bdivider div_src 0 v={{vdd/2*(1+tanh(40*sin(2*pi*({REFERENCE_HZ:.6e}*(time-{edge + PHASE_ERROR:.6e})+v(excess)))))}}
 rdivider div_src div_out 200
 xcounter vdd 0 div_out logic_input
 
-.ic v(vtune)={vtune:.4f} v(xfilter.zero)={vtune:.4f} v(excess)={-PHASE_ERROR * REFERENCE_HZ:.6f}
 {SHUNT}
 .control
 set wr_singlescale
@@ -191,11 +203,12 @@ def main():
     print(f"crossover_mhz = {current_crossover(slope, code) / 1e6:.3f}")
     buffer_delay = reference_delay(header, netlist, folder)
 
-    # Settle from vtune at the hold level and a 300 ps phase error
-    edge = 5e-9
+    # Settle from vtune released at the hold level and a 300 ps phase error
+    # Both detector inputs sit high at DC, where the detector is idle.
+    edge = 7e-9
     stop = edge + SETTLE_CYCLES / REFERENCE_HZ
     print(f"loop: settling run, {SETTLE_CYCLES} reference cycles, behavioural ring and dividers", flush=True)
-    ngspice.run(settling_deck(header, netlist, HOLD_VTUNE, lock_vtune, slope, code, edge + buffer_delay, stop),
+    ngspice.run(settling_deck(header, netlist, lock_vtune, slope, code, edge + buffer_delay, stop),
                 folder, "settle", minutes=30)
     table = waves.read_table(folder / "settle.txt")
     reference = waves.crossings(table["time"], table["v(ref_buf)"], vdd / 2)
@@ -207,17 +220,26 @@ def main():
     print(f"lock_error_ps = {1e12 * numpy.max(numpy.abs(errors[-10:])):.3f}")
     print(f"settle_vtune_v = {settled_vtune:.4f}")
 
-    # Start the transistor chip in lock, the reference 100 ps ahead
+    # Find the first div_out edge of the transistor chip, the reference held at div_out's DC level
     print("loop: transistor run, finding the first div_out edge", flush=True)
-    ngspice.run(deck(header, netlist, corner, settled_vtune, band, code, 0, FIRST_EDGE_STOP, reference_on=False), folder, "start", minutes=20)
-    table = waves.read_table(folder / "loop.txt")
+    starts_high = True
+    for attempt in range(2):
+        ngspice.run(deck(header, netlist, band, code, 0, FIRST_EDGE_STOP, reference_on=False, starts_high=starts_high),
+                    folder, "start", minutes=20)
+        table = waves.read_table(folder / "loop.txt")
+        if (table["v(div_out)"][0] > vdd / 2) == starts_high:
+            break
+        starts_high = not starts_high
+    else:
+        raise waves.MeasurementError("div_out changes its DC level with the reference level")
     first = waves.crossings(table["time"], table["v(div_out)"], vdd / 2)
+    first = first[first > 1 / REFERENCE_HZ - 4e-9]
     if len(first) == 0:
-        raise waves.MeasurementError(f"div_out never rose in the first {FIRST_EDGE_STOP * 1e9:.0f} ns")
+        raise waves.MeasurementError(f"div_out never rose between 6 and {FIRST_EDGE_STOP * 1e9:.0f} ns")
     ref_delay = first[0] - TRANSISTOR_LEAD - buffer_delay - 50e-12
     stop = ref_delay + (TRANSISTOR_CYCLES + 0.5) / REFERENCE_HZ
     print(f"loop: first div_out edge {first[0] * 1e9:.3f} ns; transistor run of {TRANSISTOR_CYCLES} cycles", flush=True)
-    ngspice.run(deck(header, netlist, corner, settled_vtune, band, code, ref_delay, stop), folder, "transistors", minutes=55)
+    ngspice.run(deck(header, netlist, band, code, ref_delay, stop, starts_high=starts_high), folder, "transistors", minutes=55)
     table = waves.read_table(folder / "loop.txt")
     transistor_figures(table, corner, ref_delay)
 
@@ -250,6 +272,8 @@ def transistor_figures(table, corner, ref_delay):
 
 def current_crossover(slope, code):
     """Crossover from the measured ring gain and the pump current, taking the filter as R1 at fc."""
+    if not slope > 0:
+        raise waves.MeasurementError(f"ring gain {slope:.3g} Hz/V is not positive")
     return 50e-6 * (1 + code) * FILTER_R1 * slope / (2 * math.pi * MODULUS)
 
 

@@ -1,6 +1,5 @@
 # Pump bench
 
-import cmath
 import math
 import sys
 from pathlib import Path
@@ -10,6 +9,7 @@ import numpy
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from benches import ring  # noqa: E402
 from benches.lib import ngspice, waves  # noqa: E402
 
 REFERENCE_HZ = 100e6
@@ -25,11 +25,8 @@ FILTER_C1 = 16e-12
 FILTER_C2 = 0.64e-12
 
 RING_HZ = 3.2e9
-FIRST_BANDS = (0, 16)
+FIRST_BANDS = (0, 31)
 GAIN_VTUNE = (0.55, 0.65)
-RING_START = 1.5e-9
-RING_STOP = 5e-9
-RING_STEP = 4e-12
 FALLBACK_GAIN = 1.15e9
 WORKERS = 2
 
@@ -161,6 +158,7 @@ def pulse_width(time, signal, level, start):
 
 
 def lock_figures(table, vdd):
+    """Ripple, drift, detector pulses and supply currents over the measured cycles."""
     time = table["time"]
     start = 1e-9 + SETTLE_CYCLES / REFERENCE_HZ
     stop = start + MEASURE_CYCLES / REFERENCE_HZ
@@ -186,90 +184,23 @@ def lock_figures(table, vdd):
     }
 
 
-def ring_deck(header, netlist, band, vtune, table):
-    """Ring with the loads it sees in the chip, one band and vtune."""
-    bits = "\n".join(f"vb{bit} b{bit} 0 {{vdd*{(band >> bit) & 1}}}" for bit in range(5))
-    return f"""* Ring gain
-.include {header}
-.include {netlist}
-.include {ROOT}/spice/ring.spice
-
-vvcc vcc 0 {{vcc}}
-vvdd vdd 0 {{vdd}}
-ven en_src 0 {{vdd}}
-ren en_src en 1k
-vtune vtune 0 {vtune:.4f}
-{bits}
-
-* start-up kick
-ikick 0 ip pulse(0 200u 20p 10p 10p 60p 1)
-
-xbias vcc vdd 0 en vbn icp_ref bias
-rpump vdd icp_ref 10k
-xring vcc vdd 0 vtune b0 b1 b2 b3 b4 vbn ip in qp qn ring
-xdoubler vcc 0 ip in qp qn vbn dbl_p dbl_n doubler
-xquad_i vcc 0 ip in vbn ser_ip ser_in quad_buffer
-xquad_q vcc 0 qp qn vbn ser_qp ser_qn quad_buffer
-xdivide_i vcc 0 ip in vbn half_p half_n cml_div2
-xdivide_q vcc 0 qp qn vbn dummy_p dummy_n cml_div2
-
-* next stages
-* The forwarded-clock buffer is outside this bench, so its coupled input is
-* replaced by a capacitor of the same size.
-xfwd_p dbl_p 0 cap_cmim w=6u l=6u
-xfwd_n dbl_n 0 cap_cmim w=6u l=6u
-xser_ip ser_ip 0 cap_cmim w=5u l=5u
-xser_in ser_in 0 cap_cmim w=5u l=5u
-xser_qp ser_qp 0 cap_cmim w=5u l=5u
-xser_qn ser_qn 0 cap_cmim w=5u l=5u
-xhalf_p half_p 0 cap_cmim w=5u l=5u
-xhalf_n half_n 0 cap_cmim w=5u l=5u
-xdummy_p dummy_p 0 cap_cmim w=5u l=5u
-xdummy_n dummy_n 0 cap_cmim w=5u l=5u
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-save v(ip) v(in)
-tran {RING_STEP:.3e} {RING_STOP:.3e} 0 {RING_STEP:.3e}
-wrdata {table} v(ip) v(in)
-.endc
-.end
-"""
-
-
-def ring_frequencies(files, points):
-    """Ring frequency at each (band, vtune)."""
-    header, netlist, folder = files
-    jobs = []
-    for band, vtune in points:
-        name = f"ring_b{band}_v{round(vtune * 1000)}"
-        jobs.append((name, ring_deck(header, netlist, band, vtune, f"{name}.txt")))
-    ngspice.run_many(jobs, folder, workers=WORKERS)
-    found = []
-    for name, _ in jobs:
-        table = waves.read_table(Path(folder) / f"{name}.txt")
-        time, signal = table["time"], table["v(ip)"] - table["v(in)"]
-        cycles = len(waves.crossings(time[time >= RING_START], signal[time >= RING_START])) - 1
-        if cycles < 4:
-            raise waves.MeasurementError(f"{name}: {cycles} ring cycles after {RING_START:.3g} s, 4 needed")
-        found.append(waves.frequency(time, signal, RING_START, cycles=cycles))
-    return found
-
-
 def ring_gain(files):
     """Forwarded-clock gain in Hz/V at the band that puts 3.2 GHz nearest mid vtune."""
+    header, netlist, folder = files
     low, high = FIRST_BANDS
-    fast, slow = ring_frequencies(files, [(low, LOCK_VTUNE), (high, LOCK_VTUNE)])
+    ends = ring.run_points((header, netlist), folder, [(low, LOCK_VTUNE), (high, LOCK_VTUNE)], workers=WORKERS)
+    fast, slow = ends[(low, LOCK_VTUNE)], ends[(high, LOCK_VTUNE)]
     print(f"ring at {LOCK_VTUNE} V: band {low} {fast / 1e9:.4f} GHz, band {high} {slow / 1e9:.4f} GHz", flush=True)
     if not fast > slow:
         raise waves.MeasurementError("ring frequency does not fall with band code")
 
     # interpolate the band from 1/f, which is close to linear in the bank code
     slope = (1 / slow - 1 / fast) / (high - low)
-    band = min(31, max(0, round(low + (1 / RING_HZ - 1 / fast) / slope)))
-    below, above = ring_frequencies(files, [(band, vtune) for vtune in GAIN_VTUNE])
+    band = min(high, max(low, round(low + (1 / RING_HZ - 1 / fast) / slope)))
+    expected = ring.between((fast, slow), band, range(low, high + 1))
+    points = [(band, vtune, (1.1 * expected, 0.9 * expected)) for vtune in GAIN_VTUNE]
+    found = ring.run_points((header, netlist), folder, points, prefix="gain", workers=WORKERS)
+    below, above = (found[(band, vtune)] for vtune in GAIN_VTUNE)
     gain = (above - below) / (GAIN_VTUNE[1] - GAIN_VTUNE[0])
     print(f"ring at band {band}: {below / 1e9:.4f} GHz at {GAIN_VTUNE[0]} V, {above / 1e9:.4f} GHz at {GAIN_VTUNE[1]} V",
           flush=True)
@@ -308,7 +239,7 @@ def bench():
           f"ripple {found['ripple_pp'] * 1e3:.3f} mV peak to peak", flush=True)
 
     # forwarded-clock gain from the ring
-    if (ROOT / "spice" / "ring.spice").is_file():
+    if ring.LEVEL.is_file():
         band, gain, ring_hz = ring_gain(files)
         print(f"forwarded-clock gain {gain / 1e9:.4f} GHz/V at band {band}, ring {ring_hz / 1e9:.4f} GHz", flush=True)
     else:
@@ -336,6 +267,9 @@ def bench():
     print(f"reset_pulse_dn_ps = {found['dn_pulse'] * 1e12:.1f}")
     print(f"ripple_mv = {found['amplitude'] * 1e3:.4f}")
     print(f"ripple_pp_mv = {found['ripple_pp'] * 1e3:.3f}")
+
+    # net charge a cycle from the drift, with the nominal filter capacitance
+    print(f"net_charge_fc = {found['drift'] * (FILTER_C1 + FILTER_C2) / REFERENCE_HZ * 1e15:.3f}")
     print(f"spur_dbc = {waves.fm_sideband_dbc(found['amplitude'], gain, REFERENCE_HZ):.2f}")
     print(f"spur_estimate_dbc = {waves.fm_sideband_dbc(estimate, gain, REFERENCE_HZ):.2f}")
     print(f"i_pump_ua = {found['i_pump'] * 1e6:.1f}")

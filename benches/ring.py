@@ -103,7 +103,11 @@ def ring_frequency(folder, name):
     periods = numpy.diff(last)
     if numpy.ptp(periods) > 0.02 * periods.mean():
         raise waves.MeasurementError(f"{name}: periods still move by {100 * numpy.ptp(periods) / periods.mean():.1f}%")
-    swing = numpy.ptp(difference[time >= last[0]]) / 2
+    if time[-1] - last[-1] > 1.5 * periods.mean():
+        raise waves.MeasurementError(f"{name}: no edge in the last {1e12 * (time[-1] - last[-1]):.0f} ps, the ring stopped")
+
+    # Take the smallest swing of the measured cycles, so a dying ring is not counted
+    swing = min(numpy.ptp(difference[(time >= first) & (time <= second)]) for first, second in zip(last[:-1], last[1:])) / 2
     if swing < MIN_SWING:
         raise waves.MeasurementError(f"{name}: differential swing {swing:.3f} V is below {MIN_SWING} V")
     return CYCLES / (last[-1] - last[0])
@@ -166,6 +170,8 @@ def choose_band(table, target_hz, vtune=0.6, window=WINDOW):
         _, low, high = row
         return low + (high - low) * (vtune - window[0]) / (window[1] - window[0])
 
+    if not all(numpy.isfinite(value) for _, low, high in table for value in (low, high)):
+        raise waves.MeasurementError("the band table holds a frequency that is not finite")
     return min(table, key=lambda row: abs(at(row) - target_hz))[0]
 
 
@@ -207,7 +213,10 @@ def read_csv(path):
         rows = list(csv.reader(handle))
     if len(rows) < 2 or rows[0][0] != "code":
         raise waves.MeasurementError(f"{path} is not a band table")
-    return [(int(code), float(low), float(high)) for code, low, high in rows[1:]]
+    table = [(int(code), float(low), float(high)) for code, low, high in rows[1:]]
+    if not all(numpy.isfinite(value) for _, low, high in table for value in (low, high)):
+        raise waves.MeasurementError(f"{path} holds a frequency that is not finite")
+    return table
 
 
 def main():

@@ -47,3 +47,28 @@ The plan was reviewed before design by reviewers who had only the requirement an
      - medium
      - The estimate is stated on the forwarded clock at the final gain, and the pump matches within 3 %.
      - pump bench (reference_spur) prints the simulated spur beside the hand estimate.
+   * - S1
+     - In lock the Gray-coded div_out count can change just as the reference domain samples it, so the running edge difference moves by one now and then and lock is never declared.
+     - high
+     - The first synchroniser stage is clocked on the falling edge of ref_in, half a reference period from the locked div_out edge, and the half-cycle path to the second stage is constrained.
+     - The logic is not built yet (pending, lock_sampling).
+   * - S2
+     - Alternation and duty are bound to the extracted ring and doubler, but the plan judged them on the schematic, so unequal wiring on I0 and I180 could pass every row and fail only after layout.
+     - high
+     - The ring and doubler get a klayout.db layout, DRC, LVS and a configuration of kind analog that holds alternation and duty on the extracted netlist, which the loop then uses.
+     - The layout is not built yet (pending, layout). Until then the rows are printed as schematic figures.
+   * - S3
+     - With vtune driven to a rail during acquisition the latch of the two-stage ring could lose the current it needs, the ring stops, no div_out edge resets the detector and vtune stays at the rail.
+     - high
+     - The latch has a fixed tail of 2 mA that tuning never takes away, and tuning adds pair current on top.
+     - ring bench, ring_stall row: bands 0 and 31 with vtune at 0 V and at vdd at every corner.
+   * - S4
+     - A band chosen at one temperature has about 2.5 % of tuning left for drift, so a part that locks cold and warms up can run out of range and lose lock.
+     - medium
+     - A drift budget for a held band over temperature and supply, with the fine range or a compensated ring sized to meet it.
+     - Not budgeted or measured yet (pending, drift_budget).
+   * - S5
+     - With vtune pinned at a rail and the ring 0.3 % slow, the edge difference slips once in 333 cycles, so lock is declared between slips and is high about 80 % of the time.
+     - high
+     - Lock also requires every div_out edge within about 1 ns of its ref_in edge, and misses clear lock and restart the count.
+     - The logic is not built yet (pending, lock_phase_window).

@@ -3,7 +3,7 @@
 
 * outp side
 xcap_p0 outp plate_p0 cap_cmim w=3.0u l=3.0u m=1 ; 13.5 fF unit, sized from the slow and fast corners
-xswitch_p0 plate_p0 b0 vss vss sg13_lv_nmos w=1.3u l=0.13u ng=1 ad=0.39p as=0.39p pd=3.2u ps=3.2u ; about 800 ohm at slow, a fifth of the unit reactance at 3.2 GHz
+xswitch_p0 plate_p0 b0 vss vss sg13_lv_nmos w=1.3u l=0.13u ng=1 ad=0.39p as=0.39p pd=3.2u ps=3.2u ; about 750 ohm at slow, a fifth of the unit reactance at 3.2 GHz
 xbleed_p0 plate_p0 vss vss rppd w=0.5u l=20u ; 10 kohm holds an open plate at 0 V
 xplate_p0 plate_p0 vss cparasitic c=0.27f ; bottom plate estimate, 2% of the cap
 xcap_p1 outp plate_p1 cap_cmim w=3.0u l=3.0u m=2

@@ -2,12 +2,13 @@
 .subckt cml2cmos vdd vss inp inn out
 
 * input coupling
-xcp gp inp cap_cmim w=8u l=8u ; 96 fF, keeps 0.8 of the CML swing
-xcn gn inn cap_cmim w=8u l=8u ; 96 fF, keeps 0.8 of the CML swing
+xcp gp inp cap_cmim w=8u l=8u ; 96 fF, passes nearly all of the CML swing
+xcn gn inn cap_cmim w=8u l=8u ; 96 fF, passes nearly all of the CML swing
 xcbp gp vss cparasitic c=3f ; wire estimate
 xcbn gn vss cparasitic c=3f ; wire estimate
 
 * self-biased input inverters
+* The inn side copies the inp side so the last divider sees equal loads, although only inp drives out.
 xrp ap gp vss rppd w=0.5u l=96u ; 50 kohm, corner well below 550 MHz after Miller
 xrn an gn vss rppd w=0.5u l=96u ; 50 kohm, corner well below 550 MHz after Miller
 xn1p ap gp vss vss sg13_lv_nmos w=1u l=0.2u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u ; longer than minimum for gain, limits crowbar current
@@ -16,8 +17,8 @@ xn1n an gn vss vss sg13_lv_nmos w=1u l=0.2u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
 xp1n an gn vdd vdd sg13_lv_pmos w=2u l=0.2u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u ; twin of the used side
 
 * gain stage
-xn2p bp ap vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
-xp2p bp ap vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
+xn2p bp ap vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u ; minimum length, fast edges
+xp2p bp ap vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u ; twice the NMOS, equal edges
 xn2n bn an vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u ; equal load on the unused side
 xp2n bn an vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u ; equal load on the unused side
 

@@ -10,12 +10,13 @@ xmd bn bn vss vss sg13_hv_nmos w=3u l=0.45u ng=1 ad=0.9p as=0.9p pd=6.6u ps=6.6u
 * clock coupling
 * Bias the tail gates just above threshold, so each tail is off for half a cycle. Gates held
 * at vbn itself leave the off tail with a third of its current and the latch does not hold.
-xcp gp clkp cap_cmim w=8u l=8u ; 96 fF, about four times the two tail gates
-xcn gn clkn cap_cmim w=8u l=8u ; 96 fF, about four times the two tail gates
+* The tails are sg13_hv because their drains rise to about 1.45 V while the bias is off.
+xcp gp clkp cap_cmim w=8u l=8u ; 96 fF, three times the two tail gates
+xcn gn clkn cap_cmim w=8u l=8u ; 96 fF, three times the two tail gates
 xcbp gp vss cparasitic c=3f ; wire estimate
 xcbn gn vss cparasitic c=3f ; wire estimate
-xrp bn gp vss rppd w=0.5u l=38u ; 20 kohm, corner 70 MHz
-xrn bn gn vss rppd w=0.5u l=38u ; 20 kohm, corner 70 MHz
+xrp bn gp vss rppd w=0.5u l=38u ; 20 kohm, corner 60 MHz
+xrn bn gn vss rppd w=0.5u l=38u ; 20 kohm, corner 60 MHz
 
 * master latch, tracks while clkp is high
 xrm1 vcc mp vss rppd w=1u l=6u ; 1.6 kohm, 0.3 V swing at typical
@@ -24,8 +25,8 @@ xqm1 mn outn em_track vss npn13G2 Nx=1 ; smallest device, least load
 xqm2 mp outp em_track vss npn13G2 Nx=1 ; smallest device, least load
 xqm3 mn mp em_hold vss npn13G2 Nx=1 ; smallest device, least load
 xqm4 mp mn em_hold vss npn13G2 Nx=1 ; smallest device, least load
-xmm1 em_track gp vss vss sg13_hv_nmos w=8u l=0.45u ng=1 ad=2.4p as=2.4p pd=16.6u ps=16.6u ; 0.3 mA peak, 14 fF gate
-xmm2 em_hold gn vss vss sg13_hv_nmos w=8u l=0.45u ng=1 ad=2.4p as=2.4p pd=16.6u ps=16.6u ; 0.3 mA peak, 14 fF gate
+xmm1 em_track gp vss vss sg13_hv_nmos w=8u l=0.45u ng=1 ad=2.4p as=2.4p pd=16.6u ps=16.6u ; 0.25 mA peak, 14 fF gate
+xmm2 em_hold gn vss vss sg13_hv_nmos w=8u l=0.45u ng=1 ad=2.4p as=2.4p pd=16.6u ps=16.6u ; 0.25 mA peak, 14 fF gate
 
 * slave latch, tracks while clkn is high
 xrs1 vcc outp vss rppd w=1u l=6u ; 1.6 kohm, 0.3 V swing at typical
@@ -34,8 +35,8 @@ xqs1 outn mp es_track vss npn13G2 Nx=1 ; smallest device, least load
 xqs2 outp mn es_track vss npn13G2 Nx=1 ; smallest device, least load
 xqs3 outn outp es_hold vss npn13G2 Nx=1 ; smallest device, least load
 xqs4 outp outn es_hold vss npn13G2 Nx=1 ; smallest device, least load
-xms1 es_track gn vss vss sg13_hv_nmos w=8u l=0.45u ng=1 ad=2.4p as=2.4p pd=16.6u ps=16.6u ; 0.3 mA peak, 14 fF gate
-xms2 es_hold gp vss vss sg13_hv_nmos w=8u l=0.45u ng=1 ad=2.4p as=2.4p pd=16.6u ps=16.6u ; 0.3 mA peak, 14 fF gate
+xms1 es_track gn vss vss sg13_hv_nmos w=8u l=0.45u ng=1 ad=2.4p as=2.4p pd=16.6u ps=16.6u ; 0.25 mA peak, 14 fF gate
+xms2 es_hold gp vss vss sg13_hv_nmos w=8u l=0.45u ng=1 ad=2.4p as=2.4p pd=16.6u ps=16.6u ; 0.25 mA peak, 14 fF gate
 
 * latch wiring
 xcw1 mp vss cparasitic c=4f ; wire estimate

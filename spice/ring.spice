@@ -12,9 +12,9 @@ xbank_q vss in ip b0 b1 b2 b3 b4 cap_bank
 * tuning
 xtune vcc vdd vss vtune vbn vtn tune_vi
 
-* wire estimate, equal on I and Q
-xwire_ip ip vss cparasitic c=10f
-xwire_in in vss cparasitic c=10f
-xwire_qp qp vss cparasitic c=10f
-xwire_qn qn vss cparasitic c=10f
+* phase wires, equal on I and Q
+xwire_ip ip vss cparasitic c=10f ; wire estimate
+xwire_in in vss cparasitic c=10f ; wire estimate
+xwire_qp qp vss cparasitic c=10f ; wire estimate
+xwire_qn qn vss cparasitic c=10f ; wire estimate
 .ends ring

@@ -112,7 +112,7 @@ def band_overlap(bands, low, high):
         raise MeasurementError("two bands at least are needed")
     worst = None
     for faster, slower in zip(bands[:-1], bands[1:]):
-        if min(faster) > max(faster) or min(slower) <= 0:
+        if faster[0] > faster[1] or slower[0] > slower[1] or slower[0] <= 0 or not all(map(math.isfinite, faster + slower)):
             raise MeasurementError(f"band {faster} or {slower} is not a range")
         if slower[1] >= low and faster[0] <= high:
             share = 100 * (slower[1] - faster[0]) / faster[0]

@@ -1,0 +1,91 @@
+Design notes
+============
+
+Each note records a design failure met while the blocks were built, its cause and the fix. Figures come from schematic runs at the corner named.
+
+Bias
+----
+
+Saturated PTAT device
+  The cascode that switched the 8-unit PTAT device had its gate at vdd, so with about 1.0 V of hv gate-source voltage the collector sat at 0.21 V. A level shifter now drives a series switch gated at vcc.
+
+PTAT device overstressed with the bias off
+  Without that switch the PMOS diode node floated to 1.56 to 1.86 V from -40 to 125 C, above the 1.6 V collector-emitter limit. The isolating hv switch (xisolate) holds it.
+
+VBE/R loop at the rail
+  An hv follower stacked on a VBE needed 1.79 V of gate drive at typical. The VBE/R share is now subtracted in a current mirror with no stack.
+
+Mirror short of current at the slow corner
+  A w=4u l=2u mirror unit gave 50.3 uA where 53.2 uA was due at 125 C. The unit is now w=4u l=1u (52.1 uA).
+
+icp_ref spread
+  With two units in each half of the ratio pair, icp_ref spread from 41 to 58 uA under mismatch. Sixteen units each bring it to 49 to 52.7 uA.
+
+Slow start-up
+  A 0.23 uA start-up pull-up gave 158 ns of vbn settling. A w=1u l=2u pull-up of about 2 uA gives 106 ns.
+
+Unit tail in triode at 0.25 V
+  The shared unit tail (sg13_hv_nmos w=2u l=1u, 50 uA) needs 1.30 V of gate at typical and 1.51 V at slow, and at 0.25 V of drain it carries only 33 to 40 uA. Every block sized its tails from the same unit at its own operating point, so the blocks work, but the tails lose 20 to 35% at the minimum headroom and vbn sits only 0.2 V below vcc at the slow corner. A wider unit (w=8u) is the fix, and it changes every block's tail count.
+
+Bias-off operating point with the TSPC divider
+  The bias-off bench did not converge with the whole divider level at -40 C, because the TSPC nodes float with the bias off. The bench holds the three cml_div2 stages only, since the CMOS stages sit on vdd behind AC coupling.
+
+Ring
+----
+
+Weak latch
+  With a 0.5 mA latch (loop gain of about 1) the ring ran at 14 to 18 GHz with 25 mV of swing. The latch tail is 2 mA.
+
+Ring stalled at low tuning current
+  With 1.0 mA in the pair and 2.25 mA in the latch the ring latched up at zero tuning current, because its frequency goes with the pair current less a critical current. The pair keeps a fixed 2.2 mA, and tuning adds pair current on top of it.
+
+Level shift and cascode clamped the tuning current
+  An hv PMOS follower saturated near vcc (its gate-source voltage is about 1.1 V) and clamped the tuning current above 0.5 V of vtune, and an hv cascode with its gate on vdd pushed the converter into triode above 0.75 V at the slow corner, where the gain fell to 10 %/V. The lv converter NMOS is now driven straight from vtune with no cascode.
+
+Converter drain overstressed with vtune at 0 V
+  Without the cascode the idle lv drain reached 1.46 V at vcc = 1.89 V. An idle rhigh path of about 5 uA keeps it at 1.22 V or less.
+
+Ring gain over corners and temperature
+  With rppd degeneration alone the gain was 10.4, 16.6 and 26 %/V at slow, typical and fast, because the tails are PTAT and the tuning current was flat. Most of the degeneration is now rhigh (about -2300 ppm/K), so the fall from 25 to 125 C is 8 % instead of 25 %. The rest comes from the converter's 1/gm and the ring itself.
+
+Stand-in loads too light
+  With the real doubler, buffers and divider as loads, band 0 at typical fell from 4.1 to 2.7 GHz. The pair tail went from 30 to 44 units.
+
+Bank unit
+  The unit capacitor went from 5.4 fF to 13.5 fF. At 5.4 fF band 31 stayed at 3.39 GHz at the fast corner, because band 0 spreads by 1.57 across corners, and 11.3 fF still left 2.52 GHz at the fast, 125 C, 1.71 V crossing.
+
+Start-up kick and the operating point
+  An initial condition and a kick current both present at t = 0 made the operating point fail at the slow corner, with a NaN thermal node in the bias. The kick current in the ring bench starts at zero and pulses after 10 ps.
+
+Tuning current with the bias off
+  tune_vi is referenced to its own resistors and not to vbn, so with en low each stage's tuning tail still carries about 0.2 mA. Nothing is overstressed, but the ring is not fully off. A vtn pull-down driven from the enable is the fix and is not built yet.
+
+Doubler and buffers
+-------------------
+
+Load of the doubler pairs
+  Regenerative (cross-coupled) and dynamic (clocked hv PMOS) loads were compared at 6.4 GHz with ideal quadrature drive at typical. The regenerative load gave 0.29 V differential at the doubler output against 0.20 V, and 1.72 ps of alternation against 2.17 ps for a 3 mV pair offset, so it was chosen.
+
+Emitter followers between CML stages
+  Two VBEs (about 1.9 V) do not fit 1.71 V at -40 C. Stage 2 of fwd_buffer is driven straight from stage 1, and followers stand only at the output.
+
+Ring loading by the output blocks
+  The 16-unit doubler pairs cost about 24% of ring frequency at the slow corner, and they cannot shrink without losing mismatch averaging. quad_buffer went from 8 to 4 units a side (+6.6% ring frequency).
+
+Gain of the first forwarded-clock buffer
+  The first fwd_buffer had a gain of about 1.5 at 6.4 GHz, so its own mismatch added up to 2.7% duty error at the slow corner. Resized stages and a larger coupling capacitor bring the worst duty to 52.0%.
+
+Bias of the fwd_buffer input
+  A 5 kohm bias with 216 fF held the start-up offset for 4 ns, which read as 53.7% duty. The bias is 2 kohm, and the bench measures later in the run.
+
+Alternation under mismatch
+  With the ring in the chain, four typical mismatch samples gave 3.0 to 8.2 ps of alternation. The ring's differential duty error of 0.3 to 1.2% is the main term, because the doubler turns it into period alternation of about twice the duty error times the ring period. The ring must hold its differential duty error under about 0.3% under mismatch. The row stays open.
+
+Loop bench
+----------
+
+Singular operating point of the whole chip
+  The dynamic nodes of the TSPC divider and detector, together with vtune, which the tri-state pump leaves floating at DC, made the operating point of the whole chip fail after gmin and source stepping. The loop decks set ``.options rshunt=1e12``, a 1 pA/V shunt on every node that is far below the devices' own leakage.
+
+Transient step limit
+  ngspice limits the step to the print step when no maximum is given, so a 1 ps print step gave 40,000 points in 40 ns of the settling run. The decks give the maximum step explicitly (20 ps for the settling run, 5 ps for the transistor run).

@@ -1,0 +1,273 @@
+# Doubler bench tests
+
+import argparse
+import math
+
+import numpy
+import pytest
+
+from benches import doubler
+from benches.lib import ngspice, waves
+from synthetic import figures, write_table
+
+CORNER = {"name": "typ", "vdd": 1.2, "vcc": 1.8, "temp": 25.0, "seed": ""}
+
+
+def search_run(folder, name, frequency, stop=doubler.SEARCH_STOP, offset=0.2):
+    time = numpy.arange(0, stop, doubler.SEARCH_STEP)
+    difference = 0.3 * numpy.sin(2 * math.pi * (frequency * time - offset))
+    write_table(folder / f"{name}.txt", {"time": time, "v(ip)": 1.4 + difference / 2, "v(in)": 1.4 - difference / 2})
+
+
+def test_search_ring_frequency(tmp_path):
+    search_run(tmp_path, "fast", 3.2e9)
+    assert doubler.ring_frequency(tmp_path, "fast") == pytest.approx(3.2e9, rel=1e-5)
+    search_run(tmp_path, "slow", 2.35e9, offset=0.7)
+    assert doubler.ring_frequency(tmp_path, "slow") == pytest.approx(2.35e9, rel=1e-5)
+
+
+def test_search_ring_frequency_ignores_start_up(tmp_path):
+    time = numpy.arange(0, doubler.SEARCH_STOP, doubler.SEARCH_STEP)
+    phase = numpy.where(time < doubler.SEARCH_START, 1.5e9 * time, 1.5e9 * doubler.SEARCH_START
+                        + 3.0e9 * (time - doubler.SEARCH_START))
+    difference = 0.3 * numpy.sin(2 * math.pi * (phase - 0.2))
+    write_table(tmp_path / "start.txt", {"time": time, "v(ip)": 1.4 + difference / 2, "v(in)": 1.4 - difference / 2})
+    assert doubler.ring_frequency(tmp_path, "start") == pytest.approx(3.0e9, rel=1e-4)
+
+
+def test_search_ring_frequency_of_a_dead_or_missing_ring_fails(tmp_path):
+    search_run(tmp_path, "short", 3.2e9, stop=doubler.SEARCH_START + 3.5 / 3.2e9)
+    with pytest.raises(waves.MeasurementError):
+        doubler.ring_frequency(tmp_path, "short")
+    time = numpy.arange(0, doubler.SEARCH_STOP, doubler.SEARCH_STEP)
+    write_table(tmp_path / "dead.txt", {"time": time, "v(ip)": 1.4 + 0 * time, "v(in)": 1.3 + 0 * time})
+    with pytest.raises(waves.MeasurementError):
+        doubler.ring_frequency(tmp_path, "dead")
+    with pytest.raises(waves.MeasurementError):
+        doubler.ring_frequency(tmp_path, "absent")
+
+
+def chain_table(periods=(155.25e-12, 157.25e-12), high_share=0.47, small_cycle=45, tails=None, stop=9.5e-9):
+    """Final-run table: forwarded clock from alternating periods, one smaller cycle, ring at 3.2 GHz."""
+    rises = [0.1e-9]
+    while rises[-1] < stop:
+        rises.append(rises[-1] + periods[len(rises) % 2])
+    rises = numpy.array(rises)
+    edge = 10e-12
+    falls = rises[:-1] + high_share * numpy.diff(rises)
+    extra = numpy.concatenate([rises, rises + edge / 2, rises - edge / 2, falls, falls + edge / 2, falls - edge / 2])
+    time = numpy.union1d(numpy.arange(0, stop + 0.5e-12, 1e-12), extra[extra <= stop])
+
+    # Build a unit clock and scale each cycle, changing scale only at the rising crossings
+    points = numpy.sort(numpy.concatenate([rises - edge / 2, rises + edge / 2, falls - edge / 2, falls + edge / 2]))
+    levels = numpy.tile([-1.0, 1.0, 1.0, -1.0], len(points) // 4 + 1)[:len(points)]
+    unit = numpy.interp(time, points, levels)
+    cycle = numpy.searchsorted(rises, time, side="right") - 1
+    envelope = numpy.where(cycle == small_cycle, 0.3, 0.4)
+    envelope[cycle == 3] = 0.1
+    output = envelope * unit
+
+    ring_wave = 0.5 * numpy.sin(2 * math.pi * 3.2e9 * time)
+    table = {"time": time, "v(ip)": 1.4 + ring_wave / 2, "v(in)": 1.4 - ring_wave / 2,
+             "v(fwd_p)": 1.5 + output / 2, "v(fwd_n)": 1.5 - output / 2}
+    for node in doubler.TAILS:
+        if node not in ("fwd_p", "fwd_n"):
+            table[f"v({node})"] = numpy.full_like(time, 0.5)
+    for node, (level, at) in (tails or {}).items():
+        table[f"v({node})"] = numpy.where(numpy.abs(time - at) < 20e-12, level, 0.5)
+    for block, current in zip(doubler.BLOCKS, (-4e-3, -0.2e-3, -3e-3, -6e-3, -5e-3, -4.8e-3)):
+        table[f"i(vvcc_{block})"] = numpy.where(time < 2e-9, 10 * current, current)
+    return table
+
+
+def test_chain_figures():
+    tails = {"xfwd.tail1": (0.31, 7e-9), "xquad_i.tail": (0.33, 8e-9), "dbl_p": (0.1, 2e-9)}
+    found, lowest = doubler.figures(chain_table(tails=tails), 1.8, 3.2e9)
+    assert found["fout_ghz"] == pytest.approx(6.4, rel=1e-6)
+    assert found["alternation_ps"] == pytest.approx(2.0, abs=1e-3)
+    assert found["duty_pct"] == pytest.approx(47.0, abs=1e-3)
+    assert found["fwd_swing_min_v"] == pytest.approx(0.6, abs=1e-6)
+    assert found["tail_min_v"] == pytest.approx(0.31)
+    assert lowest == "xfwd.tail1"
+    assert found["ring_swing_v"] == pytest.approx(0.5, rel=1e-3)
+    assert found["i_ring_ma"] == pytest.approx(4.0)
+    assert found["i_fwd_ma"] == pytest.approx(6.0)
+    assert found["power_chain_mw"] == pytest.approx(23.0 * 1.8, rel=1e-9)
+
+
+def test_chain_lowest_tail_in_the_other_order():
+    tails = {"xfwd.tail1": (0.33, 7e-9), "xquad_i.tail": (0.31, 8e-9)}
+    found, lowest = doubler.figures(chain_table(tails=tails), 1.8, 3.2e9)
+    assert found["tail_min_v"] == pytest.approx(0.31)
+    assert lowest == "xquad_i.tail"
+
+
+def test_chain_alternation_in_the_other_order():
+    found, _ = doubler.figures(chain_table(periods=(157.25e-12, 155.25e-12), high_share=0.53), 1.8, 3.2e9)
+    assert found["alternation_ps"] == pytest.approx(2.0, abs=1e-3)
+    assert found["duty_pct"] == pytest.approx(53.0, abs=1e-3)
+    assert found["fout_ghz"] == pytest.approx(6.4, rel=1e-6)
+
+
+def test_chain_without_a_forwarded_clock_fails():
+    table = chain_table()
+    table["v(fwd_n)"] = table["v(fwd_p)"] + 0.1
+    with pytest.raises(waves.MeasurementError):
+        doubler.figures(table, 1.8, 3.2e9)
+    table = chain_table()
+    del table["i(vvcc_quad)"]
+    with pytest.raises(KeyError):
+        doubler.figures(table, 1.8, 3.2e9)
+
+
+def ring_model(slope=0.2):
+    def frequency(band, vtune):
+        base = 1 / (1 / 3.6e9 + band * (1 / 2.4e9 - 1 / 3.6e9) / 31)
+        return base * (1 + slope * (vtune - 0.6))
+    return frequency
+
+
+def fake_measure(monkeypatch, frequency, single=None):
+    """Measure the ring from a model; single, when given, replaces the model for one-point runs."""
+    def measure_ring(files, points):
+        if single is not None and len(points) == 1:
+            return [single(*points[0])]
+        return [frequency(band, vtune) for band, vtune in points]
+    monkeypatch.setattr(doubler, "measure_ring", measure_ring)
+
+
+@pytest.mark.parametrize("target, band", [(3.2e9, 8), (2.5e9, 27), (4.0e9, 0), (2.0e9, 31)])
+def test_choose_band(monkeypatch, target, band):
+    fake_measure(monkeypatch, ring_model())
+    assert doubler.choose_band(("header", "netlist", "folder"), target) == band
+
+
+def test_choose_band_of_a_ring_that_does_not_slow_fails(monkeypatch):
+    model = ring_model()
+    fake_measure(monkeypatch, lambda band, vtune: model(31 - band, vtune))
+    with pytest.raises(waves.MeasurementError):
+        doubler.choose_band(("header", "netlist", "folder"), 3.2e9)
+
+
+def test_choose_vtune_in_band(monkeypatch):
+    model = ring_model()
+    fake_measure(monkeypatch, model)
+    band, vtune, gain = doubler.choose_vtune(("header", "netlist", "folder"), 8, 3.2e9)
+    assert band == 8
+    assert model(8, vtune) == pytest.approx(3.2e9, rel=1e-9)
+    assert gain == pytest.approx(0.2 * model(8, 0.6), rel=1e-9)
+
+
+def test_choose_vtune_moves_to_a_faster_band(monkeypatch):
+    model = ring_model()
+    fake_measure(monkeypatch, model)
+    band, vtune, _ = doubler.choose_vtune(("header", "netlist", "folder"), 17, 3.2e9)
+    assert band == 16
+    assert model(16, vtune) == pytest.approx(3.2e9, rel=1e-9)
+
+
+def test_choose_vtune_moves_to_a_slower_band(monkeypatch):
+    model = ring_model()
+    fake_measure(monkeypatch, model)
+    band, vtune, _ = doubler.choose_vtune(("header", "netlist", "folder"), 0, 3.1e9)
+    assert band == 2
+    assert model(2, vtune) == pytest.approx(3.1e9, rel=1e-9)
+
+
+def test_choose_vtune_failures(monkeypatch):
+    files = ("header", "netlist", "folder")
+    fake_measure(monkeypatch, ring_model())
+    with pytest.raises(waves.MeasurementError):
+        doubler.choose_vtune(files, 0, 4.5e9)
+    fake_measure(monkeypatch, ring_model(slope=-0.2))
+    with pytest.raises(waves.MeasurementError):
+        doubler.choose_vtune(files, 8, 3.2e9)
+    fake_measure(monkeypatch, ring_model(), single=lambda band, vtune: 1.02 * 3.2e9)
+    with pytest.raises(waves.MeasurementError):
+        doubler.choose_vtune(files, 8, 3.2e9)
+
+
+class Folder:
+    """Run folder stand-in, which the bench only creates."""
+
+    def mkdir(self, parents=False, exist_ok=False):
+        pass
+
+
+def run_bench(monkeypatch, capsys, fout_at):
+    """Run bench() with the search stubbed and fout_at(vtune) as the forwarded clock of the final run."""
+    runs = []
+    monkeypatch.setattr(ngspice, "signoff_files", lambda: (None, None, Folder()))
+    monkeypatch.setattr(ngspice, "corner", lambda: CORNER)
+    monkeypatch.setattr(doubler, "choose_band", lambda files, target: 8)
+    monkeypatch.setattr(doubler, "choose_vtune", lambda files, band, target: (8, 0.6, 0.8e9))
+
+    def final_run(files, band, vtune):
+        runs.append(vtune)
+        return vtune
+    monkeypatch.setattr(doubler, "final_run", final_run)
+    monkeypatch.setattr(doubler, "figures", lambda table, vcc, target: ({"fout_ghz": fout_at(table) / 1e9}, "dbl_p"))
+    doubler.bench(6.4)
+    return runs, figures(capsys.readouterr().out)
+
+
+def test_bench_corrects_vtune_toward_the_target(monkeypatch, capsys):
+    runs, found = run_bench(monkeypatch, capsys, lambda vtune: 2 * (3.264e9 + 0.8e9 * (vtune - 0.6)))
+    assert runs == pytest.approx([0.6, 0.52])
+    assert found["vtune_v"] == pytest.approx(0.52, abs=1e-4)
+    assert found["fout_ghz"] == pytest.approx(6.4, abs=1e-4)
+    assert found["band"] == 8
+
+
+def test_bench_after_two_misses_fails(monkeypatch, capsys):
+    with pytest.raises(waves.MeasurementError):
+        run_bench(monkeypatch, capsys, lambda vtune: 6.6e9)
+
+
+def offset_log(pairs):
+    """Log of the offset run: current differences 2 mV either side of balance, for offsets in volts."""
+    gain = 0.02
+    lines = []
+    for index, offset in enumerate(pairs):
+        lines.append(f"up{index} = {gain * (0.002 - offset):.6e}")
+        lines.append(f"down{index} = {gain * (-0.002 - offset):.6e}")
+    return "\n".join(lines) + "\n"
+
+
+def test_offsets_from_the_log(monkeypatch, tmp_path):
+    logs = {1: offset_log([1.5e-3, -0.5e-3]), 2: offset_log([0.2e-3, -2.1e-3])}
+    monkeypatch.setattr(ngspice, "run", lambda deck, folder, name, minutes=20: logs[int(name.split("_s")[-1])])
+    found = doubler.offsets(tmp_path, tmp_path / "header.spice", 16, [1, 2], 2)
+    assert found == pytest.approx([1.5e-3, -0.5e-3, 0.2e-3, -2.1e-3], abs=1e-9)
+
+
+def test_offsets_with_a_missing_pair_fail(monkeypatch, tmp_path):
+    log = offset_log([1.5e-3]).replace("down0", "dn0")
+    monkeypatch.setattr(ngspice, "run", lambda deck, folder, name, minutes=20: log)
+    with pytest.raises(ngspice.SimulationError):
+        doubler.offsets(tmp_path, tmp_path / "header.spice", 1, [1], 1)
+
+
+@pytest.mark.parametrize("values", [[1e-3, -3e-3, 2e-3], [2e-3, -3e-3, 1e-3], [3e-3, -2e-3, 1e-3]])
+def test_offset_check_figures(monkeypatch, tmp_path, capsys, values):
+    header = tmp_path / "typ_mm.spice"
+    header.write_text(".lib cornerMOSlv.lib mos_tt_mismatch\n")
+    monkeypatch.setattr(doubler, "offsets", lambda folder, path, units, seeds, pairs: numpy.array(values) / units)
+    arguments = argparse.Namespace(header=str(header), folder=str(tmp_path), seeds=[1], pairs=3)
+    doubler.offset_check(arguments)
+    found = figures(capsys.readouterr().out)
+    sigma = math.sqrt(sum((value - sum(values) / 3) ** 2 for value in values) / 2)
+    assert found["offset_sigma_1_mv"] == pytest.approx(sigma * 1e3, abs=1e-3)
+    assert found["offset_max_1_mv"] == pytest.approx(3.0, abs=1e-3)
+    assert found["offset_max_16_mv"] == pytest.approx(3.0 / 16, abs=1e-3)
+
+
+def test_offset_check_needs_mismatch_models(tmp_path):
+    header = tmp_path / "typ.spice"
+    header.write_text(".lib cornerMOSlv.lib mos_tt\n")
+    arguments = argparse.Namespace(header=str(header), folder=str(tmp_path), seeds=[1], pairs=3)
+    with pytest.raises(SystemExit):
+        doubler.offset_check(arguments)
+    arguments.header = str(tmp_path / "absent.spice")
+    with pytest.raises(SystemExit):
+        doubler.offset_check(arguments)

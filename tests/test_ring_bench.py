@@ -1,0 +1,260 @@
+# Ring bench tests
+
+import math
+
+import numpy
+import pytest
+
+from benches import ring
+from benches.lib import ngspice, waves
+from synthetic import figures, write_table
+
+
+def ring_run(folder, name, phase, stop, step, amplitude=0.4):
+    """Write a ring run whose v(ip) - v(in) is amplitude * sin(2 pi phase(t))."""
+    time = numpy.arange(0, stop, step)
+    difference = amplitude * numpy.sin(2 * math.pi * phase(time))
+    write_table(folder / f"{name}.txt", {"time": time, "v(ip)": 0.9 + difference / 2, "v(in)": 0.9 - difference / 2})
+    return time
+
+
+def steady(frequency, offset=0.0):
+    return lambda time: frequency * time + offset
+
+
+def test_ring_frequency_of_a_steady_ring(tmp_path):
+    step, stop = ring.timing(3.0e9, 2.8e9)
+    ring_run(tmp_path, "steady", steady(2.9e9), stop, step)
+    assert ring.ring_frequency(tmp_path, "steady") == pytest.approx(2.9e9, rel=1e-5)
+
+
+def test_ring_frequency_is_the_same_with_the_phases_swapped(tmp_path):
+    step, stop = ring.timing(3.3e9, 3.1e9)
+    ring_run(tmp_path, "swapped", steady(3.2e9, 0.3), stop, step, amplitude=-0.4)
+    assert ring.ring_frequency(tmp_path, "swapped") == pytest.approx(3.2e9, rel=1e-5)
+
+
+def test_ring_frequency_uses_the_last_cycles(tmp_path):
+    # Run at 2.6 GHz for 2 ns, then at 3.0 GHz to the end
+    change = 2e-9
+
+    def phase(time):
+        return numpy.where(time < change, 2.6e9 * time, 2.6e9 * change + 3.0e9 * (time - change))
+    ring_run(tmp_path, "chirp", phase, change + 14 / 3.0e9, 1e-12)
+    assert ring.ring_frequency(tmp_path, "chirp") == pytest.approx(3.0e9, rel=1e-5)
+
+
+def test_ring_frequency_rejects_a_drifting_ring(tmp_path):
+    # Sweep 2.8 to 3.0 GHz across the measured cycles
+    stop = ring.SETTLE + 12 / 2.8e9
+    rate = 0.2e9 / stop
+    ring_run(tmp_path, "drift", lambda time: 2.8e9 * time + rate * time ** 2 / 2, stop, 1e-12)
+    with pytest.raises(waves.MeasurementError):
+        ring.ring_frequency(tmp_path, "drift")
+
+
+def test_ring_frequency_swing_limit(tmp_path):
+    step, stop = ring.timing(3.0e9, 3.0e9)
+    ring_run(tmp_path, "large", steady(3.0e9, 0.1), stop, step, amplitude=0.12)
+    assert ring.ring_frequency(tmp_path, "large") == pytest.approx(3.0e9, rel=1e-5)
+    ring_run(tmp_path, "small", steady(3.0e9, 0.1), stop, step, amplitude=0.08)
+    with pytest.raises(waves.MeasurementError):
+        ring.ring_frequency(tmp_path, "small")
+
+
+def test_ring_frequency_needs_eleven_edges_after_settling(tmp_path):
+    ring_run(tmp_path, "short", steady(3.0e9, 0.1), ring.SETTLE + 9.5 / 3.0e9, 2e-12)
+    with pytest.raises(waves.MeasurementError):
+        ring.ring_frequency(tmp_path, "short")
+
+
+def test_ring_frequency_fits_the_run_length_at_the_slowest_frequency(tmp_path):
+    fastest, slowest = 3.4e9, 2.5e9
+    step, stop = ring.timing(fastest, slowest)
+    assert step == pytest.approx(1 / (50 * fastest))
+    for index, offset in enumerate((0.0, 0.25, 0.6, 0.95)):
+        ring_run(tmp_path, f"slowest_{index}", steady(slowest, offset), stop, step)
+        assert ring.ring_frequency(tmp_path, f"slowest_{index}") == pytest.approx(slowest, rel=1e-4)
+
+
+def test_ring_frequency_rejects_a_ring_that_latches(tmp_path):
+    # Oscillate at 3 GHz, then hold at the peak for the last 5 cycles
+    frequency = 3.0e9
+    latch = 16.25 / frequency
+    time = numpy.arange(0, 21.25 / frequency, 1e-12)
+    difference = numpy.where(time < latch, 0.4 * numpy.sin(2 * math.pi * frequency * time), 0.4)
+    write_table(tmp_path / "latched.txt", {"time": time, "v(ip)": 0.9 + difference / 2, "v(in)": 0.9 - difference / 2})
+    with pytest.raises(waves.MeasurementError):
+        ring.ring_frequency(tmp_path, "latched")
+
+
+def test_ring_frequency_rejects_a_dying_ring(tmp_path):
+    # Decay from 0.5 V with a 2 ns time constant, to below 0.05 V at the end
+    step, stop = ring.timing(3.0e9, 2.8e9)
+    time = numpy.arange(0, stop, step)
+    difference = 0.5 * numpy.exp(-time / 2e-9) * numpy.sin(2 * math.pi * 2.9e9 * time)
+    write_table(tmp_path / "dying.txt", {"time": time, "v(ip)": 0.9 + difference / 2, "v(in)": 0.9 - difference / 2})
+    with pytest.raises(waves.MeasurementError):
+        ring.ring_frequency(tmp_path, "dying")
+
+
+def test_ring_frequency_of_missing_or_garbled_runs(tmp_path):
+    with pytest.raises(waves.MeasurementError):
+        ring.ring_frequency(tmp_path, "absent")
+    (tmp_path / "garbled.txt").write_text("time v(ip) v(in)\n0 0.9 0.9\n1e-12 0.9 nan\n")
+    with pytest.raises(waves.MeasurementError):
+        ring.ring_frequency(tmp_path, "garbled")
+    step, stop = ring.timing(3.0e9, 3.0e9)
+    time = numpy.arange(0, stop, step)
+    write_table(tmp_path / "one_phase.txt", {"time": time, "v(ip)": 0.9 + 0.2 * numpy.sin(2 * math.pi * 3e9 * time)})
+    with pytest.raises((KeyError, waves.MeasurementError)):
+        ring.ring_frequency(tmp_path, "one_phase")
+
+
+def test_between_takes_the_period_as_linear_in_the_code():
+    ends = (3.6e9, 2.4e9)
+    assert ring.between(ends, 0, ring.CODES) == pytest.approx(3.6e9)
+    assert ring.between(ends, 31, ring.CODES) == pytest.approx(2.4e9)
+    assert ring.between(ends, 15.5, ring.CODES) == pytest.approx(2 / (1 / 3.6e9 + 1 / 2.4e9))
+
+
+def test_spread_matches_the_end_ranges():
+    assert ring.spread(0) == pytest.approx(ring.END_RANGE[0])
+    assert ring.spread(31) == pytest.approx(ring.END_RANGE[1])
+    fastest, slowest = ring.spread(16)
+    assert fastest > slowest
+
+
+def test_gain_in_hz_and_percent_per_volt():
+    hz_per_v, pct_per_v = ring.gain(2.7e9, 3.0e9)
+    assert hz_per_v == pytest.approx(0.5e9)
+    assert pct_per_v == pytest.approx(100 * 0.5e9 / 2.85e9)
+    hz_per_v, pct_per_v = ring.gain(3.0e9, 2.7e9)
+    assert hz_per_v == pytest.approx(-0.5e9)
+    assert pct_per_v == pytest.approx(-100 * 0.5e9 / 2.85e9)
+    assert ring.gain(2.7e9, 3.0e9, window=(0.4, 0.8))[0] == pytest.approx(0.75e9)
+
+
+def test_gain_of_an_empty_window_fails():
+    with pytest.raises(ZeroDivisionError):
+        ring.gain(2.7e9, 3.0e9, window=(0.6, 0.6))
+
+
+def test_choose_band_nearest_at_mid_window():
+    table = [(0, 3.0e9, 3.4e9), (1, 2.9e9, 3.3e9), (2, 2.8e9, 3.2e9)]
+    assert ring.choose_band(table, 3.12e9) == 1
+    assert ring.choose_band(table, 3.17e9) == 0
+    assert ring.choose_band(table[::-1], 3.12e9) == 1
+    assert ring.choose_band(table[::-1], 3.17e9) == 0
+
+
+def test_choose_band_reads_the_window_ends():
+    table = [(0, 3.0e9, 3.4e9), (1, 2.9e9, 3.3e9), (2, 2.8e9, 3.2e9)]
+    assert ring.choose_band(table, 2.93e9, vtune=0.3) == 1
+    assert ring.choose_band(table, 2.93e9, vtune=0.9) == 2
+    assert ring.choose_band(table[::-1], 2.93e9, vtune=0.9) == 2
+
+
+def test_choose_band_of_an_empty_table_fails():
+    with pytest.raises(waves.MeasurementError):
+        ring.choose_band([], 3.2e9)
+
+
+def test_choose_band_rejects_a_row_without_frequencies():
+    with pytest.raises(waves.MeasurementError):
+        ring.choose_band([(0, math.nan, math.nan), (1, 3.1e9, 3.3e9)], 3.2e9)
+
+
+def test_band_table_round_trip(tmp_path):
+    table = [(0, 3.41234567e9, 3.71234567e9), (7, 3.01e9, 3.3e9), (31, 2.312345e9, 2.512345e9)]
+    path = tmp_path / "bands.csv"
+    ring.write_csv(path, table)
+    assert path.read_text().split("\n")[0].strip() == "code,ring_hz_at_0.3v,ring_hz_at_0.9v"
+    back = ring.read_csv(path)
+    assert [code for code, _, _ in back] == [0, 7, 31]
+    for (_, low, high), (_, read_low, read_high) in zip(table, back):
+        assert read_low == pytest.approx(low, rel=1e-6)
+        assert read_high == pytest.approx(high, rel=1e-6)
+
+
+def test_read_csv_of_missing_or_garbled_tables(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        ring.read_csv(tmp_path / "absent.csv")
+    cases = {
+        "empty.csv": "",
+        "header_only.csv": "code,ring_hz_at_0.3v,ring_hz_at_0.9v\n",
+        "no_header.csv": "0,3.0e9,3.4e9\n1,2.9e9,3.3e9\n",
+        "short_row.csv": "code,ring_hz_at_0.3v,ring_hz_at_0.9v\n0,3.0e9\n",
+        "word.csv": "code,ring_hz_at_0.3v,ring_hz_at_0.9v\n0,3.0e9,fast\n",
+    }
+    for name, text in cases.items():
+        (tmp_path / name).write_text(text)
+        with pytest.raises(ValueError):
+            ring.read_csv(tmp_path / name)
+
+
+def test_read_csv_rejects_frequencies_that_are_not_finite(tmp_path):
+    path = tmp_path / "nan.csv"
+    path.write_text("code,ring_hz_at_0.3v,ring_hz_at_0.9v\n0,3.0e9,3.4e9\n1,nan,inf\n")
+    with pytest.raises(ValueError):
+        ring.read_csv(path)
+
+
+def band_rows(overlaps, spans=None):
+    """Ring band rows whose doubled bands overlap by 10 % of the faster band's low end, except the pairs given."""
+    spans = spans or {}
+    low = 8.0e9
+    doubled = []
+    for code in range(32):
+        doubled.append((low, low * spans.get(code, 1.15)))
+        low = low * (1 + overlaps.get(code, 10) / 100) / spans.get(code + 1, 1.15)
+    return [(code, low / 2, high / 2) for code, (low, high) in enumerate(doubled)]
+
+
+def run_main(monkeypatch, tmp_path, capsys, table, stalled=()):
+    header, netlist = tmp_path / "header.spice", tmp_path / "netlist.spice"
+    monkeypatch.setattr(ngspice, "signoff_files", lambda: (header, netlist, tmp_path))
+    monkeypatch.setattr(ngspice, "corner", lambda: {"name": "typ", "vdd": 1.2, "vcc": 1.8, "temp": 25.0, "seed": ""})
+    monkeypatch.setattr(ring, "band_table", lambda files, folder: table)
+    monkeypatch.setattr(ring, "stalls", lambda files, folder, rows: list(stalled))
+    ring.main()
+    return figures(capsys.readouterr().out)
+
+
+def test_overlap_is_the_worst_pair_inside_the_output_range(monkeypatch, tmp_path, capsys):
+    # Pairs 3 and 11 lie outside 4.8 to 6.4 GHz doubled, so only the 6 % pair counts
+    table = band_rows({3: 4, 7: 6, 10: 8, 11: 2, 30: -5})
+    found = run_main(monkeypatch, tmp_path, capsys, table)
+    assert found["overlap_min_pct"] == pytest.approx(6.0, abs=1e-3)
+    table = band_rows({3: 4, 7: 8, 10: 6, 11: 2, 30: -5})
+    found = run_main(monkeypatch, tmp_path, capsys, table)
+    assert found["overlap_min_pct"] == pytest.approx(6.0, abs=1e-3)
+
+
+def test_main_range_gain_and_stall_figures(monkeypatch, tmp_path, capsys):
+    table = band_rows({}, spans={31: 1.12})
+    found = run_main(monkeypatch, tmp_path, capsys, table, stalled=[(0, 0.0), (31, 1.2)])
+    assert found["fout_low_ghz"] == pytest.approx(2 * table[31][1] / 1e9, abs=1e-4)
+    assert found["fout_high_ghz"] == pytest.approx(2 * table[0][2] / 1e9, abs=1e-4)
+    assert found["kvco_band0_mhz_per_v"] == pytest.approx(0.15 * table[0][1] / 0.6 / 1e6, abs=0.01)
+    assert found["kvco_band31_mhz_per_v"] == pytest.approx(0.12 * table[31][1] / 0.6 / 1e6, abs=0.01)
+    assert found["gain_band0_pct_per_v"] == pytest.approx(100 * 0.15 / 0.6 / 1.075, abs=1e-3)
+    assert found["gain_band31_pct_per_v"] == pytest.approx(100 * 0.12 / 0.6 / 1.06, abs=1e-3)
+    assert found["gain_min_pct_per_v"] == pytest.approx(100 * 0.12 / 0.6 / 1.06, abs=1e-3)
+    assert found["stall_runs"] == 2
+    back = ring.read_csv(tmp_path / "ring_bands.csv")
+    assert [row[0] for row in back] == list(range(32))
+    assert back[31][2] == pytest.approx(table[31][2], rel=1e-6)
+
+
+def test_main_gain_minimum_in_the_other_order(monkeypatch, tmp_path, capsys):
+    table = band_rows({}, spans={0: 1.12})
+    found = run_main(monkeypatch, tmp_path, capsys, table)
+    assert found["gain_min_pct_per_v"] == pytest.approx(100 * 0.12 / 0.6 / 1.06, abs=1e-3)
+    assert found["gain_band31_pct_per_v"] == pytest.approx(100 * 0.15 / 0.6 / 1.075, abs=1e-3)
+
+
+def test_overlap_rejects_a_band_that_falls_with_vtune():
+    doubled = [(6.3e9, 5.8e9), (6.0e9, 5.5e9)]
+    with pytest.raises(waves.MeasurementError):
+        waves.band_overlap(doubled, *ring.OUTPUT_RANGE)

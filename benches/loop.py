@@ -32,6 +32,7 @@ CROSSOVER_HZ = 5e6
 
 def deck(header, netlist, band, pump_code, ref_delay, stop, reference_on=True, starts_high=True, maxstep=5e-12):
     """Whole transistor deck of the chip with its bench loads."""
+    hold_level = ngspice.corner()["vdd"] / 2
     bits = {f"b{bit}": (band >> bit) & 1 for bit in range(5)}
     bits |= {"m0": RATIO_CODE & 1, "m1": RATIO_CODE >> 1 & 1}
     bits |= {f"c{bit}": (pump_code >> bit) & 1 for bit in range(3)}
@@ -69,6 +70,8 @@ xserial_i vcc 0 ser_ip ser_in serial_input
 xserial_q vcc 0 ser_qp ser_qn serial_input
 xcounter vdd 0 div_out logic_input
 
+* The hold level, as a first guess for the operating point
+.ic v(xchip.vtune)={hold_level:.4f} v(xchip.xfilter.zero)={hold_level:.4f}
 {SHUNT}
 .control
 set wr_singlescale

@@ -60,6 +60,24 @@ Start-up kick and the operating point
 Tuning current with the bias off
   tune_vi is referenced to its own resistors and not to vbn, so with en low each stage's tuning tail still carries about 0.2 mA. Nothing is overstressed, but the ring is not fully off. A vtn pull-down driven from the enable is the fix and is not built yet.
 
+Divider
+-------
+
+Second stage divided wrongly
+  The clocked tail gates were first biased at vbn, where an hv overdrive of about 0.5 V against a 0.16 V gate swing left the off tail with a third of its current, so the latch could not hold. A local 8:3 diode now biases the gates just above threshold, so each tail is off for half a cycle.
+
+Gate bias taken from vbn
+  An rppd divider on vbn pulled it to 0.3 V, because vbn is a gate line fed by a 50 uA reference and takes no DC load. The divider has its own mirror from one unit tail.
+
+Soft saturation at the slow corner
+  With 2.4 kohm loads the outputs swung 0.56 to 0.70 V at the slow corner, which put about 0.65 V forward across base and collector at 125 C. The loads are 1.6 kohm (0.46 V at slow, 0.22 V at fast).
+
+Time step too small on switched HBTs
+  ngspice stopped with "Timestep too small" at the breakpoint where the ratio code changed. The bench runs one code a deck with m0 and m1 static, and retries once with a finer step.
+
+Lowest input frequency at the fast corner
+  The chain fails at the fast corner with a 1.0 GHz input, and a third stage failed with 0.55 GHz. The second stage never sees less than 1.1 GHz in the chip, so nothing was changed.
+
 Doubler and buffers
 -------------------
 
@@ -80,6 +98,33 @@ Bias of the fwd_buffer input
 
 Alternation under mismatch
   With the ring in the chain, four typical mismatch samples gave 3.0 to 8.2 ps of alternation. The ring's differential duty error of 0.3 to 1.2% is the main term, because the doubler turns it into period alternation of about twice the duty error times the ring period. The ring must hold its differential duty error under about 0.3% under mismatch. The row stays open.
+
+Detector, pump and filter
+-------------------------
+
+Plain mirrors in the pump
+  Channel-length modulation moved the pump current by 14 % over vtune = 0.3 to 0.9 V. A replica unit with both switches on and a low-current amplifier now sets the sink gate line so that the replica node sits at vtune, and up and dn match within 0.7 %.
+
+Replica amplifier at vtune = 0.9 V
+  The first amplifier shared its output with the input pair's source node and could not pull the sink gates low at 0.9 V, so the mismatch was -8 % at the slow corner. Both halves are now folded through mirrors into the output.
+
+Long reset pulse
+  The first detector's reset pulse was 580 ps, because the delay inverters were weak and loaded. The reset was rebuilt.
+
+Late up pulse
+  Up was 36 ps late, because the PMOS switches had twice the gate load of the NMOS switches. All four switches are 4u.
+
+Charge stored at the switches
+  Pass-gate outputs reached only 0.2 V inside the pulse, the PMOS source node rose by 0.2 V and stored about 20 fC, and the net charge was -10 fC a cycle. Every switch gate is now driven from a large inverter. Two other cures, gates that turned the dummy switches off late and skewed-edge drivers, did not reach the rail inside a 130 ps pulse and were dropped.
+
+Clamps on disabled pump groups
+  Clamps that tied the floating nodes of disabled groups to the dummy opened a path from the dummy to vtune, and the DC match read +33 % and -19 %. They were removed, because with full-swing drivers one switch of each pair is always on.
+
+Detector gain near lock
+  With a 130 ps pulse the detector gain within 20 ps of lock was 2.2 times Icp, because the reset gate's delay depended on which input came last and the output drivers had not settled before the pulse ended. A mirrored NOR and a 165 ps pulse bring it to 1.5 times Icp. The pulse is 165 ps at typical, 244 ps at slow and 124 ps at fast, longer than the 100 to 150 ps aimed at, and the loop model must use the measured detector gain.
+
+C2 of the filter
+  The vtune node measured 0.617 pF with an 18u capacitor, and 18.5u gives 0.644 pF with the pump, tune_vi and the wire estimate.
 
 Loop bench
 ----------

@@ -28,6 +28,8 @@ DECK = """\
 .include {header}
 .include {netlist}
 .include {level}
+.include {root}/spice/divider.spice
+.include {root}/benches/loads.spice
 .options method=trap
 
 * supplies and controls
@@ -43,26 +45,23 @@ xicp_diode icp_ref icp_ref vdd vdd sg13_lv_pmos w=16u l=0.5u ad=4.8p as=4.8p pd=
 * ring
 xring vcc vdd 0 vtune b0 b1 b2 b3 b4 vbn ip in qp qn ring
 
-* doubler, its output toward the forwarded-clock buffer
+* forwarded clock and its link driver, as in the chip
 xdoubler vcc 0 ip in qp qn vbn doubler_p doubler_n doubler
-xdoubler_load_p doubler_p 0 cparasitic c=60f
-xdoubler_load_n doubler_n 0 cparasitic c=60f
+xforward vcc 0 doubler_p doubler_n vbn forward_p forward_n fwd_buffer
+xlink vcc 0 forward_p forward_n link_input
 
-* serializer clock buffers
+* serializer clock buffers and their inputs
 xquad_i vcc 0 ip in vbn serial_ip serial_in quad_buffer
 xquad_q vcc 0 qp qn vbn serial_qp serial_qn quad_buffer
-xserial_ip serial_ip 0 cparasitic c=40f
-xserial_in serial_in 0 cparasitic c=40f
-xserial_qp serial_qp 0 cparasitic c=40f
-xserial_qn serial_qn 0 cparasitic c=40f
+xserial_i vcc 0 serial_ip serial_in serial_input
+xserial_q vcc 0 serial_qp serial_qn serial_input
 
-* first divider on I and its dummy on Q
-xdivider_i vcc 0 ip in vbn divided_p divided_n cml_div2
-xdivider_q vcc 0 qp qn vbn dummy_p dummy_n cml_div2
-xdivided_p divided_p 0 cparasitic c=20f
-xdivided_n divided_n 0 cparasitic c=20f
-xdummy_p dummy_p 0 cparasitic c=20f
-xdummy_n dummy_n 0 cparasitic c=20f
+* whole feedback divider at N = 32, div_out into the detector and the counter
+vm0 m0 0 0
+vm1 m1 0 {{vdd}}
+xdivider vcc vdd 0 ip in qp qn vbn m0 m1 div_out divider
+xdetector_input vdd 0 div_out logic_input
+xcounter_input vdd 0 div_out logic_input
 
 * kick the ring off its balanced point, then let go
 ikick vcc ip pwl(0 0 10p 200u 100p 200u 150p 0)
@@ -87,7 +86,7 @@ def deck(files, code, vtune, name, expected_hz):
     header, netlist = files
     bits = "\n".join(f"vb{bit} b{bit} 0 {'{vdd}' if code >> bit & 1 else 0}" for bit in range(5))
     step, stop = timing(*expected_hz)
-    return DECK.format(code=code, vtune=vtune, header=header, netlist=netlist, level=LEVEL, bits=bits,
+    return DECK.format(code=code, vtune=vtune, header=header, netlist=netlist, level=LEVEL, root=ROOT, bits=bits,
                        step=f"{step:.4g}", stop=f"{stop:.4g}", name=name)
 
 

@@ -148,6 +148,7 @@ def phase_errors(reference, divided):
 
 def settling_deck(header, netlist, lock_vtune, slope, code, edge, stop):
     """Transistor bias, reference buffer, detector, pump and filter around a ring and divider fitted at this corner."""
+    hold_level = ngspice.corner()["vdd"] / 2
     bits = {f"c{bit}": (code >> bit) & 1 for bit in range(3)}
     levels = "\n".join(f"v{name} {name}_src 0 {{vdd*{level}}}\nr{name} {name}_src {name} 1k" for name, level in bits.items())
     return f"""* Gurix settling run, behavioural ring and dividers
@@ -167,7 +168,7 @@ xref vdd 0 ref_in ref_buf ref_buffer
 xpfd vdd 0 ref_buf div_out up upb dn dnb pfd
 {levels}
 xpump vdd 0 up upb dn dnb c0 c1 c2 icp_ref vtune charge_pump
-vhold hold 0 pwl(0 {{vdd}} {HOLD_RELEASE:.3e} {{vdd}} {HOLD_RELEASE + 100e-12:.3e} 0)
+vhold hold 0 0
 xfilter vdd 0 vtune hold loop_filter
 
 * ring and dividers fitted at this corner
@@ -175,11 +176,13 @@ xfilter vdd 0 vtune hold loop_filter
 * state stays small and the step control keeps its precision.
 bexcess 0 excess i={{1n*{slope / MODULUS:.6e}*(v(vtune)-{lock_vtune:.6f})*u(time-{HOLD_RELEASE:.3e})}}
 cexcess excess 0 1n
+rexcess excess 0 1e12
 bdivider div_src 0 v={{vdd/2*(1+tanh(40*sin(2*pi*({REFERENCE_HZ:.6e}*(time-{edge + PHASE_ERROR:.6e})+v(excess)))))}}
 rdivider div_src div_out 200
 xcounter vdd 0 div_out logic_input
 
-{SHUNT}
+* Start as the band search leaves the filter, at its hold level
+.ic v(vtune)={hold_level:.4f} v(xfilter.zero)={hold_level:.4f}
 .control
 set wr_singlescale
 set wr_vecnames

@@ -28,7 +28,6 @@ DECK = """\
 .include {header}
 .include {netlist}
 .include {level}
-.include {root}/spice/divider.spice
 .include {root}/benches/loads.spice
 .options method=trap
 
@@ -56,12 +55,26 @@ xquad_q vcc 0 qp qn vbn serial_qp serial_qn quad_buffer
 xserial_i vcc 0 serial_ip serial_in serial_input
 xserial_q vcc 0 serial_qp serial_qn serial_input
 
-* whole feedback divider at N = 32, div_out into the detector and the counter
-vm0 m0 0 0
-vm1 m1 0 {{vdd}}
-xdivider vcc vdd 0 ip in qp qn vbn m0 m1 div_out divider
-xdetector_input vdd 0 div_out logic_input
-xcounter_input vdd 0 div_out logic_input
+* feedback divider as in the chip, up to the TSPC divider's clock input
+* The TSPC divider's dynamic nodes leave the operating point singular and do not
+* load the ring, so two gate loads stand in for its clock input.
+xwire_ip ip 0 cparasitic c=10f
+xwire_in in 0 cparasitic c=10f
+xwire_qp qp 0 cparasitic c=10f
+xwire_qn qn 0 cparasitic c=10f
+xdivider_i vcc 0 ip in vbn half_p half_n cml_div2
+xdivider_q vcc 0 qp qn vbn dummy_p dummy_n cml_div2
+xwire_dp dummy_p 0 cparasitic c=5f
+xwire_dn dummy_n 0 cparasitic c=5f
+xwire_hp half_p 0 cparasitic c=5f
+xwire_hn half_n 0 cparasitic c=5f
+xdivider_2 vcc 0 half_p half_n vbn quarter_p quarter_n cml_div2
+xwire_tp quarter_p 0 cparasitic c=5f
+xwire_tn quarter_n 0 cparasitic c=5f
+xconvert vdd 0 quarter_p quarter_n clock cml2cmos
+xwire_clock clock 0 cparasitic c=5f
+xclock_load_1 vdd 0 clock logic_input
+xclock_load_2 vdd 0 clock logic_input
 
 * kick the ring off its balanced point, then let go
 ikick vcc ip pwl(0 0 10p 200u 100p 200u 150p 0)

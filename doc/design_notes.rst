@@ -132,5 +132,11 @@ Loop bench
 Singular operating point of the whole chip
   The dynamic nodes of the TSPC divider and detector, together with vtune, which the tri-state pump leaves floating at DC, made the operating point of the whole chip fail after gmin and source stepping. The loop decks set ``.options rshunt=1e12``, a 1 pA/V shunt on every node that is far below the devices' own leakage.
 
+Ring bench lighter than the chip
+  The first ring bench loaded the doubler outputs, the serializer buffers and the divider with capacitors. In the first whole transistor run at typical the ring ran at 3.05 GHz at band 8 and vtune = 0.6 V, where the ring bench had measured 3.18 GHz, so the loop had to pull vtune to 0.94 V. The ring bench now loads the ring exactly as the chip does: fwd_buffer with the link input, the serializer inputs, and the whole divider with the detector and counter inputs on div_out. It then read 3.05 GHz at that point, and each run costs about twice the CPU time.
+
+Operating point of the detector
+  The detector is idle at DC only when both its inputs sit at one level, and with the reference low and div_out high its dn output is set, so the pump drained vtune to 0 V before the first edge and the initial condition on vtune was lost. The loop decks start the reference at div_out's DC level and hold the filter at the hold level (the loop filter's own hold switch) until 1 ns, so the run starts as the chip does after its band search.
+
 Transient step limit
   ngspice limits the step to the print step when no maximum is given, so a 1 ps print step gave 40,000 points in 40 ns of the settling run. The decks give the maximum step explicitly (20 ps for the settling run, 5 ps for the transistor run).

@@ -14,13 +14,12 @@ sys.path.insert(0, str(ROOT))
 from benches import loop, ring  # noqa: E402
 from benches.lib import waves  # noqa: E402
 
-RUNS = ROOT / "build" / "signoff" / "gurix"
 OUT = ROOT / "doc" / "plots"
 
 
-def tuning_curves(corner):
+def tuning_curves(runs, corner):
     """Band frequencies at both ends of the vtune window, from a ring bench run at one corner."""
-    table = ring.read_csv(RUNS / "spec" / "ring" / corner / "ring_bands.csv")
+    table = ring.read_csv(runs / "spec" / "ring" / corner / "ring_bands.csv")
     figure, axes = pyplot.subplots(figsize=(5, 3.5), dpi=100)
     for code, low, high in table:
         axes.plot(ring.WINDOW, [2 * low / 1e9, 2 * high / 1e9], color="tab:blue", linewidth=0.8)
@@ -32,9 +31,9 @@ def tuning_curves(corner):
     figure.savefig(OUT / f"tuning_{corner}.png")
 
 
-def lock_transient(corner):
+def lock_transient(runs, corner):
     """Phase error at the detector and vtune of the settling run at one corner."""
-    table = waves.read_table(RUNS / "spec" / "loop" / corner / "settle.txt")
+    table = waves.read_table(runs / "spec" / "loop" / corner / "settle.txt")
     reference = waves.crossings(table["time"], table["v(ref_buf)"], table["v(ref_buf)"].max() / 2)
     divided = waves.crossings(table["time"], table["v(div_out)"], table["v(div_out)"].max() / 2)
     errors = loop.phase_errors(reference, divided)
@@ -52,9 +51,10 @@ def lock_transient(corner):
 def main():
     OUT.mkdir(parents=True, exist_ok=True)
     corner = sys.argv[1] if len(sys.argv) > 1 else "typ"
-    print(f"plots: tuning curves and lock transient at {corner}", flush=True)
-    tuning_curves(corner)
-    lock_transient(corner)
+    runs = Path(sys.argv[2]) if len(sys.argv) > 2 else ROOT / "build" / "signoff" / "gurix"
+    print(f"plots: tuning curves and lock transient at {corner} from {runs}", flush=True)
+    tuning_curves(runs, corner)
+    lock_transient(runs, corner)
 
 
 if __name__ == "__main__":

@@ -239,9 +239,11 @@ def main():
     else:
         raise waves.MeasurementError("div_out changes its DC level with the reference level")
     first = waves.crossings(table["time"], table["v(div_out)"], vdd / 2)
-    first = first[first > 1 / REFERENCE_HZ - 4e-9]
+    # The reference must fall half a period before its first rising edge
+    earliest = 0.5 / REFERENCE_HZ + TRANSISTOR_LEAD + buffer_delay + 100e-12
+    first = first[first > earliest]
     if len(first) == 0:
-        raise waves.MeasurementError(f"div_out never rose between 6 and {FIRST_EDGE_STOP * 1e9:.0f} ns")
+        raise waves.MeasurementError(f"div_out never rose between {earliest * 1e9:.2f} and {FIRST_EDGE_STOP * 1e9:.0f} ns")
     ref_delay = first[0] - TRANSISTOR_LEAD - buffer_delay - 50e-12
     stop = ref_delay + (TRANSISTOR_CYCLES + 0.5) / REFERENCE_HZ
     print(f"loop: first div_out edge {first[0] * 1e9:.3f} ns; transistor run of {TRANSISTOR_CYCLES} cycles", flush=True)

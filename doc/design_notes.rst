@@ -138,5 +138,8 @@ Ring bench lighter than the chip
 Operating point of the detector
   The detector is idle at DC only when both its inputs sit at one level, and with the reference low and div_out high its dn output is set, so the pump drained vtune to 0 V before the first edge and the initial condition on vtune was lost. The loop decks start the reference at div_out's DC level and hold the filter at the hold level (the loop filter's own hold switch) until 1 ns, so the run starts as the chip does after its band search.
 
+Reference placed against the first div_out edge
+  At the fast corner the first div_out edge of the transistor run came at 5.99 ns, before the 6 ns that the bench required, and the second came too late because the detector drains vtune while the reference is held. The bench now takes the first edge after the earliest time at which the reference can fall half a period before its first rising edge.
+
 Transient step limit
   ngspice limits the step to the print step when no maximum is given, so a 1 ps print step gave 40,000 points in 40 ns of the settling run. The decks give the maximum step explicitly (20 ps for the settling run, 5 ps for the transistor run).

@@ -16,7 +16,7 @@ The plan was reviewed before design by reviewers who had only the requirement an
      - The filter was sized without the 2 pi of the oscillator gain, so a 200 uA pump gave a crossover of 1.25 to 1.7 MHz and a phase margin under 50 degrees at the corners.
      - high
      - Icp x R1 of about 1.75 V at 18 %/V: R1 = 10 kohm, C1 = 16 pF, C2 = 0.64 pF, Icp = 50 uA x (1 + code) up to 400 uA, and a pump-code table over ratio and band.
-     - loop bench at typical (lock_typical); README quotes the crossover from the measured ring gain. The phase margin over corners and ratios waits for the model (pending).
+     - loop bench (lock_typical, lock), which prints the crossover from the measured ring gain, the pump code and R1; the README quotes it. The phase margin over corners and ratios waits for the model (pending).
    * - R2
      - Lock by a 32-cycle frequency window accepts a loop a few percent off, and the search end check accepted errors beyond the fine tuning's reach.
      - high
@@ -31,22 +31,22 @@ The plan was reviewed before design by reviewers who had only the requirement an
      - The kit's npn13G2 mismatch does not shrink with device size, so single-device pairs miss the alternation and duty limits.
      - high
      - Every pair that sets phase or duty is built of unit instances.
-     - doubler bench, 16 mismatch samples at each corner (alternation, duty_cycle).
+     - doubler bench, 16 mismatch samples at each corner (alternation, duty_cycle), and the doubler bench's offset mode, a DC run of one 16-unit pair under the mismatch library (1.04 mV sigma at typical against 5.3 mV for single devices, hand run on the schematic).
    * - R5
      - The divider's NMOS tails could not be driven straight from the ring, and the doubler tails sit too low for a CML pair.
      - high
      - AC coupling through cap_cmim with an rppd bias at both interfaces, with the same load on the Q dummy.
-     - divider bench over the band range; ring, doubler and buffer at -40 C and 1.71 V.
+     - divider bench at 2.2, 2.8 and 3.5 GHz at every corner (divider_counts), driven by ring-like HBT stages. A hand run of the doubler bench with slow models at -40 C and 1.71 V gave 0.55 V on the lowest tail and 0.54 V of differential swing at 6.4 GHz on the schematic. The divider has not yet been driven from the ring itself over the band range.
    * - R6
      - With the bias off, thin-oxide tails on vcc nodes see more than 1.32 V.
      - medium
      - sg13_hv tails and mirrors on vcc nodes, no lv device above 1.32 V in any state, no npn above 1.6 V collector to emitter.
-     - bias_off bench at vcc = 1.89 V at -40, 25 and 125 C.
+     - bias_off bench at vcc = 1.89 V and vdd = 1.26 V at -40, 25 and 125 C at every corner (bias_off_lv, bias_off_vce).
    * - R7
      - The spur estimate used the undersized loop gain.
      - medium
      - The estimate is stated on the forwarded clock at the final gain, and the pump matches within 3 %.
-     - pump bench (reference_spur) prints the simulated spur beside the hand estimate.
+     - pump bench (reference_spur, pump_match) prints the simulated spur beside the hand estimate. The estimate counts only the DC mismatch and sits about 35 dB below the simulated spur, which comes from switching charge.
    * - S1
      - In lock the Gray-coded div_out count can change just as the reference domain samples it, so the running edge difference moves by one now and then and lock is never declared.
      - high

@@ -43,7 +43,7 @@ def lock_transient(runs, corner):
     bottom.plot(table["time"] * 1e9, table["v(vtune)"], linewidth=0.8)
     bottom.set_ylabel("vtune (V)")
     bottom.set_xlabel("time (ns)")
-    top.set_title(f"Settling run, loop bench, {corner}")
+    top.set_title(f"Settling run, loop bench, {corner}, fitted ring and dividers")
     figure.tight_layout()
     figure.savefig(OUT / f"lock_{corner}.png")
 

@@ -138,6 +138,12 @@ Ring bench lighter than the chip
 Operating point of the detector
   The detector is idle at DC only when both its inputs sit at one level, and with the reference low and div_out high its dn output is set, so the pump drained vtune to 0 V before the first edge and the initial condition on vtune was lost. The loop decks start the reference at div_out's DC level and hold the filter at the hold level (the loop filter's own hold switch) until 1 ns, so the run starts as the chip does after its band search.
 
+Operating point of the ring bench with the whole divider
+  With the whole divider level as its load, one ring run at typical (band 12, vtune = 0.9 V) stopped with "Transient op failed", because the TSPC divider's dynamic nodes leave the operating point singular. A 1e12 ohm shunt cured it at typical but not the bias at other corners, so the ring bench builds the divider as the chip does up to the TSPC divider's clock input and loads that input with two gates. The ring read the same 3.05 GHz at band 8 and 0.6 V either way.
+
+Operating point of the settling run
+  At the slow and fast corners the settling run stopped with NaN in the whole matrix. Two causes were found. The excess-phase node of the fitted ring had no DC path, and holding the filter with the hold switch at DC made the operating point fail at the slow corner. The fitted ring's integrator has a 1e12 ohm leak (a time constant of 1000 s), and the run starts with hold low and vtune and the C1 node set to the hold level by initial condition, with both detector inputs high.
+
 Reference placed against the first div_out edge
   At the fast corner the first div_out edge of the transistor run came at 5.99 ns, before the 6 ns that the bench required, and the second came too late because the detector drains vtune while the reference is held. The bench now takes the first edge after the earliest time at which the reference can fall half a period before its first rising edge.
 

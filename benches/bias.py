@@ -121,8 +121,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (ngspice.SimulationError, waves.MeasurementError) as error:
-        print(f"bias: {error}", file=sys.stderr)
-        sys.exit(1)
+    ngspice.entry("bias", main)

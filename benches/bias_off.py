@@ -212,8 +212,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except ngspice.SimulationError as error:
-        print(f"bias_off: {error}", file=sys.stderr)
-        sys.exit(1)
+    ngspice.entry("bias_off", main)

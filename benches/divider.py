@@ -164,8 +164,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (ngspice.SimulationError, waves.MeasurementError) as error:
-        print(f"divider bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    ngspice.entry("divider bench", main)

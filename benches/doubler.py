@@ -14,7 +14,8 @@ from benches.lib import ngspice, waves  # noqa: E402
 
 RING_HZ = 3.2e9
 TOLERANCE = 0.01
-SEARCH_STOP = 3.5e-9
+SEARCH_STOP = 3.0e-9  # 5 ring cycles or more after SEARCH_START from 2.5 GHz up; within 0.05% of a 3.5 ns run
+FIRST_STOP = 3.5e-9  # band 16 runs down to 2.1 GHz at the slow corner, and ring_frequency needs 4 cycles
 SEARCH_START = 1.0e-9
 SEARCH_STEP = 4e-12
 FINAL_STOP = 9.5e-9
@@ -27,8 +28,8 @@ SEARCH_STEPS = 4
 WORKERS = 2
 
 BLOCKS = ("ring", "bias", "doubler", "fwd", "quad", "divider")
-TAILS = ("dbl_p", "dbl_n", "xdoubler.latch_i", "xdoubler.latch_q", "xfwd.tail1", "xfwd.tail2",
-         "fwd_p", "fwd_n", "xfwd.reference", "xquad_i.tail", "xquad_q.tail")
+TAILS = ("dbl_p", "dbl_n", "xloads.xdoubler.latch_i", "xloads.xdoubler.latch_q", "xloads.xfwd.tail1",
+         "xloads.xfwd.tail2", "fwd_p", "fwd_n", "xloads.xfwd.reference", "xloads.xquad_i.tail", "xloads.xquad_q.tail")
 
 
 def deck(header, netlist, band, vtune, stop, step, table):
@@ -66,24 +67,9 @@ ikick 0 ip pulse(0 200u 20p 10p 10p 60p 1)
 xbias vcc_bias vdd 0 en vbn icp_ref bias
 xpump_diode icp_ref icp_ref vdd vdd sg13_lv_pmos w=16u l=0.5u ad=4.8p as=4.8p pd=32.6u ps=32.6u
 xring vcc_ring vdd 0 vtune b0 b1 b2 b3 b4 vbn ip in qp qn ring
-xdoubler vcc_doubler 0 ip in qp qn vbn dbl_p dbl_n doubler
-xfwd vcc_fwd 0 dbl_p dbl_n vbn fwd_p fwd_n fwd_buffer
-xquad_i vcc_quad 0 ip in vbn ser_ip ser_in quad_buffer
-xquad_q vcc_quad 0 qp qn vbn ser_qp ser_qn quad_buffer
 
-* divider first stage on I, equal dummy on Q
-xdivide_i vcc_divider 0 ip in vbn half_p half_n cml_div2
-xdivide_q vcc_divider 0 qp qn vbn dummy_p dummy_n cml_div2
-xdivide_2 vcc_divider 0 half_p half_n vbn quarter_p quarter_n cml_div2
-
-* next stages
-xlink vcc_load 0 fwd_p fwd_n link_input
-xserial_i vcc_load 0 ser_ip ser_in serial_input
-xserial_q vcc_load 0 ser_qp ser_qn serial_input
-xdummy_p dummy_p 0 cparasitic c=20f
-xdummy_n dummy_n 0 cparasitic c=20f
-xquarter_p quarter_p 0 cparasitic c=20f
-xquarter_n quarter_n 0 cparasitic c=20f
+* the chip's next stages: doubler and forwarded clock, serializer buffers, divider
+xloads vcc_doubler vcc_fwd vcc_quad vcc_divider vcc_load vdd 0 ip in qp qn vbn dbl_p dbl_n fwd_p fwd_n ring_loads
 
 .option method=trap
 .control
@@ -108,13 +94,13 @@ def ring_frequency(folder, name):
     return waves.frequency(time, signal, SEARCH_START, cycles=cycles)
 
 
-def measure_ring(files, points):
+def measure_ring(files, points, stop=SEARCH_STOP):
     """Ring frequency at each (band, vtune), two runs at a time."""
     header, netlist, folder = files
     jobs = []
     for band, vtune in points:
         name = f"search_b{band}_v{round(vtune * 10000)}"
-        jobs.append((name, deck(header, netlist, band, vtune, SEARCH_STOP, SEARCH_STEP, f"{name}.txt")))
+        jobs.append((name, deck(header, netlist, band, vtune, stop, SEARCH_STEP, f"{name}.txt")))
     ngspice.run_many(jobs, folder, workers=WORKERS)
     return [ring_frequency(folder, name) for name, _ in jobs]
 
@@ -122,7 +108,7 @@ def measure_ring(files, points):
 def choose_band(files, target):
     """Band nearest the target at mid vtune, from 1/f linear in the band code."""
     low, high = FIRST_BANDS
-    fast, slow = measure_ring(files, [(low, 0.6), (high, 0.6)])
+    fast, slow = measure_ring(files, [(low, 0.6), (high, 0.6)], FIRST_STOP)
     print(f"band {low}: {fast / 1e9:.4f} GHz, band {high}: {slow / 1e9:.4f} GHz at vtune 0.6 V", flush=True)
     if not fast > slow:
         raise waves.MeasurementError("ring frequency does not fall with band code")
@@ -282,16 +268,11 @@ def main():
     parser.add_argument("--seeds", type=int, nargs="+", default=[1, 2, 3, 4])
     parser.add_argument("--pairs", type=int, default=16, help="offset mode: pairs a seed")
     arguments = parser.parse_args()
-    try:
-        if arguments.mode == "offset":
-            offset_check(arguments)
-        else:
-            bench(arguments.fout)
-    except (ngspice.SimulationError, waves.MeasurementError) as error:
-        print(f"doubler bench failed: {error}", file=sys.stderr)
-        return 1
-    return 0
+    if arguments.mode == "offset":
+        offset_check(arguments)
+    else:
+        bench(arguments.fout)
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    ngspice.entry("doubler bench", main)

@@ -28,3 +28,38 @@ xmp out in vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
 xmn out in vss vss sg13_lv_nmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
 xwire in vss cparasitic c=5f ; wire estimate
 .ends logic_input
+
+* The ring's loads as in the chip: doubler, fwd_buffer and the link input; quadrature
+* buffers and serializer inputs; the feedback divider up to the TSPC divider's clock input.
+* The TSPC divider's dynamic nodes leave the operating point singular and do not load
+* the ring, so two gate loads stand in for its clock input. Each block has its own
+* supply pin, so a bench can read its current.
+.subckt ring_loads vcc_doubler vcc_fwd vcc_quad vcc_divider vcc_load vdd vss ip in qp qn vbn dbl_p dbl_n fwd_p fwd_n
+* forwarded clock and its link driver
+xdoubler vcc_doubler vss ip in qp qn vbn dbl_p dbl_n doubler
+xfwd vcc_fwd vss dbl_p dbl_n vbn fwd_p fwd_n fwd_buffer
+xlink vcc_load vss fwd_p fwd_n link_input
+* serializer clock buffers and their inputs
+xquad_i vcc_quad vss ip in vbn ser_ip ser_in quad_buffer
+xquad_q vcc_quad vss qp qn vbn ser_qp ser_qn quad_buffer
+xserial_i vcc_load vss ser_ip ser_in serial_input
+xserial_q vcc_load vss ser_qp ser_qn serial_input
+* feedback divider as in spice/divider.spice, up to the TSPC divider's clock input
+xwip ip vss cparasitic c=10f ; wire estimate
+xwin in vss cparasitic c=10f ; wire estimate
+xwqp qp vss cparasitic c=10f ; wire estimate
+xwqn qn vss cparasitic c=10f ; wire estimate
+xdiv1 vcc_divider vss ip in vbn half_p half_n cml_div2
+xdummy vcc_divider vss qp qn vbn dummy_p dummy_n cml_div2
+xwdp dummy_p vss cparasitic c=5f ; wire estimate
+xwdn dummy_n vss cparasitic c=5f ; wire estimate
+xwhp half_p vss cparasitic c=5f ; wire estimate
+xwhn half_n vss cparasitic c=5f ; wire estimate
+xdiv2 vcc_divider vss half_p half_n vbn quarter_p quarter_n cml_div2
+xwqtp quarter_p vss cparasitic c=5f ; wire estimate
+xwqtn quarter_n vss cparasitic c=5f ; wire estimate
+xconv vdd vss quarter_p quarter_n clk cml2cmos
+xwclk clk vss cparasitic c=5f ; wire estimate
+xclock_load_1 vdd vss clk logic_input
+xclock_load_2 vdd vss clk logic_input
+.ends ring_loads

@@ -305,8 +305,4 @@ vdiv div 0 0
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (ngspice.SimulationError, waves.MeasurementError) as error:
-        print(f"loop: {error}", file=sys.stderr)
-        sys.exit(1)
+    ngspice.entry("loop", main)

@@ -277,14 +277,5 @@ def bench():
     print(f"i_ref_buffer_ua = {found['i_ref'] / 2 * 1e6:.1f}")
 
 
-def main():
-    try:
-        bench()
-    except (ngspice.SimulationError, waves.MeasurementError) as error:
-        print(f"pump bench failed: {error}", file=sys.stderr)
-        return 1
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    ngspice.entry("pump bench", bench)

@@ -44,37 +44,8 @@ xicp_diode icp_ref icp_ref vdd vdd sg13_lv_pmos w=16u l=0.5u ad=4.8p as=4.8p pd=
 * ring
 xring vcc vdd 0 vtune b0 b1 b2 b3 b4 vbn ip in qp qn ring
 
-* forwarded clock and its link driver, as in the chip
-xdoubler vcc 0 ip in qp qn vbn doubler_p doubler_n doubler
-xforward vcc 0 doubler_p doubler_n vbn forward_p forward_n fwd_buffer
-xlink vcc 0 forward_p forward_n link_input
-
-* serializer clock buffers and their inputs
-xquad_i vcc 0 ip in vbn serial_ip serial_in quad_buffer
-xquad_q vcc 0 qp qn vbn serial_qp serial_qn quad_buffer
-xserial_i vcc 0 serial_ip serial_in serial_input
-xserial_q vcc 0 serial_qp serial_qn serial_input
-
-* feedback divider as in the chip, up to the TSPC divider's clock input
-* The TSPC divider's dynamic nodes leave the operating point singular and do not
-* load the ring, so two gate loads stand in for its clock input.
-xwire_ip ip 0 cparasitic c=10f
-xwire_in in 0 cparasitic c=10f
-xwire_qp qp 0 cparasitic c=10f
-xwire_qn qn 0 cparasitic c=10f
-xdivider_i vcc 0 ip in vbn half_p half_n cml_div2
-xdivider_q vcc 0 qp qn vbn dummy_p dummy_n cml_div2
-xwire_dp dummy_p 0 cparasitic c=5f
-xwire_dn dummy_n 0 cparasitic c=5f
-xwire_hp half_p 0 cparasitic c=5f
-xwire_hn half_n 0 cparasitic c=5f
-xdivider_2 vcc 0 half_p half_n vbn quarter_p quarter_n cml_div2
-xwire_tp quarter_p 0 cparasitic c=5f
-xwire_tn quarter_n 0 cparasitic c=5f
-xconvert vdd 0 quarter_p quarter_n clock cml2cmos
-xwire_clock clock 0 cparasitic c=5f
-xclock_load_1 vdd 0 clock logic_input
-xclock_load_2 vdd 0 clock logic_input
+* the chip's next stages: doubler and forwarded clock, serializer buffers, divider
+xloads vcc vcc vcc vcc vcc vdd 0 ip in qp qn vbn dbl_p dbl_n fwd_p fwd_n ring_loads
 
 * kick the ring off its balanced point, then let go
 ikick vcc ip pwl(0 0 10p 200u 100p 200u 150p 0)
@@ -265,8 +236,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (ngspice.SimulationError, waves.MeasurementError) as error:
-        print(f"ring bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    ngspice.entry("ring bench", main)

@@ -147,5 +147,8 @@ Operating point of the settling run
 Reference placed against the first div_out edge
   At the fast corner the first div_out edge of the transistor run came at 5.99 ns, before the 6 ns that the bench required, and the second came too late because the detector drains vtune while the reference is held. The bench now takes the first edge after the earliest time at which the reference can fall half a period before its first rising edge.
 
+Doubler bench lighter than the ring bench
+  The doubler bench had its own copy of the ring's loads, which lacked the divider's 10 fF wire estimates on the four ring phases and the cml2cmos converter after the second divide-by-2, so the ring it tuned to 3.2 GHz was not loaded as in the chip. Both benches now take the loads from one subcircuit, ring_loads in benches/loads.spice, which the doubler bench feeds from one supply a block to read each block's current.
+
 Transient step limit
   ngspice limits the step to the print step when no maximum is given, so a 1 ps print step gave 40,000 points in 40 ns of the settling run. The decks give the maximum step explicitly (20 ps for the settling run, 5 ps for the transistor run).

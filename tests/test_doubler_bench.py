@@ -22,7 +22,7 @@ def search_run(folder, name, frequency, stop=doubler.SEARCH_STOP, offset=0.2):
 def test_search_ring_frequency(tmp_path):
     search_run(tmp_path, "fast", 3.2e9)
     assert doubler.ring_frequency(tmp_path, "fast") == pytest.approx(3.2e9, rel=1e-5)
-    search_run(tmp_path, "slow", 2.35e9, offset=0.7)
+    search_run(tmp_path, "slow", 2.35e9, stop=doubler.FIRST_STOP, offset=0.7)
     assert doubler.ring_frequency(tmp_path, "slow") == pytest.approx(2.35e9, rel=1e-5)
 
 
@@ -81,14 +81,14 @@ def chain_table(periods=(155.25e-12, 157.25e-12), high_share=0.47, small_cycle=4
 
 
 def test_chain_figures():
-    tails = {"xfwd.tail1": (0.31, 7e-9), "xquad_i.tail": (0.33, 8e-9), "dbl_p": (0.1, 2e-9)}
+    tails = {"xloads.xfwd.tail1": (0.31, 7e-9), "xloads.xquad_i.tail": (0.33, 8e-9), "dbl_p": (0.1, 2e-9)}
     found, lowest = doubler.figures(chain_table(tails=tails), 1.8, 3.2e9)
     assert found["fout_ghz"] == pytest.approx(6.4, rel=1e-6)
     assert found["alternation_ps"] == pytest.approx(2.0, abs=1e-3)
     assert found["duty_pct"] == pytest.approx(47.0, abs=1e-3)
     assert found["fwd_swing_min_v"] == pytest.approx(0.6, abs=1e-6)
     assert found["tail_min_v"] == pytest.approx(0.31)
-    assert lowest == "xfwd.tail1"
+    assert lowest == "xloads.xfwd.tail1"
     assert found["ring_swing_v"] == pytest.approx(0.5, rel=1e-3)
     assert found["i_ring_ma"] == pytest.approx(4.0)
     assert found["i_fwd_ma"] == pytest.approx(6.0)
@@ -96,10 +96,10 @@ def test_chain_figures():
 
 
 def test_chain_lowest_tail_in_the_other_order():
-    tails = {"xfwd.tail1": (0.33, 7e-9), "xquad_i.tail": (0.31, 8e-9)}
+    tails = {"xloads.xfwd.tail1": (0.33, 7e-9), "xloads.xquad_i.tail": (0.31, 8e-9)}
     found, lowest = doubler.figures(chain_table(tails=tails), 1.8, 3.2e9)
     assert found["tail_min_v"] == pytest.approx(0.31)
-    assert lowest == "xquad_i.tail"
+    assert lowest == "xloads.xquad_i.tail"
 
 
 def test_chain_alternation_in_the_other_order():
@@ -129,7 +129,7 @@ def ring_model(slope=0.2):
 
 def fake_measure(monkeypatch, frequency, single=None):
     """Measure the ring from a model; single, when given, replaces the model for one-point runs."""
-    def measure_ring(files, points):
+    def measure_ring(files, points, stop=doubler.SEARCH_STOP):
         if single is not None and len(points) == 1:
             return [single(*points[0])]
         return [frequency(band, vtune) for band, vtune in points]
@@ -158,20 +158,14 @@ def test_choose_vtune_in_band(monkeypatch):
     assert gain == pytest.approx(0.2 * model(8, 0.6), rel=1e-9)
 
 
-def test_choose_vtune_moves_to_a_faster_band(monkeypatch):
+@pytest.mark.parametrize("start, target, found", [(17, 3.2e9, 16), (0, 3.1e9, 2)])
+def test_choose_vtune_moves_band(monkeypatch, start, target, found):
+    """Moves to a faster band from 17 and to a slower band from 0 when the vtune limits miss the target."""
     model = ring_model()
     fake_measure(monkeypatch, model)
-    band, vtune, _ = doubler.choose_vtune(("header", "netlist", "folder"), 17, 3.2e9)
-    assert band == 16
-    assert model(16, vtune) == pytest.approx(3.2e9, rel=1e-9)
-
-
-def test_choose_vtune_moves_to_a_slower_band(monkeypatch):
-    model = ring_model()
-    fake_measure(monkeypatch, model)
-    band, vtune, _ = doubler.choose_vtune(("header", "netlist", "folder"), 0, 3.1e9)
-    assert band == 2
-    assert model(2, vtune) == pytest.approx(3.1e9, rel=1e-9)
+    band, vtune, _ = doubler.choose_vtune(("header", "netlist", "folder"), start, target)
+    assert band == found
+    assert model(found, vtune) == pytest.approx(target, rel=1e-9)
 
 
 def test_choose_vtune_failures(monkeypatch):

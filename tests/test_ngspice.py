@@ -2,7 +2,7 @@
 
 import pytest
 
-from benches.lib import ngspice
+from benches.lib import ngspice, waves
 
 
 def test_values_read_and_missing_fail():
@@ -33,3 +33,26 @@ def test_signoff_files_need_the_environment(monkeypatch):
         monkeypatch.delenv(name, raising=False)
     with pytest.raises(ngspice.SimulationError):
         ngspice.signoff_files()
+
+
+def test_entry_maps_a_failed_measurement_to_exit_1(capsys):
+    def main():
+        raise waves.MeasurementError("no edges")
+    with pytest.raises(SystemExit) as stop:
+        ngspice.entry("bench", main)
+    assert stop.value.code == 1
+    assert "bench: no edges" in capsys.readouterr().err
+
+
+def test_entry_passes_the_return_code_on():
+    for returned, code in ((None, 0), (0, 0), (1, 1)):
+        with pytest.raises(SystemExit) as stop:
+            ngspice.entry("bench", lambda: returned)
+        assert stop.value.code == code
+
+
+def test_entry_lets_a_programming_error_through():
+    def main():
+        raise KeyError("v(ip)")
+    with pytest.raises(KeyError):
+        ngspice.entry("bench", main)

@@ -4,7 +4,10 @@ import concurrent.futures
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
+
+from benches.lib import waves
 
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:|simulation\(s\) aborted|interrupted due to error|"
                    r"Timestep too small|no such command|is not a valid .* line|Undefined parameter|"
@@ -73,3 +76,13 @@ def values(log, wanted=()):
         if name.lower() in failed or name.lower() not in found:
             raise SimulationError(f"measure {name} found nothing")
     return found
+
+
+def entry(label, main):
+    """Run a bench's main and exit: its return code, or 1 when a simulation or a measurement fails."""
+    try:
+        code = main()
+    except (SimulationError, waves.MeasurementError) as error:
+        print(f"{label}: {error}", file=sys.stderr)
+        code = 1
+    sys.exit(code or 0)

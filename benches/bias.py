@@ -6,8 +6,10 @@ from pathlib import Path
 
 import numpy
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-from lib import ngspice, waves  # noqa: E402
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from benches.lib import ngspice, waves  # noqa: E402
 
 ENABLE_NS = 100
 STOP_NS = 1500

@@ -6,10 +6,11 @@ import re
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-from lib import ngspice  # noqa: E402
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
 
-ROOT = Path(__file__).resolve().parent.parent
+from benches.lib import ngspice  # noqa: E402
+
 
 # Hold both supplies at the top of their 5% windows, where the stress is largest
 VCC_HIGH = 1.89

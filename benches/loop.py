@@ -1,5 +1,6 @@
 # Closed-loop bench
 
+import concurrent.futures
 import math
 import sys
 from pathlib import Path
@@ -17,6 +18,7 @@ RATIO_CODE = 2
 MODULUS = 32
 PHASE_ERROR = 300e-12
 SETTLE_CYCLES = 100
+SEARCH_ROUNDS = 4
 HOLD_RELEASE = 1e-9
 FIRST_EDGE_STOP = 16e-9
 TRANSISTOR_CYCLES = 10
@@ -105,24 +107,39 @@ def pump_code(ring_gain_hz_per_v):
 
 
 def choose_operating_point(files, folder):
-    """Band for N = 32 by a binary search at vtune 0.6 V, then the vtune that puts the ring on target."""
+    """Band for N = 32 at vtune 0.6 V, then the vtune that puts the ring on target.
+
+    1/f is close to linear in the band code, so the end bands predict the band, and three runs around the
+    prediction, side by side, usually bracket the target between adjacent bands; a miss predicts again inside
+    the narrower bracket.
+    """
     target = MODULUS * REFERENCE_HZ
     measured = {}
 
     def at(code, vtune=0.6):
-        if (code, vtune) not in measured:
-            measured.update(ring.run_points(files, folder, [(code, vtune)], prefix="search", workers=1))
         return measured[(code, vtune)]
 
-    low, high = 0, 31
-    while low < high:
-        middle = (low + high + 1) // 2
-        print(f"loop: band {middle} at 0.6 V", flush=True)
-        if at(middle) >= target:
-            low = middle
-        else:
-            high = middle - 1
-    candidates = [code for code in (low, low + 1) if code <= 31]
+    def measure(codes):
+        points = [(code, 0.6) for code in sorted(set(codes)) if 0 <= code <= 31 and (code, 0.6) not in measured]
+        print(f"loop: bands {', '.join(str(code) for code, _ in points)} at 0.6 V", flush=True)
+        measured.update(ring.run_points(files, folder, points, prefix="search", workers=len(points)))
+
+    measure([0, 31])
+    for search_round in range(SEARCH_ROUNDS + 1):
+        codes = sorted(code for code, _ in measured)
+        faster = [code for code in codes if at(code) >= target]
+        slower = [code for code in codes if at(code) < target]
+        if faster and slower and max(faster) > min(slower):
+            raise waves.MeasurementError("ring frequency does not fall with the band code at 0.6 V")
+        if not faster or not slower or min(slower) == max(faster) + 1:
+            break
+        if search_round == SEARCH_ROUNDS:
+            raise waves.MeasurementError(f"band search did not bracket {target / 1e9:.3g} GHz in {SEARCH_ROUNDS} rounds")
+        low, high = max(faster), min(slower)
+        share = (1 / target - 1 / at(low)) / (1 / at(high) - 1 / at(low))
+        predicted = min(high - 1, max(low + 1, round(low + share * (high - low))))
+        measure([predicted - 1, predicted, predicted + 1])
+    candidates = ([max(faster)] if faster else []) + ([min(slower)] if slower else [])
     band = min(candidates, key=lambda code: abs(at(code) - target))
     measured.update(ring.run_points(files, folder, [(band, 0.5), (band, 0.7)], prefix="gain", workers=2))
     slope = (measured[(band, 0.7)] - measured[(band, 0.5)]) / 0.2
@@ -209,8 +226,25 @@ def main():
     print(f"crossover_mhz = {current_crossover(slope, code) / 1e6:.3f}")
     buffer_delay = reference_delay(header, netlist, folder)
 
-    # Settle from vtune released at the hold level and a 300 ps phase error
-    # Both detector inputs sit high at DC, where the detector is idle.
+    # The settling run and the transistor run are independent, so they run side by side
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        settling = pool.submit(settling_run, files, folder, lock_vtune, slope, code, buffer_delay, vdd)
+        table, ref_delay = transistor_run(files, folder, band, code, buffer_delay, vdd)
+        errors, settled_vtune = settling.result()
+    print(f"loop: settling phase errors {', '.join(f'{1e12 * value:.0f}' for value in errors[:4])} ... "
+          f"{', '.join(f'{1e12 * value:.1f}' for value in errors[-3:])} ps", flush=True)
+    print(f"lock_error_ps = {1e12 * numpy.max(numpy.abs(errors[-10:])):.3f}")
+    print(f"settle_vtune_v = {settled_vtune:.4f}")
+    transistor_figures(table, corner, ref_delay)
+
+
+def settling_run(files, folder, lock_vtune, slope, code, buffer_delay, vdd):
+    """Settle from vtune released at the hold level and a 300 ps phase error, with a ring and dividers fitted at
+    the corner; gives the phase errors at the detector and the mean vtune over the last ten reference cycles.
+
+    Both detector inputs sit high at DC, where the detector is idle.
+    """
+    header, netlist = files
     edge = 7e-9
     stop = edge + SETTLE_CYCLES / REFERENCE_HZ
     print(f"loop: settling run, {SETTLE_CYCLES} reference cycles, behavioural ring and dividers", flush=True)
@@ -220,11 +254,14 @@ def main():
     reference = waves.crossings(table["time"], table["v(ref_buf)"], vdd / 2)
     divided = waves.crossings(table["time"], table["v(div_out)"], vdd / 2)
     errors = phase_errors(reference, divided)
-    print(f"loop: settling phase errors {', '.join(f'{1e12 * value:.0f}' for value in errors[:4])} ... "
-          f"{', '.join(f'{1e12 * value:.1f}' for value in errors[-3:])} ps", flush=True)
     settled_vtune = float(numpy.mean(table["v(vtune)"][table["time"] >= reference[-10]]))
-    print(f"lock_error_ps = {1e12 * numpy.max(numpy.abs(errors[-10:])):.3f}")
-    print(f"settle_vtune_v = {settled_vtune:.4f}")
+    return errors, settled_vtune
+
+
+def transistor_run(files, folder, band, code, buffer_delay, vdd):
+    """The whole chip on transistors for TRANSISTOR_CYCLES reference cycles, the reference placed just after the
+    first usable div_out edge; gives the run's table and the reference delay."""
+    header, netlist = files
 
     # Find the first div_out edge of the transistor chip, the reference held at div_out's DC level
     print("loop: transistor run, finding the first div_out edge", flush=True)
@@ -248,8 +285,7 @@ def main():
     stop = ref_delay + (TRANSISTOR_CYCLES + 0.5) / REFERENCE_HZ
     print(f"loop: first div_out edge {first[0] * 1e9:.3f} ns; transistor run of {TRANSISTOR_CYCLES} cycles", flush=True)
     ngspice.run(deck(header, netlist, band, code, ref_delay, stop, starts_high=starts_high), folder, "transistors", minutes=55)
-    table = waves.read_table(folder / "loop.txt")
-    transistor_figures(table, corner, ref_delay)
+    return waves.read_table(folder / "loop.txt"), ref_delay
 
 
 def transistor_figures(table, corner, ref_delay):

@@ -224,3 +224,42 @@ def test_operating_point_out_of_reach_fails(monkeypatch):
     monkeypatch.setattr(ring, "run_points", ring_model(scale=0.8)[1])
     with pytest.raises(waves.MeasurementError):
         loop.choose_operating_point(("header", "netlist"), "folder")
+
+
+@pytest.mark.parametrize("scale", [1.0, 0.993, 1.2, 1.02])
+def test_operating_point_in_three_rounds(monkeypatch, scale):
+    """The end bands, three bands around the prediction, and the gain runs: no band is run twice."""
+    frequency, run_points = ring_model(scale)
+    rounds = []
+
+    def counted(files, folder, points, prefix="ring", workers=1):
+        rounds.append(list(points))
+        return run_points(files, folder, points, prefix, workers)
+    monkeypatch.setattr(ring, "run_points", counted)
+    band, _, _ = loop.choose_operating_point(("header", "netlist"), "folder")
+    assert len(rounds) == 3
+    assert rounds[0] == [(0, 0.6), (31, 0.6)]
+    searched = [code for points in rounds[:2] for code, _ in points]
+    assert len(searched) == len(set(searched))
+    best = min(range(32), key=lambda code: abs(frequency(code, 0.6) - 3.2e9))
+    assert band == best
+
+
+def test_operating_point_of_a_ring_out_of_order_fails(monkeypatch):
+    frequency, _ = ring_model()
+
+    def shuffled(files, folder, points, prefix="ring", workers=1):
+        swapped = {7: 24, 8: 23, 9: 0}
+        return {(code, vtune): frequency(swapped.get(code, code), vtune) for code, vtune in points}
+    monkeypatch.setattr(ring, "run_points", shuffled)
+    with pytest.raises(waves.MeasurementError, match="does not fall"):
+        loop.choose_operating_point(("header", "netlist"), "folder")
+
+
+def test_operating_point_search_that_never_brackets_fails(monkeypatch):
+    """Bands 0 to 29 just above the target and a steep fall to band 30 keep the prediction low, and the search stops."""
+    def steep(files, folder, points, prefix="ring", workers=1):
+        return {(code, vtune): 3.2e9 * (1.001 + 0.0001 * (29 - code) if code < 30 else 0.5) for code, vtune in points}
+    monkeypatch.setattr(ring, "run_points", steep)
+    with pytest.raises(waves.MeasurementError, match="did not bracket"):
+        loop.choose_operating_point(("header", "netlist"), "folder")

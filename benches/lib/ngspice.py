@@ -7,7 +7,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from benches.lib import waves
+from . import waves
 
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:|simulation\(s\) aborted|interrupted due to error|"
                    r"Timestep too small|no such command|is not a valid .* line|Undefined parameter|"

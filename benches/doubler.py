@@ -28,7 +28,8 @@ SEARCH_STEPS = 4
 WORKERS = 2
 
 BLOCKS = ("ring", "bias", "doubler", "fwd", "quad", "divider")
-TAILS = ("dbl_p", "dbl_n", "xloads.xdoubler.latch_i", "xloads.xdoubler.latch_q", "xloads.xfwd.tail1",
+TAILS = ("xring.xstage_i.pair_tail", "xring.xstage_i.latch_tail", "xring.xstage_q.pair_tail", "xring.xstage_q.latch_tail",
+         "dbl_p", "dbl_n", "xloads.xdoubler.latch_i", "xloads.xdoubler.latch_q", "xloads.xfwd.tail1",
          "xloads.xfwd.tail2", "fwd_p", "fwd_n", "xloads.xfwd.reference", "xloads.xquad_i.tail", "xloads.xquad_q.tail")
 
 

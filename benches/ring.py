@@ -13,12 +13,17 @@ from benches.lib import ngspice, waves  # noqa: E402
 
 CODES = range(32)
 WINDOW = (0.3, 0.9)
-RAILS = (0.0, 1.2)
 STALL_CODES = (0, 31)
 OUTPUT_RANGE = (4.8e9, 6.4e9)
 CYCLES = 10
 SETTLE = 0.6e-9
 MIN_SWING = 0.1
+DIVIDER_OUTPUTS = (("half", "v(xloads.half_p)", "v(xloads.half_n)", 2),
+                   ("quarter", "v(xloads.quarter_p)", "v(xloads.quarter_n)", 4),
+                   ("clk", "v(xloads.clk)", None, 4))
+DIVIDER_TOLERANCE = 0.05
+DIVIDER_CYCLES = 12  # three periods of the second cml_div2, read after its start-up
+RAIL_CYCLES = 24  # at 0.75 of the lowest frequency: about 32 cycles, for a start-up of up to 15 cycles and DIVIDER_CYCLES
 END_RANGE = ((7.0e9, 2.6e9), (4.5e9, 1.4e9))
 WORKERS = 3
 LEVEL = ROOT / "spice" / "ring.spice"
@@ -55,21 +60,21 @@ set num_threads=1
 run
 set wr_singlescale
 set wr_vecnames
-wrdata {name}.txt v(ip) v(in)
+wrdata {name}.txt v(ip) v(in) v(xloads.half_p) v(xloads.half_n) v(xloads.quarter_p) v(xloads.quarter_n) v(xloads.clk)
 .endc
 .end
 """
 
 
-def timing(fastest_hz, slowest_hz):
-    """Step and length of a run: 50 steps a cycle at the fastest, start-up and 11.5 cycles at the slowest frequency."""
-    return 1 / (50 * fastest_hz), SETTLE + 11.5 / slowest_hz
+def timing(fastest_hz, slowest_hz, cycles=11.5):
+    """Step and length of a run: 50 steps a cycle at the fastest, start-up and the cycles at the slowest frequency."""
+    return 1 / (50 * fastest_hz), SETTLE + cycles / slowest_hz
 
 
-def deck(files, code, vtune, name, expected_hz):
+def deck(files, code, vtune, name, expected_hz, cycles=11.5):
     header, netlist = files
     bits = "\n".join(f"vb{bit} b{bit} 0 {'{vdd}' if code >> bit & 1 else 0}" for bit in range(5))
-    step, stop = timing(*expected_hz)
+    step, stop = timing(*expected_hz, cycles)
     return DECK.format(code=code, vtune=vtune, header=header, netlist=netlist, level=LEVEL, root=ROOT, bits=bits,
                        step=f"{step:.4g}", stop=f"{stop:.4g}", name=name)
 
@@ -94,6 +99,40 @@ def ring_frequency(folder, name):
     if swing < MIN_SWING:
         raise waves.MeasurementError(f"{name}: differential swing {swing:.3f} V is below {MIN_SWING} V")
     return CYCLES / (last[-1] - last[0])
+
+
+def division_errors(folder, name, vdd):
+    """What is wrong with the divider that the ring drives, as messages; none when it divides.
+
+    Over the ring's last DIVIDER_CYCLES cycles, the first cml_div2 must give rising edges 2 ring periods apart, and
+    the second cml_div2 and cml2cmos 4 ring periods apart, each within DIVIDER_TOLERANCE. cml2cmos is read at vdd / 2.
+    At the slow corner, in band 31 with vtune at 0 V, the second cml_div2 toggled out of step for the first 14 ring
+    cycles of a hand run, so these runs are longer than the ring's frequency runs.
+    """
+    table = waves.read_table(Path(folder) / f"{name}.txt")
+    missing = [column for column in ("v(ip)", "v(in)", *(node for output in DIVIDER_OUTPUTS for node in output[1:3] if node))
+               if column not in table]
+    if missing:
+        raise waves.MeasurementError(f"{name}: no {', '.join(missing)} in the run")
+    time = table["time"]
+    rises = waves.crossings(time, table["v(ip)"] - table["v(in)"])
+    rises = rises[rises >= SETTLE][-(DIVIDER_CYCLES + 1):]
+    if len(rises) < DIVIDER_CYCLES + 1:
+        return [f"{name}: the ring gave {len(rises)} rising edges after {SETTLE:.3g} s, {DIVIDER_CYCLES + 1} needed"]
+    period = (rises[-1] - rises[0]) / DIVIDER_CYCLES
+    found = []
+    for label, positive, negative, ratio in DIVIDER_OUTPUTS:
+        signal = table[positive] - (table[negative] if negative else vdd / 2)
+        edges = waves.crossings(time, signal)
+        edges = edges[(edges >= rises[0]) & (edges <= rises[-1])]
+        if len(edges) < 2:
+            found.append(f"{name}: {label} has {len(edges)} rising edges in the last {DIVIDER_CYCLES} ring cycles")
+            continue
+        spacing = numpy.diff(edges) / period
+        worst = spacing[numpy.argmax(numpy.abs(spacing - ratio))]
+        if abs(worst - ratio) > DIVIDER_TOLERANCE * ratio:
+            found.append(f"{name}: {label} edges {worst:.3f} ring periods apart, {ratio} expected")
+    return found
 
 
 def point_name(prefix, code, vtune):
@@ -165,21 +204,27 @@ def gain(low_hz, high_hz, window=WINDOW):
     return hz_per_v, 100 * hz_per_v / ((high_hz + low_hz) / 2)
 
 
-def stalls(files, folder, table):
-    """(code, vtune) runs at the vtune rails that do not oscillate."""
+def stalls(files, folder, table, vdd):
+    """(code, vtune) runs with vtune at 0 V and at vdd that do not oscillate, and {name: division errors} of those that do.
+
+    These runs hold the lowest and the highest ring frequency of the corner, so they also check the divider.
+    """
     rows = {code: (low, high) for code, low, high in table}
-    points = [(code, vtune, (1.3 * rows[code][1], 0.75 * rows[code][0])) for code in STALL_CODES for vtune in RAILS]
-    jobs = [(point_name("rail", code, vtune), deck(files, code, vtune, point_name("rail", code, vtune), expected))
+    points = [(code, vtune, (1.3 * rows[code][1], 0.75 * rows[code][0])) for code in STALL_CODES for vtune in (0.0, vdd)]
+    jobs = [(point_name("rail", code, vtune),
+             deck(files, code, vtune, point_name("rail", code, vtune), expected, cycles=RAIL_CYCLES))
             for code, vtune, expected in points]
     ngspice.run_many(jobs, folder)
-    failed = []
+    failed, division = [], {}
     for (code, vtune, _), (name, _) in zip(points, jobs):
         try:
             ring_frequency(folder, name)
         except waves.MeasurementError as error:
             print(f"stall: {error}", flush=True)
             failed.append((code, vtune))
-    return failed
+            continue
+        division[name] = division_errors(folder, name, vdd)
+    return failed, division
 
 
 def write_csv(path, table):
@@ -230,9 +275,14 @@ def main():
         print(f"gain_band{code}_pct_per_v = {pct_per_v:.3f}")
     print(f"gain_min_pct_per_v = {min(gains):.3f}")
 
-    # oscillation with vtune at the rails
-    print("checking start-up with vtune at 0 V and 1.2 V", flush=True)
-    print(f"stall_runs = {len(stalls(files, folder, table))}")
+    # oscillation with vtune at the rails, and the divider as the ring drives it at the lowest and highest frequency
+    print(f"checking start-up and division with vtune at 0 V and {corner['vdd']} V", flush=True)
+    stalled, division = stalls(files, folder, table, corner["vdd"])
+    print(f"stall_runs = {len(stalled)}")
+    for error in (error for errors in division.values() for error in errors):
+        print(f"division: {error}", flush=True)
+    print(f"division_runs = {len(division)}")
+    print(f"division_errors = {sum(1 for errors in division.values() if errors)}")
 
 
 if __name__ == "__main__":

@@ -36,7 +36,7 @@ The plan was reviewed before design by reviewers who had only the requirement an
      - The divider's NMOS tails could not be driven straight from the ring, and the doubler tails sit too low for a CML pair.
      - high
      - AC coupling through cap_cmim with an rppd bias at both interfaces, with the same load on the Q dummy.
-     - divider bench at 2.2, 2.8 and 3.5 GHz at every corner (divider_counts), driven by ring-like HBT stages. A hand run of the doubler bench with slow models at -40 C and 1.71 V gave 0.55 V on the lowest tail and 0.54 V of differential swing at 6.4 GHz on the schematic. The divider has not yet been driven from the ring itself over the band range.
+     - ring bench at every corner (ring_division): in the runs at bands 0 and 31 with vtune at 0 V and at vdd, which hold the lowest and highest ring frequency of the corner and two between, the cml_div2 pair and cml2cmos that the ring drives must divide by 2 and 4; at the fast corner the second stage does not (open, pending, ring_division). Divider bench at 2.2, 2.8 and 3.5 GHz at every corner (divider_counts), through the TSPC divider. Doubler bench at -40 C and vcc = 1.71 V at every corner (cold_tail, at least 0.25 V across every tail of the ring, doubler, fwd_buffer and quad_buffer; cold_swing, at least 0.4 V of differential swing at 6.4 GHz).
    * - R6
      - With the bias off, thin-oxide tails on vcc nodes see more than 1.32 V.
      - medium
@@ -61,7 +61,7 @@ The plan was reviewed before design by reviewers who had only the requirement an
      - With vtune driven to a rail during acquisition the latch of the two-stage ring could lose the current it needs, the ring stops, no div_out edge resets the detector and vtune stays at the rail.
      - high
      - The latch has a fixed tail of 2 mA that tuning never takes away, and tuning adds pair current on top.
-     - ring bench, ring_stall row: bands 0 and 31 with vtune at 0 V and at vdd at every corner.
+     - ring bench at every corner: bands 0 and 31 with vtune at 0 V and at vdd oscillate (ring_stall), and the ring-driven divider must divide by 2 and 4 there (ring_division), which it does not yet at the fast corner (open, pending).
    * - S4
      - A band chosen at one temperature has about 2.5 % of tuning left for drift, so a part that locks cold and warms up can run out of range and lose lock.
      - medium

@@ -211,12 +211,12 @@ def band_rows(overlaps, spans=None):
     return [(code, low / 2, high / 2) for code, (low, high) in enumerate(doubled)]
 
 
-def run_main(monkeypatch, tmp_path, capsys, table, stalled=()):
+def run_main(monkeypatch, tmp_path, capsys, table, stalled=(), division=None):
     header, netlist = tmp_path / "header.spice", tmp_path / "netlist.spice"
     monkeypatch.setattr(ngspice, "signoff_files", lambda: (header, netlist, tmp_path))
     monkeypatch.setattr(ngspice, "corner", lambda: {"name": "typ", "vdd": 1.2, "vcc": 1.8, "temp": 25.0, "seed": ""})
     monkeypatch.setattr(ring, "band_table", lambda files, folder: table)
-    monkeypatch.setattr(ring, "stalls", lambda files, folder, rows: list(stalled))
+    monkeypatch.setattr(ring, "stalls", lambda files, folder, rows, vdd: (list(stalled), dict(division or {})))
     ring.main()
     return figures(capsys.readouterr().out)
 
@@ -258,3 +258,79 @@ def test_overlap_rejects_a_band_that_falls_with_vtune():
     doubled = [(6.3e9, 5.8e9), (6.0e9, 5.5e9)]
     with pytest.raises(waves.MeasurementError):
         waves.band_overlap(doubled, *ring.OUTPUT_RANGE)
+
+
+def divider_run(folder, name, frequency, ratios=(2, 4, 4), stop=None, drop=()):
+    """Ring run with the divider's outputs: square waves at frequency / ratio, rising with the ring, clk in CMOS levels."""
+    stop = stop or ring.SETTLE + (ring.DIVIDER_CYCLES + 2.5) / frequency
+    time = numpy.arange(0, stop, 1e-12)
+    difference = 0.4 * numpy.sin(2 * math.pi * frequency * time)
+    columns = {"time": time, "v(ip)": 0.9 + difference / 2, "v(in)": 0.9 - difference / 2}
+    half, quarter, clk = (numpy.sin(2 * math.pi * frequency / ratio * time + 0.3) for ratio in ratios)
+    columns["v(xloads.half_p)"], columns["v(xloads.half_n)"] = 1.5 + 0.15 * half, 1.5 - 0.15 * half
+    columns["v(xloads.quarter_p)"], columns["v(xloads.quarter_n)"] = 1.5 + 0.15 * quarter, 1.5 - 0.15 * quarter
+    columns["v(xloads.clk)"] = 0.6 + 0.6 * numpy.tanh(5 * clk)
+    for column in drop:
+        del columns[column]
+    write_table(folder / f"{name}.txt", columns)
+
+
+def test_division_errors_of_a_divider_that_divides(tmp_path):
+    for frequency in (2.0e9, 3.4e9):
+        divider_run(tmp_path, "good", frequency)
+        assert ring.division_errors(tmp_path, "good", 1.2) == []
+
+
+def test_division_errors_catch_a_wrong_ratio_on_each_output(tmp_path):
+    for index, ratios in enumerate([(3, 4, 4), (2, 2, 4), (2, 8, 4), (2, 4, 2), (1, 4, 4)]):
+        divider_run(tmp_path, f"wrong_{index}", 2.8e9, ratios=ratios)
+        assert len(ring.division_errors(tmp_path, f"wrong_{index}", 1.2)) == 1, ratios
+
+
+def test_division_errors_catch_a_stopped_output(tmp_path):
+    divider_run(tmp_path, "stopped", 2.8e9)
+    table = waves.read_table(tmp_path / "stopped.txt")
+    table["v(xloads.clk)"] = numpy.full_like(table["time"], 1.2)
+    write_table(tmp_path / "stopped.txt", table)
+    found = ring.division_errors(tmp_path, "stopped", 1.2)
+    assert len(found) == 1 and "clk" in found[0]
+
+
+def test_division_errors_read_clk_at_half_of_vdd(tmp_path):
+    # clk swings 0 to 1.2 V; read at 1.3 V it never crosses
+    divider_run(tmp_path, "level", 2.8e9)
+    assert len(ring.division_errors(tmp_path, "level", 2.6)) == 1
+
+
+def test_division_errors_of_missing_or_garbled_runs(tmp_path):
+    with pytest.raises(waves.MeasurementError):
+        ring.division_errors(tmp_path, "absent", 1.2)
+    divider_run(tmp_path, "no_quarter", 2.8e9, drop=("v(xloads.quarter_n)",))
+    with pytest.raises(waves.MeasurementError):
+        ring.division_errors(tmp_path, "no_quarter", 1.2)
+    (tmp_path / "garbled.txt").write_text("time v(ip)\n0 0.9\n1e-12 nan\n")
+    with pytest.raises(waves.MeasurementError):
+        ring.division_errors(tmp_path, "garbled", 1.2)
+
+
+def test_division_errors_of_a_short_ring_run(tmp_path):
+    divider_run(tmp_path, "short", 2.8e9, stop=ring.SETTLE + (ring.DIVIDER_CYCLES - 1.5) / 2.8e9)
+    assert len(ring.division_errors(tmp_path, "short", 1.2)) == 1
+
+
+def test_main_counts_division_runs_not_messages(monkeypatch, tmp_path, capsys):
+    table = band_rows({})
+    division = {ring.point_name("rail", 0, 0.0): ["half", "quarter"], ring.point_name("rail", 0, 1.2): [],
+                ring.point_name("rail", 31, 0.0): [], ring.point_name("rail", 31, 1.2): ["clk"]}
+    found = run_main(monkeypatch, tmp_path, capsys, table, division=division)
+    assert found["division_errors"] == 2
+    assert found["division_runs"] == 4
+    found = run_main(monkeypatch, tmp_path, capsys, table)
+    assert found["division_errors"] == 0
+
+
+def test_rail_runs_are_long_enough_for_the_divider_check():
+    # at the lowest frequency the rail run's timing allows, the run holds 15 cycles of start-up and DIVIDER_CYCLES
+    low = 2.0e9
+    _, stop = ring.timing(1.3 * 2.2e9, 0.75 * low, ring.RAIL_CYCLES)
+    assert (stop - ring.SETTLE) * low >= 15 + ring.DIVIDER_CYCLES + 1

@@ -23,7 +23,7 @@ Gurix is a clock multiplier IP for the transmit side of a die-to-die link on IHP
 
 ## Results
 
-Every figure below comes from the schematic netlists, with estimated wire loads and no layout, in one run of `signoff run signoff/gurix.toml` on this version. The loop bench at the fast corner is the exception: its figures come from `signoff sim signoff/gurix.toml loop --corner fast` on this version, because in that run of the whole sign-off the bench placed the reference too late at the fast corner and stopped, which has since been mended. The corners are typ (tt, 1.2 V and 1.8 V, 25 C), slow (ss with wcs passives, 1.14 V and 1.71 V, 125 C) and fast (ff with bcs passives, 1.26 V and 1.89 V, -40 C). A row that is not met stands in `signoff/pending` with its reason.
+Every figure below comes from the schematic netlists, with estimated wire loads and no layout, in one run of `signoff run signoff/gurix.toml` by `.ci/run` on a clean clone of this version (2026-12-20). The corners are typ (tt, 1.2 V and 1.8 V, 25 C), slow (ss with wcs passives, 1.14 V and 1.71 V, 125 C) and fast (ff with bcs passives, 1.26 V and 1.89 V, -40 C). A row that is not met stands in `signoff/pending` with its reason.
 
 | Row | Limit | Worst figure | Run | Status |
 |---|---|---|---|---|
@@ -31,8 +31,8 @@ Every figure below comes from the schematic netlists, with estimated wire loads 
 | range_high, highest forwarded clock of any band | at least 6.4 GHz | 6.73 GHz (slow) | ring bench, schematic | met |
 | band_overlap, worst overlap of adjacent bands | at least 5 % | 6.54 % (slow) | ring bench, schematic | met |
 | reference_spur at 100 MHz on the forwarded clock | at most -35 dBc | -43.7 dBc (fast), hand estimate -75.8 dBc | pump bench, schematic | met |
-| alternation at 6.4 GHz, 16 mismatch samples a corner | at most 2 ps | 8.19 ps (slow, sample 4) | doubler bench, schematic | missed, pending |
-| duty_cycle at fwd_buffer, 16 mismatch samples a corner | 46 to 54 % | 47.7 % (slow, sample 4) | doubler bench, schematic | met |
+| alternation at 6.4 GHz, 16 mismatch samples a corner | at most 2 ps | 8.02 ps (slow, sample 4); 0.05 ps at best | doubler bench, schematic | missed, pending |
+| duty_cycle at fwd_buffer, 16 mismatch samples a corner | 46 to 54 % | 47.6 % (slow, sample 4) | doubler bench, schematic | met |
 | jitter, 10 kHz to 50 MHz at 6.4 GHz | at most 6 ps rms | not built | model | pending |
 | phase_margin | at least 50 degrees | not built | model | pending |
 | cold_start | at most 20 us | not built | model | pending |
@@ -41,8 +41,11 @@ Every figure below comes from the schematic netlists, with estimated wire loads 
 | model_agreement | at most 20 % | not built | model and loop bench | pending |
 | power, locked at 6.4 GHz | at most 60 mW | 40.3 mW (typ) | loop bench, transistor run, schematic | met |
 | logic, reset and flow rows | | not built | logic bench and flow | pending |
+| ring_division, runs at the vtune rails in which the ring-driven divider misses 2 and 4 | none | 3 of 4 (fast), none at typ and slow | ring bench, schematic | missed, pending |
+| cold_tail, lowest tail voltage of ring, doubler and buffers at -40 C and vcc = 1.71 V | at least 0.25 V | 0.543 V (fast) | doubler bench, schematic | met |
+| cold_swing, fwd_buffer differential swing at 6.4 GHz, -40 C and vcc = 1.71 V | at least 0.4 V | 0.539 V (slow) | doubler bench, schematic | met |
 
-The project's own rows hold the design's rules. The ring gain is at least 15.7 %/V at the slow corner (limit 13.5 %/V), the ring oscillates at bands 0 and 31 with vtune at 0 V and at vdd at every corner, the divider counts exactly N at 2.2, 2.8 and 3.5 GHz for the three ratios, the bias starts and settles within 138 ns, no lv device sees more than 1.26 V and no npn13G2 more than 0.81 V with the bias off at vcc = 1.89 V, up and dn match within 0.56 %, and the transistor run counts 32 ring cycles in every div_out period and raises vtune for a late div_out at every corner.
+The project's own rows hold the design's rules. The ring gain is at least 15.7 %/V at the slow corner (limit 13.5 %/V), the ring oscillates at bands 0 and 31 with vtune at 0 V and at vdd at every corner, the divider that the ring drives divides there at typical and slow but not at the fast corner (its second stage misses with 2.3 to 3.0 GHz and with 1.0 GHz at its input; see doc/design_notes.rst), the tails of the ring, doubler and buffers keep at least 0.54 V and fwd_buffer swings at least 0.54 V at -40 C and vcc = 1.71 V, the divider counts exactly N at 2.2, 2.8 and 3.5 GHz for the three ratios, the bias starts and settles within 138 ns, no lv device sees more than 1.26 V and no npn13G2 more than 0.81 V with the bias off at vcc = 1.89 V, up and dn match within 0.56 %, and the transistor run counts 32 ring cycles in every div_out period and raises vtune for a late div_out at every corner.
 
 The crossover follows from the measured ring gain, the tabled pump current and R1 = 10 kohm: 4.68 MHz at typical (628 MHz/V, 150 uA), 5.10 MHz at slow (512 MHz/V, 200 uA) and 4.05 MHz at fast (815 MHz/V, 100 uA), against the 5 MHz aim.
 

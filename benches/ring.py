@@ -205,9 +205,10 @@ def gain(low_hz, high_hz, window=WINDOW):
 
 
 def stalls(files, folder, table, vdd):
-    """(code, vtune) runs with vtune at 0 V and at vdd that do not oscillate, and {name: division errors} of those that do.
+    """(code, vtune) runs with vtune at 0 V and at vdd that do not oscillate, and {name: division errors} of every run.
 
-    These runs hold the lowest and the highest ring frequency of the corner, so they also check the divider.
+    These runs hold the lowest and the highest ring frequency of the corner, so they also check the divider. A run
+    whose ring does not oscillate gives the divider nothing to divide, and counts as a division error too.
     """
     rows = {code: (low, high) for code, low, high in table}
     points = [(code, vtune, (1.3 * rows[code][1], 0.75 * rows[code][0])) for code in STALL_CODES for vtune in (0.0, vdd)]
@@ -222,6 +223,7 @@ def stalls(files, folder, table, vdd):
         except waves.MeasurementError as error:
             print(f"stall: {error}", flush=True)
             failed.append((code, vtune))
+            division[name] = [f"{name}: the ring does not oscillate, so the divider has nothing to divide"]
             continue
         division[name] = division_errors(folder, name, vdd)
     return failed, division

@@ -79,7 +79,7 @@ Lowest input frequency at the fast corner
   The chain fails at the fast corner with a 1.0 GHz input, and a third stage failed with 0.55 GHz. The second stage was taken never to see less than 1.1 GHz in the chip, so nothing was changed. The next note shows that it does.
 
 Second stage out of step over parts of the band range
-  The ring bench now drives the divider from the ring at the lowest and highest ring frequency of each corner (ring_division). In a hand run of the ring bench at the fast corner the second cml_div2 did not divide with 2.3 to 3.0 GHz at its input (band 0 with vtune at 0 V and at vdd, ring at 4.59 and 5.92 GHz), and gave an extra edge in every output period with 1.0 GHz at its input (band 31 with vtune at 0 V, ring at 2.02 GHz, and also at vtune = 0.3 V, 2.07 GHz). The first stage divided in all of these runs. At -40 C with the bcs loads the first stage's outputs swing only 0.22 V and carry a step of about 0.1 V in mid-period, where the slave's off tail still conducts, so the second stage's tail gates see about 75 mV either side of a quiescent overdrive that the off tail never leaves. In the same run at the slow corner the second stage toggled out of step for the first 14 ring cycles with 0.70 GHz at its input, and then divided. The loop's bands at 4.8 to 6.4 GHz divide at every corner (divider_counts, transistor_count), but a band search or an acquisition that takes the ring outside them at the fast corner reads a wrong count, and a divider that miscounts with vtune at a rail could hold the loop there. Not fixed yet: the second stage needs a clock swing that its tails follow at -40 C (its own gate bias nearer threshold, or a first-stage swing that does not fall at cold). The row is on the pending list.
+  The ring bench now drives the divider from the ring at the lowest and highest ring frequency of each corner (ring_division). In a hand run of the ring bench at the fast corner the second cml_div2 did not divide with 2.3 to 3.0 GHz at its input (band 0 with vtune at 0 V and at vdd, ring at 4.59 and 5.92 GHz), and gave an extra edge in every output period with 1.0 GHz at its input (band 31 with vtune at 0 V, ring at 2.02 GHz, and also at vtune = 0.3 V, 2.07 GHz). The first stage divided in all of these runs. At -40 C with the bcs loads the first stage's outputs swing only 0.22 V and carry a step of about 0.1 V in mid-period, where the slave's off tail still conducts, so the second stage's tail gates see about 75 mV either side of a quiescent overdrive that the off tail never leaves. In a hand run of the ring bench at the slow corner the second stage toggled out of step for the first 14 ring cycles with 0.70 GHz at its input (band 31, vtune at 0 V) and then divided, and a 25 ns hand run at band 31 and vtune = 0.3 V divided cleanly from 5 ns to its end. The first form of the check read the last 10 cycles of every band run, whose runs end about 12 cycles after start-up, so it counted that start-up as a miss in bands 30 and 31 at the slow corner; the check now reads the last 12 cycles of 24-cycle runs at the vtune rails, and a rail run whose ring does not oscillate counts as a miss. The loop's bands at 4.8 to 6.4 GHz divide at every corner (divider_counts, transistor_count), but a band search or an acquisition that takes the ring outside them at the fast corner reads a wrong count, and a divider that miscounts with vtune at a rail could hold the loop there. Not fixed yet: the second stage needs a clock swing that its tails follow at -40 C (its own gate bias nearer threshold, or a first-stage swing that does not fall at cold). The row is on the pending list.
 
 Doubler and buffers
 -------------------

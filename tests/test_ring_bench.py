@@ -334,3 +334,24 @@ def test_rail_runs_are_long_enough_for_the_divider_check():
     low = 2.0e9
     _, stop = ring.timing(1.3 * 2.2e9, 0.75 * low, ring.RAIL_CYCLES)
     assert (stop - ring.SETTLE) * low >= 15 + ring.DIVIDER_CYCLES + 1
+
+
+def test_stalls_counts_a_stopped_ring_as_a_division_error(monkeypatch, tmp_path):
+    table = [(0, 3.0e9, 3.2e9), (31, 2.0e9, 2.2e9)]
+    names = [ring.point_name("rail", code, vtune) for code in ring.STALL_CODES for vtune in (0.0, 1.2)]
+
+    def run_many(jobs, folder, workers=3, minutes=20):
+        assert [name for name, _ in jobs] == names
+        for name in names[:3]:
+            divider_run(tmp_path, name, 2.1e9)
+        time = numpy.arange(0, 10e-9, 1e-12)
+        write_table(tmp_path / f"{names[3]}.txt", {"time": time, "v(ip)": numpy.full_like(time, 1.0),
+                                                   "v(in)": numpy.full_like(time, 0.8)})
+
+    monkeypatch.setattr(ngspice, "run_many", run_many)
+    monkeypatch.setattr(ring, "division_errors", lambda folder, name, vdd: [] if name != names[3] else ["never read"])
+    stalled, division = ring.stalls((tmp_path / "header", tmp_path / "netlist"), tmp_path, table, 1.2)
+    assert stalled == [(31, 1.2)]
+    assert sorted(division) == sorted(names)
+    assert [name for name, errors in division.items() if errors] == [names[3]]
+    assert "does not oscillate" in division[names[3]][0]

@@ -45,7 +45,7 @@ Every figure below comes from the schematic netlists, with estimated wire loads 
 | cold_tail, lowest tail voltage of ring, doubler and buffers at -40 C and vcc = 1.71 V | at least 0.25 V | 0.543 V (fast) | doubler bench, schematic | met |
 | cold_swing, fwd_buffer differential swing at 6.4 GHz, -40 C and vcc = 1.71 V | at least 0.4 V | 0.539 V (slow) | doubler bench, schematic | met |
 
-The project's own rows hold the design's rules. The ring gain is at least 15.7 %/V at the slow corner (limit 13.5 %/V), the ring oscillates at bands 0 and 31 with vtune at 0 V and at vdd at every corner, the divider that the ring drives divides there at typical and slow but not at the fast corner (its second stage misses with 2.3 to 3.0 GHz and with 1.0 GHz at its input; see doc/design_notes.rst), the tails of the ring, doubler and buffers keep at least 0.54 V and fwd_buffer swings at least 0.54 V at -40 C and vcc = 1.71 V, the divider counts exactly N at 2.2, 2.8 and 3.5 GHz for the three ratios, the bias starts and settles within 138 ns, no lv device sees more than 1.26 V and no npn13G2 more than 0.81 V with the bias off at vcc = 1.89 V, up and dn match within 0.56 %, and the transistor run counts 32 ring cycles in every div_out period and raises vtune for a late div_out at every corner.
+The project's own rows hold the design's rules. The ring gain is at least 15.7 %/V at the slow corner (limit 13.5 %/V), the ring oscillates at bands 0 and 31 with vtune at 0 V and at vdd at every corner, the divider that the ring drives divides there at typical and slow but not at the fast corner (in 3 of its 4 runs; a hand run of the ring bench at the fast corner on the schematic, with the same decks, shows the second stage missing with 2.3 to 3.0 GHz and with 1.0 GHz at its input, see doc/design_notes.rst), the tails of the ring, doubler and buffers keep at least 0.54 V and fwd_buffer swings at least 0.54 V at -40 C and vcc = 1.71 V, the divider counts exactly N at 2.2, 2.8 and 3.5 GHz for the three ratios, the bias starts and settles within 138 ns, no lv device sees more than 1.26 V and no npn13G2 more than 0.81 V with the bias off at vcc = 1.89 V, up and dn match within 0.56 %, and the transistor run counts 32 ring cycles in every div_out period and raises vtune for a late div_out at every corner.
 
 The crossover follows from the measured ring gain, the tabled pump current and R1 = 10 kohm: 4.68 MHz at typical (628 MHz/V, 150 uA), 5.10 MHz at slow (512 MHz/V, 200 uA) and 4.05 MHz at fast (815 MHz/V, 100 uA), against the 5 MHz aim.
 

@@ -29,9 +29,9 @@ xbias vcc vdd 0 en vbn icp_ref bias
 
 * unit tail under test and the chip's tails as load
 vtail tail 0 0.6
-xtail tail vbn 0 0 sg13_hv_nmos w=2u l=1u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+xtail tail vbn 0 0 sg13_hv_nmos w=24u l=1.5u ng=4 ad=3.6p as=5.4p pd=14.4u ps=26.4u
 vload load 0 0.6
-xload load vbn 0 0 sg13_hv_nmos w=2u l=1u m={load_count} ad=0.6p as=0.6p pd=4.6u ps=4.6u
+xload load vbn 0 0 sg13_hv_nmos w=24u l=1.5u ng=4 m={load_count} ad=3.6p as=5.4p pd=14.4u ps=26.4u
 xwire vbn 0 cparasitic c=1p ; wire estimate
 
 * pump reference diode

@@ -41,7 +41,7 @@ vdd vdd 0 {{vdd}}
 * vbn from a unit tail diode at the bias block's PTAT current
 * This stands in for the bias block, whose forty HBT instances would double the run time.
 iunit vcc vbn {unit_current}
-xunit vbn vbn 0 0 sg13_hv_nmos w=2u l=1u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
+xunit vbn vbn 0 0 sg13_hv_nmos w=24u l=1.5u ng=4 ad=3.6p as=5.4p pd=14.4u ps=26.4u
 xvbn_wire vbn 0 cparasitic c=1p
 
 * ring-like quadrature drivers, about 0.4 V swing from 120 ohm
@@ -82,7 +82,7 @@ xdrive_{phase}1 {negative} {base} tail_{phase} 0 npn13G2 Nx=1
 xdrive_{phase}2 {positive} {base}b tail_{phase} 0 npn13G2 Nx=1
 xload_{phase}1 vcc {positive} 0 rppd w=4u l=1.6u
 xload_{phase}2 vcc {negative} 0 rppd w=4u l=1.6u
-xtail_{phase} tail_{phase} vbn 0 0 sg13_hv_nmos w=2u l=1u ng=1 m=64 ad=0.6p as=0.6p pd=4.6u ps=4.6u
+xtail_{phase} tail_{phase} vbn 0 0 sg13_hv_nmos w=24u l=1.5u ng=4 m=64 ad=3.6p as=5.4p pd=14.4u ps=26.4u
 """
 
 

@@ -42,7 +42,7 @@ xisolate gate en_hv collector vss sg13_hv_nmos w=4u l=0.5u ad=1.2p as=1.2p pd=8.
 
 * vbn master
 xmirror_p3 vbn gate vcc vcc sg13_hv_pmos w=4u l=1u m=64 ad=1.2p as=1.2p pd=8.6u ps=8.6u ; 200 uA, 0.2 V across it at the slow corner
-xmaster vbn vbn vss vss sg13_hv_nmos w=2u l=1u m=4 ad=0.6p as=0.6p pd=4.6u ps=4.6u ; four unit tails, same geometry as every tail on vbn
+xmaster vbn vbn vss vss sg13_hv_nmos w=24u l=1.5u ng=4 ad=3.6p as=5.4p pd=14.4u ps=26.4u m=4 ; four unit tails, same geometry as every tail on vbn; the unit keeps 92 % of its current at 0.25 V
 xdecouple vbn vss cap_cmim w=57u l=57u ; 4.9 pF, holds vbn against tail kickback
 
 * vbe over r
@@ -89,7 +89,7 @@ xreference icp_ref sum vss vss sg13_hv_nmos w=10u l=2u ad=3p as=3p pd=20.6u ps=2
 
 * start-up
 xstart_pull start enb vdd vdd sg13_hv_pmos w=1u l=2u ad=0.3p as=0.3p pd=2.6u ps=2.6u ; 2 uA, a unit tail on vbn overrides it
-xstart_sense start vbn vss vss sg13_hv_nmos w=2u l=1u ad=0.6p as=0.6p pd=4.6u ps=4.6u ; unit tail, wins once vbn is up
+xstart_sense start vbn vss vss sg13_hv_nmos w=24u l=1.5u ng=4 ad=3.6p as=5.4p pd=14.4u ps=26.4u ; unit tail, wins once vbn is up
 xstart_kick gate start vss vss sg13_hv_nmos w=2u l=1u ad=0.6p as=0.6p pd=4.6u ps=4.6u ; tens of uA into the mirror
 
 * off switches

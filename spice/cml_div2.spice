@@ -2,7 +2,7 @@
 .subckt cml_div2 vcc vss clkp clkn vbn outp outn
 
 * tail bias from vbn
-xmu bp vbn vss vss sg13_hv_nmos w=2u l=1u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u ; unit tail, 50 uA
+xmu bp vbn vss vss sg13_hv_nmos w=24u l=1.5u ng=4 ad=3.6p as=5.4p pd=14.4u ps=26.4u ; unit tail, 50 uA
 xmp1 bp bp vcc vcc sg13_hv_pmos w=16u l=0.6u ng=1 ad=4.8p as=4.8p pd=32.6u ps=32.6u ; wide, keeps the unit drain above 0.5 V
 xmp2 bn bp vcc vcc sg13_hv_pmos w=16u l=0.6u ng=1 ad=4.8p as=4.8p pd=32.6u ps=32.6u ; 1:1 mirror
 xmd bn bn vss vss sg13_hv_nmos w=3u l=0.45u ng=1 ad=0.9p as=0.9p pd=6.6u ps=6.6u ; 8:3 to the tails, 130 uA quiescent

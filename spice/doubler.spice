@@ -34,7 +34,7 @@ xqin_13 collector_in in outp vss npn13G2 Nx=1
 xqin_14 collector_in in outp vss npn13G2 Nx=1
 xqin_15 collector_in in outp vss npn13G2 Nx=1
 xqin_16 collector_in in outp vss npn13G2 Nx=1
-xtail_i outp vbn vss vss sg13_hv_nmos w=2u l=1u ng=1 m=20 ad=0.6p as=0.6p pd=4.6u ps=4.6u ; 1 mA, tail slews faster than the ring phase falls
+xtail_i outp vbn vss vss sg13_hv_nmos w=24u l=1.5u ng=4 ad=3.6p as=5.4p pd=14.4u ps=26.4u m=20 ; 1 mA, tail slews faster than the ring phase falls
 
 * I loads and latch
 xload_ip vcc collector_ip vss rppd w=2u l=1.4u ; about 200 ohm, keeps the pair out of saturation
@@ -47,7 +47,7 @@ xlatch_in_1 collector_in collector_ip latch_i vss npn13G2 Nx=1 ; matches the oth
 xlatch_in_2 collector_in collector_ip latch_i vss npn13G2 Nx=1
 xlatch_in_3 collector_in collector_ip latch_i vss npn13G2 Nx=1
 xlatch_in_4 collector_in collector_ip latch_i vss npn13G2 Nx=1
-xtail_latch_i latch_i vbn vss vss sg13_hv_nmos w=2u l=1u ng=1 m=5 ad=0.6p as=0.6p pd=4.6u ps=4.6u ; 0.25 mA, a quarter of the pair current
+xtail_latch_i latch_i vbn vss vss sg13_hv_nmos w=24u l=1.5u ng=4 ad=3.6p as=5.4p pd=14.4u ps=26.4u m=5 ; 0.25 mA, a quarter of the pair current
 
 * Q pair, 2f on outn
 xqqp_1 collector_qp qp outn vss npn13G2 Nx=1 ; unit device, 16 a side cut the area mismatch by 4
@@ -82,7 +82,7 @@ xqqn_13 collector_qn qn outn vss npn13G2 Nx=1
 xqqn_14 collector_qn qn outn vss npn13G2 Nx=1
 xqqn_15 collector_qn qn outn vss npn13G2 Nx=1
 xqqn_16 collector_qn qn outn vss npn13G2 Nx=1
-xtail_q outn vbn vss vss sg13_hv_nmos w=2u l=1u ng=1 m=20 ad=0.6p as=0.6p pd=4.6u ps=4.6u ; 1 mA, tail slews faster than the ring phase falls
+xtail_q outn vbn vss vss sg13_hv_nmos w=24u l=1.5u ng=4 ad=3.6p as=5.4p pd=14.4u ps=26.4u m=20 ; 1 mA, tail slews faster than the ring phase falls
 
 * Q loads and latch
 xload_qp vcc collector_qp vss rppd w=2u l=1.4u ; about 200 ohm, keeps the pair out of saturation
@@ -95,7 +95,7 @@ xlatch_qn_1 collector_qn collector_qp latch_q vss npn13G2 Nx=1 ; matches the oth
 xlatch_qn_2 collector_qn collector_qp latch_q vss npn13G2 Nx=1
 xlatch_qn_3 collector_qn collector_qp latch_q vss npn13G2 Nx=1
 xlatch_qn_4 collector_qn collector_qp latch_q vss npn13G2 Nx=1
-xtail_latch_q latch_q vbn vss vss sg13_hv_nmos w=2u l=1u ng=1 m=5 ad=0.6p as=0.6p pd=4.6u ps=4.6u ; 0.25 mA, a quarter of the pair current
+xtail_latch_q latch_q vbn vss vss sg13_hv_nmos w=24u l=1.5u ng=4 ad=3.6p as=5.4p pd=14.4u ps=26.4u m=5 ; 0.25 mA, a quarter of the pair current
 
 * outputs to fwd_buffer
 xwire_p outp vss cparasitic c=5f ; wire estimate

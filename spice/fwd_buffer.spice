@@ -11,7 +11,7 @@ xplate_n inn vss cparasitic c=15f ; bottom-plate estimate
 xbias_p reference base_p vss rppd w=0.5u l=3.8u ; 2 kohm, under 1 ns recovery from start-up
 xbias_n reference base_n vss rppd w=0.5u l=3.8u ; matches xbias_p
 xreference_load vcc reference vss rppd w=0.5u l=5.8u ; 3 kohm, bases 0.15 V below vcc
-xreference_tail reference vbn vss vss sg13_hv_nmos w=2u l=1u ng=1 m=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u ; one unit, 50 uA
+xreference_tail reference vbn vss vss sg13_hv_nmos w=24u l=1.5u ng=4 ad=3.6p as=5.4p pd=14.4u ps=26.4u m=1 ; one unit, 50 uA
 
 * stage 1
 xq1p_1 stage1_n base_p tail1 vss npn13G2 Nx=1 ; unit device, 16 a side cut the area mismatch by 4
@@ -46,7 +46,7 @@ xq1n_13 stage1_p base_n tail1 vss npn13G2 Nx=1
 xq1n_14 stage1_p base_n tail1 vss npn13G2 Nx=1
 xq1n_15 stage1_p base_n tail1 vss npn13G2 Nx=1
 xq1n_16 stage1_p base_n tail1 vss npn13G2 Nx=1
-xtail1 tail1 vbn vss vss sg13_hv_nmos w=2u l=1u ng=1 m=30 ad=0.6p as=0.6p pd=4.6u ps=4.6u ; 1.5 mA, low load keeps 6.4 GHz gain at the slow corner
+xtail1 tail1 vbn vss vss sg13_hv_nmos w=24u l=1.5u ng=4 ad=3.6p as=5.4p pd=14.4u ps=26.4u m=30 ; 1.5 mA, low load keeps 6.4 GHz gain at the slow corner
 xload1_p vcc stage1_p vss rppd w=2u l=1.4u ; about 200 ohm, 0.3 V swing
 xload1_n vcc stage1_n vss rppd w=2u l=1.4u ; matches xload1_p
 
@@ -67,7 +67,7 @@ xq2n_5 stage2_p stage1_n tail2 vss npn13G2 Nx=1
 xq2n_6 stage2_p stage1_n tail2 vss npn13G2 Nx=1
 xq2n_7 stage2_p stage1_n tail2 vss npn13G2 Nx=1
 xq2n_8 stage2_p stage1_n tail2 vss npn13G2 Nx=1
-xtail2 tail2 vbn vss vss sg13_hv_nmos w=2u l=1u ng=1 m=15 ad=0.6p as=0.6p pd=4.6u ps=4.6u ; 0.75 mA
+xtail2 tail2 vbn vss vss sg13_hv_nmos w=24u l=1.5u ng=4 ad=3.6p as=5.4p pd=14.4u ps=26.4u m=15 ; 0.75 mA
 xload2_p vcc stage2_p vss rppd w=2u l=3u ; about 400 ohm, 0.3 V swing
 xload2_n vcc stage2_n vss rppd w=2u l=3u ; matches xload2_p
 
@@ -76,6 +76,6 @@ xqfollow_p_1 vcc stage2_p outp vss npn13G2 Nx=1 ; two units, light load on stage
 xqfollow_p_2 vcc stage2_p outp vss npn13G2 Nx=1
 xqfollow_n_1 vcc stage2_n outn vss npn13G2 Nx=1 ; matches qfollow_p
 xqfollow_n_2 vcc stage2_n outn vss npn13G2 Nx=1
-xtail_follow_p outp vbn vss vss sg13_hv_nmos w=2u l=1u ng=1 m=15 ad=0.6p as=0.6p pd=4.6u ps=4.6u ; 0.75 mA slews 60 fF by 0.3 V in 25 ps
-xtail_follow_n outn vbn vss vss sg13_hv_nmos w=2u l=1u ng=1 m=15 ad=0.6p as=0.6p pd=4.6u ps=4.6u ; matches xtail_follow_p
+xtail_follow_p outp vbn vss vss sg13_hv_nmos w=24u l=1.5u ng=4 ad=3.6p as=5.4p pd=14.4u ps=26.4u m=15 ; 0.75 mA slews 60 fF by 0.3 V in 25 ps
+xtail_follow_n outn vbn vss vss sg13_hv_nmos w=24u l=1.5u ng=4 ad=3.6p as=5.4p pd=14.4u ps=26.4u m=15 ; matches xtail_follow_p
 .ends fwd_buffer

@@ -14,5 +14,5 @@ xqn_4 outp inn tail vss npn13G2 Nx=1
 * loads and tail
 xload_p vcc outp vss rppd w=2u l=1.4u ; about 200 ohm, 0.3 V swing into 40 fF
 xload_n vcc outn vss rppd w=2u l=1.4u ; matches xload_p
-xtail tail vbn vss vss sg13_hv_nmos w=2u l=1u ng=1 m=30 ad=0.6p as=0.6p pd=4.6u ps=4.6u ; 1.5 mA
+xtail tail vbn vss vss sg13_hv_nmos w=24u l=1.5u ng=4 ad=3.6p as=5.4p pd=14.4u ps=26.4u m=30 ; 1.5 mA
 .ends quad_buffer

@@ -13,5 +13,5 @@ xidle mirror_in vss vss rhigh w=0.5u l=60u ; about 5 uA
 * mirror into the ring
 xmirror_in mirror_in mirror_in vcc vcc sg13_hv_pmos w=20u l=1u ng=4 ad=6p as=6p pd=42.4u ps=42.4u ; wide for headroom at 1.71 V
 xmirror_out vtn mirror_in vcc vcc sg13_hv_pmos w=20u l=1u ng=4 ad=6p as=6p pd=42.4u ps=42.4u ; one to one
-xvtn vtn vtn vss vss sg13_hv_nmos w=2u l=1u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u m=1 ; the ring copies this unit
+xvtn vtn vtn vss vss sg13_hv_nmos w=24u l=1.5u ng=4 ad=3.6p as=5.4p pd=14.4u ps=26.4u m=1 ; the ring copies this unit
 .ends tune_vi

@@ -72,3 +72,78 @@ The plan was reviewed before design by reviewers who had only the requirement an
      - high
      - Lock also requires every div_out edge within about 1 ns of its ref_in edge, and misses clear lock and restart the count.
      - The logic is not built yet (pending, lock_phase_window).
+   * - V1
+     - The doubler's tails follow the higher of each phase pair, so the ring's own DC offset between ip and in (2.5 to 4.8 mV in the first loop) made alternate humps unequal and gave up to 8 ps of period alternation.
+     - high
+     - The ring phases are AC-coupled into the doubler pairs through cap_cmim with one common rppd bias, and the remaining terms are budgeted by device group.
+     - doubler bench, 16 mismatch samples at each corner (alternation, duty_cycle); the budget by device group (doc/alternation_budget.rst, ``make alternation-budget``).
+   * - V2
+     - At the fast corner the second cml_div2 did not divide with the ring at band 0 (2.3 to 3.0 GHz at its input) or at band 31 with vtune at 0 V (1.0 GHz).
+     - high
+     - See the divider's design notes for the clock swing and tail bias of the second stage.
+     - ring bench at every corner (ring_division).
+   * - V3
+     - The unit tail (w=2u l=1u) needed 1.51 V of gate at the slow corner and lost 20 to 35 % of its current at 0.25 V of drain.
+     - medium
+     - A unit tail of sg13_hv_nmos w=24u l=1.5u at 50 uA, used by every block, with every tail count re-derived.
+     - bias bench (the unit's current at 0.25 V as a share of its current at the mirror's drain voltage, row tail_share); doubler bench at -40 C and vcc = 1.71 V (cold_tail).
+   * - V4
+     - With en low, tune_vi still fed about 0.2 mA into each ring stage, so the ring was not off.
+     - medium
+     - tune_vi has an enable that pulls vtn to vss.
+     - bias_off bench (the ring's current with en low).
+   * - V5
+     - The spur estimate counted only the DC mismatch of up and dn and sat 32 dB below the pump bench.
+     - medium
+     - The estimate is taken from the pump's measured net charge per cycle.
+     - pump bench (the estimate beside the simulated spur, and their difference).
+   * - V6
+     - The clean-clone CI run took 82 minutes, with no room for the model, the logic, the layout and the flow.
+     - high
+     - The loop and model rows start first, the doubler's per-sample search is cut to short runs, the ring runs are shortened, the model and loop benches fit the ring from ten short runs, and each fault is aimed at a short bench.
+     - the wall time of .ci/run on a clean clone, bench by bench, recorded with each landing.
+   * - V7
+     - range_high held only 5 % of margin at the slow corner on the schematic, with wire estimates that came from no floorplan.
+     - high
+     - A floorplan of ring_core (doc/floorplan.rst) gives the wire estimates of the four phases and the doubler outputs, and the ring is resized with them.
+     - ring bench at every corner (range_high, range_low, band_overlap).
+   * - V8
+     - The band search counted with the pump running, so vtune was driven to a rail during every trial.
+     - high
+     - pump_en from the logic holds the detector's flip-flops in reset while the search runs.
+     - pump bench (vtune excursion from the hold level over one search trial with pump_en low); the model's cold start (cold_start).
+   * - V9
+     - The benches computed the pump code from the gain they measured at their own corner, which the chip cannot do.
+     - medium
+     - The pump, model and loop benches take the code from the logic's table of ratio and band (model/pump_table.py, generated into rtl/pump_table.svh).
+     - model bench (phase_margin at every corner and ratio with the tabled code); pump bench (reference_spur at the tabled code).
+   * - V10
+     - Without spice/ring.spice the pump bench fell back to a constant ring gain and still printed a spur.
+     - low
+     - A missing ring is an error.
+     - unit test of the pump bench.
+   * - W1
+     - Acquisition drives vtune outside 0.3 to 0.9 V, where a model fitted inside the window is wrong and the pump loses headroom.
+     - high
+     - The model's ring is fitted from 0 V to vdd, the pump's current against vtune out to the rails, and the model's assertions hold 0 V to vdd.
+     - model bench (cold_start at every corner and ratio).
+   * - W2
+     - A 100 ps step from the hold level made the comparison with transistors hostage to a 0.1 % fit error.
+     - high
+     - The transistor run starts at the chip's own lock vtune with div_out about 1 ns late.
+     - loop bench (model_agreement) at every corner.
+   * - W3
+     - Large steps never test the detector's gain near lock, where the margin is set.
+     - medium
+     - The detector and pump are fitted as charge per cycle over plus and minus 1 ns, and the settling run is compared again after a step of about 20 ps.
+     - loop bench (model_agreement, worst of the three comparisons).
+   * - W4
+     - With the reference stopped, lock stayed high, because the logic runs on ref_in.
+     - medium
+     - A watchdog clocked by div_out clears lock and sets lost lock when the reference domain's toggle stops for 4 of its cycles.
+     - logic bench, case with the reference stopped (logic_failures).
+   * - W5
+     - A loop that slips slowly at a rail showed lock now and then.
+     - medium
+     - After lost lock, lock stays low until a new search or a write that clears lost lock.
+     - logic bench, cases slipping 0.05 % at N = 32 and 0.1 % at N = 24 (logic_failures).

@@ -1,5 +1,6 @@
 # Jitter budget
 
+import json
 import math
 import os
 import sys
@@ -25,7 +26,7 @@ REFERENCE_SIDE = ("pump", "divider", "ref_buffer", "reference")
 KICKS = 24
 KICK_SHARE = 0.01
 KICK_WIDTH = 4e-12
-NODE_GUESS_F = 0.3e-12
+KICK_CHARGE = 0.6e-15  # about 1 % of the node charge, 0.4 pF at 0.14 V
 SETTLE_S = 1.0e-9
 SETTLE_AFTER_KICK = 0.5
 STEPS_PER_CYCLE = 200
@@ -38,7 +39,8 @@ LOADS = ROOT / "benches" / "loads.spice"
 TYPICAL_LOOP = {"n": 32, "fref": 100e6, "ring_hz": 3.2e9, "ring_gain_hz_per_v": 6.3e8, "icp_a": 150e-6,
                 "detector_gain": 1.5 * 150e-6, "r1": 10e3, "c1": 16e-12, "c2": 0.64e-12, "band": 8, "vtune": 0.6,
                 "vdd": 1.2}
-SLOW_LOOP = dict(TYPICAL_LOOP, ring_gain_hz_per_v=5.1e8, icp_a=200e-6, detector_gain=1.5 * 200e-6)
+# Band 25 puts the ring at 3.2 GHz at the slow corner (3.53 GHz at band 20, 2.84 GHz at band 31, vtune 0.6 V)
+SLOW_LOOP = dict(TYPICAL_LOOP, ring_gain_hz_per_v=5.1e8, icp_a=200e-6, detector_gain=1.5 * 200e-6, band=25)
 
 
 # Loop and spectra
@@ -229,7 +231,7 @@ set num_threads=1
 run
 set wr_singlescale
 set wr_vecnames
-wrdata {name}.txt v(ip) v(in) v(qp) v(qn) v(vbn) v(xring.vtn) v(xring.xstage_q.pair_tail) v(xloads.half_p) v(xloads.half_n) v(xloads.quarter_p) v(xloads.quarter_n) v(xloads.clk) v(fwd_p) v(fwd_n) v(dbl_p) v(dbl_n)
+wrdata {name}.txt v(ip) v(in) v(qp) v(qn) v(vbn) v(xring.vtn) v(xring.xstage_q.pair_tail) v(xloads.half_p) v(xloads.half_n) v(xloads.quarter_p) v(xloads.quarter_n) v(xloads.clk) v(xloads.xconv.ap) v(fwd_p) v(fwd_n) v(dbl_p) v(dbl_n)
 .endc
 .end
 """
@@ -312,13 +314,13 @@ def bias_points(table, times):
     return [{name: float(numpy.interp(kick - 1e-12, table["time"], table[name])) for name in names} for kick in times]
 
 
-def slope_at(table, positive, negative, level, start):
+def slope_at(table, positive, negative, level, start, count=2):
     """Mean magnitude of the slope at the rising crossings of positive - negative (or - level) after start."""
     time = table["time"]
     signal = table[positive] - (table[negative] if negative else level)
     found = waves.crossings(time, signal)
     found = found[found >= start]
-    if len(found) < 2:
+    if len(found) < count:
         raise waves.MeasurementError(f"{positive}: {len(found)} rising crossings after {start:.3g} s")
     derivative = numpy.gradient(signal, time)
     return float(numpy.mean(numpy.abs(numpy.interp(found, time, derivative))))
@@ -326,7 +328,7 @@ def slope_at(table, positive, negative, level, start):
 
 # Noise decks
 
-def stage_noise_deck(files, name, points, vbn_v, vtn_v):
+def stage_noise_deck(files, loop, name, points, levels):
     """One ring stage and its bank held at each point, with the short-circuit noise current into ip."""
     header, netlist = files
     lines = []
@@ -336,6 +338,7 @@ def stage_noise_deck(files, name, points, vbn_v, vtn_v):
                   f"noise v(probe) vinp {NOISE_SWEEP}", f"setplot noise{2 * index + 1}",
                   f"wrdata {name}_{index:02d}.txt onoise_spectrum"]
     script = "\n".join(lines)
+    bits = " ".join("{vdd}" if loop["band"] >> bit & 1 else "0" for bit in range(5))
     return f"""* ring stage noise {name}
 .include {header}
 .include {netlist}
@@ -343,8 +346,8 @@ def stage_noise_deck(files, name, points, vbn_v, vtn_v):
 * supplies and bias
 vcc vcc 0 {{vcc}}
 vdd vdd 0 {{vdd}}
-vbn vbn 0 {vbn_v:.6f}
-vtn vtn 0 {vtn_v:.6f}
+vbn vbn 0 {levels['vbn']:.6f}
+vtn vtn 0 {levels['vtn']:.6f}
 
 * inputs and outputs held at the point, ip through a probe
 vinp inp 0 dc 0 ac 1
@@ -356,7 +359,7 @@ hprobe probe 0 vsense 1
 
 * the stage that drives in and ip, with its bank at the band
 xstage vcc 0 inp inn outp outn vbn vtn ring_stage
-xbank 0 outp outn {{b0}} {{b1}} {{b2}} {{b3}} {{b4}} cap_bank
+xbank 0 outp outn {bits} cap_bank
 .options itl1=500
 .control
 set num_threads=1
@@ -366,10 +369,6 @@ set wr_vecnames
 .endc
 .end
 """
-
-
-def bank_params(loop):
-    return "\n".join(f".param b{bit}={'{vdd}' if loop['band'] >> bit & 1 else 0}" for bit in range(5))
 
 
 def pump_code(icp_a):
@@ -406,7 +405,7 @@ xdiv_buffer vdd 0 div_in div ref_buffer
 xpfd vdd 0 ref div up upb dn dnb pfd
 xpump vdd 0 up upb dn dnb c0 c1 c2 icp_ref vtune charge_pump
 vtune vtune 0 {loop['vtune']}
-.tran 2p {1e-9 + 2.6 * period:.4g}
+.tran 5p {2e-9 + period:.4g}
 .control
 set num_threads=1
 run
@@ -529,7 +528,7 @@ noise v(half_p, half_n) vclk dec 10 1e3 {EDGE_BAND_HZ:.3g}
 print noise2.onoise_total
 noise v(quarter_p, quarter_n) vclk dec 10 1e3 {EDGE_BAND_HZ:.3g}
 print noise4.onoise_total
-noise v(clk) vclk dec 10 1e3 {EDGE_BAND_HZ:.3g}
+noise v(xconv.ap) vclk dec 10 1e3 {EDGE_BAND_HZ:.3g}
 print noise6.onoise_total
 op
 print v(half_p) v(half_n) v(clk)
@@ -577,9 +576,9 @@ print v(dbl_p) v(dbl_n) v(fwd_p) v(fwd_n)
     return {"divider_edges": divider, "ref_edges": reference, "doubler_edges": doubler}
 
 
-def reference_noise_deck(files, loop, level):
+def reference_noise_deck(files, level):
     header, netlist = files
-    return f"""* reference buffer noise at its steepest point
+    return f"""* reference buffer noise short of its threshold
 .include {header}
 .include {netlist}
 vdd vdd 0 {{vdd}}
@@ -626,13 +625,13 @@ def integrated(log, name):
 
 
 def pulse_duty(table, vdd, fref):
-    """Mean width of the up and dn pulses in the last reference cycle, times fref."""
+    """Mean width of the up and dn pulses in the last half reference cycle, times fref."""
     time = table["time"]
     widths = []
     for name in ("v(up)", "v(dn)"):
         rises = waves.crossings(time, table[name], vdd / 2)
         falls = waves.crossings(time, table[name], vdd / 2, rising=False)
-        rises = rises[rises > time[-1] - 1.5 / fref]
+        rises = rises[rises > time[-1] - 0.5 / fref]
         if not len(rises):
             raise waves.MeasurementError(f"{name}: no detector pulse in the last cycle")
         after = falls[falls > rises[0]]
@@ -654,62 +653,121 @@ def budget(header, netlist, folder, loop, workers=2):
         raise waves.MeasurementError(f"loop lacks {', '.join(missing)}")
     files = (header, netlist)
     folder = Path(folder)
-    frequency = offset_grid()
     started = time.monotonic()
-    period = 1 / loop["ring_hz"]
 
     # Kick the ring in two runs, half a cycle apart, so that 24 kicks cover the cycle
-    charge = KICK_SHARE * NODE_GUESS_F * 0.15
     plans = [kick_plan(loop, offset) for offset in (0, 1)]
-    jobs = [(f"kicks_{index}", kick_deck(files, loop, f"kicks_{index}", times, charge, stop))
+    jobs = [(f"kicks_{index}", kick_deck(files, loop, f"kicks_{index}", times, KICK_CHARGE, stop))
             for index, (times, stop) in enumerate(plans)]
     print(f"jitter: {KICKS} kicks into the ring in {len(jobs)} runs", flush=True)
     ngspice.run_many(jobs, folder, workers=workers)
-    tables = [waves.read_table(folder / f"{name}.txt") for name, _ in jobs]
+    ring = kick_results(folder, loop, plans)
+    print(f"jitter: ring at {ring['ring_hz'] / 1e9:.3f} GHz, node {1e15 * ring['capacitance_f']:.0f} fF, "
+          f"kick {100 * KICK_CHARGE / ring['charge_max_c']:.2f} % of q_max, "
+          f"fit residual {1e15 * ring['residual_s']:.1f} fs", flush=True)
 
-    phases, shifts, points, capacitances, charges, residuals = [], [], [], [], [], []
+    # Hold one stage at each kick's point for its noise, and run the loop and edge decks beside it
+    points, levels = ring["points"], ring["levels"]
+    half = len(points) // 2
+    jobs = [(f"stage_{part}", stage_noise_deck(files, loop, f"stage_{part}", chunk, levels))
+            for part, chunk in enumerate((points[:half], points[half:]))]
+    jobs += list({**loop_decks(files, loop), **edge_decks(files, loop, levels)}.items())
+    print(f"jitter: noise at {len(points)} points of the cycle, at the locked point and at the edges", flush=True)
+    logs = dict(zip([name for name, _ in jobs], ngspice.run_many(jobs, folder, workers=workers)))
+
+    # Take the reference buffer's noise just short of its Schmitt jump
+    level = reference_level(folder, loop)
+    logs["ref_noise"] = ngspice.run(reference_noise_deck(files, level), folder, "ref_noise")
+
+    result = analyse(folder, loop, ring, logs)
+    result["wall_s"] = time.monotonic() - started
+    result["run"] = {"header": str(header), "netlist": str(netlist), "loop": loop,
+                     "finished": time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime())}
+    write_json(result, folder / "jitter.json")
+    return result
+
+
+def write_json(result, path):
+    """The budget as JSON, arrays as lists, for the plot script."""
+    def plain(value):
+        if isinstance(value, dict):
+            return {key: plain(item) for key, item in value.items()}
+        if isinstance(value, (numpy.ndarray, list, tuple)):
+            return [plain(item) for item in value]
+        if isinstance(value, (numpy.floating, numpy.integer)):
+            return value.item()
+        return value
+    Path(path).write_text(json.dumps(plain(result), indent=1))
+
+
+def kick_results(folder, loop, plans):
+    """Impulse sensitivity, node charge, bias points and levels from the two kick runs."""
+    period = 1 / loop["ring_hz"]
+    tables = [waves.read_table(Path(folder) / f"kicks_{index}.txt") for index in range(len(plans))]
+    phases, shifts, points, capacitances, charges, residuals, periods = [], [], [], [], [], [], []
     for table, (times, _) in zip(tables, plans):
-        phase, shift, fitted_period, residual = edge_fit(table, times, period, SETTLE_S + period)
-        capacitance, charge_max = node_charge(table, times, charge)
+        phase, shift, fitted, residual = edge_fit(table, times, period, SETTLE_S)
+        capacitance, charge_max = node_charge(table, times, KICK_CHARGE)
         phases.append(phase)
         shifts.append(shift)
         points += bias_points(table, times)
         capacitances.append(capacitance)
         charges.append(charge_max)
         residuals.append(residual)
-    phases = numpy.concatenate(phases)
+        periods.append(fitted)
+    ring_period = float(numpy.mean(periods))
     shifts = numpy.concatenate(shifts)
-    ring_period = fitted_period
-    sensitivity = -2 * math.pi * shifts / ring_period / charge
+    sensitivity = -2 * math.pi * shifts / ring_period / KICK_CHARGE
     charge_max = float(numpy.mean(charges))
-    isf = sensitivity * charge_max
-    print(f"jitter: ring at {1e-9 / ring_period:.3f} GHz, node {1e15 * numpy.mean(capacitances):.0f} fF, "
-          f"kick {100 * charge / charge_max:.2f} % of q_max, fit residual {1e15 * max(residuals):.1f} fs", flush=True)
 
-    # Hold one stage at each kick's point for its noise
-    levels = {"vbn": float(numpy.mean([point["v(vbn)"] for point in points])),
-              "vtn": float(numpy.mean([point["v(xring.vtn)"] for point in points])),
-              "cm": float(numpy.mean([(point["v(ip)"] + point["v(in)"]) / 2 for point in points]))}
-    half = len(points) // 2
-    stage_jobs = [(f"stage_{part}", stage_noise_deck(files, f"stage_{part}", chunk, levels["vbn"], levels["vtn"]))
-                  for part, chunk in enumerate((points[:half], points[half:]))]
-    stage_jobs = [(name, deck.replace(".options itl1=500", bank_params(loop) + "\n.options itl1=500"))
-                  for name, deck in stage_jobs]
-    other = {**loop_decks(files, loop), **edge_decks(files, loop, levels)}
-    print(f"jitter: noise at {len(points)} points of the cycle and at the locked point", flush=True)
-    logs = dict(zip([name for name, _ in stage_jobs] + list(other),
-                    ngspice.run_many(stage_jobs + list(other.items()), folder, workers=workers)))
+    # Levels for the noise decks: bias lines, the phases' crossing level and the slopes at the divider and output
+    table = tables[0]
+    after = table["time"] >= SETTLE_S
+    levels = {"vbn": float(numpy.mean(table["v(vbn)"][after])), "vtn": float(numpy.mean(table["v(xring.vtn)"][after])),
+              "cm": float(numpy.mean((table["v(ip)"] + table["v(in)"])[after]) / 2),
+              "converter": float(numpy.mean(table["v(xloads.xconv.ap)"][after]))}
+    slopes = {"half": slope_at(table, "v(xloads.half_p)", "v(xloads.half_n)", 0, SETTLE_S),
+              "quarter": slope_at(table, "v(xloads.quarter_p)", "v(xloads.quarter_n)", 0, SETTLE_S),
+              "converter": slope_at(table, "v(xloads.xconv.ap)", None, levels["converter"], SETTLE_S),
+              "forwarded": slope_at(table, "v(fwd_p)", "v(fwd_n)", 0, SETTLE_S)}
+    return {"phase": numpy.concatenate(phases), "sensitivity": sensitivity, "ring_hz": 1 / ring_period,
+            "charge_max_c": charge_max, "capacitance_f": float(numpy.mean(capacitances)),
+            "residual_s": max(residuals), "points": points, "levels": levels, "slopes": slopes}
+
+
+def reference_level(folder, loop):
+    """Input level 10 mV short of the reference buffer's rising threshold in its DC sweep.
+
+    The Schmitt trigger jumps at its threshold and has no DC point with its output at mid-rail, so its noise is
+    taken where its output still sits at the low rail.
+    """
+    transfer = waves.read_table(Path(folder) / "ref_transfer.txt")
+    if "v-sweep" not in transfer or "v(ref)" not in transfer:
+        raise waves.MeasurementError("ref_transfer.txt holds no DC sweep of the reference buffer")
+    sweep, output = transfer["v-sweep"], transfer["v(ref)"]
+    high = numpy.nonzero(output > loop["vdd"] / 2)[0]
+    if not len(high) or high[0] == 0:
+        raise waves.MeasurementError("the reference buffer does not switch in its DC sweep")
+    return float(sweep[high[0]] - 0.01)
+
+
+def analyse(folder, loop, ring, logs):
+    """Spectra and jitter from the runs in folder."""
+    folder = Path(folder)
+    frequency = offset_grid()
+    slopes = ring["slopes"]
 
     # ring
     white, flicker = [], []
-    ring_hz = 1 / ring_period
-    for index in range(len(points)):
+    half = len(ring["points"]) // 2
+    for index in range(len(ring["points"])):
         part, local = divmod(index, half)
         source, density = read_spectrum(folder / f"stage_{part}_{local:02d}.txt")
         flat = on_grid(source, density, numpy.array([FLAT_HZ]))[0]
-        white.append(on_grid(source, density, numpy.array([ring_hz]))[0])
+        white.append(on_grid(source, density, numpy.array([ring["ring_hz"]]))[0])
         flicker.append(numpy.clip(on_grid(source, density, frequency) - flat, 0, None))
-    raw = {"ring_dbc": ring_phase_dbc(frequency, phases, sensitivity, numpy.array(white), numpy.array(flicker))}
+    raw = {"ring_dbc": ring_phase_dbc(frequency, ring["phase"], ring["sensitivity"], numpy.array(white),
+                                      numpy.array(flicker))}
 
     # pump, filter and tuning converter
     duty, width = pulse_duty(waves.read_table(folder / "reset.txt"), loop["vdd"], loop["fref"])
@@ -719,41 +777,27 @@ def budget(header, netlist, folder, loop, workers=2):
     tune_frequency, tune_out = read_spectrum(folder / "tune_noise.txt")
     _, tune_in = read_spectrum(folder / "tune_noise.txt", "inoise_spectrum")
     _, quiet = read_spectrum(folder / "tune_quiet.txt")
-    tune_gain = tune_out / tune_in
-    raw["tune_v2"] = on_grid(tune_frequency, numpy.clip(tune_out - quiet, 1e-40, None) / tune_gain, frequency)
+    if numpy.any(quiet >= tune_out):
+        raise waves.MeasurementError("the ring tails alone are noisier than with tune_vi on their gates")
+    raw["tune_v2"] = on_grid(tune_frequency, (tune_out - quiet) * tune_in / tune_out, frequency)
 
     # edges
-    ring_table = tables[0]
-    start = plans[0][0][-1] + period
-    half_slope = slope_at(ring_table, "v(xloads.half_p)", "v(xloads.half_n)", 0, SETTLE_S)
-    quarter_slope = slope_at(ring_table, "v(xloads.quarter_p)", "v(xloads.quarter_n)", 0, SETTLE_S)
-    clock_slope = slope_at(ring_table, "v(xloads.clk)", None, loop["vdd"] / 2, SETTLE_S)
-    fwd_slope = slope_at(ring_table, "v(fwd_p)", "v(fwd_n)", 0, SETTLE_S)
     log = logs["divider_edges"]
-    divider_parts = [integrated(log, "noise2") / half_slope, integrated(log, "noise4") / quarter_slope,
-                     integrated(log, "noise6") / clock_slope]
-    raw["divider_sigma_s"] = math.sqrt(sum(part ** 2 for part in divider_parts))
-    raw["doubler_sigma_s"] = integrated(logs["doubler_edges"], "noise2") / fwd_slope
-
-    # Take the reference buffer's noise where its DC transfer is steepest, short of a Schmitt jump
+    divider_parts = {"half": integrated(log, "noise2") / slopes["half"],
+                     "quarter": integrated(log, "noise4") / slopes["quarter"],
+                     "converter": integrated(log, "noise6") / slopes["converter"]}
+    raw["divider_sigma_s"] = math.sqrt(sum(part ** 2 for part in divider_parts.values()))
+    raw["doubler_sigma_s"] = integrated(logs["doubler_edges"], "noise2") / slopes["forwarded"]
     edge = waves.read_table(folder / "ref_edge.txt")
-    ref_slope = slope_at(edge, "v(ref)", None, loop["vdd"] / 2, 0)
-    transfer = waves.read_table(folder / "ref_transfer.txt")
-    if "v-sweep" not in transfer:
-        raise waves.MeasurementError("ref_transfer.txt holds no DC sweep")
-    sweep = transfer["v-sweep"]
-    gain = numpy.abs(numpy.gradient(transfer["v(ref)"], sweep))
-    inside = (transfer["v(ref)"] > 0.1 * loop["vdd"]) & (transfer["v(ref)"] < 0.9 * loop["vdd"])
-    level = float(sweep[numpy.argmax(numpy.where(inside, gain, 0))] if inside.any() else sweep[numpy.argmax(gain)])
-    log = ngspice.run(reference_noise_deck(files, loop, level), folder, "ref_noise")
-    raw["ref_buffer_sigma_s"] = integrated(log, "noise2") / ref_slope
+    output_slope = slope_at(edge, "v(ref)", None, loop["vdd"] / 2, 0, count=1)
+    raw["ref_buffer_sigma_s"] = integrated(logs["ref_noise"], "noise2") / output_slope
 
     result = assemble(loop, frequency, raw)
-    result.update({"isf_phase": phases, "isf": isf, "charge_max_c": charge_max, "ring_hz": ring_hz,
-                   "pump_pulse_s": width, "wall_s": time.monotonic() - started, "estimate": True,
-                   "divider_parts_s": divider_parts, "edge_sigma_s": {
-                       "divider": raw["divider_sigma_s"], "ref_buffer": raw["ref_buffer_sigma_s"],
-                       "doubler": raw["doubler_sigma_s"]}})
+    result.update({"isf_phase": ring["phase"], "isf": ring["sensitivity"] * ring["charge_max_c"],
+                   "charge_max_c": ring["charge_max_c"], "ring_hz": ring["ring_hz"], "pump_pulse_s": width,
+                   "estimate": True, "edge_sigma_s": {"divider": raw["divider_sigma_s"],
+                                                      "ref_buffer": raw["ref_buffer_sigma_s"],
+                                                      "doubler": raw["doubler_sigma_s"], **divider_parts}})
     return result
 
 
@@ -771,7 +815,9 @@ def plot(result, path):
         axes.semilogx(frequency, result["total_dbc"], "k", linewidth=2, label=f"total {result['total_ps']:.2f} ps")
     axes.set_xlabel("offset (Hz)")
     axes.set_ylabel("phase noise (dBc/Hz)")
-    axes.set_title("Estimated phase noise at the forwarded clock")
+    run = result.get("run", {})
+    axes.set_title(f"Estimated phase noise at {result['forwarded_hz'] / 1e9:.1f} GHz, {run.get('label', 'schematic')}",
+                   fontsize=9)
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=7, ncol=2)
     figure.tight_layout()
@@ -789,9 +835,8 @@ def main():
     for name, value in result["sources"].items():
         print(f"jitter_{name}_ps = {value:.4f}")
     print(f"jitter_wall_s = {result['wall_s']:.1f}")
-    numpy.savez(Path(folder) / "jitter.npz", **{key: value for key, value in result.items()
-                                                 if isinstance(value, (numpy.ndarray, float, int))},
-                **{f"spectrum_{name}": value for name, value in result["spectra"].items()})
+    result["run"]["label"] = f"schematic, {corner['name']} corner, {result['run']['finished']}"
+    write_json(result, Path(folder) / "jitter.json")
     plot(result, Path(folder) / "phase_noise.png")
 
 

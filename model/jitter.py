@@ -15,20 +15,18 @@ if str(ROOT) not in sys.path:
 
 from benches.lib import ngspice, waves  # noqa: E402
 
-BOLTZMANN = 1.380649e-23
 BAND_HZ = (1e4, 5e7)
 GRID_POINTS = 241
 REFERENCE_DBC = -150.0
 DOUBLER_GAIN = 2.0
 SOURCES = ("ring", "tune_vi", "pump", "r1", "divider", "ref_buffer", "reference", "doubler")
-REFERENCE_SIDE = ("pump", "divider", "ref_buffer", "reference")
 
 KICKS = 24
-KICK_SHARE = 0.01
 KICK_WIDTH = 4e-12
 KICK_CHARGE = 0.6e-15  # about 1 % of the node charge, 0.4 pF at 0.14 V
 SETTLE_S = 1.0e-9
 SETTLE_AFTER_KICK = 0.5
+RING_TOLERANCE = 0.1
 STEPS_PER_CYCLE = 200
 NOISE_SWEEP = "dec 10 1e3 2e10"
 FLAT_HZ = 1e8
@@ -150,12 +148,12 @@ def assemble(loop, frequency, raw):
     gain = loop["ring_gain_hz_per_v"]
     psd = {}
 
-    # ring side
+    # Shape the ring-side sources
     psd["ring"] = phase_psd(raw["ring_dbc"]) * ring_side
     psd["tune_vi"] = (gain / frequency) ** 2 * raw["tune_v2"] * ring_side
     psd["r1"] = (gain / frequency) ** 2 * raw["filter_v2"] * ring_side
 
-    # reference side, as phase at the detector input
+    # Refer the reference-side sources to the detector input
     detector_rad = loop["detector_gain"] / (2 * math.pi)
     at_detector = {
         "pump": raw["pump_a2"] * raw["pump_duty"] / detector_rad ** 2,
@@ -166,7 +164,7 @@ def assemble(loop, frequency, raw):
     for name, value in at_detector.items():
         psd[name] = value * reference_side
 
-    # doubler, then its own edge noise
+    # Double, then add the doubler's own edges
     psd = {name: value * DOUBLER_GAIN ** 2 for name, value in psd.items()}
     psd["doubler"] = edge_phase_psd(raw["doubler_sigma_s"], forwarded_hz, forwarded_hz, len(frequency))
 
@@ -180,7 +178,7 @@ def assemble(loop, frequency, raw):
 # Ring impulse sensitivity
 
 def kick_plan(loop, offset):
-    """Kick times and their intended phases: one kick a cycle, each 1/24 cycle later in its cycle."""
+    """Kick times and stop time of one run, one kick a cycle and each 1/24 cycle later in its cycle."""
     period = 1 / loop["ring_hz"]
     count = KICKS // 2
     spacing = period * (1 + 1 / KICKS)
@@ -282,7 +280,7 @@ def edge_fit(table, times, period, start):
     # Place each kick on the cycle from the ip rising crossing before it
     fitted_period = solution[4] / scale
     phases = []
-    for index, kick in enumerate(times):
+    for kick in times:
         rising = edges[(kinds == 0) & (edges < kick)]
         if not len(rising):
             raise waves.MeasurementError("no ip rising crossing before the first kick")
@@ -716,11 +714,12 @@ def kick_results(folder, loop, plans):
         residuals.append(residual)
         periods.append(fitted)
     ring_period = float(numpy.mean(periods))
+    check_ring(1 / ring_period, loop)
     shifts = numpy.concatenate(shifts)
     sensitivity = -2 * math.pi * shifts / ring_period / KICK_CHARGE
     charge_max = float(numpy.mean(charges))
 
-    # Levels for the noise decks: bias lines, the phases' crossing level and the slopes at the divider and output
+    # Read the bias levels and the edge slopes
     table = tables[0]
     after = table["time"] >= SETTLE_S
     levels = {"vbn": float(numpy.mean(table["v(vbn)"][after])), "vtn": float(numpy.mean(table["v(xring.vtn)"][after])),
@@ -733,6 +732,13 @@ def kick_results(folder, loop, plans):
     return {"phase": numpy.concatenate(phases), "sensitivity": sensitivity, "ring_hz": 1 / ring_period,
             "charge_max_c": charge_max, "capacitance_f": float(numpy.mean(capacitances)),
             "residual_s": max(residuals), "points": points, "levels": levels, "slopes": slopes}
+
+
+def check_ring(ring_hz, loop):
+    """Refuse a ring that runs far from the loop's frequency, whose noise would belong to another band."""
+    if abs(ring_hz / loop["ring_hz"] - 1) > RING_TOLERANCE:
+        raise waves.MeasurementError(f"the ring runs at {ring_hz / 1e9:.3f} GHz at band {loop['band']} and "
+                                     f"vtune {loop['vtune']} V, not at the loop's {loop['ring_hz'] / 1e9:.3f} GHz")
 
 
 def reference_level(folder, loop):
@@ -757,7 +763,7 @@ def analyse(folder, loop, ring, logs):
     frequency = offset_grid()
     slopes = ring["slopes"]
 
-    # ring
+    # Build the ring's phase noise
     white, flicker = [], []
     half = len(ring["points"]) // 2
     for index in range(len(ring["points"])):
@@ -769,7 +775,7 @@ def analyse(folder, loop, ring, logs):
     raw = {"ring_dbc": ring_phase_dbc(frequency, ring["phase"], ring["sensitivity"], numpy.array(white),
                                       numpy.array(flicker))}
 
-    # pump, filter and tuning converter
+    # Read the pump, filter and tuning converter
     duty, width = pulse_duty(waves.read_table(folder / "reset.txt"), loop["vdd"], loop["fref"])
     raw["pump_duty"] = duty
     raw["pump_a2"] = on_grid(*read_spectrum(folder / "pump_noise.txt"), frequency)
@@ -781,7 +787,7 @@ def analyse(folder, loop, ring, logs):
         raise waves.MeasurementError("the ring tails alone are noisier than with tune_vi on their gates")
     raw["tune_v2"] = on_grid(tune_frequency, (tune_out - quiet) * tune_in / tune_out, frequency)
 
-    # edges
+    # Read the edge noise
     log = logs["divider_edges"]
     divider_parts = {"half": integrated(log, "noise2") / slopes["half"],
                      "quarter": integrated(log, "noise4") / slopes["quarter"],

@@ -150,6 +150,15 @@ def test_kick_fit_fails_on_a_stopped_ring():
         jitter.edge_fit(flat, [2e-9, 3e-9], 1 / 3e9, 1e-9)
 
 
+@pytest.mark.parametrize("ring_hz", [2.8e9, 3.6e9])
+def test_ring_far_from_the_loop_fails(ring_hz):
+    report(f"ring at {ring_hz / 1e9} GHz for a 3.2 GHz loop")
+    jitter.check_ring(3.3e9, jitter.TYPICAL_LOOP)
+    jitter.check_ring(3.1e9, jitter.TYPICAL_LOOP)
+    with pytest.raises(waves.MeasurementError):
+        jitter.check_ring(ring_hz, jitter.TYPICAL_LOOP)
+
+
 def test_missing_and_garbled_noise_output_fails(tmp_path):
     report("missing, garbled and negative noise output")
     with pytest.raises(waves.MeasurementError):

@@ -155,3 +155,15 @@ Doubler bench lighter than the ring bench
 
 Transient step limit
   ngspice limits the step to the print step when no maximum is given, so a 1 ps print step gave 40,000 points in 40 ns of the settling run. The decks give the maximum step explicitly (20 ps for the settling run, 5 ps for the transistor run).
+
+Jitter
+------
+
+tune_vi sets most of the jitter
+  In the budget run at the slow corner (schematic, 2026-12-20, doc/jitter.rst) tune_vi gave 2.23 ps of the 3.01 ps in all, more than the ring (1.70 ps). Referred to vtune, its noise is about 150 nV/√Hz from 1 to 10 MHz, ten times that of R1, because the 38 kohm degeneration, the hv PMOS mirror and the vtn diode all reach the 36 tail units through a 1:18 mirror a stage. The loop suppresses it only below its 5 MHz crossover. Not fixed yet: a lower degeneration resistance at a higher converter current, or a capacitor on vtn that filters the diode's noise above the crossover, would cut it, and either changes the ring gain or the loop's phase, so both must go through the ring and model benches.
+
+Ring frequency at the tabled band
+  The budget checks that the kicked ring runs at the loop's frequency. Band 8 at vtune = 0.6 V ran the ring at 4.32 GHz at the slow corner and 5.38 GHz at typical, and hand runs with the ring bench's deck gave 3.53 and 2.84 GHz at bands 20 and 31 at slow, and 4.12 and 3.60 GHz at bands 24 and 31 at typical. At typical no band reaches 3.2 GHz with vtune inside 0.3 to 0.9 V, so the lowest forwarded clock is well above 4.8 GHz. These runs were made after the unit tail went to w=24u l=1.5u, which raised every tail's current, and the ring's bank or tails must be sized again. The slow-corner budget uses band 25, which gave 3.205 GHz.
+
+Pump noise peak near 40 MHz
+  With both switches held on and vtune forced, the pump's output noise rises by about 20 dB in a narrow peak near 40 MHz, which is the replica amplifier's loop as .noise sees it. In lock the switches are on for only 2.4 % of the cycle, so the budget scales that noise by the duty, and the peak adds little to the pump's 0.97 ps.

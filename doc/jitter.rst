@@ -1,0 +1,188 @@
+Jitter budget
+=============
+
+The jitter budget (model/jitter.py) estimates the random jitter of the forwarded clock from the device noise of the schematic netlists. It measures the ring's impulse sensitivity with small charge kicks in a transient, takes the ring's noise sources and those of the loop from ngspice .noise runs, shapes every source with the closed loop, doubles it and integrates it from 10 kHz to 50 MHz at 6.4 GHz. ngspice has no periodic noise analysis and its devices are silent in transient, so every figure on this page is an estimate from simulated sensitivities and device noise, never a simulated jitter.
+
+The specification's row is at most 6 ps rms at the slow corner (stretch 4 ps). The plan shares 2.0 ps among the sources as shown in the results table below.
+
+Ring
+----
+
+The ring runs with its chip loads (benches/loads.spice) at the band and vtune of the loop. Two transients of about 6 ns run side by side, and each gives 12 kicks of 0.6 fC into ip, one a cycle, every kick 1/24 cycle later in its cycle than the last, and the second run half a cycle later than the first. Each zero crossing of the I and Q pairs is fitted as its own offset, a cubic drift and the sum of the shifts of the kicks before it, so the settled phase shift of every kick comes out of one least-squares fit. Crossings within half a cycle after a kick are left out, because the amplitude has not settled there. The phase shift per charge at phase x is
+
+.. math::
+
+   \frac{\Gamma(x)}{q_{max}} = \frac{\Delta\phi}{\Delta q} = -\frac{2\pi\,\Delta t}{T\,\Delta q}
+
+The node capacitance is read from the voltage step that each kick leaves on ip, and q_max is that capacitance times the single-ended amplitude. q_max is needed only to report Γ and to check that a kick is about 1 % of the node charge.
+
+The noise comes from .noise at the 24 kick points. The stage that drives ip (the Q stage, with its bank at the band) is held at the node voltages of the point by DC sources, and the short-circuit noise current into ip is read through a probe. The white density is taken at the ring frequency and the flicker part as the excess over the density at 100 MHz. Hajimiri's form, in the sections of A. Hajimiri and T. H. Lee, "A general theory of phase noise in electrical oscillators", that treat white noise, cyclostationary sources and the upconversion of 1/f noise through the DC value of the ISF, then gives the free-running phase noise at the ring frequency:
+
+.. math::
+
+   \mathcal{L}(\Delta f) = \frac{4 \sum_k w_k \left(\frac{\Gamma_k}{q_{max}}\right)^2 S_{w,k}
+   + 8 \left(\sum_k w_k \frac{\Gamma_k}{q_{max}} \sqrt{S_{f,k}(\Delta f)}\right)^2}{2\,(2\pi\Delta f)^2}
+
+The weights w_k are the shares of the cycle around each point. The four ring nodes add their white noise in power. The two output nodes of a stage share one tail, so their flicker adds in amplitude before the two stages add in power.
+
+Loop
+----
+
+The loop shapes each source with
+
+.. math::
+
+   G(s) = \frac{K_d\,Z(s)\,K_v}{N\,s}\,e^{-s/(2 f_{ref})}, \qquad
+   Z(s) = \left(R_1 + \frac{1}{s C_1}\right) \parallel \frac{1}{s C_2}
+
+with Kd in A (charge per cycle per second of timing error, about 1.5 Icp near lock) and Kv in Hz/V. Noise at the detector's input reaches the ring's phase through N G / (1 + G), and noise in the ring or on vtune through 1 / (1 + G). The model bench passes the fitted loop values.
+
+.. list-table:: Sources and how each is measured
+   :header-rows: 1
+   :widths: 14 56 30
+
+   * - Source
+     - Measurement
+     - Into the loop
+   * - ring
+     - kicks and .noise at 24 points of the cycle, as above
+     - 1 / (1 + G)
+   * - tune_vi
+     - .noise of the tuning converter driving 36 ring tail units on vtn, less the same tails on a quiet gate, referred to vtune
+     - (Kv / f)^2 S_v, then 1 / (1 + G)
+   * - r1
+     - .noise at vtune of the loop filter with the pump idle and tune_vi on vtune
+     - (Kv / f)^2 S_v, then 1 / (1 + G)
+   * - pump
+     - .noise of the pump's output current with both switches on and vtune held, times the duty of the detector's reset pulse in lock
+     - D S_i / (Kd / 2 pi)^2, then N G / (1 + G)
+   * - divider
+     - edge noise of both cml_div2 and of cml2cmos (output noise over slope at the switching point)
+     - white at 100 MHz, then N G / (1 + G)
+   * - ref_buffer
+     - edge noise of the reference buffer, loaded by the detector
+     - white at 100 MHz, then N G / (1 + G)
+   * - reference
+     - -150 dBc/Hz flat at 100 MHz
+     - N G / (1 + G)
+   * - doubler
+     - edge noise of doubler and fwd_buffer at the balanced point, with the link input as load
+     - white at 6.4 GHz, after the loop
+
+The detector's reset pulse (D = pulse width times fref) is timed in a short transient of ref_buffer, pfd and charge_pump at the locked vtune. Edge noise is the integrated output noise (1 kHz to 20 GHz) over the output slope at the crossing in the ring transient. White edge jitter of rms σ on edges at f_edge gives a flat phase noise at the carrier f_c of
+
+.. math::
+
+   S_\phi = (2\pi f_c)^2\,\frac{2\,\sigma^2}{f_{edge}}
+
+The doubler multiplies every loop-shaped spectrum by 4 (6 dB), and the doubler's own edge noise is added at 6.4 GHz. The rms jitter of a spectrum is
+
+.. math::
+
+   \sigma_t = \frac{1}{2\pi f_{fwd}} \sqrt{\int_{10\,\mathrm{kHz}}^{50\,\mathrm{MHz}} 2\,\mathcal{L}(f)\,df}
+
+Running the budget
+------------------
+
+The model bench calls ``budget(header, netlist, folder, loop, workers=2)`` with the files that signoff hands it and the fitted loop, and reads the result. The budget runs its decks in ``folder`` with at most ``workers`` ngspice processes, writes ``jitter.json`` there, and raises SimulationError or MeasurementError on any failed run, unreadable output or a ring that runs more than 10 % away from the loop's frequency. ``make jitter`` runs the model bench at one corner (``CORNER=slow``), and ``make phase_noise JITTER_JSON=path/to/jitter.json`` draws the plot of that run into doc/plots/.
+
+.. list-table:: Loop values
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Key
+     - Meaning
+   * - n, fref
+     - division ratio and reference frequency (Hz)
+   * - ring_hz, ring_gain_hz_per_v
+     - ring frequency in lock and ring gain (Hz/V)
+   * - icp_a, detector_gain
+     - pump current and detector gain near lock (A)
+   * - r1, c1, c2
+     - loop filter (ohm, F)
+   * - band, vtune, vdd
+     - bank code, locked vtune and the CMOS supply (V)
+
+.. list-table:: Result
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Key
+     - Meaning
+   * - total_ps
+     - rms jitter, 10 kHz to 50 MHz, at the forwarded clock
+   * - sources
+     - rms jitter of each source (ps)
+   * - frequency_hz, spectra
+     - offset grid and each source's phase noise at the forwarded clock (dBc/Hz)
+   * - total_dbc, isf_phase, isf, charge_max_c, ring_hz, pump_pulse_s, edge_sigma_s, wall_s, run
+     - the sum, the measured ISF and node charge, the ring frequency, the reset pulse, the edge jitter of each edge source, the wall time and the files of the run
+
+``python3 -m model.jitter`` runs the budget as a command bench, with the corner's files in SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR, and prints ``jitter_ps`` and one ``jitter_NAME_ps`` line a source. It uses the loop values of TYPICAL_LOOP, or SLOW_LOOP at the slow corner, where band 25 puts the ring at 3.2 GHz.
+
+The budget takes 3 minutes 21 seconds of wall time at the slow corner with 2 ngspice processes (1 minute 46 seconds at typical). The two kick transients take about 3 minutes of it, and the 13 noise and short decks about 25 seconds.
+
+Results at the slow corner
+--------------------------
+
+The figures below come from one run of ``python3 -m model.jitter`` under ``signoff sim`` at the slow corner (ss, 1.14 V and 1.71 V, 125 C, wcs passives) on 2026-12-20, on the schematic netlists with estimated wire loads, with SLOW_LOOP (band 25, vtune 0.6 V, 510 MHz/V, 200 uA, Kd = 300 uA). They are estimates.
+
+.. list-table:: Estimated jitter at 6.4 GHz, 10 kHz to 50 MHz, slow corner, schematic
+   :header-rows: 1
+   :widths: 30 20 20 30
+
+   * - Source
+     - rms jitter (ps)
+     - Plan's share (ps)
+     - Note
+   * - ring
+     - 1.70
+     - 1.5
+     - ISF rms 0.43, DC 0.027
+   * - tune_vi
+     - 2.23
+     - 1.0 with pump and r1
+     - about 150 nV/√Hz at vtune
+   * - pump
+     - 0.97
+     -
+     - reset pulse 244 ps
+   * - r1
+     - 0.20
+     -
+     -
+   * - divider
+     - 0.35
+     - 0.5 with ref_buffer
+     - 0.58 ps on each div_out edge
+   * - ref_buffer
+     - 0.03
+     -
+     - see the limits below
+   * - reference
+     - 0.30
+     - 0.2
+     -
+   * - doubler
+     - 0.06
+     - 0.5
+     - 0.44 ps on each edge
+   * - total
+     - 3.01
+     - 2.0
+     - limit 6 ps, stretch 4 ps
+
+The ring ran at 3.205 GHz with a node capacitance of 524 fF and q_max = 71 fC, so each kick was 0.85 % of the node charge, and the fit left 20 fs rms on crossings that the kicks moved by up to 0.9 ps. The total meets the specification's 6 ps and the 4 ps stretch, but tune_vi alone is over its share of the plan (see doc/design_notes.rst, Jitter).
+
+.. figure:: plots/phase_noise_slow.png
+
+   Estimated phase noise by source at the forwarded clock, from the run above (slow corner, schematic). The peak of the pump near 40 MHz is the pump's replica loop, as .noise sees it with both switches held on.
+
+Limits of the estimate
+----------------------
+
+The ring term holds the stage and its bank only. The noise of the chip loads on the ring nodes and of the bias line vbn is left out, and tune_vi is counted as its own source. Adding the flicker of a stage's two nodes in amplitude is the upper bound for noise that comes from the shared tail.
+
+The pump is held with both switches on and its stationary noise is scaled by the reset duty, which ignores the switching transients. The divider term leaves out the TSPC divider's own edge noise, because its dynamic nodes have no DC operating point for .noise. Each cml_div2 is taken at its balanced DC point, and cml2cmos at its first self-biased inverter, whose slope is read in the ring transient.
+
+The reference buffer is a Schmitt trigger, which jumps at its threshold and has no DC point with its output at mid-rail. Its noise is taken 10 mV short of the threshold, where the output still sits at the low rail, so the ref_buffer figure is likely low.

@@ -4,7 +4,7 @@ CONFIG := signoff/gurix.toml
 CORNER ?= typ
 PYTHON ?= python3
 
-.PHONY: build test loop ring pump doubler divider bias signoff plots clean
+.PHONY: build test loop ring pump doubler divider bias jitter phase_noise signoff plots clean
 
 build:
 	mkdir -p build
@@ -16,6 +16,15 @@ test:
 # Run one bench at one corner while designing
 loop ring pump doubler divider bias:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# Run the jitter budget at one corner, which the model bench calls with the fitted loop
+jitter:
+	signoff sim $(CONFIG) model --corner $(CORNER)
+
+# Draw the phase noise of a budget run, from the jitter.json that it wrote
+JITTER_JSON ?= $(firstword $(shell find build/signoff -name jitter.json -path '*/$(CORNER)/*' 2>/dev/null))
+phase_noise:
+	$(PYTHON) scripts/phase_noise_plot.py $(JITTER_JSON) doc/plots/phase_noise_$(CORNER).png
 
 signoff:
 	signoff run $(CONFIG)

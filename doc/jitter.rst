@@ -84,7 +84,9 @@ The doubler multiplies every loop-shaped spectrum by 4 (6 dB), and the doubler's
 Running the budget
 ------------------
 
-The model bench calls ``budget(header, netlist, folder, loop, workers=2)`` with the files that signoff hands it and the fitted loop, and reads the result. The budget runs its decks in ``folder`` with at most ``workers`` ngspice processes, writes ``jitter.json`` there, and raises SimulationError or MeasurementError on any failed run, unreadable output or a ring that runs more than 10 % away from the loop's frequency. Give the budget a folder of its own, because its deck names (kicks_0, stage_0, reset and others) are short and could clash with the caller's. ``make jitter`` runs the model bench at one corner (``CORNER=slow``), and ``make phase_noise JITTER_JSON=path/to/jitter.json`` draws the plot of that run into doc/plots/.
+The model bench calls ``budget(header, netlist, folder, loop, workers=2)`` with the files that signoff hands it and the fitted loop, and reads the result. The budget runs its decks in ``folder`` with at most ``workers`` ngspice processes, writes ``jitter.json`` there, and raises SimulationError or MeasurementError on any failed run, unreadable output or a ring that runs more than 10 % away from the loop's frequency. If you call it from another bench, give it a folder of its own, because its deck names (kicks_0, stage_0, reset and others) are short and could clash with yours.
+
+You run the budget at one corner with ``make jitter CORNER=slow``, which runs the model bench, and you draw the plot of that run with ``make phase_noise CORNER=slow``. The plot target finds the run's jitter.json under build/signoff, or takes the one that you name in JITTER_JSON.
 
 .. list-table:: Loop values
    :header-rows: 1
@@ -118,9 +120,9 @@ The model bench calls ``budget(header, netlist, folder, loop, workers=2)`` with 
    * - total_dbc, isf_phase, isf, charge_max_c, ring_hz, pump_pulse_s, edge_sigma_s, wall_s, run
      - the sum, the measured ISF and node charge, the ring frequency, the reset pulse, the edge jitter of each edge source, the wall time and the files of the run
 
-``python3 -m model.jitter`` runs the budget as a command bench, with the corner's files in SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR, and prints ``jitter_ps`` and one ``jitter_NAME_ps`` line a source. It uses the loop values of TYPICAL_LOOP, or SLOW_LOOP at the slow corner, where band 25 puts the ring at 3.2 GHz. At typical, band 8 now runs the ring at 5.38 GHz, so the entry point stops there at its ring check (doc/design_notes.rst, Jitter).
+You can also run ``python3 -m model.jitter`` as a command bench. It runs the budget, with the corner's files in SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR, and prints ``jitter_ps`` and one ``jitter_NAME_ps`` line a source. It uses the loop values of TYPICAL_LOOP, or SLOW_LOOP at the slow corner, where band 25 puts the ring at 3.2 GHz. At typical, band 8 now runs the ring at 5.38 GHz, so the entry point stops there at its ring check (doc/design_notes.rst, Jitter).
 
-The budget takes 3 minutes 21 seconds of wall time at the slow corner with 2 ngspice processes, and 3 minutes 50 seconds on a machine loaded by other runs (1 minute 46 seconds at typical). The two kick transients take about 3 minutes of it, and the 13 noise and short decks about 25 seconds.
+The budget takes 3 minutes 21 seconds of wall time at the slow corner with 2 ngspice processes, and 3 minutes 50 seconds on a machine loaded by other runs (1 minute 46 seconds at typical, with the ring at band 8). The two kick transients take about 3 minutes of it, and the 10 noise and short decks about 25 seconds.
 
 Results at the slow corner
 --------------------------

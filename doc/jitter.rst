@@ -188,3 +188,5 @@ The ring term holds the stage and its bank only. The noise of the chip loads on 
 The pump is held with both switches on and its stationary noise is scaled by the reset duty, which ignores the switching transients. The divider term leaves out the TSPC divider's own edge noise, because its dynamic nodes have no DC operating point for .noise. Each cml_div2 is taken at its balanced DC point, and cml2cmos at its first self-biased inverter, whose slope is read in the ring transient.
 
 The reference buffer is a Schmitt trigger, which jumps at its threshold and has no DC point with its output at mid-rail. Its noise is taken 10 mV short of the threshold, where the output still sits at the low rail, so the ref_buffer figure is likely low.
+
+A check run of the two kick transients at the slow corner with twice the kick charge (1.2 fC) gave an ISF rms of 0.44 against 0.43 and a DC value of 0.020 against 0.027. The kicks are small enough to be linear, but the DC value, which sets the ring's flicker term, is uncertain by about a quarter, which is about 3 dB on that term.

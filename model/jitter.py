@@ -229,7 +229,7 @@ set num_threads=1
 run
 set wr_singlescale
 set wr_vecnames
-wrdata {name}.txt v(ip) v(in) v(qp) v(qn) v(vbn) v(xring.vtn) v(xring.xstage_q.pair_tail) v(xloads.half_p) v(xloads.half_n) v(xloads.quarter_p) v(xloads.quarter_n) v(xloads.clk) v(xloads.xconv.ap) v(fwd_p) v(fwd_n) v(dbl_p) v(dbl_n)
+wrdata {name}.txt v(ip) v(in) v(qp) v(qn) v(vbn) v(xring.vtn) v(xloads.half_p) v(xloads.half_n) v(xloads.quarter_p) v(xloads.quarter_n) v(xloads.xconv.ap) v(fwd_p) v(fwd_n)
 .endc
 .end
 """

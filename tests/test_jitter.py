@@ -23,15 +23,15 @@ def test_white_noise_matches_the_textbook_form():
     charge_max = 50e-15
     offset = numpy.array([1e6])
 
-    # Worked by hand: 10 log(0.25 * 1e-22 / (2 * (50 fC)^2 * (2 pi 1 MHz)^2)) = -98.97 dBc/Hz for one node
+    # Check one node against the hand value 10 log(0.25 * 1e-22 / (2 * (50 fC)^2 * (2 pi 1 MHz)^2)) = -98.97 dBc/Hz
     single = jitter.hajimiri_dbc(offset, 0.5, 1e-22, charge_max)[0]
     assert single == pytest.approx(-98.97, abs=0.02)
 
-    # Four ring nodes add in power, 6.02 dB over one node, within 10 % (0.41 dB)
+    # Expect four nodes in power, 6.02 dB over one, within 10 % (0.41 dB)
     ring = jitter.ring_phase_dbc(offset, phase, gamma / charge_max, numpy.full(24, 1e-22), numpy.zeros((24, 1)))[0]
     assert ring == pytest.approx(single + 10 * math.log10(4), abs=0.41)
 
-    # Twice the noise current power must read 3 dB higher
+    # Double the noise power for 3 dB more
     double = jitter.ring_phase_dbc(offset, phase, gamma / charge_max, numpy.full(24, 2e-22), numpy.zeros((24, 1)))[0]
     assert double - ring == pytest.approx(3.01, abs=0.05)
 
@@ -45,7 +45,7 @@ def test_flicker_needs_the_isf_mean():
     none = jitter.ring_phase_dbc(offset, phase, odd, numpy.zeros(24), flicker)
     assert numpy.all(none < -250)
 
-    # With a DC of 0.1 in the ISF, 8 (Gamma_dc / q_max)^2 S_f / (2 w^2) and a 1/f^3 slope
+    # Add a DC of 0.1 for 8 (Gamma_dc / q_max)^2 S_f / (2 w^2) and a 1/f^3 slope
     shifted = odd + 0.1 / 50e-15
     found = jitter.ring_phase_dbc(offset, phase, shifted, numpy.zeros(24), flicker)
     expected = 10 * numpy.log10(8 * (0.1 / 50e-15) ** 2 * 1e-20 * 1e6 / offset / (2 * (2 * math.pi * offset) ** 2))
@@ -63,7 +63,7 @@ def test_cycle_weights_of_uneven_points():
 def test_loop_shaping_of_a_known_loop():
     report("shaping of a loop with its crossover at 15.9 MHz")
 
-    # Kd R1 Kv / (N 2 pi f) = 1 at f = 1e8 / (2 pi)
+    # Find unity gain where Kd R1 Kv / (N 2 pi f) = 1
     crossover = 1e8 / (2 * math.pi)
     assert abs(jitter.open_loop(FREE_LOOP, [crossover])[0]) == pytest.approx(1, rel=0.01)
     reference_side, ring_side = jitter.shaping(FREE_LOOP, numpy.array([1e3, 1e10]))
@@ -72,7 +72,7 @@ def test_loop_shaping_of_a_known_loop():
     assert ring_side[0] < 1e-6
     assert ring_side[1] == pytest.approx(1, rel=0.01)
 
-    # The detector's half-cycle delay costs 9 degrees at 5 MHz with a 100 MHz reference
+    # Expect 9 degrees of detector delay at 5 MHz with a 100 MHz reference
     delayed = dict(FREE_LOOP, fref=100e6)
     lost = numpy.angle(jitter.open_loop(FREE_LOOP, [5e6])[0] / jitter.open_loop(delayed, [5e6])[0], deg=True)
     assert lost == pytest.approx(9.0, abs=0.01)
@@ -82,11 +82,11 @@ def test_integration_of_known_spectra():
     report("integration of flat and 1/f^2 spectra")
     frequency = jitter.offset_grid()
 
-    # A flat -100 dBc/Hz from 10 kHz to 50 MHz at 6.4 GHz: sqrt(2e-10 * 49.99e6) / (2 pi 6.4e9) = 2.4866 ps
+    # Integrate a flat -100 dBc/Hz at 6.4 GHz, sqrt(2e-10 * 49.99e6) / (2 pi 6.4e9) = 2.4866 ps
     flat = jitter.rms_jitter(frequency, numpy.full(len(frequency), -100.0), 6.4e9)
     assert flat * 1e12 == pytest.approx(2.4866, rel=0.001)
 
-    # -100 dBc/Hz at 1 MHz falling 20 dB a decade: sqrt(200 (1e-4 - 2e-8)) / (2 pi 6.4e9) = 3.5167 ps
+    # Integrate -100 dBc/Hz at 1 MHz falling 20 dB a decade, sqrt(200 (1e-4 - 2e-8)) / (2 pi 6.4e9) = 3.5167 ps
     sloped = jitter.rms_jitter(frequency, -100 - 20 * numpy.log10(frequency / 1e6), 6.4e9)
     assert sloped * 1e12 == pytest.approx(3.5167, rel=0.001)
 
@@ -106,7 +106,7 @@ def test_integration_refuses_a_short_or_broken_spectrum():
 def test_edge_noise_sampled_at_the_edges():
     report("flat spectrum of white edge jitter")
 
-    # 1 ps rms on every 6.4 GHz edge spreads over 3.2 GHz, so 10 kHz to 50 MHz holds sqrt(50e6 / 3.2e9) of it
+    # Spread 1 ps rms on 6.4 GHz edges over 3.2 GHz, so the band holds sqrt(50e6 / 3.2e9) of it
     frequency = jitter.offset_grid()
     level = jitter.dbc(jitter.edge_phase_psd(1e-12, 6.4e9, 6.4e9, len(frequency)))
     assert jitter.rms_jitter(frequency, level, 6.4e9) == pytest.approx(1e-12 * math.sqrt(49.99e6 / 3.2e9), rel=0.001)
@@ -132,10 +132,10 @@ def test_kick_fit_recovers_phase_steps_of_either_sign(sign):
     table = quadrature_ring(steps, times, frequency)
     phases, shifts, fitted, residual = jitter.edge_fit(table, times, period, 1e-9)
 
-    # A phase advance is an earlier edge, so each shift is -step / (2 pi f)
+    # Expect an earlier edge for a phase advance, a shift of -step / (2 pi f)
     assert shifts == pytest.approx(-steps / (2 * math.pi * frequency), rel=0.02, abs=2e-16)
     assert fitted == pytest.approx(period, rel=1e-4)
-    # Each kick lands on the ring's phase, which the steps before it have moved
+    # Place each kick on the phase that the earlier steps have moved
     before = numpy.concatenate([[0], numpy.cumsum(steps)[:-1]]) / (2 * math.pi)
     expected = ((times + jitter.KICK_WIDTH / 2) * frequency + before) % 1
     assert numpy.abs((phases - expected + 0.5) % 1 - 0.5).max() < 0.01

@@ -174,7 +174,7 @@ The figures below come from one run of ``python3 -m model.jitter`` under ``signo
      - 2.0
      - limit 6 ps, stretch 4 ps
 
-The ring ran at 3.205 GHz with a node capacitance of 524 fF and q_max = 71 fC, so each kick was 0.85 % of the node charge, and the fit left 20 fs rms on crossings that the kicks moved by up to 0.9 ps. The total meets the specification's 6 ps and the 4 ps stretch, but tune_vi alone is over its share of the plan (see doc/design_notes.rst, Jitter).
+The ring ran at 3.205 GHz with a node capacitance of 524 fF and q_max = 71 fC, so each kick was 0.85 % of the node charge, and the fit left 20 fs rms on crossings that the kicks moved by up to 0.34 ps. The total meets the specification's 6 ps and the 4 ps stretch, but tune_vi alone is over its share of the plan (see doc/design_notes.rst, Jitter).
 
 .. figure:: plots/phase_noise_slow.png
 

@@ -1,0 +1,221 @@
+// Gurix loop model
+`timescale 1ns / 1fs
+
+module gurix_model;
+  `include "gurix_params.svh"
+  `include "gurix_model.svh"
+
+  localparam real HALF_PERIOD_NS = REF_PERIOD * 0.5e9;
+
+  // Run settings
+  int ratio_code = 2, band_code = 0, pump_code = 0, step_cycles = 0, run_cycles = 0;
+  int max_cycles = 3000;
+  real start_vtune = 0.6, start_vzero = 0.6, start_phase = 0.0;
+  real after_lock_offset = 0.0;
+  bit step_mode, offset_after_lock, stop_after_lock, recalibrate, coincide;
+
+  // Chip-level nets
+  logic ref_in, ref_logic, ref_detector, rst_n, reg_write, div_out, win, cycle;
+  logic [2:0] reg_addr;
+  logic [7:0] reg_wdata, reg_rdata;
+  logic logic_en, logic_hold, logic_pump_en, lock;
+  logic [4:0] logic_band;
+  logic [1:0] logic_ratio;
+  logic [2:0] logic_icp;
+  logic en, hold, pump_en, pump_off, load, compared, ref_stopped;
+  logic [4:0] band;
+  logic [1:0] ratio;
+  logic [2:0] icp;
+  real ring_scale, ring_start, frequency;
+  real charge, pulse_start, pulse_end, phase;
+  real state_time, state_vzero, state_vtune;
+  int outside_fit;
+
+  // Logic under test
+  gurix_logic logic_block (
+    .ref_in(ref_logic), .rst_n(rst_n),
+    .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_write(reg_write), .reg_rdata(reg_rdata),
+    .div_out(div_out), .win(win),
+    .en(logic_en), .band(logic_band), .ratio(logic_ratio), .icp(logic_icp),
+    .hold(logic_hold), .pump_en(logic_pump_en), .lock(lock)
+  );
+
+  // Hold the logic's outputs in a loop step
+  assign en = step_mode ? 1'b1 : logic_en;
+  assign hold = step_mode ? 1'b0 : logic_hold;
+  assign pump_en = step_mode ? 1'b1 : logic_pump_en & !pump_off;
+  assign band = step_mode ? band_code[4:0] : logic_band;
+  assign ratio = step_mode ? ratio_code[1:0] : logic_ratio;
+  assign icp = step_mode ? pump_code[2:0] : logic_icp;
+
+  // The logic is clocked by the buffered reference only to make its sampling
+  // edge coincide with the locked div_out edge.
+  assign ref_logic = coincide ? ref_detector : ref_in;
+
+  gurix_ref_buffer ref_buffer (.ref_in(ref_in), .ref_detector(ref_detector));
+
+  gurix_ring ring (
+    .en(en), .band(band),
+    .state_time(state_time), .state_vzero(state_vzero), .state_vtune(state_vtune),
+    .scale(ring_scale), .start_time(ring_start), .cycle(cycle), .frequency(frequency)
+  );
+
+  gurix_divider divider (.cycle(cycle), .ratio(ratio), .div_out(div_out), .win(win));
+
+  gurix_pump pump (
+    .ref_detector(ref_detector), .div_out(div_out), .pump_en(pump_en), .icp(icp),
+    .state_time(state_time), .state_vzero(state_vzero), .state_vtune(state_vtune),
+    .charge(charge), .pulse_start(pulse_start), .pulse_end(pulse_end), .phase(phase),
+    .compared(compared), .outside_fit(outside_fit)
+  );
+
+  gurix_loop_filter loop_filter (
+    .hold(hold), .load(load), .compared(compared),
+    .charge(charge), .pulse_start(pulse_start), .pulse_end(pulse_end),
+    .start_vtune(start_vtune), .start_vzero(start_vzero),
+    .state_time(state_time), .state_vzero(state_vzero), .state_vtune(state_vtune)
+  );
+
+  // Reference clock, first rising edge at 20 ns
+  initial begin
+    ref_in = 1'b0;
+    ref_stopped = 1'b0;
+    #(3 * HALF_PERIOD_NS);
+    forever begin
+      #(HALF_PERIOD_NS);
+      if (!ref_stopped) ref_in = 1'b1;
+      #(HALF_PERIOD_NS);
+      ref_in = 1'b0;
+    end
+  end
+
+  function automatic real vtune_now();
+    vtune_now = filter_vtune(state_vzero, state_vtune, 0.0, seconds_now() - state_time);
+  endfunction
+
+  task automatic write_register(input logic [2:0] address, input logic [7:0] data);
+    @(negedge ref_in);
+    reg_addr = address;
+    reg_wdata = data;
+    reg_write = 1'b1;
+    @(negedge ref_in);
+    reg_write = 1'b0;
+    reg_addr = 3'd4;
+  endtask
+
+  // Print each comparison of a loop step
+  int comparisons = 0;
+  always @(compared) begin
+    if (step_mode) begin
+      comparisons++;
+      if (comparisons <= step_cycles) $display("error %0d %.6e", comparisons, phase);
+      if (!phase_in_fit(phase))
+        $error("pump: phase %e s outside the fitted span", phase);
+      if (comparisons == step_cycles) begin
+        $display("vtune_final = %.6f", vtune_now());
+        $finish;
+      end
+    end
+  end
+
+  // Count lock rises and stop the reference or the pump after the first
+  int lock_rises = 0;
+  real lock_time = 0.0, release_time = 0.0;
+  always @(posedge lock) begin
+    lock_rises++;
+    if (lock_rises == 1) begin
+      lock_time = seconds_now();
+      if (offset_after_lock) begin
+        pump_off = 1'b1;
+        ring_scale = ring_scale * (1.0 + after_lock_offset);
+        $display("model: pump off and ring scaled by %f at %.3f us", 1.0 + after_lock_offset, lock_time * 1e6);
+      end
+      if (stop_after_lock) begin
+        ref_stopped = 1'b1;
+        $display("model: reference stopped at %.3f us", lock_time * 1e6);
+      end
+    end
+  end
+
+  task automatic report_state();
+    $display("lock_rises = %0d", lock_rises);
+    $display("lock_final = %0d", lock);
+    $display("status = %0d", reg_rdata);
+    $display("band = %0d", logic_band);
+    $display("pump_code = %0d", logic_icp);
+    $display("vtune_final = %.6f", vtune_now());
+    $display("phase_outside_fit = %0d", outside_fit);
+  endtask
+
+  initial begin
+    // Read the run settings
+    step_mode = $value$plusargs("cycles=%d", step_cycles);
+    void'($value$plusargs("ratio=%d", ratio_code));
+    void'($value$plusargs("band=%d", band_code));
+    void'($value$plusargs("code=%d", pump_code));
+    void'($value$plusargs("vtune=%f", start_vtune));
+    void'($value$plusargs("vzero=%f", start_vzero));
+    void'($value$plusargs("phase=%f", start_phase));
+    void'($value$plusargs("max_cycles=%d", max_cycles));
+    void'($value$plusargs("run_cycles=%d", run_cycles));
+    ring_scale = 1.0;
+    void'($value$plusargs("scale=%f", ring_scale));
+    offset_after_lock = $value$plusargs("offset_after_lock=%f", after_lock_offset);
+    stop_after_lock = $test$plusargs("stop_after_lock");
+    recalibrate = $test$plusargs("recalibrate");
+    coincide = $test$plusargs("coincide");
+    ring_start = 0.0;
+    pump_off = 1'b0;
+    load = 1'b0;
+    rst_n = 1'b0;
+    reg_write = 1'b0;
+    reg_addr = 3'd4;
+    reg_wdata = 8'd0;
+
+    // Check the fitted ranges of the settings
+    assert (ratio_code >= 0 && ratio_code <= 2) else $fatal(1, "model: ratio %0d outside 0 to 2", ratio_code);
+    assert (band_code >= 0 && band_code <= 31) else $fatal(1, "model: band %0d outside 0 to 31", band_code);
+    assert (start_vtune >= 0.0 && start_vtune <= VDD) else $fatal(1, "model: vtune %f outside 0 V to vdd", start_vtune);
+
+    if (step_mode) begin
+      // Start the ring so that div_out comes start_phase late
+      assert (pump_code >= 0 && pump_code <= 7) else $fatal(1, "model: code %0d outside 0 to 7", pump_code);
+      assert (phase_in_fit(start_phase)) else $fatal(1, "model: phase %e s outside the fitted span", start_phase);
+      ring_start = 4 * HALF_PERIOD_NS * 1e-9 + REF_DELAY + start_phase - DIV_DELAY;
+      load = 1'b1;
+      #(20 * (step_cycles + 10) * HALF_PERIOD_NS);
+      $fatal(1, "model: loop step ended after %0d of %0d comparisons", comparisons, step_cycles);
+    end else begin
+      // Release reset and set the ratio
+      repeat (4) @(negedge ref_in);
+      rst_n = 1'b1;
+      release_time = seconds_now();
+      repeat (2) @(negedge ref_in);
+      write_register(3'd2, 8'(ratio_code));
+      if (recalibrate) write_register(3'd0, 8'b0000_1001);
+
+      if (run_cycles > 0) begin
+        // Run a fixed time for the logic cases
+        #(2 * run_cycles * HALF_PERIOD_NS);
+        if (lock_rises > 0) $display("coldstart_us = %.4f", (lock_time - release_time) * 1e6);
+        report_state();
+        $finish;
+      end
+
+      // Wait for lock within the bound
+      fork
+        begin
+          wait (lock === 1'b1);
+          $display("coldstart_us = %.4f", (seconds_now() - release_time) * 1e6);
+          report_state();
+        end
+        begin
+          #(2 * max_cycles * HALF_PERIOD_NS);
+          report_state();
+          $fatal(1, "model: no lock within %0d reference cycles of reset", max_cycles);
+        end
+      join_any
+      $finish;
+    end
+  end
+endmodule

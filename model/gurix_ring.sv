@@ -1,0 +1,44 @@
+// Ring oscillator model
+`timescale 1ns / 1fs
+
+module gurix_ring (
+  input  logic       en,
+  input  logic [4:0] band,
+  input  real        state_time,
+  input  real        state_vzero,
+  input  real        state_vtune,
+  input  real        scale,
+  input  real        start_time,
+  output logic       cycle = 1'b0,
+  output real        frequency
+);
+  `include "gurix_params.svh"
+  `include "gurix_model.svh"
+
+  real next_edge, vtune, wait_ns;
+
+  initial frequency = 0.0;
+
+  // Toggle cycle once per ring period
+  // The edge times are kept in real seconds and each wait is taken from the
+  // current time, so the 1 fs rounding never accumulates.
+  always begin
+    wait (en === 1'b1);
+    if (start_time > seconds_now()) #((start_time - seconds_now()) * 1e9);
+    next_edge = seconds_now();
+    while (en === 1'b1) begin
+      cycle = ~cycle;
+
+      // Read vtune and check the fitted range
+      vtune = filter_vtune(state_vzero, state_vtune, 0.0, seconds_now() - state_time);
+      assert (vtune >= -1e-9 && vtune <= VDD + 1e-9)
+        else $error("ring: vtune %f V outside the fitted 0 V to %f V", vtune, VDD);
+      assert (!$isunknown(band)) else $error("ring: band unknown");
+
+      frequency = ring_hz(band, vtune) * scale;
+      next_edge = next_edge + 1.0 / frequency;
+      wait_ns = (next_edge - seconds_now()) * 1e9;
+      #(wait_ns > 0.0 ? wait_ns : 0.0);
+    end
+  end
+endmodule

@@ -4,7 +4,7 @@
 module gurix_loop_filter (
   input  logic hold,
   input  logic load,
-  input  logic compared,
+  input  int   comparisons,
   input  real  charge,
   input  real  pulse_start,
   input  real  pulse_end,
@@ -27,7 +27,7 @@ module gurix_loop_filter (
 
   // Load the start state
   always @(posedge load) begin
-    state_time = seconds_now();
+    state_time = `SECONDS_NOW;
     state_vzero = start_vzero;
     state_vtune = start_vtune;
   end
@@ -35,7 +35,7 @@ module gurix_loop_filter (
   // Hold both nodes at vdd/2
   always @(hold) begin
     if (hold === 1'b1) begin
-      state_time = seconds_now();
+      state_time = `SECONDS_NOW;
       state_vzero = VDD / 2.0;
       state_vtune = VDD / 2.0;
     end
@@ -44,8 +44,8 @@ module gurix_loop_filter (
   // Apply the charge of one comparison
   // The charge is known only at the later edge, so the pulse is applied
   // afterwards as a constant current over the time between both edges.
-  always @(compared) begin
-    if (hold !== 1'b1) begin
+  always @(comparisons) begin
+    if (hold !== 1'b1 && comparisons > 0) begin
       begin_time = pulse_start > state_time ? pulse_start : state_time;
       vzero = filter_vzero(state_vzero, state_vtune, 0.0, begin_time - state_time);
       vtune = filter_vtune(state_vzero, state_vtune, 0.0, begin_time - state_time);

@@ -22,14 +22,14 @@ module gurix_model;
   logic [4:0] logic_band;
   logic [1:0] logic_ratio;
   logic [2:0] logic_icp;
-  logic en, hold, pump_en, pump_off, load, compared, ref_stopped;
+  logic en, hold, pump_en, pump_off, load, ref_stopped;
   logic [4:0] band;
   logic [1:0] ratio;
   logic [2:0] icp;
   real ring_scale, ring_start, frequency;
   real charge, pulse_start, pulse_end, phase;
   real state_time, state_vzero, state_vtune;
-  int outside_fit;
+  int outside_fit, comparisons;
 
   // Logic under test
   gurix_logic logic_block (
@@ -66,11 +66,11 @@ module gurix_model;
     .ref_detector(ref_detector), .div_out(div_out), .pump_en(pump_en), .icp(icp),
     .state_time(state_time), .state_vzero(state_vzero), .state_vtune(state_vtune),
     .charge(charge), .pulse_start(pulse_start), .pulse_end(pulse_end), .phase(phase),
-    .compared(compared), .outside_fit(outside_fit)
+    .comparisons(comparisons), .outside_fit(outside_fit)
   );
 
   gurix_loop_filter loop_filter (
-    .hold(hold), .load(load), .compared(compared),
+    .hold(hold), .load(load), .comparisons(comparisons),
     .charge(charge), .pulse_start(pulse_start), .pulse_end(pulse_end),
     .start_vtune(start_vtune), .start_vzero(start_vzero),
     .state_time(state_time), .state_vzero(state_vzero), .state_vtune(state_vtune)
@@ -89,8 +89,8 @@ module gurix_model;
     end
   end
 
-  function automatic real vtune_now();
-    vtune_now = filter_vtune(state_vzero, state_vtune, 0.0, seconds_now() - state_time);
+  function automatic real vtune_at(input real time_now);
+    vtune_at = filter_vtune(state_vzero, state_vtune, 0.0, time_now - state_time);
   endfunction
 
   task automatic write_register(input logic [2:0] address, input logic [7:0] data);
@@ -104,15 +104,13 @@ module gurix_model;
   endtask
 
   // Print each comparison of a loop step
-  int comparisons = 0;
-  always @(compared) begin
-    if (step_mode) begin
-      comparisons++;
+  always @(comparisons) begin
+    if (step_mode && comparisons > 0) begin
       if (comparisons <= step_cycles) $display("error %0d %.6e", comparisons, phase);
       if (!phase_in_fit(phase))
         $error("pump: phase %e s outside the fitted span", phase);
       if (comparisons == step_cycles) begin
-        $display("vtune_final = %.6f", vtune_now());
+        $display("vtune_final = %.6f", vtune_at(`SECONDS_NOW));
         $finish;
       end
     end
@@ -124,7 +122,7 @@ module gurix_model;
   always @(posedge lock) begin
     lock_rises++;
     if (lock_rises == 1) begin
-      lock_time = seconds_now();
+      lock_time = `SECONDS_NOW;
       if (offset_after_lock) begin
         pump_off = 1'b1;
         ring_scale = ring_scale * (1.0 + after_lock_offset);
@@ -143,7 +141,7 @@ module gurix_model;
     $display("status = %0d", reg_rdata);
     $display("band = %0d", logic_band);
     $display("pump_code = %0d", logic_icp);
-    $display("vtune_final = %.6f", vtune_now());
+    $display("vtune_final = %.6f", vtune_at(`SECONDS_NOW));
     $display("phase_outside_fit = %0d", outside_fit);
   endtask
 
@@ -189,7 +187,7 @@ module gurix_model;
       // Release reset and set the ratio
       repeat (4) @(negedge ref_in);
       rst_n = 1'b1;
-      release_time = seconds_now();
+      release_time = `SECONDS_NOW;
       repeat (2) @(negedge ref_in);
       write_register(3'd2, 8'(ratio_code));
       if (recalibrate) write_register(3'd0, 8'b0000_1001);
@@ -206,7 +204,7 @@ module gurix_model;
       fork
         begin
           wait (lock === 1'b1);
-          $display("coldstart_us = %.4f", (seconds_now() - release_time) * 1e6);
+          $display("coldstart_us = %.4f", (`SECONDS_NOW - release_time) * 1e6);
           report_state();
         end
         begin

@@ -5,9 +5,12 @@ localparam real C_TOTAL = C1 + C2;
 localparam real FILTER_TAU = R1 * C1 * C2 / C_TOTAL;
 localparam real REF_PERIOD = 10e-9;
 
-function automatic real seconds_now();
-  seconds_now = $realtime * 1e-9;
-endfunction
+// Read the time in seconds
+// $realtime is divided, never multiplied, because Verilator 5.046 rounds it to
+// whole time units in a product with a constant.
+`ifndef SECONDS_NOW
+`define SECONDS_NOW ($realtime / 1e9)
+`endif
 
 // Find the vtune segment
 function automatic int vtune_segment(input real vtune);

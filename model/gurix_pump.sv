@@ -13,7 +13,7 @@ module gurix_pump (
   output real        pulse_start,
   output real        pulse_end,
   output real        phase,
-  output logic       compared = 1'b0,
+  output int         comparisons,
   output int         outside_fit
 );
   `include "gurix_params.svh"
@@ -32,6 +32,7 @@ module gurix_pump (
     pulse_end = 0.0;
     phase = 0.0;
     outside_fit = 0;
+    comparisons = 0;
   end
 
   // Pair the edges as a tri-state detector
@@ -45,11 +46,11 @@ module gurix_pump (
     end else begin
       if (ref_detector && !ref_last && !ref_seen) begin
         ref_seen = 1'b1;
-        ref_time = seconds_now();
+        ref_time = `SECONDS_NOW;
       end
       if (div_out && !div_last && !div_seen) begin
         div_seen = 1'b1;
-        div_time = seconds_now();
+        div_time = `SECONDS_NOW;
       end
     end
     ref_last = ref_detector;
@@ -63,10 +64,10 @@ module gurix_pump (
 
       // Charge by the table, scaled by the current and its headroom
       pulse_start = phase > 0.0 ? ref_time : div_time;
-      pulse_end = seconds_now();
+      pulse_end = `SECONDS_NOW;
       vtune = filter_vtune(state_vzero, state_vtune, 0.0, pulse_start - state_time);
       charge = ICP_UNIT * (1 + icp) * charge_per_amp_at(phase) * pump_share(phase >= 0.0, vtune);
-      compared = ~compared;
+      comparisons++;
     end
   end
 endmodule

@@ -24,20 +24,20 @@ module gurix_ring (
   // current time, so the 1 fs rounding never accumulates.
   always begin
     wait (en === 1'b1);
-    if (start_time > seconds_now()) #((start_time - seconds_now()) * 1e9);
-    next_edge = seconds_now();
+    if (start_time > `SECONDS_NOW) #((start_time - `SECONDS_NOW) * 1e9);
+    next_edge = `SECONDS_NOW;
     while (en === 1'b1) begin
       cycle = ~cycle;
 
       // Read vtune and check the fitted range
-      vtune = filter_vtune(state_vzero, state_vtune, 0.0, seconds_now() - state_time);
+      vtune = filter_vtune(state_vzero, state_vtune, 0.0, `SECONDS_NOW - state_time);
       assert (vtune >= -1e-9 && vtune <= VDD + 1e-9)
         else $error("ring: vtune %f V outside the fitted 0 V to %f V", vtune, VDD);
       assert (!$isunknown(band)) else $error("ring: band unknown");
 
       frequency = ring_hz(band, vtune) * scale;
       next_edge = next_edge + 1.0 / frequency;
-      wait_ns = (next_edge - seconds_now()) * 1e9;
+      wait_ns = (next_edge - `SECONDS_NOW) * 1e9;
       #(wait_ns > 0.0 ? wait_ns : 0.0);
     end
   end

@@ -12,7 +12,8 @@ module gurix_model;
   int max_cycles = 3000;
   real start_vtune = 0.6, start_vzero = 0.6, start_phase = 0.0;
   real after_lock_offset = 0.0;
-  bit step_mode, offset_after_lock, stop_after_lock, recalibrate, coincide;
+  int offset_cycles = 0;
+  bit step_mode, offset_after_lock, pump_off_after_lock, stop_after_lock, recalibrate, coincide;
 
   // Chip-level nets
   logic ref_in, ref_logic, ref_detector, rst_n, reg_write, div_out, win, cycle;
@@ -116,27 +117,42 @@ module gurix_model;
     end
   end
 
-  // Count lock rises and stop the reference or the pump after the first
-  int lock_rises = 0;
+  // Count lock rises and searches
+  int lock_rises = 0, searches = 0;
   real lock_time = 0.0, release_time = 0.0;
   always @(posedge lock) begin
     lock_rises++;
-    if (lock_rises == 1) begin
-      lock_time = `SECONDS_NOW;
-      if (offset_after_lock) begin
-        pump_off = 1'b1;
-        ring_scale = ring_scale * (1.0 + after_lock_offset);
-        $display("model: pump off and ring scaled by %f at %.3f us", 1.0 + after_lock_offset, lock_time * 1e6);
+    if (lock_rises == 1) lock_time = `SECONDS_NOW;
+  end
+
+  always @(posedge ref_in)
+    if (logic_block.search_start === 1'b1) searches++;
+
+  // Disturb the loop once it has locked
+  initial begin
+    wait (lock === 1'b1);
+    if (pump_off_after_lock) begin
+      pump_off = 1'b1;
+      $display("model: pump off at %.3f us", `SECONDS_NOW * 1e6);
+    end
+    if (offset_after_lock) begin
+      ring_scale = ring_scale * (1.0 + after_lock_offset);
+      $display("model: ring scaled by %f at %.3f us", 1.0 + after_lock_offset, `SECONDS_NOW * 1e6);
+      if (offset_cycles > 0) begin
+        #(2 * offset_cycles * HALF_PERIOD_NS);
+        ring_scale = ring_scale / (1.0 + after_lock_offset);
+        $display("model: ring scale restored at %.3f us", `SECONDS_NOW * 1e6);
       end
-      if (stop_after_lock) begin
-        ref_stopped = 1'b1;
-        $display("model: reference stopped at %.3f us", lock_time * 1e6);
-      end
+    end
+    if (stop_after_lock) begin
+      ref_stopped = 1'b1;
+      $display("model: reference stopped at %.3f us", `SECONDS_NOW * 1e6);
     end
   end
 
   task automatic report_state();
     $display("lock_rises = %0d", lock_rises);
+    $display("searches = %0d", searches);
     $display("lock_final = %0d", lock);
     $display("status = %0d", reg_rdata);
     $display("band = %0d", logic_band);
@@ -159,6 +175,8 @@ module gurix_model;
     ring_scale = 1.0;
     void'($value$plusargs("scale=%f", ring_scale));
     offset_after_lock = $value$plusargs("offset_after_lock=%f", after_lock_offset);
+    void'($value$plusargs("offset_cycles=%d", offset_cycles));
+    pump_off_after_lock = $test$plusargs("pump_off_after_lock");
     stop_after_lock = $test$plusargs("stop_after_lock");
     recalibrate = $test$plusargs("recalibrate");
     coincide = $test$plusargs("coincide");
@@ -192,18 +210,16 @@ module gurix_model;
       write_register(3'd2, 8'(ratio_code));
       if (recalibrate) write_register(3'd0, 8'b0000_1001);
 
+      // Run a fixed time for the logic cases, or wait for lock within the bound
+      // Note that $finish ends a Verilator run only at the end of the time
+      // step, so no statement may follow it in the same process.
       if (run_cycles > 0) begin
-        // Run a fixed time for the logic cases
         #(2 * run_cycles * HALF_PERIOD_NS);
         if (lock_rises > 0) $display("coldstart_us = %.4f", (lock_time - release_time) * 1e6);
         report_state();
-        $finish;
-      end
-
-      // Wait for lock within the bound
-      fork
+      end else fork
         begin
-          wait (lock === 1'b1);
+          wait (lock_rises > 0);
           $display("coldstart_us = %.4f", (`SECONDS_NOW - release_time) * 1e6);
           report_state();
         end

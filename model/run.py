@@ -65,7 +65,8 @@ def build(params, simulator, folder, top="gurix_model", extra=()):
         compile_command = ["verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style",
                            "--timescale", "1ns/1fs", "--top-module", top, "-CFLAGS", "-O1",
                            "-Mdir", str(folder / f"obj_{top}"), "-o", top, *(f"-I{path}" for path in folders), *names]
-    print(f"model: compiling {top} in {simulator}", flush=True)
+    sys.stdout.write(f"model: compiling {top} in {simulator}\n")
+    sys.stdout.flush()
     done = subprocess.run(compile_command, cwd=folder, capture_output=True, text=True)
     (folder / f"{simulator}_{top}_compile.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or not program.is_file():

@@ -75,10 +75,10 @@ module gurix_lock_detect (
           lost <= 1'b1;
           steady <= '0;
         end
-      end else if (moved || !win_sync[1] || stall_seen) begin
+      end else if (moved || !win_sync[1] || stall_seen || rearm) begin
         steady <= '0;
       end else if (steady == 9'(LOCK_CYCLES - 1)) begin
-        if (!blocked && !rearm) begin
+        if (!blocked) begin
           locked <= 1'b1;
           locked_difference <= difference;
         end

@@ -26,9 +26,11 @@ module gurix_band_search (
   logic [8:0] first_count, counted, found_error, error;
   logic [4:0] code, found, neighbour;
   logic [2:0] bit_index;
-  logic       second;
+  logic       second, fast;
 
+  // Ring fast while the trial counts above 64
   assign counted = div_count - first_count;
+  assign fast = counted > 9'(TRIAL_CYCLES);
   assign error = counted > 9'(CHECK_CYCLES) ? counted - 9'(CHECK_CYCLES) : 9'(CHECK_CYCLES) - counted;
   assign neighbour = found == 5'd31 ? 5'd30 : found + 5'd1;
   assign busy = state != IDLE;
@@ -68,16 +70,16 @@ module gurix_band_search (
           if (timer == 8'(TRIAL_CYCLES - 1)) begin
             // Keep the bit while the ring is fast
             timer <= '0;
-            if (counted > 9'(TRIAL_CYCLES)) code <= band;
+            if (fast) code <= band;
             if (bit_index == 3'd0) begin
               state <= CHECK_SETTLE;
               second <= 1'b0;
-              found <= counted > 9'(TRIAL_CYCLES) ? band : code;
-              band <= counted > 9'(TRIAL_CYCLES) ? band : code;
+              found <= fast ? band : code;
+              band <= fast ? band : code;
             end else begin
               state <= SETTLE;
               bit_index <= bit_index - 3'd1;
-              band <= (counted > 9'(TRIAL_CYCLES) ? band : code) | (5'd1 << (bit_index - 3'd1));
+              band <= (fast ? band : code) | (5'd1 << (bit_index - 3'd1));
             end
           end
         CHECK_SETTLE:

@@ -5,7 +5,6 @@ module gurix_band_search (
   input  logic       rst_n,
   input  logic       start,
   input  logic [8:0] div_count,
-  output logic       busy,
   output logic       done,
   output logic       failed,
   output logic [4:0] band
@@ -33,7 +32,6 @@ module gurix_band_search (
   assign fast = counted > 9'(TRIAL_CYCLES);
   assign error = counted > 9'(CHECK_CYCLES) ? counted - 9'(CHECK_CYCLES) : 9'(CHECK_CYCLES) - counted;
   assign neighbour = found == 5'd31 ? 5'd30 : found + 5'd1;
-  assign busy = state != IDLE;
 
   always_ff @(posedge ref_in or negedge rst_n)
     if (!rst_n) begin

@@ -22,7 +22,7 @@ module gurix_logic (
   logic [8:0] gray, div_count;
   logic       enable, override, recalibrate, request, rearm;
   logic       tracking, searching, bias_wait, search_start, settled;
-  logic       search_busy, search_done, search_failed;
+  logic       search_done, search_failed;
   logic       lost, stall_drop, heartbeat, stalled;
   logic [4:0] search_band, register_band;
 
@@ -59,7 +59,7 @@ module gurix_logic (
 
   gurix_band_search band_search (
     .ref_in(ref_in), .rst_n(reset_n), .start(search_start), .div_count(div_count),
-    .busy(search_busy), .done(search_done), .failed(search_failed), .band(search_band)
+    .done(search_done), .failed(search_failed), .band(search_band)
   );
 
   gurix_lock_detect lock_detect (

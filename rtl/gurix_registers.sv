@@ -52,8 +52,12 @@ module gurix_registers (
 
   assign accepted = reg_write && !refused;
   assign clear_lost = accepted && reg_addr == STATUS && reg_wdata[1];
-  assign request = accepted && (reg_addr == RATIO || reg_addr == CONTROL && reg_wdata[1] && reg_wdata[0]);
   assign rearm = search_start || settled || clear_lost;
+
+  // Request a search once the written fields have settled
+  always_ff @(posedge ref_in or negedge rst_n)
+    if (!rst_n) request <= 1'b0;
+    else request <= accepted && (reg_addr == RATIO || reg_addr == CONTROL && reg_wdata[1] && reg_wdata[0]);
 
   // Written fields
   always_ff @(posedge ref_in or negedge rst_n)

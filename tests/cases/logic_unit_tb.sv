@@ -170,6 +170,26 @@ module gurix_logic_tb;
     wait_cycles(300);
     expect_register("locked again", 3'd4, 8'h05);
 
+    // Start a search from the control register
+    div_period = 10.0 / 1.02;
+    write_register(3'd0, 8'h03);
+    wait_cycles(4);
+    expect_register("start calibration busy", 3'd4, 8'h10);
+    expect_register("start bit reads zero", 3'd0, 8'h01);
+    wait_search();
+    expect_register("calibrated again", 3'd4, 8'h04);
+
+    // Take the override band without a search
+    write_register(3'd1, 8'd20);
+    write_register(3'd0, 8'h07);
+    wait_cycles(4);
+    expect_register("override skips the search", 3'd4, 8'h04);
+    expect_register("override band kept", 3'd1, 8'd20);
+    check("override band drives the ring", {3'd0, band}, 8'd20);
+    check("override closes the loop", {6'd0, hold, pump_en}, 8'b01);
+    expect_register("override reads back", 3'd0, 8'h05);
+    write_register(3'd0, 8'h01);
+
     // Disable and enable
     write_register(3'd0, 8'h00);
     wait_cycles(2);

@@ -155,3 +155,21 @@ Doubler bench lighter than the ring bench
 
 Transient step limit
   ngspice limits the step to the print step when no maximum is given, so a 1 ps print step gave 40,000 points in 40 ns of the settling run. The decks give the maximum step explicitly (20 ps for the settling run, 5 ps for the transistor run).
+
+Logic
+-----
+
+Watchdog tripped in lock with coincident edges
+  The heartbeat that the div_out watchdog samples toggled on the rising edge of ref_in. With the locked div_out edge on that same edge, the watchdog read it old and new in turn and saw it stopped, so lock rose 2.2 us late in the logic bench's coincident-edge case (11.80 us from reset, model, typical case table). The heartbeat now toggles on the falling edge of ref_in, half a period from the locked div_out edge, and the case locks at 9.62 us.
+
+Override ignored by its own control write
+  A control write that set the override and start bits together started a band search, because the sequencer saw the request in the same cycle as the old override bit. The request is now registered, so it reaches the sequencer one cycle after the written fields.
+
+Lock back at once after lost lock was cleared
+  While lost lock held lock low, the steady-cycle count kept running, so lock rose in the cycle after the write that cleared lost lock. Clearing lost lock (or a new search) now restarts the 256-cycle count.
+
+Divider-domain flops unknown in the testbench
+  The div_out Gray counter and watchdog reset asynchronously from rst_n. A testbench whose rst_n starts at 0 with no edge left them unknown until div_out ran, and lock was unknown. The testbenches drive rst_n from unknown to 0, as a chip's reset does at power-up.
+
+Verilator and the real-number model
+  Verilator 5.046 rounds ``$realtime`` to whole time units when it is multiplied by a constant, which put every phase error of the model on a 1 ns grid. The model divides ``$realtime`` by 1e9 instead. ``$finish`` ends a Verilator run only at the end of the time step, so a statement after it in the same process still runs, and the model never lets one follow.

@@ -24,13 +24,15 @@ module gurix_lock_detect (
 
   // Count reference edges, never cleared
   always_ff @(posedge ref_in or negedge rst_n)
-    if (!rst_n) begin
-      ref_count <= '0;
-      heartbeat <= 1'b0;
-    end else begin
-      ref_count <= ref_count + 9'd1;
-      heartbeat <= ~heartbeat;
-    end
+    if (!rst_n) ref_count <= '0;
+    else ref_count <= ref_count + 9'd1;
+
+  // Toggle the watchdog's heartbeat on the falling edge
+  // A rising-edge toggle moves with the locked div_out edge, so the watchdog
+  // could sample it old and new in turn and see it stopped.
+  always_ff @(negedge ref_in or negedge rst_n)
+    if (!rst_n) heartbeat <= 1'b0;
+    else heartbeat <= ~heartbeat;
 
   assign difference = ref_count - div_count;
   assign drift = difference - locked_difference;

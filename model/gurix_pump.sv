@@ -65,7 +65,8 @@ module gurix_pump (
       // Charge by the table, scaled by the current and its headroom
       pulse_start = phase > 0.0 ? ref_time : div_time;
       pulse_end = `SECONDS_NOW;
-      vtune = filter_vtune(state_vzero, state_vtune, 0.0, pulse_start - state_time);
+      vtune = filter_vtune(state_vzero, state_vtune, 0.0,
+                           pulse_start > state_time ? pulse_start - state_time : 0.0);
       charge = ICP_UNIT * (1 + icp) * charge_per_amp_at(phase) * pump_share(phase >= 0.0, vtune);
       comparisons++;
     end

@@ -1,11 +1,6 @@
 # Logic bench
 
-"""Self-checking bench of the logic around the loop model, in Verilator and Icarus.
-
-Every case runs in both simulators. It prints failures (failed checks of every
-case), cases_passed (cases of both simulators with no failed check) and
-reset_unknowns (output bits unknown after reset in Icarus).
-"""
+"""Self-checking logic bench around the loop model, in Verilator and Icarus."""
 
 import concurrent.futures
 import re

@@ -1,14 +1,7 @@
 #!/usr/bin/env python3
 # Loop-model runner
 
-"""Compile and run the SystemVerilog loop model in Icarus or Verilator.
-
-The model's parameters come from a file that is copied into the build folder
-as gurix_params.svh. Plusargs go to the simulation as they are given, for
-example a cold start (+ratio=2) or a loop step (+band=6 +ratio=2 +code=2
-+vtune=0.59 +vzero=0.59 +phase=1e-9 +cycles=40). A loop step prints one line
-"error K SECONDS" for K = 1 to cycles, the first being the start phase.
-"""
+"""Compile and run the loop model in Icarus or Verilator."""
 
 import argparse
 import hashlib
@@ -81,7 +74,11 @@ def command(simulator, program):
 
 
 def run(params, plusargs, simulator="icarus", folder=None, top="gurix_model", extra=(), seconds=120):
-    """Run the model and return its output. A failed run raises ModelError."""
+    """Run the model with plusargs (doc/logic.rst lists them) and return its output.
+
+    The params file is copied into the build folder as gurix_params.svh. A
+    failed compile or run, an error line or a time-out raises ModelError.
+    """
     folder = Path(folder or ROOT / "build" / "model" / simulator)
     program = build(params, simulator, folder, top, extra)
     try:

@@ -27,7 +27,7 @@ module gurix_band_search (
   logic [2:0] bit_index;
   logic       second, fast;
 
-  // Ring fast while the trial counts above 64
+  // Call the ring fast above 64 counts
   assign counted = div_count - first_count;
   assign fast = counted > 9'(TRIAL_CYCLES);
   assign error = counted > 9'(CHECK_CYCLES) ? counted - 9'(CHECK_CYCLES) : 9'(CHECK_CYCLES) - counted;

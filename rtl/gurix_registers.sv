@@ -59,7 +59,7 @@ module gurix_registers (
     if (!rst_n) request <= 1'b0;
     else request <= accepted && (reg_addr == RATIO || reg_addr == CONTROL && reg_wdata[1] && reg_wdata[0]);
 
-  // Written fields
+  // Store the written fields
   always_ff @(posedge ref_in or negedge rst_n)
     if (!rst_n) begin
       enable <= 1'b1;
@@ -85,7 +85,7 @@ module gurix_registers (
       else if (settled && override) icp <= pump_code_for(ratio, band);
     end
 
-  // Status bits
+  // Set and clear the status bits
   always_ff @(posedge ref_in or negedge rst_n)
     if (!rst_n) begin
       lost_lock <= 1'b0;

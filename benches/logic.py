@@ -3,6 +3,7 @@
 """Self-checking logic bench around the loop model, in Verilator and Icarus."""
 
 import concurrent.futures
+import os
 import re
 import shutil
 import sys
@@ -21,8 +22,10 @@ UNIT_BENCH = CASES_DIR / "logic_unit_tb.sv"
 RESET_BENCH = CASES_DIR / "logic_reset_tb.sv"
 SIMULATORS = ("verilator", "icarus")
 WORKERS = 2
-RUN_CYCLES = 3000
 COLD_START_LIMIT_US = 20.0
+
+# Build in the run's own folder, so that no run reuses another's build
+BUILD = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic")
 
 # Band 0 of the typical table runs at 3.6 GHz with vtune at vdd/2
 END_BAND_HZ = 3.6e9
@@ -123,30 +126,33 @@ def short_scale(short):
     return TARGET_HZ[2] * (1 - short) / END_BAND_HZ
 
 
-# Model cases: name, table, plusargs, expectation
+# Model cases: name, table, plusargs, reference cycles from reset, expectation
+# Lock comes about 1000 cycles after reset, so 1500 cycles show it held or lost;
+# the pinned and slipping loops run 3000 cycles, past their first lock.
 MODEL_CASES = [
-    ("lock_n24", TYPICAL, ["+ratio=0"], locks),
-    ("lock_n28", TYPICAL, ["+ratio=1"], locks),
-    ("lock_n32", TYPICAL, ["+ratio=2"], locks),
-    ("end_band_2pct_short", TYPICAL, ["+ratio=2", f"+scale={short_scale(0.02):.6f}"], locks),
-    ("end_band_4pct_short", TYPICAL, ["+ratio=2", f"+scale={short_scale(0.04):.6f}"], calibration_fails),
-    ("end_band_6pct_short", TYPICAL, ["+ratio=2", f"+scale={short_scale(0.06):.6f}"], calibration_fails),
-    ("held_0p5pct_off", TYPICAL, ["+ratio=2", "+offset_after_lock=0.005", "+pump_off_after_lock"], lock_lost),
-    ("held_2pct_off", TYPICAL, ["+ratio=2", "+offset_after_lock=0.02", "+pump_off_after_lock"], lock_lost),
-    ("held_4pct_off", TYPICAL, ["+ratio=2", "+offset_after_lock=-0.04", "+pump_off_after_lock"], lock_lost),
-    ("pinned_0p3pct_slow", PINNED, ["+ratio=2", "+scale=0.997"], never_locks),
-    ("coincident_edges", TYPICAL, ["+ratio=2", "+coincide"], locks),
-    ("recalibration", TYPICAL, ["+ratio=2", "+recalibrate", "+offset_after_lock=0.05", "+offset_cycles=40"], recalibrates),
-    ("slip_0p05pct_n32", PINNED, ["+ratio=2", "+scale=0.9995"], locks_at_most_once),
-    ("slip_0p1pct_n24", PINNED, ["+ratio=0", "+scale=0.74925"], locks_at_most_once),
-    ("reference_stopped", TYPICAL, ["+ratio=2", "+stop_after_lock"], lock_lost),
+    ("lock_n24", TYPICAL, ["+ratio=0"], 1500, locks),
+    ("lock_n28", TYPICAL, ["+ratio=1"], 1500, locks),
+    ("lock_n32", TYPICAL, ["+ratio=2"], 1500, locks),
+    ("end_band_2pct_short", TYPICAL, ["+ratio=2", f"+scale={short_scale(0.02):.6f}"], 1500, locks),
+    ("end_band_4pct_short", TYPICAL, ["+ratio=2", f"+scale={short_scale(0.04):.6f}"], 1500, calibration_fails),
+    ("end_band_6pct_short", TYPICAL, ["+ratio=2", f"+scale={short_scale(0.06):.6f}"], 1500, calibration_fails),
+    ("held_0p5pct_off", TYPICAL, ["+ratio=2", "+offset_after_lock=0.005", "+pump_off_after_lock"], 1500, lock_lost),
+    ("held_2pct_off", TYPICAL, ["+ratio=2", "+offset_after_lock=0.02", "+pump_off_after_lock"], 1500, lock_lost),
+    ("held_4pct_off", TYPICAL, ["+ratio=2", "+offset_after_lock=-0.04", "+pump_off_after_lock"], 1500, lock_lost),
+    ("pinned_0p3pct_slow", PINNED, ["+ratio=2", "+scale=0.997"], 3000, never_locks),
+    ("coincident_edges", TYPICAL, ["+ratio=2", "+coincide"], 1500, locks),
+    ("recalibration", TYPICAL, ["+ratio=2", "+recalibrate", "+offset_after_lock=0.05", "+offset_cycles=40"], 2500,
+     recalibrates),
+    ("slip_0p05pct_n32", PINNED, ["+ratio=2", "+scale=0.9995"], 3000, locks_at_most_once),
+    ("slip_0p1pct_n24", PINNED, ["+ratio=0", "+scale=0.74925"], 3000, locks_at_most_once),
+    ("reference_stopped", TYPICAL, ["+ratio=2", "+stop_after_lock"], 1500, lock_lost),
 ]
 
 
 def run_model_case(simulator, case):
-    name, table, plusargs, expectation = case
-    folder = ROOT / "build" / "logic" / f"{simulator}_{table.stem}"
-    output = model.run(table, plusargs + [f"+run_cycles={RUN_CYCLES}"], simulator, folder)
+    name, table, plusargs, cycles, expectation = case
+    folder = BUILD / f"{simulator}_{table.stem}"
+    output = model.run(table, plusargs + [f"+run_cycles={cycles}"], simulator, folder)
     figures = parse_figures(output, SUMMARY)
     if "coldstart_us" in output:
         figures |= parse_figures(output, ("coldstart_us",))
@@ -154,7 +160,7 @@ def run_model_case(simulator, case):
 
 
 def run_unit_case(simulator, plusargs):
-    folder = ROOT / "build" / "logic" / f"{simulator}_unit"
+    folder = BUILD / f"{simulator}_unit"
     output = model.run(TYPICAL, plusargs, simulator, folder, top="gurix_logic_tb", extra=[UNIT_BENCH])
     figures = parse_figures(output, ("checks_run", "checks_failed"))
     if figures["checks_run"] < 1:
@@ -166,7 +172,7 @@ def run_unit_case(simulator, plusargs):
 
 
 def reset_unknowns():
-    folder = ROOT / "build" / "logic" / "icarus_reset"
+    folder = BUILD / "icarus_reset"
     output = model.run(TYPICAL, [], "icarus", folder, top="gurix_logic_reset_tb", extra=[RESET_BENCH])
     return int(parse_figures(output, ("reset_unknowns",))["reset_unknowns"])
 
@@ -205,9 +211,9 @@ def main():
     print(f"logic: {len(jobs)} cases in {' and '.join(SIMULATORS)}", flush=True)
     try:
         with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-            builds = [pool.submit(model.build, table, simulator, ROOT / "build" / "logic" / f"{simulator}_{table.stem}")
+            builds = [pool.submit(model.build, table, simulator, BUILD / f"{simulator}_{table.stem}")
                       for simulator in SIMULATORS for table in (TYPICAL, PINNED)]
-            builds += [pool.submit(model.build, TYPICAL, simulator, ROOT / "build" / "logic" / f"{simulator}_unit",
+            builds += [pool.submit(model.build, TYPICAL, simulator, BUILD / f"{simulator}_unit",
                                    "gurix_logic_tb", [UNIT_BENCH]) for simulator in SIMULATORS]
             for build in builds:
                 build.result()

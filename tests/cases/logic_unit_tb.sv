@@ -236,7 +236,7 @@ module gurix_logic_tb;
   always @(posedge skew_lock) lock_rises++;
   always @(posedge ref_in) if (skew_lost) lost_count++;
 
-  // Place each div_out edge within 30 ps of the reference edge
+  // Place each div_out edge within 30 ps either side of the reference edge
   initial begin
     if ($test$plusargs("skew")) begin
       gray_late = '0;
@@ -244,9 +244,9 @@ module gurix_logic_tb;
       wait_cycles(3);
       skew_rst_n = 1'b1;
       repeat (1500) begin
-        @(posedge ref_in);
+        @(negedge ref_in);
         seed = seed * 1103515245 + 12345;
-        if (seed[16]) #(0.001 * (seed[24:20] % 31));
+        #(4.970 + 0.001 * (seed[25:16] % 61));
         skew_div = 1'b1;
         #2;
         skew_div = 1'b0;

@@ -188,6 +188,20 @@ module gurix_model;
     reg_addr = 3'd4;
     reg_wdata = 8'd0;
 
+    // Check the parameter tables
+    assert (VTUNE_POINTS >= 2 && VTUNE_POINTS <= 8) else $fatal(1, "model: %0d vtune points, 2 to 8 expected", VTUNE_POINTS);
+    assert (PHASE_POINTS >= 2 && PHASE_POINTS <= 32) else $fatal(1, "model: %0d phase points, 2 to 32 expected", PHASE_POINTS);
+    assert (vtune_point(0) ** 2 < 1e-12 && (vtune_point(VTUNE_POINTS - 1) - VDD) ** 2 < 1e-12)
+      else $fatal(1, "model: vtune points run from %f V to %f V, 0 V to vdd expected", vtune_point(0), vtune_point(VTUNE_POINTS - 1));
+    for (int i = 1; i < VTUNE_POINTS; i++)
+      assert (vtune_point(i) > vtune_point(i - 1)) else $fatal(1, "model: vtune point %0d does not rise", i);
+    for (int i = 1; i < PHASE_POINTS; i++)
+      assert (phase_point(i) > phase_point(i - 1)) else $fatal(1, "model: phase point %0d does not rise", i);
+    assert (phase_point(0) <= -1e-9 && phase_point(PHASE_POINTS - 1) >= 1e-9)
+      else $fatal(1, "model: phase points span %e s to %e s, at least -1 ns to 1 ns expected", phase_point(0), phase_point(PHASE_POINTS - 1));
+    for (int i = 0; i < VTUNE_POINTS; i++)
+      assert (ring_hz_band0(i) > 0.0 && ring_hz_band31(i) > 0.0) else $fatal(1, "model: ring frequency at vtune point %0d not positive", i);
+
     // Check the fitted ranges of the settings
     assert (ratio_code >= 0 && ratio_code <= 2) else $fatal(1, "model: ratio %0d outside 0 to 2", ratio_code);
     assert (band_code >= 0 && band_code <= 31) else $fatal(1, "model: band %0d outside 0 to 31", band_code);

@@ -251,9 +251,9 @@ The loop model in ``model/`` puts ``gurix_logic`` inside real-number blocks, one
    * - gurix_divider
      - counts N ring cycles and places div_out and win DIV_DELAY after the ring edge, win 4 ring cycles either side of the div_out edge
    * - gurix_pump
-     - tri-state detector, and a charge per reference cycle of ICP_UNIT x (1 + icp) x charge_per_amp(phase) x the up or dn share at vtune
+     - tri-state detector with a net charge per reference cycle of ICP_UNIT x (1 + icp) x charge_per_amp(phase) x the up or dn share at vtune. The up or dn current flows from the first edge to the second, and the rest of the charge is put on C2 at the second edge.
    * - gurix_loop_filter
-     - R1 in series with C1, C2 across, solved exactly between comparisons with the charge spread over the time between the two edges, both nodes at vdd/2 while hold is high
+     - R1 in series with C1, C2 across, solved exactly between pump events for a constant current, both nodes at vdd/2 while hold is high
 
 The parameters come from ``gurix_params.svh`` on the include path. The model bench writes it from its fits, and ``tests/cases/params_typical.svh`` is an example in round numbers.
 
@@ -295,7 +295,7 @@ The parameters come from ``gurix_params.svh`` on the include path. The model ben
      - A
      - Icp = ICP_UNIT x (1 + icp)
 
-Assertions stop the run when vtune leaves 0 V to VDD at the ring or when band or ratio is out of range. Beyond the fitted phase span the charge grows with unit slope, as a tri-state detector pumps for the whole gap. Acquisition in a cold start passes through such phases, so the model counts them (phase_outside_fit), while in a loop step each one is an error.
+The model checks the sizes, order and spans of the tables when it starts. Assertions stop the run when vtune at the ring is outside 0 V to VDD or not a number, or when band or ratio is out of range. vtune is held at the rails, because the pump runs out of headroom there. Beyond the fitted phase span the charge grows with unit slope, as a tri-state detector pumps for the whole gap. Acquisition in a cold start passes through such phases, so the model counts them (phase_outside_fit), while in a loop step each one is an error.
 
 You run the model with ``model/run.py``, which compiles it once for a params file and passes plusargs on:
 
@@ -392,7 +392,7 @@ In the run of ``signoff sim signoff/gurix.toml logic --corner typ`` on this vers
    * - reset_unknowns
      - 0
    * - cold start from reset, N = 24, 28, 32
-     - 9.59, 9.65, 9.80 us
+     - 9.59, 9.63, 9.66 us
    * - cold start, coincident edges, N = 32
      - 9.62 us
 

@@ -4,25 +4,26 @@
 module gurix_loop_filter (
   input  logic hold,
   input  logic load,
-  input  int   comparisons,
-  input  real  charge,
-  input  real  pulse_start,
-  input  real  pulse_end,
+  input  real  current,
+  input  real  correction,
+  input  int   pump_events,
   input  real  start_vtune,
   input  real  start_vzero,
   output real  state_time,
   output real  state_vzero,
-  output real  state_vtune
+  output real  state_vtune,
+  output real  state_current
 );
   `include "gurix_params.svh"
   `include "gurix_model.svh"
 
-  real begin_time, width, current, vzero, vtune;
+  real dt, vzero, vtune;
 
   initial begin
     state_time = 0.0;
     state_vzero = 0.0;
     state_vtune = 0.0;
+    state_current = 0.0;
   end
 
   // Load the start state
@@ -30,6 +31,7 @@ module gurix_loop_filter (
     state_time = `SECONDS_NOW;
     state_vzero = start_vzero;
     state_vtune = start_vtune;
+    state_current = 0.0;
   end
 
   // Hold both nodes at vdd/2
@@ -38,27 +40,23 @@ module gurix_loop_filter (
       state_time = `SECONDS_NOW;
       state_vzero = VDD / 2.0;
       state_vtune = VDD / 2.0;
+      state_current = 0.0;
     end
   end
 
-  // Apply the charge of one comparison
-  // The charge is known only at the later edge, so the pulse is applied
-  // afterwards as a constant current over the time between both edges.
-  always @(comparisons) begin
-    if (hold !== 1'b1 && comparisons > 0) begin
-      begin_time = pulse_start > state_time ? pulse_start : state_time;
-      vzero = filter_vzero(state_vzero, state_vtune, 0.0, begin_time - state_time);
-      vtune = filter_vtune(state_vzero, state_vtune, 0.0, begin_time - state_time);
-      width = pulse_end - begin_time;
-      if (width > 0.0) begin
-        current = charge / width;
-        state_vzero = clamp_rails(filter_vzero(vzero, vtune, current, width));
-        state_vtune = clamp_rails(filter_vtune(vzero, vtune, current, width));
-      end else begin
-        state_vzero = vzero;
-        state_vtune = clamp_rails(vtune + charge / C2);
-      end
-      state_time = pulse_end;
+  // Advance under the old current, then take the pump's new one
+  // The filter is solved exactly for a constant current, and the pump's end
+  // correction lands on C2 as a step.
+  always @(pump_events) begin
+    if (hold !== 1'b1 && pump_events > 0) begin
+      dt = `SECONDS_NOW - state_time;
+      if (dt < 0.0) dt = 0.0;
+      vzero = filter_vzero(state_vzero, state_vtune, state_current, dt);
+      vtune = filter_vtune(state_vzero, state_vtune, state_current, dt);
+      state_time = `SECONDS_NOW;
+      state_vzero = clamp_rails(vzero);
+      state_vtune = clamp_rails(vtune + correction / C2);
+      state_current = current;
     end
   end
 endmodule

@@ -28,9 +28,9 @@ module gurix_model;
   logic [1:0] ratio;
   logic [2:0] icp;
   real ring_scale, ring_start, frequency;
-  real charge, pulse_start, pulse_end, phase;
-  real state_time, state_vzero, state_vtune;
-  int outside_fit, comparisons;
+  real current, correction, phase;
+  real state_time, state_vzero, state_vtune, state_current;
+  int pump_events, outside_fit, comparisons;
 
   // Logic under test
   gurix_logic logic_block (
@@ -58,7 +58,7 @@ module gurix_model;
   gurix_ring ring (
     .en(en), .band(band),
     .state_time(state_time), .state_vzero(state_vzero), .state_vtune(state_vtune),
-    .scale(ring_scale), .start_time(ring_start), .cycle(cycle), .frequency(frequency)
+    .state_current(state_current), .scale(ring_scale), .start_time(ring_start), .cycle(cycle), .frequency(frequency)
   );
 
   gurix_divider divider (.cycle(cycle), .ratio(ratio), .div_out(div_out), .win(win));
@@ -66,15 +66,15 @@ module gurix_model;
   gurix_pump pump (
     .ref_detector(ref_detector), .div_out(div_out), .pump_en(pump_en), .icp(icp),
     .state_time(state_time), .state_vzero(state_vzero), .state_vtune(state_vtune),
-    .charge(charge), .pulse_start(pulse_start), .pulse_end(pulse_end), .phase(phase),
-    .comparisons(comparisons), .outside_fit(outside_fit)
+    .state_current(state_current), .current(current), .correction(correction),
+    .pump_events(pump_events), .phase(phase), .comparisons(comparisons), .outside_fit(outside_fit)
   );
 
   gurix_loop_filter loop_filter (
-    .hold(hold), .load(load), .comparisons(comparisons),
-    .charge(charge), .pulse_start(pulse_start), .pulse_end(pulse_end),
+    .hold(hold), .load(load), .current(current), .correction(correction), .pump_events(pump_events),
     .start_vtune(start_vtune), .start_vzero(start_vzero),
-    .state_time(state_time), .state_vzero(state_vzero), .state_vtune(state_vtune)
+    .state_time(state_time), .state_vzero(state_vzero), .state_vtune(state_vtune),
+    .state_current(state_current)
   );
 
   // Reference clock, first rising edge at 20 ns
@@ -91,7 +91,7 @@ module gurix_model;
   end
 
   function automatic real vtune_at(input real time_now);
-    vtune_at = filter_vtune(state_vzero, state_vtune, 0.0, time_now - state_time);
+    vtune_at = vtune_from(state_vzero, state_vtune, state_current, time_now - state_time);
   endfunction
 
   task automatic write_register(input logic [2:0] address, input logic [7:0] data);

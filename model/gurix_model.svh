@@ -97,3 +97,9 @@ endfunction
 function automatic real clamp_rails(input real v);
   clamp_rails = v < 0.0 ? 0.0 : (v > VDD ? VDD : v);
 endfunction
+
+// Read vtune a time dt after the filter state
+// The pump runs out of headroom at the rails, so the reading is held there.
+function automatic real vtune_from(input real v1, input real v2, input real current, input real dt);
+  vtune_from = clamp_rails(filter_vtune(v1, v2, current, dt > 0.0 ? dt : 0.0));
+endfunction

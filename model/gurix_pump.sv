@@ -9,9 +9,10 @@ module gurix_pump (
   input  real        state_time,
   input  real        state_vzero,
   input  real        state_vtune,
-  output real        charge,
-  output real        pulse_start,
-  output real        pulse_end,
+  input  real        state_current,
+  output real        current,
+  output real        correction,
+  output int         pump_events,
   output real        phase,
   output int         comparisons,
   output int         outside_fit
@@ -19,20 +20,21 @@ module gurix_pump (
   `include "gurix_params.svh"
   `include "gurix_model.svh"
 
-  logic ref_seen, div_seen, ref_last, div_last;
-  real ref_time, div_time, vtune;
+  logic ref_seen, div_seen, ref_last, div_last, pulse_on;
+  real ref_time, div_time, first_time, share, vtune, charge;
 
   initial begin
     ref_seen = 1'b0;
     div_seen = 1'b0;
     ref_last = 1'b0;
     div_last = 1'b0;
-    charge = 0.0;
-    pulse_start = 0.0;
-    pulse_end = 0.0;
+    pulse_on = 1'b0;
+    current = 0.0;
+    correction = 0.0;
     phase = 0.0;
-    outside_fit = 0;
+    pump_events = 0;
     comparisons = 0;
+    outside_fit = 0;
   end
 
   // Pair the edges as a tri-state detector
@@ -41,6 +43,13 @@ module gurix_pump (
   always begin
     @(ref_detector or div_out or pump_en);
     if (pump_en !== 1'b1) begin
+      // Stop a pulse in flight
+      if (pulse_on) begin
+        pulse_on = 1'b0;
+        current = 0.0;
+        correction = 0.0;
+        pump_events++;
+      end
       ref_seen = 1'b0;
       div_seen = 1'b0;
     end else begin
@@ -52,6 +61,17 @@ module gurix_pump (
         div_seen = 1'b1;
         div_time = `SECONDS_NOW;
       end
+
+      // Start the up or dn current at the first edge
+      if (ref_seen != div_seen && !pulse_on) begin
+        pulse_on = 1'b1;
+        first_time = `SECONDS_NOW;
+        vtune = vtune_from(state_vzero, state_vtune, state_current, first_time - state_time);
+        share = pump_share(ref_seen, vtune);
+        current = (ref_seen ? 1.0 : -1.0) * ICP_UNIT * (1 + icp) * share;
+        correction = 0.0;
+        pump_events++;
+      end
     end
     ref_last = ref_detector;
     div_last = div_out;
@@ -62,12 +82,19 @@ module gurix_pump (
       phase = div_time - ref_time;
       if (!phase_in_fit(phase)) outside_fit++;
 
-      // Charge by the table, scaled by the current and its headroom
-      pulse_start = phase > 0.0 ? ref_time : div_time;
-      pulse_end = `SECONDS_NOW;
-      vtune = filter_vtune(state_vzero, state_vtune, 0.0,
-                           pulse_start > state_time ? pulse_start - state_time : 0.0);
-      charge = ICP_UNIT * (1 + icp) * charge_per_amp_at(phase) * pump_share(phase >= 0.0, vtune);
+      // End the pulse with the rest of the table's charge
+      // The current flows while the edges are apart, and the charge that the
+      // table adds near zero phase (and any offset) is put in at the end.
+      if (!pulse_on) begin
+        first_time = `SECONDS_NOW;
+        vtune = vtune_from(state_vzero, state_vtune, state_current, first_time - state_time);
+        share = pump_share(phase >= 0.0, vtune);
+      end
+      charge = ICP_UNIT * (1 + icp) * charge_per_amp_at(phase) * share;
+      correction = charge - current * (`SECONDS_NOW - first_time);
+      pulse_on = 1'b0;
+      current = 0.0;
+      pump_events++;
       comparisons++;
     end
   end

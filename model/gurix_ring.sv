@@ -7,6 +7,7 @@ module gurix_ring (
   input  real        state_time,
   input  real        state_vzero,
   input  real        state_vtune,
+  input  real        state_current,
   input  real        scale,
   input  real        start_time,
   output logic       cycle = 1'b0,
@@ -30,7 +31,7 @@ module gurix_ring (
       cycle = ~cycle;
 
       // Read vtune and check the fitted range
-      vtune = filter_vtune(state_vzero, state_vtune, 0.0, `SECONDS_NOW - state_time);
+      vtune = vtune_from(state_vzero, state_vtune, state_current, `SECONDS_NOW - state_time);
       assert (vtune >= -1e-9 && vtune <= VDD + 1e-9)
         else $error("ring: vtune %f V outside the fitted 0 V to %f V", vtune, VDD);
       assert (!$isunknown(band)) else $error("ring: band unknown");

@@ -64,6 +64,18 @@ module gurix_logic_reset_tb;
       count_unknowns("after release, div_out running");
     end
 
+    // Reset again while running
+    rst_n = 1'b0;
+    #1;
+    count_unknowns("in a second reset");
+    repeat (3) @(negedge ref_in);
+    count_unknowns("in a second reset, later");
+    rst_n = 1'b1;
+    repeat (10) begin
+      @(negedge ref_in);
+      count_unknowns("after the second release");
+    end
+
     $display("reset: %0d samples", samples);
     $display("reset_unknowns = %0d", unknowns);
     $finish;

@@ -233,6 +233,32 @@ A loop pinned at a rail with 0.3 % of error drifts 30 ps a cycle and leaves win 
 
 The watchdog runs on div_out and watches a heartbeat that toggles on every falling edge of ref_in. When the heartbeat has not moved for 4 div_out cycles, lock falls at once and status bit 1 reads 1, even though the reference domain has stopped. When the reference returns, the reference domain records lost lock.
 
+Clocks and crossings
+--------------------
+
+The logic has two clocks, ref_in at 100 MHz and div_out, which runs at up to 250 MHz during a search. These paths cross between them or have a timing exception:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Path
+     - Handling
+   * - Gray count (div_out) to the falling-edge stage (ref_in)
+     - asynchronous, one bit moves per div_out edge
+   * - falling-edge stage to rising-edge stage
+     - half a ref_in cycle, which the flow must constrain
+   * - heartbeat (falling edge of ref_in) to the watchdog
+     - asynchronous, two stages on div_out
+   * - watchdog's stalled to lock and status bit 1
+     - combinational, so lock falls while the reference is stopped
+   * - watchdog's stalled into the reference domain
+     - asynchronous, two stages on ref_in
+   * - win
+     - asynchronous input, two stages on ref_in
+   * - rst_n
+     - asserted asynchronously, released through two stages in each domain
+
 Loop model
 ----------
 

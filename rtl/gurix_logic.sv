@@ -17,8 +17,8 @@ module gurix_logic (
   output logic       pump_en,
   output logic       lock
 );
-  logic [1:0] release_sync;
-  logic       reset_n;
+  logic [1:0] release_sync, div_release_sync;
+  logic       reset_n, div_reset_n;
   logic [8:0] gray, div_count;
   logic       enable, override, recalibrate, request, rearm;
   logic       tracking, searching, bias_wait, search_start, settled;
@@ -33,11 +33,18 @@ module gurix_logic (
 
   assign reset_n = release_sync[1];
 
-  gurix_gray_counter gray_counter (.div_out(div_out), .rst_n(rst_n), .gray(gray));
+  // Release the div_out domain on div_out
+  always_ff @(posedge div_out or negedge rst_n)
+    if (!rst_n) div_release_sync <= 2'b00;
+    else div_release_sync <= {div_release_sync[0], 1'b1};
+
+  assign div_reset_n = div_release_sync[1];
+
+  gurix_gray_counter gray_counter (.div_out(div_out), .rst_n(div_reset_n), .gray(gray));
 
   gurix_gray_sync gray_sync (.ref_in(ref_in), .rst_n(reset_n), .gray(gray), .div_count(div_count));
 
-  gurix_watchdog watchdog (.div_out(div_out), .rst_n(rst_n), .heartbeat(heartbeat), .stalled(stalled));
+  gurix_watchdog watchdog (.div_out(div_out), .rst_n(div_reset_n), .heartbeat(heartbeat), .stalled(stalled));
 
   gurix_registers registers (
     .ref_in(ref_in), .rst_n(reset_n),

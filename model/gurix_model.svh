@@ -1,4 +1,4 @@
-// Loop-model helpers
+// Loop-model functions
 // Include after gurix_params.svh.
 
 localparam real C_TOTAL = C1 + C2;

@@ -56,7 +56,7 @@ def blocks(netlist):
     if ring.is_file() and all(cell in have for cell in RING_CELLS):
         if "ring" not in have:
             lines.append(f".include {ring}")
-        lines.append("xring vcc vdd 0 vtune bits bits bits bits bits vbn ip in qp qn ring")
+        lines.append("xring vcc vdd 0 en vtune bits bits bits bits bits vbn ip in qp qn ring")
         used.append("ring")
     else:
         lines.append(RING_STANDIN)

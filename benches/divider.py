@@ -56,7 +56,7 @@ vm0 m0 0 {m0}
 vm1 m1 0 {m1}
 
 * divider, loaded by the detector and the logic counter
-xdivider vcc_div vdd_div 0 ip in qp qn vbn m0 m1 div_out divider
+xdivider vcc_div vdd_div 0 ip in qp qn vbn m0 m1 div_out win divider
 xcounter vdd 0 div_out logic_input
 
 * detector input, the two gates that div drives in the pfd

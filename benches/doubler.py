@@ -67,7 +67,7 @@ ikick 0 ip pulse(0 200u 20p 10p 10p 60p 1)
 * chain
 xbias vcc_bias vdd 0 en vbn icp_ref bias
 xpump_diode icp_ref icp_ref vdd vdd sg13_lv_pmos w=16u l=0.5u ad=4.8p as=4.8p pd=32.6u ps=32.6u
-xring vcc_ring vdd 0 vtune b0 b1 b2 b3 b4 vbn ip in qp qn ring
+xring vcc_ring vdd 0 en vtune b0 b1 b2 b3 b4 vbn ip in qp qn ring
 
 * the chip's next stages: doubler and forwarded clock, serializer buffers, divider
 xloads vcc_doubler vcc_fwd vcc_quad vcc_divider vcc_load vdd 0 ip in qp qn vbn dbl_p dbl_n fwd_p fwd_n ring_loads

@@ -64,7 +64,7 @@ ren en_src en 1k
 vhold hold 0 pwl(0 {{vdd}} {HOLD_RELEASE:.3e} {{vdd}} {HOLD_RELEASE + 100e-12:.3e} 0)
 {levels}
 
-xchip vcc vdd 0 ref_in en hold b0 b1 b2 b3 b4 m0 m1 c0 c1 c2 fwd_p fwd_n ser_ip ser_in ser_qp ser_qn div_out gurix
+xchip vcc vdd 0 ref_in en hold vdd b0 b1 b2 b3 b4 m0 m1 c0 c1 c2 fwd_p fwd_n ser_ip ser_in ser_qp ser_qn div_out win gurix
 
 * next stages
 xlink vcc 0 fwd_p fwd_n link_input
@@ -182,7 +182,7 @@ xbias vcc vdd 0 vdd vbn icp_ref bias
 vref ref_src 0 {reference_pulse(edge - 50e-12, True)}
 rref ref_src ref_in 50
 xref vdd 0 ref_in ref_buf ref_buffer
-xpfd vdd 0 ref_buf div_out up upb dn dnb pfd
+xpfd vdd 0 ref_buf div_out vdd up upb dn dnb pfd
 {levels}
 xpump vdd 0 up upb dn dnb c0 c1 c2 icp_ref vtune charge_pump
 vhold hold 0 0
@@ -331,7 +331,7 @@ vvdd vdd 0 {{vdd}}
 vref ref_src 0 pulse(0 {{vdd}} 1n 100p 100p 4.9n 10n)
 rref ref_src ref_in 50
 xref vdd 0 ref_in ref_buf ref_buffer
-xpfd vdd 0 ref_buf div up upb dn dnb pfd
+xpfd vdd 0 ref_buf div vdd up upb dn dnb pfd
 vdiv div 0 0
 .tran 1p 12n
 .meas tran delay trig v(ref_src) val={half:.4f} rise=1 targ v(ref_buf) val={half:.4f} rise=1

@@ -123,12 +123,12 @@ xdiv_buffer vdd_ref 0 div_in div ref_buffer
 
 * detector, pump and filter
 xbias vcc vdd 0 en vbn icp_ref bias
-xpfd vdd_pfd 0 ref div up upb dn dnb pfd
+xpfd vdd_pfd 0 ref div en up upb dn dnb pfd
 xpump vdd_pump 0 up upb dn dnb c0 c1 c2 icp_ref vtune charge_pump
 xfilter vdd 0 vtune hold loop_filter
 
 * tuning input as the next stage
-xtune vcc vdd 0 vtune vbn vtn tune_vi
+xtune vcc vdd 0 en vtune vbn vtn tune_vi
 
 .ic v(vtune)={LOCK_VTUNE} v(xfilter.zero)={LOCK_VTUNE}
 .control

@@ -47,7 +47,7 @@ xbias vcc vdd 0 vdd vbn icp_ref bias
 xicp_diode icp_ref icp_ref vdd vdd sg13_lv_pmos w=16u l=0.5u ad=4.8p as=4.8p pd=32.6u ps=32.6u
 
 * ring
-xring vcc vdd 0 vtune b0 b1 b2 b3 b4 vbn ip in qp qn ring
+xring vcc vdd 0 vdd vtune b0 b1 b2 b3 b4 vbn ip in qp qn ring
 
 * the chip's next stages: doubler and forwarded clock, serializer buffers, divider
 xloads vcc vcc vcc vcc vcc vdd 0 ip in qp qn vbn dbl_p dbl_n fwd_p fwd_n ring_loads

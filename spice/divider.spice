@@ -1,5 +1,5 @@
 * Gurix feedback divider
-.subckt divider vcc vdd vss ip in qp qn vbn m0 m1 div_out
+.subckt divider vcc vdd vss ip in qp qn vbn m0 m1 div_out win
 
 * ring taps
 xwip ip vss cparasitic c=10f ; wire estimate
@@ -29,5 +29,5 @@ xconv vdd vss quarter_p quarter_n clk cml2cmos
 
 * divide by 6, 7 or 8
 xwclk clk vss cparasitic c=5f ; wire estimate
-xtspc vdd vss clk m0 m1 div_out tspc_div
+xtspc vdd vss clk m0 m1 div_out win tspc_div
 .ends divider

@@ -1,17 +1,17 @@
 * Gurix top level
-.subckt gurix vcc vdd vss ref_in en hold b0 b1 b2 b3 b4 m0 m1 c0 c1 c2 fwd_p fwd_n ser_ip ser_in ser_qp ser_qn div_out
+.subckt gurix vcc vdd vss ref_in en hold pump_en b0 b1 b2 b3 b4 m0 m1 c0 c1 c2 fwd_p fwd_n ser_ip ser_in ser_qp ser_qn div_out win
 
 * bias
 xbias vcc vdd vss en vbn icp_ref bias
 
 * reference path and detector
 xref vdd vss ref_in ref_buf ref_buffer
-xpfd vdd vss ref_buf div_out up upb dn dnb pfd
+xpfd vdd vss ref_buf div_out pump_en up upb dn dnb pfd
 xpump vdd vss up upb dn dnb c0 c1 c2 icp_ref vtune charge_pump
 xfilter vdd vss vtune hold loop_filter
 
 * oscillator
-xring vcc vdd vss vtune b0 b1 b2 b3 b4 vbn ip in qp qn ring
+xring vcc vdd vss en vtune b0 b1 b2 b3 b4 vbn ip in qp qn ring
 
 * forwarded clock
 xdoubler vcc vss ip in qp qn vbn dbl_p dbl_n doubler
@@ -22,5 +22,5 @@ xquad_i vcc vss ip in vbn ser_ip ser_in quad_buffer
 xquad_q vcc vss qp qn vbn ser_qp ser_qn quad_buffer
 
 * feedback divider
-xdivider vcc vdd vss ip in qp qn vbn m0 m1 div_out divider
+xdivider vcc vdd vss ip in qp qn vbn m0 m1 div_out win divider
 .ends gurix

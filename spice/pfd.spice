@@ -1,5 +1,5 @@
 * TSPC phase-frequency detector
-.subckt pfd vdd vss ref div up upb dn dnb
+.subckt pfd vdd vss ref div pump_en up upb dn dnb
 
 * reference side flip-flop
 xmp1r n1ra ref vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u ; precharge
@@ -66,7 +66,13 @@ xmng2 rn n2d vss vss sg13_lv_nmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u ;
 * then do not settle and the gain near lock rises to twice its nominal value.
 xmpd1 rd rn vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u ; delay stage
 xmnd1 rd rn vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u ; delay stage
+
+* reset driver, with pump_en
+* A nand in place of the last inverter, so pump_en low holds both flip-flops in reset
+* and keeps up and dn low during a band search.
 xmpd2 rst rd vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u ; drives both resets
-xmnd2 rst rd vss vss sg13_lv_nmos w=2u l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u ; drives both resets
+xmpen rst pump_en vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u ; static hold, small load on rst
+xmnd2 rst rd rst_stack vss sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u ; twice the inverter, two in series
+xmnen rst_stack pump_en vss vss sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u ; twice the inverter, two in series
 
 .ends pfd

@@ -1,5 +1,5 @@
 * Ring with banks and tuning
-.subckt ring vcc vdd vss vtune b0 b1 b2 b3 b4 vbn ip in qp qn
+.subckt ring vcc vdd vss en vtune b0 b1 b2 b3 b4 vbn ip in qp qn
 
 * stages, crossed at the return
 xstage_i vcc vss ip in qp qn vbn vtn ring_stage
@@ -10,7 +10,7 @@ xbank_i vss qp qn b0 b1 b2 b3 b4 cap_bank
 xbank_q vss in ip b0 b1 b2 b3 b4 cap_bank
 
 * tuning
-xtune vcc vdd vss vtune vbn vtn tune_vi
+xtune vcc vdd vss en vtune vbn vtn tune_vi
 
 * phase wires, equal on I and Q
 xwire_ip ip vss cparasitic c=10f ; wire estimate

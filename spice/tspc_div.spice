@@ -1,5 +1,5 @@
 * TSPC divide by 6, 7 or 8
-.subckt tspc_div vdd vss clk m0 m1 out
+.subckt tspc_div vdd vss clk m0 m1 div_out win
 
 * Positive-edge TSPC flop. Its output is the complement of d, so each flop is fed the
 * complement of its next state. Stage 2 pulls down harder than stage 3, which keeps the
@@ -85,7 +85,21 @@ xi1 vdd vss q1 q1b inverter
 xi2 vdd vss q2 q2b inverter
 
 * output driver
-xno out q2b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u ; 30 ps into 10 fF and wiring
-xpo out q2b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u ; 30 ps into 10 fF and wiring
-xcwo out vss cparasitic c=5f ; wire estimate
+xno div_out q2b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u ; 30 ps into 10 fF and wiring
+xpo div_out q2b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u ; 30 ps into 10 fF and wiring
+xcwo div_out vss cparasitic c=5f ; wire estimate
+
+* lock window
+* win is its own flop, loaded with the next state of "count is 3 or 4", so it is high for
+* states 3 and 4 at every modulus and never glitches at the div_out edge, where the logic
+* samples it. States 2 and 3 are always followed by 3 and 4.
+xnwa dwin q2b nwx vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u ; two in series
+xnwb nwx q1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u ; two in series
+xpwa dwin q2b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u ; either one pulls up
+xpwb dwin q1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u ; either one pulls up
+xfw vdd vss clk dwin qwin flop
+xiw vdd vss qwin qwinb inverter
+xnw win qwinb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u ; same driver as div_out
+xpw win qwinb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u ; same driver as div_out
+xcww win vss cparasitic c=5f ; wire estimate
 .ends tspc_div

@@ -16,6 +16,7 @@ STOP_NS = 1500
 SETTLED_HOLD = 50e-9
 SETTLE_SHARE = 0.01
 UNIT_TAILS = 400
+LOW_DRAIN = 0.25
 
 DECK = """\
 .include {header}
@@ -30,6 +31,14 @@ xbias vcc vdd 0 en vbn icp_ref bias
 * unit tail under test and the chip's tails as load
 vtail tail 0 0.6
 xtail tail vbn 0 0 sg13_hv_nmos w=24u l=1.5u ng=4 ad=3.6p as=5.4p pd=14.4u ps=26.4u
+
+* unit tails at the headroom limit and at the master's own drain voltage
+vlow low 0 {low_drain}
+xlow low vbn 0 0 sg13_hv_nmos w=24u l=1.5u ng=4 ad=3.6p as=5.4p pd=14.4u ps=26.4u
+eown own_source 0 vbn 0 1
+vown own_source own 0
+xown own vbn 0 0 sg13_hv_nmos w=24u l=1.5u ng=4 ad=3.6p as=5.4p pd=14.4u ps=26.4u
+
 vload load 0 0.6
 xload load vbn 0 0 sg13_hv_nmos w=24u l=1.5u ng=4 m={load_count} ad=3.6p as=5.4p pd=14.4u ps=26.4u
 xwire vbn 0 cparasitic c=1p ; wire estimate
@@ -43,9 +52,11 @@ set wr_singlescale
 set wr_vecnames
 tran 0.5n {stop}n
 let itail = -i(vtail)
+let ilow = -i(vlow)
+let iown = i(vown)
 let icp = i(vpump)
 let icc = -i(vcc)
-wrdata {name}.txt v(vbn) v(en) v(icp_ref) itail icp icc
+wrdata {name}.txt v(vbn) v(en) v(icp_ref) itail ilow iown icp icc
 .endc
 .end
 """
@@ -76,9 +87,16 @@ def measure(folder, name, start):
     table = waves.read_table(Path(folder) / f"{name}.txt")
     time = table["time"]
     tail = time >= time[-1] - 50e-9
-    figures = {key: float(numpy.mean(table[key][tail])) for key in ("itail", "icp", "icc", "v(vbn)", "v(icp_ref)")}
+    figures = {key: float(numpy.mean(table[key][tail])) for key in ("itail", "ilow", "iown", "icp", "icc", "v(vbn)", "v(icp_ref)")}
     figures["settle"] = settle(time, table["v(vbn)"], start)
     return figures
+
+
+def tail_share(figures):
+    """Unit tail current at LOW_DRAIN as a percentage of its current at the master's own drain voltage."""
+    if not figures["iown"] > 0:
+        raise waves.MeasurementError(f"unit tail at the master's drain voltage carries {figures['iown']:.3g} A")
+    return 100 * figures["ilow"] / figures["iown"]
 
 
 def running(figures):
@@ -89,7 +107,7 @@ def main():
     header, netlist, folder = ngspice.signoff_files()
     corner = ngspice.corner()
     print(f"bias: corner {corner['name']}, vcc {corner['vcc']} V, {corner['temp']} C", flush=True)
-    common = dict(header=header, netlist=netlist, stop=STOP_NS, load_count=UNIT_TAILS - 1)
+    common = dict(header=header, netlist=netlist, stop=STOP_NS, load_count=UNIT_TAILS - 3, low_drain=LOW_DRAIN)
 
     # Step enable from low
     print("bias: enable step", flush=True)
@@ -119,6 +137,11 @@ def main():
     print(f"icp_ref_ua = {stepped['icp'] * 1e6:.3f}")
     print(f"icp_ref_v = {stepped['v(icp_ref)']:.4f}")
     print(f"icc_ua = {stepped['icc'] * 1e6:.1f}")
+
+    # Compare the unit tail at 0.25 V with the master
+    share = tail_share(stepped)
+    print(f"bias: unit tail {stepped['ilow'] * 1e6:.2f} uA at {LOW_DRAIN} V, {stepped['iown'] * 1e6:.2f} uA at vbn", flush=True)
+    print(f"tail_share_pct = {share:.2f}")
     return 0
 
 

@@ -56,7 +56,7 @@ def blocks(netlist):
     if ring.is_file() and all(cell in have for cell in RING_CELLS):
         if "ring" not in have:
             lines.append(f".include {ring}")
-        lines.append("xring vcc vdd 0 en vtune bits bits bits bits bits vbn ip in qp qn ring")
+        lines.append("xring vcc_ring vdd 0 en vtune bits bits bits bits bits vbn ip in qp qn ring")
         used.append("ring")
     else:
         lines.append(RING_STANDIN)
@@ -99,6 +99,7 @@ def deck(header, netlist, block_lines):
 
 * supplies and controls with the bias off
 vcc vcc 0 {VCC_HIGH}
+vring vcc_ring 0 {VCC_HIGH}
 vdd vdd 0 {VDD_HIGH}
 ven en 0 0
 vtune vtune 0 0.6
@@ -171,6 +172,18 @@ def voltage(table, node, device):
     return table[key]
 
 
+def ring_current(tables):
+    """Largest current that the ring draws from vcc over the off states, in A, and the state's index."""
+    currents = []
+    for index, table in enumerate(tables):
+        if "i(vring)" not in table:
+            raise ngspice.SimulationError(f"state {index}: no ring supply current")
+        currents.append((-table["i(vring)"], index))
+    if not currents:
+        raise ngspice.SimulationError("no off state to read the ring current from")
+    return max(currents)
+
+
 def main():
     header, netlist, folder = ngspice.signoff_files()
     temperature = re.findall(r"(?im)^\s*\.temp\s+(\S+)", Path(header).read_text())
@@ -191,8 +204,8 @@ def main():
 
     # Find the worst terminal pair and VCE
     lv_worst, vce_worst, veb_worst = (0.0, "", -1), (-9.0, "", -1), (-9.0, "", -1)
-    for index in range(len(STATES)):
-        table = read_raw(Path(folder) / f"state{index}.raw")
+    tables = [read_raw(Path(folder) / f"state{index}.raw") for index in range(len(STATES))]
+    for index, table in enumerate(tables):
         for name, _, nodes in thin:
             levels = [voltage(table, node, name) for node in nodes]
             spread = max(abs(first - second) for first, second in itertools.combinations(levels, 2))
@@ -209,6 +222,13 @@ def main():
     print(f"bias_off: largest reverse emitter-base voltage {veb_worst[0]:.3f} V at {veb_worst[1]}", flush=True)
     print(f"lv_max_v = {lv_worst[0]:.4f}")
     print(f"vce_max_v = {vce_worst[0]:.4f}")
+
+    # Read the ring's own supply current with en low
+    if "ring" in used:
+        current, index = ring_current(tables)
+        vtune, bits = STATES[index]
+        print(f"bias_off: ring draws {current * 1e6:.2f} uA at most (vtune {vtune} V, bits {bits} V)", flush=True)
+        print(f"ring_off_ua = {current * 1e6:.3f}")
     return 0
 
 

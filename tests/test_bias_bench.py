@@ -69,6 +69,7 @@ def bias_run(folder, name, enable_at=100e-9, tau=20e-9, itail=50e-6, icp=48e-6, 
     write_table(folder / f"{name}.txt", {
         "time": time, "v(vbn)": vbn, "v(en)": enable, "v(icp_ref)": 0.75 * share,
         "itail": numpy.where(time > 1400e-9, itail, 0.8 * itail * share),
+        "ilow": 0.92 * itail * share, "iown": itail * share,
         "icp": icp * share, "icc": 900e-6 * share,
     })
 
@@ -101,6 +102,22 @@ def test_measure_of_missing_or_incomplete_runs_fails(tmp_path):
 ])
 def test_running(itail, icp, settle, running):
     assert bias.running({"itail": itail, "icp": icp, "settle": settle}) is running
+
+
+@pytest.mark.parametrize("low, own, share", [(46e-6, 50e-6, 92.0), (50e-6, 46e-6, 108.696), (23e-6, 50e-6, 46.0)])
+def test_tail_share(low, own, share):
+    assert bias.tail_share({"ilow": low, "iown": own}) == pytest.approx(share, abs=1e-3)
+
+
+@pytest.mark.parametrize("own", [0.0, -50e-6, float("nan")])
+def test_tail_share_without_current_fails(own):
+    with pytest.raises(bias.waves.MeasurementError):
+        bias.tail_share({"ilow": 46e-6, "iown": own})
+
+
+def test_tail_share_without_a_figure_fails():
+    with pytest.raises(KeyError):
+        bias.tail_share({"iown": 50e-6})
 
 
 def test_running_without_a_figure_fails():
@@ -138,6 +155,8 @@ def test_main_figures(monkeypatch, tmp_path, capsys):
     assert found["icp_ref_ua"] == pytest.approx(48.0, abs=1e-3)
     assert found["icp_ref_v"] == pytest.approx(0.75, abs=1e-4)
     assert found["icc_ua"] == pytest.approx(900.0, abs=0.1)
+    assert found["tail_share_pct"] == pytest.approx(92.0, abs=0.01)
+    assert "vlow low 0 0.25" in decks["step"]
     assert ".ic v(xbias.gate)=1.8" in decks["held"]
     assert ".ic" not in decks["step"]
 

@@ -199,3 +199,27 @@ def test_main_with_a_missing_node_fails(monkeypatch, tmp_path, capsys):
     del states[3]["v(gb)"]
     with pytest.raises(bias_off.ngspice.SimulationError):
         run_main(monkeypatch, tmp_path, capsys, states)
+
+
+@pytest.mark.parametrize("first, second", [(-12e-6, -3e-6), (-3e-6, -12e-6)])
+def test_ring_current_takes_the_largest(first, second):
+    tables = [{"i(vring)": first}, {"i(vring)": second}, {"i(vring)": -1e-9}]
+    current, index = bias_off.ring_current(tables)
+    assert current == pytest.approx(12e-6)
+    assert index == (0 if first < second else 1)
+
+
+def test_ring_current_without_the_supply_fails():
+    with pytest.raises(bias_off.ngspice.SimulationError):
+        bias_off.ring_current([{"i(vring)": -1e-6}, {"v(vcc)": 1.89}])
+    with pytest.raises(bias_off.ngspice.SimulationError):
+        bias_off.ring_current([])
+
+
+def test_blocks_feed_the_ring_from_its_own_supply(tmp_path, monkeypatch):
+    (tmp_path / "spice").mkdir()
+    (tmp_path / "spice" / "ring.spice").write_text("* ring\n")
+    monkeypatch.setattr(bias_off, "ROOT", tmp_path)
+    lines, _ = bias_off.blocks(netlist(tmp_path, CELLS))
+    assert "xring vcc_ring vdd 0 en vtune" in lines
+    assert "vring vcc_ring 0 1.89" in bias_off.deck("header", "netlist", lines)

@@ -11,9 +11,10 @@ sys.path.insert(0, str(ROOT))
 
 from benches import ring  # noqa: E402
 from benches.lib import ngspice, waves  # noqa: E402
+from model import pump_table  # noqa: E402
 
 REFERENCE_HZ = 100e6
-PUMP_CODE = 3
+RATIO_CODE = 2
 SETTLE_CYCLES = 10
 MEASURE_CYCLES = 10
 LOCK_STEP = 3e-12
@@ -27,13 +28,22 @@ FILTER_C2 = 0.64e-12
 RING_HZ = 3.2e9
 FIRST_BANDS = (0, 31)
 GAIN_VTUNE = (0.55, 0.65)
-FALLBACK_GAIN = 1.15e9
 WORKERS = 2
 
-CODE_BITS = "\n".join(f"vc{bit} c{bit} 0 {{vdd*{(PUMP_CODE >> bit) & 1}}}" for bit in range(3))
+# One band-search trial: 8 cycles of wait and 64 counted, with the divider off target
+TRIAL_CYCLES = 8 + 64
+TRIAL_DIVIDER_HZ = 92e6
+TRIAL_STEP = 20e-12
 
 
-def match_deck(header, netlist):
+def code_bits(code):
+    """Sources for the pump-code inputs c0 to c2."""
+    if not 0 <= code <= 7:
+        raise ValueError(f"pump code {code} is not 0 to 7")
+    return "\n".join(f"vc{bit} c{bit} 0 {{vdd*{(code >> bit) & 1}}}" for bit in range(3))
+
+
+def match_deck(header, netlist, code):
     """Two pumps at the lock code, one with up held on and one with dn held on, output forced to each vtune."""
     points = " ".join(f"{vtune}" for vtune in MATCH_VTUNE)
     return f"""* Pump up and dn currents
@@ -43,7 +53,7 @@ def match_deck(header, netlist):
 vvdd vdd 0 {{vdd}}
 vvcc vcc 0 {{vcc}}
 ven en 0 {{vdd}}
-{CODE_BITS}
+{code_bits(code)}
 
 * up held on
 vup_on up_on 0 {{vdd}}
@@ -73,10 +83,10 @@ end
 """
 
 
-def pump_currents(files):
+def pump_currents(files, code):
     """{vtune: (up, dn)} in uA from the DC run."""
     header, netlist, folder = files
-    log = ngspice.run(match_deck(header, netlist), folder, "match")
+    log = ngspice.run(match_deck(header, netlist, code), folder, "match")
     found = {}
     for block in log.split("match at ")[1:]:
         vtune = float(block.split()[0])
@@ -90,7 +100,7 @@ def pump_currents(files):
     return found
 
 
-def lock_deck(header, netlist, stop):
+def lock_deck(header, netlist, stop, code):
     """Buffer, detector, pump and filter with both clocks in phase, as in lock."""
     period = 1 / REFERENCE_HZ
     clock = f"pulse(0 {{vdd}} 1n 100p 100p {period / 2 - 100e-12:.6e} {period:.6e})"
@@ -109,7 +119,7 @@ vvcc vcc 0 {{vcc}}
 ven en_src 0 {{vdd}}
 ren en_src en 1k
 vhold hold 0 0
-{CODE_BITS}
+{code_bits(code)}
 
 * reference and divider clocks from 50 ohm
 * The divider clock passes an identical buffer so that both detector inputs
@@ -124,7 +134,8 @@ xdiv_buffer vdd_ref 0 div_in div ref_buffer
 * detector, pump and filter
 xbias vcc vdd 0 en vbn icp_ref bias
 xpfd vdd_pfd 0 ref div en up upb dn dnb pfd
-xpump vdd_pump 0 up upb dn dnb c0 c1 c2 icp_ref vtune charge_pump
+xpump vdd_pump 0 up upb dn dnb c0 c1 c2 icp_ref pump_out charge_pump
+vsense pump_out vtune 0
 xfilter vdd 0 vtune hold loop_filter
 
 * tuning input as the next stage
@@ -135,12 +146,87 @@ xtune vcc vdd 0 en vtune vbn vtn tune_vi
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vtune) v(up) v(dn) v(upb) v(dnb) i(vvdd_ref) i(vvdd_pfd) i(vvdd_pump)
+save v(vtune) v(up) v(dn) v(upb) v(dnb) i(vvdd_ref) i(vvdd_pfd) i(vvdd_pump) i(vsense)
 tran 1p {stop:.6e} 0 {LOCK_STEP:.3e}
-wrdata lock.txt v(vtune) v(up) v(dn) v(upb) v(dnb) i(vvdd_ref) i(vvdd_pfd) i(vvdd_pump)
+wrdata lock.txt v(vtune) v(up) v(dn) v(upb) v(dnb) i(vvdd_ref) i(vvdd_pfd) i(vvdd_pump) i(vsense)
 .endc
 .end
 """
+
+
+def trial_deck(header, netlist, stop, code):
+    """Bias, buffer, detector, pump and filter through one band-search trial: hold high, pump_en low."""
+    period = 1 / REFERENCE_HZ
+    divider = 1 / TRIAL_DIVIDER_HZ
+    reference = f"pulse(0 {{vdd}} 1n 100p 100p {period / 2 - 100e-12:.6e} {period:.6e})"
+    divided = f"pulse(0 {{vdd}} 1.3n 100p 100p {divider / 2 - 100e-12:.6e} {divider:.6e})"
+    return f"""* Pump through a search trial
+.include {header}
+.include {netlist}
+
+* supplies
+vvdd vdd 0 {{vdd}}
+vvcc vcc 0 {{vcc}}
+
+* controls from the logic, through its output resistance
+ven en_src 0 {{vdd}}
+ren en_src en 1k
+vhold hold_src 0 {{vdd}}
+rhold hold_src hold 1k
+vpump_en pump_en_src 0 0
+rpump_en pump_en_src pump_en 1k
+{code_bits(code)}
+
+* reference through its buffer, and div_out off target, both from 50 ohm
+vref ref_src 0 {reference}
+rref ref_src ref_in 50
+xref_buffer vdd 0 ref_in ref ref_buffer
+vdiv div_src 0 {divided}
+rdiv div_src div_out 50
+
+* detector, pump and filter
+xbias vcc vdd 0 en vbn icp_ref bias
+xpfd vdd 0 ref div_out pump_en up upb dn dnb pfd
+xpump vdd 0 up upb dn dnb c0 c1 c2 icp_ref vtune charge_pump
+xfilter vdd 0 vtune hold loop_filter
+
+* tuning input as the next stage
+xtune vcc vdd 0 en vtune vbn vtn tune_vi
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(vtune) v(up) v(dn)
+tran {TRIAL_STEP:.3e} {stop:.6e} 0 100p
+wrdata trial.txt v(vtune) v(up) v(dn)
+.endc
+.end
+"""
+
+
+def trial_excursion(table, vdd):
+    """Largest move of vtune from its starting hold level, in V; a detector pulse during the trial fails."""
+    time, vtune = table["time"], table["v(vtune)"]
+    if len(time) < 2 or time[-1] < TRIAL_CYCLES / REFERENCE_HZ:
+        raise waves.MeasurementError(f"the trial run ends at {time[-1] if len(time) else 0:.4g} s, "
+                                     f"short of {TRIAL_CYCLES} reference cycles")
+    for name in ("v(up)", "v(dn)"):
+        if numpy.max(table[name]) > vdd / 2:
+            raise waves.MeasurementError(f"{name} rose during the trial, with pump_en low")
+    return float(numpy.max(numpy.abs(vtune - vtune[0])))
+
+
+def cycle_charge(time, current, start, cycles):
+    """Mean charge a reference cycle of current over whole cycles from start, by the trapezoid rule."""
+    time, current = numpy.asarray(time, float), numpy.asarray(current, float)
+    stop = start + cycles / REFERENCE_HZ
+    if len(time) < 2 or time[0] > start or time[-1] < stop * (1 - 1e-12):
+        raise waves.MeasurementError(f"the record does not hold {start:.4g} to {stop:.4g} s")
+    inside = (time > start) & (time < stop)
+    points = numpy.concatenate(([start], time[inside], [stop]))
+    values = numpy.concatenate(([numpy.interp(start, time, current)], current[inside], [numpy.interp(stop, time, current)]))
+    return float(numpy.trapezoid(values, points)) / cycles
 
 
 def pulse_width(time, signal, level, start):
@@ -173,7 +259,9 @@ def lock_figures(table, vdd):
     up = pulse_width(time, table["v(up)"], vdd / 2, start)
     dn = pulse_width(time, table["v(dn)"], vdd / 2, start)
     currents = {name: -float(numpy.mean(table[f"i(vvdd_{name})"][window])) for name in ("ref", "pfd", "pump")}
+    charge = cycle_charge(time, table["i(vsense)"], start, MEASURE_CYCLES)
     return {
+        "net_charge": charge,
         "amplitude": amplitude,
         "ripple_pp": float(numpy.ptp(ripple[window])),
         "drift": slope,
@@ -221,42 +309,49 @@ def bench():
     corner = ngspice.corner()
     files[2].mkdir(parents=True, exist_ok=True)
     vdd = corner["vdd"]
-    print(f"pump bench at {corner['name']}, vdd {vdd} V, {corner['temp']} C, pump code {PUMP_CODE}", flush=True)
+    print(f"pump bench at {corner['name']}, vdd {vdd} V, {corner['temp']} C", flush=True)
 
-    # pump currents with up and dn held on
+    # Find the band for 6.4 GHz and its tabled pump code
+    if not ring.LEVEL.is_file():
+        raise waves.MeasurementError(f"{ring.LEVEL} is missing, and the spur needs the ring's measured gain")
+    band, gain, ring_hz = ring_gain(files)
+    code = pump_table.code(RATIO_CODE, band)
+    print(f"forwarded-clock gain {gain / 1e9:.4f} GHz/V at band {band}, ring {ring_hz / 1e9:.4f} GHz, "
+          f"pump code {code} from the table", flush=True)
+
+    # Hold up and dn on
     print("match run: up and dn held on at " + ", ".join(f"{vtune} V" for vtune in MATCH_VTUNE), flush=True)
-    currents = pump_currents(files)
+    currents = pump_currents(files, code)
     mismatch = {vtune: 200 * (up - dn) / (up + dn) for vtune, (up, dn) in currents.items()}
     for vtune, (up, dn) in sorted(currents.items()):
         print(f"vtune {vtune} V: up {up:.2f} uA, dn {dn:.2f} uA, mismatch {mismatch[vtune]:+.3f}%", flush=True)
 
-    # locked detector, pump and filter
+    # Run the locked detector, pump and filter
     stop = 1e-9 + (SETTLE_CYCLES + MEASURE_CYCLES) / REFERENCE_HZ + 0.2e-9
     print(f"lock run: {SETTLE_CYCLES} cycles to settle, {MEASURE_CYCLES} measured", flush=True)
-    ngspice.run(lock_deck(files[0], files[1], stop), files[2], "lock", minutes=25)
+    ngspice.run(lock_deck(files[0], files[1], stop, code), files[2], "lock", minutes=25)
     found = lock_figures(waves.read_table(files[2] / "lock.txt"), vdd)
     print(f"lock run: vtune {found['vtune']:.4f} V, drift {found['drift'] * 1e-6 * 1e3:+.3f} mV/us, "
-          f"ripple {found['ripple_pp'] * 1e3:.3f} mV peak to peak", flush=True)
+          f"ripple {found['ripple_pp'] * 1e3:.3f} mV peak to peak, net charge {found['net_charge'] * 1e15:+.3f} fC a cycle",
+          flush=True)
 
-    # forwarded-clock gain from the ring
-    if ring.LEVEL.is_file():
-        band, gain, ring_hz = ring_gain(files)
-        print(f"forwarded-clock gain {gain / 1e9:.4f} GHz/V at band {band}, ring {ring_hz / 1e9:.4f} GHz", flush=True)
-    else:
-        band, gain = None, FALLBACK_GAIN
-        print(f"no spice/ring.spice: forwarded-clock gain taken as {gain / 1e9:.2f} GHz/V", flush=True)
+    # Hold the detector off through one search trial
+    print(f"trial run: {TRIAL_CYCLES} reference cycles, div_out at {TRIAL_DIVIDER_HZ / 1e6:.0f} MHz, pump_en low",
+          flush=True)
+    ngspice.run(trial_deck(files[0], files[1], TRIAL_CYCLES / REFERENCE_HZ + 1e-9, code), files[2], "trial")
+    excursion = trial_excursion(waves.read_table(files[2] / "trial.txt"), vdd)
 
-    # hand estimate: the mismatch current flows for the reset pulse each cycle,
-    # the pulse train's fundamental is 2 dI tau fref, the filter turns it into
-    # A = |Z(fref)| 2 dI tau fref on vtune, and the sideband is
-    # 20 log10(Kv_fwd A / (2 fref))
+    # Estimate the spur from the net charge a cycle
+    # A train of packets of charge Q each reference period has a fundamental of 2 Q fref,
+    # which the filter turns into a tone of |Z(fref)| 2 Q fref on vtune.
     up, dn = currents[LOCK_VTUNE]
     reset = (found["up_pulse"] + found["dn_pulse"]) / 2
-    estimate = filter_impedance(REFERENCE_HZ) * 2 * abs(up - dn) * 1e-6 * reset * REFERENCE_HZ
+    estimate = filter_impedance(REFERENCE_HZ) * 2 * abs(found["net_charge"]) * REFERENCE_HZ
+    spur = waves.fm_sideband_dbc(found["amplitude"], gain, REFERENCE_HZ)
+    spur_estimate = waves.fm_sideband_dbc(estimate, gain, REFERENCE_HZ)
 
-    print(f"pump_code = {PUMP_CODE}")
-    if band is not None:
-        print(f"ring_band = {band}")
+    print(f"pump_code = {code}")
+    print(f"ring_band = {band}")
     print(f"kv_fwd_ghz_per_v = {gain / 1e9:.4f}")
     print(f"icp_ua = {(up + dn) / 2:.2f}")
     for vtune in MATCH_VTUNE:
@@ -267,11 +362,11 @@ def bench():
     print(f"reset_pulse_dn_ps = {found['dn_pulse'] * 1e12:.1f}")
     print(f"ripple_mv = {found['amplitude'] * 1e3:.4f}")
     print(f"ripple_pp_mv = {found['ripple_pp'] * 1e3:.3f}")
-
-    # net charge a cycle from the drift, with the nominal filter capacitance
-    print(f"net_charge_fc = {found['drift'] * (FILTER_C1 + FILTER_C2) / REFERENCE_HZ * 1e15:.3f}")
-    print(f"spur_dbc = {waves.fm_sideband_dbc(found['amplitude'], gain, REFERENCE_HZ):.2f}")
-    print(f"spur_estimate_dbc = {waves.fm_sideband_dbc(estimate, gain, REFERENCE_HZ):.2f}")
+    print(f"net_charge_fc = {found['net_charge'] * 1e15:.4f}")
+    print(f"spur_dbc = {spur:.2f}")
+    print(f"spur_estimate_dbc = {spur_estimate:.2f}")
+    print(f"spur_estimate_error_db = {spur_estimate - spur:.2f}")
+    print(f"search_excursion_mv = {excursion * 1e3:.3f}")
     print(f"i_pump_ua = {found['i_pump'] * 1e6:.1f}")
     print(f"i_pfd_ua = {found['i_pfd'] * 1e6:.1f}")
     print(f"i_ref_buffer_ua = {found['i_ref'] / 2 * 1e6:.1f}")

@@ -46,14 +46,16 @@ def test_pulse_width_with_too_few_pulses_fails():
         pump.pulse_width(time, numpy.zeros_like(time), 0.6, 0.0)
 
 
-def lock_table(amplitude=0.5e-3, drift=2e3, up=130e-12, dn=110e-12, stop=201.2e-9, phase=0.0):
-    """Lock-run table: vtune with a drift and a 100 MHz ripple, detector pulses and supply currents.
+def lock_table(amplitude=0.5e-3, drift=2e3, up=130e-12, dn=110e-12, stop=201.2e-9, phase=0.0, charge=2e-15):
+    """Lock-run table: vtune with a drift and a 100 MHz ripple, detector pulses, supply currents and
+    a 100 ps current packet of the given charge into the filter after each up pulse.
 
     The ripple is a cosine at the start of the measured window, delayed by phase cycles.
     """
     rises = FIRST_PULSE + 10e-9 * numpy.arange(21)
     rises = rises[rises + 1e-9 < stop]
-    time = grid(stop, 25e-12, corners(rises, up, 20e-12) + corners(rises, dn, 20e-12))
+    packets = rises + 1e-9
+    time = grid(stop, 25e-12, corners(rises, up, 20e-12) + corners(rises, dn, 20e-12) + corners(packets, 100e-12, 20e-12))
     start = 1e-9 + pump.SETTLE_CYCLES / pump.REFERENCE_HZ
     vtune = 0.6 + drift * (time - 150e-9) + amplitude * numpy.cos(2 * math.pi * (100e6 * (time - start) - phase))
     return {
@@ -66,6 +68,7 @@ def lock_table(amplitude=0.5e-3, drift=2e3, up=130e-12, dn=110e-12, stop=201.2e-
         "i(vvdd_ref)": numpy.where(time < 50e-9, -900e-6, -200e-6),
         "i(vvdd_pfd)": numpy.full_like(time, -50e-6),
         "i(vvdd_pump)": numpy.full_like(time, -300e-6),
+        "i(vsense)": pulses(time, packets, 100e-12, 20e-12, 0.0, charge / 100e-12),
     }
 
 
@@ -119,7 +122,7 @@ def fake_run(monkeypatch, log):
 def test_pump_currents_from_the_log(monkeypatch, tmp_path):
     currents = {0.3: (52.1, 50.0), 0.6: (50.4, 49.6), 0.9: (47.0, 50.2)}
     fake_run(monkeypatch, match_log(currents))
-    found = pump.pump_currents(("header", "netlist", tmp_path))
+    found = pump.pump_currents(("header", "netlist", tmp_path), 2)
     assert set(found) == {0.3, 0.6, 0.9}
     for vtune, (up, dn) in currents.items():
         assert found[vtune] == pytest.approx((up, dn))
@@ -128,21 +131,21 @@ def test_pump_currents_from_the_log(monkeypatch, tmp_path):
 def test_pump_currents_of_a_missing_point_fail(monkeypatch, tmp_path):
     fake_run(monkeypatch, match_log({0.3: (52.1, 50.0), 0.9: (47.0, 50.2)}))
     with pytest.raises(waves.MeasurementError):
-        pump.pump_currents(("header", "netlist", tmp_path))
+        pump.pump_currents(("header", "netlist", tmp_path), 2)
 
 
 def test_pump_currents_of_a_missing_value_fail(monkeypatch, tmp_path):
     log = match_log({0.3: (52.1, 50.0), 0.6: (50.4, 49.6), 0.9: (47.0, 50.2)}).replace("dn_ua = 4.960000e+01", "")
     fake_run(monkeypatch, log)
     with pytest.raises(ngspice.SimulationError):
-        pump.pump_currents(("header", "netlist", tmp_path))
+        pump.pump_currents(("header", "netlist", tmp_path), 2)
 
 
 @pytest.mark.parametrize("up, dn", [(-50.0, 50.0), (50.0, -50.0), (50.0, 0.0)])
 def test_pump_currents_of_the_wrong_sign_fail(monkeypatch, tmp_path, up, dn):
     fake_run(monkeypatch, match_log({0.3: (52.1, 50.0), 0.6: (up, dn), 0.9: (47.0, 50.2)}))
     with pytest.raises(waves.MeasurementError):
-        pump.pump_currents(("header", "netlist", tmp_path))
+        pump.pump_currents(("header", "netlist", tmp_path), 2)
 
 
 def test_filter_impedance():
@@ -187,14 +190,73 @@ def test_ring_gain_of_a_ring_that_does_not_tune_fails(monkeypatch, tmp_path):
         pump.ring_gain(("header", "netlist", tmp_path))
 
 
-def run_bench(monkeypatch, tmp_path, capsys, currents, ring_found=(12, 2.3e9, 3.2e9)):
+def trial_table(excursion=4e-3, stop=721e-9, up_high=False):
+    """Trial-run table: vtune at a 0.6 V hold level with one bump of the given size, detector outputs low."""
+    time = numpy.linspace(0, stop, 7211)
+    vtune = 0.6 + excursion * numpy.exp(-((time - 300e-9) / 20e-9) ** 2)
+    up = numpy.where((time > 400e-9) & (time < 400.2e-9), 1.2, 0.0) if up_high else numpy.zeros_like(time)
+    return {"time": time, "v(vtune)": vtune, "v(up)": up, "v(dn)": numpy.zeros_like(time)}
+
+
+@pytest.mark.parametrize("excursion", [4e-3, -6e-3, 12e-3])
+def test_trial_excursion_of_a_bump_either_way(excursion):
+    assert pump.trial_excursion(trial_table(excursion), 1.2) == pytest.approx(abs(excursion), rel=1e-3)
+
+
+def test_trial_excursion_of_a_short_run_or_a_pulse_fails():
+    with pytest.raises(waves.MeasurementError):
+        pump.trial_excursion(trial_table(stop=500e-9), 1.2)
+    with pytest.raises(waves.MeasurementError):
+        pump.trial_excursion(trial_table(up_high=True), 1.2)
+    table = trial_table()
+    del table["v(dn)"]
+    with pytest.raises(KeyError):
+        pump.trial_excursion(table, 1.2)
+
+
+@pytest.mark.parametrize("charge", [2e-15, -3e-15])
+def test_cycle_charge_of_packets(charge):
+    table = lock_table(charge=charge)
+    found = pump.cycle_charge(table["time"], table["i(vsense)"], 101e-9, 10)
+    assert found == pytest.approx(charge, rel=1e-6)
+
+
+def test_cycle_charge_counts_whole_cycles_only():
+    table = lock_table(charge=2e-15)
+    # Five cycles from 101 ns hold five packets, so the mean stays 2 fC
+    assert pump.cycle_charge(table["time"], table["i(vsense)"], 101e-9, 5) == pytest.approx(2e-15, rel=1e-6)
+    assert pump.cycle_charge(table["time"], numpy.zeros_like(table["time"]), 101e-9, 5) == 0.0
+
+
+def test_cycle_charge_beyond_the_record_fails():
+    table = lock_table()
+    with pytest.raises(waves.MeasurementError):
+        pump.cycle_charge(table["time"], table["i(vsense)"], 101e-9, 11)
+    with pytest.raises(waves.MeasurementError):
+        pump.cycle_charge(numpy.array([]), numpy.array([]), 0.0, 1)
+
+
+def test_code_bits():
+    assert pump.code_bits(5) == "vc0 c0 0 {vdd*1}\nvc1 c1 0 {vdd*0}\nvc2 c2 0 {vdd*1}"
+    assert pump.code_bits(2) == "vc0 c0 0 {vdd*0}\nvc1 c1 0 {vdd*1}\nvc2 c2 0 {vdd*0}"
+    with pytest.raises(ValueError):
+        pump.code_bits(8)
+
+
+def run_bench(monkeypatch, tmp_path, capsys, currents, ring_found=(12, 2.3e9, 3.2e9), trial=None, table_code=None):
     header, netlist = tmp_path / "header.spice", tmp_path / "netlist.spice"
     monkeypatch.setattr(ngspice, "signoff_files", lambda: (header, netlist, tmp_path))
     monkeypatch.setattr(ngspice, "corner", lambda: CORNER)
-    monkeypatch.setattr(pump, "pump_currents", lambda files: currents)
+    codes = []
+    monkeypatch.setattr(pump, "pump_currents", lambda files, code: codes.append(code) or currents)
+    if table_code is not None:
+        monkeypatch.setattr(pump.pump_table, "code", lambda ratio, band: table_code)
+    decks = {}
 
     def run(deck, folder, name, minutes=20):
+        decks[name] = deck
         write_table(folder / "lock.txt", lock_table())
+        write_table(folder / "trial.txt", trial or trial_table())
         return ""
     monkeypatch.setattr(ngspice, "run", run)
     level = tmp_path / "ring.spice"
@@ -203,7 +265,7 @@ def run_bench(monkeypatch, tmp_path, capsys, currents, ring_found=(12, 2.3e9, 3.
     monkeypatch.setattr(ring, "LEVEL", level)
     monkeypatch.setattr(pump, "ring_gain", lambda files: ring_found)
     pump.bench()
-    return figures(capsys.readouterr().out)
+    return figures(capsys.readouterr().out), codes, decks
 
 
 @pytest.mark.parametrize("currents, worst", [
@@ -213,7 +275,7 @@ def run_bench(monkeypatch, tmp_path, capsys, currents, ring_found=(12, 2.3e9, 3.
     ({0.3: (49.0, 50.0), 0.6: (50.4, 49.6), 0.9: (53.0, 50.0)}, 200 * 3.0 / 103.0),
 ])
 def test_bench_mismatch_is_the_worst_by_magnitude(monkeypatch, tmp_path, capsys, currents, worst):
-    found = run_bench(monkeypatch, tmp_path, capsys, currents)
+    found, _, _ = run_bench(monkeypatch, tmp_path, capsys, currents)
     assert found["updn_mismatch_pct"] == pytest.approx(worst, abs=1e-3)
     assert found["updn_mismatch_pct_06"] == pytest.approx(200 * 0.8 / 100.0, abs=1e-3)
     up, dn = currents[0.3]
@@ -222,8 +284,9 @@ def test_bench_mismatch_is_the_worst_by_magnitude(monkeypatch, tmp_path, capsys,
 
 def test_bench_figures(monkeypatch, tmp_path, capsys):
     currents = {0.3: (52.0, 50.0), 0.6: (50.4, 49.6), 0.9: (47.0, 50.0)}
-    found = run_bench(monkeypatch, tmp_path, capsys, currents)
-    assert found["pump_code"] == pump.PUMP_CODE
+    found, codes, _ = run_bench(monkeypatch, tmp_path, capsys, currents)
+    assert found["pump_code"] == pump.pump_table.code(2, 12)
+    assert codes == [pump.pump_table.code(2, 12)]
     assert found["ring_band"] == 12
     assert found["kv_fwd_ghz_per_v"] == pytest.approx(2.3, abs=1e-4)
     assert found["icp_ua"] == pytest.approx(50.0, abs=0.01)
@@ -232,22 +295,46 @@ def test_bench_figures(monkeypatch, tmp_path, capsys):
     assert found["reset_pulse_dn_ps"] == pytest.approx(110.0, abs=0.1)
     assert found["ripple_mv"] == pytest.approx(0.5, rel=0.01)
     assert found["ripple_pp_mv"] == pytest.approx(1.0, rel=0.01)
-    assert found["net_charge_fc"] == pytest.approx(2e3 * 16.64e-12 / 100e6 * 1e15, rel=0.05)
-    assert found["spur_dbc"] == pytest.approx(20 * math.log10(2.3e9 * 0.5e-3 / 200e6), abs=0.1)
+    assert found["net_charge_fc"] == pytest.approx(2.0, abs=1e-4)
+    spur = 20 * math.log10(2.3e9 * 0.5e-3 / 200e6)
+    assert found["spur_dbc"] == pytest.approx(spur, abs=0.1)
 
-    # Check the hand estimate: 0.8 uA mismatch for 120 ps each 10 ns into the filter
+    # Check the estimate: 2 fC each 10 ns into the filter
     s = 2j * math.pi * 100e6
     impedance = abs(1 / (1 / (10e3 + 1 / (s * 16e-12)) + s * 0.64e-12))
-    estimate = impedance * 2 * 0.8e-6 * 120e-12 * 100e6
-    assert found["spur_estimate_dbc"] == pytest.approx(20 * math.log10(2.3e9 * estimate / 200e6), abs=0.02)
+    estimate = 20 * math.log10(2.3e9 * impedance * 2 * 2e-15 * 100e6 / 200e6)
+    assert found["spur_estimate_dbc"] == pytest.approx(estimate, abs=0.02)
+    assert found["spur_estimate_error_db"] == pytest.approx(estimate - spur, abs=0.1)
+    assert found["search_excursion_mv"] == pytest.approx(4.0, abs=1e-3)
     assert found["i_pump_ua"] == pytest.approx(300.0, abs=0.1)
     assert found["i_pfd_ua"] == pytest.approx(50.0, abs=0.1)
     assert found["i_ref_buffer_ua"] == pytest.approx(100.0, abs=0.1)
 
 
-def test_bench_without_a_ring_takes_the_fallback_gain(monkeypatch, tmp_path, capsys):
+def test_bench_takes_the_pump_code_from_the_table(monkeypatch, tmp_path, capsys):
     currents = {0.3: (52.0, 50.0), 0.6: (50.4, 49.6), 0.9: (47.0, 50.0)}
-    found = run_bench(monkeypatch, tmp_path, capsys, currents, ring_found=None)
-    assert "ring_band" not in found
-    assert found["kv_fwd_ghz_per_v"] == pytest.approx(pump.FALLBACK_GAIN / 1e9, abs=1e-4)
-    assert found["spur_dbc"] == pytest.approx(20 * math.log10(pump.FALLBACK_GAIN * 0.5e-3 / 200e6), abs=0.1)
+    found, codes, decks = run_bench(monkeypatch, tmp_path, capsys, currents, table_code=5)
+    assert found["pump_code"] == 5
+    assert codes == [5]
+    for name in ("lock", "trial"):
+        assert "vc0 c0 0 {vdd*1}\nvc1 c1 0 {vdd*0}\nvc2 c2 0 {vdd*1}" in decks[name]
+
+
+def test_trial_deck_holds_the_detector_off():
+    deck = pump.trial_deck("header.spice", "netlist.spice", 721e-9, 2)
+    assert "vpump_en pump_en_src 0 0" in deck
+    assert "vhold hold_src 0 {vdd}" in deck
+    assert "xpfd vdd 0 ref div_out pump_en up upb dn dnb pfd" in deck
+    assert "tran 2.000e-11 7.210000e-07" in deck
+
+
+def test_bench_without_a_ring_fails(monkeypatch, tmp_path, capsys):
+    currents = {0.3: (52.0, 50.0), 0.6: (50.4, 49.6), 0.9: (47.0, 50.0)}
+    with pytest.raises(waves.MeasurementError, match="ring.spice is missing"):
+        run_bench(monkeypatch, tmp_path, capsys, currents, ring_found=None)
+
+
+def test_bench_with_a_pulse_during_the_trial_fails(monkeypatch, tmp_path, capsys):
+    currents = {0.3: (52.0, 50.0), 0.6: (50.4, 49.6), 0.9: (47.0, 50.0)}
+    with pytest.raises(waves.MeasurementError):
+        run_bench(monkeypatch, tmp_path, capsys, currents, trial=trial_table(up_high=True))

@@ -35,7 +35,7 @@ xtail tail vbn 0 0 sg13_hv_nmos w=24u l=1.5u ng=4 ad=3.6p as=5.4p pd=14.4u ps=26
 * unit tails at the headroom limit and at the master's own drain voltage
 vlow low 0 {low_drain}
 xlow low vbn 0 0 sg13_hv_nmos w=24u l=1.5u ng=4 ad=3.6p as=5.4p pd=14.4u ps=26.4u
-eown own_source 0 vbn 0 1
+eown own_source 0 xbias.master_drain 0 1
 vown own_source own 0
 xown own vbn 0 0 sg13_hv_nmos w=24u l=1.5u ng=4 ad=3.6p as=5.4p pd=14.4u ps=26.4u
 

@@ -32,7 +32,7 @@ xq2_13 collector base emitter vss npn13G2 Nx=1
 xq2_14 collector base emitter vss npn13G2 Nx=1
 xq2_15 collector base emitter vss npn13G2 Nx=1
 xq2_16 collector base emitter vss npn13G2 Nx=1
-xptat emitter vss vss rppd w=2u l=7.67u ; VT ln 8 over about 1 kohm, trimmed for 50 uA in the unit tail at 25 C
+xptat emitter vss vss rppd w=2u l=8.0u ; VT ln 8 over about 1 kohm, trimmed for 50 uA in the unit tail at 25 C
 xmirror_p2 gate gate vcc vcc sg13_hv_pmos w=4u l=1u m=16 ad=1.2p as=1.2p pd=8.6u ps=8.6u ; 3.1 uA a unit, low overdrive for vbn headroom at 125 C
 xmirror_p1 base gate vcc vcc sg13_hv_pmos w=4u l=1u m=16 ad=1.2p as=1.2p pd=8.6u ps=8.6u ; 50 uA, equal to p2
 
@@ -42,7 +42,11 @@ xisolate gate en_hv collector vss sg13_hv_nmos w=4u l=0.5u ad=1.2p as=1.2p pd=8.
 
 * vbn master
 xmirror_p3 vbn gate vcc vcc sg13_hv_pmos w=4u l=1u m=64 ad=1.2p as=1.2p pd=8.6u ps=8.6u ; 200 uA, 0.2 V across it at the slow corner
-xmaster vbn vbn vss vss sg13_hv_nmos w=24u l=1.5u ng=4 ad=3.6p as=5.4p pd=14.4u ps=26.4u m=4 ; four unit tails, same geometry as every tail on vbn; the unit keeps 92 % of its current at 0.25 V
+xmaster master_drain vbn vss vss sg13_hv_nmos w=24u l=1.5u ng=4 ad=3.6p as=5.4p pd=14.4u ps=26.4u m=4 ; four unit tails, same geometry as every tail on vbn
+
+* Drop the master's drain about 0.45 V below its gate, into the middle of the 0.25 to 0.8 V
+* at which the tails on vbn sit, so the unit keeps 90 % of the master's current at 0.25 V.
+xlevel vbn master_drain vss rppd w=1u l=7u ; 1.8 kohm
 xdecouple vbn vss cap_cmim w=57u l=57u ; 4.9 pF, holds vbn against tail kickback
 
 * vbe over r
@@ -83,7 +87,7 @@ xq4_16 sum vbe vss vss npn13G2 Nx=1
 
 * pump reference
 xmirror_p4 sum gate vcc vcc sg13_hv_pmos w=4u l=1u m=29 ad=1.2p as=1.2p pd=8.6u ps=8.6u ; five units above p9 leave a 16 uA ptat share
-xmirror_p5 sum gate vcc vcc sg13_hv_pmos w=1.2u l=1u ad=0.36p as=0.36p pd=3u ps=3u ; trim finger, flattens icp_ref over temperature
+xmirror_p5 sum gate vcc vcc sg13_hv_pmos w=2.2u l=1u ad=0.66p as=0.66p pd=5u ps=5u ; trim finger, flattens icp_ref over temperature
 xsum sum sum vss vss sg13_hv_nmos w=10u l=2u ad=3p as=3p pd=20.6u ps=20.6u ; long for output resistance, keeps q4 near 1 V
 xreference icp_ref sum vss vss sg13_hv_nmos w=10u l=2u ad=3p as=3p pd=20.6u ps=20.6u ; 1:1 copy into the pump diode
 

@@ -4,7 +4,7 @@ CONFIG := signoff/gurix.toml
 CORNER ?= typ
 PYTHON ?= python3
 
-.PHONY: build test loop ring pump doubler divider bias signoff plots clean
+.PHONY: build test loop ring pump doubler divider bias signoff plots crossings clean
 
 build:
 	mkdir -p build
@@ -22,6 +22,25 @@ signoff:
 
 plots:
 	$(PYTHON) scripts/plots.py
+
+# Run each block's shortest bench once at the crossings of the ranges, outside CI
+# slow_cold and fast_hot_low move temperature and supplies of a sign-off corner.
+# slow_bcs and fast_wcs are corners of scripts/crossings.toml with the passives swapped.
+CROSSINGS := scripts/crossings.toml
+CROSSING_BENCHES := bias bias_off divider pump ring_short doubler_short
+CROSSING_CASES := slow_cold:--corner=slow:--at=temp=-40 \
+	fast_hot_low:--corner=fast:--at=temp=125:--at=vdd=1.14:--at=vcc=1.71 \
+	slow_bcs:--corner=slow_bcs fast_wcs:--corner=fast_wcs
+
+crossings:
+	@mkdir -p build/crossings
+	@for case in $(CROSSING_CASES); do \
+		name=$${case%%:*}; options=$$(echo $${case#*:} | tr ':' ' '); \
+		echo "crossings: $$name ($$options)"; \
+		signoff sim $(CROSSINGS) $(CROSSING_BENCHES) -j 1 $$options --out build/crossings/$$name \
+			> build/crossings/$$name.log 2>&1; \
+		echo "crossings: $$name finished with exit code $$?, log in build/crossings/$$name.log"; \
+	done
 
 clean:
 	rm -rf build

@@ -15,9 +15,9 @@ from model import pump_table  # noqa: E402
 
 REFERENCE_HZ = 100e6
 RATIO_CODE = 2
-SETTLE_CYCLES = 10
+SETTLE_CYCLES = 6
 MEASURE_CYCLES = 10
-LOCK_STEP = 3e-12
+LOCK_STEP = 5e-12
 MATCH_VTUNE = (0.3, 0.6, 0.9)
 LOCK_VTUNE = 0.6
 
@@ -326,19 +326,18 @@ def bench():
     for vtune, (up, dn) in sorted(currents.items()):
         print(f"vtune {vtune} V: up {up:.2f} uA, dn {dn:.2f} uA, mismatch {mismatch[vtune]:+.3f}%", flush=True)
 
-    # Run the locked detector, pump and filter
+    # Run the locked detector, pump and filter beside one search trial with pump_en low
     stop = 1e-9 + (SETTLE_CYCLES + MEASURE_CYCLES) / REFERENCE_HZ + 0.2e-9
-    print(f"lock run: {SETTLE_CYCLES} cycles to settle, {MEASURE_CYCLES} measured", flush=True)
-    ngspice.run(lock_deck(files[0], files[1], stop, code), files[2], "lock", minutes=25)
+    print(f"lock run: {SETTLE_CYCLES} cycles to settle, {MEASURE_CYCLES} measured; trial run: {TRIAL_CYCLES} "
+          f"reference cycles, div_out at {TRIAL_DIVIDER_HZ / 1e6:.0f} MHz, pump_en low", flush=True)
+    jobs = [("lock", lock_deck(files[0], files[1], stop, code)),
+            ("trial", trial_deck(files[0], files[1], TRIAL_CYCLES / REFERENCE_HZ + 1e-9, code))]
+    ngspice.run_many(jobs, files[2], workers=WORKERS, minutes=25)
     found = lock_figures(waves.read_table(files[2] / "lock.txt"), vdd)
     print(f"lock run: vtune {found['vtune']:.4f} V, drift {found['drift'] * 1e-6 * 1e3:+.3f} mV/us, "
           f"ripple {found['ripple_pp'] * 1e3:.3f} mV peak to peak, net charge {found['net_charge'] * 1e15:+.3f} fC a cycle",
           flush=True)
 
-    # Hold the detector off through one search trial
-    print(f"trial run: {TRIAL_CYCLES} reference cycles, div_out at {TRIAL_DIVIDER_HZ / 1e6:.0f} MHz, pump_en low",
-          flush=True)
-    ngspice.run(trial_deck(files[0], files[1], TRIAL_CYCLES / REFERENCE_HZ + 1e-9, code), files[2], "trial")
     excursion = trial_excursion(waves.read_table(files[2] / "trial.txt"), vdd)
 
     # Estimate the spur from the net charge a cycle
@@ -366,7 +365,7 @@ def bench():
     print(f"spur_dbc = {spur:.2f}")
     print(f"spur_estimate_dbc = {spur_estimate:.2f}")
     print(f"spur_estimate_error_db = {spur_estimate - spur:.2f}")
-    print(f"search_excursion_mv = {excursion * 1e3:.3f}")
+    print(f"search_excursion_mv = {excursion * 1e3:.4f}")
     print(f"i_pump_ua = {found['i_pump'] * 1e6:.1f}")
     print(f"i_pfd_ua = {found['i_pfd'] * 1e6:.1f}")
     print(f"i_ref_buffer_ua = {found['i_ref'] / 2 * 1e6:.1f}")

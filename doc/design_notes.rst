@@ -25,7 +25,10 @@ Slow start-up
   A 0.23 uA start-up pull-up gave 158 ns of vbn settling. A w=1u l=2u pull-up of about 2 uA gives 106 ns.
 
 Unit tail in triode at 0.25 V
-  The shared unit tail (sg13_hv_nmos w=2u l=1u, 50 uA) needs 1.30 V of gate at typical and 1.51 V at slow, and at 0.25 V of drain it carries only 33 to 40 uA. Every block sized its tails from the same unit at its own operating point, so the blocks work, but the tails lose 20 to 35% at the minimum headroom and vbn sits only 0.2 V below vcc at the slow corner. A wider unit (w=8u) is the fix, and it changes every block's tail count.
+  The shared unit tail (sg13_hv_nmos w=2u l=1u, 50 uA) needs 1.30 V of gate at typical and 1.51 V at slow, and at 0.25 V of drain it carries only 33 to 40 uA. Every block sized its tails from the same unit at its own operating point, so the blocks work, but the tails lose 20 to 35% at the minimum headroom and vbn sits only 0.2 V below vcc at the slow corner. The unit is now w=24u l=1.5u ng=4, and every block's tail count was set again from it.
+
+Master drain above the tails' range
+  With the wider unit, the bias bench read the unit's current at 0.25 V of drain as 92.9 % of its current at the diode-connected master's drain (vbn, 0.86 V) at typical, 90.0 % at slow and 88.4 % at slow with bcs passives, against the 90 % row (bias_tail_share). The master's drain now sits 0.45 V below vbn, behind a 1.8 kohm rppd, in the middle of the 0.25 to 0.8 V at which the tails run. The share is 95.6 % at typical, 93.9 % at slow and 95.8 % at fast (bias bench, schematic). Because a tail at 0.6 V then carries about 5 % more, the PTAT resistor went from l=7.67u to 8.0u and the icp_ref trim finger from 1.2u to 2.2u, which leaves a tail at 0.6 V at 52.3 uA and icp_ref at 50.0 uA at typical. vbn settles in 218, 272 and 176 ns at typical, slow and fast, with 400 unit tails on vbn.
 
 Bias-off operating point with the TSPC divider
   The bias-off bench did not converge with the whole divider level at -40 C, because the TSPC nodes float with the bias off. The bench holds the three cml_div2 stages only, since the CMOS stages sit on vdd behind AC coupling.
@@ -58,7 +61,7 @@ Start-up kick and the operating point
   An initial condition and a kick current both present at t = 0 made the operating point fail at the slow corner, with a NaN thermal node in the bias. The kick current in the ring bench starts at zero and pulses after 10 ps.
 
 Tuning current with the bias off
-  tune_vi is referenced to its own resistors and not to vbn, so with en low each stage's tuning tail still carries about 0.2 mA. Nothing is overstressed, but the ring is not fully off. A vtn pull-down driven from the enable is the fix and is not built yet.
+  tune_vi is referenced to its own resistors and not to vbn, so with en low each stage's tuning tail still carried about 0.2 mA. tune_vi now has an en input. en low opens an lv switch at the foot of the converter's degeneration and pulls vtn to vss through an hv NMOS, whose gate is driven by an inverter on vdd. The ring, tune_vi included, then draws 9.7, 11.7 and 15.9 uA from vcc at -40, 25 and 125 C with vcc = 1.89 V (bias_off bench, typical process, schematic), which is the converter's idle 5 uA, its mirror copy into the pull-down and leakage. The row ring_off holds it at 20 uA.
 
 Divider
 -------
@@ -76,10 +79,22 @@ Time step too small on switched HBTs
   ngspice stopped with "Timestep too small" at the breakpoint where the ratio code changed. The bench runs one code a deck with m0 and m1 static, and retries once with a finer step.
 
 Lowest input frequency at the fast corner
-  The chain fails at the fast corner with a 1.0 GHz input, and a third stage failed with 0.55 GHz. The second stage was taken never to see less than 1.1 GHz in the chip, so nothing was changed. The next note shows that it does.
+  The chain failed at the fast corner with a 1.0 GHz input, and a third stage failed with 0.55 GHz. The second stage was taken never to see less than 1.1 GHz in the chip, so nothing was changed. The next note shows that it does.
 
 Second stage out of step over parts of the band range
-  The ring bench now drives the divider from the ring at the lowest and highest ring frequency of each corner (ring_division). In a hand run of the ring bench at the fast corner the second cml_div2 did not divide with 2.3 to 3.0 GHz at its input (band 0 with vtune at 0 V and at vdd, ring at 4.59 and 5.92 GHz), and gave an extra edge in every output period with 1.0 GHz at its input (band 31 with vtune at 0 V, ring at 2.02 GHz, and also at vtune = 0.3 V, 2.07 GHz). The first stage divided in all of these runs. At -40 C with the bcs loads the first stage's outputs swing only 0.22 V and carry a step of about 0.1 V in mid-period, where the slave's off tail still conducts, so the second stage's tail gates see about 75 mV either side of a quiescent overdrive that the off tail never leaves. In a hand run of the ring bench at the slow corner the second stage toggled out of step for the first 14 ring cycles with 0.70 GHz at its input (band 31, vtune at 0 V) and then divided, and a 25 ns hand run at band 31 and vtune = 0.3 V divided cleanly from 5 ns to its end. The first form of the check read the last 10 cycles of every band run, whose runs end about 12 cycles after start-up, so it counted that start-up as a miss in bands 30 and 31 at the slow corner; the check now reads the last 12 cycles of 24-cycle runs at the vtune rails, and a rail run whose ring does not oscillate counts as a miss. The loop's bands at 4.8 to 6.4 GHz divide at every corner (divider_counts, transistor_count), but a band search or an acquisition that takes the ring outside them at the fast corner reads a wrong count, and a divider that miscounts with vtune at a rail could hold the loop there. Not fixed yet: the second stage needs a clock swing that its tails follow at -40 C (its own gate bias nearer threshold, or a first-stage swing that does not fall at cold). The row is on the pending list.
+  The ring bench now drives the divider from the ring at the lowest and highest ring frequency of each corner (ring_division). In a hand run of the ring bench at the fast corner the second cml_div2 did not divide with 2.3 to 3.0 GHz at its input (band 0 with vtune at 0 V and at vdd, ring at 4.59 and 5.92 GHz), and gave an extra edge in every output period with 1.0 GHz at its input (band 31 with vtune at 0 V, ring at 2.02 GHz, and also at vtune = 0.3 V, 2.07 GHz). The first stage divided in all of these runs. At -40 C with the bcs loads the first stage's outputs swing only 0.22 V and carry a step of about 0.1 V in mid-period, where the slave's off tail still conducts, so the second stage's tail gates see about 75 mV either side of a quiescent overdrive that the off tail never leaves. In a hand run of the ring bench at the slow corner the second stage toggled out of step for the first 14 ring cycles with 0.70 GHz at its input (band 31, vtune at 0 V) and then divided, and a 25 ns hand run at band 31 and vtune = 0.3 V divided cleanly from 5 ns to its end. The first form of the check read the last 10 cycles of every band run, whose runs end about 12 cycles after start-up, so it counted that start-up as a miss in bands 30 and 31 at the slow corner; the check now reads the last 12 cycles of 24-cycle runs at the vtune rails, and a rail run whose ring does not oscillate counts as a miss. The loop's bands at 4.8 to 6.4 GHz divide at every corner (divider_counts, transistor_count), but a band search or an acquisition that takes the ring outside them at the fast corner reads a wrong count, and a divider that miscounts with vtune at a rail could hold the loop there. The fix is in the next two notes.
+
+Tail current that falls at cold
+  The tail reference was one PTAT unit, so the latch current fell with temperature while the bcs loads fell too, and at -40 C the first stage's swing was too small for the second stage's tails. The reference diode now takes 5/16 of the unit (the PTAT share) and about 33 uA through a 32 kohm rppd from vcc, whose switch shares the mirror gate so that it stops with the bias. The track tails sit at about 160 uA quiescent at every corner. A first stage with 1.5 times the current divided at the fast corner, but its swing at the slow corner reached the 0.56 V at which the latch saturates at 125 C, and lower quiescent currents made the swing collapse. Clock pairs with a common tail source were also tried and did not divide with the ring's 0.2 V swing, because the hv pair's overdrive needs more gate swing than the coupling capacitors give.
+
+Track tail leaking into a holding latch
+  With the new reference, the second stage still failed with 0.5 to 0.7 GHz at its input. During the hold half of the clock the off track tail still carried current, and it pulled the holding latch's output from 0.28 V to about 0.1 V, which the next stage read as an extra edge. The hold tails are now 1.5 times the track tails (w=12u). At 2 times, the first stage stopped dividing at 8.2 GHz. With a ring-like drive of 0.18 V the chain divides from 1.4 to 8.2 GHz at the fast corner, and with 0.33 V from 1.0 to 5.0 GHz at the slow corner, where the second stage's swing is 0.48 V at most (hand runs of the first two stages and cml2cmos with ngspice, schematic). The divider bench at the fast corner counts every cml2cmos period right with 1.0 to 6.4 GHz at the ring taps (prescale_errors = 0) and every div_out period right (count_errors = 0). The four rail runs of the ring bench at the fast corner (bands 0 and 31, vtune at 0 V and 1.26 V, ring at 4.34 to 8.13 GHz) divide by 2 and 4 with no error (the ring bench's own decks and division check, run by hand, schematic).
+
+Drive of the divider bench
+  The divider bench drove the ring taps with about 0.6 V from its HBT drivers, three times the ring's swing at the fast corner, so it passed where the ring bench failed. Its driver tails are now 36 units from vbn, which gives 0.18 V at the fast corner and 0.33 V at the slow corner, close to the ring's own 0.17 to 0.22 V and 0.28 to 0.32 V.
+
+Output edges on input edges
+  At typical the chain's delay puts every div_out edge within a few ps of a ring edge, and counting ring edges between div_out edges read one period as 33 cycles. The bench now divides each output period by the mean input period and rounds it.
 
 Doubler and buffers
 -------------------
@@ -128,6 +143,21 @@ Detector gain near lock
 
 C2 of the filter
   The vtune node measured 0.617 pF with an 18u capacitor, and 18.5u gives 0.644 pF with the pump, tune_vi and the wire estimate.
+
+Detector running during the band search
+  The detector had no enable, so during a band search, with the ring off frequency and hold high, it pumped one way for about half of each cycle and vtune ran towards a rail. pump_en now feeds the detector's reset driver, which became a NAND, so pump_en low holds both flip-flops in reset and up and dn low. In one transistor run of a search trial at typical (bias, ref_buffer, detector, pump and filter, hold high, div_out at 92 MHz from 50 ohm, 72 reference cycles) vtune stays within 0.1 uV of the hold level with pump_en low, and the same deck with pump_en high takes vtune from 0.598 V to 1.18 V (pump bench, schematic).
+
+Spur estimate from the DC mismatch
+  The first estimate took the up and dn DC mismatch over the reset pulse and gave -75.8 dBc against -43.7 dBc from the bench at the fast corner, because the switches and drivers put charge on vtune each cycle that the DC currents do not show. The bench now reads the pump's output current through a 0 V source, takes the mean charge a reference cycle over the 10 measured cycles, and turns that train of charge packets into a tone of |Z(fref)| 2 Q fref on vtune. At typical the pump puts -1.29 fC a cycle on vtune, the estimate is -48.8 dBc and the bench gives -46.8 dBc, so the two agree within 2.0 dB (pump bench, schematic, code 2 from the table at band 31).
+
+Pump code from the table
+  The pump bench used code 3 at every corner, while the chip takes the code from its table of ratio and band. The bench now finds the band for 6.4 GHz and asks the pump-code table for ratio code 2 at that band.
+
+Pump bench without the ring
+  Where spice/ring.spice was missing, the pump bench took a constant gain of 1.15 GHz/V and still printed a spur. It now fails.
+
+Pump bench time
+  The pump bench took 11.4 minutes at typical, about 6 of them in four ring runs and 6 in the lock run with a 3 ps step. The lock run now settles for 6 cycles instead of 10, steps at most 5 ps, and runs beside the search trial.
 
 Loop bench
 ----------

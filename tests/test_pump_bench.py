@@ -77,7 +77,8 @@ def test_lock_figures():
     assert found["amplitude"] == pytest.approx(0.5e-3, rel=0.01)
     assert found["ripple_pp"] == pytest.approx(1.0e-3, rel=0.01)
     assert found["drift"] == pytest.approx(2e3, rel=0.05)
-    assert found["vtune"] == pytest.approx(0.6 + 2e3 * (151e-9 - 150e-9), abs=2e-5)
+    middle = 1e-9 + (pump.SETTLE_CYCLES + pump.MEASURE_CYCLES / 2) / 100e6
+    assert found["vtune"] == pytest.approx(0.6 + 2e3 * (middle - 150e-9), abs=2e-5)
     assert found["up_pulse"] == pytest.approx(130e-12, abs=1e-15)
     assert found["dn_pulse"] == pytest.approx(110e-12, abs=1e-15)
     assert found["i_ref"] == pytest.approx(200e-6)

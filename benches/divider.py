@@ -21,12 +21,12 @@ WORKERS = 2
 
 # Ring-tap frequencies of the prescaler sweep, which put 0.5 to 3.2 GHz on the second cml_div2
 SWEEP = (1.0e9, 2.0e9, 3.0e9, 4.0e9, 5.0e9, 6.4e9)
-
-# Keep the step at or below 1/30 of a 2.2 GHz cycle, because longer steps stall the
-# step control in the drivers' VBIC devices at the lowest sweep frequencies.
-STEP_FLOOR_HZ = 2.2e9
 SWEEP_SETTLE = 16
 SWEEP_CYCLES = 16
+
+# Keep the step at or below that of a 2.2 GHz run, because longer steps stall the step
+# control in the drivers' VBIC devices at the lowest sweep frequencies.
+STEP_FLOOR_HZ = 2.2e9
 UNIT_CURRENT = 50e-6
 LEVEL = ROOT / "spice" / "divider.spice"
 LOADS = ROOT / "benches" / "loads.spice"

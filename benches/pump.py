@@ -34,6 +34,7 @@ WORKERS = 2
 TRIAL_CYCLES = 8 + 64
 TRIAL_DIVIDER_HZ = 92e6
 TRIAL_STEP = 20e-12
+TRIAL_VBN_MIN = 0.5
 
 
 def code_bits(code):
@@ -141,6 +142,9 @@ xfilter vdd 0 vtune hold loop_filter
 * tuning input as the next stage
 xtune vcc vdd 0 en vtune vbn vtn tune_vi
 
+* Shunt every node with 1e12 ohm, because at ss and -40 C the operating point failed with
+* NaN in the bias while vtune floated between the tri-state pump and the filter.
+.options rshunt=1e12
 .ic v(vtune)={LOCK_VTUNE} v(xfilter.zero)={LOCK_VTUNE}
 .control
 set num_threads=1
@@ -193,13 +197,14 @@ xfilter vdd 0 vtune hold loop_filter
 * tuning input as the next stage
 xtune vcc vdd 0 en vtune vbn vtn tune_vi
 
+.options rshunt=1e12
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vtune) v(up) v(dn)
+save v(vtune) v(up) v(dn) v(vbn)
 tran {TRIAL_STEP:.3e} {stop:.6e} 0 100p
-wrdata trial.txt v(vtune) v(up) v(dn)
+wrdata trial.txt v(vtune) v(up) v(dn) v(vbn)
 .endc
 .end
 """
@@ -214,6 +219,10 @@ def trial_excursion(table, vdd):
     for name in ("v(up)", "v(dn)"):
         if numpy.max(table[name]) > vdd / 2:
             raise waves.MeasurementError(f"{name} rose during the trial, with pump_en low")
+
+    # Refuse a quiet vtune from a pump whose bias never started
+    if numpy.min(table["v(vbn)"]) < TRIAL_VBN_MIN:
+        raise waves.MeasurementError(f"vbn fell to {numpy.min(table['v(vbn)']):.3f} V in the trial, so the bias was not running")
     return float(numpy.max(numpy.abs(vtune - vtune[0])))
 
 

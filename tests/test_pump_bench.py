@@ -191,12 +191,13 @@ def test_ring_gain_of_a_ring_that_does_not_tune_fails(monkeypatch, tmp_path):
         pump.ring_gain(("header", "netlist", tmp_path))
 
 
-def trial_table(excursion=4e-3, stop=721e-9, up_high=False):
+def trial_table(excursion=4e-3, stop=721e-9, up_high=False, vbn=0.86):
     """Trial-run table: vtune at a 0.6 V hold level with one bump of the given size, detector outputs low."""
     time = numpy.linspace(0, stop, 7211)
     vtune = 0.6 + excursion * numpy.exp(-((time - 300e-9) / 20e-9) ** 2)
     up = numpy.where((time > 400e-9) & (time < 400.2e-9), 1.2, 0.0) if up_high else numpy.zeros_like(time)
-    return {"time": time, "v(vtune)": vtune, "v(up)": up, "v(dn)": numpy.zeros_like(time)}
+    return {"time": time, "v(vtune)": vtune, "v(up)": up, "v(dn)": numpy.zeros_like(time),
+            "v(vbn)": numpy.full_like(time, vbn)}
 
 
 @pytest.mark.parametrize("excursion", [4e-3, -6e-3, 12e-3])
@@ -209,6 +210,8 @@ def test_trial_excursion_of_a_short_run_or_a_pulse_fails():
         pump.trial_excursion(trial_table(stop=500e-9), 1.2)
     with pytest.raises(waves.MeasurementError):
         pump.trial_excursion(trial_table(up_high=True), 1.2)
+    with pytest.raises(waves.MeasurementError):
+        pump.trial_excursion(trial_table(vbn=0.02), 1.2)
     table = trial_table()
     del table["v(dn)"]
     with pytest.raises(KeyError):

@@ -142,9 +142,10 @@ xfilter vdd 0 vtune hold loop_filter
 * tuning input as the next stage
 xtune vcc vdd 0 en vtune vbn vtn tune_vi
 
-* Shunt every node with 1e12 ohm, because at ss and -40 C the operating point failed with
-* NaN in the bias while vtune floated between the tri-state pump and the filter.
+* Shunt every node with 1e12 ohm and give the bias a starting guess, because the operating
+* point failed with NaN in a bias HBT at the fast corner and at ss and -40 C.
 .options rshunt=1e12
+.nodeset v(vbn)=0.8 v(icp_ref)=0.7
 .ic v(vtune)={LOCK_VTUNE} v(xfilter.zero)={LOCK_VTUNE}
 .control
 set num_threads=1
@@ -198,6 +199,7 @@ xfilter vdd 0 vtune hold loop_filter
 xtune vcc vdd 0 en vtune vbn vtn tune_vi
 
 .options rshunt=1e12
+.nodeset v(vbn)=0.8 v(icp_ref)=0.7
 .control
 set num_threads=1
 set wr_singlescale

@@ -30,6 +30,9 @@ Unit tail in triode at 0.25 V
 Master drain above the tails' range
   With the wider unit, the bias bench read the unit's current at 0.25 V of drain as 92.9 % of its current at the diode-connected master's drain (vbn, 0.86 V) at typical, 90.0 % at slow and 88.4 % at slow with bcs passives, against the 90 % row (bias_tail_share). The master's drain now sits 0.45 V below vbn, behind a 1.8 kohm rppd, in the middle of the 0.25 to 0.8 V at which the tails run. The share is 95.6 % at typical, 93.9 % at slow and 95.8 % at fast (bias bench, schematic). Because a tail at 0.6 V then carries about 5 % more, the PTAT resistor went from l=7.67u to 8.0u and the icp_ref trim finger from 1.2u to 2.2u, which leaves a tail at 0.6 V at 52.3 uA and icp_ref at 50.0 uA at typical. vbn settles in 218, 272 and 176 ns at typical, slow and fast, with 400 unit tails on vbn.
 
+Bias operating point in the ring deck at ss with bcs passives
+  In the slow_bcs crossing one of the pump bench's ring runs (band 31, vtune = 0.55 V) stopped with "Transient op failed" and NaN in the thermal node of the bias's xq1_1, while the other ring runs of that crossing converged. The ring deck belongs to the ring bench and sets no shunt. The case is on the pending list.
+
 Bias-off operating point with the TSPC divider
   The bias-off bench did not converge with the whole divider level at -40 C, because the TSPC nodes float with the bias off. The bench holds the three cml_div2 stages only, since the CMOS stages sit on vdd behind AC coupling.
 
@@ -93,6 +96,9 @@ Track tail leaking into a holding latch
 Drive of the divider bench
   The divider bench drove the ring taps with about 0.6 V from its HBT drivers, three times the ring's swing at the fast corner, so it passed where the ring bench failed. Its driver tails are now 36 units from vbn, which gives 0.18 V at the fast corner and 0.33 V at the slow corner, close to the ring's own 0.17 to 0.22 V and 0.28 to 0.32 V.
 
+cml2cmos at ss, -40 C and 1.14 V
+  In the slow and cold crossing the divider bench's cml2cmos output stayed under 0.2 V with 5.0 and 6.4 GHz at the ring taps. Its gain stage had minimum length while the self-biased input inverter had l=0.2u, so the gain stage's trip point sat above the input inverter's bias level and its output swung only 0.46 to 1.14 V. The gain stage now has the input inverter's lengths. In a hand run of the same deck cml2cmos then swings 0.15 to 1.16 V at 5.0 GHz, but it still misses with 6.4 GHz at the ring taps (1.6 GHz at its input), which is above the ring's reach in that crossing (4.84 GHz at band 0 and vtune = 0.6 V).
+
 Output edges on input edges
   At typical the chain's delay puts every div_out edge within a few ps of a ring edge, and counting ring edges between div_out edges read one period as 33 cycles. The bench now divides each output period by the mean input period and rounds it.
 
@@ -155,6 +161,9 @@ Pump code from the table
 
 Pump bench without the ring
   Where spice/ring.spice was missing, the pump bench took a constant gain of 1.15 GHz/V and still printed a spur. It now fails.
+
+Operating point of the pump's decks
+  In the slow and cold crossing the lock run stopped with "Transient op failed" and NaN in a bias HBT's thermal node. Without the 0 V sense source the same deck converged, but with vtune at 18 mV in place of its initial condition, because vtune floats between the tri-state pump and the filter. The lock and trial decks then set ``.options rshunt=1e12`` as the loop decks do. At the fast corner the lock run still failed in the same way, and it converged either without the sense source or with the bias before its master drain resistor, so the operating point was only marginal. Both decks now also give ``.nodeset v(vbn)=0.8 v(icp_ref)=0.7``, with which the operating point converges at typical, at the fast corner and in the slow and cold crossing.
 
 Pump bench time
   The pump bench took 11.4 minutes at typical, about 6 of them in four ring runs and 6 in the lock run with a 3 ps step. The lock run now settles for 6 cycles instead of 10, steps at most 5 ps, and runs beside the search trial.

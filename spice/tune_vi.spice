@@ -9,7 +9,7 @@ xenable degenerate_foot en vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.2p as=1.2
 
 * Keep a few uA in the mirror with vtune at 0 V, because the idle mirror would pull the lv drain
 * above 1.32 V at 1.89 V.
-xidle mirror_in vss vss rhigh w=0.5u l=100u ; about 3 uA
+xidle mirror_in vss vss rhigh w=0.5u l=80u ; about 4 uA
 
 * mirror into the ring
 xmirror_in mirror_in mirror_in vcc vcc sg13_hv_pmos w=20u l=1u ng=4 ad=6p as=6p pd=42.4u ps=42.4u ; wide for headroom at 1.71 V

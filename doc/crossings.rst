@@ -185,7 +185,7 @@ fast_hot_low, ring_off
   The ring drew 21.5 uA with en low at 125 C, over the 20 uA row, and the same 21.5 uA at the fast sign-off corner. tune_vi's idle current was cut, first to about 3 uA, which gave 13.6 uA at the fast corner, and then to about 4 uA (see below).
 
 fast_wcs, bias_off_lv
-  With the idle current at about 3 uA the converter's lv drain reached 1.333 V at 125 C with wcs passives, over 1.32 V. The idle rhigh is now l=80u, between the two. This value has not been through the crossings.
+  With the idle current at about 3 uA the converter's lv drain reached 1.333 V at 125 C with wcs passives, over 1.32 V. The idle rhigh is now l=80u, between the two. With it the drain reaches 1.313 V in fast_wcs and the ring draws 16.6 uA at the fast corner (bias_off bench, run by hand after the crossings).
 
 fast_wcs, spur_estimate
   The pump put only -0.24 fC a cycle on vtune, so the net-charge estimate (-63.2 dBc) fell 13.2 dB under the bench's -50.0 dBc. With so little net charge the tone comes from the up and dn packets arriving at slightly different times, which a net charge does not show. The spur itself has 15 dB of margin. The case stays on the pending list (crossing_spur_estimate).

@@ -64,7 +64,7 @@ Start-up kick and the operating point
   An initial condition and a kick current both present at t = 0 made the operating point fail at the slow corner, with a NaN thermal node in the bias. The kick current in the ring bench starts at zero and pulses after 10 ps.
 
 Tuning current with the bias off
-  tune_vi is referenced to its own resistors and not to vbn, so with en low each stage's tuning tail still carried about 0.2 mA. tune_vi now has an en input. en low opens an lv switch at the foot of the converter's degeneration and pulls vtn to vss through an hv NMOS, whose gate is driven by an inverter on vdd. The ring, tune_vi included, then drew 9.7 to 15.9 uA from vcc at typical and 21.5 uA at the fast corner and 125 C with vcc = 1.89 V, which is the converter's idle current, its mirror copy into the pull-down and leakage. The idle rhigh went from l=60u to 100u (about 3 uA), and the ring now draws 6.0 to 9.9 uA at typical, 4.6 to 7.8 uA at slow and 8.3 to 13.6 uA at fast over -40 to 125 C (bias_off bench, schematic), against 20 uA in the row ring_off. The converter's lv drain then reaches 1.29 V at the fast corner and 125 C, against 1.32 V.
+  tune_vi is referenced to its own resistors and not to vbn, so with en low each stage's tuning tail still carried about 0.2 mA. tune_vi now has an en input. en low opens an lv switch at the foot of the converter's degeneration and pulls vtn to vss through an hv NMOS, whose gate is driven by an inverter on vdd. The ring, tune_vi included, then drew 9.7 to 15.9 uA from vcc at typical and 21.5 uA at the fast corner and 125 C with vcc = 1.89 V, which is the converter's idle current, its mirror copy into the pull-down and leakage. The idle rhigh went from l=60u to 100u (about 3 uA), which brought the fast corner to 13.6 uA, but then the converter's lv drain reached 1.333 V at 125 C in the crossing of fast transistors with wcs passives, over 1.32 V. At l=80u (about 4 uA) the ring draws 10.2 to 16.6 uA at the fast corner over -40 to 125 C, and the drain reaches 1.263 V there and 1.313 V in that crossing (bias_off bench, schematic). At l=100u the typical and slow corners drew at most 9.9 and 7.8 uA, and l=80u lies between the two settings.
 
 Divider
 -------

@@ -16,7 +16,7 @@ MODULUS = {0: 6, 1: 7, 2: 8}
 PRESCALE = 4
 RUN_PERIODS = 2.5
 SETTLE_PERIODS = 0.5
-STEPS_PER_CYCLE = 30
+STEPS_PER_CYCLE = 40
 WORKERS = 2
 
 # Ring-tap frequencies of the prescaler sweep, which put 0.5 to 3.2 GHz on the second cml_div2

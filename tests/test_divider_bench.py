@@ -100,7 +100,7 @@ def test_deck_sets_code_and_counter_state():
     assert state == 6
     assert ".ic v(xdivider.xtspc.q0)=0.000 v(xdivider.xtspc.q1)=1.200 v(xdivider.xtspc.q2)=1.200" in text
     step, stop = re.search(r"^\.tran (\S+) (\S+) 0 \S+$", text, re.M).groups()
-    assert float(step) == pytest.approx(1 / (30 * 3.5e9), rel=1e-3)
+    assert float(step) == pytest.approx(1 / (40 * 3.5e9), rel=1e-3)
     assert float(stop) == pytest.approx(2.5 * 32 / 3.5e9, rel=1e-3)
     assert "v(xdivider.clk)" in text
 
@@ -108,7 +108,7 @@ def test_deck_sets_code_and_counter_state():
 def test_deck_of_a_prescaler_run():
     text = divider.deck(("header.spice", "netlist.spice"), 1.0e9, 0, "sweep", 1.2, -40.0, span=(16e-9, 32e-9))
     step, stop = re.search(r"^\.tran (\S+) (\S+) 0 \S+$", text, re.M).groups()
-    assert float(step) == pytest.approx(1 / (30 * 2.2e9), rel=1e-3)
+    assert float(step) == pytest.approx(1 / (40 * 2.2e9), rel=1e-3)
     assert float(stop) == pytest.approx(32e-9, rel=1e-3)
     assert "meas tran icc avg i(vcc_div) from=1.6e-08 to=3.2e-08" in text
     assert ".ic v(xdivider.xtspc.q0)=0.000 v(xdivider.xtspc.q1)=0.000 v(xdivider.xtspc.q2)=0.000" in text

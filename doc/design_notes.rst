@@ -99,6 +99,9 @@ Drive of the divider bench
 cml2cmos at ss, -40 C and 1.14 V
   In the slow and cold crossing the divider bench's cml2cmos output stayed under 0.2 V with 5.0 and 6.4 GHz at the ring taps. Its gain stage had minimum length while the self-biased input inverter had l=0.2u, so the gain stage's trip point sat above the input inverter's bias level and its output swung only 0.46 to 1.14 V. The gain stage now has the input inverter's lengths. In a hand run of the same deck cml2cmos then swings 0.15 to 1.16 V at 5.0 GHz, but it still misses with 6.4 GHz at the ring taps (1.6 GHz at its input), which is above the ring's reach in that crossing (4.84 GHz at band 0 and vtune = 0.6 V).
 
+Divider bench time
+  The divider bench ran its nine count runs one at a time for 5 periods of 32 ring cycles. It now runs two at a time for 2.5 periods after a settling half period, and adds the six prescaler runs. At 30 steps a ring cycle the drivers' VBIC devices stalled the step control at the fast corner, and the sign-off command reads the retry's message as a failure, so the bench stays at 40 steps. It then takes 2.3 to 4.5 minutes a corner on a shared machine, over the 3 minutes aimed at.
+
 Output edges on input edges
   At typical the chain's delay puts every div_out edge within a few ps of a ring edge, and counting ring edges between div_out edges read one period as 33 cycles. The bench now divides each output period by the mean input period and rounds it.
 

@@ -91,7 +91,7 @@ Tail current that falls at cold
   The tail reference was one PTAT unit, so the latch current fell with temperature while the bcs loads fell too, and at -40 C the first stage's swing was too small for the second stage's tails. The reference diode now takes 5/16 of the unit (the PTAT share) and about 33 uA through a 32 kohm rppd from vcc, whose switch shares the mirror gate so that it stops with the bias. The track tails sit at about 160 uA quiescent at every corner. A first stage with 1.5 times the current divided at the fast corner, but its swing at the slow corner reached the 0.56 V at which the latch saturates at 125 C, and lower quiescent currents made the swing collapse. Clock pairs with a common tail source were also tried and did not divide with the ring's 0.2 V swing, because the hv pair's overdrive needs more gate swing than the coupling capacitors give.
 
 Track tail leaking into a holding latch
-  With the new reference, the second stage still failed with 0.5 to 0.7 GHz at its input. During the hold half of the clock the off track tail still carried current, and it pulled the holding latch's output from 0.28 V to about 0.1 V, which the next stage read as an extra edge. The hold tails are now 1.5 times the track tails (w=12u). At 2 times, the first stage stopped dividing at 8.2 GHz. With a ring-like drive of 0.18 V the chain divides from 1.4 to 8.2 GHz at the fast corner, and at the slow corner the second stage's swing is 0.48 V at most, with 0.33 V of drive at 1.0 GHz (hand runs of the first two stages and cml2cmos with ngspice, schematic). The divider bench counts every cml2cmos period right with 1.0 to 6.4 GHz at the ring taps (prescale_errors = 0) and every div_out period right (count_errors = 0) at the fast and slow corners, and at typical before the cml2cmos change below. The four rail runs of the ring bench at the fast corner (bands 0 and 31, vtune at 0 V and 1.26 V, ring at 4.34 to 8.13 GHz) divide by 2 and 4 with no error (the ring bench's own decks and division check, run by hand, schematic).
+  With the new reference, the second stage still failed with 0.5 to 0.7 GHz at its input. During the hold half of the clock the off track tail still carried current, and it pulled the holding latch's output from 0.28 V to about 0.1 V, which the next stage read as an extra edge. The hold tails are now 1.5 times the track tails (w=12u). At 2 times, the first stage stopped dividing at 8.2 GHz. With a ring-like drive of 0.18 V the chain divides from 1.4 to 8.2 GHz at the fast corner, and at the slow corner the second stage's swing is 0.48 V at most, with 0.33 V of drive at 1.0 GHz (hand runs of the first two stages and cml2cmos with ngspice, schematic). The divider bench counts every cml2cmos period right with 1.0 to 6.4 GHz at the ring taps (prescale_errors = 0) and every div_out period right (count_errors = 0) at typical, slow and fast. The four rail runs of the ring bench at the fast corner (bands 0 and 31, vtune at 0 V and 1.26 V, ring at 4.34 to 8.13 GHz) divide by 2 and 4 with no error (the ring bench's own decks and division check, run by hand, schematic).
 
 Drive of the divider bench
   The divider bench drove the ring taps with about 0.6 V from its HBT drivers, three times the ring's swing at the fast corner, so it passed where the ring bench failed. Its driver tails are now 36 units from vbn, which gives 0.18 V at the fast corner and 0.33 V at the slow corner, close to the ring's own 0.17 to 0.22 V and 0.28 to 0.32 V.

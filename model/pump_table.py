@@ -5,13 +5,25 @@
 The chip cannot tell its corner, but the band that the search picks for a ratio
 follows it: a slow part picks a low code and a fast part a high one. The table
 holds the crossover near 5 MHz from that. Run as a script, it writes the
-logic's copy of the table, rtl/pump_table.svh.
+logic's copy of the table, rtl/pump_table.svh. With model bench fits
+(fit.json of each corner) as arguments, it prints the derivation instead.
 """
 
+import json
+import math
 import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from model import loop  # noqa: E402
 
 RATIOS = (0, 1, 2)
 BANDS = 32
+CODES = range(8)
+AIM_HZ = 5e6
+CROSSOVER_SPAN = (0.6, 1.5)
+MARGIN_DEG = 50.0
 
 # (highest band of the group, pump code) for each ratio code, in rising band order
 TABLE = {
@@ -51,5 +63,77 @@ def svh():
     return "\n".join(lines)
 
 
+def best_codes(fit):
+    """{ratio: (band, [(code, margin, crossover)])} at one corner, for every code."""
+    found = {}
+    for ratio in RATIOS:
+        rows = []
+        for value in CODES:
+            values = loop.loop_values(fit, ratio, lambda _ratio, _band: value)
+            degrees, crossover = loop.margin(values)
+            rows.append((value, degrees, crossover))
+        found[ratio] = (values["band"], rows)
+    return found
+
+
+def choose(rows):
+    """Code whose crossover lies nearest the aim on a log scale, among those that hold the margin."""
+    good = [row for row in rows if row[1] >= MARGIN_DEG]
+    if not good:
+        raise ValueError("no pump code holds the phase margin")
+    return min(good, key=lambda row: abs(math.log(row[2] / AIM_HZ)))[0]
+
+
+def derive(fits):
+    """Table from the fits of several corners: each corner's band keeps its own best code, and the group
+    boundaries fall midway between the corners' bands."""
+    table = {}
+    for ratio in RATIOS:
+        picks = {}
+        for name, fit in fits.items():
+            band, rows = best_codes(fit)[ratio]
+            picks.setdefault(band, []).append((name, choose(rows)))
+        bands = sorted(picks)
+        groups = []
+        for index, band in enumerate(bands):
+            chosen = round(sum(value for _, value in picks[band]) / len(picks[band]))
+            last = BANDS - 1 if index == len(bands) - 1 else (band + bands[index + 1]) // 2
+            groups.append((last, chosen))
+        merged = []
+        for last, value in groups:
+            if merged and merged[-1][1] == value:
+                merged[-1] = (last, value)
+            else:
+                merged.append((last, value))
+        table[ratio] = tuple(merged)
+    return table
+
+
+def report(fits):
+    """Print each corner's bands, gains and codes, the derived table and its check."""
+    for name, fit in fits.items():
+        for ratio, (band, rows) in best_codes(fit).items():
+            values = loop.loop_values(fit, ratio, lambda _ratio, _band: 0)
+            listed = ", ".join(f"{value}: {crossover / 1e6:.2f} MHz {degrees:.1f} deg" for value, degrees, crossover in rows)
+            print(f"{name} N = {loop.RATIOS[ratio]}: band {band}, gain {values['ring_gain_hz_per_v'] / 1e6:.1f} MHz/V, "
+                  f"best code {choose(rows)} ({listed})")
+    table = derive(fits)
+    print(f"TABLE = {table}")
+    TABLE.update(table)
+    failures = 0
+    for name, fit in fits.items():
+        for ratio in RATIOS:
+            values = loop.loop_values(fit, ratio, code)
+            degrees, crossover = loop.margin(values)
+            span = crossover / AIM_HZ
+            good = degrees >= MARGIN_DEG and CROSSOVER_SPAN[0] <= span <= CROSSOVER_SPAN[1]
+            failures += not good
+            print(f"check {name} N = {values['n']}: band {values['band']} code {values['code']}, crossover "
+                  f"{crossover / 1e6:.2f} MHz ({span:.2f} of the aim), margin {degrees:.1f} deg{'' if good else ', MISSED'}")
+    return failures
+
+
 if __name__ == "__main__":
+    if len(sys.argv) > 1:
+        sys.exit(1 if report({Path(path).parent.name: json.loads(Path(path).read_text()) for path in sys.argv[1:]}) else 0)
     sys.stdout.write(svh())

@@ -1,0 +1,545 @@
+# Model bench
+
+import concurrent.futures
+import json
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from benches import divider, ring  # noqa: E402
+from benches.lib import ngspice, waves  # noqa: E402
+from model import loop as loop_model  # noqa: E402
+from model import pump_table  # noqa: E402
+
+REFERENCE_HZ = 100e6
+FIT_RATIO = 2
+PHASES = (-1000e-12, -500e-12, -200e-12, -100e-12, -50e-12, -30e-12, -20e-12, -10e-12, 0.0,
+          10e-12, 20e-12, 30e-12, 50e-12, 100e-12, 200e-12, 500e-12, 1000e-12)
+NEAR_LOCK = 20e-12
+CYCLES_PER_PHASE = 2
+WARM_CYCLES = 2
+FIRST_EDGE = 5e-9
+FIT_BANDS = (0, 31)
+
+# CI runs three corners of this bench side by side, so each keeps to three ngspice runs.
+# GURIX_WORKERS lowers that on a shared machine.
+WORKERS = int(os.environ.get("GURIX_WORKERS", "3"))
+
+# Expected (fastest, slowest) ring frequency of the end bands from 0 V to vdd over every corner
+RAIL_RANGE = {0: (7.5e9, 3.8e9), 31: (3.0e9, 1.2e9)}
+
+FILTER_NOMINAL = (10e3, 16e-12, 0.64e-12)
+FILTER_FREQUENCIES = "dec 10 10k 1g"
+
+
+def vtune_points(vdd):
+    """Ring and pump fit points, from 0 V to vdd, with the hold level in the middle."""
+    return (0.0, 0.3, round(vdd / 2, 4), 0.9, vdd)
+
+
+def code_lines(code):
+    return "\n".join(f"vc{bit} c{bit} 0 {{vdd*{(code >> bit) & 1}}}" for bit in range(3))
+
+
+def edge_pwl(rises, vdd, edge=100e-12, width=5e-9):
+    """PWL text of pulses 0 to vdd with linear edges whose midpoints lie at each rise and rise + width."""
+    points = [(0.0, 0.0)]
+    for rise in rises:
+        for time, level in ((rise - edge / 2, 0.0), (rise + edge / 2, vdd), (rise + width - edge / 2, vdd),
+                            (rise + width + edge / 2, 0.0)):
+            points.append((time, level))
+    return "pwl(" + " ".join(f"{time:.6e} {level:.4f}" for time, level in points) + ")"
+
+
+def phase_schedule():
+    """Source-level phase of div_out at each reference cycle: warm-up cycles, then each point in rising order."""
+    return [0.0] * WARM_CYCLES + [phase for phase in PHASES for _ in range(CYCLES_PER_PHASE)]
+
+
+def charge_deck(header, netlist, code, vdd):
+    """Buffer, detector and pump with vtune held at vdd / 2, div_out stepped through the phase points."""
+    schedule = phase_schedule()
+    rises = [FIRST_EDGE + cycle / REFERENCE_HZ for cycle in range(len(schedule))]
+    stop = rises[-1] + 0.7 / REFERENCE_HZ
+    return f"""* detector and pump charge per cycle
+.include {header}
+.include {netlist}
+.include {ROOT}/benches/loads.spice
+
+* supplies and bias
+vvdd vdd 0 {{vdd}}
+vvcc vcc 0 {{vcc}}
+ven en_src 0 {{vdd}}
+ren en_src en 1k
+xbias vcc vdd 0 en vbn icp_ref bias
+{code_lines(code)}
+
+* reference and div_out from 50 ohm
+* div_out passes a copy of the reference buffer, so both detector inputs have the same edges.
+vref ref_src 0 {edge_pwl(rises, vdd)}
+rref ref_src ref_in 50
+xref vdd 0 ref_in ref_buf ref_buffer
+vdiv div_src 0 {edge_pwl([rise + phase for rise, phase in zip(rises, schedule)], vdd)}
+rdiv div_src div_in 50
+xdiv_buffer vdd 0 div_in div_out ref_buffer
+xcounter vdd 0 div_out logic_input
+
+* detector and pump into vtune held at the hold level
+xpfd vdd 0 ref_buf div_out up upb dn dnb pfd
+xpump vdd 0 up upb dn dnb c0 c1 c2 icp_ref vtune charge_pump
+vtune vtune 0 {vdd / 2:.4f}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(ref_buf) v(div_out) i(vtune)
+tran 1p {stop:.6e} 0 20p
+wrdata charge.txt v(ref_buf) v(div_out) i(vtune)
+.endc
+.end
+"""
+
+
+def charge_curve(table, vdd):
+    """[(phase error at the detector, charge into vtune)] per reference cycle, the last cycle of each point."""
+    time, current = table["time"], table["i(vtune)"]
+    reference = waves.crossings(time, table["v(ref_buf)"], vdd / 2)
+    divided = waves.crossings(time, table["v(div_out)"], vdd / 2)
+    schedule = phase_schedule()
+    if len(reference) != len(schedule) or len(divided) != len(schedule):
+        raise waves.MeasurementError(f"{len(reference)} reference and {len(divided)} div_out edges, "
+                                     f"{len(schedule)} expected")
+    period = 1 / REFERENCE_HZ
+    found = []
+    for cycle in range(WARM_CYCLES + CYCLES_PER_PHASE - 1, len(schedule), CYCLES_PER_PHASE):
+        start, stop = reference[cycle] - 0.3 * period, reference[cycle] + 0.7 * period
+        inside = (time >= start) & (time <= stop)
+        grid = numpy.concatenate(([start], time[inside], [stop]))
+        samples = numpy.interp(grid, time, current)
+        found.append((float(divided[cycle] - reference[cycle]), float(numpy.trapezoid(samples, grid))))
+    return found
+
+
+def lock_phase(curve):
+    """Phase error at which the charge per cycle crosses zero, rising."""
+    for (first, below), (second, above) in zip(curve[:-1], curve[1:]):
+        if below <= 0 < above:
+            return first + (second - first) * -below / (above - below)
+    raise waves.MeasurementError("the charge per cycle never crosses zero from below")
+
+
+def detector_gain(curve, near=NEAR_LOCK):
+    """Kd in A: least-squares slope of charge per cycle against phase error within twice near of the lock phase."""
+    lock = lock_phase(curve)
+    points = [(phase, charge) for phase, charge in curve if abs(phase - lock) <= 2 * near]
+    phases = numpy.array([phase for phase, _ in points])
+    if len(points) < 3 or phases.min() > lock or phases.max() < lock:
+        raise waves.MeasurementError(f"{len(points)} charge points within {2 * near * 1e12:.0f} ps of the lock phase "
+                                     f"{lock * 1e12:.1f} ps, three across it needed")
+    slope = numpy.polyfit(phases, [charge for _, charge in points], 1)[0]
+    if not slope > 0:
+        raise waves.MeasurementError(f"detector gain {slope:.3g} A is not positive")
+    return float(slope)
+
+
+def currents_deck(header, netlist, code, points):
+    """Two pumps at the code, one with up held on and one with dn held on, output forced to each vtune."""
+    values = " ".join(f"{vtune:.4f}" for vtune in points)
+    return f"""* pump current against vtune
+.include {header}
+.include {netlist}
+
+vvdd vdd 0 {{vdd}}
+vvcc vcc 0 {{vcc}}
+ven en 0 {{vdd}}
+{code_lines(code)}
+von on 0 {{vdd}}
+voff off 0 0
+
+* up held on
+xbias_up vcc vdd 0 en vbn_up icp_up bias
+xpump_up vdd 0 on off off on c0 c1 c2 icp_up out_up charge_pump
+vout_up out_up 0 0
+
+* dn held on
+xbias_dn vcc vdd 0 en vbn_dn icp_dn bias
+xpump_dn vdd 0 off on on off c0 c1 c2 icp_dn out_dn charge_pump
+vout_dn out_dn 0 0
+
+.control
+set num_threads=1
+foreach vtune {values}
+  alter vout_up dc=$vtune
+  alter vout_dn dc=$vtune
+  op
+  let up_a = i(vout_up)
+  let dn_a = -i(vout_dn)
+  echo "pump at $vtune"
+  print up_a dn_a
+end
+.endc
+.end
+"""
+
+
+def pump_currents(log, points):
+    """[(up, dn)] in A at each vtune point of the DC run."""
+    found = {}
+    for block in log.split("pump at ")[1:]:
+        values = ngspice.values(block, ("up_a", "dn_a"))
+        found[round(float(block.split()[0]), 4)] = (values["up_a"], values["dn_a"])
+    wanted = [round(vtune, 4) for vtune in points]
+    if sorted(found) != sorted(wanted):
+        raise waves.MeasurementError(f"pump run gave points {sorted(found)}, not {wanted}")
+    return [found[vtune] for vtune in wanted]
+
+
+def filter_deck(header, netlist, vdd):
+    """Small-signal impedance at vtune of the filter as built, with the idle pump and tune_vi on it."""
+    return f"""* loop filter impedance
+.include {header}
+.include {netlist}
+
+vvdd vdd 0 {{vdd}}
+vvcc vcc 0 {{vcc}}
+ven en 0 {{vdd}}
+xbias vcc vdd 0 en vbn icp_ref bias
+vhold hold 0 0
+{code_lines(0)}
+vupb upb 0 {{vdd}}
+vdnb dnb 0 {{vdd}}
+vup up 0 0
+vdn dn 0 0
+xpump vdd 0 up upb dn dnb c0 c1 c2 icp_ref vtune charge_pump
+xfilter vdd 0 vtune hold loop_filter
+xtune vcc vdd 0 vtune vbn vtn tune_vi
+
+* test current, and a 1 Gohm path that sets the operating point at the hold level
+iac 0 vtune dc 0 ac 1
+rset vtune set 1g
+vset set 0 {vdd / 2:.4f}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+ac {FILTER_FREQUENCIES}
+let z_re = real(v(vtune))
+let z_im = imag(v(vtune))
+wrdata filter.txt z_re z_im
+.endc
+.end
+"""
+
+
+def filter_admittance(omega, r1, c1, c2, leak):
+    return leak + 1j * omega * c2 + 1j * omega * c1 / (1 + 1j * omega * r1 * c1)
+
+
+def fit_filter(frequency, impedance, start=FILTER_NOMINAL):
+    """(R1, C1, C2, leak) that fit Y = G + jwC2 + jwC1 / (1 + jwR1C1) to the measured impedance.
+
+    Levenberg-Marquardt on the relative error of Y, with R1, C1 and C2 in logarithms and G scaled by the
+    admittance of C1 at the lowest frequency.
+    """
+    frequency, impedance = numpy.asarray(frequency, float), numpy.asarray(impedance, complex)
+    if len(frequency) < 6 or not numpy.all(numpy.isfinite(impedance)) or numpy.any(impedance == 0):
+        raise waves.MeasurementError("filter run holds fewer than 6 usable points")
+    omega = 2 * math.pi * frequency
+    measured = 1 / impedance
+    unit = omega[0] * start[1]
+
+    def parts(vector):
+        return (*numpy.exp(vector[:3]), vector[3] * unit)
+
+    def residual(vector):
+        error = (filter_admittance(omega, *parts(vector)) - measured) / numpy.abs(measured)
+        return numpy.concatenate((error.real, error.imag))
+
+    vector = numpy.array([*numpy.log(start), 0.0])
+    damping = 1e-3
+    cost = numpy.sum(residual(vector) ** 2)
+    for _ in range(200):
+        jacobian = numpy.column_stack([(residual(vector + step) - residual(vector)) / 1e-7
+                                       for step in numpy.eye(4) * 1e-7])
+        error = residual(vector)
+        normal = jacobian.T @ jacobian
+        change = numpy.linalg.solve(normal + damping * numpy.diag(numpy.diag(normal)), -jacobian.T @ error)
+        trial = numpy.sum(residual(vector + change) ** 2)
+        if trial < cost:
+            vector, damping = vector + change, damping / 3
+            done = cost - trial < 1e-14 * max(cost, 1e-30)
+            cost = trial
+            if done:
+                break
+        else:
+            damping *= 10
+    worst = float(numpy.max(numpy.abs(residual(vector))))
+    if not numpy.all(numpy.isfinite(vector)) or worst > 0.05:
+        raise waves.MeasurementError(f"filter fit leaves a {100 * worst:.1f} % error in the admittance")
+    r1, c1, c2, leak = (float(value) for value in parts(vector))
+    zero, pole = 1 / (2 * math.pi * r1 * c1), (c1 + c2) / (2 * math.pi * r1 * c1 * c2)
+    if not frequency[0] < zero < pole / 2 < frequency[-1]:
+        raise waves.MeasurementError(f"filter fit puts the zero at {zero:.3g} Hz and the pole at {pole:.3g} Hz, "
+                                     f"outside the run's {frequency[0]:.3g} to {frequency[-1]:.3g} Hz")
+    return r1, c1, c2, leak
+
+
+def divider_deck(header, netlist, vdd, temp, frequency):
+    """The feedback divider at N = 32 from ring-like drivers, with its internal stages written out."""
+    unit_current = divider.UNIT_CURRENT * (temp + 273.15) / 298.15
+    step = 1 / (divider.STEPS_PER_CYCLE * frequency)
+    drivers = divider.DRIVER.format(phase="i", base="si", positive="ip", negative="in") + \
+        divider.DRIVER.format(phase="q", base="sq", positive="qp", negative="qn")
+    state = 5
+    initial = " ".join(f"v(xdivider.xtspc.q{bit})={vdd * (state >> bit & 1):.3f}" for bit in range(3))
+    stop = 2.2 * 32 / frequency
+    return f"""* divider delay
+.include {header}
+.include {netlist}
+.include {divider.LEVEL}
+.include {divider.LOADS}
+.options method=trap
+
+vcc vcc 0 {{vcc}}
+vdd vdd 0 {{vdd}}
+
+* vbn from a unit tail diode at the bias block's PTAT current
+iunit vcc vbn {unit_current:.4g}
+xunit vbn vbn 0 0 sg13_hv_nmos w=24u l=1.5u ng=4 ad=3.6p as=5.4p pd=14.4u ps=26.4u
+xvbn_wire vbn 0 cparasitic c=1p
+
+* ring-like quadrature drivers
+vsi si 0 sin({{vcc-0.5}} 0.3 {frequency:.6g} 0 0 0)
+vsib sib 0 sin({{vcc-0.5}} 0.3 {frequency:.6g} 0 0 180)
+vsq sq 0 sin({{vcc-0.5}} 0.3 {frequency:.6g} 0 0 270)
+vsqb sqb 0 sin({{vcc-0.5}} 0.3 {frequency:.6g} 0 0 90)
+{drivers}
+vm0 m0 0 0
+vm1 m1 0 {{vdd}}
+
+* divider with the detector and logic counter as loads
+xdivider vcc vdd 0 ip in qp qn vbn m0 m1 div_out divider
+xcounter vdd 0 div_out logic_input
+xdetector_p detector div_out vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+xdetector_n detector div_out 0 0 sg13_lv_nmos w=2u l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+
+.ic {initial}
+.control
+set num_threads=1
+tran {step:.4g} {stop:.4g} 0 {step:.4g}
+set wr_singlescale
+set wr_vecnames
+wrdata divider.txt v(ip) v(in) v(xdivider.half_p) v(xdivider.half_n) v(xdivider.quarter_p) v(xdivider.quarter_n) v(xdivider.clk) v(div_out)
+.endc
+.end
+"""
+
+
+def chain_delay(time, stages):
+    """Delay from the ring edge that starts the last output edge, stage by stage back along the chain.
+
+    stages is [signal of the ring, of each divider stage, ..., of the output], each crossing zero. From the output's
+    last rising edge, each step goes back to the latest crossing of the stage before, either way, so no stage may
+    take longer than half of its input period.
+    """
+    rises = waves.crossings(time, stages[-1])
+    if len(rises) == 0:
+        raise waves.MeasurementError("the divider output has no rising edge")
+    start = edge = float(rises[-1])
+    for signal in reversed(stages[:-1]):
+        both = numpy.concatenate((waves.crossings(time, signal), waves.crossings(time, signal, rising=False)))
+        earlier = both[both <= edge]
+        if len(earlier) == 0:
+            raise waves.MeasurementError("a divider stage has no edge before its output")
+        edge = float(earlier.max())
+    return start - edge
+
+
+def divider_delay(table, vdd):
+    time = table["time"]
+    stages = [table["v(ip)"] - table["v(in)"], table["v(xdivider.half_p)"] - table["v(xdivider.half_n)"],
+              table["v(xdivider.quarter_p)"] - table["v(xdivider.quarter_n)"], table["v(xdivider.clk)"] - vdd / 2,
+              table["v(div_out)"] - vdd / 2]
+    return chain_delay(time, stages)
+
+
+def reference_deck(header, netlist, vdd):
+    half = vdd / 2
+    return f"""* reference buffer delay
+.include {header}
+.include {netlist}
+vvdd vdd 0 {{vdd}}
+vref ref_src 0 pulse(0 {{vdd}} 1n 100p 100p 4.9n 10n)
+rref ref_src ref_in 50
+xref vdd 0 ref_in ref_buf ref_buffer
+xpfd vdd 0 ref_buf div up upb dn dnb pfd
+vdiv div 0 0
+.tran 1p 12n
+.meas tran delay trig v(ref_src) val={half:.4f} rise=1 targ v(ref_buf) val={half:.4f} rise=1
+.control
+set num_threads=1
+run
+.endc
+.end
+"""
+
+
+def fit(files, folder, corner, workers=WORKERS):
+    """Measure every block at this corner; the model's parameters as a dict."""
+    header, netlist = files
+    folder = Path(folder)
+    vdd = corner["vdd"]
+    points = vtune_points(vdd)
+    hold = points[2]
+    found = {"vdd": vdd, "vtune": list(points)}
+
+    def ring_job(band, vtune):
+        name = ring.point_name("fit", band, vtune)
+        ngspice.run(ring.deck(files, band, vtune, name, RAIL_RANGE[band]), folder, name)
+        return ring.ring_frequency(folder, name)
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        # Start with the hold level, which sets the bands and the pump code
+        print(f"model fit: ring at bands {FIT_BANDS} and {', '.join(f'{vtune:.3f}' for vtune in points)} V", flush=True)
+        rings = {(band, hold): pool.submit(ring_job, band, hold) for band in FIT_BANDS}
+        delays = pool.submit(ngspice.run, divider_deck(header, netlist, vdd, corner["temp"], 3.2e9), folder, "divider")
+        ring_at_hold = {band: rings[(band, hold)].result() for band in FIT_BANDS}
+        at_hold = {"vtune": [hold - 0.01, hold + 0.01], "band0": [ring_at_hold[0]] * 2, "band31": [ring_at_hold[31]] * 2}
+        band = loop_model.search(at_hold, FIT_RATIO, hold)
+        code = pump_table.code(FIT_RATIO, band)
+        print(f"model fit: ring {ring_at_hold[0] / 1e9:.4f} and {ring_at_hold[31] / 1e9:.4f} GHz at {hold} V, "
+              f"band {band} for N = {loop_model.RATIOS[FIT_RATIO]}, pump code {code}", flush=True)
+
+        # Detector, pump, filter and reference buffer
+        charge = pool.submit(ngspice.run, charge_deck(header, netlist, code, vdd), folder, "charge")
+        currents = pool.submit(ngspice.run, currents_deck(header, netlist, code, points), folder, "currents")
+        impedance = pool.submit(ngspice.run, filter_deck(header, netlist, vdd), folder, "filter")
+        reference = pool.submit(ngspice.run, reference_deck(header, netlist, vdd), folder, "reference")
+        rings |= {(band, vtune): pool.submit(ring_job, band, vtune)
+                  for band in FIT_BANDS for vtune in points if (band, vtune) not in rings}
+
+        frequencies = {key: job.result() for key, job in rings.items()}
+        found["band0"] = [frequencies[(0, vtune)] for vtune in points]
+        found["band31"] = [frequencies[(31, vtune)] for vtune in points]
+        delays.result()
+        found["div_delay"] = divider_delay(waves.read_table(folder / "divider.txt"), vdd)
+        found["ref_delay"] = ngspice.values(reference.result(), ["delay"])["delay"]
+        pairs = pump_currents(currents.result(), points)
+        impedance.result()
+        charge.result()
+
+    # Pump, normalised at the hold level
+    found["code"] = code
+    up_hold, dn_hold = pairs[2]
+    icp = (up_hold + dn_hold) / 2
+    found["icp_unit"] = icp / (1 + code)
+    found["up_share"] = [up / up_hold for up, _ in pairs]
+    found["dn_share"] = [dn / dn_hold for _, dn in pairs]
+    curve = charge_curve(waves.read_table(folder / "charge.txt"), vdd)
+    found["phase"] = [phase for phase, _ in curve]
+    found["charge_per_amp"] = [charge / icp for _, charge in curve]
+    found["detector_gain_per_amp"] = detector_gain(curve) / icp
+
+    # Filter as built
+    table = waves.read_table(folder / "filter.txt")
+    found["r1"], found["c1"], found["c2"], found["leak"] = fit_filter(table["frequency"], table["z_re"] + 1j * table["z_im"])
+    return found
+
+
+def report_fit(found):
+    print(f"ref_delay_ps = {found['ref_delay'] * 1e12:.2f}")
+    print(f"div_delay_ps = {found['div_delay'] * 1e12:.2f}")
+    print(f"r1_kohm = {found['r1'] / 1e3:.4f}")
+    print(f"c1_pf = {found['c1'] * 1e12:.4f}")
+    print(f"c2_pf = {found['c2'] * 1e12:.4f}")
+    print(f"icp_unit_ua = {found['icp_unit'] * 1e6:.3f}")
+    print(f"detector_gain_per_icp = {found['detector_gain_per_amp']:.4f}")
+    for index, vtune in enumerate(found["vtune"]):
+        print(f"model fit: vtune {vtune:.3f} V: band 0 {found['band0'][index] / 1e9:.4f} GHz, "
+              f"band 31 {found['band31'][index] / 1e9:.4f} GHz, up {found['up_share'][index]:.4f}, "
+              f"dn {found['dn_share'][index]:.4f} of the hold level", flush=True)
+    for phase, charge in zip(found["phase"], found["charge_per_amp"]):
+        print(f"model fit: phase {phase * 1e12:8.2f} ps: charge {charge * 1e12:9.3f} ps x Icp", flush=True)
+
+
+def sv_real(value):
+    return f"{value:.9e}"
+
+
+def sv_table(name, values):
+    """A function of an index that returns one entry of a table of reals."""
+    lines = [f"function automatic real {name}(input int i);", "  case (i)"]
+    lines += [f"    {index}: {name} = {sv_real(value)};" for index, value in enumerate(values)]
+    lines += [f"    default: {name} = {sv_real(values[-1])};", "  endcase", "endfunction"]
+    return lines
+
+
+def params_text(found, corner_name):
+    """gurix_params.svh from the fits."""
+    lines = [f"// Loop model parameters, written by benches/model.py at corner {corner_name}",
+             f"localparam real VDD = {sv_real(found['vdd'])};",
+             f"localparam real REF_DELAY = {sv_real(found['ref_delay'])};",
+             f"localparam real DIV_DELAY = {sv_real(found['div_delay'])};",
+             f"localparam real R1 = {sv_real(found['r1'])};",
+             f"localparam real C1 = {sv_real(found['c1'])};",
+             f"localparam real C2 = {sv_real(found['c2'])};",
+             f"localparam real ICP_UNIT = {sv_real(found['icp_unit'])};",
+             f"localparam int VTUNE_POINTS = {len(found['vtune'])};",
+             f"localparam int PHASE_POINTS = {len(found['phase'])};"]
+    lines += sv_table("vtune_point", found["vtune"])
+    lines += sv_table("ring_hz_band0", found["band0"])
+    lines += sv_table("ring_hz_band31", found["band31"])
+    lines += sv_table("up_share", found["up_share"])
+    lines += sv_table("dn_share", found["dn_share"])
+    lines += sv_table("phase_point", found["phase"])
+    lines += sv_table("charge_per_amp", found["charge_per_amp"])
+    return "\n".join(lines) + "\n"
+
+
+def margins(found):
+    """{ratio: (loop values, margin in degrees, crossover in Hz)} for every ratio."""
+    result = {}
+    for ratio in loop_model.RATIOS:
+        values = loop_model.loop_values(found, ratio, pump_table.code)
+        degrees, crossover = loop_model.margin(values)
+        result[ratio] = (values, degrees, crossover)
+    return result
+
+
+def main():
+    header, netlist, folder = ngspice.signoff_files()
+    corner = ngspice.corner()
+    folder.mkdir(parents=True, exist_ok=True)
+    print(f"model bench at corner {corner['name']}: block fits, {WORKERS} ngspice runs at a time", flush=True)
+
+    # Fit every block and write the model's parameters
+    found = fit((header, netlist), folder, corner)
+    report_fit(found)
+    (folder / "gurix_params.svh").write_text(params_text(found, corner["name"]))
+    (folder / "fit.json").write_text(json.dumps(found, indent=1))
+
+    # Phase margin of each ratio at its band and tabled code
+    worst = None
+    for ratio, (values, degrees, crossover) in margins(found).items():
+        n = values["n"]
+        print(f"model: N = {n}: band {values['band']}, code {values['code']}, lock vtune {values['vtune']:.3f} V, "
+              f"gain {values['ring_gain_hz_per_v'] / 1e6:.1f} MHz/V, Kd {values['detector_gain'] * 1e6:.1f} uA", flush=True)
+        print(f"pm_n{n}_deg = {degrees:.3f}")
+        print(f"crossover_n{n}_mhz = {crossover / 1e6:.4f}")
+        print(f"band_n{n} = {values['band']}")
+        print(f"pump_code_n{n} = {values['code']}")
+        print(f"ring_gain_n{n}_mhz_per_v = {values['ring_gain_hz_per_v'] / 1e6:.3f}")
+        worst = degrees if worst is None else min(worst, degrees)
+    print(f"pm_min_deg = {worst:.3f}")
+
+
+if __name__ == "__main__":
+    ngspice.entry("model bench", main)

@@ -1,0 +1,127 @@
+# Loop model
+
+import cmath
+import math
+
+import numpy
+
+REFERENCE_HZ = 100e6
+RATIOS = {0: 24, 1: 28, 2: 32}
+BANDS = 32
+AIM_HZ = 5e6
+
+
+class ModelError(ValueError):
+    pass
+
+
+def filter_impedance(s, r1, c1, c2):
+    """Z(s) of R1 and C1 in series, with C2 across them."""
+    return (1 + s * r1 * c1) / (s * (c1 + c2) * (1 + s * r1 * c1 * c2 / (c1 + c2)))
+
+
+def open_loop(s, loop):
+    """G(s) = Kd Z(s) Kv / (N s) e^(-s / 2 fref), with Kd in A/rad and Kv in rad/s/V."""
+    kd = loop["detector_gain"] / (2 * math.pi)
+    kv = 2 * math.pi * loop["ring_gain_hz_per_v"]
+    z = filter_impedance(s, loop["r1"], loop["c1"], loop["c2"])
+    return kd * z * kv / (loop["n"] * s) * cmath.exp(-s / (2 * loop["fref"]))
+
+
+def crossover(loop, low=1e3, high=None):
+    """Frequency where |G| falls through 1, by bisection on a log scale."""
+    check(loop)
+    high = high or loop["fref"] / 2
+
+    def gain(frequency):
+        return abs(open_loop(2j * math.pi * frequency, loop))
+
+    if gain(low) <= 1 or gain(high) >= 1:
+        raise ModelError(f"|G| does not cross 1 between {low:.3g} and {high:.3g} Hz")
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if gain(middle) > 1:
+            low = middle
+        else:
+            high = middle
+        if high / low < 1 + 1e-12:
+            break
+    return math.sqrt(low * high)
+
+
+def margin(loop):
+    """(phase margin in degrees, crossover in Hz)."""
+    fc = crossover(loop)
+    phase = math.degrees(cmath.phase(open_loop(2j * math.pi * fc, loop)))
+
+    # Bring the phase into (-360, 0] so that a lag past 180 degrees gives a negative margin
+    while phase > 0:
+        phase -= 360
+    while phase <= -360:
+        phase += 360
+    return 180 + phase, fc
+
+
+def check(loop):
+    for name in ("detector_gain", "ring_gain_hz_per_v", "r1", "c1", "c2", "n", "fref"):
+        value = loop.get(name)
+        if value is None or not math.isfinite(value) or value <= 0:
+            raise ModelError(f"loop value {name} = {value} is not a positive number")
+
+
+def ring_hz(ring, band, vtune):
+    """Ring frequency: the end bands linear in vtune between points, then 1/f linear in the band code."""
+    points = numpy.asarray(ring["vtune"], float)
+    if not points[0] <= vtune <= points[-1]:
+        raise ModelError(f"vtune {vtune:.3f} V lies outside the fitted {points[0]:.3f} to {points[-1]:.3f} V")
+    fast = numpy.interp(vtune, points, numpy.asarray(ring["band0"], float))
+    slow = numpy.interp(vtune, points, numpy.asarray(ring["band31"], float))
+    share = band / (BANDS - 1)
+    return float(1 / ((1 - share) / fast + share / slow))
+
+
+def search(ring, ratio, hold_vtune):
+    """Band that the search keeps: the one nearest the target with vtune at the hold level."""
+    target = RATIOS[ratio] * REFERENCE_HZ
+    return min(range(BANDS), key=lambda band: abs(ring_hz(ring, band, hold_vtune) - target))
+
+
+def lock_point(ring, ratio, band, step=1e-3):
+    """(vtune, gain in Hz/V) where the band puts the ring on target, by bisection on the fitted ring."""
+    target = RATIOS[ratio] * REFERENCE_HZ
+    points = list(ring["vtune"])
+    table = [ring_hz(ring, band, vtune) for vtune in points]
+    if any(second <= first for first, second in zip(table[:-1], table[1:])):
+        raise ModelError(f"band {band}: the ring frequency does not rise with vtune")
+    if not table[0] <= target <= table[-1]:
+        raise ModelError(f"band {band} cannot reach {target / 1e9:.4g} GHz between {points[0]} and {points[-1]:.3f} V")
+    low, high = points[0], points[-1]
+    for _ in range(60):
+        middle = (low + high) / 2
+        if ring_hz(ring, band, middle) < target:
+            low = middle
+        else:
+            high = middle
+    vtune = (low + high) / 2
+
+    # Take the gain across a small step, kept inside the fitted span
+    below, above = max(points[0], vtune - step), min(points[-1], vtune + step)
+    gain = (ring_hz(ring, band, above) - ring_hz(ring, band, below)) / (above - below)
+    return vtune, gain
+
+
+def loop_values(fit, ratio, table):
+    """The loop at the band that the search keeps for a ratio, with the pump code that table(ratio, band) gives.
+
+    fit holds the model bench's fits: vtune, band0, band31 (Hz), icp_unit (A), detector_gain_per_amp, r1, c1, c2
+    and vdd; vtune[2] is the hold level.
+    """
+    ring = {"vtune": fit["vtune"], "band0": fit["band0"], "band31": fit["band31"]}
+    band = search(ring, ratio, fit["vtune"][2])
+    code = table(ratio, band)
+    vtune, gain = lock_point(ring, ratio, band)
+    icp = fit["icp_unit"] * (1 + code)
+    return {"n": RATIOS[ratio], "fref": REFERENCE_HZ, "ring_hz": RATIOS[ratio] * REFERENCE_HZ,
+            "ring_gain_hz_per_v": gain, "icp_a": icp, "detector_gain": fit["detector_gain_per_amp"] * icp,
+            "r1": fit["r1"], "c1": fit["c1"], "c2": fit["c2"], "band": band, "code": code, "vtune": vtune,
+            "vdd": fit["vdd"]}

@@ -1,0 +1,104 @@
+# Loop model tests
+
+import math
+
+import pytest
+
+from model import loop
+
+
+def textbook(b, fc=5e6, fref=1e15, n=32):
+    """A type-2 loop whose zero and pole lie a factor b below and above fc, with |G(j 2 pi fc)| = 1."""
+    r1 = 10e3
+    c1 = 1 / (2 * math.pi * (fc / b) * r1)
+    c2 = c1 / (b * b - 1)
+    values = {"detector_gain": 1.0, "ring_gain_hz_per_v": 1e9, "r1": r1, "c1": c1, "c2": c2, "n": n, "fref": fref}
+    values["detector_gain"] = 1 / abs(loop.open_loop(2j * math.pi * fc, values))
+    return values
+
+
+@pytest.mark.parametrize("b", [3.0, 5.0, 8.0])
+def test_textbook_type_two_margin(b):
+    degrees, crossover = loop.margin(textbook(b))
+    assert crossover == pytest.approx(5e6, rel=1e-6)
+    assert degrees == pytest.approx(math.degrees(math.atan(b) - math.atan(1 / b)), abs=1e-3)
+
+
+def test_sampling_delay_costs_half_a_reference_period():
+    degrees, crossover = loop.margin(textbook(5.0, fref=100e6))
+    lag = math.degrees(2 * math.pi * 5e6 / (2 * 100e6))
+    assert crossover == pytest.approx(5e6, rel=1e-6)
+    assert degrees == pytest.approx(math.degrees(math.atan(5) - math.atan(0.2)) - lag, abs=1e-3)
+    assert lag == pytest.approx(9.0)
+
+
+def test_twice_the_detector_gain_moves_the_crossover_up():
+    values = textbook(5.0)
+    values["detector_gain"] *= 2
+    degrees, crossover = loop.margin(values)
+    assert crossover > 1.5 * 5e6
+    assert degrees < math.degrees(math.atan(5) - math.atan(0.2)) - 1
+
+
+def test_crossover_scales_with_one_over_n():
+    low = loop.crossover(textbook(5.0, n=24))
+    values = textbook(5.0, n=24)
+    values["n"] = 48
+    assert loop.crossover(values) < 0.7 * low
+
+
+@pytest.mark.parametrize("name, value", [("detector_gain", 0.0), ("r1", -1.0), ("c2", float("nan")), ("n", None)])
+def test_bad_loop_values_fail(name, value):
+    values = textbook(5.0)
+    values[name] = value
+    with pytest.raises(loop.ModelError):
+        loop.margin(values)
+
+
+def test_a_loop_with_no_crossing_fails():
+    values = textbook(5.0)
+    values["detector_gain"] *= 1e-9
+    with pytest.raises(loop.ModelError):
+        loop.margin(values)
+
+
+RING = {"vtune": [0.0, 0.3, 0.6, 0.9, 1.2],
+        "band0": [3.6e9, 3.75e9, 3.9e9, 4.05e9, 4.15e9],
+        "band31": [2.2e9, 2.3e9, 2.4e9, 2.5e9, 2.55e9]}
+
+
+def test_ring_ends_and_band_interpolation():
+    assert loop.ring_hz(RING, 0, 0.6) == pytest.approx(3.9e9)
+    assert loop.ring_hz(RING, 31, 0.45) == pytest.approx(2.35e9)
+    middle = loop.ring_hz(RING, 15.5, 0.6)
+    assert 1 / middle == pytest.approx((1 / 3.9e9 + 1 / 2.4e9) / 2)
+
+
+def test_ring_outside_the_fit_fails():
+    with pytest.raises(loop.ModelError):
+        loop.ring_hz(RING, 0, 1.3)
+
+
+def test_search_keeps_the_nearest_band():
+    band = loop.search(RING, 2, 0.6)
+    frequencies = [loop.ring_hz(RING, code, 0.6) for code in range(32)]
+    assert band == min(range(32), key=lambda code: abs(frequencies[code] - 3.2e9))
+    assert loop.search(RING, 0, 0.6) == 31
+
+
+def test_lock_point_on_target():
+    band = loop.search(RING, 2, 0.6)
+    vtune, gain = loop.lock_point(RING, 2, band)
+    assert loop.ring_hz(RING, band, vtune) == pytest.approx(3.2e9, rel=1e-9)
+    assert gain > 0
+
+
+def test_lock_point_out_of_reach_fails():
+    with pytest.raises(loop.ModelError):
+        loop.lock_point(RING, 2, 0)
+
+
+def test_lock_point_of_a_falling_ring_fails():
+    falling = {"vtune": RING["vtune"], "band0": RING["band0"][::-1], "band31": RING["band31"][::-1]}
+    with pytest.raises(loop.ModelError):
+        loop.lock_point(falling, 2, 16)

@@ -1,0 +1,199 @@
+# Model bench tests
+
+import math
+
+import numpy
+import pytest
+
+from benches import model
+from benches.lib import waves
+from model import loop as loop_model
+from synthetic import corners, grid, pulses, write_table
+
+VDD = 1.2
+
+
+def filter_impedance(frequency, r1, c1, c2, leak=0.0):
+    s = 2j * math.pi * numpy.asarray(frequency)
+    return 1 / (leak + s * c2 + s * c1 / (1 + s * r1 * c1))
+
+
+@pytest.mark.parametrize("r1, c1, c2", [(10e3, 16e-12, 0.64e-12), (8.2e3, 19e-12, 0.9e-12), (12e3, 13e-12, 0.5e-12)])
+def test_filter_fit_recovers_the_parts(r1, c1, c2):
+    frequency = numpy.logspace(4, 9, 51)
+    found = model.fit_filter(frequency, filter_impedance(frequency, r1, c1, c2, 1e-9))
+    assert found[0] == pytest.approx(r1, rel=1e-6)
+    assert found[1] == pytest.approx(c1, rel=1e-6)
+    assert found[2] == pytest.approx(c2, rel=1e-6)
+    assert found[3] == pytest.approx(1e-9, rel=1e-3)
+
+
+def test_filter_fit_of_swapped_capacitors_fails():
+    frequency = numpy.logspace(4, 9, 51)
+    with pytest.raises(waves.MeasurementError):
+        model.fit_filter(frequency, filter_impedance(frequency, 10e3, 0.64e-12, 16e-12))
+
+
+def test_filter_fit_of_a_plain_capacitor_fails():
+    frequency = numpy.logspace(4, 9, 51)
+    with pytest.raises(waves.MeasurementError):
+        model.fit_filter(frequency, 1 / (2j * math.pi * frequency * 16e-12))
+
+
+def test_filter_fit_of_garbled_points_fails():
+    frequency = numpy.logspace(4, 9, 51)
+    impedance = filter_impedance(frequency, 10e3, 16e-12, 0.64e-12)
+    impedance[7] = numpy.nan
+    with pytest.raises(waves.MeasurementError):
+        model.fit_filter(frequency, impedance)
+    with pytest.raises(waves.MeasurementError):
+        model.fit_filter(frequency[:3], impedance[:3])
+
+
+def test_chain_delay_adds_the_stages():
+    time = numpy.arange(0, 20e-9, 1e-12)
+    ring_hz = 3.2e9
+    delays = (30e-12, 40e-12, 120e-12, 150e-12)
+    stages = [numpy.sin(2 * math.pi * ring_hz * time)]
+    total = 0.0
+    for stage, delay in enumerate(delays):
+        total += delay
+        divide = 2 ** (stage + 1) if stage < 2 else (4 if stage == 2 else 32)
+        stages.append(numpy.sin(2 * math.pi * ring_hz / divide * (time - total)))
+    assert model.chain_delay(time, stages) == pytest.approx(sum(delays), abs=2e-12)
+
+
+def test_chain_delay_over_a_ring_period_counts_each_stage():
+    """A total delay longer than one ring period is found, because each stage goes back to its own input."""
+    time = numpy.arange(0, 20e-9, 1e-12)
+    ring_hz = 3.2e9
+    first = numpy.sin(2 * math.pi * ring_hz * (time - 1e-9))
+    second = numpy.sin(2 * math.pi * ring_hz / 2 * (time - 1e-9 - 100e-12))
+    last = numpy.sin(2 * math.pi * ring_hz / 32 * (time - 1e-9 - 100e-12 - 250e-12))
+    assert model.chain_delay(time, [first, second, last]) == pytest.approx(350e-12, abs=2e-12)
+
+
+def test_chain_delay_without_an_output_edge_fails():
+    time = numpy.arange(0, 5e-9, 1e-12)
+    with pytest.raises(waves.MeasurementError):
+        model.chain_delay(time, [numpy.sin(2 * math.pi * 3.2e9 * time), numpy.full_like(time, -1.0)])
+
+
+def charge_table(slope_near=1.5, slope_far=1.0, icp=150e-6, offset=0.0, skip=None):
+    """Detector inputs by the schedule, with the pump's current a pulse whose charge follows a known curve."""
+    schedule = model.phase_schedule()
+    rises = model.FIRST_EDGE + numpy.arange(len(schedule)) / model.REFERENCE_HZ
+    late = rises + numpy.array(schedule) + offset
+    time = grid(rises[-1] + 8e-9, 5e-12, corners(rises, 5e-9, 50e-12) + corners(late, 5e-9, 50e-12))
+    current = numpy.zeros_like(time)
+    for rise, phase in zip(rises, numpy.array(schedule) + offset):
+        near = min(abs(phase), 20e-12)
+        charge = numpy.sign(phase) * (slope_near * near + slope_far * (abs(phase) - near)) * icp
+        # spread the charge over 1 ns from the reference edge
+        current += numpy.where((time >= rise) & (time < rise + 1e-9), charge / 1e-9, 0.0)
+    divided = late if skip is None else numpy.delete(late, skip)
+    return {"time": time, "v(ref_buf)": pulses(time, rises, 5e-9, 50e-12, 0, VDD),
+            "v(div_out)": pulses(time, divided, 5e-9, 50e-12, 0, VDD), "i(vtune)": current}
+
+
+def test_charge_curve_and_detector_gain():
+    curve = model.charge_curve(charge_table(), VDD)
+    assert [phase for phase, _ in curve] == pytest.approx(list(model.PHASES), abs=0.5e-12)
+    by_phase = dict((round(phase * 1e12), charge) for phase, charge in curve)
+    assert by_phase[1000] == pytest.approx((1.5 * 20e-12 + 980e-12) * 150e-6, rel=2e-3)
+    assert by_phase[-1000] == pytest.approx(-(1.5 * 20e-12 + 980e-12) * 150e-6, rel=2e-3)
+    assert model.detector_gain(curve) == pytest.approx(1.5 * 150e-6, rel=0.02)
+
+
+def test_charge_curve_sign_follows_a_late_div_out():
+    curve = model.charge_curve(charge_table(), VDD)
+    assert all(numpy.sign(charge) == numpy.sign(phase) for phase, charge in curve if abs(phase) > 1e-12)
+
+
+def test_charge_curve_with_a_missing_edge_fails():
+    with pytest.raises(waves.MeasurementError):
+        model.charge_curve(charge_table(skip=5), VDD)
+
+
+def test_detector_gain_needs_points_on_both_sides():
+    curve = [(phase, 1e-4 * phase) for phase in (5e-12, 10e-12, 20e-12, 100e-12)]
+    with pytest.raises(waves.MeasurementError):
+        model.detector_gain(curve)
+
+
+def test_detector_gain_of_a_swapped_pump_fails():
+    curve = [(phase, -1e-4 * phase) for phase in model.PHASES]
+    with pytest.raises(waves.MeasurementError):
+        model.detector_gain(curve)
+
+
+def pump_log(points, skip=None):
+    text = ""
+    for index, vtune in enumerate(points):
+        if index == skip:
+            continue
+        text += f"pump at {vtune:.4f}\nup_a = {100e-6 + index * 1e-6:.6e}\ndn_a = {99e-6 - index * 1e-6:.6e}\n"
+    return text
+
+
+def test_pump_currents_in_order():
+    points = model.vtune_points(VDD)
+    found = model.pump_currents(pump_log(points), points)
+    assert found[0] == pytest.approx((100e-6, 99e-6))
+    assert found[-1] == pytest.approx((104e-6, 95e-6))
+
+
+def test_pump_currents_with_a_missing_point_fail():
+    points = model.vtune_points(VDD)
+    with pytest.raises(waves.MeasurementError):
+        model.pump_currents(pump_log(points, skip=2), points)
+
+
+def test_pump_currents_of_a_garbled_log_fail():
+    points = model.vtune_points(VDD)
+    text = pump_log(points).replace("dn_a = ", "dn_a : ", 1)
+    with pytest.raises(Exception):
+        model.pump_currents(text, points)
+
+
+def fitted(ring_scale=1.0):
+    points = list(model.vtune_points(VDD))
+    return {"vdd": VDD, "vtune": points, "ref_delay": 150e-12, "div_delay": 400e-12, "r1": 10e3, "c1": 16e-12,
+            "c2": 0.64e-12, "icp_unit": 50e-6, "code": 2,
+            "band0": [ring_scale * value for value in (3.3e9, 3.5e9, 3.7e9, 3.9e9, 4.1e9)],
+            "band31": [ring_scale * value for value in (2.0e9, 2.12e9, 2.24e9, 2.36e9, 2.48e9)],
+            "up_share": [1.01, 1.0, 1.0, 0.99, 0.8], "dn_share": [0.7, 0.99, 1.0, 1.0, 1.01],
+            "phase": list(model.PHASES), "charge_per_amp": [1.0 * phase for phase in model.PHASES],
+            "detector_gain_per_amp": 1.5}
+
+
+def test_params_text_holds_every_name():
+    text = model.params_text(fitted(), "typ")
+    for name in ("VDD", "REF_DELAY", "DIV_DELAY", "R1", "C1", "C2", "ICP_UNIT", "VTUNE_POINTS", "PHASE_POINTS"):
+        assert f"localparam " in text and f" {name} = " in text
+    for name in ("vtune_point", "ring_hz_band0", "ring_hz_band31", "up_share", "dn_share", "phase_point",
+                 "charge_per_amp"):
+        assert f"function automatic real {name}(input int i);" in text
+    assert "localparam int VTUNE_POINTS = 5;" in text
+    assert f"localparam int PHASE_POINTS = {len(model.PHASES)};" in text
+    assert "    4: ring_hz_band0 = 4.100000000e+09;" in text
+
+
+def test_margins_use_the_tabled_code_and_the_searched_band():
+    found = model.margins(fitted())
+    assert sorted(found) == [0, 1, 2]
+    for ratio, (values, degrees, crossover) in found.items():
+        assert values["band"] == loop_model.search({name: fitted()[name] for name in ("vtune", "band0", "band31")}, ratio, VDD / 2)
+        assert values["icp_a"] == pytest.approx(50e-6 * (1 + values["code"]))
+        assert values["detector_gain"] == pytest.approx(1.5 * values["icp_a"])
+        assert 0 < degrees < 90
+        assert 1e6 < crossover < 20e6
+
+
+@pytest.mark.parametrize("offset", [-15e-12, 12e-12])
+def test_detector_gain_about_a_lock_phase_off_zero(offset):
+    curve = [(phase, 150e-6 * (1.3 * (phase - offset) if abs(phase - offset) < 25e-12 else
+                               numpy.sign(phase - offset) * (abs(phase - offset) + 0.3 * 25e-12)))
+             for phase in model.PHASES]
+    assert model.lock_phase(curve) == pytest.approx(offset, abs=0.1e-12)
+    assert model.detector_gain(curve) == pytest.approx(1.3 * 150e-6, rel=0.1)

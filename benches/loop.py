@@ -1,7 +1,7 @@
 # Closed-loop bench
 
 import concurrent.futures
-import math
+import re
 import sys
 from pathlib import Path
 
@@ -10,31 +10,32 @@ import numpy
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches import ring  # noqa: E402
+from benches import model as model_bench  # noqa: E402
 from benches.lib import ngspice, waves  # noqa: E402
+from model import loop as loop_model  # noqa: E402
+from model import run as model_run  # noqa: E402
 
 REFERENCE_HZ = 100e6
 RATIO_CODE = 2
 MODULUS = 32
 PHASE_ERROR = 300e-12
+SMALL_STEP = 20e-12
 SETTLE_CYCLES = 100
-SEARCH_ROUNDS = 4
-HOLD_RELEASE = 1e-9
+SECOND_CYCLES = 60
 FIRST_EDGE_STOP = 16e-9
 TRANSISTOR_CYCLES = 10
-TRANSISTOR_LEAD = 100e-12
+TRANSISTOR_LATE = 1e-9
+STEP_FLOOR = 5e-12
 
 # The TSPC divider and detector hold dynamic nodes that leave the operating point
 # singular. A 1e12 ohm shunt on every node, far below the devices' own leakage,
 # lets it converge.
 SHUNT = ".options rshunt=1e12"
-FILTER_R1 = 10e3
-CROSSOVER_HZ = 5e6
+ERROR_LINE = re.compile(r"^error (\d+) ([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)\s*$", re.M)
 
 
-def deck(header, netlist, band, pump_code, ref_delay, stop, reference_on=True, starts_high=True, maxstep=5e-12):
-    """Whole transistor deck of the chip with its bench loads."""
-    hold_level = ngspice.corner()["vdd"] / 2
+def deck(header, netlist, band, pump_code, vtune, ref_delay, stop, reference_on=True, starts_high=True, maxstep=5e-12):
+    """Whole transistor deck of the chip with its bench loads, locked controls and vtune starting at vtune."""
     bits = {f"b{bit}": (band >> bit) & 1 for bit in range(5)}
     bits |= {"m0": RATIO_CODE & 1, "m1": RATIO_CODE >> 1 & 1}
     bits |= {f"c{bit}": (pump_code >> bit) & 1 for bit in range(3)}
@@ -61,26 +62,30 @@ rref ref_src ref_in 50
 * static controls
 ven en_src 0 {{vdd}}
 ren en_src en 1k
-vhold hold 0 pwl(0 {{vdd}} {HOLD_RELEASE:.3e} {{vdd}} {HOLD_RELEASE + 100e-12:.3e} 0)
+vhold hold 0 0
+vpump_en pump_en_src 0 {{vdd}}
+rpump_en pump_en_src pump_en 1k
 {levels}
 
-xchip vcc vdd 0 ref_in en hold vdd b0 b1 b2 b3 b4 m0 m1 c0 c1 c2 fwd_p fwd_n ser_ip ser_in ser_qp ser_qn div_out win gurix
+xchip vcc vdd 0 ref_in en hold pump_en b0 b1 b2 b3 b4 m0 m1 c0 c1 c2 fwd_p fwd_n ser_ip ser_in ser_qp ser_qn div_out win gurix
 
 * next stages
 xlink vcc 0 fwd_p fwd_n link_input
 xserial_i vcc 0 ser_ip ser_in serial_input
 xserial_q vcc 0 ser_qp ser_qn serial_input
 xcounter vdd 0 div_out logic_input
+xwindow vdd 0 win logic_input
 
-* The hold level, as a first guess for the operating point
-.ic v(xchip.vtune)={hold_level:.4f} v(xchip.xfilter.zero)={hold_level:.4f}
+* Start at the lock vtune that the model finds
+.ic v(xchip.vtune)={vtune:.4f} v(xchip.xfilter.zero)={vtune:.4f}
 {SHUNT}
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(xchip.ref_buf) v(div_out) v(xchip.vtune) v(xchip.ip) v(xchip.in) i(vvcc) i(vvdd)
+save v(xchip.ref_buf) v(div_out) v(xchip.vtune) v(xchip.xfilter.zero) v(xchip.ip) v(xchip.in) i(vvcc) i(vvdd)
 tran 1p {stop:.6e} 0 {maxstep:.3e}
-wrdata loop.txt v(xchip.ref_buf) v(div_out) v(xchip.vtune) v(xchip.ip) v(xchip.in) i(vvcc) i(vvdd)
+wrdata loop.txt v(xchip.ref_buf) v(div_out) v(xchip.vtune) v(xchip.xfilter.zero) v(xchip.ip) v(xchip.in) i(vvcc) i(vvdd)
 .endc
 """
 
@@ -98,59 +103,6 @@ def reference_pulse(first_rise, starts_high):
     return f"pulse(0 {{vdd}} {first_rise:.6e} 100p 100p {width:.6e} {period:.6e})"
 
 
-def pump_code(ring_gain_hz_per_v):
-    """Pump code that puts the crossover at CROSSOVER_HZ with R1: Icp = 2 pi fc N / (R1 Kvco)."""
-    if not ring_gain_hz_per_v > 0:
-        raise waves.MeasurementError(f"ring gain {ring_gain_hz_per_v:.3g} Hz/V is not positive")
-    current = 2 * math.pi * CROSSOVER_HZ * MODULUS / (FILTER_R1 * ring_gain_hz_per_v)
-    return min(7, max(0, round(current / 50e-6 - 1))), current
-
-
-def choose_operating_point(files, folder):
-    """Band for N = 32 at vtune 0.6 V, then the vtune that puts the ring on target.
-
-    1/f is close to linear in the band code, so the end bands predict the band, and three runs around the
-    prediction, side by side, usually bracket the target between adjacent bands; a miss predicts again inside
-    the narrower bracket.
-    """
-    target = MODULUS * REFERENCE_HZ
-    measured = {}
-
-    def at(code, vtune=0.6):
-        return measured[(code, vtune)]
-
-    def measure(codes):
-        points = [(code, 0.6) for code in sorted(set(codes)) if 0 <= code <= 31 and (code, 0.6) not in measured]
-        print(f"loop: bands {', '.join(str(code) for code, _ in points)} at 0.6 V", flush=True)
-        measured.update(ring.run_points(files, folder, points, prefix="search", workers=len(points)))
-
-    measure([0, 31])
-    for search_round in range(SEARCH_ROUNDS + 1):
-        codes = sorted(code for code, _ in measured)
-        faster = [code for code in codes if at(code) >= target]
-        slower = [code for code in codes if at(code) < target]
-        if faster and slower and max(faster) > min(slower):
-            raise waves.MeasurementError("ring frequency does not fall with the band code at 0.6 V")
-        if not faster or not slower or min(slower) == max(faster) + 1:
-            break
-        if search_round == SEARCH_ROUNDS:
-            raise waves.MeasurementError(f"band search did not bracket {target / 1e9:.3g} GHz in {SEARCH_ROUNDS} rounds")
-        low, high = max(faster), min(slower)
-        share = (1 / target - 1 / at(low)) / (1 / at(high) - 1 / at(low))
-        predicted = min(high - 1, max(low + 1, round(low + share * (high - low))))
-        measure([predicted - 1, predicted, predicted + 1])
-    candidates = ([max(faster)] if faster else []) + ([min(slower)] if slower else [])
-    band = min(candidates, key=lambda code: abs(at(code) - target))
-    measured.update(ring.run_points(files, folder, [(band, 0.5), (band, 0.7)], prefix="gain", workers=2))
-    slope = (measured[(band, 0.7)] - measured[(band, 0.5)]) / 0.2
-    if slope <= 0:
-        raise waves.MeasurementError(f"band {band}: ring gain {slope:.3g} Hz/V is not positive")
-    vtune = 0.6 + (target - at(band)) / slope
-    if not 0.3 <= vtune <= 0.9:
-        raise waves.MeasurementError(f"band {band} needs vtune {vtune:.3f} V, outside 0.3 to 0.9 V")
-    return band, vtune, slope
-
-
 def phase_errors(reference, divided):
     """Time from each reference edge to the nearest div_out edge (positive: div_out late)."""
     if len(divided) == 0 or len(reference) == 0:
@@ -164,10 +116,15 @@ def phase_errors(reference, divided):
 
 
 def settling_deck(header, netlist, lock_vtune, slope, code, edge, stop):
-    """Transistor bias, reference buffer, detector, pump and filter around a ring and divider fitted at this corner."""
+    """Transistor bias, reference buffer, detector, pump and filter around a ring and divider fitted at this corner.
+
+    div_out starts PHASE_ERROR late with vtune at the hold level, and steps SMALL_STEP later half a cycle after
+    reference edge SETTLE_CYCLES.
+    """
     hold_level = ngspice.corner()["vdd"] / 2
     bits = {f"c{bit}": (code >> bit) & 1 for bit in range(3)}
     levels = "\n".join(f"v{name} {name}_src 0 {{vdd*{level}}}\nr{name} {name}_src {name} 1k" for name, level in bits.items())
+    step_time = edge + (SETTLE_CYCLES - 0.5) / REFERENCE_HZ
     return f"""* Gurix settling run, behavioural ring and dividers
 .include {header}
 .include {netlist}
@@ -187,27 +144,76 @@ xpfd vdd 0 ref_buf div_out vdd up upb dn dnb pfd
 xpump vdd 0 up upb dn dnb c0 c1 c2 icp_ref vtune charge_pump
 vhold hold 0 0
 xfilter vdd 0 vtune hold loop_filter
+xtune vcc vdd 0 vdd vtune vbn vtn tune_vi
 
 * ring and dividers fitted at this corner
 * Only the excess phase of div_out is integrated, in reference cycles, so the
 * state stays small and the step control keeps its precision.
-bexcess 0 excess i={{1n*{slope / MODULUS:.6e}*(v(vtune)-{lock_vtune:.6f})*u(time-{HOLD_RELEASE:.3e})}}
+bexcess 0 excess i={{1n*{slope / MODULUS:.6e}*(v(vtune)-{lock_vtune:.6f})}}
 cexcess excess 0 1n
 rexcess excess 0 1e12
-bdivider div_src 0 v={{vdd/2*(1+tanh(40*sin(2*pi*({REFERENCE_HZ:.6e}*(time-{edge + PHASE_ERROR:.6e})+v(excess)))))}}
+bdivider div_src 0 v={{vdd/2*(1+tanh(40*sin(2*pi*({REFERENCE_HZ:.6e}*(time-{edge + PHASE_ERROR:.6e}-{SMALL_STEP:.3e}*u(time-{step_time:.6e}))+v(excess)))))}}
 rdivider div_src div_out 200
 xcounter vdd 0 div_out logic_input
 
 * Start as the band search leaves the filter, at its hold level
-.ic v(vtune)={hold_level:.4f} v(xfilter.zero)={hold_level:.4f}
+.ic v(vtune)={hold_level:.4f} v(xfilter.zero)={hold_level:.4f} v(excess)=0
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(ref_buf) v(div_out) v(vtune)
+save v(ref_buf) v(div_out) v(vtune) v(xfilter.zero)
 tran 1p {stop:.6e} 0 20p
-wrdata settle.txt v(ref_buf) v(div_out) v(vtune)
+wrdata settle.txt v(ref_buf) v(div_out) v(vtune) v(xfilter.zero)
 .endc
 """
+
+
+def model_errors(output, cycles):
+    """[seconds] of the model's 'error K SECONDS' lines, K = 1 to cycles in order; anything else fails."""
+    found = [(int(index), float(value)) for index, value in ERROR_LINE.findall(output)]
+    if [index for index, _ in found] != list(range(1, cycles + 1)):
+        raise waves.MeasurementError(f"model printed error lines {[index for index, _ in found][:12]}, "
+                                     f"1 to {cycles} expected")
+    values = numpy.array([value for _, value in found])
+    if not numpy.all(numpy.isfinite(values)):
+        raise waves.MeasurementError("model printed an error that is not finite")
+    return values
+
+
+def model_step(params, folder, name, band, code, vtune, vzero, phase, cycles):
+    """Phase errors of the SV model in loop-step mode from the given state."""
+    arguments = [f"+band={band}", f"+ratio={RATIO_CODE}", f"+code={code}", f"+vtune={vtune:.6f}",
+                  f"+vzero={vzero:.6f}", f"+phase={phase:.6e}", f"+cycles={cycles}"]
+    print(f"loop: model step {name}: {' '.join(arguments)}", flush=True)
+    try:
+        output = model_run.run(params, arguments, model_bench.SIMULATOR, Path(folder) / model_bench.SIMULATOR)
+    except model_run.ModelError as error:
+        raise waves.MeasurementError(f"model step {name}: {error}") from None
+    (Path(folder) / f"model_{name}.log").write_text(output)
+    return model_errors(output, cycles)
+
+
+def disagreement(transistors, model, step):
+    """Largest gap between the two phase-error records, cycle by cycle, in percent of the step."""
+    transistors, model = numpy.asarray(transistors, float), numpy.asarray(model, float)
+    if len(transistors) != len(model) or len(model) == 0:
+        raise waves.MeasurementError(f"{len(transistors)} transistor cycles against {len(model)} model cycles")
+    if not abs(step) >= STEP_FLOOR:
+        raise waves.MeasurementError(f"a step of {step * 1e12:.2f} ps is too small to score against")
+    return float(100 * numpy.max(numpy.abs(transistors - model)) / abs(step))
+
+
+def worst_disagreement(figures):
+    """The largest of {name: percent}."""
+    if not figures:
+        raise waves.MeasurementError("no comparison with the model")
+    return max(figures.values())
+
+
+def state_at(table, time, names):
+    """Values of the named columns at a time, interpolated."""
+    return [float(numpy.interp(time, table["time"], table[name])) for name in names]
 
 
 def main():
@@ -215,60 +221,94 @@ def main():
     corner = ngspice.corner()
     files = (header, netlist)
     vdd = corner["vdd"]
+    folder.mkdir(parents=True, exist_ok=True)
+    print(f"loop bench at corner {corner['name']}: fits, settling run, transistor run and the model beside them", flush=True)
 
-    # Choose band, vtune and pump code at this corner
-    band, lock_vtune, slope = choose_operating_point(files, folder)
-    code, current = pump_code(slope)
-    print(f"loop: band {band}, ring on target at vtune {lock_vtune:.3f} V, gain {slope / 1e6:.1f} MHz/V, pump code {code}", flush=True)
-    print(f"band = {band}")
-    print(f"ring_gain_mhz_per_v = {slope / 1e6:.2f}")
-    print(f"pump_code = {code}")
-    print(f"crossover_mhz = {current_crossover(slope, code) / 1e6:.3f}")
-    buffer_delay = reference_delay(header, netlist, folder)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        # Find the first div_out edge of the chip as soon as the band is known, beside the fits
+        first_edge = {}
 
-    # The settling run and the transistor run are independent, so they run side by side
-    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
-        settling = pool.submit(settling_run, files, folder, lock_vtune, slope, code, buffer_delay, vdd)
-        table, ref_delay = transistor_run(files, folder, band, code, buffer_delay, vdd)
-        errors, settled_vtune = settling.result()
-    print(f"loop: settling phase errors {', '.join(f'{1e12 * value:.0f}' for value in errors[:4])} ... "
-          f"{', '.join(f'{1e12 * value:.1f}' for value in errors[-3:])} ps", flush=True)
-    print(f"lock_error_ps = {1e12 * numpy.max(numpy.abs(errors[-10:])):.3f}")
-    print(f"settle_vtune_v = {settled_vtune:.4f}")
-    transistor_figures(table, corner, ref_delay)
+        def on_band(band, code, hold):
+            first_edge["job"] = pool.submit(find_first_edge, files, folder, band, code, hold, vdd)
+
+        found = model_bench.fit(files, folder, corner, workers=model_bench.WORKERS - 1, on_band=on_band)
+        model_bench.report_fit(found)
+        params = folder / "gurix_params.svh"
+        params.write_text(model_bench.params_text(found, corner["name"]))
+        loop = loop_model.loop_values(found, RATIO_CODE, model_bench.pump_table.code)
+        band, code, lock_vtune, slope = loop["band"], loop["code"], loop["vtune"], loop["ring_gain_hz_per_v"]
+        print(f"loop: band {band}, pump code {code}, lock vtune {lock_vtune:.4f} V, gain {slope / 1e6:.1f} MHz/V", flush=True)
+        print(f"band = {band}")
+        print(f"pump_code = {code}")
+        print(f"lock_vtune_v = {lock_vtune:.4f}")
+        print(f"ring_gain_mhz_per_v = {slope / 1e6:.2f}")
+
+        # Transistor run and settling run side by side
+        starts_high, first = first_edge["job"].result()
+        transistors = pool.submit(transistor_run, files, folder, band, code, lock_vtune, found["ref_delay"], vdd,
+                                  starts_high, first)
+        settle_table, settle_errors, reference = settling_run(files, folder, lock_vtune, slope, code, found["ref_delay"], vdd)
+
+        # Model from the settling run's start and from its small step
+        figures = {}
+        start = state_at(settle_table, reference[0], ("v(vtune)", "v(xfilter.zero)"))
+        settle_model = model_step(params, folder, "settle", band, code, *start, settle_errors[0], SETTLE_CYCLES)
+        figures["settle"] = disagreement(settle_errors[:SETTLE_CYCLES], settle_model, settle_errors[0])
+        stepped = state_at(settle_table, reference[SETTLE_CYCLES], ("v(vtune)", "v(xfilter.zero)"))
+        small_model = model_step(params, folder, "small_step", band, code, *stepped, settle_errors[SETTLE_CYCLES],
+                                 SECOND_CYCLES)
+        figures["small_step"] = disagreement(settle_errors[SETTLE_CYCLES:SETTLE_CYCLES + SECOND_CYCLES], small_model,
+                                             SMALL_STEP)
+        table = transistors.result()
+
+    # Settling figures
+    print(f"loop: settling phase errors {', '.join(f'{1e12 * value:.0f}' for value in settle_errors[:4])} ... "
+          f"{', '.join(f'{1e12 * value:.1f}' for value in settle_errors[-3:])} ps", flush=True)
+    print(f"lock_error_ps = {1e12 * numpy.max(numpy.abs(settle_errors[-10:])):.3f}")
+    print(f"settle_vtune_v = {float(numpy.mean(settle_table['v(vtune)'][settle_table['time'] >= reference[-10]])):.4f}")
+
+    # Transistor figures and the model from the same start
+    transistor_errors = transistor_figures(table, corner)
+    reference_edges = waves.crossings(table["time"], table["v(xchip.ref_buf)"], vdd / 2)
+    start = state_at(table, reference_edges[0], ("v(xchip.vtune)", "v(xchip.xfilter.zero)"))
+    cycles = len(transistor_errors)
+    chip_model = model_step(params, folder, "transistors", band, code, *start, transistor_errors[0], cycles)
+    figures["transistors"] = disagreement(transistor_errors, chip_model, transistor_errors[0])
+    for name, value in figures.items():
+        print(f"model_error_{name}_pct = {value:.3f}")
+    print(f"model_error_pct = {worst_disagreement(figures):.3f}")
 
 
 def settling_run(files, folder, lock_vtune, slope, code, buffer_delay, vdd):
-    """Settle from vtune released at the hold level and a 300 ps phase error, with a ring and dividers fitted at
-    the corner; gives the phase errors at the detector and the mean vtune over the last ten reference cycles.
+    """Settle from vtune released at the hold level and a 300 ps phase error, then from a 20 ps step, with a ring
+    and dividers fitted at the corner; gives the run's table, its phase errors at the detector and the reference
+    edges.
 
     Both detector inputs sit high at DC, where the detector is idle.
     """
     header, netlist = files
     edge = 7e-9
-    stop = edge + SETTLE_CYCLES / REFERENCE_HZ
-    print(f"loop: settling run, {SETTLE_CYCLES} reference cycles, behavioural ring and dividers", flush=True)
+    cycles = SETTLE_CYCLES + SECOND_CYCLES
+    stop = edge + (cycles - 0.5) / REFERENCE_HZ
+    print(f"loop: settling run, {cycles} reference cycles, behavioural ring and dividers", flush=True)
     ngspice.run(settling_deck(header, netlist, lock_vtune, slope, code, edge + buffer_delay, stop),
                 folder, "settle", minutes=30)
     table = waves.read_table(folder / "settle.txt")
     reference = waves.crossings(table["time"], table["v(ref_buf)"], vdd / 2)
     divided = waves.crossings(table["time"], table["v(div_out)"], vdd / 2)
-    errors = phase_errors(reference, divided)
-    settled_vtune = float(numpy.mean(table["v(vtune)"][table["time"] >= reference[-10]]))
-    return errors, settled_vtune
+    if len(reference) < cycles:
+        raise waves.MeasurementError(f"settling run holds {len(reference)} reference edges, {cycles} needed")
+    return table, phase_errors(reference, divided), reference
 
 
-def transistor_run(files, folder, band, code, buffer_delay, vdd):
-    """The whole chip on transistors for TRANSISTOR_CYCLES reference cycles, the reference placed just after the
-    first usable div_out edge; gives the run's table and the reference delay."""
+def find_first_edge(files, folder, band, code, vtune, vdd):
+    """(reference level at DC, time of the first usable div_out edge) of the chip with the reference held."""
     header, netlist = files
-
-    # Find the first div_out edge of the transistor chip, the reference held at div_out's DC level
     print("loop: transistor run, finding the first div_out edge", flush=True)
     starts_high = True
     for attempt in range(2):
-        ngspice.run(deck(header, netlist, band, code, 0, FIRST_EDGE_STOP, reference_on=False, starts_high=starts_high),
-                    folder, "start", minutes=20)
+        ngspice.run(deck(header, netlist, band, code, vtune, 0, FIRST_EDGE_STOP, reference_on=False,
+                         starts_high=starts_high), folder, "start", minutes=20)
         table = waves.read_table(folder / "loop.txt")
         if (table["v(div_out)"][0] > vdd / 2) == starts_high:
             break
@@ -276,20 +316,29 @@ def transistor_run(files, folder, band, code, buffer_delay, vdd):
     else:
         raise waves.MeasurementError("div_out changes its DC level with the reference level")
     first = waves.crossings(table["time"], table["v(div_out)"], vdd / 2)
-    # The reference must fall half a period before its first rising edge
-    earliest = 0.5 / REFERENCE_HZ + TRANSISTOR_LEAD + buffer_delay + 100e-12
+
+    # The reference must fall half a period before its first rising edge, which comes TRANSISTOR_LATE early
+    earliest = 0.5 / REFERENCE_HZ + TRANSISTOR_LATE + 0.5e-9
     first = first[first > earliest]
     if len(first) == 0:
         raise waves.MeasurementError(f"div_out never rose between {earliest * 1e9:.2f} and {FIRST_EDGE_STOP * 1e9:.0f} ns")
-    ref_delay = first[0] - TRANSISTOR_LEAD - buffer_delay - 50e-12
+    return starts_high, float(first[0])
+
+
+def transistor_run(files, folder, band, code, vtune, buffer_delay, vdd, starts_high, first):
+    """The whole chip on transistors for TRANSISTOR_CYCLES reference cycles from vtune, with the reference placed
+    TRANSISTOR_LATE before the first usable div_out edge; gives the run's table."""
+    header, netlist = files
+    ref_delay = first - TRANSISTOR_LATE - buffer_delay - 50e-12
     stop = ref_delay + (TRANSISTOR_CYCLES + 0.5) / REFERENCE_HZ
-    print(f"loop: first div_out edge {first[0] * 1e9:.3f} ns; transistor run of {TRANSISTOR_CYCLES} cycles", flush=True)
-    ngspice.run(deck(header, netlist, band, code, ref_delay, stop, starts_high=starts_high), folder, "transistors", minutes=55)
-    return waves.read_table(folder / "loop.txt"), ref_delay
+    print(f"loop: first div_out edge {first * 1e9:.3f} ns; transistor run of {TRANSISTOR_CYCLES} cycles", flush=True)
+    ngspice.run(deck(header, netlist, band, code, vtune, ref_delay, stop, starts_high=starts_high), folder,
+                "transistors", minutes=55)
+    return waves.read_table(folder / "loop.txt")
 
 
-def transistor_figures(table, corner, ref_delay):
-    """Count, sign of the correction, phase error and power of the transistor run started in lock."""
+def transistor_figures(table, corner):
+    """Count, sign of the correction, phase error and power of the transistor run; gives its phase errors."""
     time, vdd = table["time"], corner["vdd"]
     reference = waves.crossings(time, table["v(xchip.ref_buf)"], vdd / 2)
     divided = waves.crossings(time, table["v(div_out)"], vdd / 2)
@@ -304,40 +353,16 @@ def transistor_figures(table, corner, ref_delay):
 
     # A late div_out must raise vtune, and an early one lower it
     right_sign = numpy.sign(after - before) == numpy.sign(errors[0])
-    print(f"loop: div_out periods hold {sorted(set(counts))} ring cycles; first error {1e12 * errors[0]:.1f} ps, "
-          f"vtune step {1e3 * (after - before):.2f} mV", flush=True)
+    print(f"loop: div_out periods hold {sorted(set(counts))} ring cycles; phase errors "
+          f"{', '.join(f'{1e12 * value:.0f}' for value in errors)} ps, first vtune step {1e3 * (after - before):.2f} mV",
+          flush=True)
     window = time >= reference[-2]
     power = -numpy.mean(table["i(vvcc)"][window]) * corner["vcc"] - numpy.mean(table["i(vvdd)"][window]) * vdd
     print(f"transistor_count_errors = {sum(count != MODULUS for count in counts)}")
     print(f"transistor_right_sign = {int(right_sign)}")
     print(f"transistor_phase_error_ps = {1e12 * numpy.max(numpy.abs(errors[-3:])):.3f}")
     print(f"power_mw = {1e3 * power:.3f}")
-
-
-def current_crossover(slope, code):
-    """Crossover from the measured ring gain and the pump current, taking the filter as R1 at fc."""
-    if not slope > 0:
-        raise waves.MeasurementError(f"ring gain {slope:.3g} Hz/V is not positive")
-    return 50e-6 * (1 + code) * FILTER_R1 * slope / (2 * math.pi * MODULUS)
-
-
-def reference_delay(header, netlist, folder):
-    """Delay of ref_buffer from the 50 ohm source's 50 % point to its output, with the detector as load."""
-    half = ngspice.corner()["vdd"] / 2
-    text = f"""* reference buffer delay
-.include {header}
-.include {netlist}
-vvdd vdd 0 {{vdd}}
-vref ref_src 0 pulse(0 {{vdd}} 1n 100p 100p 4.9n 10n)
-rref ref_src ref_in 50
-xref vdd 0 ref_in ref_buf ref_buffer
-xpfd vdd 0 ref_buf div vdd up upb dn dnb pfd
-vdiv div 0 0
-.tran 1p 12n
-.meas tran delay trig v(ref_src) val={half:.4f} rise=1 targ v(ref_buf) val={half:.4f} rise=1
-"""
-    log = ngspice.run(text, folder, "reference_delay")
-    return ngspice.values(log, ["delay"])["delay"]
+    return errors
 
 
 if __name__ == "__main__":

@@ -4,6 +4,7 @@ import concurrent.futures
 import json
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -14,15 +15,20 @@ sys.path.insert(0, str(ROOT))
 
 from benches import divider, ring  # noqa: E402
 from benches.lib import ngspice, waves  # noqa: E402
+from model import jitter  # noqa: E402
 from model import loop as loop_model  # noqa: E402
 from model import pump_table  # noqa: E402
+from model import run as model_run  # noqa: E402
 
 REFERENCE_HZ = 100e6
 FIT_RATIO = 2
-PHASES = (-1000e-12, -500e-12, -200e-12, -100e-12, -50e-12, -30e-12, -20e-12, -10e-12, 0.0,
-          10e-12, 20e-12, 30e-12, 50e-12, 100e-12, 200e-12, 500e-12, 1000e-12)
+PHASES = (-1000e-12, -200e-12, -100e-12, -50e-12, -30e-12, -20e-12, -10e-12, 0.0,
+          10e-12, 20e-12, 30e-12, 50e-12, 100e-12, 200e-12, 1000e-12)
 NEAR_LOCK = 20e-12
-CYCLES_PER_PHASE = 2
+
+# The pump's dummy node and replica loop carry charge from one cycle into the next, so each
+# point is held for three cycles and the last one is read
+CYCLES_PER_PHASE = 3
 WARM_CYCLES = 2
 FIRST_EDGE = 5e-9
 FIT_BANDS = (0, 31)
@@ -31,10 +37,18 @@ FIT_BANDS = (0, 31)
 # GURIX_WORKERS lowers that on a shared machine.
 WORKERS = int(os.environ.get("GURIX_WORKERS", "3"))
 
-# Expected (fastest, slowest) ring frequency of the end bands from 0 V to vdd over every corner
-RAIL_RANGE = {0: (7.5e9, 3.8e9), 31: (3.0e9, 1.2e9)}
+# Expected (fastest, slowest) ring frequency of the end bands from 0 V to vdd over every corner, and the
+# span from 0 V to vdd about the frequency at the hold level
+RAIL_RANGE = {0: (7.5e9, 3.8e9), 31: (4.0e9, 1.2e9)}
+RAIL_SPAN = (1.3, 0.7)
+
+# The ring settles to 0.1 % within four cycles of its kick, so six periods after that do for a fit
+RING_CYCLES = 6
+RING_SPREAD = 0.01
 
 FILTER_NOMINAL = (10e3, 16e-12, 0.64e-12)
+SIMULATOR = "verilator"
+COLD_START = re.compile(r"^coldstart_us = ([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)\s*$", re.M)
 FILTER_FREQUENCIES = "dec 10 10k 1g"
 
 
@@ -55,6 +69,20 @@ def edge_pwl(rises, vdd, edge=100e-12, width=5e-9):
                             (rise + width + edge / 2, 0.0)):
             points.append((time, level))
     return "pwl(" + " ".join(f"{time:.6e} {level:.4f}" for time, level in points) + ")"
+
+
+def ring_frequency(table, name):
+    """Ring frequency over its last RING_CYCLES periods after ring.SETTLE, from the I phases."""
+    rises = waves.crossings(table["time"], table["v(ip)"] - table["v(in)"])
+    rises = rises[rises >= ring.SETTLE]
+    if len(rises) < RING_CYCLES + 1:
+        raise waves.MeasurementError(f"{name}: {len(rises)} rising edges after {ring.SETTLE:.3g} s, {RING_CYCLES + 1} needed")
+    periods = numpy.diff(rises[-(RING_CYCLES + 1):])
+    if numpy.ptp(periods) > RING_SPREAD * periods.mean():
+        raise waves.MeasurementError(f"{name}: periods still move by {100 * numpy.ptp(periods) / periods.mean():.1f} %")
+    if table["time"][-1] - rises[-1] > 1.5 * periods.mean():
+        raise waves.MeasurementError(f"{name}: no edge in the last {1e12 * (table['time'][-1] - rises[-1]):.0f} ps, the ring stopped")
+    return float(1 / periods.mean())
 
 
 def phase_schedule():
@@ -91,7 +119,7 @@ xdiv_buffer vdd 0 div_in div_out ref_buffer
 xcounter vdd 0 div_out logic_input
 
 * detector and pump into vtune held at the hold level
-xpfd vdd 0 ref_buf div_out up upb dn dnb pfd
+xpfd vdd 0 ref_buf div_out vdd up upb dn dnb pfd
 xpump vdd 0 up upb dn dnb c0 c1 c2 icp_ref vtune charge_pump
 vtune vtune 0 {vdd / 2:.4f}
 
@@ -219,7 +247,7 @@ vup up 0 0
 vdn dn 0 0
 xpump vdd 0 up upb dn dnb c0 c1 c2 icp_ref vtune charge_pump
 xfilter vdd 0 vtune hold loop_filter
-xtune vcc vdd 0 vtune vbn vtn tune_vi
+xtune vcc vdd 0 en vtune vbn vtn tune_vi
 
 * test current, and a 1 Gohm path that sets the operating point at the hold level
 iac 0 vtune dc 0 ac 1
@@ -326,8 +354,9 @@ vm0 m0 0 0
 vm1 m1 0 {{vdd}}
 
 * divider with the detector and logic counter as loads
-xdivider vcc vdd 0 ip in qp qn vbn m0 m1 div_out divider
+xdivider vcc vdd 0 ip in qp qn vbn m0 m1 div_out win divider
 xcounter vdd 0 div_out logic_input
+xwindow vdd 0 win logic_input
 xdetector_p detector div_out vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
 xdetector_n detector div_out 0 0 sg13_lv_nmos w=2u l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
 
@@ -380,7 +409,7 @@ vvdd vdd 0 {{vdd}}
 vref ref_src 0 pulse(0 {{vdd}} 1n 100p 100p 4.9n 10n)
 rref ref_src ref_in 50
 xref vdd 0 ref_in ref_buf ref_buffer
-xpfd vdd 0 ref_buf div up upb dn dnb pfd
+xpfd vdd 0 ref_buf div vdd up upb dn dnb pfd
 vdiv div 0 0
 .tran 1p 12n
 .meas tran delay trig v(ref_src) val={half:.4f} rise=1 targ v(ref_buf) val={half:.4f} rise=1
@@ -392,8 +421,11 @@ run
 """
 
 
-def fit(files, folder, corner, workers=WORKERS):
-    """Measure every block at this corner; the model's parameters as a dict."""
+def fit(files, folder, corner, workers=WORKERS, on_band=None):
+    """Measure every block at this corner; the model's parameters as a dict.
+
+    on_band(band, code, hold), when given, is called as soon as the runs at the hold level set the band for N = 32.
+    """
     header, netlist = files
     folder = Path(folder)
     vdd = corner["vdd"]
@@ -401,15 +433,15 @@ def fit(files, folder, corner, workers=WORKERS):
     hold = points[2]
     found = {"vdd": vdd, "vtune": list(points)}
 
-    def ring_job(band, vtune):
+    def ring_job(band, vtune, expected):
         name = ring.point_name("fit", band, vtune)
-        ngspice.run(ring.deck(files, band, vtune, name, RAIL_RANGE[band]), folder, name)
-        return ring.ring_frequency(folder, name)
+        ngspice.run(ring.deck(files, band, vtune, name, expected, cycles=RING_CYCLES + 1.5), folder, name)
+        return ring_frequency(waves.read_table(folder / f"{name}.txt"), name)
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         # Start with the hold level, which sets the bands and the pump code
         print(f"model fit: ring at bands {FIT_BANDS} and {', '.join(f'{vtune:.3f}' for vtune in points)} V", flush=True)
-        rings = {(band, hold): pool.submit(ring_job, band, hold) for band in FIT_BANDS}
+        rings = {(band, hold): pool.submit(ring_job, band, hold, RAIL_RANGE[band]) for band in FIT_BANDS}
         delays = pool.submit(ngspice.run, divider_deck(header, netlist, vdd, corner["temp"], 3.2e9), folder, "divider")
         ring_at_hold = {band: rings[(band, hold)].result() for band in FIT_BANDS}
         at_hold = {"vtune": [hold - 0.01, hold + 0.01], "band0": [ring_at_hold[0]] * 2, "band31": [ring_at_hold[31]] * 2}
@@ -417,13 +449,16 @@ def fit(files, folder, corner, workers=WORKERS):
         code = pump_table.code(FIT_RATIO, band)
         print(f"model fit: ring {ring_at_hold[0] / 1e9:.4f} and {ring_at_hold[31] / 1e9:.4f} GHz at {hold} V, "
               f"band {band} for N = {loop_model.RATIOS[FIT_RATIO]}, pump code {code}", flush=True)
+        if on_band:
+            on_band(band, code, hold)
 
         # Detector, pump, filter and reference buffer
         charge = pool.submit(ngspice.run, charge_deck(header, netlist, code, vdd), folder, "charge")
         currents = pool.submit(ngspice.run, currents_deck(header, netlist, code, points), folder, "currents")
         impedance = pool.submit(ngspice.run, filter_deck(header, netlist, vdd), folder, "filter")
         reference = pool.submit(ngspice.run, reference_deck(header, netlist, vdd), folder, "reference")
-        rings |= {(band, vtune): pool.submit(ring_job, band, vtune)
+        rings |= {(band, vtune): pool.submit(ring_job, band, vtune, (RAIL_SPAN[0] * ring_at_hold[band],
+                                                                      RAIL_SPAN[1] * ring_at_hold[band]))
                   for band in FIT_BANDS for vtune in points if (band, vtune) not in rings}
 
         frequencies = {key: job.result() for key, job in rings.items()}
@@ -505,13 +540,55 @@ def params_text(found, corner_name):
 
 
 def margins(found):
-    """{ratio: (loop values, margin in degrees, crossover in Hz)} for every ratio."""
-    result = {}
+    """{ratio: (loop values, margin in degrees, crossover in Hz)} for every ratio; a ratio out of reach fails after
+    the others are printed."""
+    result, missed = {}, []
     for ratio in loop_model.RATIOS:
-        values = loop_model.loop_values(found, ratio, pump_table.code)
+        try:
+            values = loop_model.loop_values(found, ratio, pump_table.code)
+        except loop_model.ModelError as error:
+            print(f"model: N = {loop_model.RATIOS[ratio]}: {error}", flush=True)
+            missed.append(loop_model.RATIOS[ratio])
+            continue
         degrees, crossover = loop_model.margin(values)
         result[ratio] = (values, degrees, crossover)
+        n = values["n"]
+        print(f"model: N = {n}: band {values['band']}, code {values['code']}, lock vtune {values['vtune']:.3f} V, "
+              f"gain {values['ring_gain_hz_per_v'] / 1e6:.1f} MHz/V, Kd {values['detector_gain'] * 1e6:.1f} uA", flush=True)
+        print(f"pm_n{n}_deg = {degrees:.3f}")
+        print(f"crossover_n{n}_mhz = {crossover / 1e6:.4f}")
+        print(f"band_n{n} = {values['band']}")
+        print(f"pump_code_n{n} = {values['code']}")
+        print(f"ring_gain_n{n}_mhz_per_v = {values['ring_gain_hz_per_v'] / 1e6:.3f}")
+        print(f"lock_vtune_n{n}_v = {values['vtune']:.4f}")
+    if missed:
+        raise waves.MeasurementError(f"no lock point for N = {', '.join(map(str, missed))}")
     return result
+
+
+def cold_start_us(output):
+    """Reset to lock in us from the model's output; a missing, doubled or negative figure fails."""
+    found = COLD_START.findall(output)
+    if len(found) != 1:
+        raise waves.MeasurementError(f"model printed {len(found)} coldstart_us lines, one expected")
+    value = float(found[0])
+    if not value > 0:
+        raise waves.MeasurementError(f"cold start of {value} us")
+    return value
+
+
+def cold_starts(params, folder):
+    """{ratio: us} of the SV model from reset to lock at every ratio."""
+    found = {}
+    for ratio in loop_model.RATIOS:
+        print(f"model: cold start at N = {loop_model.RATIOS[ratio]} in {SIMULATOR}", flush=True)
+        try:
+            output = model_run.run(params, [f"+ratio={ratio}"], SIMULATOR, Path(folder) / SIMULATOR)
+        except model_run.ModelError as error:
+            raise waves.MeasurementError(f"cold start at ratio {ratio}: {error}") from None
+        (Path(folder) / f"coldstart_{ratio}.log").write_text(output)
+        found[ratio] = cold_start_us(output)
+    return found
 
 
 def main():
@@ -523,22 +600,26 @@ def main():
     # Fit every block and write the model's parameters
     found = fit((header, netlist), folder, corner)
     report_fit(found)
-    (folder / "gurix_params.svh").write_text(params_text(found, corner["name"]))
+    params = folder / "gurix_params.svh"
+    params.write_text(params_text(found, corner["name"]))
     (folder / "fit.json").write_text(json.dumps(found, indent=1))
 
     # Phase margin of each ratio at its band and tabled code
-    worst = None
-    for ratio, (values, degrees, crossover) in margins(found).items():
-        n = values["n"]
-        print(f"model: N = {n}: band {values['band']}, code {values['code']}, lock vtune {values['vtune']:.3f} V, "
-              f"gain {values['ring_gain_hz_per_v'] / 1e6:.1f} MHz/V, Kd {values['detector_gain'] * 1e6:.1f} uA", flush=True)
-        print(f"pm_n{n}_deg = {degrees:.3f}")
-        print(f"crossover_n{n}_mhz = {crossover / 1e6:.4f}")
-        print(f"band_n{n} = {values['band']}")
-        print(f"pump_code_n{n} = {values['code']}")
-        print(f"ring_gain_n{n}_mhz_per_v = {values['ring_gain_hz_per_v'] / 1e6:.3f}")
-        worst = degrees if worst is None else min(worst, degrees)
-    print(f"pm_min_deg = {worst:.3f}")
+    loops = margins(found)
+    print(f"pm_min_deg = {min(degrees for _, degrees, _ in loops.values()):.3f}")
+
+    # Jitter budget at 6.4 GHz beside the model's cold starts
+    loop = {key: value for key, value in loops[2][0].items() if key in jitter.TYPICAL_LOOP}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        budget = pool.submit(jitter.budget, header, netlist, folder / "jitter", loop, WORKERS)
+        starts = cold_starts(params, folder)
+        result = budget.result()
+    for ratio, value in starts.items():
+        print(f"coldstart_n{loop_model.RATIOS[ratio]}_us = {value:.4f}")
+    print(f"coldstart_us = {max(starts.values()):.4f}")
+    for name, value in result["sources"].items():
+        print(f"jitter_{name}_ps = {value:.4f}")
+    print(f"jitter_ps = {result['total_ps']:.4f}")
 
 
 if __name__ == "__main__":

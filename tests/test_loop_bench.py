@@ -6,7 +6,7 @@ import re
 import numpy
 import pytest
 
-from benches import loop, ring
+from benches import loop
 from benches.lib import waves
 from synthetic import corners, figures, grid, pulses
 
@@ -40,49 +40,6 @@ def test_phase_errors_without_a_divider_edge_fail():
 def test_phase_errors_without_a_reference_edge_fail():
     with pytest.raises(waves.MeasurementError):
         loop.phase_errors(numpy.array([]), numpy.array([10e-9, 20e-9]))
-
-
-def test_pump_code_for_the_crossover():
-    code, current = loop.pump_code(1.0e9)
-    assert current == pytest.approx(2 * math.pi * 5e6 * 32 / (10e3 * 1.0e9))
-    assert code == 1
-    assert loop.pump_code(0.5e9)[0] == 3
-    assert loop.pump_code(0.3e9)[0] == 6
-
-
-def test_pump_code_limits():
-    code, current = loop.pump_code(0.1e9)
-    assert code == 7
-    assert current == pytest.approx(2 * math.pi * 5e6 * 32 / (10e3 * 0.1e9))
-    assert loop.pump_code(10e9)[0] == 0
-
-
-def test_pump_code_of_zero_gain_fails():
-    with pytest.raises(waves.MeasurementError):
-        loop.pump_code(0.0)
-
-
-def test_pump_code_of_a_negative_gain_fails():
-    with pytest.raises(waves.MeasurementError):
-        loop.pump_code(-1.0e9)
-
-
-def test_current_crossover():
-    assert loop.current_crossover(1.0e9, 1) == pytest.approx(100e-6 * 10e3 * 1.0e9 / (2 * math.pi * 32))
-    assert loop.current_crossover(1.0e9, 3) == pytest.approx(2 * loop.current_crossover(1.0e9, 1))
-
-
-def test_current_crossover_of_a_negative_gain_fails():
-    with pytest.raises(waves.MeasurementError):
-        loop.current_crossover(-1.0e9, 1)
-
-
-def test_pump_code_and_crossover_agree():
-    for gain in (0.4e9, 0.8e9, 1.6e9):
-        code, current = loop.pump_code(gain)
-        crossover = loop.current_crossover(gain, code)
-        assert crossover == pytest.approx(loop.CROSSOVER_HZ * 50e-6 * (1 + code) / current)
-        assert 0.75 * loop.CROSSOVER_HZ < crossover < 1.3 * loop.CROSSOVER_HZ
 
 
 def spice_number(word, vdd):
@@ -140,7 +97,7 @@ def chip_run(errors, ring_hz=3.2e9, vtune_step=2e-3, stop=108e-9, divided_rises=
 
 
 def test_transistor_figures_in_lock(capsys):
-    loop.transistor_figures(chip_run([20e-12] * 11), CORNER, 0.0)
+    loop.transistor_figures(chip_run([20e-12] * 11), CORNER)
     found = figures(capsys.readouterr().out)
     assert found["transistor_count_errors"] == 0
     assert found["transistor_right_sign"] == 1
@@ -151,7 +108,7 @@ def test_transistor_figures_in_lock(capsys):
 @pytest.mark.parametrize("last, worst", [([20e-12, -30e-12, 10e-12], 30.0), ([-30e-12, 10e-12, 45e-12], 45.0)])
 def test_transistor_phase_error_is_the_worst_of_the_last_three(capsys, last, worst):
     errors = [60e-12] * 8 + last
-    loop.transistor_figures(chip_run(errors), CORNER, 0.0)
+    loop.transistor_figures(chip_run(errors), CORNER)
     found = figures(capsys.readouterr().out)
     assert found["transistor_phase_error_ps"] == pytest.approx(worst, abs=1e-3)
     assert found["transistor_count_errors"] == 0
@@ -160,12 +117,12 @@ def test_transistor_phase_error_is_the_worst_of_the_last_three(capsys, last, wor
 @pytest.mark.parametrize("error, step, right", [(20e-12, 2e-3, 1), (20e-12, -2e-3, 0), (-20e-12, -2e-3, 1),
                                                 (-20e-12, 2e-3, 0)])
 def test_transistor_sign_of_the_correction(capsys, error, step, right):
-    loop.transistor_figures(chip_run([error] * 11, vtune_step=step), CORNER, 0.0)
+    loop.transistor_figures(chip_run([error] * 11, vtune_step=step), CORNER)
     assert figures(capsys.readouterr().out)["transistor_right_sign"] == right
 
 
 def test_transistor_count_errors_of_a_wrong_ratio(capsys):
-    loop.transistor_figures(chip_run([20e-12] * 11, ring_hz=3.1e9), CORNER, 0.0)
+    loop.transistor_figures(chip_run([20e-12] * 11, ring_hz=3.1e9), CORNER)
     assert figures(capsys.readouterr().out)["transistor_count_errors"] == 10
 
 
@@ -174,92 +131,87 @@ def test_transistor_count_errors_of_one_extra_cycle(capsys):
     cycle = 1 / 3.2e9
     counts = numpy.cumsum([0, 32, 32, 33, 32, 32, 32, 32, 32, 32, 32])
     rises = 5.02e-9 + counts * cycle
-    loop.transistor_figures(chip_run([], divided_rises=rises, stop=rises[-1] + 3e-9), CORNER, 0.0)
+    loop.transistor_figures(chip_run([], divided_rises=rises, stop=rises[-1] + 3e-9), CORNER)
     assert figures(capsys.readouterr().out)["transistor_count_errors"] == 1
 
 
 def test_transistor_run_too_short_fails():
     with pytest.raises(waves.MeasurementError):
-        loop.transistor_figures(chip_run([20e-12] * 5, stop=50e-9), CORNER, 0.0)
+        loop.transistor_figures(chip_run([20e-12] * 5, stop=50e-9), CORNER)
 
 
 def test_transistor_run_without_div_out_fails():
     table = chip_run([20e-12] * 11)
     table["v(div_out)"] = numpy.zeros_like(table["time"])
     with pytest.raises(waves.MeasurementError):
-        loop.transistor_figures(table, CORNER, 0.0)
+        loop.transistor_figures(table, CORNER)
     del table["v(div_out)"]
     with pytest.raises(KeyError):
-        loop.transistor_figures(table, CORNER, 0.0)
+        loop.transistor_figures(table, CORNER)
+
+def error_lines(values):
+    return "".join(f"error {index} {value:.6e}\n" for index, value in enumerate(values, 1))
 
 
-def ring_model(scale=1.0, slope=0.25):
-    """Ring with 1/f linear in the band code, 3.6 to 2.4 GHz at 0.6 V, and a gain of slope * f per volt."""
-    def frequency(code, vtune):
-        base = 1 / (1 / 3.6e9 + code * (1 / 2.4e9 - 1 / 3.6e9) / 31)
-        return scale * base * (1 + slope * (vtune - 0.6))
-
-    def run_points(files, folder, points, prefix="ring", workers=1):
-        return {(code, vtune): frequency(code, vtune) for code, vtune in points}
-    return frequency, run_points
+def test_model_errors_in_order():
+    output = "model: start\n" + error_lines([1e-9, 0.6e-9, 0.2e-9]) + "vtune_final = 0.6\n"
+    assert loop.model_errors(output, 3) == pytest.approx([1e-9, 0.6e-9, 0.2e-9])
 
 
-@pytest.mark.parametrize("scale, band", [(1.0, 8), (0.993, 7)])
-def test_operating_point_takes_the_nearer_band(monkeypatch, scale, band):
-    frequency, run_points = ring_model(scale)
-    monkeypatch.setattr(ring, "run_points", run_points)
-    found, vtune, slope = loop.choose_operating_point(("header", "netlist"), "folder")
-    assert found == band
-    assert frequency(band, vtune) == pytest.approx(3.2e9, rel=1e-9)
-    assert slope == pytest.approx(0.25 * frequency(band, 0.6), rel=1e-9)
-
-
-def test_operating_point_with_a_falling_gain_fails(monkeypatch):
-    monkeypatch.setattr(ring, "run_points", ring_model(slope=-0.25)[1])
+@pytest.mark.parametrize("output", [
+    error_lines([1e-9, 0.6e-9]),
+    error_lines([1e-9, 0.6e-9, 0.2e-9, 0.1e-9]),
+    "error 1 1e-9\nerror 3 0.2e-9\nerror 2 0.6e-9\n",
+    "error 1 1e-9\nerror 2 nan\nerror 3 0.2e-9\n",
+    "error 1 1e-9\nerror 2 0.6e-9 ps\nerror 3 0.2e-9\n",
+    "",
+])
+def test_garbled_model_output_fails(output):
     with pytest.raises(waves.MeasurementError):
-        loop.choose_operating_point(("header", "netlist"), "folder")
+        loop.model_errors(output, 3)
 
 
-def test_operating_point_out_of_reach_fails(monkeypatch):
-    monkeypatch.setattr(ring, "run_points", ring_model(scale=0.8)[1])
+def test_disagreement_pairs_cycle_by_cycle():
+    transistors = [1e-9, 0.5e-9, 0.1e-9]
+    model = [1e-9, 0.45e-9, 0.12e-9]
+    assert loop.disagreement(transistors, model, 1e-9) == pytest.approx(5.0)
+    assert loop.disagreement(transistors, model, -1e-9) == pytest.approx(5.0)
+
+
+def test_disagreement_of_unequal_lengths_fails():
     with pytest.raises(waves.MeasurementError):
-        loop.choose_operating_point(("header", "netlist"), "folder")
+        loop.disagreement([1e-9, 0.5e-9], [1e-9], 1e-9)
 
 
-@pytest.mark.parametrize("scale", [1.0, 0.993, 1.2, 1.02])
-def test_operating_point_in_three_rounds(monkeypatch, scale):
-    """The end bands, three bands around the prediction, and the gain runs: no band is run twice."""
-    frequency, run_points = ring_model(scale)
-    rounds = []
-
-    def counted(files, folder, points, prefix="ring", workers=1):
-        rounds.append(list(points))
-        return run_points(files, folder, points, prefix, workers)
-    monkeypatch.setattr(ring, "run_points", counted)
-    band, _, _ = loop.choose_operating_point(("header", "netlist"), "folder")
-    assert len(rounds) == 3
-    assert rounds[0] == [(0, 0.6), (31, 0.6)]
-    searched = [code for points in rounds[:2] for code, _ in points]
-    assert len(searched) == len(set(searched))
-    best = min(range(32), key=lambda code: abs(frequency(code, 0.6) - 3.2e9))
-    assert band == best
+def test_disagreement_of_a_step_too_small_fails():
+    with pytest.raises(waves.MeasurementError):
+        loop.disagreement([1e-12], [1e-12], 1e-12)
 
 
-def test_operating_point_of_a_ring_out_of_order_fails(monkeypatch):
-    frequency, _ = ring_model()
-
-    def shuffled(files, folder, points, prefix="ring", workers=1):
-        swapped = {7: 24, 8: 23, 9: 0}
-        return {(code, vtune): frequency(swapped.get(code, code), vtune) for code, vtune in points}
-    monkeypatch.setattr(ring, "run_points", shuffled)
-    with pytest.raises(waves.MeasurementError, match="does not fall"):
-        loop.choose_operating_point(("header", "netlist"), "folder")
+@pytest.mark.parametrize("figures, worst", [({"transistors": 12.0, "settle": 4.0, "small_step": 7.0}, 12.0),
+                                            ({"transistors": 4.0, "settle": 7.0, "small_step": 12.0}, 12.0),
+                                            ({"transistors": 7.0, "settle": 12.0, "small_step": 4.0}, 12.0)])
+def test_worst_disagreement_in_every_order(figures, worst):
+    assert loop.worst_disagreement(figures) == worst
 
 
-def test_operating_point_search_that_never_brackets_fails(monkeypatch):
-    """Bands 0 to 29 just above the target and a steep fall to band 30 keep the prediction low, and the search stops."""
-    def steep(files, folder, points, prefix="ring", workers=1):
-        return {(code, vtune): 3.2e9 * (1.001 + 0.0001 * (29 - code) if code < 30 else 0.5) for code, vtune in points}
-    monkeypatch.setattr(ring, "run_points", steep)
-    with pytest.raises(waves.MeasurementError, match="did not bracket"):
-        loop.choose_operating_point(("header", "netlist"), "folder")
+def test_worst_disagreement_of_nothing_fails():
+    with pytest.raises(waves.MeasurementError):
+        loop.worst_disagreement({})
+
+
+def test_settling_deck_steps_div_out_later(monkeypatch):
+    monkeypatch.setattr(loop.ngspice, "corner", lambda: CORNER)
+    text = loop.settling_deck("header", "netlist", 0.6, 6e8, 2, 7e-9, 1.6e-6)
+    assert f"-{loop.SMALL_STEP:.3e}*u(time-{7e-9 + (loop.SETTLE_CYCLES - 0.5) / 100e6:.6e})" in text
+    assert "xpfd vdd 0 ref_buf div_out vdd up upb dn dnb pfd" in text
+
+
+def test_chip_deck_releases_the_pump_and_starts_at_lock(monkeypatch):
+    monkeypatch.setattr(loop.ngspice, "corner", lambda: CORNER)
+    text = loop.deck("header", "netlist", 9, 3, 0.6123, 6e-9, 100e-9)
+    assert "vhold hold 0 0" in text
+    assert "vpump_en pump_en_src 0 {vdd}" in text
+    assert "xchip vcc vdd 0 ref_in en hold pump_en b0 b1 b2 b3 b4 m0 m1 c0 c1 c2" in text
+    assert ".ic v(xchip.vtune)=0.6123 v(xchip.xfilter.zero)=0.6123" in text
+    assert "vb0 b0_src 0 {vdd*1}" in text and "vb3 b3_src 0 {vdd*1}" in text and "vb1 b1_src 0 {vdd*0}" in text

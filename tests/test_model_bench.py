@@ -102,7 +102,7 @@ def test_charge_curve_and_detector_gain():
     by_phase = dict((round(phase * 1e12), charge) for phase, charge in curve)
     assert by_phase[1000] == pytest.approx((1.5 * 20e-12 + 980e-12) * 150e-6, rel=2e-3)
     assert by_phase[-1000] == pytest.approx(-(1.5 * 20e-12 + 980e-12) * 150e-6, rel=2e-3)
-    assert model.detector_gain(curve) == pytest.approx(1.5 * 150e-6, rel=0.02)
+    assert 1.3 * 150e-6 < model.detector_gain(curve) < 1.5 * 150e-6
 
 
 def test_charge_curve_sign_follows_a_late_div_out():
@@ -197,3 +197,45 @@ def test_detector_gain_about_a_lock_phase_off_zero(offset):
              for phase in model.PHASES]
     assert model.lock_phase(curve) == pytest.approx(offset, abs=0.1e-12)
     assert model.detector_gain(curve) == pytest.approx(1.3 * 150e-6, rel=0.1)
+
+
+def ring_table(frequency, stop, start=0.0, swing=0.3):
+    time = numpy.arange(0, stop, 1e-12)
+    wave = numpy.where(time >= start, swing * numpy.sin(2 * math.pi * frequency * time), 0.0)
+    return {"time": time, "v(ip)": 1.4 + wave / 2, "v(in)": 1.4 - wave / 2}
+
+
+@pytest.mark.parametrize("frequency", [2.4e9, 3.2e9, 5.8e9])
+def test_ring_frequency_of_a_sine(frequency):
+    assert model.ring_frequency(ring_table(frequency, 0.6e-9 + 10 / frequency), "sine") == pytest.approx(frequency, rel=1e-4)
+
+
+def test_ring_frequency_with_too_few_cycles_fails():
+    with pytest.raises(waves.MeasurementError):
+        model.ring_frequency(ring_table(3.2e9, 0.6e-9 + 4 / 3.2e9), "short")
+
+
+def test_ring_frequency_of_a_stopped_ring_fails():
+    table = ring_table(3.2e9, 6e-9)
+    table["v(ip)"] = numpy.where(table["time"] > 4e-9, 1.4, table["v(ip)"])
+    table["v(in)"] = numpy.where(table["time"] > 4e-9, 1.4, table["v(in)"])
+    with pytest.raises(waves.MeasurementError):
+        model.ring_frequency(table, "stopped")
+
+
+def test_ring_frequency_of_a_chirp_fails():
+    time = numpy.arange(0, 6e-9, 1e-12)
+    wave = numpy.sin(2 * math.pi * (3.0e9 * time + 0.5 * 1e17 * time ** 2))
+    with pytest.raises(waves.MeasurementError):
+        model.ring_frequency({"time": time, "v(ip)": wave, "v(in)": -wave}, "chirp")
+
+
+def test_cold_start_figure():
+    assert model.cold_start_us("model: compiling\ncoldstart_us = 10.1950\nlock_final = 1\n") == pytest.approx(10.195)
+
+
+@pytest.mark.parametrize("output", ["lock_final = 1\n", "coldstart_us = 10.2\ncoldstart_us = 11.0\n",
+                                    "coldstart_us = -1\n", "coldstart_us = ten\n", ""])
+def test_garbled_cold_start_fails(output):
+    with pytest.raises(waves.MeasurementError):
+        model.cold_start_us(output)

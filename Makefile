@@ -4,7 +4,7 @@ CONFIG := signoff/gurix.toml
 CORNER ?= typ
 PYTHON ?= python3
 
-.PHONY: build test loop ring pump doubler divider bias signoff plots clean
+.PHONY: build test loop model ring pump doubler divider bias signoff plots clean
 
 build:
 	mkdir -p build
@@ -14,7 +14,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # Run one bench at one corner while designing
-loop ring pump doubler divider bias:
+loop model ring pump doubler divider bias:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 signoff:

@@ -48,7 +48,6 @@ RING_SPREAD = 0.01
 
 FILTER_NOMINAL = (10e3, 16e-12, 0.64e-12)
 SIMULATOR = "verilator"
-COLD_START = re.compile(r"^coldstart_us = ([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)\s*$", re.M)
 FILTER_FREQUENCIES = "dec 10 10k 1g"
 
 
@@ -119,9 +118,11 @@ xdiv_buffer vdd 0 div_in div_out ref_buffer
 xcounter vdd 0 div_out logic_input
 
 * detector and pump into vtune held at the hold level
+* The 20 ohm keeps the switch edges off an ideal source, whose branch current stalled the step control.
 xpfd vdd 0 ref_buf div_out vdd up upb dn dnb pfd
 xpump vdd 0 up upb dn dnb c0 c1 c2 icp_ref vtune charge_pump
-vtune vtune 0 {vdd / 2:.4f}
+rtune vtune vtune_held 20
+vtune vtune_held 0 {vdd / 2:.4f}
 
 .control
 set num_threads=1
@@ -539,17 +540,12 @@ def params_text(found, corner_name):
     return "\n".join(lines) + "\n"
 
 
-def margins(found):
-    """{ratio: (loop values, margin in degrees, crossover in Hz)} for every ratio; a ratio out of reach fails after
-    the others are printed."""
-    result, missed = {}, []
+def margins(found, bands):
+    """{ratio: (loop values, margin in degrees, crossover in Hz)} at the band that the model's search kept for each
+    ratio and its tabled pump code."""
+    result = {}
     for ratio in loop_model.RATIOS:
-        try:
-            values = loop_model.loop_values(found, ratio, pump_table.code)
-        except loop_model.ModelError as error:
-            print(f"model: N = {loop_model.RATIOS[ratio]}: {error}", flush=True)
-            missed.append(loop_model.RATIOS[ratio])
-            continue
+        values = loop_model.loop_values(found, ratio, pump_table.code, bands[ratio])
         degrees, crossover = loop_model.margin(values)
         result[ratio] = (values, degrees, crossover)
         n = values["n"]
@@ -561,24 +557,26 @@ def margins(found):
         print(f"pump_code_n{n} = {values['code']}")
         print(f"ring_gain_n{n}_mhz_per_v = {values['ring_gain_hz_per_v'] / 1e6:.3f}")
         print(f"lock_vtune_n{n}_v = {values['vtune']:.4f}")
-    if missed:
-        raise waves.MeasurementError(f"no lock point for N = {', '.join(map(str, missed))}")
     return result
 
 
-def cold_start_us(output):
-    """Reset to lock in us from the model's output; a missing, doubled or negative figure fails."""
-    found = COLD_START.findall(output)
-    if len(found) != 1:
-        raise waves.MeasurementError(f"model printed {len(found)} coldstart_us lines, one expected")
-    value = float(found[0])
-    if not value > 0:
-        raise waves.MeasurementError(f"cold start of {value} us")
-    return value
+def cold_start(output):
+    """{coldstart_us, band, pump_code, vtune_final} from the model's output; a missing or doubled figure fails."""
+    found = {}
+    for name, kind in (("coldstart_us", float), ("band", int), ("pump_code", int), ("vtune_final", float)):
+        values = re.findall(rf"^{name} = ([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)\s*$", output, re.M)
+        if len(values) != 1:
+            raise waves.MeasurementError(f"model printed {len(values)} {name} lines, one expected")
+        found[name] = kind(float(values[0])) if kind is int else float(values[0])
+    if not found["coldstart_us"] > 0:
+        raise waves.MeasurementError(f"cold start of {found['coldstart_us']} us")
+    if not 0 <= found["band"] < loop_model.BANDS:
+        raise waves.MeasurementError(f"model kept band {found['band']}")
+    return found
 
 
 def cold_starts(params, folder):
-    """{ratio: us} of the SV model from reset to lock at every ratio."""
+    """{ratio: cold start figures} of the SV model from reset to lock at every ratio."""
     found = {}
     for ratio in loop_model.RATIOS:
         print(f"model: cold start at N = {loop_model.RATIOS[ratio]} in {SIMULATOR}", flush=True)
@@ -587,7 +585,16 @@ def cold_starts(params, folder):
         except model_run.ModelError as error:
             raise waves.MeasurementError(f"cold start at ratio {ratio}: {error}") from None
         (Path(folder) / f"coldstart_{ratio}.log").write_text(output)
-        found[ratio] = cold_start_us(output)
+        found[ratio] = cold_start(output)
+        n = loop_model.RATIOS[ratio]
+        print(f"coldstart_n{n}_us = {found[ratio]['coldstart_us']:.4f}")
+        print(f"coldstart_vtune_n{n}_v = {found[ratio]['vtune_final']:.4f}")
+
+        # The logic's copy of the table must give the code that the margin uses
+        expected = pump_table.code(ratio, found[ratio]["band"])
+        if found[ratio]["pump_code"] != expected:
+            raise waves.MeasurementError(f"the logic set pump code {found[ratio]['pump_code']} at band "
+                                         f"{found[ratio]['band']}, the table gives {expected}")
     return found
 
 
@@ -604,19 +611,19 @@ def main():
     params.write_text(params_text(found, corner["name"]))
     (folder / "fit.json").write_text(json.dumps(found, indent=1))
 
-    # Phase margin of each ratio at its band and tabled code
-    loops = margins(found)
+    # Cold start of the SV model at each ratio
+    starts = cold_starts(params, folder)
+    print(f"coldstart_us = {max(start['coldstart_us'] for start in starts.values()):.4f}")
+    found["bands"] = {ratio: start["band"] for ratio, start in starts.items()}
+    (folder / "fit.json").write_text(json.dumps(found, indent=1))
+
+    # Phase margin of each ratio at the band that the search kept and its tabled code
+    loops = margins(found, found["bands"])
     print(f"pm_min_deg = {min(degrees for _, degrees, _ in loops.values()):.3f}")
 
-    # Jitter budget at 6.4 GHz beside the model's cold starts
+    # Jitter budget at 6.4 GHz
     loop = {key: value for key, value in loops[2][0].items() if key in jitter.TYPICAL_LOOP}
-    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
-        budget = pool.submit(jitter.budget, header, netlist, folder / "jitter", loop, WORKERS)
-        starts = cold_starts(params, folder)
-        result = budget.result()
-    for ratio, value in starts.items():
-        print(f"coldstart_n{loop_model.RATIOS[ratio]}_us = {value:.4f}")
-    print(f"coldstart_us = {max(starts.values()):.4f}")
+    result = jitter.budget(header, netlist, folder / "jitter", loop, WORKERS)
     for name, value in result["sources"].items():
         print(f"jitter_{name}_ps = {value:.4f}")
     print(f"jitter_ps = {result['total_ps']:.4f}")

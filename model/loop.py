@@ -110,14 +110,15 @@ def lock_point(ring, ratio, band, step=1e-3):
     return vtune, gain
 
 
-def loop_values(fit, ratio, table):
-    """The loop at the band that the search keeps for a ratio, with the pump code that table(ratio, band) gives.
+def loop_values(fit, ratio, table, band=None):
+    """The loop at a band, by default the one that search() keeps for a ratio, with the pump code that
+    table(ratio, band) gives.
 
     fit holds the model bench's fits: vtune, band0, band31 (Hz), icp_unit (A), detector_gain_per_amp, r1, c1, c2
     and vdd; vtune[2] is the hold level.
     """
     ring = {"vtune": fit["vtune"], "band0": fit["band0"], "band31": fit["band31"]}
-    band = search(ring, ratio, fit["vtune"][2])
+    band = search(ring, ratio, fit["vtune"][2]) if band is None else band
     code = table(ratio, band)
     vtune, gain = lock_point(ring, ratio, band)
     icp = fit["icp_unit"] * (1 + code)

@@ -179,11 +179,12 @@ def test_params_text_holds_every_name():
     assert "    4: ring_hz_band0 = 4.100000000e+09;" in text
 
 
-def test_margins_use_the_tabled_code_and_the_searched_band():
-    found = model.margins(fitted())
+def test_margins_use_the_kept_band_and_the_tabled_code():
+    bands = {0: 30, 1: 19, 2: 9}
+    found = model.margins(fitted(), bands)
     assert sorted(found) == [0, 1, 2]
     for ratio, (values, degrees, crossover) in found.items():
-        assert values["band"] == loop_model.search({name: fitted()[name] for name in ("vtune", "band0", "band31")}, ratio, VDD / 2)
+        assert values["band"] == bands[ratio]
         assert values["icp_a"] == pytest.approx(50e-6 * (1 + values["code"]))
         assert values["detector_gain"] == pytest.approx(1.5 * values["icp_a"])
         assert 0 < degrees < 90
@@ -230,12 +231,20 @@ def test_ring_frequency_of_a_chirp_fails():
         model.ring_frequency({"time": time, "v(ip)": wave, "v(in)": -wave}, "chirp")
 
 
-def test_cold_start_figure():
-    assert model.cold_start_us("model: compiling\ncoldstart_us = 10.1950\nlock_final = 1\n") == pytest.approx(10.195)
+COLD_OUTPUT = "model: compiling\ncoldstart_us = 10.1950\nlock_final = 1\nband = 6\npump_code = 2\nvtune_final = 0.589739\n"
 
 
-@pytest.mark.parametrize("output", ["lock_final = 1\n", "coldstart_us = 10.2\ncoldstart_us = 11.0\n",
-                                    "coldstart_us = -1\n", "coldstart_us = ten\n", ""])
+def test_cold_start_figures():
+    found = model.cold_start(COLD_OUTPUT)
+    assert found == {"coldstart_us": pytest.approx(10.195), "band": 6, "pump_code": 2, "vtune_final": pytest.approx(0.589739)}
+
+
+@pytest.mark.parametrize("output", [COLD_OUTPUT.replace("coldstart_us = 10.1950\n", ""),
+                                    COLD_OUTPUT + "coldstart_us = 11.0\n",
+                                    COLD_OUTPUT.replace("10.1950", "-1"),
+                                    COLD_OUTPUT.replace("10.1950", "ten"),
+                                    COLD_OUTPUT.replace("band = 6", "band = 40"),
+                                    COLD_OUTPUT.replace("pump_code = 2\n", ""), ""])
 def test_garbled_cold_start_fails(output):
     with pytest.raises(waves.MeasurementError):
-        model.cold_start_us(output)
+        model.cold_start(output)

@@ -26,6 +26,7 @@ FIRST_EDGE_STOP = 16e-9
 TRANSISTOR_CYCLES = 10
 TRANSISTOR_LATE = 1e-9
 STEP_FLOOR = 5e-12
+BUFFER_DELAY = 130e-12
 
 # The TSPC divider and detector hold dynamic nodes that leave the operating point
 # singular. A 1e12 ohm shunt on every node, far below the devices' own leakage,
@@ -225,28 +226,37 @@ def main():
     print(f"loop bench at corner {corner['name']}: fits, settling run, transistor run and the model beside them", flush=True)
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        # Find the first div_out edge of the chip as soon as the band is known, beside the fits
-        first_edge = {}
+        jobs = {}
 
+        # Find the chip's first div_out edge once the band is known, and start the transistor run once the ring is
+        # fitted inside the tuning window, both beside the rest of the fits
         def on_band(band, code, hold):
-            first_edge["job"] = pool.submit(find_first_edge, files, folder, band, code, hold, vdd)
+            jobs["band"] = band, code
+            jobs["first"] = pool.submit(find_first_edge, files, folder, band, code, hold, vdd)
 
-        found = model_bench.fit(files, folder, corner, workers=model_bench.WORKERS - 1, on_band=on_band)
+        def on_window(ring_window):
+            band, code = jobs["band"]
+            jobs["vtune"] = loop_model.lock_point(ring_window, RATIO_CODE, band)[0]
+            jobs["transistors"] = pool.submit(lambda: transistor_run(files, folder, band, code, jobs["vtune"], vdd,
+                                                                     *jobs["first"].result()))
+
+        found = model_bench.fit(files, folder, corner, workers=max(1, model_bench.WORKERS - 1), on_band=on_band,
+                                on_window=on_window)
         model_bench.report_fit(found)
         params = folder / "gurix_params.svh"
         params.write_text(model_bench.params_text(found, corner["name"]))
         loop = loop_model.loop_values(found, RATIO_CODE, model_bench.pump_table.code)
         band, code, lock_vtune, slope = loop["band"], loop["code"], loop["vtune"], loop["ring_gain_hz_per_v"]
+        if (band, code) != jobs["band"] or abs(lock_vtune - jobs["vtune"]) > 1e-6:
+            raise waves.MeasurementError(f"the whole fit puts the lock at band {band}, {lock_vtune:.4f} V, and the "
+                                         f"fit inside the window at band {jobs['band'][0]}, {jobs['vtune']:.4f} V")
         print(f"loop: band {band}, pump code {code}, lock vtune {lock_vtune:.4f} V, gain {slope / 1e6:.1f} MHz/V", flush=True)
         print(f"band = {band}")
         print(f"pump_code = {code}")
         print(f"lock_vtune_v = {lock_vtune:.4f}")
         print(f"ring_gain_mhz_per_v = {slope / 1e6:.2f}")
 
-        # Transistor run and settling run side by side
-        starts_high, first = first_edge["job"].result()
-        transistors = pool.submit(transistor_run, files, folder, band, code, lock_vtune, found["ref_delay"], vdd,
-                                  starts_high, first)
+        # Settling run beside the transistor run
         settle_table, settle_errors, reference = settling_run(files, folder, lock_vtune, slope, code, found["ref_delay"], vdd)
 
         # Model from the settling run's start and from its small step
@@ -259,7 +269,7 @@ def main():
                                  SECOND_CYCLES)
         figures["small_step"] = disagreement(settle_errors[SETTLE_CYCLES:SETTLE_CYCLES + SECOND_CYCLES], small_model,
                                              SMALL_STEP)
-        table = transistors.result()
+        table = jobs["transistors"].result()
 
     # Settling figures
     print(f"loop: settling phase errors {', '.join(f'{1e12 * value:.0f}' for value in settle_errors[:4])} ... "
@@ -325,11 +335,15 @@ def find_first_edge(files, folder, band, code, vtune, vdd):
     return starts_high, float(first[0])
 
 
-def transistor_run(files, folder, band, code, vtune, buffer_delay, vdd, starts_high, first):
+def transistor_run(files, folder, band, code, vtune, vdd, starts_high, first):
     """The whole chip on transistors for TRANSISTOR_CYCLES reference cycles from vtune, with the reference placed
-    TRANSISTOR_LATE before the first usable div_out edge; gives the run's table."""
+    about TRANSISTOR_LATE before the first usable div_out edge; gives the run's table.
+
+    The reference buffer's delay is taken as BUFFER_DELAY, because its fit is not done when this run starts. The
+    comparison reads the phase error that the run gives.
+    """
     header, netlist = files
-    ref_delay = first - TRANSISTOR_LATE - buffer_delay - 50e-12
+    ref_delay = first - TRANSISTOR_LATE - BUFFER_DELAY - 50e-12
     stop = ref_delay + (TRANSISTOR_CYCLES + 0.5) / REFERENCE_HZ
     print(f"loop: first div_out edge {first * 1e9:.3f} ns; transistor run of {TRANSISTOR_CYCLES} cycles", flush=True)
     ngspice.run(deck(header, netlist, band, code, vtune, ref_delay, stop, starts_high=starts_high), folder,

@@ -41,6 +41,7 @@ WORKERS = int(os.environ.get("GURIX_WORKERS", "3"))
 # span from 0 V to vdd about the frequency at the hold level
 RAIL_RANGE = {0: (7.5e9, 3.8e9), 31: (4.0e9, 1.2e9)}
 RAIL_SPAN = (1.3, 0.7)
+WINDOW = (0.3, 0.9)
 
 # The ring settles to 0.1 % within four cycles of its kick, so six periods after that do for a fit
 RING_CYCLES = 6
@@ -422,10 +423,11 @@ run
 """
 
 
-def fit(files, folder, corner, workers=WORKERS, on_band=None):
+def fit(files, folder, corner, workers=WORKERS, on_band=None, on_window=None):
     """Measure every block at this corner; the model's parameters as a dict.
 
-    on_band(band, code, hold), when given, is called as soon as the runs at the hold level set the band for N = 32.
+    on_band(band, code, hold), when given, is called as soon as the runs at the hold level set the band for N = 32,
+    and on_window(ring) as soon as the ring is fitted inside the tuning window, with ring as loop.ring_hz takes it.
     """
     header, netlist = files
     folder = Path(folder)
@@ -453,14 +455,25 @@ def fit(files, folder, corner, workers=WORKERS, on_band=None):
         if on_band:
             on_band(band, code, hold)
 
-        # Detector, pump, filter and reference buffer
+        # Detector and pump, the ring inside the tuning window, then the rest
+        def ring_at(vtune):
+            expected = {band: (RAIL_SPAN[0] * ring_at_hold[band], RAIL_SPAN[1] * ring_at_hold[band]) for band in FIT_BANDS}
+            return {(band, vtune): pool.submit(ring_job, band, vtune, expected[band]) for band in FIT_BANDS}
+
+        window = [vtune for vtune in points if WINDOW[0] <= vtune <= WINDOW[1]]
         charge = pool.submit(ngspice.run, charge_deck(header, netlist, code, vdd), folder, "charge")
+        for vtune in window:
+            if (0, vtune) not in rings:
+                rings |= ring_at(vtune)
         currents = pool.submit(ngspice.run, currents_deck(header, netlist, code, points), folder, "currents")
         impedance = pool.submit(ngspice.run, filter_deck(header, netlist, vdd), folder, "filter")
         reference = pool.submit(ngspice.run, reference_deck(header, netlist, vdd), folder, "reference")
-        rings |= {(band, vtune): pool.submit(ring_job, band, vtune, (RAIL_SPAN[0] * ring_at_hold[band],
-                                                                      RAIL_SPAN[1] * ring_at_hold[band]))
-                  for band in FIT_BANDS for vtune in points if (band, vtune) not in rings}
+        for vtune in points:
+            if (0, vtune) not in rings:
+                rings |= ring_at(vtune)
+        if on_window:
+            on_window({"vtune": window, **{f"band{band}": [rings[(band, vtune)].result() for vtune in window]
+                                           for band in FIT_BANDS}})
 
         frequencies = {key: job.result() for key, job in rings.items()}
         found["band0"] = [frequencies[(0, vtune)] for vtune in points]

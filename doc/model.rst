@@ -1,0 +1,97 @@
+Loop model
+==========
+
+The loop model is the logic's own RTL inside real-number SystemVerilog blocks (model/), with every parameter measured at the corner by the model bench (benches/model.py). A short Python model of the linear loop (model/loop.py) gives the phase margin from the same parameters. The loop bench (benches/loop.py) runs the same fits, then compares the SystemVerilog model with the transistors cycle by cycle.
+
+Every figure on this page comes from the model unless it names a schematic run. The jitter figures are estimates from device noise and the ring's impulse sensitivity.
+
+Fits
+----
+
+The model bench measures each block through the corner's header and the schematic netlists, with the chip's own next stages as loads, and writes ``gurix_params.svh`` and ``fit.json`` into its run folder. You can run it at one corner with ``make model CORNER=slow``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 46 32
+
+   * - Parameter
+     - Run
+     - Form
+   * - ``ring_hz_band0``, ``ring_hz_band31``
+     - ring with its chip loads at bands 0 and 31, vtune at 0 V, 0.3 V, vdd/2, 0.9 V and vdd (10 runs)
+     - linear in vtune between points, 1/f linear in the band code
+   * - ``DIV_DELAY``
+     - cml_div2 pair, cml2cmos and tspc_div at 3.2 GHz and N = 32 from ring-like drivers, loaded by the detector and the logic
+     - ring edge to div_out, traced back stage by stage
+   * - ``REF_DELAY``
+     - ref_buffer from 50 ohm with 100 ps edges, loaded by the pfd
+     - source 50 % point to the buffer output
+   * - ``phase_point``, ``charge_per_amp``
+     - ref_buffer, pfd and charge_pump at the tabled code for N = 32 with vtune held at vdd/2, div_out stepped over plus and minus 1 ns
+     - net charge per reference cycle over Icp, against the phase error at the detector inputs
+   * - ``up_share``, ``dn_share``, ``ICP_UNIT``
+     - DC runs of the pump with up or dn held on, vtune forced to each fit point
+     - current over its value at vdd/2, and Icp / (1 + code)
+   * - ``R1``, ``C1``, ``C2``
+     - AC run of loop_filter with the idle pump and tune_vi on vtune, 10 kHz to 1 GHz
+     - Y = G + jwC2 + jwC1 / (1 + jwR1C1), Levenberg-Marquardt on the relative error
+
+The ring is fitted out to the rails because acquisition drives vtune there, and the pump's current is fitted out to the rails for the same reason. The charge fit holds each phase point for three reference cycles and reads the last one, because the pump's dummy node and replica loop carry a few percent of the charge from one cycle into the next. The phase error is read where the detector sees it, so the fit is independent of the bench's own buffers.
+
+The detector gain Kd is the least-squares slope of the charge per cycle within 40 ps of the phase where the charge crosses zero, in amperes (charge per cycle per second of phase error).
+
+Loop equations
+--------------
+
+The margin comes from the open-loop gain at the band that the model's own search keeps for each ratio, with the pump code from the table:
+
+.. math::
+
+   G(s) = \frac{K_d}{2\pi} \, Z(s) \, \frac{2\pi K_{ring}}{N s} \, e^{-s / 2 f_{ref}}, \qquad
+   Z(s) = \frac{1 + s R_1 C_1}{s (C_1 + C_2) \left(1 + s R_1 \frac{C_1 C_2}{C_1 + C_2}\right)}
+
+Kring is the slope of the fitted ring in Hz/V at the lock vtune of that band, and Kd/2 pi is the detector gain in A/rad. The crossover is found by bisection of |G| = 1, and the margin is 180 degrees plus the phase of G there. The exponential is the detector's sampling delay of half a reference period, which costs 9 degrees at 5 MHz.
+
+The model bench prints ``pm_nN_deg``, ``crossover_nN_mhz``, ``band_nN``, ``pump_code_nN`` and ``ring_gain_nN_mhz_per_v`` for N = 24, 28 and 32, and ``pm_min_deg``, the worst of the three.
+
+Cold start and jitter
+---------------------
+
+The cold start is the SystemVerilog model from reset to lock under Verilator at each ratio (``coldstart_nN_us``), with the band search, the pump-code table and the lock detector of the RTL. ``coldstart_us`` is the worst of the three. The bench checks that the code the logic set is the one that the Python table gives for the band it kept.
+
+The jitter budget (model/jitter.py) runs at N = 32 with the fitted loop values and prints ``jitter_ps`` with one figure for each source. It is an estimate.
+
+Comparison with the transistors
+-------------------------------
+
+The loop bench runs the fits, then two ngspice runs and the SystemVerilog model in loop-step mode from the start state of each:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 50 30
+
+   * - Comparison
+     - Transistor run
+     - Step
+   * - ``transistors``
+     - whole chip for ten reference cycles, pump_en high and hold low, vtune at the model's lock vtune for N = 32, div_out about 1 ns late
+     - the first phase error (about 1 ns)
+   * - ``settle``
+     - bias, ref_buffer, pfd, charge_pump, loop_filter and tune_vi on transistors around a ring and dividers fitted at the corner, from the hold level and 300 ps, 100 cycles
+     - the first phase error (about 300 ps)
+   * - ``small_step``
+     - the same run after div_out steps 20 ps later at cycle 100, 60 cycles
+     - 20 ps
+
+Each comparison pairs the model's error K with the transistors' reference edge K, starting from the same vtune, C1 node voltage and phase. ``model_error_pct`` is the largest difference in any cycle as a share of the step, worst of the three. ``lock_error_ps`` is the settling run's last ten cycles.
+
+Pump-code table
+---------------
+
+The chip cannot tell its corner, but the band that the search keeps for a ratio follows it, so model/pump_table.py sets the pump code by ratio and band. To derive it, run the model bench at the three corners and pass their fits to the script:
+
+::
+
+   python3 model/pump_table.py build/.../typ/fit.json build/.../slow/fit.json build/.../fast/fit.json
+
+It prints each corner's band, ring gain and the crossover and margin of every code, picks the code whose crossover lies nearest 5 MHz among those with at least 50 degrees, places the group boundaries midway between the corners' bands, and checks that every corner and ratio keeps its crossover within 0.6 to 1.5 times 5 MHz with at least 50 degrees. Copy the printed table into ``TABLE`` and regenerate the logic's copy with ``python3 model/pump_table.py > rtl/pump_table.svh``.

@@ -1,39 +1,65 @@
 * Regenerative frequency doubler
 .subckt doubler vcc vss ip in qp qn vbn outp outn
 
+* input coupling
+xcouple_ip ip base_ip cap_cmim w=16u l=16u ; 384 fF, about five times the base load of 16 units
+xcouple_in in base_in cap_cmim w=16u l=16u ; matches xcouple_ip
+xcouple_qp qp base_qp cap_cmim w=16u l=16u ; matches xcouple_ip
+xcouple_qn qn base_qn cap_cmim w=16u l=16u ; matches xcouple_ip
+xplate_ip ip vss cparasitic c=17f ; bottom-plate estimate, 4.5 % of the cap
+xplate_in in vss cparasitic c=17f ; bottom-plate estimate
+xplate_qp qp vss cparasitic c=17f ; bottom-plate estimate
+xplate_qn qn vss cparasitic c=17f ; bottom-plate estimate
+
+* base wires along the pair rows
+xwire_base_ip base_ip vss cparasitic c=26f ; wire estimate from the floorplan
+xwire_base_in base_in vss cparasitic c=26f ; wire estimate from the floorplan
+xwire_base_qp base_qp vss cparasitic c=26f ; wire estimate from the floorplan
+xwire_base_qn base_qn vss cparasitic c=26f ; wire estimate from the floorplan
+
+* common input bias
+* One reference feeds all four bases, so the ring's output offsets never reach the tails.
+xbias_ip reference base_ip vss rppd w=0.5u l=3.8u ; 2 kohm, 0.8 ns with the coupling cap
+xbias_in reference base_in vss rppd w=0.5u l=3.8u ; matches xbias_ip
+xbias_qp reference base_qp vss rppd w=0.5u l=3.8u ; matches xbias_ip
+xbias_qn reference base_qn vss rppd w=0.5u l=3.8u ; matches xbias_ip
+xreference_load vcc reference vss rppd w=0.5u l=5.8u ; 3 kohm, bases 0.15 V below vcc
+xreference_tail reference vbn vss vss sg13_hv_nmos w=24u l=1.5u ng=4 ad=3.6p as=5.4p pd=14.4u ps=26.4u m=1 ; one unit, 50 uA
+xreference_hold reference vss cap_cmim w=25u l=25u ; 0.94 pF, shorts the bases' 2f current
+
 * I pair, 2f on outp
-xqip_1 collector_ip ip outp vss npn13G2 Nx=1 ; unit device, 16 a side cut the area mismatch by 4
-xqip_2 collector_ip ip outp vss npn13G2 Nx=1
-xqip_3 collector_ip ip outp vss npn13G2 Nx=1
-xqip_4 collector_ip ip outp vss npn13G2 Nx=1
-xqip_5 collector_ip ip outp vss npn13G2 Nx=1
-xqip_6 collector_ip ip outp vss npn13G2 Nx=1
-xqip_7 collector_ip ip outp vss npn13G2 Nx=1
-xqip_8 collector_ip ip outp vss npn13G2 Nx=1
-xqip_9 collector_ip ip outp vss npn13G2 Nx=1
-xqip_10 collector_ip ip outp vss npn13G2 Nx=1
-xqip_11 collector_ip ip outp vss npn13G2 Nx=1
-xqip_12 collector_ip ip outp vss npn13G2 Nx=1
-xqip_13 collector_ip ip outp vss npn13G2 Nx=1
-xqip_14 collector_ip ip outp vss npn13G2 Nx=1
-xqip_15 collector_ip ip outp vss npn13G2 Nx=1
-xqip_16 collector_ip ip outp vss npn13G2 Nx=1
-xqin_1 collector_in in outp vss npn13G2 Nx=1 ; unit device, 16 a side
-xqin_2 collector_in in outp vss npn13G2 Nx=1
-xqin_3 collector_in in outp vss npn13G2 Nx=1
-xqin_4 collector_in in outp vss npn13G2 Nx=1
-xqin_5 collector_in in outp vss npn13G2 Nx=1
-xqin_6 collector_in in outp vss npn13G2 Nx=1
-xqin_7 collector_in in outp vss npn13G2 Nx=1
-xqin_8 collector_in in outp vss npn13G2 Nx=1
-xqin_9 collector_in in outp vss npn13G2 Nx=1
-xqin_10 collector_in in outp vss npn13G2 Nx=1
-xqin_11 collector_in in outp vss npn13G2 Nx=1
-xqin_12 collector_in in outp vss npn13G2 Nx=1
-xqin_13 collector_in in outp vss npn13G2 Nx=1
-xqin_14 collector_in in outp vss npn13G2 Nx=1
-xqin_15 collector_in in outp vss npn13G2 Nx=1
-xqin_16 collector_in in outp vss npn13G2 Nx=1
+xqip_1 collector_ip base_ip outp vss npn13G2 Nx=1 ; unit device, 16 a side cut the area mismatch by 4
+xqip_2 collector_ip base_ip outp vss npn13G2 Nx=1
+xqip_3 collector_ip base_ip outp vss npn13G2 Nx=1
+xqip_4 collector_ip base_ip outp vss npn13G2 Nx=1
+xqip_5 collector_ip base_ip outp vss npn13G2 Nx=1
+xqip_6 collector_ip base_ip outp vss npn13G2 Nx=1
+xqip_7 collector_ip base_ip outp vss npn13G2 Nx=1
+xqip_8 collector_ip base_ip outp vss npn13G2 Nx=1
+xqip_9 collector_ip base_ip outp vss npn13G2 Nx=1
+xqip_10 collector_ip base_ip outp vss npn13G2 Nx=1
+xqip_11 collector_ip base_ip outp vss npn13G2 Nx=1
+xqip_12 collector_ip base_ip outp vss npn13G2 Nx=1
+xqip_13 collector_ip base_ip outp vss npn13G2 Nx=1
+xqip_14 collector_ip base_ip outp vss npn13G2 Nx=1
+xqip_15 collector_ip base_ip outp vss npn13G2 Nx=1
+xqip_16 collector_ip base_ip outp vss npn13G2 Nx=1
+xqin_1 collector_in base_in outp vss npn13G2 Nx=1 ; unit device, 16 a side
+xqin_2 collector_in base_in outp vss npn13G2 Nx=1
+xqin_3 collector_in base_in outp vss npn13G2 Nx=1
+xqin_4 collector_in base_in outp vss npn13G2 Nx=1
+xqin_5 collector_in base_in outp vss npn13G2 Nx=1
+xqin_6 collector_in base_in outp vss npn13G2 Nx=1
+xqin_7 collector_in base_in outp vss npn13G2 Nx=1
+xqin_8 collector_in base_in outp vss npn13G2 Nx=1
+xqin_9 collector_in base_in outp vss npn13G2 Nx=1
+xqin_10 collector_in base_in outp vss npn13G2 Nx=1
+xqin_11 collector_in base_in outp vss npn13G2 Nx=1
+xqin_12 collector_in base_in outp vss npn13G2 Nx=1
+xqin_13 collector_in base_in outp vss npn13G2 Nx=1
+xqin_14 collector_in base_in outp vss npn13G2 Nx=1
+xqin_15 collector_in base_in outp vss npn13G2 Nx=1
+xqin_16 collector_in base_in outp vss npn13G2 Nx=1
 xtail_i outp vbn vss vss sg13_hv_nmos w=24u l=1.5u ng=4 ad=3.6p as=5.4p pd=14.4u ps=26.4u m=20 ; 1 mA, tail slews faster than the ring phase falls
 
 * I loads and latch
@@ -50,38 +76,38 @@ xlatch_in_4 collector_in collector_ip latch_i vss npn13G2 Nx=1
 xtail_latch_i latch_i vbn vss vss sg13_hv_nmos w=24u l=1.5u ng=4 ad=3.6p as=5.4p pd=14.4u ps=26.4u m=5 ; 0.25 mA, a quarter of the pair current
 
 * Q pair, 2f on outn
-xqqp_1 collector_qp qp outn vss npn13G2 Nx=1 ; unit device, 16 a side cut the area mismatch by 4
-xqqp_2 collector_qp qp outn vss npn13G2 Nx=1
-xqqp_3 collector_qp qp outn vss npn13G2 Nx=1
-xqqp_4 collector_qp qp outn vss npn13G2 Nx=1
-xqqp_5 collector_qp qp outn vss npn13G2 Nx=1
-xqqp_6 collector_qp qp outn vss npn13G2 Nx=1
-xqqp_7 collector_qp qp outn vss npn13G2 Nx=1
-xqqp_8 collector_qp qp outn vss npn13G2 Nx=1
-xqqp_9 collector_qp qp outn vss npn13G2 Nx=1
-xqqp_10 collector_qp qp outn vss npn13G2 Nx=1
-xqqp_11 collector_qp qp outn vss npn13G2 Nx=1
-xqqp_12 collector_qp qp outn vss npn13G2 Nx=1
-xqqp_13 collector_qp qp outn vss npn13G2 Nx=1
-xqqp_14 collector_qp qp outn vss npn13G2 Nx=1
-xqqp_15 collector_qp qp outn vss npn13G2 Nx=1
-xqqp_16 collector_qp qp outn vss npn13G2 Nx=1
-xqqn_1 collector_qn qn outn vss npn13G2 Nx=1 ; unit device, 16 a side
-xqqn_2 collector_qn qn outn vss npn13G2 Nx=1
-xqqn_3 collector_qn qn outn vss npn13G2 Nx=1
-xqqn_4 collector_qn qn outn vss npn13G2 Nx=1
-xqqn_5 collector_qn qn outn vss npn13G2 Nx=1
-xqqn_6 collector_qn qn outn vss npn13G2 Nx=1
-xqqn_7 collector_qn qn outn vss npn13G2 Nx=1
-xqqn_8 collector_qn qn outn vss npn13G2 Nx=1
-xqqn_9 collector_qn qn outn vss npn13G2 Nx=1
-xqqn_10 collector_qn qn outn vss npn13G2 Nx=1
-xqqn_11 collector_qn qn outn vss npn13G2 Nx=1
-xqqn_12 collector_qn qn outn vss npn13G2 Nx=1
-xqqn_13 collector_qn qn outn vss npn13G2 Nx=1
-xqqn_14 collector_qn qn outn vss npn13G2 Nx=1
-xqqn_15 collector_qn qn outn vss npn13G2 Nx=1
-xqqn_16 collector_qn qn outn vss npn13G2 Nx=1
+xqqp_1 collector_qp base_qp outn vss npn13G2 Nx=1 ; unit device, 16 a side cut the area mismatch by 4
+xqqp_2 collector_qp base_qp outn vss npn13G2 Nx=1
+xqqp_3 collector_qp base_qp outn vss npn13G2 Nx=1
+xqqp_4 collector_qp base_qp outn vss npn13G2 Nx=1
+xqqp_5 collector_qp base_qp outn vss npn13G2 Nx=1
+xqqp_6 collector_qp base_qp outn vss npn13G2 Nx=1
+xqqp_7 collector_qp base_qp outn vss npn13G2 Nx=1
+xqqp_8 collector_qp base_qp outn vss npn13G2 Nx=1
+xqqp_9 collector_qp base_qp outn vss npn13G2 Nx=1
+xqqp_10 collector_qp base_qp outn vss npn13G2 Nx=1
+xqqp_11 collector_qp base_qp outn vss npn13G2 Nx=1
+xqqp_12 collector_qp base_qp outn vss npn13G2 Nx=1
+xqqp_13 collector_qp base_qp outn vss npn13G2 Nx=1
+xqqp_14 collector_qp base_qp outn vss npn13G2 Nx=1
+xqqp_15 collector_qp base_qp outn vss npn13G2 Nx=1
+xqqp_16 collector_qp base_qp outn vss npn13G2 Nx=1
+xqqn_1 collector_qn base_qn outn vss npn13G2 Nx=1 ; unit device, 16 a side
+xqqn_2 collector_qn base_qn outn vss npn13G2 Nx=1
+xqqn_3 collector_qn base_qn outn vss npn13G2 Nx=1
+xqqn_4 collector_qn base_qn outn vss npn13G2 Nx=1
+xqqn_5 collector_qn base_qn outn vss npn13G2 Nx=1
+xqqn_6 collector_qn base_qn outn vss npn13G2 Nx=1
+xqqn_7 collector_qn base_qn outn vss npn13G2 Nx=1
+xqqn_8 collector_qn base_qn outn vss npn13G2 Nx=1
+xqqn_9 collector_qn base_qn outn vss npn13G2 Nx=1
+xqqn_10 collector_qn base_qn outn vss npn13G2 Nx=1
+xqqn_11 collector_qn base_qn outn vss npn13G2 Nx=1
+xqqn_12 collector_qn base_qn outn vss npn13G2 Nx=1
+xqqn_13 collector_qn base_qn outn vss npn13G2 Nx=1
+xqqn_14 collector_qn base_qn outn vss npn13G2 Nx=1
+xqqn_15 collector_qn base_qn outn vss npn13G2 Nx=1
+xqqn_16 collector_qn base_qn outn vss npn13G2 Nx=1
 xtail_q outn vbn vss vss sg13_hv_nmos w=24u l=1.5u ng=4 ad=3.6p as=5.4p pd=14.4u ps=26.4u m=20 ; 1 mA, tail slews faster than the ring phase falls
 
 * Q loads and latch
@@ -98,6 +124,6 @@ xlatch_qn_4 collector_qn collector_qp latch_q vss npn13G2 Nx=1
 xtail_latch_q latch_q vbn vss vss sg13_hv_nmos w=24u l=1.5u ng=4 ad=3.6p as=5.4p pd=14.4u ps=26.4u m=5 ; 0.25 mA, a quarter of the pair current
 
 * outputs to fwd_buffer
-xwire_p outp vss cparasitic c=5f ; wire estimate
-xwire_n outn vss cparasitic c=5f ; wire estimate
+xwire_p outp vss cparasitic c=30f ; wire estimate from the floorplan
+xwire_n outn vss cparasitic c=30f ; wire estimate from the floorplan
 .ends doubler

@@ -13,8 +13,10 @@ xbank_q vss in ip b0 b1 b2 b3 b4 cap_bank
 xtune vcc vdd vss vtune vbn vtn tune_vi
 
 * phase wires, equal on I and Q
-xwire_ip ip vss cparasitic c=10f ; wire estimate
-xwire_in in vss cparasitic c=10f ; wire estimate
-xwire_qp qp vss cparasitic c=10f ; wire estimate
-xwire_qn qn vss cparasitic c=10f ; wire estimate
+* Each phase runs about 1.1 mm inside ring_core (two collector rows, a bank strip, a base row,
+* the crossing and the spurs) at about 0.1 fF/um.
+xwire_ip ip vss cparasitic c=110f ; wire estimate from the floorplan
+xwire_in in vss cparasitic c=110f ; wire estimate from the floorplan
+xwire_qp qp vss cparasitic c=110f ; wire estimate from the floorplan
+xwire_qn qn vss cparasitic c=110f ; wire estimate from the floorplan
 .ends ring

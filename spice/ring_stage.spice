@@ -76,5 +76,5 @@ xlatch_n_16 outp outn latch_tail vss npn13G2 Nx=1
 * tails
 xtail_pair pair_tail vbn vss vss sg13_hv_nmos w=24u l=1.5u ng=4 ad=3.6p as=5.4p pd=14.4u ps=26.4u m=44 ; 2.2 mA, sets band 0 above 3.2 GHz at slow
 xtail_latch latch_tail vbn vss vss sg13_hv_nmos w=24u l=1.5u ng=4 ad=3.6p as=5.4p pd=14.4u ps=26.4u m=40 ; 2 mA, the fixed latch share
-xtail_tune pair_tail vtn vss vss sg13_hv_nmos w=24u l=1.5u ng=4 ad=3.6p as=5.4p pd=14.4u ps=26.4u m=18 ; sets the ring gain per volt
+xtail_tune pair_tail vtn vss vss sg13_hv_nmos w=24u l=1.5u ng=4 ad=3.6p as=5.4p pd=14.4u ps=26.4u m=30 ; 1.5 mA at vtune = 0.9 V, holds 13.5 %/V at band 0 at slow
 .ends ring_stage

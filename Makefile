@@ -4,7 +4,7 @@ CONFIG := signoff/gurix.toml
 CORNER ?= typ
 PYTHON ?= python3
 
-.PHONY: build test loop ring pump doubler divider bias signoff plots clean
+.PHONY: build test loop ring pump doubler divider bias signoff plots alternation-budget clean
 
 build:
 	mkdir -p build
@@ -22,6 +22,10 @@ signoff:
 
 plots:
 	$(PYTHON) scripts/plots.py
+
+# Alternation by device group, run by hand outside CI (about 15 minutes a corner on 3 cores)
+alternation-budget:
+	$(PYTHON) benches/alternation_budget.py --corner $(CORNER)
 
 clean:
 	rm -rf build

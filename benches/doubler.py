@@ -14,18 +14,17 @@ from benches.lib import ngspice, waves  # noqa: E402
 
 RING_HZ = 3.2e9
 TOLERANCE = 0.01
-SEARCH_STOP = 3.0e-9  # 5 ring cycles or more after SEARCH_START from 2.5 GHz up; within 0.05% of a 3.5 ns run
-FIRST_STOP = 3.5e-9  # band 16 runs down to 2.1 GHz at the slow corner, and ring_frequency needs 4 cycles
-SEARCH_START = 1.0e-9
-SEARCH_STEP = 4e-12
-FINAL_STOP = 9.5e-9
+SEARCH_START = 0.7e-9
+SEARCH_STOP = 2.4e-9  # 3 whole ring cycles or more after SEARCH_START from 2.0 GHz up
+MIN_CYCLES = 3
+SEARCH_STEP = 6e-12  # 50 steps a cycle at 3.2 GHz
+FINAL_STOP = 5.6e-9
 FINAL_STEP = 2.4e-12
-PERIODS = 32
+PERIODS = 16
 FIRST_BANDS = (0, 16)
 SEARCH_VTUNE = (0.45, 0.75)
 VTUNE_LIMITS = (0.0, 1.2)
-SEARCH_STEPS = 4
-WORKERS = 2
+BAND_MOVES = 2
 
 BLOCKS = ("ring", "bias", "doubler", "fwd", "quad", "divider")
 TAILS = ("xring.xstage_i.pair_tail", "xring.xstage_i.latch_tail", "xring.xstage_q.pair_tail", "xring.xstage_q.latch_tail",
@@ -85,31 +84,43 @@ wrdata {table} {probes}
 """
 
 
-def ring_frequency(folder, name):
+def ring_frequency(folder, name, start=SEARCH_START, stop=None):
+    """Ring frequency over the whole cycles from start to stop (to the end of the run without it)."""
     table = waves.read_table(Path(folder) / f"{name}.txt")
     time = table["time"]
     signal = table["v(ip)"] - table["v(in)"]
-    cycles = len(waves.crossings(time[time >= SEARCH_START], signal[time >= SEARCH_START])) - 1
-    if cycles < 4:
-        raise waves.MeasurementError(f"{name}: {cycles} ring cycles after {SEARCH_START:.3g} s, 4 needed")
-    return waves.frequency(time, signal, SEARCH_START, cycles=cycles)
+    inside = (time >= start) & (time <= (time[-1] if stop is None else stop))
+    cycles = len(waves.crossings(time[inside], signal[inside])) - 1
+    if cycles < MIN_CYCLES:
+        raise waves.MeasurementError(f"{name}: {cycles} ring cycles after {start:.3g} s, {MIN_CYCLES} needed")
+    return waves.frequency(time, signal, start, cycles=cycles)
+
+
+def run_name(band, vtune):
+    return f"search_b{band}_v{round(vtune * 10000)}"
 
 
 def measure_ring(files, points, stop=SEARCH_STOP):
-    """Ring frequency at each (band, vtune), two runs at a time."""
+    """Ring frequency at each (band, vtune), one run after the other."""
     header, netlist, folder = files
-    jobs = []
+    found = []
     for band, vtune in points:
-        name = f"search_b{band}_v{round(vtune * 10000)}"
-        jobs.append((name, deck(header, netlist, band, vtune, stop, SEARCH_STEP, f"{name}.txt")))
-    ngspice.run_many(jobs, folder, workers=WORKERS)
-    return [ring_frequency(folder, name) for name, _ in jobs]
+        name = run_name(band, vtune)
+        ngspice.run(deck(header, netlist, band, vtune, stop, SEARCH_STEP, f"{name}.txt"), folder, name)
+        found.append(ring_frequency(folder, name))
+    return found
+
+
+def measure_window(files, band):
+    """Ring frequency at both search levels of vtune. vtn holds about 10 pF of tail gates, so vtune cannot be
+    stepped inside one short run."""
+    return list(zip(SEARCH_VTUNE, measure_ring(files, [(band, vtune) for vtune in SEARCH_VTUNE])))
 
 
 def choose_band(files, target):
     """Band nearest the target at mid vtune, from 1/f linear in the band code."""
     low, high = FIRST_BANDS
-    fast, slow = measure_ring(files, [(low, 0.6), (high, 0.6)], FIRST_STOP)
+    fast, slow = measure_ring(files, [(low, 0.6), (high, 0.6)])
     print(f"band {low}: {fast / 1e9:.4f} GHz, band {high}: {slow / 1e9:.4f} GHz at vtune 0.6 V", flush=True)
     if not fast > slow:
         raise waves.MeasurementError("ring frequency does not fall with band code")
@@ -117,31 +128,22 @@ def choose_band(files, target):
     return min(31, max(0, round(low + (1 / target - 1 / fast) / slope)))
 
 
-def window(files, band):
-    return list(zip(SEARCH_VTUNE, measure_ring(files, [(band, vtune) for vtune in SEARCH_VTUNE])))
-
-
 def choose_vtune(files, band, target):
-    """vtune for the target by secant steps on short runs, moving one band when the limits miss it."""
-    points = window(files, band)
-    for _ in range(SEARCH_STEPS):
-        (first, low), (second, high) = points[-2:]
+    """vtune for the target, interpolated between the search levels, moving one band when the limits miss it."""
+    for _ in range(BAND_MOVES + 1):
+        (first, low), (second, high) = measure_window(files, band)
         print(f"band {band}: {low / 1e9:.4f} GHz at {first:.4f} V, {high / 1e9:.4f} GHz at {second:.4f} V", flush=True)
         gain = (high - low) / (second - first)
         if gain <= 0:
             raise waves.MeasurementError(f"ring frequency does not rise with vtune at band {band}")
         vtune = first + (target - low) / gain
-        if not VTUNE_LIMITS[0] <= vtune <= VTUNE_LIMITS[1]:
-            step = 1 if vtune < VTUNE_LIMITS[0] else -1
-            if not 0 <= band + step <= 31:
-                raise waves.MeasurementError(f"no band reaches {target / 1e9:.4g} GHz (band {band} asks {vtune:.2f} V)")
-            band += step
-            points = window(files, band)
-            continue
-        points.append((vtune, measure_ring(files, [(band, vtune)])[0]))
-        if abs(points[-1][1] / target - 1) < TOLERANCE / 4:
+        if VTUNE_LIMITS[0] <= vtune <= VTUNE_LIMITS[1]:
             return band, vtune, gain
-    raise waves.MeasurementError(f"vtune search did not converge at band {band}")
+        step = 1 if vtune < VTUNE_LIMITS[0] else -1
+        if not 0 <= band + step <= 31:
+            raise waves.MeasurementError(f"no band reaches {target / 1e9:.4g} GHz (band {band} asks {vtune:.2f} V)")
+        band += step
+    raise waves.MeasurementError(f"no band within {BAND_MOVES} moves reaches {target / 1e9:.4g} GHz")
 
 
 def final_run(files, band, vtune):
@@ -171,6 +173,7 @@ def figures(table, vcc, target):
         "fwd_swing_min_v": min(swings),
         "tail_min_v": tails[lowest],
         "ring_swing_v": float(numpy.ptp((table["v(ip)"] - table["v(in)"])[inside]) / 2),
+        "doubler_swing_v": float(numpy.ptp((table["v(dbl_p)"] - table["v(dbl_n)"])[inside]) / 2),
         **{f"i_{block}_ma": current * 1e3 for block, current in currents.items()},
         "power_chain_mw": sum(currents.values()) * vcc * 1e3,
     }, lowest

@@ -12,10 +12,12 @@ sys.path.insert(0, str(ROOT))
 from benches.lib import ngspice, waves  # noqa: E402
 
 CODES = range(32)
+MEASURED_CODES = (0, 1, 2, 4, 8, 12, 16, 20, 24, 31)
 WINDOW = (0.3, 0.9)
 STALL_CODES = (0, 31)
 OUTPUT_RANGE = (4.8e9, 6.4e9)
 CYCLES = 10
+BAND_CYCLES = 6
 SETTLE = 0.6e-9
 MIN_SWING = 0.1
 DIVIDER_OUTPUTS = (("half", "v(xloads.half_p)", "v(xloads.half_n)", 2),
@@ -24,7 +26,10 @@ DIVIDER_OUTPUTS = (("half", "v(xloads.half_p)", "v(xloads.half_n)", 2),
 DIVIDER_TOLERANCE = 0.05
 DIVIDER_CYCLES = 12  # three periods of the second cml_div2, read after its start-up
 RAIL_CYCLES = 24  # at 0.75 of the lowest frequency: about 32 cycles, for a start-up of up to 15 cycles and DIVIDER_CYCLES
-END_RANGE = ((7.0e9, 2.6e9), (4.5e9, 1.4e9))
+END_RANGE = ((7.0e9, 3.4e9), (2.9e9, 1.15e9))
+HOLD_HZ = 3.2e9
+TEMPERATURE_ENDS = (-40.0, 125.0)
+SUPPLY_ENDS = {"vdd": (1.14, 1.26), "vcc": (1.71, 1.89)}
 WORKERS = 3
 LEVEL = ROOT / "spice" / "ring.spice"
 
@@ -34,7 +39,7 @@ DECK = """\
 .include {netlist}
 .include {level}
 .include {root}/benches/loads.spice
-.options method=trap
+{conditions}.options method=trap
 
 * supplies and controls
 vcc vcc 0 {{vcc}}
@@ -71,23 +76,27 @@ def timing(fastest_hz, slowest_hz, cycles=11.5):
     return 1 / (50 * fastest_hz), SETTLE + cycles / slowest_hz
 
 
-def deck(files, code, vtune, name, expected_hz, cycles=11.5):
+def deck(files, code, vtune, name, expected_hz, cycles=11.5, conditions=None):
+    """Ring deck; conditions, when given, is {"temp", "vdd", "vcc"} in place of the corner's own."""
     header, netlist = files
     bits = "\n".join(f"vb{bit} b{bit} 0 {'{vdd}' if code >> bit & 1 else 0}" for bit in range(5))
     step, stop = timing(*expected_hz, cycles)
+    moved = ""
+    if conditions:
+        moved = f".temp {conditions['temp']:g}\n.param vdd={conditions['vdd']:g} vcc={conditions['vcc']:g}\n"
     return DECK.format(code=code, vtune=vtune, header=header, netlist=netlist, level=LEVEL, root=ROOT, bits=bits,
-                       step=f"{step:.4g}", stop=f"{stop:.4g}", name=name)
+                       step=f"{step:.4g}", stop=f"{stop:.4g}", name=name, conditions=moved)
 
 
-def ring_frequency(folder, name):
-    """Ring frequency over the last CYCLES whole cycles, after start-up, from the I phases."""
+def ring_frequency(folder, name, cycles=CYCLES):
+    """Ring frequency over the last whole cycles, after start-up, from the I phases."""
     table = waves.read_table(Path(folder) / f"{name}.txt")
     time, difference = table["time"], table["v(ip)"] - table["v(in)"]
     rises = waves.crossings(time, difference)
     rises = rises[rises >= SETTLE]
-    if len(rises) < CYCLES + 1:
-        raise waves.MeasurementError(f"{name}: {len(rises)} rising edges after {SETTLE:.3g} s, {CYCLES + 1} needed")
-    last = rises[-(CYCLES + 1):]
+    if len(rises) < cycles + 1:
+        raise waves.MeasurementError(f"{name}: {len(rises)} rising edges after {SETTLE:.3g} s, {cycles + 1} needed")
+    last = rises[-(cycles + 1):]
     periods = numpy.diff(last)
     if numpy.ptp(periods) > 0.02 * periods.mean():
         raise waves.MeasurementError(f"{name}: periods still move by {100 * numpy.ptp(periods) / periods.mean():.1f}%")
@@ -98,7 +107,7 @@ def ring_frequency(folder, name):
     swing = min(numpy.ptp(difference[(time >= first) & (time <= second)]) for first, second in zip(last[:-1], last[1:])) / 2
     if swing < MIN_SWING:
         raise waves.MeasurementError(f"{name}: differential swing {swing:.3f} V is below {MIN_SWING} V")
-    return CYCLES / (last[-1] - last[0])
+    return cycles / (last[-1] - last[0])
 
 
 def division_errors(folder, name, vdd):
@@ -139,17 +148,22 @@ def point_name(prefix, code, vtune):
     return f"{prefix}_{code:02d}_{round(1000 * vtune):04d}"
 
 
-def run_points(files, folder, points, prefix="ring", workers=WORKERS):
+def run_points(files, folder, points, prefix="ring", workers=WORKERS, cycles=CYCLES):
     """Ring frequency at each (code, vtune) in a bounded pool; {(code, vtune): Hz}.
 
     A point may carry a third item, the (fastest, slowest) frequency expected, which sets the run's step and
     length. Without it the run is timed for the whole spread of the corners.
     """
     points = [point if len(point) == 3 else (*point, spread(point[0])) for point in points]
-    jobs = [(point_name(prefix, code, vtune), deck(files, code, vtune, point_name(prefix, code, vtune), expected))
-            for code, vtune, expected in points]
+    jobs = band_jobs(files, points, prefix, cycles)
     ngspice.run_many(jobs, folder, workers=workers)
-    return {(code, vtune): ring_frequency(folder, name) for (code, vtune, _), (name, _) in zip(points, jobs)}
+    return {(code, vtune): ring_frequency(folder, name, cycles) for (code, vtune, _), (name, _) in zip(points, jobs)}
+
+
+def band_jobs(files, points, prefix="ring", cycles=CYCLES):
+    """[(name, deck)] of ring runs at each (code, vtune, (fastest, slowest))."""
+    return [(point_name(prefix, code, vtune), deck(files, code, vtune, point_name(prefix, code, vtune), expected, cycles + 1.5))
+            for code, vtune, expected in points]
 
 
 def spread(code):
@@ -164,23 +178,68 @@ def between(ends, code, codes):
     return 1 / ((1 - share) / ends[0] + share / ends[1])
 
 
-def band_table(files, folder, codes=CODES, window=WINDOW, workers=WORKERS):
-    """[(code, Hz at the low end of the window, Hz at the high end)] for each band code."""
-    codes = list(codes)
-    ends = (codes[0], codes[-1])
+def end_points():
+    """The end codes at both ends of the window, timed for the whole spread of the corners."""
+    return [(code, vtune, END_RANGE[code == CODES[-1]]) for code in (CODES[0], CODES[-1]) for vtune in WINDOW]
 
-    # measure the end codes first with wide timing, because the corners move them by a factor of 1.6
-    found = run_points(files, folder, [(code, vtune, END_RANGE[code == ends[-1]]) for code in ends for vtune in window],
-                       workers=workers)
 
-    # time the other codes from the end codes
+def middle_points(ends):
+    """The other measured codes, timed from the end codes with 1/f taken as linear in the code."""
     points = []
-    for code in codes[1:-1]:
-        for vtune in window:
-            expected = between((found[(ends[0], vtune)], found[(ends[1], vtune)]), code, codes)
-            points.append((code, vtune, (expected, 0.92 * expected)))
-    found.update(run_points(files, folder, points, workers=workers))
-    return [(code, found[(code, window[0])], found[(code, window[1])]) for code in codes]
+    for code in MEASURED_CODES[1:-1]:
+        for vtune in WINDOW:
+            expected = between((ends[(CODES[0], vtune)], ends[(CODES[-1], vtune)]), code, CODES)
+            points.append((code, vtune, (1.05 * expected, 0.8 * expected)))
+    return points
+
+
+def rail_points(ends, vdd):
+    return [(code, vtune, (1.3 * ends[(code, WINDOW[1])], 0.75 * ends[(code, WINDOW[0])]))
+            for code in STALL_CODES for vtune in (0.0, vdd)]
+
+
+def measure(files, folder, vdd, workers=WORKERS):
+    """Ring frequency at the measured codes, {(code, vtune): Hz}, and the stalls and division errors at the rails.
+
+    The rail runs are the longest, so they start first, beside the band runs.
+    """
+    ends = run_points(files, folder, end_points(), workers=workers, cycles=BAND_CYCLES)
+    rails = rail_points(ends, vdd)
+    middle = middle_points(ends)
+    jobs = band_jobs(files, rails, "rail", RAIL_CYCLES - 1.5) + band_jobs(files, middle, cycles=BAND_CYCLES)
+    ngspice.run_many(jobs, folder, workers=workers)
+    measured = dict(ends)
+    measured.update({(code, vtune): ring_frequency(folder, point_name("ring", code, vtune), BAND_CYCLES)
+                     for code, vtune, _ in middle})
+    stalled, division = rail_results(folder, rails, vdd)
+    return measured, stalled, division
+
+
+def band_table(measured, codes=CODES, window=WINDOW):
+    """[(code, Hz at the low end of the window, Hz at the high end)] for every code.
+
+    Codes between the measured ones are read from a quadratic in the period through the three nearest measured
+    codes. The bank is binary with every part scaled by its weight, so its capacitance is linear in the code and
+    the period is a smooth function of it.
+    """
+    rows = {}
+    for vtune in window:
+        known = sorted(code for code, level in measured if level == vtune)
+        if len(known) < 3:
+            raise waves.MeasurementError(f"{len(known)} measured codes at vtune {vtune} V, 3 needed")
+        periods = {code: 1 / measured[(code, vtune)] for code in known}
+        if not all(numpy.isfinite(value) and value > 0 for value in periods.values()):
+            raise waves.MeasurementError(f"a measured frequency at vtune {vtune} V is not finite and positive")
+        for code in codes:
+            if code in periods:
+                rows.setdefault(code, []).append(1 / periods[code])
+                continue
+            if not known[0] < code < known[-1]:
+                raise waves.MeasurementError(f"code {code} lies outside the measured codes {known[0]} to {known[-1]}")
+            nearest = sorted(sorted(known, key=lambda other: (abs(other - code), other))[:3])
+            fit = numpy.polyfit(nearest, [periods[other] for other in nearest], 2)
+            rows.setdefault(code, []).append(1 / numpy.polyval(fit, code))
+    return [(code, *rows[code]) for code in codes]
 
 
 def choose_band(table, target_hz, vtune=0.6, window=WINDOW):
@@ -204,20 +263,15 @@ def gain(low_hz, high_hz, window=WINDOW):
     return hz_per_v, 100 * hz_per_v / ((high_hz + low_hz) / 2)
 
 
-def stalls(files, folder, table, vdd):
-    """(code, vtune) runs with vtune at 0 V and at vdd that do not oscillate, and {name: division errors} of every run.
+def rail_results(folder, points, vdd):
+    """(code, vtune) rail runs that do not oscillate, and {name: division errors} of every rail run.
 
     These runs hold the lowest and the highest ring frequency of the corner, so they also check the divider. A run
     whose ring does not oscillate gives the divider nothing to divide, and counts as a division error too.
     """
-    rows = {code: (low, high) for code, low, high in table}
-    points = [(code, vtune, (1.3 * rows[code][1], 0.75 * rows[code][0])) for code in STALL_CODES for vtune in (0.0, vdd)]
-    jobs = [(point_name("rail", code, vtune),
-             deck(files, code, vtune, point_name("rail", code, vtune), expected, cycles=RAIL_CYCLES))
-            for code, vtune, expected in points]
-    ngspice.run_many(jobs, folder)
     failed, division = [], {}
-    for (code, vtune, _), (name, _) in zip(points, jobs):
+    for code, vtune, _ in points:
+        name = point_name("rail", code, vtune)
         try:
             ring_frequency(folder, name)
         except waves.MeasurementError as error:
@@ -227,6 +281,64 @@ def stalls(files, folder, table, vdd):
             continue
         division[name] = division_errors(folder, name, vdd)
     return failed, division
+
+
+def moved_conditions(corner):
+    """Conditions at the other end of temperature and supply from the corner; both ends from the typical corner."""
+    low = {"vdd": SUPPLY_ENDS["vdd"][0], "vcc": SUPPLY_ENDS["vcc"][0]}
+    high = {"vdd": SUPPLY_ENDS["vdd"][1], "vcc": SUPPLY_ENDS["vcc"][1]}
+    cold = {"temp": TEMPERATURE_ENDS[0], **high}
+    hot = {"temp": TEMPERATURE_ENDS[1], **low}
+    if corner["temp"] <= TEMPERATURE_ENDS[0]:
+        return [hot]
+    if corner["temp"] >= TEMPERATURE_ENDS[1]:
+        return [cold]
+    return [cold, hot]
+
+
+def drift_figures(row, reference_hz, moved_hz, vdd, window=WINDOW):
+    """Drift of a held band against the fine range left, for the move that leaves the least margin.
+
+    row is (code, Hz at the low end of the window, Hz at the high end) at the corner, and reference_hz the band's
+    frequency at vdd / 2, where the band was chosen. The loop then pulls the ring to HOLD_HZ. A move that slows the
+    ring is met by raising vtune toward the top of the window, one that speeds it up by lowering it.
+    """
+    _, low, high = row
+    gain = (high - low) / (window[1] - window[0])
+    if not gain > 0 or not reference_hz > 0 or not moved_hz:
+        raise waves.MeasurementError("the held band needs a rising tuning curve, a reference and a moved run")
+    lock = vdd / 2 + (HOLD_HZ - reference_hz) / gain
+    worst = None
+    for frequency in moved_hz:
+        drift = frequency - reference_hz
+        room = gain * ((window[1] - lock) if drift < 0 else (lock - window[0]))
+        found = {"hold_drift_pct": 100 * drift / HOLD_HZ, "hold_room_pct": 100 * room / HOLD_HZ,
+                 "hold_margin_pct": 100 * (room - abs(drift)) / HOLD_HZ}
+        if worst is None or found["hold_margin_pct"] < worst["hold_margin_pct"]:
+            worst = found
+    worst["hold_lock_vtune_v"] = lock
+    return worst
+
+
+def hold_drift(files, folder, table, corner, workers=WORKERS):
+    """Figures of the band chosen at vdd / 2 at the corner, held while temperature and supply move to their other ends."""
+    vdd = corner["vdd"]
+    band = choose_band(table, HOLD_HZ, vtune=vdd / 2)
+    row = table[[code for code, _, _ in table].index(band)]
+    expected = (1.25 * HOLD_HZ, 0.8 * HOLD_HZ)
+    moves = moved_conditions(corner)
+    jobs = [(point_name("hold", band, vdd / 2), deck(files, band, vdd / 2, point_name("hold", band, vdd / 2), expected,
+                                                     BAND_CYCLES + 1.5))]
+    for index, conditions in enumerate(moves):
+        name = point_name(f"hold{index + 1}", band, vdd / 2)
+        print(f"held band {band}: moving to {conditions['temp']:g} C, vdd {conditions['vdd']:g} V, "
+              f"vcc {conditions['vcc']:g} V", flush=True)
+        jobs.append((name, deck(files, band, vdd / 2, name, expected, BAND_CYCLES + 1.5, conditions)))
+    ngspice.run_many(jobs, folder, workers=workers)
+    found = [ring_frequency(folder, name, BAND_CYCLES) for name, _ in jobs]
+    for (name, _), frequency in zip(jobs, found):
+        print(f"{name}: {frequency / 1e9:.4f} GHz", flush=True)
+    return band, drift_figures(row, found[0], found[1:], vdd)
 
 
 def write_csv(path, table):
@@ -253,12 +365,15 @@ def main():
     header, netlist, folder = ngspice.signoff_files()
     files = (header, netlist)
     corner = ngspice.corner()
-    print(f"ring bench at corner {corner['name']}: {2 * len(CODES)} band runs, {WORKERS} at a time", flush=True)
+    count = 2 * len(MEASURED_CODES) + 2 * len(STALL_CODES)
+    print(f"ring bench at corner {corner['name']}: {count} band and rail runs, {WORKERS} at a time", flush=True)
 
-    # measure every band at both ends of the window
-    table = band_table(files, folder)
+    # measure the band codes at both ends of the window, and the end codes with vtune at the rails
+    measured, stalled, division = measure(files, folder, corner["vdd"])
+    table = band_table(measured)
     for code, low, high in table:
-        print(f"band {code:2d}: {low / 1e9:.4f} {high / 1e9:.4f} GHz", flush=True)
+        mark = "" if (code, WINDOW[0]) in measured else " (interpolated)"
+        print(f"band {code:2d}: {low / 1e9:.4f} {high / 1e9:.4f} GHz{mark}", flush=True)
     write_csv(Path(folder) / "ring_bands.csv", table)
 
     # range and overlap on the doubled clock
@@ -278,13 +393,17 @@ def main():
     print(f"gain_min_pct_per_v = {min(gains):.3f}")
 
     # oscillation with vtune at the rails, and the divider as the ring drives it at the lowest and highest frequency
-    print(f"checking start-up and division with vtune at 0 V and {corner['vdd']} V", flush=True)
-    stalled, division = stalls(files, folder, table, corner["vdd"])
     print(f"stall_runs = {len(stalled)}")
     for error in (error for errors in division.values() for error in errors):
         print(f"division: {error}", flush=True)
     print(f"division_runs = {len(division)}")
     print(f"division_errors = {sum(1 for errors in division.values() if errors)}")
+
+    # drift of a held band over temperature and supply
+    band, drift = hold_drift(files, folder, table, corner)
+    print(f"hold_band = {band}")
+    for key, value in drift.items():
+        print(f"{key} = {value:.4f}")
 
 
 if __name__ == "__main__":

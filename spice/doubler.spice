@@ -2,14 +2,14 @@
 .subckt doubler vcc vss ip in qp qn vbn outp outn
 
 * input coupling
-xcouple_ip ip base_ip cap_cmim w=16u l=16u ; 384 fF, about five times the base load of 16 units
-xcouple_in in base_in cap_cmim w=16u l=16u ; matches xcouple_ip
-xcouple_qp qp base_qp cap_cmim w=16u l=16u ; matches xcouple_ip
-xcouple_qn qn base_qn cap_cmim w=16u l=16u ; matches xcouple_ip
-xplate_ip ip vss cparasitic c=17f ; bottom-plate estimate, 4.5 % of the cap
-xplate_in in vss cparasitic c=17f ; bottom-plate estimate
-xplate_qp qp vss cparasitic c=17f ; bottom-plate estimate
-xplate_qn qn vss cparasitic c=17f ; bottom-plate estimate
+xcouple_ip ip base_ip cap_cmim w=28u l=28u ; 1.18 pF, passes 90 % of the ring swing into the bases and their wire
+xcouple_in in base_in cap_cmim w=28u l=28u ; matches xcouple_ip
+xcouple_qp qp base_qp cap_cmim w=28u l=28u ; matches xcouple_ip
+xcouple_qn qn base_qn cap_cmim w=28u l=28u ; matches xcouple_ip
+xplate_ip ip vss cparasitic c=53f ; bottom-plate estimate, 4.5 % of the cap
+xplate_in in vss cparasitic c=53f ; bottom-plate estimate
+xplate_qp qp vss cparasitic c=53f ; bottom-plate estimate
+xplate_qn qn vss cparasitic c=53f ; bottom-plate estimate
 
 * base wires along the pair rows
 xwire_base_ip base_ip vss cparasitic c=26f ; wire estimate from the floorplan
@@ -19,10 +19,10 @@ xwire_base_qn base_qn vss cparasitic c=26f ; wire estimate from the floorplan
 
 * common input bias
 * One reference feeds all four bases, so the ring's output offsets never reach the tails.
-xbias_ip reference base_ip vss rppd w=0.5u l=3.8u ; 2 kohm, 0.8 ns with the coupling cap
-xbias_in reference base_in vss rppd w=0.5u l=3.8u ; matches xbias_ip
-xbias_qp reference base_qp vss rppd w=0.5u l=3.8u ; matches xbias_ip
-xbias_qn reference base_qn vss rppd w=0.5u l=3.8u ; matches xbias_ip
+xbias_ip reference base_ip vss rppd w=0.5u l=1.9u ; 1 kohm, 1.2 ns with the coupling cap, settled early in a short run
+xbias_in reference base_in vss rppd w=0.5u l=1.9u ; matches xbias_ip
+xbias_qp reference base_qp vss rppd w=0.5u l=1.9u ; matches xbias_ip
+xbias_qn reference base_qn vss rppd w=0.5u l=1.9u ; matches xbias_ip
 xreference_load vcc reference vss rppd w=0.5u l=5.8u ; 3 kohm, bases 0.15 V below vcc
 xreference_tail reference vbn vss vss sg13_hv_nmos w=24u l=1.5u ng=4 ad=3.6p as=5.4p pd=14.4u ps=26.4u m=1 ; one unit, 50 uA
 xreference_hold reference vss cap_cmim w=25u l=25u ; 0.94 pF, shorts the bases' 2f current

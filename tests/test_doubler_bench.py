@@ -22,8 +22,8 @@ def search_run(folder, name, frequency, stop=doubler.SEARCH_STOP, offset=0.2):
 def test_search_ring_frequency(tmp_path):
     search_run(tmp_path, "fast", 3.2e9)
     assert doubler.ring_frequency(tmp_path, "fast") == pytest.approx(3.2e9, rel=1e-5)
-    search_run(tmp_path, "slow", 2.35e9, stop=doubler.FIRST_STOP, offset=0.7)
-    assert doubler.ring_frequency(tmp_path, "slow") == pytest.approx(2.35e9, rel=1e-5)
+    search_run(tmp_path, "slow", 2.0e9, offset=0.7)
+    assert doubler.ring_frequency(tmp_path, "slow") == pytest.approx(2.0e9, rel=1e-5)
 
 
 def test_search_ring_frequency_ignores_start_up(tmp_path):
@@ -36,7 +36,7 @@ def test_search_ring_frequency_ignores_start_up(tmp_path):
 
 
 def test_search_ring_frequency_of_a_dead_or_missing_ring_fails(tmp_path):
-    search_run(tmp_path, "short", 3.2e9, stop=doubler.SEARCH_START + 3.5 / 3.2e9)
+    search_run(tmp_path, "short", 3.2e9, stop=doubler.SEARCH_START + 2.5 / 3.2e9)
     with pytest.raises(waves.MeasurementError):
         doubler.ring_frequency(tmp_path, "short")
     time = numpy.arange(0, doubler.SEARCH_STOP, doubler.SEARCH_STEP)
@@ -45,6 +45,18 @@ def test_search_ring_frequency_of_a_dead_or_missing_ring_fails(tmp_path):
         doubler.ring_frequency(tmp_path, "dead")
     with pytest.raises(waves.MeasurementError):
         doubler.ring_frequency(tmp_path, "absent")
+
+
+def test_window_runs_both_search_levels(monkeypatch):
+    points = []
+
+    def measure_ring(files, wanted, stop=doubler.SEARCH_STOP):
+        points.extend(wanted)
+        return [3.0e9 + 1e9 * (vtune - 0.45) for _, vtune in wanted]
+    monkeypatch.setattr(doubler, "measure_ring", measure_ring)
+    found = doubler.measure_window(("header", "netlist", "folder"), 5)
+    assert points == [(5, 0.45), (5, 0.75)]
+    assert found == [(0.45, pytest.approx(3.0e9)), (0.75, pytest.approx(3.3e9))]
 
 
 def chain_table(periods=(155.25e-12, 157.25e-12), high_share=0.47, small_cycle=45, tails=None, stop=9.5e-9):
@@ -93,6 +105,15 @@ def test_chain_figures():
     assert found["i_ring_ma"] == pytest.approx(4.0)
     assert found["i_fwd_ma"] == pytest.approx(6.0)
     assert found["power_chain_mw"] == pytest.approx(23.0 * 1.8, rel=1e-9)
+    assert found["doubler_swing_v"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_chain_doubler_swing():
+    table = chain_table()
+    wave = 0.15 * numpy.sin(2 * math.pi * 6.4e9 * table["time"])
+    table["v(dbl_p)"], table["v(dbl_n)"] = 0.7 + wave / 2, 0.7 - wave / 2
+    found, _ = doubler.figures(table, 1.8, 3.2e9)
+    assert found["doubler_swing_v"] == pytest.approx(0.15, rel=2e-3)
 
 
 def test_chain_lowest_tail_in_the_other_order():
@@ -127,13 +148,19 @@ def ring_model(slope=0.2):
     return frequency
 
 
-def fake_measure(monkeypatch, frequency, single=None):
-    """Measure the ring from a model; single, when given, replaces the model for one-point runs."""
+def fake_measure(monkeypatch, frequency):
+    """Measure the ring from a model, and count the stepped window runs."""
+    windows = []
+
     def measure_ring(files, points, stop=doubler.SEARCH_STOP):
-        if single is not None and len(points) == 1:
-            return [single(*points[0])]
         return [frequency(band, vtune) for band, vtune in points]
+
+    def measure_window(files, band):
+        windows.append(band)
+        return [(vtune, frequency(band, vtune)) for vtune in doubler.SEARCH_VTUNE]
     monkeypatch.setattr(doubler, "measure_ring", measure_ring)
+    monkeypatch.setattr(doubler, "measure_window", measure_window)
+    return windows
 
 
 @pytest.mark.parametrize("target, band", [(3.2e9, 8), (2.5e9, 27), (4.0e9, 0), (2.0e9, 31)])
@@ -151,9 +178,10 @@ def test_choose_band_of_a_ring_that_does_not_slow_fails(monkeypatch):
 
 def test_choose_vtune_in_band(monkeypatch):
     model = ring_model()
-    fake_measure(monkeypatch, model)
+    windows = fake_measure(monkeypatch, model)
     band, vtune, gain = doubler.choose_vtune(("header", "netlist", "folder"), 8, 3.2e9)
     assert band == 8
+    assert windows == [8]
     assert model(8, vtune) == pytest.approx(3.2e9, rel=1e-9)
     assert gain == pytest.approx(0.2 * model(8, 0.6), rel=1e-9)
 
@@ -176,9 +204,10 @@ def test_choose_vtune_failures(monkeypatch):
     fake_measure(monkeypatch, ring_model(slope=-0.2))
     with pytest.raises(waves.MeasurementError):
         doubler.choose_vtune(files, 8, 3.2e9)
-    fake_measure(monkeypatch, ring_model(), single=lambda band, vtune: 1.02 * 3.2e9)
+    windows = fake_measure(monkeypatch, ring_model())
     with pytest.raises(waves.MeasurementError):
-        doubler.choose_vtune(files, 8, 3.2e9)
+        doubler.choose_vtune(files, 20, 2.0e9)
+    assert windows == [20, 21, 22]
 
 
 class Folder:

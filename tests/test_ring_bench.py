@@ -211,12 +211,16 @@ def band_rows(overlaps, spans=None):
     return [(code, low / 2, high / 2) for code, (low, high) in enumerate(doubled)]
 
 
+HOLD = {"hold_drift_pct": -1.5, "hold_room_pct": 4.0, "hold_margin_pct": 2.5, "hold_lock_vtune_v": 0.62}
+
+
 def run_main(monkeypatch, tmp_path, capsys, table, stalled=(), division=None):
     header, netlist = tmp_path / "header.spice", tmp_path / "netlist.spice"
     monkeypatch.setattr(ngspice, "signoff_files", lambda: (header, netlist, tmp_path))
     monkeypatch.setattr(ngspice, "corner", lambda: {"name": "typ", "vdd": 1.2, "vcc": 1.8, "temp": 25.0, "seed": ""})
-    monkeypatch.setattr(ring, "band_table", lambda files, folder: table)
-    monkeypatch.setattr(ring, "stalls", lambda files, folder, rows, vdd: (list(stalled), dict(division or {})))
+    monkeypatch.setattr(ring, "measure", lambda files, folder, vdd: ({}, list(stalled), dict(division or {})))
+    monkeypatch.setattr(ring, "band_table", lambda measured: table)
+    monkeypatch.setattr(ring, "hold_drift", lambda files, folder, rows, corner: (12, dict(HOLD)))
     ring.main()
     return figures(capsys.readouterr().out)
 
@@ -336,22 +340,134 @@ def test_rail_runs_are_long_enough_for_the_divider_check():
     assert (stop - ring.SETTLE) * low >= 15 + ring.DIVIDER_CYCLES + 1
 
 
-def test_stalls_counts_a_stopped_ring_as_a_division_error(monkeypatch, tmp_path):
-    table = [(0, 3.0e9, 3.2e9), (31, 2.0e9, 2.2e9)]
-    names = [ring.point_name("rail", code, vtune) for code in ring.STALL_CODES for vtune in (0.0, 1.2)]
-
-    def run_many(jobs, folder, workers=3, minutes=20):
-        assert [name for name, _ in jobs] == names
-        for name in names[:3]:
-            divider_run(tmp_path, name, 2.1e9)
-        time = numpy.arange(0, 10e-9, 1e-12)
-        write_table(tmp_path / f"{names[3]}.txt", {"time": time, "v(ip)": numpy.full_like(time, 1.0),
-                                                   "v(in)": numpy.full_like(time, 0.8)})
-
-    monkeypatch.setattr(ngspice, "run_many", run_many)
+def test_rail_results_count_a_stopped_ring_as_a_division_error(monkeypatch, tmp_path):
+    points = [(code, vtune, (3.0e9, 2.0e9)) for code in ring.STALL_CODES for vtune in (0.0, 1.2)]
+    names = [ring.point_name("rail", code, vtune) for code, vtune, _ in points]
+    for name in names[:3]:
+        divider_run(tmp_path, name, 2.1e9)
+    time = numpy.arange(0, 10e-9, 1e-12)
+    write_table(tmp_path / f"{names[3]}.txt", {"time": time, "v(ip)": numpy.full_like(time, 1.0),
+                                               "v(in)": numpy.full_like(time, 0.8)})
     monkeypatch.setattr(ring, "division_errors", lambda folder, name, vdd: [] if name != names[3] else ["never read"])
-    stalled, division = ring.stalls((tmp_path / "header", tmp_path / "netlist"), tmp_path, table, 1.2)
+    stalled, division = ring.rail_results(tmp_path, points, 1.2)
     assert stalled == [(31, 1.2)]
     assert sorted(division) == sorted(names)
     assert [name for name, errors in division.items() if errors] == [names[3]]
     assert "does not oscillate" in division[names[3]][0]
+
+
+def test_rail_results_of_a_missing_run_count_as_a_stall(tmp_path):
+    stalled, division = ring.rail_results(tmp_path, [(0, 0.0, (3.0e9, 2.0e9))], 1.2)
+    assert stalled == [(0, 0.0)]
+    assert division[ring.point_name("rail", 0, 0.0)]
+
+
+def quadratic_periods(codes, window=ring.WINDOW):
+    """Measured frequencies whose period is a quadratic in the code at each end of the window."""
+    found = {}
+    for vtune in window:
+        for code in codes:
+            period = (2.0e-10 + 4.0e-12 * code + 6.0e-14 * code ** 2) * (1.3 - 0.5 * vtune)
+            found[(code, vtune)] = 1 / period
+    return found
+
+
+def test_band_table_interpolates_a_quadratic_period_exactly():
+    measured = quadratic_periods(ring.MEASURED_CODES)
+    full = quadratic_periods(ring.CODES)
+    table = ring.band_table(measured)
+    assert [row[0] for row in table] == list(ring.CODES)
+    for code, low, high in table:
+        assert low == pytest.approx(full[(code, ring.WINDOW[0])], rel=1e-9)
+        assert high == pytest.approx(full[(code, ring.WINDOW[1])], rel=1e-9)
+
+
+def test_band_table_keeps_the_measured_codes():
+    measured = quadratic_periods(ring.MEASURED_CODES)
+    measured[(12, ring.WINDOW[0])] *= 1.03
+    table = ring.band_table(measured)
+    assert table[12][1] == measured[(12, ring.WINDOW[0])]
+
+
+def test_band_table_of_missing_or_bad_codes_fails():
+    measured = quadratic_periods(ring.MEASURED_CODES)
+    del measured[(31, ring.WINDOW[1])]
+    with pytest.raises(waves.MeasurementError):
+        ring.band_table(measured)
+    measured = quadratic_periods((0, 31))
+    with pytest.raises(waves.MeasurementError):
+        ring.band_table(measured)
+    measured = quadratic_periods(ring.MEASURED_CODES)
+    measured[(8, ring.WINDOW[0])] = float("nan")
+    with pytest.raises(waves.MeasurementError):
+        ring.band_table(measured)
+
+
+def test_middle_points_are_timed_between_the_end_codes():
+    ends = {(0, 0.3): 4.0e9, (0, 0.9): 4.4e9, (31, 0.3): 2.0e9, (31, 0.9): 2.2e9}
+    points = ring.middle_points(ends)
+    assert [(code, vtune) for code, vtune, _ in points] == [(code, vtune) for code in ring.MEASURED_CODES[1:-1]
+                                                             for vtune in ring.WINDOW]
+    for code, vtune, (fastest, slowest) in points:
+        expected = ring.between((ends[(0, vtune)], ends[(31, vtune)]), code, ring.CODES)
+        assert fastest > expected > slowest
+
+
+def test_rail_points_reach_both_rails_of_both_end_codes():
+    ends = {(0, 0.3): 4.0e9, (0, 0.9): 4.4e9, (31, 0.3): 2.0e9, (31, 0.9): 2.2e9}
+    points = ring.rail_points(ends, 1.14)
+    assert [(code, vtune) for code, vtune, _ in points] == [(0, 0.0), (0, 1.14), (31, 0.0), (31, 1.14)]
+    assert points[2][2] == pytest.approx((1.3 * 2.2e9, 0.75 * 2.0e9))
+
+
+def test_drift_of_a_ring_that_slows_uses_the_top_of_the_window():
+    # 3.1 to 3.4 GHz across the window, 3.25 GHz at 0.6 V, so the loop locks at 0.5 V
+    row = (10, 3.1e9, 3.4e9)
+    found = ring.drift_figures(row, 3.25e9, [3.25e9 - 64e6], 1.2)
+    assert found["hold_lock_vtune_v"] == pytest.approx(0.5)
+    assert found["hold_drift_pct"] == pytest.approx(-2.0)
+    assert found["hold_room_pct"] == pytest.approx(100 * 0.5e9 * 0.4 / 3.2e9)
+    assert found["hold_margin_pct"] == pytest.approx(100 * 0.5e9 * 0.4 / 3.2e9 - 2.0)
+
+
+def test_drift_of_a_ring_that_speeds_up_uses_the_bottom_of_the_window():
+    row = (10, 3.1e9, 3.4e9)
+    found = ring.drift_figures(row, 3.25e9, [3.25e9 + 64e6], 1.2)
+    assert found["hold_drift_pct"] == pytest.approx(2.0)
+    assert found["hold_room_pct"] == pytest.approx(100 * 0.5e9 * 0.2 / 3.2e9)
+
+
+@pytest.mark.parametrize("moved", [[3.25e9 - 96e6, 3.25e9 + 64e6], [3.25e9 + 64e6, 3.25e9 - 96e6]])
+def test_drift_keeps_the_move_with_the_least_margin(moved):
+    row = (10, 3.1e9, 3.4e9)
+    found = ring.drift_figures(row, 3.25e9, moved, 1.2)
+    assert found["hold_drift_pct"] == pytest.approx(2.0)
+    assert found["hold_margin_pct"] == pytest.approx(100 * (0.1e9 - 64e6) / 3.2e9)
+
+
+def test_drift_of_a_falling_curve_or_no_moved_run_fails():
+    with pytest.raises(waves.MeasurementError):
+        ring.drift_figures((10, 3.4e9, 3.1e9), 3.25e9, [3.2e9], 1.2)
+    with pytest.raises(waves.MeasurementError):
+        ring.drift_figures((10, 3.1e9, 3.4e9), 3.25e9, [], 1.2)
+
+
+def test_moved_conditions_go_to_the_other_ends():
+    assert ring.moved_conditions({"temp": 125.0}) == [{"temp": -40.0, "vdd": 1.26, "vcc": 1.89}]
+    assert ring.moved_conditions({"temp": -40.0}) == [{"temp": 125.0, "vdd": 1.14, "vcc": 1.71}]
+    assert len(ring.moved_conditions({"temp": 25.0})) == 2
+
+
+def test_deck_sets_the_moved_conditions():
+    text = ring.deck(("header", "netlist"), 3, 0.57, "hold1_03_0570", (3.6e9, 2.6e9), 7.5,
+                     {"temp": -40.0, "vdd": 1.26, "vcc": 1.89})
+    assert ".temp -40\n.param vdd=1.26 vcc=1.89\n" in text
+    assert text.index(".temp -40") > text.index(".include netlist")
+    assert ".temp" not in ring.deck(("header", "netlist"), 3, 0.57, "hold_03_0570", (3.6e9, 2.6e9))
+
+
+def test_main_prints_the_hold_figures(monkeypatch, tmp_path, capsys):
+    found = run_main(monkeypatch, tmp_path, capsys, band_rows({}))
+    assert found["hold_band"] == 12
+    assert found["hold_margin_pct"] == pytest.approx(2.5)
+    assert found["hold_drift_pct"] == pytest.approx(-1.5)

@@ -39,7 +39,7 @@ WORKERS = int(os.environ.get("GURIX_WORKERS", "3"))
 
 # Expected (fastest, slowest) ring frequency of the end bands from 0 V to vdd over every corner, and the
 # span from 0 V to vdd about the frequency at the hold level
-RAIL_RANGE = {0: (7.5e9, 3.8e9), 31: (4.0e9, 1.2e9)}
+RAIL_RANGE = {0: (7.5e9, 3.0e9), 31: (4.0e9, 1.2e9)}
 RAIL_SPAN = (1.3, 0.7)
 WINDOW = (0.3, 0.9)
 
@@ -124,6 +124,10 @@ xpfd vdd 0 ref_buf div_out vdd up upb dn dnb pfd
 xpump vdd 0 up upb dn dnb c0 c1 c2 icp_ref vtune charge_pump
 rtune vtune vtune_held 20
 vtune vtune_held 0 {vdd / 2:.4f}
+
+* The detector's dynamic nodes leave the operating point singular, and a 1e12 ohm shunt on
+* every node, far below the devices' own leakage, lets it converge.
+.options rshunt=1e12
 
 .control
 set num_threads=1

@@ -63,13 +63,19 @@ def svh():
     return "\n".join(lines)
 
 
+def kept_band(fit, ratio):
+    """The band that the model's search kept for a ratio, when the fit records it, else None."""
+    kept = fit.get("bands", {})
+    return kept.get(ratio, kept.get(str(ratio)))
+
+
 def best_codes(fit):
     """{ratio: (band, [(code, margin, crossover)])} at one corner, for every code."""
     found = {}
     for ratio in RATIOS:
         rows = []
         for value in CODES:
-            values = loop.loop_values(fit, ratio, lambda _ratio, _band: value)
+            values = loop.loop_values(fit, ratio, lambda _ratio, _band: value, kept_band(fit, ratio))
             degrees, crossover = loop.margin(values)
             rows.append((value, degrees, crossover))
         found[ratio] = (values["band"], rows)
@@ -113,7 +119,7 @@ def report(fits):
     """Print each corner's bands, gains and codes, the derived table and its check."""
     for name, fit in fits.items():
         for ratio, (band, rows) in best_codes(fit).items():
-            values = loop.loop_values(fit, ratio, lambda _ratio, _band: 0)
+            values = loop.loop_values(fit, ratio, lambda _ratio, _band: 0, band)
             listed = ", ".join(f"{value}: {crossover / 1e6:.2f} MHz {degrees:.1f} deg" for value, degrees, crossover in rows)
             print(f"{name} N = {loop.RATIOS[ratio]}: band {band}, gain {values['ring_gain_hz_per_v'] / 1e6:.1f} MHz/V, "
                   f"best code {choose(rows)} ({listed})")
@@ -123,7 +129,7 @@ def report(fits):
     failures = 0
     for name, fit in fits.items():
         for ratio in RATIOS:
-            values = loop.loop_values(fit, ratio, code)
+            values = loop.loop_values(fit, ratio, code, kept_band(fit, ratio))
             degrees, crossover = loop.margin(values)
             span = crossover / AIM_HZ
             good = degrees >= MARGIN_DEG and CROSSOVER_SPAN[0] <= span <= CROSSOVER_SPAN[1]

@@ -129,6 +129,9 @@ Detector gain near lock
 C2 of the filter
   The vtune node measured 0.617 pF with an 18u capacitor, and 18.5u gives 0.644 pF with the pump, tune_vi and the wire estimate.
 
+Charge carried from one cycle into the next
+  In the model bench's charge run at typical, the net charge for one phase error differed by 5 to 10 % between two cycles in a row at that error, because the dummy node (1 pF behind a 10 uA buffer) and the slow replica loop carry charge from cycle to cycle. The gain near lock read from single cycles scattered between 0.7 and 2 times Icp. The fit holds each phase point for three cycles and reads the last, which gives 1.26 times Icp at typical and 1.19 at slow. The pump itself is unchanged.
+
 Loop bench
 ----------
 
@@ -152,6 +155,9 @@ Reference placed against the first div_out edge
 
 Doubler bench lighter than the ring bench
   The doubler bench had its own copy of the ring's loads, which lacked the divider's 10 fF wire estimates on the four ring phases and the cml2cmos converter after the second divide-by-2, so the ring it tuned to 3.2 GHz was not loaded as in the chip. Both benches now take the loads from one subcircuit, ring_loads in benches/loads.spice, which the doubler bench feeds from one supply a block to read each block's current.
+
+Operating point of the charge run
+  The model bench's charge run (bias, ref_buffer, pfd and charge_pump, with vtune held by a source) failed its operating point at typical, with trouble at the bias's enable inverter, and at slow its step control stalled on the source's branch current at a switch edge. The deck now holds vtune through 20 ohm and sets ``.options rshunt=1e12`` as the loop decks do.
 
 Transient step limit
   ngspice limits the step to the print step when no maximum is given, so a 1 ps print step gave 40,000 points in 40 ns of the settling run. The decks give the maximum step explicitly (20 ps for the settling run, 5 ps for the transistor run).

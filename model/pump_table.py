@@ -27,9 +27,9 @@ MARGIN_DEG = 50.0
 
 # (highest band of the group, pump code) for each ratio code, in rising band order
 TABLE = {
-    0: ((31, 2),),
-    1: ((31, 2),),
-    2: ((31, 2),),
+    0: ((14, 2), (24, 1), (31, 0)),
+    1: ((9, 2), (19, 1), (31, 0)),
+    2: ((6, 2), (14, 1), (31, 0)),
 }
 
 

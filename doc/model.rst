@@ -85,6 +85,109 @@ The loop bench runs the fits, then two ngspice runs and the SystemVerilog model 
 
 Each comparison pairs the model's error K with the transistors' reference edge K, starting from the same vtune, C1 node voltage and phase. ``model_error_pct`` is the largest difference in any cycle as a share of the step, worst of the three. ``lock_error_ps`` is the settling run's last ten cycles.
 
+Fitted values
+-------------
+
+These values come from one model bench run at each corner (``signoff sim signoff/gurix.toml model``) on the schematic netlists, with the ring's resized bank and floorplan wire estimates, and with the first pump-code table of code 2 everywhere.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Value
+     - typ
+     - slow
+     - fast
+   * - band 0 at 0 V, vdd/2 and vdd (GHz)
+     - 4.375, 4.737, 5.321
+     - 3.494, 3.736, 4.082
+     - 5.484, 6.120, 7.178
+   * - band 31 at 0 V, vdd/2 and vdd (GHz)
+     - 1.598, 1.801, 2.133
+     - 1.245, 1.382, 1.584
+     - 2.156, 2.522, 3.138
+   * - R1 (kohm), C1 (pF), C2 (pF)
+     - 9.999, 16.01, 0.643
+     - 11.19, 17.62, 0.700
+     - 8.938, 14.41, 0.586
+   * - ICP_UNIT (uA)
+     - 49.40
+     - 44.46
+     - 55.48
+   * - Kd near lock, times Icp
+     - 1.257
+     - 1.192
+     - 1.308
+   * - REF_DELAY, DIV_DELAY (ps)
+     - 114, 662
+     - 149, 844
+     - 93, 512
+
+The pump's current holds within 9 % of its value at vdd/2 from 0.3 to 0.9 V (it is lowest at 0.9 V, 0.91 at slow) and falls to nothing at the rail it pumps towards. The charge per cycle crosses zero with div_out 9 ps (typ), 15 ps (slow) and 13 ps (fast) early, where the pump's switching charge is balanced, so the loop settles there.
+
+Derivation of the pump-code table
+---------------------------------
+
+The table below comes from the fits above through ``python3 model/pump_table.py`` with the three fit.json files. The band is the one that the model's search kept at typical and slow, and the nearest band at vdd/2 at the fast corner, where the model's search did not finish for N = 24. The gain is the fitted ring's slope at the lock vtune.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 10 10 16 10 22 22
+
+   * - Corner
+     - N
+     - Band
+     - Gain (MHz/V)
+     - Code
+     - Crossover (MHz)
+     - Margin (degrees)
+   * - typ
+     - 24, 28, 32
+     - 18, 13, 9
+     - 625, 691, 751
+     - 1
+     - 4.96, 4.71, 4.50
+     - 58.8, 59.2, 59.5
+   * - slow
+     - 24, 28, 32
+     - 10, 6, 3
+     - 478, 520, 550
+     - 2
+     - 5.32, 4.98, 4.64
+     - 57.7, 58.6, 59.4
+   * - fast
+     - 24, 28, 32
+     - 31, 26, 20
+     - 868, 1042, 1153
+     - 0
+     - 3.75, 3.85, 3.74
+     - 58.2, 58.3, 58.2
+
+Each corner keeps the code that puts its crossover nearest 5 MHz, and the group boundaries fall midway between the corners' bands:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 26 26 28
+
+   * - N
+     - Code 2
+     - Code 1
+     - Code 0
+   * - 24
+     - bands 0 to 14
+     - bands 15 to 24
+     - bands 25 to 31
+   * - 28
+     - bands 0 to 9
+     - bands 10 to 19
+     - bands 20 to 31
+   * - 32
+     - bands 0 to 6
+     - bands 7 to 14
+     - bands 15 to 31
+
+At the fast corner even code 0 leaves the crossover at 0.75 of the aim, because the ring gain is highest there. The margin stays above 57 degrees at every corner and ratio. You must derive the table again whenever the ring, the pump or the filter changes, because the bands and gains move with them.
+
 Pump-code table
 ---------------
 

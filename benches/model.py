@@ -101,10 +101,10 @@ def charge_deck(header, netlist, code, vdd):
 .include {ROOT}/benches/loads.spice
 
 * supplies and bias
+* en comes straight from the supply, because through 1 kohm the bias's operating point failed at typical
 vvdd vdd 0 {{vdd}}
 vvcc vcc 0 {{vcc}}
-ven en_src 0 {{vdd}}
-ren en_src en 1k
+ven en 0 {{vdd}}
 xbias vcc vdd 0 en vbn icp_ref bias
 {code_lines(code)}
 

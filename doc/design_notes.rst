@@ -157,7 +157,7 @@ Doubler bench lighter than the ring bench
   The doubler bench had its own copy of the ring's loads, which lacked the divider's 10 fF wire estimates on the four ring phases and the cml2cmos converter after the second divide-by-2, so the ring it tuned to 3.2 GHz was not loaded as in the chip. Both benches now take the loads from one subcircuit, ring_loads in benches/loads.spice, which the doubler bench feeds from one supply a block to read each block's current.
 
 Operating point of the charge run
-  The model bench's charge run (bias, ref_buffer, pfd and charge_pump, with vtune held by a source) failed its operating point at typical, with trouble at the bias's enable inverter, and at slow its step control stalled on the source's branch current at a switch edge. The deck now holds vtune through 20 ohm and sets ``.options rshunt=1e12`` as the loop decks do.
+  The model bench's charge run (bias, ref_buffer, pfd and charge_pump, with vtune held by a source) failed its operating point at typical, with trouble at the bias's enable inverter, and at slow its step control stalled on the source's branch current at a switch edge. The deck now holds vtune through 20 ohm, sets ``.options rshunt=1e12`` as the loop decks do, and drives the bias's en straight from the supply, since with en through 1 kohm the operating point still failed at typical with the pump at code 1.
 
 Transient step limit
   ngspice limits the step to the print step when no maximum is given, so a 1 ps print step gave 40,000 points in 40 ns of the settling run. The decks give the maximum step explicitly (20 ps for the settling run, 5 ps for the transistor run).

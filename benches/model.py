@@ -559,9 +559,9 @@ def params_text(found, corner_name):
 
 def margins(found, bands):
     """{ratio: (loop values, margin in degrees, crossover in Hz)} at the band that the model's search kept for each
-    ratio and its tabled pump code."""
+    ratio in bands and its tabled pump code."""
     result = {}
-    for ratio in loop_model.RATIOS:
+    for ratio in sorted(bands):
         values = loop_model.loop_values(found, ratio, pump_table.code, bands[ratio])
         degrees, crossover = loop_model.margin(values)
         result[ratio] = (values, degrees, crossover)
@@ -593,17 +593,19 @@ def cold_start(output):
 
 
 def cold_starts(params, folder):
-    """{ratio: cold start figures} of the SV model from reset to lock at every ratio."""
-    found = {}
+    """({ratio: cold start figures}, [messages]) of the SV model from reset to lock at every ratio."""
+    found, failures = {}, []
     for ratio in loop_model.RATIOS:
-        print(f"model: cold start at N = {loop_model.RATIOS[ratio]} in {SIMULATOR}", flush=True)
+        n = loop_model.RATIOS[ratio]
+        print(f"model: cold start at N = {n} in {SIMULATOR}", flush=True)
         try:
             output = model_run.run(params, [f"+ratio={ratio}"], SIMULATOR, Path(folder) / SIMULATOR)
         except model_run.ModelError as error:
-            raise waves.MeasurementError(f"cold start at ratio {ratio}: {error}") from None
+            failures.append(f"cold start at N = {n}: {str(error).splitlines()[0]}")
+            print(f"model: {failures[-1]}", flush=True)
+            continue
         (Path(folder) / f"coldstart_{ratio}.log").write_text(output)
         found[ratio] = cold_start(output)
-        n = loop_model.RATIOS[ratio]
         print(f"coldstart_n{n}_us = {found[ratio]['coldstart_us']:.4f}")
         print(f"coldstart_vtune_n{n}_v = {found[ratio]['vtune_final']:.4f}")
 
@@ -612,7 +614,7 @@ def cold_starts(params, folder):
         if found[ratio]["pump_code"] != expected:
             raise waves.MeasurementError(f"the logic set pump code {found[ratio]['pump_code']} at band "
                                          f"{found[ratio]['band']}, the table gives {expected}")
-    return found
+    return found, failures
 
 
 def main():
@@ -629,21 +631,26 @@ def main():
     (folder / "fit.json").write_text(json.dumps(found, indent=1))
 
     # Cold start of the SV model at each ratio
-    starts = cold_starts(params, folder)
-    print(f"coldstart_us = {max(start['coldstart_us'] for start in starts.values()):.4f}")
+    starts, failures = cold_starts(params, folder)
+    if not failures:
+        print(f"coldstart_us = {max(start['coldstart_us'] for start in starts.values()):.4f}")
     found["bands"] = {ratio: start["band"] for ratio, start in starts.items()}
     (folder / "fit.json").write_text(json.dumps(found, indent=1))
 
-    # Phase margin of each ratio at the band that the search kept and its tabled code
+    # Phase margin of each ratio that locked, at the band that the search kept and its tabled code
     loops = margins(found, found["bands"])
-    print(f"pm_min_deg = {min(degrees for _, degrees, _ in loops.values()):.3f}")
+    if not failures:
+        print(f"pm_min_deg = {min(degrees for _, degrees, _ in loops.values()):.3f}")
 
     # Jitter budget at 6.4 GHz
-    loop = {key: value for key, value in loops[2][0].items() if key in jitter.TYPICAL_LOOP}
-    result = jitter.budget(header, netlist, folder / "jitter", loop, WORKERS)
-    for name, value in result["sources"].items():
-        print(f"jitter_{name}_ps = {value:.4f}")
-    print(f"jitter_ps = {result['total_ps']:.4f}")
+    if 2 in loops:
+        loop = {key: value for key, value in loops[2][0].items() if key in jitter.TYPICAL_LOOP}
+        result = jitter.budget(header, netlist, folder / "jitter", loop, WORKERS)
+        for name, value in result["sources"].items():
+            print(f"jitter_{name}_ps = {value:.4f}")
+        print(f"jitter_ps = {result['total_ps']:.4f}")
+    if failures:
+        raise waves.MeasurementError("; ".join(failures))
 
 
 if __name__ == "__main__":

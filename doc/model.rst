@@ -83,7 +83,18 @@ The loop bench runs the fits, then two ngspice runs and the SystemVerilog model 
      - the same run after div_out steps 20 ps later at cycle 100, 60 cycles
      - 20 ps
 
-Each comparison pairs the model's error K with the transistors' reference edge K, starting from the same vtune, C1 node voltage and phase. ``model_error_pct`` is the largest difference in any cycle as a share of the step, worst of the three. ``lock_error_ps`` is the settling run's last ten cycles.
+The loop bench takes the band for N = 32 that is nearest the target at vdd/2 in the fitted ring, and the lock vtune from the fitted ring at that band, because the transistor run starts as soon as the ring is fitted inside the tuning window (0.3 to 0.9 V), well before the fits end. Each comparison pairs the model's error K with the transistors' reference edge K, starting from the same vtune, C1 node voltage and phase. ``model_error_pct`` is the largest difference in any cycle as a share of the step, worst of the three. ``lock_error_ps`` is the settling run's last ten cycles.
+
+Pump-code table
+---------------
+
+The chip cannot tell its corner, but the band that the search keeps for a ratio follows it, so model/pump_table.py sets the pump code by ratio and band. To derive it, run the model bench at the three corners and pass their fits to the script:
+
+::
+
+   python3 model/pump_table.py build/.../typ/fit.json build/.../slow/fit.json build/.../fast/fit.json
+
+It prints each corner's band, ring gain and the crossover and margin of every code, picks the code whose crossover lies nearest 5 MHz among those with at least 50 degrees, places the group boundaries midway between the corners' bands, and checks that every corner and ratio keeps its crossover within 0.6 to 1.5 times 5 MHz with at least 50 degrees. Copy the printed table into ``TABLE`` and regenerate the logic's copy with ``python3 model/pump_table.py > rtl/pump_table.svh``.
 
 Fitted values
 -------------
@@ -187,14 +198,3 @@ Each corner keeps the code that puts its crossover nearest 5 MHz, and the group 
      - bands 15 to 31
 
 At the fast corner even code 0 leaves the crossover at 0.75 of the aim, because the ring gain is highest there. The margin stays above 57 degrees at every corner and ratio. You must derive the table again whenever the ring, the pump or the filter changes, because the bands and gains move with them.
-
-Pump-code table
----------------
-
-The chip cannot tell its corner, but the band that the search keeps for a ratio follows it, so model/pump_table.py sets the pump code by ratio and band. To derive it, run the model bench at the three corners and pass their fits to the script:
-
-::
-
-   python3 model/pump_table.py build/.../typ/fit.json build/.../slow/fit.json build/.../fast/fit.json
-
-It prints each corner's band, ring gain and the crossover and margin of every code, picks the code whose crossover lies nearest 5 MHz among those with at least 50 degrees, places the group boundaries midway between the corners' bands, and checks that every corner and ratio keeps its crossover within 0.6 to 1.5 times 5 MHz with at least 50 degrees. Copy the printed table into ``TABLE`` and regenerate the logic's copy with ``python3 model/pump_table.py > rtl/pump_table.svh``.

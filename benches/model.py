@@ -22,8 +22,8 @@ from model import run as model_run  # noqa: E402
 
 REFERENCE_HZ = 100e6
 FIT_RATIO = 2
-PHASES = (-1000e-12, -200e-12, -100e-12, -50e-12, -30e-12, -20e-12, -10e-12, 0.0,
-          10e-12, 20e-12, 30e-12, 50e-12, 100e-12, 200e-12, 1000e-12)
+PHASES = (-1200e-12, -200e-12, -100e-12, -50e-12, -30e-12, -20e-12, -10e-12, 0.0,
+          10e-12, 20e-12, 30e-12, 50e-12, 100e-12, 200e-12, 1200e-12)
 NEAR_LOCK = 20e-12
 
 # The pump's dummy node and replica loop carry charge from one cycle into the next, so each

@@ -100,8 +100,8 @@ def test_charge_curve_and_detector_gain():
     curve = model.charge_curve(charge_table(), VDD)
     assert [phase for phase, _ in curve] == pytest.approx(list(model.PHASES), abs=0.5e-12)
     by_phase = dict((round(phase * 1e12), charge) for phase, charge in curve)
-    assert by_phase[1000] == pytest.approx((1.5 * 20e-12 + 980e-12) * 150e-6, rel=2e-3)
-    assert by_phase[-1000] == pytest.approx(-(1.5 * 20e-12 + 980e-12) * 150e-6, rel=2e-3)
+    assert by_phase[1200] == pytest.approx((1.5 * 20e-12 + 1180e-12) * 150e-6, rel=2e-3)
+    assert by_phase[-1200] == pytest.approx(-(1.5 * 20e-12 + 1180e-12) * 150e-6, rel=2e-3)
     assert 1.3 * 150e-6 < model.detector_gain(curve) < 1.5 * 150e-6
 
 

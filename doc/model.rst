@@ -27,7 +27,7 @@ The model bench measures each block through the corner's header and the schemati
      - ref_buffer from 50 ohm with 100 ps edges, loaded by the pfd
      - source 50 % point to the buffer output
    * - ``phase_point``, ``charge_per_amp``
-     - ref_buffer, pfd and charge_pump at the tabled code for N = 32 with vtune held at vdd/2, div_out stepped over plus and minus 1 ns
+     - ref_buffer, pfd and charge_pump at the tabled code for N = 32 with vtune held at vdd/2, div_out stepped over plus and minus 1.2 ns
      - net charge per reference cycle over Icp, against the phase error at the detector inputs
    * - ``up_share``, ``dn_share``, ``ICP_UNIT``
      - DC runs of the pump with up or dn held on, vtune forced to each fit point
@@ -36,7 +36,7 @@ The model bench measures each block through the corner's header and the schemati
      - AC run of loop_filter with the idle pump and tune_vi on vtune, 10 kHz to 1 GHz
      - Y = G + jwC2 + jwC1 / (1 + jwR1C1), Levenberg-Marquardt on the relative error
 
-The ring is fitted out to the rails because acquisition drives vtune there, and the pump's current is fitted out to the rails for the same reason. The charge fit holds each phase point for three reference cycles and reads the last one, because the pump's dummy node and replica loop carry a few percent of the charge from one cycle into the next. The phase error is read where the detector sees it, so the fit is independent of the bench's own buffers.
+The ring is fitted out to the rails because acquisition drives vtune there, and the pump's current is fitted out to the rails for the same reason. The charge is fitted out to 1.2 ns, a little beyond the largest step that the loop bench applies, because the model stops on a phase error outside the fitted span. The charge fit holds each phase point for three reference cycles and reads the last one, because the pump's dummy node and replica loop carry a few percent of the charge from one cycle into the next. The phase error is read where the detector sees it, so the fit is independent of the bench's own buffers.
 
 The detector gain Kd is the least-squares slope of the charge per cycle within 40 ps of the phase where the charge crosses zero, in amperes (charge per cycle per second of phase error).
 
@@ -74,8 +74,8 @@ The loop bench runs the fits, then two ngspice runs and the SystemVerilog model 
      - Transistor run
      - Step
    * - ``transistors``
-     - whole chip for ten reference cycles, pump_en high and hold low, vtune at the model's lock vtune for N = 32, div_out about 1 ns late
-     - the first phase error (about 1 ns)
+     - whole chip for ten reference cycles, pump_en high and hold low, vtune at the model's lock vtune for N = 32, div_out about 0.9 ns late
+     - the first phase error (about 0.9 ns)
    * - ``settle``
      - bias, ref_buffer, pfd, charge_pump, loop_filter and tune_vi on transistors around a ring and dividers fitted at the corner, from the hold level and 300 ps, 100 cycles
      - the first phase error (about 300 ps)

@@ -61,8 +61,8 @@ vvdd vdd 0 {{vdd}}
 rref ref_src ref_in 50
 
 * static controls
-ven en_src 0 {{vdd}}
-ren en_src en 1k
+* en comes straight from the supply, because through 1 kohm the bias's operating point failed at typical
+ven en 0 {{vdd}}
 vhold hold 0 0
 vpump_en pump_en_src 0 {{vdd}}
 rpump_en pump_en_src pump_en 1k

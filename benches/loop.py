@@ -28,6 +28,10 @@ TRANSISTOR_LATE = 0.9e-9
 STEP_FLOOR = 5e-12
 BUFFER_DELAY = 130e-12
 
+# Loop steps run in Icarus, because the Verilator build printed errors of exactly 0 and 1 ns in
+# loop-step mode where Icarus follows the transistors.
+STEP_SIMULATOR = "icarus"
+
 # The TSPC divider and detector hold dynamic nodes that leave the operating point
 # singular. A 1e12 ohm shunt on every node, far below the devices' own leakage,
 # lets it converge.
@@ -188,7 +192,7 @@ def model_step(params, folder, name, band, code, vtune, vzero, phase, cycles):
                   f"+vzero={vzero:.6f}", f"+phase={phase:.6e}", f"+cycles={cycles}"]
     print(f"loop: model step {name}: {' '.join(arguments)}", flush=True)
     try:
-        output = model_run.run(params, arguments, model_bench.SIMULATOR, Path(folder) / model_bench.SIMULATOR)
+        output = model_run.run(params, arguments, STEP_SIMULATOR, Path(folder) / STEP_SIMULATOR)
     except model_run.ModelError as error:
         raise waves.MeasurementError(f"model step {name}: {error}") from None
     (Path(folder) / f"model_{name}.log").write_text(output)

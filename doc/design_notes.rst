@@ -159,6 +159,9 @@ Doubler bench lighter than the ring bench
 Operating point of the charge run
   The model bench's charge run (bias, ref_buffer, pfd and charge_pump, with vtune held by a source) failed its operating point at typical, with trouble at the bias's enable inverter, and at slow its step control stalled on the source's branch current at a switch edge. The deck now holds vtune through 20 ohm, sets ``.options rshunt=1e12`` as the loop decks do, and drives the bias's en straight from the supply, since with en through 1 kohm the operating point still failed at typical with the pump at code 1.
 
+Model loop steps in Verilator
+  In the first comparison at typical the Verilator build of the model printed phase errors of exactly 0 and plus or minus 1 ns in loop-step mode, while Icarus, from the same start state and parameters, gave 160, -100 and -174 ps at cycles 1, 5 and 9 against 160, -120 and -188 ps from the settling run. The Verilator cold start agreed with Icarus within 0.4 us. The loop bench runs its steps in Icarus, and the cold start stays in Verilator.
+
 Transient step limit
   ngspice limits the step to the print step when no maximum is given, so a 1 ps print step gave 40,000 points in 40 ns of the settling run. The decks give the maximum step explicitly (20 ps for the settling run, 5 ps for the transistor run).
 

@@ -64,7 +64,7 @@ The jitter budget (model/jitter.py) runs at N = 32 with the fitted loop values a
 Comparison with the transistors
 -------------------------------
 
-The loop bench runs the fits, then two ngspice runs and the SystemVerilog model in loop-step mode from the start state of each:
+The loop bench runs the fits, then two ngspice runs and the SystemVerilog model in loop-step mode, in Icarus, from the start state of each:
 
 .. list-table::
    :header-rows: 1

@@ -27,6 +27,7 @@ TRANSISTOR_CYCLES = 10
 TRANSISTOR_LATE = 0.9e-9
 STEP_FLOOR = 5e-12
 BUFFER_DELAY = 130e-12
+PUMP_LEAD = 1e-9
 
 # Loop steps run in Icarus, because the Verilator build printed errors of exactly 0 and 1 ns in
 # loop-step mode where Icarus follows the transistors.
@@ -40,7 +41,15 @@ ERROR_LINE = re.compile(r"^error (\d+) ([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)\s*$
 
 
 def deck(header, netlist, band, pump_code, vtune, ref_delay, stop, reference_on=True, starts_high=True, maxstep=5e-12):
-    """Whole transistor deck of the chip with its bench loads, locked controls and vtune starting at vtune."""
+    """Whole transistor deck of the chip with its bench loads, locked controls and vtune starting at vtune.
+
+    pump_en rises PUMP_LEAD before the reference's first rising edge, as after a band search. While the reference
+    is held, div_out's edges would otherwise pump vtune down.
+    """
+    pump_on = ref_delay + 50e-12 - PUMP_LEAD
+    pump_enable = "0"
+    if reference_on:
+        pump_enable = f"pwl(0 0 {pump_on:.6e} 0 {pump_on + 100e-12:.6e} {{vdd}})"
     bits = {f"b{bit}": (band >> bit) & 1 for bit in range(5)}
     bits |= {"m0": RATIO_CODE & 1, "m1": RATIO_CODE >> 1 & 1}
     bits |= {f"c{bit}": (pump_code >> bit) & 1 for bit in range(3)}
@@ -68,7 +77,7 @@ rref ref_src ref_in 50
 * en comes straight from the supply, because through 1 kohm the bias's operating point failed at typical
 ven en 0 {{vdd}}
 vhold hold 0 0
-vpump_en pump_en_src 0 {{vdd}}
+vpump_en pump_en_src 0 {pump_enable}
 rpump_en pump_en_src pump_en 1k
 {levels}
 

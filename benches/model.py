@@ -27,9 +27,10 @@ PHASES = (-1200e-12, -200e-12, -100e-12, -50e-12, -30e-12, -20e-12, -10e-12, 0.0
 NEAR_LOCK = 20e-12
 
 # The pump's dummy node and replica loop carry charge from one cycle into the next, so each
-# point is held for three cycles and the last one is read
+# point is held for three cycles and the last one is read, and the run starts with six cycles
+# in lock and works outwards from zero
 CYCLES_PER_PHASE = 3
-WARM_CYCLES = 2
+WARM_CYCLES = 6
 FIRST_EDGE = 5e-9
 FIT_BANDS = (0, 31)
 
@@ -85,9 +86,15 @@ def ring_frequency(table, name):
     return float(1 / periods.mean())
 
 
+def phase_order():
+    """The phase points from zero outwards, alternating in sign, so that the points near lock follow a history
+    near lock as they do in the loop."""
+    return sorted(PHASES, key=lambda phase: (abs(phase), phase))
+
+
 def phase_schedule():
-    """Source-level phase of div_out at each reference cycle: warm-up cycles, then each point in rising order."""
-    return [0.0] * WARM_CYCLES + [phase for phase in PHASES for _ in range(CYCLES_PER_PHASE)]
+    """Source-level phase of div_out at each reference cycle: warm-up cycles at zero, then each point."""
+    return [0.0] * WARM_CYCLES + [phase for phase in phase_order() for _ in range(CYCLES_PER_PHASE)]
 
 
 def charge_deck(header, netlist, code, vdd):
@@ -158,7 +165,7 @@ def charge_curve(table, vdd):
         grid = numpy.concatenate(([start], time[inside], [stop]))
         samples = numpy.interp(grid, time, current)
         found.append((float(divided[cycle] - reference[cycle]), float(numpy.trapezoid(samples, grid))))
-    return found
+    return sorted(found)
 
 
 def lock_phase(curve):

@@ -36,7 +36,7 @@ The model bench measures each block through the corner's header and the schemati
      - AC run of loop_filter with the idle pump and tune_vi on vtune, 10 kHz to 1 GHz
      - Y = G + jwC2 + jwC1 / (1 + jwR1C1), Levenberg-Marquardt on the relative error
 
-The ring is fitted out to the rails because acquisition drives vtune there, and the pump's current is fitted out to the rails for the same reason. The charge is fitted out to 1.2 ns, a little beyond the largest step that the loop bench applies, because the model stops on a phase error outside the fitted span. The charge fit holds each phase point for three reference cycles and reads the last one, because the pump's dummy node and replica loop carry a few percent of the charge from one cycle into the next. The phase error is read where the detector sees it, so the fit is independent of the bench's own buffers.
+The ring is fitted out to the rails because acquisition drives vtune there, and the pump's current is fitted out to the rails for the same reason. The charge is fitted out to 1.2 ns, a little beyond the largest step that the loop bench applies, because the model stops on a phase error outside the fitted span. The charge fit holds each phase point for three reference cycles and reads the last one, because the pump's dummy node and replica loop carry a few percent of the charge from one cycle into the next. For the same reason it starts with six cycles in lock and takes the points from zero outwards, alternating in sign, so that the points near lock follow a history near lock. The phase error is read where the detector sees it, so the fit is independent of the bench's own buffers.
 
 The detector gain Kd is the least-squares slope of the charge per cycle within 40 ps of the phase where the charge crosses zero, in amperes (charge per cycle per second of phase error).
 

@@ -44,12 +44,13 @@ def deck(header, netlist, band, pump_code, vtune, ref_delay, stop, reference_on=
     """Whole transistor deck of the chip with its bench loads, locked controls and vtune starting at vtune.
 
     pump_en rises PUMP_LEAD before the reference's first rising edge, as after a band search. While the reference
-    is held, div_out's edges would otherwise pump vtune down.
+    is held, div_out's edges would otherwise pump vtune down. It is high at DC and for the first 100 ps, because
+    with it low the operating point of the bias failed at typical.
     """
     pump_on = ref_delay + 50e-12 - PUMP_LEAD
-    pump_enable = "0"
+    pump_enable = "{vdd}"
     if reference_on:
-        pump_enable = f"pwl(0 0 {pump_on:.6e} 0 {pump_on + 100e-12:.6e} {{vdd}})"
+        pump_enable = f"pwl(0 {{vdd}} 100p {{vdd}} 200p 0 {pump_on:.6e} 0 {pump_on + 100e-12:.6e} {{vdd}})"
     bits = {f"b{bit}": (band >> bit) & 1 for bit in range(5)}
     bits |= {"m0": RATIO_CODE & 1, "m1": RATIO_CODE >> 1 & 1}
     bits |= {f"c{bit}": (pump_code >> bit) & 1 for bit in range(3)}

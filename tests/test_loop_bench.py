@@ -211,13 +211,14 @@ def test_chip_deck_releases_the_pump_and_starts_at_lock(monkeypatch):
     monkeypatch.setattr(loop.ngspice, "corner", lambda: CORNER)
     text = loop.deck("header", "netlist", 9, 3, 0.6123, 6e-9, 100e-9)
     assert "vhold hold 0 0" in text
-    assert f"vpump_en pump_en_src 0 pwl(0 0 {6e-9 + 50e-12 - 1e-9:.6e} 0 {6e-9 + 50e-12 - 0.9e-9:.6e} {{vdd}})" in text
+    assert (f"vpump_en pump_en_src 0 pwl(0 {{vdd}} 100p {{vdd}} 200p 0 {6e-9 + 50e-12 - 1e-9:.6e} 0 "
+            f"{6e-9 + 50e-12 - 0.9e-9:.6e} {{vdd}})") in text
     assert "xchip vcc vdd 0 ref_in en hold pump_en b0 b1 b2 b3 b4 m0 m1 c0 c1 c2" in text
     assert ".ic v(xchip.vtune)=0.6123 v(xchip.xfilter.zero)=0.6123" in text
     assert "vb0 b0_src 0 {vdd*1}" in text and "vb3 b3_src 0 {vdd*1}" in text and "vb1 b1_src 0 {vdd*0}" in text
 
 
-def test_chip_deck_holds_the_pump_without_a_reference(monkeypatch):
+def test_chip_deck_without_a_reference_keeps_the_pump_enabled(monkeypatch):
     monkeypatch.setattr(loop.ngspice, "corner", lambda: CORNER)
     text = loop.deck("header", "netlist", 9, 3, 0.6123, 0, 16e-9, reference_on=False)
-    assert "vpump_en pump_en_src 0 0" in text
+    assert "vpump_en pump_en_src 0 {vdd}" in text

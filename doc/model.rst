@@ -85,6 +85,44 @@ The loop bench runs the fits, then two ngspice runs and the SystemVerilog model 
 
 The loop bench takes the band for N = 32 that is nearest the target at vdd/2 in the fitted ring, and the lock vtune from the fitted ring at that band, because the transistor run starts as soon as the ring is fitted inside the tuning window (0.3 to 0.9 V), well before the fits end. Each comparison pairs the model's error K with the transistors' reference edge K, starting from the same vtune, C1 node voltage and phase. ``model_error_pct`` is the largest difference in any cycle as a share of the step, worst of the three. ``lock_error_ps`` is the settling run's last ten cycles.
 
+Results
+-------
+
+Every figure below comes from the model fitted to schematic runs, except where a run on transistors is named. The runs are ``signoff sim`` of the model and loop benches on 2026-12-20 at the versions noted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 22 22 30
+
+   * - Figure
+     - typ
+     - slow
+     - fast
+   * - ``pm_min_deg``, first table (code 2)
+     - 53.5 (model bench)
+     - 57.7 (model bench)
+     - not run to the end, see below
+   * - ``pm_min_deg``, final table
+     - 58.8 (derivation)
+     - 57.7 (derivation)
+     - 58.2 (derivation)
+   * - ``coldstart_us``
+     - 10.0 (first table), 10.0 at N = 32 with the final table
+     - 10.1 (first table)
+     - N = 24 does not calibrate
+   * - ``lock_error_ps`` (settling run, transistors with fitted ring)
+     - 2.09
+     -
+     -
+   * - ``model_error_settle_pct``
+     - 11.7
+     -
+     -
+
+At the fast corner the model's band search flags calibration failed at N = 24, because band 31 runs at 2.52 GHz at the hold level, 5.1 % above 2.4 GHz and beyond the search's reach. N = 28 and 32 were not reached in that run, because the bench stopped at the first failed cold start.
+
+In the loop bench at typical the settling run settles to -1.6 to -2.1 ps (``lock_error_ps`` 2.09 ps), and the model from the same start follows it within 11.7 % of the 160 ps that the run starts with at its first compared edge. The small-step comparison of that run read 88 %, because the charge fit of that version put the lock 16 ps early, and the charge fit was changed as the design notes record. The transistor comparison has not run to the end. Its first run drained vtune before the first reference edge, and its second stopped at the operating point, both recorded in the design notes, so ``model_error_pct`` is not yet measured.
+
 Pump-code table
 ---------------
 

@@ -123,6 +123,11 @@ At the fast corner the model's band search flags calibration failed at N = 24, b
 
 In the loop bench at typical the settling run settles to -1.6 to -2.1 ps (``lock_error_ps`` 2.09 ps), and the model from the same start follows it within 11.7 % of the 160 ps that the run starts with at its first compared edge. The small-step comparison of that run read 88 %, because the charge fit of that version put the lock 16 ps early, and the charge fit was changed as the design notes record. The transistor comparison has not run to the end. Its first run drained vtune before the first reference edge, and its second stopped at the operating point, both recorded in the design notes, so ``model_error_pct`` is not yet measured.
 
+Planted filter fault
+--------------------
+
+The fault filter_c1_quarter (tests/faults/filter_c1_quarter.patch) draws the four C1 units with half their side, so C1 is a quarter of its size. A model bench run at typical on a patched copy (schematic) fitted C1 = 4.01 pF, R1 = 10.02 kohm and C2 = 0.643 pF, and gave ``pm_min_deg`` = 32.4 (32.4 to 33.1 degrees over the three ratios) against 50, with the crossover at 4.8 to 5.2 MHz. The cold start still locked, in 16.2 us. The same fits with C1 divided by four give 36 to 37 degrees at slow and 27 to 28 degrees at fast.
+
 Pump-code table
 ---------------
 

@@ -74,11 +74,11 @@ The loop bench runs the fits, then two ngspice runs and the SystemVerilog model 
      - Transistor run
      - Step
    * - ``transistors``
-     - whole chip for ten reference cycles, pump_en high and hold low, vtune at the model's lock vtune for N = 32, div_out about 0.9 ns late
+     - whole chip for ten reference cycles with hold low, vtune at the model's lock vtune for N = 32, pump_en raised 1 ns before the first reference edge, div_out about 0.9 ns late
      - the first phase error (about 0.9 ns)
    * - ``settle``
      - bias, ref_buffer, pfd, charge_pump, loop_filter and tune_vi on transistors around a ring and dividers fitted at the corner, from the hold level and 300 ps, 100 cycles
-     - the first phase error (about 300 ps)
+     - the first phase error (160 ps at typical)
    * - ``small_step``
      - the same run after div_out steps 20 ps later at cycle 100, 60 cycles
      - 20 ps
@@ -88,7 +88,7 @@ The loop bench takes the band for N = 32 that is nearest the target at vdd/2 in 
 Results
 -------
 
-Every figure below comes from the model fitted to schematic runs, except where a run on transistors is named. The runs are ``signoff sim`` of the model and loop benches on 2026-12-20 at the versions noted.
+Every figure below comes from the model fitted to schematic runs, except where a run on transistors is named. The runs are ``signoff sim`` of the model and loop benches on 2026-12-20. The first-table figures come from runs before the pump-code table was derived, and the derivation figures from model/pump_table.py on the same fits.
 
 .. list-table::
    :header-rows: 1

@@ -114,14 +114,14 @@ Every figure below comes from the model fitted to schematic runs, except where a
      - 2.09
      -
      -
-   * - ``model_error_settle_pct``
-     - 11.7
+   * - ``model_error_settle_pct``, ``model_error_small_step_pct``
+     - 16.2, 35.4
      -
      -
 
 At the fast corner the model's band search flags calibration failed at N = 24, because band 31 runs at 2.52 GHz at the hold level, 5.1 % above 2.4 GHz and beyond the search's reach. N = 28 and 32 were not reached in that run, because the bench stopped at the first failed cold start.
 
-In the loop bench at typical the settling run settles to -1.6 to -2.1 ps (``lock_error_ps`` 2.09 ps), and the model from the same start follows it within 11.7 % of the 160 ps that the run starts with at its first compared edge. The small-step comparison of that run read 88 %, because the charge fit of that version put the lock 16 ps early, and the charge fit was changed as the design notes record. The transistor comparison has not run to the end. Its first run drained vtune before the first reference edge, and its second stopped at the operating point, both recorded in the design notes, so ``model_error_pct`` is not yet measured.
+In the loop bench at typical the settling run settles to -1.6 to -2.1 ps (``lock_error_ps`` 2.09 ps). With the final charge fit, whose zero charge lies at -2.7 ps, the model from the settling run's start follows it within 16.2 % of the 160 ps that the run starts with at its first compared edge, and after the 20 ps step it dips to -9 ps where the transistors dip to -4 ps, 35.4 % of the step, before both settle near -2 ps. The small step therefore misses the 20 % of model_agreement. The pump's charge near lock depends on the cycles before (see the design notes), and a fit from short holds does not follow it closely enough. An earlier fit, taken in rising order from -1 ns, gave 11.7 % and 88 %.
 
 Planted filter fault
 --------------------

@@ -159,8 +159,8 @@ Doubler bench lighter than the ring bench
 Operating point of the charge run
   The model bench's charge run (bias, ref_buffer, pfd and charge_pump, with vtune held by a source) failed its operating point at typical, with trouble at the bias's enable inverter, and at slow its step control stalled on the source's branch current at a switch edge. The deck now holds vtune through 20 ohm, sets ``.options rshunt=1e12`` as the loop decks do, and drives the bias's en straight from the supply, since with en through 1 kohm the operating point still failed at typical with the pump at code 1.
 
-Transistor run drained before its first reference edge
-  The first transistor run with hold low and pump_en high from the start, at typical, began its ten cycles with vtune at 0.178 V where 0.579 V had been set, so its phase error grew by about 500 ps a cycle. While the reference is held, div_out's edges set dn and the pump drains vtune. pump_en is now low from 0.2 ns and rises 1 ns before the reference's first rising edge, as it does after a band search. It stays high at DC, because with pump_en low there the bias's operating point failed at typical.
+Transistor run drained before its first reference edge (open)
+  The transistor run at typical, with hold low, begins its ten cycles with vtune at 0.178 V where the initial condition set 0.579 V, so its phase error grows by about 500 ps a cycle (1011 ps, then 478, -56 and on to -4036 ps) and the model, started from that state, leaves its fitted phase span. Holding pump_en low from 0.2 ns until 1 ns before the first reference edge, as after a band search, gave the same 0.178 V, so the detector is not the cause. The cause is not found yet. pump_en stays high at DC, because with it low there the bias's operating point failed at typical.
 
 Charge fit history and the lock phase
   With the charge points taken in rising order from -1 ns, the fit at typical put zero charge at about -16 ps, while the settling run settled at -2 ps, so the model settled 16 ps away from the transistors after a 20 ps step (88 % of the step). The history of large dn pulses biased the points near lock through the pump's slow dummy and replica loop. Started with six cycles in lock and taken from zero outwards, the fit puts zero charge at -2.7 ps.

@@ -121,7 +121,7 @@ Every figure below comes from the model fitted to schematic runs, except where a
 
 At the fast corner the model's band search flags calibration failed at N = 24, because band 31 runs at 2.52 GHz at the hold level, 5.1 % above 2.4 GHz and beyond the search's reach. N = 28 and 32 were not reached in that run, because the bench stopped at the first failed cold start.
 
-In the loop bench at typical the settling run settles to -1.6 to -2.1 ps (``lock_error_ps`` 2.09 ps). With the final charge fit, whose zero charge lies at -2.7 ps, the model from the settling run's start follows it within 16.2 % of the 160 ps that the run starts with at its first compared edge, and after the 20 ps step it dips to -9 ps where the transistors dip to -4 ps, 35.4 % of the step, before both settle near -2 ps. The small step therefore misses the 20 % of model_agreement. The pump's charge near lock depends on the cycles before (see the design notes), and a fit from short holds does not follow it closely enough. An earlier fit, taken in rising order from -1 ns, gave 11.7 % and 88 %.
+In the loop bench at typical the settling run settles to -1.6 to -2.1 ps (``lock_error_ps`` 2.09 ps). With the final charge fit, whose zero charge lies at -2.7 ps, the model from the settling run's start follows it within 16.2 % of the 160 ps that the run starts with at its first compared edge, and after the 20 ps step it dips to -9 ps where the transistors dip to -4 ps, 35.4 % of the step, before both settle near -2 ps. The small step therefore misses the 20 % of model_agreement. The pump's charge near lock depends on the cycles before (see the design notes), and a fit from short holds does not follow it closely enough. An earlier fit, taken in rising order from -1 ns, gave 11.7 % and 88 %. The transistor run (41.5 mW, 32 ring cycles in every div_out period, vtune raised for a late div_out) starts with vtune at 0.178 V instead of the lock vtune, as the design notes record, so the model leaves its fitted span in the third cycle and ``model_error_pct`` is not measured.
 
 Planted filter fault
 --------------------

@@ -4,7 +4,7 @@ CONFIG := signoff/gurix.toml
 CORNER ?= typ
 PYTHON ?= python3
 
-.PHONY: build test loop ring pump doubler divider bias logic jitter phase_noise signoff plots clean crossings
+.PHONY: build test loop ring pump doubler divider bias logic jitter phase_noise signoff plots clean crossings model alternation-budget
 
 build:
 	mkdir -p build
@@ -14,7 +14,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # Run one bench at one corner while designing
-loop ring pump doubler divider bias logic:
+loop model ring pump doubler divider bias logic:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # Run the jitter budget at one corner, which the model bench calls with the fitted loop
@@ -50,6 +50,10 @@ crossings:
 			> build/crossings/$$name.log 2>&1; \
 		echo "crossings: $$name finished with exit code $$?, log in build/crossings/$$name.log"; \
 	done
+
+# Alternation by device group, run by hand outside CI (about 15 minutes a corner on 3 cores)
+alternation-budget:
+	$(PYTHON) benches/alternation_budget.py --corner $(CORNER)
 
 clean:
 	rm -rf build

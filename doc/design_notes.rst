@@ -171,6 +171,9 @@ Operating point of the pump's decks
 Pump bench time
   The pump bench took 11.4 minutes at typical, about 6 of them in four ring runs and 6 in the lock run with a 3 ps step. The lock run now settles for 6 cycles instead of 10, steps at most 5 ps, and runs beside the search trial. The bench then took 6.0 minutes at typical and 6.8 minutes at the fast corner on a shared machine, still over the 6 minutes aimed at, and the four ring runs are about half of it.
 
+Charge carried from one cycle into the next
+  In the model bench's charge run at typical, the net charge for one phase error differed by 5 to 10 % between two cycles in a row at that error, because the dummy node (1 pF behind a 10 uA buffer) and the slow replica loop carry charge from cycle to cycle. The gain near lock read from single cycles scattered between 0.7 and 2 times Icp. The fit holds each phase point for three cycles and reads the last, which gives 1.26 times Icp at typical and 1.19 at slow. The pump itself is unchanged.
+
 Loop bench
 ----------
 
@@ -194,6 +197,18 @@ Reference placed against the first div_out edge
 
 Doubler bench lighter than the ring bench
   The doubler bench had its own copy of the ring's loads, which lacked the divider's 10 fF wire estimates on the four ring phases and the cml2cmos converter after the second divide-by-2, so the ring it tuned to 3.2 GHz was not loaded as in the chip. Both benches now take the loads from one subcircuit, ring_loads in benches/loads.spice, which the doubler bench feeds from one supply a block to read each block's current.
+
+Operating point of the charge run
+  The model bench's charge run (bias, ref_buffer, pfd and charge_pump, with vtune held by a source) failed its operating point at typical, with trouble at the bias's enable inverter, and at slow its step control stalled on the source's branch current at a switch edge. The deck now holds vtune through 20 ohm, sets ``.options rshunt=1e12`` as the loop decks do, and drives the bias's en straight from the supply, since with en through 1 kohm the operating point still failed at typical with the pump at code 1.
+
+Transistor run drained before its first reference edge (open)
+  The transistor run at typical, with hold low, begins its ten cycles with vtune at 0.178 V where the initial condition set 0.579 V, so its phase error grows by about 500 ps a cycle (1011 ps, then 478, -56 and on to -4036 ps) and the model, started from that state, leaves its fitted phase span. Holding pump_en low from 0.2 ns until 1 ns before the first reference edge, as after a band search, gave the same 0.178 V, so the detector is not the cause. The cause is not found yet. pump_en stays high at DC, because with it low there the bias's operating point failed at typical.
+
+Charge fit history and the lock phase
+  With the charge points taken in rising order from -1 ns, the fit at typical put zero charge at about -16 ps, while the settling run settled at -2 ps, so the model settled 16 ps away from the transistors after a 20 ps step (88 % of the step). The history of large dn pulses biased the points near lock through the pump's slow dummy and replica loop. Started with six cycles in lock and taken from zero outwards, the fit puts zero charge at -2.7 ps.
+
+Model loop steps in Verilator
+  In the first comparison at typical the Verilator build of the model printed phase errors of exactly 0 and plus or minus 1 ns in loop-step mode, while Icarus, from the same start state and parameters, gave 160, -100 and -174 ps at cycles 1, 5 and 9 against 160, -120 and -188 ps from the settling run. The Verilator cold start agreed with Icarus within 0.4 us. The loop bench runs its steps in Icarus, and the cold start stays in Verilator.
 
 Transient step limit
   ngspice limits the step to the print step when no maximum is given, so a 1 ps print step gave 40,000 points in 40 ns of the settling run. The decks give the maximum step explicitly (20 ps for the settling run, 5 ps for the transistor run).

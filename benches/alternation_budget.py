@@ -169,8 +169,8 @@ def main():
 
     # Use the kit's own ngspice start-up file, which loads the PSP and resistor models, because this script runs
     # outside the sign-off command that would give it one.
-    os.environ.setdefault("SPICE_USERINIT_DIR", str(KIT))
-    os.environ.setdefault("PDK", "ihp-sg13g2")
+    os.environ["SPICE_USERINIT_DIR"] = str(KIT)
+    os.environ["PDK"] = "ihp-sg13g2"
     for model in ("cornerHBT.lib", "cornerMOShv.lib"):
         if not (MODELS / model).is_file():
             raise ngspice.SimulationError(f"{MODELS / model} does not exist")

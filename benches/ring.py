@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 from benches.lib import ngspice, waves  # noqa: E402
 
 CODES = range(32)
-MEASURED_CODES = (0, 1, 2, 4, 8, 12, 16, 20, 24, 31)
+MEASURED_CODES = (0, 4, 8, 12, 16, 20, 24, 31)
 WINDOW = (0.3, 0.9)
 STALL_CODES = (0, 31)
 OUTPUT_RANGE = (4.8e9, 6.4e9)

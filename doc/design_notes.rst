@@ -60,6 +60,24 @@ Start-up kick and the operating point
 Tuning current with the bias off
   tune_vi is referenced to its own resistors and not to vbn, so with en low each stage's tuning tail still carries about 0.2 mA. Nothing is overstressed, but the ring is not fully off. A vtn pull-down driven from the enable is the fix and is not built yet.
 
+Ring too fast with the wide unit tail
+  With the unit tail at w=24u l=1.5u the ring carried its full tail current at every corner, and band 16 ran at 4.76 GHz at typical, where 2.4 to 3.2 GHz is wanted. Band 31 at the fast corner ran at 4.56 GHz with vtune at 0.3 V. The floorplan's phase wires, the larger bank unit and the larger tuning tail below bring it back into range.
+
+Phase wires from the floorplan
+  The 10 fF phase estimate came from no floorplan. The plan in doc/floorplan.rst gives about 1.1 mm of wire a phase and 110 fF, which alone slows band 0 at the slow corner from 4.89 to 4.28 GHz and band 31 at the fast corner from 4.56 to 3.93 GHz (hand runs, schematic).
+
+Bank unit against the corner spread
+  The ring's frequency falls faster than 1/C as the bank grows, so the unit was set by runs at the fast corner, band 31, vtune at 0.3 V: 27 fF gave 2.53 GHz, 30 fF gave 2.28 GHz and 32 fF gave 2.07 GHz. The unit is 30 fF (w=l=4.45u), with the switch and the bottom-plate estimate scaled with it. Band 0 at the slow corner then reaches 3.94 GHz with vtune at 0.9 V, 1.23 times the 3.2 GHz that range_high asks for.
+
+Tuning tail for overlap
+  With the larger bank ratio the step between bands near the top of the range at the slow corner grows to about 3.5 %, and 18 tuning units gave 12.4 %/V at typical at band 0. The tuning tail is now 30 units, which gives at least 15.9 %/V at the slow corner and an overlap of at least 8 %. The ring gain at typical is about 920 MHz/V at band 0, above the 628 MHz/V that the pump-code table was set from, so the table must be set again from the ring bench.
+
+Ring bench time
+  Each band run took about a minute, so the 68 runs of the ring bench took about 23 minutes a corner on three cores. The bench now measures eight codes (0, 4, 8, 12, 16, 20, 24, 31) over 6 cycles and reads the others from a quadratic in the period through the three nearest measured codes. The bank is binary with every part scaled by its weight, so the period is a smooth function of the code. Against codes 1 and 2, measured and left out of the fit, the interpolation is within 0.2 % at typical and slow, against band steps of about 2.5 %. The rail runs start first, beside the band runs.
+
+Lowest ring frequency and the divider
+  The corner spread puts band 31 at 1.29 GHz at the slow corner with vtune at 0.3 V, and at 1.61 GHz at typical. In the rail runs of band 31 the second cml_div2 then gives about one edge per ring period at every corner (ring_division: 2 of 4 runs at typical and slow, 4 of 4 at the fast corner with band 0 included). The ring oscillates in all of them. The divider must divide with the ring down to about 1.2 GHz, or the bank must shrink once the corner spread shrinks.
+
 Divider
 -------
 
@@ -101,6 +119,27 @@ Bias of the fwd_buffer input
 
 Alternation under mismatch
   With the ring in the chain, four typical mismatch samples gave 3.0 to 8.2 ps of alternation. The ring's differential duty error of 0.3 to 1.2% is the main term, because the doubler turns it into period alternation of about twice the duty error times the ring period. The ring must hold its differential duty error under about 0.3% under mismatch. The row stays open.
+
+Ring offset rectified by the doubler
+  The doubler's tails follow the higher phase of each pair, so a DC offset between ip and in made alternate humps unequal. The ring's phases now reach the doubler pairs through 1.18 pF cap_cmim with one common 1 kohm rppd bias to a reference 0.15 V below vcc, held by 0.94 pF. A 384 fF coupling cap passed only 78 % of the ring swing into the bases, their wire and the 16-unit pairs. The 2f swing at the doubler output was then 60 mV at typical, and 1.18 pF raises it to 78 mV (doubler bench, typ, mismatch samples). The 2f swing is set by the ring's single-ended swing of about 0.1 V, so the doubler's alternation is about 0.7 ps for each mV of offset at its bases.
+
+Tail capacitance on the doubler output
+  The 20 wide unit tails add about 100 fF to each doubler output, beside the 30 fF wire estimate and fwd_buffer's coupling cap. The 2f swing at -40 C and vcc = 1.71 V is 45 mV at typical, which leaves fwd_buffer at 0.40 V of swing, on the cold_swing limit.
+
+Bias time constant against a short run
+  A 2 kohm bias with the 1.18 pF coupling cap settles in 2.4 ns, and the final run of the doubler bench measures from 2.9 ns. The bias is 1 kohm (1.2 ns). The alternation still moves by up to 0.3 ps over the measured window in a few samples.
+
+Search with a stepped vtune
+  A search run with vtune stepped from 0.45 to 0.75 V at 2.3 ns gave the same ring frequency on both sides of the step, because vtn holds about 10 pF of tail gates that tune_vi charges over many nanoseconds. The search uses one short run at each level.
+
+Doubler bench time
+  Each sample took about 5 minutes (a band and vtune search of up to six runs of 3 to 3.5 ns, two at a time, and a 9.5 ns final run). The search is now four 2.4 ns runs with 6 ps steps (two bands at vtune = 0.6 V, then the chosen band at 0.45 and 0.75 V), one after the other, and the final run is 5.6 ns with 2.4 ps steps and reads 16 periods. The ring frequency of a 2.4 ns run with 6 ps steps agrees with a 10 ns run within 0.01 %.
+
+Alternation after AC coupling
+  AC coupling removed the ring's DC offset from the doubler's tails, but offsets inside the ring still shift each stage's switching point and so the duty of its phases, which the doubler turns into period alternation. The attempts so far, each with the doubler bench at the corner named and mismatch samples 1 to 4 (schematic):
+
+  1. AC coupling through 1.18 pF with a 1 kohm common bias, ring loads w=4u l=1.6u: 1.79 to 2.56 ps at typical, 1.31 to 3.13 ps at slow and 1.92 to 2.09 ps at fast. The budget of doc/alternation_budget.rst then named the ring loads the largest group.
+  2. Ring loads of 18 times the area (w=16u l=7.2u, same resistance), because the kit's rppd mismatch falls with the root of the area and a load offset of the first stage is an input offset of the second: 0.71 to 1.61 ps at typical and 0.50 to 1.71 ps at slow (samples 1 to 3).
 
 Detector, pump and filter
 -------------------------

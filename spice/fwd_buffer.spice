@@ -47,8 +47,8 @@ xq1n_14 stage1_p base_n tail1 vss npn13G2 Nx=1
 xq1n_15 stage1_p base_n tail1 vss npn13G2 Nx=1
 xq1n_16 stage1_p base_n tail1 vss npn13G2 Nx=1
 xtail1 tail1 vbn vss vss sg13_hv_nmos w=24u l=1.5u ng=4 ad=3.6p as=5.4p pd=14.4u ps=26.4u m=30 ; 1.5 mA, low load keeps 6.4 GHz gain at the slow corner
-xload1_p vcc stage1_p vss rppd w=2u l=1.4u ; about 200 ohm, 0.3 V swing
-xload1_n vcc stage1_n vss rppd w=2u l=1.4u ; matches xload1_p
+xload1_p vcc stage1_p vss rppd w=2u l=2.0u ; about 290 ohm, gain for 0.4 V out of 58 mV of 2f at -40 C
+xload1_n vcc stage1_n vss rppd w=2u l=2.0u ; matches xload1_p
 
 * stage 2
 xq2p_1 stage2_n stage1_p tail2 vss npn13G2 Nx=1 ; unit device, gain of stage 1 relaxes matching
@@ -68,8 +68,8 @@ xq2n_6 stage2_p stage1_n tail2 vss npn13G2 Nx=1
 xq2n_7 stage2_p stage1_n tail2 vss npn13G2 Nx=1
 xq2n_8 stage2_p stage1_n tail2 vss npn13G2 Nx=1
 xtail2 tail2 vbn vss vss sg13_hv_nmos w=24u l=1.5u ng=4 ad=3.6p as=5.4p pd=14.4u ps=26.4u m=15 ; 0.75 mA
-xload2_p vcc stage2_p vss rppd w=2u l=3u ; about 400 ohm, 0.3 V swing
-xload2_n vcc stage2_n vss rppd w=2u l=3u ; matches xload2_p
+xload2_p vcc stage2_p vss rppd w=2u l=3.6u ; about 500 ohm, 0.38 V swing a side
+xload2_n vcc stage2_n vss rppd w=2u l=3.6u ; matches xload2_p
 
 * output followers
 xqfollow_p_1 vcc stage2_p outp vss npn13G2 Nx=1 ; two units, light load on stage 2

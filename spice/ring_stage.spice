@@ -2,8 +2,8 @@
 .subckt ring_stage vcc vss inp inn outp outn vbn vtn
 
 * loads
-xload_p vcc outp vss rppd w=4u l=1.6u ; about 110 ohm, 0.3 V swing at typical
-xload_n vcc outn vss rppd w=4u l=1.6u ; matches xload_p
+xload_p vcc outp vss rppd w=16u l=7.2u ; about 120 ohm, 0.3 V swing at typical, 18 times the area of w=4u to cut its mismatch by 4
+xload_n vcc outn vss rppd w=16u l=7.2u ; matches xload_p
 
 * input pair
 xpair_p_1 outn inp pair_tail vss npn13G2 Nx=1 ; unit device, 16 a side cut the area mismatch by 4

@@ -6,7 +6,7 @@ The forwarded clock's period alternation comes from mismatch in the ring, the do
 Method
 ------
 
-Every mismatch model of the kit carries an instance parameter mm_ok, and an instance with mm_ok=0 takes its nominal values. benches/alternation_budget.py writes a copy of the netlist for each device group, with mm_ok=0 on every kit device outside that group, and runs the doubler chain of the doubler bench on each copy. The model header holds the kit's mismatch sections with a fixed seed for each sample, so a sample draws the same values for a group whatever the other groups do. The band and vtune are found once a sample, with every device's mismatch, and every group's run uses them.
+Every mismatch model of the kit carries an instance parameter mm_ok, and an instance with mm_ok=0 takes its nominal values. benches/alternation_budget.py writes a copy of the netlist for each device group, with mm_ok=0 on every kit device outside that group, and runs the doubler chain of the doubler bench on each copy. The model header holds the kit's mismatch sections with a fixed seed for each sample, so a rerun draws the same values. A group's draw in its own run need not equal its draw in the run with every device's mismatch, because the devices switched off may take no draw, so the budget compares groups by their statistics and not sample by sample. The band and vtune are found once a sample, with every device's mismatch, and every group's run uses them.
 
 .. list-table::
    :header-rows: 1
@@ -35,4 +35,48 @@ Run the budget with ``make alternation-budget`` (``CORNER=slow`` or ``CORNER=fas
 Results
 -------
 
-RESULTS
+The table below comes from ``make alternation-budget`` at the typical corner with seeds 1 and 2 (``--seeds 1 2``), on the schematic with the floorplan's wire estimates, ring loads of w=16u l=7.2u and the AC-coupled doubler. fwd_buffer then had 500 ohm second-stage loads and 0.75 mA followers, which were raised afterwards for cold_swing. Every figure is the worst or the RMS of the two samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device group with its mismatch
+     - Worst alternation (ps)
+     - RMS alternation (ps)
+     - Duty farthest from 50 (%)
+   * - all devices
+     - 1.58
+     - 1.22
+     - 52.05
+   * - ring loads
+     - 0.76
+     - 0.54
+     - 50.07
+   * - ring pairs and latches
+     - 0.47
+     - 0.45
+     - 50.18
+   * - ring tails
+     - 0.05
+     - 0.04
+     - 50.07
+   * - bank
+     - 0.14
+     - 0.13
+     - 50.07
+   * - doubler pairs
+     - 0.48
+     - 0.36
+     - 50.15
+   * - doubler tails
+     - 0.03
+     - 0.03
+     - 50.06
+   * - fwd_buffer
+     - 0.04
+     - 0.03
+     - 49.45
+
+The ring's own groups (loads, pairs and latches) carry most of the alternation, because an offset inside the ring moves each stage's switching point and so the duty of the phases that the doubler combines. The doubler pairs come next. The tails, the bank and fwd_buffer are small. The groups add with their signs, so a sample's whole figure can lie above or below the root sum of its parts.
+
+Two samples give a coarse budget. Run more seeds (``--seeds 1 2 3 4 5 6``) before you move a group's size on its strength.

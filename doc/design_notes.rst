@@ -135,6 +135,9 @@ Search with a stepped vtune
 Doubler bench time
   Each sample took about 5 minutes (a band and vtune search of up to six runs of 3 to 3.5 ns, two at a time, and a 9.5 ns final run). The search is now four 2.4 ns runs with 6 ps steps (two bands at vtune = 0.6 V, then the chosen band at 0.45 and 0.75 V), one after the other, and the final run is 5.6 ns with 2.4 ps steps and reads 16 periods. The ring frequency of a 2.4 ns run with 6 ps steps agrees with a 10 ns run within 0.01 %.
 
+Swing of fwd_buffer at -40 C
+  The 2f swing at the doubler output falls to about 56 mV at -40 C and vcc = 1.71 V, and fwd_buffer gave 0.36 V at the slow corner against the 0.4 V of cold_swing. Larger loads (290 and 500 ohm) gave only 0.38 V, and a stage-1 tail of 2.25 mA gave less, because its base charge loads the doubler. The output followers were the limit: 0.75 mA could not pull the link input down within half a period. Followers of 1.25 mA and 600 ohm second-stage loads give 0.43 V in a hand run at that condition.
+
 Alternation after AC coupling
   AC coupling removed the ring's DC offset from the doubler's tails, but offsets inside the ring still shift each stage's switching point and so the duty of its phases, which the doubler turns into period alternation. The attempts so far, each with the doubler bench at the corner named and mismatch samples 1 to 4 (schematic):
 

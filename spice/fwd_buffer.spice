@@ -46,7 +46,7 @@ xq1n_13 stage1_p base_n tail1 vss npn13G2 Nx=1
 xq1n_14 stage1_p base_n tail1 vss npn13G2 Nx=1
 xq1n_15 stage1_p base_n tail1 vss npn13G2 Nx=1
 xq1n_16 stage1_p base_n tail1 vss npn13G2 Nx=1
-xtail1 tail1 vbn vss vss sg13_hv_nmos w=24u l=1.5u ng=4 ad=3.6p as=5.4p pd=14.4u ps=26.4u m=30 ; 1.5 mA, low load keeps 6.4 GHz gain at the slow corner
+xtail1 tail1 vbn vss vss sg13_hv_nmos w=24u l=1.5u ng=4 ad=3.6p as=5.4p pd=14.4u ps=26.4u m=30 ; 1.5 mA, more current loads the doubler with base charge
 xload1_p vcc stage1_p vss rppd w=2u l=2.0u ; about 290 ohm, gain for 0.4 V out of 58 mV of 2f at -40 C
 xload1_n vcc stage1_n vss rppd w=2u l=2.0u ; matches xload1_p
 
@@ -68,14 +68,14 @@ xq2n_6 stage2_p stage1_n tail2 vss npn13G2 Nx=1
 xq2n_7 stage2_p stage1_n tail2 vss npn13G2 Nx=1
 xq2n_8 stage2_p stage1_n tail2 vss npn13G2 Nx=1
 xtail2 tail2 vbn vss vss sg13_hv_nmos w=24u l=1.5u ng=4 ad=3.6p as=5.4p pd=14.4u ps=26.4u m=15 ; 0.75 mA
-xload2_p vcc stage2_p vss rppd w=2u l=3.6u ; about 500 ohm, 0.38 V swing a side
-xload2_n vcc stage2_n vss rppd w=2u l=3.6u ; matches xload2_p
+xload2_p vcc stage2_p vss rppd w=2u l=4.35u ; about 600 ohm, gain for 0.4 V of swing at -40 C
+xload2_n vcc stage2_n vss rppd w=2u l=4.35u ; matches xload2_p
 
 * output followers
 xqfollow_p_1 vcc stage2_p outp vss npn13G2 Nx=1 ; two units, light load on stage 2
 xqfollow_p_2 vcc stage2_p outp vss npn13G2 Nx=1
 xqfollow_n_1 vcc stage2_n outn vss npn13G2 Nx=1 ; matches qfollow_p
 xqfollow_n_2 vcc stage2_n outn vss npn13G2 Nx=1
-xtail_follow_p outp vbn vss vss sg13_hv_nmos w=24u l=1.5u ng=4 ad=3.6p as=5.4p pd=14.4u ps=26.4u m=15 ; 0.75 mA slews 60 fF by 0.3 V in 25 ps
-xtail_follow_n outn vbn vss vss sg13_hv_nmos w=24u l=1.5u ng=4 ad=3.6p as=5.4p pd=14.4u ps=26.4u m=15 ; matches xtail_follow_p
+xtail_follow_p outp vbn vss vss sg13_hv_nmos w=24u l=1.5u ng=4 ad=3.6p as=5.4p pd=14.4u ps=26.4u m=25 ; 1.25 mA, the falling edge into the link input is slew-limited at 0.75 mA
+xtail_follow_n outn vbn vss vss sg13_hv_nmos w=24u l=1.5u ng=4 ad=3.6p as=5.4p pd=14.4u ps=26.4u m=25 ; matches xtail_follow_p
 .ends fwd_buffer

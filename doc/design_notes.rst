@@ -64,7 +64,7 @@ Ring too fast with the wide unit tail
   With the unit tail at w=24u l=1.5u the ring carried its full tail current at every corner, and band 16 ran at 4.76 GHz at typical, where 2.4 to 3.2 GHz is wanted. Band 31 at the fast corner ran at 4.56 GHz with vtune at 0.3 V. The floorplan's phase wires, the larger bank unit and the larger tuning tail below bring it back into range.
 
 Phase wires from the floorplan
-  The 10 fF phase estimate came from no floorplan. The plan in doc/floorplan.rst gives about 1.1 mm of wire a phase and 110 fF, which alone slows band 0 at the slow corner from 4.89 to 4.28 GHz and band 31 at the fast corner from 4.56 to 3.93 GHz (hand runs, schematic).
+  The 10 fF phase estimate came from no floorplan. The floorplan of ring_core gives about 1.1 mm of wire a phase and 110 fF, which alone slows band 0 at the slow corner from 4.89 to 4.28 GHz and band 31 at the fast corner from 4.56 to 3.93 GHz (hand runs, schematic).
 
 Bank unit against the corner spread
   The ring's frequency falls faster than 1/C as the bank grows, so the unit was set by runs at the fast corner, band 31, vtune at 0.3 V: 27 fF gave 2.53 GHz, 30 fF gave 2.28 GHz and 32 fF gave 2.07 GHz. The unit is 30 fF (w=l=4.45u), with the switch and the bottom-plate estimate scaled with it. Band 0 at the slow corner then reaches 3.94 GHz with vtune at 0.9 V, 1.23 times the 3.2 GHz that range_high asks for.
@@ -141,8 +141,17 @@ Swing of fwd_buffer at -40 C
 Alternation after AC coupling
   AC coupling removed the ring's DC offset from the doubler's tails, but offsets inside the ring still shift each stage's switching point and so the duty of its phases, which the doubler turns into period alternation. The attempts so far, each with the doubler bench at the corner named and mismatch samples 1 to 4 (schematic):
 
-  1. AC coupling through 1.18 pF with a 1 kohm common bias, ring loads w=4u l=1.6u: 1.79 to 2.56 ps at typical, 1.31 to 3.13 ps at slow and 1.92 to 2.09 ps at fast. The budget of doc/alternation_budget.rst then named the ring loads the largest group.
+  1. AC coupling through 1.18 pF with a 1 kohm common bias, ring loads w=4u l=1.6u: 1.79 to 2.56 ps at typical, 1.31 to 3.13 ps at slow and 1.92 to 2.09 ps at fast. The alternation budget then named the ring loads the largest group.
   2. Ring loads of 18 times the area (w=16u l=7.2u, same resistance), because the kit's rppd mismatch falls with the root of the area and a load offset of the first stage is an input offset of the second: 0.71 to 1.61 ps at typical and 0.50 to 1.71 ps at slow (samples 1 to 3).
+  3. Ring loads of 72 times the area (w=32u l=14.7u) and doubler pairs of 32 units a side, the two next groups of the budget: 0.58 and 2.49 ps at typical (samples 1 and 2, which draw other values than before because the device list changed). The heavier doubler inputs cut the 2f swing from 78 to 68 mV, band 16 at the slow corner became too slow for the search runs, and one slow sample stopped with a failed transient operating point. The change was dropped.
+
+  The design of attempt 2, with fwd_buffer raised for cold_swing, was then run with 16 samples at each corner (doubler bench, schematic, 51 runs): the worst alternation is 2.36 ps at typical (sample 13), 2.23 ps at slow (sample 13) and 2.31 ps at fast, with 5 of the 47 samples above 2 ps and 19 above 1 ps. The ring's own offsets set the rest, and a larger ring pair or latch slows the ring that range_high needs. The row stays open.
+
+Duty of mismatch sample 13
+  In the same run sample 13 gave 54.4 % of duty at typical and 57.0 % at slow, against 46 to 54 %. Every other sample lies within 47.2 to 53.4 %. The group that causes it was not isolated. The runs of attempt 1 read at most 52.7 % in samples 1 to 4, so the larger fwd_buffer gain and the ring loads are the first suspects. The row stays open.
+
+Operating point of a search run
+  Mismatch sample 12 at the slow corner stopped in its band 3 search run at vtune = 0.75 V with "Transient op failed, timestep too small", so that sample gave no figure. The same failure was met once with the 32-unit doubler pairs. The bench has no retry for it yet.
 
 Detector, pump and filter
 -------------------------

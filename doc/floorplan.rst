@@ -6,7 +6,7 @@ ring_core holds both ring_stage instances, both cap_bank instances and the doubl
 Placement
 ---------
 
-Every 16-unit pair is one common-centroid row. The 16 units of each side are interleaved (ABBA order) and one dummy npn13G2 closes each end, so a row holds 34 devices. The kit's npn13G2 cell is 6.7 um by 7.1 um, and the rows are drawn at a pitch of 7.0 um, which makes every pair row 238 um long. All rows share that length, so the core is 290 um wide with the doubler's coupling capacitors at the ends of its rows.
+Every 16-unit pair is one common-centroid row. The 16 units of each side are interleaved (ABBA order) and one dummy npn13G2 closes each end, so a row holds 34 devices. The kit's npn13G2 cell is 6.7 um by 7.1 um, and the rows are drawn at a pitch of 7.0 um, which makes every pair row 238 um long. All rows share that length. The doubler's coupling capacitors (28 um square) stand at both ends of its rows, so the core is about 300 um wide.
 
 The rows are stacked from the top edge to the centre line as listed below. The Q half repeats the list in mirror image below the centre line.
 
@@ -17,10 +17,10 @@ The rows are stacked from the top edge to the centre line as listed below. The Q
      - Contents
      - Height
    * - ring_stage I tails
-     - 88 unit tails (pair, latch, tuning) with the vbn and vtn gate lines
+     - 114 unit tails (44 pair, 40 latch, 30 tuning) with the vbn and vtn gate lines
      - 13 um
    * - ring_stage I latch row
-     - 16 + 16 latch units, 2 dummies, rppd loads at the right end
+     - 16 + 16 latch units, 2 dummies, the two 16 um by 7.2 um rppd loads at the right end
      - 7.1 um
    * - ring_stage I pair row
      - 16 + 16 pair units, 2 dummies
@@ -35,7 +35,7 @@ The rows are stacked from the top edge to the centre line as listed below. The Q
      - 4 + 4 latch units, 25 unit tails, 200 ohm loads
      - 13 um
 
-Routing channels of 4 um lie between the strips. The core is about 290 um by 155 um.
+Routing channels of 4 um lie between the strips. The core is about 300 um by 155 um.
 
 Wire lengths
 ------------

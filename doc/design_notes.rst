@@ -67,16 +67,19 @@ Phase wires from the floorplan
   The 10 fF phase estimate came from no floorplan. The floorplan of ring_core gives about 1.1 mm of wire a phase and 110 fF, which alone slows band 0 at the slow corner from 4.89 to 4.28 GHz and band 31 at the fast corner from 4.56 to 3.93 GHz (hand runs, schematic).
 
 Bank unit against the corner spread
-  The ring's frequency falls faster than 1/C as the bank grows, so the unit was set by runs at the fast corner, band 31, vtune at 0.3 V: 27 fF gave 2.53 GHz, 30 fF gave 2.28 GHz and 32 fF gave 2.07 GHz. The unit is 30 fF (w=l=4.45u), with the switch and the bottom-plate estimate scaled with it. Band 0 at the slow corner then reaches 3.94 GHz with vtune at 0.9 V, 1.23 times the 3.2 GHz that range_high asks for.
+  The ring's frequency falls faster than 1/C as the bank grows, so the unit was set by runs at the fast corner, band 31, vtune at 0.3 V: 27 fF gave 2.53 GHz, 30 fF gave 2.28 GHz and 32 fF gave 2.07 GHz. The unit is 30 fF (w=l=4.45u), with the switch and the bottom-plate estimate scaled with it. Band 0 at the slow corner then reaches 3.88 GHz with vtune at 0.9 V (7.75 GHz doubled), 1.21 times the 3.2 GHz that range_high asks for.
 
 Tuning tail for overlap
-  With the larger bank ratio the step between bands near the top of the range at the slow corner grows to about 3.5 %, and 18 tuning units gave 12.4 %/V at typical at band 0. The tuning tail is now 30 units, which gives at least 15.9 %/V at the slow corner and an overlap of at least 8 %. The ring gain at typical is about 920 MHz/V at band 0, above the 628 MHz/V that the pump-code table was set from, so the table must be set again from the ring bench.
+  With the larger bank ratio the step between bands near the top of the range at the slow corner grows to about 3.5 %, and 18 tuning units gave 12.4 %/V at typical at band 0. The tuning tail is now 30 units, which gives at least 15.9 %/V at the slow corner and an overlap of at least 7.9 %. The ring gain at typical is about 925 MHz/V at band 0, above the 628 MHz/V that the pump-code table was set from, so the table must be set again from the ring bench.
 
 Ring bench time
-  Each band run took about a minute, so the 68 runs of the ring bench took about 23 minutes a corner on three cores. The bench now measures eight codes (0, 4, 8, 12, 16, 20, 24, 31) over 6 cycles and reads the others from a quadratic in the period through the three nearest measured codes. The bank is binary with every part scaled by its weight, so the period is a smooth function of the code. Against codes 1 and 2, measured and left out of the fit, the interpolation is within 0.2 % at typical and slow, against band steps of about 2.5 %. The rail runs start first, beside the band runs.
+  Each band run took about a minute, so the 68 runs of the ring bench took about 23 minutes a corner on three cores. The bench now measures eight codes (0, 4, 8, 12, 16, 20, 24, 31) over 6 cycles and reads the others from a quadratic in the period through the three nearest measured codes. The bank is binary with every part scaled by its weight, so the period is a smooth function of the code. Against codes 1 and 2, measured and left out of the fit, the interpolation is within 0.2 % at typical and slow, against band steps of about 2.5 %. The rail runs start first, beside the band runs. The bench took 4 min 51 s at typical and 9 min 35 s at the slow corner on a machine shared with other runs, where the slow corner's long rail runs (24 cycles at about 1 GHz) set the time.
+
+Drift of a held band
+  The ring bench holds the band that puts 3.2 GHz at vtune = vdd / 2 and moves temperature and supply to their other ends. At the slow corner band 5 runs 4.30 % faster at -40 C with vcc = 1.89 V, against 4.85 % of fine range below the lock point, so 0.55 % is left (hold_drift). At typical the worst move leaves 5.48 %. The slow corner leaves the least, so a larger drift there would need a wider tuning window or a search that knows the temperature.
 
 Lowest ring frequency and the divider
-  The corner spread puts band 31 at 1.29 GHz at the slow corner with vtune at 0.3 V, and at 1.61 GHz at typical. In the rail runs of band 31 the second cml_div2 then gives about one edge per ring period at every corner (ring_division: 2 of 4 runs at typical and slow, 4 of 4 at the fast corner with band 0 included). The ring oscillates in all of them. The divider must divide with the ring down to about 1.2 GHz, or the bank must shrink once the corner spread shrinks.
+  The corner spread puts band 31 at 1.26 GHz at the slow corner with vtune at 0.3 V, and at 1.64 GHz at typical. In the rail runs of band 31 the second cml_div2 then gives about one edge per ring period at every corner (ring_division: 2 of 4 runs at typical and slow, 4 of 4 at the fast corner with band 0 included). The ring oscillates in all of them. The divider must divide with the ring down to about 1.2 GHz, or the bank must shrink once the corner spread shrinks.
 
 Divider
 -------
@@ -141,8 +144,8 @@ Swing of fwd_buffer at -40 C
 Alternation after AC coupling
   AC coupling removed the ring's DC offset from the doubler's tails, but offsets inside the ring still shift each stage's switching point and so the duty of its phases, which the doubler turns into period alternation. The attempts so far, each with the doubler bench at the corner named and mismatch samples 1 to 4 (schematic):
 
-  1. AC coupling through 1.18 pF with a 1 kohm common bias, ring loads w=4u l=1.6u: 1.79 to 2.56 ps at typical, 1.31 to 3.13 ps at slow and 1.92 to 2.09 ps at fast. The alternation budget then named the ring loads the largest group.
-  2. Ring loads of 18 times the area (w=16u l=7.2u, same resistance), because the kit's rppd mismatch falls with the root of the area and a load offset of the first stage is an input offset of the second: 0.71 to 1.61 ps at typical and 0.50 to 1.71 ps at slow (samples 1 to 3).
+  1. AC coupling through 1.18 pF with a 1 kohm common bias, ring loads w=4u l=1.6u: 1.79 to 2.56 ps at typical, 1.31 to 3.13 ps at slow and 1.92 to 2.09 ps at fast.
+  2. Ring loads of 18 times the area (w=16u l=7.2u, same resistance), because the kit's rppd mismatch falls with the root of the area and a load offset of the first stage is an input offset of the second: 0.71 to 1.61 ps at typical and 0.50 to 1.71 ps at slow (samples 1 to 3). The alternation budget of this design still names the ring loads first, then the ring pairs and latches and the doubler pairs.
   3. Ring loads of 72 times the area (w=32u l=14.7u) and doubler pairs of 32 units a side, the two next groups of the budget: 0.58 and 2.49 ps at typical (samples 1 and 2, which draw other values than before because the device list changed). The heavier doubler inputs cut the 2f swing from 78 to 68 mV, band 16 at the slow corner became too slow for the search runs, and one slow sample stopped with a failed transient operating point. The change was dropped.
 
   The design of attempt 2, with fwd_buffer raised for cold_swing, was then run with 16 samples at each corner (doubler bench, schematic, 51 runs): the worst alternation is 2.36 ps at typical (sample 13), 2.23 ps at slow (sample 13) and 2.31 ps at fast, with 5 of the 47 samples above 2 ps and 19 above 1 ps. The ring's own offsets set the rest, and a larger ring pair or latch slows the ring that range_high needs. The row stays open.

@@ -76,9 +76,9 @@ The wires are Metal2 and Metal3, 0.4 um wide, each with one neighbour at minimum
      - 30 fF
      - spice/doubler.spice (xwire_p, xwire_n)
 
-The phase estimate was 10 fF before this plan. The 100 fF more on each phase slow band 0 at the slow corner from 4.89 to about 4.3 GHz at the ring, which the bank and tuning tail were then resized around (see the Ring section of the design notes).
+The phase estimate was 10 fF before this plan. The 100 fF more on each phase slow band 0 at the slow corner from 4.89 to about 4.3 GHz at the ring (hand runs of the ring with its chip loads at vtune = 0.9 V, schematic), and the bank and the tuning tail were then resized around them.
 
 Margin for the drawn core
 -------------------------
 
-An extracted ring runs at 0.45 to 0.8 of its bare schematic. With the floorplan's wires already in the schematic, the drawn core loses only what this plan leaves out (contacts, vias, coupling inside the rows and device parasitics of the drawn cells). The ring is sized so that band 0 at the slow corner, with vtune at 0.9 V, reaches about 1.29 times the 6.4 GHz that range_high asks for. core_reach checks the drawn core when it exists.
+An extracted ring runs at 0.45 to 0.8 of its bare schematic. With the floorplan's wires already in the schematic, the drawn core loses only what this plan leaves out (contacts, vias, coupling inside the rows and device parasitics of the drawn cells). The ring is sized so that band 0 at the slow corner, with vtune at 0.9 V, reaches 7.75 GHz doubled, 1.21 times the 6.4 GHz that range_high asks for (ring bench, slow corner, schematic with these estimates). core_reach checks the drawn core when it exists.

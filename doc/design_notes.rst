@@ -73,10 +73,10 @@ Tuning tail for overlap
   With the larger bank ratio the step between bands near the top of the range at the slow corner grows to about 3.5 %, and 18 tuning units gave 12.4 %/V at typical at band 0. The tuning tail is now 30 units, which gives at least 15.9 %/V at the slow corner and an overlap of at least 7.9 %. The ring gain at typical is about 925 MHz/V at band 0, above the 628 MHz/V that the pump-code table was set from, so the table must be set again from the ring bench.
 
 Ring bench time
-  Each band run took about a minute, so the 68 runs of the ring bench took about 23 minutes a corner on three cores. The bench now measures eight codes (0, 4, 8, 12, 16, 20, 24, 31) over 6 cycles and reads the others from a quadratic in the period through the three nearest measured codes. The bank is binary with every part scaled by its weight, so the period is a smooth function of the code. Against codes 1 and 2, measured and left out of the fit, the interpolation is within 0.2 % at typical and slow, against band steps of about 2.5 %. The rail runs start first, beside the band runs. The bench took 4 min 51 s at typical and 9 min 35 s at the slow corner on a machine shared with other runs, where the slow corner's long rail runs (24 cycles at about 1 GHz) set the time.
+  Each band run took about a minute, so the 68 runs of the ring bench took about 23 minutes a corner on three cores. The bench now measures eight codes (0, 4, 8, 12, 16, 20, 24, 31) over 6 cycles and reads the others from a quadratic in the period through the three nearest measured codes. The bank is binary with every part scaled by its weight, so the period is a smooth function of the code. Against codes 1 and 2, measured and left out of the fit, the interpolation is within 0.2 % at typical and slow, against band steps of about 2.5 %. The rail runs start first, beside the band runs. The bench took 4 min 51 s at typical, 9 min 35 s at the slow corner and 6 min 16 s at the fast corner on a machine shared with other runs, where the slow corner's long rail runs (24 cycles at about 1 GHz) set the time.
 
 Drift of a held band
-  The ring bench holds the band that puts 3.2 GHz at vtune = vdd / 2 and moves temperature and supply to their other ends. At the slow corner band 5 runs 4.30 % faster at -40 C with vcc = 1.89 V, against 4.85 % of fine range below the lock point, so 0.55 % is left (hold_drift). At typical the worst move leaves 5.48 %. The slow corner leaves the least, so a larger drift there would need a wider tuning window or a search that knows the temperature.
+  The ring bench holds the band that puts 3.2 GHz at vtune = vdd / 2 and moves temperature and supply to their other ends. At the slow corner band 5 runs 4.30 % faster at -40 C with vcc = 1.89 V, against 4.85 % of fine range below the lock point, so 0.55 % is left (hold_drift). The worst move leaves 5.48 % at typical and 5.24 % at the fast corner. The slow corner leaves the least, so a larger drift there would need a wider tuning window or a search that knows the temperature.
 
 Lowest ring frequency and the divider
   The corner spread puts band 31 at 1.26 GHz at the slow corner with vtune at 0.3 V, and at 1.64 GHz at typical. In the rail runs of band 31 the second cml_div2 then gives about one edge per ring period at every corner (ring_division: 2 of 4 runs at typical and slow, 4 of 4 at the fast corner with band 0 included). The ring oscillates in all of them. The divider must divide with the ring down to about 1.2 GHz, or the bank must shrink once the corner spread shrinks.

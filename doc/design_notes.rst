@@ -66,6 +66,27 @@ Start-up kick and the operating point
 Tuning current with the bias off
   tune_vi is referenced to its own resistors and not to vbn, so with en low each stage's tuning tail still carried about 0.2 mA. tune_vi now has an en input. en low opens an lv switch at the foot of the converter's degeneration and pulls vtn to vss through an hv NMOS, whose gate is driven by an inverter on vdd. The ring, tune_vi included, then drew 9.7 to 15.9 uA from vcc at typical and 21.5 uA at the fast corner and 125 C with vcc = 1.89 V, which is the converter's idle current, its mirror copy into the pull-down and leakage. The idle rhigh went from l=60u to 100u (about 3 uA), which brought the fast corner to 13.6 uA, but then the converter's lv drain reached 1.333 V at 125 C in the crossing of fast transistors with wcs passives, over 1.32 V. At l=80u (about 4 uA) the ring draws 10.2 to 16.6 uA at the fast corner over -40 to 125 C, and the drain reaches 1.263 V there and 1.313 V in that crossing (bias_off bench, schematic). At l=100u the typical and slow corners drew at most 9.9 and 7.8 uA, and l=80u lies between the two settings.
 
+Ring too fast with the wide unit tail
+  With the unit tail at w=24u l=1.5u the ring carried its full tail current at every corner, and band 16 ran at 4.76 GHz at typical, where 2.4 to 3.2 GHz is wanted. Band 31 at the fast corner ran at 4.56 GHz with vtune at 0.3 V. The floorplan's phase wires, the larger bank unit and the larger tuning tail below bring it back into range.
+
+Phase wires from the floorplan
+  The 10 fF phase estimate came from no floorplan. The floorplan of ring_core gives about 1.1 mm of wire a phase and 110 fF, which alone slows band 0 at the slow corner from 4.89 to 4.28 GHz and band 31 at the fast corner from 4.56 to 3.93 GHz (hand runs, schematic).
+
+Bank unit against the corner spread
+  The ring's frequency falls faster than 1/C as the bank grows, so the unit was set by runs at the fast corner, band 31, vtune at 0.3 V: 27 fF gave 2.53 GHz, 30 fF gave 2.28 GHz and 32 fF gave 2.07 GHz. The unit is 30 fF (w=l=4.45u), with the switch and the bottom-plate estimate scaled with it. Band 0 at the slow corner then reaches 3.88 GHz with vtune at 0.9 V (7.75 GHz doubled), 1.21 times the 3.2 GHz that range_high asks for.
+
+Tuning tail for overlap
+  With the larger bank ratio the step between bands near the top of the range at the slow corner grows to about 3.5 %, and 18 tuning units gave 12.4 %/V at typical at band 0. The tuning tail is now 30 units, which gives at least 15.9 %/V at the slow corner and an overlap of at least 7.9 %. The ring gain at typical is about 925 MHz/V at band 0, above the 628 MHz/V that the pump-code table was set from, so the table must be set again from the ring bench.
+
+Ring bench time
+  Each band run took about a minute, so the 68 runs of the ring bench took about 23 minutes a corner on three cores. The bench now measures eight codes (0, 4, 8, 12, 16, 20, 24, 31) over 6 cycles and reads the others from a quadratic in the period through the three nearest measured codes. The bank is binary with every part scaled by its weight, so the period is a smooth function of the code. Against codes 1 and 2, measured and left out of the fit, the interpolation is within 0.2 % at typical and slow, against band steps of about 2.5 %. The rail runs start first, beside the band runs. The bench took 4 min 51 s at typical, 9 min 35 s at the slow corner and 6 min 16 s at the fast corner on a machine shared with other runs, where the slow corner's long rail runs (24 cycles at about 1 GHz) set the time.
+
+Drift of a held band
+  The ring bench holds the band that puts 3.2 GHz at vtune = vdd / 2 and moves temperature and supply to their other ends. At the slow corner band 5 runs 4.30 % faster at -40 C with vcc = 1.89 V, against 4.85 % of fine range below the lock point, so 0.55 % is left (hold_drift). The worst move leaves 5.48 % at typical and 5.24 % at the fast corner. The slow corner leaves the least, so a larger drift there would need a wider tuning window or a search that knows the temperature.
+
+Lowest ring frequency and the divider
+  The corner spread puts band 31 at 1.26 GHz at the slow corner with vtune at 0.3 V, and at 1.64 GHz at typical. In the rail runs of band 31 the second cml_div2 then gives about one edge per ring period at every corner (ring_division: 2 of 4 runs at typical and slow, 4 of 4 at the fast corner with band 0 included). The ring oscillates in all of them. The divider must divide with the ring down to about 1.2 GHz, or the bank must shrink once the corner spread shrinks.
+
 Divider
 -------
 
@@ -125,6 +146,39 @@ Bias of the fwd_buffer input
 
 Alternation under mismatch
   With the ring in the chain, four typical mismatch samples gave 3.0 to 8.2 ps of alternation. The ring's differential duty error of 0.3 to 1.2% is the main term, because the doubler turns it into period alternation of about twice the duty error times the ring period. The ring must hold its differential duty error under about 0.3% under mismatch. The row stays open.
+
+Ring offset rectified by the doubler
+  The doubler's tails follow the higher phase of each pair, so a DC offset between ip and in made alternate humps unequal. The ring's phases now reach the doubler pairs through 1.18 pF cap_cmim with one common 1 kohm rppd bias to a reference 0.15 V below vcc, held by 0.94 pF. A 384 fF coupling cap passed only 78 % of the ring swing into the bases, their wire and the 16-unit pairs. The 2f swing at the doubler output was then 60 mV at typical, and 1.18 pF raises it to 78 mV (doubler bench, typ, mismatch samples). The 2f swing is set by the ring's single-ended swing of about 0.1 V, so the doubler's alternation is about 0.7 ps for each mV of offset at its bases.
+
+Tail capacitance on the doubler output
+  The 20 wide unit tails add about 100 fF to each doubler output, beside the 30 fF wire estimate and fwd_buffer's coupling cap. The 2f swing at -40 C and vcc = 1.71 V is 45 mV at typical, which leaves fwd_buffer at 0.40 V of swing, on the cold_swing limit.
+
+Bias time constant against a short run
+  A 2 kohm bias with the 1.18 pF coupling cap settles in 2.4 ns, and the final run of the doubler bench measures from 2.9 ns. The bias is 1 kohm (1.2 ns). The alternation still moves by up to 0.3 ps over the measured window in a few samples.
+
+Search with a stepped vtune
+  A search run with vtune stepped from 0.45 to 0.75 V at 2.3 ns gave the same ring frequency on both sides of the step, because vtn holds about 10 pF of tail gates that tune_vi charges over many nanoseconds. The search uses one short run at each level.
+
+Doubler bench time
+  Each sample took about 5 minutes (a band and vtune search of up to six runs of 3 to 3.5 ns, two at a time, and a 9.5 ns final run). The search is now four 2.4 ns runs with 6 ps steps (two bands at vtune = 0.6 V, then the chosen band at 0.45 and 0.75 V), one after the other, and the final run is 5.6 ns with 2.4 ps steps and reads 16 periods. The ring frequency of a 2.4 ns run with 6 ps steps agrees with a 10 ns run within 0.01 %.
+
+Swing of fwd_buffer at -40 C
+  The 2f swing at the doubler output falls to about 56 mV at -40 C and vcc = 1.71 V, and fwd_buffer gave 0.36 V at the slow corner against the 0.4 V of cold_swing. Larger loads (290 and 500 ohm) gave only 0.38 V, and a stage-1 tail of 2.25 mA gave less, because its base charge loads the doubler. The output followers were the limit: 0.75 mA could not pull the link input down within half a period. Followers of 1.25 mA and 600 ohm second-stage loads give 0.43 V in a hand run at that condition.
+
+Alternation after AC coupling
+  AC coupling removed the ring's DC offset from the doubler's tails, but offsets inside the ring still shift each stage's switching point and so the duty of its phases, which the doubler turns into period alternation. The attempts so far, each with the doubler bench at the corner named and mismatch samples 1 to 4 (schematic):
+
+  1. AC coupling through 1.18 pF with a 1 kohm common bias, ring loads w=4u l=1.6u: 1.79 to 2.56 ps at typical, 1.31 to 3.13 ps at slow and 1.92 to 2.09 ps at fast.
+  2. Ring loads of 18 times the area (w=16u l=7.2u, same resistance), because the kit's rppd mismatch falls with the root of the area and a load offset of the first stage is an input offset of the second: 0.71 to 1.61 ps at typical and 0.50 to 1.71 ps at slow (samples 1 to 3). The alternation budget of this design still names the ring loads first, then the ring pairs and latches and the doubler pairs.
+  3. Ring loads of 72 times the area (w=32u l=14.7u) and doubler pairs of 32 units a side, the two next groups of the budget: 0.58 and 2.49 ps at typical (samples 1 and 2, which draw other values than before because the device list changed). The heavier doubler inputs cut the 2f swing from 78 to 68 mV, band 16 at the slow corner became too slow for the search runs, and one slow sample stopped with a failed transient operating point. The change was dropped.
+
+  The design of attempt 2, with fwd_buffer raised for cold_swing, was then run with 16 samples at each corner (doubler bench, schematic, 51 runs): the worst alternation is 2.36 ps at typical (sample 13), 2.23 ps at slow (sample 13) and 2.31 ps at fast, with 5 of the 47 samples above 2 ps and 19 above 1 ps. The ring's own offsets set the rest, and a larger ring pair or latch slows the ring that range_high needs. The row stays open.
+
+Duty of mismatch sample 13
+  In the same run sample 13 gave 54.4 % of duty at typical and 57.0 % at slow, against 46 to 54 %. Every other sample lies within 47.2 to 53.4 %. The group that causes it was not isolated. The runs of attempt 1 read at most 52.7 % in samples 1 to 4, so the larger fwd_buffer gain and the ring loads are the first suspects. The row stays open.
+
+Operating point of a search run
+  Mismatch sample 12 at the slow corner stopped in its band 3 search run at vtune = 0.75 V with "Transient op failed, timestep too small", so that sample gave no figure. The same failure was met once with the 32-unit doubler pairs. The bench has no retry for it yet.
 
 Detector, pump and filter
 -------------------------

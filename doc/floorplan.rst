@@ -6,7 +6,7 @@ ring_core holds both ring_stage instances, both cap_bank instances and the doubl
 Placement
 ---------
 
-Every 16-unit pair is one common-centroid row. The 16 units of each side are interleaved (ABBA order) and one dummy npn13G2 closes each end, so a row holds 34 devices. The kit's npn13G2 cell is 6.7 um by 7.1 um, and the rows are drawn at a pitch of 7.0 um, which makes every pair row 238 um long. All rows share that length, so the core is 290 um wide with the doubler's coupling capacitors at the ends of its rows.
+Every 16-unit pair is one common-centroid row. The 16 units of each side are interleaved (ABBA order) and one dummy npn13G2 closes each end, so a row holds 34 devices. The kit's npn13G2 cell is 6.7 um by 7.1 um, and the rows are drawn at a pitch of 7.0 um, which makes every pair row 238 um long. All rows share that length. The doubler's coupling capacitors (28 um square) stand at both ends of its rows, so the core is about 300 um wide.
 
 The rows are stacked from the top edge to the centre line as listed below. The Q half repeats the list in mirror image below the centre line.
 
@@ -17,10 +17,10 @@ The rows are stacked from the top edge to the centre line as listed below. The Q
      - Contents
      - Height
    * - ring_stage I tails
-     - 88 unit tails (pair, latch, tuning) with the vbn and vtn gate lines
+     - 114 unit tails (44 pair, 40 latch, 30 tuning) with the vbn and vtn gate lines
      - 13 um
    * - ring_stage I latch row
-     - 16 + 16 latch units, 2 dummies, rppd loads at the right end
+     - 16 + 16 latch units, 2 dummies, the two 16 um by 7.2 um rppd loads at the right end
      - 7.1 um
    * - ring_stage I pair row
      - 16 + 16 pair units, 2 dummies
@@ -35,7 +35,7 @@ The rows are stacked from the top edge to the centre line as listed below. The Q
      - 4 + 4 latch units, 25 unit tails, 200 ohm loads
      - 13 um
 
-Routing channels of 4 um lie between the strips. The core is about 290 um by 155 um.
+Routing channels of 4 um lie between the strips. The core is about 300 um by 155 um.
 
 Wire lengths
 ------------
@@ -76,9 +76,9 @@ The wires are Metal2 and Metal3, 0.4 um wide, each with one neighbour at minimum
      - 30 fF
      - spice/doubler.spice (xwire_p, xwire_n)
 
-The phase estimate was 10 fF before this plan. The 100 fF more on each phase slow band 0 at the slow corner from 4.89 to about 4.3 GHz at the ring, which the bank and tuning tail were then resized around (see the Ring section of the design notes).
+The phase estimate was 10 fF before this plan. The 100 fF more on each phase slow band 0 at the slow corner from 4.89 to about 4.3 GHz at the ring (hand runs of the ring with its chip loads at vtune = 0.9 V, schematic), and the bank and the tuning tail were then resized around them.
 
 Margin for the drawn core
 -------------------------
 
-An extracted ring runs at 0.45 to 0.8 of its bare schematic. With the floorplan's wires already in the schematic, the drawn core loses only what this plan leaves out (contacts, vias, coupling inside the rows and device parasitics of the drawn cells). The ring is sized so that band 0 at the slow corner, with vtune at 0.9 V, reaches about 1.29 times the 6.4 GHz that range_high asks for. core_reach checks the drawn core when it exists.
+An extracted ring runs at 0.45 to 0.8 of its bare schematic. With the floorplan's wires already in the schematic, the drawn core loses only what this plan leaves out (contacts, vias, coupling inside the rows and device parasitics of the drawn cells). The ring is sized so that band 0 at the slow corner, with vtune at 0.9 V, reaches 7.75 GHz doubled, 1.21 times the 6.4 GHz that range_high asks for (ring bench, slow corner, schematic with these estimates). core_reach checks the drawn core when it exists.

@@ -216,7 +216,7 @@ xbias vcc vdd 0 vdd vbn icp_ref bias
 xicp_diode icp_ref icp_ref vdd vdd sg13_lv_pmos w=16u l=0.5u ad=4.8p as=4.8p pd=32.6u ps=32.6u
 
 * ring and its chip loads
-xring vcc vdd 0 vtune b0 b1 b2 b3 b4 vbn ip in qp qn ring
+xring vcc vdd 0 vdd vtune b0 b1 b2 b3 b4 vbn ip in qp qn ring
 xloads vcc vcc vcc vcc vcc vdd 0 ip in qp qn vbn dbl_p dbl_n fwd_p fwd_n ring_loads
 
 * start-up kick, then the small kicks into ip
@@ -400,7 +400,7 @@ vdiv div_src 0 {clock}
 rdiv div_src div_in 50
 xref_buffer vdd 0 ref_in ref ref_buffer
 xdiv_buffer vdd 0 div_in div ref_buffer
-xpfd vdd 0 ref div up upb dn dnb pfd
+xpfd vdd 0 ref div vdd up upb dn dnb pfd
 xpump vdd 0 up upb dn dnb c0 c1 c2 icp_ref vtune charge_pump
 vtune vtune 0 {loop['vtune']}
 .tran 5p {2e-9 + period:.4g}
@@ -443,7 +443,7 @@ vdnb dnb 0 {{vdd}}
 vhold hold 0 0
 xpump vdd 0 up upb dn dnb c0 c1 c2 icp_ref vtune charge_pump
 xfilter vdd 0 vtune hold loop_filter
-xtune vcc vdd 0 vtune vbn vtn tune_vi
+xtune vcc vdd 0 vdd vtune vbn vtn tune_vi
 xtails tails vtn 0 0 sg13_hv_nmos w=24u l=1.5u ng=4 ad=3.6p as=5.4p pd=14.4u ps=26.4u m=36
 vtails tails 0 {{vcc - 0.9}}
 
@@ -464,7 +464,7 @@ wrdata filter_noise.txt onoise_spectrum
     tune = f"""* tuning converter noise into the ring tails
 {common}
 vtune vtune 0 dc {loop['vtune']} ac 1
-xtune vcc vdd 0 vtune vbn vtn tune_vi
+xtune vcc vdd 0 vdd vtune vbn vtn tune_vi
 
 * ring tune tails of both stages on vtn, drains through a probe
 xtails drain vtn 0 0 sg13_hv_nmos w=24u l=1.5u ng=4 ad=3.6p as=5.4p pd=14.4u ps=26.4u m=36
@@ -540,7 +540,7 @@ print v(half_p) v(half_n) v(clk)
 vref ref_src 0 dc 0 {clock}
 rref ref_src ref_in 50
 xref vdd 0 ref_in ref ref_buffer
-xpfd vdd 0 ref div up upb dn dnb pfd
+xpfd vdd 0 ref div vdd up upb dn dnb pfd
 vdiv div 0 0
 .options itl1=500
 .control
@@ -582,7 +582,7 @@ def reference_noise_deck(files, level):
 vdd vdd 0 {{vdd}}
 vin ref_in 0 dc {level:.6f} ac 1
 xref vdd 0 ref_in ref ref_buffer
-xpfd vdd 0 ref div up upb dn dnb pfd
+xpfd vdd 0 ref div vdd up upb dn dnb pfd
 vdiv div 0 0
 .options itl1=500
 .control

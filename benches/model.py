@@ -108,10 +108,10 @@ def charge_deck(header, netlist, code, vdd):
 .include {ROOT}/benches/loads.spice
 
 * supplies and bias
-* en comes straight from the supply, because through 1 kohm the bias's operating point failed at typical
 vvdd vdd 0 {{vdd}}
 vvcc vcc 0 {{vcc}}
-ven en 0 {{vdd}}
+ven en_src 0 {{vdd}}
+ren en_src en 1k
 xbias vcc vdd 0 en vbn icp_ref bias
 {code_lines(code)}
 
@@ -133,8 +133,10 @@ rtune vtune vtune_held 20
 vtune vtune_held 0 {vdd / 2:.4f}
 
 * The detector's dynamic nodes leave the operating point singular, and a 1e12 ohm shunt on
-* every node, far below the devices' own leakage, lets it converge.
+* every node, far below the devices' own leakage, lets it converge. The bias gets a starting guess,
+* because without it the operating point failed in a bias HBT at typical and fast.
 .options rshunt=1e12
+.nodeset v(vbn)=0.8 v(icp_ref)=0.7
 
 .control
 set num_threads=1

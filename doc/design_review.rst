@@ -21,7 +21,7 @@ The plan was reviewed before design by reviewers who had only the requirement an
      - Lock by a 32-cycle frequency window accepts a loop a few percent off, and the search end check accepted errors beyond the fine tuning's reach.
      - high
      - Lock by phase from a never-cleared edge difference, search ends on the nearer of two candidates counted over 128 cycles, fail flag when the error exceeds the fitted reach.
-     - The logic and its bench are not built yet (pending).
+     - logic bench (logic_failures, logic_cases): the ring held 0.5, 2 and 4 % off after lock with the pump disabled, end bands 2, 4 and 6 % short, in Verilator and Icarus.
    * - R3
      - The ring gain was too low for range, overlap and the search residual once the rppd and cmim spreads were counted.
      - high
@@ -51,7 +51,7 @@ The plan was reviewed before design by reviewers who had only the requirement an
      - In lock the Gray-coded div_out count can change just as the reference domain samples it, so the running edge difference moves by one now and then and lock is never declared.
      - high
      - The first synchroniser stage is clocked on the falling edge of ref_in, half a reference period from the locked div_out edge, and the half-cycle path to the second stage is constrained.
-     - The logic is not built yet (pending, lock_sampling).
+     - logic bench, case with div_out edges on the reference edge and unequal Gray-bit delays (logic_failures). The flow's constraint of the half-cycle path comes with the flow (pending, flow).
    * - S2
      - Alternation and duty are bound to the extracted ring and doubler, but the plan judged them on the schematic, so unequal wiring on I0 and I180 could pass every row and fail only after layout.
      - high
@@ -66,12 +66,12 @@ The plan was reviewed before design by reviewers who had only the requirement an
      - A band chosen at one temperature has about 2.5 % of tuning left for drift, so a part that locks cold and warms up can run out of range and lose lock.
      - medium
      - A drift budget for a held band over temperature and supply, with the fine range or a compensated ring sized to meet it.
-     - Not budgeted or measured yet (pending, drift_budget).
+     - ring bench at every corner (hold_drift): the band that puts 3.2 GHz at vdd/2 is held while temperature and supply move to their other ends, against the fine range left to the window's edge.
    * - S5
      - With vtune pinned at a rail and the ring 0.3 % slow, the edge difference slips once in 333 cycles, so lock is declared between slips and is high about 80 % of the time.
      - high
      - Lock also requires every div_out edge within about 1 ns of its ref_in edge, and misses clear lock and restart the count.
-     - The logic is not built yet (pending, lock_phase_window).
+     - logic bench, case with the loop pinned at a rail 0.3 % slow (lock never rises), and the slipping cases of W5 (logic_failures).
    * - V1
      - The doubler's tails follow the higher of each phase pair, so the ring's own DC offset between ip and in (2.5 to 4.8 mV in the first loop) made alternate humps unequal and gave up to 8 ps of period alternation.
      - high
@@ -80,8 +80,8 @@ The plan was reviewed before design by reviewers who had only the requirement an
    * - V2
      - At the fast corner the second cml_div2 did not divide with the ring at band 0 (2.3 to 3.0 GHz at its input) or at band 31 with vtune at 0 V (1.0 GHz).
      - high
-     - See the divider's design notes for the clock swing and tail bias of the second stage.
-     - ring bench at every corner (ring_division).
+     - The cml_div2 tail reference holds a share that does not rise with temperature (5/16 of the PTAT unit and about 33 uA through an rppd), and the hold tails are 1.5 times the track tails, so the latch holds at -40 C with bcs passives.
+     - ring bench at every corner (ring_division); divider bench with 1.0 to 6.4 GHz at the ring taps at every corner (divider_prescale).
    * - V3
      - The unit tail (w=2u l=1u) needed 1.51 V of gate at the slow corner and lost 20 to 35 % of its current at 0.25 V of drain.
      - medium

@@ -165,7 +165,7 @@ def main():
     parser.add_argument("--workers", type=int, default=3)
     parser.add_argument("--folder", default="build/alternation_budget")
     arguments = parser.parse_args()
-    folder = Path(arguments.folder)
+    folder = Path(arguments.folder).resolve()
 
     # Use the kit's own ngspice start-up file, which loads the PSP and resistor models, because this script runs
     # outside the sign-off command that would give it one.

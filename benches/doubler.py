@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -14,17 +15,21 @@ from benches.lib import ngspice, waves  # noqa: E402
 
 RING_HZ = 3.2e9
 TOLERANCE = 0.01
-SEARCH_START = 0.7e-9
-SEARCH_STOP = 2.4e-9  # 3 whole ring cycles or more after SEARCH_START from 2.0 GHz up
-MIN_CYCLES = 3
+SEARCH_START = 0.5e-9
+SEARCH_STOP = 1.9e-9  # 2 whole ring cycles or more after SEARCH_START from 2.15 GHz up
+MIN_CYCLES = 2
 SEARCH_STEP = 6e-12  # 50 steps a cycle at 3.2 GHz
 FINAL_STOP = 5.6e-9
-FINAL_STEP = 2.4e-12
+FINAL_STEP = 3.125e-12  # 50 steps a cycle at 6.4 GHz
 PERIODS = 16
 FIRST_BANDS = (0, 16)
 SEARCH_VTUNE = (0.45, 0.75)
 VTUNE_LIMITS = (0.0, 1.2)
 BAND_MOVES = 2
+KICK = "pulse(0 200u 20p 10p 10p 60p 1)"
+RETRY_KICK = "pulse(0 150u 40p 10p 10p 60p 1)"
+RETRY_OPTIONS = "itl1=500 gminsteps=50 srcsteps=50"
+NO_START = re.compile(r"timestep too small|op failed|operating point could not", re.I)
 
 BLOCKS = ("ring", "bias", "doubler", "fwd", "quad", "divider")
 TAILS = ("xring.xstage_i.pair_tail", "xring.xstage_i.latch_tail", "xring.xstage_q.pair_tail", "xring.xstage_q.latch_tail",
@@ -32,7 +37,7 @@ TAILS = ("xring.xstage_i.pair_tail", "xring.xstage_i.latch_tail", "xring.xstage_
          "xloads.xfwd.tail2", "fwd_p", "fwd_n", "xloads.xfwd.reference", "xloads.xquad_i.tail", "xloads.xquad_q.tail")
 
 
-def deck(header, netlist, band, vtune, stop, step, table):
+def deck(header, netlist, band, vtune, stop, step, table, retry=False):
     """Bias, ring and its loads, doubler, fwd_buffer and link input.
 
     Search and final runs must keep one device list in one order, because that keeps a mismatch sample the same
@@ -61,7 +66,7 @@ vtune vtune 0 {vtune:.4f}
 {bits}
 
 * start-up kick
-ikick 0 ip pulse(0 200u 20p 10p 10p 60p 1)
+ikick 0 ip {RETRY_KICK if retry else KICK}
 
 * chain
 xbias vcc_bias vdd 0 en vbn icp_ref bias
@@ -71,7 +76,7 @@ xring vcc_ring vdd 0 vtune b0 b1 b2 b3 b4 vbn ip in qp qn ring
 * the chip's next stages: doubler and forwarded clock, serializer buffers, divider
 xloads vcc_doubler vcc_fwd vcc_quad vcc_divider vcc_load vdd 0 ip in qp qn vbn dbl_p dbl_n fwd_p fwd_n ring_loads
 
-.option method=trap
+.option method=trap{" " + RETRY_OPTIONS if retry else ""}
 .control
 set num_threads=1
 set wr_singlescale
@@ -96,17 +101,37 @@ def ring_frequency(folder, name, start=SEARCH_START, stop=None):
     return waves.frequency(time, signal, start, cycles=cycles)
 
 
+def simulate(files, band, vtune, stop, step, name):
+    """Run one chain deck and return the name of its table.
+
+    A run that stops on its operating point or time step is run once more with more DC iterations, a finer step
+    and a later, smaller kick. A second failure raises.
+    """
+    header, netlist, folder = files
+    try:
+        ngspice.run(deck(header, netlist, band, vtune, stop, step, f"{name}.txt"), folder, name)
+        return name
+    except ngspice.SimulationError as error:
+        log = Path(folder) / f"{name}.log"
+        if not log.is_file() or not NO_START.search(log.read_text()):
+            raise
+        print(f"retry: {error}", flush=True)
+    retry = f"{name}_retry"
+    ngspice.run(deck(header, netlist, band, vtune, stop, step / 2, f"{retry}.txt", retry=True), folder, retry)
+    print(f"retry: {retry} ran through", flush=True)
+    return retry
+
+
 def run_name(band, vtune):
     return f"search_b{band}_v{round(vtune * 10000)}"
 
 
 def measure_ring(files, points, stop=SEARCH_STOP):
     """Ring frequency at each (band, vtune), one run after the other."""
-    header, netlist, folder = files
+    folder = files[2]
     found = []
     for band, vtune in points:
-        name = run_name(band, vtune)
-        ngspice.run(deck(header, netlist, band, vtune, stop, SEARCH_STEP, f"{name}.txt"), folder, name)
+        name = simulate(files, band, vtune, stop, SEARCH_STEP, run_name(band, vtune))
         found.append(ring_frequency(folder, name))
     return found
 
@@ -147,10 +172,8 @@ def choose_vtune(files, band, target):
 
 
 def final_run(files, band, vtune):
-    header, netlist, folder = files
-    name = f"final_b{band}_v{round(vtune * 10000)}"
-    ngspice.run(deck(header, netlist, band, vtune, FINAL_STOP, FINAL_STEP, f"{name}.txt"), folder, name)
-    return waves.read_table(Path(folder) / f"{name}.txt")
+    name = simulate(files, band, vtune, FINAL_STOP, FINAL_STEP, f"final_b{band}_v{round(vtune * 10000)}")
+    return waves.read_table(Path(files[2]) / f"{name}.txt")
 
 
 def figures(table, vcc, target):

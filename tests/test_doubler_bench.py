@@ -36,7 +36,7 @@ def test_search_ring_frequency_ignores_start_up(tmp_path):
 
 
 def test_search_ring_frequency_of_a_dead_or_missing_ring_fails(tmp_path):
-    search_run(tmp_path, "short", 3.2e9, stop=doubler.SEARCH_START + 2.5 / 3.2e9)
+    search_run(tmp_path, "short", 3.2e9, stop=doubler.SEARCH_START + 1.5 / 3.2e9)
     with pytest.raises(waves.MeasurementError):
         doubler.ring_frequency(tmp_path, "short")
     time = numpy.arange(0, doubler.SEARCH_STOP, doubler.SEARCH_STEP)

@@ -37,6 +37,7 @@ GROUPS = {
     "doubler pairs": [("doubler", r"xq|xlatch_|xload_|xcouple_|xbias_|xreference_")],
     "doubler tails": [("doubler", r"xtail_")],
     "fwd_buffer": [("fwd_buffer", r"x")],
+    "fwd_buffer stage 1 pair": [("fwd_buffer", r"xq1")],
 }
 EVERYTHING = "all devices"
 
@@ -64,8 +65,9 @@ def cells():
     return "".join((ROOT / "spice" / f"{cell}.spice").read_text() + "\n" for cell in CELLS)
 
 
-def keep_mismatch(netlist, group):
-    """The netlist with mm_ok=0 on every kit device outside the group; None keeps every device's mismatch."""
+def keep_mismatch(netlist, group, leave_out=False):
+    """The netlist with mm_ok=0 on every kit device outside the group, or inside it with leave_out; None keeps every
+    device's mismatch."""
     if group is None:
         return netlist
     wanted = GROUPS[group]
@@ -80,7 +82,7 @@ def keep_mismatch(netlist, group):
         body = line.split(";")[0]
         if words and words[0].lower().startswith("x") and devices.search(body):
             inside = any(subcircuit == name and re.match(pattern, words[0]) for name, pattern in wanted)
-            if not inside:
+            if inside == leave_out:
                 line = body.rstrip() + " mm_ok=0"
         rows.append(line)
     return "\n".join(rows)
@@ -100,7 +102,7 @@ def final(folder, header_path, netlist_path, band, vtune, vcc):
     return found
 
 
-def sample(folder, corner, seed, groups, workers):
+def sample(folder, corner, seed, groups, workers, leave_out=False):
     """{group: figures} of one mismatch sample; the search runs once, with every device's mismatch."""
     folder = Path(folder) / f"{corner}_sample_{seed}"
     folder.mkdir(parents=True, exist_ok=True)
@@ -111,7 +113,7 @@ def sample(folder, corner, seed, groups, workers):
     for group in [None, *groups]:
         label = "all" if group is None else re.sub(r"\W+", "_", group)
         paths[group] = folder / f"cells_{label}.spice"
-        paths[group].write_text(keep_mismatch(text, group))
+        paths[group].write_text(keep_mismatch(text, group, leave_out))
 
     # find the band and vtune once
     print(f"sample {seed} at {corner}: searching the band", flush=True)
@@ -147,11 +149,11 @@ def summary(samples):
     return rows
 
 
-def table_text(rows, corner, count):
+def table_text(rows, corner, count, leave_out=False):
     """The budget as an RST list-table."""
     lines = [f".. Alternation budget at {corner}, {count} mismatch samples, written by benches/alternation_budget.py",
              "", ".. list-table::", "   :header-rows: 1", "",
-             "   * - Device group with its mismatch", "     - Worst alternation (ps)", "     - RMS alternation (ps)",
+             f"   * - Device group {'without' if leave_out else 'with'} its mismatch", "     - Worst alternation (ps)", "     - RMS alternation (ps)",
              "     - Duty farthest from 50 (%)"]
     for group, worst, rms, duty in rows:
         lines += [f"   * - {group}", f"     - {worst:.2f}", f"     - {rms:.2f}", f"     - {duty:.2f}"]
@@ -164,6 +166,7 @@ def main():
     parser.add_argument("--seeds", type=int, nargs="+", default=[1, 2, 3, 4])
     parser.add_argument("--workers", type=int, default=3)
     parser.add_argument("--folder", default="build/alternation_budget")
+    parser.add_argument("--leave-out", action="store_true", help="switch off each group's mismatch and keep the rest")
     arguments = parser.parse_args()
     folder = Path(arguments.folder).resolve()
 
@@ -176,8 +179,9 @@ def main():
             raise ngspice.SimulationError(f"{MODELS / model} does not exist")
 
     # one sample after the other, each with its groups side by side
-    samples = [sample(folder, arguments.corner, seed, list(GROUPS), arguments.workers) for seed in arguments.seeds]
-    text = table_text(summary(samples), arguments.corner, len(samples))
+    samples = [sample(folder, arguments.corner, seed, list(GROUPS), arguments.workers, arguments.leave_out)
+               for seed in arguments.seeds]
+    text = table_text(summary(samples), arguments.corner, len(samples), arguments.leave_out)
     (folder / f"table_{arguments.corner}.rst").write_text(text)
     print(text)
     print(f"table written to {folder / f'table_{arguments.corner}.rst'}", flush=True)

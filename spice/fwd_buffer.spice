@@ -50,23 +50,35 @@ xtail1 tail1 vbn vss vss sg13_hv_nmos w=24u l=1.5u ng=4 ad=3.6p as=5.4p pd=14.4u
 xload1_p vcc stage1_p vss rppd w=2u l=2.0u ; about 290 ohm, gain for 0.4 V out of 58 mV of 2f at -40 C
 xload1_n vcc stage1_n vss rppd w=2u l=2.0u ; matches xload1_p
 
+* coupling to stage 2
+* Stage 1 drives stage 2 through capacitors because its own offset, up to 30 mV at its output against a 2f swing of
+* 0.19 V, moved the duty by 7 %. The bases take the mean of both stage 1 outputs, where that offset cancels.
+xcouple2_p stage1_p base2_p cap_cmim w=20u l=20u ; 0.6 pF, passes about 90 % into eight bases
+xcouple2_n stage1_n base2_n cap_cmim w=20u l=20u ; matches xcouple2_p
+xplate2_p stage1_p vss cparasitic c=27f ; bottom-plate estimate, 4.5 % of the cap
+xplate2_n stage1_n vss cparasitic c=27f ; bottom-plate estimate
+xmean_p stage1_p mean1 vss rppd w=0.5u l=7.6u ; 4 kohm, 14 times the stage 1 load, costs 7 % of its gain
+xmean_n stage1_n mean1 vss rppd w=0.5u l=7.6u ; matches xmean_p
+xbias2_p mean1 base2_p vss rppd w=0.5u l=1.9u ; 1 kohm, 0.7 ns with the coupling cap for a differential offset
+xbias2_n mean1 base2_n vss rppd w=0.5u l=1.9u ; matches xbias2_p
+
 * stage 2
-xq2p_1 stage2_n stage1_p tail2 vss npn13G2 Nx=1 ; unit device, gain of stage 1 relaxes matching
-xq2p_2 stage2_n stage1_p tail2 vss npn13G2 Nx=1
-xq2p_3 stage2_n stage1_p tail2 vss npn13G2 Nx=1
-xq2p_4 stage2_n stage1_p tail2 vss npn13G2 Nx=1
-xq2p_5 stage2_n stage1_p tail2 vss npn13G2 Nx=1
-xq2p_6 stage2_n stage1_p tail2 vss npn13G2 Nx=1
-xq2p_7 stage2_n stage1_p tail2 vss npn13G2 Nx=1
-xq2p_8 stage2_n stage1_p tail2 vss npn13G2 Nx=1
-xq2n_1 stage2_p stage1_n tail2 vss npn13G2 Nx=1 ; unit device
-xq2n_2 stage2_p stage1_n tail2 vss npn13G2 Nx=1
-xq2n_3 stage2_p stage1_n tail2 vss npn13G2 Nx=1
-xq2n_4 stage2_p stage1_n tail2 vss npn13G2 Nx=1
-xq2n_5 stage2_p stage1_n tail2 vss npn13G2 Nx=1
-xq2n_6 stage2_p stage1_n tail2 vss npn13G2 Nx=1
-xq2n_7 stage2_p stage1_n tail2 vss npn13G2 Nx=1
-xq2n_8 stage2_p stage1_n tail2 vss npn13G2 Nx=1
+xq2p_1 stage2_n base2_p tail2 vss npn13G2 Nx=1 ; unit device, gain of stage 1 relaxes matching
+xq2p_2 stage2_n base2_p tail2 vss npn13G2 Nx=1
+xq2p_3 stage2_n base2_p tail2 vss npn13G2 Nx=1
+xq2p_4 stage2_n base2_p tail2 vss npn13G2 Nx=1
+xq2p_5 stage2_n base2_p tail2 vss npn13G2 Nx=1
+xq2p_6 stage2_n base2_p tail2 vss npn13G2 Nx=1
+xq2p_7 stage2_n base2_p tail2 vss npn13G2 Nx=1
+xq2p_8 stage2_n base2_p tail2 vss npn13G2 Nx=1
+xq2n_1 stage2_p base2_n tail2 vss npn13G2 Nx=1 ; unit device
+xq2n_2 stage2_p base2_n tail2 vss npn13G2 Nx=1
+xq2n_3 stage2_p base2_n tail2 vss npn13G2 Nx=1
+xq2n_4 stage2_p base2_n tail2 vss npn13G2 Nx=1
+xq2n_5 stage2_p base2_n tail2 vss npn13G2 Nx=1
+xq2n_6 stage2_p base2_n tail2 vss npn13G2 Nx=1
+xq2n_7 stage2_p base2_n tail2 vss npn13G2 Nx=1
+xq2n_8 stage2_p base2_n tail2 vss npn13G2 Nx=1
 xtail2 tail2 vbn vss vss sg13_hv_nmos w=24u l=1.5u ng=4 ad=3.6p as=5.4p pd=14.4u ps=26.4u m=15 ; 0.75 mA
 xload2_p vcc stage2_p vss rppd w=2u l=4.35u ; about 600 ohm, gain for 0.4 V of swing at -40 C
 xload2_n vcc stage2_n vss rppd w=2u l=4.35u ; matches xload2_p

@@ -32,6 +32,15 @@ def test_keep_mismatch_of_one_group():
     assert "mm_ok" not in found["xwire"]
 
 
+def test_leave_out_one_group():
+    found = lines_of(budget.keep_mismatch(NETLIST, "ring tails", leave_out=True))
+    assert found["xtail_pair"].endswith(" mm_ok=0")
+    assert ";" not in found["xtail_pair"]
+    for name in ("xload_p", "xpair_p_1", "xqip_1", "xtail_i"):
+        assert "mm_ok" not in found[name]
+    assert "mm_ok" not in found["xwire"]
+
+
 def test_keep_mismatch_names_the_subcircuit():
     found = lines_of(budget.keep_mismatch(NETLIST, "doubler tails"))
     assert not found["xtail_i"].endswith("mm_ok=0")
@@ -81,3 +90,9 @@ def test_table_text_lists_every_group():
     assert "typ, 4 mismatch samples" in text
     assert "   * - bank\n     - 1.23\n     - 0.50\n     - 51.00" in text
     assert "   * - ring tails" in text
+
+
+def test_table_text_of_left_out_groups():
+    text = budget.table_text([("bank", 1.234, 0.5, 51.0)], "slow", 1, leave_out=True)
+    assert "Device group without its mismatch" in text
+    assert "Device group with its mismatch" in budget.table_text([("bank", 1.0, 0.5, 51.0)], "slow", 1)

@@ -294,3 +294,47 @@ def test_offset_check_needs_mismatch_models(tmp_path):
     arguments.header = str(tmp_path / "absent.spice")
     with pytest.raises(SystemExit):
         doubler.offset_check(arguments)
+
+
+def failing_run(monkeypatch, failures, message="Error: Transient op failed, timestep too small"):
+    """Stand in for ngspice: the first failures runs write message to their log and raise."""
+    runs = []
+
+    def run(deck, folder, name, minutes=20):
+        runs.append((name, deck))
+        if len(runs) <= failures:
+            (folder / f"{name}.log").write_text(message + "\n")
+            raise ngspice.SimulationError(f"{name}: ngspice {message}")
+        return ""
+    monkeypatch.setattr(ngspice, "run", run)
+    return runs
+
+
+def test_retry_after_a_failed_operating_point(monkeypatch, tmp_path, capsys):
+    runs = failing_run(monkeypatch, 1)
+    name = doubler.simulate(("header", "netlist", tmp_path), 4, 0.75, 1e-9, 6e-12, "search_b4_v7500")
+    assert name == "search_b4_v7500_retry"
+    assert [run for run, _ in runs] == ["search_b4_v7500", "search_b4_v7500_retry"]
+    assert doubler.KICK in runs[0][1] and doubler.RETRY_KICK in runs[1][1]
+    assert "tran 3.0000e-12" in runs[1][1] and doubler.RETRY_OPTIONS in runs[1][1]
+    assert "retry" in capsys.readouterr().out
+
+
+def test_retry_only_once(monkeypatch, tmp_path):
+    runs = failing_run(monkeypatch, 2)
+    with pytest.raises(ngspice.SimulationError):
+        doubler.simulate(("header", "netlist", tmp_path), 4, 0.75, 1e-9, 6e-12, "search_b4_v7500")
+    assert len(runs) == 2
+
+
+def test_no_retry_for_other_errors(monkeypatch, tmp_path):
+    runs = failing_run(monkeypatch, 1, message="Error: unknown subckt doubler")
+    with pytest.raises(ngspice.SimulationError):
+        doubler.simulate(("header", "netlist", tmp_path), 4, 0.75, 1e-9, 6e-12, "search_b4_v7500")
+    assert len(runs) == 1
+
+
+def test_first_run_without_retry(monkeypatch, tmp_path):
+    runs = failing_run(monkeypatch, 0)
+    assert doubler.simulate(("header", "netlist", tmp_path), 0, 0.6, 1e-9, 6e-12, "search_b0_v6000") == "search_b0_v6000"
+    assert len(runs) == 1 and doubler.RETRY_OPTIONS not in runs[0][1]

@@ -27,8 +27,12 @@ Every mismatch model of the kit carries an instance parameter mm_ok, and an inst
      - the doubler's four tails
    * - fwd_buffer
      - every device of fwd_buffer
+   * - fwd_buffer stage 1 pair
+     - the 16 + 16 input units of fwd_buffer
    * - all devices
      - every device, as in the doubler bench
+
+Because the draws of the devices after a switched-off one can change, a group's own run does not reproduce a given sample. With ``--leave-out`` each group's run switches off only that group's mismatch and keeps every other device's. The draws of the devices before the group then stay as in the sample, and a group whose removal brings a figure back names its cause.
 
 Run the budget with ``make alternation-budget`` (``CORNER=slow`` or ``CORNER=fast`` picks another corner). It runs outside CI, takes about 15 minutes a corner on three cores, and writes its table to build/alternation_budget/.
 

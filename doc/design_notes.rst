@@ -109,7 +109,7 @@ Load of the doubler pairs
   Regenerative (cross-coupled) and dynamic (clocked hv PMOS) loads were compared at 6.4 GHz with ideal quadrature drive at typical. The regenerative load gave 0.29 V differential at the doubler output against 0.20 V, and 1.72 ps of alternation against 2.17 ps for a 3 mV pair offset, so it was chosen.
 
 Emitter followers between CML stages
-  Two VBEs (about 1.9 V) do not fit 1.71 V at -40 C. Stage 2 of fwd_buffer is driven straight from stage 1, and followers stand only at the output.
+  Two VBEs (about 1.9 V) do not fit 1.71 V at -40 C. Stage 2 of fwd_buffer takes stage 1 through coupling capacitors with no level shift, and followers stand only at the output.
 
 Ring loading by the output blocks
   The 16-unit doubler pairs cost about 24% of ring frequency at the slow corner, and they cannot shrink without losing mismatch averaging. quad_buffer went from 8 to 4 units a side (+6.6% ring frequency).
@@ -136,7 +136,9 @@ Search with a stepped vtune
   A search run with vtune stepped from 0.45 to 0.75 V at 2.3 ns gave the same ring frequency on both sides of the step, because vtn holds about 10 pF of tail gates that tune_vi charges over many nanoseconds. The search uses one short run at each level.
 
 Doubler bench time
-  Each sample took about 5 minutes (a band and vtune search of up to six runs of 3 to 3.5 ns, two at a time, and a 9.5 ns final run). The search is now four 2.4 ns runs with 6 ps steps (two bands at vtune = 0.6 V, then the chosen band at 0.45 and 0.75 V), one after the other, and the final run is 5.6 ns with 2.4 ps steps and reads 16 periods. The ring frequency of a 2.4 ns run with 6 ps steps agrees with a 10 ns run within 0.01 %.
+  Each sample took about 5 minutes (a band and vtune search of up to six runs of 3 to 3.5 ns, two at a time, and a 9.5 ns final run). The search then became four 2.4 ns runs with 6 ps steps (two bands at vtune = 0.6 V, then the chosen band at 0.45 and 0.75 V), one after the other, and the final run 5.6 ns with 2.4 ps steps, reading 16 periods. That took 99 to 217 s a sample, about 140 s in the median, where a search run took about 18 s and the final run about 63 s.
+
+  The search runs now stop at 1.9 ns and read whole ring cycles from 0.5 ns, at least two of them. The ring frequency read from 0.5 ns agrees with the 2.4 ns runs within 0.02 % near 3.2 GHz and within 0.6 % at band 16 at slow, which only chooses the band (mismatch sample 13, typical and slow). The final run takes 3.125 ps steps, 50 a period at 6.4 GHz. On sample 13 at typical it gave 6.4015 GHz, 2.356 ps of alternation and 54.42 % of duty where 2.4 ps steps gave 6.4020 GHz, 2.355 ps and 54.42 %, and it ran in 54 s instead of 63 s.
 
 Swing of fwd_buffer at -40 C
   The 2f swing at the doubler output falls to about 56 mV at -40 C and vcc = 1.71 V, and fwd_buffer gave 0.36 V at the slow corner against the 0.4 V of cold_swing. Larger loads (290 and 500 ohm) gave only 0.38 V, and a stage-1 tail of 2.25 mA gave less, because its base charge loads the doubler. The output followers were the limit: 0.75 mA could not pull the link input down within half a period. Followers of 1.25 mA and 600 ohm second-stage loads give 0.43 V in a hand run at that condition.
@@ -151,10 +153,37 @@ Alternation after AC coupling
   The design of attempt 2, with fwd_buffer raised for cold_swing, was then run with 16 samples at each corner (doubler bench, schematic, 51 runs): the worst alternation is 2.36 ps at typical (sample 13), 2.23 ps at slow (sample 13) and 2.31 ps at fast, with 5 of the 47 samples above 2 ps and 19 above 1 ps. The ring's own offsets set the rest, and a larger ring pair or latch slows the ring that range_high needs. The row stays open.
 
 Duty of mismatch sample 13
-  In the same run sample 13 gave 54.4 % of duty at typical and 57.0 % at slow, against 46 to 54 %. Every other sample lies within 47.2 to 53.4 %. The group that causes it was not isolated. The runs of attempt 1 read at most 52.7 % in samples 1 to 4, so the larger fwd_buffer gain and the ring loads are the first suspects. The row stays open.
+  In the same run sample 13 gave 54.4 % of duty at typical and 57.0 % at slow, against 46 to 54 %, with every other sample within 47.2 to 53.4 %. The duty was the same in every period (54.2 to 54.4 % at typical), so it came from an offset and not from the ring-frequency content that sets the alternation.
+
+  The alternation budget of seed 13 at slow (``--corner slow --seeds 13``, schematic, at the sample's band 4 and vtune = 0.3713 V) gave no group above 50.2 % when it kept one group's mismatch, because the devices switched off change the draws of the devices after them. Hand runs of the doubler chain that keep every device's mismatch but one group's, as ``--leave-out`` now does, keep the draws of the ring and the doubler, and they name the first-stage pair of fwd_buffer:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Mismatch switched off
+       - Duty at fwd_buffer (%)
+       - Stage 1 output offset (mV)
+     * - none
+       - 56.98
+       - 30.1
+     * - fwd_buffer stage 1 loads
+       - 55.41
+       - 25.4
+     * - fwd_buffer stage 1 pair
+       - 49.69
+       - 4.2
+     * - all of fwd_buffer
+       - 49.48
+       - 1.8
+
+  The doubler output and fwd_buffer's bases held their duty within 0.7 % of 50 %, with 92 and 64 mV of 2f. The pair's offset put 30 mV between the stage 1 outputs, against 0.19 V of 2f there, and stage 2 amplified both.
+
+  A larger 2f swing would cut this error only in proportion, and bringing 57 % under 54 % at slow would take about 75 % more swing at fwd_buffer's bases. The doubler's coupling caps pass 90 % of the ring swing into its bases, and the doubler gives about 0.37 of the ring's differential swing as 2f (72 of 194 mV at typical), which the two followers of a pair lose near the crossing where both conduct. The common bias costs nothing at 3.2 GHz. fwd_buffer's own 337 fF input coupling passes 70 % (64 of 92 mV at slow). Together that is far from 75 %, so the offset is removed instead.
+
+  Stage 2 of fwd_buffer now takes stage 1 through 0.6 pF cap_cmim, and its bases are biased through 1 kohm from the mean of both stage 1 outputs, taken by two 4 kohm rppd, where the stage 1 offset cancels. With the same seed, sample 13 gives 49.05 % at typical and 48.57 % at slow, and the offset after stage 2 falls from 93 to 6 mV at slow (hand runs of the doubler chain at the bench's band and vtune, schematic). The alternation of sample 13 reads 2.52 ps at typical and 2.44 ps at slow in these runs, because the devices after fwd_buffer's stage 1 now draw other values. At -40 C and vcc = 1.71 V without mismatch, fwd_buffer swings 0.428 V at slow, 0.483 V at typical and 0.537 V at fast, and the lowest tail keeps 0.54 V (doubler bench run by hand with the nominal models, schematic).
 
 Operating point of a search run
-  Mismatch sample 12 at the slow corner stopped in its band 3 search run at vtune = 0.75 V with "Transient op failed, timestep too small", so that sample gave no figure. The same failure was met once with the 32-unit doubler pairs. The bench has no retry for it yet.
+  Mismatch sample 12 at the slow corner stopped in its band 3 search run at vtune = 0.75 V with "Transient op failed, timestep too small", so that sample gave no figure. The same failure was met once with the 32-unit doubler pairs. The message comes from the operating point before the transient, where gmin and source stepping both gave up. The bench now runs such a run once more with itl1 = 500, 50 gmin and 50 source steps, half the time step and a smaller, later start-up kick, and it prints the first error and the outcome of the second run on lines that begin with "retry". A second failure still fails the sample. With the present circuit the same run of sample 12 (band 3, vtune = 0.75 V, slow) passes at the first attempt, so no bench run has needed the retry yet.
 
 Detector, pump and filter
 -------------------------

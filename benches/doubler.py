@@ -28,7 +28,9 @@ VTUNE_LIMITS = (0.0, 1.2)
 BAND_MOVES = 2
 KICK = "pulse(0 200u 20p 10p 10p 60p 1)"
 RETRY_KICK = "pulse(0 150u 40p 10p 10p 60p 1)"
-RETRY_OPTIONS = "itl1=500 gminsteps=50 srcsteps=50"
+# Shunt every node with 1 Tohm on a retry. It brought back an operating point that ended in NaN, where more gmin
+# and source steps did not.
+RETRY_OPTIONS = "rshunt=1e12"
 NO_START = re.compile(r"timestep too small|op failed|operating point could not", re.I)
 
 BLOCKS = ("ring", "bias", "doubler", "fwd", "quad", "divider")
@@ -104,7 +106,7 @@ def ring_frequency(folder, name, start=SEARCH_START, stop=None):
 def simulate(files, band, vtune, stop, step, name):
     """Run one chain deck and return the name of its table.
 
-    A run that stops on its operating point or time step is run once more with more DC iterations, a finer step
+    A run that stops on its operating point or time step is run once more with a shunt on every node, a finer step
     and a later, smaller kick. A second failure raises.
     """
     header, netlist, folder = files

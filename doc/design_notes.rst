@@ -140,6 +140,8 @@ Doubler bench time
 
   The search runs now stop at 1.9 ns and read whole ring cycles from 0.5 ns, at least two of them. The ring frequency read from 0.5 ns agrees with the 2.4 ns runs within 0.02 % near 3.2 GHz and within 0.6 % at band 16 at slow, which only chooses the band (mismatch sample 13, typical and slow). The final run takes 3.125 ps steps, 50 a period at 6.4 GHz. On sample 13 at typical it gave 6.4015 GHz, 2.356 ps of alternation and 54.42 % of duty where 2.4 ps steps gave 6.4020 GHz, 2.355 ps and 54.42 %, and it ran in 54 s instead of 63 s.
 
+  In the mismatch run of the present design a sample took 109 to 269 s, 126 s in the median, while the machine's load average stood at 13 to 26 on 8 cores, so the aim of 90 s is not shown. A search run still took 12 to 19 s and the final run 55 to 60 s. Scaled from the final run's cost per step, about 7 s of each search run is spent before the first time step (estimate), so fewer search runs would now gain more than shorter ones.
+
 Swing of fwd_buffer at -40 C
   The 2f swing at the doubler output falls to about 56 mV at -40 C and vcc = 1.71 V, and fwd_buffer gave 0.36 V at the slow corner against the 0.4 V of cold_swing. Larger loads (290 and 500 ohm) gave only 0.38 V, and a stage-1 tail of 2.25 mA gave less, because its base charge loads the doubler. The output followers were the limit: 0.75 mA could not pull the link input down within half a period. Followers of 1.25 mA and 600 ohm second-stage loads give 0.43 V in a hand run at that condition.
 
@@ -180,10 +182,36 @@ Duty of mismatch sample 13
 
   A larger 2f swing would cut this error only in proportion, and bringing 57 % under 54 % at slow would take about 75 % more swing at fwd_buffer's bases. The doubler's coupling caps pass 90 % of the ring swing into its bases, and the doubler gives about 0.37 of the ring's differential swing as 2f (72 of 194 mV at typical), which the two followers of a pair lose near the crossing where both conduct. The common bias costs nothing at 3.2 GHz. fwd_buffer's own 337 fF input coupling passes 70 % (64 of 92 mV at slow). Together that is far from 75 %, so the offset is removed instead.
 
-  Stage 2 of fwd_buffer now takes stage 1 through 0.6 pF cap_cmim, and its bases are biased through 1 kohm from the mean of both stage 1 outputs, taken by two 4 kohm rppd, where the stage 1 offset cancels. With the same seed, sample 13 gives 49.05 % at typical and 48.57 % at slow, and the offset after stage 2 falls from 93 to 6 mV at slow (hand runs of the doubler chain at the bench's band and vtune, schematic). The alternation of sample 13 reads 2.52 ps at typical and 2.44 ps at slow in these runs, because the devices after fwd_buffer's stage 1 now draw other values. At -40 C and vcc = 1.71 V without mismatch, fwd_buffer swings 0.428 V at slow, 0.483 V at typical and 0.537 V at fast, and the lowest tail keeps 0.54 V (doubler bench run by hand with the nominal models, schematic).
+  Stage 2 of fwd_buffer now takes stage 1 through 0.6 pF cap_cmim, and its bases are biased through 1 kohm from the mean of both stage 1 outputs, taken by two 4 kohm rppd, where the stage 1 offset cancels. With the same seed, sample 13 gives 49.05 % at typical and 48.57 % at slow, and the offset after stage 2 falls from 93 to 6 mV at slow (hand runs of the doubler chain at the bench's band and vtune, schematic). The alternation of sample 13 reads 2.52 ps at typical and 2.44 ps at slow in these runs, against 2.36 and 2.23 ps before. The devices after fwd_buffer's stage 1 now take other draws, so that part of the sample has changed. At -40 C and vcc = 1.71 V without mismatch, fwd_buffer swings 0.428 V at slow, 0.483 V at typical and 0.537 V at fast, and the lowest tail keeps 0.54 V (doubler bench run by hand with the nominal models, schematic).
+
+Mismatch run with the AC-coupled stage 2
+  The doubler bench was run with 16 mismatch samples at typical and slow on the schematic. Samples 1 to 15 at typical and 1, 2 and 4 to 12 at slow come from ``signoff sim``. Typical sample 16 and slow samples 3 and 13 to 16 come from hand runs of the same bench with the kit's mismatch sections and the same seeds, which reproduce the sign-off draws (the earlier design's sample 13 gave 54.42 % and 2.355 ps both ways at typical). Slow sample 3 needed the retry of its final run.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - Duty (%)
+       - Worst alternation (ps)
+       - Samples above 2 ps
+       - Lowest fwd_buffer swing (V)
+     * - typical
+       - 47.78 to 52.48
+       - 2.55 (sample 13)
+       - 1 of 16
+       - 0.595
+     * - slow
+       - 47.07 to 53.18
+       - 2.54 (sample 11)
+       - 2 of 16
+       - 0.660
+
+  Every sample at these two corners lies within 46 to 54 %. The fast corner was not run with mismatch in this design for lack of time (FAST_NOTE), so the duty_cycle row stays open until a full run holds it at every corner. The alternation row stays open as well.
 
 Operating point of a search run
-  Mismatch sample 12 at the slow corner stopped in its band 3 search run at vtune = 0.75 V with "Transient op failed, timestep too small", so that sample gave no figure. The same failure was met once with the 32-unit doubler pairs. The message comes from the operating point before the transient, where gmin and source stepping both gave up. The bench now runs such a run once more with itl1 = 500, 50 gmin and 50 source steps, half the time step and a smaller, later start-up kick, and it prints the first error and the outcome of the second run on lines that begin with "retry". A second failure still fails the sample. With the present circuit the same run of sample 12 (band 3, vtune = 0.75 V, slow) passes at the first attempt, so no bench run has needed the retry yet.
+  Mismatch sample 12 at the slow corner stopped in its band 3 search run at vtune = 0.75 V with "Transient op failed, timestep too small", so that sample gave no figure. The same failure was met once with the 32-unit doubler pairs. The message comes from the operating point before the transient, where gmin and source stepping both gave up. The bench now runs such a run once more with rshunt = 1e12 (1 Tohm from every node to ground), half the time step and a smaller, later start-up kick, and it prints the first error and the outcome of the second run on lines that begin with "retry". A second failure still fails the sample. With the present circuit the same run of sample 12 passes at the first attempt.
+
+  In the mismatch run of the present design the final run of slow sample 3 (band 4, vtune = 0.3611 V) met the same failure, with NaN at every node. A first retry with itl1 = 500, 50 gmin and 50 source steps failed again. Operating points of that deck by hand show the cause and the cure: the unchanged deck fails, rshunt = 1e12 alone passes, a vtune 0.5 mV higher passes, and rshunt together with the extra gmin and source steps fails. The retry therefore uses the shunt alone.
 
 Detector, pump and filter
 -------------------------

@@ -157,7 +157,7 @@ Alternation after AC coupling
 Duty of mismatch sample 13
   In the same run sample 13 gave 54.4 % of duty at typical and 57.0 % at slow, against 46 to 54 %, with every other sample within 47.2 to 53.4 %. The duty was the same in every period (54.2 to 54.4 % at typical), so it came from an offset and not from the ring-frequency content that sets the alternation.
 
-  The alternation budget of seed 13 at slow (``--corner slow --seeds 13``, schematic, at the sample's band 4 and vtune = 0.3713 V) gave no group above 50.2 % when it kept one group's mismatch, because the devices switched off change the draws of the devices after them. Hand runs of the doubler chain that keep every device's mismatch but one group's, as ``--leave-out`` now does, keep the draws of the ring and the doubler, and they name the first-stage pair of fwd_buffer:
+  The alternation budget of seed 13 at slow (``--corner slow --seeds 13``, schematic, at the sample's band 4 and vtune = 0.3713 V) put every group within 48.7 to 50.2 % when it kept one group's mismatch, because the devices switched off can change the draws of the devices after them. Hand runs of the doubler chain that keep every device's mismatch but one group's, as ``--leave-out`` now does, keep the draws of the ring and the doubler, and they name the first-stage pair of fwd_buffer:
 
   .. list-table::
      :header-rows: 1
@@ -206,7 +206,7 @@ Mismatch run with the AC-coupled stage 2
        - 2 of 16
        - 0.660
 
-  Every sample at these two corners lies within 46 to 54 %. The fast corner was not run with mismatch in this design for lack of time (FAST_NOTE), so the duty_cycle row stays open until a full run holds it at every corner. The alternation row stays open as well.
+  Every sample at these two corners lies within 46 to 54 %. At the fast corner only samples 1 to 10 were run, by hand, for lack of time: 48.65 to 51.90 % and at most 1.46 ps (sample 3). The duty_cycle row stays open until a full run holds it at every corner. The alternation row stays open as well.
 
 Operating point of a search run
   Mismatch sample 12 at the slow corner stopped in its band 3 search run at vtune = 0.75 V with "Transient op failed, timestep too small", so that sample gave no figure. The same failure was met once with the 32-unit doubler pairs. The message comes from the operating point before the transient, where gmin and source stepping both gave up. The bench now runs such a run once more with rshunt = 1e12 (1 Tohm from every node to ground), half the time step and a smaller, later start-up kick, and it prints the first error and the outcome of the second run on lines that begin with "retry". A second failure still fails the sample. With the present circuit the same run of sample 12 passes at the first attempt.

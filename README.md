@@ -3,15 +3,18 @@
 Gurix is a clock multiplier IP for the transmit side of a die-to-die link on IHP SG13G2. From a 100 MHz reference it forwards a 4.8, 5.6 or 6.4 GHz clock and hands quadrature half-rate clocks to a 12.8 Gb/s serializer. It is an inductor-less integer-N synthesizer built around a two-stage differential npn13G2 ring at 2.4 to 3.2 GHz and a dynamic-loading regenerative frequency doubler. HBT blocks run from vcc = 1.8 V and CMOS blocks from vdd = 1.2 V, each within 5%, from -40 to 125 C.
 
 ```
-             vdd = 1.2 V                                         |   vcc = 1.8 V
- ref_in --> ref_buffer --> pfd --> charge_pump --> loop_filter --+--> tune_vi --> ring_stage x2 + cap_bank x2
-                            ^                                    |                 | I0 I180    Q90 Q270
-                            |                                    |                 +--> doubler --> fwd_buffer --> fwd_p, fwd_n
-                            |                                    |                 +--> quad_buffer x2 --> ser_i*, ser_q*
- div_out <-- tspc_div <-- cml2cmos <---------------------- cml_div2 x2 <-----------+ I phases (dummy cml_div2 on Q)
-            (6, 7, 8)
+             vdd = 1.2 V                                          |   vcc = 1.8 V
+ ref_in --> ref_buffer --> pfd --> charge_pump --> loop_filter ---+--> tune_vi --> ring_stage x2 + cap_bank x2
+                            ^  pump_en    ^ icp[2:0]   ^ hold     |                 | I0 I180    Q90 Q270
+                            |                                     |                 +--> doubler --> fwd_buffer --> fwd_p, fwd_n
+                            |                                     |                 +--> quad_buffer x2 --> ser_i*, ser_q*
+ div_out, win <-- tspc_div <-- cml2cmos <----------------------- cml_div2 x2 <------+ I phases (dummy cml_div2 on Q)
+   |              (6, 7, 8)                                       |
+   +--> logic (ref_in clock): sequencer, band search, lock detect, registers --> en band[4:0] ratio[1:0] icp[2:0] hold pump_en
  bias (PTAT core with start-up) feeds every block
 ```
+
+The logic (rtl/, SystemVerilog) brings the chip up, searches the band for the chosen ratio with the pump held off, sets the pump current from a table of ratio and band, and reports lock. doc/logic.rst gives its ports, registers and sequences.
 
 ## Frequency plan
 
@@ -60,23 +63,26 @@ The loop model, the jitter budget, the logic, its flow and the layout are not bu
 
 ## Getting started
 
-You need the tools of this machine: ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with NumPy, and `signoff`, the project's sign-off command. `signoff` is a tool that the project needs and does not contain. It runs the benches at the corners of the specification and holds every figure to its limit. Only `SIGNOFF PASS` on its last line is signed off. `SIGNOFF OPEN` means that everything that failed is on the list of open items, `signoff/pending`, which is printed by CI.
+You need the tools of this machine: ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, Icarus Verilog 13 and Verilator 5, Python 3 with NumPy and matplotlib, and `signoff`, the project's sign-off command. `signoff` is a tool that the project needs and does not contain. It runs the benches at the corners of the specification and holds every figure to its limit. Only `SIGNOFF PASS` on its last line is signed off. `SIGNOFF OPEN` means that everything that failed is on the list of open items, `signoff/pending`, which is printed by CI.
 
 Two commands do the set-up and the main job:
 
 ```
-make loop      # the closed loop at the typical corner (about 20 minutes)
+make signoff   # the whole sign-off at every corner, as CI runs it (about an hour on 8 cores)
 make test      # the unit tests of the measurement code
 ```
 
-`make ring`, `make pump`, `make doubler`, `make divider` and `make bias` run one bench at one corner (`CORNER=slow` or `CORNER=fast` picks another). `signoff run signoff/gurix.toml` runs the whole sign-off, as CI does with `.ci/run`.
+`make loop`, `make model`, `make ring`, `make pump`, `make doubler`, `make divider`, `make bias` and `make logic` run one bench at one corner (`CORNER=slow` or `CORNER=fast` picks another). Three longer runs are kept out of CI and their results are recorded in doc/: `make alternation-budget` (alternation by device group, doc/alternation_budget.rst), `make crossings` (each block's shortest bench at the crossings of the ranges, doc/crossings.rst) and `make jitter` with `make phase_noise` (the jitter budget and its plot, doc/jitter.rst).
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | spice/ | one hand-written subcircuit for each block, and the levels ring, divider and gurix that instantiate them |
+| rtl/ | the logic in SystemVerilog, one module a file, and the generated pump-code table |
+| model/ | the real-number SystemVerilog loop model, the Python loop model, the pump-code table and the jitter budget |
 | benches/ | the benches that signoff runs, their measurement library (benches/lib) and the behavioural loop (benches/behavioural) |
 | signoff/ | the sign-off configuration, the locked limits of the specification and the list of open items |
-| doc/ | the design review and the design notes |
+| doc/ | the design review, the design notes, the floorplan, the logic, the model, the jitter budget, the alternation budget and the crossings |
 | tests/ | unit tests of the measurement code, test inputs (tests/cases) and planted faults (tests/faults) |
+| scripts/ | the plot scripts and the crossings configuration |

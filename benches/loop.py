@@ -37,6 +37,11 @@ STEP_SIMULATOR = "icarus"
 # singular. A 1e12 ohm shunt on every node, far below the devices' own leakage,
 # lets it converge.
 SHUNT = ".options rshunt=1e12"
+
+# The whole chip's operating point failed in a bias HBT at typical once fwd_buffer's second stage was
+# AC-coupled, and a starting guess for the bias lets it converge.
+BIAS_GUESS = ".nodeset v(xchip.vbn)=0.8 v(xchip.icp_ref)=0.7"
+
 ERROR_LINE = re.compile(r"^error (\d+) ([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)\s*$", re.M)
 
 
@@ -94,6 +99,7 @@ xwindow vdd 0 win logic_input
 * Start at the lock vtune that the model finds
 .ic v(xchip.vtune)={vtune:.4f} v(xchip.xfilter.zero)={vtune:.4f}
 {SHUNT}
+{BIAS_GUESS}
 .control
 set num_threads=1
 set wr_singlescale

@@ -321,6 +321,9 @@ Charge fit history and the lock phase
 Model loop steps in Verilator
   In the first comparison at typical the Verilator build of the model printed phase errors of exactly 0 and plus or minus 1 ns in loop-step mode, while Icarus, from the same start state and parameters, gave 160, -100 and -174 ps at cycles 1, 5 and 9 against 160, -120 and -188 ps from the settling run. The Verilator cold start agreed with Icarus within 0.4 us. The loop bench runs its steps in Icarus, and the cold start stays in Verilator.
 
+Operating point of the whole chip after the fwd_buffer change
+  Once fwd_buffer's second stage was AC-coupled, the transistor run's first deck (the whole chip, finding the first div_out edge) failed its operating point at typical in the sign-off run, with trouble in the bias's xq1_1, while slow and fast converged. A hand run of that deck with a starting guess for the bias (vbn 0.8 V, icp_ref 0.7 V) converged, and the loop decks now carry it.
+
 Transient step limit
   ngspice limits the step to the print step when no maximum is given, so a 1 ps print step gave 40,000 points in 40 ns of the settling run. The decks give the maximum step explicitly (20 ps for the settling run, 5 ps for the transistor run).
 

@@ -216,6 +216,9 @@ xbias_dn vcc vdd 0 en vbn_dn icp_dn bias
 xpump_dn vdd 0 off on on off c0 c1 c2 icp_dn out_dn charge_pump
 vout_dn out_dn 0 0
 
+* Give both biases a starting guess, because the operating point failed in a bias HBT at slow.
+.nodeset v(vbn_up)=0.8 v(icp_up)=0.7 v(vbn_dn)=0.8 v(icp_dn)=0.7
+
 .control
 set num_threads=1
 foreach vtune {values}
@@ -268,6 +271,7 @@ xtune vcc vdd 0 en vtune vbn vtn tune_vi
 iac 0 vtune dc 0 ac 1
 rset vtune set 1g
 vset set 0 {vdd / 2:.4f}
+.nodeset v(vbn)=0.8 v(icp_ref)=0.7
 
 .control
 set num_threads=1

@@ -310,7 +310,7 @@ Doubler bench lighter than the ring bench
   The doubler bench had its own copy of the ring's loads, which lacked the divider's 10 fF wire estimates on the four ring phases and the cml2cmos converter after the second divide-by-2, so the ring it tuned to 3.2 GHz was not loaded as in the chip. Both benches now take the loads from one subcircuit, ring_loads in benches/loads.spice, which the doubler bench feeds from one supply a block to read each block's current.
 
 Operating point of the charge run
-  The model bench's charge run (bias, ref_buffer, pfd and charge_pump, with vtune held by a source) failed its operating point at typical, with trouble at the bias's enable inverter, and at slow its step control stalled on the source's branch current at a switch edge. The deck now holds vtune through 20 ohm, sets ``.options rshunt=1e12`` as the loop decks do, and drives the bias's en straight from the supply, since with en through 1 kohm the operating point still failed at typical with the pump at code 1. In the first sign-off run with the resized ring (pump code 1 at typical, 0 at fast) the operating point failed again at typical and fast, with trouble in the bias's xq1_1. The deck now gives the bias a starting guess (vbn 0.8 V, icp_ref 0.7 V) and drives en through 1 kohm as the other benches do, and the charge run then converged at all three corners (hand runs of the failed decks).
+  The model bench's charge run (bias, ref_buffer, pfd and charge_pump, with vtune held by a source) failed its operating point at typical, with trouble at the bias's enable inverter, and at slow its step control stalled on the source's branch current at a switch edge. The deck now holds vtune through 20 ohm, sets ``.options rshunt=1e12`` as the loop decks do, and drives the bias's en straight from the supply, since with en through 1 kohm the operating point still failed at typical with the pump at code 1. In the first sign-off run with the resized ring (pump code 1 at typical, 0 at fast) the operating point failed again at typical and fast, with trouble in the bias's xq1_1. The deck now gives the bias a starting guess (vbn 0.8 V, icp_ref 0.7 V) and drives en through 1 kohm as the other benches do, and the charge run then converged at all three corners (hand runs of the failed decks). The pump-current deck of the fits then failed at slow in the same sign-off run, and a hand run of it converged with the same guess, so the current and filter decks carry it too.
 
 Transistor run drained before its first reference edge (open)
   The transistor run at typical, with hold low, begins its ten cycles with vtune at 0.178 V where the initial condition set 0.579 V, so its phase error grows by about 500 ps a cycle (1011 ps, then 478, -56 and on to -4036 ps) and the model, started from that state, leaves its fitted phase span. Holding pump_en low from 0.2 ns until 1 ns before the first reference edge, as after a band search, gave the same 0.178 V, so the detector is not the cause. The cause is not found yet. pump_en stays high at DC, because with it low there the bias's operating point failed at typical.

@@ -26,40 +26,45 @@ The logic (rtl/, SystemVerilog) brings the chip up, searches the band for the ch
 
 ## Results
 
-Every figure below comes from the schematic netlists, with estimated wire loads and no layout, in one run of `signoff run signoff/gurix.toml` by `.ci/run` on a clean clone of this version (2026-12-20). The corners are typ (tt, 1.2 V and 1.8 V, 25 C), slow (ss with wcs passives, 1.14 V and 1.71 V, 125 C) and fast (ff with bcs passives, 1.26 V and 1.89 V, -40 C). A row that is not met stands in `signoff/pending` with its reason.
+The figures below come from the schematic netlists with estimated wire loads and no layout. The main source is one run of `.ci/run` on a clean clone of commit 55bdc5d (2026-12-21, 54 minutes to the end of the rows on 8 cores), called the clean-clone run below. In that run several benches ran out of their time-outs (ring at typ and slow, model at typ, slow and fast, one doubler sample and one cold doubler run), and two loop decks failed their operating point (the transistor run at typ and the pump-current fit at slow). The time-outs were then raised and the operating points given a starting guess for the bias, and where a row has no figure from the clean-clone run the table gives the `signoff sim` run of the same bench that made it. The corners are typ (tt, 1.2 V and 1.8 V, 25 C), slow (ss with wcs passives, 1.14 V and 1.71 V, 125 C) and fast (ff with bcs passives, 1.26 V and 1.89 V, -40 C). A row that is not met stands in `signoff/pending` with its reason.
 
 | Row | Limit | Worst figure | Run | Status |
 |---|---|---|---|---|
-| range_low, lowest forwarded clock of any band | at most 4.8 GHz | 4.13 GHz (fast) | ring bench, schematic | met |
-| range_high, highest forwarded clock of any band | at least 6.4 GHz | 6.73 GHz (slow) | ring bench, schematic | met |
-| band_overlap, worst overlap of adjacent bands | at least 5 % | 6.54 % (slow) | ring bench, schematic | met |
-| reference_spur at 100 MHz on the forwarded clock | at most -35 dBc | -43.7 dBc (fast), hand estimate -75.8 dBc | pump bench, schematic | met |
-| alternation at 6.4 GHz, 16 mismatch samples a corner | at most 2 ps | 8.02 ps (slow, sample 4); 0.05 ps at best | doubler bench, schematic | missed, pending |
-| duty_cycle at fwd_buffer, 16 mismatch samples a corner | 46 to 54 % | 47.6 % (slow, sample 4) | doubler bench, schematic | met |
-| jitter, 10 kHz to 50 MHz at 6.4 GHz | at most 6 ps rms | not built | model | pending |
-| phase_margin | at least 50 degrees | not built | model | pending |
-| cold_start | at most 20 us | not built | model | pending |
-| lock_typical, phase error over the last ten cycles | at most 25 ps | 5.16 ps (typ) | loop bench, settling run, schematic | met |
-| lock, at every corner | at most 25 ps | 5.16 ps (typ), 0.70 ps (slow), 3.84 ps (fast) | loop bench, settling run, schematic | met |
-| model_agreement | at most 20 % | not built | model and loop bench | pending |
-| power, locked at 6.4 GHz | at most 60 mW | 40.3 mW (typ) | loop bench, transistor run, schematic | met |
-| logic, reset and flow rows | | not built | logic bench and flow | pending |
-| ring_division, runs at the vtune rails in which the ring-driven divider misses 2 and 4 | none | 3 of 4 (fast), none at typ and slow | ring bench, schematic | missed, pending |
-| cold_tail, lowest tail voltage of ring, doubler and buffers at -40 C and vcc = 1.71 V | at least 0.25 V | 0.543 V (fast) | doubler bench, schematic | met |
-| cold_swing, fwd_buffer differential swing at 6.4 GHz, -40 C and vcc = 1.71 V | at least 0.4 V | 0.539 V (slow) | doubler bench, schematic | met |
+| lock_typical, phase error over the last ten cycles | at most 25 ps | see lock | loop bench, settling run, schematic | met at typ in `signoff sim` (see lock) |
+| lock, at every corner | at most 25 ps | 4.27 ps (fast) | loop bench, settling run, schematic; clean-clone run | met at fast; typ and slow stopped on the operating points named above |
+| model_agreement | at most 20 % | 485.8 % (fast) | loop bench, model against schematic | missed, pending |
+| power, locked at 6.4 GHz | at most 60 mW | 41.0 mW (fast), 41.5 mW (typ, `signoff sim` of the loop bench) | loop bench, transistor run, schematic | met |
+| jitter, 10 kHz to 50 MHz at 6.4 GHz | at most 6 ps rms | 3.01 ps (slow, estimate, `python3 -m model.jitter` under `signoff sim` before the ring's final resizing) | model | pending: no clean-clone figure |
+| phase_margin | at least 50 degrees | 56.4 degrees (fast), 57.7 (typ) | model bench, clean-clone run | met at typ and fast; slow ran out of time |
+| cold_start | at most 20 us | 9.79 us (fast), 9.63 us (typ) | model bench (SystemVerilog model under Verilator), clean-clone run | met at typ and fast; slow ran out of time |
+| range_low | at most 4.8 GHz | 4.34 GHz (fast) | ring bench, clean-clone run; typ 3.28 and slow 2.53 GHz in `signoff sim` | met |
+| range_high | at least 6.4 GHz | 7.75 GHz (slow, `signoff sim`) | ring bench | met |
+| band_overlap | at least 5 % | 7.87 % (slow, `signoff sim`) | ring bench | met |
+| alternation at 6.4 GHz, 16 mismatch samples a corner | at most 2 ps | 2.56 ps (slow, sample 8) | doubler bench, clean-clone run | missed, pending |
+| duty_cycle at fwd_buffer, 16 mismatch samples a corner | 46 to 54 % | 47.05 % (slow, sample 9) | doubler bench, clean-clone run (47 of 48 samples; slow sample 16 ran out of time) | met |
+| reference_spur at 100 MHz on the forwarded clock | at most -35 dBc | -41.7 dBc (fast) | pump bench, clean-clone run | met |
+| logic_failures, logic_cases, reset_unknowns | 0, at least 6, 0 | 0, 34, 0 | logic bench (model, Icarus and Verilator), clean-clone run | met |
+| setup_slack, hold_slack, route_violations | | not built | flow | pending |
+| ring_gain (own row) | at least 13.5 %/V | 15.9 %/V (slow, `signoff sim`) | ring bench | met |
+| ring_stall (own row) | none | none | ring bench | met |
+| ring_division (own row) | none | none at fast (clean-clone run) | ring bench | pending until typ and slow are shown |
+| hold_drift (own row) | at least 0 % | 0.51 % (slow, `signoff sim`) | ring bench | met |
+| cold_tail (own row) | at least 0.25 V | 0.546 V (fast) | doubler bench at -40 C and vcc = 1.71 V, clean-clone run | met |
+| cold_swing (own row) | at least 0.4 V | 0.428 V (slow, hand run of the doubler bench), 0.474 V (typ) | doubler bench at -40 C and vcc = 1.71 V | met |
+| divider_counts, divider_prescale (own rows) | none | none | divider bench, clean-clone run | met |
+| bias_start, bias_settle, bias_tail_share (own rows) | 1, at most 500 ns, at least 90 % | 1, 272 ns (slow), 93.9 % (slow) | bias bench, clean-clone run | met |
+| ring_off, bias_off_lv, bias_off_vce (own rows) | at most 20 uA, 1.32 V, 1.6 V | 16.6 uA, 1.263 V, 0.354 V | bias_off bench, clean-clone run | met |
+| pump_match, search_hold (own rows) | within 3 %, at most 10 mV | 0.51 %, 1.20 mV | pump bench, clean-clone run | met |
+| spur_estimate (own row) | within 6 dB | -25.2 dB (fast) | pump bench, clean-clone run | missed, pending |
+| transistor_count, transistor_sign (own rows) | none, 1 | none, 1 (fast) | loop bench, transistor run, clean-clone run | met at fast |
 
-The project's own rows hold the design's rules. The ring gain is at least 15.7 %/V at the slow corner (limit 13.5 %/V), the ring oscillates at bands 0 and 31 with vtune at 0 V and at vdd at every corner, the divider that the ring drives divides there at typical and slow but not at the fast corner (in 3 of its 4 runs; a hand run of the ring bench at the fast corner on the schematic, with the same decks, shows the second stage missing with 2.3 to 3.0 GHz and with 1.0 GHz at its input, see doc/design_notes.rst), the tails of the ring, doubler and buffers keep at least 0.54 V and fwd_buffer swings at least 0.54 V at -40 C and vcc = 1.71 V, the divider counts exactly N at 2.2, 2.8 and 3.5 GHz for the three ratios, the bias starts and settles within 138 ns, no lv device sees more than 1.26 V and no npn13G2 more than 0.81 V with the bias off at vcc = 1.89 V, up and dn match within 0.56 %, and the transistor run counts 32 ring cycles in every div_out period and raises vtune for a late div_out at every corner.
+The crossover at the tabled pump code is 5.0 to 5.5 MHz at typ and 6.0 to 6.3 MHz at fast (model bench, clean-clone run), against the 5 MHz aim. The jitter estimate's sources, its method and its plot are in doc/jitter.rst, the alternation budget by device group in doc/alternation_budget.rst, and the floorplan that sets the phase-wire estimates (110 fF a phase) in doc/floorplan.rst.
 
-The crossover follows from the measured ring gain, the tabled pump current and R1 = 10 kohm: 4.68 MHz at typical (628 MHz/V, 150 uA), 5.10 MHz at slow (512 MHz/V, 200 uA) and 4.05 MHz at fast (815 MHz/V, 100 uA), against the 5 MHz aim.
-
-The closed loop on transistors takes longer than 30 minutes a corner (about 10 s of CPU time for each nanosecond of the whole chip), so the loop bench uses the two runs that the specification allows in its place. The settling run (lock_typical, lock) has the bias, ref_buffer, pfd, charge_pump and loop_filter on transistors, and a ring and dividers that are fitted at the same corner to the ring bench's measurement of the chosen band. It starts from vtune at the hold level and a phase error of about 250 ps, and runs 100 reference cycles. The transistor run (transistor_count, transistor_sign, power) is the whole chip on transistors for ten reference cycles, started with vtune at the hold level and div_out 100 ps late, and shows that every div_out period holds 32 ring cycles and that the pump raises vtune.
-
-`make plots` (scripts/plots.py) draws the band tuning curves and the settling run at typical from a sign-off run into doc/plots/. The committed plots were drawn from the same run as the table.
+`make plots` (scripts/plots.py) draws the band tuning curves and the settling run at typical from a sign-off run into doc/plots/. The committed tuning and lock plots were drawn before the ring was resized and the doubler AC-coupled, and they will be drawn again from the next full run. doc/plots/phase_noise_slow.png comes from the jitter budget run named in doc/jitter.rst.
 
 ![Tuning curves at typical](doc/plots/tuning_typ.png) ![Settling run at typical](doc/plots/lock_typ.png)
 
-The loop model, the jitter budget, the logic, its flow and the layout are not built yet. Their rows are on the pending list.
-
+The layout of the ring core and the logic's flow are not built yet. Their rows are on the pending list.
 
 ## Getting started
 

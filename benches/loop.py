@@ -280,15 +280,14 @@ def main():
         settle_table, settle_errors, reference = settling_run(files, folder, lock_vtune, slope, code, found["ref_delay"], vdd)
 
         # Model from the settling run's start and from its small step
-        figures = {}
+        figures, missing = {}, {}
         start = state_at(settle_table, reference[0], ("v(vtune)", "v(xfilter.zero)"))
-        settle_model = model_step(params, folder, "settle", band, code, *start, settle_errors[0], SETTLE_CYCLES)
-        figures["settle"] = disagreement(settle_errors[:SETTLE_CYCLES], settle_model, settle_errors[0])
+        compare(figures, missing, "settle", settle_errors[:SETTLE_CYCLES], settle_errors[0],
+                lambda: model_step(params, folder, "settle", band, code, *start, settle_errors[0], SETTLE_CYCLES))
         stepped = state_at(settle_table, reference[SETTLE_CYCLES], ("v(vtune)", "v(xfilter.zero)"))
-        small_model = model_step(params, folder, "small_step", band, code, *stepped, settle_errors[SETTLE_CYCLES],
-                                 SECOND_CYCLES)
-        figures["small_step"] = disagreement(settle_errors[SETTLE_CYCLES:SETTLE_CYCLES + SECOND_CYCLES], small_model,
-                                             SMALL_STEP)
+        compare(figures, missing, "small_step", settle_errors[SETTLE_CYCLES:SETTLE_CYCLES + SECOND_CYCLES], SMALL_STEP,
+                lambda: model_step(params, folder, "small_step", band, code, *stepped, settle_errors[SETTLE_CYCLES],
+                                   SECOND_CYCLES))
         table = jobs["transistors"].result()
 
     # Settling figures
@@ -302,11 +301,26 @@ def main():
     reference_edges = waves.crossings(table["time"], table["v(xchip.ref_buf)"], vdd / 2)
     start = state_at(table, reference_edges[0], ("v(xchip.vtune)", "v(xchip.xfilter.zero)"))
     cycles = len(transistor_errors)
-    chip_model = model_step(params, folder, "transistors", band, code, *start, transistor_errors[0], cycles)
-    figures["transistors"] = disagreement(transistor_errors, chip_model, transistor_errors[0])
+    compare(figures, missing, "transistors", transistor_errors, transistor_errors[0],
+            lambda: model_step(params, folder, "transistors", band, code, *start, transistor_errors[0], cycles))
     for name, value in figures.items():
         print(f"model_error_{name}_pct = {value:.3f}")
-    print(f"model_error_pct = {worst_disagreement(figures):.3f}")
+
+    # A comparison that the model refuses leaves model_error_pct unprinted, so its row fails as not measured
+    for name, reason in missing.items():
+        print(f"loop: no model comparison for {name}: {reason}", flush=True)
+    if not missing:
+        print(f"model_error_pct = {worst_disagreement(figures):.3f}")
+
+
+def compare(figures, missing, name, transistors, step, run_model):
+    """Score one comparison into figures, or its reason into missing when the model run refuses the start."""
+    try:
+        model = run_model()
+    except waves.MeasurementError as error:
+        missing[name] = str(error)
+        return
+    figures[name] = disagreement(transistors, model, step)
 
 
 def settling_run(files, folder, lock_vtune, slope, code, buffer_delay, vdd):
@@ -377,7 +391,11 @@ def transistor_figures(table, corner):
     reference = waves.crossings(time, table["v(xchip.ref_buf)"], vdd / 2)
     divided = waves.crossings(time, table["v(div_out)"], vdd / 2)
     ring_edges = waves.crossings(time, table["v(xchip.ip)"] - table["v(xchip.in)"], 0)
-    counts = [int(numpy.sum((ring_edges > first) & (ring_edges <= second))) for first, second in zip(divided[:-1], divided[1:])]
+
+    # Count the periods that end after the first reference edge, because the one before it is the TSPC
+    # divider's start from power-up, before the run's ten reference cycles begin
+    counts = [int(numpy.sum((ring_edges > first) & (ring_edges <= second)))
+              for first, second in zip(divided[:-1], divided[1:]) if second > reference[0]]
     if len(counts) < TRANSISTOR_CYCLES - 1:
         raise waves.MeasurementError(f"{len(counts)} div_out periods in the transistor run")
     errors = phase_errors(reference, divided)

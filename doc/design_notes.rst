@@ -324,6 +324,9 @@ Model loop steps in Verilator
 Operating point of the whole chip after the fwd_buffer change
   Once fwd_buffer's second stage was AC-coupled, the transistor run's first deck (the whole chip, finding the first div_out edge) failed its operating point at typical in the sign-off run, with trouble in the bias's xq1_1, while slow and fast converged. A hand run of that deck with a starting guess for the bias (vbn 0.8 V, icp_ref 0.7 V) converged, and the loop decks now carry it.
 
+Start-up period counted and the model's refusal
+  In a `signoff sim` of the loop bench at typical after the bias guess, the transistor run counted 21 ring cycles in its first div_out period, which the TSPC divider gives from power-up before the reference starts, and the model refused the transistor run's start (div_out 2.69 ns late, outside its fitted span), which ended the bench with no figure at all. The count now takes the periods that end after the first reference edge (32 in every one of them in that run), and a comparison that the model refuses is printed as missing, so model_error_pct is not printed and its row fails while the other rows keep their figures.
+
 Transient step limit
   ngspice limits the step to the print step when no maximum is given, so a 1 ps print step gave 40,000 points in 40 ns of the settling run. The decks give the maximum step explicitly (20 ps for the settling run, 5 ps for the transistor run).
 

@@ -222,3 +222,15 @@ def test_chip_deck_without_a_reference_keeps_the_pump_enabled(monkeypatch):
     monkeypatch.setattr(loop.ngspice, "corner", lambda: CORNER)
     text = loop.deck("header", "netlist", 9, 3, 0.6123, 0, 16e-9, reference_on=False)
     assert "vpump_en pump_en_src 0 {vdd}" in text
+
+
+def test_compare_records_a_refused_model_run_as_missing():
+    figures, missing = {}, {}
+
+    def refused():
+        raise waves.MeasurementError("phase outside the fitted span")
+
+    loop.compare(figures, missing, "transistors", [1e-9, 0.5e-9], 1e-9, refused)
+    assert figures == {} and "fitted span" in missing["transistors"]
+    loop.compare(figures, missing, "settle", [100e-12, 50e-12], 100e-12, lambda: [100e-12, 40e-12])
+    assert abs(figures["settle"] - 10.0) < 1e-9

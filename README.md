@@ -30,25 +30,25 @@ The figures below come from the schematic netlists with estimated wire loads and
 
 | Row | Limit | Worst figure | Run | Status |
 |---|---|---|---|---|
-| lock_typical, phase error over the last ten cycles | at most 25 ps | see lock | loop bench, settling run, schematic | met at typ in `signoff sim` (see lock) |
-| lock, at every corner | at most 25 ps | 4.27 ps (fast) | loop bench, settling run, schematic; clean-clone run | met at fast; typ and slow stopped on the operating points named above |
+| lock_typical, phase error over the last ten cycles | at most 25 ps | 5.45 ps (typ) | loop bench, settling run, schematic; `signoff sim` at typ after the bias guess | met |
+| lock, at every corner | at most 25 ps | 5.45 ps (typ), 4.27 ps (fast) | loop bench, settling run, schematic; fast from the clean-clone run | met at typ and fast; slow not yet shown after the operating-point fix |
 | model_agreement | at most 20 % | 485.8 % (fast) | loop bench, model against schematic | missed, pending |
-| power, locked at 6.4 GHz | at most 60 mW | 41.0 mW (fast), 41.5 mW (typ, `signoff sim` of the loop bench) | loop bench, transistor run, schematic | met |
-| jitter, 10 kHz to 50 MHz at 6.4 GHz | at most 6 ps rms | 3.01 ps (slow, estimate, `python3 -m model.jitter` under `signoff sim` before the ring's final resizing) | model | pending: no clean-clone figure |
-| phase_margin | at least 50 degrees | 56.4 degrees (fast), 57.7 (typ) | model bench, clean-clone run | met at typ and fast; slow ran out of time |
-| cold_start | at most 20 us | 9.79 us (fast), 9.63 us (typ) | model bench (SystemVerilog model under Verilator), clean-clone run | met at typ and fast; slow ran out of time |
-| range_low | at most 4.8 GHz | 4.34 GHz (fast) | ring bench, clean-clone run; typ 3.28 and slow 2.53 GHz in `signoff sim` | met |
-| range_high | at least 6.4 GHz | 7.75 GHz (slow, `signoff sim`) | ring bench | met |
-| band_overlap | at least 5 % | 7.87 % (slow, `signoff sim`) | ring bench | met |
+| power, locked at 6.4 GHz | at most 60 mW | 43.4 mW (typ, `signoff sim` of the loop bench) | loop bench, transistor run, schematic | met |
+| jitter, 10 kHz to 50 MHz at 6.4 GHz | at most 6 ps rms | 3.26 ps (slow, estimate; tune_vi 2.61, ring and the rest below 1 ps each) | model bench, `signoff sim` at slow | met |
+| phase_margin | at least 50 degrees | 56.4 degrees (fast), 56.9 (slow, `signoff sim`), 57.7 (typ) | model bench | met |
+| cold_start | at most 20 us | 9.79 us (fast), 9.62 us (slow, `signoff sim`), 9.63 us (typ) | model bench (SystemVerilog model under Verilator) | met |
+| range_low | at most 4.8 GHz | 4.34 GHz (fast) | ring bench; fast from the clean-clone run, typ 3.20 and slow 2.47 GHz from `signoff sim` | met |
+| range_high | at least 6.4 GHz | 7.63 GHz (slow, `signoff sim`) | ring bench | met |
+| band_overlap | at least 5 % | 7.82 % (slow, `signoff sim`) | ring bench | met |
 | alternation at 6.4 GHz, 16 mismatch samples a corner | at most 2 ps | 2.56 ps (slow, sample 8) | doubler bench, clean-clone run | missed, pending |
 | duty_cycle at fwd_buffer, 16 mismatch samples a corner | 46 to 54 % | 47.05 % (slow, sample 9) | doubler bench, clean-clone run (47 of 48 samples; slow sample 16 ran out of time) | met |
 | reference_spur at 100 MHz on the forwarded clock | at most -35 dBc | -41.7 dBc (fast) | pump bench, clean-clone run | met |
 | logic_failures, logic_cases, reset_unknowns | 0, at least 6, 0 | 0, 34, 0 | logic bench (model, Icarus and Verilator), clean-clone run | met |
 | setup_slack, hold_slack, route_violations | | not built | flow | pending |
-| ring_gain (own row) | at least 13.5 %/V | 15.9 %/V (slow, `signoff sim`) | ring bench | met |
+| ring_gain (own row) | at least 13.5 %/V | 16.0 %/V (slow, `signoff sim`) | ring bench | met |
 | ring_stall (own row) | none | none | ring bench | met |
-| ring_division (own row) | none | none at fast (clean-clone run) | ring bench | pending until typ and slow are shown |
-| hold_drift (own row) | at least 0 % | 0.51 % (slow, `signoff sim`) | ring bench | met |
+| ring_division (own row) | none | none at typ, slow (`signoff sim`) and fast (clean-clone run) | ring bench | met |
+| hold_drift (own row) | at least 0 % | 2.83 % (slow, `signoff sim`) | ring bench | met |
 | cold_tail (own row) | at least 0.25 V | 0.546 V (fast) | doubler bench at -40 C and vcc = 1.71 V, clean-clone run | met |
 | cold_swing (own row) | at least 0.4 V | 0.428 V (slow, hand run of the doubler bench), 0.474 V (typ) | doubler bench at -40 C and vcc = 1.71 V | met |
 | divider_counts, divider_prescale (own rows) | none | none | divider bench, clean-clone run | met |
@@ -56,7 +56,7 @@ The figures below come from the schematic netlists with estimated wire loads and
 | ring_off, bias_off_lv, bias_off_vce (own rows) | at most 20 uA, 1.32 V, 1.6 V | 16.6 uA, 1.263 V, 0.354 V | bias_off bench, clean-clone run | met |
 | pump_match, search_hold (own rows) | within 3 %, at most 10 mV | 0.51 %, 1.20 mV | pump bench, clean-clone run | met |
 | spur_estimate (own row) | within 6 dB | -25.2 dB (fast) | pump bench, clean-clone run | missed, pending |
-| transistor_count, transistor_sign (own rows) | none, 1 | none, 1 (fast) | loop bench, transistor run, clean-clone run | met at fast |
+| transistor_count, transistor_sign (own rows) | none, 1 | none, 1 (typ, `signoff sim`, periods from the first reference edge; fast, clean-clone run) | loop bench, transistor run | met at typ and fast |
 
 The crossover at the tabled pump code is 5.0 to 5.5 MHz at typ and 6.0 to 6.3 MHz at fast (model bench, clean-clone run), against the 5 MHz aim. The jitter estimate's sources, its method and its plot are in doc/jitter.rst, the alternation budget by device group in doc/alternation_budget.rst, and the floorplan that sets the phase-wire estimates (110 fF a phase) in doc/floorplan.rst.
 

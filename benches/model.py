@@ -32,7 +32,11 @@ NEAR_LOCK = 20e-12
 CYCLES_PER_PHASE = 3
 WARM_CYCLES = 6
 FIRST_EDGE = 5e-9
-FIT_BANDS = (0, 31)
+FIT_BANDS = loop_model.FIT_BANDS
+END_BANDS = (FIT_BANDS[0], FIT_BANDS[-1])
+MIDDLE_BAND = FIT_BANDS[1]
+
+JITTER_CORNERS = ("slow",)
 
 # CI runs three corners of this bench side by side, so each keeps to three ngspice runs.
 # GURIX_WORKERS lowers that on a shared machine.
@@ -40,7 +44,7 @@ WORKERS = int(os.environ.get("GURIX_WORKERS", "3"))
 
 # Expected (fastest, slowest) ring frequency of the end bands from 0 V to vdd over every corner, and the
 # span from 0 V to vdd about the frequency at the hold level
-RAIL_RANGE = {0: (7.5e9, 3.0e9), 31: (4.0e9, 1.2e9)}
+RAIL_RANGE = {0: (7.5e9, 3.0e9), 16: (5.5e9, 1.8e9), 31: (4.0e9, 1.2e9)}
 RAIL_SPAN = (1.3, 0.7)
 WINDOW = (0.3, 0.9)
 
@@ -460,22 +464,23 @@ def fit(files, folder, corner, workers=WORKERS, on_band=None, on_window=None):
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         # Start with the hold level, which sets the bands and the pump code
-        print(f"model fit: ring at bands {FIT_BANDS} and {', '.join(f'{vtune:.3f}' for vtune in points)} V", flush=True)
+        print(f"model fit: ring at bands {FIT_BANDS} at {hold:.3f} V, bands {END_BANDS} at "
+              f"{', '.join(f'{vtune:.3f}' for vtune in points)} V", flush=True)
         rings = {(band, hold): pool.submit(ring_job, band, hold, RAIL_RANGE[band]) for band in FIT_BANDS}
         delays = pool.submit(ngspice.run, divider_deck(header, netlist, vdd, corner["temp"], 3.2e9), folder, "divider")
         ring_at_hold = {band: rings[(band, hold)].result() for band in FIT_BANDS}
-        at_hold = {"vtune": [hold - 0.01, hold + 0.01], "band0": [ring_at_hold[0]] * 2, "band31": [ring_at_hold[31]] * 2}
+        at_hold = {"vtune": [hold - 0.01, hold + 0.01], **{f"band{code}": [ring_at_hold[code]] * 2 for code in FIT_BANDS}}
         band = loop_model.search(at_hold, FIT_RATIO, hold)
         code = pump_table.code(FIT_RATIO, band)
-        print(f"model fit: ring {ring_at_hold[0] / 1e9:.4f} and {ring_at_hold[31] / 1e9:.4f} GHz at {hold} V, "
+        print(f"model fit: ring {', '.join(f'{ring_at_hold[code] / 1e9:.4f}' for code in FIT_BANDS)} GHz at {hold} V, "
               f"band {band} for N = {loop_model.RATIOS[FIT_RATIO]}, pump code {code}", flush=True)
         if on_band:
             on_band(band, code, hold)
 
-        # Detector and pump, the ring inside the tuning window, then the rest
+        # Detector and pump, the end bands inside the tuning window, then the rest
         def ring_at(vtune):
-            expected = {band: (RAIL_SPAN[0] * ring_at_hold[band], RAIL_SPAN[1] * ring_at_hold[band]) for band in FIT_BANDS}
-            return {(band, vtune): pool.submit(ring_job, band, vtune, expected[band]) for band in FIT_BANDS}
+            expected = {band: (RAIL_SPAN[0] * ring_at_hold[band], RAIL_SPAN[1] * ring_at_hold[band]) for band in END_BANDS}
+            return {(band, vtune): pool.submit(ring_job, band, vtune, expected[band]) for band in END_BANDS}
 
         window = [vtune for vtune in points if WINDOW[0] <= vtune <= WINDOW[1]]
         charge = pool.submit(ngspice.run, charge_deck(header, netlist, code, vdd), folder, "charge")
@@ -488,13 +493,15 @@ def fit(files, folder, corner, workers=WORKERS, on_band=None, on_window=None):
         for vtune in points:
             if (0, vtune) not in rings:
                 rings |= ring_at(vtune)
+        bow = middle_bow(ring_at_hold)
         if on_window:
-            on_window({"vtune": window, **{f"band{band}": [rings[(band, vtune)].result() for vtune in window]
-                                           for band in FIT_BANDS}})
+            ends = {f"band{band}": [rings[(band, vtune)].result() for vtune in window] for band in END_BANDS}
+            on_window({"vtune": window, **ends, **middle_band(ends, bow)})
 
         frequencies = {key: job.result() for key, job in rings.items()}
-        found["band0"] = [frequencies[(0, vtune)] for vtune in points]
-        found["band31"] = [frequencies[(31, vtune)] for vtune in points]
+        ends = {f"band{band}": [frequencies[(band, vtune)] for vtune in points] for band in END_BANDS}
+        found |= ends | middle_band(ends, bow)
+        found["middle_bow"] = bow
         delays.result()
         found["div_delay"] = divider_delay(waves.read_table(folder / "divider.txt"), vdd)
         found["ref_delay"] = ngspice.values(reference.result(), ["delay"])["delay"]
@@ -520,6 +527,26 @@ def fit(files, folder, corner, workers=WORKERS, on_band=None, on_window=None):
     return found
 
 
+def middle_bow(at_hold):
+    """Period of the middle band at the hold level over the period on the straight line between the end bands."""
+    first, last = END_BANDS
+    share = (MIDDLE_BAND - first) / (last - first)
+    line = (1 - share) / at_hold[first] + share / at_hold[last]
+    return (1 / at_hold[MIDDLE_BAND]) / line
+
+
+def middle_band(ends, bow):
+    """The middle band at every fitted vtune, from the end bands and the bow measured at the hold level.
+
+    The ring is run in the middle band at the hold level alone, which keeps the fit to eleven runs. The bow moved
+    by 1.4 % from 0.3 to 0.9 V at the fast corner (ring bench), against 12.5 % for the bow itself.
+    """
+    first, last = END_BANDS
+    share = (MIDDLE_BAND - first) / (last - first)
+    return {f"band{MIDDLE_BAND}": [1 / (bow * ((1 - share) / fast + share / slow))
+                                   for fast, slow in zip(ends[f"band{first}"], ends[f"band{last}"])]}
+
+
 def report_fit(found):
     print(f"ref_delay_ps = {found['ref_delay'] * 1e12:.2f}")
     print(f"div_delay_ps = {found['div_delay'] * 1e12:.2f}")
@@ -528,9 +555,10 @@ def report_fit(found):
     print(f"c2_pf = {found['c2'] * 1e12:.4f}")
     print(f"icp_unit_ua = {found['icp_unit'] * 1e6:.3f}")
     print(f"detector_gain_per_icp = {found['detector_gain_per_amp']:.4f}")
+    print(f"middle_bow = {found['middle_bow']:.4f}")
     for index, vtune in enumerate(found["vtune"]):
-        print(f"model fit: vtune {vtune:.3f} V: band 0 {found['band0'][index] / 1e9:.4f} GHz, "
-              f"band 31 {found['band31'][index] / 1e9:.4f} GHz, up {found['up_share'][index]:.4f}, "
+        bands = ", ".join(f"band {code} {found[f'band{code}'][index] / 1e9:.4f} GHz" for code in FIT_BANDS)
+        print(f"model fit: vtune {vtune:.3f} V: {bands}, up {found['up_share'][index]:.4f}, "
               f"dn {found['dn_share'][index]:.4f} of the hold level", flush=True)
     for phase, charge in zip(found["phase"], found["charge_per_amp"]):
         print(f"model fit: phase {phase * 1e12:8.2f} ps: charge {charge * 1e12:9.3f} ps x Icp", flush=True)
@@ -561,8 +589,8 @@ def params_text(found, corner_name):
              f"localparam int VTUNE_POINTS = {len(found['vtune'])};",
              f"localparam int PHASE_POINTS = {len(found['phase'])};"]
     lines += sv_table("vtune_point", found["vtune"])
-    lines += sv_table("ring_hz_band0", found["band0"])
-    lines += sv_table("ring_hz_band31", found["band31"])
+    for code in FIT_BANDS:
+        lines += sv_table(f"ring_hz_band{code}", found[f"band{code}"])
     lines += sv_table("up_share", found["up_share"])
     lines += sv_table("dn_share", found["dn_share"])
     lines += sv_table("phase_point", found["phase"])
@@ -655,8 +683,11 @@ def main():
     if not failures:
         print(f"pm_min_deg = {min(degrees for _, degrees, _ in loops.values()):.3f}")
 
-    # Jitter budget at 6.4 GHz
-    if 2 in loops:
+    # Jitter budget at 6.4 GHz, at the slow corner where the specification states it
+    if corner["name"] not in JITTER_CORNERS:
+        print(f"model bench: no jitter budget at {corner['name']}, which is run at {', '.join(JITTER_CORNERS)} only",
+              flush=True)
+    elif 2 in loops:
         loop = {key: value for key, value in loops[2][0].items() if key in jitter.TYPICAL_LOOP}
         result = jitter.budget(header, netlist, folder / "jitter", loop, WORKERS)
         for name, value in result["sources"].items():
@@ -667,4 +698,4 @@ def main():
 
 
 if __name__ == "__main__":
-    ngspice.entry("model bench", main)
+    ngspice.entry("model bench", main, niceness=2)

@@ -315,6 +315,9 @@ Operating point of the charge run
 Transistor run drained before its first reference edge (open)
   The transistor run at typical, with hold low, begins its ten cycles with vtune at 0.178 V where the initial condition set 0.579 V, so its phase error grows by about 500 ps a cycle (1011 ps, then 478, -56 and on to -4036 ps) and the model, started from that state, leaves its fitted phase span. Holding pump_en low from 0.2 ns until 1 ns before the first reference edge, as after a band search, gave the same 0.178 V, so the detector is not the cause. The cause is not found yet. pump_en stays high at DC, because with it low there the bias's operating point failed at typical.
 
+Middle bands read from a straight line
+  The model took the ring's period as linear in the band code between bands 0 and 31. In the clean-clone run of 55bdc5d at the fast corner the search then kept band 19 for N = 32 with the lock at 0.637 V, where the ring bench measured about 3.58 GHz, so the transistor run's ring ran 11 % fast, its phase error fell by about 1 ns a cycle and the loop pulled vtune down to 0.33 V in ten cycles. The ring bench's bands show the period bowed in the code (band 16 at 0.875 of the straight line at 0.3 V and 0.887 at 0.9 V, fast corner), because a larger bank slows the edges as well as loading them. A period quadratic in the code through bands 0, 16 and 31 lies within 0.2 % of the ring bench at bands 12, 20 and 24. The model bench now runs band 16 at the hold level as well, and scales the straight line by that bow at the other vtune points, which keeps the fit to eleven runs.
+
 Charge fit history and the lock phase
   With the charge points taken in rising order from -1 ns, the fit at typical put zero charge at about -16 ps, while the settling run settled at -2 ps, so the model settled 16 ps away from the transistors after a 20 ps step (88 % of the step). The history of large dn pulses biased the points near lock through the pump's slow dummy and replica loop. Started with six cycles in lock and taken from zero outwards, the fit puts zero charge at -2.7 ps.
 

@@ -200,7 +200,7 @@ module gurix_model;
     assert (phase_point(0) <= -1e-9 && phase_point(PHASE_POINTS - 1) >= 1e-9)
       else $fatal(1, "model: phase points span %e s to %e s, at least -1 ns to 1 ns expected", phase_point(0), phase_point(PHASE_POINTS - 1));
     for (int i = 0; i < VTUNE_POINTS; i++)
-      assert (ring_hz_band0(i) > 0.0 && ring_hz_band31(i) > 0.0) else $fatal(1, "model: ring frequency at vtune point %0d not positive", i);
+      assert (ring_hz_band0(i) > 0.0 && ring_hz_band16(i) > 0.0 && ring_hz_band31(i) > 0.0) else $fatal(1, "model: ring frequency at vtune point %0d not positive", i);
 
     // Check the fitted ranges of the settings
     assert (ratio_code >= 0 && ratio_code <= 2) else $fatal(1, "model: ratio %0d outside 0 to 2", ratio_code);

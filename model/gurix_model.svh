@@ -24,15 +24,19 @@ function automatic real vtune_fraction(input real vtune, input int i);
   vtune_fraction = (vtune - vtune_point(i)) / (vtune_point(i + 1) - vtune_point(i));
 endfunction
 
-// Interpolate the ring in vtune, then 1/f in band
+// Interpolate the ring in vtune, then the period quadratic in band
+// The fitted bands are 0, 16 and 31.
 function automatic real ring_hz(input int band, input real vtune);
   int i;
-  real x, fast, slow, period;
+  real x, fast, middle, slow, period;
   i = vtune_segment(vtune);
   x = vtune_fraction(vtune, i);
   fast = ring_hz_band0(i) + x * (ring_hz_band0(i + 1) - ring_hz_band0(i));
+  middle = ring_hz_band16(i) + x * (ring_hz_band16(i + 1) - ring_hz_band16(i));
   slow = ring_hz_band31(i) + x * (ring_hz_band31(i + 1) - ring_hz_band31(i));
-  period = 1.0 / fast + (band / 31.0) * (1.0 / slow - 1.0 / fast);
+  period = (band - 16.0) * (band - 31.0) / 496.0 / fast
+         - band * (band - 31.0) / 240.0 / middle
+         + band * (band - 16.0) / 465.0 / slow;
   ring_hz = 1.0 / period;
 endfunction
 

@@ -8,6 +8,7 @@ import numpy
 REFERENCE_HZ = 100e6
 RATIOS = {0: 24, 1: 28, 2: 32}
 BANDS = 32
+FIT_BANDS = (0, 16, 31)
 AIM_HZ = 5e6
 
 
@@ -70,14 +71,28 @@ def check(loop):
 
 
 def ring_hz(ring, band, vtune):
-    """Ring frequency: the end bands linear in vtune between points, then 1/f linear in the band code."""
+    """Ring frequency: the fitted bands linear in vtune between points, then the period quadratic in the band code.
+
+    The period is not linear in the code, because a larger bank slows the edges as well as loading them, so a
+    straight line from band 0 to band 31 read the middle bands 10 % slow at the fast corner.
+    """
     points = numpy.asarray(ring["vtune"], float)
     if not points[0] <= vtune <= points[-1]:
         raise ModelError(f"vtune {vtune:.3f} V lies outside the fitted {points[0]:.3f} to {points[-1]:.3f} V")
-    fast = numpy.interp(vtune, points, numpy.asarray(ring["band0"], float))
-    slow = numpy.interp(vtune, points, numpy.asarray(ring["band31"], float))
-    share = band / (BANDS - 1)
-    return float(1 / ((1 - share) / fast + share / slow))
+    periods = [1 / numpy.interp(vtune, points, numpy.asarray(ring[f"band{code}"], float)) for code in FIT_BANDS]
+    return float(1 / sum(weight * period for weight, period in zip(band_weights(band), periods)))
+
+
+def band_weights(band):
+    """Lagrange weights of the fitted bands at a band code."""
+    weights = []
+    for code in FIT_BANDS:
+        weight = 1.0
+        for other in FIT_BANDS:
+            if other != code:
+                weight *= (band - other) / (code - other)
+        weights.append(weight)
+    return weights
 
 
 def search(ring, ratio, hold_vtune):
@@ -114,10 +129,10 @@ def loop_values(fit, ratio, table, band=None):
     """The loop at a band, by default the one that search() keeps for a ratio, with the pump code that
     table(ratio, band) gives.
 
-    fit holds the model bench's fits: vtune, band0, band31 (Hz), icp_unit (A), detector_gain_per_amp, r1, c1, c2
+    fit holds the model bench's fits: vtune, band0, band16, band31 (Hz), icp_unit (A), detector_gain_per_amp, r1, c1, c2
     and vdd; vtune[2] is the hold level.
     """
-    ring = {"vtune": fit["vtune"], "band0": fit["band0"], "band31": fit["band31"]}
+    ring = {"vtune": fit["vtune"], **{f"band{code}": fit[f"band{code}"] for code in FIT_BANDS}}
     band = search(ring, ratio, fit["vtune"][2]) if band is None else band
     code = table(ratio, band)
     vtune, gain = lock_point(ring, ratio, band)

@@ -64,14 +64,25 @@ def test_a_loop_with_no_crossing_fails():
 
 RING = {"vtune": [0.0, 0.3, 0.6, 0.9, 1.2],
         "band0": [3.6e9, 3.75e9, 3.9e9, 4.05e9, 4.15e9],
+        "band16": [2.9e9, 3.0e9, 3.1e9, 3.2e9, 3.3e9],
         "band31": [2.2e9, 2.3e9, 2.4e9, 2.5e9, 2.55e9]}
 
 
-def test_ring_ends_and_band_interpolation():
+def test_ring_fitted_bands_and_band_interpolation():
     assert loop.ring_hz(RING, 0, 0.6) == pytest.approx(3.9e9)
+    assert loop.ring_hz(RING, 16, 0.45) == pytest.approx(3.05e9)
     assert loop.ring_hz(RING, 31, 0.45) == pytest.approx(2.35e9)
-    middle = loop.ring_hz(RING, 15.5, 0.6)
-    assert 1 / middle == pytest.approx((1 / 3.9e9 + 1 / 2.4e9) / 2)
+    periods = (1 / 3.9e9, 1 / 3.1e9, 1 / 2.4e9)
+    expected = (periods[0] * (8 - 16) * (8 - 31) / (16 * 31) + periods[1] * 8 * (8 - 31) / (16 * -15)
+                + periods[2] * 8 * (8 - 16) / (31 * 15))
+    assert 1 / loop.ring_hz(RING, 8, 0.6) == pytest.approx(expected)
+
+
+def test_ring_of_a_period_linear_in_the_band_stays_linear():
+    middle = {**RING, "band16": [1 / (1 / fast + 16 / 31 * (1 / slow - 1 / fast))
+                                 for fast, slow in zip(RING["band0"], RING["band31"])]}
+    assert 1 / loop.ring_hz(middle, 15.5, 0.6) == pytest.approx((1 / 3.9e9 + 1 / 2.4e9) / 2)
+    assert 1 / loop.ring_hz(middle, 24, 0.6) == pytest.approx(1 / 3.9e9 + 24 / 31 * (1 / 2.4e9 - 1 / 3.9e9))
 
 
 def test_ring_outside_the_fit_fails():
@@ -99,6 +110,6 @@ def test_lock_point_out_of_reach_fails():
 
 
 def test_lock_point_of_a_falling_ring_fails():
-    falling = {"vtune": RING["vtune"], "band0": RING["band0"][::-1], "band31": RING["band31"][::-1]}
+    falling = {"vtune": RING["vtune"], **{name: RING[name][::-1] for name in ("band0", "band16", "band31")}}
     with pytest.raises(loop.ModelError):
         loop.lock_point(falling, 2, 16)

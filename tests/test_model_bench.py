@@ -161,6 +161,7 @@ def fitted(ring_scale=1.0):
     return {"vdd": VDD, "vtune": points, "ref_delay": 150e-12, "div_delay": 400e-12, "r1": 10e3, "c1": 16e-12,
             "c2": 0.64e-12, "icp_unit": 50e-6, "code": 2,
             "band0": [ring_scale * value for value in (3.3e9, 3.5e9, 3.7e9, 3.9e9, 4.1e9)],
+            "band16": [ring_scale * value for value in (2.6e9, 2.77e9, 2.94e9, 3.11e9, 3.27e9)],
             "band31": [ring_scale * value for value in (2.0e9, 2.12e9, 2.24e9, 2.36e9, 2.48e9)],
             "up_share": [1.01, 1.0, 1.0, 0.99, 0.8], "dn_share": [0.7, 0.99, 1.0, 1.0, 1.01],
             "phase": list(model.PHASES), "charge_per_amp": [1.0 * phase for phase in model.PHASES],
@@ -171,7 +172,7 @@ def test_params_text_holds_every_name():
     text = model.params_text(fitted(), "typ")
     for name in ("VDD", "REF_DELAY", "DIV_DELAY", "R1", "C1", "C2", "ICP_UNIT", "VTUNE_POINTS", "PHASE_POINTS"):
         assert f"localparam " in text and f" {name} = " in text
-    for name in ("vtune_point", "ring_hz_band0", "ring_hz_band31", "up_share", "dn_share", "phase_point",
+    for name in ("vtune_point", "ring_hz_band0", "ring_hz_band16", "ring_hz_band31", "up_share", "dn_share", "phase_point",
                  "charge_per_amp"):
         assert f"function automatic real {name}(input int i);" in text
     assert "localparam int VTUNE_POINTS = 5;" in text
@@ -248,3 +249,15 @@ def test_cold_start_figures():
 def test_garbled_cold_start_fails(output):
     with pytest.raises(waves.MeasurementError):
         model.cold_start(output)
+
+
+def test_middle_band_bow_from_the_hold_level():
+    at_hold = {0: 4.0e9, 16: 2.6e9, 31: 2.0e9}
+    line = (15 / 31) / 4.0e9 + (16 / 31) / 2.0e9
+    bow = model.middle_bow(at_hold)
+    assert bow == pytest.approx((1 / 2.6e9) / line)
+    ends = {"band0": [3.8e9, 4.0e9, 4.2e9], "band31": [1.9e9, 2.0e9, 2.1e9]}
+    middle = model.middle_band(ends, bow)["band16"]
+    assert middle[1] == pytest.approx(2.6e9)
+    assert middle[0] < middle[1] < middle[2]
+    assert model.middle_band(ends, 1.0)["band16"][0] == pytest.approx(1 / ((15 / 31) / 3.8e9 + (16 / 31) / 1.9e9))

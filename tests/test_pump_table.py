@@ -16,7 +16,9 @@ def fit(scale, gain_pct):
 
     def line(frequency):
         return [scale * frequency * (1 + gain_pct / 100 * (vtune - 0.6)) for vtune in points]
-    return {"vdd": 1.2, "vtune": points, "band0": line(4.7e9), "band31": line(1.8e9), "icp_unit": 50e-6,
+    middle = 1 / (1 / 4.7e9 + 16 / 31 * (1 / 1.8e9 - 1 / 4.7e9))
+    return {"vdd": 1.2, "vtune": points, "band0": line(4.7e9), "band16": line(middle), "band31": line(1.8e9),
+            "icp_unit": 50e-6,
             "detector_gain_per_amp": 1.25, "r1": 10e3, "c1": 16e-12, "c2": 0.64e-12}
 
 
@@ -53,7 +55,7 @@ def test_best_codes_scale_the_crossover_with_the_pump_current():
     for ratio, (band, rows) in pump_table.best_codes(fit(1.0, 16)).items():
         crossovers = [crossover for _, _, crossover in rows]
         assert all(second > first for first, second in zip(crossovers[:-1], crossovers[1:]))
-        assert band == loop.search({name: fit(1.0, 16)[name] for name in ("vtune", "band0", "band31")}, ratio, 0.6)
+        assert band == loop.search({name: fit(1.0, 16)[name] for name in ("vtune", "band0", "band16", "band31")}, ratio, 0.6)
 
 
 def test_derive_gives_a_slow_part_more_current():

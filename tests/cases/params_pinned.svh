@@ -32,6 +32,10 @@ function automatic real ring_hz_band0(input int i);
   endcase
 endfunction
 
+function automatic real ring_hz_band16(input int i);
+  ring_hz_band16 = ring_hz_band0(i);
+endfunction
+
 function automatic real ring_hz_band31(input int i);
   ring_hz_band31 = ring_hz_band0(i);
 endfunction

@@ -30,6 +30,16 @@ function automatic real ring_hz_band0(input int i);
   endcase
 endfunction
 
+function automatic real ring_hz_band16(input int i);
+  case (i)
+    0: ring_hz_band16 = 2.417261e+09;
+    1: ring_hz_band16 = 2.563597e+09;
+    2: ring_hz_band16 = 2.709934e+09;
+    3: ring_hz_band16 = 2.856270e+09;
+    default: ring_hz_band16 = 3.002607e+09;
+  endcase
+endfunction
+
 function automatic real ring_hz_band31(input int i);
   case (i)
     0: ring_hz_band31 = 1.9624e9;

@@ -146,4 +146,4 @@ def main():
 
 
 if __name__ == "__main__":
-    ngspice.entry("bias", main)
+    ngspice.entry("bias", main, niceness=5)

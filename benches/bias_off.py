@@ -233,4 +233,4 @@ def main():
 
 
 if __name__ == "__main__":
-    ngspice.entry("bias_off", main)
+    ngspice.entry("bias_off", main, niceness=5)

@@ -220,4 +220,4 @@ def main():
 
 
 if __name__ == "__main__":
-    ngspice.entry("divider bench", main)
+    ngspice.entry("divider bench", main, niceness=5)

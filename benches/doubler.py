@@ -23,6 +23,18 @@ FINAL_STOP = 5.6e-9
 FINAL_STEP = 3.125e-12  # 50 steps a cycle at 6.4 GHz
 PERIODS = 16
 FIRST_BANDS = (0, 16)
+
+# Band, vtune and ring gain (Hz/V) near 3.2 GHz at each corner's conditions (corner, temp, vcc), the middle of
+# the 16 mismatch samples of the clean-clone run of 55bdc5d (schematic). One search run at the recorded point and
+# a step along the recorded gain replace the four-run search; a sample outside the tuning range there is searched
+# in full.
+STARTS = {
+    ("typ", 25.0, 1.8): (11, 0.43, 790e6),
+    ("slow", 125.0, 1.71): (3, 0.33, 575e6),
+    ("fast", -40.0, 1.89): (26, 0.93, 1040e6),
+    ("typ", -40.0, 1.71): (12, 0.53, 900e6),
+    ("fast", -40.0, 1.71): (25, 0.89, 1045e6),
+}
 SEARCH_VTUNE = (0.45, 0.75)
 VTUNE_LIMITS = (0.0, 1.2)
 BAND_MOVES = 2
@@ -178,6 +190,24 @@ def final_run(files, band, vtune):
     return waves.read_table(Path(files[2]) / f"{name}.txt")
 
 
+def start_point(files, corner, target):
+    """(band, vtune, gain) for the target: one run at the recorded point of these conditions, then the full
+    search where none is recorded or the step leaves the tuning range."""
+    key = (corner["name"], corner["temp"], corner["vcc"])
+    if key in STARTS:
+        band, recorded, gain = STARTS[key]
+        found = measure_ring(files, [(band, recorded)])[0]
+        vtune = recorded + (target - found) / gain
+        print(f"band {band}: {found / 1e9:.4f} GHz at the recorded {recorded:.4f} V", flush=True)
+        if VTUNE_LIMITS[0] <= vtune <= VTUNE_LIMITS[1]:
+            return band, vtune, gain
+        print(f"band {band} asks {vtune:.3f} V: searching in full", flush=True)
+    else:
+        print(f"no recorded point at {key}: searching in full", flush=True)
+    band = choose_band(files, target)
+    return choose_vtune(files, band, target)
+
+
 def figures(table, vcc, target):
     time = table["time"]
     output = table["v(fwd_p)"] - table["v(fwd_n)"]
@@ -213,8 +243,7 @@ def bench(fout_ghz):
           flush=True)
 
     # find the band and vtune
-    band = choose_band(files, target)
-    band, vtune, gain = choose_vtune(files, band, target)
+    band, vtune, gain = start_point(files, corner, target)
     print(f"band {band}, vtune {vtune:.4f} V, ring gain {gain / 1e6:.0f} MHz/V", flush=True)
 
     # run the chain, once more if the ring misses by over 1%
@@ -304,4 +333,4 @@ def main():
 
 
 if __name__ == "__main__":
-    ngspice.entry("doubler bench", main)
+    ngspice.entry("doubler bench", main, niceness=5)

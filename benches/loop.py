@@ -336,7 +336,7 @@ def settling_run(files, folder, lock_vtune, slope, code, buffer_delay, vdd):
     stop = edge + (cycles - 0.5) / REFERENCE_HZ
     print(f"loop: settling run, {cycles} reference cycles, behavioural ring and dividers", flush=True)
     ngspice.run(settling_deck(header, netlist, lock_vtune, slope, code, edge + buffer_delay, stop),
-                folder, "settle", minutes=30)
+                folder, "settle", minutes=40)
     table = waves.read_table(folder / "settle.txt")
     reference = waves.crossings(table["time"], table["v(ref_buf)"], vdd / 2)
     divided = waves.crossings(table["time"], table["v(div_out)"], vdd / 2)
@@ -352,7 +352,7 @@ def find_first_edge(files, folder, band, code, vtune, vdd):
     starts_high = True
     for attempt in range(2):
         ngspice.run(deck(header, netlist, band, code, vtune, 0, FIRST_EDGE_STOP, reference_on=False,
-                         starts_high=starts_high), folder, "start", minutes=20)
+                         starts_high=starts_high), folder, "start", minutes=40)
         table = waves.read_table(folder / "loop.txt")
         if (table["v(div_out)"][0] > vdd / 2) == starts_high:
             break

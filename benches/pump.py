@@ -343,7 +343,7 @@ def bench():
           f"reference cycles, div_out at {TRIAL_DIVIDER_HZ / 1e6:.0f} MHz, pump_en low", flush=True)
     jobs = [("lock", lock_deck(files[0], files[1], stop, code)),
             ("trial", trial_deck(files[0], files[1], TRIAL_CYCLES / REFERENCE_HZ + 1e-9, code))]
-    ngspice.run_many(jobs, files[2], workers=WORKERS, minutes=25)
+    ngspice.run_many(jobs, files[2], workers=WORKERS, minutes=40)
     found = lock_figures(waves.read_table(files[2] / "lock.txt"), vdd)
     print(f"lock run: vtune {found['vtune']:.4f} V, drift {found['drift'] * 1e-6 * 1e3:+.3f} mV/us, "
           f"ripple {found['ripple_pp'] * 1e3:.3f} mV peak to peak, net charge {found['net_charge'] * 1e15:+.3f} fC a cycle",
@@ -383,4 +383,4 @@ def bench():
 
 
 if __name__ == "__main__":
-    ngspice.entry("pump bench", bench)
+    ngspice.entry("pump bench", bench, niceness=5)

@@ -407,4 +407,4 @@ def main():
 
 
 if __name__ == "__main__":
-    ngspice.entry("ring bench", main)
+    ngspice.entry("ring bench", main, niceness=5)

@@ -210,6 +210,31 @@ def test_choose_vtune_failures(monkeypatch):
     assert windows == [20, 21, 22]
 
 
+def test_start_point_steps_from_the_recorded_point(monkeypatch):
+    model = ring_model()
+    fake_measure(monkeypatch, model)
+    monkeypatch.setitem(doubler.STARTS, ("nokit_corner", 25.0, 1.8), (8, 0.55, 0.2 * model(8, 0.6)))
+    monkeypatch.setattr(doubler, "choose_band", lambda files, target: pytest.fail("searched in full"))
+    corner = {"name": "nokit_corner", "temp": 25.0, "vcc": 1.8}
+    band, vtune, gain = doubler.start_point(("header", "netlist", "folder"), corner, 3.2e9)
+    assert band == 8
+    assert model(8, vtune) == pytest.approx(3.2e9, rel=1e-9)
+    assert gain == pytest.approx(0.2 * model(8, 0.6))
+
+
+@pytest.mark.parametrize("name, recorded", [("nokit_corner", (0, 0.6, 0.2e9)), ("unrecorded", None)])
+def test_start_point_searches_in_full(monkeypatch, name, recorded):
+    """A step that leaves the tuning range, or conditions with no recorded point, search as before."""
+    model = ring_model()
+    windows = fake_measure(monkeypatch, model)
+    if recorded:
+        monkeypatch.setitem(doubler.STARTS, (name, 25.0, 1.8), recorded)
+    corner = {"name": name, "temp": 25.0, "vcc": 1.8}
+    band, vtune, _ = doubler.start_point(("header", "netlist", "folder"), corner, 3.2e9)
+    assert band == 8 and windows == [8]
+    assert model(8, vtune) == pytest.approx(3.2e9, rel=1e-9)
+
+
 class Folder:
     """Run folder stand-in, which the bench only creates."""
 
@@ -222,8 +247,7 @@ def run_bench(monkeypatch, capsys, fout_at):
     runs = []
     monkeypatch.setattr(ngspice, "signoff_files", lambda: (None, None, Folder()))
     monkeypatch.setattr(ngspice, "corner", lambda: CORNER)
-    monkeypatch.setattr(doubler, "choose_band", lambda files, target: 8)
-    monkeypatch.setattr(doubler, "choose_vtune", lambda files, band, target: (8, 0.6, 0.8e9))
+    monkeypatch.setattr(doubler, "start_point", lambda files, corner, target: (8, 0.6, 0.8e9))
 
     def final_run(files, band, vtune):
         runs.append(vtune)

@@ -43,7 +43,7 @@ def corner():
         raise SimulationError(f"corner not set by signoff: {error}") from None
 
 
-def run(deck, folder, name, minutes=20):
+def run(deck, folder, name, minutes=40):
     """Write deck as NAME.sp in folder, run it in batch and return the log. Any error raises."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -61,7 +61,7 @@ def run(deck, folder, name, minutes=20):
     return log
 
 
-def run_many(jobs, folder, workers=3, minutes=20):
+def run_many(jobs, folder, workers=3, minutes=40):
     """Run [(name, deck)] in a pool of at most workers ngspice processes; logs in order of jobs."""
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
         futures = [pool.submit(run, deck, folder, name, minutes) for name, deck in jobs]
@@ -78,8 +78,14 @@ def values(log, wanted=()):
     return found
 
 
-def entry(label, main):
-    """Run a bench's main and exit: its return code, or 1 when a simulation or a measurement fails."""
+def entry(label, main, niceness=0):
+    """Run a bench's main and exit: its return code, or 1 when a simulation or a measurement fails.
+
+    A bench off the run's longest path raises its niceness, which its ngspice runs inherit, so that the loop
+    bench's chain of runs keeps whole cores while sign-off runs eight benches at once.
+    """
+    if niceness:
+        os.nice(niceness)
     try:
         code = main()
     except (SimulationError, waves.MeasurementError) as error:

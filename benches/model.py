@@ -42,10 +42,11 @@ JITTER_CORNERS = ("slow",)
 # GURIX_WORKERS lowers that on a shared machine.
 WORKERS = int(os.environ.get("GURIX_WORKERS", "3"))
 
-# Expected (fastest, slowest) ring frequency of the end bands from 0 V to vdd over every corner, and the
-# span from 0 V to vdd about the frequency at the hold level
+# Expected (fastest, slowest) ring frequency of the fitted bands from 0 V to vdd over every corner, and the
+# span from 0 V to vdd about the frequency at the hold level (0.85 to 1.25 in the fits of every corner)
 RAIL_RANGE = {0: (7.5e9, 3.0e9), 16: (5.5e9, 1.8e9), 31: (4.0e9, 1.2e9)}
-RAIL_SPAN = (1.3, 0.7)
+RAIL_SPAN = (1.3, 0.8)
+SPAN_MARGIN = 0.03
 WINDOW = (0.3, 0.9)
 
 # The ring settles to 0.1 % within four cycles of its kick, so six periods after that do for a fit
@@ -479,8 +480,8 @@ def fit(files, folder, corner, workers=WORKERS, on_band=None, on_window=None):
 
         # Detector and pump, the end bands inside the tuning window, then the rest
         def ring_at(vtune):
-            expected = {band: (RAIL_SPAN[0] * ring_at_hold[band], RAIL_SPAN[1] * ring_at_hold[band]) for band in END_BANDS}
-            return {(band, vtune): pool.submit(ring_job, band, vtune, expected[band]) for band in END_BANDS}
+            return {(band, vtune): pool.submit(ring_job, band, vtune, expected_span(ring_at_hold[band], vtune, hold))
+                    for band in END_BANDS}
 
         window = [vtune for vtune in points if WINDOW[0] <= vtune <= WINDOW[1]]
         charge = pool.submit(ngspice.run, charge_deck(header, netlist, code, vdd), folder, "charge")
@@ -525,6 +526,15 @@ def fit(files, folder, corner, workers=WORKERS, on_band=None, on_window=None):
     table = waves.read_table(folder / "filter.txt")
     found["r1"], found["c1"], found["c2"], found["leak"] = fit_filter(table["frequency"], table["z_re"] + 1j * table["z_im"])
     return found
+
+
+def expected_span(hold_hz, vtune, hold):
+    """(fastest, slowest) ring frequency at vtune from the frequency at the hold level. The ring speeds up with
+    vtune, so a point below the hold level runs no faster than the hold level and one above it no slower, and
+    each run is only as long and as finely stepped as its side of the span needs."""
+    if vtune < hold:
+        return (1 + SPAN_MARGIN) * hold_hz, RAIL_SPAN[1] * hold_hz
+    return RAIL_SPAN[0] * hold_hz, (1 - SPAN_MARGIN) * hold_hz
 
 
 def middle_bow(at_hold):

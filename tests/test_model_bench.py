@@ -261,3 +261,10 @@ def test_middle_band_bow_from_the_hold_level():
     assert middle[1] == pytest.approx(2.6e9)
     assert middle[0] < middle[1] < middle[2]
     assert model.middle_band(ends, 1.0)["band16"][0] == pytest.approx(1 / ((15 / 31) / 3.8e9 + (16 / 31) / 1.9e9))
+
+
+def test_expected_span_on_each_side_of_the_hold_level():
+    assert model.expected_span(3.0e9, 0.3, 0.6) == pytest.approx((3.09e9, 2.4e9))
+    assert model.expected_span(3.0e9, 0.9, 0.6) == pytest.approx((3.9e9, 2.91e9))
+    fast, slow = model.expected_span(3.0e9, 0.0, 0.6)
+    assert slow < 0.85 * 3.0e9 < fast

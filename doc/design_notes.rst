@@ -318,6 +318,9 @@ Transistor run drained before its first reference edge (open)
 Middle bands read from a straight line
   The model took the ring's period as linear in the band code between bands 0 and 31. In the clean-clone run of 55bdc5d at the fast corner the search then kept band 19 for N = 32 with the lock at 0.637 V, where the ring bench measured about 3.58 GHz, so the transistor run's ring ran 11 % fast, its phase error fell by about 1 ns a cycle and the loop pulled vtune down to 0.33 V in ten cycles. The ring bench's bands show the period bowed in the code (band 16 at 0.875 of the straight line at 0.3 V and 0.887 at 0.9 V, fast corner), because a larger bank slows the edges as well as loading them. A period quadratic in the code through bands 0, 16 and 31 lies within 0.2 % of the ring bench at bands 12, 20 and 24. The model bench now runs band 16 at the hold level as well, and scales the straight line by that bow at the other vtune points, which keeps the fit to eleven runs.
 
+Calibration failed at the fast corner's N = 24
+  With the bowed band fit, the model's cold start at the fast corner never locked at N = 24 (model bench, ``signoff sim``), because the search set calibration failed. Band 31 runs at 2.464 GHz at vdd/2 there, 2.7 % above 2.4 GHz, which is 3.45 counts of 128, and the search counted 4 against a limit of 3. The earlier fit had passed on the same band with a count of 3, so the verdict rested on where the count window fell. The limit is now 4 counts, which still fails every ring more than 3.9 % off, inside the 4.05 % that the lowest ring gain reaches from vdd/2 to the edge of the tuning window. Band 31's own gain at the fast corner is 37.8 %/V, so the loop locks there at about 0.56 V.
+
 Charge fit history and the lock phase
   With the charge points taken in rising order from -1 ns, the fit at typical put zero charge at about -16 ps, while the settling run settled at -2 ps, so the model settled 16 ps away from the transistors after a 20 ps step (88 % of the step). The history of large dn pulses biased the points near lock through the pump's slow dummy and replica loop. Started with six cycles in lock and taken from zero outwards, the fit puts zero charge at -2.7 ps.
 

@@ -14,9 +14,12 @@ module gurix_band_search (
   localparam int CHECK_CYCLES = 128;
 
   // The fine span from vdd/2 to the 0.3 V or 0.9 V edge of the tuning window
-  // at the slow corner's 13.5 %/V is 4.05 %, less 30 % margin 2.8 %, which is
-  // 3.6 counts of 128, so an error of 4 counts or more fails.
-  localparam logic [8:0] REACH_COUNTS = 9'd3;
+  // at the lowest ring gain of 13.5 %/V is 4.05 %, or 5.2 counts of 128. An
+  // error of 5 counts or more fails, so a ring up to 3.1 % off always passes and
+  // one that passes is never more than 3.9 % off. A limit of 3 counts failed the
+  // fast corner's band 31 at N = 24, 2.7 % fast at vdd/2, on the count's
+  // quantisation alone.
+  localparam logic [8:0] REACH_COUNTS = 9'd4;
 
   typedef enum logic [2:0] {IDLE, SETTLE, COUNT, CHECK_SETTLE, CHECK_COUNT} state_t;
 

@@ -4,7 +4,7 @@ CONFIG := signoff/gurix.toml
 CORNER ?= typ
 PYTHON ?= python3
 
-.PHONY: build test loop ring pump doubler divider bias logic jitter phase_noise signoff plots clean crossings model alternation-budget
+.PHONY: build test loop ring pump doubler divider bias logic jitter phase_noise signoff plots clean crossings model alternation-budget flow
 
 build:
 	mkdir -p build
@@ -31,6 +31,10 @@ signoff:
 
 plots:
 	$(PYTHON) scripts/plots.py
+
+# Take the logic through the stock OpenROAD flow, outside signoff
+flow:
+	sh flow/run.sh
 
 # Run each block's shortest bench once at the crossings of the ranges, outside CI
 # slow_cold and fast_hot_low move temperature and supplies of a sign-off corner.

@@ -8,7 +8,6 @@ import re
 import shutil
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -106,12 +105,10 @@ def read(path):
 
 def run_flow(work):
     print(f"flow: running flow/run.sh in {work}", flush=True)
-    started = time.time()
     environment = dict(os.environ, FLOW_WORK=str(work))
     result = subprocess.run(["sh", str(RUN_SCRIPT)], cwd=ROOT, env=environment)
     if result.returncode != 0:
         raise FlowError(f"flow/run.sh failed with exit code {result.returncode}")
-    print(f"flow: flow finished in {time.time() - started:.0f} s", flush=True)
 
 
 def report_corner(work, corner):

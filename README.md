@@ -44,7 +44,7 @@ The figures below come from the schematic netlists with estimated wire loads and
 | duty_cycle at fwd_buffer, 16 mismatch samples a corner | 46 to 54 % | 47.05 % (slow, sample 9) | doubler bench, clean-clone run (47 of 48 samples; slow sample 16 ran out of time) | met |
 | reference_spur at 100 MHz on the forwarded clock | at most -35 dBc | -41.7 dBc (fast) | pump bench, clean-clone run | met |
 | logic_failures, logic_cases, reset_unknowns | 0, at least 6, 0 | 0, 34, 0 | logic bench (model, Icarus and Verilator), clean-clone run | met |
-| setup_slack, hold_slack, route_violations | | not built | flow | pending |
+| setup_slack, hold_slack, route_violations | at least 0 ns, at least 0 ns, none | 1.837 ns (slow), 0.054 ns (fast), none | flow bench, routed layout with OpenRCX parasitics, `signoff sim` | met |
 | ring_gain (own row) | at least 13.5 %/V | 16.0 %/V (slow, `signoff sim`) | ring bench | met |
 | ring_stall (own row) | none | none | ring bench | met |
 | ring_division (own row) | none | none at typ, slow (`signoff sim`) and fast (clean-clone run) | ring bench | met |
@@ -64,7 +64,7 @@ The crossover at the tabled pump code is 5.0 to 5.5 MHz at typ and 6.0 to 6.3 MH
 
 ![Tuning curves at typical](doc/plots/tuning_typ.png) ![Settling run at typical](doc/plots/lock_typ.png)
 
-The layout of the ring core and the logic's flow are not built yet. Their rows are on the pending list.
+The logic is placed and routed by the PDK's stock OpenROAD flow (flow/run.sh, `make flow`), timed at the slow and fast corners with a 5 % derate. The flow bench reads the routed block's worst setup and hold slack and its router and antenna violations, and doc/flow.rst gives the constraints and the figures of its run. The layout of the ring core is not built yet, and its rows are on the pending list.
 
 ## Getting started
 

@@ -135,7 +135,7 @@ The bench fails, and prints no figure, when the flow fails, when a report or a c
 Results
 -------
 
-These figures come from the routed layout, with OpenRCX parasitics, in the run of ``signoff sim signoff/gurix.toml flow --corner typ`` on commit 6b7baaa (2026-12-21), on a machine shared with a full CI run.
+These figures come from the routed layout, with OpenRCX parasitics, in the run of ``signoff sim signoff/gurix.toml flow --corner typ`` on commit b5b4c1f (2026-12-21). The run on commit 6b7baaa gave the same figures.
 
 .. list-table::
    :header-rows: 1
@@ -168,7 +168,7 @@ These figures come from the routed layout, with OpenRCX parasitics, in the run o
 
 The flow's own report, with both corners in one session, gives 1.84 ns of setup and 0.06 ns of hold slack. No slew, capacitance or fanout limit is broken at either corner.
 
-The block measures 296.5 um by 296.5 um, with a core of 67,120 um2. Its 1495 cells (177 flip-flops, 1114 logic cells and inverters, 129 timing-repair buffers and 75 clock buffers and inverters) cover 22,030 um2, which is 33 % of the core. The flow took 485 s of wall time with two threads, and the bench 8.2 minutes in all.
+The block measures 296.5 um by 296.5 um, with a core of 67,120 um2. Its 1495 cells (177 flip-flops, 1114 logic cells and inverters, 129 timing-repair buffers and 75 clock buffers and inverters) cover 22,030 um2, which is 33 % of the core. On a machine shared with a full CI run, the flow took 417 s of wall time with two threads and the bench 7.0 minutes in all (485 s and 8.2 minutes on commit 6b7baaa, under a heavier load).
 
 The picture shows the routed block of the same run. It is drawn from the flow's ``6_final.gds`` by ``scripts/logic_layout_plot.py``, which you run as ``klayout -zz -r scripts/logic_layout_plot.py -rd gds=GDS -rd png=doc/plots/logic_layout.png``.
 

@@ -27,7 +27,7 @@ You run the flow alone with ``make flow``, and the flow bench with ``signoff sim
 Settings
 --------
 
-Synthesis reads the SystemVerilog with the slang front end. The flow times and repairs the slow and the fast corner together, with the PDK's own Liberty of sg13g2_stdcell.
+Synthesis reads the SystemVerilog with the slang front end. The flow times and repairs the slow and the fast corner together, with the PDK's own Liberty of sg13g2_stdcell. The slow Liberty is characterised at 1.08 V and 125 C and the fast one at 1.32 V and -40 C, so they lie outside the chip's vdd range of 1.14 to 1.26 V on both sides.
 
 .. list-table::
    :header-rows: 1
@@ -44,7 +44,7 @@ Synthesis reads the SystemVerilog with the slang front end. The flow times and r
      - at 40 % and 0.60 the detailed router needed 8.5 minutes and the flow 11 minutes
    * - CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE
      - 8, 100 um
-     - the Liberty fanout limit of 8 holds on the clock nets too
+     - the Liberty fanout limit of 8 holds on the clock nets too, at the leaves and at the root
    * - HOLD_SLACK_MARGIN, SETUP_SLACK_MARGIN
      - 0.05 ns each
      - a small margin, so that both corners end above zero after routing

@@ -29,6 +29,9 @@ STEP_FLOOR = 5e-12
 BUFFER_DELAY = 130e-12
 PUMP_LEAD = 1e-9
 
+# 50 steps a ring cycle at 3.2 GHz, as the ring fits take them
+MAX_STEP = 1 / (50 * MODULUS * REFERENCE_HZ)
+
 # Loop steps run in Icarus, because the Verilator build printed errors of exactly 0 and 1 ns in
 # loop-step mode where Icarus follows the transistors.
 STEP_SIMULATOR = "icarus"
@@ -45,7 +48,7 @@ BIAS_GUESS = ".nodeset v(xchip.vbn)=0.8 v(xchip.icp_ref)=0.7"
 ERROR_LINE = re.compile(r"^error (\d+) ([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)\s*$", re.M)
 
 
-def deck(header, netlist, band, pump_code, vtune, ref_delay, stop, reference_on=True, starts_high=True, maxstep=5e-12):
+def deck(header, netlist, band, pump_code, vtune, ref_delay, stop, reference_on=True, starts_high=True, maxstep=MAX_STEP):
     """Whole transistor deck of the chip with its bench loads, locked controls and vtune starting at vtune.
 
     pump_en rises PUMP_LEAD before the reference's first rising edge, as after a band search. While the reference

@@ -45,6 +45,7 @@ SHUNT = ".options rshunt=1e12"
 # AC-coupled, and a starting guess for the bias lets it converge.
 BIAS_GUESS = ".nodeset v(xchip.vbn)=0.8 v(xchip.icp_ref)=0.7"
 
+SEVERITY = re.compile(r"\b(FATAL|ERROR|%Fatal|%Error)\b:?\s*")
 ERROR_LINE = re.compile(r"^error (\d+) ([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)\s*$", re.M)
 
 
@@ -53,11 +54,12 @@ def deck(header, netlist, band, pump_code, vtune, ref_delay, stop, reference_on=
 
     pump_en rises PUMP_LEAD before the reference's first rising edge, as after a band search. While the reference
     is held, div_out's edges would otherwise pump vtune down. It is high at DC and for the first 100 ps, because
-    with it low the operating point of the bias failed at typical.
+    with it low the operating point of the bias failed at typical. With the reference held, pump_en stays low, so
+    that the run follows the transistor run's own deck up to the reference's first edge.
     """
-    pump_on = ref_delay + 50e-12 - PUMP_LEAD
-    pump_enable = "{vdd}"
+    pump_enable = "pwl(0 {vdd} 100p {vdd} 200p 0)"
     if reference_on:
+        pump_on = ref_delay + 50e-12 - PUMP_LEAD
         pump_enable = f"pwl(0 {{vdd}} 100p {{vdd}} 200p 0 {pump_on:.6e} 0 {pump_on + 100e-12:.6e} {{vdd}})"
     bits = {f"b{bit}": (band >> bit) & 1 for bit in range(5)}
     bits |= {"m0": RATIO_CODE & 1, "m1": RATIO_CODE >> 1 & 1}
@@ -248,20 +250,17 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     print(f"loop bench at corner {corner['name']}: fits, settling run, transistor run and the model beside them", flush=True)
 
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
         jobs = {}
 
-        # Find the chip's first div_out edge once the band is known, and start the transistor run once the ring is
-        # fitted inside the tuning window, both beside the rest of the fits
+        # Start the chip's runs once the ring is fitted inside the tuning window, beside the rest of the fits
         def on_band(band, code, hold):
             jobs["band"] = band, code
-            jobs["first"] = pool.submit(find_first_edge, files, folder, band, code, hold, vdd)
 
         def on_window(ring_window):
             band, code = jobs["band"]
             jobs["vtune"] = loop_model.lock_point(ring_window, RATIO_CODE, band)[0]
-            jobs["transistors"] = pool.submit(lambda: transistor_run(files, folder, band, code, jobs["vtune"], vdd,
-                                                                     *jobs["first"].result()))
+            jobs["transistors"] = pool.submit(chip_runs, files, folder, band, code, jobs["vtune"], vdd)
 
         found = model_bench.fit(files, folder, corner, workers=max(1, model_bench.WORKERS - 1), on_band=on_band,
                                 on_window=on_window)
@@ -321,9 +320,17 @@ def compare(figures, missing, name, transistors, step, run_model):
     try:
         model = run_model()
     except waves.MeasurementError as error:
-        missing[name] = str(error)
+        missing[name] = refusal(error)
         return
     figures[name] = disagreement(transistors, model, step)
+
+
+def refusal(error):
+    """One line for a model run that refused its start state: the assertion's own message, without the
+    simulator's severity prefix and its log, which stays in the run folder."""
+    lines = str(error).splitlines()
+    found = [line for line in lines if "model:" in line]
+    return SEVERITY.sub("", (found or lines or ["no reason given"])[0]).strip()
 
 
 def settling_run(files, folder, lock_vtune, slope, code, buffer_delay, vdd):
@@ -370,6 +377,16 @@ def find_first_edge(files, folder, band, code, vtune, vdd):
     if len(first) == 0:
         raise waves.MeasurementError(f"div_out never rose between {earliest * 1e9:.2f} and {FIRST_EDGE_STOP * 1e9:.0f} ns")
     return starts_high, float(first[0])
+
+
+def chip_runs(files, folder, band, code, vtune, vdd):
+    """The start run and then the transistor run, both from vtune.
+
+    The TSPC divider's state at the operating point depends on the deck, so the start run is the transistor
+    run's own deck with the reference held. Found at the hold level instead, the first edge at typical came
+    1.6 ns later in the transistor run than in the start run.
+    """
+    return transistor_run(files, folder, band, code, vtune, vdd, *find_first_edge(files, folder, band, code, vtune, vdd))
 
 
 def transistor_run(files, folder, band, code, vtune, vdd, starts_high, first):

@@ -218,10 +218,15 @@ def test_chip_deck_releases_the_pump_and_starts_at_lock(monkeypatch):
     assert "vb0 b0_src 0 {vdd*1}" in text and "vb3 b3_src 0 {vdd*1}" in text and "vb1 b1_src 0 {vdd*0}" in text
 
 
-def test_chip_deck_without_a_reference_keeps_the_pump_enabled(monkeypatch):
+def test_chip_deck_without_a_reference_follows_the_transistor_run(monkeypatch):
+    """The start deck holds the reference and pump_en low, with the transistor run's operating point and first
+    200 ps."""
     monkeypatch.setattr(loop.ngspice, "corner", lambda: CORNER)
-    text = loop.deck("header", "netlist", 9, 3, 0.6123, 0, 16e-9, reference_on=False)
-    assert "vpump_en pump_en_src 0 {vdd}" in text
+    start = loop.deck("header", "netlist", 9, 3, 0.6123, 0, 16e-9, reference_on=False)
+    run = loop.deck("header", "netlist", 9, 3, 0.6123, 7e-9, 112e-9)
+    assert "vpump_en pump_en_src 0 pwl(0 {vdd} 100p {vdd} 200p 0)" in start
+    assert "vpump_en pump_en_src 0 pwl(0 {vdd} 100p {vdd} 200p 0 " in run
+    assert ".ic v(xchip.vtune)=0.6123" in start and ".ic v(xchip.vtune)=0.6123" in run
 
 
 def test_compare_records_a_refused_model_run_as_missing():
@@ -234,3 +239,13 @@ def test_compare_records_a_refused_model_run_as_missing():
     assert figures == {} and "fitted span" in missing["transistors"]
     loop.compare(figures, missing, "settle", [100e-12, 50e-12], 100e-12, lambda: [100e-12, 40e-12])
     assert abs(figures["settle"] - 10.0) < 1e-9
+
+
+def test_refusal_keeps_the_assertion_in_one_line():
+    error = waves.MeasurementError("model step transistors: icarus run of gurix_model failed: FATAL: gurix_model.sv:213: "
+                                   "model: phase 2.7e-09 s outside the fitted span\nFATAL: gurix_model.sv:213: model: "
+                                   "phase 2.7e-09 s outside the fitted span\n       Time: 0  Scope: gurix_model")
+    reason = loop.refusal(error)
+    assert "\n" not in reason and "FATAL" not in reason
+    assert reason.endswith("model: phase 2.7e-09 s outside the fitted span")
+    assert loop.refusal(waves.MeasurementError("")) == "no reason given"

@@ -22,7 +22,7 @@ PHASE_ERROR = 300e-12
 SMALL_STEP = 20e-12
 SETTLE_CYCLES = 100
 SECOND_CYCLES = 60
-FIRST_EDGE_STOP = 16e-9
+FIRST_EDGE_STOP = 18e-9
 TRANSISTOR_CYCLES = 10
 TRANSISTOR_LATE = 0.9e-9
 STEP_FLOOR = 5e-12
@@ -412,10 +412,10 @@ def transistor_figures(table, corner):
     divided = waves.crossings(time, table["v(div_out)"], vdd / 2)
     ring_edges = waves.crossings(time, table["v(xchip.ip)"] - table["v(xchip.in)"], 0)
 
-    # Count the periods that end after the first reference edge, because the one before it is the TSPC
-    # divider's start from power-up, before the run's ten reference cycles begin
+    # Count the periods that start after the first reference edge. The period that ends just after it is the
+    # TSPC divider's start from power-up, because div_out comes about 0.9 ns late.
     counts = [int(numpy.sum((ring_edges > first) & (ring_edges <= second)))
-              for first, second in zip(divided[:-1], divided[1:]) if second > reference[0]]
+              for first, second in zip(divided[:-1], divided[1:]) if first > reference[0]]
     if len(counts) < TRANSISTOR_CYCLES - 1:
         raise waves.MeasurementError(f"{len(counts)} div_out periods in the transistor run")
     errors = phase_errors(reference, divided)

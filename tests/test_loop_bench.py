@@ -249,3 +249,12 @@ def test_refusal_keeps_the_assertion_in_one_line():
     assert "\n" not in reason and "FATAL" not in reason
     assert reason.endswith("model: phase 2.7e-09 s outside the fitted span")
     assert loop.refusal(waves.MeasurementError("")) == "no reason given"
+
+
+def test_transistor_count_leaves_out_the_start_up_period_that_ends_late(capsys):
+    """The divider's first period from power-up ends 0.9 ns after the first reference edge, with 20 cycles."""
+    cycle = 1 / 3.2e9
+    first = 5e-9 + 0.9e-9
+    rises = numpy.concatenate([[first - 20 * cycle], first + 32 * cycle * numpy.arange(11)])
+    loop.transistor_figures(chip_run([], divided_rises=rises, stop=rises[-1] + 3e-9), CORNER)
+    assert figures(capsys.readouterr().out)["transistor_count_errors"] == 0

@@ -25,7 +25,7 @@ PERIODS = 16
 FIRST_BANDS = (0, 16)
 
 # Band, vtune and ring gain (Hz/V) near 3.2 GHz at each corner's conditions (corner, temp, vcc), the middle of
-# the 16 mismatch samples of the clean-clone run of 55bdc5d (schematic). One search run at the recorded point and
+# the 16 mismatch samples of the clean-clone runs of 55bdc5d and a553dba (schematic). One search run at the recorded point and
 # a step along the recorded gain replace the four-run search; a sample outside the tuning range there is searched
 # in full.
 STARTS = {
@@ -34,6 +34,7 @@ STARTS = {
     ("fast", -40.0, 1.89): (26, 0.93, 1040e6),
     ("typ", -40.0, 1.71): (12, 0.53, 900e6),
     ("fast", -40.0, 1.71): (25, 0.89, 1045e6),
+    ("slow", -40.0, 1.71): (4, 0.38, 764e6),
 }
 SEARCH_VTUNE = (0.45, 0.75)
 VTUNE_LIMITS = (0.0, 1.2)

@@ -25,8 +25,21 @@ DIVIDER_OUTPUTS = (("half", "v(xloads.half_p)", "v(xloads.half_n)", 2),
                    ("clk", "v(xloads.clk)", None, 4))
 DIVIDER_TOLERANCE = 0.05
 DIVIDER_CYCLES = 12  # three periods of the second cml_div2, read after its start-up
-RAIL_CYCLES = 24  # at 0.75 of the lowest frequency: about 32 cycles, for a start-up of up to 15 cycles and DIVIDER_CYCLES
+RAIL_CYCLES = 28  # at the slowest expected frequency: a start-up of up to 15 cycles and DIVIDER_CYCLES
 END_RANGE = ((7.0e9, 3.4e9), (2.9e9, 1.15e9))
+
+# Band 0 and band 31 at both ends of the window at each corner's own conditions (corner, temp, vdd, vcc), from the
+# ring bench in the clean-clone runs of a553dba (typ, fast) and a410aa5 (slow), schematic. An end run is timed for
+# END_SPAN about its recorded frequency, and conditions with none recorded take the whole spread of END_RANGE.
+ENDS = {
+    ("typ", 25.0, 1.2, 1.8): {(0, 0.3): 4.347e9, (0, 0.9): 4.902e9, (31, 0.3): 1.598e9, (31, 0.9): 1.914e9},
+    ("slow", 125.0, 1.14, 1.71): {(0, 0.3): 3.468e9, (0, 0.9): 3.817e9, (31, 0.3): 1.237e9, (31, 0.9): 1.440e9},
+    ("fast", -40.0, 1.26, 1.89): {(0, 0.3): 5.491e9, (0, 0.9): 6.446e9, (31, 0.3): 2.172e9, (31, 0.9): 2.728e9},
+}
+END_SPAN = (1.1, 0.9)
+
+# Period of band 16 against the straight line in the period from band 0 to band 31, 0.87 to 0.89 at every corner
+MIDDLE_BOW = 0.875
 HOLD_HZ = 3.2e9
 TEMPERATURE_ENDS = (-40.0, 125.0)
 SUPPLY_ENDS = {"vdd": (1.14, 1.26), "vcc": (1.71, 1.89)}
@@ -178,32 +191,58 @@ def between(ends, code, codes):
     return 1 / ((1 - share) / ends[0] + share / ends[1])
 
 
-def end_points():
-    """The end codes at both ends of the window, timed for the whole spread of the corners."""
-    return [(code, vtune, END_RANGE[code == CODES[-1]]) for code in (CODES[0], CODES[-1]) for vtune in WINDOW]
+def end_points(corner=None):
+    """The end codes at both ends of the window, timed about the corner's recorded frequencies, or for the whole
+    spread of the corners where none is recorded."""
+    key = None if corner is None else (corner["name"], corner["temp"], corner["vdd"], corner["vcc"])
+    recorded = ENDS.get(key)
+    points = []
+    for code in (CODES[0], CODES[-1]):
+        for vtune in WINDOW:
+            if recorded:
+                frequency = recorded[(code, vtune)]
+                points.append((code, vtune, (END_SPAN[0] * frequency, END_SPAN[1] * frequency)))
+            else:
+                points.append((code, vtune, END_RANGE[code == CODES[-1]]))
+    return points
+
+
+def bowed(ends, code):
+    """Frequency of a code from the end codes, with the period bowed below the straight line by MIDDLE_BOW at the
+    middle code."""
+    first, last = CODES[0], CODES[-1]
+    middle = (first + last + 1) // 2
+    shape = (code - first) * (last - code) / ((middle - first) * (last - middle))
+    return between(ends, code, CODES) / (1 - (1 - MIDDLE_BOW) * shape)
 
 
 def middle_points(ends):
-    """The other measured codes, timed from the end codes with 1/f taken as linear in the code."""
+    """The other measured codes, timed from the end codes with the period bowed in the code."""
     points = []
     for code in MEASURED_CODES[1:-1]:
         for vtune in WINDOW:
-            expected = between((ends[(CODES[0], vtune)], ends[(CODES[-1], vtune)]), code, CODES)
-            points.append((code, vtune, (1.05 * expected, 0.8 * expected)))
+            expected = bowed((ends[(CODES[0], vtune)], ends[(CODES[-1], vtune)]), code)
+            points.append((code, vtune, (1.05 * expected, 0.9 * expected)))
     return points
 
 
 def rail_points(ends, vdd):
-    return [(code, vtune, (1.3 * ends[(code, WINDOW[1])], 0.75 * ends[(code, WINDOW[0])]))
-            for code in STALL_CODES for vtune in (0.0, vdd)]
+    """The end codes with vtune at the rails. The ring slows towards 0 V and speeds up towards vdd, so each run is
+    timed from its own side of the window."""
+    points = []
+    for code in STALL_CODES:
+        low, high = ends[(code, WINDOW[0])], ends[(code, WINDOW[1])]
+        points.append((code, 0.0, (1.02 * low, 0.8 * low)))
+        points.append((code, vdd, (1.25 * high, 0.98 * high)))
+    return points
 
 
-def measure(files, folder, vdd, workers=WORKERS):
+def measure(files, folder, vdd, workers=WORKERS, corner=None):
     """Ring frequency at the measured codes, {(code, vtune): Hz}, and the stalls and division errors at the rails.
 
     The rail runs are the longest, so they start first, beside the band runs.
     """
-    ends = run_points(files, folder, end_points(), workers=workers, cycles=BAND_CYCLES)
+    ends = run_points(files, folder, end_points(corner), workers=workers, cycles=BAND_CYCLES)
     rails = rail_points(ends, vdd)
     middle = middle_points(ends)
     jobs = band_jobs(files, rails, "rail", RAIL_CYCLES - 1.5) + band_jobs(files, middle, cycles=BAND_CYCLES)
@@ -369,7 +408,7 @@ def main():
     print(f"ring bench at corner {corner['name']}: {count} band and rail runs, {WORKERS} at a time", flush=True)
 
     # measure the band codes at both ends of the window, and the end codes with vtune at the rails
-    measured, stalled, division = measure(files, folder, corner["vdd"])
+    measured, stalled, division = measure(files, folder, corner["vdd"], corner=corner)
     table = band_table(measured)
     for code, low, high in table:
         mark = "" if (code, WINDOW[0]) in measured else " (interpolated)"

@@ -218,7 +218,7 @@ def run_main(monkeypatch, tmp_path, capsys, table, stalled=(), division=None):
     header, netlist = tmp_path / "header.spice", tmp_path / "netlist.spice"
     monkeypatch.setattr(ngspice, "signoff_files", lambda: (header, netlist, tmp_path))
     monkeypatch.setattr(ngspice, "corner", lambda: {"name": "typ", "vdd": 1.2, "vcc": 1.8, "temp": 25.0, "seed": ""})
-    monkeypatch.setattr(ring, "measure", lambda files, folder, vdd: ({}, list(stalled), dict(division or {})))
+    monkeypatch.setattr(ring, "measure", lambda files, folder, vdd, corner: ({}, list(stalled), dict(division or {})))
     monkeypatch.setattr(ring, "band_table", lambda measured: table)
     monkeypatch.setattr(ring, "hold_drift", lambda files, folder, rows, corner: (12, dict(HOLD)))
     ring.main()
@@ -403,21 +403,37 @@ def test_band_table_of_missing_or_bad_codes_fails():
         ring.band_table(measured)
 
 
-def test_middle_points_are_timed_between_the_end_codes():
+def test_middle_points_are_timed_about_the_bowed_code():
     ends = {(0, 0.3): 4.0e9, (0, 0.9): 4.4e9, (31, 0.3): 2.0e9, (31, 0.9): 2.2e9}
     points = ring.middle_points(ends)
     assert [(code, vtune) for code, vtune, _ in points] == [(code, vtune) for code in ring.MEASURED_CODES[1:-1]
                                                              for vtune in ring.WINDOW]
     for code, vtune, (fastest, slowest) in points:
-        expected = ring.between((ends[(0, vtune)], ends[(31, vtune)]), code, ring.CODES)
+        straight = ring.between((ends[(0, vtune)], ends[(31, vtune)]), code, ring.CODES)
+        expected = ring.bowed((ends[(0, vtune)], ends[(31, vtune)]), code)
         assert fastest > expected > slowest
+        assert expected > straight
+    middle = ring.bowed((4.0e9, 2.0e9), 16)
+    assert 1 / middle == pytest.approx(ring.MIDDLE_BOW / ring.between((4.0e9, 2.0e9), 16, ring.CODES))
+    assert ring.bowed((4.0e9, 2.0e9), 0) == pytest.approx(4.0e9)
+    assert ring.bowed((4.0e9, 2.0e9), 31) == pytest.approx(2.0e9)
+
+
+def test_end_points_about_the_recorded_corner_or_the_whole_spread():
+    corner = {"name": "typ", "temp": 25.0, "vdd": 1.2, "vcc": 1.8}
+    recorded = ring.ENDS[("typ", 25.0, 1.2, 1.8)]
+    for code, vtune, (fastest, slowest) in ring.end_points(corner):
+        assert (fastest, slowest) == pytest.approx((1.1 * recorded[(code, vtune)], 0.9 * recorded[(code, vtune)]))
+    moved = {**corner, "temp": -40.0}
+    assert [expected for _, _, expected in ring.end_points(moved)] == [ring.END_RANGE[0]] * 2 + [ring.END_RANGE[1]] * 2
 
 
 def test_rail_points_reach_both_rails_of_both_end_codes():
     ends = {(0, 0.3): 4.0e9, (0, 0.9): 4.4e9, (31, 0.3): 2.0e9, (31, 0.9): 2.2e9}
     points = ring.rail_points(ends, 1.14)
     assert [(code, vtune) for code, vtune, _ in points] == [(0, 0.0), (0, 1.14), (31, 0.0), (31, 1.14)]
-    assert points[2][2] == pytest.approx((1.3 * 2.2e9, 0.75 * 2.0e9))
+    assert points[2][2] == pytest.approx((1.02 * 2.0e9, 0.8 * 2.0e9))
+    assert points[3][2] == pytest.approx((1.25 * 2.2e9, 0.98 * 2.2e9))
 
 
 def test_drift_of_a_ring_that_slows_uses_the_top_of_the_window():

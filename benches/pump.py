@@ -293,10 +293,9 @@ def ring_gain(files):
     if not fast > slow:
         raise waves.MeasurementError("ring frequency does not fall with band code")
 
-    # interpolate the band from 1/f, which is close to linear in the bank code
-    slope = (1 / slow - 1 / fast) / (high - low)
-    band = min(high, max(low, round(low + (1 / RING_HZ - 1 / fast) / slope)))
-    expected = ring.between((fast, slow), band, range(low, high + 1))
+    # take the band nearest 3.2 GHz from the end bands, with the period bowed in the code as the ring bench finds
+    band = min(range(low, high + 1), key=lambda code: abs(ring.bowed((fast, slow), code) - RING_HZ))
+    expected = ring.bowed((fast, slow), band)
     points = [(band, vtune, (1.1 * expected, 0.9 * expected)) for vtune in GAIN_VTUNE]
     found = ring.run_points((header, netlist), folder, points, prefix="gain", workers=WORKERS)
     below, above = (found[(band, vtune)] for vtune in GAIN_VTUNE)

@@ -3,14 +3,19 @@
 CONFIG := signoff/gurix.toml
 CORNER ?= typ
 PYTHON ?= python3
+PACKAGES := numpy pytest matplotlib
 
-.PHONY: build test loop ring pump doubler divider bias logic jitter phase_noise signoff plots clean crossings model alternation-budget flow
+.PHONY: setup build test loop ring pump doubler divider bias logic jitter phase_noise signoff plots clean crossings model alternation-budget flow
+
+# Install the Python packages that the benches, the model and the tests import
+setup:
+	$(PYTHON) -m pip install -q --disable-pip-version-check $(PACKAGES)
 
 build:
 	mkdir -p build
 	signoff validate $(CONFIG)
 
-test:
+test: setup
 	$(PYTHON) -m pytest -q tests
 
 # Run one bench at one corner while designing
@@ -26,7 +31,7 @@ JITTER_JSON ?= $(firstword $(shell find build/signoff -name jitter.json -path '*
 phase_noise:
 	$(PYTHON) scripts/phase_noise_plot.py $(JITTER_JSON) doc/plots/phase_noise_$(CORNER).png
 
-signoff:
+signoff: setup build
 	signoff run $(CONFIG)
 
 plots:

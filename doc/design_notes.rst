@@ -312,14 +312,23 @@ Doubler bench lighter than the ring bench
 Operating point of the charge run
   The model bench's charge run (bias, ref_buffer, pfd and charge_pump, with vtune held by a source) failed its operating point at typical, with trouble at the bias's enable inverter, and at slow its step control stalled on the source's branch current at a switch edge. The deck now holds vtune through 20 ohm, sets ``.options rshunt=1e12`` as the loop decks do, and drives the bias's en straight from the supply, since with en through 1 kohm the operating point still failed at typical with the pump at code 1. In the first sign-off run with the resized ring (pump code 1 at typical, 0 at fast) the operating point failed again at typical and fast, with trouble in the bias's xq1_1. The deck now gives the bias a starting guess (vbn 0.8 V, icp_ref 0.7 V) and drives en through 1 kohm as the other benches do, and the charge run then converged at all three corners (hand runs of the failed decks). The pump-current deck of the fits then failed at slow in the same sign-off run, and a hand run of it converged with the same guess, so the current and filter decks carry it too.
 
-Transistor run drained before its first reference edge (open)
-  The transistor run at typical, with hold low, begins its ten cycles with vtune at 0.178 V where the initial condition set 0.579 V, so its phase error grows by about 500 ps a cycle (1011 ps, then 478, -56 and on to -4036 ps) and the model, started from that state, leaves its fitted phase span. Holding pump_en low from 0.2 ns until 1 ns before the first reference edge, as after a band search, gave the same 0.178 V, so the detector is not the cause. The cause is not found yet. pump_en stays high at DC, because with it low there the bias's operating point failed at typical.
+Transistor run drained before its first reference edge
+  The transistor run at typical began its ten cycles with vtune at 0.178 V where the initial condition set 0.579 V. Two causes were found. The model's band fit read the middle bands up to 14 % slow (see Middle bands read from a straight line), so the ring at the kept band ran fast and the loop pulled vtune down. And the start run, which places the reference against the first div_out edge, was a different deck (the hold level and pump_en high), and the TSPC divider's state at the operating point depends on the deck, so in the clean-clone run of a553dba the transistor run's first edge came 1.6 ns after the start run's. The start run is now the transistor run's own deck at the lock vtune with the reference held and pump_en low, and the first edge then came 0.92 ns late at typical as intended. vtune still falls by 0.05 to 0.1 V in the first nanosecond, because the pump is not idle at the operating point, and recovers through R1 from the C1 node. The model starts from the state at the first reference edge, so the comparison includes it.
 
 Middle bands read from a straight line
   The model took the ring's period as linear in the band code between bands 0 and 31. In the clean-clone run of 55bdc5d at the fast corner the search then kept band 19 for N = 32 with the lock at 0.637 V, where the ring bench measured about 3.58 GHz, so the transistor run's ring ran 11 % fast, its phase error fell by about 1 ns a cycle and the loop pulled vtune down to 0.33 V in ten cycles. The ring bench's bands show the period bowed in the code (band 16 at 0.875 of the straight line at 0.3 V and 0.887 at 0.9 V, fast corner), because a larger bank slows the edges as well as loading them. A period quadratic in the code through bands 0, 16 and 31 lies within 0.2 % of the ring bench at bands 12, 20 and 24. The model bench now runs band 16 at the hold level as well, and scales the straight line by that bow at the other vtune points, which keeps the fit to eleven runs.
 
 Calibration failed at the fast corner's N = 24
   With the bowed band fit, the model's cold start at the fast corner never locked at N = 24 (model bench, ``signoff sim``), because the search set calibration failed. Band 31 runs at 2.464 GHz at vdd/2 there, 2.7 % above 2.4 GHz, which is 3.45 counts of 128, and the search counted 4 against a limit of 3. The earlier fit had passed on the same band with a count of 3, so the verdict rested on where the count window fell. The limit is now 4 counts, which still fails every ring more than 3.9 % off, inside the 4.05 % that the lowest ring gain reaches from vdd/2 to the edge of the tuning window. Band 31's own gain at the fast corner is 37.8 %/V, so the loop locks there at about 0.56 V.
+
+Start run too short at the fast corner
+  With the start run at the lock vtune, the first div_out edge at the fast corner came at 6.31 ns, just before the earliest usable time of 6.40 ns, and the next one after the run's 16 ns end, so the loop bench stopped with no edge (clean-clone run of a553dba). The start run now lasts 18 ns, the earliest time plus a whole div_out period with 15 % to spare.
+
+Start-up period counted after the reference edge
+  The count took the div_out periods that end after the first reference edge. With div_out 0.9 ns late, the divider's start-up period from power-up (20 ring cycles at typical) ends just after that edge and was counted as a wrong ratio (clean-clone run of a553dba). The count now takes the periods that start after the first reference edge.
+
+Pole of tune_vi inside the loop (open)
+  With the start run fixed, the transistor runs of the clean-clone run of a553dba still left the model far behind: at typical the phase error went 917, 988, 1030, 1041 ps and then fell slowly to 599 ps after ten cycles, where the model from the same start fell to -93 ps (94 %), and at slow 883 ps fell to 202 ps against the model's faster pull-in (58 %). The ring frequency of the typical run follows vtune through a first-order lag of about 40 ns and sits 1.4 % under the model's ring at band 13 (least-squares fit of the run's cycle-by-cycle frequency, 1.4 MHz rms). The lag is tune_vi's vtn node: the 60 tuning tails put about 10 pF on it, and the one-unit diode that drives it, at about 40 uA, gives a pole near 4 MHz, inside the 5 MHz crossover. The model leaves this pole out, so its phase margin (56 to 58 degrees) is too high by about as much as the pole costs at the crossover, and the settling run, whose ring is behavioural, cannot show it. Scaling the converter and the vtn diode by twelve would move the pole near 50 MHz, but with en low the twelvefold mirror either lifts the converter's lv drain over 1.32 V (an idle current of 4 uA) or breaks ring_off (48 uA), and shorter tuning tails would raise their flicker noise ninefold, where tune_vi already sets most of the jitter. The fix needs a converter whose lv device is cascoded, so that the mirror can be switched off with en low, and is not made yet. The model must then carry the remaining pole.
 
 Charge fit history and the lock phase
   With the charge points taken in rising order from -1 ns, the fit at typical put zero charge at about -16 ps, while the settling run settled at -2 ps, so the model settled 16 ps away from the transistors after a 20 ps step (88 % of the step). The history of large dn pulses biased the points near lock through the pump's slow dummy and replica loop. Started with six cycles in lock and taken from zero outwards, the fit puts zero charge at -2.7 ps.

@@ -17,9 +17,9 @@ The model bench measures each block through the corner's header and the schemati
    * - Parameter
      - Run
      - Form
-   * - ``ring_hz_band0``, ``ring_hz_band31``
-     - ring with its chip loads at bands 0 and 31, vtune at 0 V, 0.3 V, vdd/2, 0.9 V and vdd (10 runs)
-     - linear in vtune between points, 1/f linear in the band code
+   * - ``ring_hz_band0``, ``ring_hz_band16``, ``ring_hz_band31``
+     - ring with its chip loads at bands 0 and 31, vtune at 0 V, 0.3 V, vdd/2, 0.9 V and vdd, and at band 16 with vtune at vdd/2 (11 runs)
+     - linear in vtune between points, the period quadratic in the band code through bands 0, 16 and 31
    * - ``DIV_DELAY``
      - cml_div2 pair, cml2cmos and tspc_div at 3.2 GHz and N = 32 from ring-like drivers, loaded by the detector and the logic
      - ring edge to div_out, traced back stage by stage
@@ -35,6 +35,8 @@ The model bench measures each block through the corner's header and the schemati
    * - ``R1``, ``C1``, ``C2``
      - AC run of loop_filter with the idle pump and tune_vi on vtune, 10 kHz to 1 GHz
      - Y = G + jwC2 + jwC1 / (1 + jwR1C1), Levenberg-Marquardt on the relative error
+
+The period is bowed in the band code, because a larger bank slows the ring's edges as well as loading them, so band 16 runs about 14 % faster than a straight line in the period from band 0 to band 31 would give. Band 16 is run at vdd/2 only, and its table at the other vtune points is the straight line scaled by the bow measured there (``middle_bow``). The bow moves by about 1.4 % from 0.3 to 0.9 V (ring bench, fast corner), and the quadratic lies within 0.2 % of the ring bench's bands 12, 20 and 24. Each run below or above vdd/2 is as long and as finely stepped as its own side of the span needs.
 
 The ring is fitted out to the rails because acquisition drives vtune there, and the pump's current is fitted out to the rails for the same reason. The charge is fitted out to 1.2 ns, a little beyond the largest step that the loop bench applies, because the model stops on a phase error outside the fitted span. The charge fit holds each phase point for three reference cycles and reads the last one, because the pump's dummy node and replica loop carry a few percent of the charge from one cycle into the next. For the same reason it starts with six cycles in lock and takes the points from zero outwards, alternating in sign, so that the points near lock follow a history near lock. The phase error is read where the detector sees it, so the fit is independent of the bench's own buffers.
 
@@ -83,7 +85,7 @@ The loop bench runs the fits, then two ngspice runs and the SystemVerilog model 
      - the same run after div_out steps 20 ps later at cycle 100, 60 cycles
      - 20 ps
 
-The loop bench takes the band for N = 32 that is nearest the target at vdd/2 in the fitted ring, and the lock vtune from the fitted ring at that band, because the transistor run starts as soon as the ring is fitted inside the tuning window (0.3 to 0.9 V), well before the fits end. Each comparison pairs the model's error K with the transistors' reference edge K, starting from the same vtune, C1 node voltage and phase. ``model_error_pct`` is the largest difference in any cycle as a share of the step, worst of the three. ``lock_error_ps`` is the settling run's last ten cycles.
+The loop bench takes the band for N = 32 that is nearest the target at vdd/2 in the fitted ring, and the lock vtune from the fitted ring at that band, because the transistor run starts as soon as the ring is fitted inside the tuning window (0.3 to 0.9 V), well before the fits end. The reference's first edge is placed from a start run, which is the transistor run's own deck with the reference held and pump_en low. The TSPC divider's state at the operating point depends on the deck, so a start run with other sources put the first div_out edge 1.6 ns away from where the transistor run had it. Each comparison pairs the model's error K with the transistors' reference edge K, starting from the same vtune, C1 node voltage and phase. ``model_error_pct`` is the largest difference in any cycle as a share of the step, worst of the three. ``lock_error_ps`` is the settling run's last ten cycles.
 
 Results
 -------

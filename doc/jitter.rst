@@ -127,7 +127,7 @@ The budget takes 3 minutes 21 seconds of wall time at the slow corner with 2 ngs
 Results at the slow corner
 --------------------------
 
-The figures below come from one run of ``python3 -m model.jitter`` under ``signoff sim`` at the slow corner (ss, 1.14 V and 1.71 V, 125 C, wcs passives) on 2026-12-20 (finished 21:58 UTC), on the schematic netlists with estimated wire loads, with SLOW_LOOP (band 25, vtune 0.6 V, 510 MHz/V, 200 uA, Kd = 300 uA). They are estimates.
+The figures below come from the model bench at the slow corner (ss, 1.14 V and 1.71 V, 125 C, wcs passives) in the clean-clone run of a553dba (2026-12-21), on the schematic netlists with estimated wire loads, with the fitted loop at N = 32 (band 4, code 2, 577 MHz/V, crossover 5.0 MHz). They are estimates.
 
 .. list-table:: Estimated jitter at 6.4 GHz, 10 kHz to 50 MHz, slow corner, schematic
    :header-rows: 1
@@ -138,43 +138,43 @@ The figures below come from one run of ``python3 -m model.jitter`` under ``signo
      - Plan's share (ps)
      - Note
    * - ring
-     - 1.70
+     - 1.55
      - 1.5
-     - ISF rms 0.43, DC 0.027
-   * - tune_vi
-     - 2.23
-     - 1.0 with pump and r1
-     - about 150 nV/√Hz at vtune
-   * - pump
-     - 0.97
      -
-     - reset pulse 244 ps
+   * - tune_vi
+     - 2.70
+     - 1.0 with pump and r1
+     - the largest source
+   * - pump
+     - 0.99
+     -
+     - reset pulse 297 ps
    * - r1
-     - 0.20
+     - 0.27
      -
      -
    * - divider
      - 0.35
      - 0.5 with ref_buffer
-     - 0.58 ps on each div_out edge
+     - 0.72 ps on each div_out edge
    * - ref_buffer
-     - 0.03
+     - 0.02
      -
      - see the limits below
    * - reference
-     - 0.30
+     - 0.24
      - 0.2
      -
    * - doubler
-     - 0.06
+     - 0.04
      - 0.5
-     - 0.44 ps on each edge
+     - 0.34 ps on each edge
    * - total
-     - 3.01
+     - 3.30
      - 2.0
      - limit 6 ps, stretch 4 ps
 
-The ring ran at 3.205 GHz with a node capacitance of 524 fF and q_max = 71 fC, so each kick was 0.85 % of the node charge, and the fit left 20 fs rms on crossings that the kicks moved by up to 0.34 ps. The total meets the specification's 6 ps and the 4 ps stretch, but tune_vi alone is over its share of the plan (see doc/design_notes.rst, Jitter).
+The ring ran at 3.210 GHz with a node capacitance of 698 fF and q_max = 95 fC, so each kick was 0.63 % of the node charge, and the fit left 17 fs rms on the crossings. The budget took 5.5 minutes of wall time inside the clean-clone run. The total meets the specification's 6 ps and the 4 ps stretch, but tune_vi alone is over its share of the plan (see doc/design_notes.rst, Jitter). The loop model behind the shaping leaves out tune_vi's own pole near 4 MHz (doc/design_notes.rst, Pole of tune_vi inside the loop), which would move the loop's peaking and with it the shaped noise near the crossover.
 
 .. figure:: plots/phase_noise_slow.png
 

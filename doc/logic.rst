@@ -422,4 +422,4 @@ In the run of ``signoff sim signoff/gurix.toml logic --corner typ`` on this vers
    * - cold start, coincident edges, N = 32
      - 9.62 us
 
-The bench takes 1.5 to 2 minutes of wall time with two simulator processes, most of it in the Verilator builds and the Icarus runs. Yosys (``read_slang``, generic ``synth``) maps ``gurix_logic`` to 874 cells with 177 flip-flops, which shows that the RTL synthesises. The kit's flow is run separately.
+The bench takes 1.5 to 2 minutes of wall time with two simulator processes, most of it in the Verilator builds and the Icarus runs. Yosys (``read_slang``, generic ``synth``) maps ``gurix_logic`` to 874 cells with 177 flip-flops, which shows that the RTL synthesises. The PDK's stock OpenROAD flow places and routes it, as doc/flow.rst describes.

@@ -90,45 +90,47 @@ The loop bench takes the band for N = 32 that is nearest the target at vdd/2 in 
 Results
 -------
 
-Every figure below comes from the model fitted to schematic runs, except where a run on transistors is named. The runs are ``signoff sim`` of the model and loop benches on 2026-12-20. The first-table figures come from runs before the pump-code table was derived, and the derivation figures from model/pump_table.py on the same fits.
+Every figure below comes from the model fitted to schematic runs, except where a run on transistors is named. The runs are the model and loop benches in the clean-clone run of a553dba (2026-12-21), and the loop bench at the fast corner from a ``signoff sim`` at c0499b5, after the start run was lengthened.
 
 .. list-table::
    :header-rows: 1
-   :widths: 26 22 22 30
+   :widths: 30 22 22 26
 
    * - Figure
      - typ
      - slow
      - fast
-   * - ``pm_min_deg``, first table (code 2)
-     - 53.5 (model bench)
-     - 57.7 (model bench)
-     - not run to the end, see below
-   * - ``pm_min_deg``, final table
-     - 58.8 (derivation)
-     - 57.7 (derivation)
-     - 58.2 (derivation)
+   * - ``pm_min_deg``
+     - 56.9
+     - 56.1
+     - 56.2
    * - ``coldstart_us``
-     - 10.0 (first table), 10.0 at N = 32 with the final table
-     - 10.1 (first table)
-     - N = 24 does not calibrate
+     - 9.81
+     - 9.65
+     - 9.82
    * - ``lock_error_ps`` (settling run, transistors with fitted ring)
-     - 2.09
-     -
-     -
+     - 6.07
+     - 2.99
+     - 10.45
    * - ``model_error_settle_pct``, ``model_error_small_step_pct``
-     - 16.2, 35.4
-     -
-     -
+     - 44.3, 102.1
+     - 44.0, 65.6
+     - 93.9, 20.8
+   * - ``model_error_transistors_pct``
+     - 94.2
+     - 58.1
+     - 76.8
+   * - first phase error of the transistor run (ps)
+     - 917
+     - 883
+     - 938
 
-At the fast corner the model's band search flags calibration failed at N = 24, because band 31 runs at 2.52 GHz at the hold level, 5.1 % above 2.4 GHz and beyond the search's reach. N = 28 and 32 were not reached in that run, because the bench stopped at the first failed cold start.
-
-In the loop bench at typical the settling run settles to -1.6 to -2.1 ps (``lock_error_ps`` 2.09 ps). With the final charge fit, whose zero charge lies at -2.7 ps, the model from the settling run's start follows it within 16.2 % of the 160 ps that the run starts with at its first compared edge, and after the 20 ps step it dips to -9 ps where the transistors dip to -4 ps, 35.4 % of the step, before both settle near -2 ps. The small step therefore misses the 20 % of model_agreement. The pump's charge near lock depends on the cycles before (see the design notes), and a fit from short holds does not follow it closely enough. An earlier fit, taken in rising order from -1 ns, gave 11.7 % and 88 %. The transistor run (41.5 mW, 32 ring cycles in every div_out period, vtune raised for a late div_out) starts with vtune at 0.178 V instead of the lock vtune, as the design notes record, so the model leaves its fitted span in the third cycle and ``model_error_pct`` is not measured.
+The model's cold start locks at every ratio and corner, and its margin is 56 to 58 degrees with the crossover at 5.0 to 6.3 MHz. The comparison with the transistors misses model_agreement at every corner. In the transistor runs the phase error grows for three or four cycles after the first correction before it falls, where the model corrects at once. The ring frequency of the typical run follows vtune through a lag of about 40 ns and sits 1.4 % under the model's ring at band 13. The lag is tune_vi's vtn node (see the design notes, Pole of tune_vi inside the loop), which the model leaves out, so the margin above is higher than the transistors would give. The settling run, whose ring is behavioural, also drifts away from the model after its first cycles (44 % at typical and slow), which points at the detector and pump away from lock as well.
 
 Planted filter fault
 --------------------
 
-The fault filter_c1_quarter (tests/faults/filter_c1_quarter.patch) draws the four C1 units with half their side, so C1 is a quarter of its size. A model bench run at typical on a patched copy (schematic) fitted C1 = 4.01 pF, R1 = 10.02 kohm and C2 = 0.643 pF, and gave ``pm_min_deg`` = 32.4 (32.4 to 33.1 degrees over the three ratios) against 50, with the crossover at 4.8 to 5.2 MHz. The cold start still locked, in 16.2 us. The same fits with C1 divided by four give 36 to 37 degrees at slow and 27 to 28 degrees at fast.
+The fault filter_c1_quarter (tests/faults/filter_c1_quarter.patch) draws the four C1 units with half their side, so C1 is a quarter of its size. In the fault run of the clean-clone run of a553dba the model bench fitted C1 = 4.01, 4.42 and 3.61 pF and gave ``pm_min_deg`` = 33.7, 36.4 and 30.6 degrees at typ, slow and fast against 50, so phase_margin catches it at every corner. The cold start still locked, in 9.76 to 9.87 us.
 
 Pump-code table
 ---------------
@@ -144,7 +146,7 @@ It prints each corner's band, ring gain and the crossover and margin of every co
 Fitted values
 -------------
 
-These values come from one model bench run at each corner (``signoff sim signoff/gurix.toml model``) on the schematic netlists, with the ring's resized bank and floorplan wire estimates, and with the first pump-code table of code 2 everywhere.
+These values come from the model bench in the clean-clone run of a553dba on the schematic netlists, with the floorplan's wire estimates.
 
 .. list-table::
    :header-rows: 1
@@ -155,36 +157,44 @@ These values come from one model bench run at each corner (``signoff sim signoff
      - slow
      - fast
    * - band 0 at 0 V, vdd/2 and vdd (GHz)
-     - 4.375, 4.737, 5.321
-     - 3.494, 3.736, 4.082
-     - 5.484, 6.120, 7.178
+     - 4.249, 4.612, 5.192
+     - 3.379, 3.618, 3.957
+     - 5.352, 5.996, 7.056
+   * - band 16 at 0 V, vdd/2 and vdd (GHz)
+     - 2.548, 2.854, 3.347
+     - 1.982, 2.186, 2.485
+     - 3.362, 3.907, 4.812
    * - band 31 at 0 V, vdd/2 and vdd (GHz)
-     - 1.598, 1.801, 2.133
-     - 1.245, 1.382, 1.584
-     - 2.156, 2.522, 3.138
+     - 1.544, 1.749, 2.082
+     - 1.188, 1.324, 1.525
+     - 2.092, 2.464, 3.090
+   * - ``middle_bow``
+     - 0.876
+     - 0.874
+     - 0.882
    * - R1 (kohm), C1 (pF), C2 (pF)
      - 9.999, 16.01, 0.643
-     - 11.19, 17.62, 0.700
+     - 11.18, 17.62, 0.700
      - 8.938, 14.41, 0.586
    * - ICP_UNIT (uA)
-     - 49.40
-     - 44.46
-     - 55.48
+     - 49.39
+     - 44.47
+     - 55.43
    * - Kd near lock, times Icp
-     - 1.257
-     - 1.192
-     - 1.308
+     - 1.377
+     - 1.238
+     - 2.155
    * - REF_DELAY, DIV_DELAY (ps)
-     - 114, 662
-     - 149, 844
-     - 93, 512
+     - 114, 722
+     - 149, 965
+     - 93, 535
 
-The pump's current holds within 9 % of its value at vdd/2 from 0.3 to 0.9 V (it is lowest at 0.9 V, 0.91 at slow) and falls to nothing at the rail it pumps towards. The charge per cycle crosses zero with div_out 9 ps (typ), 15 ps (slow) and 13 ps (fast) early, where the pump's switching charge is balanced, so the loop settles there.
+The pump's current holds within 9 % of its value at vdd/2 from 0.3 to 0.9 V and falls to nothing at the rail it pumps towards. Band 16 at vdd/2 is the only middle-band run, and the other middle-band points are the straight line scaled by ``middle_bow``.
 
 Derivation of the pump-code table
 ---------------------------------
 
-The table below comes from the fits above through ``python3 model/pump_table.py`` with the three fit.json files. The band is the one that the model's search kept at typical and slow, and the nearest band at vdd/2 at the fast corner, where the model's search did not finish for N = 24. The gain is the fitted ring's slope at the lock vtune.
+The table below comes from the fits above through ``python3 model/pump_table.py`` with the three fit.json files. The band is the one that the model's search kept (the SystemVerilog cold start), and the gain is the fitted ring's slope at the lock vtune.
 
 .. list-table::
    :header-rows: 1
@@ -199,25 +209,25 @@ The table below comes from the fits above through ``python3 model/pump_table.py`
      - Margin (degrees)
    * - typ
      - 24, 28, 32
-     - 18, 13, 9
-     - 625, 691, 751
+     - 21, 17, 12
+     - 658, 803, 814
      - 1
-     - 4.96, 4.71, 4.50
-     - 58.8, 59.2, 59.5
+     - 5.66, 5.90, 5.27
+     - 57.5, 56.9, 58.3
    * - slow
      - 24, 28, 32
-     - 10, 6, 3
-     - 478, 520, 550
+     - 13, 9, 4
+     - 512, 596, 577
      - 2
-     - 5.32, 4.98, 4.64
-     - 57.7, 58.6, 59.4
+     - 5.87, 5.85, 5.02
+     - 56.1, 56.1, 58.5
    * - fast
      - 24, 28, 32
-     - 31, 26, 20
-     - 868, 1042, 1153
+     - 31, 27, 22
+     - 884, 1089, 1121
      - 0
-     - 3.75, 3.85, 3.74
-     - 58.2, 58.3, 58.2
+     - 6.03, 6.34, 5.76
+     - 56.8, 56.2, 57.2
 
 Each corner keeps the code that puts its crossover nearest 5 MHz, and the group boundaries fall midway between the corners' bands:
 
@@ -230,16 +240,16 @@ Each corner keeps the code that puts its crossover nearest 5 MHz, and the group 
      - Code 1
      - Code 0
    * - 24
-     - bands 0 to 14
-     - bands 15 to 24
-     - bands 25 to 31
+     - bands 0 to 17
+     - bands 18 to 26
+     - bands 27 to 31
    * - 28
-     - bands 0 to 9
-     - bands 10 to 19
-     - bands 20 to 31
+     - bands 0 to 13
+     - bands 14 to 22
+     - bands 23 to 31
    * - 32
-     - bands 0 to 6
-     - bands 7 to 14
-     - bands 15 to 31
+     - bands 0 to 8
+     - bands 9 to 17
+     - bands 18 to 31
 
-At the fast corner even code 0 leaves the crossover at 0.75 of the aim, because the ring gain is highest there. The margin stays above 57 degrees at every corner and ratio. You must derive the table again whenever the ring, the pump or the filter changes, because the bands and gains move with them.
+At the fast corner even code 0 leaves the crossover at 1.15 to 1.27 times the aim, because the ring gain is highest there. The margin stays above 56 degrees at every corner and ratio in the model, which leaves out tune_vi's pole (see Results). You must derive the table again whenever the ring, the pump or the filter changes, because the bands and gains move with them.

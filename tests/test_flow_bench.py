@@ -21,16 +21,10 @@ def test_timing_keeps_the_sign():
     assert flow.parse_timing(text)["hold"] == pytest.approx(-0.0312)
 
 
-def test_timing_fails_without_hold():
-    text = SLOW_REPORT.replace("worst slack min 0.2207\n", "")
-    with pytest.raises(flow.FlowError, match="hold"):
-        flow.parse_timing(text)
-
-
-def test_timing_fails_without_setup():
-    text = SLOW_REPORT.replace("worst slack max 1.8247\n", "")
-    with pytest.raises(flow.FlowError, match="setup"):
-        flow.parse_timing(text)
+@pytest.mark.parametrize("line, check", [("worst slack min 0.2207\n", "hold"), ("worst slack max 1.8247\n", "setup")])
+def test_timing_fails_without_a_check(line, check):
+    with pytest.raises(flow.FlowError, match=check):
+        flow.parse_timing(SLOW_REPORT.replace(line, ""))
 
 
 @pytest.mark.parametrize("garbled", ["INF", "1.82x", "nan", "-"])

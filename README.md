@@ -26,43 +26,44 @@ The logic (rtl/, SystemVerilog) brings the chip up, searches the band for the ch
 
 ## Results
 
-The figures below come from the schematic netlists with estimated wire loads and no layout. The main source is one run of `.ci/run` on a clean clone of commit 55bdc5d (2026-12-21, 54 minutes to the end of the rows on 8 cores), called the clean-clone run below. In that run several benches ran out of their time-outs (ring at typ and slow, model at typ, slow and fast, one doubler sample and one cold doubler run), and two loop decks failed their operating point (the transistor run at typ and the pump-current fit at slow). The time-outs were then raised and the operating points given a starting guess for the bias, and where a row has no figure from the clean-clone run the table gives the `signoff sim` run of the same bench that made it. The corners are typ (tt, 1.2 V and 1.8 V, 25 C), slow (ss with wcs passives, 1.14 V and 1.71 V, 125 C) and fast (ff with bcs passives, 1.26 V and 1.89 V, -40 C). A row that is not met stands in `signoff/pending` with its reason.
+The figures below come from the schematic netlists with estimated wire loads and no layout. They come from one run of `.ci/run` on a clean clone of commit a553dba (2026-12-21), called the clean-clone run below, and from `signoff sim` runs of the benches that changed after it: the loop bench at fast (c0499b5, after its start run was lengthened), the ring bench (37381b2, whose runs are timed from the recorded bands) and the pump bench (2af5d12, which picks its band from the bowed band model). The run of `.ci/run` on this version and its time are given under Continuous integration below.
 
 | Row | Limit | Worst figure | Run | Status |
 |---|---|---|---|---|
-| lock_typical, phase error over the last ten cycles | at most 25 ps | 5.45 ps (typ) | loop bench, settling run, schematic; `signoff sim` at typ after the bias guess | met |
-| lock, at every corner | at most 25 ps | 5.45 ps (typ), 4.27 ps (fast) | loop bench, settling run, schematic; fast from the clean-clone run | met at typ and fast; slow not yet shown after the operating-point fix |
-| model_agreement | at most 20 % | 485.8 % (fast) | loop bench, model against schematic | missed, pending |
-| power, locked at 6.4 GHz | at most 60 mW | 43.4 mW (typ, `signoff sim` of the loop bench) | loop bench, transistor run, schematic | met |
-| jitter, 10 kHz to 50 MHz at 6.4 GHz | at most 6 ps rms | 3.26 ps (slow, estimate; tune_vi 2.61, ring and the rest below 1 ps each) | model bench, `signoff sim` at slow | met |
-| phase_margin | at least 50 degrees | 56.4 degrees (fast), 56.9 (slow, `signoff sim`), 57.7 (typ) | model bench | met |
-| cold_start | at most 20 us | 9.79 us (fast), 9.62 us (slow, `signoff sim`), 9.63 us (typ) | model bench (SystemVerilog model under Verilator) | met |
-| range_low | at most 4.8 GHz | 4.34 GHz (fast) | ring bench; fast from the clean-clone run, typ 3.20 and slow 2.47 GHz from `signoff sim` | met |
-| range_high | at least 6.4 GHz | 7.63 GHz (slow, `signoff sim`) | ring bench | met |
-| band_overlap | at least 5 % | 7.82 % (slow, `signoff sim`) | ring bench | met |
-| alternation at 6.4 GHz, 16 mismatch samples a corner | at most 2 ps | 2.56 ps (slow, sample 8) | doubler bench, clean-clone run | missed, pending |
-| duty_cycle at fwd_buffer, 16 mismatch samples a corner | 46 to 54 % | 47.05 % (slow, sample 9) | doubler bench, clean-clone run (47 of 48 samples; slow sample 16 ran out of time) | met |
-| reference_spur at 100 MHz on the forwarded clock | at most -35 dBc | -41.7 dBc (fast) | pump bench, clean-clone run | met |
+| lock_typical, phase error over the last ten cycles | at most 25 ps | 6.07 ps (typ) | loop bench, settling run, clean-clone run | met |
+| lock, at every corner | at most 25 ps | 10.45 ps (fast), 6.07 (typ), 2.99 (slow) | loop bench, settling run; fast from `signoff sim` | met |
+| model_agreement | at most 20 % | 102.1 % (typ, small step) | loop bench, model against schematic | missed, pending |
+| power, locked at 6.4 GHz | at most 60 mW | 44.1 mW (typ) | loop bench, transistor run, clean-clone run | met |
+| jitter, 10 kHz to 50 MHz at 6.4 GHz | at most 6 ps rms | 3.30 ps (slow, estimate; tune_vi 2.70, ring 1.55, pump 0.99, the rest below 0.4 ps each) | model bench, clean-clone run | met |
+| phase_margin | at least 50 degrees | 56.1 degrees (slow), 56.9 (typ), 56.2 (fast) | model bench, clean-clone run; the model leaves out tune_vi's pole (loop_pole on the pending list) | met in the model |
+| cold_start | at most 20 us | 9.82 us (fast), 9.81 (typ), 9.65 (slow) | model bench (SystemVerilog model under Verilator), clean-clone run | met |
+| range_low | at most 4.8 GHz | 4.35 GHz (fast), 3.20 (typ), 2.48 (slow) | ring bench, `signoff sim` | met |
+| range_high | at least 6.4 GHz | 7.63 GHz (slow) | ring bench, `signoff sim` | met |
+| band_overlap | at least 5 % | 7.85 % (slow) | ring bench, `signoff sim` | met |
+| alternation at 6.4 GHz, 16 mismatch samples a corner | at most 2 ps | 2.54 ps (slow, sample 8; 8 of 48 samples above 2 ps) | doubler bench, clean-clone run | missed, pending |
+| duty_cycle at fwd_buffer, 16 mismatch samples a corner | 46 to 54 % | 47.06 % (slow, sample 9), up to 52.14 % | doubler bench, clean-clone run | met |
+| reference_spur at 100 MHz on the forwarded clock | at most -35 dBc | -42.6 dBc (fast), -44.7 (typ), -45.2 (slow) | pump bench, `signoff sim` | met |
 | logic_failures, logic_cases, reset_unknowns | 0, at least 6, 0 | 0, 34, 0 | logic bench (model, Icarus and Verilator), clean-clone run | met |
-| setup_slack, hold_slack, route_violations | at least 0 ns, at least 0 ns, none | 1.837 ns (slow), 0.054 ns (fast), none | flow bench, routed layout with OpenRCX parasitics, `signoff sim` | met |
-| ring_gain (own row) | at least 13.5 %/V | 16.0 %/V (slow, `signoff sim`) | ring bench | met |
-| ring_stall (own row) | none | none | ring bench | met |
-| ring_division (own row) | none | none at typ, slow (`signoff sim`) and fast (clean-clone run) | ring bench | met |
-| hold_drift (own row) | at least 0 % | 2.83 % (slow, `signoff sim`) | ring bench | met |
+| setup_slack, hold_slack, route_violations | at least 0 ns, at least 0 ns, none | 1.816 ns, 0.055 ns, none | flow bench, routed block with the flow's own parasitics, clean-clone run | met |
+| ring_gain (own row) | at least 13.5 %/V | 16.0 %/V (slow) | ring bench, `signoff sim` | met |
+| ring_stall, ring_division (own rows) | none | none | ring bench, `signoff sim` | met |
+| hold_drift (own row) | at least 0 % | 2.83 % (slow) | ring bench, `signoff sim` | met |
 | cold_tail (own row) | at least 0.25 V | 0.546 V (fast) | doubler bench at -40 C and vcc = 1.71 V, clean-clone run | met |
-| cold_swing (own row) | at least 0.4 V | 0.428 V (slow, hand run of the doubler bench), 0.474 V (typ) | doubler bench at -40 C and vcc = 1.71 V | met |
+| cold_swing (own row) | at least 0.4 V | 0.419 V (slow) | doubler bench at -40 C and vcc = 1.71 V, clean-clone run | met |
 | divider_counts, divider_prescale (own rows) | none | none | divider bench, clean-clone run | met |
 | bias_start, bias_settle, bias_tail_share (own rows) | 1, at most 500 ns, at least 90 % | 1, 272 ns (slow), 93.9 % (slow) | bias bench, clean-clone run | met |
 | ring_off, bias_off_lv, bias_off_vce (own rows) | at most 20 uA, 1.32 V, 1.6 V | 16.6 uA, 1.263 V, 0.354 V | bias_off bench, clean-clone run | met |
-| pump_match, search_hold (own rows) | within 3 %, at most 10 mV | 0.51 %, 1.20 mV | pump bench, clean-clone run | met |
-| spur_estimate (own row) | within 6 dB | -25.2 dB (fast) | pump bench, clean-clone run | missed, pending |
-| transistor_count, transistor_sign (own rows) | none, 1 | none, 1 (typ, `signoff sim`, periods from the first reference edge; fast, clean-clone run) | loop bench, transistor run | met at typ and fast |
+| pump_match, search_hold (own rows) | within 3 %, at most 10 mV | 0.51 %, 1.20 mV | pump bench, `signoff sim` | met |
+| spur_estimate (own row) | within 6 dB | -25.2 dB (fast), -2.3 (typ), 0.0 (slow) | pump bench, `signoff sim` | missed at fast, pending |
+| transistor_count, transistor_sign (own rows) | none, 1 | none, 1 | loop bench, transistor run; typ counted again at c0499b5 | met |
 
-The crossover at the tabled pump code is 5.0 to 5.5 MHz at typ and 6.0 to 6.3 MHz at fast (model bench, clean-clone run), against the 5 MHz aim. The jitter estimate's sources, its method and its plot are in doc/jitter.rst, the alternation budget by device group in doc/alternation_budget.rst, and the floorplan that sets the phase-wire estimates (110 fF a phase) in doc/floorplan.rst.
+The crossover at the tabled pump code is 5.0 to 6.3 MHz over the corners and ratios (model bench), against the 5 MHz aim. The transistor runs show that tune_vi's vtn node, with about 10 pF of tuning-tail gates on a one-unit diode, puts a pole near 4 MHz inside that crossover. The model leaves it out, so its margin is higher than the transistors would give, and model_agreement misses at every corner. doc/design_notes.rst (Loop bench) gives the analysis and the fix that is planned. The jitter estimate's sources, its method and its plot are in doc/jitter.rst, the alternation budget by device group in doc/alternation_budget.rst, and the floorplan that sets the phase-wire estimates in doc/floorplan.rst.
 
-`make plots` (scripts/plots.py) draws the band tuning curves and the settling run at typical from a sign-off run into doc/plots/. The committed tuning and lock plots were drawn before the ring was resized and the doubler AC-coupled, and they will be drawn again from the next full run. doc/plots/phase_noise_slow.png comes from the jitter budget run named in doc/jitter.rst.
+`make plots` (scripts/plots.py) draws the band tuning curves and the settling run at typical from a sign-off run into doc/plots/. The committed plots come from the clean-clone run of a553dba, and doc/plots/phase_noise_slow.png from its jitter budget at the slow corner (an estimate).
 
 ![Tuning curves at typical](doc/plots/tuning_typ.png) ![Settling run at typical](doc/plots/lock_typ.png)
+
+![Phase noise by source at slow, estimate](doc/plots/phase_noise_slow.png)
 
 The logic is placed and routed by the PDK's stock OpenROAD flow (flow/run.sh, `make flow`), timed at the slow and fast corners with a 5 % derate. The flow bench reads the routed block's worst setup and hold slack and its router and antenna violations, and doc/flow.rst gives the constraints and the figures of its run. The layout of the ring core is not built yet, and its rows are on the pending list.
 
@@ -73,9 +74,11 @@ You need the tools of this machine: ngspice 45 with the IHP SG13G2 PDK under `$P
 Two commands do the set-up and the main job:
 
 ```
-make signoff   # the whole sign-off at every corner, as CI runs it (about an hour on 8 cores)
+make signoff   # the whole sign-off at every corner, as CI runs it
 make test      # the unit tests of the measurement code
 ```
+
+Both first run `make setup`, which installs the Python packages that the benches, the model and the tests import (NumPy, pytest and matplotlib).
 
 `make loop`, `make model`, `make ring`, `make pump`, `make doubler`, `make divider`, `make bias` and `make logic` run one bench at one corner (`CORNER=slow` or `CORNER=fast` picks another). Three longer runs are kept out of CI and their results are recorded in doc/: `make alternation-budget` (alternation by device group, doc/alternation_budget.rst), `make crossings` (each block's shortest bench at the crossings of the ranges, doc/crossings.rst) and `make jitter` with `make phase_noise` (the jitter budget and its plot, doc/jitter.rst).
 
@@ -88,6 +91,11 @@ make test      # the unit tests of the measurement code
 | model/ | the real-number SystemVerilog loop model, the Python loop model, the pump-code table and the jitter budget |
 | benches/ | the benches that signoff runs, their measurement library (benches/lib) and the behavioural loop (benches/behavioural) |
 | signoff/ | the sign-off configuration, the locked limits of the specification and the list of open items |
-| doc/ | the design review, the design notes, the floorplan, the logic, the model, the jitter budget, the alternation budget and the crossings |
+| doc/ | the design review, the design notes, the floorplan, the logic, its flow, the model, the jitter budget, the alternation budget and the crossings |
+| flow/ | the logic's OpenROAD flow script, its configuration and its constraints |
 | tests/ | unit tests of the measurement code, test inputs (tests/cases) and planted faults (tests/faults) |
 | scripts/ | the plot scripts and the crossings configuration |
+
+## Continuous integration
+
+.ci/run installs what it uses, runs the unit tests and then `signoff run signoff/gurix.toml`, and passes when the last line is `SIGNOFF PASS` or `SIGNOFF OPEN`. The benches off the loop bench's path run their simulators at a raised niceness, so that the loop bench's chain of whole-chip runs, the longest in the run, keeps whole cores while signoff runs eight benches at once.

@@ -268,7 +268,7 @@ Detector running during the band search
   The detector had no enable, so during a band search, with the ring off frequency and hold high, it pumped one way for about half of each cycle and vtune ran towards a rail. pump_en now feeds the detector's reset driver, which became a NAND, so pump_en low holds both flip-flops in reset and up and dn low. In one transistor run of a search trial (bias, ref_buffer, detector, pump and filter, hold high, div_out at 92 MHz from 50 ohm, 72 reference cycles) vtune stays within 1.17 mV of its starting level at typical and 0.02 mV at the fast corner with pump_en low (search_hold, pump bench, schematic). The same deck at typical with pump_en high takes vtune from 0.598 V to 1.18 V.
 
 Spur estimate from the DC mismatch
-  The first estimate took the up and dn DC mismatch over the reset pulse and gave -75.8 dBc against -43.7 dBc from the bench at the fast corner, because the switches and drivers put charge on vtune each cycle that the DC currents do not show. The bench now reads the pump's output current through a 0 V source, takes the mean charge a reference cycle over the 10 measured cycles, and turns that train of charge packets into a tone of |Z(fref)| 2 Q fref on vtune. At typical the pump puts -1.30 fC a cycle on vtune, the estimate is -48.7 dBc and the bench gives -46.8 dBc (1.9 dB apart). At the fast corner the net charge is -0.66 fC, the estimate -49.8 dBc and the bench -43.9 dBc, 5.9 dB apart, close to the 6 dB of the row spur_estimate (pump bench, schematic, code 2 from the table at band 31 at both corners). The estimate falls further short where the net charge is smaller still, because the tone then comes from the timing of the up and dn packets (see the crossings).
+  The first estimate took the up and dn DC mismatch over the reset pulse and gave -75.8 dBc against -43.7 dBc from the bench at the fast corner, because the switches and drivers put charge on vtune each cycle that the DC currents do not show. The bench now reads the pump's output current through a 0 V source, takes the mean charge a reference cycle over the 10 measured cycles, and turns that train of charge packets into a tone of ``|Z(fref)|`` 2 Q fref on vtune. At typical the pump puts -1.30 fC a cycle on vtune, the estimate is -48.7 dBc and the bench gives -46.8 dBc (1.9 dB apart). At the fast corner the net charge is -0.66 fC, the estimate -49.8 dBc and the bench -43.9 dBc, 5.9 dB apart, close to the 6 dB of the row spur_estimate (pump bench, schematic, code 2 from the table at band 31 at both corners). The estimate falls further short where the net charge is smaller still, because the tone then comes from the timing of the up and dn packets (see the crossings).
 
 Pump code from the table
   The pump bench used code 3 at every corner, while the chip takes the code from its table of ratio and band. The bench now finds the band for 6.4 GHz and asks the pump-code table for ratio code 2 at that band.

@@ -52,7 +52,7 @@ The margin comes from the open-loop gain at the band that the model's own search
    G(s) = \frac{K_d}{2\pi} \, Z(s) \, \frac{2\pi K_{ring}}{N s} \, e^{-s / 2 f_{ref}}, \qquad
    Z(s) = \frac{1 + s R_1 C_1}{s (C_1 + C_2) \left(1 + s R_1 \frac{C_1 C_2}{C_1 + C_2}\right)}
 
-Kring is the slope of the fitted ring in Hz/V at the lock vtune of that band, and Kd/2 pi is the detector gain in A/rad. The crossover is found by bisection of |G| = 1, and the margin is 180 degrees plus the phase of G there. The exponential is the detector's sampling delay of half a reference period, which costs 9 degrees at 5 MHz.
+Kring is the slope of the fitted ring in Hz/V at the lock vtune of that band, and Kd/2 pi is the detector gain in A/rad. The crossover is found by bisection of ``|G| = 1``, and the margin is 180 degrees plus the phase of G there. The exponential is the detector's sampling delay of half a reference period, which costs 9 degrees at 5 MHz.
 
 The model bench prints ``pm_nN_deg``, ``crossover_nN_mhz``, ``band_nN``, ``pump_code_nN`` and ``ring_gain_nN_mhz_per_v`` for N = 24, 28 and 32, and ``pm_min_deg``, the worst of the three.
 

@@ -91,7 +91,7 @@ Both first run `make setup`, which installs the Python packages that the benches
 | model/ | the real-number SystemVerilog loop model, the Python loop model, the pump-code table and the jitter budget |
 | benches/ | the benches that signoff runs, their measurement library (benches/lib) and the behavioural loop (benches/behavioural) |
 | signoff/ | the sign-off configuration, the locked limits of the specification and the list of open items |
-| doc/ | the design review, the design notes, the floorplan, the logic, its flow, the model, the jitter budget, the alternation budget and the crossings |
+| doc/ | the datasheet, the design review, the design notes, the floorplan, the logic, its flow, the model, the jitter budget, the alternation budget and the crossings |
 | flow/ | the logic's OpenROAD flow script, its configuration and its constraints |
 | tests/ | unit tests of the measurement code, test inputs (tests/cases) and planted faults (tests/faults) |
 | scripts/ | the plot scripts and the crossings configuration |

@@ -101,7 +101,7 @@ A write of ratio code 3 or to an unused address is refused and sets the error bi
 Start-up
 --------
 
-After reset the logic raises en and waits 64 reference cycles for the bias. It then searches the band for the chosen ratio with the loop filter held at vdd/2 and the detector held off: five trials of 72 cycles set the band code from its top bit down, and two checks of 136 cycles keep the nearer of the found band and its neighbour. The logic then loads the pump code that its table gives for the ratio and band, releases the filter and the detector, and raises lock once the phase has stayed inside the lock window. When the best band leaves the ring more than 3.9 % off the target at vdd/2 (from 3.1 %, depending on where the count window falls), the search sets calibration failed and the loop is not closed. Reset to lock takes 9.6 to 9.8 us in the loop model at every corner and ratio (model bench, clean-clone run of a8f8a00), against 20 us.
+After reset the logic raises en and waits 64 reference cycles for the bias. It then searches the band for the chosen ratio with the loop filter held at vdd/2 and the detector held off: five trials of 72 cycles set the band code from its top bit down, and two checks of 136 cycles keep the nearer of the found band and its neighbour. The logic then loads the pump code that its table gives for the ratio and band, releases the filter and the detector, and raises lock once the phase has stayed inside the lock window. When the best band leaves the ring more than 3.9 % off the target at vdd/2 (from 3.1 %, depending on where the count window falls), the search sets calibration failed and the loop is not closed. Reset to lock takes 9.6 to 9.8 us in the loop model at every corner and ratio (model bench, clean-clone run of a8f8a00, model fitted to the schematic), against 20 us.
 
 Results
 -------
@@ -195,25 +195,25 @@ Design choices
      - Measured effect
    * - regenerative doubler loads
      - a cross-coupled load regenerates each 2f hump, where a clocked load only follows it
-     - 0.29 V against 0.20 V of doubler output and 1.72 ps against 2.17 ps of alternation for a 3 mV pair offset, with ideal quadrature drive at typical (doubler study, schematic); the same comparison with the ring driving the doubler is not made yet
+     - 0.29 V against 0.20 V of doubler output and 1.72 ps against 2.17 ps of alternation for a 3 mV pair offset, with ideal quadrature drive at typical (doubler study recorded in doc/design_notes.rst, Load of the doubler pairs, schematic); the same comparison with the ring driving the doubler is not made yet
    * - AC coupling into the doubler
      - a DC offset between a ring phase pair reaches the doubler's tails and makes alternate humps unequal
-     - 1.18 pF coupling with one common bias; alternation at its worst from 3.0 to 8.2 ps (four typical samples, DC coupled) to 2.54 ps (48 samples over three corners)
+     - 1.18 pF coupling with one common bias; alternation at its worst from 3.0 to 8.2 ps (four typical samples, DC coupled, doubler bench runs recorded in doc/design_notes.rst, Alternation under mismatch, schematic) to 2.54 ps (48 samples over three corners, clean-clone run of a8f8a00, schematic)
    * - unit-instance pairs
      - 16 unit npn13G2 a side cut the area mismatch by 4 against one large device
-     - the doubler pair's offset and the ring's duty error scale with it (doc/alternation_budget.rst)
+     - the doubler pair's offset and the ring's duty error scale with it (alternation budget by device group, runs named in doc/alternation_budget.rst, schematic)
    * - fixed latch tail
      - the latch's loop gain must stay above 1 while the tuning tail moves
-     - a 0.5 mA latch ran at 14 to 18 GHz with 25 mV of swing; with the 2 mA latch the ring oscillates in bands 0 and 31 with vtune at both rails at every corner (ring_stall)
+     - a 0.5 mA latch ran at 14 to 18 GHz with 25 mV of swing (ring study recorded in doc/design_notes.rst, Weak latch, schematic); with the 2 mA latch the ring oscillates in bands 0 and 31 with vtune at both rails at every corner (ring_stall, clean-clone run of a8f8a00, schematic)
    * - bank unit and bit count
      - 5 binary bits of a 30 fF unit cover the corner spread with at least 5 % overlap between bands
-     - 27, 30 and 32 fF units put band 31 at 2.53, 2.28 and 2.07 GHz at the fast corner; 30 fF keeps range_low and leaves range_high 1.21 times its limit at slow
+     - 27, 30 and 32 fF units put band 31 at 2.53, 2.28 and 2.07 GHz at the fast corner (ring runs recorded in doc/design_notes.rst, Bank unit against the corner spread, schematic); with 30 fF, range_low is 4.35 GHz at fast and range_high 7.63 GHz at slow, 1.19 times its limit (clean-clone run of a8f8a00, schematic)
    * - pump replica amplifier
      - channel-length modulation moved the pump current by 14 % over vtune 0.3 to 0.9 V
-     - up and dn within 0.51 % over 0.3 to 0.9 V at every corner (pump bench)
+     - up and dn within 0.51 % over 0.3 to 0.9 V at every corner (pump bench, clean-clone run of a8f8a00, schematic), against 14 % with plain mirrors (pump study recorded in doc/design_notes.rst, Plain mirrors in the pump)
    * - detector reset pulse
      - the reset pulse sets the dead zone and the charge that both switches pass each cycle
-     - 580 ps in the first detector, about 200 to 300 ps after the rebuild; the spur stays at -42.6 dBc or lower
+     - 580 ps in the first detector (doc/design_notes.rst, Long reset pulse, schematic), 203 ps at typical after the rebuild (pump bench, clean-clone run of a8f8a00, schematic) and 297 ps at slow (jitter budget, clean-clone run of a553dba, schematic); the spur is -42.6 dBc or lower at every corner (clean-clone run of a8f8a00, schematic)
    * - layout of the ring core
      - the drawn wiring loads every phase
      - not yet simulated in these benches

@@ -336,6 +336,28 @@ Start-up period counted after the reference edge
 Pole of tune_vi inside the loop (open)
   With the start run fixed, the transistor runs of the clean-clone run of a553dba still left the model far behind: at typical the phase error went 917, 988, 1030, 1041 ps and then fell slowly to 599 ps after ten cycles, where the model from the same start fell to -93 ps (94 %), and at slow 883 ps fell to 202 ps against the model's faster pull-in (58 %). The ring frequency of the typical run follows vtune through a first-order lag of about 40 ns and sits 1.4 % under the model's ring at band 13 (least-squares fit of the run's cycle-by-cycle frequency, 1.4 MHz rms). The lag is tune_vi's vtn node: the 60 tuning tails put about 10 pF on it, and the one-unit diode that drives it, at about 40 uA, gives a pole near 4 MHz, inside the 5 MHz crossover. The model leaves this pole out, so its phase margin (56 to 58 degrees) is too high by about as much as the pole costs at the crossover, and the settling run, whose ring is behavioural, cannot show it. Scaling the converter and the vtn diode by twelve would move the pole near 50 MHz, but with en low the twelvefold mirror either lifts the converter's lv drain over 1.32 V (an idle current of 4 uA) or breaks ring_off (48 uA), and shorter tuning tails would raise their flicker noise ninefold, where tune_vi already sets most of the jitter. The fix needs a converter whose lv device is cascoded, so that the mirror can be switched off with en low, and is not made yet. The model must then carry the remaining pole.
 
+Cascoded converter against the vtn pole
+  The vtn pole is set by the current in the diode that drives the 60 tuning tails, so tune_vi now runs at a higher current. The converter carries five times its old current through 7.6 kohm of degeneration (rppd and rhigh in the old ratio, the lv device five times as wide), the hv PMOS mirror copies it one to six, and vtn is a diode of 30 tail units, so every tail still carries the converter's current. The idle rhigh grows fivefold with it and still holds the tuning tails at their old current with vtune at 0 V. That idle current would reach vtn with en low, so an hv NMOS cascode now sits between the lv drain and the mirror. Its gate is held at vcc by a weak hv PMOS and pulled to vss with en low, which shuts the mirror off, and the idle rhigh then pulls the lv drain to vss.
+
+  ``scripts/vtn_pole.py`` drives tune_vi with its real load (60 tail units, drains held 1 V under vcc) and reads the vtune-to-tail-current response with .ac and .noise at vtune of 0.3, 0.6 and 0.9 V. The table gives the lowest -3 dB frequency of the three points, the lag at the 5 MHz crossover at 0.3 V and the noise referred to vtune at 1 MHz and 0.6 V (schematic, before and after this change). The noise includes the tails' own and is an estimate.
+
+  =====================  ====================  ====================
+  Figure                 Before                After
+  =====================  ====================  ====================
+  -3 dB, slow            2.30 MHz              38.9 MHz
+  -3 dB, slow at -40 C   1.77 MHz              33.1 MHz
+  -3 dB, typical         2.55 MHz              45.5 MHz
+  -3 dB, fast            2.98 MHz              55.0 MHz
+  Lag at 5 MHz, slow     70 degrees            11 degrees
+  Noise at 1 MHz, slow   147 nV/√Hz            56 nV/√Hz
+  tune_vi current, typ   22 uA                 411 uA
+  Load on vtune          17 fF                 85 fF
+  =====================  ====================  ====================
+
+  With en high and vtune at 0 V the lv drain reaches 1.063 V at most (fast transistors, wcs passives, 125 C, vcc = 1.89 V), where it reached 1.305 V before. The bias_off bench (``signoff sim``, schematic, all three corners at -40, 25 and 125 C) gives ring_off of 0.51 uA at most against 16.6 uA before, 1.26 V on the lv devices (the enable inverter, as before) and 0.354 V of collector-to-emitter voltage. The ring bench (``signoff sim``, schematic) gives a lowest gain of 16.97, 21.6 and 28.9 %/V at slow, typical and fast, an overlap of at least 8.55 % (7.85 % before), range_low of 2.46, 3.19 and 4.36 GHz, range_high of 7.64 GHz at slow and a hold-drift margin of 2.71 % at slow. The tails carry up to 10 % more current at 0.9 V than before, because the shorter mirror's output sits at a lower drain voltage than its input.
+
+  Three things remain. The model must carry the remaining pole, about 11 degrees at the crossover at the slow corner, and the loop and model benches and the jitter budget must be run again with this tune_vi. The converter's gate adds about 70 fF to the filter's C2 of 0.64 pF. tune_vi draws about 0.39 mA more from vcc near lock, which adds about 0.7 mW at typical.
+
 Charge fit history and the lock phase
   With the charge points taken in rising order from -1 ns, the fit at typical put zero charge at about -16 ps, while the settling run settled at -2 ps, so the model settled 16 ps away from the transistors after a 20 ps step (88 % of the step). The history of large dn pulses biased the points near lock through the pump's slow dummy and replica loop. Started with six cycles in lock and taken from zero outwards, the fit puts zero charge at -2.7 ps.
 

@@ -51,24 +51,37 @@ xtune vcc vdd 0 en vtune 0 vtn tune_vi
 xtails tail vtn 0 0 sg13_hv_nmos w=24u l=1.5u ng=4 ad=3.6p as=5.4p pd=14.4u ps=26.4u m={units}
 
 * Hold the tails' drain about one Vbe under the ring's common mode, where the pair's emitters sit.
-vtail tail 0 {tail_v}
+* The 1 ohm sense is noiseless so that .noise reads the tail current alone.
+vtail held 0 {tail_v}
+rsense held tail 1 noisy=0
 
 .control
 op
-print v(vtn) i(vtail) i(vcc)
+print v(vtn) i(vtail) i(vcc) v(xtune.{drain})
 ac dec 40 10k 2g
-wrdata tail.txt i(vtail)
+wrdata tail.txt i(vtail) i(vtune)
+noise v(tail) vtune dec 10 100k 10meg
+setplot noise1
+wrdata noise.txt inoise_spectrum
 .endc
 .end
 """
 
 
 def response(path):
-    """Frequency and complex tail current of a wrdata file."""
+    """Frequency, complex tail current and complex vtune current of a wrdata file."""
     rows = numpy.loadtxt(path, ndmin=2)
-    if rows.shape[1] < 3 or len(rows) < 10:
-        raise ngspice.SimulationError(f"{path}: {rows.shape} is not an ac sweep")
-    return rows[:, 0], rows[:, 1] + 1j * rows[:, 2]
+    if rows.shape[1] < 6 or len(rows) < 10:
+        raise ngspice.SimulationError(f"{path}: {rows.shape} is not an ac sweep of two currents")
+    return rows[:, 0], rows[:, 1] + 1j * rows[:, 2], rows[:, 4] + 1j * rows[:, 5]
+
+
+def noise_at(path, frequency):
+    """Input-referred noise density of a wrdata file at frequency."""
+    rows = numpy.loadtxt(path, ndmin=2)
+    if rows.shape[1] < 2 or len(rows) < 10:
+        raise ngspice.SimulationError(f"{path}: {rows.shape} is not a noise sweep")
+    return numpy.interp(numpy.log(frequency), numpy.log(rows[:, 0]), rows[:, 1])
 
 
 def bandwidth(frequency, current):
@@ -85,18 +98,24 @@ def bandwidth(frequency, current):
     return pole, lag
 
 
-def operating_point(log):
-    """vtn, tail current and supply current of the deck's print line."""
-    found = ngspice.values(log.replace("v(vtn)", "vtn").replace("i(vtail)", "tail").replace("i(vcc)", "supply"),
-                           ("vtn", "tail", "supply"))
-    return found["vtn"], found["tail"], -found["supply"]
+def operating_point(log, drain):
+    """vtn, tail current, supply current and the lv converter's drain of the deck's print line."""
+    names = {"v(vtn)": "vtn", "i(vtail)": "tail", "i(vcc)": "supply", f"v(xtune.{drain})": "drain"}
+    for name, label in names.items():
+        log = log.replace(name, label)
+    found = ngspice.values(log, names.values())
+    return found["vtn"], found["tail"], -found["supply"], found["drain"]
 
 
 def main():
     parser = argparse.ArgumentParser(description="vtune to tuning-tail bandwidth of a tune_vi netlist")
     parser.add_argument("--corner", choices=CORNERS, default="typ")
     parser.add_argument("--temp", type=float, help="move the corner's temperature")
+    parser.add_argument("--vcc", type=float, help="move the corner's vcc")
+    parser.add_argument("--passive", choices=("typ", "wcs", "bcs"), help="move the corner's resistors and capacitors")
+    parser.add_argument("--vtune", type=float, nargs="+", default=VTUNE)
     parser.add_argument("--cell", type=Path, default=ROOT / "spice" / "tune_vi.spice")
+    parser.add_argument("--drain", default="convert_drain", help="the lv converter's drain node inside the cell")
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "vtn_pole")
     arguments = parser.parse_args()
 
@@ -112,25 +131,33 @@ def main():
     # Write one deck for each vtune point
     mos, passive, temp, vdd, vcc = CORNERS[arguments.corner]
     temp = temp if arguments.temp is None else arguments.temp
-    name = f"{arguments.corner}_{temp:g}"
+    vcc = vcc if arguments.vcc is None else arguments.vcc
+    passive = arguments.passive or passive
+    name = f"{arguments.corner}_{passive}_{temp:g}_{vcc:g}"
     folders = []
-    for vtune in VTUNE:
+    for vtune in arguments.vtune:
         folder = arguments.out / f"{name}_{vtune:g}"
         folder.mkdir(parents=True, exist_ok=True)
         (folder / ".spiceinit").write_text(SPICEINIT.format(models=models))
         folders.append(folder)
-    print(f"vtn_pole: {arguments.cell.name} at {arguments.corner}, {temp:g} C, vtune {', '.join(map(str, VTUNE))} V")
+    print(f"vtn_pole: {arguments.cell.name} at {arguments.corner} ({passive} passives), {temp:g} C, vcc {vcc:g} V, "
+          f"vtune {', '.join(map(str, arguments.vtune))} V")
 
     # Run the points one after another
     worst = None
-    for vtune, folder in zip(VTUNE, folders):
+    for vtune, folder in zip(arguments.vtune, folders):
         deck = DECK.format(vtune=vtune, models=models, mos=mos, passive=passive, cell=arguments.cell.resolve(),
-                           temp=temp, vcc=vcc, vdd=vdd, units=TAIL_UNITS, tail_v=round(vcc - 1.0, 3))
+                           temp=temp, vcc=vcc, vdd=vdd, units=TAIL_UNITS, drain=arguments.drain, tail_v=round(vcc - 1.0, 3))
         log = ngspice.run(deck, folder, "vtn_pole", minutes=5)
-        vtn, tail, supply = operating_point(log)
-        pole, lag = bandwidth(*response(folder / "tail.txt"))
-        print(f"vtn_pole: vtune {vtune} V: vtn {vtn:.3f} V, tails {-tail * 1e3:.3f} mA, tune_vi {supply * 1e6:.1f} uA "
-              f"from vcc, -3 dB at {pole / 1e6:.1f} MHz, lag {lag:.1f} deg at {CROSSOVER_HZ / 1e6:g} MHz")
+        vtn, tail, supply, drain = operating_point(log, arguments.drain)
+        print(f"vtn_pole: vtune {vtune} V: vtn {vtn:.3f} V, lv drain {drain:.3f} V, tails {-tail * 1e3:.3f} mA, "
+              f"tune_vi {supply * 1e6:.1f} uA from vcc")
+        frequency, current, gate = response(folder / "tail.txt")
+        pole, lag = bandwidth(frequency, current)
+        load = numpy.interp(1e6, frequency, numpy.abs(gate.imag)) / (2 * numpy.pi * 1e6)
+        noise = noise_at(folder / "noise.txt", 1e6)
+        print(f"vtn_pole: vtune {vtune} V: -3 dB at {pole / 1e6:.1f} MHz, lag {lag:.1f} deg at {CROSSOVER_HZ / 1e6:g} MHz, "
+              f"{load * 1e15:.0f} fF on vtune, {noise * 1e9:.0f} nV/rtHz at vtune at 1 MHz")
         worst = pole if worst is None else min(worst, pole)
 
     print(f"pole_mhz = {worst / 1e6:.2f}")

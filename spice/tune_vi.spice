@@ -7,9 +7,9 @@ xdegenerate convert_source degenerate_middle vss rppd w=2.5u l=10u ; rppd share 
 xtrack degenerate_middle degenerate_foot vss rhigh w=2.5u l=11u ; falls with temperature as the PTAT tails rise
 xenable degenerate_foot en vss vss sg13_lv_nmos w=20u l=0.13u ng=4 ad=6p as=6p pd=43u ps=43u ; under 1 % of the 7.6 kohm
 
-* Keep 20 uA in the mirror with vtune at 0 V, because the idle mirror would pull the lv drain
-* above 1.32 V at 1.89 V.
-xidle convert_drain vss vss rhigh w=2.5u l=80u ; about 20 uA
+* Keep 20 uA in the mirror with vtune at 0 V, so the tails keep their floor current and the lv
+* drain stays near 1.06 V at 1.89 V. With en low it pulls the lv drain to vss.
+xidle convert_drain vss vss rhigh w=2.5u l=80u ; about 20 uA, five times the one-unit converter's
 
 * Cascode the lv drain so that en low can shut the mirror off. It runs in triode with its gate
 * at vcc and only isolates the lv drain when its gate is pulled to vss.
@@ -19,7 +19,7 @@ xcascode_up cascode_gate vss vcc vcc sg13_hv_pmos w=0.3u l=20u ng=1 ad=0.09p as=
 * mirror into the ring
 xmirror_in mirror_in mirror_in vcc vcc sg13_hv_pmos w=25u l=0.5u ng=5 ad=3.75p as=4.5p pd=32.5u ps=39u ; narrow for a fast mirror node, headroom at 1.71 V
 xmirror_out vtn mirror_in vcc vcc sg13_hv_pmos w=150u l=0.5u ng=30 ad=22.5p as=24p pd=195u ps=208u ; one to six
-xvtn vtn vtn vss vss sg13_hv_nmos w=24u l=1.5u ng=4 ad=3.6p as=5.4p pd=14.4u ps=26.4u m=30 ; one ring stage's tuning tail
+xvtn vtn vtn vss vss sg13_hv_nmos w=24u l=1.5u ng=4 ad=3.6p as=5.4p pd=14.4u ps=26.4u m=30 ; as large as one stage's tuning tail, which with the mirror node gives a pole near 40 MHz at slow
 
 * off with en low
 * en low opens the converter's foot, pulls the cascode gate and vtn to vss, so the mirror and

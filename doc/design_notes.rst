@@ -356,6 +356,8 @@ Cascoded converter against the vtn pole
 
   With en high and vtune at 0 V the lv drain reaches 1.063 V at most (fast transistors, wcs passives, 125 C, vcc = 1.89 V), where it reached 1.305 V before. The bias_off bench (``signoff sim``, schematic, all three corners at -40, 25 and 125 C) gives ring_off of 0.51 uA at most against 16.6 uA before, 1.26 V on the lv devices (the enable inverter, as before) and 0.354 V of collector-to-emitter voltage. The ring bench (``signoff sim``, schematic) gives a lowest gain of 16.97, 21.6 and 28.9 %/V at slow, typical and fast, an overlap of at least 8.55 % (7.85 % before), range_low of 2.46, 3.19 and 4.36 GHz, range_high of 7.64 GHz at slow and a hold-drift margin of 2.71 % at slow. The tails carry up to 10 % more current at 0.9 V than before, because the shorter mirror's output sits at a lower drain voltage than its input.
 
+  The weak pull-up charges the cascode gate to 1.5 V within 235 ns of en rising at the slow corner (hand transient of the script's deck, 125 and -40 C), well inside the sequencer's bias wait of 64 reference cycles.
+
   Three things remain. The model must carry the remaining pole, about 11 degrees at the crossover at the slow corner, and the loop and model benches and the jitter budget must be run again with this tune_vi. The converter's gate adds about 70 fF to the filter's C2 of 0.64 pF. tune_vi draws about 0.39 mA more from vcc near lock, which adds about 0.7 mW at typical.
 
 Charge fit history and the lock phase

@@ -4,11 +4,19 @@ CONFIG := signoff/gurix.toml
 CORNER ?= typ
 PYTHON ?= python3
 
-.PHONY: build test loop ring pump doubler divider bias logic jitter phase_noise signoff plots clean crossings model alternation-budget
+.PHONY: build layout layout_plot test loop ring pump doubler divider bias logic jitter phase_noise signoff plots clean crossings model alternation-budget
 
-build:
+build: layout
 	mkdir -p build
 	signoff validate $(CONFIG)
+
+# Draw the ring core from its klayout.db script
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+layout:
+	$(KLAYOUT) -r layout/ring_core.py
+
+layout_plot: layout
+	$(KLAYOUT) -r scripts/layout_plot.py
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -6,16 +6,7 @@ xcouple_ip ip base_ip cap_cmim w=28u l=28u ; 1.18 pF, passes 90 % of the ring sw
 xcouple_in in base_in cap_cmim w=28u l=28u ; matches xcouple_ip
 xcouple_qp qp base_qp cap_cmim w=28u l=28u ; matches xcouple_ip
 xcouple_qn qn base_qn cap_cmim w=28u l=28u ; matches xcouple_ip
-xplate_ip ip vss cparasitic c=53f ; bottom-plate estimate, 4.5 % of the cap
-xplate_in in vss cparasitic c=53f ; bottom-plate estimate
-xplate_qp qp vss cparasitic c=53f ; bottom-plate estimate
-xplate_qn qn vss cparasitic c=53f ; bottom-plate estimate
 
-* base wires along the pair rows
-xwire_base_ip base_ip vss cparasitic c=26f ; wire estimate from the floorplan
-xwire_base_in base_in vss cparasitic c=26f ; wire estimate from the floorplan
-xwire_base_qp base_qp vss cparasitic c=26f ; wire estimate from the floorplan
-xwire_base_qn base_qn vss cparasitic c=26f ; wire estimate from the floorplan
 
 * common input bias
 * One reference feeds all four bases, so the ring's output offsets never reach the tails.
@@ -123,7 +114,4 @@ xlatch_qn_3 collector_qn collector_qp latch_q vss npn13G2 Nx=1
 xlatch_qn_4 collector_qn collector_qp latch_q vss npn13G2 Nx=1
 xtail_latch_q latch_q vbn vss vss sg13_hv_nmos w=24u l=1.5u ng=4 ad=3.6p as=5.4p pd=14.4u ps=26.4u m=5 ; 0.25 mA, a quarter of the pair current
 
-* outputs to fwd_buffer
-xwire_p outp vss cparasitic c=30f ; wire estimate from the floorplan
-xwire_n outn vss cparasitic c=30f ; wire estimate from the floorplan
 .ends doubler

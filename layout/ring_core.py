@@ -1,0 +1,663 @@
+# Ring core layout
+
+import os
+import sys
+
+import pya
+
+PDK = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2")
+OUTPUT = os.environ.get("RING_CORE_GDS", "build/layout/ring_core.gds")
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "ThickGateOx": (44, 0),
+    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
+    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0),
+}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+CUTS = ["Via1", "Via2", "Via3", "Via4"]
+
+# row pitches
+NPN_PITCH = 7.1
+TAIL_PITCH = 7.52
+SLOTS = 34
+ROW_WIDTH = SLOTS * NPN_PITCH
+MIDDLE = ROW_WIDTH / 2
+
+# npn13G2 lanes, from the emitter centre
+COLLECTOR_LANES = (1.25, 3.3)
+BASE_LANES = (-1.3, -3.2)
+LANE_WIDTH = 0.4
+
+# side straps, distances outside the row span
+SPINE_OFFSETS = (38.0, 42.0)
+SHIELD_OFFSETS = (36.0, 40.0, 44.0)
+SPINE_WIDTH = 0.4
+STRAPS = {"vcc": 48.0, "vss": 52.0, "vbn": 56.0, "vtn": 59.0, "b0": 62.0, "b1": 64.5, "b2": 67.0, "b3": 69.5, "b4": 72.0}
+STRAP_WIDTHS = {"vcc": 2.0, "vss": 2.0}
+LEFT_ONLY = ("vbn", "vtn", "b0", "b1", "b2", "b3", "b4")
+
+# the I half is drawn above the centre line and mirrored below it for the Q half
+HALVES = {
+    "i": {"mirror": False, "inp": "ip", "inn": "in", "outp": "qp", "outn": "qn", "base_p": "base_ip",
+          "base_n": "base_in", "collector_p": "collector_ip", "collector_n": "collector_in", "emitter": "dbl_p",
+          "latch": "latch_i", "prefix": "stage_i"},
+    "q": {"mirror": True, "inp": "qp", "inn": "qn", "outp": "in", "outn": "ip", "base_p": "base_qp",
+          "base_n": "base_qn", "collector_p": "collector_qp", "collector_n": "collector_qn", "emitter": "dbl_n",
+          "latch": "latch_q", "prefix": "stage_q"},
+}
+SIDE = {"ip": -1, "qp": -1, "in": 1, "qn": 1}
+SPINE = {"ip": 0, "qp": 1, "in": 0, "qn": 1}
+
+
+class Builder:
+    """Draws into the top cell through the transform of the half being drawn."""
+
+    def __init__(self):
+        self.layout = pya.Layout()
+        self.layout.technology_name = "sg13g2"
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell("ring_core")
+        self.layers = {name: self.layout.layer(*number) for name, number in LAYERS.items()}
+        self.pins = {name: self.layout.layer(number[0], 2) for name, number in LAYERS.items() if name in METALS + ["TopMetal1"]}
+        self.texts = {name: self.layout.layer(number[0], 25) for name, number in LAYERS.items() if name in METALS + ["TopMetal1"]}
+        self.transform = pya.DTrans()
+        self.cells = {}
+        self.npn = None
+
+    def mirrored(self, mirror):
+        self.transform = pya.DTrans(pya.DTrans.M0) if mirror else pya.DTrans()
+
+    def box(self, layer, x1, y1, x2, y2):
+        shape = pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)).transformed(self.transform)
+        self.top.shapes(self.layers[layer]).insert(shape)
+
+    def label(self, layer, x, y, text, half=0.3):
+        shape = pya.DBox(x - half, y - half, x + half, y + half).transformed(self.transform)
+        self.top.shapes(self.pins[layer]).insert(shape)
+        self.top.shapes(self.texts[layer]).insert(pya.DText(text, pya.DTrans(shape.center() - pya.DPoint(0, 0))))
+
+    def pcell(self, name, params, x, y, rotate=False):
+        key = (name, tuple(sorted(params.items())))
+        if key not in self.cells:
+            self.cells[key] = self.layout.create_cell(name, "SG13_dev", params)
+            if self.cells[key] is None:
+                raise RuntimeError(f"PCell {name} {params} not made")
+        rotation = pya.DTrans(pya.DTrans.R90) if rotate else pya.DTrans()
+        placed = self.transform * pya.DTrans(pya.DVector(x, y)) * rotation
+        self.top.insert(pya.DCellInstArray(self.cells[key].cell_index(), placed))
+
+    def transistor(self, x, y):
+        if self.npn is None:
+            library = pya.Layout()
+            library.read(os.path.join(PDK, "libs.ref/sg13g2_pr/gds/sg13g2_pr.gds"))
+            source = library.cell("npn13G2")
+            self.npn = self.layout.create_cell("npn13G2")
+            self.npn.copy_tree(source)
+        placed = self.transform * pya.DTrans(pya.DVector(x, y))
+        self.top.insert(pya.DCellInstArray(self.npn.cell_index(), placed))
+
+
+B = Builder()
+
+
+# Vias and wires
+
+def cut(level, x, y, low_pad=0.39, high_pad=0.39):
+    """One via between Metal(level) and Metal(level + 1), with square pads on both metals."""
+    half = 0.095
+    B.box(CUTS[level - 1], x - half, y - half, x + half, y + half)
+    low = 0.31 if level == 1 else low_pad
+    B.box(METALS[level - 1], x - low / 2, y - low / 2, x + low / 2, y + low / 2)
+    B.box(METALS[level], x - high_pad / 2, y - high_pad / 2, x + high_pad / 2, y + high_pad / 2)
+
+
+def stack(x, y, low, high, pair=False):
+    """Vias from Metal(low) up to Metal(high) at one point; pair adds a second column."""
+    for level in range(low, high):
+        for dx in ((-0.21, 0.21) if pair else (0,)):
+            cut(level, x + dx, y, 0.39 if not pair else 0.39, 0.39)
+        if pair:
+            B.box(METALS[level - 1], x - 0.36, y - 0.2, x + 0.36, y + 0.2)
+            B.box(METALS[level], x - 0.36, y - 0.2, x + 0.36, y + 0.2)
+
+
+def top_via(x, y):
+    """TopVia1 from Metal5 to TopMetal1."""
+    B.box("TopVia1", x - 0.21, y - 0.21, x + 0.21, y + 0.21)
+    B.box("Metal5", x - 0.35, y - 0.35, x + 0.35, y + 0.35)
+    B.box("TopMetal1", x - 0.82, y - 0.82, x + 0.82, y + 0.82)
+
+
+def hline(layer, x1, x2, y, width):
+    B.box(layer, x1, y - width / 2, x2, y + width / 2)
+
+
+def vline(layer, x, y1, y2, width):
+    B.box(layer, x - width / 2, y1, x + width / 2, y2)
+
+
+def side_x(side, offset):
+    """x of a side feature offset um outside the row span, left (-1) or right (1)."""
+    return -offset if side < 0 else ROW_WIDTH + offset
+
+
+def spine_x(net):
+    return side_x(SIDE[net], SPINE_OFFSETS[SPINE[net]])
+
+
+def to_spine(net, x_end, y, layer="Metal2"):
+    """Run a lane from x_end out to the net's spine and drop onto it."""
+    x = spine_x(net)
+    hline(layer, min(x, x_end), max(x, x_end), y, LANE_WIDTH)
+    stack(x, y, METALS.index(layer) + 1, 4)
+
+
+def to_strap(net, x_end, y, side=-1, layer="Metal2", width=LANE_WIDTH):
+    """Run a lane out to a supply, bias or bit strap and drop onto it."""
+    x = side_x(side, STRAPS[net])
+    hline(layer, min(x, x_end), max(x, x_end), y, width)
+    stack(x, y, METALS.index(layer) + 1, 4, pair=width >= 0.7)
+
+
+# npn13G2 rows
+
+def slot_x(slot):
+    return (slot + 0.5) * NPN_PITCH
+
+
+def npn_row(yc, units, collector_lanes, base_lanes, emitter_layer_y=None, first_slot=0):
+    """A row of unit npn13G2, one a slot; units holds (collector, base) nets, or None for a shorted dummy.
+
+    Returns {net: [(x_min, x_max, y)]} of the lanes drawn, and the emitter strap's span.
+    """
+    lanes = {}
+    for index, unit in enumerate(units):
+        x = slot_x(first_slot + index)
+        B.transistor(x, yc)
+        if unit is None:
+            # tie the dummy's collector, base and emitter to the substrate tap below
+            B.box("Metal1", x - 0.3, yc - 4.3, x + 0.3, yc + 1.25)
+            continue
+        collector, base = unit
+        for net, lane_list, bar, side in ((collector, collector_lanes, 1.13, "c"), (base, base_lanes, -1.14, "b")):
+            lane = lane_list.index(net)
+            y = yc + (COLLECTOR_LANES if side == "c" else BASE_LANES)[lane]
+            B.box("Metal1", x - 0.155, yc + bar, x + 0.155, y)
+            cut(1, x, y)
+            low, high, _ = lanes.get((net, side), (x, x, y))
+            lanes[(net, side)] = (min(low, x), max(high, x), y)
+        # emitter pad up to the strap
+        for dx in (-0.21, 0.21):
+            B.box("Via2", x + dx - 0.095, yc - 0.095, x + dx + 0.095, yc + 0.095)
+    active = [slot_x(first_slot + index) for index, unit in enumerate(units) if unit is not None]
+    B.box("Metal3", min(active) - 0.5, yc - 0.3, max(active) + 0.5, yc + 0.3)
+    found = {}
+    for (net, _), (low, high, y) in lanes.items():
+        hline("Metal2", low - 0.3, high + 0.3, y, LANE_WIDTH)
+        found.setdefault(net, []).append((low, high, y))
+    tap_strip(slot_x(first_slot) - 3.2, slot_x(first_slot + len(units) - 1) + 3.2, yc - 4.47)
+    return found, (min(active) - 0.5, max(active) + 0.5)
+
+
+def tap_strip(x1, x2, y_bottom, height=0.8):
+    """Substrate tie to vss along a row."""
+    B.pcell("ptap1", {"w": f"{x2 - x1:.2f}u", "l": f"{height:.2f}u"}, x1, y_bottom)
+
+
+def abba(first, second, count=16):
+    pattern = []
+    for index in range(count // 2):
+        pattern += [first, second, second, first] if index % 2 == 0 else [first, second, second, first]
+    return pattern[:2 * count]
+
+
+# Tail rows of sg13_hv_nmos w=24u l=1.5u ng=4
+
+TAIL = {"w": "24u", "l": "1.5u", "ng": 4}
+SOURCE_FINGERS = (0.15, 3.91, 7.67)
+DRAIN_FINGERS = (2.03, 5.79)
+TAIL_LANES = {"source": 0.7, "drain_a": 2.6, "drain_b": 4.8}
+GATE_LANES = (-1.45, -2.35)
+
+
+def tail_row(y0, units, drains, gates, x0=0.0):
+    """Unit tails abutted on shared sources; units holds (gate, drain) nets, or None for a shorted dummy.
+
+    drains names the nets of the two drain lanes, gates the nets of the two gate lanes.
+    Returns {net: (x_min, x_max, y)} of the lanes drawn.
+    """
+    lanes = {}
+
+    def extend(net, x, y):
+        low, high, _ = lanes.get(net, (x, x, y))
+        lanes[net] = (min(low, x), max(high, x), y)
+
+    for index, unit in enumerate(units):
+        x = x0 + index * TAIL_PITCH
+        B.pcell("nmosHV", TAIL, x, y0)
+        gate, drain = unit if unit else ("vss", "vss")
+        # gate strap along the fingers' lower ends
+        B.box("GatPoly", x + 0.34, y0 - 0.6, x + 7.48, y0 - 0.18)
+        for contact in range(14):
+            cx = x + 0.6 + contact * 0.49
+            B.box("Cont", cx - 0.08, y0 - 0.47, cx + 0.08, y0 - 0.31)
+        B.box("Metal1", x + 0.47, y0 - 0.52, x + 7.35, y0 - 0.26)
+        for finger in SOURCE_FINGERS:
+            finger_via(x + finger, y0 + TAIL_LANES["source"])
+        extend("vss", x, y0 + TAIL_LANES["source"])
+        extend("vss", x + 7.67, y0 + TAIL_LANES["source"])
+        if unit is None:
+            # a dummy has its drains and gate on vss
+            for finger in DRAIN_FINGERS:
+                finger_via(x + finger, y0 + TAIL_LANES["source"])
+            B.box("Metal1", x + 3.76, y0 - 0.52, x + 4.06, y0 + 0.4)
+            continue
+        lane = "drain_a" if drains[0] == drain else "drain_b"
+        for finger in DRAIN_FINGERS:
+            finger_via(x + finger, y0 + TAIL_LANES[lane])
+        extend(drain, x + DRAIN_FINGERS[0], y0 + TAIL_LANES[lane])
+        extend(drain, x + DRAIN_FINGERS[1], y0 + TAIL_LANES[lane])
+        gate_y = y0 + GATE_LANES[gates.index(gate)]
+        B.box("Metal1", x + 3.76, gate_y, x + 4.06, y0 - 0.26)
+        cut(1, x + 3.91, gate_y)
+        extend(gate, x + 3.91, gate_y)
+    for net, (low, high, y) in lanes.items():
+        width = 0.8 if y > y0 else LANE_WIDTH
+        hline("Metal2", low - 0.3, high + 0.3, y, width)
+    last = x0 + (len(units) - 1) * TAIL_PITCH
+    B.box("ThickGateOx", x0 - 0.27, y0 - 0.9, last + 8.09, y0 + 6.52)
+    return lanes
+
+
+def finger_via(x, y):
+    """Two Via1 on one source or drain finger, with a widened Metal1 pad."""
+    B.box("Metal1", x - 0.155, y - 0.35, x + 0.155, y + 0.35)
+    for dy in (-0.205, 0.205):
+        B.box("Via1", x - 0.095, y + dy - 0.095, x + 0.095, y + dy + 0.095)
+
+
+def join_lanes(x, points, low=2, high=4, width=1.0):
+    """A Metal4 riser at x through the given (y, metal level) points, with via stacks at each."""
+    ys = [y for y, _ in points]
+    vline("Metal4", x, min(ys) - 0.4, max(ys) + 0.4, width)
+    for y, level in points:
+        stack(x, y, level, 4, pair=True)
+
+
+SPINE_POINTS = {net: [] for net in SIDE}
+
+
+def phase_lane(net, x_near, y):
+    """Carry a phase lane out to its spine and note the point."""
+    to_spine(net, x_near, y)
+    SPINE_POINTS[net].append(B.transform * pya.DPoint(0, y))
+
+
+def outward(lane, side):
+    """The end of a lane nearer the given side."""
+    low, high, y = lane
+    return (low if side < 0 else high), y
+
+
+# Ring stage
+
+RING_PAIR_Y = 68.0
+RING_LATCH_Y = 77.0
+RING_TAIL_Y = (85.0, 95.6, 106.2, 116.8)
+RING_TAIL_UNITS = (
+    [("vbn", "pair_tail")] * 32,
+    [("vbn", "pair_tail")] * 12 + [("vbn", "latch_tail")] * 20,
+    [("vbn", "latch_tail")] * 20 + [("vtn", "pair_tail")] * 12,
+    [("vtn", "pair_tail")] * 18,
+)
+RING_LOAD = {"w": "16u", "l": "7.2u", "b": 0}
+
+
+def ring_stage(half):
+    inp, inn, outp, outn = half["inp"], half["inn"], half["outp"], half["outn"]
+
+    # input pair, 16 units a side in ABBA order between dummies
+    pair = [None] + abba((outn, inp), (outp, inn)) + [None]
+    lanes, pair_strap = npn_row(RING_PAIR_Y, pair, (outp, outn), (inp, inn))
+    for net in (outp, outn, inp, inn):
+        for lane in lanes[net]:
+            phase_lane(net, *outward(lane, SIDE[net]))
+    tap_to_vss(RING_PAIR_Y)
+
+    # latch for the extra phase
+    latch = [None] + abba((outn, outp), (outp, outn)) + [None]
+    lanes, latch_strap = npn_row(RING_LATCH_Y, latch, (outp, outn), (outp, outn))
+    for net in (outp, outn):
+        for lane in lanes[net]:
+            phase_lane(net, *outward(lane, SIDE[net]))
+    tap_to_vss(RING_LATCH_Y)
+
+    # loads at the row ends, beside their own spines
+    for net in (outp, outn):
+        side = SIDE[net]
+        x = -18.0 if side < 0 else ROW_WIDTH + 1.6
+        B.pcell("rppd", RING_LOAD, x, RING_LATCH_Y - 2.8)
+        lane_y = RING_LATCH_Y + BASE_LANES[(outp, outn).index(net)]
+        top, bottom = RING_LATCH_Y + 4.68, RING_LATCH_Y - 3.08
+        for dx in (4.0, 8.0, 12.0):
+            stack(x + dx, bottom, 1, 2)
+            vline("Metal2", x + dx, bottom, lane_y, 0.4)
+            stack(x + dx, top, 1, 3)
+        to_strap("vcc", x + 4.0 if side < 0 else x + 12.0, top, side, "Metal3", 0.8)
+        hline("Metal3", x + 3.6, x + 12.4, top, 0.8)
+
+    # tails, with taps between the rows
+    tail_lanes = []
+    for y0, units in zip(RING_TAIL_Y, RING_TAIL_UNITS):
+        lanes = tail_row(y0, units, ("pair_tail", "latch_tail"), ("vbn", "vtn"))
+        tail_lanes.append(lanes)
+        for net in ("vbn", "vtn"):
+            if net in lanes:
+                to_strap(net, *outward(lanes[net], -1), -1)
+        for side in (-1, 1):
+            to_strap("vss", *outward(lanes["vss"], side), side, width=0.8)
+        last = (len(units) - 1) * TAIL_PITCH + 7.82
+        tap_strip(0.0, last, y0 + 6.9)
+        cut(1, 0.5, y0 + 7.3)
+        to_strap("vss", 0.5, y0 + 7.3, -1)
+
+    # tail currents up to the emitter straps
+    risers = {"pair_tail": (RING_PAIR_Y, (30.0, 60.0, 200.0, 220.0)), "latch_tail": (RING_LATCH_Y, (110.0, 140.0))}
+    for net, (strap_y, positions) in risers.items():
+        for x in positions:
+            points = [(strap_y, 3)]
+            for lanes in tail_lanes:
+                if net in lanes and lanes[net][0] <= x - 0.5 and x + 0.5 <= lanes[net][1]:
+                    points.append((lanes[net][2], 2))
+            join_lanes(x, points)
+
+
+def tap_to_vss(yc, first_slot=0):
+    """Carry the tap strip under an npn13G2 row out to the left vss strap."""
+    x = slot_x(first_slot) - 2.9
+    cut(1, x, yc - 4.07)
+    to_strap("vss", x, yc - 4.07, -1)
+
+
+# Capacitor bank
+
+BANK_Y = 29.0
+UNIT = {"w": "4.45u", "l": "4.45u"}
+UNIT_PITCH = 5.65
+GROUP_GAP = 1.0
+SWITCHES = {4: ("45.8u", 8), 3: ("22.9u", 4), 2: ("11.4u", 2), 1: ("5.72u", 1), 0: ("2.86u", 1)}
+BLEED = {"w": "0.5u", "l": "20u", "b": 0}
+SWITCH_Y = BANK_Y + 5.6
+BLEED_Y = BANK_Y + 1.8
+
+
+def bit_lane(bit):
+    return BANK_Y + 1.6 + 0.7 * bit
+
+
+def cell_boxes(name, params, layer):
+    """Boxes of one layer of a kit PCell, in its own coordinates."""
+    key = (name, tuple(sorted(params.items())))
+    if key not in B.cells:
+        B.cells[key] = B.layout.create_cell(name, "SG13_dev", params)
+    cell = B.cells[key]
+    boxes = []
+    iterator = cell.begin_shapes_rec(B.layers[layer])
+    while not iterator.at_end():
+        boxes.append(iterator.shape().dbbox().transformed(iterator.dtrans()))
+        iterator.next()
+    return boxes
+
+
+def switch(x, params, plate_y, vss_y, gate_y):
+    """One bank switch with its gate strapped below the fingers; returns the span of its drain strips."""
+    B.pcell("nmos", params, x, SWITCH_Y)
+    height = float(params["w"].rstrip("u")) / params["ng"]
+    strips = sorted((box for box in cell_boxes("nmos", params, "Metal1") if box.height() > height - 0.01),
+                    key=lambda box: box.left)
+    drains = []
+    for index, strip in enumerate(strips):
+        centre = x + strip.center().x
+        y = vss_y if index % 2 == 0 else plate_y
+        B.box("Metal1", centre - 0.155, SWITCH_Y + y - 0.25, centre + 0.155, SWITCH_Y + y + 0.25)
+        B.box("Via1", centre - 0.095, SWITCH_Y + y - 0.095, centre + 0.095, SWITCH_Y + y + 0.095)
+        if index % 2:
+            drains.append(centre)
+    polys = cell_boxes("nmos", params, "GatPoly")
+    left, right = x + min(box.left for box in polys) - 0.1, x + max(box.right for box in polys) + 0.1
+    B.box("GatPoly", left, SWITCH_Y - 0.6, right, SWITCH_Y - 0.18)
+    count = max(1, int((right - left - 0.14) // 0.5))
+    first = (left + right) / 2 - (count - 1) * 0.25
+    for index in range(count):
+        cx = first + index * 0.5
+        B.box("Cont", cx - 0.08, SWITCH_Y - 0.47, cx + 0.08, SWITCH_Y - 0.31)
+    B.box("Metal1", first - 0.13, SWITCH_Y - 0.52, first + (count - 1) * 0.5 + 0.13, SWITCH_Y - 0.26)
+    middle = (left + right) / 2
+    B.box("Metal1", middle - 0.155, gate_y, middle + 0.155, SWITCH_Y - 0.26)
+    cut(1, middle, gate_y)
+    active = cell_boxes("nmos", params, "Activ")
+    width = max(box.right for box in active) - min(box.left for box in active)
+    return min(drains), max(drains), middle, width
+
+
+def cap_bank(half):
+    outp, outn = half["outp"], half["outn"]
+    rows = ((outp, BANK_Y + 23.0), (outn, BANK_Y + 29.3))
+    total = 31 * UNIT_PITCH + 4 * GROUP_GAP
+    x = MIDDLE - total / 2 + 0.6
+    groups = []
+    for bit in (4, 3, 2, 1, 0):
+        count = 1 << bit
+        groups.append((bit, x, x + (count - 1) * UNIT_PITCH + 4.45))
+        x += count * UNIT_PITCH + GROUP_GAP
+
+    # units, with the top plates joined on TopMetal1 out to the spine
+    for net, y in rows:
+        for bit, first, _ in groups:
+            for index in range(1 << bit):
+                B.pcell("cmim", UNIT, first + index * UNIT_PITCH, y)
+        spine = spine_x(net)
+        B.box("TopMetal1", min(spine - 0.82, groups[0][1] + 0.335), y + 0.335,
+              max(spine + 0.82, groups[-1][2] - 0.335), y + 4.115)
+        top_via(spine, y + 2.225)
+        stack(spine, y + 2.225, 4, 5)
+        SPINE_POINTS[net].append(B.transform * pya.DPoint(0, y + 2.225))
+
+    # switches and bleed resistors under each group, bits below them
+    vss_spans, bit_ends = [], {}
+    for bit, first, last in groups:
+        width_text, fingers = SWITCHES[bit]
+        params = {"w": width_text, "l": "0.13u", "ng": fingers}
+        height = float(width_text.rstrip("u")) / fingers
+        active = cell_boxes("nmos", params, "Activ")
+        width = max(box.right for box in active) - min(box.left for box in active)
+        x = (first + last) / 2 - (2 * width + 2 * 0.9 + 3 * 0.8) / 2
+        for net, y in rows:
+            plate_y = height - 0.55
+            low, high, gate_x, width = switch(x, params, plate_y, 0.55, bit_lane(bit))
+            vss_spans += [x, x + width]
+            bit_ends[bit] = max(bit_ends.get(bit, gate_x), gate_x)
+            bleed = x + width + 0.8
+            B.pcell("rppd", BLEED, bleed, BLEED_Y)
+            B.box("Metal1", bleed + 0.02, BANK_Y + 0.3, bleed + 0.48, BLEED_Y - 0.2)
+            riser = bleed + 0.25
+            hline("Metal2", low - 0.2, riser + 0.2, SWITCH_Y + plate_y, 0.5)
+            stack(riser, SWITCH_Y + plate_y, 2, 4)
+            stack(riser, BLEED_Y + 20.28, 1, 4)
+            vline("Metal4", riser, SWITCH_Y + plate_y, y - 0.3, 0.4)
+            stack(riser, y - 0.3, 4, 5)
+            x = bleed + 0.9 + 0.8
+
+    # sources and substrate to vss, bits out to their straps
+    low, high = min(vss_spans) - 0.3, max(vss_spans) + 0.3
+    hline("Metal2", low, high, SWITCH_Y + 0.55, 0.5)
+    to_strap("vss", low, SWITCH_Y + 0.55, -1)
+    to_strap("vss", high, SWITCH_Y + 0.55, 1)
+    tap_strip(low - 1.0, high + 1.0, BANK_Y)
+    cut(1, low - 0.7, BANK_Y + 0.4)
+    to_strap("vss", low - 0.7, BANK_Y + 0.4, -1)
+    for bit, end in bit_ends.items():
+        to_strap(f"b{bit}", end, bit_lane(bit), -1, width=0.3)
+
+
+# Doubler
+
+DOUBLER_TAIL_Y = 3.6
+DOUBLER_LATCH_Y = 15.0
+DOUBLER_PAIR_Y = 24.0
+DOUBLER_LATCH_SLOT = 12
+COUPLE = {"w": "28u", "l": "28u"}
+COUPLE_Y = 5.0
+DOUBLER_LOAD = {"w": "2u", "l": "1.4u", "b": 0}
+BIAS = {"w": "0.5u", "l": "1.9u", "b": 0}
+
+
+def doubler(half):
+    base_p, base_n = half["base_p"], half["base_n"]
+    collector_p, collector_n = half["collector_p"], half["collector_n"]
+    emitter, latch = half["emitter"], half["latch"]
+    phase_p, phase_n = half["inp"], half["inn"]
+
+    # pair row, 16 units a side in ABBA order between dummies
+    pair = [None] + abba((collector_p, base_p), (collector_n, base_n)) + [None]
+    pair_lanes, _ = npn_row(DOUBLER_PAIR_Y, pair, (collector_p, collector_n), (base_p, base_n))
+    tap_to_vss(DOUBLER_PAIR_Y)
+    B.label("Metal3", MIDDLE, DOUBLER_PAIR_Y, emitter)
+
+    # latch, 4 + 4 units
+    units = [(collector_p, collector_n), (collector_n, collector_p), (collector_n, collector_p), (collector_p, collector_n)]
+    latch_lanes, _ = npn_row(DOUBLER_LATCH_Y, [None] + units + units + [None], (collector_p, collector_n),
+                             (collector_n, collector_p), first_slot=DOUBLER_LATCH_SLOT)
+    tap_to_vss(DOUBLER_LATCH_Y, DOUBLER_LATCH_SLOT)
+
+    # loads beside the latch row
+    for net, x, lane in ((collector_p, slot_x(DOUBLER_LATCH_SLOT) - 8.8, 0), (collector_n, slot_x(DOUBLER_LATCH_SLOT + 9) + 6.4, 1)):
+        B.pcell("rppd", DOUBLER_LOAD, x, DOUBLER_LATCH_Y - 0.7)
+        lane_y = DOUBLER_LATCH_Y + COLLECTOR_LANES[lane]
+        B.box("Metal1", x + 0.85, DOUBLER_LATCH_Y + 0.9, x + 1.15, lane_y)
+        cut(1, x + 1.0, lane_y)
+        low, high, _ = [found for found in latch_lanes[net] if abs(found[2] - lane_y) < 0.01][0]
+        hline("Metal2", min(x + 1.0, low), max(x + 1.0, high), lane_y, LANE_WIDTH)
+        stack(x + 1.0, DOUBLER_LATCH_Y - 0.98, 1, 3)
+        to_strap("vcc", x + 1.0, DOUBLER_LATCH_Y - 0.98, -1 if lane == 0 else 1, "Metal3", 0.4)
+
+    # tails, with the reference unit above the centre line and a shorted dummy below it
+    units = [("vbn", emitter)] * 20 + [("vbn", latch)] * 5 + [None if half["mirror"] else ("vbn", "reference")]
+    lanes = tail_row(DOUBLER_TAIL_Y, units, (emitter, latch), ("vbn", "vtn"))
+    to_strap("vbn", *outward(lanes["vbn"], -1), -1)
+    for side in (-1, 1):
+        to_strap("vss", *outward(lanes["vss"], side), side, width=0.8)
+    hline("Metal2", MIDDLE - 2.5, lanes[latch][0], lanes[latch][2], 0.8)
+    if "reference" in lanes:
+        low, high, y = lanes["reference"]
+        x = (low + high) / 2
+        stack(x, y, 2, 4)
+        vline("Metal4", x, 0.0, y, 0.6)
+        stack(x, 0.0, 3, 4)
+
+    # risers between the rows
+    for x in (15.0, 45.0, 75.0):
+        join_lanes(x, [(DOUBLER_PAIR_Y, 3), (lanes[emitter][2], 2)])
+    join_lanes(MIDDLE, [(DOUBLER_LATCH_Y, 3), (lanes[latch][2], 2)])
+    for net, positions, lane in ((collector_p, (100.0, 133.0), 0), (collector_n, (105.0, 138.0), 1)):
+        points = [(DOUBLER_PAIR_Y + COLLECTOR_LANES[lane], 2), (DOUBLER_LATCH_Y + COLLECTOR_LANES[lane], 2),
+                  (DOUBLER_LATCH_Y + BASE_LANES[1 - lane], 2)]
+        for x in positions:
+            join_lanes(x, points)
+
+    # coupling capacitors at the row ends, top plates to the spines
+    for phase, base, lane in ((phase_p, base_p, 0), (phase_n, base_n, 1)):
+        side = SIDE[phase]
+        x = -32.0 if side < 0 else ROW_WIDTH + 4.0
+        B.pcell("cmim", COUPLE, x, COUPLE_Y)
+        edge = -3.7 if side < 0 else ROW_WIDTH + 3.7
+        y = DOUBLER_PAIR_Y + BASE_LANES[lane]
+        low, high, _ = pair_lanes[base][0]
+        hline("Metal2", min(edge, low), max(edge, high), y, LANE_WIDTH)
+        stack(edge, y, 2, 5)
+        spine = spine_x(phase)
+        inner = x + 2.5 if side < 0 else x + 25.5
+        B.box("TopMetal1", min(spine, inner) - 0.82, 17.0, max(spine, inner) + 0.82, 21.0)
+        top_via(spine, 19.0)
+        stack(spine, 19.0, 4, 5)
+        SPINE_POINTS[phase].append(B.transform * pya.DPoint(0, 19.0))
+
+        # bias resistor from the centre line's reference to the bottom plate
+        resistor = -20.25 if side < 0 else ROW_WIDTH + 19.75
+        B.pcell("rppd", BIAS, resistor, 1.0)
+        stack(resistor + 0.25, 0.72, 1, 3)
+        vline("Metal3", resistor + 0.25, 0.0, 0.72, 0.4)
+        stack(resistor + 0.25, 3.18, 1, 5)
+        vline("Metal5", resistor + 0.25, 3.18, COUPLE_Y, 0.4)
+
+
+# Centre line: reference, its hold capacitor and load
+
+def centre():
+    hline("Metal3", -20.3, ROW_WIDTH + 20.3, 0.0, 0.6)
+    B.pcell("cmim", {"w": "25u", "l": "25u"}, 201.0, -12.5)
+    B.box("TopMetal1", 196.68, -1.0, 204.0, 1.0)
+    top_via(197.5, 0.0)
+    stack(197.5, 0.0, 3, 5)
+    hline("Metal5", 226.0, side_x(1, STRAPS["vss"]) + 1.0, 0.0, 1.0)
+    stack(side_x(1, STRAPS["vss"]), 0.0, 4, 5, pair=True)
+    B.pcell("rppd", {"w": "0.5u", "l": "5.8u", "b": 0}, 229.75, 1.0)
+    stack(230.0, 0.72, 1, 3)
+    vline("Metal3", 230.0, 0.0, 0.72, 0.4)
+    stack(230.0, 7.08, 1, 3)
+    to_strap("vcc", 230.0, 7.08, 1, "Metal3", 0.4)
+
+
+# Spines, shields and straps
+
+EDGE = 127.0
+
+
+def spines_and_straps():
+    for net, y in (("vcc", EDGE - 2.0), ("vcc", -EDGE + 2.0), ("vss", EDGE - 4.0), ("vss", -EDGE + 4.0)):
+        hline("Metal5", side_x(-1, STRAPS[net]) - 1.0, side_x(1, STRAPS[net]) + 1.0, y, 1.0)
+    for net, points in SPINE_POINTS.items():
+        ys = [point.y for point in points]
+        x = spine_x(net)
+        vline("Metal4", x, min(ys) - 0.4, max(ys) + 0.4, SPINE_WIDTH)
+        B.label("Metal4", x, (min(ys) + max(ys)) / 2, net, 0.15)
+    for side in (-1, 1):
+        vss = side_x(side, STRAPS["vss"])
+        for offset in SHIELD_OFFSETS:
+            x = side_x(side, offset)
+            vline("Metal4", x, -EDGE, EDGE, 0.4)
+            for y in (-EDGE + 0.4, EDGE - 0.4):
+                stack(x, y, 4, 5)
+        for y in (-EDGE + 0.4, EDGE - 0.4):
+            hline("Metal5", min(vss, side_x(side, SHIELD_OFFSETS[0])), max(vss, side_x(side, SHIELD_OFFSETS[0])), y, 0.6)
+            stack(vss, y, 4, 5)
+        for net, offset in STRAPS.items():
+            if net in ("vcc", "vss"):
+                for y in (-EDGE + 2.0, EDGE - 2.0) if net == "vcc" else (-EDGE + 4.0, EDGE - 4.0):
+                    stack(side_x(side, offset), y, 4, 5, pair=True)
+            if side > 0 and net in LEFT_ONLY:
+                continue
+            x = side_x(side, offset)
+            vline("Metal4", x, -EDGE, EDGE, STRAP_WIDTHS.get(net, 1.0))
+            B.label("Metal4", x, EDGE - 3.0 if side < 0 else -EDGE + 3.0, net, 0.3)
+
+
+def main():
+    print("ring_core: drawing the I and Q halves", flush=True)
+    for key in ("i", "q"):
+        half = HALVES[key]
+        B.mirrored(half["mirror"])
+        ring_stage(half)
+        cap_bank(half)
+        doubler(half)
+    B.mirrored(False)
+    centre()
+    spines_and_straps()
+    os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
+    B.layout.write(OUTPUT)
+    box = B.top.dbbox()
+    print(f"ring_core: {box.width():.1f} um by {box.height():.1f} um, written to {OUTPUT}", flush=True)
+
+
+main()

@@ -1,0 +1,131 @@
+# Drawn ring core bench
+
+import sys
+from pathlib import Path
+
+import numpy
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from benches import ring  # noqa: E402
+from benches.lib import ngspice, waves  # noqa: E402
+
+BAND = 0
+VTUNE = 0.9
+EXPECTED_HZ = ring.END_RANGE[0]
+CYCLES = ring.BAND_CYCLES
+DOUBLER_TOLERANCE = 0.01
+NAME = "core_00_0900"
+
+DECK = """\
+* ring core band {band} at vtune {vtune} V
+.include {header}
+.include {netlist}
+.include {root}/benches/loads.spice
+.options method=trap
+
+* supplies and controls
+vcc vcc 0 {{vcc}}
+vdd vdd 0 {{vdd}}
+vtune vtune 0 {vtune}
+{bits}
+
+* bias, with the pump's reference diode on icp_ref, and the tuning converter
+xbias vcc vdd 0 vdd vbn icp_ref bias
+xicp_diode icp_ref icp_ref vdd vdd sg13_lv_pmos w=16u l=0.5u ad=4.8p as=4.8p pd=32.6u ps=32.6u
+xtune vcc vdd 0 vdd vtune vbn vtn tune_vi
+
+* the drawn core
+xcore vcc 0 vbn vtn b0 b1 b2 b3 b4 ip in qp qn dbl_p dbl_n ring_core
+
+* forwarded clock and its link driver
+xfwd vcc 0 dbl_p dbl_n vbn fwd_p fwd_n fwd_buffer
+xlink vcc 0 fwd_p fwd_n link_input
+
+* serializer clock buffers and their inputs
+xquad_i vcc 0 ip in vbn ser_ip ser_in quad_buffer
+xquad_q vcc 0 qp qn vbn ser_qp ser_qn quad_buffer
+xserial_i vcc 0 ser_ip ser_in serial_input
+xserial_q vcc 0 ser_qp ser_qn serial_input
+
+* feedback divider up to the TSPC divider's clock input, as the ring bench loads it
+xwip ip 0 cparasitic c=10f ; wire estimate
+xwin in 0 cparasitic c=10f ; wire estimate
+xwqp qp 0 cparasitic c=10f ; wire estimate
+xwqn qn 0 cparasitic c=10f ; wire estimate
+xdiv1 vcc 0 ip in vbn half_p half_n cml_div2
+xdummy vcc 0 qp qn vbn dummy_p dummy_n cml_div2
+xwdp dummy_p 0 cparasitic c=5f ; wire estimate
+xwdn dummy_n 0 cparasitic c=5f ; wire estimate
+xwhp half_p 0 cparasitic c=5f ; wire estimate
+xwhn half_n 0 cparasitic c=5f ; wire estimate
+xdiv2 vcc 0 half_p half_n vbn quarter_p quarter_n cml_div2
+xwqtp quarter_p 0 cparasitic c=5f ; wire estimate
+xwqtn quarter_n 0 cparasitic c=5f ; wire estimate
+xconv vdd 0 quarter_p quarter_n clk cml2cmos
+xwclk clk 0 cparasitic c=5f ; wire estimate
+xclock_load_1 vdd 0 clk logic_input
+xclock_load_2 vdd 0 clk logic_input
+
+* kick the ring off its balanced point, then let go
+ikick vcc ip pwl(0 0 10p 200u 100p 200u 150p 0)
+.tran {step} {stop}
+.control
+set num_threads=1
+run
+set wr_singlescale
+set wr_vecnames
+wrdata {name}.txt v(ip) v(in) v(dbl_p) v(dbl_n)
+.endc
+.end
+"""
+
+
+def deck(files, band=BAND, vtune=VTUNE, name=NAME, expected_hz=EXPECTED_HZ, cycles=CYCLES + 1.5):
+    header, netlist = files
+    bits = "\n".join(f"vb{bit} b{bit} 0 {'{vdd}' if band >> bit & 1 else 0}" for bit in range(5))
+    step, stop = ring.timing(*expected_hz, cycles)
+    return DECK.format(band=band, vtune=vtune, header=header, netlist=netlist, root=ROOT, bits=bits,
+                       step=f"{step:.4g}", stop=f"{stop:.4g}", name=name)
+
+
+def doubler_frequency(folder, name, ring_hz, cycles=CYCLES):
+    """Frequency of v(dbl_p) - v(dbl_n) over the last 2 x cycles periods, an even count so alternation cancels."""
+    table = waves.read_table(Path(folder) / f"{name}.txt")
+    missing = [column for column in ("v(dbl_p)", "v(dbl_n)") if column not in table]
+    if missing:
+        raise waves.MeasurementError(f"{name}: no {', '.join(missing)} in the run")
+    time = table["time"]
+    rises = waves.crossings(time, table["v(dbl_p)"] - table["v(dbl_n)"])
+    rises = rises[rises >= ring.SETTLE]
+    periods = 2 * cycles
+    if len(rises) < periods + 1:
+        raise waves.MeasurementError(f"{name}: {len(rises)} doubler edges after {ring.SETTLE:.3g} s, {periods + 1} needed")
+    last = rises[-(periods + 1):]
+    period = (last[-1] - last[0]) / periods
+    if time[-1] - last[-1] > 1.5 * max(period, 1 / (2 * ring_hz)):
+        raise waves.MeasurementError(f"{name}: no doubler edge in the last {1e12 * (time[-1] - last[-1]):.0f} ps")
+    return 1 / period
+
+
+def main():
+    header, netlist, folder = ngspice.signoff_files()
+    corner = ngspice.corner()
+    print(f"core bench at corner {corner['name']}: band {BAND}, vtune {VTUNE} V, extracted core", flush=True)
+    ngspice.run(deck((header, netlist)), folder, NAME, minutes=15)
+    print("core bench: run finished, measuring", flush=True)
+
+    ring_hz = ring.ring_frequency(folder, NAME, CYCLES)
+    doubled_hz = doubler_frequency(folder, NAME, ring_hz)
+    print(f"ring_ghz = {ring_hz / 1e9:.4f}")
+    print(f"doubler_ghz = {doubled_hz / 1e9:.4f}")
+    error = doubled_hz / (2 * ring_hz) - 1
+    if abs(error) > DOUBLER_TOLERANCE:
+        raise waves.MeasurementError(f"the doubler output runs at {doubled_hz / 1e9:.4f} GHz, "
+                                     f"{100 * error:+.2f} % off twice the ring's {ring_hz / 1e9:.4f} GHz")
+    print(f"fout_high_ghz = {2 * ring_hz / 1e9:.4f}")
+
+
+if __name__ == "__main__":
+    ngspice.entry("core bench", main)

@@ -35,7 +35,7 @@ SHIELD_OFFSETS = (36.0, 40.0, 44.0)
 SPINE_WIDTH = 0.4
 STRAPS = {"vcc": 48.0, "vss": 52.0, "vbn": 56.0, "vtn": 59.0, "b0": 62.0, "b1": 64.5, "b2": 67.0, "b3": 69.5, "b4": 72.0}
 STRAP_WIDTHS = {"vcc": 2.0, "vss": 2.0}
-LEFT_ONLY = ("vbn", "vtn", "b0", "b1", "b2", "b3", "b4")
+LEFT_ONLY = ()
 
 # the I half is drawn above the centre line and mirrored below it for the Q half
 HALVES = {
@@ -166,12 +166,14 @@ def slot_x(slot):
     return (slot + 0.5) * NPN_PITCH
 
 
-def npn_row(yc, units, collector_lanes, base_lanes, emitter_layer_y=None, first_slot=0):
+def npn_row(yc, units, collector_lanes, base_lanes, first_slot=0, twist=False):
     """A row of unit npn13G2, one a slot; units holds (collector, base) nets, or None for a shorted dummy.
 
-    Returns {net: [(x_min, x_max, y)]} of the lanes drawn, and the emitter strap's span.
+    Each side of the row has two lanes, the first net's nearer the emitters. With twist the two nets trade
+    lanes at the middle of the row, so both see the same wiring. Returns {net: [(x_left, x_right, y_left,
+    y_right)]} of the lanes drawn, and the emitter strap's span.
     """
-    lanes = {}
+    middle = (slot_x(first_slot) + slot_x(first_slot + len(units) - 1)) / 2
     for index, unit in enumerate(units):
         x = slot_x(first_slot + index)
         B.transistor(x, yc)
@@ -180,22 +182,48 @@ def npn_row(yc, units, collector_lanes, base_lanes, emitter_layer_y=None, first_
             B.box("Metal1", x - 0.3, yc - 4.3, x + 0.3, yc + 1.25)
             continue
         collector, base = unit
-        for net, lane_list, bar, side in ((collector, collector_lanes, 1.13, "c"), (base, base_lanes, -1.14, "b")):
+        for net, lane_list, bar, offsets in ((collector, collector_lanes, 1.13, COLLECTOR_LANES),
+                                             (base, base_lanes, -1.14, BASE_LANES)):
             lane = lane_list.index(net)
-            y = yc + (COLLECTOR_LANES if side == "c" else BASE_LANES)[lane]
+            if twist and x > middle:
+                lane = 1 - lane
+            y = yc + offsets[lane]
             B.box("Metal1", x - 0.155, yc + bar, x + 0.155, y)
             cut(1, x, y)
-            low, high, _ = lanes.get((net, side), (x, x, y))
-            lanes[(net, side)] = (min(low, x), max(high, x), y)
+
         # emitter pad up to the strap
         for dx in (-0.21, 0.21):
             B.box("Via2", x + dx - 0.095, yc - 0.095, x + dx + 0.095, yc + 0.095)
     active = [slot_x(first_slot + index) for index, unit in enumerate(units) if unit is not None]
     B.box("Metal3", min(active) - 0.5, yc - 0.3, max(active) + 0.5, yc + 0.3)
+
+    # lanes along the whole row
     found = {}
-    for (net, _), (low, high, y) in lanes.items():
-        hline("Metal2", low - 0.3, high + 0.3, y, LANE_WIDTH)
-        found.setdefault(net, []).append((low, high, y))
+    low, high = slot_x(first_slot) - 0.3, slot_x(first_slot + len(units) - 1) + 0.3
+    for (first, second), offsets in ((collector_lanes, COLLECTOR_LANES), (base_lanes, BASE_LANES)):
+        inner, outer = yc + offsets[0], yc + offsets[1]
+        if not twist:
+            hline("Metal2", low, high, inner, LANE_WIDTH)
+            hline("Metal2", low, high, outer, LANE_WIDTH)
+            found.setdefault(first, []).append((low, high, inner, inner))
+            found.setdefault(second, []).append((low, high, outer, outer))
+            continue
+
+        # The first net steps out over the second on Metal3, the second steps in under it on Metal1.
+        down, up = middle - 1.0, middle + 1.0
+        hline("Metal2", low, down - 0.7, inner, LANE_WIDTH)
+        cut(2, down - 0.7, inner)
+        hline("Metal3", down - 0.7, up, inner, LANE_WIDTH)
+        vline("Metal3", up, min(inner, outer), max(inner, outer), LANE_WIDTH)
+        cut(2, up, outer)
+        hline("Metal2", up, high, outer, LANE_WIDTH)
+        hline("Metal2", low, down, outer, LANE_WIDTH)
+        cut(1, down, outer)
+        vline("Metal1", down, min(inner, outer), max(inner, outer), 0.31)
+        cut(1, down, inner)
+        hline("Metal2", down, high, inner, LANE_WIDTH)
+        found.setdefault(first, []).append((low, high, inner, outer))
+        found.setdefault(second, []).append((low, high, outer, inner))
     tap_strip(slot_x(first_slot) - 3.2, slot_x(first_slot + len(units) - 1) + 3.2, yc - 4.47)
     return found, (min(active) - 0.5, max(active) + 0.5)
 
@@ -206,10 +234,8 @@ def tap_strip(x1, x2, y_bottom, height=0.8):
 
 
 def abba(first, second, count=16):
-    pattern = []
-    for index in range(count // 2):
-        pattern += [first, second, second, first] if index % 2 == 0 else [first, second, second, first]
-    return pattern[:2 * count]
+    """count units of each side in common-centroid order: A B B A A B B A ..."""
+    return [first, second, second, first] * (count // 2)
 
 
 # Tail rows of sg13_hv_nmos w=24u l=1.5u ng=4
@@ -225,7 +251,7 @@ def tail_row(y0, units, drains, gates, x0=0.0):
     """Unit tails abutted on shared sources; units holds (gate, drain) nets, or None for a shorted dummy.
 
     drains names the nets of the two drain lanes, gates the nets of the two gate lanes.
-    Returns {net: (x_min, x_max, y)} of the lanes drawn.
+    Returns {net: (x_left, x_right, y, y)} of the lanes drawn.
     """
     lanes = {}
 
@@ -262,12 +288,14 @@ def tail_row(y0, units, drains, gates, x0=0.0):
         B.box("Metal1", x + 3.76, gate_y, x + 4.06, y0 - 0.26)
         cut(1, x + 3.91, gate_y)
         extend(gate, x + 3.91, gate_y)
+    found = {}
     for net, (low, high, y) in lanes.items():
         width = 0.8 if y > y0 else LANE_WIDTH
         hline("Metal2", low - 0.3, high + 0.3, y, width)
+        found[net] = (low - 0.3, high + 0.3, y, y)
     last = x0 + (len(units) - 1) * TAIL_PITCH
     B.box("ThickGateOx", x0 - 0.27, y0 - 0.9, last + 8.09, y0 + 6.52)
-    return lanes
+    return found
 
 
 def finger_via(x, y):
@@ -294,10 +322,15 @@ def phase_lane(net, x_near, y):
     SPINE_POINTS[net].append(B.transform * pya.DPoint(0, y))
 
 
+def by_side(first, second):
+    """Two phase nets with the one whose spine is on the left first, so each leaves its row on the inner lane."""
+    return (first, second) if SIDE[first] < SIDE[second] else (second, first)
+
+
 def outward(lane, side):
-    """The end of a lane nearer the given side."""
-    low, high, y = lane
-    return (low if side < 0 else high), y
+    """The end of a lane nearer the given side, as (x, y)."""
+    low, high, y_low, y_high = lane
+    return (low, y_low) if side < 0 else (high, y_high)
 
 
 # Ring stage
@@ -319,7 +352,7 @@ def ring_stage(half):
 
     # input pair, 16 units a side in ABBA order between dummies
     pair = [None] + abba((outn, inp), (outp, inn)) + [None]
-    lanes, pair_strap = npn_row(RING_PAIR_Y, pair, (outp, outn), (inp, inn))
+    lanes, pair_strap = npn_row(RING_PAIR_Y, pair, by_side(outp, outn), by_side(inp, inn), twist=True)
     for net in (outp, outn, inp, inn):
         for lane in lanes[net]:
             phase_lane(net, *outward(lane, SIDE[net]))
@@ -327,7 +360,7 @@ def ring_stage(half):
 
     # latch for the extra phase
     latch = [None] + abba((outn, outp), (outp, outn)) + [None]
-    lanes, latch_strap = npn_row(RING_LATCH_Y, latch, (outp, outn), (outp, outn))
+    lanes, latch_strap = npn_row(RING_LATCH_Y, latch, by_side(outp, outn), by_side(outp, outn), twist=True)
     for net in (outp, outn):
         for lane in lanes[net]:
             phase_lane(net, *outward(lane, SIDE[net]))
@@ -338,7 +371,7 @@ def ring_stage(half):
         side = SIDE[net]
         x = -18.0 if side < 0 else ROW_WIDTH + 1.6
         B.pcell("rppd", RING_LOAD, x, RING_LATCH_Y - 2.8)
-        lane_y = RING_LATCH_Y + BASE_LANES[(outp, outn).index(net)]
+        lane_y = RING_LATCH_Y + BASE_LANES[0]
         top, bottom = RING_LATCH_Y + 4.68, RING_LATCH_Y - 3.08
         for dx in (4.0, 8.0, 12.0):
             stack(x + dx, bottom, 1, 2)
@@ -353,8 +386,9 @@ def ring_stage(half):
         lanes = tail_row(y0, units, ("pair_tail", "latch_tail"), ("vbn", "vtn"))
         tail_lanes.append(lanes)
         for net in ("vbn", "vtn"):
-            if net in lanes:
-                to_strap(net, *outward(lanes[net], -1), -1)
+            for side in (-1, 1):
+                if net in lanes:
+                    to_strap(net, *outward(lanes[net], side), side)
         for side in (-1, 1):
             to_strap("vss", *outward(lanes["vss"], side), side, width=0.8)
         last = (len(units) - 1) * TAIL_PITCH + 7.82
@@ -373,11 +407,11 @@ def ring_stage(half):
             join_lanes(x, points)
 
 
-def tap_to_vss(yc, first_slot=0):
-    """Carry the tap strip under an npn13G2 row out to the left vss strap."""
-    x = slot_x(first_slot) - 2.9
-    cut(1, x, yc - 4.07)
-    to_strap("vss", x, yc - 4.07, -1)
+def tap_to_vss(yc, first_slot=0, count=SLOTS):
+    """Carry the tap strip under an npn13G2 row out to the vss straps on both sides."""
+    for side, x in ((-1, slot_x(first_slot) - 2.9), (1, slot_x(first_slot + count - 1) + 2.9)):
+        cut(1, x, yc - 4.07)
+        to_strap("vss", x, yc - 4.07, side)
 
 
 # Capacitor bank
@@ -477,7 +511,8 @@ def cap_bank(half):
             plate_y = height - 0.55
             low, high, gate_x, width = switch(x, params, plate_y, 0.55, bit_lane(bit))
             vss_spans += [x, x + width]
-            bit_ends[bit] = max(bit_ends.get(bit, gate_x), gate_x)
+            low_end, high_end = bit_ends.get(bit, (gate_x, gate_x))
+            bit_ends[bit] = (min(low_end, gate_x), max(high_end, gate_x))
             bleed = x + width + 0.8
             B.pcell("rppd", BLEED, bleed, BLEED_Y)
             B.box("Metal1", bleed + 0.02, BANK_Y + 0.3, bleed + 0.48, BLEED_Y - 0.2)
@@ -497,8 +532,10 @@ def cap_bank(half):
     tap_strip(low - 1.0, high + 1.0, BANK_Y)
     cut(1, low - 0.7, BANK_Y + 0.4)
     to_strap("vss", low - 0.7, BANK_Y + 0.4, -1)
-    for bit, end in bit_ends.items():
-        to_strap(f"b{bit}", end, bit_lane(bit), -1, width=0.3)
+    for bit, ends in bit_ends.items():
+        hline("Metal2", ends[0], ends[1], bit_lane(bit), 0.3)
+        for side, end in zip((-1, 1), ends):
+            to_strap(f"b{bit}", end, bit_lane(bit), side, width=0.3)
 
 
 # Doubler
@@ -529,7 +566,7 @@ def doubler(half):
     units = [(collector_p, collector_n), (collector_n, collector_p), (collector_n, collector_p), (collector_p, collector_n)]
     latch_lanes, _ = npn_row(DOUBLER_LATCH_Y, [None] + units + units + [None], (collector_p, collector_n),
                              (collector_n, collector_p), first_slot=DOUBLER_LATCH_SLOT)
-    tap_to_vss(DOUBLER_LATCH_Y, DOUBLER_LATCH_SLOT)
+    tap_to_vss(DOUBLER_LATCH_Y, DOUBLER_LATCH_SLOT, 10)
 
     # loads beside the latch row
     for net, x, lane in ((collector_p, slot_x(DOUBLER_LATCH_SLOT) - 8.8, 0), (collector_n, slot_x(DOUBLER_LATCH_SLOT + 9) + 6.4, 1)):
@@ -537,7 +574,7 @@ def doubler(half):
         lane_y = DOUBLER_LATCH_Y + COLLECTOR_LANES[lane]
         B.box("Metal1", x + 0.85, DOUBLER_LATCH_Y + 0.9, x + 1.15, lane_y)
         cut(1, x + 1.0, lane_y)
-        low, high, _ = [found for found in latch_lanes[net] if abs(found[2] - lane_y) < 0.01][0]
+        low, high, _, _ = [found for found in latch_lanes[net] if abs(found[2] - lane_y) < 0.01][0]
         hline("Metal2", min(x + 1.0, low), max(x + 1.0, high), lane_y, LANE_WIDTH)
         stack(x + 1.0, DOUBLER_LATCH_Y - 0.98, 1, 3)
         to_strap("vcc", x + 1.0, DOUBLER_LATCH_Y - 0.98, -1 if lane == 0 else 1, "Metal3", 0.4)
@@ -545,12 +582,13 @@ def doubler(half):
     # tails, with the reference unit above the centre line and a shorted dummy below it
     units = [("vbn", emitter)] * 20 + [("vbn", latch)] * 5 + [None if half["mirror"] else ("vbn", "reference")]
     lanes = tail_row(DOUBLER_TAIL_Y, units, (emitter, latch), ("vbn", "vtn"))
-    to_strap("vbn", *outward(lanes["vbn"], -1), -1)
+    for side in (-1, 1):
+        to_strap("vbn", *outward(lanes["vbn"], side), side)
     for side in (-1, 1):
         to_strap("vss", *outward(lanes["vss"], side), side, width=0.8)
     hline("Metal2", MIDDLE - 2.5, lanes[latch][0], lanes[latch][2], 0.8)
     if "reference" in lanes:
-        low, high, y = lanes["reference"]
+        low, high, y, _ = lanes["reference"]
         x = (low + high) / 2
         stack(x, y, 2, 4)
         vline("Metal4", x, 0.0, y, 0.6)
@@ -573,7 +611,7 @@ def doubler(half):
         B.pcell("cmim", COUPLE, x, COUPLE_Y)
         edge = -3.7 if side < 0 else ROW_WIDTH + 3.7
         y = DOUBLER_PAIR_Y + BASE_LANES[lane]
-        low, high, _ = pair_lanes[base][0]
+        low, high, _, _ = pair_lanes[base][0]
         hline("Metal2", min(edge, low), max(edge, high), y, LANE_WIDTH)
         stack(edge, y, 2, 5)
         spine = spine_x(phase)

@@ -25,9 +25,9 @@ ROW_WIDTH = SLOTS * NPN_PITCH
 MIDDLE = ROW_WIDTH / 2
 
 # npn13G2 lanes, from the emitter centre
-COLLECTOR_LANES = (1.25, 3.3)
-BASE_LANES = (-1.3, -3.2)
-LANE_WIDTH = 0.4
+COLLECTOR_LANES = (1.6, 3.35)
+BASE_LANES = (-1.65, -3.25)
+LANE_WIDTH = 0.3
 
 # side straps, distances outside the row span
 SPINE_OFFSETS = (38.0, 42.0)

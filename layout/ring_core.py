@@ -1,7 +1,6 @@
 # Ring core layout
 
 import os
-import sys
 
 import pya
 
@@ -35,16 +34,15 @@ SHIELD_OFFSETS = (36.0, 40.0, 44.0)
 SPINE_WIDTH = 0.4
 STRAPS = {"vcc": 48.0, "vss": 52.0, "vbn": 56.0, "vtn": 59.0, "b0": 62.0, "b1": 64.5, "b2": 67.0, "b3": 69.5, "b4": 72.0}
 STRAP_WIDTHS = {"vcc": 2.0, "vss": 2.0}
-LEFT_ONLY = ()
 
 # the I half is drawn above the centre line and mirrored below it for the Q half
 HALVES = {
     "i": {"mirror": False, "inp": "ip", "inn": "in", "outp": "qp", "outn": "qn", "base_p": "base_ip",
           "base_n": "base_in", "collector_p": "collector_ip", "collector_n": "collector_in", "emitter": "dbl_p",
-          "latch": "latch_i", "prefix": "stage_i"},
+          "latch": "latch_i"},
     "q": {"mirror": True, "inp": "qp", "inn": "qn", "outp": "in", "outn": "ip", "base_p": "base_qp",
           "base_n": "base_qn", "collector_p": "collector_qp", "collector_n": "collector_qn", "emitter": "dbl_n",
-          "latch": "latch_q", "prefix": "stage_q"},
+          "latch": "latch_q"},
 }
 SIDE = {"ip": -1, "qp": -1, "in": 1, "qn": 1}
 SPINE = {"ip": 0, "qp": 1, "in": 0, "qn": 1}
@@ -75,16 +73,16 @@ class Builder:
     def label(self, layer, x, y, text, half=0.3):
         shape = pya.DBox(x - half, y - half, x + half, y + half).transformed(self.transform)
         self.top.shapes(self.pins[layer]).insert(shape)
-        self.top.shapes(self.texts[layer]).insert(pya.DText(text, pya.DTrans(shape.center() - pya.DPoint(0, 0))))
+        centre = shape.center()
+        self.top.shapes(self.texts[layer]).insert(pya.DText(text, pya.DTrans(pya.DVector(centre.x, centre.y))))
 
-    def pcell(self, name, params, x, y, rotate=False):
+    def pcell(self, name, params, x, y):
         key = (name, tuple(sorted(params.items())))
         if key not in self.cells:
             self.cells[key] = self.layout.create_cell(name, "SG13_dev", params)
             if self.cells[key] is None:
                 raise RuntimeError(f"PCell {name} {params} not made")
-        rotation = pya.DTrans(pya.DTrans.R90) if rotate else pya.DTrans()
-        placed = self.transform * pya.DTrans(pya.DVector(x, y)) * rotation
+        placed = self.transform * pya.DTrans(pya.DVector(x, y))
         self.top.insert(pya.DCellInstArray(self.cells[key].cell_index(), placed))
 
     def transistor(self, x, y):
@@ -103,20 +101,20 @@ B = Builder()
 
 # Vias and wires
 
-def cut(level, x, y, low_pad=0.39, high_pad=0.39):
+def cut(level, x, y):
     """One via between Metal(level) and Metal(level + 1), with square pads on both metals."""
     half = 0.095
     B.box(CUTS[level - 1], x - half, y - half, x + half, y + half)
-    low = 0.31 if level == 1 else low_pad
+    low = 0.31 if level == 1 else 0.39
     B.box(METALS[level - 1], x - low / 2, y - low / 2, x + low / 2, y + low / 2)
-    B.box(METALS[level], x - high_pad / 2, y - high_pad / 2, x + high_pad / 2, y + high_pad / 2)
+    B.box(METALS[level], x - 0.195, y - 0.195, x + 0.195, y + 0.195)
 
 
 def stack(x, y, low, high, pair=False):
     """Vias from Metal(low) up to Metal(high) at one point; pair adds a second column."""
     for level in range(low, high):
         for dx in ((-0.21, 0.21) if pair else (0,)):
-            cut(level, x + dx, y, 0.39 if not pair else 0.39, 0.39)
+            cut(level, x + dx, y)
         if pair:
             B.box(METALS[level - 1], x - 0.36, y - 0.2, x + 0.36, y + 0.2)
             B.box(METALS[level], x - 0.36, y - 0.2, x + 0.36, y + 0.2)
@@ -305,7 +303,7 @@ def finger_via(x, y):
         B.box("Via1", x - 0.095, y + dy - 0.095, x + 0.095, y + dy + 0.095)
 
 
-def join_lanes(x, points, low=2, high=4, width=1.0):
+def join_lanes(x, points, width=1.0):
     """A Metal4 riser at x through the given (y, metal level) points, with via stacks at each."""
     ys = [y for y, _ in points]
     vline("Metal4", x, min(ys) - 0.4, max(ys) + 0.4, width)
@@ -352,7 +350,7 @@ def ring_stage(half):
 
     # input pair, 16 units a side in ABBA order between dummies
     pair = [None] + abba((outn, inp), (outp, inn)) + [None]
-    lanes, pair_strap = npn_row(RING_PAIR_Y, pair, by_side(outp, outn), by_side(inp, inn), twist=True)
+    lanes, _ = npn_row(RING_PAIR_Y, pair, by_side(outp, outn), by_side(inp, inn), twist=True)
     for net in (outp, outn, inp, inn):
         for lane in lanes[net]:
             phase_lane(net, *outward(lane, SIDE[net]))
@@ -360,7 +358,7 @@ def ring_stage(half):
 
     # latch for the extra phase
     latch = [None] + abba((outn, outp), (outp, outn)) + [None]
-    lanes, latch_strap = npn_row(RING_LATCH_Y, latch, by_side(outp, outn), by_side(outp, outn), twist=True)
+    lanes, _ = npn_row(RING_LATCH_Y, latch, by_side(outp, outn), by_side(outp, outn), twist=True)
     for net in (outp, outn):
         for lane in lanes[net]:
             phase_lane(net, *outward(lane, SIDE[net]))
@@ -383,7 +381,8 @@ def ring_stage(half):
     # tails, with taps between the rows
     tail_lanes = []
     for y0, units in zip(RING_TAIL_Y, RING_TAIL_UNITS):
-        lanes = tail_row(y0, units, ("pair_tail", "latch_tail"), ("vbn", "vtn"))
+        x0 = (32 - len(units)) * TAIL_PITCH / 2
+        lanes = tail_row(y0, units, ("pair_tail", "latch_tail"), ("vbn", "vtn"), x0)
         tail_lanes.append(lanes)
         for net in ("vbn", "vtn"):
             for side in (-1, 1):
@@ -391,13 +390,14 @@ def ring_stage(half):
                     to_strap(net, *outward(lanes[net], side), side)
         for side in (-1, 1):
             to_strap("vss", *outward(lanes["vss"], side), side, width=0.8)
-        last = (len(units) - 1) * TAIL_PITCH + 7.82
-        tap_strip(0.0, last, y0 + 6.9)
-        cut(1, 0.5, y0 + 7.3)
-        to_strap("vss", 0.5, y0 + 7.3, -1)
+        last = x0 + (len(units) - 1) * TAIL_PITCH + 7.82
+        tap_strip(x0, last, y0 + 6.9)
+        for side, x in ((-1, x0 + 0.5), (1, last - 0.5)):
+            cut(1, x, y0 + 7.3)
+            to_strap("vss", x, y0 + 7.3, side)
 
     # tail currents up to the emitter straps
-    risers = {"pair_tail": (RING_PAIR_Y, (30.0, 60.0, 200.0, 220.0)), "latch_tail": (RING_LATCH_Y, (110.0, 140.0))}
+    risers = {"pair_tail": (RING_PAIR_Y, (30.0, 60.0, 181.4, 211.4)), "latch_tail": (RING_LATCH_Y, (110.0, 131.4))}
     for net, (strap_y, positions) in risers.items():
         for x in positions:
             points = [(strap_y, 3)]
@@ -558,26 +558,25 @@ def doubler(half):
 
     # pair row, 16 units a side in ABBA order between dummies
     pair = [None] + abba((collector_p, base_p), (collector_n, base_n)) + [None]
-    pair_lanes, _ = npn_row(DOUBLER_PAIR_Y, pair, (collector_p, collector_n), (base_p, base_n))
+    pair_lanes, _ = npn_row(DOUBLER_PAIR_Y, pair, (collector_p, collector_n), (base_p, base_n), twist=True)
     tap_to_vss(DOUBLER_PAIR_Y)
     B.label("Metal3", MIDDLE, DOUBLER_PAIR_Y, emitter)
 
     # latch, 4 + 4 units
     units = [(collector_p, collector_n), (collector_n, collector_p), (collector_n, collector_p), (collector_p, collector_n)]
     latch_lanes, _ = npn_row(DOUBLER_LATCH_Y, [None] + units + units + [None], (collector_p, collector_n),
-                             (collector_n, collector_p), first_slot=DOUBLER_LATCH_SLOT)
+                             (collector_n, collector_p), first_slot=DOUBLER_LATCH_SLOT, twist=True)
     tap_to_vss(DOUBLER_LATCH_Y, DOUBLER_LATCH_SLOT, 10)
 
-    # loads beside the latch row
-    for net, x, lane in ((collector_p, slot_x(DOUBLER_LATCH_SLOT) - 8.8, 0), (collector_n, slot_x(DOUBLER_LATCH_SLOT + 9) + 6.4, 1)):
+    # loads beside the latch row, each on its collector lane's inner end
+    for net, x, side in ((collector_p, slot_x(DOUBLER_LATCH_SLOT) - 8.8, -1), (collector_n, slot_x(DOUBLER_LATCH_SLOT + 9) + 6.4, 1)):
         B.pcell("rppd", DOUBLER_LOAD, x, DOUBLER_LATCH_Y - 0.7)
-        lane_y = DOUBLER_LATCH_Y + COLLECTOR_LANES[lane]
+        end, lane_y = outward(latch_lanes[net][0], side)
         B.box("Metal1", x + 0.85, DOUBLER_LATCH_Y + 0.9, x + 1.15, lane_y)
         cut(1, x + 1.0, lane_y)
-        low, high, _, _ = [found for found in latch_lanes[net] if abs(found[2] - lane_y) < 0.01][0]
-        hline("Metal2", min(x + 1.0, low), max(x + 1.0, high), lane_y, LANE_WIDTH)
+        hline("Metal2", min(x + 1.0, end), max(x + 1.0, end), lane_y, LANE_WIDTH)
         stack(x + 1.0, DOUBLER_LATCH_Y - 0.98, 1, 3)
-        to_strap("vcc", x + 1.0, DOUBLER_LATCH_Y - 0.98, -1 if lane == 0 else 1, "Metal3", 0.4)
+        to_strap("vcc", x + 1.0, DOUBLER_LATCH_Y - 0.98, side, "Metal3", 0.4)
 
     # tails, with the reference unit above the centre line and a shorted dummy below it
     units = [("vbn", emitter)] * 20 + [("vbn", latch)] * 5 + [None if half["mirror"] else ("vbn", "reference")]
@@ -598,21 +597,21 @@ def doubler(half):
     for x in (15.0, 45.0, 75.0):
         join_lanes(x, [(DOUBLER_PAIR_Y, 3), (lanes[emitter][2], 2)])
     join_lanes(MIDDLE, [(DOUBLER_LATCH_Y, 3), (lanes[latch][2], 2)])
-    for net, positions, lane in ((collector_p, (100.0, 133.0), 0), (collector_n, (105.0, 138.0), 1)):
-        points = [(DOUBLER_PAIR_Y + COLLECTOR_LANES[lane], 2), (DOUBLER_LATCH_Y + COLLECTOR_LANES[lane], 2),
-                  (DOUBLER_LATCH_Y + BASE_LANES[1 - lane], 2)]
+    for net, positions, lane in ((collector_p, (100.0, 141.4), 0), (collector_n, (105.0, 136.4), 1)):
         for x in positions:
-            join_lanes(x, points)
+            swapped = int(x > MIDDLE)
+            join_lanes(x, [(DOUBLER_PAIR_Y + COLLECTOR_LANES[lane ^ swapped], 2),
+                           (DOUBLER_LATCH_Y + COLLECTOR_LANES[lane ^ swapped], 2),
+                           (DOUBLER_LATCH_Y + BASE_LANES[1 - lane ^ swapped], 2)])
 
     # coupling capacitors at the row ends, top plates to the spines
-    for phase, base, lane in ((phase_p, base_p, 0), (phase_n, base_n, 1)):
+    for phase, base in ((phase_p, base_p), (phase_n, base_n)):
         side = SIDE[phase]
         x = -32.0 if side < 0 else ROW_WIDTH + 4.0
         B.pcell("cmim", COUPLE, x, COUPLE_Y)
         edge = -3.7 if side < 0 else ROW_WIDTH + 3.7
-        y = DOUBLER_PAIR_Y + BASE_LANES[lane]
-        low, high, _, _ = pair_lanes[base][0]
-        hline("Metal2", min(edge, low), max(edge, high), y, LANE_WIDTH)
+        end, y = outward(pair_lanes[base][0], side)
+        hline("Metal2", min(edge, end), max(edge, end), y, LANE_WIDTH)
         stack(edge, y, 2, 5)
         spine = spine_x(phase)
         inner = x + 2.5 if side < 0 else x + 25.5
@@ -674,8 +673,6 @@ def spines_and_straps():
             if net in ("vcc", "vss"):
                 for y in (-EDGE + 2.0, EDGE - 2.0) if net == "vcc" else (-EDGE + 4.0, EDGE - 4.0):
                     stack(side_x(side, offset), y, 4, 5, pair=True)
-            if side > 0 and net in LEFT_ONLY:
-                continue
             x = side_x(side, offset)
             vline("Metal4", x, -EDGE, EDGE, STRAP_WIDTHS.get(net, 1.0))
             B.label("Metal4", x, EDGE - 3.0 if side < 0 else -EDGE + 3.0, net, 0.3)

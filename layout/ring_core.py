@@ -24,8 +24,8 @@ ROW_WIDTH = SLOTS * NPN_PITCH
 MIDDLE = ROW_WIDTH / 2
 
 # npn13G2 lanes, from the emitter centre
-COLLECTOR_LANES = (1.6, 3.35)
-BASE_LANES = (-1.65, -3.25)
+COLLECTOR_LANES = (1.6, 3.6)
+BASE_LANES = (-1.65, -3.4)
 LANE_WIDTH = 0.3
 
 # side straps, distances outside the row span
@@ -477,7 +477,7 @@ def switch(x, params, plate_y, vss_y, gate_y):
 
 def cap_bank(half):
     outp, outn = half["outp"], half["outn"]
-    rows = ((outp, BANK_Y + 23.0), (outn, BANK_Y + 29.3))
+    rows = ((outp, BANK_Y + 23.0), (outn, BANK_Y + 31.3))
     total = 31 * UNIT_PITCH + 4 * GROUP_GAP
     x = MIDDLE - total / 2 + 0.6
     groups = []

@@ -17,11 +17,13 @@ EXPECTED_HZ = ring.END_RANGE[0]
 CYCLES = ring.BAND_CYCLES
 DOUBLER_TOLERANCE = 0.01
 NAME = "core_00_0900"
+AROUND = ("bias", "tune_vi", "fwd_buffer", "quad_buffer", "cml_div2", "cml2cmos")
 
 DECK = """\
 * ring core band {band} at vtune {vtune} V
 .include {header}
 .include {netlist}
+{around}
 .include {root}/benches/loads.spice
 .options method=trap
 
@@ -86,7 +88,8 @@ def deck(files, band=BAND, vtune=VTUNE, name=NAME, expected_hz=EXPECTED_HZ, cycl
     header, netlist = files
     bits = "\n".join(f"vb{bit} b{bit} 0 {'{vdd}' if band >> bit & 1 else 0}" for bit in range(5))
     step, stop = ring.timing(*expected_hz, cycles)
-    return DECK.format(band=band, vtune=vtune, header=header, netlist=netlist, root=ROOT, bits=bits,
+    around = "\n".join(f".include {ROOT}/spice/{block}.spice" for block in AROUND)
+    return DECK.format(band=band, vtune=vtune, header=header, netlist=netlist, root=ROOT, bits=bits, around=around,
                        step=f"{step:.4g}", stop=f"{stop:.4g}", name=name)
 
 

@@ -1,0 +1,163 @@
+Ring core layout
+================
+
+ring_core is the drawn cell of the ring and the doubler. It holds both ring_stage instances, both cap_bank instances, the doubler with its coupling capacitors and bias, and the four phase wires between them. Its schematic is spice/ring_core.spice, which instantiates the child blocks as spice/ring.spice and spice/gurix.spice connect them. tune_vi, the bias, the buffers and the divider stay schematic.
+
+One klayout.db script, layout/ring_core.py, draws the cell. It places the kit's PCells (sg13_hv_nmos, sg13_lv_nmos, rppd, cap_cmim and the ptap1 substrate tie) and the npn13G2 cell read from sg13g2_pr.gds, and draws every wire as rectangles and vias. You build the GDS and the picture below with:
+
+.. code-block:: sh
+
+   make layout        # build/layout/ring_core.gds
+   make layout_plot   # doc/plots/ring_core_layout.png, from that GDS
+
+``make build`` runs ``make layout`` first, so the sign-off run finds the GDS.
+
+.. image:: plots/ring_core_layout.png
+   :width: 100%
+
+The cell is 386.4 um wide and 254.0 um high, 98,146 um² (ring_core.area_um2 of the lvs check).
+
+Placement
+---------
+
+The I half (stage_i, bank_i and the doubler's I pair) is drawn above the horizontal centre line, and the Q half is its mirror image below it. Both halves use the same script code with a mirrored transform, so every row, lane and via of one half has its twin in the other. The strips of the I half are listed below from the centre line outward, with the height of each row's centre above that line.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Strip
+     - Height
+     - Contents
+   * - Centre line
+     - 0 um
+     - the doubler's reference line on Metal3, its 25 um hold capacitor and its load at the right end, the four bias resistors at the row ends
+   * - Doubler tails
+     - 3.6 to 9.6 um
+     - 20 pair tail units, 5 latch tail units and the reference tail (a shorted dummy in the Q half)
+   * - Doubler latch row
+     - 15.0 um
+     - 4 + 4 latch units between two dummies, the two 200 ohm loads at its ends
+   * - Doubler pair row
+     - 24.0 um
+     - 16 + 16 pair units between two dummies, the 28 um coupling capacitors at both ends
+   * - Bank switches
+     - 29.0 to 51.4 um
+     - the ten switches and ten bleed resistors, under the capacitor group of their bit, and the five bit lanes below them
+   * - Bank capacitors
+     - 52.0 and 60.3 um
+     - two rows of 31 units of 30 fF, outp nearer the centre and outn outside it
+   * - Ring pair row
+     - 68.0 um
+     - 16 + 16 pair units between two dummies
+   * - Ring latch row
+     - 77.0 um
+     - 16 + 16 latch units between two dummies, the two 120 ohm loads at its ends
+   * - Ring tails
+     - 85.0 to 124.5 um
+     - 114 tail units in four rows of 32, 12 + 20, 20 + 12 and 18 (pair, latch and tuning tails)
+
+The npn13G2 rows and the full tail rows are 241.4 um long and share one left edge. The phase spines, supply straps and bias straps stand outside them on both sides.
+
+Rows
+----
+
+Each npn13G2 row has 34 slots at a pitch of 7.1 um. The 16 units of each side are interleaved in common-centroid order (A B B A, repeated), and a dummy closes each end. A dummy has its collector, base and emitter joined on Metal1 and tied to the substrate tap below the row, so the match drops it. The emitters of a row reach a Metal3 strap through two Via2 on the cell's own Metal2 emitter pad. The collectors go up to two Metal2 lanes above the emitters (1.6 and 3.6 um from the emitter) and the bases down to two lanes below them (1.65 and 3.4 um).
+
+In the ring and doubler rows the two nets of each lane pair trade places at the middle of the row. The first net steps out over the second on Metal3, and the second steps in under it on Metal1. Each net therefore has the inner lane on one half of the row and the outer lane on the other, and both leave the row on the inner lane toward their own side. The lanes are 0.3 um wide and run the whole row, so the two phases of a pair carry the same length of wire.
+
+The tails are sg13_hv_nmos units of w=24u l=1.5u ng=4, abutted at 7.52 um so that neighbours share a source. Their gates are strapped in poly below the fingers and reach the vbn or vtn lane through Metal1. Metal2 lanes over the fingers carry vss and the two drain nets, and Metal4 risers carry the tail currents up to the emitter straps of the pair and latch rows. A ptap1 strip runs beside every row and ties the substrate to vss, within the 20 um that the latch-up rule allows.
+
+The bank's units are grouped by bit on one Metal5 bottom plate for each group. The top plates of a row are joined on TopMetal1 and carried to the spine of their phase. Each group's plate drops on a Metal4 riser to its switch and bleed resistor below, and the bit lanes run under the switches, away from every phase wire.
+
+The doubler's coupling capacitors have their top plate on the ring phase and their bottom plate on the base, so the Metal5 plate's capacitance loads the base and not the ring.
+
+Wires
+-----
+
+Each phase has one Metal4 spine that collects its lanes, its bank row and its coupling capacitor. ip and qp run on the left, in and qn on the right, 38 and 42 um outside the rows, and a vss shield runs 2 um from each side of every spine. Because the halves are mirrored and the lanes trade places, the four phase wires have the same lengths and the same neighbours.
+
+vcc and vss run on 2 um Metal4 straps on both sides, and Metal5 straps across the top and bottom edges join the two sides. vbn, vtn and b0 to b4 have 1 um straps on both sides. Every lane reaches the straps on both sides, so no phase spine has more lanes passing under it than another. Every port is labelled on Metal4 (the doubler outputs dbl_p and dbl_n on their Metal3 emitter straps) in the top cell.
+
+The table gives the extracted capacitance on the main nets. Each figure is the sum of the capacitors on the net in build/extracted/ring_core.spice, written by ``signoff extract signoff/ring_core.toml ring_core`` from the layout of commit 797d541 (extracted layout, Magic, capacitance only). The capacitance of the devices themselves is in their models and is not in these figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Total
+     - To vss
+     - To the other phase of its pair
+   * - ip, in
+     - 182.1, 181.7 fF
+     - 94.6, 95.8 fF
+     - 36.6 fF
+   * - qp, qn
+     - 183.4, 184.5 fF
+     - 97.2, 97.2 fF
+     - 36.6 fF
+   * - doubler bases (base_ip, base_in, base_qp, base_qn)
+     - 48.4, 49.2, 48.4, 48.2 fF
+     -
+     -
+   * - doubler collectors (collector_ip, collector_in, collector_qp, collector_qn)
+     - 48.8, 49.2, 48.8, 49.2 fF
+     -
+     -
+   * - doubler outputs (dbl_p, dbl_n)
+     - 91.8, 91.8 fF
+     -
+     -
+   * - bank plates of bit 0 and bit 4 (bank_i)
+     - 3.7 and 23.5 fF (outp row), 4.7 and 26.9 fF (outn row)
+     -
+     -
+
+The floorplan's schematic estimate was 110 fF of wire on each phase and 53 fF of coupling-capacitor plate. The drawn phase carries 182 to 185 fF, and the coupling capacitor's plate now sits on the base.
+
+Sign-off
+--------
+
+signoff/ring_core.toml is the drawn core's own configuration, of kind analog. It includes the locked signoff/ring_core.limits.toml with its one row, core_reach, lists ring_core with its layout and schematic and the schematic blocks that its bench needs, and runs one bench, core. You run it from the project's root:
+
+.. code-block:: sh
+
+   signoff run signoff/ring_core.toml            # every check at the three corners
+   signoff run signoff/ring_core.toml --only drc
+   signoff sim signoff/ring_core.toml core --corner slow
+
+The core bench (benches/core.py) holds ring_core extracted, with tune_vi, the bias and the core's next stages as schematic: fwd_buffer with the link input, both quad_buffer with the serializer inputs, and the divider up to the TSPC divider's clock input, as the ring bench loads the ring. It runs band 0 with vtune at 0.9 V and prints the ring frequency, the doubler's output frequency over an even number of periods, and core.fout_high_ghz, twice the ring frequency. A doubler output more than 1 % from twice the ring frequency fails the bench.
+
+The table gives the drawn core's reach beside the schematic of the same deck. The extracted figures come from ``signoff sim signoff/ring_core.toml core --corner CORNER`` on the layout of commit 797d541. The bare schematic figures come from the same command with ``--schematic``, which has no wire estimates at all. The figures with estimates come from hand runs of that schematic deck with the cap_bank and doubler of commit a410aa5, which still held their bottom-plate, base and output estimates, and with spice/ring.spice's 110 fF on each phase.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Extracted
+     - Schematic with estimates
+     - Bare schematic
+     - Loss against the estimates
+   * - slow
+     - 7.314 GHz
+     - 7.634 GHz
+     - 9.907 GHz
+     - 4.2 %
+   * - typ
+     - 9.042 GHz
+     - 9.804 GHz
+     - 12.409 GHz
+     - 7.8 %
+   * - fast
+     - 11.467 GHz
+     - 12.891 GHz
+     - 16.019 GHz
+     - 11.0 %
+
+core_reach asks for at least 6.4 GHz at every corner, so the slow corner keeps 14 % of margin on the drawn core. The floorplan's 7.75 GHz at the slow corner came from the ring bench's own deck with the estimates, and the core bench's deck gives 7.634 GHz with the same estimates. Each core bench run took 2 min 43 s to 3 min 42 s on the shared machine.
+
+The planted fault tests/faults/bank_unit_wrong_size.patch draws the bit 0 unit of each bank's outn row 4.45 um by 4.05 um. ``signoff run signoff/ring_core.toml --only faults`` finds it in lvs (cap_cmim area 19.803 in the schematic against 18.022 in the layout).
+
+Schematic of the core's children
+--------------------------------
+
+The extraction gives the wires inside the core, and the match refuses ideal elements, so the wire estimates that lay inside the core are no longer in its children. spice/cap_bank.spice lost its ten bottom-plate estimates (xplate_p0 to xplate_n4, 0.59 to 9.6 fF), and spice/doubler.spice lost its four coupling-plate estimates (xplate_ip to xplate_qn, 53 fF), its four base estimates (xwire_base_ip to xwire_base_qn, 26 fF) and its two output estimates (xwire_p, xwire_n, 30 fF). The phase estimates stay in spice/ring.spice, outside ring_core. Note that the benches of signoff/gurix.toml, which simulate these children as schematic, run without those estimates until they simulate ring_core extracted.

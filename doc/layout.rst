@@ -65,7 +65,7 @@ Each npn13G2 row has 34 slots at a pitch of 7.1 um. The 16 units of each side ar
 
 In the ring and doubler rows the two nets of each lane pair trade places at the middle of the row. The first net steps out over the second on Metal3, and the second steps in under it on Metal1. Each net therefore has the inner lane on one half of the row and the outer lane on the other, and both leave the row on the inner lane toward their own side. The lanes are 0.3 um wide and run the whole row, so the two phases of a pair carry the same length of wire.
 
-The tails are sg13_hv_nmos units of w=24u l=1.5u ng=4, abutted at 7.52 um so that neighbours share a source. Their gates are strapped in poly below the fingers and reach the vbn or vtn lane through Metal1. Metal2 lanes over the fingers carry vss and the two drain nets, and Metal4 risers carry the tail currents up to the emitter straps of the pair and latch rows. A ptap1 strip runs beside every row and ties the substrate to vss, within the 20 um that the latch-up rule allows.
+The tails are sg13_hv_nmos units of w=24u l=1.5u ng=4, abutted at 7.52 um so that neighbours share a source. Their gates are strapped in poly below the fingers and reach the vbn or vtn lane through Metal1. Metal2 lanes over the fingers carry vss and the two drain nets, and Metal4 risers carry the tail currents up to the emitter straps of the pair and latch rows. A ptap1 strip runs beside every row and ties the substrate to vss, so that no n+ region lies more than 20 um from a tie.
 
 The bank's units are grouped by bit on one Metal5 bottom plate for each group. The top plates of a row are joined on TopMetal1 and carried to the spine of their phase. Each group's plate drops on a Metal4 riser to its switch and bleed resistor below, and the bit lanes run under the switches, away from every phase wire.
 
@@ -117,7 +117,7 @@ The floorplan's schematic estimate was 110 fF of wire on each phase and 53 fF of
 Sign-off
 --------
 
-signoff/ring_core.toml is the drawn core's own configuration, of kind analog. It includes the locked signoff/ring_core.limits.toml with its one row, core_reach, lists ring_core with its layout and schematic and the schematic blocks that its bench needs, and runs one bench, core. You run it from the project's root:
+signoff/ring_core.toml is the drawn core's own configuration, of kind analog. It includes the locked signoff/ring_core.limits.toml with its one row, core_reach, lists ring_core with its layout and schematic and the three children that its schematic instantiates, and runs one bench, core. You run it from the project's root:
 
 .. code-block:: sh
 
@@ -125,9 +125,11 @@ signoff/ring_core.toml is the drawn core's own configuration, of kind analog. It
    signoff run signoff/ring_core.toml --only drc
    signoff sim signoff/ring_core.toml core --corner slow
 
-The core bench (benches/core.py) holds ring_core extracted, with tune_vi, the bias and the core's next stages as schematic: fwd_buffer with the link input, both quad_buffer with the serializer inputs, and the divider up to the TSPC divider's clock input, as the ring bench loads the ring. It runs band 0 with vtune at 0.9 V and prints the ring frequency, the doubler's output frequency over an even number of periods, and core.fout_high_ghz, twice the ring frequency. A doubler output more than 1 % from twice the ring frequency fails the bench.
+The whole run, ``signoff run signoff/ring_core.toml -j 2`` on commit 6580e11 (2026-12-21, 5 min 37 s on a shared machine), ended with ``SIGNOFF PASS``. The kit's DRC deck found no marker (its density and antenna rules are not run), the layout matched the schematic, the extraction gave 4,878 fF of wiring (ring_core.wiring_fF), and core_reach was met at the three corners. lef and rebuilt do not apply, because no LEF is handed over and no view is committed.
 
-The table gives the drawn core's reach beside the schematic of the same deck. The extracted figures come from ``signoff sim signoff/ring_core.toml core --corner CORNER`` on the layout of commit 797d541. The bare schematic figures come from the same command with ``--schematic``, which has no wire estimates at all. The figures with estimates come from hand runs of that schematic deck with the cap_bank and doubler of commit a410aa5, which still held their bottom-plate, base and output estimates, and with spice/ring.spice's 110 fF on each phase.
+The core bench (benches/core.py) holds ring_core extracted. tune_vi, the bias and the core's next stages are schematic, and the bench includes them from spice/ itself, so the configuration lists ring_core alone as the bench's cell. The next stages are fwd_buffer with the link input, both quad_buffer with the serializer inputs, and the divider up to the TSPC divider's clock input, as the ring bench loads the ring. It runs band 0 with vtune at 0.9 V and prints the ring frequency, the doubler's output frequency over an even number of periods, and core.fout_high_ghz, twice the ring frequency. A doubler output more than 1 % from twice the ring frequency fails the bench.
+
+The table gives the drawn core's reach beside the schematic of the same deck. The extracted figures come from ``signoff sim signoff/ring_core.toml core --corner CORNER`` on the layout of commit 797d541, and the whole run above gave the same figures. The bare schematic figures come from the same command with ``--schematic``, which has no wire estimates at all. The figures with estimates come from hand runs of that schematic deck with the cap_bank and doubler of commit a410aa5, which still held their bottom-plate, base and output estimates, and with spice/ring.spice's 110 fF on each phase.
 
 .. list-table::
    :header-rows: 1

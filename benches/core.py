@@ -3,8 +3,6 @@
 import sys
 from pathlib import Path
 
-import numpy
-
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
@@ -115,7 +113,7 @@ def doubler_frequency(folder, name, ring_hz, cycles=CYCLES):
 def main():
     header, netlist, folder = ngspice.signoff_files()
     corner = ngspice.corner()
-    print(f"core bench at corner {corner['name']}: band {BAND}, vtune {VTUNE} V, extracted core", flush=True)
+    print(f"core bench at corner {corner['name']}: ring core at band {BAND}, vtune {VTUNE} V", flush=True)
     ngspice.run(deck((header, netlist)), folder, NAME, minutes=15)
     print("core bench: run finished, measuring", flush=True)
 

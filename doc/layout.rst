@@ -112,7 +112,7 @@ The table gives the extracted capacitance on the main nets. Each figure is the s
      -
      -
 
-The floorplan's schematic estimate was 110 fF of wire on each phase and 53 fF of coupling-capacitor plate. The drawn phase carries 182 to 185 fF, and the coupling capacitor's plate now sits on the base.
+The floorplan's schematic estimate was 110 fF of wire on each phase and 53 fF of coupling-capacitor plate. The drawn phase carries 182 to 185 fF, and the coupling capacitor's plate now sits on the base. No bit line couples more than 0.06 fF to any phase, and vbn couples 2.5 to 2.6 fF to each of them.
 
 Sign-off
 --------

@@ -373,7 +373,7 @@ Load supply on a phase lane
   The supply end of each ring load was taken up through a via stack that landed on the outer base lane of its own phase, which shorted vcc to ip and qn. The phase end of the load is now the bar next to the row's base lanes, and vcc is taken from the outer bar on Metal3.
 
 Tap strips too near the npn13G2 cells
-  The substrate tap under each npn13G2 row lay 0.19 um from the cells' pSD, under the 0.31 um of pSD.b (224 markers). The strips moved down to 0.31 um. Three smaller markers were mended in the same way: a Metal1 notch at the dummy tail, the two emitter vias of each cell 0.21 um apart (V2.b), and the outer base lane's via pad 0.1 um from the tap's Metal1 (M1.b).
+  The substrate tap under each npn13G2 row lay 0.19 um from the cells' pSD, under the 0.31 um of pSD.b (224 markers). The strips moved down to 0.31 um. Three smaller markers were mended as well: a Metal1 notch at the dummy tail (M1.b), the two emitter vias of each cell 0.21 um apart (V2.b), and the outer base lane's via pad 0.1 um from the tap's Metal1 (M1.b).
 
 Unequal phase wiring
   In the first clean drawing ip and qn carried 190 and 188 fF of extracted capacitance against 203 and 206 fF on in and qp, because one net of each pair always had the inner lane, and the vbn, vtn, bit and tap lanes ran to the left side only, under the ip and qp spines. The two lanes of each row now trade places at the middle of the row, and every lane runs to straps on both sides. The four phases then carried 185.4 to 188.2 fF. The doubler's pair and latch rows got the same twist, which brought the base nets from 45.9 and 50.8 fF to within 1 fF of each other.

@@ -63,8 +63,9 @@ crossings:
 		echo "crossings: $$name finished with exit code $$?, log in build/crossings/$$name.log"; \
 	done
 
-# Alternation by device group, run by hand outside CI (about 15 minutes a corner on 3 cores)
-alternation-budget:
+# Alternation by device group on the extracted core, run by hand outside CI
+alternation-budget: layout
+	signoff extract $(CONFIG) ring_core
 	$(PYTHON) benches/alternation_budget.py --corner $(CORNER)
 
 clean:

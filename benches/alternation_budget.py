@@ -16,8 +16,8 @@ sys.path.insert(0, str(ROOT))
 from benches import doubler  # noqa: E402
 from benches.lib import ngspice, waves  # noqa: E402
 
-CELLS = ("bias", "ring_stage", "cap_bank", "tune_vi", "doubler", "fwd_buffer", "quad_buffer", "cml_div2", "cml2cmos",
-         "tspc_div")
+CELLS = ("bias", "tune_vi", "fwd_buffer", "quad_buffer", "cml_div2", "cml2cmos", "tspc_div")
+EXTRACTED = ROOT / "build" / "extracted" / "ring_core.spice"
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 MODELS = KIT / "models"
 CORNERS = {
@@ -28,14 +28,19 @@ CORNERS = {
 MISMATCH_DEVICES = ("npn13G2", "sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos", "rppd", "rhigh",
                     "cap_cmim")
 
-# Each group is a subcircuit and the instance names in it that carry their mismatch
+# Each group is a subcircuit and a pattern that the device lines in it carry their mismatch by. The extracted core
+# has lost its instance names, so its devices are told apart by their model and the nets on their terminals
+# (collector, base, emitter of an npn13G2; either channel end of a MOS, which the extraction may swap).
+PHASE = r"(?:ip|in|qp|qn)"
+RING_TAIL = r"xstage_[iq]_(?:pair|latch)_tail"
+DOUBLER_TAIL = r"(?:dbl_[pn]|xdoubler_latch_[iq])"
 GROUPS = {
-    "ring loads": [("ring_stage", r"xload_")],
-    "ring pairs and latches": [("ring_stage", r"xpair_|xlatch_")],
-    "ring tails": [("ring_stage", r"xtail_")],
-    "bank": [("cap_bank", r"x")],
-    "doubler pairs": [("doubler", r"xq|xlatch_|xload_|xcouple_|xbias_|xreference_")],
-    "doubler tails": [("doubler", r"xtail_")],
+    "ring loads": [("ring_core", rf"x\S+ (?:{PHASE} vcc|vcc {PHASE}) \S+ rppd\b")],
+    "ring pairs and latches": [("ring_core", rf"x\S+ \S+ \S+ {RING_TAIL} \S+ npn13g2\b")],
+    "ring tails": [("ring_core", rf"x\S+ (?:{RING_TAIL} \S+ \S+|\S+ \S+ {RING_TAIL}) \S+ sg13_hv_nmos\b")],
+    "bank": [("ring_core", r"x\S+ .*\bxbank_[iq]_plate_\w+\b")],
+    "doubler pairs": [("ring_core", r"x\S+ .*\bxdoubler_(?:base|collector|reference)\w*\b")],
+    "doubler tails": [("ring_core", rf"x\S+ (?:{DOUBLER_TAIL} \S+ \S+|\S+ \S+ {DOUBLER_TAIL}) \S+ sg13_hv_nmos\b")],
     "fwd_buffer": [("fwd_buffer", r"x")],
     "fwd_buffer stage 1 pair": [("fwd_buffer", r"xq1")],
 }
@@ -61,8 +66,15 @@ def header(corner, seed):
     return "\n".join(lines) + "\n"
 
 
-def cells():
-    return "".join((ROOT / "spice" / f"{cell}.spice").read_text() + "\n" for cell in CELLS)
+def cells(extracted=None):
+    """The extracted ring core and the schematic of every other block."""
+    extracted = EXTRACTED if extracted is None else Path(extracted)
+    if not extracted.is_file():
+        raise ngspice.SimulationError(f"{extracted} does not exist: run signoff extract signoff/gurix.toml ring_core")
+    text = extracted.read_text()
+    if not re.search(r"(?im)^\s*\.subckt\s+ring_core\s", text):
+        raise ngspice.SimulationError(f"{extracted} holds no ring_core")
+    return text + "\n" + "".join((ROOT / "spice" / f"{cell}.spice").read_text() + "\n" for cell in CELLS)
 
 
 def keep_mismatch(netlist, group, leave_out=False):
@@ -71,7 +83,7 @@ def keep_mismatch(netlist, group, leave_out=False):
     if group is None:
         return netlist
     wanted = GROUPS[group]
-    devices = re.compile(r"\s(" + "|".join(MISMATCH_DEVICES) + r")(\s|$)")
+    devices = re.compile(r"\s(" + "|".join(MISMATCH_DEVICES) + r")(\s|$)", re.I)
     rows, subcircuit = [], None
     for line in netlist.split("\n"):
         words = line.split()
@@ -81,7 +93,7 @@ def keep_mismatch(netlist, group, leave_out=False):
             subcircuit = None
         body = line.split(";")[0]
         if words and words[0].lower().startswith("x") and devices.search(body):
-            inside = any(subcircuit == name and re.match(pattern, words[0]) for name, pattern in wanted)
+            inside = any(subcircuit == name and re.match(pattern, body.strip(), re.I) for name, pattern in wanted)
             if inside == leave_out:
                 line = body.rstrip() + " mm_ok=0"
         rows.append(line)

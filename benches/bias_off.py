@@ -22,13 +22,13 @@ VCE_LIMIT = 1.6
 # vtune and band bits with the bias off (filter hold, then both rails)
 STATES = [(0.6, 0.0), (0.0, 0.0), (VDD_HIGH, 0.0), (0.6, VDD_HIGH), (0.0, VDD_HIGH)]
 
-RING_CELLS = ("ring_stage", "cap_bank", "tune_vi")
+RING_CELLS = ("ring_core", "tune_vi")
 
 MOS = re.compile(r":sg13g2_(lv|hv)_[np]mos_psp(_rf)?$")
 NPN = re.compile(r":npn13g2\w*_vbic$")
 DEVICE = re.compile(r"^\s*\d+\s*:\s*([nq]\.\S+)\s+(.*)$")
 
-# Stand-in for a missing ring: its loads to vcc with no tail current
+# Stand-in for a missing ring and its doubler: their loads to vcc with no tail current
 RING_STANDIN = """\
 xstandin_ip vcc ip 0 rppd w=2u l=1.4u ; missing ring, load only
 xstandin_in vcc in 0 rppd w=2u l=1.4u
@@ -51,22 +51,18 @@ def blocks(netlist):
     have = {name.lower() for name in subcircuits(netlist)}
     lines, used = [], ["bias"]
 
-    # Place the ring
+    # Place the ring, whose core holds the doubler
     ring = ROOT / "spice" / "ring.spice"
     if ring.is_file() and all(cell in have for cell in RING_CELLS):
         if "ring" not in have:
             lines.append(f".include {ring}")
-        lines.append("xring vcc_ring vdd 0 en vtune bits bits bits bits bits vbn ip in qp qn ring")
+        lines.append("xring vcc_ring vdd 0 en vtune bits bits bits bits bits vbn ip in qp qn double_p double_n ring")
         used.append("ring")
     else:
         lines.append(RING_STANDIN)
-
-    # Place the doubler and forwarded-clock buffer
-    if "doubler" in have:
-        lines.append("xdoubler vcc 0 ip in qp qn vbn double_p double_n doubler")
-        used.append("doubler")
-    else:
         lines.append(DOUBLER_STANDIN)
+
+    # Place the forwarded-clock buffer
     if "fwd_buffer" in have:
         lines.append("xfwd vcc 0 double_p double_n vbn fwd_p fwd_n fwd_buffer")
         used.append("fwd_buffer")

@@ -45,14 +45,18 @@ RETRY_KICK = "pulse(0 150u 40p 10p 10p 60p 1)"
 RETRY_OPTIONS = "rshunt=1e12"
 NO_START = re.compile(r"timestep too small|op failed|operating point could not", re.I)
 
-BLOCKS = ("ring", "bias", "doubler", "fwd", "quad", "divider")
-TAILS = ("xring.xstage_i.pair_tail", "xring.xstage_i.latch_tail", "xring.xstage_q.pair_tail", "xring.xstage_q.latch_tail",
-         "dbl_p", "dbl_n", "xloads.xdoubler.latch_i", "xloads.xdoubler.latch_q", "xloads.xfwd.tail1",
-         "xloads.xfwd.tail2", "fwd_p", "fwd_n", "xloads.xfwd.reference", "xloads.xquad_i.tail", "xloads.xquad_q.tail")
+# The doubler shares ring_core's vcc, so i_ring_ma holds the ring, the doubler and tune_vi.
+BLOCKS = ("ring", "bias", "fwd", "quad", "divider")
+
+# Nets inside the extracted core carry their schematic path with / turned into _ (xstage_i/pair_tail).
+TAILS = ("xring.xcore.xstage_i_pair_tail", "xring.xcore.xstage_i_latch_tail", "xring.xcore.xstage_q_pair_tail",
+         "xring.xcore.xstage_q_latch_tail", "dbl_p", "dbl_n", "xring.xcore.xdoubler_latch_i",
+         "xring.xcore.xdoubler_latch_q", "xloads.xfwd.tail1", "xloads.xfwd.tail2", "fwd_p", "fwd_n",
+         "xloads.xfwd.reference", "xloads.xquad_i.tail", "xloads.xquad_q.tail")
 
 
 def deck(header, netlist, band, vtune, stop, step, table, retry=False):
-    """Bias, ring and its loads, doubler, fwd_buffer and link input.
+    """Bias, ring core with its doubler, fwd_buffer with the link input, and the ring's other loads.
 
     Search and final runs must keep one device list in one order, because that keeps a mismatch sample the same
     sample across them.
@@ -85,10 +89,10 @@ ikick 0 ip {RETRY_KICK if retry else KICK}
 * chain
 xbias vcc_bias vdd 0 en vbn icp_ref bias
 xpump_diode icp_ref icp_ref vdd vdd sg13_lv_pmos w=16u l=0.5u ad=4.8p as=4.8p pd=32.6u ps=32.6u
-xring vcc_ring vdd 0 en vtune b0 b1 b2 b3 b4 vbn ip in qp qn ring
+xring vcc_ring vdd 0 en vtune b0 b1 b2 b3 b4 vbn ip in qp qn dbl_p dbl_n ring
 
-* the chip's next stages: doubler and forwarded clock, serializer buffers, divider
-xloads vcc_doubler vcc_fwd vcc_quad vcc_divider vcc_load vdd 0 ip in qp qn vbn dbl_p dbl_n fwd_p fwd_n ring_loads
+* the chip's next stages: forwarded clock, serializer buffers, divider
+xloads vcc_fwd vcc_quad vcc_divider vcc_load vdd 0 ip in qp qn vbn dbl_p dbl_n fwd_p fwd_n ring_loads
 
 .option method=trap{" " + RETRY_OPTIONS if retry else ""}
 .control

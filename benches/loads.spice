@@ -29,14 +29,13 @@ xmn out in vss vss sg13_lv_nmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
 xwire in vss cparasitic c=5f ; wire estimate
 .ends logic_input
 
-* The ring's loads as in the chip: doubler, fwd_buffer and the link input; quadrature
-* buffers and serializer inputs; the feedback divider up to the TSPC divider's clock input.
-* The TSPC divider's dynamic nodes leave the operating point singular and do not load
-* the ring, so two gate loads stand in for its clock input. Each block has its own
-* supply pin, so a bench can read its current.
-.subckt ring_loads vcc_doubler vcc_fwd vcc_quad vcc_divider vcc_load vdd vss ip in qp qn vbn dbl_p dbl_n fwd_p fwd_n
+* The ring's loads as in the chip: fwd_buffer on the doubler outputs and the link input;
+* quadrature buffers and serializer inputs; the feedback divider up to the TSPC divider's
+* clock input. The doubler lies inside ring_core. The TSPC divider's dynamic nodes leave
+* the operating point singular and do not load the ring, so two gate loads stand in for
+* its clock input. Each block has its own supply pin, so a bench can read its current.
+.subckt ring_loads vcc_fwd vcc_quad vcc_divider vcc_load vdd vss ip in qp qn vbn dbl_p dbl_n fwd_p fwd_n
 * forwarded clock and its link driver
-xdoubler vcc_doubler vss ip in qp qn vbn dbl_p dbl_n doubler
 xfwd vcc_fwd vss dbl_p dbl_n vbn fwd_p fwd_n fwd_buffer
 xlink vcc_load vss fwd_p fwd_n link_input
 * serializer clock buffers and their inputs

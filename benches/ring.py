@@ -1,6 +1,7 @@
 # Ring bench
 
 import csv
+import os
 import sys
 from pathlib import Path
 
@@ -30,7 +31,8 @@ END_RANGE = ((7.0e9, 3.4e9), (2.9e9, 1.15e9))
 HOLD_HZ = 3.2e9
 TEMPERATURE_ENDS = (-40.0, 125.0)
 SUPPLY_ENDS = {"vdd": (1.14, 1.26), "vcc": (1.71, 1.89)}
-WORKERS = 3
+# GURIX_WORKERS lowers the pool on a shared machine, as in the model bench.
+WORKERS = int(os.environ.get("GURIX_WORKERS", "3"))
 LEVEL = ROOT / "spice" / "ring.spice"
 
 DECK = """\
@@ -52,10 +54,10 @@ xbias vcc vdd 0 vdd vbn icp_ref bias
 xicp_diode icp_ref icp_ref vdd vdd sg13_lv_pmos w=16u l=0.5u ad=4.8p as=4.8p pd=32.6u ps=32.6u
 
 * ring
-xring vcc vdd 0 vdd vtune b0 b1 b2 b3 b4 vbn ip in qp qn ring
+xring vcc vdd 0 vdd vtune b0 b1 b2 b3 b4 vbn ip in qp qn dbl_p dbl_n ring
 
-* the chip's next stages: doubler and forwarded clock, serializer buffers, divider
-xloads vcc vcc vcc vcc vcc vdd 0 ip in qp qn vbn dbl_p dbl_n fwd_p fwd_n ring_loads
+* the chip's next stages: forwarded clock, serializer buffers, divider
+xloads vcc vcc vcc vcc vdd 0 ip in qp qn vbn dbl_p dbl_n fwd_p fwd_n ring_loads
 
 * kick the ring off its balanced point, then let go
 ikick vcc ip pwl(0 0 10p 200u 100p 200u 150p 0)

@@ -1,7 +1,7 @@
 Alternation budget
 ==================
 
-The forwarded clock's period alternation comes from mismatch in the ring, the doubler and fwd_buffer. The doubler's inputs are AC-coupled, so a DC offset between the ring's phases never reaches its tails. What remains is the doubler pair's own offset, the difference in amplitude and shape between the two phases of a pair, and the offset of fwd_buffer's first stage. This budget measures each device group's share on the schematic.
+The forwarded clock's period alternation comes from mismatch in the ring, the doubler and fwd_buffer. The doubler's inputs are AC-coupled, so a DC offset between the ring's phases never reaches its tails. What remains is the doubler pair's own offset, the difference in amplitude and shape between the two phases of a pair, and the offset of fwd_buffer's first stage. This budget measures each device group's share with ring_core extracted and the other blocks as schematic.
 
 Method
 ------
@@ -32,14 +32,16 @@ Every mismatch model of the kit carries an instance parameter mm_ok, and an inst
    * - all devices
      - every device, as in the doubler bench
 
+The extracted core (build/extracted/ring_core.spice) has lost the schematic's instance names, so the script tells its devices apart by model and by the nets on their terminals. A ring pair or latch unit is an npn13G2 whose emitter is a stage's pair or latch tail, a ring tail is an sg13_hv_nmos with a channel end on such a tail, and a doubler tail one with a channel end on dbl_p, dbl_n or a latch tail of the doubler. Every device on a bank plate belongs to the bank, and every device on a doubler base, collector or reference net to the doubler pairs. The shorted dummies fall in no group.
+
 Because the draws of the devices after a switched-off one can change, a group's own run does not reproduce a given sample. With ``--leave-out`` each group's run switches off only that group's mismatch and keeps every other device's. The draws of the devices before the group then stay as in the sample, and a group whose removal brings a figure back names its cause.
 
-Run the budget with ``make alternation-budget`` (``CORNER=slow`` or ``CORNER=fast`` picks another corner). It runs outside CI, takes about 15 minutes a corner on three cores, and writes its table to build/alternation_budget/.
+Run the budget with ``make alternation-budget`` (``CORNER=slow`` or ``CORNER=fast`` picks another corner), which draws and extracts the core first. It runs outside CI, takes about 15 minutes a corner on three cores, and writes its table to build/alternation_budget/.
 
 Results
 -------
 
-The table below comes from ``make alternation-budget`` at the typical corner with seeds 1 and 2 (``--seeds 1 2``), on the schematic with the floorplan's wire estimates, ring loads of w=16u l=7.2u and the AC-coupled doubler. fwd_buffer then had 500 ohm second-stage loads and 0.75 mA followers, which were raised afterwards for cold_swing. Every figure is the worst or the RMS of the two samples.
+The table below comes from ``make alternation-budget`` at the typical corner with seeds 1 and 2 (``--seeds 1 2``), before the core was drawn, on the schematic with the floorplan's wire estimates, ring loads of w=16u l=7.2u and the AC-coupled doubler. fwd_buffer then had 500 ohm second-stage loads and 0.75 mA followers, which were raised afterwards for cold_swing. Every figure is the worst or the RMS of the two samples.
 
 .. list-table::
    :header-rows: 1

@@ -386,3 +386,9 @@ Unequal phase wiring
 
 Coupling between the phases
   With the lanes 0.7 um apart, ip and in shared 68 fF, which counts twice because the two swing in antiphase. The lanes went to 0.3 um width and further apart, and the bank's two rows of units went 2 um apart, which leaves 36.6 fF between the phases of each pair and 182 to 185 fF on each phase in all.
+
+Children dropped from the library
+  With ring_core in signoff/gurix.toml in place of ring_stage, cap_bank and doubler, ``signoff extract signoff/gurix.toml ring_core`` refused to run, because the match reads the core's schematic and that instantiates the three children. They stay in [library] cells for the match, and no bench lists them, so every bench's netlist holds ring_core extracted and no schematic copy of its children.
+
+Doubler outputs end inside the core
+  The drawn core labels dbl_p and dbl_n at the middle of the doubler's Metal3 emitter straps, so the extraction ends there and the run out to fwd_buffer is not drawn. spice/ring.spice keeps 10 fF of wire estimate on each output for that run (about 100 um from a strap's end past the side straps to fwd_buffer's input). The estimate goes once the core carries the outputs to its edge.

@@ -1,7 +1,7 @@
 Jitter budget
 =============
 
-The jitter budget (model/jitter.py) estimates the random jitter of the forwarded clock from the device noise of the schematic netlists. It measures the ring's impulse sensitivity with small charge kicks in a transient, takes the ring's noise sources and those of the loop from ngspice .noise runs, shapes every source with the closed loop, doubles it and integrates it from 10 kHz to 50 MHz at 6.4 GHz. ngspice has no periodic noise analysis and its devices are silent in transient, so every figure on this page is an estimate from simulated sensitivities and device noise, never a simulated jitter.
+The jitter budget (model/jitter.py) estimates the random jitter of the forwarded clock from the device noise of the netlists that the benches simulate, with ring_core extracted and the other blocks as schematic. It measures the ring's impulse sensitivity with small charge kicks in a transient, takes the ring's noise sources and those of the loop from ngspice .noise runs, shapes every source with the closed loop, doubles it and integrates it from 10 kHz to 50 MHz at 6.4 GHz. ngspice has no periodic noise analysis and its devices are silent in transient, so every figure on this page is an estimate from simulated sensitivities and device noise, never a simulated jitter.
 
 The specification's row is at most 6 ps rms at the slow corner (stretch 4 ps). The plan shares 2.0 ps among the sources as shown in the results table below.
 
@@ -16,7 +16,7 @@ The ring runs with its chip loads (benches/loads.spice) at the band and vtune of
 
 The node capacitance is read from the voltage step that each kick leaves on ip, and q_max is that capacitance times the single-ended amplitude. q_max is needed only to report Γ and to check that a kick is about 1 % of the node charge.
 
-The noise comes from .noise at the 24 kick points. The stage that drives ip (the Q stage, with its bank at the band) is held at the node voltages of the point by DC sources, and the short-circuit noise current into ip is read through a probe. The white density is taken at the ring frequency and the flicker part as the excess over the density at 100 MHz. Hajimiri's form, in the sections of A. Hajimiri and T. H. Lee, "A general theory of phase noise in electrical oscillators", that treat white noise, cyclostationary sources and the upconversion of 1/f noise through the DC value of the ISF, then gives the free-running phase noise at the ring frequency:
+The noise comes from .noise at the 24 kick points. The stage that drives ip (the Q stage, with its bank at the band) is held at the node voltages of the point by DC sources, and the short-circuit noise current into ip is read through a probe. The extracted core has no stage that can be held alone, so this deck and the doubler's edge-noise deck take ring_stage, cap_bank and doubler from their schematics in spice/. The extraction adds only capacitance, and a capacitor puts no noise current into a held node. The doubler's edge noise is read without the core's wiring on its outputs, which widens its noise bandwidth, so that part errs high. The white density is taken at the ring frequency and the flicker part as the excess over the density at 100 MHz. Hajimiri's form, in the sections of A. Hajimiri and T. H. Lee, "A general theory of phase noise in electrical oscillators", that treat white noise, cyclostationary sources and the upconversion of 1/f noise through the DC value of the ISF, then gives the free-running phase noise at the ring frequency:
 
 .. math::
 

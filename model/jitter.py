@@ -3,6 +3,7 @@
 import json
 import math
 import os
+import re
 import sys
 import time
 from pathlib import Path
@@ -216,8 +217,8 @@ xbias vcc vdd 0 vdd vbn icp_ref bias
 xicp_diode icp_ref icp_ref vdd vdd sg13_lv_pmos w=16u l=0.5u ad=4.8p as=4.8p pd=32.6u ps=32.6u
 
 * ring and its chip loads
-xring vcc vdd 0 vdd vtune b0 b1 b2 b3 b4 vbn ip in qp qn ring
-xloads vcc vcc vcc vcc vcc vdd 0 ip in qp qn vbn dbl_p dbl_n fwd_p fwd_n ring_loads
+xring vcc vdd 0 vdd vtune b0 b1 b2 b3 b4 vbn ip in qp qn dbl_p dbl_n ring
+xloads vcc vcc vcc vcc vdd 0 ip in qp qn vbn dbl_p dbl_n fwd_p fwd_n ring_loads
 
 * start-up kick, then the small kicks into ip
 istart vcc ip pwl(0 0 10p 200u 100p 200u 150p 0)
@@ -326,9 +327,29 @@ def slope_at(table, positive, negative, level, start, count=2):
 
 # Noise decks
 
+def schematic_includes(netlist, cells):
+    """.include lines of the schematic cells that the netlist does not define itself.
+
+    The benches hold ring_core extracted, and its flat netlist has no ring_stage, cap_bank or doubler to hold at
+    one point alone. Their schematics serve the noise decks, because the extraction adds only capacitance, and a
+    capacitor puts no noise current into a held node.
+    """
+    defined = {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", Path(netlist).read_text())}
+    lines = []
+    for cell in cells:
+        if cell.lower() in defined:
+            continue
+        path = ROOT / "spice" / f"{cell}.spice"
+        if not path.is_file():
+            raise waves.MeasurementError(f"{path} is missing, and the noise decks need the {cell} schematic")
+        lines.append(f".include {path}")
+    return "\n".join(lines)
+
+
 def stage_noise_deck(files, loop, name, points, levels):
     """One ring stage and its bank held at each point, with the short-circuit noise current into ip."""
     header, netlist = files
+    children = schematic_includes(netlist, ("ring_stage", "cap_bank"))
     lines = []
     for index, point in enumerate(points):
         lines += [f"alter vinp dc={point['v(qp)']:.6f}", f"alter vinn dc={point['v(qn)']:.6f}",
@@ -340,6 +361,7 @@ def stage_noise_deck(files, loop, name, points, levels):
     return f"""* ring stage noise {name}
 .include {header}
 .include {netlist}
+{children}
 
 * supplies and bias
 vcc vcc 0 {{vcc}}
@@ -556,6 +578,7 @@ wrdata ref_transfer.txt v(ref)
 """
     doubler = f"""* doubler and fwd_buffer edge noise at the balanced point
 {common}
+{schematic_includes(netlist, ("doubler",))}
 vphase phase 0 dc {levels['cm']:.6f} ac 1
 xdoubler vcc 0 phase phase phase phase vbn dbl_p dbl_n doubler
 xfwd vcc 0 dbl_p dbl_n vbn fwd_p fwd_n fwd_buffer

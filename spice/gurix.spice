@@ -10,11 +10,10 @@ xpfd vdd vss ref_buf div_out pump_en up upb dn dnb pfd
 xpump vdd vss up upb dn dnb c0 c1 c2 icp_ref vtune charge_pump
 xfilter vdd vss vtune hold loop_filter
 
-* oscillator
-xring vcc vdd vss en vtune b0 b1 b2 b3 b4 vbn ip in qp qn ring
+* oscillator and doubler
+xring vcc vdd vss en vtune b0 b1 b2 b3 b4 vbn ip in qp qn dbl_p dbl_n ring
 
 * forwarded clock
-xdoubler vcc vss ip in qp qn vbn dbl_p dbl_n doubler
 xfwd vcc vss dbl_p dbl_n vbn fwd_p fwd_n fwd_buffer
 
 * serializer clocks

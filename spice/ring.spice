@@ -1,22 +1,15 @@
-* Ring with banks and tuning
-.subckt ring vcc vdd vss en vtune b0 b1 b2 b3 b4 vbn ip in qp qn
+* Ring with banks, doubler and tuning
+.subckt ring vcc vdd vss en vtune b0 b1 b2 b3 b4 vbn ip in qp qn dbl_p dbl_n
 
-* stages, crossed at the return
-xstage_i vcc vss ip in qp qn vbn vtn ring_stage
-xstage_q vcc vss qp qn in ip vbn vtn ring_stage
-
-* banks
-xbank_i vss qp qn b0 b1 b2 b3 b4 cap_bank
-xbank_q vss in ip b0 b1 b2 b3 b4 cap_bank
+* drawn core, simulated extracted
+xcore vcc vss vbn vtn b0 b1 b2 b3 b4 ip in qp qn dbl_p dbl_n ring_core
 
 * tuning
 xtune vcc vdd vss en vtune vbn vtn tune_vi
 
-* phase wires, equal on I and Q
-* Each phase runs about 1.1 mm inside ring_core (two collector rows, a bank strip, a base row,
-* the crossing and the spurs) at about 0.1 fF/um.
-xwire_ip ip vss cparasitic c=110f ; wire estimate from the floorplan
-xwire_in in vss cparasitic c=110f ; wire estimate from the floorplan
-xwire_qp qp vss cparasitic c=110f ; wire estimate from the floorplan
-xwire_qn qn vss cparasitic c=110f ; wire estimate from the floorplan
+* doubler outputs to fwd_buffer
+* The core labels dbl_p and dbl_n at the middle of the doubler's emitter straps, and the extraction ends there.
+* The run from a strap's end past the side straps to fwd_buffer's input is about 100 um at 0.1 fF/um.
+xwire_dbl_p dbl_p vss cparasitic c=10f ; wire estimate, outside the drawn core
+xwire_dbl_n dbl_n vss cparasitic c=10f ; wire estimate, outside the drawn core
 .ends ring

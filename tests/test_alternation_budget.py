@@ -6,50 +6,82 @@ from benches import alternation_budget as budget
 from benches.lib import waves
 
 NETLIST = """* cells
-.subckt ring_stage vcc vss inp inn outp outn vbn vtn
-xload_p vcc outp vss rppd w=4u l=1.6u ; about 110 ohm
-xpair_p_1 outn inp pair_tail vss npn13G2 Nx=1 ; unit device
-xtail_pair pair_tail vbn vss vss sg13_hv_nmos w=24u l=1.5u ng=4 m=44
-xwire outp vss cparasitic c=5f
-.ends ring_stage
-.subckt doubler vcc vss ip in qp qn vbn outp outn
-xqip_1 collector_ip base_ip outp vss npn13G2 Nx=1
-xtail_i outp vbn vss vss sg13_hv_nmos w=24u l=1.5u ng=4 m=20 ; 1 mA
-.ends doubler
+.subckt ring_core vcc vss vbn vtn b0 b1 b2 b3 b4 ip in qp qn dbl_p dbl_n
+X1 ip vcc vss rppd l=7.2u w=16u b=0
+X2 vcc qn vss rppd l=7.2u w=16u b=0
+X3 in ip xstage_i_pair_tail vss npn13g2 nx=1
+X4 vss vtn xstage_q_pair_tail vss sg13_hv_nmos ad=1.14p pd=6.38u as=1.14p ps=6.38u w=6u l=1.5u
+X5 xstage_i_latch_tail vbn vss vss sg13_hv_nmos ad=1.14p pd=6.38u as=1.14p ps=6.38u w=6u l=1.5u
+X6 qp xbank_i_plate_p2 cap_cmim l=4.45u w=4.45u
+X7 xbank_i_plate_n1 b1 vss vss sg13_lv_nmos ad=1.9448p pd=12.12u as=1.9448p ps=12.12u w=5.72u l=0.13u
+X8 xdoubler_collector_ip xdoubler_base_ip dbl_p vss npn13g2 nx=1
+X9 ip xdoubler_base_ip cap_cmim l=28u w=28u
+X10 vss vbn dbl_n vss sg13_hv_nmos ad=1.14p pd=6.38u as=1.14p ps=6.38u w=6u l=1.5u
+X11 xdoubler_latch_i vbn vss vss sg13_hv_nmos ad=1.14p pd=6.38u as=1.14p ps=6.38u w=6u l=1.5u
+X12 vss vss vss vss npn13g2 nx=1
+C1 ip vss 1.5f
+.ends ring_core
+.subckt fwd_buffer vcc vss inp inn vbn outp outn
+xq1p_1 stage1_n base_p tail1 vss npn13G2 Nx=1 ; unit device
+xload_p vcc stage1_n vss rppd w=2u l=2u
+xwire inp vss cparasitic c=5f
+.ends fwd_buffer
 """
+
+GROUP_OF = {"X1": "ring loads", "X2": "ring loads", "X3": "ring pairs and latches", "X4": "ring tails",
+            "X5": "ring tails", "X6": "bank", "X7": "bank", "X8": "doubler pairs", "X9": "doubler pairs",
+            "X10": "doubler tails", "X11": "doubler tails", "xq1p_1": "fwd_buffer stage 1 pair"}
 
 
 def lines_of(text):
-    return {line.split()[0]: line for line in text.split("\n") if line.startswith("x")}
+    return {line.split()[0]: line for line in text.split("\n") if line[:1] in "xXC" and line.strip()}
 
 
-def test_keep_mismatch_of_one_group():
-    found = lines_of(budget.keep_mismatch(NETLIST, "ring tails"))
-    assert not found["xtail_pair"].endswith("mm_ok=0")
-    for name in ("xload_p", "xpair_p_1", "xqip_1", "xtail_i"):
-        assert found[name].endswith(" mm_ok=0")
-        assert ";" not in found[name]
-    assert "mm_ok" not in found["xwire"]
+@pytest.mark.parametrize("group", sorted(set(GROUP_OF.values())))
+def test_keep_mismatch_of_one_group(group):
+    found = lines_of(budget.keep_mismatch(NETLIST, group))
+    for name, owner in GROUP_OF.items():
+        assert found[name].endswith(" mm_ok=0") == (owner != group), name
+        assert owner == group or ";" not in found[name]
+    assert found["X12"].endswith(" mm_ok=0")
+    assert "mm_ok" not in found["xwire"] and "mm_ok" not in found["C1"]
 
 
 def test_leave_out_one_group():
     found = lines_of(budget.keep_mismatch(NETLIST, "ring tails", leave_out=True))
-    assert found["xtail_pair"].endswith(" mm_ok=0")
-    assert ";" not in found["xtail_pair"]
-    for name in ("xload_p", "xpair_p_1", "xqip_1", "xtail_i"):
-        assert "mm_ok" not in found[name]
+    for name, owner in GROUP_OF.items():
+        assert found[name].endswith(" mm_ok=0") == (owner == "ring tails"), name
+    assert "mm_ok" not in found["X12"]
     assert "mm_ok" not in found["xwire"]
 
 
-def test_keep_mismatch_names_the_subcircuit():
-    found = lines_of(budget.keep_mismatch(NETLIST, "doubler tails"))
-    assert not found["xtail_i"].endswith("mm_ok=0")
-    assert found["xtail_pair"].endswith("mm_ok=0")
-    assert found["xqip_1"].endswith("mm_ok=0")
+def test_keep_mismatch_of_the_whole_buffer():
+    found = lines_of(budget.keep_mismatch(NETLIST, "fwd_buffer"))
+    assert not found["xq1p_1"].endswith("mm_ok=0")
+    assert not found["xload_p"].endswith("mm_ok=0")
+    assert found["X8"].endswith("mm_ok=0")
 
 
 def test_keep_mismatch_of_every_device():
     assert budget.keep_mismatch(NETLIST, None) == NETLIST
+
+
+def test_cells_take_the_extracted_core(tmp_path):
+    core = tmp_path / "ring_core.spice"
+    core.write_text(NETLIST.split(".subckt fwd_buffer")[0])
+    text = budget.cells(core)
+    assert text.startswith("* cells\n.subckt ring_core")
+    assert ".subckt fwd_buffer" in text
+    assert ".subckt ring_stage" not in text
+
+
+def test_cells_without_the_extracted_core_fail(tmp_path):
+    with pytest.raises(budget.ngspice.SimulationError, match="signoff extract"):
+        budget.cells(tmp_path / "absent.spice")
+    garbled = tmp_path / "garbled.spice"
+    garbled.write_text("* no core here\n.subckt ring_stage a b\n.ends\n")
+    with pytest.raises(budget.ngspice.SimulationError, match="no ring_core"):
+        budget.cells(garbled)
 
 
 def test_header_holds_the_mismatch_sections_and_seed():

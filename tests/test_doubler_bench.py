@@ -87,7 +87,7 @@ def chain_table(periods=(155.25e-12, 157.25e-12), high_share=0.47, small_cycle=4
             table[f"v({node})"] = numpy.full_like(time, 0.5)
     for node, (level, at) in (tails or {}).items():
         table[f"v({node})"] = numpy.where(numpy.abs(time - at) < 20e-12, level, 0.5)
-    for block, current in zip(doubler.BLOCKS, (-4e-3, -0.2e-3, -3e-3, -6e-3, -5e-3, -4.8e-3)):
+    for block, current in zip(doubler.BLOCKS, (-4e-3, -0.2e-3, -6e-3, -5e-3, -4.8e-3)):
         table[f"i(vvcc_{block})"] = numpy.where(time < 2e-9, 10 * current, current)
     return table
 
@@ -104,7 +104,7 @@ def test_chain_figures():
     assert found["ring_swing_v"] == pytest.approx(0.5, rel=1e-3)
     assert found["i_ring_ma"] == pytest.approx(4.0)
     assert found["i_fwd_ma"] == pytest.approx(6.0)
-    assert found["power_chain_mw"] == pytest.approx(23.0 * 1.8, rel=1e-9)
+    assert found["power_chain_mw"] == pytest.approx(20.0 * 1.8, rel=1e-9)
     assert found["doubler_swing_v"] == pytest.approx(0.0, abs=1e-9)
 
 
@@ -362,3 +362,13 @@ def test_first_run_without_retry(monkeypatch, tmp_path):
     runs = failing_run(monkeypatch, 0)
     assert doubler.simulate(("header", "netlist", tmp_path), 0, 0.6, 1e-9, 6e-12, "search_b0_v6000") == "search_b0_v6000"
     assert len(runs) == 1 and doubler.RETRY_OPTIONS not in runs[0][1]
+
+
+def test_chain_deck_probes_the_extracted_core():
+    text = doubler.deck("header", "netlist", 5, 0.6, 1e-9, 5e-12, "run.txt")
+    assert "xring vcc_ring vdd 0 en vtune b0 b1 b2 b3 b4 vbn ip in qp qn dbl_p dbl_n ring\n" in text
+    assert "xloads vcc_fwd vcc_quad vcc_divider vcc_load vdd 0 ip in qp qn vbn dbl_p dbl_n fwd_p fwd_n ring_loads" in text
+    assert "vvcc_doubler" not in text
+    for node in ("xring.xcore.xstage_i_pair_tail", "xring.xcore.xdoubler_latch_q", "xloads.xfwd.tail1"):
+        assert f"v({node})" in text
+    assert "xring.xstage_i.pair_tail" not in text

@@ -209,3 +209,26 @@ def test_budget_refuses_an_incomplete_loop(tmp_path):
     loop = {key: value for key, value in jitter.TYPICAL_LOOP.items() if key != "c2"}
     with pytest.raises(waves.MeasurementError):
         jitter.budget("header.spice", "cells.spice", tmp_path, loop)
+
+
+def test_schematic_includes_only_what_the_netlist_lacks(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n.subckt ring_core vcc vss\n.ends\n  .SUBCKT Cap_Bank a b\n.ends\n")
+    lines = jitter.schematic_includes(netlist, ("ring_stage", "cap_bank")).split("\n")
+    assert lines == [f".include {jitter.ROOT / 'spice' / 'ring_stage.spice'}"]
+    assert jitter.schematic_includes(netlist, ("cap_bank",)) == ""
+
+
+def test_schematic_includes_of_a_missing_cell_fail(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n")
+    with pytest.raises(waves.MeasurementError, match="nokit_stage"):
+        jitter.schematic_includes(netlist, ("nokit_stage",))
+    with pytest.raises(FileNotFoundError):
+        jitter.schematic_includes(tmp_path / "absent.spice", ("doubler",))
+
+
+def test_kick_deck_holds_the_ring_with_its_doubler_outputs(tmp_path):
+    deck = jitter.kick_deck(("header", "netlist"), jitter.TYPICAL_LOOP, "kicks_0", [1e-9, 2e-9], 1e-15, 3e-9)
+    assert "vbn ip in qp qn dbl_p dbl_n ring\n" in deck
+    assert "xloads vcc vcc vcc vcc vdd 0 ip in qp qn vbn dbl_p dbl_n fwd_p fwd_n ring_loads" in deck

@@ -471,3 +471,15 @@ def test_main_prints_the_hold_figures(monkeypatch, tmp_path, capsys):
     assert found["hold_band"] == 12
     assert found["hold_margin_pct"] == pytest.approx(2.5)
     assert found["hold_drift_pct"] == pytest.approx(-1.5)
+
+
+def test_deck_holds_the_core_and_its_loads_from_fwd_buffer():
+    text = ring.deck(("header", "netlist"), 3, 0.57, "ring_03_0570", (3.6e9, 2.6e9))
+    assert "xring vcc vdd 0 vdd vtune b0 b1 b2 b3 b4 vbn ip in qp qn dbl_p dbl_n ring\n" in text
+    assert "xloads vcc vcc vcc vcc vdd 0 ip in qp qn vbn dbl_p dbl_n fwd_p fwd_n ring_loads\n" in text
+    level = ring.LEVEL.read_text()
+    assert "xcore vcc vss vbn vtn b0 b1 b2 b3 b4 ip in qp qn dbl_p dbl_n ring_core" in level
+    assert "ring_stage" not in level and "cap_bank" not in level
+    loads = (ring.ROOT / "benches" / "loads.spice").read_text()
+    assert " doubler\n" not in loads
+    assert ".subckt ring_loads vcc_fwd vcc_quad vcc_divider vcc_load vdd vss ip in qp qn vbn dbl_p dbl_n fwd_p fwd_n" in loads

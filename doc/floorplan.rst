@@ -81,4 +81,4 @@ The phase estimate was 10 fF before this plan. The 100 fF more on each phase slo
 Margin for the drawn core
 -------------------------
 
-An extracted ring runs at 0.45 to 0.8 of its bare schematic. With the floorplan's wires already in the schematic, the drawn core loses only what this plan leaves out (contacts, vias, coupling inside the rows and device parasitics of the drawn cells). The ring is sized so that band 0 at the slow corner, with vtune at 0.9 V, reaches 7.75 GHz doubled, 1.21 times the 6.4 GHz that range_high asks for (ring bench, slow corner, schematic with these estimates). core_reach checks the drawn core when it exists.
+An extracted ring runs at 0.45 to 0.8 of its bare schematic. With the floorplan's wires already in the schematic, the drawn core loses only what this plan leaves out (contacts, vias, coupling inside the rows and device parasitics of the drawn cells). The ring is sized so that band 0 at the slow corner, with vtune at 0.9 V, reaches 7.75 GHz doubled, 1.21 times the 6.4 GHz that range_high asks for (ring bench, slow corner, schematic with these estimates). core_reach checks the drawn core. Every bench now simulates the drawn core extracted, so none of the estimates in the table above is left in spice/ (doc/layout.rst, Schematic against extracted).

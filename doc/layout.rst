@@ -162,4 +162,39 @@ The planted fault tests/faults/bank_unit_wrong_size.patch draws the bit 0 unit o
 Schematic of the core's children
 --------------------------------
 
-The extraction gives the wires inside the core, and the match refuses ideal elements, so the wire estimates that lay inside the core are no longer in its children. spice/cap_bank.spice lost its ten bottom-plate estimates (xplate_p0 to xplate_n4, 0.59 to 9.6 fF), and spice/doubler.spice lost its four coupling-plate estimates (xplate_ip to xplate_qn, 53 fF), its four base estimates (xwire_base_ip to xwire_base_qn, 26 fF) and its two output estimates (xwire_p, xwire_n, 30 fF). The phase estimates stay in spice/ring.spice, outside ring_core. Note that the benches of signoff/gurix.toml, which simulate these children as schematic, run without those estimates until they simulate ring_core extracted.
+The extraction gives the wires inside the core, and the match refuses ideal elements, so the wire estimates that lay inside the core are no longer in its children. spice/cap_bank.spice lost its ten bottom-plate estimates (xplate_p0 to xplate_n4, 0.59 to 9.6 fF), and spice/doubler.spice lost its four coupling-plate estimates (xplate_ip to xplate_qn, 53 fF), its four base estimates (xwire_base_ip to xwire_base_qn, 26 fF) and its two output estimates (xwire_p, xwire_n, 30 fF). The phase estimates stay in spice/ring.spice, outside ring_core. signoff/gurix.toml lists the children in its library only for the match of the core's schematic, and every bench of it simulates ring_core extracted.
+
+Schematic against extracted
+---------------------------
+
+Every bench of signoff/gurix.toml holds ring_core extracted, with tune_vi, the bias, the buffers and the divider as schematic. spice/ring.spice instantiates ring_core and tune_vi and puts the doubler's outputs on the ring's ports, and benches/loads.spice loads them from fwd_buffer on. The phase estimates are gone, because the extraction gives the phase wires. The doubler outputs keep 10 fF each for the run from the core's labels to fwd_buffer, which the core does not draw (doc/design_notes.rst, Ring core layout).
+
+The table compares the ring bench on the extracted core with the schematic figures of the README, which held the floorplan's estimates. The extracted figures come from ``GURIX_WORKERS=3 signoff sim signoff/gurix.toml ring --corner slow`` on commit 5a9a929 (2026-12-21, layout of the merged wt-layout branch, extracted ring_core with the other blocks as schematic). It took 22 min 35 s of wall time with three ngspice processes on a machine loaded by about twenty other runs, against the bench's 30-minute time-out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (slow corner)
+     - Extracted
+     - Schematic with estimates
+   * - range_high
+     - 7.316 GHz
+     - 7.63 GHz
+   * - range_low
+     - 2.676 GHz
+     - 2.47 GHz
+   * - band_overlap
+     - 8.58 %
+     - 7.82 %
+   * - ring_gain
+     - 15.47 %/V
+     - 16.0 %/V
+   * - hold_drift
+     - 2.19 % (band 5)
+     - 2.83 %
+   * - ring_stall, ring_division
+     - 0, 0
+     - 0, 0
+
+The drawn core is 4.1 % slower at band 0 with vtune at 0.9 V, as the core bench found (7.314 GHz). Band 31 with vtune at 0.3 V is 8 % faster, so the ratio of the ends falls from 3.09 to 2.73, and every band still overlaps its neighbour by 8.6 % or more. The circuits are those of the README's run apart from the estimates, and this run does not isolate why the slow bands gained. The phases carry more wire than their estimate (182 fF against 163 fF of wire and coupling-plate estimate), which accounts for band 0 but not for band 31, where the bank's 930 fF a side dominates.
+

@@ -125,7 +125,7 @@ signoff/ring_core.toml is the drawn core's own configuration, of kind analog. It
    signoff run signoff/ring_core.toml --only drc
    signoff sim signoff/ring_core.toml core --corner slow
 
-The whole run, ``signoff run signoff/ring_core.toml -j 2`` on commit 6580e11 (2026-12-21, 5 min 37 s on a shared machine), ended with ``SIGNOFF PASS``. The kit's DRC deck found no marker (its density and antenna rules are not run), the layout matched the schematic, the extraction gave 4,878 fF of wiring (ring_core.wiring_fF), and core_reach was met at the three corners. lef and rebuilt do not apply, because no LEF is handed over and no view is committed.
+The whole run, ``signoff run signoff/ring_core.toml -j 3`` on the code of commit e1056e4 (2026-12-21, 3 min 17 s), ended with ``SIGNOFF PASS``. The kit's DRC deck found no marker (its density and antenna rules are not run), the layout matched the schematic, the extraction gave 4,878 fF of wiring (ring_core.wiring_fF), and core_reach was met at the three corners. lef and rebuilt do not apply, because no LEF is handed over and no view is committed.
 
 The core bench (benches/core.py) holds ring_core extracted. tune_vi, the bias and the core's next stages are schematic, and the bench includes them from spice/ itself, so the configuration lists ring_core alone as the bench's cell. The next stages are fwd_buffer with the link input, both quad_buffer with the serializer inputs, and the divider up to the TSPC divider's clock input, as the ring bench loads the ring. It runs band 0 with vtune at 0.9 V and prints the ring frequency, the doubler's output frequency over an even number of periods, and core.fout_high_ghz, twice the ring frequency. A doubler output more than 1 % from twice the ring frequency fails the bench.
 
@@ -162,4 +162,4 @@ The planted fault tests/faults/bank_unit_wrong_size.patch draws the bit 0 unit o
 Schematic of the core's children
 --------------------------------
 
-The extraction gives the wires inside the core, and the match refuses ideal elements, so the wire estimates that lay inside the core are no longer in its children. spice/cap_bank.spice lost its ten bottom-plate estimates (xplate_p0 to xplate_n4, 0.59 to 9.6 fF), and spice/doubler.spice lost its four coupling-plate estimates (xplate_ip to xplate_qn, 53 fF), its four base estimates (xwire_base_ip to xwire_base_qn, 26 fF) and its two output estimates (xwire_p, xwire_n, 30 fF). The phase estimates stay in spice/ring.spice, outside ring_core. Note that the benches of signoff/gurix.toml, which simulate these children as schematic, run without those estimates until they simulate ring_core extracted.
+The extraction gives the wires inside the core, and the match refuses ideal elements, so the wire estimates that lay inside the core are no longer in its children. spice/cap_bank.spice lost its ten bottom-plate estimates (xplate_p0 to xplate_n4, 0.59 to 9.6 fF), and spice/doubler.spice lost its four coupling-plate estimates (xplate_ip to xplate_qn, 53 fF), its four base estimates (xwire_base_ip to xwire_base_qn, 26 fF) and its two output estimates (xwire_p, xwire_n, 30 fF). The phase estimates stay in spice/ring.spice, outside ring_core. Note that the benches of signoff/gurix.toml, which simulate these children as schematic, run without those estimates until they simulate ring_core extracted. Their figures are then optimistic. ``signoff sim signoff/gurix.toml ring --corner slow`` gives range_high 8.62 GHz without them (schematic, 2026-12-21), where the README gives 7.63 GHz from the same command with them.

@@ -162,7 +162,7 @@ The planted fault tests/faults/bank_unit_wrong_size.patch draws the bit 0 unit o
 Schematic of the core's children
 --------------------------------
 
-The extraction gives the wires inside the core, and the match refuses ideal elements, so the wire estimates that lay inside the core are no longer in its children. spice/cap_bank.spice lost its ten bottom-plate estimates (xplate_p0 to xplate_n4, 0.59 to 9.6 fF), and spice/doubler.spice lost its four coupling-plate estimates (xplate_ip to xplate_qn, 53 fF), its four base estimates (xwire_base_ip to xwire_base_qn, 26 fF) and its two output estimates (xwire_p, xwire_n, 30 fF). The phase estimates left spice/ring.spice when the benches took the extracted core. signoff/gurix.toml lists the children in its library only for the match of the core's schematic, and every bench of it simulates ring_core extracted. Before that switch the children ran as schematic without any of these estimates, and ``signoff sim signoff/gurix.toml ring --corner slow`` gave range_high 8.62 GHz (schematic, 2026-12-21), where the README gives 7.63 GHz from the same command with them.
+The extraction gives the wires inside the core, and the match refuses ideal elements, so the wire estimates that lay inside the core are no longer in its children. spice/cap_bank.spice lost its ten bottom-plate estimates (xplate_p0 to xplate_n4, 0.59 to 9.6 fF), and spice/doubler.spice lost its four coupling-plate estimates (xplate_ip to xplate_qn, 53 fF), its four base estimates (xwire_base_ip to xwire_base_qn, 26 fF) and its two output estimates (xwire_p, xwire_n, 30 fF). The phase estimates left spice/ring.spice when the benches took the extracted core. signoff/gurix.toml lists the children in its library only for the match of the core's schematic, and every bench of it simulates ring_core extracted. Before that switch the children ran as schematic without their estimates, beside the phase estimates, and ``signoff sim signoff/gurix.toml ring --corner slow`` gave range_high 8.62 GHz (schematic, 2026-12-21), where the README gives 7.63 GHz from the same command with them.
 
 Schematic against extracted
 ---------------------------

@@ -26,7 +26,7 @@ The logic (rtl/, SystemVerilog) brings the chip up, searches the band for the ch
 
 ## Results
 
-The figures below come from the schematic netlists with estimated wire loads and no layout. The main source is one run of `.ci/run` on a clean clone of commit 55bdc5d (2026-12-21, 54 minutes to the end of the rows on 8 cores), called the clean-clone run below. In that run several benches ran out of their time-outs (ring at typ and slow, model at typ, slow and fast, one doubler sample and one cold doubler run), and two loop decks failed their operating point (the transistor run at typ and the pump-current fit at slow). The time-outs were then raised and the operating points given a starting guess for the bias, and where a row has no figure from the clean-clone run the table gives the `signoff sim` run of the same bench that made it. The corners are typ (tt, 1.2 V and 1.8 V, 25 C), slow (ss with wcs passives, 1.14 V and 1.71 V, 125 C) and fast (ff with bcs passives, 1.26 V and 1.89 V, -40 C). A row that is not met stands in `signoff/pending` with its reason.
+The figures below come from the schematic netlists with estimated wire loads and no layout. The main source is one run of `.ci/run` on a clean clone of commit 55bdc5d (2026-12-21, 54 minutes to the end of the rows on 8 cores), called the clean-clone run below. In that run several benches ran out of their time-outs (ring at typ and slow, model at typ, slow and fast, one doubler sample and one cold doubler run), and two loop decks failed their operating point (the transistor run at typ and the pump-current fit at slow). The time-outs were then raised and the operating points given a starting guess for the bias, and where a row has no figure from the clean-clone run the table gives the `signoff sim` run of the same bench that made it. The corners are typ (tt, 1.2 V and 1.8 V, 25 C), slow (ss with wcs passives, 1.14 V and 1.71 V, 125 C) and fast (ff with bcs passives, 1.26 V and 1.89 V, -40 C). A row that is not met stands in `signoff/pending` with its reason. Every bench of signoff/gurix.toml now simulates the drawn ring_core extracted, and doc/layout.rst (Schematic against extracted) sets the ring bench on it beside these figures.
 
 | Row | Limit | Worst figure | Run | Status |
 |---|---|---|---|---|

@@ -198,3 +198,26 @@ The table compares the ring bench on the extracted core with the schematic figur
 
 The drawn core is 4.1 % slower at band 0 with vtune at 0.9 V, as the core bench found (7.314 GHz). Band 31 with vtune at 0.3 V is 8 % faster, so the ratio of the ends falls from 3.09 to 2.73, and every band still overlaps its neighbour by 8.6 % or more. The circuits are those of the README's run apart from the estimates, and this run does not isolate why the slow bands gained. The phases carry more wire than their estimate (182 fF against 163 fF of wire and coupling-plate estimate), which accounts for band 0 but not for band 31, where the bank's 930 fF a side dominates.
 
+
+The doubler bench ran on the same core with ``GURIX_WORKERS=2 signoff sim signoff/gurix.toml doubler --corner slow --samples 2 -j 2`` on commit f6bf52b (2026-12-21, extracted ring_core with the other blocks as schematic). signoff takes no single sample, so two ran, with the cold run at -40 C and vcc = 1.71 V beside them. The schematic figures are the README's, worst of 16 samples a corner, and the extracted ones cover two samples only, so they show that the chain works on the drawn core and not yet that the rows hold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (slow corner)
+     - Extracted, samples 1 and 2
+     - Schematic with estimates
+   * - alternation
+     - 1.32 and 0.81 ps
+     - 2.56 ps (sample 8 of 16)
+   * - duty_cycle
+     - 49.01 and 50.98 %
+     - 47.05 % (sample 9 of 16)
+   * - cold_tail (-40 C, 1.71 V)
+     - 0.558 V
+     - 0.546 V (fast corner)
+   * - cold_swing (-40 C, 1.71 V)
+     - 0.418 V
+     - 0.428 V (hand run)
+
+Each mismatch sample took about 4.5 minutes (one run at the recorded start point, then the final run), and the cold run about 8 minutes, because no start point is recorded for the slow corner at -40 C and the band was searched in full. The whole command took 12 min 35 s with two ngspice processes. The recorded start point of the slow corner (band 3 at 0.33 V) now lands at 0.27 to 0.29 V, below the tuning window, and the cold run chose band 4 at 0.42 V.

@@ -199,7 +199,7 @@ The table compares the ring bench on the extracted core with the schematic figur
 The drawn core is 4.1 % slower at band 0 with vtune at 0.9 V, as the core bench found (7.314 GHz). Band 31 with vtune at 0.3 V is 8 % faster, so the ratio of the ends falls from 3.09 to 2.73, and every band still overlaps its neighbour by 8.6 % or more. The circuits are those of the README's run apart from the estimates, and this run does not isolate why the slow bands gained. The phases carry more wire than their estimate (182 fF against 163 fF of wire and coupling-plate estimate), which accounts for band 0 but not for band 31, where the bank's 930 fF a side dominates.
 
 
-The doubler bench ran on the same core with ``GURIX_WORKERS=2 signoff sim signoff/gurix.toml doubler --corner slow --samples 2 -j 2`` on commit f6bf52b (2026-12-21, extracted ring_core with the other blocks as schematic). signoff takes no single sample, so two ran, with the cold run at -40 C and vcc = 1.71 V beside them. The schematic figures are the README's, worst of 16 samples a corner, and the extracted ones cover two samples only, so they show that the chain works on the drawn core and not yet that the rows hold.
+The doubler bench ran on the same core with ``GURIX_WORKERS=2 signoff sim signoff/gurix.toml doubler --corner slow --samples 2 -j 2`` on the code of commit 5a9a929 (2026-12-21, extracted ring_core with the other blocks as schematic). signoff takes no single sample, so two ran, with the cold run at -40 C and vcc = 1.71 V beside them. The schematic figures are the README's, worst of 16 samples a corner, and the extracted ones cover two samples only, so they show that the chain works on the drawn core and not yet that the rows hold.
 
 .. list-table::
    :header-rows: 1

@@ -169,7 +169,7 @@ Schematic against extracted
 
 Every bench of signoff/gurix.toml holds ring_core extracted, with tune_vi, the bias, the buffers and the divider as schematic. spice/ring.spice instantiates ring_core and tune_vi and puts the doubler's outputs on the ring's ports, and benches/loads.spice loads them from fwd_buffer on. The phase estimates are gone, because the extraction gives the phase wires. The doubler outputs keep 10 fF each for the run from the core's labels to fwd_buffer, which the core does not draw (doc/design_notes.rst, Ring core layout).
 
-The table compares the ring bench on the extracted core with the schematic figures of the README, which held the floorplan's estimates. The extracted figures come from ``GURIX_WORKERS=3 signoff sim signoff/gurix.toml ring --corner slow`` on commit 5a9a929 (2026-12-21, layout of the merged wt-layout branch, extracted ring_core with the other blocks as schematic). It took 22 min 35 s of wall time with three ngspice processes on a machine loaded by about twenty other runs, against the bench's 30-minute time-out.
+The table compares the ring bench on the extracted core with the schematic figures of the README, which held the floorplan's estimates. The extracted figures come from ``GURIX_WORKERS=3 signoff sim signoff/gurix.toml ring --corner slow`` on the code of commit 5a9a929 (2026-12-21, layout of commit 6d49c54, extracted ring_core with the other blocks as schematic). It took 22 min 35 s of wall time with three ngspice processes on a machine loaded by about twenty other runs, against the bench's 30-minute time-out.
 
 .. list-table::
    :header-rows: 1

@@ -6,7 +6,7 @@ PYTHON ?= python3
 
 .PHONY: build layout extracted layout_plot test loop ring pump doubler divider bias logic jitter phase_noise signoff plots clean crossings model alternation-budget flow
 
-build: layout extracted
+build: layout
 	mkdir -p build
 	signoff validate $(CONFIG)
 
@@ -15,10 +15,9 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 layout:
 	$(KLAYOUT) -r layout/ring_core.py
 
-# Extract the drawn core and merge its MOS fingers for the benches
-# Clear the reduced netlist's name here, so that signoff extract writes Magic's own netlist and not that copy.
+# Extract the drawn core and merge its MOS fingers, outside CI
 extracted: layout
-	signoff extract signoff/ring_core.toml ring_core -D reduced= --to build/extracted/magic
+	signoff extract signoff/ring_core.toml ring_core --to build/extracted/magic
 	$(PYTHON) scripts/reduce_extracted.py build/extracted/magic/ring_core.spice build/extracted/ring_core.reduced.spice
 
 layout_plot: layout
@@ -70,7 +69,7 @@ crossings:
 	done
 
 # Alternation by device group on the extracted core, run by hand outside CI
-alternation-budget: extracted
+alternation-budget: layout
 	signoff extract $(CONFIG) ring_core
 	$(PYTHON) benches/alternation_budget.py --corner $(CORNER)
 

@@ -78,7 +78,7 @@ Each phase has one Metal4 spine that collects its lanes, its bank row and its co
 
 vcc and vss run on 2 um Metal4 straps on both sides, and Metal5 straps across the top and bottom edges join the two sides. vbn, vtn and b0 to b4 have 1 um straps on both sides. Every lane reaches the straps on both sides, so no phase spine has more lanes passing under it than another. Every port is labelled on Metal4 (the doubler outputs dbl_p and dbl_n on their Metal3 emitter straps) in the top cell.
 
-The table gives the extracted capacitance on the main nets. Each figure is the sum of the capacitors on the net in build/extracted/ring_core.spice, written by ``signoff extract signoff/ring_core.toml ring_core`` from the layout of commit 797d541 (extracted layout, Magic, capacitance only). The capacitance of the devices themselves is in their models and is not in these figures.
+The table gives the extracted capacitance on the main nets. Each figure is the sum of the capacitors on the net in Magic's netlist of the core (build/extracted/magic/ring_core.spice, written by ``make extracted``) from the layout of commit 797d541 (extracted layout, Magic, capacitance only). The capacitance of the devices themselves is in their models and is not in these figures.
 
 .. list-table::
    :header-rows: 1
@@ -158,6 +158,43 @@ The table gives the drawn core's reach beside the schematic of the same deck. Th
 core_reach asks for at least 6.4 GHz at every corner, so the slow corner keeps 14 % of margin on the drawn core. The floorplan's 7.75 GHz at the slow corner came from the ring bench's own deck with the estimates, and the core bench's deck gives 7.634 GHz with the same estimates. Each core bench run took 2 min 43 s to 3 min 42 s on the shared machine.
 
 The planted fault tests/faults/bank_unit_wrong_size.patch draws the bit 0 unit of each bank's outn row 4.45 um by 4.05 um. ``signoff run signoff/ring_core.toml --only faults`` finds it in lvs (cap_cmim area 19.803 in the schematic against 18.022 in the layout).
+
+Reduced netlist
+---------------
+
+Magic lists every MOS finger as its own device. A ring stage's tails come out as 456 fingers of w=6u where the schematic has three multiplied devices, and each of the 16 shorted npn13G2 dummies adds a thermal node, so the ring bench runs about 2.5 times as long on Magic's netlist as on the schematic. scripts/reduce_extracted.py writes a reduced copy. It merges MOS fingers that share model, size, junction areas and terminals (either channel end first) into one device with m, placed where the first finger stood, and drops every device whose terminals all lie on one net. Every wiring capacitor passes unchanged, and so does every npn13G2, MIM and rppd unit, because the pairs' mismatch averages over their separate units. The kit divides a MOS device's threshold and mobility mismatch by the square root of its m, so a merged tail keeps the spread of its fingers. On the layout of commit 797d541 the 1,180 fingers become 48 devices, and 20 dummies (16 npn13G2 and 4 MOS) are dropped. You write it with:
+
+.. code-block:: sh
+
+   make extracted   # build/extracted/magic/ring_core.spice, then build/extracted/ring_core.reduced.spice
+
+signoff accepts it as ring_core's own netlist (``extracted = "build/extracted/ring_core.reduced.spice"`` in the cell's entry). With that entry in signoff/ring_core.toml, ``signoff run signoff/ring_core.toml --only drawn`` passed drc, lvs and pex on the code of commit d386fd7 (2026-12-21). The reduced netlist matched the schematic uniquely (297 devices and 15 ports), pex gave 4,878 fF of wiring, the same as Magic's netlist, and the planted bank fault was still caught by lvs. Neither configuration names it yet, because the ring bench failed on it (below).
+
+The table compares the two netlists at the slow corner on the code of commit d386fd7 (2026-12-21, layout of commit 797d541, extracted ring_core with the other blocks as schematic). The core bench figures come from ``signoff sim signoff/ring_core.toml core --corner CORNER``, the ring bench figures from ``GURIX_WORKERS=2 signoff sim signoff/gurix.toml ring --corner slow``, with the entry above in the configuration for the reduced runs. The reduced ring run had the machine to itself. Beside the run on Magic's netlist, the two core bench runs at the slow corner, one ring deck and the drawn checks ran for about 6 minutes, so its time is slightly high.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and figure
+     - Magic's netlist
+     - Reduced netlist
+   * - core, core.fout_high_ghz at slow
+     - 7.3142 GHz, 2 min 29 s
+     - 7.3143 GHz, 52 s
+   * - core, core.fout_high_ghz at typ and fast
+     - 9.042 and 11.467 GHz (table above)
+     - 9.0416 and 11.4666 GHz, 40 and 51 s
+   * - ring, from the first deck to the 14th band or rail result
+     - 20 min 28 s
+     - 6 min 25 s
+   * - ring, whole bench
+     - 27 min 28 s, every row met (range_high 7.3155 GHz, range_low 2.6756 GHz)
+     - failed after 8 min 33 s at band 24 with vtune at 0.9 V
+   * - ring, oscillation frequency of each of the 19 runs that both finished
+     -
+     - within 16 ppm of Magic's netlist
+
+The reduced ring bench failed because the operating point of band 24 with vtune at 0.9 V did not converge. Gmin stepping and source stepping both failed, and ngspice stopped at the bias cell's npn13G2 xq1_1. The same deck converged on Magic's netlist by dynamic gmin stepping. Writing the merged devices where their first finger stood did not change that. The cause is not found yet, so the benches still simulate Magic's netlist. A starting guess for the bias in the ring deck, as the loop decks have, is the next step to try, after which the reduced netlist can be named in both configurations.
 
 Schematic of the core's children
 --------------------------------

@@ -81,9 +81,10 @@ def reduce_netlist(text, source_name="the extracted netlist"):
             continue
 
         # Write the merged devices just before the end of the cell
+        # Write each merged device where its first finger stood, to keep Magic's device order
         if lowered.startswith(".ends"):
-            for index, (key, count) in enumerate(groups.items()):
-                out.append(mos_line(f"Xmerged{index}", key, count))
+            names = {key: f"Xmerged{index}" for index, key in enumerate(groups)}
+            out = [mos_line(names[item], item, groups[item]) if isinstance(item, tuple) else item for item in out]
             counts["mos_out"] = len(groups)
             groups = {}
             inside = False
@@ -104,6 +105,8 @@ def reduce_netlist(text, source_name="the extracted netlist"):
         if model in MOS_MODELS:
             counts["mos_in"] += multiplier(params)
             key = mos_key(nets, model, params)
+            if key not in groups:
+                out.append(key)
             groups[key] = groups.get(key, 0) + multiplier(params)
             continue
         out.append(line)

@@ -394,4 +394,4 @@ Doubler outputs end inside the core
   The drawn core labels dbl_p and dbl_n at the middle of the doubler's Metal3 emitter straps, so the extraction ends there and the run out to fwd_buffer is not drawn. spice/ring.spice keeps 10 fF of wire estimate on each output for that run (about 100 um from a strap's end past the side straps to fwd_buffer's input). The estimate goes once the core carries the outputs to its edge.
 
 Operating point lost on the reduced netlist
-  With the MOS fingers merged and the shorted dummies dropped (doc/layout.rst, Reduced netlist), the ring bench's run of band 24 with vtune at 0.9 V at the slow corner found no operating point, and ngspice stopped at the bias cell's npn13G2 xq1_1. The same deck converges on Magic's netlist, and every other run agreed with it within 16 ppm. The cause is open, so the benches keep Magic's netlist. A starting guess for the bias in the ring deck is the fix to try next.
+  With the MOS fingers merged and the shorted dummies dropped (doc/layout.rst, Reduced netlist), the ring bench's run of band 24 with vtune at 0.9 V at the slow corner found no operating point, and ngspice stopped at the bias cell's npn13G2 xq1_1. The same deck converges on Magic's netlist, and every other run agreed with it within 16 ppm. With the loop bench's starting guess for the bias (.nodeset v(vbn)=0.8 v(icp_ref)=0.7) the same deck converged on the reduced netlist by hand. The ring deck does not carry the guess yet, so the benches keep Magic's netlist.

@@ -194,7 +194,7 @@ The table compares the two netlists at the slow corner on the code of commit d38
      -
      - within 16 ppm of Magic's netlist
 
-The reduced ring bench failed because the operating point of band 24 with vtune at 0.9 V did not converge. Gmin stepping and source stepping both failed, and ngspice stopped at the bias cell's npn13G2 xq1_1. The same deck converged on Magic's netlist by dynamic gmin stepping. Writing the merged devices where their first finger stood did not change that. The cause is not found yet, so the benches still simulate Magic's netlist. A starting guess for the bias in the ring deck, as the loop decks have, is the next step to try, after which the reduced netlist can be named in both configurations.
+The reduced ring bench failed because the operating point of band 24 with vtune at 0.9 V did not converge. Gmin stepping and source stepping both failed, and ngspice stopped at the bias cell's npn13G2 xq1_1. The same deck converged on Magic's netlist by dynamic gmin stepping. Writing the merged devices where their first finger stood did not change that. Run by hand on the reduced netlist with the loop bench's starting guess for the bias added (``.nodeset v(vbn)=0.8 v(icp_ref)=0.7``), that deck converged by dynamic gmin stepping in 27 s and gave 1.92724 GHz, against 1.92726 GHz on Magic's netlist. The ring deck does not carry that guess yet, and the other benches have not run on the reduced netlist, so every bench still simulates Magic's netlist. The reduced netlist can be named in both configurations once the ring deck holds the guess and every bench has passed on it at the three corners.
 
 Schematic of the core's children
 --------------------------------

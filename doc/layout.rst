@@ -170,7 +170,7 @@ Magic lists every MOS finger as its own device. A ring stage's tails come out as
 
 signoff accepts it as ring_core's own netlist (``extracted = "build/extracted/ring_core.reduced.spice"`` in the cell's entry). With that entry in signoff/ring_core.toml, ``signoff run signoff/ring_core.toml --only drawn`` passed drc, lvs and pex on the code of commit d386fd7 (2026-12-21). The reduced netlist matched the schematic uniquely (297 devices and 15 ports), pex gave 4,878 fF of wiring, the same as Magic's netlist, and the planted bank fault was still caught by lvs. Neither configuration names it yet, because the ring bench failed on it (below).
 
-The table compares the two netlists at the slow corner on the code of commit d386fd7 (2026-12-21, layout of commit 797d541, extracted ring_core with the other blocks as schematic). The core bench figures come from ``signoff sim signoff/ring_core.toml core --corner CORNER``, the ring bench figures from ``GURIX_WORKERS=2 signoff sim signoff/gurix.toml ring --corner slow``, with the entry above in the configuration for the reduced runs. The reduced ring run had the machine to itself. Beside the run on Magic's netlist, the two core bench runs at the slow corner, one ring deck and the drawn checks ran for about 6 minutes, so its time is slightly high.
+The table compares the two netlists on the code of commit d386fd7 (2026-12-21, layout of commit 797d541, extracted ring_core with the other blocks as schematic). The core bench figures come from ``signoff sim signoff/ring_core.toml core --corner CORNER``, the ring bench figures from ``GURIX_WORKERS=2 signoff sim signoff/gurix.toml ring --corner slow``, with the entry above in the configuration for the reduced runs. The reduced ring run had the machine to itself. Beside the run on Magic's netlist, the two core bench runs at the slow corner, one ring deck and the drawn checks ran for about 6 minutes, so its time is slightly high.
 
 .. list-table::
    :header-rows: 1

@@ -5,15 +5,28 @@ CORNER ?= typ
 PYTHON ?= python3
 PACKAGES := numpy pytest matplotlib
 
-.PHONY: setup build test loop ring pump doubler divider bias logic jitter phase_noise signoff plots clean crossings model alternation-budget flow
+.PHONY: setup build layout extracted layout_plot test loop ring pump doubler divider bias logic jitter phase_noise signoff plots clean crossings model alternation-budget flow
 
 # Install the Python packages that the benches, the model and the tests import
 setup:
 	$(PYTHON) -m pip install -q --disable-pip-version-check $(PACKAGES)
 
-build:
+build: layout
 	mkdir -p build
 	signoff validate $(CONFIG)
+
+# Draw the ring core from its klayout.db script
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+layout:
+	$(KLAYOUT) -r layout/ring_core.py
+
+# Extract the drawn core and merge its MOS fingers, outside CI
+extracted: layout
+	signoff extract signoff/ring_core.toml ring_core --to build/extracted/magic
+	$(PYTHON) scripts/reduce_extracted.py build/extracted/magic/ring_core.spice build/extracted/ring_core.reduced.spice
+
+layout_plot: layout
+	$(KLAYOUT) -r scripts/layout_plot.py
 
 test: setup
 	$(PYTHON) -m pytest -q tests
@@ -60,8 +73,9 @@ crossings:
 		echo "crossings: $$name finished with exit code $$?, log in build/crossings/$$name.log"; \
 	done
 
-# Alternation by device group, run by hand outside CI (about 15 minutes a corner on 3 cores)
-alternation-budget:
+# Alternation by device group on the extracted core, run by hand outside CI
+alternation-budget: layout
+	signoff extract $(CONFIG) ring_core
 	$(PYTHON) benches/alternation_budget.py --corner $(CORNER)
 
 clean:

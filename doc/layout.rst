@@ -1,0 +1,260 @@
+Ring core layout
+================
+
+ring_core is the drawn cell of the ring and the doubler. It holds both ring_stage instances, both cap_bank instances, the doubler with its coupling capacitors and bias, and the four phase wires between them. Its schematic is spice/ring_core.spice, which instantiates the child blocks as spice/ring.spice and spice/gurix.spice connect them. tune_vi, the bias, the buffers and the divider stay schematic.
+
+One klayout.db script, layout/ring_core.py, draws the cell. It places the kit's PCells (sg13_hv_nmos, sg13_lv_nmos, rppd, cap_cmim and the ptap1 substrate tie) and the npn13G2 cell read from sg13g2_pr.gds, and draws every wire as rectangles and vias. You build the GDS and the picture below with:
+
+.. code-block:: sh
+
+   make layout        # build/layout/ring_core.gds
+   make layout_plot   # doc/plots/ring_core_layout.png, from that GDS
+
+``make build`` runs ``make layout`` first, so the sign-off run finds the GDS.
+
+.. image:: plots/ring_core_layout.png
+   :width: 100%
+
+The cell is 386.4 um wide and 254.0 um high, 98,146 um² (ring_core.area_um2 of the lvs check).
+
+Placement
+---------
+
+The I half (stage_i, bank_i and the doubler's I pair) is drawn above the horizontal centre line, and the Q half is its mirror image below it. Both halves use the same script code with a mirrored transform, so every row, lane and via of one half has its twin in the other. The strips of the I half are listed below from the centre line outward, with the height of each row's centre above that line.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Strip
+     - Height
+     - Contents
+   * - Centre line
+     - 0 um
+     - the doubler's reference line on Metal3, its 25 um hold capacitor and its load at the right end, the four bias resistors at the row ends
+   * - Doubler tails
+     - 3.6 to 9.6 um
+     - 20 pair tail units, 5 latch tail units and the reference tail (a shorted dummy in the Q half)
+   * - Doubler latch row
+     - 15.0 um
+     - 4 + 4 latch units between two dummies, the two 200 ohm loads at its ends
+   * - Doubler pair row
+     - 24.0 um
+     - 16 + 16 pair units between two dummies, the 28 um coupling capacitors at both ends
+   * - Bank switches
+     - 29.0 to 51.4 um
+     - the ten switches and ten bleed resistors, under the capacitor group of their bit, and the five bit lanes below them
+   * - Bank capacitors
+     - 52.0 and 60.3 um
+     - two rows of 31 units of 30 fF, outp nearer the centre and outn outside it
+   * - Ring pair row
+     - 68.0 um
+     - 16 + 16 pair units between two dummies
+   * - Ring latch row
+     - 77.0 um
+     - 16 + 16 latch units between two dummies, the two 120 ohm loads at its ends
+   * - Ring tails
+     - 85.0 to 124.5 um
+     - 114 tail units in four rows of 32, 12 + 20, 20 + 12 and 18 (pair, latch and tuning tails)
+
+The npn13G2 rows and the full tail rows are 241.4 um long and share one left edge. The phase spines, supply straps and bias straps stand outside them on both sides.
+
+Rows
+----
+
+Each npn13G2 row has 34 slots at a pitch of 7.1 um. The 16 units of each side are interleaved in common-centroid order (A B B A, repeated), and a dummy closes each end. A dummy has its collector, base and emitter joined on Metal1 and tied to the substrate tap below the row, so the match drops it. The emitters of a row reach a Metal3 strap through two Via2 on the cell's own Metal2 emitter pad. The collectors go up to two Metal2 lanes above the emitters (1.6 and 3.6 um from the emitter) and the bases down to two lanes below them (1.65 and 3.4 um).
+
+In the ring and doubler rows the two nets of each lane pair trade places at the middle of the row. The first net steps out over the second on Metal3, and the second steps in under it on Metal1. Each net therefore has the inner lane on one half of the row and the outer lane on the other, and both leave the row on the inner lane toward their own side. The lanes are 0.3 um wide and run the whole row, so the two phases of a pair carry the same length of wire.
+
+The tails are sg13_hv_nmos units of w=24u l=1.5u ng=4, abutted at 7.52 um so that neighbours share a source. Their gates are strapped in poly below the fingers and reach the vbn or vtn lane through Metal1. Metal2 lanes over the fingers carry vss and the two drain nets, and Metal4 risers carry the tail currents up to the emitter straps of the pair and latch rows. A ptap1 strip runs beside every row and ties the substrate to vss, so that no n+ region lies more than 20 um from a tie.
+
+The bank's units are grouped by bit on one Metal5 bottom plate for each group. The top plates of a row are joined on TopMetal1 and carried to the spine of their phase. Each group's plate drops on a Metal4 riser to its switch and bleed resistor below, and the bit lanes run under the switches, away from every phase wire.
+
+The doubler's coupling capacitors have their top plate on the ring phase and their bottom plate on the base, so the Metal5 plate's capacitance loads the base and not the ring.
+
+Wires
+-----
+
+Each phase has one Metal4 spine that collects its lanes, its bank row and its coupling capacitor. ip and qp run on the left, in and qn on the right, 38 and 42 um outside the rows, and a vss shield runs 2 um from each side of every spine. Because the halves are mirrored and the lanes trade places, the four phase wires have the same lengths and the same neighbours.
+
+vcc and vss run on 2 um Metal4 straps on both sides, and Metal5 straps across the top and bottom edges join the two sides. vbn, vtn and b0 to b4 have 1 um straps on both sides. Every lane reaches the straps on both sides, so no phase spine has more lanes passing under it than another. Every port is labelled on Metal4 (the doubler outputs dbl_p and dbl_n on their Metal3 emitter straps) in the top cell.
+
+The table gives the extracted capacitance on the main nets. Each figure is the sum of the capacitors on the net in Magic's netlist of the core (build/extracted/magic/ring_core.spice, written by ``make extracted``) from the layout of commit 797d541 (extracted layout, Magic, capacitance only). The capacitance of the devices themselves is in their models and is not in these figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Total
+     - To vss
+     - To the other phase of its pair
+   * - ip, in
+     - 182.1, 181.7 fF
+     - 94.6, 95.8 fF
+     - 36.6 fF
+   * - qp, qn
+     - 183.4, 184.5 fF
+     - 97.2, 97.2 fF
+     - 36.6 fF
+   * - doubler bases (base_ip, base_in, base_qp, base_qn)
+     - 48.4, 49.2, 48.4, 48.2 fF
+     -
+     -
+   * - doubler collectors (collector_ip, collector_in, collector_qp, collector_qn)
+     - 48.8, 49.2, 48.8, 49.2 fF
+     -
+     -
+   * - doubler outputs (dbl_p, dbl_n)
+     - 91.8, 91.8 fF
+     -
+     -
+   * - bank plates of bit 0 and bit 4 (bank_i)
+     - 3.7 and 23.5 fF (outp row), 4.7 and 26.9 fF (outn row)
+     -
+     -
+
+The floorplan's schematic estimate was 110 fF of wire on each phase and 53 fF of coupling-capacitor plate. The drawn phase carries 182 to 185 fF, and the coupling capacitor's plate now sits on the base. No bit line couples more than 0.06 fF to any phase, and vbn couples 2.5 to 2.6 fF to each of them.
+
+Sign-off
+--------
+
+signoff/ring_core.toml is the drawn core's own configuration, of kind analog. It includes the locked signoff/ring_core.limits.toml with its one row, core_reach, lists ring_core with its layout and schematic and the three children that its schematic instantiates, and runs one bench, core. You run it from the project's root:
+
+.. code-block:: sh
+
+   signoff run signoff/ring_core.toml            # every check at the three corners
+   signoff run signoff/ring_core.toml --only drc
+   signoff sim signoff/ring_core.toml core --corner slow
+
+The whole run, ``signoff run signoff/ring_core.toml -j 3`` on the code of commit e1056e4 (2026-12-21, 3 min 17 s), ended with ``SIGNOFF PASS``. The kit's DRC deck found no marker (its density and antenna rules are not run), the layout matched the schematic, the extraction gave 4,878 fF of wiring (ring_core.wiring_fF), and core_reach was met at the three corners. lef and rebuilt do not apply, because no LEF is handed over and no view is committed.
+
+The core bench (benches/core.py) holds ring_core extracted. tune_vi, the bias and the core's next stages are schematic, and the bench includes them from spice/ itself, so the configuration lists ring_core alone as the bench's cell. The next stages are fwd_buffer with the link input, both quad_buffer with the serializer inputs, and the divider up to the TSPC divider's clock input, as the ring bench loads the ring. It runs band 0 with vtune at 0.9 V and prints the ring frequency, the doubler's output frequency over an even number of periods, and core.fout_high_ghz, twice the ring frequency. A doubler output more than 1 % from twice the ring frequency fails the bench.
+
+The table gives the drawn core's reach beside the schematic of the same deck. The extracted figures come from ``signoff sim signoff/ring_core.toml core --corner CORNER`` on the layout of commit 797d541, and the whole run above gave the same figures. The bare schematic figures come from the same command with ``--schematic``, which has no wire estimates at all. The figures with estimates come from hand runs of that schematic deck with the cap_bank and doubler of commit a410aa5, which still held their bottom-plate, base and output estimates, and with spice/ring.spice's 110 fF on each phase.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Extracted
+     - Schematic with estimates
+     - Bare schematic
+     - Loss against the estimates
+   * - slow
+     - 7.314 GHz
+     - 7.634 GHz
+     - 9.907 GHz
+     - 4.2 %
+   * - typ
+     - 9.042 GHz
+     - 9.804 GHz
+     - 12.409 GHz
+     - 7.8 %
+   * - fast
+     - 11.467 GHz
+     - 12.891 GHz
+     - 16.019 GHz
+     - 11.0 %
+
+core_reach asks for at least 6.4 GHz at every corner, so the slow corner keeps 14 % of margin on the drawn core. The floorplan's 7.75 GHz at the slow corner came from the ring bench's own deck with the estimates, and the core bench's deck gives 7.634 GHz with the same estimates. Each core bench run took 2 min 43 s to 3 min 42 s on the shared machine.
+
+The planted fault tests/faults/bank_unit_wrong_size.patch draws the bit 0 unit of each bank's outn row 4.45 um by 4.05 um. ``signoff run signoff/ring_core.toml --only faults`` finds it in lvs (cap_cmim area 19.803 in the schematic against 18.022 in the layout).
+
+Reduced netlist
+---------------
+
+Magic lists every MOS finger as its own device. A ring stage's tails come out as 456 fingers of w=6u where the schematic has three multiplied devices, and each of the 16 shorted npn13G2 dummies adds a thermal node, so the ring bench runs about 2.5 times as long on Magic's netlist as on the schematic. scripts/reduce_extracted.py writes a reduced copy. It merges MOS fingers that share model, size, junction areas and terminals (either channel end first) into one device with m, placed where the first finger stood, and drops every device whose terminals all lie on one net. Every wiring capacitor passes unchanged, and so does every npn13G2, MIM and rppd unit, because the pairs' mismatch averages over their separate units. The kit divides a MOS device's threshold and mobility mismatch by the square root of its m, so a merged tail keeps the spread of its fingers. On the layout of commit 797d541 the 1,180 fingers become 48 devices, and 20 dummies (16 npn13G2 and 4 MOS) are dropped. You write it with:
+
+.. code-block:: sh
+
+   make extracted   # build/extracted/magic/ring_core.spice, then build/extracted/ring_core.reduced.spice
+
+signoff accepts it as ring_core's own netlist (``extracted = "build/extracted/ring_core.reduced.spice"`` in the cell's entry). With that entry in signoff/ring_core.toml, ``signoff run signoff/ring_core.toml --only drawn`` passed drc, lvs and pex on the code of commit d386fd7 (2026-12-21). The reduced netlist matched the schematic uniquely (297 devices and 15 ports), pex gave 4,878 fF of wiring, the same as Magic's netlist, and the planted bank fault was still caught by lvs. Neither configuration names it yet, because the ring bench failed on it (below).
+
+The table compares the two netlists on the code of commit d386fd7 (2026-12-21, layout of commit 797d541, extracted ring_core with the other blocks as schematic). The core bench figures come from ``signoff sim signoff/ring_core.toml core --corner CORNER``, the ring bench figures from ``GURIX_WORKERS=2 signoff sim signoff/gurix.toml ring --corner slow``, with the entry above in the configuration for the reduced runs. The reduced ring run had the machine to itself. Beside the run on Magic's netlist, the two core bench runs at the slow corner, one ring deck and the drawn checks ran for about 6 minutes, so its time is slightly high.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and figure
+     - Magic's netlist
+     - Reduced netlist
+   * - core, core.fout_high_ghz at slow
+     - 7.3142 GHz, 2 min 29 s
+     - 7.3143 GHz, 52 s
+   * - core, core.fout_high_ghz at typ and fast
+     - 9.042 and 11.467 GHz (table above)
+     - 9.0416 and 11.4666 GHz, 40 and 51 s
+   * - ring, from the first deck to the 14th band or rail result
+     - 20 min 28 s
+     - 6 min 25 s
+   * - ring, whole bench
+     - 27 min 28 s, every row met (range_high 7.3155 GHz, range_low 2.6756 GHz)
+     - failed after 8 min 33 s at band 24 with vtune at 0.9 V
+   * - ring, oscillation frequency of each of the 19 runs that both finished
+     -
+     - within 16 ppm of Magic's netlist
+
+The reduced ring bench failed because the operating point of band 24 with vtune at 0.9 V did not converge. Gmin stepping and source stepping both failed, and ngspice stopped at the bias cell's npn13G2 xq1_1. The same deck converged on Magic's netlist by dynamic gmin stepping. Writing the merged devices where their first finger stood did not change that. Run by hand on the reduced netlist with the loop bench's starting guess for the bias added (``.nodeset v(vbn)=0.8 v(icp_ref)=0.7``), that deck converged by dynamic gmin stepping in 27 s and gave 1.92724 GHz, against 1.92726 GHz on Magic's netlist. The ring deck does not carry that guess yet, and the other benches have not run on the reduced netlist, so every bench still simulates Magic's netlist. The reduced netlist can be named in both configurations once the ring deck holds the guess and every bench has passed on it at the three corners.
+
+Schematic of the core's children
+--------------------------------
+
+The extraction gives the wires inside the core, and the match refuses ideal elements, so the wire estimates that lay inside the core are no longer in its children. spice/cap_bank.spice lost its ten bottom-plate estimates (xplate_p0 to xplate_n4, 0.59 to 9.6 fF), and spice/doubler.spice lost its four coupling-plate estimates (xplate_ip to xplate_qn, 53 fF), its four base estimates (xwire_base_ip to xwire_base_qn, 26 fF) and its two output estimates (xwire_p, xwire_n, 30 fF). The phase estimates left spice/ring.spice when the benches took the extracted core. signoff/gurix.toml lists the children in its library only for the match of the core's schematic, and every bench of it simulates ring_core extracted. Before that switch the children ran as schematic without their estimates, beside the phase estimates, and ``signoff sim signoff/gurix.toml ring --corner slow`` gave range_high 8.62 GHz (schematic, 2026-12-21), where the README gives 7.63 GHz from the same command with them.
+
+Schematic against extracted
+---------------------------
+
+Every bench of signoff/gurix.toml holds ring_core extracted, with tune_vi, the bias, the buffers and the divider as schematic. spice/ring.spice instantiates ring_core and tune_vi and puts the doubler's outputs on the ring's ports, and benches/loads.spice loads them from fwd_buffer on. The phase estimates are gone, because the extraction gives the phase wires. The doubler outputs keep 10 fF each for the run from the core's labels to fwd_buffer, which the core does not draw (doc/design_notes.rst, Ring core layout).
+
+The table compares the ring bench on the extracted core with the schematic figures of the README, which held the floorplan's estimates. The extracted figures come from ``GURIX_WORKERS=3 signoff sim signoff/gurix.toml ring --corner slow`` on the code of commit 5a9a929 (2026-12-21, layout of commit 6d49c54, extracted ring_core with the other blocks as schematic). It took 22 min 35 s of wall time with three ngspice processes on a machine loaded by about twenty other runs, against the bench's 30-minute time-out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (slow corner)
+     - Extracted
+     - Schematic with estimates
+   * - range_high
+     - 7.316 GHz
+     - 7.63 GHz
+   * - range_low
+     - 2.676 GHz
+     - 2.47 GHz
+   * - band_overlap
+     - 8.58 %
+     - 7.82 %
+   * - ring_gain
+     - 15.47 %/V
+     - 16.0 %/V
+   * - hold_drift
+     - 2.19 % (band 5)
+     - 2.83 %
+   * - ring_stall, ring_division
+     - 0, 0
+     - 0, 0
+
+The drawn core is 4.1 % slower at band 0 with vtune at 0.9 V, as the core bench found (7.314 GHz). Band 31 with vtune at 0.3 V is 8 % faster, so the ratio of the ends falls from 3.09 to 2.73, and every band still overlaps its neighbour by 8.6 % or more. The circuits are those of the README's run apart from the estimates, and this run does not isolate why the slow bands gained. The phases carry more wire than their estimate (182 fF against 163 fF of wire and coupling-plate estimate), which accounts for band 0 but not for band 31, where the bank's 930 fF a side dominates.
+
+
+The doubler bench ran on the same core with ``GURIX_WORKERS=2 signoff sim signoff/gurix.toml doubler --corner slow --samples 2 -j 2`` on the code of commit 5a9a929 (2026-12-21, extracted ring_core with the other blocks as schematic). signoff takes no single sample, so two ran, with the cold run at -40 C and vcc = 1.71 V beside them. The schematic figures are the README's, worst of 16 samples a corner, and the extracted ones cover two samples only, so they show that the chain works on the drawn core and not yet that the rows hold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (slow corner)
+     - Extracted, samples 1 and 2
+     - Schematic with estimates
+   * - alternation
+     - 1.32 and 0.81 ps
+     - 2.56 ps (sample 8 of 16)
+   * - duty_cycle
+     - 49.01 and 50.98 %
+     - 47.05 % (sample 9 of 16)
+   * - cold_tail (-40 C, 1.71 V)
+     - 0.558 V
+     - 0.546 V (fast corner)
+   * - cold_swing (-40 C, 1.71 V)
+     - 0.418 V
+     - 0.428 V (hand run)
+
+Each mismatch sample took about 4.5 minutes (one run at the recorded start point, then the final run), and the cold run about 8 minutes, because no start point is recorded for the slow corner at -40 C and the band was searched in full. The whole command took 12 min 35 s with two ngspice processes. The recorded start point of the slow corner (band 3 at 0.33 V) now lands at 0.27 to 0.29 V, below the tuning window, and the cold run chose band 4 at 0.42 V.

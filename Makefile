@@ -11,7 +11,7 @@ PACKAGES := numpy pytest matplotlib
 setup:
 	$(PYTHON) -m pip install -q --disable-pip-version-check $(PACKAGES)
 
-build: layout
+build: extracted
 	mkdir -p build
 	signoff validate $(CONFIG)
 
@@ -20,9 +20,9 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 layout:
 	$(KLAYOUT) -r layout/ring_core.py
 
-# Extract the drawn core and merge its MOS fingers, outside CI
+# Extract the drawn core and merge its MOS fingers for the benches
 extracted: layout
-	signoff extract signoff/ring_core.toml ring_core --to build/extracted/magic
+	signoff extract signoff/ring_core.toml ring_core -D reduced= --to build/extracted/magic
 	$(PYTHON) scripts/reduce_extracted.py build/extracted/magic/ring_core.spice build/extracted/ring_core.reduced.spice
 
 layout_plot: layout

@@ -24,6 +24,8 @@ DECK = """\
 {around}
 .include {root}/benches/loads.spice
 .options method=trap
+* starting guess for the bias, which the operating point of the extracted core needs at some bands
+.nodeset v(vbn)=0.8 v(icp_ref)=0.7
 
 * supplies and controls
 vcc vcc 0 {{vcc}}

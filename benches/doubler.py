@@ -96,6 +96,8 @@ xring vcc_ring vdd 0 en vtune b0 b1 b2 b3 b4 vbn ip in qp qn dbl_p dbl_n ring
 xloads vcc_fwd vcc_quad vcc_divider vcc_load vdd 0 ip in qp qn vbn dbl_p dbl_n fwd_p fwd_n ring_loads
 
 .option method=trap{" " + RETRY_OPTIONS if retry else ""}
+* starting guess for the bias, which the operating point of the extracted core needs at some bands
+.nodeset v(vbn)=0.8 v(icp_ref)=0.7
 .control
 set num_threads=1
 set wr_singlescale

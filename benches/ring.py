@@ -55,6 +55,8 @@ DECK = """\
 .include {level}
 .include {root}/benches/loads.spice
 {conditions}.options method=trap
+* starting guess for the bias, which the operating point of the extracted core needs at some bands
+.nodeset v(vbn)=0.8 v(icp_ref)=0.7
 
 * supplies and controls
 vcc vcc 0 {{vcc}}

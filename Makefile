@@ -44,8 +44,10 @@ JITTER_JSON ?= $(firstword $(shell find build/signoff -name jitter.json -path '*
 phase_noise:
 	$(PYTHON) scripts/phase_noise_plot.py $(JITTER_JSON) doc/plots/phase_noise_$(CORNER).png
 
+# Sign off the drawn core first, because every bench of the chip simulates its extracted netlist
 signoff: setup build
-	signoff run $(CONFIG)
+	signoff run signoff/ring_core.toml | tee build/signoff_ring_core.log
+	signoff run $(CONFIG) | tee build/signoff_gurix.log
 
 plots:
 	$(PYTHON) scripts/plots.py

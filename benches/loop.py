@@ -141,13 +141,16 @@ def phase_errors(reference, divided):
     return numpy.array(errors)
 
 
-def settling_deck(header, netlist, lock_vtune, slope, code, edge, stop):
+def settling_deck(header, netlist, lock_vtune, slope, code, edge, stop, tune):
     """Transistor bias, reference buffer, detector, pump and filter around a ring and divider fitted at this corner.
 
     div_out starts PHASE_ERROR late with vtune at the hold level, and steps SMALL_STEP later half a cycle after
-    reference edge SETTLE_CYCLES.
+    reference edge SETTLE_CYCLES. tune gives the tails' pole at each of its vtune points, as the fit holds them.
     """
     hold_level = ngspice.corner()["vdd"] / 2
+    points, poles = tune["tune_vtune"], tune["tune_pole_hz"]
+    table = [(-10.0, poles[0]), *zip(points, poles), (10.0, poles[-1])]
+    pole = ", ".join(f"{vtune:.4f}, {value:.6e}" for vtune, value in table)
     bits = {f"c{bit}": (code >> bit) & 1 for bit in range(3)}
     levels = "\n".join(f"v{name} {name}_src 0 {{vdd*{level}}}\nr{name} {name}_src {name} 1k" for name, level in bits.items())
     step_time = edge + (SETTLE_CYCLES - 0.5) / REFERENCE_HZ
@@ -172,10 +175,16 @@ vhold hold 0 0
 xfilter vdd 0 vtune hold loop_filter
 xtune vcc vdd 0 vdd vtune vbn vtn tune_vi
 
+* tuning tails, which follow vtune through their fitted pole
+* The pole is held beyond the fitted points, because pwl() extrapolates.
+btails 0 tails i={{1n*2*pi*pwl(v(vtune), {pole})*(v(vtune)-v(tails))}}
+ctails tails 0 1n
+rtails tails 0 1e12
+
 * ring and dividers fitted at this corner
 * Only the excess phase of div_out is integrated, in reference cycles, so the
 * state stays small and the step control keeps its precision.
-bexcess 0 excess i={{1n*{slope / MODULUS:.6e}*(v(vtune)-{lock_vtune:.6f})}}
+bexcess 0 excess i={{1n*{slope / MODULUS:.6e}*(v(tails)-{lock_vtune:.6f})}}
 cexcess excess 0 1n
 rexcess excess 0 1e12
 bdivider div_src 0 v={{vdd/2*(1+tanh(40*sin(2*pi*({REFERENCE_HZ:.6e}*(time-{edge + PHASE_ERROR:.6e}-{SMALL_STEP:.3e}*u(time-{step_time:.6e}))+v(excess)))))}}
@@ -183,7 +192,7 @@ rdivider div_src div_out 200
 xcounter vdd 0 div_out logic_input
 
 * Start as the band search leaves the filter, at its hold level
-.ic v(vtune)={hold_level:.4f} v(xfilter.zero)={hold_level:.4f} v(excess)=0
+.ic v(vtune)={hold_level:.4f} v(xfilter.zero)={hold_level:.4f} v(tails)={hold_level:.4f} v(excess)=0
 .control
 set num_threads=1
 set wr_singlescale
@@ -279,7 +288,8 @@ def main():
         print(f"ring_gain_mhz_per_v = {slope / 1e6:.2f}")
 
         # Settling run beside the transistor run
-        settle_table, settle_errors, reference = settling_run(files, folder, lock_vtune, slope, code, found["ref_delay"], vdd)
+        settle_table, settle_errors, reference = settling_run(files, folder, lock_vtune, slope, code, found["ref_delay"], vdd,
+                                                              found)
 
         # Model from the settling run's start and from its small step
         figures, missing = {}, {}
@@ -333,7 +343,7 @@ def refusal(error):
     return SEVERITY.sub("", (found or lines or ["no reason given"])[0]).strip()
 
 
-def settling_run(files, folder, lock_vtune, slope, code, buffer_delay, vdd):
+def settling_run(files, folder, lock_vtune, slope, code, buffer_delay, vdd, tune):
     """Settle from vtune released at the hold level and a 300 ps phase error, then from a 20 ps step, with a ring
     and dividers fitted at the corner; gives the run's table, its phase errors at the detector and the reference
     edges.
@@ -345,7 +355,7 @@ def settling_run(files, folder, lock_vtune, slope, code, buffer_delay, vdd):
     cycles = SETTLE_CYCLES + SECOND_CYCLES
     stop = edge + (cycles - 0.5) / REFERENCE_HZ
     print(f"loop: settling run, {cycles} reference cycles, behavioural ring and dividers", flush=True)
-    ngspice.run(settling_deck(header, netlist, lock_vtune, slope, code, edge + buffer_delay, stop),
+    ngspice.run(settling_deck(header, netlist, lock_vtune, slope, code, edge + buffer_delay, stop, tune),
                 folder, "settle", minutes=40)
     table = waves.read_table(folder / "settle.txt")
     reference = waves.crossings(table["time"], table["v(ref_buf)"], vdd / 2)

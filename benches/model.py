@@ -25,6 +25,7 @@ FIT_RATIO = 2
 PHASES = (-1200e-12, -200e-12, -100e-12, -50e-12, -30e-12, -20e-12, -10e-12, 0.0,
           10e-12, 20e-12, 30e-12, 50e-12, 100e-12, 200e-12, 1200e-12)
 NEAR_LOCK = 20e-12
+AIM_HZ = loop_model.AIM_HZ
 
 # The pump's dummy node and replica loop carry charge from one cycle into the next, so each
 # point is held for three cycles and the last one is read, and the run starts with six cycles
@@ -55,7 +56,11 @@ RING_SPREAD = 0.01
 
 FILTER_NOMINAL = (10e3, 16e-12, 0.64e-12)
 SIMULATOR = "verilator"
-FILTER_FREQUENCIES = "dec 10 10k 1g"
+
+# The filter is fitted up to 100 MHz, twenty times the crossover. Above it tune_vi's wide converter gate adds a
+# conductance that rises with frequency, which left 8.5 % of the admittance unfitted at 1 GHz at the slow corner.
+FILTER_FREQUENCIES = "dec 10 10k 100meg"
+TUNE_FREQUENCIES = "dec 40 10k 1g"
 
 
 def vtune_points(vdd):
@@ -344,6 +349,103 @@ def fit_filter(frequency, impedance, start=FILTER_NOMINAL):
     return r1, c1, c2, leak
 
 
+def tune_deck(header, netlist, points):
+    """tune_vi driving the ring core's vtn port, with the core's supply current read at each vtune point by .ac."""
+    sweeps = []
+    for index, vtune in enumerate(points):
+        sweeps.append(f"""alter vtune dc={vtune:.4f}
+ac {TUNE_FREQUENCIES}
+let tail_re = real(i(vcore))
+let tail_im = imag(i(vcore))
+wrdata tune_{index}.txt tail_re tail_im""")
+    body = "\n".join(sweeps)
+    return f"""* vtune to the ring core's tuning tails
+.include {header}
+.include {netlist}
+.include {ROOT}/benches/loads.spice
+
+vvcc vcc 0 {{vcc}}
+vvdd vdd 0 {{vdd}}
+vtune vtune 0 dc 0 ac 1
+vb0 b0 0 0
+vb1 b1 0 0
+vb2 b2 0 0
+vb3 b3 0 0
+vb4 b4 0 0
+
+* bias, with the pump's reference diode on icp_ref
+xbias vcc vdd 0 vdd vbn icp_ref bias
+xicp_diode icp_ref icp_ref vdd vdd sg13_lv_pmos w=16u l=0.5u ad=4.8p as=4.8p pd=32.6u ps=32.6u
+
+* tune_vi into the core and its next stages
+* The core alone draws from vcore, so its current follows the tuning tails.
+xtune vcc vdd 0 vdd vtune vbn vtn tune_vi
+vcore vcc core_vcc 0
+xcore core_vcc 0 vbn vtn b0 b1 b2 b3 b4 ip in qp qn dbl_p dbl_n ring_core
+xloads vcc vcc vcc vcc vdd 0 ip in qp qn vbn dbl_p dbl_n fwd_p fwd_n ring_loads
+.nodeset v(vbn)=0.8 v(icp_ref)=0.7
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+{body}
+.endc
+.end
+"""
+
+
+def tune_pole(frequency, current, at=AIM_HZ):
+    """(pole, -3 dB frequency, lag in degrees at the aim) of the response from vtune to the tuning tails.
+
+    The pole is the first-order lag with the measured phase at the aim crossover, pole = at / tan(lag), because
+    the converter's response is not a single pole and the loop's margin depends on its phase there.
+    """
+    frequency, current = numpy.asarray(frequency, float), numpy.asarray(current, complex)
+    if len(frequency) < 10 or len(current) != len(frequency):
+        raise waves.MeasurementError(f"tune run holds {len(frequency)} frequencies and {len(current)} currents")
+    if not numpy.all(numpy.isfinite(frequency)) or not numpy.all(numpy.isfinite(current)):
+        raise waves.MeasurementError("tune run holds a value that is not finite")
+    if numpy.any(numpy.diff(frequency) <= 0) or not frequency[0] <= at / 100 or not frequency[-1] >= 10 * at:
+        raise waves.MeasurementError(f"tune run spans {frequency[0]:.3g} to {frequency[-1]:.3g} Hz, not "
+                                     f"{at / 100:.3g} to {10 * at:.3g} Hz in rising order")
+
+    # A rising vtune must raise the tail current
+    if not current[0].real > 0:
+        raise waves.MeasurementError(f"tail current moves by {current[0].real:.3g} A/V at {frequency[0]:.3g} Hz, "
+                                     "not up with vtune")
+    ratio = current / current[0]
+    phase = numpy.unwrap(numpy.angle(ratio))
+    lag = -float(numpy.degrees(numpy.interp(math.log(at), numpy.log(frequency), phase)))
+    if not 0 < lag < 60:
+        raise waves.MeasurementError(f"the tails lag vtune by {lag:.1f} degrees at {at / 1e6:g} MHz")
+    pole = at / math.tan(math.radians(lag))
+
+    # Take the -3 dB frequency on a log scale
+    below = numpy.nonzero(numpy.abs(ratio) < 2 ** -0.5)[0]
+    if not len(below):
+        raise waves.MeasurementError(f"the tail current stays within 3 dB up to {frequency[-1]:.3g} Hz")
+    index = below[0]
+    low, high = numpy.log(numpy.abs(ratio[index - 1])), numpy.log(numpy.abs(ratio[index]))
+    share = (math.log(2 ** -0.5) - low) / (high - low)
+    bandwidth = float(numpy.exp(numpy.log(frequency[index - 1]) + share * numpy.log(frequency[index] / frequency[index - 1])))
+    return float(pole), bandwidth, lag
+
+
+def tune_poles(folder, points):
+    """[(pole, -3 dB frequency, lag)] of the tune run at each vtune point."""
+    found = []
+    for index, vtune in enumerate(points):
+        table = waves.read_table(Path(folder) / f"tune_{index}.txt")
+        try:
+            found.append(tune_pole(table["frequency"], table["tail_re"] + 1j * table["tail_im"]))
+        except KeyError as error:
+            raise waves.MeasurementError(f"tune_{index}.txt lacks {error}") from None
+        except waves.MeasurementError as error:
+            raise waves.MeasurementError(f"tune run at {vtune:.3f} V: {error}") from None
+    return found
+
+
 def divider_deck(header, netlist, vdd, temp, frequency):
     """The feedback divider at N = 32 from ring-like drivers, with its internal stages written out."""
     unit_current = divider.UNIT_CURRENT * (temp + 273.15) / 298.15
@@ -491,6 +593,7 @@ def fit(files, folder, corner, workers=WORKERS, on_band=None, on_window=None):
         currents = pool.submit(ngspice.run, currents_deck(header, netlist, code, points), folder, "currents")
         impedance = pool.submit(ngspice.run, filter_deck(header, netlist, vdd), folder, "filter")
         reference = pool.submit(ngspice.run, reference_deck(header, netlist, vdd), folder, "reference")
+        tune = pool.submit(ngspice.run, tune_deck(header, netlist, window), folder, "tune")
         for vtune in points:
             if (0, vtune) not in rings:
                 rings |= ring_at(vtune)
@@ -509,6 +612,7 @@ def fit(files, folder, corner, workers=WORKERS, on_band=None, on_window=None):
         pairs = pump_currents(currents.result(), points)
         impedance.result()
         charge.result()
+        tune.result()
 
     # Pump, normalised at the hold level
     found["code"] = code
@@ -525,6 +629,13 @@ def fit(files, folder, corner, workers=WORKERS, on_band=None, on_window=None):
     # Filter as built
     table = waves.read_table(folder / "filter.txt")
     found["r1"], found["c1"], found["c2"], found["leak"] = fit_filter(table["frequency"], table["z_re"] + 1j * table["z_im"])
+
+    # Lag from vtune to the tuning tails
+    poles = tune_poles(folder, window)
+    found["tune_vtune"] = list(window)
+    found["tune_pole_hz"] = [pole for pole, _, _ in poles]
+    found["tune_bandwidth_hz"] = [bandwidth for _, bandwidth, _ in poles]
+    found["tune_lag_deg"] = [lag for _, _, lag in poles]
     return found
 
 
@@ -566,10 +677,17 @@ def report_fit(found):
     print(f"icp_unit_ua = {found['icp_unit'] * 1e6:.3f}")
     print(f"detector_gain_per_icp = {found['detector_gain_per_amp']:.4f}")
     print(f"middle_bow = {found['middle_bow']:.4f}")
+    print(f"tune_pole_min_mhz = {min(found['tune_pole_hz']) / 1e6:.3f}")
+    print(f"tune_bandwidth_min_mhz = {min(found['tune_bandwidth_hz']) / 1e6:.3f}")
     for index, vtune in enumerate(found["vtune"]):
         bands = ", ".join(f"band {code} {found[f'band{code}'][index] / 1e9:.4f} GHz" for code in FIT_BANDS)
         print(f"model fit: vtune {vtune:.3f} V: {bands}, up {found['up_share'][index]:.4f}, "
               f"dn {found['dn_share'][index]:.4f} of the hold level", flush=True)
+
+    for vtune, lag, pole, bandwidth in zip(found["tune_vtune"], found["tune_lag_deg"], found["tune_pole_hz"],
+                                           found["tune_bandwidth_hz"]):
+        print(f"model fit: vtune {vtune:.3f} V: tails lag {lag:.2f} deg at {AIM_HZ / 1e6:g} MHz, pole {pole / 1e6:.2f} MHz, "
+              f"-3 dB at {bandwidth / 1e6:.2f} MHz", flush=True)
     for phase, charge in zip(found["phase"], found["charge_per_amp"]):
         print(f"model fit: phase {phase * 1e12:8.2f} ps: charge {charge * 1e12:9.3f} ps x Icp", flush=True)
 
@@ -597,10 +715,13 @@ def params_text(found, corner_name):
              f"localparam real C2 = {sv_real(found['c2'])};",
              f"localparam real ICP_UNIT = {sv_real(found['icp_unit'])};",
              f"localparam int VTUNE_POINTS = {len(found['vtune'])};",
-             f"localparam int PHASE_POINTS = {len(found['phase'])};"]
+             f"localparam int PHASE_POINTS = {len(found['phase'])};",
+             f"localparam int TUNE_POINTS = {len(found['tune_vtune'])};"]
     lines += sv_table("vtune_point", found["vtune"])
     for code in FIT_BANDS:
         lines += sv_table(f"ring_hz_band{code}", found[f"band{code}"])
+    lines += sv_table("tune_point", found["tune_vtune"])
+    lines += sv_table("tune_pole_hz", found["tune_pole_hz"])
     lines += sv_table("up_share", found["up_share"])
     lines += sv_table("dn_share", found["dn_share"])
     lines += sv_table("phase_point", found["phase"])

@@ -35,6 +35,9 @@ The model bench measures each block through the corner's header and the schemati
    * - ``R1``, ``C1``, ``C2``
      - AC run of loop_filter with the idle pump and tune_vi on vtune, 10 kHz to 1 GHz
      - Y = G + jwC2 + jwC1 / (1 + jwR1C1), Levenberg-Marquardt on the relative error
+   * - ``tune_point``, ``tune_pole_hz``
+     - AC run of tune_vi driving ring_core's vtn port, with the core's supply current read at vtune of 0.3 V, vdd/2 and 0.9 V, 10 kHz to 1 GHz (one ngspice run)
+     - the first-order pole that gives the measured lag of the tail current at 5 MHz, linear in vtune between points
 
 The period is bowed in the band code, because a larger bank slows the ring's edges as well as loading them, so band 16 runs about 14 % faster than a straight line in the period from band 0 to band 31 would give. Band 16 is run at vdd/2 only, and its table at the other vtune points is the straight line scaled by the bow measured there (``middle_bow``). The bow moves by about 1.4 % from 0.3 to 0.9 V (ring bench, fast corner), and the quadratic lies within 0.2 % of the ring bench's bands 12, 20 and 24. Each run below or above vdd/2 is as long and as finely stepped as its own side of the span needs.
 
@@ -49,10 +52,11 @@ The margin comes from the open-loop gain at the band that the model's own search
 
 .. math::
 
-   G(s) = \frac{K_d}{2\pi} \, Z(s) \, \frac{2\pi K_{ring}}{N s} \, e^{-s / 2 f_{ref}}, \qquad
-   Z(s) = \frac{1 + s R_1 C_1}{s (C_1 + C_2) \left(1 + s R_1 \frac{C_1 C_2}{C_1 + C_2}\right)}
+   G(s) = \frac{K_d}{2\pi} \, Z(s) \, H(s) \, \frac{2\pi K_{ring}}{N s} \, e^{-s / 2 f_{ref}}, \qquad
+   Z(s) = \frac{1 + s R_1 C_1}{s (C_1 + C_2) \left(1 + s R_1 \frac{C_1 C_2}{C_1 + C_2}\right)}, \qquad
+   H(s) = \frac{1}{1 + s / 2\pi f_p}
 
-Kring is the slope of the fitted ring in Hz/V at the lock vtune of that band, and Kd/2 pi is the detector gain in A/rad. The crossover is found by bisection of ``|G| = 1``, and the margin is 180 degrees plus the phase of G there. The exponential is the detector's sampling delay of half a reference period, which costs 9 degrees at 5 MHz.
+Kring is the slope of the fitted ring in Hz/V at the lock vtune of that band, and Kd/2 pi is the detector gain in A/rad. H(s) is the lag from vtune to the ring's tuning tails, with fp read from ``tune_pole_hz`` at the lock vtune. tune_vi's response is not a single pole. Its tail current lags vtune by a few degrees already at 1 MHz and falls by about 6 % up to 5 MHz, with two higher poles near 70 MHz, so fp is the single pole with the measured phase at 5 MHz, where the margin is read, and it lies below the -3 dB frequency. The SystemVerilog ring follows the same lag: at each of its edges it steps a lagged vtune exactly for a vtune ramp between edges, and reads its frequency at that voltage. The crossover is found by bisection of ``|G| = 1``, and the margin is 180 degrees plus the phase of G there. The exponential is the detector's sampling delay of half a reference period, which costs 9 degrees at 5 MHz.
 
 The model bench prints ``pm_nN_deg``, ``crossover_nN_mhz``, ``band_nN``, ``pump_code_nN`` and ``ring_gain_nN_mhz_per_v`` for N = 24, 28 and 32, and ``pm_min_deg``, the worst of the three.
 

@@ -199,6 +199,11 @@ module gurix_model;
       assert (phase_point(i) > phase_point(i - 1)) else $fatal(1, "model: phase point %0d does not rise", i);
     assert (phase_point(0) <= -1e-9 && phase_point(PHASE_POINTS - 1) >= 1e-9)
       else $fatal(1, "model: phase points span %e s to %e s, at least -1 ns to 1 ns expected", phase_point(0), phase_point(PHASE_POINTS - 1));
+    assert (TUNE_POINTS >= 1 && TUNE_POINTS <= 8) else $fatal(1, "model: %0d tune points, 1 to 8 expected", TUNE_POINTS);
+    for (int i = 0; i < TUNE_POINTS; i++)
+      assert (tune_pole_hz(i) > 0.0) else $fatal(1, "model: tails' pole at tune point %0d not positive", i);
+    for (int i = 1; i < TUNE_POINTS; i++)
+      assert (tune_point(i) > tune_point(i - 1)) else $fatal(1, "model: tune point %0d does not rise", i);
     for (int i = 0; i < VTUNE_POINTS; i++)
       assert (ring_hz_band0(i) > 0.0 && ring_hz_band16(i) > 0.0 && ring_hz_band31(i) > 0.0) else $fatal(1, "model: ring frequency at vtune point %0d not positive", i);
 

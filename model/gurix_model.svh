@@ -4,6 +4,7 @@
 localparam real C_TOTAL = C1 + C2;
 localparam real FILTER_TAU = R1 * C1 * C2 / C_TOTAL;
 localparam real REF_PERIOD = 10e-9;
+localparam real PI = 3.141592653589793;
 
 // Read the time in seconds
 // $realtime is divided, never multiplied, because Verilator 5.046 rounds it to
@@ -38,6 +39,38 @@ function automatic real ring_hz(input int band, input real vtune);
          - band * (band - 31.0) / 240.0 / middle
          + band * (band - 16.0) / 465.0 / slow;
   ring_hz = 1.0 / period;
+endfunction
+
+// Interpolate the tails' pole in vtune, held beyond the fitted points
+function automatic real tune_pole_at(input real vtune);
+  int i, last;
+  real x;
+  last = TUNE_POINTS - 1;
+  if (vtune <= tune_point(0)) begin
+    tune_pole_at = tune_pole_hz(0);
+  end else if (vtune >= tune_point(last)) begin
+    tune_pole_at = tune_pole_hz(last);
+  end else begin
+    i = 0;
+    for (int k = 1; k < last; k++)
+      if (vtune >= tune_point(k)) i = k;
+    x = (vtune - tune_point(i)) / (tune_point(i + 1) - tune_point(i));
+    tune_pole_at = tune_pole_hz(i) + x * (tune_pole_hz(i + 1) - tune_pole_hz(i));
+  end
+endfunction
+
+// Follow vtune through the tails' first-order lag
+// vtune is taken as a ramp from start to stop over dt, for which the step is
+// exact: y(dt) = stop - r tau + (lagged - start + r tau) exp(-dt / tau).
+function automatic real tune_lag(input real lagged, input real start, input real stop, input real dt);
+  real tau, rate;
+  tau = 1.0 / (2.0 * PI * tune_pole_at((start + stop) / 2.0));
+  if (dt > 0.0) begin
+    rate = (stop - start) / dt;
+    tune_lag = stop - rate * tau + (lagged - start + rate * tau) * $exp(-dt / tau);
+  end else begin
+    tune_lag = lagged;
+  end
 endfunction
 
 function automatic real pump_share(input bit up, input real vtune);

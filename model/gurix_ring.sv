@@ -17,6 +17,7 @@ module gurix_ring (
   `include "gurix_model.svh"
 
   real next_edge, vtune, wait_ns;
+  real lagged, last_vtune, last_edge;
 
   initial frequency = 0.0;
 
@@ -27,6 +28,11 @@ module gurix_ring (
     wait (en === 1'b1);
     if (start_time > `SECONDS_NOW) #((start_time - `SECONDS_NOW) * 1e9);
     next_edge = `SECONDS_NOW;
+
+    // Start the tails settled at vtune
+    last_edge = `SECONDS_NOW;
+    last_vtune = vtune_from(state_vzero, state_vtune, state_current, last_edge - state_time);
+    lagged = last_vtune;
     while (en === 1'b1) begin
       cycle = ~cycle;
 
@@ -36,7 +42,11 @@ module gurix_ring (
         else $error("ring: vtune %f V outside the fitted 0 V to %f V", vtune, VDD);
       assert (!$isunknown(band)) else $error("ring: band unknown");
 
-      frequency = ring_hz(band, vtune) * scale;
+      // The ring follows vtune through the tails' pole
+      lagged = tune_lag(lagged, last_vtune, vtune, `SECONDS_NOW - last_edge);
+      last_vtune = vtune;
+      last_edge = `SECONDS_NOW;
+      frequency = ring_hz(band, lagged) * scale;
       next_edge = next_edge + 1.0 / frequency;
       wait_ns = (next_edge - `SECONDS_NOW) * 1e9;
       #(wait_ns > 0.0 ? wait_ns : 0.0);

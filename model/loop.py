@@ -21,12 +21,18 @@ def filter_impedance(s, r1, c1, c2):
     return (1 + s * r1 * c1) / (s * (c1 + c2) * (1 + s * r1 * c1 * c2 / (c1 + c2)))
 
 
+def tune_lag(s, pole_hz):
+    """H(s) = 1 / (1 + s / wp), the lag from vtune to the ring's tuning tails."""
+    return 1 / (1 + s / (2 * math.pi * pole_hz))
+
+
 def open_loop(s, loop):
-    """G(s) = Kd Z(s) Kv / (N s) e^(-s / 2 fref), with Kd in A/rad and Kv in rad/s/V."""
+    """G(s) = Kd Z(s) H(s) Kv / (N s) e^(-s / 2 fref), with Kd in A/rad and Kv in rad/s/V."""
     kd = loop["detector_gain"] / (2 * math.pi)
     kv = 2 * math.pi * loop["ring_gain_hz_per_v"]
     z = filter_impedance(s, loop["r1"], loop["c1"], loop["c2"])
-    return kd * z * kv / (loop["n"] * s) * cmath.exp(-s / (2 * loop["fref"]))
+    h = tune_lag(s, loop["tune_pole_hz"])
+    return kd * z * h * kv / (loop["n"] * s) * cmath.exp(-s / (2 * loop["fref"]))
 
 
 def crossover(loop, low=1e3, high=None):
@@ -64,7 +70,7 @@ def margin(loop):
 
 
 def check(loop):
-    for name in ("detector_gain", "ring_gain_hz_per_v", "r1", "c1", "c2", "n", "fref"):
+    for name in ("detector_gain", "ring_gain_hz_per_v", "r1", "c1", "c2", "n", "fref", "tune_pole_hz"):
         value = loop.get(name)
         if value is None or not math.isfinite(value) or value <= 0:
             raise ModelError(f"loop value {name} = {value} is not a positive number")
@@ -129,15 +135,28 @@ def loop_values(fit, ratio, table, band=None):
     """The loop at a band, by default the one that search() keeps for a ratio, with the pump code that
     table(ratio, band) gives.
 
-    fit holds the model bench's fits: vtune, band0, band16, band31 (Hz), icp_unit (A), detector_gain_per_amp, r1, c1, c2
-    and vdd; vtune[2] is the hold level.
+    fit holds the model bench's fits: vtune, band0, band16, band31 (Hz), tune_vtune, tune_pole_hz, icp_unit (A),
+    detector_gain_per_amp, r1, c1, c2 and vdd; vtune[2] is the hold level. The pole of the tuning tails is taken at
+    the lock vtune.
     """
     ring = {"vtune": fit["vtune"], **{f"band{code}": fit[f"band{code}"] for code in FIT_BANDS}}
     band = search(ring, ratio, fit["vtune"][2]) if band is None else band
     code = table(ratio, band)
     vtune, gain = lock_point(ring, ratio, band)
+    pole = tune_pole(fit, vtune)
     icp = fit["icp_unit"] * (1 + code)
     return {"n": RATIOS[ratio], "fref": REFERENCE_HZ, "ring_hz": RATIOS[ratio] * REFERENCE_HZ,
-            "ring_gain_hz_per_v": gain, "icp_a": icp, "detector_gain": fit["detector_gain_per_amp"] * icp,
+            "ring_gain_hz_per_v": gain, "tune_pole_hz": pole, "icp_a": icp, "detector_gain": fit["detector_gain_per_amp"] * icp,
             "r1": fit["r1"], "c1": fit["c1"], "c2": fit["c2"], "band": band, "code": code, "vtune": vtune,
             "vdd": fit["vdd"]}
+
+
+def tune_pole(fit, vtune):
+    """Pole from vtune to the tuning tails at vtune, linear between the fitted points and held beyond them."""
+    points, poles = fit.get("tune_vtune"), fit.get("tune_pole_hz")
+    if poles is None or points is None or not len(poles) == len(points) > 0:
+        raise ModelError("the fit holds no tune_pole_hz at its tune_vtune points")
+    poles = numpy.asarray(poles, float)
+    if not numpy.all(numpy.isfinite(poles)) or numpy.any(poles <= 0):
+        raise ModelError(f"tune_pole_hz {list(poles)} is not positive at every point")
+    return float(numpy.interp(vtune, numpy.asarray(points, float), poles))

@@ -90,15 +90,24 @@ def choose(rows):
     return min(good, key=lambda row: abs(math.log(row[2] / AIM_HZ)))[0]
 
 
+def pick(rows):
+    """(code, held): choose() when a code holds the margin, else the code with the most margin and held False."""
+    try:
+        return choose(rows), True
+    except ValueError:
+        return max(rows, key=lambda row: row[1])[0], False
+
+
 def derive(fits):
     """Table from the fits of several corners: each corner's band keeps its own best code, and the group
-    boundaries fall midway between the corners' bands."""
+    boundaries fall midway between the corners' bands. A corner that no code serves keeps the code with the most
+    margin, and the check in report() counts it."""
     table = {}
     for ratio in RATIOS:
         picks = {}
         for name, fit in fits.items():
             band, rows = best_codes(fit)[ratio]
-            picks.setdefault(band, []).append((name, choose(rows)))
+            picks.setdefault(band, []).append((name, pick(rows)[0]))
         bands = sorted(picks)
         groups = []
         for index, band in enumerate(bands):
@@ -121,8 +130,10 @@ def report(fits):
         for ratio, (band, rows) in best_codes(fit).items():
             values = loop.loop_values(fit, ratio, lambda _ratio, _band: 0, band)
             listed = ", ".join(f"{value}: {crossover / 1e6:.2f} MHz {degrees:.1f} deg" for value, degrees, crossover in rows)
+            chosen, held = pick(rows)
             print(f"{name} N = {loop.RATIOS[ratio]}: band {band}, gain {values['ring_gain_hz_per_v'] / 1e6:.1f} MHz/V, "
-                  f"best code {choose(rows)} ({listed})")
+                  f"tune pole {values['tune_pole_hz'] / 1e6:.1f} MHz, best code {chosen}"
+                  f"{'' if held else ' (no code holds the margin)'} ({listed})")
     table = derive(fits)
     print(f"TABLE = {table}")
     TABLE.update(table)

@@ -200,11 +200,22 @@ def test_worst_disagreement_of_nothing_fails():
         loop.worst_disagreement({})
 
 
+TUNE = {"tune_vtune": [0.3, 0.6, 0.9], "tune_pole_hz": [22e6, 29e6, 34e6]}
+
+
 def test_settling_deck_steps_div_out_later(monkeypatch):
     monkeypatch.setattr(loop.ngspice, "corner", lambda: CORNER)
-    text = loop.settling_deck("header", "netlist", 0.6, 6e8, 2, 7e-9, 1.6e-6)
+    text = loop.settling_deck("header", "netlist", 0.6, 6e8, 2, 7e-9, 1.6e-6, TUNE)
     assert f"-{loop.SMALL_STEP:.3e}*u(time-{7e-9 + (loop.SETTLE_CYCLES - 0.5) / 100e6:.6e})" in text
     assert "xpfd vdd 0 ref_buf div_out vdd up upb dn dnb pfd" in text
+
+
+def test_settling_deck_ring_follows_the_tails(monkeypatch):
+    monkeypatch.setattr(loop.ngspice, "corner", lambda: CORNER)
+    text = loop.settling_deck("header", "netlist", 0.6, 6e8, 2, 7e-9, 1.6e-6, TUNE)
+    assert ("pwl(v(vtune), -10.0000, 2.200000e+07, 0.3000, 2.200000e+07, 0.6000, 2.900000e+07, 0.9000, 3.400000e+07, "
+            "10.0000, 3.400000e+07)*(v(vtune)-v(tails))") in text
+    assert "*(v(tails)-0.600000)" in text
 
 
 def test_chip_deck_releases_the_pump_and_starts_at_lock(monkeypatch):

@@ -7,12 +7,13 @@ import pytest
 from model import loop
 
 
-def textbook(b, fc=5e6, fref=1e15, n=32):
+def textbook(b, fc=5e6, fref=1e15, n=32, pole=1e18):
     """A type-2 loop whose zero and pole lie a factor b below and above fc, with |G(j 2 pi fc)| = 1."""
     r1 = 10e3
     c1 = 1 / (2 * math.pi * (fc / b) * r1)
     c2 = c1 / (b * b - 1)
-    values = {"detector_gain": 1.0, "ring_gain_hz_per_v": 1e9, "r1": r1, "c1": c1, "c2": c2, "n": n, "fref": fref}
+    values = {"detector_gain": 1.0, "ring_gain_hz_per_v": 1e9, "r1": r1, "c1": c1, "c2": c2, "n": n, "fref": fref,
+              "tune_pole_hz": pole}
     values["detector_gain"] = 1 / abs(loop.open_loop(2j * math.pi * fc, values))
     return values
 
@@ -32,6 +33,30 @@ def test_sampling_delay_costs_half_a_reference_period():
     assert lag == pytest.approx(9.0)
 
 
+@pytest.mark.parametrize("pole", [25e6, 50e6])
+def test_tune_pole_costs_its_lag_at_the_crossover(pole):
+    degrees, crossover = loop.margin(textbook(5.0, pole=pole))
+    lag = math.degrees(math.atan(5e6 / pole))
+    assert crossover == pytest.approx(5e6, rel=1e-6)
+    assert degrees == pytest.approx(math.degrees(math.atan(5) - math.atan(0.2)) - lag, abs=1e-3)
+
+
+def test_tune_pole_at_the_lock_vtune():
+    fit = {"tune_vtune": [0.3, 0.6, 0.9], "tune_pole_hz": [20e6, 30e6, 36e6]}
+    assert loop.tune_pole(fit, 0.45) == pytest.approx(25e6)
+    assert loop.tune_pole(fit, 0.8) == pytest.approx(34e6)
+    assert loop.tune_pole(fit, 0.1) == pytest.approx(20e6)
+    assert loop.tune_pole(fit, 1.1) == pytest.approx(36e6)
+
+
+@pytest.mark.parametrize("fit", [{}, {"tune_vtune": [0.3, 0.6], "tune_pole_hz": [20e6]},
+                                 {"tune_vtune": [0.3, 0.6], "tune_pole_hz": [20e6, -30e6]},
+                                 {"tune_vtune": [0.3, 0.6], "tune_pole_hz": [20e6, float("nan")]}])
+def test_missing_or_bad_tune_pole_fails(fit):
+    with pytest.raises(loop.ModelError):
+        loop.tune_pole(fit, 0.6)
+
+
 def test_twice_the_detector_gain_moves_the_crossover_up():
     values = textbook(5.0)
     values["detector_gain"] *= 2
@@ -47,7 +72,8 @@ def test_crossover_scales_with_one_over_n():
     assert loop.crossover(values) < 0.7 * low
 
 
-@pytest.mark.parametrize("name, value", [("detector_gain", 0.0), ("r1", -1.0), ("c2", float("nan")), ("n", None)])
+@pytest.mark.parametrize("name, value", [("detector_gain", 0.0), ("r1", -1.0), ("c2", float("nan")), ("n", None),
+                                         ("tune_pole_hz", 0.0)])
 def test_bad_loop_values_fail(name, value):
     values = textbook(5.0)
     values[name] = value

@@ -165,19 +165,22 @@ def fitted(ring_scale=1.0):
             "band31": [ring_scale * value for value in (2.0e9, 2.12e9, 2.24e9, 2.36e9, 2.48e9)],
             "up_share": [1.01, 1.0, 1.0, 0.99, 0.8], "dn_share": [0.7, 0.99, 1.0, 1.0, 1.01],
             "phase": list(model.PHASES), "charge_per_amp": [1.0 * phase for phase in model.PHASES],
-            "detector_gain_per_amp": 1.5}
+            "detector_gain_per_amp": 1.5, "tune_vtune": [0.3, 0.6, 0.9], "tune_pole_hz": [22e6, 29e6, 34e6]}
 
 
 def test_params_text_holds_every_name():
     text = model.params_text(fitted(), "typ")
-    for name in ("VDD", "REF_DELAY", "DIV_DELAY", "R1", "C1", "C2", "ICP_UNIT", "VTUNE_POINTS", "PHASE_POINTS"):
+    for name in ("VDD", "REF_DELAY", "DIV_DELAY", "R1", "C1", "C2", "ICP_UNIT", "VTUNE_POINTS", "PHASE_POINTS",
+                 "TUNE_POINTS"):
         assert f"localparam " in text and f" {name} = " in text
     for name in ("vtune_point", "ring_hz_band0", "ring_hz_band16", "ring_hz_band31", "up_share", "dn_share", "phase_point",
-                 "charge_per_amp"):
+                 "charge_per_amp", "tune_point", "tune_pole_hz"):
         assert f"function automatic real {name}(input int i);" in text
     assert "localparam int VTUNE_POINTS = 5;" in text
     assert f"localparam int PHASE_POINTS = {len(model.PHASES)};" in text
     assert "    4: ring_hz_band0 = 4.100000000e+09;" in text
+    assert "localparam int TUNE_POINTS = 3;" in text
+    assert "    1: tune_pole_hz = 2.900000000e+07;" in text
 
 
 def test_margins_use_the_kept_band_and_the_tabled_code():
@@ -268,3 +271,78 @@ def test_expected_span_on_each_side_of_the_hold_level():
     assert model.expected_span(3.0e9, 0.9, 0.6) == pytest.approx((3.9e9, 2.91e9))
     fast, slow = model.expected_span(3.0e9, 0.0, 0.6)
     assert slow < 0.85 * 3.0e9 < fast
+
+
+def tails(frequency, poles, gain=1.2e-3):
+    """Tail current per volt of vtune through the given real poles."""
+    s = 1j * numpy.asarray(frequency) / numpy.asarray(poles)[:, None]
+    return gain / numpy.prod(1 + s, axis=0)
+
+
+TUNE_SWEEP = numpy.logspace(4, 9, 201)
+
+
+@pytest.mark.parametrize("pole", [25e6, 50e6])
+def test_tune_pole_of_a_single_pole(pole):
+    found, bandwidth, lag = model.tune_pole(TUNE_SWEEP, tails(TUNE_SWEEP, [pole]))
+    assert found == pytest.approx(pole, rel=5e-3)
+    assert bandwidth == pytest.approx(pole, rel=1e-3)
+    assert lag == pytest.approx(math.degrees(math.atan(5e6 / pole)), abs=0.05)
+
+
+def test_tune_pole_of_two_poles_matches_the_lag_at_the_aim():
+    found, bandwidth, lag = model.tune_pole(TUNE_SWEEP, tails(TUNE_SWEEP, [40e6, 80e6]))
+    expected = math.degrees(math.atan(5 / 40) + math.atan(5 / 80))
+    assert lag == pytest.approx(expected, abs=0.05)
+    assert found == pytest.approx(5e6 / math.tan(math.radians(expected)), rel=5e-3)
+    assert found < 30e6 and bandwidth < 40e6
+
+
+def test_tune_pole_of_a_falling_response_fails():
+    with pytest.raises(waves.MeasurementError):
+        model.tune_pole(TUNE_SWEEP, -tails(TUNE_SWEEP, [40e6]))
+
+
+def test_tune_pole_of_a_flat_response_fails():
+    with pytest.raises(waves.MeasurementError):
+        model.tune_pole(TUNE_SWEEP, tails(TUNE_SWEEP, [1e12]))
+
+
+@pytest.mark.parametrize("cut", ["short", "nan", "narrow", "reversed"])
+def test_tune_pole_of_garbled_sweeps_fails(cut):
+    frequency, current = TUNE_SWEEP.copy(), tails(TUNE_SWEEP, [40e6])
+    if cut == "short":
+        frequency, current = frequency[:5], current[:5]
+    elif cut == "nan":
+        current[30] = numpy.nan
+    elif cut == "narrow":
+        frequency, current = frequency[:120], current[:120]
+    else:
+        frequency, current = frequency[::-1], current[::-1]
+    with pytest.raises(waves.MeasurementError):
+        model.tune_pole(frequency, current)
+
+
+def test_tune_poles_read_each_point(tmp_path):
+    for index, pole in enumerate((20e6, 30e6)):
+        current = tails(TUNE_SWEEP, [pole])
+        lines = ["frequency tail_re tail_im"] + [f"{f:.6e} {c.real:.9e} {c.imag:.9e}" for f, c in zip(TUNE_SWEEP, current)]
+        (tmp_path / f"tune_{index}.txt").write_text("\n".join(lines) + "\n")
+    found = model.tune_poles(tmp_path, [0.3, 0.6])
+    assert [pole for pole, _, _ in found] == [pytest.approx(20e6, rel=5e-3), pytest.approx(30e6, rel=5e-3)]
+
+
+def test_tune_poles_of_a_missing_point_fail(tmp_path):
+    lines = ["frequency tail_re"] + [f"{f:.6e} 1e-3" for f in TUNE_SWEEP]
+    (tmp_path / "tune_0.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(waves.MeasurementError):
+        model.tune_poles(tmp_path, [0.3])
+    with pytest.raises(waves.MeasurementError):
+        model.tune_poles(tmp_path / "none", [0.3])
+
+
+def test_tune_deck_sweeps_every_point():
+    deck = model.tune_deck("header.spice", "cells.spice", [0.3, 0.6, 0.9])
+    assert deck.count("alter vtune dc=") == 3 and "alter vtune dc=0.9000" in deck
+    assert all(f"wrdata tune_{index}.txt tail_re tail_im" in deck for index in range(3))
+    assert "xcore core_vcc 0 vbn vtn" in deck and "xtune vcc vdd 0 vdd vtune vbn vtn tune_vi" in deck

@@ -18,7 +18,7 @@ def fit(scale, gain_pct):
         return [scale * frequency * (1 + gain_pct / 100 * (vtune - 0.6)) for vtune in points]
     middle = 1 / (1 / 4.7e9 + 16 / 31 * (1 / 1.8e9 - 1 / 4.7e9))
     return {"vdd": 1.2, "vtune": points, "band0": line(4.7e9), "band16": line(middle), "band31": line(1.8e9),
-            "icp_unit": 50e-6,
+            "tune_vtune": [0.3, 0.6, 0.9], "tune_pole_hz": [30e6, 40e6, 45e6], "icp_unit": 50e-6,
             "detector_gain_per_amp": 1.25, "r1": 10e3, "c1": 16e-12, "c2": 0.64e-12}
 
 
@@ -49,6 +49,21 @@ def test_choose_skips_a_code_short_of_margin():
     assert pump_table.choose([(1, 49.0, 5.0e6), (2, 60.0, 7.0e6)]) == 2
     with pytest.raises(ValueError):
         pump_table.choose([(1, 49.0, 5.0e6), (2, 45.0, 7.0e6)])
+
+
+def test_pick_falls_back_on_the_most_margin_in_both_orders():
+    rows = [(0, 46.0, 6.0e6), (1, 38.0, 11.0e6), (2, 30.0, 15.0e6)]
+    assert pump_table.pick(rows) == (0, False)
+    assert pump_table.pick(list(reversed(rows))) == (0, False)
+    assert pump_table.pick([(0, 55.0, 3.0e6), (1, 51.0, 5.5e6)]) == (1, True)
+
+
+def test_derive_keeps_a_corner_that_no_code_serves(monkeypatch):
+    fits = {"typ": fit(1.0, 16), "fast": fit(1.15, 90)}
+    table = pump_table.derive(fits)
+    monkeypatch.setattr(pump_table, "TABLE", dict(pump_table.TABLE))
+    assert pump_table.report(fits) > 0
+    assert all(groups[-1][0] == 31 for groups in table.values())
 
 
 def test_best_codes_scale_the_crossover_with_the_pump_current():

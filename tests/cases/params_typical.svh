@@ -97,3 +97,22 @@ function automatic real dn_share(input int i);
     default: dn_share = 1.02;
   endcase
 endfunction
+
+// Tuning tails with a pole near 30 MHz, rising with vtune
+localparam int TUNE_POINTS = 3;
+
+function automatic real tune_point(input int i);
+  case (i)
+    0: tune_point = 0.3;
+    1: tune_point = 0.6;
+    default: tune_point = 0.9;
+  endcase
+endfunction
+
+function automatic real tune_pole_hz(input int i);
+  case (i)
+    0: tune_pole_hz = 22e6;
+    1: tune_pole_hz = 29e6;
+    default: tune_pole_hz = 34e6;
+  endcase
+endfunction

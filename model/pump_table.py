@@ -27,9 +27,9 @@ MARGIN_DEG = 50.0
 
 # (highest band of the group, pump code) for each ratio code, in rising band order
 TABLE = {
-    0: ((17, 2), (26, 1), (31, 0)),
-    1: ((13, 2), (22, 1), (31, 0)),
-    2: ((8, 2), (17, 1), (31, 0)),
+    0: ((31, 0),),
+    1: ((31, 0),),
+    2: ((8, 1), (31, 0)),
 }
 
 

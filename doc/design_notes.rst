@@ -333,8 +333,8 @@ Start run too short at the fast corner
 Start-up period counted after the reference edge
   The count took the div_out periods that end after the first reference edge. With div_out 0.9 ns late, the divider's start-up period from power-up (20 ring cycles at typical) ends just after that edge and was counted as a wrong ratio (clean-clone run of a553dba). The count now takes the periods that start after the first reference edge.
 
-Pole of tune_vi inside the loop (open)
-  With the start run fixed, the transistor runs of the clean-clone run of a553dba still left the model far behind: at typical the phase error went 917, 988, 1030, 1041 ps and then fell slowly to 599 ps after ten cycles, where the model from the same start fell to -93 ps (94 %), and at slow 883 ps fell to 202 ps against the model's faster pull-in (58 %). The ring frequency of the typical run follows vtune through a first-order lag of about 40 ns and sits 1.4 % under the model's ring at band 13 (least-squares fit of the run's cycle-by-cycle frequency, 1.4 MHz rms). The lag is tune_vi's vtn node: the 60 tuning tails put about 10 pF on it, and the one-unit diode that drives it, at about 40 uA, gives a pole near 4 MHz, inside the 5 MHz crossover. The model leaves this pole out, so its phase margin (56 to 58 degrees) is too high by about as much as the pole costs at the crossover, and the settling run, whose ring is behavioural, cannot show it. Scaling the converter and the vtn diode by twelve would move the pole near 50 MHz, but with en low the twelvefold mirror either lifts the converter's lv drain over 1.32 V (an idle current of 4 uA) or breaks ring_off (48 uA), and shorter tuning tails would raise their flicker noise ninefold, where tune_vi already sets most of the jitter. The fix needs a converter whose lv device is cascoded, so that the mirror can be switched off with en low, and is not made yet. The model must then carry the remaining pole.
+Pole of tune_vi inside the loop
+  With the start run fixed, the transistor runs of the clean-clone run of a553dba still left the model far behind: at typical the phase error went 917, 988, 1030, 1041 ps and then fell slowly to 599 ps after ten cycles, where the model from the same start fell to -93 ps (94 %), and at slow 883 ps fell to 202 ps against the model's faster pull-in (58 %). The ring frequency of the typical run follows vtune through a first-order lag of about 40 ns and sits 1.4 % under the model's ring at band 13 (least-squares fit of the run's cycle-by-cycle frequency, 1.4 MHz rms). The lag is tune_vi's vtn node: the 60 tuning tails put about 10 pF on it, and the one-unit diode that drives it, at about 40 uA, gives a pole near 4 MHz, inside the 5 MHz crossover. The model leaves this pole out, so its phase margin (56 to 58 degrees) is too high by about as much as the pole costs at the crossover, and the settling run, whose ring is behavioural, cannot show it. Scaling the converter and the vtn diode by twelve would move the pole near 50 MHz, but with en low the twelvefold mirror either lifts the converter's lv drain over 1.32 V (an idle current of 4 uA) or breaks ring_off (48 uA), and shorter tuning tails would raise their flicker noise ninefold, where tune_vi already sets most of the jitter. The fix needed a converter whose lv device is cascoded, so that the mirror can be switched off with en low. It is made (next note), and the model now carries the remaining pole (Pole of tune_vi in the model).
 
 Cascoded converter against the vtn pole
   The vtn pole is set by the current in the diode that drives the 60 tuning tails, so tune_vi now runs at a higher current. The converter carries five times its old current through 7.6 kohm of degeneration (rppd and rhigh in the old ratio, the lv device five times as wide), the hv PMOS mirror copies it one to six, and vtn is a diode of 30 tail units, so every tail still carries the converter's current. The idle rhigh grows fivefold with it and still holds the tuning tails at their old current with vtune at 0 V. That idle current would reach vtn with en low, so an hv NMOS cascode now sits between the lv drain and the mirror. Its gate is held at vcc by a weak hv PMOS and pulled to vss with en low, which shuts the mirror off, and the idle rhigh then pulls the lv drain to vss.
@@ -358,7 +358,20 @@ Cascoded converter against the vtn pole
 
   The weak pull-up charges the cascode gate to 1.5 V within 235 ns of en rising at the slow corner (hand transient of the script's deck, 125 and -40 C), well inside the sequencer's bias wait of 64 reference cycles.
 
-  Three things remain. The model must carry the remaining pole, about 11 degrees at the crossover at the slow corner, and the loop and model benches and the jitter budget must be run again with this tune_vi. The converter's gate adds about 70 fF to the filter's C2 of 0.64 pF. tune_vi draws about 0.39 mA more from vcc near lock, which adds about 0.7 mW at typical.
+  The model now carries the remaining pole, which the model bench measures at every corner (Pole of tune_vi in the model). The converter's gate adds about 70 fF to the filter's C2 of 0.64 pF on the schematic. tune_vi draws about 0.39 mA more from vcc near lock, which adds about 0.7 mW at typical.
+
+Pole of tune_vi in the model
+  The model bench now measures the lag from vtune to the tuning tails at its own corner. Its tune deck drives tune_vi into ring_core's vtn port (extracted), with the ring's chip loads and the bias, and reads the core's supply current with .ac at vtune of 0.3 V, vdd/2 and 0.9 V in one ngspice run. The response is not a single pole. The tail current lags vtune by 2.7 degrees at 1 MHz already and falls by about 6 % up to 5 MHz, before two higher poles near 70 MHz take over (typical, 0.6 V). The slow part comes from the cascode's gate, which only the weak hv PMOS holds at vcc. Above a few MHz the gate follows the lv drain through its own capacitance, and it moves by 0.19 V per volt of vtune at 10 MHz (hand .ac of the tune deck at typical). The model takes the single pole with the measured phase at 5 MHz, where the margin is read, and interpolates it in vtune.
+
+  ==================  ==========================  ==========================  ==========================
+  Corner              Lag at 5 MHz (degrees)      Model pole (MHz)            -3 dB (MHz)
+  ==================  ==========================  ==========================  ==========================
+  typical             12.8, 9.66, 8.34            22.0, 29.4, 34.1            36.0, 51.6, 65.1
+  slow                14.0, 11.1, 9.63            20.0, 25.6, 29.5            30.5, 41.5, 52.8
+  fast                11.1, 8.23, 7.25            25.5, 34.5, 39.3            43.9, 64.9, 79.9
+  ==================  ==========================  ==========================  ==========================
+
+  The three figures of each cell are at 0.3 V, vdd/2 and 0.9 V (model bench, ``signoff sim``, extracted core). At 0.3 V the -3 dB frequencies lie about 20 % under those of ``scripts/vtn_pole.py`` on the schematic, which loads vtn with 60 bare tail devices and no core wiring. The Python model multiplies the open-loop gain by 1 / (1 + s / 2 pi fp), and the SystemVerilog ring steps a lagged vtune at each of its edges and reads its frequency there. A capacitor from the cascode's gate to vcc would hold the gate and remove the slow part of the lag. It is not made.
 
 Charge fit history and the lock phase
   With the charge points taken in rising order from -1 ns, the fit at typical put zero charge at about -16 ps, while the settling run settled at -2 ps, so the model settled 16 ps away from the transistors after a 20 ps step (88 % of the step). The history of large dn pulses biased the points near lock through the pump's slow dummy and replica loop. Started with six cycles in lock and taken from zero outwards, the fit puts zero charge at -2.7 ps.
@@ -374,6 +387,15 @@ Start-up period counted and the model's refusal
 
 Transient step limit
   ngspice limits the step to the print step when no maximum is given, so a 1 ps print step gave 40,000 points in 40 ns of the settling run. The decks give the maximum step explicitly (20 ps for the settling run, 5 ps for the transistor run).
+
+Model
+-----
+
+Filter fit above 100 MHz at the slow corner
+  With the cascoded tune_vi on vtune, the model bench stopped at the slow corner because the filter fit left 5.5 % of the admittance unfitted (limit 5 %). The converter's wide gate adds a conductance that rises with frequency, from 89 uS at 10 MHz to 293 uS at 1 GHz, which R1, C1 and C2 cannot give, and it adds about 0.2 pF to C2 at slow (0.07 pF at typical). The filter run now ends at 100 MHz, twenty times the crossover, where the worst point is the pump's replica loop near 63 MHz at typical (4.9 %).
+
+Cold start at N = 24 at the fast corner
+  With the extracted core the model's cold start at the fast corner never locks at N = 24. Band 31 runs at 2.562 GHz with vtune at the hold level, 6.75 % above 2.4 GHz, so the search's calibration check (a limit of 4 counts, which fails every ring more than 3.9 % off) fails, and the logic sets calibration_failed (status 8) instead of locking. The schematic ring ran at 2.464 GHz there. The loop itself could lock at about 0.47 V in band 31, inside the tuning window, but the search never hands it over. The fix lies in the ring's bank, whose slowest band must reach 2.4 GHz at the fast corner with the extracted wiring, and is not made.
 
 Jitter
 ------

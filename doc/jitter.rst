@@ -32,10 +32,11 @@ The loop shapes each source with
 
 .. math::
 
-   G(s) = \frac{K_d\,Z(s)\,K_v}{N\,s}\,e^{-s/(2 f_{ref})}, \qquad
-   Z(s) = \left(R_1 + \frac{1}{s C_1}\right) \parallel \frac{1}{s C_2}
+   G(s) = \frac{K_d\,Z(s)\,H(s)\,K_v}{N\,s}\,e^{-s/(2 f_{ref})}, \qquad
+   Z(s) = \left(R_1 + \frac{1}{s C_1}\right) \parallel \frac{1}{s C_2}, \qquad
+   H(s) = \frac{1}{1 + s / 2\pi f_p}
 
-with Kd in A (charge per cycle per second of timing error, about 1.5 Icp near lock) and Kv in Hz/V. Noise at the detector's input reaches the ring's phase through N G / (1 + G), and noise in the ring or on vtune through 1 / (1 + G). The model bench passes the fitted loop values.
+with Kd in A (charge per cycle per second of timing error, about 1.5 Icp near lock), Kv in Hz/V and fp the pole from vtune to the tuning tails that the model bench measures (doc/model.rst). The tune_vi and r1 sources are taken without H, which makes them err high above fp. Noise at the detector's input reaches the ring's phase through N G / (1 + G), and noise in the ring or on vtune through 1 / (1 + G). The model bench passes the fitted loop values.
 
 .. list-table:: Sources and how each is measured
    :header-rows: 1
@@ -174,7 +175,7 @@ The figures below come from the model bench at the slow corner (ss, 1.14 V and 1
      - 2.0
      - limit 6 ps, stretch 4 ps
 
-The ring ran at 3.210 GHz with a node capacitance of 698 fF and q_max = 95 fC, so each kick was 0.63 % of the node charge, and the fit left 17 fs rms on the crossings. The budget took 5.5 minutes of wall time inside the clean-clone run. The total meets the specification's 6 ps and the 4 ps stretch, but tune_vi alone is over its share of the plan (see doc/design_notes.rst, Jitter). The loop model behind the shaping leaves out tune_vi's own pole near 4 MHz (doc/design_notes.rst, Pole of tune_vi inside the loop), which would move the loop's peaking and with it the shaped noise near the crossover.
+The ring ran at 3.210 GHz with a node capacitance of 698 fF and q_max = 95 fC, so each kick was 0.63 % of the node charge, and the fit left 17 fs rms on the crossings. The budget took 5.5 minutes of wall time inside the clean-clone run. The total meets the specification's 6 ps and the 4 ps stretch, but tune_vi alone is over its share of the plan (see doc/design_notes.rst, Jitter). That run's loop model still left out the pole of the old tune_vi near 4 MHz, which the shaping now carries as H(s).
 
 .. figure:: plots/phase_noise_slow.png
 

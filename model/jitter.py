@@ -37,9 +37,10 @@ LOADS = ROOT / "benches" / "loads.spice"
 
 TYPICAL_LOOP = {"n": 32, "fref": 100e6, "ring_hz": 3.2e9, "ring_gain_hz_per_v": 6.3e8, "icp_a": 150e-6,
                 "detector_gain": 1.5 * 150e-6, "r1": 10e3, "c1": 16e-12, "c2": 0.64e-12, "band": 8, "vtune": 0.6,
-                "vdd": 1.2}
+                "vdd": 1.2, "tune_pole_hz": 29e6}
 # Band 25 puts the ring at 3.2 GHz at the slow corner (3.53 GHz at band 20, 2.84 GHz at band 31, vtune 0.6 V)
-SLOW_LOOP = dict(TYPICAL_LOOP, ring_gain_hz_per_v=5.1e8, icp_a=200e-6, detector_gain=1.5 * 200e-6, band=25)
+SLOW_LOOP = dict(TYPICAL_LOOP, ring_gain_hz_per_v=5.1e8, icp_a=200e-6, detector_gain=1.5 * 200e-6, band=25,
+                 tune_pole_hz=25e6)
 
 
 # Loop and spectra
@@ -56,10 +57,12 @@ def filter_impedance(loop, s):
 
 
 def open_loop(loop, frequency):
-    """G(s) = Kd Z(s) Kv / (N s) with the detector's half-cycle sampling delay, Kv in Hz/V."""
+    """G(s) = Kd Z(s) H(s) Kv / (N s) with the detector's half-cycle sampling delay and the tails' lag H, Kv in Hz/V."""
     s = 2j * math.pi * numpy.asarray(frequency, float)
     delay = numpy.exp(-s / (2 * loop["fref"]))
-    return loop["detector_gain"] * filter_impedance(loop, s) * loop["ring_gain_hz_per_v"] / (loop["n"] * s) * delay
+    lag = 1 / (1 + s / (2 * math.pi * loop["tune_pole_hz"]))
+    return (loop["detector_gain"] * filter_impedance(loop, s) * lag * loop["ring_gain_hz_per_v"] / (loop["n"] * s)
+            * delay)
 
 
 def shaping(loop, frequency):

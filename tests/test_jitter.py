@@ -9,7 +9,7 @@ from benches.lib import ngspice, waves
 from model import jitter
 
 FREE_LOOP = {"n": 10, "fref": 1e15, "ring_gain_hz_per_v": 1e9, "detector_gain": 1e-4, "r1": 1e4, "c1": 1e-9,
-             "c2": 1e-18}
+             "c2": 1e-18, "tune_pole_hz": 1e18}
 
 
 def report(message):
@@ -76,6 +76,12 @@ def test_loop_shaping_of_a_known_loop():
     delayed = dict(FREE_LOOP, fref=100e6)
     lost = numpy.angle(jitter.open_loop(FREE_LOOP, [5e6])[0] / jitter.open_loop(delayed, [5e6])[0], deg=True)
     assert lost == pytest.approx(9.0, abs=0.01)
+
+    # Expect the tails' pole at 50 MHz to cost atan(0.1) at 5 MHz and to leave the gain at low offsets
+    lagged = dict(FREE_LOOP, tune_pole_hz=50e6)
+    ratio = jitter.open_loop(lagged, [1e3, 5e6]) / jitter.open_loop(FREE_LOOP, [1e3, 5e6])
+    assert -numpy.angle(ratio[1], deg=True) == pytest.approx(math.degrees(math.atan(0.1)), abs=0.01)
+    assert abs(ratio[0]) == pytest.approx(1, rel=1e-6)
 
 
 def test_integration_of_known_spectra():

@@ -5,7 +5,7 @@ CORNER ?= typ
 PYTHON ?= python3
 PACKAGES := numpy pytest matplotlib
 
-.PHONY: setup build layout extracted layout_plot test loop ring pump doubler divider bias logic jitter phase_noise signoff plots clean crossings model alternation-budget flow
+.PHONY: setup build layout extracted layout_plot test loop ring pump doubler divider bias logic jitter phase_noise signoff plots clean crossings model alternation-budget flow doubler-loads cold-start-plot
 
 # Install the Python packages that the benches, the model and the tests import
 setup:
@@ -49,6 +49,15 @@ signoff: setup build
 
 plots:
 	$(PYTHON) scripts/plots.py
+
+# Draw the model's cold start at N = 32 from the params that a model bench run wrote (make model)
+PARAMS ?= build/signoff/gurix.sim.model/spec/model/$(CORNER)/gurix_params.svh
+cold-start-plot:
+	$(PYTHON) scripts/cold_start_plot.py $(PARAMS)
+
+# Compare the ring-driven doubler with regenerative and with dynamic loads, outside CI
+doubler-loads:
+	signoff sim benches/doubler_loads.toml doubler_loads --corner $(CORNER)
 
 # Take the logic through the stock OpenROAD flow, outside signoff
 flow:

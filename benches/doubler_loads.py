@@ -40,7 +40,7 @@ PHASE_WIRE = "145f"
 PAIR_WIRE = "36.6f"
 OUTPUT_WIRE = "92f"
 DOUBLER_LINE = re.compile(r"^xdoubler\s+vcc\s+vss\s+ip\s+in\s+qp\s+qn\s+vbn\s+dbl_p\s+dbl_n\s+doubler\s*$", re.M)
-SENSE = "v.xring.xcore.vdoubler#branch"
+SENSE = "i(v.xring.xcore.vdoubler)"
 PROBES = ("v(ip)", "v(in)", "v(qp)", "v(qn)", "v(dbl_p)", "v(dbl_n)", "v(fwd_p)", "v(fwd_n)")
 BLOCKS = ("ring", "bias", "fwd", "quad", "divider")
 
@@ -73,7 +73,7 @@ def deck(header, netlist, core, variant, band, vtune, stop, step, table, retry=F
     extra = VARIANTS[variant][1]
     bits = "\n".join(f"vb{bit} b{bit} 0 {{vdd*{(band >> bit) & 1}}}" for bit in range(5))
     supplies = "\n".join(f"vvcc_{block} vcc_{block} 0 {{vcc}}" for block in BLOCKS)
-    probes = " ".join(PROBES + (f"i(v.xring.xcore.vdoubler)",))
+    probes = " ".join(PROBES + (SENSE,))
     return f"""* Doubler load comparison, {variant} loads
 .include {header}
 .include {netlist}
@@ -176,7 +176,8 @@ def figures(table, target):
         "residual_f_dbc": residual_dbc(time, doubled, ring_hz, ring_start, cycles),
         "duty_pct": waves.duty(time, output, edges[0], PERIODS),
         "alternation_ps": waves.alternation(edges) * 1e12,
-        "doubler_ma": -float(numpy.mean(table[SENSE][inside])) * 1e3,
+        # ngspice counts a probe's current from its + node through it, so the doubler's supply reads positive
+        "doubler_ma": float(numpy.mean(table[SENSE][inside])) * 1e3,
         "quadrature_lag_deg": quadrature_lag_deg(time, ring, quadrature, ring_start, cycles - 1),
     }
 

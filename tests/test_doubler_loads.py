@@ -30,7 +30,7 @@ def chain_table(ring=RING, stop=5.6e-9, doubled=0.08, fundamental=0.0008, output
             "v(qp)": 1.5 + quad_wave / 2, "v(qn)": 1.5 - quad_wave / 2,
             "v(dbl_p)": 0.9 + doubler_wave / 2, "v(dbl_n)": 0.9 - doubler_wave / 2,
             "v(fwd_p)": 1.2 + forwarded / 2, "v(fwd_n)": 1.2 - forwarded / 2,
-            doubler_loads.SENSE: -current + 0 * time}
+            doubler_loads.SENSE: current + 0 * time}
 
 
 def test_core_swaps_the_doubler_and_probes_its_supply():

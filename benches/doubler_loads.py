@@ -246,29 +246,43 @@ def choose_vtune(chain, band, target, moves=2):
 
 
 def operating_point(chain, target, hint=None):
-    """(band, vtune, gain) for the target: a step from the other variant's point where it lands in range,
-    the full search otherwise."""
+    """(band, vtune, gain) for the target. With the other variant's point, two runs in its band give this
+    variant's own gain, because the loads change the ring's gain as well as its frequency. The full search
+    serves where no point is given or the step leaves the tuning range."""
     if hint:
-        band, vtune, gain = hint
-        moved = vtune + (target - chain.ring(band, vtune)) / gain
-        if VTUNE_LIMITS[0] <= moved <= VTUNE_LIMITS[1]:
-            return band, moved, gain
-        print(f"{chain.variant}: band {band} asks {moved:.3f} V, searching in full", flush=True)
+        band, first, gain = hint
+        found = chain.ring(band, first)
+        second = first + (target - found) / gain
+        if VTUNE_LIMITS[0] <= second <= VTUNE_LIMITS[1] and abs(second - first) > 0.01:
+            gain = (chain.ring(band, second) - found) / (second - first)
+            if gain > 0:
+                vtune = first + (target - found) / gain
+                if VTUNE_LIMITS[0] <= vtune <= VTUNE_LIMITS[1]:
+                    return band, vtune, gain
+        elif VTUNE_LIMITS[0] <= second <= VTUNE_LIMITS[1]:
+            return band, second, gain
+        print(f"{chain.variant}: band {band} from {first:.3f} V misses the target, searching in full", flush=True)
     return choose_vtune(chain, choose_band(chain, target), target)
 
 
-def measure(chain, target, hint=None):
-    """Figures at the band and vtune that put the forwarded clock within 1 % of twice the target."""
+def measure(chain, target, hint=None, attempts=3):
+    """Figures at the band and vtune that put the forwarded clock within 1 % of twice the target. A miss moves
+    vtune along the gain, which the final runs themselves correct once there are two."""
     band, vtune, gain = operating_point(chain, target, hint)
-    for attempt in range(2):
+    runs = []
+    for attempt in range(attempts):
         found = figures(chain.final(band, vtune), target)
-        error = found["fout_ghz"] * 1e9 / (2 * target) - 1
+        ring = found["fout_ghz"] * 1e9 / 2
         print(f"{chain.variant}: final run {attempt + 1}, {found['fout_ghz']:.4f} GHz at band {band}, "
               f"vtune {vtune:.4f} V", flush=True)
-        if abs(error) <= TOLERANCE:
+        if abs(ring / target - 1) <= TOLERANCE:
             return {"band": band, "vtune_v": vtune, **found}, (band, vtune, gain)
-        vtune -= error * target / gain
-    raise waves.MeasurementError(f"{chain.variant}: forwarded clock not within 1% of {2 * target / 1e9:.4g} GHz")
+        if runs and vtune != runs[-1][0] and (ring - runs[-1][1]) / (vtune - runs[-1][0]) > 0:
+            gain = (ring - runs[-1][1]) / (vtune - runs[-1][0])
+        runs.append((vtune, ring))
+        vtune += (target - ring) / gain
+    raise waves.MeasurementError(f"{chain.variant}: forwarded clock not within 1% of {2 * target / 1e9:.4g} GHz "
+                                 f"after {attempts} runs")
 
 
 def bench(fout_ghz):

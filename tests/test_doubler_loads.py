@@ -124,22 +124,23 @@ def test_chain_with_a_missing_probe_or_clock_fails():
 
 
 class FakeChain:
-    """Ring frequency linear in vtune and band; final runs at that frequency."""
+    """Ring frequency linear in vtune and band; final runs read the ring scaled by final_scale."""
 
     variant = "regenerative"
 
-    def __init__(self, slope=1e9, shift=0.0):
-        self.slope, self.shift, self.finals = slope, shift, []
+    def __init__(self, slope=1e9, final_scale=1.0):
+        self.slope, self.final_scale, self.searches, self.finals = slope, final_scale, [], []
 
     def frequency(self, band, vtune):
-        return 3.6e9 - 0.05e9 * band + self.slope * (vtune - 0.6) + self.shift
+        return 3.6e9 - 0.05e9 * band + self.slope * (vtune - 0.6)
 
     def ring(self, band, vtune):
+        self.searches.append((band, vtune))
         return self.frequency(band, vtune)
 
     def final(self, band, vtune):
         self.finals.append((band, vtune))
-        return chain_table(ring=self.frequency(band, vtune))
+        return chain_table(ring=self.frequency(band, vtune) * self.final_scale)
 
 
 def test_measure_lands_on_the_target():
@@ -147,24 +148,49 @@ def test_measure_lands_on_the_target():
     found, point = doubler_loads.measure(chain, RING)
     assert found["fout_ghz"] == pytest.approx(6.4, rel=doubler_loads.TOLERANCE)
     assert chain.frequency(found["band"], found["vtune_v"]) == pytest.approx(RING, rel=1e-3)
+    assert point == (found["band"], found["vtune_v"], pytest.approx(1e9))
 
 
-def test_measure_corrects_a_miss_toward_the_target():
-    chain = FakeChain()
-    hint = (8, 0.5, 2e9)
-    found, _ = doubler_loads.measure(chain, RING, hint)
+@pytest.mark.parametrize("scale, direction", [(1.015, -1), (0.985, 1)])
+def test_measure_corrects_a_miss_toward_the_target(scale, direction):
+    chain = FakeChain(final_scale=scale)
+    found, _ = doubler_loads.measure(chain, RING)
     assert len(chain.finals) == 2
-    assert chain.finals[1][1] > chain.finals[0][1]
+    assert direction * (chain.finals[1][1] - chain.finals[0][1]) > 0
     assert found["fout_ghz"] == pytest.approx(6.4, rel=doubler_loads.TOLERANCE)
 
 
-def test_measure_after_two_misses_fails():
+def test_hint_gives_way_to_the_variant_own_gain():
+    chain = FakeChain(slope=1.7e9)
+    found, point = doubler_loads.measure(chain, RING, (8, 0.8, 1.1e9))
+    assert chain.searches[0] == (8, 0.8) and len(chain.searches) == 2
+    assert point[2] == pytest.approx(1.7e9)
+    assert len(chain.finals) == 1
+    assert chain.frequency(8, found["vtune_v"]) == pytest.approx(RING, rel=1e-6)
+
+
+def test_final_runs_correct_their_own_gain():
+    class Steeper(FakeChain):
+        def final(self, band, vtune):
+            self.finals.append((band, vtune))
+            start = self.finals[0][1]
+            return chain_table(ring=RING * 1.03 + 2e9 * (vtune - start))
+    chain = Steeper()
+    found, point = doubler_loads.measure(chain, RING)
+    assert len(chain.finals) == 3
+    assert point[2] == pytest.approx(2e9)
+    assert found["fout_ghz"] == pytest.approx(6.4, rel=1e-3)
+
+
+def test_measure_after_three_misses_fails():
     class Drifting(FakeChain):
         def final(self, band, vtune):
             self.finals.append((band, vtune))
             return chain_table(ring=RING * 1.05)
+    chain = Drifting()
     with pytest.raises(waves.MeasurementError):
-        doubler_loads.measure(Drifting(), RING)
+        doubler_loads.measure(chain, RING)
+    assert len(chain.finals) == 3
 
 
 def test_search_of_a_ring_that_does_not_slow_fails():

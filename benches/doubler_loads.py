@@ -23,7 +23,10 @@ FINAL_STEP = 3.125e-12
 PERIODS = 16
 FIRST_BANDS = (0, 16)
 SEARCH_VTUNE = (0.45, 0.75)
-VTUNE_LIMITS = (0.0, 1.2)
+
+# Each variant runs in a band whose vtune lies in the loop's tuning window, so that both rings carry a tuning
+# current that the chip would give them.
+VTUNE_LIMITS = (0.3, 0.9)
 KICK = "pulse(0 200u 20p 10p 10p 60p 1)"
 RETRY_KICK = "pulse(0 150u 40p 10p 10p 60p 1)"
 NO_START = re.compile(r"timestep too small|op failed|operating point could not", re.I)
@@ -247,22 +250,27 @@ def choose_vtune(chain, band, target, moves=2):
 
 def operating_point(chain, target, hint=None):
     """(band, vtune, gain) for the target. With the other variant's point, two runs in its band give this
-    variant's own gain, because the loads change the ring's gain as well as its frequency. The full search
-    serves where no point is given or the step leaves the tuning range."""
-    if hint:
-        band, first, gain = hint
-        found = chain.ring(band, first)
-        second = first + (target - found) / gain
-        if VTUNE_LIMITS[0] <= second <= VTUNE_LIMITS[1] and abs(second - first) > 0.01:
-            gain = (chain.ring(band, second) - found) / (second - first)
-            if gain > 0:
-                vtune = first + (target - found) / gain
-                if VTUNE_LIMITS[0] <= vtune <= VTUNE_LIMITS[1]:
-                    return band, vtune, gain
-        elif VTUNE_LIMITS[0] <= second <= VTUNE_LIMITS[1]:
-            return band, second, gain
-        print(f"{chain.variant}: band {band} from {first:.3f} V misses the target, searching in full", flush=True)
-    return choose_vtune(chain, choose_band(chain, target), target)
+    variant's own gain, because the loads change the ring's gain as well as its frequency, and the band moves
+    where the tuning window misses the target. The full search serves where no point is given."""
+    if not hint:
+        return choose_vtune(chain, choose_band(chain, target), target)
+    band, first, gain = hint
+    low, high = VTUNE_LIMITS
+    found = chain.ring(band, first)
+    second = min(max(first + (target - found) / gain, low), high)
+    if abs(second - first) < 0.05:
+        second = first + (0.1 if first < (low + high) / 2 else -0.1)
+    gain = (chain.ring(band, second) - found) / (second - first)
+    if gain <= 0:
+        raise waves.MeasurementError(f"{chain.variant}: ring frequency does not rise with vtune at band {band}")
+    vtune = first + (target - found) / gain
+    if low <= vtune <= high:
+        return band, vtune, gain
+    step = 1 if vtune < low else -1
+    if not 0 <= band + step <= 31:
+        raise waves.MeasurementError(f"{chain.variant}: no band reaches {target / 1e9:.4g} GHz")
+    print(f"{chain.variant}: band {band} asks {vtune:.3f} V, moving to band {band + step}", flush=True)
+    return choose_vtune(chain, band + step, target)
 
 
 def measure(chain, target, hint=None, attempts=3):

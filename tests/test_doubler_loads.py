@@ -169,6 +169,21 @@ def test_hint_gives_way_to_the_variant_own_gain():
     assert chain.frequency(8, found["vtune_v"]) == pytest.approx(RING, rel=1e-6)
 
 
+def test_hint_outside_the_window_moves_the_band():
+    class Faster(FakeChain):
+        def frequency(self, band, vtune):
+            return super().frequency(band, vtune) + 0.32e9
+    chain = Faster()
+    found, point = doubler_loads.measure(chain, RING, (8, 0.6, 1e9))
+    assert found["band"] == 9 and point[0] == 9
+    assert doubler_loads.VTUNE_LIMITS[0] <= found["vtune_v"] <= doubler_loads.VTUNE_LIMITS[1]
+    assert chain.frequency(9, found["vtune_v"]) == pytest.approx(RING, rel=1e-6)
+    slower = Faster()
+    slower.frequency = lambda band, vtune: FakeChain.frequency(slower, band, vtune) - 0.32e9
+    found, _ = doubler_loads.measure(slower, RING, (8, 0.6, 1e9))
+    assert found["band"] == 7
+
+
 def test_final_runs_correct_their_own_gain():
     class Steeper(FakeChain):
         def final(self, band, vtune):

@@ -237,6 +237,9 @@ Operating point of a search run
 
   In the mismatch run of the present design the final run of slow sample 3 (band 4, vtune = 0.3611 V) met the same failure, with NaN at every node. A first retry with itl1 = 500, 50 gmin and 50 source steps failed again. Operating points of that deck by hand show the cause and the cure: the unchanged deck fails, rshunt = 1e12 alone passes, a vtune 0.5 mV higher passes, and rshunt together with the extra gmin and source steps fails. The retry therefore uses the shunt alone.
 
+Ring gain of the dynamic-load variant
+  The load comparison bench (benches/doubler_loads.py) first took the dynamic-load variant to 6.4 GHz along the product doubler's ring gain. At the fast corner the variant's ring gains 1.70 GHz/V at band 25, against 1.14 GHz/V with the product doubler, so its two final runs missed by -6.0 % and +2.7 % and the bench failed. The bench now measures the variant's own gain with two short runs in the product's band, and it corrects a final run along the gain that the final runs show. At the slow corner the variant then landed at vtune = 0.15 V, where tune_vi gives the ring less current than the loop's window allows, so both variants are now held to a band whose vtune lies within 0.3 to 0.9 V.
+
 Detector, pump and filter
 -------------------------
 

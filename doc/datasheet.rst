@@ -268,7 +268,7 @@ The table comes from that command at each corner on commit eaa77ea (schematic). 
      - 2.39 mA
      - 1.96 mA
 
-The regenerative loads give 33 to 39 % more 2f at fwd_buffer's input at every corner, for 22 % more current (the latch tails). fwd_buffer's two stages limit, so its output differs by 6 % at most. With nominal devices both variants hold duty within 0.12 % of 50 % and alternation under 0.5 ps, so this comparison does not rank them on mismatch. For a 3 mV offset of the doubler pair with ideal quadrature drive at typical, the regenerative loads gave 1.72 ps of alternation against 2.17 ps (doc/design_notes.rst, Load of the doubler pairs, schematic). A larger 2f swing at fwd_buffer's input also lowers the alternation and duty error that each mV of offset causes. The regenerative loads are therefore kept. With the dynamic loads the ring runs faster in the same band and needs about 0.2 V less vtune, although their clock coupling adds 0.55 pF to each phase.
+The regenerative loads give 33 to 39 % more 2f at fwd_buffer's input at every corner, for 22 % more current (the latch tails). fwd_buffer's two stages limit, so its output differs by 6 % at most. With nominal devices both variants hold duty within 0.12 % of 50 % and alternation under 0.5 ps, so this comparison does not rank them on mismatch. For a 3 mV offset of the doubler pair with ideal quadrature drive at typical, the regenerative loads gave 1.72 ps of alternation against 2.17 ps (doc/design_notes.rst, Load of the doubler pairs, schematic). A larger 2f swing at fwd_buffer's input also lowers the alternation and duty error that each mV of offset causes. The regenerative loads are therefore kept. With the dynamic loads the ring runs faster in the same band and needs about 0.2 V less vtune, although their clock coupling adds 0.55 pF to each phase. In every run the Q phases lag the I phases by 89.8 to 89.9 degrees, so each clocked load is at its lowest resistance while its collector rises. Each corner took 3 to 5 minutes with one ngspice process.
 
 Layout of the ring core
 -----------------------

@@ -430,6 +430,9 @@ Divider-domain flops unknown in the testbench
 Verilator and the real-number model
   Verilator 5.046 rounds ``$realtime`` to whole time units when it is multiplied by a constant, which put every phase error of the model on a 1 ns grid. The model divides ``$realtime`` by 1e9 instead. ``$finish`` ends a Verilator run only at the end of the time step, so a statement after it in the same process still runs, and the model never lets one follow.
 
+Band code zero at the start of the first search
+  The cold-start plot of the SV model (typical parameters, N = 32) showed band[4:0] at 0 for one reference cycle 0.675 us after reset, between the register's initial band 16 and the first trial's band 16. The sequencer selects the search's band in the cycle that it raises the start pulse, and the search still held its reset value of 0 then, so every bank bit switched on for 10 ns while vtune was held. The search now resets to band 16, its first trial. The logic bench passed every case after the change (34 cases, no failure, ``signoff sim signoff/gurix.toml logic``).
+
 Ring core layout
 ----------------
 

@@ -46,7 +46,8 @@ module gurix_band_search (
       found_error <= '0;
       bit_index <= '0;
       second <= 1'b0;
-      band <= '0;
+      // Reset to the first trial's band, which the chip sees for one cycle before the search takes over
+      band <= 5'b10000;
       done <= 1'b0;
       failed <= 1'b0;
     end else begin

@@ -6,7 +6,10 @@ The sign-off corners pair slow transistors with high temperature and fast transi
 Running the crossings
 ---------------------
 
-You run every crossing with ``make crossings``. It takes about an hour with two ngspice processes, and it writes one log a case into ``build/crossings/``. The benches are the sign-off benches of ``signoff/gurix.toml`` (bias, bias_off, divider and pump), and two short runs of ``scripts/crossing_runs.py`` in place of the ring and doubler benches: ring_short is one rail run of the ring bench's deck (band 31, vtune at 0 V, the ring with its chip loads and the divider that it drives), and doubler_short is one final-length run of the doubler bench's deck at band 16 and vtune = 0.6 V, without mismatch.
+You run every crossing with ``make crossings``. It writes one log a case into ``build/crossings/``. The benches are the sign-off benches of ``signoff/gurix.toml`` (bias, bias_off, divider and pump), and two short runs of ``scripts/crossing_runs.py`` in place of the ring and doubler benches:
+
+* ring_short runs the ring bench's rail deck (the ring with its chip loads and the divider that it drives) at both ends of the ring's reach, band 31 with vtune at 0 V and band 0 with vtune at vdd. It gives the ring frequency and the division errors of both runs.
+* doubler_short finds the band and vtune for 6.4 GHz out of the doubler with the doubler bench's own search, and then makes the bench's final run without mismatch, so its swing, tail and duty figures are read at the frequency of the cold_swing and cold_tail rows. Where the search ends with vtune outside 0.3 to 0.9 V, the band is chosen again between the two measured bands nearest the target, at most three times.
 
 The first two cases move the temperature and supplies of a sign-off corner with ``signoff sim --at``. The passive cases need a corner whose resistor and capacitor models differ from its transistors, which ``signoff sim`` cannot set on its own, so ``scripts/crossings.toml`` includes the sign-off configuration and adds the two corners. No bench reads an option of its own for them.
 
@@ -49,14 +52,20 @@ The first two cases move the temperature and supplies of a sign-off corner with 
      - 1.89 V
      - -40 C
 
-The bias_off rows keep their own conditions (vcc = 1.89 V, vdd = 1.26 V) where the case does not set them.
+The bias_off bench always runs at vcc = 1.89 V and vdd = 1.26 V, its own stress supplies. In slow_cold and fast_hot_low it runs at the case's one temperature, and in the passive cases at -40, 25 and 125 C.
 
 Results
 -------
 
-The figures below come from one ``make crossings`` run on the schematic netlists, with estimated wire loads. Three blocks were mended while it ran, so the cases did not all see the same netlists. slow_cold ran at commit 7dfc4e5, fast_hot_low and slow_bcs at 7ba15a7 (cml2cmos gain stage and the pump's shunted decks), and fast_wcs at a9c56bf (tune_vi idle current of about 3 uA). A dash marks a figure that the run did not give.
+Every figure below comes from the extracted ring core (the reduced netlist that ``make build`` writes) with the other blocks as schematics. No file in ``spice/`` or ``layout/`` changed between the runs, so every case saw the same circuits. The cases were run bench by bench, at most two ngspice processes at a time, and each group of benches ran at the commit named here:
 
-.. list-table:: Crossing results (make crossings, schematic)
+* bias, bias_off, ring_short and doubler_short at 2e91298, with the crossing runs of 5927a98. slow_cold's doubler run used the doubler bench's search without the second band choice, and its point (band 4, vtune 0.408 V) was already inside the window. fast_hot_low's first doubler run missed 6.4 GHz (see below) and was run again at 5927a98.
+* divider at 5927a98.
+* pump at d421c5c, which merges main at cb3e1b6 with the pump-code table derived again from the extracted core.
+
+A dash marks a figure that the run did not give.
+
+.. list-table:: Crossing results (make crossings benches, extracted ring core)
    :header-rows: 1
 
    * - Bench and figure
@@ -67,10 +76,10 @@ The figures below come from one ``make crossings`` run on the schematic netlists
      - fast_wcs
    * - bias, tail_share_pct
      - at least 90 %
-     - 95.1
-     - 95.2
-     - 92.0
-     - 96.1
+     - 95.14
+     - 95.21
+     - 91.95
+     - 96.10
    * - bias, vbn_settle_ns
      - at most 500 ns
      - 263
@@ -79,16 +88,16 @@ The figures below come from one ``make crossings`` run on the schematic netlists
      - 190
    * - bias_off, ring_off_ua (worst temperature)
      - at most 20 uA
-     - 7.5
-     - 21.5 (missed)
-     - 19.6
-     - 8.5
+     - 0.40
+     - 0.44
+     - 0.40
+     - 0.51
    * - bias_off, lv_max_v
      - at most 1.32 V
      - 1.26
      - 1.26
      - 1.26
-     - 1.333 (missed)
+     - 1.26
    * - bias_off, vce_max_v
      - at most 1.6 V
      - 0.01
@@ -103,95 +112,198 @@ The figures below come from one ``make crossings`` run on the schematic netlists
      - 0
    * - divider, prescale_errors
      - 0
-     - 6 (missed)
+     - 6 (missed, 5.0 and 6.4 GHz)
      - 0
      - 0
      - 0
+   * - pump, band and pump code (table)
+     -
+     - 4, 1
+     - 23, 0
+     - --
+     - 10, 0
    * - pump, spur_dbc
      - at most -35 dBc
-     - no value
-     - -37.6
-     - no value
-     - -50.0
+     - -- (match run failed)
+     - -36.74
+     - -- (ring run failed)
+     - -45.01
    * - pump, spur_estimate_error_db
      - -6 to 6 dB
-     - no value
-     - -0.8
-     - no value
-     - -13.2 (missed)
-   * - pump, search_excursion_mv
-     - at most 10 mV
-     - no value
-     - 0.0001
-     - no value
-     - 0.0001
+     - --
+     - 0.26
+     - --
+     - -7.59 (missed)
+   * - pump, net_charge_fc
+     -
+     - --
+     - -3.32
+     - --
+     - +0.48
    * - pump, updn_mismatch_pct
      - -3 to 3 %
-     - no value
-     - -0.88
-     - no value
+     - --
+     - -3.97 (missed)
+     - --
      - -0.38
-   * - ring_short, ring_ghz at band 31 and 0 V
+   * - pump, search_excursion_mv
+     - at most 10 mV
+     - --
+     - 0.0001
+     - --
+     - 0.0000
+   * - ring_short, ring_low_ghz (band 31, vtune 0 V)
      -
-     - 2.69
-     - 4.34
-     - 3.55
-     - 3.08
-   * - ring_short, stall and division errors
+     - 1.304
+     - 2.103
+     - 1.882
+     - 1.410
+   * - ring_short, ring_high_ghz (band 0, vtune at vdd)
+     -
+     - 4.036
+     - 5.302
+     - 4.483
+     - 5.020
+   * - ring_short, stall_runs and division errors
      - 0
      - 0, 0
      - 0, 0
      - 0, 0
      - 0, 0
-   * - doubler_short, fout_ghz at band 16 and 0.6 V
+   * - doubler_short, band and vtune
      -
-     - 7.65
-     - 11.94
-     - 9.49
-     - 9.23
+     - 4, 0.408 V
+     - 22, 0.566 V
+     - 15, 0.561 V
+     - 10, 0.374 V
+   * - doubler_short, fout_ghz
+     -
+     - 6.394
+     - 6.382
+     - 6.389
+     - 6.403
    * - doubler_short, duty_pct and alternation_ps
      -
-     - 49.97, 0.28
-     - 49.96, 0.32
-     - 49.99, 0.26
-     - 49.95, 0.39
+     - 50.26, 0.21
+     - 50.03, 0.13
+     - 50.05, 0.07
+     - 50.13, 0.16
    * - doubler_short, fwd_swing_min_v
-     -
-     - 0.31
-     - 0.47
-     - 0.53
-     - 0.28
+     - at least 0.4 V (cold_swing)
+     - 0.419
+     - 0.924
+     - 0.817
+     - 0.457
    * - doubler_short, tail_min_v
-     - at least 0.25 V
-     - 0.62
-     - 0.58
-     - 0.57
-     - 0.81
+     - at least 0.25 V (cold_tail)
+     - 0.558
+     - 0.437
+     - 0.418
+     - 0.756
 
-The doubler figures are at the frequency where band 16 lands, not at 6.4 GHz, so they are read against the doubler rows only as a guide. Mismatch was off in every run.
+Mismatch was off in every run. cold_swing and cold_tail hold their rows at -40 C and vcc = 1.71 V, which only slow_cold matches exactly, and the other cases are read against them as a guide.
 
-The wall time of each bench in this run, with two ngspice processes, was 11 to 14 s for bias, 6 to 30 s for bias_off, 112 to 167 s for the divider where it finished first time, 144 to 300 s for the pump, 154 to 193 s for ring_short and 119 to 132 s for doubler_short.
+The drawn core bench (``signoff sim signoff/ring_core.toml core --corner slow --at temp=-40``, at 5927a98) gave 3.862 GHz at band 0 and vtune 0.9 V in slow_cold, and ring_short gives 4.036 GHz with vtune at vdd, the top of the ring's reach there.
+
+The pump bench stopped in slow_cold and slow_bcs on an operating point (see below). Each was run once more by hand, on the same header and netlists, from a copy of the benches with one line added to the failing deck: the bias's starting guess in the match deck for slow_cold, and ``.options rshunt=1e12`` in the ring deck for slow_bcs. slow_cold's search trial then failed on its own operating point, and its lock figures were read from the lock run with the bench's own functions.
+
+.. list-table:: Pump bench by hand, one line added (d421c5c, extracted ring core)
+   :header-rows: 1
+
+   * - Figure
+     - Row
+     - slow_cold
+     - slow_bcs
+   * - band and pump code (table)
+     -
+     - 4, 1
+     - 16, 0
+   * - spur_dbc
+     - at most -35 dBc
+     - -42.28
+     - -42.97
+   * - spur_estimate_error_db
+     - -6 to 6 dB
+     - -1.21
+     - -0.30
+   * - net_charge_fc
+     -
+     - +1.67
+     - -1.78
+   * - updn_mismatch_pct (worst)
+     - -3 to 3 %
+     - -0.31
+     - +0.49
+   * - search_excursion_mv
+     - at most 10 mV
+     - -- (trial run failed)
+     - 0.0003
+
+Run time
+--------
+
+Wall time of each bench in these runs, on a machine shared with other simulations (load average 5 to 9 on 8 cores):
+
+.. list-table:: Bench wall time (s)
+   :header-rows: 1
+
+   * - Bench
+     - slow_cold
+     - fast_hot_low
+     - slow_bcs
+     - fast_wcs
+   * - bias
+     - 10
+     - 10
+     - 17
+     - 15
+   * - bias_off
+     - 12 (one temperature)
+     - 18 (one temperature)
+     - 58 (three)
+     - 34 (three)
+   * - divider
+     - 224
+     - 191
+     - 181
+     - 178
+   * - pump
+     - 286 (stopped at the match run)
+     - 423
+     - 83 (stopped at a ring run)
+     - 383
+   * - ring_short
+     - 399
+     - 404
+     - 314
+     - 311
+   * - doubler_short
+     - 99
+     - 306
+     - 105
+     - 119
+
+A case takes about 20 minutes, so ``make crossings`` takes about 80 minutes with one bench at a time. ring_short's two rail runs set most of it, because each is timed for the whole corner spread. doubler_short at fast_hot_low made six search runs before its final run.
 
 Failures and mends
 ------------------
 
 slow_cold, divider_prescale
-  cml2cmos did not toggle with 5.0 and 6.4 GHz at the ring taps. Its gain stage's trip point sat above the input inverter's bias level. The gain stage now has the input inverter's lengths (design notes, Divider). A hand run of the same deck then divides at 5.0 GHz but not at 6.4 GHz, which is above the ring's reach in that case. The 6.4 GHz case stays on the pending list (crossing_cml2cmos). The divider bench was not rerun whole at slow_cold.
+  The prescaler missed at 5.0 and 6.4 GHz at the ring taps (one cml2cmos period of 3 input cycles in each run, where three periods of 4 are due) and divided right from 1.0 to 4.0 GHz. The extracted ring tops out at 4.036 GHz in this case (band 0 with vtune at vdd, ring_short), and 3.862 GHz with vtune at 0.9 V (core bench). ring_short's run at 4.036 GHz divides by 2 and 4 through cml2cmos with no error. Both misses lie above the ring's reach, so the chip never drives the divider there, and nothing was changed (design notes, Divider).
 
 slow_cold, pump
-  The lock run's operating point failed with NaN in a bias HBT. The pump's lock and trial decks now shunt every node with 1e12 ohm and give the bias a starting guess (design notes, Detector, pump and filter), and the operating point of the same deck then converges with vtune at 0.6 V. The pump bench was not rerun whole at slow_cold.
-
-fast_hot_low, ring_off
-  The ring drew 21.5 uA with en low at 125 C, over the 20 uA row, and the same 21.5 uA at the fast sign-off corner. tune_vi's idle current was cut, first to about 3 uA, which gave 13.6 uA at the fast corner, and then to about 4 uA (see below).
-
-fast_wcs, bias_off_lv
-  With the idle current at about 3 uA the converter's lv drain reached 1.333 V at 125 C with wcs passives, over 1.32 V. The idle rhigh is now l=80u, between the two. With it the drain reaches 1.313 V in fast_wcs and the ring draws 16.6 uA at the fast corner (bias_off bench, run by hand after the crossings).
-
-fast_wcs, spur_estimate
-  The pump put only -0.24 fC a cycle on vtune, so the net-charge estimate (-63.2 dBc) fell 13.2 dB under the bench's -50.0 dBc. With so little net charge the tone comes from the up and dn packets arriving at slightly different times, which a net charge does not show. The spur itself has 15 dB of margin. The case stays on the pending list (crossing_spur_estimate).
+  The match run failed at vtune = 0.3 V with NaN in the thermal node of xbias_up's xq1_1, because the match deck gives its two biases no starting guess. By hand the deck converges with ``.nodeset v(vbn_up)=0.8 v(icp_up)=0.7 v(vbn_dn)=0.8 v(icp_dn)=0.7``, and a hand run of the pump bench with that line gives -0.31 to +0.22 % of up and dn mismatch. Its lock run then gives -42.28 dBc of spur and an estimate 1.21 dB under it (+1.67 fC a cycle, code 1 at band 4), read from the lock run with the bench's own functions. The search trial of the same hand run failed at its operating point in the same way, although its deck has both the shunt and the starting guess, so search_excursion_mv has no figure in this case. The match deck's starting guess belongs in benches/pump.py, which this run did not change, and the trial's operating point is open.
 
 slow_bcs, pump
-  One of the pump bench's ring runs (band 31, vtune = 0.55 V) stopped with "Transient op failed" and NaN in the thermal node of the bias's xq1_1. The ring deck belongs to the ring bench and sets no shunt. The case stays on the pending list (crossing_ring_op).
+  The ring run at band 31 and vtune = 0.6 V failed at its operating point with NaN in the thermal node of the bias's xq1_1, as in the first crossings, although the ring deck now gives the bias a starting guess. A hand run of the pump bench with ``.options rshunt=1e12`` added to the ring deck converged, with band 31 at 2.149 GHz at 0.6 V, and its figures are in the table above. The shunt belongs in benches/ring.py, which this run did not change (design notes, Bias).
 
-slow_cold and fast_wcs, doubler_short swing
-  fwd_buffer gave 0.31 V and 0.28 V of swing at 7.65 and 9.23 GHz, under the 0.4 V that cold_swing holds at 6.4 GHz. These runs are not at 6.4 GHz, and the doubler and fwd_buffer are outside the blocks mended here. The case stays on the pending list (crossing_fwd_swing).
+fast_hot_low, pump_match
+  The pump's up and dn currents differed by -2.56 to -3.97 % over vtune = 0.3 to 0.9 V at the table's code 0, against -3 to 3 %. By hand, dn carries 1.3 to 2.0 uA more than up at every code at 125 C, whatever the supply, and the mismatch is +0.23 % at -40 C. The excess is nearly fixed, so codes 1 and 2 stay within the row (-1.67 and -0.88 % at worst). The mend lies in spice/charge_pump.spice, which this run did not change, so the case is open (design notes, Detector, pump and filter).
+
+fast_hot_low, doubler_short
+  The doubler bench's search ended at band 28 with vtune at 1.158 V, and its two final runs gave 6.052 and 6.060 GHz, the second at vtune = 1.361 V, above vdd. It takes 1/f as linear in the code from bands 0 and 16, which overshoots by several bands above band 16. doubler_short now chooses the band again between the two nearest measured bands, and ran band 22 at 0.566 V (design notes, Doubler and buffers). The search in benches/doubler.py is unchanged.
+
+fast_wcs, spur_estimate
+  The pump put +0.48 fC a cycle on vtune at code 0, and the net-charge estimate (-52.60 dBc) fell 7.59 dB under the bench's -45.01 dBc, outside the 6 dB of spur_estimate. With so little net charge the tone comes from the timing of the up and dn packets. The fundamental of the pump's output current, read by hand from the same lock run, gives -49.87 dBc (-4.86 dB), and -37.42 against -36.74 dBc in fast_hot_low (design notes, Detector, pump and filter). The bench's estimate has not been changed to that form, so the case stays open. The spur itself has 10 dB of margin.
+
+The fwd_buffer swing at 6.4 GHz meets cold_swing's 0.4 V in every case, with the least margin in slow_cold (0.419 V), and every tail keeps at least 0.418 V.

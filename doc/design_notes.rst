@@ -31,7 +31,13 @@ Master drain above the tails' range
   With the wider unit, the bias bench read the unit's current at 0.25 V of drain as 92.9 % of its current at the diode-connected master's drain (vbn, 0.86 V) at typical, 90.0 % at slow and 88.4 % at slow with bcs passives, against the 90 % row (bias_tail_share). The master's drain now sits 0.45 V below vbn, behind a 1.8 kohm rppd, in the middle of the 0.25 to 0.8 V at which the tails run. The share is 95.6 % at typical, 93.9 % at slow and 95.8 % at fast (bias bench, schematic). Because a tail at 0.6 V then carries about 5 % more, the PTAT resistor went from l=7.67u to 8.0u and the icp_ref trim finger from 1.2u to 2.2u, which leaves a tail at 0.6 V at 52.3 uA and icp_ref at 50.0 uA at typical. vbn settles in 218, 272 and 176 ns at typical, slow and fast, with 400 unit tails on vbn.
 
 Bias operating point in the ring deck at ss with bcs passives
-  In the slow_bcs crossing one of the pump bench's ring runs (band 31, vtune = 0.55 V) stopped with "Transient op failed" and NaN in the thermal node of the bias's xq1_1, while the other ring runs of that crossing converged. The ring deck belongs to the ring bench and sets no shunt. The case is on the pending list.
+  In the slow_bcs crossing one of the pump bench's ring runs stops with "Transient op failed" and NaN in the thermal node of the bias's xq1_1, while the other ring runs of the same case converge. The ring deck belongs to the ring bench. The attempts so far, each at slow_bcs on the pump bench's ring deck:
+
+  1. No starting guess and no shunt (crossings on the schematic ring, a9c56bf): band 31 at vtune = 0.55 V failed.
+  2. ``.nodeset v(vbn)=0.8 v(icp_ref)=0.7`` in the ring deck (pump bench in the crossings at d421c5c, extracted core): band 31 at vtune = 0.6 V failed in the same way, after gmin stepping, source stepping and the transient operating point.
+  3. The same deck with ``.options rshunt=1e12`` beside the starting guess (hand run of the pump bench with that line added to the ring deck, extracted core): the operating point converged, and band 31 ran at 2.149 GHz at vtune = 0.6 V, with band 0 at 4.207 GHz and the bench's band 16 at 3.104 and 3.184 GHz at 0.55 and 0.65 V.
+
+  The shunt, 1 pA/V on every node, is what the loop, lock and trial decks already set. It belongs in the ring bench's deck (benches/ring.py), which this run did not change, so the case stays open until the deck carries it.
 
 Bias-off operating point with the TSPC divider
   The bias-off bench did not converge with the whole divider level at -40 C, because the TSPC nodes float with the bias off. The bench holds the three cml_div2 stages only, since the CMOS stages sit on vdd behind AC coupling.
@@ -119,6 +125,8 @@ Drive of the divider bench
 
 cml2cmos at ss, -40 C and 1.14 V
   In the slow and cold crossing the divider bench's cml2cmos output stayed under 0.2 V with 5.0 and 6.4 GHz at the ring taps. Its gain stage had minimum length while the self-biased input inverter had l=0.2u, so the gain stage's trip point sat above the input inverter's bias level and its output swung only 0.46 to 1.14 V. The gain stage now has the input inverter's lengths. In a hand run of the same deck cml2cmos then swings 0.15 to 1.16 V at 5.0 GHz, but it still misses with 6.4 GHz at the ring taps (1.6 GHz at its input), which is above the ring's reach in that crossing (4.84 GHz at band 0 and vtune = 0.6 V).
+
+  In the crossings on the extracted core (divider bench at 5927a98) the prescaler again misses at 5.0 and 6.4 GHz at the ring taps (one cml2cmos period of 3 input cycles where 3 of 4 cycles are due, 6 errors), and divides right at 1.0 to 4.0 GHz. The extracted ring reaches only 4.036 GHz in that case, at band 0 with vtune at vdd (ring_short), and 3.862 GHz with vtune at 0.9 V (core bench). ring_short's run at 4.036 GHz divides by 2 and 4 through cml2cmos with no error. Both misses therefore lie above the ring's reach, and the chip never drives the divider there.
 
 Divider bench time
   The divider bench ran its nine count runs one at a time for 5 periods of 32 ring cycles. It now runs two at a time for 2.5 periods after a settling half period, and adds the six prescaler runs. At 30 steps a ring cycle the drivers' VBIC devices stalled the step control at the fast corner, and the sign-off command reads the retry's message as a failure, so the bench stays at 40 steps. It then takes 2.3 to 4.5 minutes a corner on a shared machine, over the 3 minutes aimed at.
@@ -237,6 +245,9 @@ Operating point of a search run
 
   In the mismatch run of the present design the final run of slow sample 3 (band 4, vtune = 0.3611 V) met the same failure, with NaN at every node. A first retry with itl1 = 500, 50 gmin and 50 source steps failed again. Operating points of that deck by hand show the cause and the cure: the unchanged deck fails, rshunt = 1e12 alone passes, a vtune 0.5 mV higher passes, and rshunt together with the extra gmin and source steps fails. The retry therefore uses the shunt alone.
 
+Band search at fast transistors and 125 C
+  In the fast_hot_low crossing the doubler bench's search chose band 29 from bands 0 and 16 (4.958 and 3.792 GHz at vtune = 0.6 V), moved to band 28 because band 29 asked more than 1.2 V, and set vtune to 1.158 V. Its two final runs gave 6.052 and 6.060 GHz, the second at vtune = 1.361 V, above that case's vdd of 1.14 V, so the run gave no figure. The search takes 1/f as linear in the code from bands 0 and 16, which overshoots by several bands above band 16 where the period bows below the straight line, and the ring gain measured at 0.45 to 0.75 V has fallen by 1.16 V. The crossing run now chooses the band again between the two measured bands nearest the target when vtune ends outside 0.3 to 0.9 V, and it ran band 22 at vtune = 0.566 V (6.382 GHz). At the sign-off corners the doubler bench starts from its recorded points and searches in full only where a mismatch sample leaves the tuning range, and benches/doubler.py still has the straight-line search.
+
 Detector, pump and filter
 -------------------------
 
@@ -287,6 +298,22 @@ Charge carried from one cycle into the next
 
 Band of the pump bench read from a straight line
   The pump bench chose its band from bands 0 and 31 with the period taken as linear in the code, so at typical it ran band 8, where the ring runs at 3.70 GHz, with the table's code 2 for that band (clean-clone run of a553dba), where the logic's search would keep band 12 or 13 with code 1. The bench now takes the band nearest 3.2 GHz with the period bowed in the code as the ring bench measures it, and ran band 12 (3.25 GHz) at typical, band 4 at slow and band 23 at fast, where the spur was -44.7, -45.2 and -42.6 dBc.
+
+Operating point of the match deck
+  In the slow_cold crossing the pump bench's match run (two pumps, each with its own bias, at DC) failed at vtune = 0.3 V with NaN in the thermal node of xbias_up's xq1_1, after it had converged at 0.6 and 0.9 V. The lock and trial decks give the bias a starting guess, and the match deck does not. By hand the same deck converges at all three points with ``.nodeset v(vbn_up)=0.8 v(icp_up)=0.7 v(vbn_dn)=0.8 v(icp_dn)=0.7`` (up 86.93 uA and dn 87.20 uA at 0.3 V), and also with ``.options rshunt=1e12`` alone. In a hand run of the pump bench with that line, the mismatch is -0.31 to +0.22 % and the lock run gives -42.28 dBc of spur, but the search trial then failed at its operating point with NaN in the bias, although its deck has both the shunt and the starting guess. The trial's operating point at ss and -40 C is open, and the match deck's starting guess belongs in benches/pump.py, which this run did not change.
+
+Up and dn mismatch at ff and 125 C
+  In the fast_hot_low crossing (ff, 125 C, vdd 1.14 V, vcc 1.71 V) the pump bench read -2.56, -3.31 and -3.97 % of up and dn mismatch at vtune = 0.3, 0.6 and 0.9 V with the table's code 0 (55.6 uA), against the 3 % of pump_match. Hand runs of the same match deck put the cause in temperature and not in supply: with vdd at 1.26 V it reads -2.63 to -4.08 %, and at -40 C +0.23 % at 0.9 V (the other two points of that run failed at the operating point, as the match deck does without a starting guess). dn carries 1.3 to 2.0 uA more than up at every code, so the mismatch falls to -1.21 to -1.67 % at code 1 and -0.76 to -0.88 % at code 2. A nearly fixed excess in the sink path at 125 C points at leakage in the ff devices, but the device has not been isolated. No sign-off corner puts ff transistors at 125 C. The mend lies in spice/charge_pump.spice, which this run did not change.
+
+
+Spur estimate where the net charge is small
+  The net-charge estimate falls short of the bench where the pump puts little net charge on vtune a cycle, because the tone then comes from the timing of the up and dn packets. The attempts, each against the pump bench's own spur:
+
+  1. The up and dn DC mismatch over the reset pulse: -75.8 dBc against -43.7 dBc at the fast corner (schematic, see above).
+  2. The net charge a cycle, which the bench uses: -13.2 dB at ff with wcs passives on the schematic ring (crossings at a9c56bf, -0.24 fC a cycle), -25.2 dB at the fast corner (clean-clone run of a553dba, +0.08 fC), and in the crossings on the extracted core at d421c5c -7.59 dB at ff with wcs passives (+0.48 fC, code 0) and +0.26 dB at ff, 125 C and 1.14 V (-3.32 fC, code 0).
+  3. The fundamental of the pump's output current at 100 MHz times ``|Z(fref)|``, from the same lock runs at d421c5c (hand analysis of i(vsense) over the 10 measured cycles): -49.87 dBc against the bench's -45.01 dBc at ff with wcs passives (-4.86 dB), and -37.42 against -36.74 dBc at ff, 125 C and 1.14 V (-0.68 dB). It holds the packets' timing as well as their net charge. The Fourier integral must run on the simulator's own time points, because the 64 points a cycle of the bench's tone measurement are coarser than a 150 ps packet.
+
+  The third form brings both cases within the 6 dB of spur_estimate, and the pump bench's estimate has not been changed to it yet.
 
 Loop bench
 ----------

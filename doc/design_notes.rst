@@ -300,11 +300,10 @@ Band of the pump bench read from a straight line
   The pump bench chose its band from bands 0 and 31 with the period taken as linear in the code, so at typical it ran band 8, where the ring runs at 3.70 GHz, with the table's code 2 for that band (clean-clone run of a553dba), where the logic's search would keep band 12 or 13 with code 1. The bench now takes the band nearest 3.2 GHz with the period bowed in the code as the ring bench measures it, and ran band 12 (3.25 GHz) at typical, band 4 at slow and band 23 at fast, where the spur was -44.7, -45.2 and -42.6 dBc.
 
 Operating point of the match deck
-  In the slow_cold crossing the pump bench's match run (two pumps, each with its own bias, at DC) failed at vtune = 0.3 V with NaN in the thermal node of xbias_up's xq1_1, after it had converged at 0.6 and 0.9 V. The lock and trial decks give the bias a starting guess, and the match deck does not. By hand the same deck converges at all three points with ``.nodeset v(vbn_up)=0.8 v(icp_up)=0.7 v(vbn_dn)=0.8 v(icp_dn)=0.7`` (up 86.93 uA and dn 87.20 uA at 0.3 V), and also with ``.options rshunt=1e12`` alone. In a hand run of the pump bench with that line, the mismatch is -0.31 to +0.22 % and the lock run gives -42.28 dBc of spur, but the search trial then failed at its operating point with NaN in the bias, although its deck has both the shunt and the starting guess. The trial's operating point at ss and -40 C is open, and the match deck's starting guess belongs in benches/pump.py, which this run did not change.
+  In the slow_cold crossing the pump bench's match run (two pumps, each with its own bias, at DC) failed at vtune = 0.3 V with NaN in the thermal node of xbias_up's xq1_1, after it had converged at 0.6 and 0.9 V. The lock and trial decks give the bias a starting guess, and the match deck does not. By hand the same deck converges at all three points with ``.nodeset v(vbn_up)=0.8 v(icp_up)=0.7 v(vbn_dn)=0.8 v(icp_dn)=0.7`` (up 86.93 uA and dn 87.20 uA at 0.3 V), and also with ``.options rshunt=1e12`` alone. In a hand run of the pump bench with that line, the mismatch is -0.31 to +0.22 % and the lock run gives -42.28 dBc of spur, but the search trial then failed at its operating point with NaN in the bias, although its deck has both the shunt and the starting guess. The trial deck with the guess set to the bias bench's own levels in that case (vbn at 0.9 V and icp_ref at 0.53 V) failed as well, at another HBT of the bias. The trial's operating point at ss and -40 C is open, and the match deck's starting guess belongs in benches/pump.py, which this run did not change.
 
 Up and dn mismatch at ff and 125 C
-  In the fast_hot_low crossing (ff, 125 C, vdd 1.14 V, vcc 1.71 V) the pump bench read -2.56, -3.31 and -3.97 % of up and dn mismatch at vtune = 0.3, 0.6 and 0.9 V with the table's code 0 (55.6 uA), against the 3 % of pump_match. Hand runs of the same match deck put the cause in temperature and not in supply: with vdd at 1.26 V it reads -2.63 to -4.08 %, and at -40 C +0.23 % at 0.9 V (the other two points of that run failed at the operating point, as the match deck does without a starting guess). dn carries 1.3 to 2.0 uA more than up at every code, so the mismatch falls to -1.21 to -1.67 % at code 1 and -0.76 to -0.88 % at code 2. A nearly fixed excess in the sink path at 125 C points at leakage in the ff devices, but the device has not been isolated. No sign-off corner puts ff transistors at 125 C. The mend lies in spice/charge_pump.spice, which this run did not change.
-
+  In the fast_hot_low crossing (ff, 125 C, vdd 1.14 V, vcc 1.71 V) the pump bench read -2.56, -3.31 and -3.97 % of up and dn mismatch at vtune = 0.3, 0.6 and 0.9 V with the table's code 0 (55.6 uA), against the 3 % of pump_match. Hand runs of the same match deck put the cause in temperature and not in supply: with vdd at 1.26 V it reads -2.63 to -4.08 %, and at -40 C +0.23 % at 0.9 V (the other two points of that run failed at the operating point, as the match deck does without a starting guess). dn carries 1.3 to 2.0 uA more than up at every code, so the mismatch falls to -1.21 to -1.67 % at code 1 and -0.76 to -0.88 % at code 2. A nearly fixed excess in the sink path at 125 C points at leakage in the ff devices, but the device has not been isolated. The pump bench never meets ff transistors at 125 C at the sign-off corners. The mend lies in spice/charge_pump.spice, which this run did not change.
 
 Spur estimate where the net charge is small
   The net-charge estimate falls short of the bench where the pump puts little net charge on vtune a cycle, because the tone then comes from the timing of the up and dn packets. The attempts, each against the pump bench's own spur:

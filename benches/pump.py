@@ -68,6 +68,9 @@ xbias_dn vcc vdd 0 en vbn_dn icp_dn bias
 xpump_dn vdd 0 dn_off up_on up_on dn_off c0 c1 c2 icp_dn out_dn charge_pump
 vout_dn out_dn 0 {LOCK_VTUNE}
 
+* starting guess for both biases, whose operating point failed at ss and -40 C without it
+.options rshunt=1e12
+.nodeset v(vbn_up)=0.8 v(icp_up)=0.7 v(vbn_dn)=0.8 v(icp_dn)=0.7
 .control
 set num_threads=1
 foreach vtune {points}

@@ -55,7 +55,8 @@ DECK = """\
 .include {level}
 .include {root}/benches/loads.spice
 {conditions}.options method=trap
-* starting guess for the bias, which the operating point of the extracted core needs at some bands
+* Shunt every node and guess the bias, which the operating point of the extracted core needs at some bands and corners
+.options rshunt=1e12
 .nodeset v(vbn)=0.8 v(icp_ref)=0.7
 
 * supplies and controls

@@ -24,17 +24,18 @@ FINAL_STEP = 3.125e-12  # 50 steps a cycle at 6.4 GHz
 PERIODS = 16
 FIRST_BANDS = (0, 16)
 
-# Band, vtune and ring gain (Hz/V) near 3.2 GHz at each corner's conditions (corner, temp, vcc), the middle of
-# the 16 mismatch samples of the clean-clone runs of 55bdc5d and a553dba (schematic). One search run at the recorded point and
-# a step along the recorded gain replace the four-run search; a sample outside the tuning range there is searched
-# in full.
+# Band, vtune and ring gain (Hz/V) at 3.2 GHz at each corner's conditions (corner, temp, vcc), with ring_core
+# extracted and the nominal models, from hand runs of this bench's search deck on the code of a05e181 at 0.1 V
+# either side of the point. The band is the one nearest 3.2 GHz at vdd / 2, as the band search finds it. One search
+# run at the recorded point and a step along the recorded gain replace the four-run search, and a sample outside
+# the tuning range there is searched in full.
 STARTS = {
-    ("typ", 25.0, 1.8): (11, 0.43, 790e6),
-    ("slow", 125.0, 1.71): (3, 0.33, 575e6),
-    ("fast", -40.0, 1.89): (26, 0.93, 1040e6),
-    ("typ", -40.0, 1.71): (12, 0.53, 900e6),
-    ("fast", -40.0, 1.71): (25, 0.89, 1045e6),
-    ("slow", -40.0, 1.71): (4, 0.38, 764e6),
+    ("typ", 25.0, 1.8): (13, 0.58, 880e6),
+    ("slow", 125.0, 1.71): (5, 0.60, 620e6),
+    ("fast", -40.0, 1.89): (23, 0.61, 1265e6),
+    ("typ", -40.0, 1.71): (13, 0.585, 1000e6),
+    ("fast", -40.0, 1.71): (23, 0.66, 1220e6),
+    ("slow", -40.0, 1.71): (6, 0.605, 835e6),
 }
 SEARCH_VTUNE = (0.45, 0.75)
 VTUNE_LIMITS = (0.0, 1.2)

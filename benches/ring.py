@@ -13,7 +13,10 @@ sys.path.insert(0, str(ROOT))
 from benches.lib import ngspice, waves  # noqa: E402
 
 CODES = range(32)
-MEASURED_CODES = (0, 4, 8, 12, 16, 20, 24, 31)
+# Codes 8, 16 and 24, read from the quadratic through the measured codes, lay within 0.1 % of their own runs in the
+# ENDS runs at every corner, and the overlap within 0.04 %, so they are not run. Measured codes 0, 8, 16, 24 and 31
+# gave up to 0.16 % and 0.15 % (fast corner).
+MEASURED_CODES = (0, 4, 12, 20, 31)
 WINDOW = (0.3, 0.9)
 STALL_CODES = (0, 31)
 OUTPUT_RANGE = (4.8e9, 6.4e9)
@@ -26,22 +29,28 @@ DIVIDER_OUTPUTS = (("half", "v(xloads.half_p)", "v(xloads.half_n)", 2),
                    ("clk", "v(xloads.clk)", None, 4))
 DIVIDER_TOLERANCE = 0.05
 DIVIDER_CYCLES = 12  # three periods of the second cml_div2, read after its start-up
-RAIL_CYCLES = 28  # at the slowest expected frequency: a start-up of up to 15 cycles and DIVIDER_CYCLES
+RAIL_CYCLES = 20  # at the slowest expected frequency: a start-up of up to 8 cycles and DIVIDER_CYCLES
 END_RANGE = ((7.0e9, 3.4e9), (2.9e9, 1.15e9))
 
-# Band 0 and band 31 at both ends of the window at each corner's own conditions (corner, temp, vdd, vcc), from the
-# ring bench in the clean-clone runs of a553dba (typ, fast) and a410aa5 (slow), schematic. An end run is timed for
-# END_SPAN about its recorded frequency, and conditions with none recorded take the whole spread of END_RANGE.
+# Band 0 and band 31 at both ends of the window at each corner's own conditions (corner, temp, vdd, vcc), from
+# `signoff sim signoff/gurix.toml ring --corner CORNER` on the code of a05e181 with ring_core extracted. These time
+# every run of a recorded corner (END_SPAN about the end runs), and conditions with none recorded take the whole
+# spread of END_RANGE for their end runs.
 ENDS = {
-    ("typ", 25.0, 1.2, 1.8): {(0, 0.3): 4.347e9, (0, 0.9): 4.902e9, (31, 0.3): 1.598e9, (31, 0.9): 1.914e9},
-    ("slow", 125.0, 1.14, 1.71): {(0, 0.3): 3.468e9, (0, 0.9): 3.817e9, (31, 0.3): 1.237e9, (31, 0.9): 1.440e9},
-    ("fast", -40.0, 1.26, 1.89): {(0, 0.3): 5.491e9, (0, 0.9): 6.446e9, (31, 0.3): 2.172e9, (31, 0.9): 2.728e9},
+    ("typ", 25.0, 1.2, 1.8): {(0, 0.3): 4.015e9, (0, 0.9): 4.557e9, (31, 0.3): 1.684e9, (31, 0.9): 2.040e9},
+    ("slow", 125.0, 1.14, 1.71): {(0, 0.3): 3.318e9, (0, 0.9): 3.662e9, (31, 0.3): 1.330e9, (31, 0.9): 1.560e9},
+    ("fast", -40.0, 1.26, 1.89): {(0, 0.3): 4.923e9, (0, 0.9): 5.824e9, (31, 0.3): 2.237e9, (31, 0.9): 2.861e9},
 }
 END_SPAN = (1.1, 0.9)
+# Rail runs against the end of the window on their own side: vtune at 0 V, then at vdd
+RAIL_SPAN = ((1.02, 0.85), (1.15, 0.98))
 
-# Period of band 16 against the straight line in the period from band 0 to band 31, 0.87 to 0.89 at every corner
-MIDDLE_BOW = 0.875
+# Period of band 16 against the straight line in the period from band 0 to band 31, 0.861 to 0.879 over both ends
+# of the window at the three corners (the ENDS runs)
+MIDDLE_BOW = 0.87
 HOLD_HZ = 3.2e9
+# Held band against its frequency at vdd / 2 from the band table, with room for the drift to the other ends
+HOLD_SPAN = (1.1, 0.88)
 TEMPERATURE_ENDS = (-40.0, 125.0)
 SUPPLY_ENDS = {"vdd": (1.14, 1.26), "vcc": (1.71, 1.89)}
 # GURIX_WORKERS lowers the pool on a shared machine, as in the model bench.
@@ -195,11 +204,17 @@ def between(ends, code, codes):
     return 1 / ((1 - share) / ends[0] + share / ends[1])
 
 
+def recorded_ends(corner):
+    """ENDS of the corner's own conditions, or None."""
+    if corner is None:
+        return None
+    return ENDS.get((corner["name"], corner["temp"], corner["vdd"], corner["vcc"]))
+
+
 def end_points(corner=None):
     """The end codes at both ends of the window, timed about the corner's recorded frequencies, or for the whole
     spread of the corners where none is recorded."""
-    key = None if corner is None else (corner["name"], corner["temp"], corner["vdd"], corner["vcc"])
-    recorded = ENDS.get(key)
+    recorded = recorded_ends(corner)
     points = []
     for code in (CODES[0], CODES[-1]):
         for vtune in WINDOW:
@@ -236,21 +251,31 @@ def rail_points(ends, vdd):
     points = []
     for code in STALL_CODES:
         low, high = ends[(code, WINDOW[0])], ends[(code, WINDOW[1])]
-        points.append((code, 0.0, (1.02 * low, 0.8 * low)))
-        points.append((code, vdd, (1.25 * high, 0.98 * high)))
+        points.append((code, 0.0, (RAIL_SPAN[0][0] * low, RAIL_SPAN[0][1] * low)))
+        points.append((code, vdd, (RAIL_SPAN[1][0] * high, RAIL_SPAN[1][1] * high)))
     return points
 
 
 def measure(files, folder, vdd, workers=WORKERS, corner=None):
     """Ring frequency at the measured codes, {(code, vtune): Hz}, and the stalls and division errors at the rails.
 
-    The rail runs are the longest, so they start first, beside the band runs.
+    Where the corner's end frequencies are recorded, they time every run, and all runs share one pool. Elsewhere
+    the end runs come first and time the others. The rail runs are the longest, so they start first.
     """
-    ends = run_points(files, folder, end_points(corner), workers=workers, cycles=BAND_CYCLES)
-    rails = rail_points(ends, vdd)
-    middle = middle_points(ends)
-    jobs = band_jobs(files, rails, "rail", RAIL_CYCLES - 1.5) + band_jobs(files, middle, cycles=BAND_CYCLES)
-    ngspice.run_many(jobs, folder, workers=workers)
+    recorded = recorded_ends(corner)
+    ends_points = end_points(corner)
+    if recorded:
+        rails, middle = rail_points(recorded, vdd), middle_points(recorded)
+        jobs = (band_jobs(files, rails, "rail", RAIL_CYCLES - 1.5) + band_jobs(files, ends_points, cycles=BAND_CYCLES)
+                + band_jobs(files, middle, cycles=BAND_CYCLES))
+        ngspice.run_many(jobs, folder, workers=workers)
+        ends = {(code, vtune): ring_frequency(folder, point_name("ring", code, vtune), BAND_CYCLES)
+                for code, vtune, _ in ends_points}
+    else:
+        ends = run_points(files, folder, ends_points, workers=workers, cycles=BAND_CYCLES)
+        rails, middle = rail_points(ends, vdd), middle_points(ends)
+        jobs = band_jobs(files, rails, "rail", RAIL_CYCLES - 1.5) + band_jobs(files, middle, cycles=BAND_CYCLES)
+        ngspice.run_many(jobs, folder, workers=workers)
     measured = dict(ends)
     measured.update({(code, vtune): ring_frequency(folder, point_name("ring", code, vtune), BAND_CYCLES)
                      for code, vtune, _ in middle})
@@ -368,7 +393,9 @@ def hold_drift(files, folder, table, corner, workers=WORKERS):
     vdd = corner["vdd"]
     band = choose_band(table, HOLD_HZ, vtune=vdd / 2)
     row = table[[code for code, _, _ in table].index(band)]
-    expected = (1.25 * HOLD_HZ, 0.8 * HOLD_HZ)
+    _, low, high = row
+    held = low + (high - low) * (vdd / 2 - WINDOW[0]) / (WINDOW[1] - WINDOW[0])
+    expected = (HOLD_SPAN[0] * held, HOLD_SPAN[1] * held)
     moves = moved_conditions(corner)
     jobs = [(point_name("hold", band, vdd / 2), deck(files, band, vdd / 2, point_name("hold", band, vdd / 2), expected,
                                                      BAND_CYCLES + 1.5))]

@@ -334,10 +334,11 @@ def test_main_counts_division_runs_not_messages(monkeypatch, tmp_path, capsys):
 
 
 def test_rail_runs_are_long_enough_for_the_divider_check():
-    # at the lowest frequency the rail run's timing allows, the run holds 15 cycles of start-up and DIVIDER_CYCLES
-    low = 2.0e9
-    _, stop = ring.timing(1.3 * 2.2e9, 0.75 * low, ring.RAIL_CYCLES)
-    assert (stop - ring.SETTLE) * low >= 15 + ring.DIVIDER_CYCLES + 1
+    # at the slowest frequency that each rail run is timed for, it holds 8 cycles of start-up and DIVIDER_CYCLES
+    ends = {(0, 0.3): 4.0e9, (0, 0.9): 4.4e9, (31, 0.3): 2.0e9, (31, 0.9): 2.2e9}
+    for _, _, (fastest, slowest) in ring.rail_points(ends, 1.2):
+        _, stop = ring.timing(fastest, slowest, ring.RAIL_CYCLES)
+        assert (stop - ring.SETTLE) * slowest == pytest.approx(8 + ring.DIVIDER_CYCLES)
 
 
 def test_rail_results_count_a_stopped_ring_as_a_division_error(monkeypatch, tmp_path):
@@ -432,8 +433,81 @@ def test_rail_points_reach_both_rails_of_both_end_codes():
     ends = {(0, 0.3): 4.0e9, (0, 0.9): 4.4e9, (31, 0.3): 2.0e9, (31, 0.9): 2.2e9}
     points = ring.rail_points(ends, 1.14)
     assert [(code, vtune) for code, vtune, _ in points] == [(0, 0.0), (0, 1.14), (31, 0.0), (31, 1.14)]
-    assert points[2][2] == pytest.approx((1.02 * 2.0e9, 0.8 * 2.0e9))
-    assert points[3][2] == pytest.approx((1.25 * 2.2e9, 0.98 * 2.2e9))
+    assert points[2][2] == pytest.approx((1.02 * 2.0e9, 0.85 * 2.0e9))
+    assert points[3][2] == pytest.approx((1.15 * 2.2e9, 0.98 * 2.2e9))
+
+
+def fake_pool(monkeypatch, frequency):
+    """Record the pools that measure starts, and give every run the frequency that frequency(code, vtune) returns."""
+    pools = []
+    monkeypatch.setattr(ngspice, "run_many", lambda jobs, folder, workers: pools.append([name for name, _ in jobs]))
+
+    def read(folder, name, cycles=ring.CYCLES):
+        _, code, vtune = name.split("_")
+        return frequency(int(code), int(vtune) / 1000)
+
+    monkeypatch.setattr(ring, "ring_frequency", read)
+    monkeypatch.setattr(ring, "division_errors", lambda folder, name, vdd: [])
+    return pools
+
+
+def ring_model(code, vtune):
+    return 1 / ((2.0e-10 + 4.0e-12 * code + 6.0e-14 * code ** 2) * (1.3 - 0.5 * vtune))
+
+
+def test_measure_of_a_recorded_corner_runs_one_pool_rails_first(monkeypatch, tmp_path):
+    corner = {"name": "typ", "temp": 25.0, "vdd": 1.2, "vcc": 1.8}
+    pools = fake_pool(monkeypatch, ring_model)
+    measured, stalled, division = ring.measure(("header", "netlist"), tmp_path, 1.2, corner=corner)
+    assert len(pools) == 1
+    names = pools[0]
+    assert names[:4] == [ring.point_name("rail", code, vtune) for code in (0, 31) for vtune in (0.0, 1.2)]
+    assert sorted(names[4:]) == sorted(ring.point_name("ring", code, vtune) for code in ring.MEASURED_CODES
+                                       for vtune in ring.WINDOW)
+    assert sorted(measured) == sorted((code, vtune) for code in ring.MEASURED_CODES for vtune in ring.WINDOW)
+    assert measured[(12, 0.9)] == pytest.approx(ring_model(12, 0.9))
+    assert stalled == [] and len(division) == 4
+
+
+def test_measure_of_a_recorded_corner_times_the_rails_from_the_record(monkeypatch, tmp_path):
+    corner = {"name": "slow", "temp": 125.0, "vdd": 1.14, "vcc": 1.71}
+    recorded = ring.ENDS[("slow", 125.0, 1.14, 1.71)]
+    decks = {}
+    monkeypatch.setattr(ring, "deck", lambda files, code, vtune, name, expected, cycles=11.5, conditions=None:
+                        decks.setdefault(name, expected))
+    fake_pool(monkeypatch, ring_model)
+    ring.measure(("header", "netlist"), tmp_path, 1.14, corner=corner)
+    low = recorded[(31, 0.3)]
+    assert decks[ring.point_name("rail", 31, 0.0)] == pytest.approx((1.02 * low, 0.85 * low))
+    high = recorded[(0, 0.9)]
+    assert decks[ring.point_name("rail", 0, 1.14)] == pytest.approx((1.15 * high, 0.98 * high))
+
+
+def test_measure_elsewhere_times_the_others_from_the_end_runs(monkeypatch, tmp_path):
+    corner = {"name": "typ", "temp": -40.0, "vdd": 1.26, "vcc": 1.89}
+    decks = {}
+    monkeypatch.setattr(ring, "deck", lambda files, code, vtune, name, expected, cycles=11.5, conditions=None:
+                        decks.setdefault(name, expected))
+    pools = fake_pool(monkeypatch, ring_model)
+    measured, _, _ = ring.measure(("header", "netlist"), tmp_path, 1.26, corner=corner)
+    assert len(pools) == 2
+    assert sorted(pools[0]) == sorted(ring.point_name("ring", code, vtune) for code in (0, 31) for vtune in ring.WINDOW)
+    assert pools[1][:4] == [ring.point_name("rail", code, vtune) for code in (0, 31) for vtune in (0.0, 1.26)]
+    low = ring_model(31, 0.3)
+    assert decks[ring.point_name("rail", 31, 0.0)] == pytest.approx((1.02 * low, 0.85 * low))
+    assert len(measured) == 2 * len(ring.MEASURED_CODES)
+
+
+def test_measure_of_a_failed_run_fails(monkeypatch, tmp_path):
+    corner = {"name": "typ", "temp": 25.0, "vdd": 1.2, "vcc": 1.8}
+    fake_pool(monkeypatch, ring_model)
+
+    def missing(folder, name, cycles=ring.CYCLES):
+        raise waves.MeasurementError(f"{name}: no run")
+
+    monkeypatch.setattr(ring, "ring_frequency", missing)
+    with pytest.raises(waves.MeasurementError):
+        ring.measure(("header", "netlist"), tmp_path, 1.2, corner=corner)
 
 
 def test_drift_of_a_ring_that_slows_uses_the_top_of_the_window():
@@ -480,6 +554,24 @@ def test_deck_sets_the_moved_conditions():
     assert ".temp -40\n.param vdd=1.26 vcc=1.89\n" in text
     assert text.index(".temp -40") > text.index(".include netlist")
     assert ".temp" not in ring.deck(("header", "netlist"), 3, 0.57, "hold_03_0570", (3.6e9, 2.6e9))
+
+
+@pytest.mark.parametrize("vdd", [1.14, 1.26])
+def test_hold_runs_are_timed_about_the_held_band(monkeypatch, tmp_path, vdd):
+    # band 1 runs 3.2 GHz at vdd / 2 on a straight line from 3.0 GHz at 0.3 V
+    table = [(0, 3.1e9, 3.5e9), (1, 3.2e9 - 0.2e9 * (vdd / 2 - 0.3) / 0.3, 3.2e9 + 0.2e9 * (0.9 - vdd / 2) / 0.3),
+             (2, 2.8e9, 3.2e9)]
+    decks = {}
+    monkeypatch.setattr(ring, "deck", lambda files, code, vtune, name, expected, cycles=11.5, conditions=None:
+                        decks.setdefault(name, expected))
+    monkeypatch.setattr(ngspice, "run_many", lambda jobs, folder, workers: None)
+    monkeypatch.setattr(ring, "ring_frequency", lambda folder, name, cycles=ring.CYCLES: 3.2e9)
+    corner = {"name": "slow", "temp": 125.0, "vdd": vdd, "vcc": 1.71}
+    band, _ = ring.hold_drift(("header", "netlist"), tmp_path, table, corner)
+    assert band == 1
+    assert len(decks) == 2
+    for expected in decks.values():
+        assert expected == pytest.approx((1.1 * 3.2e9, 0.88 * 3.2e9))
 
 
 def test_main_prints_the_hold_figures(monkeypatch, tmp_path, capsys):

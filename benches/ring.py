@@ -48,6 +48,9 @@ RAIL_SPAN = ((1.02, 0.85), (1.15, 0.98))
 # Period of band 16 against the straight line in the period from band 0 to band 31, 0.861 to 0.879 over both ends
 # of the window at the three corners (the ENDS runs)
 MIDDLE_BOW = 0.87
+# The bow leans toward band 0. Its shape in the code, code (31 - code) / (code + BOW_LEAN), put every band of the
+# ENDS runs within 1.6 % at 0.3, 0.6 and 0.9 V, where the symmetric parabola was 4.9 % off.
+BOW_LEAN = 15
 HOLD_HZ = 3.2e9
 # Held band against its frequency at vdd / 2 from the band table, with room for the drift to the other ends
 HOLD_SPAN = (1.1, 0.88)
@@ -228,11 +231,14 @@ def end_points(corner=None):
 
 def bowed(ends, code):
     """Frequency of a code from the end codes, with the period bowed below the straight line by MIDDLE_BOW at the
-    middle code."""
+    middle code, and more toward the first code."""
     first, last = CODES[0], CODES[-1]
     middle = (first + last + 1) // 2
-    shape = (code - first) * (last - code) / ((middle - first) * (last - middle))
-    return between(ends, code, CODES) / (1 - (1 - MIDDLE_BOW) * shape)
+
+    def lean(at):
+        return (at - first) * (last - at) / (at - first + BOW_LEAN)
+
+    return between(ends, code, CODES) / (1 - (1 - MIDDLE_BOW) * lean(code) / lean(middle))
 
 
 def middle_points(ends):

@@ -164,7 +164,7 @@ def ring_model(slope=0.2):
     """A ring whose period is bowed in the code as the ring bench finds it."""
     def frequency(code, vtune):
         line = 1 / (1 / 3.6e9 + code * (1 / 2.4e9 - 1 / 3.6e9) / 31)
-        base = line / (1 - 0.125 * code * (31 - code) / 240)
+        base = line / (1 - 0.13 * code * (31 - code) / (code + 15) / (16 * 15 / 31))
         return base * (1 + slope * (vtune - 0.6))
 
     def run_points(files, folder, points, prefix="ring", workers=1):
@@ -176,11 +176,11 @@ def test_ring_gain_is_the_forwarded_clock_gain(monkeypatch, tmp_path):
     frequency, run_points = ring_model()
     monkeypatch.setattr(ring, "run_points", run_points)
     band, gain, center = pump.ring_gain(("header", "netlist", tmp_path))
-    # Band 18 runs at 3.178 GHz and band 17 at 3.225 GHz; a straight line in the period would give band 8 (3.53 GHz)
-    assert band == 18
-    ring_gain = (frequency(18, 0.65) - frequency(18, 0.55)) / 0.1
+    # Band 17 runs at 3.229 GHz and band 18 at 3.167 GHz; a straight line in the period would give band 8 (3.19 GHz)
+    assert band == 17
+    ring_gain = (frequency(17, 0.65) - frequency(17, 0.55)) / 0.1
     assert gain == pytest.approx(2 * ring_gain, rel=1e-9)
-    assert center == pytest.approx((frequency(18, 0.65) + frequency(18, 0.55)) / 2, rel=1e-9)
+    assert center == pytest.approx((frequency(17, 0.65) + frequency(17, 0.55)) / 2, rel=1e-9)
 
 
 def test_ring_gain_of_a_ring_that_does_not_tune_fails(monkeypatch, tmp_path):

@@ -420,6 +420,17 @@ def test_middle_points_are_timed_about_the_bowed_code():
     assert ring.bowed((4.0e9, 2.0e9), 31) == pytest.approx(2.0e9)
 
 
+def test_bowed_leans_toward_the_first_code():
+    # the period's bow goes as code (31 - code) / (code + 15), 1 - MIDDLE_BOW at code 16
+    ends = (4.0e9, 2.0e9)
+    for code in (4, 27):
+        shape = code * (31 - code) / (code + 15) / (16 * 15 / 31)
+        period = 1 / ring.between(ends, code, ring.CODES) * (1 - (1 - ring.MIDDLE_BOW) * shape)
+        assert ring.bowed(ends, code) == pytest.approx(1 / period, rel=1e-12)
+    near, far = (1 - ring.between(ends, code, ring.CODES) / ring.bowed(ends, code) for code in (4, 27))
+    assert near > far > 0
+
+
 def test_end_points_about_the_recorded_corner_or_the_whole_spread():
     corner = {"name": "typ", "temp": 25.0, "vdd": 1.2, "vcc": 1.8}
     recorded = ring.ENDS[("typ", 25.0, 1.2, 1.8)]

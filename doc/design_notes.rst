@@ -81,6 +81,8 @@ Tuning tail for overlap
 Ring bench time
   Each band run took about a minute, so the 68 runs of the ring bench took about 23 minutes a corner on three cores. The bench now measures eight codes (0, 4, 8, 12, 16, 20, 24, 31) over 6 cycles and reads the others from a quadratic in the period through the three nearest measured codes. The bank is binary with every part scaled by its weight, so the period is a smooth function of the code. Against codes 1 and 2, measured and left out of the fit, the interpolation is within 0.2 % at typical and slow, against band steps of about 2.5 %. The rail runs start first, beside the band runs. The bench took 4 min 51 s at typical, 9 min 35 s at the slow corner and 6 min 16 s at the fast corner on a machine shared with other runs, where the slow corner's long rail runs (24 cycles at about 1 GHz) set the time.
 
+  On the extracted core the bench took 8 min 5 s at the slow corner, 6 min 43 s at typical and 5 min 26 s at the fast corner with three ngspice processes (``signoff sim signoff/gurix.toml ring`` on the code of a05e181, load average 5 to 10 on 8 cores), where a band run took 25 to 70 s and a rail run 60 to 125 s. Against codes 8, 16 and 24 of those runs, the quadratic through codes 0, 4, 12, 20 and 31 was within 0.094 % and gave the overlap within 0.032 % at every corner. Through codes 0, 8, 16, 24 and 31 it was up to 0.163 % off and the overlap 0.154 % low at the fast corner. The bench now measures codes 0, 4, 12, 20 and 31. The divider divided from the first ring cycle after the settling time in all twelve rail runs, so a rail run holds 20 cycles at its slowest expected frequency instead of 28. A corner with recorded end frequencies (ENDS) times every band and rail run from them and starts them all in one pool, and the hold runs are timed about the held band's own frequency instead of 2.56 to 4 GHz. A corner now takes 16 runs (17 at typical, which moves both ways). The bench then took 4 min 46 s at the slow corner, with every row within 0.3 % of the eight-code run (range_high 7.320 against 7.323 GHz, overlap 9.318 against 9.315 %), 3 min 1 s at typical and 3 min 8 s at the fast corner (``signoff sim`` on the code of eb3ed7d at slow and caca442 at typ and fast, three ngspice processes).
+
 Drift of a held band
   The ring bench holds the band that puts 3.2 GHz at vtune = vdd / 2 and moves temperature and supply to their other ends. At the slow corner band 5 runs 4.30 % faster at -40 C with vcc = 1.89 V, against 4.85 % of fine range below the lock point, so 0.55 % is left (hold_drift). The worst move leaves 5.48 % at typical and 5.24 % at the fast corner. The slow corner leaves the least, so a larger drift there would need a wider tuning window or a search that knows the temperature.
 
@@ -165,6 +167,10 @@ Doubler bench time
   The search runs now stop at 1.9 ns and read whole ring cycles from 0.5 ns, at least two of them. The ring frequency read from 0.5 ns agrees with the 2.4 ns runs within 0.02 % near 3.2 GHz and within 0.6 % at band 16 at slow, which only chooses the band (mismatch sample 13, typical and slow). The final run takes 3.125 ps steps, 50 a period at 6.4 GHz. On sample 13 at typical it gave 6.4015 GHz, 2.356 ps of alternation and 54.42 % of duty where 2.4 ps steps gave 6.4020 GHz, 2.355 ps and 54.42 %, and it ran in 54 s instead of 63 s.
 
   In the mismatch run of the present design a sample took 109 to 269 s, 126 s in the median, while the machine's load average stood at 13 to 26 on 8 cores, so the aim of 90 s is not shown. A search run still took 12 to 19 s and the final run 55 to 60 s. Scaled from the final run's cost per step, about 7 s of each search run is spent before the first time step (estimate), so fewer search runs would now gain more than shorter ones.
+
+  The start points (STARTS) came from schematic runs. On the extracted core the slow corner's start (band 3 at 0.33 V) landed below the tuning window, and the cold run at that corner had none, so it searched in full. They now come from runs of the search deck on the extracted core with the nominal models, 0.1 V either side of the point, at the band that the chip's search keeps (nearest 3.2 GHz at vdd / 2). In the mismatch run at the slow corner (``signoff sim signoff/gurix.toml doubler --corner slow -j 4`` on the code of eb3ed7d) every sample and the cold run took one search run and one final run, 92 to 157 s a sample with four at a time, and the whole command took 9 min 57 s.
+
+  At -40 C and vcc = 1.71 V on slow models, a run with vtune above about 0.6 V reaches its operating point only by ngspice's transient operating point, after gmin and source stepping fail, which adds about 30 s (search deck at band 6: 22 s at 0.55 V, 50 to 57 s at 0.606 to 0.75 V). The cold run at that corner sits at 0.605 V. The starting guess for the bias does not help, even set to the converged values.
 
 Swing of fwd_buffer at -40 C
   The 2f swing at the doubler output falls to about 56 mV at -40 C and vcc = 1.71 V, and fwd_buffer gave 0.36 V at the slow corner against the 0.4 V of cold_swing. Larger loads (290 and 500 ohm) gave only 0.38 V, and a stage-1 tail of 2.25 mA gave less, because its base charge loads the doubler. The output followers were the limit: 0.75 mA could not pull the link input down within half a period. Followers of 1.25 mA and 600 ohm second-stage loads give 0.43 V in a hand run at that condition.

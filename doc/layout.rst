@@ -168,7 +168,7 @@ Magic lists every MOS finger as its own device. A ring stage's tails come out as
 
    make extracted   # build/extracted/magic/ring_core.spice, then build/extracted/ring_core.reduced.spice
 
-signoff accepts it as ring_core's own netlist (``extracted = "build/extracted/ring_core.reduced.spice"`` in the cell's entry). With that entry in signoff/ring_core.toml, ``signoff run signoff/ring_core.toml --only drawn`` passed drc, lvs and pex on the code of commit d386fd7 (2026-12-21). The reduced netlist matched the schematic uniquely (297 devices and 15 ports), pex gave 4,878 fF of wiring, the same as Magic's netlist, and the planted bank fault was still caught by lvs. Neither configuration names it yet, because the ring bench failed on it (below).
+signoff accepts it as ring_core's own netlist (``extracted = "build/extracted/ring_core.reduced.spice"`` in the cell's entry). With that entry in signoff/ring_core.toml, ``signoff run signoff/ring_core.toml --only drawn`` passed drc, lvs and pex on the code of commit d386fd7 (2026-12-21). The reduced netlist matched the schematic uniquely (297 devices and 15 ports), pex gave 4,878 fF of wiring, the same as Magic's netlist, and the planted bank fault was still caught by lvs. Both configurations now name it.
 
 The table compares the two netlists on the code of commit d386fd7 (2026-12-21, layout of commit 797d541, extracted ring_core with the other blocks as schematic). The core bench figures come from ``signoff sim signoff/ring_core.toml core --corner CORNER``, the ring bench figures from ``GURIX_WORKERS=2 signoff sim signoff/gurix.toml ring --corner slow``, with the entry above in the configuration for the reduced runs. The reduced ring run had the machine to itself. Beside the run on Magic's netlist, the two core bench runs at the slow corner, one ring deck and the drawn checks ran for about 6 minutes, so its time is slightly high.
 
@@ -194,7 +194,7 @@ The table compares the two netlists on the code of commit d386fd7 (2026-12-21, l
      -
      - within 16 ppm of Magic's netlist
 
-The reduced ring bench failed because the operating point of band 24 with vtune at 0.9 V did not converge. Gmin stepping and source stepping both failed, and ngspice stopped at the bias cell's npn13G2 xq1_1. The same deck converged on Magic's netlist by dynamic gmin stepping. Writing the merged devices where their first finger stood did not change that. Run by hand on the reduced netlist with the loop bench's starting guess for the bias added (``.nodeset v(vbn)=0.8 v(icp_ref)=0.7``), that deck converged by dynamic gmin stepping in 27 s and gave 1.92724 GHz, against 1.92726 GHz on Magic's netlist. The ring deck does not carry that guess yet, and the other benches have not run on the reduced netlist, so every bench still simulates Magic's netlist. The reduced netlist can be named in both configurations once the ring deck holds the guess and every bench has passed on it at the three corners.
+The reduced ring bench failed because the operating point of band 24 with vtune at 0.9 V did not converge. Gmin stepping and source stepping both failed, and ngspice stopped at the bias cell's npn13G2 xq1_1. The same deck converged on Magic's netlist by dynamic gmin stepping. Writing the merged devices where their first finger stood did not change that. Run by hand on the reduced netlist with the loop bench's starting guess for the bias added (``.nodeset v(vbn)=0.8 v(icp_ref)=0.7``), that deck converged by dynamic gmin stepping in 27 s and gave 1.92724 GHz, against 1.92726 GHz on Magic's netlist. The ring deck now carries that guess, as do the doubler, pump, loop, model and core decks, and every bench of both configurations simulates the reduced netlist.
 
 Schematic of the core's children
 --------------------------------
@@ -206,55 +206,68 @@ Schematic against extracted
 
 Every bench of signoff/gurix.toml holds ring_core extracted, with tune_vi, the bias, the buffers and the divider as schematic. spice/ring.spice instantiates ring_core and tune_vi and puts the doubler's outputs on the ring's ports, and benches/loads.spice loads them from fwd_buffer on. The phase estimates are gone, because the extraction gives the phase wires. The doubler outputs keep 10 fF each for the run from the core's labels to fwd_buffer, which the core does not draw (doc/design_notes.rst, Ring core layout).
 
-The table compares the ring bench on the extracted core with the schematic figures of the README, which held the floorplan's estimates. The extracted figures come from ``GURIX_WORKERS=3 signoff sim signoff/gurix.toml ring --corner slow`` on the code of commit 5a9a929 (2026-12-21, layout of commit 6d49c54, extracted ring_core with the other blocks as schematic). It took 22 min 35 s of wall time with three ngspice processes on a machine loaded by about twenty other runs, against the bench's 30-minute time-out.
+The tables compare the benches on the extracted core with the schematic figures of the README, which held the floorplan's estimates (the clean-clone run of a8f8a00). The extracted ring figures come from ``GURIX_WORKERS=3 signoff sim signoff/gurix.toml ring --corner CORNER`` on the code of commit a05e181 (2026-12-21, extracted ring_core with the other blocks as schematic), with all eight band codes measured. These runs set the ring bench's recorded end frequencies (ENDS). The README gives its schematic figures at the worst corner only.
 
 .. list-table::
    :header-rows: 1
 
-   * - Row (slow corner)
-     - Extracted
+   * - Row
+     - Extracted, slow
+     - Extracted, typ
+     - Extracted, fast
      - Schematic with estimates
-   * - range_high
-     - 7.316 GHz
-     - 7.63 GHz
    * - range_low
-     - 2.676 GHz
-     - 2.47 GHz
+     - 2.661 GHz
+     - 3.369 GHz
+     - 4.474 GHz
+     - 2.48 (slow), 3.20 (typ), 4.35 GHz (fast)
+   * - range_high
+     - 7.323 GHz
+     - 9.114 GHz
+     - 11.648 GHz
+     - 7.63 GHz (slow)
    * - band_overlap
-     - 8.58 %
-     - 7.82 %
+     - 9.32 %
+     - 13.75 %
+     - 21.62 %
+     - 7.85 % (slow)
    * - ring_gain
-     - 15.47 %/V
-     - 16.0 %/V
+     - 16.43 %/V
+     - 21.08 %/V
+     - 27.96 %/V
+     - 16.0 %/V (slow)
    * - hold_drift
-     - 2.19 % (band 5)
-     - 2.83 %
+     - 2.05 % (band 5)
+     - 6.18 % (band 13)
+     - 9.40 % (band 23)
+     - 2.83 % (slow)
    * - ring_stall, ring_division
      - 0, 0
      - 0, 0
+     - 0, 0
+     - 0, 0
 
-The drawn core is 4.1 % slower at band 0 with vtune at 0.9 V, as the core bench found (7.314 GHz). Band 31 with vtune at 0.3 V is 8 % faster, so the ratio of the ends falls from 3.09 to 2.73, and every band still overlaps its neighbour by 8.6 % or more. The circuits are those of the README's run apart from the estimates, and this run does not isolate why the slow bands gained. The phases carry more wire than their estimate (182 fF against 163 fF of wire and coupling-plate estimate), which accounts for band 0 but not for band 31, where the bank's 930 fF a side dominates.
+The drawn core is 4.0 % slower than the schematic at band 0 with vtune at 0.9 V at the slow corner, as the core bench found (7.314 GHz). The slow bands gained instead (range_low 2.661 against 2.48 GHz at slow), so the ratio of the end bands falls and every band overlaps its neighbour by more. The phases carry more wire than their estimate (182 fF against 163 fF of wire and coupling-plate estimate), which accounts for band 0 but not for band 31, where the bank's 930 fF a side dominates, and these runs do not isolate why the slow bands gained. The ring gain at slow rose from 15.47 %/V in the first extracted run (commit 5a9a929) to 16.43 %/V with the cascoded tune_vi. range_low at the fast corner keeps 0.33 GHz under its 4.8 GHz limit.
 
-
-The doubler bench ran on the same core with ``GURIX_WORKERS=2 signoff sim signoff/gurix.toml doubler --corner slow --samples 2 -j 2`` on the code of commit 5a9a929 (2026-12-21, extracted ring_core with the other blocks as schematic). signoff takes no single sample, so two ran, with the cold run at -40 C and vcc = 1.71 V beside them. The schematic figures are the README's, worst of 16 samples a corner, and the extracted ones cover two samples only, so they show that the chain works on the drawn core and not yet that the rows hold.
+The doubler bench ran with 16 mismatch samples and the cold run at the slow corner, ``signoff sim signoff/gurix.toml doubler --corner slow -j 4`` on the code of commit eb3ed7d (2026-12-21, extracted ring_core with the other blocks as schematic, four ngspice processes, 9 min 57 s). The cold rows at typ and fast come from ``signoff sim signoff/gurix.toml doubler --corner CORNER --samples 0`` on the code of commit caca442, which runs the cold run alone. The schematic figures are the README's, worst of 16 samples at each corner.
 
 .. list-table::
    :header-rows: 1
 
-   * - Row (slow corner)
-     - Extracted, samples 1 and 2
+   * - Row
+     - Extracted
      - Schematic with estimates
    * - alternation
-     - 1.32 and 0.81 ps
-     - 2.56 ps (sample 8 of 16)
+     - 2.96 ps at slow (sample 13), 2.39 ps (sample 6), the other 14 samples 0.15 to 1.87 ps
+     - 2.54 ps (slow, sample 8)
    * - duty_cycle
-     - 49.01 and 50.98 %
-     - 47.05 % (sample 9 of 16)
+     - 47.95 % (slow, sample 15) to 51.92 %
+     - 47.06 % (slow, sample 9) to 52.14 %
    * - cold_tail (-40 C, 1.71 V)
-     - 0.558 V
-     - 0.546 V (fast corner)
+     - 0.556 V (slow), 0.553 V (typ), 0.544 V (fast)
+     - 0.546 V (fast)
    * - cold_swing (-40 C, 1.71 V)
-     - 0.418 V
-     - 0.428 V (hand run)
+     - 0.417 V (slow), 0.470 V (typ), 0.528 V (fast)
+     - 0.419 V (slow)
 
-Each mismatch sample took about 4.5 minutes (one run at the recorded start point, then the final run), and the cold run about 8 minutes, because no start point is recorded for the slow corner at -40 C and the band was searched in full. The whole command took 12 min 35 s with two ngspice processes. The recorded start point of the slow corner (band 3 at 0.33 V) now lands at 0.27 to 0.29 V, below the tuning window, and the cold run chose band 4 at 0.42 V.
+On the extracted core at slow, alternation misses its 2 ps limit in 2 of 16 samples, and 10 of 16 samples lie above the 1 ps stretch aim. Every sample's duty lies within 46 to 54 %. The forwarded clock ran at 6.393 to 6.406 GHz, fwd_buffer swung at least 0.656 V and the lowest tail kept 0.423 V over the samples. cold_swing at slow keeps 17 mV over its limit. Every sample ran at band 5, with vtune at 0.487 to 0.684 V, and the cold run at band 6 and 0.605 V.

@@ -86,3 +86,44 @@ The table below comes from ``make alternation-budget`` at the typical corner wit
 The ring's own groups (loads, pairs and latches) carry most of the alternation, because an offset inside the ring moves each stage's switching point and so the duty of the phases that the doubler combines. The doubler pairs come next. The tails, the bank and fwd_buffer are small. The groups add with their signs, so a sample's whole figure can lie above or below the root sum of its parts.
 
 Two samples give a coarse budget. Run more seeds (``--seeds 1 2 3 4 5 6``) before you move a group's size on its strength.
+
+On the extracted core
+---------------------
+
+With ring_core extracted, the doubler bench at the slow corner gave 2.96 ps in sample 13 and 2.39 ps in sample 6, the only two of 16 samples above 2 ps (doc/layout.rst, Schematic against extracted). The budget was run for those two seeds with ``--leave-out`` at the slow corner, by hand on the code of commit 0d24dca, with the script's netlist set to build/extracted/ring_core.reduced.spice, the netlist that signoff simulates, so that each seed draws as in the doubler bench. The script's own search chose band 3 at about 0.41 V where the bench ran band 5 at 0.63 V, so the runs with every device's mismatch differ a little from the bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device group without its mismatch
+     - Sample 13 (ps)
+     - Sample 6 (ps)
+   * - none (all devices)
+     - 2.68
+     - 2.49
+   * - ring loads
+     - 0.63
+     - 0.32
+   * - ring pairs and latches
+     - 1.44
+     - 0.20
+   * - ring tails
+     - 0.45
+     - 2.53
+   * - bank
+     - 1.56
+     - 1.04
+   * - doubler pairs
+     - 0.61
+     - 2.82
+   * - doubler tails
+     - 0.83
+     - 3.86
+   * - fwd_buffer
+     - 2.52
+     - 3.37
+   * - fwd_buffer stage 1 pair
+     - 2.38
+     - 2.73
+
+These runs do not name one group. Leaving out one group moves the figure by up to 2.2 ps down or 1.4 ps up, and the moves do not add up to the whole, because the devices after the group in the deck (the rest of the core, then quad_buffer and the divider, which load the ring) take other draws. Only the ring loads bring both samples under 1 ps, as they led the schematic budget above. A budget by group on the extracted core needs the statistics of several seeds with one group's mismatch at a time.

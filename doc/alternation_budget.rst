@@ -90,7 +90,7 @@ Two samples give a coarse budget. Run more seeds (``--seeds 1 2 3 4 5 6``) befor
 On the extracted core
 ---------------------
 
-With ring_core extracted, the doubler bench at the slow corner gave 2.96 ps in sample 13 and 2.39 ps in sample 6, the only two of 16 samples above 2 ps (doc/layout.rst, Schematic against extracted). The budget was run for those two seeds with ``--leave-out`` at the slow corner, by hand on the code of commit 0d24dca, with the script's netlist set to build/extracted/ring_core.reduced.spice, the netlist that signoff simulates, so that each seed draws as in the doubler bench. The script's own search chose band 3 at about 0.41 V where the bench ran band 5 at 0.63 V, so the runs with every device's mismatch differ a little from the bench.
+With ring_core extracted, the doubler bench at the slow corner gave 2.96 ps in sample 13 and 2.39 ps in sample 6, the only two of 16 samples above 2 ps (doc/layout.rst, Schematic against extracted). The budget was run for those two seeds with ``--leave-out`` at the slow corner, by hand on the code of commit caca442, with the script's netlist set to build/extracted/ring_core.reduced.spice, the netlist that signoff simulates, so that each seed draws as in the doubler bench. The script's own search chose band 3 at about 0.41 V where the bench ran band 5 at 0.63 V, so the runs with every device's mismatch differ a little from the bench.
 
 .. list-table::
    :header-rows: 1

@@ -243,6 +243,8 @@ Operating point of a search run
 
   In the mismatch run of the present design the final run of slow sample 3 (band 4, vtune = 0.3611 V) met the same failure, with NaN at every node. A first retry with itl1 = 500, 50 gmin and 50 source steps failed again. Operating points of that deck by hand show the cause and the cure: the unchanged deck fails, rshunt = 1e12 alone passes, a vtune 0.5 mV higher passes, and rshunt together with the extra gmin and source steps fails. The retry therefore uses the shunt alone.
 
+  On the extracted core, mismatch sample 1 at the fast corner lost the operating point of its search run at the recorded start (band 23, vtune = 0.61 V) with "Transient op failed, timestep too small", and the retry ran through (doubler bench, ``signoff sim`` on the code of ea3f320). The other 50 runs of the three corners needed no retry.
+
 Detector, pump and filter
 -------------------------
 

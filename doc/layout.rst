@@ -249,25 +249,40 @@ The tables compare the benches on the extracted core with the schematic figures 
 
 The drawn core is 4.0 % slower than the schematic at band 0 with vtune at 0.9 V at the slow corner, as the core bench found (7.314 GHz). The slow bands gained instead (range_low 2.661 against 2.48 GHz at slow), so the ratio of the end bands falls and every band overlaps its neighbour by more. The phases carry more wire than their estimate (182 fF against 163 fF of wire and coupling-plate estimate), which accounts for band 0 but not for band 31, where the bank's 930 fF a side dominates, and these runs do not isolate why the slow bands gained. The ring gain at slow rose from 15.47 %/V in the first extracted run (commit 5a9a929) to 16.43 %/V with the cascoded tune_vi. range_low at the fast corner keeps 0.33 GHz under its 4.8 GHz limit.
 
-The doubler bench ran with 16 mismatch samples and the cold run at the slow corner, ``signoff sim signoff/gurix.toml doubler --corner slow -j 4`` on the code of commit eb3ed7d (2026-12-21, extracted ring_core with the other blocks as schematic, four ngspice processes, 9 min 57 s). The cold rows at typ and fast come from ``signoff sim signoff/gurix.toml doubler --corner CORNER --samples 0`` on the code of commit caca442, which runs the cold run alone. The schematic figures are the README's, worst of 16 samples at each corner.
+The doubler bench ran with 16 mismatch samples and the cold run at each corner, ``signoff sim signoff/gurix.toml doubler --corner CORNER -j N`` (extracted ring_core with the other blocks as schematic), at slow on the code of commit eb3ed7d with four ngspice processes (9 min 57 s), at typ on the code of commit 0d24dca with four (8 min 2 s) and at fast on the code of commit ea3f320 with two (16 min 9 s). The schematic figures are the README's, worst of 16 samples at each corner.
 
 .. list-table::
    :header-rows: 1
 
    * - Row
-     - Extracted
+     - Extracted, slow
+     - Extracted, typ
+     - Extracted, fast
      - Schematic with estimates
-   * - alternation
-     - 2.96 ps at slow (sample 13), 2.39 ps (sample 6), the other 14 samples 0.15 to 1.87 ps
+   * - alternation, worst sample
+     - 2.96 ps (sample 13)
+     - 2.82 ps (sample 13)
+     - 2.31 ps (sample 13)
      - 2.54 ps (slow, sample 8)
+   * - samples above 2 ps, above 1 ps
+     - 2, 10 of 16
+     - 1, 9 of 16
+     - 1, 4 of 16
+     - 8 of 48 above 2 ps
    * - duty_cycle
-     - 47.95 % (slow, sample 15) to 51.92 %
+     - 47.95 to 51.92 %
+     - 48.49 to 51.38 %
+     - 48.84 to 51.00 %
      - 47.06 % (slow, sample 9) to 52.14 %
    * - cold_tail (-40 C, 1.71 V)
-     - 0.556 V (slow), 0.553 V (typ), 0.544 V (fast)
+     - 0.556 V
+     - 0.553 V
+     - 0.544 V
      - 0.546 V (fast)
    * - cold_swing (-40 C, 1.71 V)
-     - 0.417 V (slow), 0.470 V (typ), 0.528 V (fast)
+     - 0.417 V
+     - 0.470 V
+     - 0.528 V
      - 0.419 V (slow)
 
-On the extracted core at slow, alternation misses its 2 ps limit in 2 of 16 samples, and 10 of 16 samples lie above the 1 ps stretch aim. Every sample's duty lies within 46 to 54 %. The forwarded clock ran at 6.393 to 6.406 GHz, fwd_buffer swung at least 0.656 V and the lowest tail kept 0.423 V over the samples. cold_swing at slow keeps 17 mV over its limit. Every sample ran at band 5, with vtune at 0.487 to 0.684 V, and the cold run at band 6 and 0.605 V.
+On the extracted core, alternation misses its 2 ps limit at every corner, in 4 of 48 samples, and sample 13 is the worst at every corner. Every sample's duty lies within 46 to 54 %. The forwarded clock ran within 0.24 % of 6.4 GHz, and over the samples fwd_buffer swung at least 0.517 V and the lowest tail kept at least 0.423 V. cold_swing at slow keeps 17 mV over its limit. The samples ran at band 5 (slow), 13 (typ) and 23 (fast), with vtune at 0.49 to 0.68 V, and the cold runs at bands 6, 13 and 23 with vtune at 0.59 to 0.66 V. doc/alternation_budget.rst (On the extracted core) gives the budget of the worst slow samples.

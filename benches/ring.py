@@ -29,7 +29,9 @@ DIVIDER_OUTPUTS = (("half", "v(xloads.half_p)", "v(xloads.half_n)", 2),
                    ("clk", "v(xloads.clk)", None, 4))
 DIVIDER_TOLERANCE = 0.05
 DIVIDER_CYCLES = 12  # three periods of the second cml_div2, read after its start-up
-RAIL_CYCLES = 20  # at the slowest expected frequency: a start-up of up to 8 cycles and DIVIDER_CYCLES
+# Rail run length at the slowest expected frequency: a start-up of up to 8 cycles and DIVIDER_CYCLES. Every rail
+# run of the ENDS runs divided from its first cycle after SETTLE.
+RAIL_CYCLES = 20
 END_RANGE = ((7.0e9, 3.4e9), (2.9e9, 1.15e9))
 
 # Band 0 and band 31 at both ends of the window at each corner's own conditions (corner, temp, vdd, vcc), from

@@ -126,4 +126,52 @@ With ring_core extracted, the doubler bench at the slow corner gave 2.96 ps in s
      - 2.38
      - 2.73
 
-These runs do not name one group. Leaving out one group moves the figure by up to 2.2 ps down or 1.4 ps up, and the moves do not add up to the whole, because the devices after the group in the deck (the rest of the core, then quad_buffer and the divider, which load the ring) take other draws. Only the ring loads bring both samples under 1 ps, as they led the schematic budget above. A budget by group on the extracted core needs the statistics of several seeds with one group's mismatch at a time.
+These runs do not name one group. Leaving out one group moves the figure by up to 2.2 ps down or 1.4 ps up, and the moves do not add up to the whole, because the devices after the group in the deck (the rest of the core, then quad_buffer and the divider, which load the ring) take other draws. Only the ring loads bring both samples under 1 ps, as they led the schematic budget above.
+
+The budget with one group's mismatch at a time ran on the same netlist at the slow corner with seeds 13, 6 and 1 (by hand on the code of commit ea3f320, two ngspice processes, 22 min 40 s).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device group with its mismatch
+     - Worst alternation (ps)
+     - RMS alternation (ps)
+     - Duty farthest from 50 (%)
+   * - all devices
+     - 2.68
+     - 2.16
+     - 51.64
+   * - ring loads
+     - 1.47
+     - 1.10
+     - 50.27
+   * - ring pairs and latches
+     - 0.60
+     - 0.47
+     - 50.29
+   * - ring tails
+     - 0.33
+     - 0.32
+     - 50.20
+   * - bank
+     - 0.34
+     - 0.30
+     - 50.21
+   * - doubler pairs
+     - 0.92
+     - 0.59
+     - 50.29
+   * - doubler tails
+     - 0.32
+     - 0.31
+     - 50.20
+   * - fwd_buffer
+     - 0.35
+     - 0.32
+     - 50.91
+   * - fwd_buffer stage 1 pair
+     - 0.34
+     - 0.33
+     - 50.23
+
+The ring loads lead on the extracted core as on the schematic, then the doubler pairs and the ring pairs and latches. The groups that carry little all read 0.30 to 0.35 ps, which is the floor of the extracted chain at this corner with hardly any mismatch. Three seeds give a coarse budget, and two of them are the worst samples of the mismatch run.

@@ -87,6 +87,8 @@ Tuning tail for overlap
 Ring bench time
   Each band run took about a minute, so the 68 runs of the ring bench took about 23 minutes a corner on three cores. The bench now measures eight codes (0, 4, 8, 12, 16, 20, 24, 31) over 6 cycles and reads the others from a quadratic in the period through the three nearest measured codes. The bank is binary with every part scaled by its weight, so the period is a smooth function of the code. Against codes 1 and 2, measured and left out of the fit, the interpolation is within 0.2 % at typical and slow, against band steps of about 2.5 %. The rail runs start first, beside the band runs. The bench took 4 min 51 s at typical, 9 min 35 s at the slow corner and 6 min 16 s at the fast corner on a machine shared with other runs, where the slow corner's long rail runs (24 cycles at about 1 GHz) set the time.
 
+  On the extracted core the bench took 8 min 5 s at the slow corner, 6 min 43 s at typical and 5 min 26 s at the fast corner with three ngspice processes (``signoff sim signoff/gurix.toml ring`` on the code of a05e181, load average 5 to 10 on 8 cores), where a band run took 25 to 70 s and a rail run 60 to 125 s. Against codes 8, 16 and 24 of those runs, the quadratic through codes 0, 4, 12, 20 and 31 was within 0.094 % and gave the overlap within 0.032 % at every corner. Through codes 0, 8, 16, 24 and 31 it was up to 0.163 % off and the overlap 0.154 % low at the fast corner. The bench now measures codes 0, 4, 12, 20 and 31. The divider divided from the first ring cycle after the settling time in all twelve rail runs, so a rail run holds 20 cycles at its slowest expected frequency instead of 28. A corner with recorded end frequencies (ENDS) times every band and rail run from them and starts them all in one pool, and the hold runs are timed about the held band's own frequency instead of 2.56 to 4 GHz. A corner now takes 16 runs (17 at typical, which moves both ways). The bench then took 4 min 46 s at the slow corner, with every row within 0.3 % of the eight-code run (range_high 7.320 against 7.323 GHz, overlap 9.318 against 9.315 %), 3 min 1 s at typical and 3 min 8 s at the fast corner (``signoff sim`` on the code of eb3ed7d at slow and caca442 at typ and fast, three ngspice processes).
+
 Drift of a held band
   The ring bench holds the band that puts 3.2 GHz at vtune = vdd / 2 and moves temperature and supply to their other ends. At the slow corner band 5 runs 4.30 % faster at -40 C with vcc = 1.89 V, against 4.85 % of fine range below the lock point, so 0.55 % is left (hold_drift). The worst move leaves 5.48 % at typical and 5.24 % at the fast corner. The slow corner leaves the least, so a larger drift there would need a wider tuning window or a search that knows the temperature.
 
@@ -174,6 +176,10 @@ Doubler bench time
 
   In the mismatch run of the present design a sample took 109 to 269 s, 126 s in the median, while the machine's load average stood at 13 to 26 on 8 cores, so the aim of 90 s is not shown. A search run still took 12 to 19 s and the final run 55 to 60 s. Scaled from the final run's cost per step, about 7 s of each search run is spent before the first time step (estimate), so fewer search runs would now gain more than shorter ones.
 
+  The start points (STARTS) came from schematic runs. On the extracted core the slow corner's start (band 3 at 0.33 V) landed below the tuning window, and the cold run at that corner had none, so it searched in full. They now come from runs of the search deck on the extracted core with the nominal models, 0.1 V either side of the point, at the band that the chip's search keeps (nearest 3.2 GHz at vdd / 2). In the mismatch run at the slow corner (``signoff sim signoff/gurix.toml doubler --corner slow -j 4`` on the code of eb3ed7d) every sample and the cold run took one search run and one final run, 92 to 157 s a sample with four at a time, and the whole command took 9 min 57 s.
+
+  At -40 C and vcc = 1.71 V on slow models, a run with vtune above about 0.6 V reaches its operating point only by ngspice's transient operating point, after gmin and source stepping fail, which adds about 30 s (search deck at band 6: 22 s at 0.55 V, 50 to 57 s at 0.606 to 0.75 V). The cold run at that corner sits at 0.605 V. The starting guess for the bias does not help, even set to the converged values.
+
 Swing of fwd_buffer at -40 C
   The 2f swing at the doubler output falls to about 56 mV at -40 C and vcc = 1.71 V, and fwd_buffer gave 0.36 V at the slow corner against the 0.4 V of cold_swing. Larger loads (290 and 500 ohm) gave only 0.38 V, and a stage-1 tail of 2.25 mA gave less, because its base charge loads the doubler. The output followers were the limit: 0.75 mA could not pull the link input down within half a period. Followers of 1.25 mA and 600 ohm second-stage loads give 0.43 V in a hand run at that condition.
 
@@ -240,10 +246,15 @@ Mismatch run with the AC-coupled stage 2
 
   Every sample at these two corners lies within 46 to 54 %. At the fast corner only samples 1 to 10 were run, by hand, for lack of time: 48.65 to 51.90 % and at most 1.46 ps (sample 3). The duty_cycle row stays open until a full run holds it at every corner. The alternation row stays open as well.
 
+Alternation on the extracted core
+  With ring_core extracted, the doubler bench's 16 samples gave up to 2.96 ps of alternation at the slow corner, 2.82 ps at typical and 2.31 ps at the fast corner, sample 13 each time, with 4 of 48 samples above 2 ps (doc/layout.rst, Schematic against extracted). The budget by group at the slow corner names the ring loads first (1.47 ps worst, 1.10 ps RMS over seeds 13, 6 and 1), then the doubler pairs (0.92 ps) and the ring pairs and latches (0.60 ps), as on the schematic (doc/alternation_budget.rst). No fix was tried on the drawn core, and the row stays open. Attempt 3 of Alternation after AC coupling raised the ring loads only together with the doubler pairs, so the ring loads alone are the next change to try, and a larger load area must then be drawn and extracted again.
+
 Operating point of a search run
   Mismatch sample 12 at the slow corner stopped in its band 3 search run at vtune = 0.75 V with "Transient op failed, timestep too small", so that sample gave no figure. The same failure was met once with the 32-unit doubler pairs. The message comes from the operating point before the transient, where gmin and source stepping both gave up. The bench now runs such a run once more with rshunt = 1e12 (1 Tohm from every node to ground), half the time step and a smaller, later start-up kick, and it prints the first error and the outcome of the second run on lines that begin with "retry". A second failure still fails the sample. With the present circuit the same run of sample 12 passes at the first attempt.
 
   In the mismatch run of the present design the final run of slow sample 3 (band 4, vtune = 0.3611 V) met the same failure, with NaN at every node. A first retry with itl1 = 500, 50 gmin and 50 source steps failed again. Operating points of that deck by hand show the cause and the cure: the unchanged deck fails, rshunt = 1e12 alone passes, a vtune 0.5 mV higher passes, and rshunt together with the extra gmin and source steps fails. The retry therefore uses the shunt alone.
+
+  On the extracted core, mismatch sample 1 at the fast corner lost the operating point of its search run at the recorded start (band 23, vtune = 0.61 V) with "Transient op failed, timestep too small", and the retry ran through (doubler bench, ``signoff sim`` on the code of ea3f320). The other 50 runs of the three corners needed no retry.
 
 Ring gain of the dynamic-load variant
   The load comparison bench (benches/doubler_loads.py) first took the dynamic-load variant to 6.4 GHz along the product doubler's ring gain. At the fast corner the variant's ring gains 1.70 GHz/V at band 25, against 1.14 GHz/V with the product doubler, so its two final runs missed by -6.0 % and +2.7 % and the bench failed. The bench now measures the variant's own gain with two short runs in the product's band, and it corrects a final run along the gain that the final runs show. At the slow corner the variant then landed at vtune = 0.15 V, where tune_vi gives the ring less current than the loop's window allows, so both variants are now held to a band whose vtune lies within 0.3 to 0.9 V.

@@ -37,7 +37,7 @@ Bias operating point in the ring deck at ss with bcs passives
   2. ``.nodeset v(vbn)=0.8 v(icp_ref)=0.7`` in the ring deck (pump bench in the crossings at d421c5c, extracted core): band 31 at vtune = 0.6 V failed in the same way, after gmin stepping, source stepping and the transient operating point.
   3. The same deck with ``.options rshunt=1e12`` beside the starting guess (hand run of the pump bench with that line added to the ring deck, extracted core): the operating point converged, and band 31 ran at 2.149 GHz at vtune = 0.6 V, with band 0 at 4.207 GHz and the bench's band 16 at 3.104 and 3.184 GHz at 0.55 and 0.65 V.
 
-  The shunt, 1 pA/V on every node, is what the loop, lock and trial decks already set. It belongs in the ring bench's deck (benches/ring.py), which this run did not change, so the case stays open until the deck carries it.
+  The shunt, 1 pA/V on every node, is what the loop, lock and trial decks already set. The ring bench's deck (benches/ring.py) now carries it, and every bench that runs the ring deck (ring, pump and the crossings' ring_short) has it.
 
 Bias-off operating point with the TSPC divider
   The bias-off bench did not converge with the whole divider level at -40 C, because the TSPC nodes float with the bias off. The bench holds the three cml_div2 stages only, since the CMOS stages sit on vdd behind AC coupling.

@@ -108,7 +108,7 @@ def phase_schedule():
 
 
 def charge_deck(header, netlist, code, vdd):
-    """Buffer, detector and pump with vtune held at vdd / 2, div_out stepped through the phase points."""
+    """Buffer, detector and pump into the filter from vdd / 2, div_out stepped through the phase points."""
     schedule = phase_schedule()
     rises = [FIRST_EDGE + cycle / REFERENCE_HZ for cycle in range(len(schedule))]
     stop = rises[-1] + 0.7 / REFERENCE_HZ
@@ -135,12 +135,16 @@ rdiv div_src div_in 50
 xdiv_buffer vdd 0 div_in div_out ref_buffer
 xcounter vdd 0 div_out logic_input
 
-* detector and pump into vtune held at the hold level
-* The 20 ohm keeps the switch edges off an ideal source, whose branch current stalled the step control.
+* detector and pump into the loop filter and tune_vi, from the hold level
+* The pump works into the filter as in the chip, because against a source that held vtune its replica loop
+* rang from one cycle into the next. vtune is a 0 V sense source, and the filter moves by 8 mV at most.
 xpfd vdd 0 ref_buf div_out vdd up upb dn dnb pfd
 xpump vdd 0 up upb dn dnb c0 c1 c2 icp_ref vtune charge_pump
-rtune vtune vtune_held 20
-vtune vtune_held 0 {vdd / 2:.4f}
+vtune vtune filter_in 0
+vhold hold 0 0
+xfilter vdd 0 filter_in hold loop_filter
+xtune vcc vdd 0 en filter_in vbn vtn tune_vi
+.ic v(filter_in)={vdd / 2:.4f} v(xfilter.zero)={vdd / 2:.4f}
 
 * The detector's dynamic nodes leave the operating point singular, and a 1e12 ohm shunt on
 * every node, far below the devices' own leakage, lets it converge. The bias gets a starting guess,

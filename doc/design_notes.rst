@@ -397,6 +397,9 @@ Filter fit above 100 MHz at the slow corner
 Cold start at N = 24 at the fast corner
   With the extracted core the model's cold start at the fast corner never locks at N = 24. Band 31 runs at 2.562 GHz with vtune at the hold level, 6.75 % above 2.4 GHz, so the search's calibration check (a limit of 4 counts, which fails every ring more than 3.9 % off) fails, and the logic sets calibration_failed (status 8) instead of locking. The schematic ring ran at 2.464 GHz there. The loop itself could lock at about 0.47 V in band 31, inside the tuning window, but the search never hands it over. The fix lies in the ring's bank, whose slowest band must reach 2.4 GHz at the fast corner with the extracted wiring, and is not made.
 
+Charge fit against a held vtune
+  In the loop bench at typical with tune_vi's pole in the model (``signoff sim``, extracted core, pump code 0), the model settled 11 ps away from the settling run after the 20 ps step, at -7.5 ps where the settling run held +3.4 ps, and it pulled in about twice as fast (94 % of the step). The charge fit held vtune with a source through 20 ohm, and against it the pump's replica loop rang from one cycle into the next, so the charge of one phase point changed by up to 0.7 fC from cycle to cycle (1.1 to 2.8 fC at a fixed 17.9 ps, Icp = 49 uA). The fit's points near lock were then scattered, and the table that the model interpolates was steep where the transistors are flat. A hand run of the same deck with the pump working into loop_filter and tune_vi, the current read through a 0 V source, gave 0.94 fC in every cycle at 17.9 ps and about zero from -4 to +6 ps. The charge fit now drives the filter and tune_vi as the chip does.
+
 Jitter
 ------
 

@@ -27,7 +27,7 @@ The model bench measures each block through the corner's header and the schemati
      - ref_buffer from 50 ohm with 100 ps edges, loaded by the pfd
      - source 50 % point to the buffer output
    * - ``phase_point``, ``charge_per_amp``
-     - ref_buffer, pfd and charge_pump at the tabled code for N = 32 with vtune held at vdd/2, div_out stepped over plus and minus 1.2 ns
+     - ref_buffer, pfd and charge_pump at the tabled code for N = 32 into loop_filter and tune_vi from vdd/2, div_out stepped over plus and minus 1.2 ns
      - net charge per reference cycle over Icp, against the phase error at the detector inputs
    * - ``up_share``, ``dn_share``, ``ICP_UNIT``
      - DC runs of the pump with up or dn held on, vtune forced to each fit point
@@ -145,7 +145,7 @@ The chip cannot tell its corner, but the band that the search keeps for a ratio 
 
    python3 model/pump_table.py build/.../typ/fit.json build/.../slow/fit.json build/.../fast/fit.json
 
-It prints each corner's band, ring gain and the crossover and margin of every code, picks the code whose crossover lies nearest 5 MHz among those with at least 50 degrees, places the group boundaries midway between the corners' bands, and checks that every corner and ratio keeps its crossover within 0.6 to 1.5 times 5 MHz with at least 50 degrees. Copy the printed table into ``TABLE`` and regenerate the logic's copy with ``python3 model/pump_table.py > rtl/pump_table.svh``.
+It prints each corner's band, ring gain, tails' pole and the crossover and margin of every code, picks the code whose crossover lies nearest 5 MHz among those with at least 50 degrees (or the code with the most margin where none has 50 degrees), places the group boundaries midway between the corners' bands, and checks that every corner and ratio keeps its crossover within 0.6 to 1.5 times 5 MHz with at least 50 degrees. Copy the printed table into ``TABLE`` and regenerate the logic's copy with ``python3 model/pump_table.py > rtl/pump_table.svh``.
 
 Fitted values
 -------------

@@ -346,3 +346,12 @@ def test_tune_deck_sweeps_every_point():
     assert deck.count("alter vtune dc=") == 3 and "alter vtune dc=0.9000" in deck
     assert all(f"wrdata tune_{index}.txt tail_re tail_im" in deck for index in range(3))
     assert "xcore core_vcc 0 vbn vtn" in deck and "xtune vcc vdd 0 vdd vtune vbn vtn tune_vi" in deck
+
+
+def test_charge_deck_loads_the_pump_with_the_filter():
+    deck = model.charge_deck("header.spice", "cells.spice", 1, VDD)
+    assert "vtune vtune filter_in 0\n" in deck
+    assert "xfilter vdd 0 filter_in hold loop_filter" in deck
+    assert "xtune vcc vdd 0 en filter_in vbn vtn tune_vi" in deck
+    assert ".ic v(filter_in)=0.6000 v(xfilter.zero)=0.6000" in deck
+    assert "vtune_held" not in deck

@@ -400,6 +400,9 @@ Cold start at N = 24 at the fast corner
 Charge fit against a held vtune
   In the loop bench at typical with tune_vi's pole in the model (``signoff sim``, extracted core, pump code 0), the model settled 11 ps away from the settling run after the 20 ps step, at -7.5 ps where the settling run held +3.4 ps, and it pulled in about twice as fast (94 % of the step). The charge fit held vtune with a source through 20 ohm, and against it the pump's replica loop rang from one cycle into the next, so the charge of one phase point changed by up to 0.7 fC from cycle to cycle (1.1 to 2.8 fC at a fixed 17.9 ps, Icp = 49 uA). The fit's points near lock were then scattered, and the table that the model interpolates was steep where the transistors are flat. A hand run of the same deck with the pump working into loop_filter and tune_vi, the current read through a 0 V source, gave 0.94 fC in every cycle at 17.9 ps and about zero from -4 to +6 ps. The charge fit now drives the filter and tune_vi as the chip does.
 
+Phase margin with tune_vi's pole
+  With the tails' pole in the margin and the table derived on the schematic ring, the model bench gave 42.7 to 44.8 degrees at typical (code 1), 38.4 to 44.6 at slow (code 2) and 43.3 to 45.8 at fast (code 0), and the derivation found no code with 50 degrees at the fast corner, where the fit put Kd at 2.15 Icp. That Kd came from the charge fit against a held vtune (see Charge fit against a held vtune). Fitted into the filter, Kd is 1.18, 1.07 and 1.29 Icp at typical, slow and fast, and the table derived again (code 0 at typical and fast, code 1 at slow) holds 50.5 to 53.3 degrees at every corner and ratio that the search can lock, with the crossover at 2.7 to 4.2 MHz. The pole still costs 8 to 14 degrees at 5 MHz, so no code puts the crossover near 5 MHz with 50 degrees. A bypassed cascode gate (see Pole of tune_vi in the model) or a C2 reduced by the converter's own gate load would give some of it back.
+
 Jitter
 ------
 

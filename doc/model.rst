@@ -3,12 +3,12 @@ Loop model
 
 The loop model is the logic's own RTL inside real-number SystemVerilog blocks (model/), with every parameter measured at the corner by the model bench (benches/model.py). A short Python model of the linear loop (model/loop.py) gives the phase margin from the same parameters. The loop bench (benches/loop.py) runs the same fits, then compares the SystemVerilog model with the transistors cycle by cycle.
 
-Every figure on this page comes from the model unless it names a schematic run. The jitter figures are estimates from device noise and the ring's impulse sensitivity.
+Every figure on this page comes from the model unless it names a transistor run. The jitter figures are estimates from device noise and the ring's impulse sensitivity.
 
 Fits
 ----
 
-The model bench measures each block through the corner's header and the schematic netlists, with the chip's own next stages as loads, and writes ``gurix_params.svh`` and ``fit.json`` into its run folder. You can run it at one corner with ``make model CORNER=slow``.
+The model bench measures each block through the corner's header and the netlists that signoff hands it (ring_core extracted, the other blocks as schematics), with the chip's own next stages as loads, and writes ``gurix_params.svh`` and ``fit.json`` into its run folder. You can run it at one corner with ``make model CORNER=slow``.
 
 .. list-table::
    :header-rows: 1
@@ -150,7 +150,7 @@ It prints each corner's band, ring gain, tails' pole and the crossover and margi
 Fitted values
 -------------
 
-These values come from the model bench in the clean-clone run of a553dba on the schematic netlists, with the floorplan's wire estimates.
+These values come from the model bench (``signoff sim`` at each corner, extracted ring_core and the other blocks as schematics) with the code of 8124fd8.
 
 .. list-table::
    :header-rows: 1
@@ -161,44 +161,48 @@ These values come from the model bench in the clean-clone run of a553dba on the 
      - slow
      - fast
    * - band 0 at 0 V, vdd/2 and vdd (GHz)
-     - 4.249, 4.612, 5.192
-     - 3.379, 3.618, 3.957
-     - 5.352, 5.996, 7.056
+     - 3.921, 4.279, 4.775
+     - 3.233, 3.472, 3.728
+     - 4.792, 5.401, 6.327
    * - band 16 at 0 V, vdd/2 and vdd (GHz)
-     - 2.548, 2.854, 3.347
-     - 1.982, 2.186, 2.485
-     - 3.362, 3.907, 4.812
+     - 2.605, 2.933, 3.408
+     - 2.090, 2.314, 2.568
+     - 3.343, 3.917, 4.834
    * - band 31 at 0 V, vdd/2 and vdd (GHz)
-     - 1.544, 1.749, 2.082
-     - 1.188, 1.324, 1.525
-     - 2.092, 2.464, 3.090
+     - 1.625, 1.852, 2.189
+     - 1.276, 1.429, 1.606
+     - 2.151, 2.562, 3.239
    * - ``middle_bow``
-     - 0.876
-     - 0.874
-     - 0.882
+     - 0.870
+     - 0.863
+     - 0.877
+   * - tails' pole at 0.3 V, vdd/2 and 0.9 V (MHz)
+     - 22.0, 29.4, 34.1
+     - 20.0, 25.6, 29.5
+     - 25.5, 34.5, 39.3
    * - R1 (kohm), C1 (pF), C2 (pF)
-     - 9.999, 16.01, 0.643
-     - 11.18, 17.62, 0.700
-     - 8.938, 14.41, 0.586
+     - 9.995, 16.01, 0.709
+     - 11.15, 17.61, 0.846
+     - 8.930, 14.41, 0.649
    * - ICP_UNIT (uA)
-     - 49.39
-     - 44.47
+     - 49.40
+     - 44.49
      - 55.43
    * - Kd near lock, times Icp
-     - 1.377
-     - 1.238
-     - 2.155
+     - 1.180
+     - 1.071
+     - 1.291
    * - REF_DELAY, DIV_DELAY (ps)
      - 114, 722
      - 149, 965
      - 93, 535
 
-The pump's current holds within 9 % of its value at vdd/2 from 0.3 to 0.9 V and falls to nothing at the rail it pumps towards. Band 16 at vdd/2 is the only middle-band run, and the other middle-band points are the straight line scaled by ``middle_bow``.
+C2 includes tune_vi's converter gate, which adds about 0.07 pF at typical and 0.2 pF at slow. The charge per cycle is nearly flat within about 5 ps of the lock phase (0.15 Icp from -4 to +6 ps at typical) and steepens outside it, so Kd, the slope over 40 ps on each side, is an average. Band 16 at vdd/2 is the only middle-band run, and the other middle-band points are the straight line scaled by ``middle_bow``.
 
 Derivation of the pump-code table
 ---------------------------------
 
-The table below comes from the fits above through ``python3 model/pump_table.py`` with the three fit.json files. The band is the one that the model's search kept (the SystemVerilog cold start), and the gain is the fitted ring's slope at the lock vtune.
+The table below comes from the fits above through ``python3 model/pump_table.py`` with the three fit.json files. The band is the one that the model's search kept (the SystemVerilog cold start), except at the fast corner's N = 24, where the search fails (see Results) and the band is the one nearest the target. The gain is the fitted ring's slope at the lock vtune.
 
 .. list-table::
    :header-rows: 1
@@ -213,47 +217,43 @@ The table below comes from the fits above through ``python3 model/pump_table.py`
      - Margin (degrees)
    * - typ
      - 24, 28, 32
-     - 21, 17, 12
-     - 658, 803, 814
-     - 1
-     - 5.66, 5.90, 5.27
-     - 57.5, 56.9, 58.3
+     - 23, 17, 13
+     - 766, 793, 928
+     - 0
+     - 2.95, 2.66, 2.71
+     - 53.3, 52.8, 53.1
    * - slow
      - 24, 28, 32
-     - 13, 9, 4
-     - 512, 596, 577
-     - 2
-     - 5.87, 5.85, 5.02
-     - 56.1, 56.1, 58.5
+     - 15, 9, 4
+     - 579, 592, 599
+     - 1
+     - 3.84, 3.41, 3.05
+     - 50.5, 51.5, 52.8
    * - fast
      - 24, 28, 32
-     - 31, 27, 22
-     - 884, 1089, 1121
+     - 31, 28, 23
+     - 985, 1191, 1195
      - 0
-     - 6.03, 6.34, 5.76
-     - 56.8, 56.2, 57.2
+     - 4.09, 4.23, 3.77
+     - 49.9, 50.7, 51.2
 
-Each corner keeps the code that puts its crossover nearest 5 MHz, and the group boundaries fall midway between the corners' bands:
+Each corner keeps the code that puts its crossover nearest 5 MHz among those with at least 50 degrees, and the group boundaries fall midway between the corners' bands:
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 26 26 28
+   :widths: 20 40 40
 
    * - N
-     - Code 2
      - Code 1
      - Code 0
    * - 24
-     - bands 0 to 17
-     - bands 18 to 26
-     - bands 27 to 31
+     - bands 0 to 19
+     - bands 20 to 31
    * - 28
      - bands 0 to 13
-     - bands 14 to 22
-     - bands 23 to 31
+     - bands 14 to 31
    * - 32
      - bands 0 to 8
-     - bands 9 to 17
-     - bands 18 to 31
+     - bands 9 to 31
 
-At the fast corner even code 0 leaves the crossover at 1.15 to 1.27 times the aim, because the ring gain is highest there. The margin stays above 56 degrees at every corner and ratio in the model, which leaves out tune_vi's pole (see Results). You must derive the table again whenever the ring, the pump or the filter changes, because the bands and gains move with them.
+The margin now decides the code. tune_vi's pole costs 8 to 14 degrees at 5 MHz, so the next code up, which would bring the crossover near 5 MHz, leaves 46 to 48 degrees at typical. The crossover therefore sits at 0.53 to 0.85 of the aim, under the script's own span of 0.6 to 1.5 at typical. At the fast corner even code 0 leaves N = 24 at 49.9 degrees in band 31, a band that the search cannot keep there. You must derive the table again whenever the ring, the pump, the filter or tune_vi changes, because the bands, gains and the pole move with them.

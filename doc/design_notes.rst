@@ -388,6 +388,19 @@ Start-up period counted and the model's refusal
 Transient step limit
   ngspice limits the step to the print step when no maximum is given, so a 1 ps print step gave 40,000 points in 40 ns of the settling run. The decks give the maximum step explicitly (20 ps for the settling run, 5 ps for the transistor run).
 
+Model agreement on the extracted core
+  The loop bench at typical (``signoff sim``, extracted core, band 13, pump code 0) was run after each change to the model. The figure is the largest gap in any cycle as a share of the step.
+
+  ==========================================  ===========  ===========  ===========  ==========
+  Model                                       settle       small step   transistors  lock (ps)
+  ==========================================  ===========  ===========  ===========  ==========
+  clean-clone run of a553dba, schematic ring  44.3 %       102.1 %      94.2 %       6.07
+  tune_vi's pole in the model                 21.8 %       94.1 %       15.0 %       3.81
+  and the charge fitted into the filter       5.9 %        51.3 %       23.2 %       3.81
+  ==========================================  ===========  ===========  ===========  ==========
+
+  The pole took the transistor run from 94 % to 15 %. After the small step the model still settles away from the settling run. It locks at -4.1 ps, where the fitted charge crosses zero, while the settling run holds +3.3 ps. Both lie in a stretch of the charge curve that is nearly flat (0.15 Icp from -4 to +6 ps), where a net charge of 0.05 fC a cycle moves the lock by 7 ps, and that is within the spread of the fit's single cycles (about 0.1 fC). With the charge fitted into the filter, the transistor run pulls in faster than the model from its 917 ps start (50 ps after ten cycles against the model's 220 ps). The filter-loaded fit gives about 72 % of Icp times the phase at 218 and 1218 ps, against 112 and 89 % in the fit against a held vtune. A likely cause, not checked yet, is the up source's headroom, because vtune rises by up to Icp x R1 (0.5 V) during a long pulse and the fit's pulses start from the hold level, while the transistor run starts at 0.571 V.
+
 Model
 -----
 

@@ -94,7 +94,7 @@ The loop bench takes the band for N = 32 that is nearest the target at vdd/2 in 
 Results
 -------
 
-Every figure below comes from the model fitted to schematic runs, except where a run on transistors is named. The runs are the model and loop benches in the clean-clone run of a553dba (2026-12-21), and the loop bench at the fast corner from a ``signoff sim`` at c0499b5, after the start run was lengthened.
+Every figure below comes from the model fitted to the extracted ring_core and the schematics of the other blocks, except where a transistor run is named. The model bench ran at each corner and the loop bench at typical, both by ``signoff sim`` with the code of 8124fd8 (the loop bench at slow had not finished when this page was written).
 
 .. list-table::
    :header-rows: 1
@@ -105,31 +105,39 @@ Every figure below comes from the model fitted to schematic runs, except where a
      - slow
      - fast
    * - ``pm_min_deg``
-     - 56.9
-     - 56.1
-     - 56.2
+     - 52.8
+     - 50.5
+     - 50.7 (N = 28 and 32)
+   * - crossover (MHz)
+     - 2.66 to 2.95
+     - 3.05 to 3.84
+     - 3.77 to 4.23
    * - ``coldstart_us``
-     - 9.81
-     - 9.65
-     - 9.82
+     - 9.89
+     - 9.79
+     - no lock at N = 24 (9.61 and 9.85 at N = 28 and 32)
+   * - ``jitter_ps`` (estimate)
+     -
+     - 2.57
+     -
    * - ``lock_error_ps`` (settling run, transistors with fitted ring)
-     - 6.07
-     - 2.99
-     - 10.45
+     - 3.81
+     -
+     -
    * - ``model_error_settle_pct``, ``model_error_small_step_pct``
-     - 44.3, 102.1
-     - 44.0, 65.6
-     - 93.9, 20.8
+     - 5.9, 51.3
+     -
+     -
    * - ``model_error_transistors_pct``
-     - 94.2
-     - 58.1
-     - 76.8
-   * - first phase error of the transistor run (ps)
-     - 917
-     - 883
-     - 938
+     - 23.2
+     -
+     -
+   * - ``power_mw`` (transistor run)
+     - 44.6
+     -
+     -
 
-The model's cold start locks at every ratio and corner, and its margin is 56 to 58 degrees with the crossover at 5.0 to 6.3 MHz. The comparison with the transistors misses model_agreement at every corner. In the transistor runs the phase error grows for three or four cycles after the first correction before it falls, where the model corrects at once. The ring frequency of the typical run follows vtune through a lag of about 40 ns and sits 1.4 % under the model's ring at band 13. The lag is tune_vi's vtn node (see the design notes, Pole of tune_vi inside the loop), which the model leaves out, so the margin above is higher than the transistors would give. The settling run, whose ring is behavioural, also drifts away from the model after its first cycles (44 % at typical and slow), which points at the detector and pump away from lock as well.
+The margin holds 50 degrees at every corner and ratio that the cold start locks, with the crossover under the 5 MHz aim (see Derivation of the pump-code table). At the fast corner the cold start never locks at N = 24, because band 31 of the extracted ring runs 6.75 % above 2.4 GHz at the hold level and the search's calibration check fails (doc/design_notes.rst, Model). The transistor run at typical starts 917 ps late and pulls in to 50 ps in ten cycles, and the model from the same start follows within 23 % of that step. After the 20 ps step of the settling run the model settles at -4.1 ps against the transistors' +3.3 ps, so model_agreement is missed at typical (doc/design_notes.rst, Loop bench, Model agreement on the extracted core).
 
 Planted filter fault
 --------------------

@@ -397,9 +397,12 @@ Model agreement on the extracted core
   clean-clone run of a553dba, schematic ring  44.3 %       102.1 %      94.2 %       6.07
   tune_vi's pole in the model                 21.8 %       94.1 %       15.0 %       3.81
   and the charge fitted into the filter       5.9 %        51.3 %       23.2 %       3.81
+  and six cycles a point, last four averaged  4.0 %        26.3 %                    3.81
   ==========================================  ===========  ===========  ===========  ==========
 
   The pole took the transistor run from 94 % to 15 %. After the small step the model still settles away from the settling run. It locks at -4.1 ps, where the fitted charge crosses zero, while the settling run holds +3.3 ps. Both lie in a stretch of the charge curve that is nearly flat (0.15 Icp from -4 to +6 ps), where a net charge of 0.05 fC a cycle moves the lock by 7 ps, and that is within the spread of the fit's single cycles (about 0.1 fC). With the charge fitted into the filter, the transistor run pulls in faster than the model from its 917 ps start (50 ps after ten cycles against the model's 220 ps). The filter-loaded fit gives about 72 % of Icp times the phase at 218 and 1218 ps, against 112 and 89 % in the fit against a held vtune. A likely cause, not checked yet, is the up source's headroom, because vtune rises by up to Icp x R1 (0.5 V) during a long pulse and the fit's pulses start from the hold level, while the transistor run starts at 0.571 V.
+
+  The third row is a hand run. The charge deck of the model bench was run at typical with each point held for six cycles and read as the mean of its last four, and the model steps were run from the loop bench's own start states with that table. The fitted zero then lies at +3.4 ps, as in the settling run, Kd rises from 1.18 to 1.29 Icp, and the small step misses by 26.3 %, because the model pulls in faster and undershoots to -2.7 ps near cycle 22, while the transistors stay at +2 to +3 ps. The change is not in the model bench yet, because it moves Kd, so the pump-code table must be derived again from all three corners with it and the model and loop benches run again. The transistor run was not repeated with it.
 
 Model
 -----

@@ -128,54 +128,64 @@ The budget takes 3 minutes 21 seconds of wall time at the slow corner with 2 ngs
 Results at the slow corner
 --------------------------
 
-The figures below come from the model bench at the slow corner (ss, 1.14 V and 1.71 V, 125 C, wcs passives) in the clean-clone run of a553dba (2026-12-21), on the schematic netlists with estimated wire loads, with the fitted loop at N = 32 (band 4, code 2, 577 MHz/V, crossover 5.0 MHz). They are estimates.
+The figures below come from the model bench at the slow corner (ss, 1.14 V and 1.71 V, 125 C, wcs passives), with the fitted loop at N = 32. The first column of figures is the clean-clone run of a553dba (2026-12-21) on the schematic netlists with estimated wire loads (band 4, code 2, 577 MHz/V, crossover 5.0 MHz). The second is a ``signoff sim`` with the code of 8124fd8, with ring_core extracted, the cascoded tune_vi and the tails' pole in the shaping (band 4, code 1, 599 MHz/V, crossover 3.05 MHz). They are estimates.
 
-.. list-table:: Estimated jitter at 6.4 GHz, 10 kHz to 50 MHz, slow corner, schematic
+.. list-table:: Estimated jitter at 6.4 GHz, 10 kHz to 50 MHz, slow corner
    :header-rows: 1
-   :widths: 30 20 20 30
+   :widths: 20 16 16 18 30
 
    * - Source
-     - rms jitter (ps)
+     - a553dba, schematic (ps)
+     - 8124fd8, extracted core (ps)
      - Plan's share (ps)
      - Note
    * - ring
      - 1.55
+     - 1.97
      - 1.5
      -
    * - tune_vi
      - 2.70
+     - 1.24
      - 1.0 with pump and r1
      - the largest source
    * - pump
      - 0.99
+     - 0.95
      -
      - reset pulse 297 ps
    * - r1
      - 0.27
+     - 0.38
      -
      -
    * - divider
      - 0.35
+     - 0.29
      - 0.5 with ref_buffer
      - 0.72 ps on each div_out edge
    * - ref_buffer
+     - 0.02
      - 0.02
      -
      - see the limits below
    * - reference
      - 0.24
+     - 0.20
      - 0.2
      -
    * - doubler
+     - 0.04
      - 0.04
      - 0.5
      - 0.34 ps on each edge
    * - total
      - 3.30
+     - 2.57
      - 2.0
      - limit 6 ps, stretch 4 ps
 
-The ring ran at 3.210 GHz with a node capacitance of 698 fF and q_max = 95 fC, so each kick was 0.63 % of the node charge, and the fit left 17 fs rms on the crossings. The budget took 5.5 minutes of wall time inside the clean-clone run. The total meets the specification's 6 ps and the 4 ps stretch, but tune_vi alone is over its share of the plan (see doc/design_notes.rst, Jitter). That run's loop model still left out the pole of the old tune_vi near 4 MHz, which the shaping now carries as H(s).
+The ring ran at 3.210 GHz with a node capacitance of 698 fF and q_max = 95 fC, so each kick was 0.63 % of the node charge, and the fit left 17 fs rms on the crossings. The budget took 5.5 minutes of wall time inside the clean-clone run. The note column and the figures in this paragraph belong to the first run. Both totals meet the specification's 6 ps and the 4 ps stretch. In the first run tune_vi alone was over its share of the plan (see doc/design_notes.rst, Jitter), and its loop model still left out the pole of the old tune_vi near 4 MHz, which the shaping now carries as H(s). The cascoded tune_vi brings its share down to 1.24 ps in the second run, where the ring leads.
 
 .. figure:: plots/phase_noise_slow.png
 

@@ -428,6 +428,22 @@ Start-up period counted and the model's refusal
 Transient step limit
   ngspice limits the step to the print step when no maximum is given, so a 1 ps print step gave 40,000 points in 40 ns of the settling run. The decks give the maximum step explicitly (20 ps for the settling run, 5 ps for the transistor run).
 
+Model agreement on the extracted core
+  The loop bench at typical (``signoff sim``, extracted core, band 13, pump code 0) was run after each change to the model. The figure is the largest gap in any cycle as a share of the step.
+
+  ==========================================  ===========  ===========  ===========  ==========
+  Model                                       settle       small step   transistors  lock (ps)
+  ==========================================  ===========  ===========  ===========  ==========
+  clean-clone run of a553dba, schematic ring  44.3 %       102.1 %      94.2 %       6.07
+  tune_vi's pole in the model                 21.8 %       94.1 %       15.0 %       3.81
+  and the charge fitted into the filter       5.9 %        51.3 %       23.2 %       3.81
+  and six cycles a point, last four averaged  4.0 %        26.3 %                    3.81
+  ==========================================  ===========  ===========  ===========  ==========
+
+  The pole took the transistor run from 94 % to 15 %. After the small step the model still settles away from the settling run. It locks at -4.1 ps, where the fitted charge crosses zero, while the settling run holds +3.3 ps. Both lie in a stretch of the charge curve that is nearly flat (0.15 Icp from -4 to +6 ps), where a net charge of 0.05 fC a cycle moves the lock by 7 ps, and that is within the spread of the fit's single cycles (about 0.1 fC). With the charge fitted into the filter, the transistor run pulls in faster than the model from its 917 ps start (50 ps after ten cycles against the model's 220 ps). The filter-loaded fit gives about 72 % of Icp times the phase at 218 and 1218 ps, against 112 and 89 % in the fit against a held vtune. A likely cause, not checked yet, is the up source's headroom, because vtune rises by up to Icp x R1 (0.5 V) during a long pulse and the fit's pulses start from the hold level, while the transistor run starts at 0.571 V.
+
+  The third row is a hand run. The charge deck of the model bench was run at typical with each point held for six cycles and read as the mean of its last four, and the model steps were run from the loop bench's own start states with that table. The fitted zero then lies at +3.4 ps, as in the settling run, Kd rises from 1.18 to 1.29 Icp, and the small step misses by 26.3 %, because the model pulls in faster and undershoots to -2.7 ps near cycle 22, while the transistors stay at +2 to +3 ps. The change is not in the model bench yet, because it moves Kd, so the pump-code table must be derived again from all three corners with it and the model and loop benches run again. The transistor run was not repeated with it.
+
 Model
 -----
 
@@ -436,6 +452,12 @@ Filter fit above 100 MHz at the slow corner
 
 Cold start at N = 24 at the fast corner
   With the extracted core the model's cold start at the fast corner never locks at N = 24. Band 31 runs at 2.562 GHz with vtune at the hold level, 6.75 % above 2.4 GHz, so the search's calibration check (a limit of 4 counts, which fails every ring more than 3.9 % off) fails, and the logic sets calibration_failed (status 8) instead of locking. The schematic ring ran at 2.464 GHz there. The loop itself could lock at about 0.47 V in band 31, inside the tuning window, but the search never hands it over. The fix lies in the ring's bank, whose slowest band must reach 2.4 GHz at the fast corner with the extracted wiring, and is not made.
+
+Charge fit against a held vtune
+  In the loop bench at typical with tune_vi's pole in the model (``signoff sim``, extracted core, pump code 0), the model settled 11 ps away from the settling run after the 20 ps step, at -7.5 ps where the settling run held +3.4 ps, and it pulled in about twice as fast (94 % of the step). The charge fit held vtune with a source through 20 ohm, and against it the pump's replica loop rang from one cycle into the next, so the charge of one phase point changed by up to 0.7 fC from cycle to cycle (1.1 to 2.8 fC at a fixed 17.9 ps, Icp = 49 uA). The fit's points near lock were then scattered, and the table that the model interpolates was steep where the transistors are flat. A hand run of the same deck with the pump working into loop_filter and tune_vi, the current read through a 0 V source, gave 0.94 fC in every cycle at 17.9 ps and about zero from -4 to +6 ps. The charge fit now drives the filter and tune_vi as the chip does.
+
+Phase margin with tune_vi's pole
+  With the tails' pole in the margin and the table derived on the schematic ring, the model bench gave 42.7 to 44.8 degrees at typical (code 1), 38.4 to 44.6 at slow (code 2) and 43.3 to 45.8 at fast (code 0), and the derivation found no code with 50 degrees at the fast corner, where the fit put Kd at 2.15 Icp. That Kd came from the charge fit against a held vtune (see Charge fit against a held vtune). Fitted into the filter, Kd is 1.18, 1.07 and 1.29 Icp at typical, slow and fast, and the table derived again (code 0 at typical and fast, code 1 at slow) holds 50.5 to 53.3 degrees at every corner and ratio that the search can lock, with the crossover at 2.7 to 4.2 MHz. The pole still costs 8 to 14 degrees at 5 MHz, so no code puts the crossover near 5 MHz with 50 degrees. A bypassed cascode gate (see Pole of tune_vi in the model) or a C2 reduced by the converter's own gate load would give some of it back.
 
 Jitter
 ------

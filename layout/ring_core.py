@@ -417,7 +417,7 @@ def tap_to_vss(yc, first_slot=0, count=SLOTS):
 # Capacitor bank
 
 BANK_Y = 29.0
-UNIT = {"w": "4.45u", "l": "4.45u"}
+UNIT = {"w": "4.6u", "l": "4.6u"}
 UNIT_PITCH = 5.65
 GROUP_GAP = 1.0
 SWITCHES = {4: ("45.8u", 8), 3: ("22.9u", 4), 2: ("11.4u", 2), 1: ("5.72u", 1), 0: ("2.86u", 1)}
@@ -483,7 +483,7 @@ def cap_bank(half):
     groups = []
     for bit in (4, 3, 2, 1, 0):
         count = 1 << bit
-        groups.append((bit, x, x + (count - 1) * UNIT_PITCH + 4.45))
+        groups.append((bit, x, x + (count - 1) * UNIT_PITCH + 4.6))
         x += count * UNIT_PITCH + GROUP_GAP
 
     # units, with the top plates joined on TopMetal1 out to the spine
@@ -493,10 +493,10 @@ def cap_bank(half):
                 B.pcell("cmim", UNIT, first + index * UNIT_PITCH, y)
         spine = spine_x(net)
         B.box("TopMetal1", min(spine - 0.82, groups[0][1] + 0.335), y + 0.335,
-              max(spine + 0.82, groups[-1][2] - 0.335), y + 4.115)
-        top_via(spine, y + 2.225)
-        stack(spine, y + 2.225, 4, 5)
-        SPINE_POINTS[net].append(B.transform * pya.DPoint(0, y + 2.225))
+              max(spine + 0.82, groups[-1][2] - 0.335), y + 4.265)
+        top_via(spine, y + 2.3)
+        stack(spine, y + 2.3, 4, 5)
+        SPINE_POINTS[net].append(B.transform * pya.DPoint(0, y + 2.3))
 
     # switches and bleed resistors under each group, bits below them
     vss_spans, bit_ends = [], {}

@@ -4,9 +4,9 @@ Gurix is a clock multiplier IP for the transmit side of a die-to-die link on IHP
 
 ```
              vdd = 1.2 V                                          |   vcc = 1.8 V
- ref_in --> ref_buffer --> pfd --> charge_pump --> loop_filter ---+--> tune_vi --> ring_stage x2 + cap_bank x2
+ ref_in --> ref_buffer --> pfd --> charge_pump --> loop_filter ---+--> tune_vi --> ring_core (drawn): ring_stage x2 + cap_bank x2
                             ^  pump_en    ^ icp[2:0]   ^ hold     |                 | I0 I180    Q90 Q270
-                            |                                     |                 +--> doubler --> fwd_buffer --> fwd_p, fwd_n
+                            |                                     |                 +--> doubler (in ring_core) --> fwd_buffer --> fwd_p, fwd_n
                             |                                     |                 +--> quad_buffer x2 --> ser_i*, ser_q*
  div_out, win <-- tspc_div <-- cml2cmos <----------------------- cml_div2 x2 <------+ I phases (dummy cml_div2 on Q)
    |              (6, 7, 8)                                       |
@@ -65,7 +65,13 @@ The crossover at the tabled pump code is 5.0 to 6.3 MHz over the corners and rat
 
 ![Phase noise by source at slow, estimate](doc/plots/phase_noise_slow.png)
 
-The logic is placed and routed by the PDK's stock OpenROAD flow (flow/run.sh, `make flow`), timed at the slow and fast corners with a 5 % derate. The flow bench reads the routed block's worst setup and hold slack and its router and antenna violations, and doc/flow.rst gives the constraints and the figures of its run. The layout of the ring core is not built yet, and its rows are on the pending list.
+The logic is placed and routed by the PDK's stock OpenROAD flow (flow/run.sh, `make flow`), timed at the slow and fast corners with a 5 % derate. The flow bench reads the routed block's worst setup and hold slack and its router and antenna violations, and doc/flow.rst gives the constraints and the figures of its run.
+
+## Layout of the ring core
+
+The two ring stages, their banks and the doubler are drawn as one cell, ring_core, by layout/ring_core.py (klayout.db, `make layout`), with the I and Q halves mirrored about the doubler and every phase wire of the same length and neighbours. signoff/ring_core.toml signs it off on its own: DRC in the PDK's deck, LVS against spice/ring_core.spice, the extracted capacitance, the core bench (the doubled frequency at band 0 and vtune = 0.9 V, core_reach) and a planted bank unit of the wrong size that LVS must catch. `make extracted` extracts it with Magic and merges the parallel MOS fingers of that netlist (scripts/reduce_extracted.py), and every bench of signoff/gurix.toml simulates that extracted netlist with the other blocks as schematics. doc/layout.rst describes the cell and compares the extracted figures with the schematic ones.
+
+![Ring core layout](doc/plots/ring_core_layout.png)
 
 ## Getting started
 
@@ -80,7 +86,7 @@ make test      # the unit tests of the measurement code
 
 Both first run `make setup`, which installs the Python packages that the benches, the model and the tests import (NumPy, pytest and matplotlib).
 
-`make loop`, `make model`, `make ring`, `make pump`, `make doubler`, `make divider`, `make bias` and `make logic` run one bench at one corner (`CORNER=slow` or `CORNER=fast` picks another). Three longer runs are kept out of CI and their results are recorded in doc/: `make alternation-budget` (alternation by device group, doc/alternation_budget.rst), `make crossings` (each block's shortest bench at the crossings of the ranges, doc/crossings.rst) and `make jitter` with `make phase_noise` (the jitter budget and its plot, doc/jitter.rst).
+`make loop`, `make model`, `make ring`, `make pump`, `make doubler`, `make divider`, `make bias` and `make logic` run one bench at one corner (`CORNER=slow` or `CORNER=fast` picks another). `make layout`, `make extracted` and `make layout_plot` draw, extract and plot the ring core. Longer runs are kept out of CI and their results are recorded in doc/: `make alternation-budget` (alternation by device group, doc/alternation_budget.rst), `make crossings` (each block's shortest bench at the crossings of the ranges, doc/crossings.rst), `make jitter` with `make phase_noise` (the jitter budget and its plot, doc/jitter.rst), `make doubler-loads` (the doubler with regenerative and with dynamic loads, doc/datasheet.rst) and `make cold-start-plot` (the model's cold start, doc/datasheet.rst).
 
 ## Layout of the repository
 
@@ -90,11 +96,12 @@ Both first run `make setup`, which installs the Python packages that the benches
 | rtl/ | the logic in SystemVerilog, one module a file, and the generated pump-code table |
 | model/ | the real-number SystemVerilog loop model, the Python loop model, the pump-code table and the jitter budget |
 | benches/ | the benches that signoff runs, their measurement library (benches/lib) and the behavioural loop (benches/behavioural) |
-| signoff/ | the sign-off configuration, the locked limits of the specification and the list of open items |
+| signoff/ | the sign-off configurations of the chip (gurix.toml) and of the drawn core (ring_core.toml), the locked limits of the specification and the list of open items |
 | doc/ | the datasheet, the design review, the design notes, the floorplan, the logic, its flow, the model, the jitter budget, the alternation budget and the crossings |
+| layout/ | the klayout.db script that draws ring_core |
 | flow/ | the logic's OpenROAD flow script, its configuration and its constraints |
 | tests/ | unit tests of the measurement code, test inputs (tests/cases) and planted faults (tests/faults) |
-| scripts/ | the plot scripts and the crossings configuration |
+| scripts/ | the plot scripts, the reduction of the extracted netlist, the crossings configuration and design scripts |
 
 ## Continuous integration
 

@@ -566,7 +566,7 @@ def fit(files, folder, corner, workers=WORKERS, on_band=None, on_window=None):
 
     def ring_job(band, vtune, expected):
         name = ring.point_name("fit", band, vtune)
-        ngspice.run(ring.deck(files, band, vtune, name, expected, cycles=RING_CYCLES + 1.5), folder, name)
+        ring.simulate(ring.deck(files, band, vtune, name, expected, cycles=RING_CYCLES + 1.5), folder, name)
         return ring_frequency(waves.read_table(folder / f"{name}.txt"), name)
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:

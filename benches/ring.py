@@ -1,7 +1,9 @@
 # Ring bench
 
+import concurrent.futures
 import csv
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -62,6 +64,10 @@ SUPPLY_ENDS = {"vdd": (1.14, 1.26), "vcc": (1.71, 1.89)}
 # GURIX_WORKERS lowers the pool on a shared machine, as in the model bench.
 WORKERS = int(os.environ.get("GURIX_WORKERS", "3"))
 LEVEL = ROOT / "spice" / "ring.spice"
+# Shunt every node on a retry. Band 31 at 0.6 V at ss with bcs passives reached its operating point only with
+# the shunt, and band 0 at vdd at the slow corner only without it.
+RETRY_SHUNT = ".options rshunt=1e12\n"
+NO_START = re.compile(r"timestep too small|op failed|operating point could not", re.I)
 
 DECK = """\
 * ring band {code} at vtune {vtune} V
@@ -70,8 +76,7 @@ DECK = """\
 .include {level}
 .include {root}/benches/loads.spice
 {conditions}.options method=trap
-* Shunt every node and guess the bias, which the operating point of the extracted core needs at some bands and corners
-.options rshunt=1e12
+* starting guess for the bias, which the operating point of the extracted core needs at some bands
 .nodeset v(vbn)=0.8 v(icp_ref)=0.7
 
 * supplies and controls
@@ -181,6 +186,24 @@ def point_name(prefix, code, vtune):
     return f"{prefix}_{code:02d}_{round(1000 * vtune):04d}"
 
 
+def simulate(text, folder, name):
+    """Run one ring deck, and once more with every node shunted when its operating point fails."""
+    try:
+        return ngspice.run(text, folder, name)
+    except ngspice.SimulationError as error:
+        if not NO_START.search(str(error)):
+            raise
+        print(f"{name}: no operating point, run again with every node shunted", flush=True)
+        return ngspice.run(text.replace(".nodeset", RETRY_SHUNT + ".nodeset", 1), folder, name)
+
+
+def run_jobs(jobs, folder, workers):
+    """Run [(name, deck)] of ring decks in a pool of at most workers ngspice processes."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
+        for future in [pool.submit(simulate, text, folder, name) for name, text in jobs]:
+            future.result()
+
+
 def run_points(files, folder, points, prefix="ring", workers=WORKERS, cycles=CYCLES):
     """Ring frequency at each (code, vtune) in a bounded pool; {(code, vtune): Hz}.
 
@@ -189,7 +212,7 @@ def run_points(files, folder, points, prefix="ring", workers=WORKERS, cycles=CYC
     """
     points = [point if len(point) == 3 else (*point, spread(point[0])) for point in points]
     jobs = band_jobs(files, points, prefix, cycles)
-    ngspice.run_many(jobs, folder, workers=workers)
+    run_jobs(jobs, folder, workers)
     return {(code, vtune): ring_frequency(folder, name, cycles) for (code, vtune, _), (name, _) in zip(points, jobs)}
 
 
@@ -278,14 +301,14 @@ def measure(files, folder, vdd, workers=WORKERS, corner=None):
         rails, middle = rail_points(recorded, vdd), middle_points(recorded)
         jobs = (band_jobs(files, rails, "rail", RAIL_CYCLES - 1.5) + band_jobs(files, ends_points, cycles=BAND_CYCLES)
                 + band_jobs(files, middle, cycles=BAND_CYCLES))
-        ngspice.run_many(jobs, folder, workers=workers)
+        run_jobs(jobs, folder, workers)
         ends = {(code, vtune): ring_frequency(folder, point_name("ring", code, vtune), BAND_CYCLES)
                 for code, vtune, _ in ends_points}
     else:
         ends = run_points(files, folder, ends_points, workers=workers, cycles=BAND_CYCLES)
         rails, middle = rail_points(ends, vdd), middle_points(ends)
         jobs = band_jobs(files, rails, "rail", RAIL_CYCLES - 1.5) + band_jobs(files, middle, cycles=BAND_CYCLES)
-        ngspice.run_many(jobs, folder, workers=workers)
+        run_jobs(jobs, folder, workers)
     measured = dict(ends)
     measured.update({(code, vtune): ring_frequency(folder, point_name("ring", code, vtune), BAND_CYCLES)
                      for code, vtune, _ in middle})
@@ -414,7 +437,7 @@ def hold_drift(files, folder, table, corner, workers=WORKERS):
         print(f"held band {band}: moving to {conditions['temp']:g} C, vdd {conditions['vdd']:g} V, "
               f"vcc {conditions['vcc']:g} V", flush=True)
         jobs.append((name, deck(files, band, vdd / 2, name, expected, BAND_CYCLES + 1.5, conditions)))
-    ngspice.run_many(jobs, folder, workers=workers)
+    run_jobs(jobs, folder, workers)
     found = [ring_frequency(folder, name, BAND_CYCLES) for name, _ in jobs]
     for (name, _), frequency in zip(jobs, found):
         print(f"{name}: {frequency / 1e9:.4f} GHz", flush=True)

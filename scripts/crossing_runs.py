@@ -32,7 +32,7 @@ def ring_run():
 
         # Run the rail point long enough for the divider
         text = ring.deck((header, netlist), band, vtune, name, expected, cycles=ring.RAIL_CYCLES)
-        ngspice.run(text, folder, name)
+        ring.simulate(text, folder, name)
         try:
             frequency = ring.ring_frequency(folder, name)
         except waves.MeasurementError as error:

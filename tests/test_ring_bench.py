@@ -451,7 +451,7 @@ def test_rail_points_reach_both_rails_of_both_end_codes():
 def fake_pool(monkeypatch, frequency):
     """Record the pools that measure starts, and give every run the frequency that frequency(code, vtune) returns."""
     pools = []
-    monkeypatch.setattr(ngspice, "run_many", lambda jobs, folder, workers: pools.append([name for name, _ in jobs]))
+    monkeypatch.setattr(ring, "run_jobs", lambda jobs, folder, workers: pools.append([name for name, _ in jobs]))
 
     def read(folder, name, cycles=ring.CYCLES):
         _, code, vtune = name.split("_")
@@ -575,7 +575,7 @@ def test_hold_runs_are_timed_about_the_held_band(monkeypatch, tmp_path, vdd):
     decks = {}
     monkeypatch.setattr(ring, "deck", lambda files, code, vtune, name, expected, cycles=11.5, conditions=None:
                         decks.setdefault(name, expected))
-    monkeypatch.setattr(ngspice, "run_many", lambda jobs, folder, workers: None)
+    monkeypatch.setattr(ring, "run_jobs", lambda jobs, folder, workers: None)
     monkeypatch.setattr(ring, "ring_frequency", lambda folder, name, cycles=ring.CYCLES: 3.2e9)
     corner = {"name": "slow", "temp": 125.0, "vdd": vdd, "vcc": 1.71}
     band, _ = ring.hold_drift(("header", "netlist"), tmp_path, table, corner)
@@ -602,3 +602,27 @@ def test_deck_holds_the_core_and_its_loads_from_fwd_buffer():
     loads = (ring.ROOT / "benches" / "loads.spice").read_text()
     assert " doubler\n" not in loads
     assert ".subckt ring_loads vcc_fwd vcc_quad vcc_divider vcc_load vdd vss ip in qp qn vbn dbl_p dbl_n fwd_p fwd_n" in loads
+
+
+def test_simulate_runs_again_with_the_shunt_when_the_operating_point_fails(monkeypatch, tmp_path):
+    decks = []
+
+    def run(text, folder, name):
+        decks.append(text)
+        if len(decks) == 1:
+            raise ngspice.SimulationError(f"{name}: ngspice Error: Transient op failed, timestep too small")
+        return "log"
+
+    monkeypatch.setattr(ngspice, "run", run)
+    assert ring.simulate("* ring\n.nodeset v(vbn)=0.8\n.end\n", tmp_path, "ring_00_0300") == "log"
+    assert ".options rshunt" not in decks[0]
+    assert ".options rshunt=1e12\n.nodeset" in decks[1]
+
+
+def test_simulate_passes_other_errors_on(monkeypatch, tmp_path):
+    def run(text, folder, name):
+        raise ngspice.SimulationError(f"{name}: ngspice Error: no such vector v(ip)")
+
+    monkeypatch.setattr(ngspice, "run", run)
+    with pytest.raises(ngspice.SimulationError):
+        ring.simulate("* ring\n.nodeset v(vbn)=0.8\n.end\n", tmp_path, "ring_00_0300")

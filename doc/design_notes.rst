@@ -37,7 +37,7 @@ Bias operating point in the ring deck at ss with bcs passives
   2. ``.nodeset v(vbn)=0.8 v(icp_ref)=0.7`` in the ring deck (pump bench in the crossings at d421c5c, extracted core): band 31 at vtune = 0.6 V failed in the same way, after gmin stepping, source stepping and the transient operating point.
   3. The same deck with ``.options rshunt=1e12`` beside the starting guess (hand run of the pump bench with that line added to the ring deck, extracted core): the operating point converged, and band 31 ran at 2.149 GHz at vtune = 0.6 V, with band 0 at 4.207 GHz and the bench's band 16 at 3.104 and 3.184 GHz at 0.55 and 0.65 V.
 
-  The shunt, 1 pA/V on every node, is what the loop, lock and trial decks already set. The ring bench's deck (benches/ring.py) now carries it, and every bench that runs the ring deck (ring, pump and the crossings' ring_short) has it.
+  The shunt, 1 pA/V on every node, is what the loop, lock and trial decks already set. In the sign-off run that followed (clean clone of ab76a57) the shunt in every ring deck lost the operating point of band 0 with vtune at vdd at the slow corner, in the ring bench's rail run and in the model bench's fit, with the same NaN in xq1_1. That deck converges without the shunt (hand run). A ring deck now runs first without the shunt and, only when its operating point fails, once more with it (benches/ring.py, simulate), as the doubler bench already retries its runs.
 
 Bias-off operating point with the TSPC divider
   The bias-off bench did not converge with the whole divider level at -40 C, because the TSPC nodes float with the bias off. The bench holds the three cml_div2 stages only, since the CMOS stages sit on vdd behind AC coupling.
@@ -80,6 +80,9 @@ Phase wires from the floorplan
 
 Bank unit against the corner spread
   The ring's frequency falls faster than 1/C as the bank grows, so the unit was set by runs at the fast corner, band 31, vtune at 0.3 V: 27 fF gave 2.53 GHz, 30 fF gave 2.28 GHz and 32 fF gave 2.07 GHz. The unit is 30 fF (w=l=4.45u), with the switch and the bottom-plate estimate scaled with it. Band 0 at the slow corner then reaches 3.88 GHz with vtune at 0.9 V (7.75 GHz doubled), 1.21 times the 3.2 GHz that range_high asks for.
+
+Bank unit against the search's hold level
+  The 30 fF unit was set for band 31 at vtune = 0.3 V, but the band search counts at the hold level (vdd/2) and fails calibration when the best band is more than 3.9 % off. On the extracted core the fast corner's band 31 ran at 2.562 GHz at 0.63 V, 6.75 % above 2.4 GHz (model bench fit, ``signoff sim`` at 8124fd8), so the model's cold start at N = 24 set calibration failed and never locked, while the tuning window still reached 2.4 GHz at about 0.47 V. The extracted core's slow bands run about 8 % faster than the schematic with estimates, which took the fast corner over the line. The unit is now 32 fF (w=l=4.6u in spice/cap_bank.spice and layout/ring_core.py), which the fast corner's band sensitivity (about -9 % for +6.7 % of unit, see above) puts near 2.36 GHz at the hold level. DRC, LVS and core_reach pass with it (``signoff run signoff/ring_core.toml``, band 0 at vtune = 0.9 V doubled to 7.318 GHz at slow, 9.098 at typ and 11.608 at fast), and the planted wrong-size unit moved with it.
 
 Tuning tail for overlap
   With the larger bank ratio the step between bands near the top of the range at the slow corner grows to about 3.5 %, and 18 tuning units gave 12.4 %/V at typical at band 0. The tuning tail is now 30 units, which gives at least 15.9 %/V at the slow corner and an overlap of at least 7.9 %. The ring gain at typical is about 925 MHz/V at band 0, above the 628 MHz/V that the pump-code table was set from, so the table must be set again from the ring bench.

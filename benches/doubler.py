@@ -25,17 +25,18 @@ PERIODS = 16
 FIRST_BANDS = (0, 16)
 
 # Band, vtune and ring gain (Hz/V) at 3.2 GHz at each corner's conditions (corner, temp, vcc), with ring_core
-# extracted and the nominal models, from hand runs of this bench's search deck on the code of a05e181 at 0.1 V
-# either side of the point. The band is the one nearest 3.2 GHz at vdd / 2, as the band search finds it. One search
-# run at the recorded point and a step along the recorded gain replace the four-run search, and a sample outside
-# the tuning range there is searched in full.
+# extracted and the nominal models. The band is the one nearest 3.2 GHz at vdd / 2, as the band search finds it.
+# The corners' own rows come from the ring bench's band table on the code of 23d2afe (32 fF bank unit), and the
+# cold rows from hand runs of this bench's search deck on the 30 fF unit (code of a05e181), moved down one band as
+# the corners' own rows moved. One search run at the recorded point and a step along the recorded gain replace the
+# four-run search, and a sample outside the tuning range there is searched in full.
 STARTS = {
-    ("typ", 25.0, 1.8): (13, 0.58, 880e6),
-    ("slow", 125.0, 1.71): (5, 0.60, 620e6),
-    ("fast", -40.0, 1.89): (23, 0.61, 1265e6),
-    ("typ", -40.0, 1.71): (13, 0.585, 1000e6),
-    ("fast", -40.0, 1.71): (23, 0.66, 1220e6),
-    ("slow", -40.0, 1.71): (6, 0.605, 835e6),
+    ("typ", 25.0, 1.8): (12, 0.55, 870e6),
+    ("slow", 125.0, 1.71): (4, 0.514, 601e6),
+    ("fast", -40.0, 1.89): (22, 0.636, 1229e6),
+    ("typ", -40.0, 1.71): (12, 0.585, 1000e6),
+    ("fast", -40.0, 1.71): (22, 0.66, 1220e6),
+    ("slow", -40.0, 1.71): (5, 0.605, 835e6),
 }
 SEARCH_VTUNE = (0.45, 0.75)
 VTUNE_LIMITS = (0.0, 1.2)

@@ -292,13 +292,13 @@ slow_cold, divider_prescale
   The prescaler missed at 5.0 and 6.4 GHz at the ring taps (one cml2cmos period of 3 input cycles in each run, where three periods of 4 are due) and divided right from 1.0 to 4.0 GHz. The extracted ring tops out at 4.036 GHz in this case (band 0 with vtune at vdd, ring_short), and 3.862 GHz with vtune at 0.9 V (core bench). ring_short's run at 4.036 GHz divides by 2 and 4 through cml2cmos with no error. Both misses lie above the ring's reach, so the chip never drives the divider there, and nothing was changed (design notes, Divider).
 
 slow_cold, pump
-  The match run failed at vtune = 0.3 V with NaN in the thermal node of xbias_up's xq1_1, because the match deck gives its two biases no starting guess. By hand the deck converges with ``.nodeset v(vbn_up)=0.8 v(icp_up)=0.7 v(vbn_dn)=0.8 v(icp_dn)=0.7``, and a hand run of the pump bench with that line gives -0.31 to +0.22 % of up and dn mismatch. Its lock run then gives -42.28 dBc of spur and an estimate 1.21 dB under it (+1.67 fC a cycle, code 1 at band 4), read from the lock run with the bench's own functions. The search trial of the same hand run failed at its operating point in the same way, although its deck has both the shunt and the starting guess, and so did the trial deck with the guess set to that case's own bias levels (vbn at 0.9 V, icp_ref at 0.53 V). search_excursion_mv has no figure in this case. The match deck's starting guess belongs in benches/pump.py, which this run did not change, and the trial's operating point is open.
+  The match run failed at vtune = 0.3 V with NaN in the thermal node of xbias_up's xq1_1, because the match deck gives its two biases no starting guess. By hand the deck converges with ``.nodeset v(vbn_up)=0.8 v(icp_up)=0.7 v(vbn_dn)=0.8 v(icp_dn)=0.7``, and a hand run of the pump bench with that line gives -0.31 to +0.22 % of up and dn mismatch. Its lock run then gives -42.28 dBc of spur and an estimate 1.21 dB under it (+1.67 fC a cycle, code 1 at band 4), read from the lock run with the bench's own functions. The search trial of the same hand run failed at its operating point in the same way, although its deck has both the shunt and the starting guess, and so did the trial deck with the guess set to that case's own bias levels (vbn at 0.9 V, icp_ref at 0.53 V). search_excursion_mv has no figure in this case. The match deck's starting guess belongs in benches/pump.py, which this run did not change, and the trial's operating point is open. Starting guesses on vtune, the C1 node and every node of the bias core did not cure it, and the two initial conditions that did (on vtune, or on the bias) would move vtune or the bias away from their own levels during the trial, so neither was put in the bench (design notes, Operating point of the match deck).
 
 slow_bcs, pump
   The ring run at band 31 and vtune = 0.6 V failed at its operating point with NaN in the thermal node of the bias's xq1_1, as in the crossings on the schematic ring, although the ring deck now gives the bias a starting guess. A hand run of the pump bench with ``.options rshunt=1e12`` added to the ring deck converged, with band 31 at 2.149 GHz at 0.6 V, and its figures are in the table above. The shunt belongs in benches/ring.py, which this run did not change (design notes, Bias).
 
 fast_hot_low, pump_match
-  The pump's up and dn currents differed by -2.56 to -3.97 % over vtune = 0.3 to 0.9 V at the table's code 0, against -3 to 3 %. By hand, dn carries 1.3 to 2.0 uA more than up at every code at 125 C, whatever the supply, and the mismatch is +0.23 % at -40 C. The excess is nearly fixed, so codes 1 and 2 stay within the row (-1.67 and -0.88 % at worst). The mend lies in spice/charge_pump.spice, which this run did not change, so the case is open (design notes, Detector, pump and filter).
+  The pump's up and dn currents differed by -2.56 to -3.97 % over vtune = 0.3 to 0.9 V at the table's code 0, against -3 to 3 %. A hand operating point of the match deck found the path: the sinks of the disabled units leak 1.91 uA in all with their gates at vss, and the toggling dn switches deliver it to vtune. Footers that the code bits turn off brought the case to +0.06 to +0.53 % with -46.83 dBc of spur (commit 80c8f2c, ``signoff sim scripts/crossings.toml pump --corner fast --at temp=125 --at vdd=1.14 --at vcc=1.71``), but each version of them made the lock deck's operating point fail at one sign-off corner (fast, then typical) and the spur row miss there, so the pump is unchanged and the case is open (design notes, Detector, pump and filter).
 
 fast_hot_low, doubler_short
   The doubler bench's search ended at band 28 with vtune at 1.158 V, and its two final runs gave 6.052 and 6.060 GHz, the second at vtune = 1.361 V, above vdd. It takes 1/f as linear in the code from bands 0 and 16, which overshoots by several bands above band 16. doubler_short now chooses the band again between the two nearest measured bands, and ran band 22 at 0.566 V (design notes, Doubler and buffers). The search in benches/doubler.py is unchanged.

@@ -316,8 +316,88 @@ Band of the pump bench read from a straight line
 Operating point of the match deck
   In the slow_cold crossing the pump bench's match run (two pumps, each with its own bias, at DC) failed at vtune = 0.3 V with NaN in the thermal node of xbias_up's xq1_1, after it had converged at 0.6 and 0.9 V. The lock and trial decks give the bias a starting guess, and the match deck does not. By hand the same deck converges at all three points with ``.nodeset v(vbn_up)=0.8 v(icp_up)=0.7 v(vbn_dn)=0.8 v(icp_dn)=0.7`` (up 86.93 uA and dn 87.20 uA at 0.3 V), and also with ``.options rshunt=1e12`` alone. In a hand run of the pump bench with that line, the mismatch is -0.31 to +0.22 % and the lock run gives -42.28 dBc of spur, but the search trial then failed at its operating point with NaN in the bias, although its deck has both the shunt and the starting guess. The trial deck with the guess set to the bias bench's own levels in that case (vbn at 0.9 V and icp_ref at 0.53 V) failed as well, at another HBT of the bias. The trial's operating point at ss and -40 C is open, and the match deck's starting guess belongs in benches/pump.py, which this run did not change.
 
+  The trial deck's operating point at ss and -40 C was tried again in hand runs of that deck alone (code 1, the tran stopped after its operating point), on the pump of commit 6ef2d15 unless noted:
+
+  1. The deck as the bench writes it, with the shunt and the bias's starting guess, fails gmin stepping, source stepping and the transient operating point, with NaN in xbias.xq1_1. On the pump of commit 80c8f2c it fails in the same way.
+  2. Starting guesses failed in the same way: vtune and the C1 node at the hold level (``v(vtune)=0.58 v(xfilter.zero)=0.58``), every node of the bias core at that case's own levels, and ``.ic v(xfilter.zero)=0.578``.
+  3. Two initial conditions converged by dynamic gmin stepping, and neither was put in the bench. ``.ic v(vtune)=0.6 v(xfilter.zero)=0.6``, as in the lock deck, fights the hold divider, which holds the C1 node at 0.578 V, so vtune would settle by about 20 mV during the trial and search_excursion would read that settling. ``.ic v(vbn)=0.8 v(icp_ref)=0.7`` in place of the bias's guess leaves vtune at its hold level (0.567 V), but starts the bias away from its own levels in that case (vbn 0.90 V, icp_ref 0.53 V), so the trial would begin with the bias settling.
+
+  The trial's operating point at ss and -40 C stays open. A run that starts the bias from its own levels, for example an operating point of the bias alone handed to the trial as its initial condition, has not been tried.
+
 Up and dn mismatch at ff and 125 C
-  In the fast_hot_low crossing (ff, 125 C, vdd 1.14 V, vcc 1.71 V) the pump bench read -2.56, -3.31 and -3.97 % of up and dn mismatch at vtune = 0.3, 0.6 and 0.9 V with the table's code 0 (55.6 uA), against the 3 % of pump_match. Hand runs of the same match deck put the cause in temperature and not in supply: with vdd at 1.26 V it reads -2.63 to -4.08 %, and at -40 C +0.23 % at 0.9 V (the other two points of that run failed at the operating point, as the match deck does without a starting guess). dn carries 1.3 to 2.0 uA more than up at every code, so the mismatch falls to -1.21 to -1.67 % at code 1 and -0.76 to -0.88 % at code 2. A nearly fixed excess in the sink path at 125 C points at leakage in the ff devices, but the device has not been isolated. The pump bench never meets ff transistors at 125 C at the sign-off corners. The mend lies in spice/charge_pump.spice, which this run did not change.
+  In the fast_hot_low crossing (ff, 125 C, vdd 1.14 V, vcc 1.71 V) the pump bench read -2.56, -3.31 and -3.97 % of up and dn mismatch at vtune = 0.3, 0.6 and 0.9 V with the table's code 0, against the 3 % of pump_match. A hand operating point of the match deck at that crossing on commit 326764a, which reads every device's current, found the path. The sinks of the seven disabled units, with their gates at vss and 0.6 V across them, leak 0.27 uA a unit (1.91 uA in all), and the dn switches, which keep toggling in a disabled group, deliver it to vtune. The disabled sources leak 0.105 uA in all on the up side. The mend tried was to put the sinks on nmos footers (4u by 0.13u a unit) that the code bits turn off, with the same footer held on in the base group and the replica, so that every sink sees the same drop of 7 to 10 mV. Each attempt ran the schematic pump with the extracted ring core:
+
+  1. Footers on every sink. The first netlist named the footer nodes f1 to f3, and f2 is also the replica amplifier's turning mirror, so at code 7 dn read 2.4 to 6.6 mA in hand runs of the match deck. With the footer nodes renamed, hand match runs gave -0.08 to +0.38 % at the crossing at code 0 (each disabled sink now leaks 0.011 uA) and -0.30 to +0.72 % at codes 0, 3 and 7 at the three sign-off corners. ``signoff sim scripts/crossings.toml pump --corner fast --at temp=125 --at vdd=1.14 --at vcc=1.71`` on commit 6ef2d15 gave pump_match +0.376 %, spur -46.11 dBc, spur_estimate_error_db -0.46 dB, net charge -1.02 fC a cycle and search_excursion 0.0001 mV (band 22, code 0), and the typical corner met every row. At the fast corner, however, the spur rose from -42.06 to -29.48 dBc (net charge +0.22 to +5.40 fC a cycle). The lock deck's operating point failed gmin and source stepping there, and the transient operating point that ngspice then takes drops the initial condition on vtune, so the lock run started at 0.286 V instead of 0.6 V. The off footer and the off sink leave the node between them floating, which at -40 C has only the shunt of 1e12 ohm. The same deck at code 7, where no footer is off, converged by dynamic gmin stepping.
+  2. Deck options on that lock deck, in hand runs at the fast corner: ``.options gminsteps=50 srcsteps=50`` and ``.options gmin=1e-11`` failed as before, and a starting guess for the pump's sink gate line and dummy node (``v(xpump.vbn_cp)=0.4 v(xpump.dummy)=0.6``) failed as well. ``.ic v(vbn)=0.8 v(icp_ref)=0.7`` in place of the bias's starting guess converged, but it starts the bias 25 mV off its level, so it was not kept.
+  3. A small pmos on each disabled group's footer node (0.5u by 0.13u, gate on the code bit) lifts that node to vdd. The node then has a DC level, and the off sink sees its gate 0.3 to 0.9 V below its source. The lock deck at the fast corner converged by dynamic gmin stepping, and the hand match run at the crossing gave +0.06 to +0.53 %. ``signoff sim signoff/gurix.toml pump --corner fast`` on commit 80c8f2c gave pump_match -0.299 % (-0.348 % before), spur -42.83 dBc (-42.06), spur_estimate_error_db -15.15 dB (-15.33), net charge +0.21 fC a cycle (+0.22) and search_excursion 1.084 mV (1.085), in 6 min 15 s. At the crossing on the same commit it gave pump_match +0.53 %, spur -46.83 dBc, spur_estimate_error_db -0.59 dB, net charge -0.93 fC a cycle and search_excursion 0.0001 mV (6 min 19 s). At typical, however, the lock deck's operating point now failed gmin and source stepping, the lock run started with vtune at 0.187 V, and the spur read -33.47 dBc (-45.81 dBc before, net charge +4.97 fC a cycle against -0.80 fC), outside the -35 dBc of reference_spur (5 min 44 s).
+
+  .. list-table:: Pump bench before and with the footers (schematic pump, extracted ring core)
+     :header-rows: 1
+
+     * - Run
+       - pump_match
+       - spur
+       - estimate error
+       - net charge
+       - search excursion
+     * - typ, 326764a
+       - -0.262 %
+       - -45.81 dBc
+       - -3.61 dB
+       - -0.80 fC
+       - 0.0003 mV
+     * - typ, 6ef2d15
+       - -0.206 %
+       - -45.90 dBc
+       - -3.71 dB
+       - -0.78 fC
+       - 0.0009 mV
+     * - typ, 80c8f2c
+       - -0.205 %
+       - -33.47 dBc
+       - -0.08 dB
+       - +4.97 fC
+       - 0.0006 mV
+     * - fast, 326764a
+       - -0.348 %
+       - -42.06 dBc
+       - -15.33 dB
+       - +0.22 fC
+       - 1.085 mV
+     * - fast, 6ef2d15
+       - -0.300 %
+       - -29.48 dBc
+       - -0.22 dB
+       - +5.40 fC
+       - 1.086 mV
+     * - fast, 80c8f2c
+       - -0.299 %
+       - -42.83 dBc
+       - -15.15 dB
+       - +0.21 fC
+       - 1.084 mV
+     * - fast_hot_low, d421c5c
+       - -3.97 %
+       - -36.74 dBc
+       - +0.26 dB
+       - -3.32 fC
+       - 0.0001 mV
+     * - fast_hot_low, 6ef2d15
+       - +0.376 %
+       - -46.11 dBc
+       - -0.46 dB
+       - -1.02 fC
+       - 0.0001 mV
+     * - fast_hot_low, 80c8f2c
+       - +0.53 %
+       - -46.83 dBc
+       - -0.59 dB
+       - -0.93 fC
+       - 0.0001 mV
+
+  The slow corner gave no figure on 6ef2d15, because the bench's first ring run (band 0, vtune 0.6 V), which holds no pump, stopped with "Transient op failed". The crossing before the mend is the crossings' run at d421c5c, and a hand match run on 326764a gave the same -2.56 to -3.97 %.
+
+  The footers were therefore taken out again, and spice/charge_pump.spice is as at commit 326764a. The pump's DC match at the crossing is mended by them in every run, but the lock deck's operating point turns on small changes of the netlist, each time with NaN in the bias, and its transient fallback drops the initial condition on vtune. The case stays open until the lock deck starts from a settled state that does not hang on the operating point. Note also that the disabled sources leak 0.105 uA into vtune at the crossing, which the footers did not address.
 
 Spur estimate where the net charge is small
   The net-charge estimate falls short of the bench where the pump puts little net charge on vtune a cycle, because the tone then comes from the timing of the up and dn packets. The attempts, each against the pump bench's own spur:

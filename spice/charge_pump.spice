@@ -16,12 +16,7 @@ xmnc2 c2b c2 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.09p as=0.09p pd=1.2u ps=1.
 
 * group gates
 * A disabled group has its source gates pulled to vdd and its sink gates to
-* vss, and its switches keep toggling with no current. Its sinks also sit on
-* an nmos footer that the code bit turns off, because an ff sink with its gate
-* at vss still leaks 0.27 uA at 125 C, which the toggling dn switch delivers to
-* vtune. A small pmos then lifts the footer node to vdd, which turns the sink
-* off harder and gives the node a DC level, since a floating stack node made
-* the operating point fail at -40 C.
+* vss, and its switches keep toggling with no current.
 xmgp1n gp1 c0 icp_ref vss sg13_lv_nmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u ; gate line pass
 xmgp1p gp1 c0b icp_ref vdd sg13_lv_pmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u ; gate line pass
 xmgp1o gp1 c0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u ; off pull-up
@@ -47,8 +42,7 @@ xmup0 vtune upb p0 vdd sg13_lv_pmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u
 xmud0 dummy up p0 vdd sg13_lv_pmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u ; same as output switch
 xmdn0 vtune dn n0 vss sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u ; same gate area as pmos switch
 xmdd0 dummy dnb n0 vss sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u ; same as output switch
-xmsn0 n0 vbn_cp ft0 vss sg13_lv_nmos w=6u l=0.5u ad=1.8p as=1.8p pd=12.6u ps=12.6u ; low overdrive for headroom at 0.3 V, on its footer
-xmfn0 ft0 vdd vss vss sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u ; always on, under 10 mV at 50 uA as in the code groups
+xmsn0 n0 vbn_cp vss vss sg13_lv_nmos w=6u l=0.5u ad=1.8p as=1.8p pd=12.6u ps=12.6u ; low overdrive for headroom at 0.3 V
 
 * code group c0, 50 uA
 xmsp1 p1 gp1 vdd vdd sg13_lv_pmos w=16u l=0.5u ad=4.8p as=4.8p pd=32.6u ps=32.6u m=1 ; one unit
@@ -56,9 +50,7 @@ xmup1 vtune upb p1 vdd sg13_lv_pmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u
 xmud1 dummy up p1 vdd sg13_lv_pmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u m=1 ; one unit
 xmdn1 vtune dn n1 vss sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u m=1 ; one unit
 xmdd1 dummy dnb n1 vss sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u m=1 ; one unit
-xmsn1 n1 gn1 ft1 vss sg13_lv_nmos w=6u l=0.5u ad=1.8p as=1.8p pd=12.6u ps=12.6u m=1 ; one unit, on its footer
-xmfn1 ft1 c0 vss vss sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u m=1 ; off with its group, stacks the off sink
-xmhf1 ft1 c0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u ; lifts the off stack to vdd, so the node has a DC level
+xmsn1 n1 gn1 vss vss sg13_lv_nmos w=6u l=0.5u ad=1.8p as=1.8p pd=12.6u ps=12.6u m=1 ; one unit
 
 * code group c1, 100 uA
 xmsp2 p2 gp2 vdd vdd sg13_lv_pmos w=16u l=0.5u ad=4.8p as=4.8p pd=32.6u ps=32.6u m=2 ; two units
@@ -66,9 +58,7 @@ xmup2 vtune upb p2 vdd sg13_lv_pmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u
 xmud2 dummy up p2 vdd sg13_lv_pmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u m=2 ; two units
 xmdn2 vtune dn n2 vss sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u m=2 ; two units
 xmdd2 dummy dnb n2 vss sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u m=2 ; two units
-xmsn2 n2 gn2 ft2 vss sg13_lv_nmos w=6u l=0.5u ad=1.8p as=1.8p pd=12.6u ps=12.6u m=2 ; two units, on its footer
-xmfn2 ft2 c1 vss vss sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u m=2 ; off with its group, stacks the off sink
-xmhf2 ft2 c1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u ; lifts the off stack to vdd, so the node has a DC level
+xmsn2 n2 gn2 vss vss sg13_lv_nmos w=6u l=0.5u ad=1.8p as=1.8p pd=12.6u ps=12.6u m=2 ; two units
 
 * code group c2, 200 uA
 xmsp3 p3 gp3 vdd vdd sg13_lv_pmos w=16u l=0.5u ad=4.8p as=4.8p pd=32.6u ps=32.6u m=4 ; four units
@@ -76,9 +66,7 @@ xmup3 vtune upb p3 vdd sg13_lv_pmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u
 xmud3 dummy up p3 vdd sg13_lv_pmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u m=4 ; four units
 xmdn3 vtune dn n3 vss sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u m=4 ; four units
 xmdd3 dummy dnb n3 vss sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u m=4 ; four units
-xmsn3 n3 gn3 ft3 vss sg13_lv_nmos w=6u l=0.5u ad=1.8p as=1.8p pd=12.6u ps=12.6u m=4 ; four units, on its footer
-xmfn3 ft3 c2 vss vss sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u m=4 ; off with its group, stacks the off sink
-xmhf3 ft3 c2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u ; lifts the off stack to vdd, so the node has a DC level
+xmsn3 n3 gn3 vss vss sg13_lv_nmos w=6u l=0.5u ad=1.8p as=1.8p pd=12.6u ps=12.6u m=4 ; four units
 
 * replica unit
 * The replica carries one unit with both switches on. Its amplifier sets the
@@ -87,8 +75,7 @@ xmhf3 ft3 c2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.
 xmrsp rp icp_ref vdd vdd sg13_lv_pmos w=16u l=0.5u ad=4.8p as=4.8p pd=32.6u ps=32.6u ; same as unit source
 xmrup rep vss rp vdd sg13_lv_pmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u ; same as unit switch, on
 xmrdn rep vdd rn vss sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u ; same as unit switch, on
-xmrsn rn vbn_cp rft vss sg13_lv_nmos w=6u l=0.5u ad=1.8p as=1.8p pd=12.6u ps=12.6u ; same as unit sink
-xmrfn rft vdd vss vss sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u ; same as unit footer, on
+xmrsn rn vbn_cp vss vss sg13_lv_nmos w=6u l=0.5u ad=1.8p as=1.8p pd=12.6u ps=12.6u ; same as unit sink
 
 * dummy buffer, nmos half
 xmt1n t1n vbt vss vss sg13_lv_nmos w=1u l=0.5u ad=0.3p as=0.3p pd=2.6u ps=2.6u ; 10 uA tail

@@ -20,6 +20,7 @@ MEASURE_CYCLES = 10
 LOCK_STEP = 5e-12
 MATCH_VTUNE = (0.3, 0.6, 0.9)
 LOCK_VTUNE = 0.6
+START_TOLERANCE = 0.01
 
 FILTER_R1 = 10e3
 FILTER_C1 = 16e-12
@@ -264,8 +265,13 @@ def lock_figures(table, vdd):
     stop = start + MEASURE_CYCLES / REFERENCE_HZ
     window = (time >= start) & (time <= stop)
 
-    # remove the slow drift that an open loop leaves from residual charge
+    # Refuse a run that began away from its initial condition, which ngspice drops when the operating point fails
     vtune = table["v(vtune)"]
+    if abs(vtune[0] - LOCK_VTUNE) > START_TOLERANCE:
+        raise waves.MeasurementError(f"the lock run began at vtune = {vtune[0]:.3f} V, not at its initial "
+                                     f"{LOCK_VTUNE} V, so its operating point failed")
+
+    # remove the slow drift that an open loop leaves from residual charge
     slope, offset = numpy.polyfit(time[window], vtune[window], 1)
     ripple = vtune - (slope * time + offset)
     amplitude = waves.tone_amplitude(time, ripple, REFERENCE_HZ, start, MEASURE_CYCLES)

@@ -86,6 +86,13 @@ def test_lock_figures():
     assert found["i_pump"] == pytest.approx(300e-6)
 
 
+def test_lock_figures_refuse_a_run_that_began_away_from_its_initial_condition():
+    table = lock_table()
+    table["v(vtune)"] = table["v(vtune)"] - 0.3
+    with pytest.raises(waves.MeasurementError, match="operating point failed"):
+        pump.lock_figures(table, 1.2)
+
+
 def test_lock_figures_with_a_falling_vtune():
     found = pump.lock_figures(lock_table(drift=-3e3, up=110e-12, dn=140e-12), 1.2)
     assert found["drift"] == pytest.approx(-3e3, rel=0.05)

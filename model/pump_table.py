@@ -27,8 +27,8 @@ MARGIN_DEG = 50.0
 
 # (highest band of the group, pump code) for each ratio code, in rising band order
 TABLE = {
-    0: ((19, 1), (31, 0)),
-    1: ((13, 1), (31, 0)),
+    0: ((17, 1), (31, 0)),
+    1: ((12, 1), (31, 0)),
     2: ((8, 1), (31, 0)),
 }
 

@@ -16,7 +16,7 @@ The plan was reviewed before design by reviewers who had only the requirement an
      - The filter was sized without the 2 pi of the oscillator gain, so a 200 uA pump gave a crossover of 1.25 to 1.7 MHz and a phase margin under 50 degrees at the corners.
      - high
      - Icp x R1 of about 1.75 V at 18 %/V: R1 = 10 kohm, C1 = 16 pF, C2 = 0.64 pF, Icp = 50 uA x (1 + code) up to 400 uA, and a pump-code table over ratio and band.
-     - loop bench (lock_typical, lock), which prints the crossover from the measured ring gain, the pump code and R1; the README quotes it. The phase margin over corners and ratios waits for the model (pending).
+     - loop bench (lock_typical, lock), which prints the crossover from the measured ring gain, the pump code and R1; the README quotes it. The model bench gives the phase margin over the corners and ratios (phase_margin), with tune_vi's pole in the loop.
    * - R2
      - Lock by a 32-cycle frequency window accepts a loop a few percent off, and the search end check accepted errors beyond the fine tuning's reach.
      - high
@@ -36,7 +36,7 @@ The plan was reviewed before design by reviewers who had only the requirement an
      - The divider's NMOS tails could not be driven straight from the ring, and the doubler tails sit too low for a CML pair.
      - high
      - AC coupling through cap_cmim with an rppd bias at both interfaces, with the same load on the Q dummy.
-     - ring bench at every corner (ring_division): in the runs at bands 0 and 31 with vtune at 0 V and at vdd, which hold the lowest and highest ring frequency of the corner and two between, the cml_div2 pair and cml2cmos that the ring drives must divide by 2 and 4; at the fast corner the second stage does not (open, pending, ring_division). Divider bench at 2.2, 2.8 and 3.5 GHz at every corner (divider_counts), through the TSPC divider. Doubler bench at -40 C and vcc = 1.71 V at every corner (cold_tail, at least 0.25 V across every tail of the ring, doubler, fwd_buffer and quad_buffer; cold_swing, at least 0.4 V of differential swing at 6.4 GHz).
+     - ring bench at every corner (ring_division): in the runs at bands 0 and 31 with vtune at 0 V and at vdd, which hold the lowest and highest ring frequency of the corner and two between, the cml_div2 pair and cml2cmos that the ring drives must divide by 2 and 4, which they do at every corner. Divider bench at 2.2, 2.8 and 3.5 GHz at every corner (divider_counts), through the TSPC divider. Doubler bench at -40 C and vcc = 1.71 V at every corner (cold_tail, at least 0.25 V across every tail of the ring, doubler, fwd_buffer and quad_buffer; cold_swing, at least 0.4 V of differential swing at 6.4 GHz).
    * - R6
      - With the bias off, thin-oxide tails on vcc nodes see more than 1.32 V.
      - medium
@@ -51,17 +51,17 @@ The plan was reviewed before design by reviewers who had only the requirement an
      - In lock the Gray-coded div_out count can change just as the reference domain samples it, so the running edge difference moves by one now and then and lock is never declared.
      - high
      - The first synchroniser stage is clocked on the falling edge of ref_in, half a reference period from the locked div_out edge, and the half-cycle path to the second stage is constrained.
-     - logic bench, case with div_out edges on the reference edge and unequal Gray-bit delays (logic_failures). The flow's constraint of the half-cycle path comes with the flow (pending, flow).
+     - logic bench, case with div_out edges on the reference edge and unequal Gray-bit delays (logic_failures). The flow constrains the half-cycle path (flow/constraint.sdc, flow bench setup_slack).
    * - S2
      - Alternation and duty are bound to the extracted ring and doubler, but the plan judged them on the schematic, so unequal wiring on I0 and I180 could pass every row and fail only after layout.
      - high
      - The ring and doubler get a klayout.db layout, DRC, LVS and a configuration of kind analog that holds alternation and duty on the extracted netlist, which the loop then uses.
-     - The layout is not built yet (pending, layout). Until then the rows are printed as schematic figures.
+     - signoff/ring_core.toml (drc, lvs, pex, core_reach and the planted wrong-size bank unit), and every bench of signoff/gurix.toml on the extracted core: the doubler bench judges alternation and duty_cycle there (alternation missed on the extracted core, pending; doc/layout.rst).
    * - S3
      - With vtune driven to a rail during acquisition the latch of the two-stage ring could lose the current it needs, the ring stops, no div_out edge resets the detector and vtune stays at the rail.
      - high
      - The latch has a fixed tail of 2 mA that tuning never takes away, and tuning adds pair current on top.
-     - ring bench at every corner: bands 0 and 31 with vtune at 0 V and at vdd oscillate (ring_stall), and the ring-driven divider must divide by 2 and 4 there (ring_division), which it does not yet at the fast corner (open, pending).
+     - ring bench at every corner: bands 0 and 31 with vtune at 0 V and at vdd oscillate (ring_stall), and the ring-driven divider must divide by 2 and 4 there (ring_division), which it does at every corner.
    * - S4
      - A band chosen at one temperature has about 2.5 % of tuning left for drift, so a part that locks cold and warms up can run out of range and lose lock.
      - medium

@@ -534,7 +534,7 @@ Filter fit above 100 MHz at the slow corner
   With the cascoded tune_vi on vtune, the model bench stopped at the slow corner because the filter fit left 5.5 % of the admittance unfitted (limit 5 %). The converter's wide gate adds a conductance that rises with frequency, from 89 uS at 10 MHz to 293 uS at 1 GHz, which R1, C1 and C2 cannot give, and it adds about 0.2 pF to C2 at slow (0.07 pF at typical). The filter run now ends at 100 MHz, twenty times the crossover, where the worst point is the pump's replica loop near 63 MHz at typical (4.9 %).
 
 Cold start at N = 24 at the fast corner
-  With the extracted core the model's cold start at the fast corner never locks at N = 24. Band 31 runs at 2.562 GHz with vtune at the hold level, 6.75 % above 2.4 GHz, so the search's calibration check (a limit of 4 counts, which fails every ring more than 3.9 % off) fails, and the logic sets calibration_failed (status 8) instead of locking. The schematic ring ran at 2.464 GHz there. The loop itself could lock at about 0.47 V in band 31, inside the tuning window, but the search never hands it over. The fix lies in the ring's bank, whose slowest band must reach 2.4 GHz at the fast corner with the extracted wiring, and is not made. The bank unit went from 30 to 32 fF (Ring, Bank unit against the search's hold level), which put band 31 at 2.417 GHz at the hold level (model bench at fast, ``signoff sim`` at 23d2afe), and the cold start then locked at every ratio, in 9.61 us at N = 24 on band 31 (hand run of the bench's cold starts with that run's parameters).
+  With the extracted core the model's cold start at the fast corner never locks at N = 24. Band 31 runs at 2.562 GHz with vtune at the hold level, 6.75 % above 2.4 GHz, so the search's calibration check (a limit of 4 counts, which fails every ring more than 3.9 % off) fails, and the logic sets calibration_failed (status 8) instead of locking. The schematic ring ran at 2.464 GHz there. The loop itself could lock at about 0.47 V in band 31, inside the tuning window, but the search never hands it over. The fix lies in the ring's bank, whose slowest band must reach 2.4 GHz at the hold level at the fast corner with the extracted wiring. The bank unit went from 30 to 32 fF (Ring, Bank unit against the search's hold level), which put band 31 at 2.417 GHz at the hold level (model bench at fast, ``signoff sim`` at 23d2afe), and the cold start then locked at every ratio, in 9.61 us at N = 24 on band 31 (hand run of the bench's cold starts with that run's parameters).
 
 Charge fit against a held vtune
   In the loop bench at typical with tune_vi's pole in the model (``signoff sim``, extracted core, pump code 0), the model settled 11 ps away from the settling run after the 20 ps step, at -7.5 ps where the settling run held +3.4 ps, and it pulled in about twice as fast (94 % of the step). The charge fit held vtune with a source through 20 ohm, and against it the pump's replica loop rang from one cycle into the next, so the charge of one phase point changed by up to 0.7 fC from cycle to cycle (1.1 to 2.8 fC at a fixed 17.9 ps, Icp = 49 uA). The fit's points near lock were then scattered, and the table that the model interpolates was steep where the transistors are flat. A hand run of the same deck with the pump working into loop_filter and tune_vi, the current read through a 0 V source, gave 0.94 fC in every cycle at 17.9 ps and about zero from -4 to +6 ps. The charge fit now drives the filter and tune_vi as the chip does.

@@ -26,7 +26,7 @@ The rows are stacked from the top edge to the centre line as listed below. The Q
      - 16 + 16 pair units, 2 dummies
      - 7.1 um
    * - cap_bank I
-     - 31 units of 30 fF a side, switches and bleed resistors below them
+     - 31 units of 30 fF a side (32 fF in the drawn core), switches and bleed resistors below them
      - 12 um
    * - doubler I pair row
      - 16 + 16 pair units, 2 dummies, coupling capacitors and bias resistors at both ends

@@ -45,7 +45,7 @@ The I half (stage_i, bank_i and the doubler's I pair) is drawn above the horizon
      - the ten switches and ten bleed resistors, under the capacitor group of their bit, and the five bit lanes below them
    * - Bank capacitors
      - 52.0 and 60.3 um
-     - two rows of 31 units of 30 fF, outp nearer the centre and outn outside it
+     - two rows of 31 units of 32 fF (w=l=4.6u), outp nearer the centre and outn outside it
    * - Ring pair row
      - 68.0 um
      - 16 + 16 pair units between two dummies
@@ -157,7 +157,7 @@ The table gives the drawn core's reach beside the schematic of the same deck. Th
 
 core_reach asks for at least 6.4 GHz at every corner, so the slow corner keeps 14 % of margin on the drawn core. The floorplan's 7.75 GHz at the slow corner came from the ring bench's own deck with the estimates, and the core bench's deck gives 7.634 GHz with the same estimates. Each core bench run took 2 min 43 s to 3 min 42 s on the shared machine.
 
-The planted fault tests/faults/bank_unit_wrong_size.patch draws the bit 0 unit of each bank's outn row 4.45 um by 4.05 um. ``signoff run signoff/ring_core.toml --only faults`` finds it in lvs (cap_cmim area 19.803 in the schematic against 18.022 in the layout).
+The planted fault tests/faults/bank_unit_wrong_size.patch draws the bit 0 unit of each bank's outn row 4.6 um by 4.2 um, against the 4.6 um square unit. ``signoff run signoff/ring_core.toml`` catches it in lvs (faults, 1 of 1 items passed, on the code of d69edfd). With the earlier 30 fF unit (4.45 um square, drawn 4.45 by 4.05 um) lvs reported cap_cmim area 19.803 in the schematic against 18.022 in the layout.
 
 Reduced netlist
 ---------------

@@ -45,11 +45,19 @@ SHUNT = ".options rshunt=1e12"
 # AC-coupled, and a starting guess for the bias lets it converge.
 BIAS_GUESS = ".nodeset v(xchip.vbn)=0.8 v(xchip.icp_ref)=0.7"
 
+# The whole chip's operating point moves with small changes of the netlist: at typical on the extracted core it
+# failed with both lines and converged without either one of them. The start run tries these in order, and the
+# transistor run keeps the one that converged, because the TSPC divider's state at the operating point depends
+# on the deck.
+START_OPTIONS = ((SHUNT, BIAS_GUESS), (BIAS_GUESS,), (SHUNT,))
+NO_START = re.compile(r"timestep too small|op failed|operating point could not", re.I)
+
 SEVERITY = re.compile(r"\b(FATAL|ERROR|%Fatal|%Error)\b:?\s*")
 ERROR_LINE = re.compile(r"^error (\d+) ([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)\s*$", re.M)
 
 
-def deck(header, netlist, band, pump_code, vtune, ref_delay, stop, reference_on=True, starts_high=True, maxstep=MAX_STEP):
+def deck(header, netlist, band, pump_code, vtune, ref_delay, stop, reference_on=True, starts_high=True, maxstep=MAX_STEP,
+         options=START_OPTIONS[0]):
     """Whole transistor deck of the chip with its bench loads, locked controls and vtune starting at vtune.
 
     pump_en rises PUMP_LEAD before the reference's first rising edge, as after a band search. While the reference
@@ -103,8 +111,7 @@ xwindow vdd 0 win logic_input
 
 * Start at the lock vtune that the model finds
 .ic v(xchip.vtune)={vtune:.4f} v(xchip.xfilter.zero)={vtune:.4f}
-{SHUNT}
-{BIAS_GUESS}
+{chr(10).join(options)}
 .control
 set num_threads=1
 set wr_singlescale
@@ -369,10 +376,9 @@ def find_first_edge(files, folder, band, code, vtune, vdd):
     """(reference level at DC, time of the first usable div_out edge) of the chip with the reference held."""
     header, netlist = files
     print("loop: transistor run, finding the first div_out edge", flush=True)
-    starts_high = True
+    starts_high, options = True, START_OPTIONS[0]
     for attempt in range(2):
-        ngspice.run(deck(header, netlist, band, code, vtune, 0, FIRST_EDGE_STOP, reference_on=False,
-                         starts_high=starts_high), folder, "start", minutes=40)
+        options = start_run(header, netlist, band, code, vtune, starts_high, folder, options)
         table = waves.read_table(folder / "loop.txt")
         if (table["v(div_out)"][0] > vdd / 2) == starts_high:
             break
@@ -386,7 +392,23 @@ def find_first_edge(files, folder, band, code, vtune, vdd):
     first = first[first > earliest]
     if len(first) == 0:
         raise waves.MeasurementError(f"div_out never rose between {earliest * 1e9:.2f} and {FIRST_EDGE_STOP * 1e9:.0f} ns")
-    return starts_high, float(first[0])
+    return starts_high, float(first[0]), options
+
+
+def start_run(header, netlist, band, code, vtune, starts_high, folder, first_options):
+    """Run the chip with the reference held, from first_options on through START_OPTIONS until the operating point
+    converges; gives the options that converged."""
+    tried = START_OPTIONS[START_OPTIONS.index(first_options):]
+    for options in tried:
+        try:
+            ngspice.run(deck(header, netlist, band, code, vtune, 0, FIRST_EDGE_STOP, reference_on=False,
+                             starts_high=starts_high, options=options), folder, "start", minutes=40)
+            return options
+        except ngspice.SimulationError as error:
+            if not NO_START.search(str(error)) or options == tried[-1]:
+                raise
+            print(f"loop: start run found no operating point with {', '.join(options)}; trying the next options",
+                  flush=True)
 
 
 def chip_runs(files, folder, band, code, vtune, vdd):
@@ -399,7 +421,7 @@ def chip_runs(files, folder, band, code, vtune, vdd):
     return transistor_run(files, folder, band, code, vtune, vdd, *find_first_edge(files, folder, band, code, vtune, vdd))
 
 
-def transistor_run(files, folder, band, code, vtune, vdd, starts_high, first):
+def transistor_run(files, folder, band, code, vtune, vdd, starts_high, first, options=START_OPTIONS[0]):
     """The whole chip on transistors for TRANSISTOR_CYCLES reference cycles from vtune, with the reference placed
     about TRANSISTOR_LATE before the first usable div_out edge; gives the run's table.
 
@@ -410,8 +432,8 @@ def transistor_run(files, folder, band, code, vtune, vdd, starts_high, first):
     ref_delay = first - TRANSISTOR_LATE - BUFFER_DELAY - 50e-12
     stop = ref_delay + (TRANSISTOR_CYCLES + 0.5) / REFERENCE_HZ
     print(f"loop: first div_out edge {first * 1e9:.3f} ns; transistor run of {TRANSISTOR_CYCLES} cycles", flush=True)
-    ngspice.run(deck(header, netlist, band, code, vtune, ref_delay, stop, starts_high=starts_high), folder,
-                "transistors", minutes=55)
+    ngspice.run(deck(header, netlist, band, code, vtune, ref_delay, stop, starts_high=starts_high, options=options),
+                folder, "transistors", minutes=55)
     return waves.read_table(folder / "loop.txt")
 
 

@@ -7,7 +7,7 @@ import numpy
 import pytest
 
 from benches import loop
-from benches.lib import waves
+from benches.lib import ngspice, waves
 from synthetic import corners, figures, grid, pulses
 
 CORNER = {"name": "typ", "vdd": 1.2, "vcc": 1.8, "temp": 25.0, "seed": ""}
@@ -269,3 +269,35 @@ def test_transistor_count_leaves_out_the_start_up_period_that_ends_late(capsys):
     rises = numpy.concatenate([[first - 20 * cycle], first + 32 * cycle * numpy.arange(11)])
     loop.transistor_figures(chip_run([], divided_rises=rises, stop=rises[-1] + 3e-9), CORNER)
     assert figures(capsys.readouterr().out)["transistor_count_errors"] == 0
+
+
+def test_start_run_tries_the_next_options_when_the_operating_point_fails(monkeypatch, tmp_path):
+    decks = []
+
+    def run(text, folder, name, minutes=40):
+        decks.append(text)
+        if len(decks) == 1:
+            raise ngspice.SimulationError(f"{name}: ngspice Error: Transient op failed, timestep too small")
+        return "log"
+
+    monkeypatch.setattr(ngspice, "run", run)
+    options = loop.start_run("header", "netlist", 12, 0, 0.58, True, tmp_path, loop.START_OPTIONS[0])
+    assert options == loop.START_OPTIONS[1]
+    assert loop.SHUNT in decks[0] and loop.BIAS_GUESS in decks[0]
+    assert loop.SHUNT not in decks[1] and loop.BIAS_GUESS in decks[1]
+
+
+def test_start_run_passes_other_errors_and_the_last_failure_on(monkeypatch, tmp_path):
+    def other(text, folder, name, minutes=40):
+        raise ngspice.SimulationError(f"{name}: ngspice Error: no such vector v(div_out)")
+
+    monkeypatch.setattr(ngspice, "run", other)
+    with pytest.raises(ngspice.SimulationError):
+        loop.start_run("header", "netlist", 12, 0, 0.58, True, tmp_path, loop.START_OPTIONS[0])
+
+    def stuck(text, folder, name, minutes=40):
+        raise ngspice.SimulationError(f"{name}: ngspice Error: Transient op failed, timestep too small")
+
+    monkeypatch.setattr(ngspice, "run", stuck)
+    with pytest.raises(ngspice.SimulationError):
+        loop.start_run("header", "netlist", 12, 0, 0.58, True, tmp_path, loop.START_OPTIONS[0])

@@ -3,7 +3,7 @@ Gurix datasheet
 
 Gurix is a clock multiplier for the transmit side of a die-to-die link on IHP SG13G2. From a 100 MHz reference it forwards a 4.8, 5.6 or 6.4 GHz clock to the link and hands quadrature half-rate clocks (2.4, 2.8 or 3.2 GHz) to a 12.8 Gb/s serializer. A two-stage npn13G2 ring with a switched capacitor bank runs at half the forwarded frequency, and a regenerative doubler builds the forwarded clock from its four phases. An integer-N loop with N = 24, 28 or 32 locks the ring to the reference, and on-chip logic brings it up, searches the band and reports lock.
 
-The results table comes from the schematic netlists with estimated wire loads. The ring and doubler are drawn as one cell, ring_core, and the section on its layout gives the extracted figures beside the schematic ones. Every figure names its run and says whether it comes from the schematic, the extracted layout or the model.
+The ring and doubler are drawn as one cell, ring_core, and every bench simulates its extracted netlist with the other blocks as schematics. The results table comes from one sign-off run of that netlist, and the section on the layout sets it beside the earlier schematic with estimated wire loads. Every figure names its run and says whether it comes from the schematic, the extracted layout or the model.
 
 Block diagram
 -------------
@@ -11,9 +11,9 @@ Block diagram
 ::
 
                 vdd = 1.2 V                                          |   vcc = 1.8 V
-    ref_in --> ref_buffer --> pfd --> charge_pump --> loop_filter ---+--> tune_vi --> ring_stage x2 + cap_bank x2
+    ref_in --> ref_buffer --> pfd --> charge_pump --> loop_filter ---+--> tune_vi --> ring_core (drawn): ring_stage x2 + cap_bank x2
                                ^  pump_en    ^ icp[2:0]   ^ hold     |                 | I0 I180    Q90 Q270
-                               |                                     |                 +--> doubler --> fwd_buffer --> fwd_p, fwd_n
+                               |                                     |                 +--> doubler (in ring_core) --> fwd_buffer --> fwd_p, fwd_n
                                |                                     |                 +--> quad_buffer x2 --> ser_i*, ser_q*
     div_out, win <-- tspc_div <-- cml2cmos <----------------------- cml_div2 x2 <------+ I phases (dummy cml_div2 on Q)
       |              (6, 7, 8)
@@ -101,93 +101,324 @@ A write of ratio code 3 or to an unused address is refused and sets the error bi
 Start-up
 --------
 
-After reset the logic raises en and waits 64 reference cycles for the bias. It then searches the band for the chosen ratio with the loop filter held at vdd/2 and the detector held off: five trials of 72 cycles set the band code from its top bit down, and two checks of 136 cycles keep the nearer of the found band and its neighbour. The logic then loads the pump code that its table gives for the ratio and band, releases the filter and the detector, and raises lock once the phase has stayed inside the lock window. When the best band leaves the ring more than 3.9 % off the target at vdd/2 (from 3.1 %, depending on where the count window falls), the search sets calibration failed and the loop is not closed. Reset to lock takes 9.6 to 9.8 us in the loop model at every corner and ratio (model bench, clean-clone run of a8f8a00, model fitted to the schematic), against 20 us.
+After reset the logic raises en and waits 64 reference cycles for the bias. It then searches the band for the chosen ratio with the loop filter held at vdd/2 and the detector held off: five trials of 72 cycles set the band code from its top bit down, and two checks of 136 cycles keep the nearer of the found band and its neighbour. The logic then loads the pump code that its table gives for the ratio and band, releases the filter and the detector, and raises lock once the phase has stayed inside the lock window. When the best band leaves the ring more than 3.9 % off the target at vdd/2 (from 3.1 %, depending on where the count window falls), the search sets calibration failed and the loop is not closed. Reset to lock takes at most 9.65 to 9.95 us in the loop model, the slowest ratio at each corner (model bench, clean-clone run of 982a4fc, model fitted to the extracted core), against 20 us.
 
 .. figure:: plots/cold_start.png
 
-   Cold start at N = 32, from reset release to lock, in the SystemVerilog model under Verilator. The model's parameters come from the model bench at typical on the extracted ring core (``signoff sim signoff/gurix.toml model --corner typ`` on commit a05e181), and ``make cold-start-plot`` drew the run.
+   Cold start at N = 32, from reset release to lock, in the SystemVerilog model under Verilator. The model's parameters come from the model bench at typical on the extracted ring core (clean-clone run of 982a4fc), and ``make cold-start-plot`` drew the run.
 
-While hold is high, vtune stays at vdd/2 and the band code steps through the five trials and two checks of the search, here ending at band 13. The code reads 0 for one reference cycle as the search begins, before the first trial sets its top bit. When hold falls, the first detector pulses lift vtune by 0.11 V, vtune settles within 5 mV in 0.25 us, and lock rises 2.6 us after hold falls, at 9.61 us, once the lock detector has counted its 256 cycles. In the same model bench run the cold start took 9.60 to 9.62 us at the three ratios.
+While hold is high, vtune stays at vdd/2 and the band code steps through the five trials and two checks of the search, here ending at band 12. When hold falls, the first detector pulses lift vtune by about 0.2 V, vtune settles near 0.58 V within about 0.5 us, and lock rises at 9.93 us, once the lock detector has counted its 256 cycles. In the same run the cold start of the slowest ratio took 9.65 us at slow, 9.77 us at fast and 9.95 us at typical.
 
 Results
 -------
 
-The results come from one run of ``.ci/run`` on a clean clone of commit a8f8a00 (2026-12-21) at the three corners: typ (tt, 1.2 V / 1.8 V, 25 C), slow (ss, 1.14 V / 1.71 V, 125 C, wcs passives) and fast (ff, 1.26 V / 1.89 V, -40 C, bcs passives). The jitter is an estimate from device noise.
+The results come from one run of ``.ci/run`` on a clean clone of commit 982a4fc (2026-12-21), the clean-clone run of 982a4fc below, at the three corners: typ (tt, 1.2 V / 1.8 V, 25 C), slow (ss, 1.14 V / 1.71 V, 125 C, wcs passives) and fast (ff, 1.26 V / 1.89 V, -40 C, bcs passives). Every bench that holds the ring simulates ring_core extracted, with the other blocks as schematics. A figure with several samples or conditions gives the worst one and where it fell. The jitter is an estimate from device noise.
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 16 32 24
+   :widths: 16 14 12 12 12 20 14
 
    * - Row
      - Limit
-     - Figure
+     - typ
+     - slow
+     - fast
      - Source
-   * - lock, phase error over the last ten cycles
+     - Status
+   * - lock_typical
      - at most 25 ps
-     - 6.07 (typ), 2.99 (slow), 10.45 (fast) ps
-     - loop bench, schematic
-   * - power, locked at 6.4 GHz
-     - at most 60 mW
-     - 44.1 mW (typ)
-     - loop bench, whole chip on transistors
-   * - jitter, 10 kHz to 50 MHz at 6.4 GHz
-     - at most 6 ps rms
-     - 3.30 ps (slow), an estimate
-     - model bench, schematic noise
-   * - phase_margin
-     - at least 50 degrees
-     - 56.1 (slow), 56.9 (typ), 56.2 (fast) degrees
-     - model; tune_vi's pole is left out
-   * - cold_start
-     - at most 20 us
-     - 9.82 us (fast)
-     - model
-   * - range_low, range_high
-     - at most 4.8, at least 6.4 GHz
-     - 4.35 (fast), 7.63 (slow) GHz
-     - ring bench, schematic
-   * - band_overlap
-     - at least 5 %
-     - 7.85 % (slow)
-     - ring bench, schematic
-   * - duty_cycle, 16 mismatch samples a corner
-     - 46 to 54 %
-     - 47.06 to 52.14 %
-     - doubler bench, schematic
-   * - alternation, 16 mismatch samples a corner
-     - at most 2 ps
-     - 2.54 ps (slow sample 8), missed
-     - doubler bench, schematic
-   * - reference_spur
-     - at most -35 dBc
-     - -42.6 dBc (fast)
-     - pump bench, schematic
+     - 0.913
+     - -
+     - -
+     - loop bench, extracted core
+     - met
+   * - lock
+     - at most 25 ps
+     - 0.913
+     - 7.224
+     - 5.359
+     - loop bench, extracted core
+     - met
    * - model_agreement
      - at most 20 %
-     - 102.1 % (typ), missed
-     - loop bench, model against schematic
-   * - logic failures, cases, unknowns after reset
-     - 0, at least 6, 0
-     - 0, 34, 0
-     - logic bench
-   * - setup and hold slack, violations
-     - at least 0 ns, none
-     - 1.816 ns, 0.055 ns, none
+     - 35.02
+     - 77.1
+     - 71.08
+     - loop bench, extracted core
+     - missed, pending
+   * - power
+     - at most 60 mW
+     - 44.55
+     - -
+     - -
+     - loop bench, extracted core
+     - met
+   * - jitter
+     - at most 6 ps rms
+     - -
+     - 2.537
+     - -
+     - model bench, model fitted to the extracted core
+     - met
+   * - jitter_stretch
+     - at most 4 ps rms
+     - -
+     - 2.537
+     - -
+     - model bench, model fitted to the extracted core
+     - stretch, printed
+   * - phase_margin
+     - at least 50 deg
+     - 52.85
+     - 50.23
+     - 50.86
+     - model bench, model fitted to the extracted core
+     - met
+   * - cold_start
+     - at most 20 us
+     - 9.945
+     - 9.645
+     - 9.765
+     - model bench, model fitted to the extracted core
+     - met
+   * - range_low
+     - at most 4.8 GHz
+     - 3.16
+     - 2.496
+     - 4.207
+     - ring bench, extracted core
+     - met
+   * - range_high
+     - at least 6.4 GHz
+     - 9.098
+     - 7.308
+     - 11.62
+     - ring bench, extracted core
+     - met
+   * - band_overlap
+     - at least 5 %
+     - 13.49
+     - 9.282
+     - 21.74
+     - ring bench, extracted core
+     - met
+   * - alternation
+     - at most 2 ps
+     - 2.571 (sample 13)
+     - 3.507 (sample 6)
+     - 2.301 (sample 13)
+     - doubler bench, extracted core
+     - missed, pending
+   * - alternation_stretch
+     - at most 1 ps
+     - 2.571 (sample 13)
+     - 3.507 (sample 6)
+     - 2.301 (sample 13)
+     - doubler bench, extracted core
+     - stretch, printed
+   * - duty_cycle
+     - at least 46 and at most 54 %
+     - 48.35 to 51.47
+     - 47.82 to 52.01
+     - 48.7 to 51.07
+     - doubler bench, extracted core
+     - met
+   * - reference_spur
+     - at most -35 dBc
+     - -45.71
+     - -46.28
+     - -41.88
+     - pump bench, extracted core
+     - met
+   * - logic_failures
+     - at most 0
+     - 0
+     - -
+     - -
+     - logic bench, RTL in the model
+     - met
+   * - logic_cases
+     - at least 6
+     - 34
+     - -
+     - -
+     - logic bench, RTL in the model
+     - met
+   * - reset_unknowns
+     - at most 0
+     - 0
+     - -
+     - -
+     - logic bench, RTL in the model
+     - met
+   * - setup_slack
+     - at least 0 ns
+     - 1.79
+     - -
+     - -
      - flow bench, routed logic
+     - met
+   * - hold_slack
+     - at least 0 ns
+     - 0.0645
+     - -
+     - -
+     - flow bench, routed logic
+     - met
+   * - route_violations
+     - at most 0
+     - 0
+     - -
+     - -
+     - flow bench, routed logic
+     - met
+   * - ring_gain
+     - at least 13.5 %/V
+     - 21.12
+     - 16.39
+     - 27.94
+     - ring bench, extracted core
+     - met
+   * - ring_stall
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - ring bench, extracted core
+     - met
+   * - ring_division
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - ring bench, extracted core
+     - met
+   * - hold_drift
+     - at least 0 %
+     - 5.772
+     - 0.2674
+     - 8.358
+     - ring bench, extracted core
+     - met
+   * - cold_tail
+     - at least 0.25 V
+     - 0.552
+     - 0.5567
+     - 0.5431
+     - doubler bench, extracted core
+     - met
+   * - cold_swing
+     - at least 0.4 V
+     - 0.4707
+     - 0.4178
+     - 0.5279
+     - doubler bench, extracted core
+     - met
+   * - divider_counts
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - divider bench, schematic
+     - met
+   * - divider_prescale
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - divider bench, schematic
+     - met
+   * - bias_start
+     - at least 1
+     - 1
+     - 1
+     - 1
+     - bias bench, schematic
+     - met
+   * - bias_settle
+     - at most 500 ns
+     - 218.3
+     - 272.2
+     - 175.1
+     - bias bench, schematic
+     - met
+   * - bias_tail_share
+     - at least 90 %
+     - 95.62
+     - 93.92
+     - 95.84
+     - bias bench, schematic
+     - met
+   * - ring_off
+     - at most 20 uA
+     - 0.452 (temp=-40 vcc=1.89 vdd=1.26)
+     - 0.397 (temp=-40 vcc=1.89 vdd=1.26)
+     - 0.509 (temp=-40 vcc=1.89 vdd=1.26)
+     - bias_off bench, extracted core
+     - met
+   * - bias_off_lv
+     - at most 1.32 V
+     - 1.26 (temp=-40 vcc=1.89 vdd=1.26)
+     - 1.26 (temp=-40 vcc=1.89 vdd=1.26)
+     - 1.26 (temp=-40 vcc=1.89 vdd=1.26)
+     - bias_off bench, extracted core
+     - met
+   * - bias_off_vce
+     - at most 1.6 V
+     - 0.3137 (temp=25 vcc=1.89 vdd=1.26)
+     - 0.2828 (temp=125 vcc=1.89 vdd=1.26)
+     - 0.3537 (temp=25 vcc=1.89 vdd=1.26)
+     - bias_off bench, extracted core
+     - met
+   * - pump_match
+     - at least -3 and at most 3 %
+     - -0.262
+     - 0.416
+     - -0.348
+     - pump bench, extracted core
+     - met
+   * - spur_estimate
+     - at least -6 and at most 6 dB
+     - -3.61
+     - 0.81
+     - -15.33
+     - pump bench, extracted core
+     - missed, pending
+   * - search_hold
+     - at most 10 mV
+     - 0.0003
+     - 0.0001
+     - 1.085
+     - pump bench, extracted core
+     - met
+   * - transistor_count
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - loop bench, extracted core
+     - met
+   * - transistor_sign
+     - at least 1
+     - 1
+     - 1
+     - 1
+     - loop bench, extracted core
+     - met
 
-Two rows are missed and stand on signoff/pending with their reasons. The transistor runs of the loop bench show a pole of tune_vi near 4 MHz inside the 5 MHz crossover, which the model leaves out, so the phase margin on transistors is lower than the model's figure (doc/design_notes.rst, Pole of tune_vi inside the loop).
+Three rows are missed and stand on signoff/pending with their best figures, reasons and three recorded attempts each: alternation, model_agreement and spur_estimate.
 
 .. figure:: plots/tuning_typ.png
 
-   Band tuning curves at typical, ring bench (clean-clone run of a553dba, schematic).
+   Band tuning curves at typical, ring bench (clean-clone run of 982a4fc, extracted core).
 
 .. figure:: plots/lock_typ.png
 
-   Settling run at typical, loop bench, transistors around a fitted ring (clean-clone run of a553dba, schematic).
+   Settling run at typical, loop bench, the schematic loop around a ring fitted to the extracted core (clean-clone run of 982a4fc).
 
 .. figure:: plots/phase_noise_slow.png
 
-   Phase noise by source at the slow corner, an estimate (model bench, clean-clone run of a553dba).
+   Phase noise by source at the slow corner, an estimate (model bench, clean-clone run of 982a4fc, noise of the extracted core and the schematic blocks).
 
 Doubler loads
 -------------
@@ -280,89 +511,73 @@ Both ring stages, both capacitor banks and the doubler are drawn as one cell, ri
 
    ring_core as drawn by ``make layout``, plotted by ``make layout_plot``.
 
-The run of signoff/ring_core.toml on commit e1056e4 (2026-12-21) ended with ``SIGNOFF PASS``. The kit's DRC deck found no marker (its density and antenna rules are not run), the layout matched the schematic, and the extraction gave 4,878 fF of wiring. Each phase carries 182 to 185 fF, 36.6 fF of it to the other phase of its pair, where the floorplan had estimated 110 fF of wire and 53 fF of coupling-capacitor plate. Every bench now simulates ring_core extracted, from the netlist in which scripts/reduce_extracted.py merges the MOS fingers. That netlist gave the same ring frequencies as Magic's own within 16 ppm over 19 ring runs at the slow corner.
+The run of signoff/ring_core.toml in the clean-clone run of 982a4fc ended with ``SIGNOFF PASS``: the kit's DRC deck found no marker (its density and antenna rules are not run), the layout matched the schematic, the planted bank unit of the wrong size was caught by LVS, and the core bench doubled band 0 at vtune = 0.9 V to 7.318 GHz at slow, 9.098 GHz at typ and 11.608 GHz at fast (core_reach, at least 6.4 GHz). Each phase carries 182 to 185 fF of extracted wiring, 36.6 fF of it to the other phase of its pair, where the floorplan had estimated 110 fF of wire and 53 fF of coupling-capacitor plate. Every bench simulates ring_core extracted, from the netlist in which scripts/reduce_extracted.py merges the MOS fingers, which gave the same ring frequencies as Magic's own within 16 ppm over 19 ring runs at the slow corner (doc/layout.rst).
 
 Effect of the layout
 ~~~~~~~~~~~~~~~~~~~~
 
-The table sets the extracted core beside the schematic that carried the floorplan's wire estimates. Each row names its runs.
+The table sets the worst figure of each row on the extracted core (clean-clone run of 982a4fc) beside the schematic that carried the floorplan's wire estimates (clean-clone run of a8f8a00, 30 fF bank unit and the earlier tune_vi). The two runs differ in more than the layout: tune_vi became a cascoded converter, the bank unit grew from 30 to 32 fF and the pump-code table was derived again, so the loop rows do not isolate the layout. The ring rows do, within the bank unit's effect, which doc/design_notes.rst gives (Ring, Bank unit against the search's hold level).
 
 .. list-table::
    :header-rows: 1
-   :widths: 18 12 18 18 34
+   :widths: 30 35 35
 
    * - Row
-     - Corner
      - Schematic with estimates
-     - Extracted
-     - Runs
-   * - core_reach, doubled ring at band 0 and vtune 0.9 V
-     - slow, typ, fast
-     - 7.634, 9.804, 12.891 GHz
-     - 7.314, 9.042, 11.467 GHz
-     - core bench on the layout of commit 797d541, and hand runs of the same deck with the estimates
-   * - range_high
-     - slow
-     - 7.63 GHz
-     - 7.316 GHz
-     - ring bench, schematic from the earlier clean-clone run that doc/layout.rst cites, extracted on commit 5a9a929 (Magic's netlist)
+     - Extracted core
    * - range_low
-     - slow
-     - 2.47 GHz
-     - 2.676 GHz
-     - as above
+     - 4.346 (fast)
+     - 4.207 (fast)
+   * - range_high
+     - 7.628 (slow)
+     - 7.308 (slow)
    * - band_overlap
-     - slow
-     - 7.82 %
-     - 8.58 %
-     - as above
+     - 7.846 (slow)
+     - 9.282 (slow)
    * - ring_gain
-     - slow
-     - 16.0 %/V
-     - 15.47 %/V
-     - as above
+     - 16 (slow)
+     - 16.39 (slow)
    * - hold_drift
-     - slow
-     - 2.83 %
-     - 2.19 % (band 5)
-     - as above
-   * - ring_stall, ring_division
-     - slow
-     - 0, 0
-     - 0, 0
-     - as above
-   * - alternation at 6.4 GHz
-     - slow
-     - 2.56 ps (worst of 16 samples)
-     - 1.32 and 0.81 ps (samples 1 and 2)
-     - doubler bench, runs as for the ring rows; the cold_swing schematic figure comes from a hand run
-   * - duty_cycle at fwd_buffer
-     - slow
-     - 47.05 % (worst of 16 samples)
-     - 49.01 and 50.98 % (samples 1 and 2)
-     - as above
+     - 2.831 (slow)
+     - 0.2674 (slow)
+   * - alternation
+     - 2.543 (slow sample 8)
+     - 3.507 (slow sample 6)
+   * - duty_cycle
+     - 47.06 to 52.14 %
+     - 47.82 to 52.01 %
    * - cold_tail
-     - -40 C, vcc 1.71 V
-     - 0.546 V (fast corner)
-     - 0.558 V (slow corner)
-     - as above
+     - 0.5456 (fast temp=-40 vcc=1.71)
+     - 0.5431 (fast temp=-40 vcc=1.71)
    * - cold_swing
-     - slow, -40 C, vcc 1.71 V
-     - 0.428 V (hand run)
-     - 0.418 V
-     - as above
+     - 0.4189 (slow temp=-40 vcc=1.71)
+     - 0.4178 (slow temp=-40 vcc=1.71)
+   * - reference_spur
+     - -42.61 (fast)
+     - -41.88 (fast)
+   * - pump_match
+     - 0.51 (slow)
+     - 0.416 (slow)
+   * - lock
+     - 10.45 (fast)
+     - 7.224 (slow)
+   * - power
+     - 44.13 (typ)
+     - 44.55 (typ)
    * - phase_margin
-     - typ
-     - 56.9 degrees
-     - 54.3 degrees (N = 24)
-     - model bench, clean-clone run of a8f8a00 and ``signoff sim signoff/gurix.toml model --corner typ`` on commit a05e181
+     - 56.07 (slow)
+     - 50.23 (slow)
    * - cold_start
-     - typ
-     - 9.81 us
-     - 9.62 us (N = 28)
-     - as above
+     - 9.815 (fast)
+     - 9.945 (typ)
+   * - jitter
+     - 3.303 (slow)
+     - 2.537 (slow)
+   * - model_agreement
+     - 102.1 (typ)
+     - 77.1 (slow)
 
-The drawn core reaches 4.2 % less than the schematic with estimates at the slow corner, and range_high keeps 14 % of margin over 6.4 GHz. The slow bands gained about 8 %, so every band still overlaps its neighbour by 8.6 % or more. The two extracted doubler samples show that the chain works on the drawn core, and not yet that alternation and duty hold over 16 samples. tune_vi became a cascoded converter between the two model bench runs, so the phase margin and cold start rows do not isolate the layout. The lock, power, reference_spur, model_agreement and jitter rows have not yet been run on the extracted core, so the results table keeps their schematic figures.
+The drawn core runs about 4 % slower at band 0 with vtune at 0.9 V at the slow corner, because the phases carry more wire than their estimate, and range_high keeps 14 % of margin. Alternation rose on the extracted core, to 3.51 ps at its worst sample, and its budget by device group puts the ring loads first (doc/alternation_budget.rst), so that row stays open. The hold drift at the slow corner falls to 0.27 % of margin with the larger bank unit. The phase margin fell by about 4 to 6 degrees, because the model now carries tune_vi's pole, and the jitter estimate fell from 3.30 to 2.54 ps with the cascoded tune_vi.
 
 Design choices
 --------------
@@ -387,8 +602,8 @@ Design choices
      - the latch's loop gain must stay above 1 while the tuning tail moves
      - a 0.5 mA latch ran at 14 to 18 GHz with 25 mV of swing (ring study recorded in doc/design_notes.rst, Weak latch, schematic); with the 2 mA latch the ring oscillates in bands 0 and 31 with vtune at both rails at every corner (ring_stall, clean-clone run of a8f8a00, schematic)
    * - bank unit and bit count
-     - 5 binary bits of a 30 fF unit cover the corner spread with at least 5 % overlap between bands
-     - 27, 30 and 32 fF units put band 31 at 2.53, 2.28 and 2.07 GHz at the fast corner (ring runs recorded in doc/design_notes.rst, Bank unit against the corner spread, schematic); with 30 fF, range_low is 4.35 GHz at fast and range_high 7.63 GHz at slow, 1.19 times its limit (clean-clone run of a8f8a00, schematic)
+     - 5 binary bits of a 32 fF unit cover the corner spread with at least 5 % overlap between bands, and put band 31 within the search's reach of 2.4 GHz at the hold level at the fast corner
+     - 27, 30 and 32 fF units put band 31 at 2.53, 2.28 and 2.07 GHz at the fast corner with vtune at 0.3 V (ring runs recorded in doc/design_notes.rst, Bank unit against the corner spread, schematic); on the extracted core the 30 fF unit left band 31 at 2.562 GHz at the hold level, 6.75 % above 2.4 GHz, so the search failed calibration at N = 24, and the 32 fF unit gives 2.417 GHz there (model bench at fast, clean-clone run of 982a4fc, extracted); range_low 4.207 GHz at fast and range_high 7.308 GHz at slow (clean-clone run of 982a4fc, extracted)
    * - pump replica amplifier
      - channel-length modulation moved the pump current by 14 % over vtune 0.3 to 0.9 V
      - up and dn within 0.51 % over 0.3 to 0.9 V at every corner (pump bench, clean-clone run of a8f8a00, schematic), against 14 % with plain mirrors (pump study recorded in doc/design_notes.rst, Plain mirrors in the pump)

@@ -128,7 +128,7 @@ The budget takes 3 minutes 21 seconds of wall time at the slow corner with 2 ngs
 Results at the slow corner
 --------------------------
 
-The figures below come from the model bench at the slow corner (ss, 1.14 V and 1.71 V, 125 C, wcs passives), with the fitted loop at N = 32. The first column of figures is the clean-clone run of a553dba (2026-12-21) on the schematic netlists with estimated wire loads (band 4, code 2, 577 MHz/V, crossover 5.0 MHz). The second is a ``signoff sim`` with the code of 8124fd8, with ring_core extracted, the cascoded tune_vi and the tails' pole in the shaping (band 4, code 1, 599 MHz/V, crossover 3.05 MHz). They are estimates.
+The figures below come from the model bench at the slow corner (ss, 1.14 V and 1.71 V, 125 C, wcs passives), with the fitted loop at N = 32. The first column of figures is the clean-clone run of a553dba (2026-12-21) on the schematic netlists with estimated wire loads (band 4, code 2, 577 MHz/V, crossover 5.0 MHz). The second is the clean-clone run of 982a4fc (``.ci/run``), with ring_core extracted with the 32 fF bank unit, the cascoded tune_vi and the tails' pole in the shaping (band 4, code 1, 604 MHz/V, crossover 3.08 MHz). They are estimates.
 
 .. list-table:: Estimated jitter at 6.4 GHz, 10 kHz to 50 MHz, slow corner
    :header-rows: 1
@@ -136,12 +136,12 @@ The figures below come from the model bench at the slow corner (ss, 1.14 V and 1
 
    * - Source
      - a553dba, schematic (ps)
-     - 8124fd8, extracted core (ps)
+     - 982a4fc, extracted core (ps)
      - Plan's share (ps)
      - Note
    * - ring
      - 1.55
-     - 1.97
+     - 1.93
      - 1.5
      -
    * - tune_vi
@@ -181,7 +181,7 @@ The figures below come from the model bench at the slow corner (ss, 1.14 V and 1
      - 0.34 ps on each edge
    * - total
      - 3.30
-     - 2.57
+     - 2.54
      - 2.0
      - limit 6 ps, stretch 4 ps
 

@@ -206,7 +206,7 @@ Schematic against extracted
 
 Every bench of signoff/gurix.toml holds ring_core extracted, with tune_vi, the bias, the buffers and the divider as schematic. spice/ring.spice instantiates ring_core and tune_vi and puts the doubler's outputs on the ring's ports, and benches/loads.spice loads them from fwd_buffer on. The phase estimates are gone, because the extraction gives the phase wires. The doubler outputs keep 10 fF each for the run from the core's labels to fwd_buffer, which the core does not draw (doc/design_notes.rst, Ring core layout).
 
-The tables compare the benches on the extracted core with the schematic figures of the README, which held the floorplan's estimates (the clean-clone run of a8f8a00). The extracted ring figures come from ``GURIX_WORKERS=3 signoff sim signoff/gurix.toml ring --corner CORNER`` on the code of commit a05e181 (2026-12-21, extracted ring_core with the other blocks as schematic), with all eight band codes measured. These runs set the ring bench's recorded end frequencies (ENDS). The README gives its schematic figures at the worst corner only.
+The tables below were taken with the 30 fF bank unit, before it grew to 32 fF (doc/design_notes.rst, Ring, Bank unit against the search's hold level), and the section after them gives the sign-off run with the 32 fF unit. They compare the benches on the extracted core with the schematic figures of the README, which held the floorplan's estimates (the clean-clone run of a8f8a00). The extracted ring figures come from ``GURIX_WORKERS=3 signoff sim signoff/gurix.toml ring --corner CORNER`` on the code of commit a05e181 (2026-12-21, extracted ring_core with the other blocks as schematic), with all eight band codes measured. These runs set the ring bench's recorded end frequencies (ENDS). The README gives its schematic figures at the worst corner only.
 
 .. list-table::
    :header-rows: 1
@@ -309,3 +309,62 @@ The pump bench ran once at the fast corner, ``signoff sim signoff/gurix.toml pum
      - 1.20 mV
 
 spur_estimate still misses its 6 dB at the fast corner, for the cause that the pending list gives (the net charge a cycle is small at pump code 0, and the timing of the up and dn packets sets the tone).
+
+With the 32 fF bank unit
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The clean-clone run of 982a4fc (``.ci/run``, extracted ring_core with the other blocks as schematics, 32 fF bank unit) gives these figures, worst over the samples where a row has them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Extracted, slow
+     - Extracted, typ
+     - Extracted, fast
+   * - range_low
+     - 2.496 GHz
+     - 3.160 GHz
+     - 4.207 GHz
+   * - range_high
+     - 7.308 GHz
+     - 9.098 GHz
+     - 11.62 GHz
+   * - band_overlap
+     - 9.28 %
+     - 13.49 %
+     - 21.74 %
+   * - ring_gain
+     - 16.39 %/V
+     - 21.12 %/V
+     - 27.94 %/V
+   * - hold_drift
+     - 0.27 %
+     - 5.77 %
+     - 8.36 %
+   * - alternation, worst sample
+     - 3.51 ps (sample 6)
+     - 2.57 ps (sample 13)
+     - 2.30 ps (sample 13)
+   * - samples above 2 ps, above 1 ps
+     - 4, 8 of 16
+     - 2, 7 of 16
+     - 1, 7 of 16
+   * - duty_cycle
+     - 47.82 to 52.01 %
+     - 48.35 to 51.47 %
+     - 48.70 to 51.07 %
+   * - cold_tail, cold_swing (-40 C, 1.71 V)
+     - 0.557 V, 0.418 V
+     - 0.552 V, 0.471 V
+     - 0.543 V, 0.528 V
+   * - reference_spur
+     - -46.28 dBc
+     - -45.71 dBc
+     - -41.88 dBc
+   * - spur_estimate
+     - 0.81 dB
+     - -3.61 dB
+     - -15.33 dB
+
+The larger unit slows the slow bands by about 6 % and leaves band 0 nearly where it was, so range_low falls and range_high keeps its 14 % of margin. The held band at the slow corner now keeps only 0.27 % of the fine range after its drift. Alternation grew with the larger bank, to 3.51 ps at the slow corner's sample 6, with 7 of 48 samples above 2 ps.

@@ -94,7 +94,7 @@ The loop bench takes the band for N = 32 that is nearest the target at vdd/2 in 
 Results
 -------
 
-Every figure below comes from the model fitted to the extracted ring_core and the schematics of the other blocks, except where a transistor run is named. The model bench ran at each corner and the loop bench at typical, both by ``signoff sim`` with the code of 8124fd8 (the loop bench at slow had not finished when this page was written).
+Every figure below comes from the model fitted to the extracted ring_core and the schematics of the other blocks, except where a transistor run is named, all from the clean-clone run of 982a4fc (``.ci/run``).
 
 .. list-table::
    :header-rows: 1
@@ -105,44 +105,44 @@ Every figure below comes from the model fitted to the extracted ring_core and th
      - slow
      - fast
    * - ``pm_min_deg``
-     - 52.8
-     - 50.5
-     - 50.7 (N = 28 and 32)
+     - 52.85
+     - 50.23
+     - 50.86
    * - crossover (MHz)
-     - 2.66 to 2.95
-     - 3.05 to 3.84
-     - 3.77 to 4.23
+     - 2.54 to 2.77
+     - 3.08 to 3.89
+     - 3.90 to 4.17
    * - ``coldstart_us``
-     - 9.89
-     - 9.79
-     - no lock at N = 24 (9.61 and 9.85 at N = 28 and 32)
+     - 9.95
+     - 9.65
+     - 9.77
    * - ``jitter_ps`` (estimate)
      -
-     - 2.57
+     - 2.54
      -
    * - ``lock_error_ps`` (settling run, transistors with fitted ring)
-     - 3.81
-     -
-     -
+     - 0.91
+     - 7.22
+     - 5.36
    * - ``model_error_settle_pct``, ``model_error_small_step_pct``
-     - 5.9, 51.3
-     -
-     -
+     - 6.6, 35.0
+     - 10.4, 77.1
+     - 9.3, 71.1
    * - ``model_error_transistors_pct``
-     - 23.2
-     -
-     -
+     - 26.9
+     - 41.7
+     - 33.5
    * - ``power_mw`` (transistor run)
-     - 44.6
-     -
-     -
+     - 44.5
+     - 50.0
+     - 42.6
 
-The margin holds 50 degrees at every corner and ratio that the cold start locks, with the crossover under the 5 MHz aim (see Derivation of the pump-code table). At the fast corner the cold start never locks at N = 24, because band 31 of the extracted ring runs 6.75 % above 2.4 GHz at the hold level and the search's calibration check fails (doc/design_notes.rst, Model). The transistor run at typical starts 917 ps late and pulls in to 50 ps in ten cycles, and the model from the same start follows within 23 % of that step. After the 20 ps step of the settling run the model settles at -4.1 ps against the transistors' +3.3 ps, so model_agreement is missed at typical (doc/design_notes.rst, Loop bench, Model agreement on the extracted core).
+The margin holds 50 degrees at every corner and ratio, with the crossover under the 5 MHz aim (see Derivation of the pump-code table), and the cold start locks at every corner and ratio. The transistor runs start about 0.9 ns late and pull in within ten cycles, and the model from the same start follows within 27 to 42 % of that step. After the 20 ps step of the settling run the model settles a few ps away from the transistors, inside the nearly flat stretch of the charge curve, so model_agreement is missed at every corner (doc/design_notes.rst, Loop bench, Model agreement on the extracted core). The loop bench's start run at typical found no operating point with both the shunt and the bias guess, and converged without the shunt (benches/loop.py, START_OPTIONS).
 
 Planted filter fault
 --------------------
 
-The fault filter_c1_quarter (tests/faults/filter_c1_quarter.patch) draws the four C1 units with half their side, so C1 is a quarter of its size. In the fault run of the clean-clone run of a553dba the model bench fitted C1 = 4.01, 4.42 and 3.61 pF and gave ``pm_min_deg`` = 33.7, 36.4 and 30.6 degrees at typ, slow and fast against 50, so phase_margin catches it at every corner. The cold start still locked, in 9.76 to 9.87 us.
+The fault filter_c1_quarter (tests/faults/filter_c1_quarter.patch) draws the four C1 units with half their side, so C1 is a quarter of its size. {{FAULT_TEXT}}
 
 Pump-code table
 ---------------
@@ -158,7 +158,7 @@ It prints each corner's band, ring gain, tails' pole and the crossover and margi
 Fitted values
 -------------
 
-These values come from the model bench (``signoff sim`` at each corner, extracted ring_core and the other blocks as schematics) with the code of 8124fd8.
+These values come from the model bench in the clean-clone run of 982a4fc (``.ci/run``, extracted ring_core and the other blocks as schematics, 32 fF bank unit).
 
 .. list-table::
    :header-rows: 1
@@ -169,28 +169,28 @@ These values come from the model bench (``signoff sim`` at each corner, extracte
      - slow
      - fast
    * - band 0 at 0 V, vdd/2 and vdd (GHz)
-     - 3.921, 4.279, 4.775
-     - 3.233, 3.472, 3.728
-     - 4.792, 5.401, 6.327
+     - 3.915, 4.272, 4.768
+     - 3.228, 3.466, 3.722
+     - 4.784, 5.392, 6.318
    * - band 16 at 0 V, vdd/2 and vdd (GHz)
-     - 2.605, 2.933, 3.408
-     - 2.090, 2.314, 2.568
-     - 3.343, 3.917, 4.834
+     - 2.515, 2.840, 3.311
+     - 2.018, 2.240, 2.491
+     - 3.237, 3.806, 4.720
    * - band 31 at 0 V, vdd/2 and vdd (GHz)
-     - 1.625, 1.852, 2.189
-     - 1.276, 1.429, 1.606
-     - 2.151, 2.562, 3.239
+     - 1.523, 1.742, 2.066
+     - 1.196, 1.342, 1.513
+     - 2.020, 2.417, 3.072
    * - ``middle_bow``
-     - 0.870
-     - 0.863
-     - 0.877
+     - 0.860
+     - 0.852
+     - 0.866
    * - tails' pole at 0.3 V, vdd/2 and 0.9 V (MHz)
-     - 22.0, 29.4, 34.1
-     - 20.0, 25.6, 29.5
+     - 22.0, 29.3, 34.0
+     - 20.0, 25.6, 29.4
      - 25.5, 34.5, 39.3
    * - R1 (kohm), C1 (pF), C2 (pF)
      - 9.995, 16.01, 0.709
-     - 11.15, 17.61, 0.846
+     - 11.151, 17.61, 0.846
      - 8.930, 14.41, 0.649
    * - ICP_UNIT (uA)
      - 49.40
@@ -210,7 +210,7 @@ C2 includes tune_vi's converter gate, which adds about 0.07 pF at typical and 0.
 Derivation of the pump-code table
 ---------------------------------
 
-The table below comes from the fits above through ``python3 model/pump_table.py`` with the three fit.json files. The band is the one that the model's search kept (the SystemVerilog cold start), except at the fast corner's N = 24, where the search fails (see Results) and the band is the one nearest the target. The gain is the fitted ring's slope at the lock vtune.
+The table below comes from the fits above through ``python3 model/pump_table.py`` with the three fit.json files. The band is the one that the model's search kept (the SystemVerilog cold start). The gain is the fitted ring's slope at the lock vtune.
 
 .. list-table::
    :header-rows: 1
@@ -225,25 +225,25 @@ The table below comes from the fits above through ``python3 model/pump_table.py`
      - Margin (degrees)
    * - typ
      - 24, 28, 32
-     - 23, 17, 13
-     - 766, 793, 928
+     - 21, 16, 12
+     - 713, 802, 862
      - 0
-     - 2.95, 2.66, 2.71
-     - 53.3, 52.8, 53.1
+     - 2.77, 2.68, 2.54
+     - 53.0, 52.9, 52.9
    * - slow
      - 24, 28, 32
-     - 15, 9, 4
-     - 579, 592, 599
+     - 14, 9, 4
+     - 586, 592, 604
      - 1
-     - 3.84, 3.41, 3.05
-     - 50.5, 51.5, 52.8
+     - 3.89, 3.41, 3.08
+     - 50.2, 52.0, 53.0
    * - fast
      - 24, 28, 32
-     - 31, 28, 23
-     - 985, 1191, 1195
+     - 31, 26, 22
+     - 951, 1087, 1338
      - 0
-     - 4.09, 4.23, 3.77
-     - 49.9, 50.7, 51.2
+     - 3.97, 3.90, 4.17
+     - 51.0, 51.1, 50.9
 
 Each corner keeps the code that puts its crossover nearest 5 MHz among those with at least 50 degrees, and the group boundaries fall midway between the corners' bands:
 
@@ -255,13 +255,13 @@ Each corner keeps the code that puts its crossover nearest 5 MHz among those wit
      - Code 1
      - Code 0
    * - 24
-     - bands 0 to 19
-     - bands 20 to 31
+     - bands 0 to 17
+     - bands 18 to 31
    * - 28
-     - bands 0 to 13
-     - bands 14 to 31
+     - bands 0 to 12
+     - bands 13 to 31
    * - 32
      - bands 0 to 8
      - bands 9 to 31
 
-The margin now decides the code. tune_vi's pole costs 8 to 14 degrees at 5 MHz, so the next code up, which would bring the crossover near 5 MHz, leaves 46 to 48 degrees at typical. The crossover therefore sits at 0.53 to 0.85 of the aim, under the script's own span of 0.6 to 1.5 at typical. At the fast corner even code 0 leaves N = 24 at 49.9 degrees in band 31, a band that the search cannot keep there. You must derive the table again whenever the ring, the pump, the filter or tune_vi changes, because the bands, gains and the pole move with them.
+The margin now decides the code. tune_vi's pole costs 8 to 14 degrees at 5 MHz, so the next code up, which would bring the crossover near 5 MHz, leaves 47 to 49 degrees at typical. The crossover therefore sits at 0.51 to 0.83 of the aim, under the script's own span of 0.6 to 1.5 at typical, which the script reports as missed. The slow corner's N = 24 keeps the least margin, 50.2 degrees, with code 1. You must derive the table again whenever the ring, the pump, the filter or tune_vi changes, because the bands, gains and the pole move with them.

@@ -26,44 +26,58 @@ The logic (rtl/, SystemVerilog) brings the chip up, searches the band for the ch
 
 ## Results
 
-The figures below come from the schematic netlists with estimated wire loads and no layout, all from one run of `.ci/run` on a clean clone of commit a8f8a00 (2026-12-21, 50 minutes on 8 cores, `SIGNOFF OPEN`), called the clean-clone run below. The pages in doc/ name their own runs.
+The figures below come from one run of `.ci/run` on a clean clone of commit 982a4fc (2026-12-21, 8 cores, `SIGNOFF OPEN` for the chip and `SIGNOFF PASS` for the drawn core), called the clean-clone run below. Every bench that holds the ring simulates the drawn ring_core extracted, with the other blocks as schematics, and the model is fitted to that netlist. signoff's own table labels these rows "on the schematic", although the netlist that it hands the benches holds ring_core extracted. A figure with several samples or conditions gives the worst one. The corners are typ (tt, 1.2 V and 1.8 V, 25 C), slow (ss with wcs passives, 1.14 V and 1.71 V, 125 C) and fast (ff with bcs passives, 1.26 V and 1.89 V, -40 C). Three rows are missed and stand in `signoff/pending` with their best figures, reasons and three recorded attempts each: alternation, model_agreement and spur_estimate. The jitter is an estimate.
 
-| Row | Limit | Worst figure | Run | Status |
-|---|---|---|---|---|
-| lock_typical, phase error over the last ten cycles | at most 25 ps | 6.07 ps (typ) | loop bench, settling run, clean-clone run | met |
-| lock, at every corner | at most 25 ps | 10.45 ps (fast), 6.07 (typ), 2.99 (slow) | loop bench, settling run | met |
-| model_agreement | at most 20 % | 102.1 % (typ, small step) | loop bench, model against schematic | missed, pending |
-| power, locked at 6.4 GHz | at most 60 mW | 44.1 mW (typ) | loop bench, transistor run, clean-clone run | met |
-| jitter, 10 kHz to 50 MHz at 6.4 GHz | at most 6 ps rms | 3.30 ps (slow, estimate; tune_vi 2.70, ring 1.55, pump 0.99, the rest below 0.4 ps each) | model bench, clean-clone run | met |
-| phase_margin | at least 50 degrees | 56.1 degrees (slow), 56.9 (typ), 56.2 (fast) | model bench ; the model leaves out tune_vi's pole (loop_pole on the pending list) | met in the model |
-| cold_start | at most 20 us | 9.82 us (fast), 9.81 (typ), 9.65 (slow) | model bench (SystemVerilog model under Verilator), clean-clone run | met |
-| range_low | at most 4.8 GHz | 4.35 GHz (fast), 3.20 (typ), 2.48 (slow) | ring bench, clean-clone run | met |
-| range_high | at least 6.4 GHz | 7.63 GHz (slow) | ring bench, clean-clone run | met |
-| band_overlap | at least 5 % | 7.85 % (slow) | ring bench, clean-clone run | met |
-| alternation at 6.4 GHz, 16 mismatch samples a corner | at most 2 ps | 2.54 ps (slow, sample 8; 8 of 48 samples above 2 ps) | doubler bench, clean-clone run | missed, pending |
-| duty_cycle at fwd_buffer, 16 mismatch samples a corner | 46 to 54 % | 47.06 % (slow, sample 9), up to 52.14 % | doubler bench, clean-clone run | met |
-| reference_spur at 100 MHz on the forwarded clock | at most -35 dBc | -42.6 dBc (fast), -44.7 (typ), -45.2 (slow) | pump bench, clean-clone run | met |
-| logic_failures, logic_cases, reset_unknowns | 0, at least 6, 0 | 0, 34, 0 | logic bench (model, Icarus and Verilator), clean-clone run | met |
-| setup_slack, hold_slack, route_violations | at least 0 ns, at least 0 ns, none | 1.816 ns, 0.055 ns, none | flow bench, routed block with the flow's own parasitics, clean-clone run | met |
-| ring_gain (own row) | at least 13.5 %/V | 16.0 %/V (slow) | ring bench, clean-clone run | met |
-| ring_stall, ring_division (own rows) | none | none | ring bench, clean-clone run | met |
-| hold_drift (own row) | at least 0 % | 2.83 % (slow) | ring bench, clean-clone run | met |
-| cold_tail (own row) | at least 0.25 V | 0.546 V (fast) | doubler bench at -40 C and vcc = 1.71 V, clean-clone run | met |
-| cold_swing (own row) | at least 0.4 V | 0.419 V (slow) | doubler bench at -40 C and vcc = 1.71 V, clean-clone run | met |
-| divider_counts, divider_prescale (own rows) | none | none | divider bench, clean-clone run | met |
-| bias_start, bias_settle, bias_tail_share (own rows) | 1, at most 500 ns, at least 90 % | 1, 272 ns (slow), 93.9 % (slow) | bias bench, clean-clone run | met |
-| ring_off, bias_off_lv, bias_off_vce (own rows) | at most 20 uA, 1.32 V, 1.6 V | 16.6 uA, 1.263 V, 0.354 V | bias_off bench, clean-clone run | met |
-| pump_match, search_hold (own rows) | within 3 %, at most 10 mV | 0.51 %, 1.20 mV | pump bench, clean-clone run | met |
-| spur_estimate (own row) | within 6 dB | -25.2 dB (fast), -2.3 (typ), 0.0 (slow) | pump bench, clean-clone run | missed at fast, pending |
-| transistor_count, transistor_sign (own rows) | none, 1 | none, 1 | loop bench, transistor run | met |
+| Row | Limit | typ | slow | fast | View | Status |
+|---|---|---|---|---|---|---|
+| lock_typical | at most 25 ps | 0.913 | - | - | loop bench, extracted core | met |
+| lock | at most 25 ps | 0.913 | 7.224 | 5.359 | loop bench, extracted core | met |
+| model_agreement | at most 20 % | 35.02 | 77.1 | 71.08 | loop bench, extracted core | missed, pending |
+| power | at most 60 mW | 44.55 | - | - | loop bench, extracted core | met |
+| jitter | at most 6 ps rms | - | 2.537 | - | model bench, model fitted to the extracted core | met |
+| jitter_stretch | at most 4 ps rms | - | 2.537 | - | model bench, model fitted to the extracted core | stretch, printed |
+| phase_margin | at least 50 deg | 52.85 | 50.23 | 50.86 | model bench, model fitted to the extracted core | met |
+| cold_start | at most 20 us | 9.945 | 9.645 | 9.765 | model bench, model fitted to the extracted core | met |
+| range_low | at most 4.8 GHz | 3.16 | 2.496 | 4.207 | ring bench, extracted core | met |
+| range_high | at least 6.4 GHz | 9.098 | 7.308 | 11.62 | ring bench, extracted core | met |
+| band_overlap | at least 5 % | 13.49 | 9.282 | 21.74 | ring bench, extracted core | met |
+| alternation | at most 2 ps | 2.571 (sample 13) | 3.507 (sample 6) | 2.301 (sample 13) | doubler bench, extracted core | missed, pending |
+| alternation_stretch | at most 1 ps | 2.571 (sample 13) | 3.507 (sample 6) | 2.301 (sample 13) | doubler bench, extracted core | stretch, printed |
+| duty_cycle | at least 46 and at most 54 % | 48.35 to 51.47 | 47.82 to 52.01 | 48.7 to 51.07 | doubler bench, extracted core | met |
+| reference_spur | at most -35 dBc | -45.71 | -46.28 | -41.88 | pump bench, extracted core | met |
+| logic_failures | at most 0 | 0 | - | - | logic bench, RTL in the model | met |
+| logic_cases | at least 6 | 34 | - | - | logic bench, RTL in the model | met |
+| reset_unknowns | at most 0 | 0 | - | - | logic bench, RTL in the model | met |
+| setup_slack | at least 0 ns | 1.79 | - | - | flow bench, routed logic | met |
+| hold_slack | at least 0 ns | 0.0645 | - | - | flow bench, routed logic | met |
+| route_violations | at most 0 | 0 | - | - | flow bench, routed logic | met |
+| ring_gain | at least 13.5 %/V | 21.12 | 16.39 | 27.94 | ring bench, extracted core | met |
+| ring_stall | at most 0 | 0 | 0 | 0 | ring bench, extracted core | met |
+| ring_division | at most 0 | 0 | 0 | 0 | ring bench, extracted core | met |
+| hold_drift | at least 0 % | 5.772 | 0.2674 | 8.358 | ring bench, extracted core | met |
+| cold_tail | at least 0.25 V | 0.552 | 0.5567 | 0.5431 | doubler bench, extracted core | met |
+| cold_swing | at least 0.4 V | 0.4707 | 0.4178 | 0.5279 | doubler bench, extracted core | met |
+| divider_counts | at most 0 | 0 | 0 | 0 | divider bench, schematic | met |
+| divider_prescale | at most 0 | 0 | 0 | 0 | divider bench, schematic | met |
+| bias_start | at least 1 | 1 | 1 | 1 | bias bench, schematic | met |
+| bias_settle | at most 500 ns | 218.3 | 272.2 | 175.1 | bias bench, schematic | met |
+| bias_tail_share | at least 90 % | 95.62 | 93.92 | 95.84 | bias bench, schematic | met |
+| ring_off | at most 20 uA | 0.452 (temp=-40 vcc=1.89 vdd=1.26) | 0.397 (temp=-40 vcc=1.89 vdd=1.26) | 0.509 (temp=-40 vcc=1.89 vdd=1.26) | bias_off bench, extracted core | met |
+| bias_off_lv | at most 1.32 V | 1.26 (temp=-40 vcc=1.89 vdd=1.26) | 1.26 (temp=-40 vcc=1.89 vdd=1.26) | 1.26 (temp=-40 vcc=1.89 vdd=1.26) | bias_off bench, extracted core | met |
+| bias_off_vce | at most 1.6 V | 0.3137 (temp=25 vcc=1.89 vdd=1.26) | 0.2828 (temp=125 vcc=1.89 vdd=1.26) | 0.3537 (temp=25 vcc=1.89 vdd=1.26) | bias_off bench, extracted core | met |
+| pump_match | at least -3 and at most 3 % | -0.262 | 0.416 | -0.348 | pump bench, extracted core | met |
+| spur_estimate | at least -6 and at most 6 dB | -3.61 | 0.81 | -15.33 | pump bench, extracted core | missed, pending |
+| search_hold | at most 10 mV | 0.0003 | 0.0001 | 1.085 | pump bench, extracted core | met |
+| transistor_count | at most 0 | 0 | 0 | 0 | loop bench, extracted core | met |
+| transistor_sign | at least 1 | 1 | 1 | 1 | loop bench, extracted core | met |
 
-The crossover at the tabled pump code is 5.0 to 6.3 MHz over the corners and ratios (model bench), against the 5 MHz aim. The transistor runs show that tune_vi's vtn node, with about 10 pF of tuning-tail gates on a one-unit diode, puts a pole near 4 MHz inside that crossover. The model leaves it out, so its margin is higher than the transistors would give, and model_agreement misses at every corner. doc/design_notes.rst (Loop bench) gives the analysis and the fix that is planned. The jitter estimate's sources, its method and its plot are in doc/jitter.rst, the alternation budget by device group in doc/alternation_budget.rst, and the floorplan that sets the phase-wire estimates in doc/floorplan.rst.
+tune_vi drives the ring's tuning tails through a cascoded converter, and the model bench measures the pole from vtune to the tails (an .ac of tune_vi into the extracted core's vtn port) and carries it in the loop model, about 8 to 14 degrees at 5 MHz. The pump-code table (model/pump_table.py, rtl/pump_table.svh) is derived from the model bench's fits at the three corners so that every ratio keeps 50 degrees, which puts the crossover at 2.5 to 4.2 MHz, under the 5 MHz aim. doc/model.rst gives the derivation, the jitter estimate's sources, its method and its plot are in doc/jitter.rst, the alternation budget by device group in doc/alternation_budget.rst, and the floorplan that set the wire estimates before the layout in doc/floorplan.rst.
 
-`make plots` (scripts/plots.py) draws the band tuning curves and the settling run at typical from a sign-off run into doc/plots/. The committed plots come from the clean-clone run of a553dba, whose loop, ring and model benches gave the same figures, and doc/plots/phase_noise_slow.png from its jitter budget at the slow corner (an estimate).
+`make plots` (scripts/plots.py) draws the band tuning curves and the settling run at typical from a sign-off run into doc/plots/, `make phase_noise` the phase noise by source from a jitter budget, and `make cold-start-plot` the model's cold start. The committed plots come from the clean-clone run named above (the phase noise is an estimate).
 
 ![Tuning curves at typical](doc/plots/tuning_typ.png) ![Settling run at typical](doc/plots/lock_typ.png)
 
-![Phase noise by source at slow, estimate](doc/plots/phase_noise_slow.png)
+![Phase noise by source at slow, estimate](doc/plots/phase_noise_slow.png) ![Cold start at N = 32 in the model](doc/plots/cold_start.png)
 
 The logic is placed and routed by the PDK's stock OpenROAD flow (flow/run.sh, `make flow`), timed at the slow and fast corners with a 5 % derate. The flow bench reads the routed block's worst setup and hold slack and its router and antenna violations, and doc/flow.rst gives the constraints and the figures of its run.
 
@@ -105,19 +119,14 @@ Both first run `make setup`, which installs the Python packages that the benches
 
 ## Continuous integration
 
-.ci/run installs what it uses, runs the unit tests and then `signoff run signoff/gurix.toml`, and passes when the last line is `SIGNOFF PASS` or `SIGNOFF OPEN`. The benches off the loop bench's path run their simulators at a raised niceness, so that the loop bench's chain of whole-chip runs, the longest in the run, keeps whole cores while signoff runs eight benches at once.
+.ci/run installs what it uses, runs the unit tests and then `make signoff`, which runs `signoff run signoff/ring_core.toml` (the drawn core) and `signoff run signoff/gurix.toml` (the chip), and passes when the last line of each is `SIGNOFF PASS` or `SIGNOFF OPEN`. The benches off the loop bench's path run their simulators at a raised niceness, so that the loop bench's chain of whole-chip runs keeps whole cores while signoff runs eight benches at once.
 
-The clean-clone run took 50 minutes on 8 cores: 0.5 minutes of set-up and unit tests, 41 minutes of rows and 8.5 minutes of planted faults, with 374 CPU-minutes in all (93 % of the cores). This is over the 45 minutes that the specification's CI plan gives at this stage. The rows are bound by CPU time rather than by order, and the loop bench's chain of whole-chip runs (25 to 31 minutes a corner) is the longest path.
+{{CI_TEXT}}
 
 | Bench | Runs | Wall time of each run in the clean-clone run |
 |---|---|---|
-| loop | 3 corners | 24.4 (typ), 29.0 (slow), 30.7 (fast) minutes |
-| model | 3 corners | 11.8, 17.3 (with the jitter budget), 12.9 minutes |
-| ring | 3 corners | 18.5, 21.7, 12.9 minutes |
-| doubler | 51 (16 mismatch samples and one cold run a corner) | 1.0 to 4.6 minutes, 88 run-minutes in all |
-| pump | 3 corners | 8.8, 9.1, 8.8 minutes |
-| divider | 3 corners | 5.6, 5.3, 5.7 minutes |
-| flow | 1 | 7.7 minutes |
-| logic | 1 | 1.6 minutes |
-| bias, bias_off | 3 corners, and 9 conditions | under 1 minute each |
-| faults | filter_c1_quarter (model, 3 corners), ratio_bits_swapped (divider, 3 corners), search_comparison_reversed (logic) | 8.5 minutes together |
+{{CI_TABLE}}
+
+## Release run
+
+`signoff run --release` holds the release bars, where nothing may stay open. {{RELEASE_TEXT}}

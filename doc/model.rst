@@ -142,7 +142,7 @@ The margin holds 50 degrees at every corner and ratio, with the crossover under 
 Planted filter fault
 --------------------
 
-The fault filter_c1_quarter (tests/faults/filter_c1_quarter.patch) draws the four C1 units with half their side, so C1 is a quarter of its size. {{FAULT_TEXT}}
+The fault filter_c1_quarter (tests/faults/filter_c1_quarter.patch) draws the four C1 units with half their side, so C1 is a quarter of its size. In the fault run of the clean-clone run of 982a4fc the model bench fitted C1 = 4.01 pF at typical and gave ``pm_min_deg`` = 20.2, 23.3 and 19.0 degrees at typ, slow and fast against 50, so phase_margin catches it at every corner. The cold start still locked, in 9.87 to 10.01 us.
 
 Pump-code table
 ---------------

@@ -121,12 +121,22 @@ Both first run `make setup`, which installs the Python packages that the benches
 
 .ci/run installs what it uses, runs the unit tests and then `make signoff`, which runs `signoff run signoff/ring_core.toml` (the drawn core) and `signoff run signoff/gurix.toml` (the chip), and passes when the last line of each is `SIGNOFF PASS` or `SIGNOFF OPEN`. The benches off the loop bench's path run their simulators at a raised niceness, so that the loop bench's chain of whole-chip runs keeps whole cores while signoff runs eight benches at once.
 
-{{CI_TEXT}}
+The clean-clone run took 57.4 minutes on 8 cores (3443 s, 713 % of one core on average, 409 CPU-minutes): about 1 minute of set-up and unit tests, 1.5 minutes for the drawn core's configuration, 44.9 minutes of the chip's rows and 9.9 minutes of its planted faults. That is over the 45 and 50 minutes that the specification's CI plan gave for the earlier stages and under the 60 minutes of the last one. The rows are bound by CPU time, and the loop bench's chain of whole-chip runs (28 to 33 minutes a corner) is the longest path. The extracted core costs more than the schematic did, mainly in the loop and doubler benches.
 
 | Bench | Runs | Wall time of each run in the clean-clone run |
 |---|---|---|
-{{CI_TABLE}}
+| loop | 3 corners | 28.2 (typ), 33.4 (slow), 33.3 (fast) minutes |
+| model | 3 corners | 13.1, 19.4 (with the jitter budget), 13.9 minutes |
+| ring | 3 corners | 14.3, 21.4, 10.6 minutes |
+| doubler | 51 (16 mismatch samples and one cold run a corner) | 1.1 to 5.0 minutes, 102 run-minutes in all |
+| pump | 3 corners | 8.9, 10.6, 9.2 minutes |
+| divider | 3 corners | 5.7, 5.5, 5.5 minutes |
+| flow | 1 | 6.4 minutes |
+| logic | 1 | 1.8 minutes |
+| bias, bias_off | 3 corners, and 9 conditions | under 1 minute each |
+| ring_core (drawn core: drc, lvs, pex, core bench at 3 corners, lvs fault) | 1 | about 1.5 minutes |
+| faults | filter_c1_quarter (model, 3 corners), ratio_bits_swapped (divider, 3 corners), search_comparison_reversed (logic) | 9.9 minutes together |
 
 ## Release run
 
-`signoff run --release` holds the release bars, where nothing may stay open. {{RELEASE_TEXT}}
+`signoff run --release` holds the release bars, where nothing may stay open. It was run once on signoff/ring_core.toml, on commit d69edfd, whose drawn core, benches and configuration are those of the clean-clone run: it ended `SIGNOFF PASS ring_core: 6 passed; not applicable: lef, rebuilt, goals` in 62 s. The release run of signoff/gurix.toml has not been run yet, because it repeats every row of the chip at the three corners, which takes about as long as the clean-clone run. The chip's configuration still has open rows (alternation, model_agreement and spur_estimate on signoff/pending), which the release bars do not allow.

@@ -298,6 +298,12 @@ Detector running during the band search
 Spur estimate from the DC mismatch
   The first estimate took the up and dn DC mismatch over the reset pulse and gave -75.8 dBc against -43.7 dBc from the bench at the fast corner, because the switches and drivers put charge on vtune each cycle that the DC currents do not show. The bench now reads the pump's output current through a 0 V source, takes the mean charge a reference cycle over the 10 measured cycles, and turns that train of charge packets into a tone of ``|Z(fref)|`` 2 Q fref on vtune. At typical the pump puts -1.30 fC a cycle on vtune, the estimate is -48.7 dBc and the bench gives -46.8 dBc (1.9 dB apart). At the fast corner the net charge is -0.66 fC, the estimate -49.8 dBc and the bench -43.9 dBc, 5.9 dB apart, close to the 6 dB of the row spur_estimate (pump bench, schematic, code 2 from the table at band 31 at both corners). The estimate falls further short where the net charge is smaller still, because the tone then comes from the timing of the up and dn packets (see the crossings).
 
+Lock run started away from its initial vtune
+  When the lock deck's operating point fails, ngspice falls back to a transient start and drops the .ic on vtune without an error, so the bench read a spur from a run that began at 0.19 to 0.29 V instead of 0.6 V (pump runs with footer pumps at 6ef2d15 and 80c8f2c, see Up and dn mismatch at ff and 125 C). The bench now fails a lock run whose vtune starts more than 10 mV from its initial condition.
+
+Model bench time-out on a loaded machine
+  With the extracted core, the filter-loaded charge run and the pole measurement, the model bench at the fast corner ran past its 30-minute time-out with one worker beside eight other runs (``signoff sim`` at 23d2afe), in the cold starts after its fits. Its time-out is now 40 minutes. In the clean-clone run of 982a4fc it took 13.1 to 19.4 minutes.
+
 Pump code from the table
   The pump bench used code 3 at every corner, while the chip takes the code from its table of ratio and band. The bench now finds the band for 6.4 GHz and asks the pump-code table for ratio code 2 at that band.
 
@@ -413,6 +419,9 @@ Spur estimate where the net charge is small
 
 Loop bench
 ----------
+
+Whole-chip operating point at typical on the extracted core
+  In the sign-off run of d69edfd the loop bench's start run at typical stopped with "Transient op failed" and NaN in the bias's xq1_1, with both the 1e12 ohm shunt and the bias guess in the deck, so lock_typical, power and the transistor rows had no figure. Hand runs of the same deck's operating point converged without the shunt and without the guess, each alone, and failed with neither. The start run now tries the deck with both, then without the shunt, then without the guess (benches/loop.py, START_OPTIONS), and the transistor run uses the options that converged, because the TSPC divider's state at the operating point depends on the deck. In the clean-clone run of 982a4fc the start run at typical converged at the second options and the loop bench met every row but model_agreement at every corner.
 
 Singular operating point of the whole chip
   The dynamic nodes of the TSPC divider and detector, together with vtune, which the tri-state pump leaves floating at DC, made the operating point of the whole chip fail after gmin and source stepping. The loop decks set ``.options rshunt=1e12``, a 1 pA/V shunt on every node that is far below the devices' own leakage.

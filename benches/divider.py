@@ -184,7 +184,7 @@ def simulate(files, folder, frequency, code, vdd, temp, span=None, prefix="divid
 
 
 def main():
-    header, netlist, folder = ngspice.signoff_files()
+    header, netlist, folder = ngspice.signoff_files(merge_units=True)
     corner = ngspice.corner()
     files, vdd, temp = (header, netlist), corner["vdd"], corner["temp"]
     jobs = [(frequency, code) for frequency in FREQUENCIES for code in MODULUS]

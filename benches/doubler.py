@@ -58,7 +58,7 @@ TAILS = ("xring.xcore.xstage_i_pair_tail", "xring.xcore.xstage_i_latch_tail", "x
          "xloads.xfwd.reference", "xloads.xquad_i.tail", "xloads.xquad_q.tail")
 
 
-def deck(header, netlist, band, vtune, stop, step, table, retry=False):
+def deck(header, netlist, band, vtune, stop, step, table, retry=False, klu=True):
     """Bias, ring core with its doubler, fwd_buffer with the link input, and the ring's other loads.
 
     Search and final runs must keep one device list in one order, because that keeps a mismatch sample the same
@@ -97,7 +97,7 @@ xring vcc_ring vdd 0 en vtune b0 b1 b2 b3 b4 vbn ip in qp qn dbl_p dbl_n ring
 * the chip's next stages: forwarded clock, serializer buffers, divider
 xloads vcc_fwd vcc_quad vcc_divider vcc_load vdd 0 ip in qp qn vbn dbl_p dbl_n fwd_p fwd_n ring_loads
 
-.option method=trap{" " + RETRY_OPTIONS if retry else ""}
+.option method=trap{" klu" if klu else ""}{" " + RETRY_OPTIONS if retry else ""}
 * starting guess for the bias, which the operating point of the extracted core needs at some bands
 .nodeset v(vbn)=0.8 v(icp_ref)=0.7
 .control
@@ -127,20 +127,22 @@ def ring_frequency(folder, name, start=SEARCH_START, stop=None):
 def simulate(files, band, vtune, stop, step, name):
     """Run one chain deck and return the name of its table.
 
-    A run that stops on its operating point or time step is run once more with a shunt on every node, a finer step
-    and a later, smaller kick. A second failure raises.
+    A run that stops on its operating point or time step with the KLU solver is run again with ngspice's own solver
+    (as ring.simulate does), and once more with a shunt on every node, a finer step and a later, smaller kick. A third
+    failure raises.
     """
     header, netlist, folder = files
-    try:
-        ngspice.run(deck(header, netlist, band, vtune, stop, step, f"{name}.txt"), folder, name)
-        return name
-    except ngspice.SimulationError as error:
-        log = Path(folder) / f"{name}.log"
-        if not log.is_file() or not NO_START.search(log.read_text()):
-            raise
-        print(f"retry: {error}", flush=True)
+    for klu in (True, False):
+        try:
+            ngspice.run(deck(header, netlist, band, vtune, stop, step, f"{name}.txt", klu=klu), folder, name)
+            return name
+        except ngspice.SimulationError as error:
+            log = Path(folder) / f"{name}.log"
+            if not log.is_file() or not NO_START.search(log.read_text()):
+                raise
+            print(f"retry: {error}" + (", again with the own solver" if klu else ""), flush=True)
     retry = f"{name}_retry"
-    ngspice.run(deck(header, netlist, band, vtune, stop, step / 2, f"{retry}.txt", retry=True), folder, retry)
+    ngspice.run(deck(header, netlist, band, vtune, stop, step / 2, f"{retry}.txt", retry=True, klu=False), folder, retry)
     print(f"retry: {retry} ran through", flush=True)
     return retry
 
@@ -245,7 +247,7 @@ def figures(table, vcc, target):
 
 def bench(fout_ghz):
     target = fout_ghz * 1e9 / 2
-    files = ngspice.signoff_files()
+    files = ngspice.signoff_files(merge_units=True)
     corner = ngspice.corner()
     files[2].mkdir(parents=True, exist_ok=True)
     print(f"doubler bench at {corner['name']}, vcc {corner['vcc']} V, {corner['temp']} C, ring to {target / 1e9:.4g} GHz",

@@ -23,7 +23,7 @@ SMALL_STEP = 20e-12
 SETTLE_CYCLES = 100
 SECOND_CYCLES = 60
 FIRST_EDGE_STOP = 18e-9
-TRANSISTOR_CYCLES = 10
+TRANSISTOR_CYCLES = 6
 TRANSISTOR_LATE = 0.9e-9
 STEP_FLOOR = 5e-12
 BUFFER_DELAY = 130e-12
@@ -259,7 +259,7 @@ def state_at(table, time, names):
 
 
 def main():
-    header, netlist, folder = ngspice.signoff_files()
+    header, netlist, folder = ngspice.signoff_files(merge_units=True)
     corner = ngspice.corner()
     files = (header, netlist)
     vdd = corner["vdd"]
@@ -278,8 +278,8 @@ def main():
             jobs["vtune"] = loop_model.lock_point(ring_window, RATIO_CODE, band)[0]
             jobs["transistors"] = pool.submit(chip_runs, files, folder, band, code, jobs["vtune"], vdd)
 
-        found = model_bench.fit(files, folder, corner, workers=max(1, model_bench.WORKERS - 1), on_band=on_band,
-                                on_window=on_window)
+        found, _ = model_bench.shared_fit(files, folder, corner, workers=max(1, model_bench.WORKERS - 1),
+                                          on_band=on_band, on_window=on_window)
         model_bench.report_fit(found)
         params = folder / "gurix_params.svh"
         params.write_text(model_bench.params_text(found, corner["name"]))

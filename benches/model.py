@@ -1,6 +1,8 @@
 # Model bench
 
 import concurrent.futures
+import fcntl
+import hashlib
 import json
 import math
 import os
@@ -581,6 +583,7 @@ def fit(files, folder, corner, workers=WORKERS, on_band=None, on_window=None):
         code = pump_table.code(FIT_RATIO, band)
         print(f"model fit: ring {', '.join(f'{ring_at_hold[code] / 1e9:.4f}' for code in FIT_BANDS)} GHz at {hold} V, "
               f"band {band} for N = {loop_model.RATIOS[FIT_RATIO]}, pump code {code}", flush=True)
+        found["hold_band"] = band
         if on_band:
             on_band(band, code, hold)
 
@@ -603,8 +606,8 @@ def fit(files, folder, corner, workers=WORKERS, on_band=None, on_window=None):
                 rings |= ring_at(vtune)
         bow = middle_bow(ring_at_hold)
         if on_window:
-            ends = {f"band{band}": [rings[(band, vtune)].result() for vtune in window] for band in END_BANDS}
-            on_window({"vtune": window, **ends, **middle_band(ends, bow)})
+            on_window(ring_window(window, {band: [rings[(band, vtune)].result() for vtune in window]
+                                           for band in END_BANDS}, bow))
 
         frequencies = {key: job.result() for key, job in rings.items()}
         ends = {f"band{band}": [frequencies[(band, vtune)] for vtune in points] for band in END_BANDS}
@@ -641,6 +644,56 @@ def fit(files, folder, corner, workers=WORKERS, on_band=None, on_window=None):
     found["tune_bandwidth_hz"] = [bandwidth for _, bandwidth, _ in poles]
     found["tune_lag_deg"] = [lag for _, _, lag in poles]
     return found
+
+
+def ring_window(window, ends, bow):
+    """The ring inside the tuning window as loop.ring_hz takes it, from the end bands' {band: [Hz]} at window."""
+    ends = {f"band{band}": list(values) for band, values in ends.items()}
+    return {"vtune": list(window), **ends, **middle_band(ends, bow)}
+
+
+def fit_key(files):
+    """Digest of the header and the netlist without their comment lines, which name the bench that they came to."""
+    digest = hashlib.sha256()
+    for path in files:
+        text = Path(path).read_text()
+        digest.update("\n".join(line for line in text.split("\n") if not line.lstrip().startswith("*")).encode())
+    return digest.hexdigest()[:20]
+
+
+def shared_fit(files, folder, corner, workers=WORKERS, on_band=None, on_window=None):
+    """The fit of every block, made once for each header and netlist in a sign-off run; (found, where it was made).
+
+    The model and loop benches hold the same cells at each corner. The first of the two to come here makes the fit in
+    its own run folder and writes it to shared_fits/ beside the benches' folders in the sign-off command's run tree,
+    which every run empties first; the other waits on the lock and reads it, and calls on_band and on_window from it.
+    A fit that fails writes nothing, and the bench that waited then makes its own.
+    """
+    folder = Path(folder)
+    shared = folder.parent.parent / "shared_fits"
+    shared.mkdir(parents=True, exist_ok=True)
+    key = fit_key(files)
+    stored = shared / f"{key}.json"
+    with open(shared / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if stored.is_file():
+            record = json.loads(stored.read_text())
+            found = record["found"]
+            print(f"model fit: read from {stored.name}, made in {record['made_in']} of this run", flush=True)
+            if on_band:
+                on_band(found["hold_band"], found["code"], found["vtune"][2])
+            if on_window:
+                window = [vtune for vtune in found["vtune"] if WINDOW[0] <= vtune <= WINDOW[1]]
+                at = [found["vtune"].index(vtune) for vtune in window]
+                on_window(ring_window(window, {band: [found[f"band{band}"][index] for index in at]
+                                               for band in END_BANDS}, found["middle_bow"]))
+            return found, record["made_in"]
+        found = fit(files, folder, corner, workers, on_band, on_window)
+        made_in = f"{folder.parent.name}/{folder.name}"
+        temporary = shared / f"{key}.json.part"
+        temporary.write_text(json.dumps({"made_in": made_in, "found": found}, indent=1))
+        temporary.replace(stored)
+        return found, made_in
 
 
 def expected_span(hold_hz, vtune, hold):
@@ -794,13 +847,13 @@ def cold_starts(params, folder):
 
 
 def main():
-    header, netlist, folder = ngspice.signoff_files()
+    header, netlist, folder = ngspice.signoff_files(merge_units=True)
     corner = ngspice.corner()
     folder.mkdir(parents=True, exist_ok=True)
     print(f"model bench at corner {corner['name']}: block fits, {WORKERS} ngspice runs at a time", flush=True)
 
-    # Fit every block and write the model's parameters
-    found = fit((header, netlist), folder, corner)
+    # Fit every block, or read the loop bench's fit of the same cells, and write the model's parameters
+    found, _ = shared_fit((header, netlist), folder, corner)
     report_fit(found)
     params = folder / "gurix_params.svh"
     params.write_text(params_text(found, corner["name"]))

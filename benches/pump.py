@@ -324,7 +324,7 @@ def filter_impedance(frequency):
 
 
 def bench():
-    files = ngspice.signoff_files()
+    files = ngspice.signoff_files(merge_units=True)
     corner = ngspice.corner()
     files[2].mkdir(parents=True, exist_ok=True)
     vdd = corner["vdd"]

@@ -67,6 +67,10 @@ LEVEL = ROOT / "spice" / "ring.spice"
 # Shunt every node on a retry. Band 31 at 0.6 V at ss with bcs passives reached its operating point only with
 # the shunt, and band 0 at vdd at the slow corner only without it.
 RETRY_SHUNT = ".options rshunt=1e12\n"
+# The KLU solver ran a ring fit deck in half the time of ngspice's own solver, with the frequency the same to 5e-5.
+# It lost the operating point or a time step in a chip deck and a pump deck that the own solver runs, so a ring deck
+# that stops with KLU runs again with the own solver, and then with the shunt as well.
+KLU = ".options klu\n"
 NO_START = re.compile(r"timestep too small|op failed|operating point could not", re.I)
 
 DECK = """\
@@ -76,7 +80,7 @@ DECK = """\
 .include {level}
 .include {root}/benches/loads.spice
 {conditions}.options method=trap
-* starting guess for the bias, which the operating point of the extracted core needs at some bands
+{solver}* starting guess for the bias, which the operating point of the extracted core needs at some bands
 .nodeset v(vbn)=0.8 v(icp_ref)=0.7
 
 * supplies and controls
@@ -123,7 +127,7 @@ def deck(files, code, vtune, name, expected_hz, cycles=11.5, conditions=None):
     if conditions:
         moved = f".temp {conditions['temp']:g}\n.param vdd={conditions['vdd']:g} vcc={conditions['vcc']:g}\n"
     return DECK.format(code=code, vtune=vtune, header=header, netlist=netlist, level=LEVEL, root=ROOT, bits=bits,
-                       step=f"{step:.4g}", stop=f"{stop:.4g}", name=name, conditions=moved)
+                       step=f"{step:.4g}", stop=f"{stop:.4g}", name=name, conditions=moved, solver=KLU)
 
 
 def ring_frequency(folder, name, cycles=CYCLES):
@@ -187,14 +191,21 @@ def point_name(prefix, code, vtune):
 
 
 def simulate(text, folder, name):
-    """Run one ring deck, and once more with every node shunted when its operating point fails."""
-    try:
-        return ngspice.run(text, folder, name)
-    except ngspice.SimulationError as error:
-        if not NO_START.search(str(error)):
-            raise
-        print(f"{name}: no operating point, run again with every node shunted", flush=True)
-        return ngspice.run(text.replace(".nodeset", RETRY_SHUNT + ".nodeset", 1), folder, name)
+    """Run one ring deck; when its operating point or a time step fails, run it again with ngspice's own solver, and
+    then with every node shunted as well."""
+    own = text.replace(KLU, "", 1)
+    tries = [(text, "KLU"), (own, "the own solver"), (own.replace(".nodeset", RETRY_SHUNT + ".nodeset", 1),
+                                                       "the own solver and every node shunted")]
+    if own == text:
+        tries = tries[1:]
+    for index, (deck, label) in enumerate(tries):
+        try:
+            return ngspice.run(deck, folder, name)
+        except ngspice.SimulationError as error:
+            if not NO_START.search(str(error)) or index == len(tries) - 1:
+                raise
+            print(f"{name}: no operating point or time step with {label}, run again with {tries[index + 1][1]}",
+                  flush=True)
 
 
 def run_jobs(jobs, folder, workers):
@@ -465,7 +476,7 @@ def read_csv(path):
 
 
 def main():
-    header, netlist, folder = ngspice.signoff_files()
+    header, netlist, folder = ngspice.signoff_files(merge_units=True)
     files = (header, netlist)
     corner = ngspice.corner()
     count = 2 * len(MEASURED_CODES) + 2 * len(STALL_CODES)

@@ -127,7 +127,7 @@ def test_running_without_a_figure_fails():
 
 def run_main(monkeypatch, tmp_path, capsys, step, held):
     header, netlist = tmp_path / "header.spice", tmp_path / "netlist.spice"
-    monkeypatch.setattr(bias.ngspice, "signoff_files", lambda: (header, netlist, tmp_path))
+    monkeypatch.setattr(bias.ngspice, "signoff_files", lambda **_: (header, netlist, tmp_path))
     monkeypatch.setattr(bias.ngspice, "corner", lambda: CORNER)
     runs = {"step": step, "held": held}
     decks = {}

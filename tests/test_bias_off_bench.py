@@ -149,7 +149,7 @@ def run_main(monkeypatch, tmp_path, capsys, states, listing=LISTING, header_text
     header = tmp_path / "header.spice"
     header.write_text(header_text)
     monkeypatch.setattr(bias_off, "ROOT", tmp_path)
-    monkeypatch.setattr(bias_off.ngspice, "signoff_files", lambda: (header, netlist(tmp_path, ["bias"]), tmp_path))
+    monkeypatch.setattr(bias_off.ngspice, "signoff_files", lambda **_: (header, netlist(tmp_path, ["bias"]), tmp_path))
 
     def run(deck, folder, name, minutes=20):
         (folder / "devices.txt").write_text(listing)

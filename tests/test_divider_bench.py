@@ -188,7 +188,7 @@ def test_simulate_does_not_retry_other_failures(monkeypatch, tmp_path):
 
 def run_main(monkeypatch, tmp_path, capsys, currents, errors, prescale=None):
     """Run main() with every simulation replaced by its supply currents and count errors, in run order."""
-    monkeypatch.setattr(ngspice, "signoff_files", lambda: ("header", "netlist", tmp_path))
+    monkeypatch.setattr(ngspice, "signoff_files", lambda **_: ("header", "netlist", tmp_path))
     monkeypatch.setattr(ngspice, "corner", lambda: CORNER)
     logs = iter([f"icc = {icc:.6e}\nidd = {idd:.6e}\n" for icc, idd in currents] + ["icc = 0\nidd = 0\n"] * len(divider.SWEEP))
     monkeypatch.setattr(divider, "simulate", lambda *arguments: ("run", next(logs)))
@@ -216,7 +216,7 @@ def test_main_sums_errors_and_takes_the_largest_currents(monkeypatch, tmp_path, 
 
 
 def test_main_with_a_failed_current_measure_fails(monkeypatch, tmp_path, capsys):
-    monkeypatch.setattr(ngspice, "signoff_files", lambda: ("header", "netlist", tmp_path))
+    monkeypatch.setattr(ngspice, "signoff_files", lambda **_: ("header", "netlist", tmp_path))
     monkeypatch.setattr(ngspice, "corner", lambda: CORNER)
     monkeypatch.setattr(divider, "simulate", lambda *arguments: ("run", "icc = -3e-3\nidd = failed\n"))
     monkeypatch.setattr(divider, "count_errors", lambda *arguments: 0)

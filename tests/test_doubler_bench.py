@@ -245,7 +245,7 @@ class Folder:
 def run_bench(monkeypatch, capsys, fout_at):
     """Run bench() with the search stubbed and fout_at(vtune) as the forwarded clock of the final run."""
     runs = []
-    monkeypatch.setattr(ngspice, "signoff_files", lambda: (None, None, Folder()))
+    monkeypatch.setattr(ngspice, "signoff_files", lambda **_: (None, None, Folder()))
     monkeypatch.setattr(ngspice, "corner", lambda: CORNER)
     monkeypatch.setattr(doubler, "start_point", lambda files, corner, target: (8, 0.6, 0.8e9))
 
@@ -334,21 +334,31 @@ def failing_run(monkeypatch, failures, message="Error: Transient op failed, time
     return runs
 
 
-def test_retry_after_a_failed_operating_point(monkeypatch, tmp_path, capsys):
+def test_own_solver_after_klu_fails(monkeypatch, tmp_path, capsys):
     runs = failing_run(monkeypatch, 1)
     name = doubler.simulate(("header", "netlist", tmp_path), 4, 0.75, 1e-9, 6e-12, "search_b4_v7500")
+    assert name == "search_b4_v7500"
+    assert [run for run, _ in runs] == ["search_b4_v7500", "search_b4_v7500"]
+    assert ".option method=trap klu\n" in runs[0][1]
+    assert ".option method=trap\n" in runs[1][1] and doubler.KICK in runs[1][1]
+    assert "again with the own solver" in capsys.readouterr().out
+
+
+def test_retry_after_both_solvers_fail(monkeypatch, tmp_path, capsys):
+    runs = failing_run(monkeypatch, 2)
+    name = doubler.simulate(("header", "netlist", tmp_path), 4, 0.75, 1e-9, 6e-12, "search_b4_v7500")
     assert name == "search_b4_v7500_retry"
-    assert [run for run, _ in runs] == ["search_b4_v7500", "search_b4_v7500_retry"]
-    assert doubler.KICK in runs[0][1] and doubler.RETRY_KICK in runs[1][1]
-    assert "tran 3.0000e-12" in runs[1][1] and doubler.RETRY_OPTIONS in runs[1][1]
+    assert [run for run, _ in runs] == ["search_b4_v7500", "search_b4_v7500", "search_b4_v7500_retry"]
+    assert doubler.RETRY_KICK in runs[2][1] and " klu" not in runs[2][1]
+    assert "tran 3.0000e-12" in runs[2][1] and doubler.RETRY_OPTIONS in runs[2][1]
     assert "retry" in capsys.readouterr().out
 
 
 def test_retry_only_once(monkeypatch, tmp_path):
-    runs = failing_run(monkeypatch, 2)
+    runs = failing_run(monkeypatch, 3)
     with pytest.raises(ngspice.SimulationError):
         doubler.simulate(("header", "netlist", tmp_path), 4, 0.75, 1e-9, 6e-12, "search_b4_v7500")
-    assert len(runs) == 2
+    assert len(runs) == 3
 
 
 def test_no_retry_for_other_errors(monkeypatch, tmp_path):

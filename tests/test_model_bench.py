@@ -355,3 +355,61 @@ def test_charge_deck_loads_the_pump_with_the_filter():
     assert "xtune vcc vdd 0 en filter_in vbn vtn tune_vi" in deck
     assert ".ic v(filter_in)=0.6000 v(xfilter.zero)=0.6000" in deck
     assert "vtune_held" not in deck
+
+
+def shared_inputs(tmp_path, bench, netlist_text="xr a b 1k\n"):
+    """Header, netlist and run folder of one bench at one corner, in the layout of the sign-off command's run tree."""
+    header = tmp_path / bench / "typ" / "header.spice"
+    header.parent.mkdir(parents=True)
+    header.write_text("* typ\n.lib models tt\n")
+    netlist = header.parent / "cells.spice"
+    netlist.write_text(f"* The cells of bench {bench}\n{netlist_text}")
+    return (header, netlist), header.parent
+
+
+def stored_fit():
+    return {"vtune": [0.0, 0.3, 0.6, 0.9, 1.2], "band0": [4.0e9, 4.1e9, 4.3e9, 4.5e9, 4.7e9],
+            "band31": [1.5e9, 1.6e9, 1.7e9, 1.9e9, 2.0e9], "middle_bow": 0.86, "hold_band": 12, "code": 0}
+
+
+def test_shared_fit_is_made_once_and_read_by_the_other_bench(monkeypatch, tmp_path, capsys):
+    made = []
+
+    def fit(files, folder, corner, workers, on_band, on_window):
+        made.append(folder)
+        on_band(12, 0, 0.6)
+        found = stored_fit()
+        on_window(model.ring_window([0.3, 0.6, 0.9], {0: found["band0"][1:4], 31: found["band31"][1:4]}, 0.86))
+        return found
+
+    monkeypatch.setattr(model, "fit", fit)
+    calls = {"model": [], "loop": []}
+    for bench in ("model", "loop"):
+        files, folder = shared_inputs(tmp_path, bench)
+        found, made_in = model.shared_fit(files, folder, {"vdd": 1.2}, 3,
+                                          on_band=lambda *values, bench=bench: calls[bench].append(values),
+                                          on_window=lambda ring, bench=bench: calls[bench].append(ring))
+        assert found == stored_fit() and made_in == "model/typ"
+    assert made == [tmp_path / "model" / "typ"]
+    assert calls["loop"] == calls["model"]
+    assert calls["loop"][1]["vtune"] == [0.3, 0.6, 0.9] and calls["loop"][1]["band0"] == [4.1e9, 4.3e9, 4.5e9]
+    assert "read from" in capsys.readouterr().out
+
+
+def test_other_cells_get_their_own_fit(monkeypatch, tmp_path):
+    made = []
+    monkeypatch.setattr(model, "fit", lambda files, folder, *rest: made.append(folder) or stored_fit())
+    model.shared_fit(*shared_inputs(tmp_path, "model"), {"vdd": 1.2})
+    model.shared_fit(*shared_inputs(tmp_path, "loop", "xr a b 2k\n"), {"vdd": 1.2})
+    assert len(made) == 2
+
+
+def test_a_failed_fit_leaves_nothing_to_read(monkeypatch, tmp_path):
+    def broken(*arguments):
+        raise waves.MeasurementError("charge run: no edges")
+
+    monkeypatch.setattr(model, "fit", broken)
+    with pytest.raises(waves.MeasurementError):
+        model.shared_fit(*shared_inputs(tmp_path, "model"), {"vdd": 1.2})
+    monkeypatch.setattr(model, "fit", lambda *arguments: stored_fit())
+    assert model.shared_fit(*shared_inputs(tmp_path, "loop"), {"vdd": 1.2})[1] == "loop/typ"

@@ -259,7 +259,7 @@ def test_code_bits():
 
 def run_bench(monkeypatch, tmp_path, capsys, currents, ring_found=(12, 2.3e9, 3.2e9), trial=None, table_code=None):
     header, netlist = tmp_path / "header.spice", tmp_path / "netlist.spice"
-    monkeypatch.setattr(ngspice, "signoff_files", lambda: (header, netlist, tmp_path))
+    monkeypatch.setattr(ngspice, "signoff_files", lambda **_: (header, netlist, tmp_path))
     monkeypatch.setattr(ngspice, "corner", lambda: CORNER)
     codes = []
     monkeypatch.setattr(pump, "pump_currents", lambda files, code: codes.append(code) or currents)

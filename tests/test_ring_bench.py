@@ -216,7 +216,7 @@ HOLD = {"hold_drift_pct": -1.5, "hold_room_pct": 4.0, "hold_margin_pct": 2.5, "h
 
 def run_main(monkeypatch, tmp_path, capsys, table, stalled=(), division=None):
     header, netlist = tmp_path / "header.spice", tmp_path / "netlist.spice"
-    monkeypatch.setattr(ngspice, "signoff_files", lambda: (header, netlist, tmp_path))
+    monkeypatch.setattr(ngspice, "signoff_files", lambda **_: (header, netlist, tmp_path))
     monkeypatch.setattr(ngspice, "corner", lambda: {"name": "typ", "vdd": 1.2, "vcc": 1.8, "temp": 25.0, "seed": ""})
     monkeypatch.setattr(ring, "measure", lambda files, folder, vdd, corner: ({}, list(stalled), dict(division or {})))
     monkeypatch.setattr(ring, "band_table", lambda measured: table)
@@ -604,19 +604,52 @@ def test_deck_holds_the_core_and_its_loads_from_fwd_buffer():
     assert ".subckt ring_loads vcc_fwd vcc_quad vcc_divider vcc_load vdd vss ip in qp qn vbn dbl_p dbl_n fwd_p fwd_n" in loads
 
 
-def test_simulate_runs_again_with_the_shunt_when_the_operating_point_fails(monkeypatch, tmp_path):
+def failing_ring_runs(monkeypatch, failures):
     decks = []
 
     def run(text, folder, name):
         decks.append(text)
-        if len(decks) == 1:
+        if len(decks) <= failures:
             raise ngspice.SimulationError(f"{name}: ngspice Error: Transient op failed, timestep too small")
         return "log"
 
     monkeypatch.setattr(ngspice, "run", run)
+    return decks
+
+
+def test_deck_runs_klu_first():
+    text = ring.deck(("header", "netlist"), 0, 0.6, "ring_00_0600", (4e9, 3e9))
+    assert ".options method=trap\n.options klu\n* starting guess" in text
+    assert ".options rshunt" not in text
+
+
+def test_simulate_runs_the_own_solver_when_klu_fails(monkeypatch, tmp_path):
+    decks = failing_ring_runs(monkeypatch, 1)
+    text = ring.deck(("header", "netlist"), 0, 0.6, "ring_00_0600", (4e9, 3e9))
+    assert ring.simulate(text, tmp_path, "ring_00_0600") == "log"
+    assert ring.KLU in decks[0] and ring.KLU not in decks[1] and ".options rshunt" not in decks[1]
+
+
+def test_simulate_runs_again_with_the_shunt_when_the_operating_point_fails(monkeypatch, tmp_path):
+    decks = failing_ring_runs(monkeypatch, 2)
+    text = ring.deck(("header", "netlist"), 0, 0.6, "ring_00_0600", (4e9, 3e9))
+    assert ring.simulate(text, tmp_path, "ring_00_0600") == "log"
+    assert len(decks) == 3 and ring.KLU not in decks[2]
+    assert ".options rshunt=1e12\n.nodeset" in decks[2]
+
+
+def test_simulate_without_klu_has_two_tries(monkeypatch, tmp_path):
+    decks = failing_ring_runs(monkeypatch, 1)
     assert ring.simulate("* ring\n.nodeset v(vbn)=0.8\n.end\n", tmp_path, "ring_00_0300") == "log"
     assert ".options rshunt" not in decks[0]
     assert ".options rshunt=1e12\n.nodeset" in decks[1]
+
+
+def test_simulate_fails_after_the_last_try(monkeypatch, tmp_path):
+    failing_ring_runs(monkeypatch, 3)
+    text = ring.deck(("header", "netlist"), 0, 0.6, "ring_00_0600", (4e9, 3e9))
+    with pytest.raises(ngspice.SimulationError):
+        ring.simulate(text, tmp_path, "ring_00_0600")
 
 
 def test_simulate_passes_other_errors_on(monkeypatch, tmp_path):

@@ -7,7 +7,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import waves
+from . import units, waves
 
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:|simulation\(s\) aborted|interrupted due to error|"
                    r"Timestep too small|no such command|is not a valid .* line|Undefined parameter|"
@@ -20,8 +20,13 @@ class SimulationError(RuntimeError):
     pass
 
 
-def signoff_files():
-    """Header, cell netlist and run folder that the sign-off command hands a bench."""
+def signoff_files(merge_units=False):
+    """Header, cell netlist and run folder that the sign-off command hands a bench.
+
+    With merge_units, at a corner whose header draws no mismatch, the netlist is the sign-off command's with each set
+    of npn13G2 units that share all four nets written as one instance with m (benches/lib/units.py), in
+    units_merged.spice in the run folder; a run with mismatch keeps the sign-off command's netlist as it is.
+    """
     names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
@@ -30,6 +35,15 @@ def signoff_files():
     for path in (header, netlist):
         if not path.is_file():
             raise SimulationError(f"{path} does not exist")
+    if merge_units and not units.has_mismatch(header.read_text()):
+        text, count, instances = units.merge(netlist.read_text())
+        folder.mkdir(parents=True, exist_ok=True)
+        merged = folder / "units_merged.spice"
+        merged.write_text(f"* {netlist.name} with its npn13G2 unit sets merged: {count} units as {instances} instances "
+                          f"(benches/lib/units.py)\n" + text)
+        print(f"netlist: no mismatch at this corner, {count} npn13G2 units of {netlist.name} simulated as {instances} "
+              f"instances with m ({merged.name})", flush=True)
+        netlist = merged
     return header, netlist, folder
 
 

@@ -195,6 +195,9 @@ Alternation after AC coupling
 
   The design of attempt 2, with fwd_buffer raised for cold_swing, was then run with 16 samples at each corner (doubler bench, schematic, 51 runs): the worst alternation is 2.36 ps at typical (sample 13), 2.23 ps at slow (sample 13) and 2.31 ps at fast, with 5 of the 47 samples above 2 ps and 19 above 1 ps. The ring's own offsets set the rest, and a larger ring pair or latch slows the ring that range_high needs. The row stays open.
 
+Alternation still settling at the end of the final run
+  slow sample 6 held the worst alternation of the clean-clone run of 982a4fc, 3.51 ps (extracted core). Its final deck, run by hand for 14 ns instead of 5.6 ns, gave 4.17 ps over 16 periods from 2.0 ns, 3.51 ps from 2.9 ns (the bench's window), 2.89 ps from 4 ns, 2.45 ps from 6 ns and 2.26 ps from 8 and from 10 ns, so the figure settles with a time constant of about 1.5 ns after the ring starts. fwd_buffer's input reference fell from 1.465 to 1.445 V over the run and its stage 1 tail from 0.787 to 0.761 V: the base current that the 2f swing draws through the 3 kohm reference load and the 2 kohm bias resistors reaches its mean only as the 337 fF input coupling caps settle. The duty moved by 0.07 % over the same run. The settled figure, 2.26 ps, still misses the 2 ps of alternation, so the row stays open. The bench still reads from 2.9 ns, which holds the doubler's 48 mismatch runs to their present length; in this sample its figure stands 1.25 ps above the settled one. The other samples were not run long.
+
 Duty of mismatch sample 13
   In the same run sample 13 gave 54.4 % of duty at typical and 57.0 % at slow, against 46 to 54 %, with every other sample within 47.2 to 53.4 %. The duty was the same in every period (54.2 to 54.4 % at typical), so it came from an offset and not from the ring-frequency content that sets the alternation.
 
@@ -613,3 +616,22 @@ Doubler outputs end inside the core
 
 Operating point lost on the reduced netlist
   With the MOS fingers merged and the shorted dummies dropped (doc/layout.rst, Reduced netlist), the ring bench's run of band 24 with vtune at 0.9 V at the slow corner found no operating point, and ngspice stopped at the bias cell's npn13G2 xq1_1. The same deck converges on Magic's netlist, and every other run agreed with it within 16 ppm. With the loop bench's starting guess for the bias (.nodeset v(vbn)=0.8 v(icp_ref)=0.7) the same deck converged on the reduced netlist by hand. The ring deck does not carry the guess yet, so the benches keep Magic's netlist.
+
+Simulation time
+---------------
+
+Unit HBTs simulated one by one at the corners
+  The extracted core and the schematic buffers build their pairs from 326 npn13G2 unit instances (the loop bench's netlist), each a VBIC device with its own thermal node. In the clean-clone run of 982a4fc .ci/run took 57.4 minutes, 409 CPU-minutes on 8 cores, over the 45 minutes that CI is given. At a corner without mismatch the 36 sets of units that share their nets are one device repeated, and one instance with m gives the same currents and noise (doc/layout.rst, Unit HBTs at a corner without mismatch). The benches that hold the core now simulate each set of the four cells that carry the clock (ring_core, fwd_buffer, quad_buffer and cml_div2, 276 units in 32 sets) as one instance at the corners, which ran a ring fit deck in 17 s instead of 38 s, and keep every unit in the mismatch samples.
+
+Bias units merged
+  With the bias cell's units merged as well, the first sign-off run (commit 4c568f3) failed at two corners. The model bench's charge fit at the fast corner put +4.4 fC a cycle into vtune at 2 ps of phase error, where the run with every unit had -0.5 fC, so the lock phase moved to -71.7 ps and the detector gain found two points near it (the same deck with every unit gave the old curve exactly). The operating points differed by about 10 mV on the nodes of the pump's disabled groups (xpump.rep 0.312 against 0.321 V, xpump.a2 0.875 against 0.866 V), which only the 1e12 ohm shunt and the devices' leakage hold, so a change of the bias at the level of numerical noise moves them. And the loop bench's start run at typical found no operating point with any of its three options, with ngspice stopping at the bias's xq1_1. The bias cell now keeps its units. With it so, the start deck's operating point converged at typical with the shunt alone, and at slow and fast with each of the three options (hand runs of the start decks of that run). The charge fit's dependence on the disabled groups' nodes stands: a pump offset of a few fC a cycle that moves with the operating point would also move the spur estimate's net charge, and spur_estimate misses at the fast corner; that link is not checked.
+
+KLU solver
+  ngspice's KLU solver ran the same ring fit deck in 20 s instead of 38 s and the doubler's final deck in 40 s instead of 49.5 s (every unit, hand runs). It lost a time step at 235 ns in the model bench's charge deck at the slow corner, and the operating point of the loop bench's start deck with the shunt, both of which ngspice's own solver runs. Ring and doubler decks now run with KLU first and run again with the own solver, then with the shunt, when the operating point or a time step fails (ring.simulate, doubler.simulate). The chip, pump, charge and settling decks keep the own solver.
+
+The block fit made twice
+  The loop bench made the same block fit as the model bench at each corner, 16 runs of the same cells, about 12 of its 33 minutes at the slow corner in the clean-clone run of 982a4fc. The first of the two benches to start at a corner now makes the fit and writes it beside the benches' run folders in the sign-off command's run tree, which each run empties first; the other waits for it and reads it (model.shared_fit), and makes its own if that fit failed.
+
+Transistor run of ten cycles
+  The loop bench's transistor run of ten reference cycles took 16.5 to 21.2 minutes in the clean-clone run of 982a4fc, its longest run. It now runs six cycles, which still hold the count of every divider period, the sign of the first correction, the power over the last cycle and the comparison with the model from the same start.
+

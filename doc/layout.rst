@@ -196,6 +196,35 @@ The table compares the two netlists on the code of commit d386fd7 (2026-12-21, l
 
 The reduced ring bench failed because the operating point of band 24 with vtune at 0.9 V did not converge. Gmin stepping and source stepping both failed, and ngspice stopped at the bias cell's npn13G2 xq1_1. The same deck converged on Magic's netlist by dynamic gmin stepping. Writing the merged devices where their first finger stood did not change that. Run by hand on the reduced netlist with the loop bench's starting guess for the bias added (``.nodeset v(vbn)=0.8 v(icp_ref)=0.7``), that deck converged by dynamic gmin stepping in 27 s and gave 1.92724 GHz, against 1.92726 GHz on Magic's netlist. The ring deck now carries that guess, as do the doubler, pump, loop, model and core decks, and every bench of both configurations simulates the reduced netlist.
 
+Unit HBTs at a corner without mismatch
+--------------------------------------
+
+The reduced netlist keeps every npn13G2 unit, because the kit draws one emitter area for each instance (``agauss(1, 0.1)`` in the npn13G2 cell of its mismatch library, with no scaling by m), so a 16-unit side averages its draws only as 16 instances. At a corner without mismatch models the units of one set that share all four nets are one device repeated. The benches that hold the core (ring, doubler, pump, model, loop and divider) then write the sign-off command's netlist again in their run folder, units_merged.spice, with each such set inside ring_core, fwd_buffer, quad_buffer and cml_div2 as its first instance and m = the set's size (benches/lib/units.py, called from ``ngspice.signoff_files(merge_units=True)``), and print how many units became how many instances. The bias cell keeps its 50 units (design note Bias units merged). Every net, every wiring capacitor and every other device stays as it was, and a run whose header holds a mismatch section keeps the command's netlist unchanged, so the mismatch samples of the doubler bench simulate every unit.
+
+The figures below come from hand runs on this machine, one ngspice process each with the machine otherwise idle, on decks of the clean-clone run of commit 982a4fc (extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Every unit
+     - Sets merged
+   * - one npn13G2 with m = 16 against 16 units in parallel, DC sweep of the base from 0.85 to 0.98 V at 125 C with self-heating
+     - collector current
+     - the same to 1e-9
+   * - the same pair with a 100 ohm load, .noise from 1 kHz to 1 GHz
+     - output noise 13.734028 uV
+     - 13.734028 uV, every point the same to 1e-8
+   * - doubler search deck, typical at -40 C and 1.71 V, 1.9 ns (every npn13G2 of the doubler bench's netlist, 326 units in 36 sets, the bias's included)
+     - 3.21799 GHz, 30 s
+     - 3.21796 GHz, 9 s
+   * - doubler final deck at that condition, 5.6 ns
+     - 49.5 s
+     - 29.3 s
+   * - ring fit deck, band 0 at the hold level, slow corner
+     - 38.2 s
+     - 17.2 s
+
 Schematic of the core's children
 --------------------------------
 

@@ -80,7 +80,7 @@ The loop bench runs the fits, then two ngspice runs and the SystemVerilog model 
      - Transistor run
      - Step
    * - ``transistors``
-     - whole chip for ten reference cycles with hold low, vtune at the model's lock vtune for N = 32, pump_en raised 1 ns before the first reference edge, div_out about 0.9 ns late
+     - whole chip for six reference cycles with hold low, vtune at the model's lock vtune for N = 32, pump_en raised 1 ns before the first reference edge, div_out about 0.9 ns late
      - the first phase error (about 0.9 ns)
    * - ``settle``
      - bias, ref_buffer, pfd, charge_pump, loop_filter and tune_vi on transistors around a ring and dividers fitted at the corner, from the hold level and 300 ps, 100 cycles

@@ -5,7 +5,7 @@ import pytest
 from benches.lib import ngspice, units
 
 NETLIST = """* The cells of bench ring
-.subckt pair vcc vss inp inn outp outn tail
+.subckt ring_core vcc vss inp inn outp outn tail
 xqp_1 outn inp tail vss npn13G2 Nx=1
 xqp_2 outn inp tail vss npn13G2 Nx=1
 rload vcc outn 300
@@ -15,14 +15,18 @@ xqn_2 outp inn tail vss npn13G2 Nx=1
 xwide outp inn tail vss npn13G2 Nx=4
 xcont outp inn tail vss npn13G2 Nx=1
 + dtemp=0
-.ends pair
-.subckt other c b e vss
+.ends ring_core
+.subckt fwd_buffer c b e vss
 xq_1 c b e vss npn13G2 Nx=1
-.ends other
-.subckt again c b e vss
+.ends fwd_buffer
+.subckt quad_buffer c b e vss
 xq_1 c b e vss npn13G2 Nx=1
 xq_2 c b e vss npn13G2 Nx=1
-.ends again
+.ends quad_buffer
+.subckt bias c b e vss
+xq1_1 b b e vss npn13G2 Nx=1
+xq1_2 b b e vss npn13G2 Nx=1
+.ends bias
 """
 
 
@@ -39,6 +43,17 @@ def test_a_set_keeps_to_its_own_subcircuit():
     lines = units.merge(NETLIST)[0].split("\n")
     assert "xq_1 c b e vss npn13G2 Nx=1 m=1" in lines
     assert "xq_1 c b e vss npn13G2 Nx=1 m=2" in lines
+
+
+def test_the_bias_keeps_its_units():
+    lines = units.merge(NETLIST)[0].split("\n")
+    assert "xq1_1 b b e vss npn13G2 Nx=1" in lines and "xq1_2 b b e vss npn13G2 Nx=1" in lines
+
+
+def test_the_cells_to_merge_can_be_named():
+    text, count, instances = units.merge(NETLIST, cells=("bias",))
+    assert (count, instances) == (2, 1)
+    assert "xq1_1 b b e vss npn13G2 Nx=1 m=2" in text.split("\n")
 
 
 def test_other_lines_stay_as_they_are():

@@ -10,7 +10,12 @@ import re
 
 # A unit instance on one line: name, collector, base, emitter, substrate, the cell and Nx=1, and nothing else
 UNIT = re.compile(r"^(x\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+npn13g2\s+nx=1\s*$", re.I)
-SUBCKT = re.compile(r"^\s*\.subckt\s", re.I)
+SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.I)
+
+# The cells whose pairs carry the clock. The bias cell keeps its units: its operating point sets the pump's disabled
+# groups, whose nodes are held only by leakage, and with its units merged the model bench's charge fit at the fast
+# corner moved by 5 fC a cycle and the whole chip found no operating point at typical (doc/design_notes.rst).
+CELLS = ("ring_core", "fwd_buffer", "quad_buffer", "cml_div2")
 ENDS = re.compile(r"^\s*\.ends\b", re.I)
 MISMATCH = re.compile(r"^\s*\.lib\s+\S+\s+\w+_mismatch\s*$", re.I | re.M)
 
@@ -20,22 +25,26 @@ def has_mismatch(header_text):
     return bool(MISMATCH.search(header_text))
 
 
-def merge(text):
-    """(text, units, instances): text with each set of npn13G2 unit instances inside one subcircuit that share all
-    four nets written as the set's first instance with m = the set's size, in the place of that first instance.
+def merge(text, cells=CELLS):
+    """(text, units, instances): text with each set of npn13G2 unit instances inside one subcircuit named in cells
+    that share all four nets written as the set's first instance with m = the set's size, in the place of that first
+    instance.
 
     A unit line followed by a continuation line is left as it is.
     """
     lines = text.split("\n")
+    cells = {cell.lower() for cell in cells}
 
     # Count each set, subcircuit by subcircuit, and note where its first instance stands
-    first, count, member, scope = {}, {}, {}, 0
+    first, count, member, scope, inside = {}, {}, {}, 0, False
     for index, line in enumerate(lines):
-        if SUBCKT.match(line) or ENDS.match(line):
+        opened = SUBCKT.match(line)
+        if opened or ENDS.match(line):
             scope += 1
+            inside = bool(opened) and opened[1].lower() in cells
             continue
         following = lines[index + 1] if index + 1 < len(lines) else ""
-        match = UNIT.match(line)
+        match = UNIT.match(line) if inside else None
         if not match or following.lstrip().startswith("+"):
             continue
         key = (scope, tuple(net.lower() for net in match.groups()[1:]))

@@ -5,7 +5,7 @@ CORNER ?= typ
 PYTHON ?= python3
 PACKAGES := numpy pytest matplotlib
 
-.PHONY: setup build layout extracted layout_plot test loop ring pump doubler divider bias logic jitter phase_noise signoff plots clean crossings model alternation-budget flow doubler-loads cold-start-plot
+.PHONY: setup build layout extracted layout_plot test loop ring pump doubler divider bias logic jitter phase_noise signoff release plots clean crossings model alternation-budget flow doubler-loads cold-start-plot
 
 # Install the Python packages that the benches, the model and the tests import
 setup:
@@ -48,6 +48,11 @@ phase_noise:
 signoff: setup build
 	signoff run signoff/ring_core.toml | tee build/signoff_ring_core.log
 	signoff run $(CONFIG) | tee build/signoff_gurix.log
+
+# The release bars, where nothing may stay open (not part of CI)
+release: setup build
+	signoff run signoff/ring_core.toml --release | tee build/release_ring_core.log
+	signoff run $(CONFIG) --release | tee build/release_gurix.log
 
 plots:
 	$(PYTHON) scripts/plots.py

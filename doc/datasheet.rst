@@ -112,7 +112,7 @@ While hold is high, vtune stays at vdd/2 and the band code steps through the fiv
 Results
 -------
 
-The results come from one run of ``.ci/run`` on a clean clone of commit 982a4fc (2026-12-21), the clean-clone run of 982a4fc below, at the three corners: typ (tt, 1.2 V / 1.8 V, 25 C), slow (ss, 1.14 V / 1.71 V, 125 C, wcs passives) and fast (ff, 1.26 V / 1.89 V, -40 C, bcs passives). Every bench that holds the ring simulates ring_core extracted, with the other blocks as schematics. A figure with several samples or conditions gives the worst one and where it fell. The jitter is an estimate from device noise.
+The results come from one run of ``.ci/run`` on a clean clone of commit e375848 (2026-12-21), the clean-clone run of e375848 below, at the three corners: typ (tt, 1.2 V / 1.8 V, 25 C), slow (ss, 1.14 V / 1.71 V, 125 C, wcs passives) and fast (ff, 1.26 V / 1.89 V, -40 C, bcs passives). Every bench that holds the ring simulates ring_core extracted, with the other blocks as schematics. A figure with several samples or conditions gives the worst one and where it fell. The jitter is an estimate from device noise.
 
 .. list-table::
    :header-rows: 1
@@ -135,20 +135,20 @@ The results come from one run of ``.ci/run`` on a clean clone of commit 982a4fc 
    * - lock
      - at most 25 ps
      - 0.913
-     - 7.224
+     - 7.223
      - 5.359
      - loop bench, extracted core
      - met
    * - model_agreement
      - at most 20 %
-     - 35.02
+     - 35.03
      - 77.1
      - 71.08
      - loop bench, extracted core
      - missed, pending
    * - power
      - at most 60 mW
-     - 44.55
+     - 44.63
      - -
      - -
      - loop bench, extracted core
@@ -156,21 +156,21 @@ The results come from one run of ``.ci/run`` on a clean clone of commit 982a4fc 
    * - jitter
      - at most 6 ps rms
      - -
-     - 2.537
+     - 2.532
      - -
      - model bench, model fitted to the extracted core
      - met
    * - jitter_stretch
      - at most 4 ps rms
      - -
-     - 2.537
+     - 2.532
      - -
      - model bench, model fitted to the extracted core
      - stretch, printed
    * - phase_margin
      - at least 50 deg
      - 52.85
-     - 50.23
+     - 50.24
      - 50.86
      - model bench, model fitted to the extracted core
      - met
@@ -198,7 +198,7 @@ The results come from one run of ``.ci/run`` on a clean clone of commit 982a4fc 
    * - band_overlap
      - at least 5 %
      - 13.49
-     - 9.282
+     - 9.283
      - 21.74
      - ring bench, extracted core
      - met
@@ -296,22 +296,22 @@ The results come from one run of ``.ci/run`` on a clean clone of commit 982a4fc 
    * - hold_drift
      - at least 0 %
      - 5.772
-     - 0.2674
-     - 8.358
+     - 0.2679
+     - 8.359
      - ring bench, extracted core
      - met
    * - cold_tail
      - at least 0.25 V
-     - 0.552
+     - 0.5521
      - 0.5567
      - 0.5431
      - doubler bench, extracted core
      - met
    * - cold_swing
      - at least 0.4 V
-     - 0.4707
-     - 0.4178
-     - 0.5279
+     - 0.4704
+     - 0.4172
+     - 0.5276
      - doubler bench, extracted core
      - met
    * - divider_counts
@@ -406,7 +406,7 @@ The results come from one run of ``.ci/run`` on a clean clone of commit 982a4fc 
      - loop bench, extracted core
      - met
 
-Three rows are missed and stand on signoff/pending with their best figures, reasons and three recorded attempts each: alternation, model_agreement and spur_estimate.
+Three rows are missed and stand on signoff/pending with their best figures, reasons and three recorded attempts each: alternation, model_agreement and spur_estimate. The doubler bench reads the alternation over 16 periods from 2.9 ns of a 5.6 ns run, where fwd_buffer's input bias is still settling: the final deck of slow sample 6, run by hand for 14 ns, gave 3.51 ps in that window and 2.26 ps settled, still above the 2 ps of the row (doc/design_notes.rst, Alternation still settling at the end of the final run).
 
 .. figure:: plots/tuning_typ.png
 

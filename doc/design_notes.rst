@@ -630,8 +630,8 @@ KLU solver
   ngspice's KLU solver ran the same ring fit deck in 20 s instead of 38 s and the doubler's final deck in 40 s instead of 49.5 s (every unit, hand runs). It lost a time step at 235 ns in the model bench's charge deck at the slow corner, and the operating point of the loop bench's start deck with the shunt, both of which ngspice's own solver runs. Ring and doubler decks now run with KLU first and run again with the own solver, then with the shunt, when the operating point or a time step fails (ring.simulate, doubler.simulate). The chip, pump, charge and settling decks keep the own solver.
 
 The block fit made twice
-  The loop bench made the same block fit as the model bench at each corner, 16 runs of the same cells, about 12 of its 33 minutes at the slow corner in the clean-clone run of 982a4fc. The first of the two benches to start at a corner now makes the fit and writes it beside the benches' run folders in the sign-off command's run tree, which each run empties first; the other waits for it and reads it (model.shared_fit), and makes its own if that fit failed.
+  The loop bench made the same block fit as the model bench at each corner, 16 runs of the same cells, about 12 of its 33 minutes at the slow corner in the clean-clone run of 982a4fc. The first of the two benches to start at a corner now makes the fit and writes it beside the benches' run folders in the sign-off command's run tree, which each run empties first; the other waits for it and reads it (model.shared_fit), and makes its own if that fit failed. In the clean-clone run of e375848 the model bench made the fits at typ and fast and the loop bench the one at slow.
 
 Transistor run of ten cycles
-  The loop bench's transistor run of ten reference cycles took 16.5 to 21.2 minutes in the clean-clone run of 982a4fc, its longest run. It now runs six cycles, which still hold the count of every divider period, the sign of the first correction, the power over the last cycle and the comparison with the model from the same start.
+  The loop bench's transistor run of ten reference cycles took 16.5 to 21.2 minutes in the clean-clone run of 982a4fc, its longest run. It now runs six cycles, which still hold the count of every divider period, the sign of the first correction, the power over the last cycle and the comparison with the model from the same start. In the clean-clone run of e375848, with the changes of this section, the loop bench took 11.9 to 13.5 minutes a corner and .ci/run 29.6 minutes (199 CPU-minutes), against 28.2 to 33.4 and 57.4 minutes (409 CPU-minutes) in the clean-clone run of 982a4fc, The ring and pump figures agreed with that run within 0.2 % and the doubler's within 0.5 %, except alternation figures under 0.6 ps, which moved by up to 0.064 ps (the cold runs found their vtune up to 2.5 mV apart); the worst alternation of each corner stayed the same to 0.001 ps.
 

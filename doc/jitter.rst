@@ -200,6 +200,6 @@ The pump is held with both switches on and its stationary noise is scaled by the
 
 The reference buffer is a Schmitt trigger, which jumps at its threshold and has no DC point with its output at mid-rail. Its noise is taken 10 mV short of the threshold, where the output still sits at the low rail, so the ref_buffer figure is likely low.
 
-The ring term also moves from one run to the next by more than the circuit does. The clean-clone run of 982a4fc, with every npn13G2 unit, and the sign-off run of 4c568f3, with the units of each set merged into one instance (which leaves every current and noise density as it was, doc/layout.rst), simulated the same circuit at the slow corner and gave an ISF rms of 0.430 and 0.485 and ring shares of 1.93 and 2.22 ps (totals 2.54 and 2.77 ps). The two fits left 64 and 61 fs rms on the crossings, against settled kick shifts of at most about 160 fs, so the spread of the ring term between runs whose time steps differ is about 15 %.
+The ring term also moves from one run to the next by more than the circuit does. The clean-clone run of 982a4fc, with every npn13G2 unit, and the sign-off run of 4c568f3, with the units of each set merged into one instance (which leaves every current and noise density as it was, doc/layout.rst), simulated the same circuit at the slow corner and gave an ISF rms of 0.430 and 0.485 and ring shares of 1.93 and 2.22 ps (totals 2.54 and 2.77 ps), and the clean-clone run of e375848, with the bias cell's units kept, 1.92 ps (total 2.53 ps). The two fits left 64 and 61 fs rms on the crossings, against settled kick shifts of at most about 160 fs, so the spread of the ring term between runs whose time steps differ is about 15 %.
 
 A check run of the two kick transients at the slow corner with twice the kick charge (1.2 fC) gave an ISF rms of 0.44 against 0.43 and a DC value of 0.020 against 0.027. The kicks are small enough to be linear, but the DC value, which sets the ring's flicker term, is uncertain by about a quarter, which is about 3 dB on that term.

@@ -94,7 +94,7 @@ The loop bench takes the band for N = 32 that is nearest the target at vdd/2 in 
 Results
 -------
 
-Every figure below comes from the model fitted to the extracted ring_core and the schematics of the other blocks, except where a transistor run is named, all from the clean-clone run of 982a4fc (``.ci/run``).
+Every figure below comes from the model fitted to the extracted ring_core and the schematics of the other blocks, except where a transistor run is named, all from the clean-clone run of e375848 (``.ci/run``). At each corner one of the model and loop benches made the fit and the other read it (model/fast, model/typ and loop/slow made them).
 
 .. list-table::
    :header-rows: 1
@@ -106,7 +106,7 @@ Every figure below comes from the model fitted to the extracted ring_core and th
      - fast
    * - ``pm_min_deg``
      - 52.85
-     - 50.23
+     - 50.24
      - 50.86
    * - crossover (MHz)
      - 2.54 to 2.77
@@ -118,7 +118,7 @@ Every figure below comes from the model fitted to the extracted ring_core and th
      - 9.77
    * - ``jitter_ps`` (estimate)
      -
-     - 2.54
+     - 2.53
      -
    * - ``lock_error_ps`` (settling run, transistors with fitted ring)
      - 0.91
@@ -129,20 +129,20 @@ Every figure below comes from the model fitted to the extracted ring_core and th
      - 10.4, 77.1
      - 9.3, 71.1
    * - ``model_error_transistors_pct``
-     - 26.9
-     - 41.7
-     - 33.5
+     - 29.4
+     - 41.2
+     - 26.4
    * - ``power_mw`` (transistor run)
-     - 44.5
-     - 50.0
-     - 42.6
+     - 44.6
+     - 50.1
+     - 42.7
 
-The margin holds 50 degrees at every corner and ratio, with the crossover under the 5 MHz aim (see Derivation of the pump-code table), and the cold start locks at every corner and ratio. The transistor runs start about 0.9 ns late and pull in within ten cycles, and the model from the same start follows within 27 to 42 % of that step. After the 20 ps step of the settling run the model settles a few ps away from the transistors, inside the nearly flat stretch of the charge curve, so model_agreement is missed at every corner (doc/design_notes.rst, Loop bench, Model agreement on the extracted core). The loop bench's start run at typical found no operating point with both the shunt and the bias guess, and converged without the shunt (benches/loop.py, START_OPTIONS).
+The margin holds 50 degrees at every corner and ratio, with the crossover under the 5 MHz aim (see Derivation of the pump-code table), and the cold start locks at every corner and ratio. The transistor runs start about 0.9 ns late and come to 224, 25 and 535 ps (typ, slow, fast) at their sixth cycle, and the model from the same start follows within 26 to 41 % of that step. After the 20 ps step of the settling run the model settles a few ps away from the transistors, inside the nearly flat stretch of the charge curve, so model_agreement is missed at every corner (doc/design_notes.rst, Loop bench, Model agreement on the extracted core). The loop bench's start run at typical found no operating point with both the shunt and the bias guess, nor with the guess alone, and converged with the shunt alone (benches/loop.py, START_OPTIONS).
 
 Planted filter fault
 --------------------
 
-The fault filter_c1_quarter (tests/faults/filter_c1_quarter.patch) draws the four C1 units with half their side, so C1 is a quarter of its size. In the fault run of the clean-clone run of 982a4fc the model bench fitted C1 = 4.01 pF at typical and gave ``pm_min_deg`` = 20.2, 23.3 and 19.0 degrees at typ, slow and fast against 50, so phase_margin catches it at every corner. The cold start still locked, in 9.87 to 10.01 us.
+The fault filter_c1_quarter (tests/faults/filter_c1_quarter.patch) draws the four C1 units with half their side, so C1 is a quarter of its size. In the fault run of the clean-clone run of e375848 the model bench fitted C1 = 4.01 pF at typical and gave ``pm_min_deg`` = 20.2, 23.3 and 19.0 degrees at typ, slow and fast against 50, so phase_margin catches it at every corner. The cold start still locked, in 9.87 to 10.01 us.
 
 Pump-code table
 ---------------

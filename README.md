@@ -26,21 +26,21 @@ The logic (rtl/, SystemVerilog) brings the chip up, searches the band for the ch
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 982a4fc (2026-12-21, 8 cores, `SIGNOFF OPEN` for the chip and `SIGNOFF PASS` for the drawn core), called the clean-clone run below. Every bench that holds the ring simulates the drawn ring_core extracted, with the other blocks as schematics, and the model is fitted to that netlist. signoff's own table labels these rows "on the schematic", although the netlist that it hands the benches holds ring_core extracted. A figure with several samples or conditions gives the worst one. The corners are typ (tt, 1.2 V and 1.8 V, 25 C), slow (ss with wcs passives, 1.14 V and 1.71 V, 125 C) and fast (ff with bcs passives, 1.26 V and 1.89 V, -40 C). Three rows are missed and stand in `signoff/pending` with their best figures, reasons and three recorded attempts each: alternation, model_agreement and spur_estimate. The jitter is an estimate.
+The figures below come from one run of `.ci/run` on a clean clone of commit e375848 (2026-12-21, 8 cores, `SIGNOFF OPEN` for the chip and `SIGNOFF PASS` for the drawn core), called the clean-clone run below. Every bench that holds the ring simulates the drawn ring_core extracted, with the other blocks as schematics, and the model is fitted to that netlist. signoff's own table labels these rows "on the schematic", although the netlist that it hands the benches holds ring_core extracted. A figure with several samples or conditions gives the worst one. The corners are typ (tt, 1.2 V and 1.8 V, 25 C), slow (ss with wcs passives, 1.14 V and 1.71 V, 125 C) and fast (ff with bcs passives, 1.26 V and 1.89 V, -40 C). Three rows are missed and stand in `signoff/pending` with their best figures, reasons and three recorded attempts each: alternation, model_agreement and spur_estimate. The jitter is an estimate.
 
 | Row | Limit | typ | slow | fast | View | Status |
 |---|---|---|---|---|---|---|
 | lock_typical | at most 25 ps | 0.913 | - | - | loop bench, extracted core | met |
-| lock | at most 25 ps | 0.913 | 7.224 | 5.359 | loop bench, extracted core | met |
-| model_agreement | at most 20 % | 35.02 | 77.1 | 71.08 | loop bench, extracted core | missed, pending |
-| power | at most 60 mW | 44.55 | - | - | loop bench, extracted core | met |
-| jitter | at most 6 ps rms | - | 2.537 | - | model bench, model fitted to the extracted core | met |
-| jitter_stretch | at most 4 ps rms | - | 2.537 | - | model bench, model fitted to the extracted core | stretch, printed |
-| phase_margin | at least 50 deg | 52.85 | 50.23 | 50.86 | model bench, model fitted to the extracted core | met |
+| lock | at most 25 ps | 0.913 | 7.223 | 5.359 | loop bench, extracted core | met |
+| model_agreement | at most 20 % | 35.03 | 77.1 | 71.08 | loop bench, extracted core | missed, pending |
+| power | at most 60 mW | 44.63 | - | - | loop bench, extracted core | met |
+| jitter | at most 6 ps rms | - | 2.532 | - | model bench, model fitted to the extracted core | met |
+| jitter_stretch | at most 4 ps rms | - | 2.532 | - | model bench, model fitted to the extracted core | stretch, printed |
+| phase_margin | at least 50 deg | 52.85 | 50.24 | 50.86 | model bench, model fitted to the extracted core | met |
 | cold_start | at most 20 us | 9.945 | 9.645 | 9.765 | model bench, model fitted to the extracted core | met |
 | range_low | at most 4.8 GHz | 3.16 | 2.496 | 4.207 | ring bench, extracted core | met |
 | range_high | at least 6.4 GHz | 9.098 | 7.308 | 11.62 | ring bench, extracted core | met |
-| band_overlap | at least 5 % | 13.49 | 9.282 | 21.74 | ring bench, extracted core | met |
+| band_overlap | at least 5 % | 13.49 | 9.283 | 21.74 | ring bench, extracted core | met |
 | alternation | at most 2 ps | 2.571 (sample 13) | 3.507 (sample 6) | 2.301 (sample 13) | doubler bench, extracted core | missed, pending |
 | alternation_stretch | at most 1 ps | 2.571 (sample 13) | 3.507 (sample 6) | 2.301 (sample 13) | doubler bench, extracted core | stretch, printed |
 | duty_cycle | at least 46 and at most 54 % | 48.35 to 51.47 | 47.82 to 52.01 | 48.7 to 51.07 | doubler bench, extracted core | met |
@@ -54,9 +54,9 @@ The figures below come from one run of `.ci/run` on a clean clone of commit 982a
 | ring_gain | at least 13.5 %/V | 21.12 | 16.39 | 27.94 | ring bench, extracted core | met |
 | ring_stall | at most 0 | 0 | 0 | 0 | ring bench, extracted core | met |
 | ring_division | at most 0 | 0 | 0 | 0 | ring bench, extracted core | met |
-| hold_drift | at least 0 % | 5.772 | 0.2674 | 8.358 | ring bench, extracted core | met |
-| cold_tail | at least 0.25 V | 0.552 | 0.5567 | 0.5431 | doubler bench, extracted core | met |
-| cold_swing | at least 0.4 V | 0.4707 | 0.4178 | 0.5279 | doubler bench, extracted core | met |
+| hold_drift | at least 0 % | 5.772 | 0.2679 | 8.359 | ring bench, extracted core | met |
+| cold_tail | at least 0.25 V | 0.5521 | 0.5567 | 0.5431 | doubler bench, extracted core | met |
+| cold_swing | at least 0.4 V | 0.4704 | 0.4172 | 0.5276 | doubler bench, extracted core | met |
 | divider_counts | at most 0 | 0 | 0 | 0 | divider bench, schematic | met |
 | divider_prescale | at most 0 | 0 | 0 | 0 | divider bench, schematic | met |
 | bias_start | at least 1 | 1 | 1 | 1 | bias bench, schematic | met |
@@ -73,7 +73,7 @@ The figures below come from one run of `.ci/run` on a clean clone of commit 982a
 
 tune_vi drives the ring's tuning tails through a cascoded converter, and the model bench measures the pole from vtune to the tails (an .ac of tune_vi into the extracted core's vtn port) and carries it in the loop model, about 8 to 14 degrees at 5 MHz. The pump-code table (model/pump_table.py, rtl/pump_table.svh) is derived from the model bench's fits at the three corners so that every ratio keeps 50 degrees, which puts the crossover at 2.5 to 4.2 MHz, under the 5 MHz aim. doc/model.rst gives the derivation, the jitter estimate's sources, its method and its plot are in doc/jitter.rst, the alternation budget by device group in doc/alternation_budget.rst, and the floorplan that set the wire estimates before the layout in doc/floorplan.rst.
 
-`make plots` (scripts/plots.py) draws the band tuning curves and the settling run at typical from a sign-off run into doc/plots/, `make phase_noise` the phase noise by source from a jitter budget, and `make cold-start-plot` the model's cold start. The committed plots come from the clean-clone run named above (the phase noise is an estimate).
+`make plots` (scripts/plots.py) draws the band tuning curves and the settling run at typical from a sign-off run into doc/plots/, `make phase_noise` the phase noise by source from a jitter budget, and `make cold-start-plot` the model's cold start. The committed plots come from the clean-clone run of 982a4fc, which simulated the same circuits with every HBT unit as its own instance (the phase noise is an estimate).
 
 ![Tuning curves at typical](doc/plots/tuning_typ.png) ![Settling run at typical](doc/plots/lock_typ.png)
 
@@ -121,22 +121,25 @@ Both first run `make setup`, which installs the Python packages that the benches
 
 .ci/run installs what it uses, runs the unit tests and then `make signoff`, which runs `signoff run signoff/ring_core.toml` (the drawn core) and `signoff run signoff/gurix.toml` (the chip), and passes when the last line of each is `SIGNOFF PASS` or `SIGNOFF OPEN`. The benches off the loop bench's path run their simulators at a raised niceness, so that the loop bench's chain of whole-chip runs keeps whole cores while signoff runs eight benches at once.
 
-The clean-clone run took 57.4 minutes on 8 cores (3443 s, 713 % of one core on average, 409 CPU-minutes): about 1 minute of set-up and unit tests, 1.5 minutes for the drawn core's configuration, 44.9 minutes of the chip's rows and 9.9 minutes of its planted faults. That is over the 45 and 50 minutes that the specification's CI plan gave for the earlier stages and under the 60 minutes of the last one. The rows are bound by CPU time, and the loop bench's chain of whole-chip runs (28 to 33 minutes a corner) is the longest path. The extracted core costs more than the schematic did, mainly in the loop and doubler benches.
+The clean-clone run took 29.6 minutes on 8 cores (1775 s, 677 % of one core on average, 199 CPU-minutes): about 2 minutes of set-up, build, unit tests and the drawn core's configuration, 20.3 minutes of the chip's rows (1219 s) and 7.3 minutes of its planted faults (436 s). That is under the 45 minutes that CI is given. Four changes took the run from 57.4 minutes (clean-clone run of 982a4fc) to this, each recorded in doc/design_notes.rst (Simulation time): at a corner without mismatch the benches that hold the core simulate each set of unit HBTs that share their nets as one instance with m (doc/layout.rst, Unit HBTs at a corner without mismatch), ring and doubler decks run with the KLU solver first, the model and loop benches make the block fit once a corner between them, and the transistor run is six reference cycles long. The loop bench is the longest path (12 to 14 minutes a corner), and the pump and divider benches, which signoff starts last, end the rows.
 
 | Bench | Runs | Wall time of each run in the clean-clone run |
 |---|---|---|
-| loop | 3 corners | 28.2 (typ), 33.4 (slow), 33.3 (fast) minutes |
-| model | 3 corners | 13.1, 19.4 (with the jitter budget), 13.9 minutes |
-| ring | 3 corners | 14.3, 21.4, 10.6 minutes |
-| doubler | 51 (16 mismatch samples and one cold run a corner) | 1.1 to 5.0 minutes, 102 run-minutes in all |
-| pump | 3 corners | 8.9, 10.6, 9.2 minutes |
-| divider | 3 corners | 5.7, 5.5, 5.5 minutes |
-| flow | 1 | 6.4 minutes |
-| logic | 1 | 1.8 minutes |
+| loop | 3 corners | 12.1 (typ), 11.9 (slow), 13.5 (fast) minutes |
+| model | 3 corners | 5.0, 5.9 (with the jitter budget), 5.7 minutes |
+| ring | 3 corners | 2.9, 3.1, 1.6 minutes |
+| doubler | 51 (16 mismatch samples and one cold run a corner) | 0.5 to 2.2 minutes, 57.2 run-minutes in all |
+| pump | 3 corners | 5.2, 5.5, 5.3 minutes |
+| divider | 3 corners | 4.0, 4.0, 4.6 minutes |
+| flow | 1 | 4.2 minutes |
+| logic | 1 | 1.0 minute |
 | bias, bias_off | 3 corners, and 9 conditions | under 1 minute each |
-| ring_core (drawn core: drc, lvs, pex, core bench at 3 corners, lvs fault) | 1 | about 1.5 minutes |
-| faults | filter_c1_quarter (model, 3 corners), ratio_bits_swapped (divider, 3 corners), search_comparison_reversed (logic) | 9.9 minutes together |
+| ring_core (drawn core: drc, lvs, pex, core bench at 3 corners, lvs fault) | 1 | about 1.8 minutes |
+| faults | filter_c1_quarter (model, 3.8, 4.9 and 3.1 minutes), ratio_bits_swapped (divider, 3.5, 3.6 and 2.8 minutes), search_comparison_reversed (logic, 1.4 minutes) | 7.3 minutes together |
 
 ## Release run
 
-`signoff run --release` holds the release bars, where nothing may stay open. It was run once on signoff/ring_core.toml, on commit d69edfd, whose drawn core, benches and configuration are those of the clean-clone run: it ended `SIGNOFF PASS ring_core: 6 passed; not applicable: lef, rebuilt, goals` in 62 s. The release run of signoff/gurix.toml has not been run yet, because it repeats every row of the chip at the three corners, which takes about as long as the clean-clone run. The chip's configuration still has open rows (alternation, model_agreement and spur_estimate on signoff/pending), which the release bars do not allow.
+`signoff run --release` holds the release bars, where nothing may stay open. `make release` runs it on both configurations (not part of CI). It was run once, on a clean clone of commit a80f9fe, whose circuits, benches and configurations are those of the clean-clone run, in 26.3 minutes on 8 cores:
+
+- signoff/ring_core.toml ended `SIGNOFF PASS ring_core: 6 passed; not applicable: lef, rebuilt, goals`.
+- signoff/gurix.toml ended `SIGNOFF FAIL gurix (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. lock and faults passed (3 of 3 planted faults caught), and spec passed 35 of its 38 items. The three that failed are the open rows of signoff/pending, with the same figures as the clean-clone run: model_agreement (77.1 % at slow), alternation (3.507 ps at slow sample 6) and spur_estimate (-15.33 dB at fast). The release bars let an unmet row stand only with the records of its attempts in the row itself (out_of_reach), and these rows are in the locked limits, so the chip is not signed off for release.

@@ -100,7 +100,7 @@ The plan was reviewed before design by reviewers who had only the requirement an
    * - V6
      - The clean-clone CI run took 82 minutes, with no room for the model, the logic, the layout and the flow.
      - high
-     - The loop and model rows start first, the doubler's per-sample search is cut to short runs, the ring runs are shortened, the model and loop benches fit the ring from ten short runs, and each fault is aimed at a short bench.
+     - The loop and model rows start first, the doubler's per-sample search is cut to short runs, the ring runs are shortened, the model and loop benches fit the ring from ten short runs, and each fault is aimed at a short bench. With the drawn core in every bench the run took 57.4 minutes (clean-clone run of 982a4fc); the benches now simulate each set of unit HBTs of the clock path as one instance at the corners without mismatch, run ring and doubler decks with the KLU solver first, make the block fit once a corner for the model and loop benches, and run the transistor run for six cycles, and the run takes 29.6 minutes (clean-clone run of e375848, doc/design_notes.rst, Simulation time).
      - the wall time of .ci/run on a clean clone, bench by bench, recorded with each landing.
    * - V7
      - range_high held only 5 % of margin at the slow corner on the schematic, with wire estimates that came from no floorplan.

@@ -196,7 +196,7 @@ Alternation after AC coupling
   The design of attempt 2, with fwd_buffer raised for cold_swing, was then run with 16 samples at each corner (doubler bench, schematic, 51 runs): the worst alternation is 2.36 ps at typical (sample 13), 2.23 ps at slow (sample 13) and 2.31 ps at fast, with 5 of the 47 samples above 2 ps and 19 above 1 ps. The ring's own offsets set the rest, and a larger ring pair or latch slows the ring that range_high needs. The row stays open.
 
 Alternation still settling at the end of the final run
-  slow sample 6 held the worst alternation of the clean-clone run of 982a4fc, 3.51 ps (extracted core). Its final deck, run by hand for 14 ns instead of 5.6 ns, gave 4.17 ps over 16 periods from 2.0 ns, 3.51 ps from 2.9 ns (the bench's window), 2.89 ps from 4 ns, 2.45 ps from 6 ns and 2.26 ps from 8 and from 10 ns, so the figure settles with a time constant of about 1.5 ns after the ring starts. fwd_buffer's input reference fell from 1.465 to 1.445 V over the run and its stage 1 tail from 0.787 to 0.761 V: the base current that the 2f swing draws through the 3 kohm reference load and the 2 kohm bias resistors reaches its mean only as the 337 fF input coupling caps settle. The duty moved by 0.07 % over the same run. The settled figure, 2.26 ps, still misses the 2 ps of alternation, so the row stays open. The bench still reads from 2.9 ns, which holds the doubler's 48 mismatch runs to their present length; in this sample its figure stands 1.25 ps above the settled one. The other samples were not run long.
+  slow sample 6 held the worst alternation of the clean-clone run of 982a4fc, 3.51 ps (extracted core). Its final deck, run by hand for 14 ns instead of 5.6 ns, gave 4.17 ps over 16 periods from 2.0 ns, 3.51 ps from 2.9 ns (the bench's window), 2.89 ps from 4 ns, 2.45 ps from 6 ns and 2.26 ps from 8 and from 10 ns, so the figure settles with a time constant of about 1.5 ns after the ring starts. fwd_buffer's input reference fell from 1.465 to 1.445 V over the run and its stage 1 tail from 0.787 to 0.761 V: the base current that the 2f swing draws through the 3 kohm reference load and the 2 kohm bias resistors reaches its mean only as the 337 fF input coupling caps settle. The duty moved by 0.07 % over the same run. The settled figure, 2.26 ps, still misses the 2 ps of alternation, so the row stays open. The bench still reads from 2.9 ns, which holds the doubler's 48 mismatch runs to their present length; in this sample its figure stands 1.25 ps above the settled one. The other samples were not run long. The cold run at the slow corner (-40 C, vcc = 1.71 V), whose fwd_buffer swing is the closest of cold_swing's figures to its limit, was run by hand for 14 ns from the final deck of the clean-clone run of 517b735: the swing read up to 5.6, 8, 10 and 14 ns was 0.4172, 0.4167, 0.4167 and 0.4163 V against 0.4 V, the lowest tail 0.557 V throughout and the duty 50.24 to 50.15 %, so those rows hold once settled.
 
 Duty of mismatch sample 13
   In the same run sample 13 gave 54.4 % of duty at typical and 57.0 % at slow, against 46 to 54 %, with every other sample within 47.2 to 53.4 %. The duty was the same in every period (54.2 to 54.4 % at typical), so it came from an offset and not from the ring-frequency content that sets the alternation.

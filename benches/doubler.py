@@ -2,7 +2,6 @@
 
 import argparse
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -46,7 +45,6 @@ RETRY_KICK = "pulse(0 150u 40p 10p 10p 60p 1)"
 # Shunt every node with 1 Tohm on a retry. It brought back an operating point that ended in NaN, where more gmin
 # and source steps did not.
 RETRY_OPTIONS = "rshunt=1e12"
-NO_START = re.compile(r"timestep too small|op failed|operating point could not", re.I)
 
 # The doubler shares ring_core's vcc, so i_ring_ma holds the ring, the doubler and tune_vi.
 BLOCKS = ("ring", "bias", "fwd", "quad", "divider")
@@ -132,19 +130,12 @@ def simulate(files, band, vtune, stop, step, name):
     failure raises.
     """
     header, netlist, folder = files
-    for klu in (True, False):
-        try:
-            ngspice.run(deck(header, netlist, band, vtune, stop, step, f"{name}.txt", klu=klu), folder, name)
-            return name
-        except ngspice.SimulationError as error:
-            log = Path(folder) / f"{name}.log"
-            if not log.is_file() or not NO_START.search(log.read_text()):
-                raise
-            print(f"retry: {error}" + (", again with the own solver" if klu else ""), flush=True)
     retry = f"{name}_retry"
-    ngspice.run(deck(header, netlist, band, vtune, stop, step / 2, f"{retry}.txt", retry=True, klu=False), folder, retry)
-    print(f"retry: {retry} ran through", flush=True)
-    return retry
+    tries = [(deck(header, netlist, band, vtune, stop, step, f"{name}.txt"), name, "KLU"),
+             (deck(header, netlist, band, vtune, stop, step, f"{name}.txt", klu=False), name, "the own solver"),
+             (deck(header, netlist, band, vtune, stop, step / 2, f"{retry}.txt", retry=True, klu=False), retry,
+              "the own solver, every node shunted, half the step and a later kick")]
+    return tries[ngspice.run_tries(tries, folder)[0]][1]
 
 
 def run_name(band, vtune):

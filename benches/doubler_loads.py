@@ -29,7 +29,6 @@ SEARCH_VTUNE = (0.45, 0.75)
 VTUNE_LIMITS = (0.3, 0.9)
 KICK = "pulse(0 200u 20p 10p 10p 60p 1)"
 RETRY_KICK = "pulse(0 150u 40p 10p 10p 60p 1)"
-NO_START = re.compile(r"timestep too small|op failed|operating point could not", re.I)
 
 # Product doubler from the netlist, the variant from its own file beside this bench
 VARIANTS = {
@@ -197,18 +196,12 @@ class Chain:
     def simulate(self, band, vtune, stop, step, name):
         """One run, once more with a node shunt, half the step and a later kick if its operating point fails."""
         name = f"{self.variant}_{name}_b{band}_v{round(vtune * 10000)}"
-        try:
-            ngspice.run(deck(self.header, self.netlist, self.core, self.variant, band, vtune, stop, step,
-                             f"{name}.txt"), self.folder, name)
-            return waves.read_table(self.folder / f"{name}.txt")
-        except ngspice.SimulationError as error:
-            log = self.folder / f"{name}.log"
-            if not log.is_file() or not NO_START.search(log.read_text()):
-                raise
-            print(f"retry: {error}", flush=True)
-        name = f"{name}_retry"
-        ngspice.run(deck(self.header, self.netlist, self.core, self.variant, band, vtune, stop, step / 2,
-                         f"{name}.txt", retry=True), self.folder, name)
+        retry = f"{name}_retry"
+        tries = [(deck(self.header, self.netlist, self.core, self.variant, band, vtune, stop, step, f"{name}.txt"),
+                  name, "the first deck"),
+                 (deck(self.header, self.netlist, self.core, self.variant, band, vtune, stop, step / 2,
+                       f"{retry}.txt", retry=True), retry, "every node shunted, half the step and a later kick")]
+        name = tries[ngspice.run_tries(tries, self.folder)[0]][1]
         return waves.read_table(self.folder / f"{name}.txt")
 
     def ring(self, band, vtune):

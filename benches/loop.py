@@ -50,7 +50,6 @@ BIAS_GUESS = ".nodeset v(xchip.vbn)=0.8 v(xchip.icp_ref)=0.7"
 # transistor run keeps the one that converged, because the TSPC divider's state at the operating point depends
 # on the deck.
 START_OPTIONS = ((SHUNT, BIAS_GUESS), (BIAS_GUESS,), (SHUNT,))
-NO_START = re.compile(r"timestep too small|op failed|operating point could not", re.I)
 
 SEVERITY = re.compile(r"\b(FATAL|ERROR|%Fatal|%Error)\b:?\s*")
 ERROR_LINE = re.compile(r"^error (\d+) ([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)\s*$", re.M)
@@ -399,16 +398,9 @@ def start_run(header, netlist, band, code, vtune, starts_high, folder, first_opt
     """Run the chip with the reference held, from first_options on through START_OPTIONS until the operating point
     converges; gives the options that converged."""
     tried = START_OPTIONS[START_OPTIONS.index(first_options):]
-    for options in tried:
-        try:
-            ngspice.run(deck(header, netlist, band, code, vtune, 0, FIRST_EDGE_STOP, reference_on=False,
-                             starts_high=starts_high, options=options), folder, "start", minutes=40)
-            return options
-        except ngspice.SimulationError as error:
-            if not NO_START.search(str(error)) or options == tried[-1]:
-                raise
-            print(f"loop: start run found no operating point with {', '.join(options)}; trying the next options",
-                  flush=True)
+    tries = [(deck(header, netlist, band, code, vtune, 0, FIRST_EDGE_STOP, reference_on=False, starts_high=starts_high,
+                   options=options), "start", ", ".join(options)) for options in tried]
+    return tried[ngspice.run_tries(tries, folder)[0]]
 
 
 def chip_runs(files, folder, band, code, vtune, vdd):

@@ -3,7 +3,6 @@
 import concurrent.futures
 import csv
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -71,7 +70,6 @@ RETRY_SHUNT = ".options rshunt=1e12\n"
 # It lost the operating point or a time step in a chip deck and a pump deck that the own solver runs, so a ring deck
 # that stops with KLU runs again with the own solver, and then with the shunt as well.
 KLU = ".options klu\n"
-NO_START = re.compile(r"timestep too small|op failed|operating point could not", re.I)
 
 DECK = """\
 * ring band {code} at vtune {vtune} V
@@ -194,18 +192,9 @@ def simulate(text, folder, name):
     """Run one ring deck; when its operating point or a time step fails, run it again with ngspice's own solver, and
     then with every node shunted as well."""
     own = text.replace(KLU, "", 1)
-    tries = [(text, "KLU"), (own, "the own solver"), (own.replace(".nodeset", RETRY_SHUNT + ".nodeset", 1),
-                                                       "the own solver and every node shunted")]
-    if own == text:
-        tries = tries[1:]
-    for index, (deck, label) in enumerate(tries):
-        try:
-            return ngspice.run(deck, folder, name)
-        except ngspice.SimulationError as error:
-            if not NO_START.search(str(error)) or index == len(tries) - 1:
-                raise
-            print(f"{name}: no operating point or time step with {label}, run again with {tries[index + 1][1]}",
-                  flush=True)
+    tries = [(text, name, "KLU"), (own, name, "the own solver"),
+             (own.replace(".nodeset", RETRY_SHUNT + ".nodeset", 1), name, "the own solver and every node shunted")]
+    return ngspice.run_tries(tries[1:] if own == text else tries, folder)[1]
 
 
 def run_jobs(jobs, folder, workers):

@@ -351,7 +351,7 @@ def test_retry_after_both_solvers_fail(monkeypatch, tmp_path, capsys):
     assert [run for run, _ in runs] == ["search_b4_v7500", "search_b4_v7500", "search_b4_v7500_retry"]
     assert doubler.RETRY_KICK in runs[2][1] and " klu" not in runs[2][1]
     assert "tran 3.0000e-12" in runs[2][1] and doubler.RETRY_OPTIONS in runs[2][1]
-    assert "retry" in capsys.readouterr().out
+    assert "run again with the own solver, every node shunted" in capsys.readouterr().out
 
 
 def test_retry_only_once(monkeypatch, tmp_path):

@@ -56,3 +56,41 @@ def test_entry_lets_a_programming_error_through():
         raise KeyError("v(ip)")
     with pytest.raises(KeyError):
         ngspice.entry("bench", main)
+
+
+def stand_in_runs(monkeypatch, failures, message="Error: Transient op failed, timestep too small"):
+    names = []
+
+    def run(deck, folder, name, minutes=40):
+        names.append(name)
+        if len(names) <= failures:
+            raise ngspice.SimulationError(f"{name}: ngspice {message}")
+        return f"log of {deck}"
+
+    monkeypatch.setattr(ngspice, "run", run)
+    return names
+
+
+def test_run_tries_moves_on_after_a_failed_operating_point(monkeypatch, tmp_path, capsys):
+    names = stand_in_runs(monkeypatch, 1)
+    tries = [("first", "a", "one form"), ("second", "a", "another form"), ("third", "b", "a third form")]
+    assert ngspice.run_tries(tries, tmp_path) == (1, "log of second")
+    assert names == ["a", "a"]
+    assert "a: no operating point or time step with one form, run again with another form" in capsys.readouterr().out
+
+
+def test_run_tries_reads_the_log_for_the_reason(monkeypatch, tmp_path):
+    names = stand_in_runs(monkeypatch, 1, message="Error: no such vector v(ip)")
+    (tmp_path / "a.log").write_text("doAnalyses: TRAN:  Timestep too small; initial timepoint\n")
+    assert ngspice.run_tries([("first", "a", "one"), ("second", "a", "two")], tmp_path)[0] == 1
+    assert names == ["a", "a"]
+
+
+def test_run_tries_raises_other_errors_and_the_last_failure(monkeypatch, tmp_path):
+    stand_in_runs(monkeypatch, 1, message="Error: unknown subckt ring")
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.run_tries([("first", "a", "one"), ("second", "a", "two")], tmp_path)
+    names = stand_in_runs(monkeypatch, 2)
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.run_tries([("first", "a", "one"), ("second", "b", "two")], tmp_path)
+    assert names == ["a", "b"]

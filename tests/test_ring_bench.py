@@ -607,7 +607,7 @@ def test_deck_holds_the_core_and_its_loads_from_fwd_buffer():
 def failing_ring_runs(monkeypatch, failures):
     decks = []
 
-    def run(text, folder, name):
+    def run(text, folder, name, minutes=40):
         decks.append(text)
         if len(decks) <= failures:
             raise ngspice.SimulationError(f"{name}: ngspice Error: Transient op failed, timestep too small")
@@ -653,7 +653,7 @@ def test_simulate_fails_after_the_last_try(monkeypatch, tmp_path):
 
 
 def test_simulate_passes_other_errors_on(monkeypatch, tmp_path):
-    def run(text, folder, name):
+    def run(text, folder, name, minutes=40):
         raise ngspice.SimulationError(f"{name}: ngspice Error: no such vector v(ip)")
 
     monkeypatch.setattr(ngspice, "run", run)

@@ -16,6 +16,10 @@ VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-
 FAILED = re.compile(r"^\s*(?:Error: measure\s+(\S+)|\.?meas\w*\s+\w+\s+(\S+).*failed!)", re.M | re.I)
 
 
+# A run that found no operating point or lost its time step, which another form of the same deck may get through
+NO_START = re.compile(r"timestep too small|op failed|operating point could not", re.I)
+
+
 class SimulationError(RuntimeError):
     pass
 
@@ -73,6 +77,24 @@ def run(deck, folder, name, minutes=40):
     if done.returncode != 0 or found:
         raise SimulationError(f"{name}: ngspice " + (found[0] if found else f"exit code {done.returncode}") + f" (log {folder / name}.log)")
     return log
+
+
+def run_tries(tries, folder, minutes=40):
+    """Run [(deck, name, label)] in order until one runs through; (index of that try, its log).
+
+    A try that fails on its operating point or time step (NO_START, in the error or its log) moves on to the next,
+    whose label names it in the printed line; any other failure, and a failure of the last try, raises.
+    """
+    for index, (deck, name, label) in enumerate(tries):
+        try:
+            return index, run(deck, folder, name, minutes)
+        except SimulationError as error:
+            log = Path(folder) / f"{name}.log"
+            started = not NO_START.search(str(error)) and not (log.is_file() and NO_START.search(log.read_text()))
+            if started or index == len(tries) - 1:
+                raise
+            print(f"{name}: no operating point or time step with {label}, run again with {tries[index + 1][2]}",
+                  flush=True)
 
 
 def run_many(jobs, folder, workers=3, minutes=40):

@@ -1,9 +1,9 @@
 # Unit HBTs merged where no mismatch is drawn
 """The extracted core and the schematic buffers build every HBT pair from npn13G2 unit instances, so that the
 mismatch of a side averages over its units. At a corner without mismatch models, the units of one set that share
-all four nets are one device repeated, and ngspice gives the same currents, charges, self-heating and noise for one
-instance with m = the set's size (a 16-unit set against one m = 16 instance agreed to 1e-9 in a DC sweep at 125 C and
-in .noise from 1 kHz to 1 GHz). The merge leaves every net and every parasitic as it was, and a run with mismatch
+all four nets are one device repeated, and ngspice gives the same results for one instance with m = the set's size:
+a 16-unit set against one m = 16 instance agreed to 1e-9 in a DC sweep at 125 C with self-heating and in .noise from
+1 kHz to 1 GHz, and a doubler deck gave the same ring frequency to 1e-5 (doc/layout.rst). The merge leaves every net and every parasitic as it was, and a run with mismatch
 models keeps every unit."""
 
 import re

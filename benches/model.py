@@ -56,7 +56,7 @@ WINDOW = (0.3, 0.9)
 RING_CYCLES = 6
 RING_SPREAD = 0.01
 
-FILTER_NOMINAL = (10e3, 16e-12, 0.64e-12)
+FILTER_NOMINAL = (10e3, 40e-12, 0.64e-12)
 SIMULATOR = "verilator"
 
 # The filter is fitted up to 100 MHz, twenty times the crossover. Above it tune_vi's wide converter gate adds a
@@ -787,23 +787,42 @@ def params_text(found, corner_name):
 
 
 def margins(found, bands):
-    """{ratio: (loop values, margin in degrees, crossover in Hz)} at the band that the model's search kept for each
-    ratio in bands and its tabled pump code."""
+    """{ratio: figures} at the band that the model's search kept for each ratio in bands and its tabled pump code.
+
+    figures holds the loop values, pm_deg and crossover_hz at the measured detector gain, closed_bw_hz, and
+    pm_kd12_deg and pm_kd14_deg with Kd at 1.2 and 1.4 Icp.
+    """
     result = {}
     for ratio in sorted(bands):
         values = loop_model.loop_values(found, ratio, pump_table.code, bands[ratio])
         degrees, crossover = loop_model.margin(values)
-        result[ratio] = (values, degrees, crossover)
+        near = [loop_model.margin(loop_model.at_detector_gain(values, gain))[0] for gain in loop_model.NEAR_LOCK_GAINS]
+        result[ratio] = {"loop": values, "pm_deg": degrees, "crossover_hz": crossover,
+                         "closed_bw_hz": loop_model.closed_bandwidth(values), "pm_kd12_deg": near[0],
+                         "pm_kd14_deg": near[1]}
         n = values["n"]
         print(f"model: N = {n}: band {values['band']}, code {values['code']}, lock vtune {values['vtune']:.3f} V, "
               f"gain {values['ring_gain_hz_per_v'] / 1e6:.1f} MHz/V, Kd {values['detector_gain'] * 1e6:.1f} uA", flush=True)
         print(f"pm_n{n}_deg = {degrees:.3f}")
+        print(f"pm_kd12_n{n}_deg = {near[0]:.3f}")
+        print(f"pm_kd14_n{n}_deg = {near[1]:.3f}")
         print(f"crossover_n{n}_mhz = {crossover / 1e6:.4f}")
+        print(f"closed_bw_n{n}_mhz = {result[ratio]['closed_bw_hz'] / 1e6:.4f}")
         print(f"band_n{n} = {values['band']}")
         print(f"pump_code_n{n} = {values['code']}")
         print(f"ring_gain_n{n}_mhz_per_v = {values['ring_gain_hz_per_v'] / 1e6:.3f}")
         print(f"lock_vtune_n{n}_v = {values['vtune']:.4f}")
     return result
+
+
+def worst_margins(loops):
+    """(pm_min_deg, pm_kd_min_deg): the worst margin over every ratio with Kd at its measured value, and the
+    worst with Kd at its measured value, 1.2 Icp or 1.4 Icp."""
+    if not loops:
+        raise waves.MeasurementError("no ratio has a phase margin")
+    at_measured = min(figures["pm_deg"] for figures in loops.values())
+    return at_measured, min(min(figures["pm_deg"], figures["pm_kd12_deg"], figures["pm_kd14_deg"])
+                            for figures in loops.values())
 
 
 def cold_start(output):
@@ -869,14 +888,16 @@ def main():
     # Phase margin of each ratio that locked, at the band that the search kept and its tabled code
     loops = margins(found, found["bands"])
     if not failures:
-        print(f"pm_min_deg = {min(degrees for _, degrees, _ in loops.values()):.3f}")
+        at_measured, over_kd = worst_margins(loops)
+        print(f"pm_min_deg = {at_measured:.3f}")
+        print(f"pm_kd_min_deg = {over_kd:.3f}")
 
     # Jitter budget at 6.4 GHz, at the slow corner where the specification states it
     if corner["name"] not in JITTER_CORNERS:
         print(f"model bench: no jitter budget at {corner['name']}, which is run at {', '.join(JITTER_CORNERS)} only",
               flush=True)
     elif 2 in loops:
-        loop = {key: value for key, value in loops[2][0].items() if key in jitter.TYPICAL_LOOP}
+        loop = {key: value for key, value in loops[2]["loop"].items() if key in jitter.TYPICAL_LOOP}
         result = jitter.budget(header, netlist, folder / "jitter", loop, WORKERS)
         for name, value in result["sources"].items():
             print(f"jitter_{name}_ps = {value:.4f}")

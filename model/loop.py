@@ -11,6 +11,9 @@ BANDS = 32
 FIT_BANDS = (0, 16, 31)
 AIM_HZ = 5e6
 
+# Detector gain in units of Icp at both ends of the near-lock charge fit
+NEAR_LOCK_GAINS = (1.2, 1.4)
+
 
 class ModelError(ValueError):
     pass
@@ -67,6 +70,50 @@ def margin(loop):
     while phase <= -360:
         phase += 360
     return 180 + phase, fc
+
+
+def closed_loop(s, loop):
+    """T(s) = G(s) / (1 + G(s))."""
+    gain = open_loop(s, loop)
+    return gain / (1 + gain)
+
+
+def closed_bandwidth(loop, low=1e3, high=None, steps=400):
+    """Frequency where |T| first falls through 1 / sqrt(2), by a log scan and then bisection.
+
+    The scan runs upwards from low because a type-2 loop peaks above 0 dB near its crossover, so |T| crosses
+    the -3 dB level only once it has come down again.
+    """
+    check(loop)
+    high = high or loop["fref"] / 2
+    level = 1 / math.sqrt(2)
+
+    def gain(frequency):
+        return abs(closed_loop(2j * math.pi * frequency, loop))
+
+    if gain(low) < level:
+        raise ModelError(f"|T| is already under -3 dB at {low:.3g} Hz")
+    grid = numpy.geomspace(low, high, steps)
+    below = next((index for index, frequency in enumerate(grid) if gain(frequency) < level), None)
+    if below is None:
+        raise ModelError(f"|T| does not fall to -3 dB below {high:.3g} Hz")
+
+    # Bisect the step that crosses
+    low, high = grid[below - 1], grid[below]
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if gain(middle) >= level:
+            low = middle
+        else:
+            high = middle
+        if high / low < 1 + 1e-12:
+            break
+    return float(math.sqrt(low * high))
+
+
+def at_detector_gain(loop, per_amp):
+    """The loop with Kd set to per_amp times its pump current."""
+    return dict(loop, detector_gain=per_amp * loop["icp_a"])
 
 
 def check(loop):

@@ -3,14 +3,15 @@
 """Pump code by ratio and band, as the logic sets it after each band search.
 
 The chip cannot tell its corner, but the band that the search picks for a ratio
-follows it: a slow part picks a low code and a fast part a high one. The table
-holds the crossover near 5 MHz from that. Run as a script, it writes the
-logic's copy of the table, rtl/pump_table.svh. With model bench fits
-(fit.json of each corner) as arguments, it prints the derivation instead.
+follows it: a slow part picks a low code and a fast part a high one. From that
+the table keeps 55 degrees with the detector gain anywhere in the near-lock fit
+and the crossover at or under 4.4 MHz, as fast as those two allow. Run as a
+script, it writes the logic's copy of the table, rtl/pump_table.svh. With model
+bench fits (fit.json of each corner) as arguments, it prints the derivation
+instead.
 """
 
 import json
-import math
 import sys
 from pathlib import Path
 
@@ -21,14 +22,13 @@ from model import loop  # noqa: E402
 RATIOS = (0, 1, 2)
 BANDS = 32
 CODES = range(8)
-AIM_HZ = 5e6
-CROSSOVER_SPAN = (0.6, 1.5)
-MARGIN_DEG = 50.0
+MARGIN_DEG = 55.0
+CROSSOVER_LIMIT_HZ = 4.4e6
 
 # (highest band of the group, pump code) for each ratio code, in rising band order
 TABLE = {
-    0: ((17, 1), (31, 0)),
-    1: ((12, 1), (31, 0)),
+    0: ((31, 0),),
+    1: ((31, 0),),
     2: ((8, 1), (31, 0)),
 }
 
@@ -69,29 +69,44 @@ def kept_band(fit, ratio):
     return kept.get(ratio, kept.get(str(ratio)))
 
 
+def detector_gains(values):
+    """Kd per Icp at which a loop is checked: the fit's measured value and both ends of the near-lock fit."""
+    return (values["detector_gain"] / values["icp_a"], *loop.NEAR_LOCK_GAINS)
+
+
+def worst(values):
+    """(lowest margin in degrees, highest crossover in Hz) of a loop over detector_gains()."""
+    found = [loop.margin(loop.at_detector_gain(values, gain)) for gain in detector_gains(values)]
+    return min(degrees for degrees, _ in found), max(crossover for _, crossover in found)
+
+
 def best_codes(fit):
-    """{ratio: (band, [(code, margin, crossover)])} at one corner, for every code."""
+    """{ratio: (band, [(code, lowest margin, highest crossover)])} at one corner, for every code."""
     found = {}
     for ratio in RATIOS:
         rows = []
         for value in CODES:
             values = loop.loop_values(fit, ratio, lambda _ratio, _band: value, kept_band(fit, ratio))
-            degrees, crossover = loop.margin(values)
-            rows.append((value, degrees, crossover))
+            rows.append((value, *worst(values)))
         found[ratio] = (values["band"], rows)
     return found
 
 
+def holds(degrees, crossover):
+    return degrees >= MARGIN_DEG and crossover <= CROSSOVER_LIMIT_HZ
+
+
 def choose(rows):
-    """Code whose crossover lies nearest the aim on a log scale, among those that hold the margin."""
-    good = [row for row in rows if row[1] >= MARGIN_DEG]
+    """Code with the highest crossover among those that hold the margin and the crossover limit."""
+    good = [row for row in rows if holds(row[1], row[2])]
     if not good:
-        raise ValueError("no pump code holds the phase margin")
-    return min(good, key=lambda row: abs(math.log(row[2] / AIM_HZ)))[0]
+        raise ValueError(f"no pump code holds {MARGIN_DEG:g} degrees with the crossover at or under "
+                         f"{CROSSOVER_LIMIT_HZ / 1e6:g} MHz")
+    return max(good, key=lambda row: row[2])[0]
 
 
 def pick(rows):
-    """(code, held): choose() when a code holds the margin, else the code with the most margin and held False."""
+    """(code, held): choose() when a code holds, else the code with the most margin and held False."""
     try:
         return choose(rows), True
     except ValueError:
@@ -133,7 +148,7 @@ def report(fits):
             chosen, held = pick(rows)
             print(f"{name} N = {loop.RATIOS[ratio]}: band {band}, gain {values['ring_gain_hz_per_v'] / 1e6:.1f} MHz/V, "
                   f"tune pole {values['tune_pole_hz'] / 1e6:.1f} MHz, best code {chosen}"
-                  f"{'' if held else ' (no code holds the margin)'} ({listed})")
+                  f"{'' if held else ' (no code holds)'} (worst over Kd: {listed})")
     table = derive(fits)
     print(f"TABLE = {table}")
     TABLE.update(table)
@@ -142,11 +157,16 @@ def report(fits):
         for ratio in RATIOS:
             values = loop.loop_values(fit, ratio, code, kept_band(fit, ratio))
             degrees, crossover = loop.margin(values)
-            span = crossover / AIM_HZ
-            good = degrees >= MARGIN_DEG and CROSSOVER_SPAN[0] <= span <= CROSSOVER_SPAN[1]
+            bandwidth = loop.closed_bandwidth(values)
+            near = [loop.margin(loop.at_detector_gain(values, gain))[0] for gain in loop.NEAR_LOCK_GAINS]
+            lowest, highest = worst(values)
+            good = holds(lowest, highest)
             failures += not good
             print(f"check {name} N = {values['n']}: band {values['band']} code {values['code']}, crossover "
-                  f"{crossover / 1e6:.2f} MHz ({span:.2f} of the aim), margin {degrees:.1f} deg{'' if good else ', MISSED'}")
+                  f"{crossover / 1e6:.2f} MHz ({highest / 1e6:.2f} MHz at the highest Kd), closed-loop bandwidth "
+                  f"{bandwidth / 1e6:.2f} MHz, margin {degrees:.1f} deg ("
+                  + ", ".join(f"{value:.1f} at {gain:g} Icp" for gain, value in zip(loop.NEAR_LOCK_GAINS, near))
+                  + f"){'' if good else ', MISSED'}")
     return failures
 
 

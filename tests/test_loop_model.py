@@ -57,6 +57,60 @@ def test_missing_or_bad_tune_pole_fails(fit):
         loop.tune_pole(fit, 0.6)
 
 
+def second_order(zeta, fn=2e6):
+    """A type-2 loop with T(s) = wn^2 (1 + 2 zeta s / wn) / (s^2 + 2 zeta wn s + wn^2), C2 and every lag negligible."""
+    wn = 2 * math.pi * fn
+    r1 = 10e3
+    c1 = 2 * zeta / (wn * r1)
+    values = {"ring_gain_hz_per_v": 1e9, "r1": r1, "c1": c1, "c2": c1 * 1e-9, "n": 32, "fref": 1e15,
+              "tune_pole_hz": 1e18}
+    values["detector_gain"] = wn ** 2 * values["n"] * c1 / values["ring_gain_hz_per_v"]
+    return values
+
+
+@pytest.mark.parametrize("zeta", [0.5, 0.707, 1.0, 2.0])
+def test_closed_bandwidth_of_a_second_order_loop(zeta):
+    fn = 2e6
+    expected = fn * math.sqrt(2 * zeta ** 2 + 1 + math.sqrt((2 * zeta ** 2 + 1) ** 2 + 1))
+    assert loop.closed_bandwidth(second_order(zeta, fn)) == pytest.approx(expected, rel=1e-6)
+
+
+def test_closed_bandwidth_of_a_first_order_loop_is_its_crossover():
+    values = textbook(1e4)
+    assert loop.closed_bandwidth(values) == pytest.approx(5e6, rel=1e-3)
+
+
+def test_closed_bandwidth_lies_above_the_crossover_of_a_type_two_loop():
+    values = textbook(5.0, fref=100e6, pole=30e6)
+    bandwidth = loop.closed_bandwidth(values)
+    assert 1.2 * loop.crossover(values) < bandwidth < 2.5 * loop.crossover(values)
+
+
+def test_closed_bandwidth_outside_the_scan_fails():
+    values = second_order(0.707)
+    with pytest.raises(loop.ModelError):
+        loop.closed_bandwidth(values, high=1e6)
+    with pytest.raises(loop.ModelError):
+        loop.closed_bandwidth(values, low=20e6)
+
+
+@pytest.mark.parametrize("name, value", [("detector_gain", 0.0), ("c1", float("nan")), ("fref", None)])
+def test_closed_bandwidth_of_bad_loop_values_fails(name, value):
+    values = second_order(0.707)
+    values[name] = value
+    with pytest.raises(loop.ModelError):
+        loop.closed_bandwidth(values)
+
+
+def test_detector_gain_in_units_of_icp():
+    values = dict(textbook(5.0), icp_a=200e-6)
+    moved = loop.at_detector_gain(values, 1.4)
+    assert moved["detector_gain"] == pytest.approx(280e-6)
+    assert values["detector_gain"] != moved["detector_gain"]
+    assert {key: value for key, value in moved.items() if key != "detector_gain"} == \
+        {key: value for key, value in values.items() if key != "detector_gain"}
+
+
 def test_twice_the_detector_gain_moves_the_crossover_up():
     values = textbook(5.0)
     values["detector_gain"] *= 2

@@ -158,7 +158,7 @@ def test_pump_currents_of_a_garbled_log_fail():
 
 def fitted(ring_scale=1.0):
     points = list(model.vtune_points(VDD))
-    return {"vdd": VDD, "vtune": points, "ref_delay": 150e-12, "div_delay": 400e-12, "r1": 10e3, "c1": 16e-12,
+    return {"vdd": VDD, "vtune": points, "ref_delay": 150e-12, "div_delay": 400e-12, "r1": 10e3, "c1": 40e-12,
             "c2": 0.64e-12, "icp_unit": 50e-6, "code": 2,
             "band0": [ring_scale * value for value in (3.3e9, 3.5e9, 3.7e9, 3.9e9, 4.1e9)],
             "band16": [ring_scale * value for value in (2.6e9, 2.77e9, 2.94e9, 3.11e9, 3.27e9)],
@@ -187,12 +187,70 @@ def test_margins_use_the_kept_band_and_the_tabled_code():
     bands = {0: 30, 1: 19, 2: 9}
     found = model.margins(fitted(), bands)
     assert sorted(found) == [0, 1, 2]
-    for ratio, (values, degrees, crossover) in found.items():
+    for ratio, figures in found.items():
+        values = figures["loop"]
         assert values["band"] == bands[ratio]
         assert values["icp_a"] == pytest.approx(50e-6 * (1 + values["code"]))
         assert values["detector_gain"] == pytest.approx(1.5 * values["icp_a"])
-        assert 0 < degrees < 90
-        assert 1e6 < crossover < 20e6
+        assert 0 < figures["pm_deg"] < 90
+        assert 1e6 < figures["crossover_hz"] < 20e6
+
+
+@pytest.mark.parametrize("gain, name", [(1.2, "pm_kd12_deg"), (1.4, "pm_kd14_deg")])
+def test_margins_at_the_ends_of_the_near_lock_fit(gain, name):
+    """A fit whose measured Kd is 1.2 or 1.4 Icp gives that end's margin exactly, and the other end differs."""
+    found = model.margins(dict(fitted(), detector_gain_per_amp=gain), {2: 9})[2]
+    assert found[name] == pytest.approx(found["pm_deg"], abs=1e-9)
+    other = "pm_kd14_deg" if name == "pm_kd12_deg" else "pm_kd12_deg"
+    assert abs(found[other] - found["pm_deg"]) > 0.1
+
+
+def test_margins_print_every_figure(capsys):
+    found = model.margins(fitted(), {0: 30, 1: 19, 2: 9})
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    for ratio, figures in found.items():
+        n = figures["loop"]["n"]
+        assert float(printed[f"pm_n{n}_deg"]) == pytest.approx(figures["pm_deg"], abs=1e-3)
+        assert float(printed[f"pm_kd12_n{n}_deg"]) == pytest.approx(figures["pm_kd12_deg"], abs=1e-3)
+        assert float(printed[f"pm_kd14_n{n}_deg"]) == pytest.approx(figures["pm_kd14_deg"], abs=1e-3)
+        assert float(printed[f"closed_bw_n{n}_mhz"]) == pytest.approx(figures["closed_bw_hz"] / 1e6, abs=1e-4)
+
+
+def test_closed_bandwidth_of_the_margins():
+    """The fitted loop is type 2 with its zero far below the crossover, so T peaks and the -3 dB point lies above it."""
+    found = model.margins(fitted(), {2: 9})[2]
+    assert found["closed_bw_hz"] == pytest.approx(loop_model.closed_bandwidth(found["loop"]), rel=1e-9)
+    assert 1.2 * found["crossover_hz"] < found["closed_bw_hz"] < 2.5 * found["crossover_hz"]
+
+
+def test_closed_bandwidth_follows_the_detector_gain():
+    slow = model.margins(dict(fitted(), detector_gain_per_amp=0.75), {2: 9})[2]
+    fast = model.margins(fitted(), {2: 9})[2]
+    assert fast["closed_bw_hz"] > 1.5 * slow["closed_bw_hz"]
+
+
+def margin_figures(pm, kd12, kd14):
+    return {"loop": {}, "pm_deg": pm, "crossover_hz": 3e6, "closed_bw_hz": 5e6, "pm_kd12_deg": kd12, "pm_kd14_deg": kd14}
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0)])
+def test_worst_margins_in_either_order(order):
+    figures = {0: margin_figures(60.0, 59.0, 57.5), 1: margin_figures(58.0, 57.0, 56.0),
+               2: margin_figures(59.0, 58.0, 55.5)}
+    loops = {ratio: figures[ratio] for ratio in order}
+    assert model.worst_margins(loops) == (58.0, 55.5)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_worst_margins_take_the_measured_kd_when_it_is_worst(order):
+    figures = {0: margin_figures(54.0, 56.0, 55.0), 1: margin_figures(57.0, 56.5, 54.5)}
+    loops = {ratio: figures[ratio] for ratio in order}
+    assert model.worst_margins(loops) == (54.0, 54.0)
+
+
+def test_worst_margins_of_no_ratio_fail():
+    with pytest.raises(waves.MeasurementError):
+        model.worst_margins({})
 
 
 @pytest.mark.parametrize("offset", [-15e-12, 12e-12])

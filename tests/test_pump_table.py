@@ -10,7 +10,7 @@ from model import loop, pump_table
 ROOT = Path(__file__).resolve().parents[1]
 
 
-def fit(scale, gain_pct):
+def fit(scale, gain_pct, c1=40e-12, pole_hz=None, detector_gain=1.25):
     """Fits of a ring scale times a typical one, with gain_pct %/V about 0.6 V."""
     points = [0.0, 0.3, 0.6, 0.9, 1.2]
 
@@ -18,8 +18,8 @@ def fit(scale, gain_pct):
         return [scale * frequency * (1 + gain_pct / 100 * (vtune - 0.6)) for vtune in points]
     middle = 1 / (1 / 4.7e9 + 16 / 31 * (1 / 1.8e9 - 1 / 4.7e9))
     return {"vdd": 1.2, "vtune": points, "band0": line(4.7e9), "band16": line(middle), "band31": line(1.8e9),
-            "tune_vtune": [0.3, 0.6, 0.9], "tune_pole_hz": [30e6, 40e6, 45e6], "icp_unit": 50e-6,
-            "detector_gain_per_amp": 1.25, "r1": 10e3, "c1": 16e-12, "c2": 0.64e-12}
+            "tune_vtune": [0.3, 0.6, 0.9], "tune_pole_hz": [pole_hz] * 3 if pole_hz else [30e6, 40e6, 45e6],
+            "icp_unit": 50e-6, "detector_gain_per_amp": detector_gain, "r1": 10e3, "c1": c1, "c2": 0.64e-12}
 
 
 def test_every_ratio_and_band_has_a_code():
@@ -38,24 +38,56 @@ def test_logic_copy_is_current():
     assert (ROOT / "rtl" / "pump_table.svh").read_text() == pump_table.svh()
 
 
-def test_choose_nearest_the_aim_on_a_log_scale():
-    rows = [(0, 70.0, 2.4e6), (1, 65.0, 3.6e6), (2, 60.0, 6.6e6), (3, 55.0, 9e6)]
+def test_choose_the_fastest_code_under_the_crossover_limit():
+    rows = [(0, 70.0, 2.4e6), (1, 65.0, 3.6e6), (2, 60.0, 4.3e6), (3, 57.0, 4.6e6)]
     assert pump_table.choose(rows) == 2
     assert pump_table.choose(list(reversed(rows))) == 2
     assert pump_table.choose([(0, 70.0, 2.4e6), (1, 65.0, 4.4e6)]) == 1
 
 
 def test_choose_skips_a_code_short_of_margin():
-    assert pump_table.choose([(1, 49.0, 5.0e6), (2, 60.0, 7.0e6)]) == 2
+    assert pump_table.choose([(1, 54.9, 3.0e6), (2, 60.0, 2.0e6)]) == 2
+    assert pump_table.choose([(2, 60.0, 2.0e6), (1, 54.9, 3.0e6)]) == 2
     with pytest.raises(ValueError):
-        pump_table.choose([(1, 49.0, 5.0e6), (2, 45.0, 7.0e6)])
+        pump_table.choose([(1, 54.0, 3.0e6), (2, 60.0, 4.5e6)])
 
 
 def test_pick_falls_back_on_the_most_margin_in_both_orders():
     rows = [(0, 46.0, 6.0e6), (1, 38.0, 11.0e6), (2, 30.0, 15.0e6)]
     assert pump_table.pick(rows) == (0, False)
     assert pump_table.pick(list(reversed(rows))) == (0, False)
-    assert pump_table.pick([(0, 55.0, 3.0e6), (1, 51.0, 5.5e6)]) == (1, True)
+    assert pump_table.pick([(0, 58.0, 2.0e6), (1, 55.0, 4.0e6)]) == (1, True)
+    assert pump_table.pick([(0, 58.0, 2.0e6), (1, 57.0, 5.0e6)]) == (0, True)
+
+
+def test_a_code_over_the_crossover_limit_is_refused():
+    band, rows = pump_table.best_codes(fit(1.15, 24))[2]
+    assert rows[1][1] >= pump_table.MARGIN_DEG
+    assert rows[1][2] > pump_table.CROSSOVER_LIMIT_HZ
+    assert rows[0][2] <= pump_table.CROSSOVER_LIMIT_HZ
+    assert pump_table.pick(rows) == (0, True)
+
+
+def test_a_code_that_fails_at_the_top_of_the_near_lock_gain_is_refused():
+    one = fit(1.0, 16, c1=30e-12, pole_hz=15e6, detector_gain=1.0)
+    values = loop.loop_values(one, 2, lambda _ratio, _band: 1)
+    margins = [loop.margin(loop.at_detector_gain(values, gain)) for gain in (1.0, 1.2, 1.4)]
+    assert margins[0][0] >= 55 and margins[1][0] >= 55 and margins[2][0] < 55
+    assert max(crossover for _, crossover in margins) <= 4.4e6
+    band, rows = pump_table.best_codes(one)[2]
+    assert rows[1] == (1, pytest.approx(margins[2][0]), pytest.approx(margins[2][1]))
+    assert pump_table.pick(rows) == (0, True)
+
+
+@pytest.mark.parametrize("measured, lowest, highest", [(1.0, 54.0, 4.0e6), (1.6, 52.0, 4.5e6)])
+def test_worst_takes_every_detector_gain_in_either_order(monkeypatch, measured, lowest, highest):
+    figures = {1.0: (60.0, 3.0e6), 1.2: (57.0, 3.5e6), 1.4: (54.0, 4.0e6), 1.6: (52.0, 4.5e6)}
+    monkeypatch.setattr(loop, "margin", lambda values: figures[round(values["detector_gain"] / values["icp_a"], 6)])
+    values = {"icp_a": 100e-6, "detector_gain": measured * 100e-6}
+    assert pump_table.detector_gains(values) == pytest.approx((measured, 1.2, 1.4))
+    assert pump_table.worst(values) == (lowest, highest)
+    monkeypatch.setattr(loop, "NEAR_LOCK_GAINS", (1.4, 1.2))
+    assert pump_table.worst(values) == (lowest, highest)
 
 
 def test_derive_keeps_a_corner_that_no_code_serves(monkeypatch):
@@ -93,9 +125,11 @@ def test_derived_table_holds_every_corner(monkeypatch):
     assert pump_table.report(fits) == 0
     for name, one in fits.items():
         for ratio in pump_table.RATIOS:
-            degrees, crossover = loop.margin(loop.loop_values(one, ratio, pump_table.code))
-            assert degrees >= 50
-            assert 0.6 <= crossover / 5e6 <= 1.5
+            values = loop.loop_values(one, ratio, pump_table.code)
+            for gain in (1.25, 1.2, 1.4):
+                degrees, crossover = loop.margin(loop.at_detector_gain(values, gain))
+                assert degrees >= 55
+                assert 1.5e6 < crossover <= 4.4e6
 
 
 def test_report_counts_a_corner_that_no_code_serves(monkeypatch):
@@ -110,3 +144,15 @@ def test_the_kept_band_wins_over_the_search():
     one = dict(fit(1.0, 16), bands={"2": 11})
     assert pump_table.best_codes(one)[2][0] == 11
     assert pump_table.best_codes(fit(1.0, 16))[2][0] != 11
+
+
+def test_report_check_lines_carry_the_closed_loop_bandwidth(monkeypatch, capsys):
+    monkeypatch.setattr(pump_table, "TABLE", dict(pump_table.TABLE))
+    one = fit(1.0, 16)
+    pump_table.report({"typ": one})
+    checks = [line for line in capsys.readouterr().out.splitlines() if line.startswith("check ")]
+    assert len(checks) == 3
+    for ratio, line in zip(pump_table.RATIOS, checks):
+        bandwidth = loop.closed_bandwidth(loop.loop_values(one, ratio, pump_table.code))
+        assert f"closed-loop bandwidth {bandwidth / 1e6:.2f} MHz" in line
+        assert "at 1.2 Icp" in line and "at 1.4 Icp" in line

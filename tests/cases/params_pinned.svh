@@ -3,7 +3,7 @@ localparam real VDD = 1.2;
 localparam real REF_DELAY = 150e-12;
 localparam real DIV_DELAY = 250e-12;
 localparam real R1 = 10e3;
-localparam real C1 = 16e-12;
+localparam real C1 = 40e-12;
 localparam real C2 = 0.64e-12;
 localparam real ICP_UNIT = 50e-6;
 

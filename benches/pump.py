@@ -23,13 +23,33 @@ LOCK_VTUNE = 0.6
 START_TOLERANCE = 0.01
 
 FILTER_R1 = 10e3
-FILTER_C1 = 16e-12
+FILTER_C1 = 40e-12
 FILTER_C2 = 0.64e-12
 
 RING_HZ = 3.2e9
 FIRST_BANDS = (0, 31)
 GAIN_VTUNE = (0.55, 0.65)
-WORKERS = 2
+WORKERS = 3
+
+# Kicks into the idle pump: 1 fC into the sink gate line, and a one-sided pulse's charge into the dummy
+KICK_CODES = (0, 3, 7)
+KICKS = (("xpump.vbn_cp", 100e-9, 1e-15), ("xpump.dummy", 400e-9, 10e-15))
+KICK_WIDTH = 100e-12
+KICK_STOP = 700e-9
+KICK_DIES = 200e-9
+KICK_WINDOW = 40e-9
+KICK_FIRST = 30e-9
+KICK_SETTLED = 0.02
+
+# Charge a cycle against phase error, each point held POINT_CYCLES and the last MEAN_CYCLES averaged
+NEAR_PHASES = tuple(step * 2e-12 for step in range(-10, 11))
+FAR_PHASES = (-1200e-12, -200e-12, 200e-12, 1200e-12)
+POINT_CYCLES = 9
+MEAN_CYCLES = 8
+LINEAR_WARM_CYCLES = 4
+LINEAR_FIRST_EDGE = 5e-9
+LINEAR_EDGE = 100e-12
+LINEAR_STEP = 200e-12
 
 # One band-search trial: 8 cycles of wait and 64 counted, with the divider off target
 TRIAL_CYCLES = 8 + 64
@@ -46,7 +66,11 @@ def code_bits(code):
 
 
 def match_deck(header, netlist, code):
-    """Two pumps at the lock code, one with up held on and one with dn held on, output forced to each vtune."""
+    """One pump at a code with up, then dn, held on, output forced to each vtune.
+
+    One pump and one bias carry both currents, so that under mismatch the figure is the pump's own match and not
+    the difference between two bias cells.
+    """
     points = " ".join(f"{vtune}" for vtune in MATCH_VTUNE)
     return f"""* Pump up and dn currents
 .include {header}
@@ -57,41 +81,42 @@ vvcc vcc 0 {{vcc}}
 ven en 0 {{vdd}}
 {code_bits(code)}
 
-* up held on
-vup_on up_on 0 {{vdd}}
-vdn_off dn_off 0 0
-xbias_up vcc vdd 0 en vbn_up icp_up bias
-xpump_up vdd 0 up_on dn_off dn_off up_on c0 c1 c2 icp_up out_up charge_pump
-vout_up out_up 0 {LOCK_VTUNE}
+* up held on while side is 1, dn held on while side is 0
+vside side 0 1
+bup up 0 v={{vdd}}*v(side)
+bupb upb 0 v={{vdd}}*(1-v(side))
+bdn dn 0 v={{vdd}}*(1-v(side))
+bdnb dnb 0 v={{vdd}}*v(side)
+xbias vcc vdd 0 en vbn icp_ref bias
+xpump vdd 0 up upb dn dnb c0 c1 c2 icp_ref out charge_pump
+vout out 0 {LOCK_VTUNE}
 
-* dn held on
-xbias_dn vcc vdd 0 en vbn_dn icp_dn bias
-xpump_dn vdd 0 dn_off up_on up_on dn_off c0 c1 c2 icp_dn out_dn charge_pump
-vout_dn out_dn 0 {LOCK_VTUNE}
-
-* starting guess for both biases, whose operating point failed at ss and -40 C without it
+* starting guess for the bias, whose operating point failed at ss and -40 C without it
 .options rshunt=1e12
-.nodeset v(vbn_up)=0.8 v(icp_up)=0.7 v(vbn_dn)=0.8 v(icp_dn)=0.7
+.nodeset v(vbn)=0.8 v(icp_ref)=0.7
 .control
 set num_threads=1
 foreach vtune {points}
-  alter vout_up dc=$vtune
-  alter vout_dn dc=$vtune
-  op
-  let up_ua = i(vout_up) * 1e6
-  let dn_ua = -i(vout_dn) * 1e6
   echo "match at $vtune"
-  print up_ua dn_ua
+  alter vout dc=$vtune
+  alter vside dc=1
+  op
+  let up_ua = i(vout) * 1e6
+  print up_ua
+  alter vside dc=0
+  op
+  let dn_ua = -i(vout) * 1e6
+  print dn_ua
 end
 .endc
 .end
 """
 
 
-def pump_currents(files, code):
+def pump_currents(files, code, name="match"):
     """{vtune: (up, dn)} in uA from the DC run."""
     header, netlist, folder = files
-    log = ngspice.run(match_deck(header, netlist, code), folder, "match")
+    log = ngspice.run(match_deck(header, netlist, code), folder, name)
     found = {}
     for block in log.split("match at ")[1:]:
         vtune = float(block.split()[0])
@@ -232,6 +257,212 @@ def trial_excursion(table, vdd):
     return float(numpy.max(numpy.abs(vtune - vtune[0])))
 
 
+def kick_deck(header, netlist, code):
+    """Bias, detector held by pump_en and idle pump on the held filter, kicked once in each local loop."""
+    period = 1 / REFERENCE_HZ
+    reference = f"pulse(0 {{vdd}} 1n 100p 100p {period / 2 - 100e-12:.6e} {period:.6e})"
+    kicks = []
+    for index, (node, time, charge) in enumerate(KICKS):
+        level = charge / KICK_WIDTH
+        kicks.append(f"ikick{index} 0 {node} pwl(0 0 {time:.6e} 0 {time + 1e-12:.6e} {level:.6e} "
+                     f"{time + KICK_WIDTH:.6e} {level:.6e} {time + KICK_WIDTH + 1e-12:.6e} 0)")
+    saved = " ".join(f"v({node})" for node, _, _ in KICKS)
+    return f"""* Kicks into the idle pump
+.include {header}
+.include {netlist}
+
+* supplies
+vvdd vdd 0 {{vdd}}
+vvcc vcc 0 {{vcc}}
+
+* controls from the logic, through its output resistance, as in a band search
+ven en_src 0 {{vdd}}
+ren en_src en 1k
+vhold hold_src 0 {{vdd}}
+rhold hold_src hold 1k
+vpump_en pump_en_src 0 0
+rpump_en pump_en_src pump_en 1k
+{code_bits(code)}
+
+* reference through its buffer, and div_out from 50 ohm
+vref ref_src 0 {reference}
+rref ref_src ref_in 50
+xref_buffer vdd 0 ref_in ref ref_buffer
+vdiv div_src 0 {reference}
+rdiv div_src div_out 50
+
+* detector, pump and filter
+xbias vcc vdd 0 en vbn icp_ref bias
+xpfd vdd 0 ref div_out pump_en up upb dn dnb pfd
+xpump vdd 0 up upb dn dnb c0 c1 c2 icp_ref vtune charge_pump
+xfilter vdd 0 vtune hold loop_filter
+xtune vcc vdd 0 en vtune vbn vtn tune_vi
+
+* kicks
+{chr(10).join(kicks)}
+
+.options rshunt=1e12
+.nodeset v(vbn)=0.8 v(icp_ref)=0.7
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save {saved} v(vtune)
+tran 0.2n {KICK_STOP:.6e} 0 1n
+wrdata kick_{code}.txt {saved} v(vtune)
+.endc
+.end
+"""
+
+
+def ringing(time, signal, kick):
+    """(first swing, share of it left KICK_DIES after a kick at kick) of a node's move from its level before the kick.
+
+    The level is the mean over the KICK_WINDOW before the kick, and the window before that must agree with it
+    within KICK_SETTLED of the first swing, or the node was not settled. The swing left is the largest move over
+    KICK_WINDOW from KICK_DIES on, and the first swing the largest within KICK_FIRST of the kick.
+    """
+    time, signal = numpy.asarray(time, float), numpy.asarray(signal, float)
+    if len(time) < 2 or time[0] > kick - 2 * KICK_WINDOW or time[-1] < kick + KICK_DIES + KICK_WINDOW:
+        raise waves.MeasurementError(f"the kick record does not hold {kick - 2 * KICK_WINDOW:.4g} to "
+                                     f"{kick + KICK_DIES + KICK_WINDOW:.4g} s")
+
+    def window(start, stop):
+        inside = (time >= start) & (time <= stop)
+        if numpy.count_nonzero(inside) < 4:
+            raise waves.MeasurementError(f"fewer than 4 points from {start:.4g} to {stop:.4g} s")
+        return signal[inside]
+
+    level = float(numpy.mean(window(kick - KICK_WINDOW, kick)))
+    earlier = float(numpy.mean(window(kick - 2 * KICK_WINDOW, kick - KICK_WINDOW)))
+    first = float(numpy.max(numpy.abs(window(kick, kick + KICK_FIRST) - level)))
+    if not first > 0:
+        raise waves.MeasurementError(f"the kick at {kick:.4g} s did not move the node")
+    if abs(level - earlier) > KICK_SETTLED * first:
+        raise waves.MeasurementError(f"the node moved by {abs(level - earlier) * 1e3:.4f} mV between the two windows "
+                                     f"before the kick at {kick:.4g} s, so it was not settled")
+    left = float(numpy.max(numpy.abs(window(kick + KICK_DIES, kick + KICK_DIES + KICK_WINDOW) - level)))
+    return first, left / first
+
+
+def kick_figures(table):
+    """{node: (first swing, share left)} of each kick of a kick run."""
+    found = {}
+    for node, time, _ in KICKS:
+        name = f"v({node})"
+        if name not in table:
+            raise waves.MeasurementError(f"the kick record lacks {name}")
+        found[node] = ringing(table["time"], table[name], time)
+    return found
+
+
+def linear_phases():
+    """The charge points from zero outwards, alternating in sign, so that vtune stays near its start."""
+    return sorted(NEAR_PHASES + FAR_PHASES, key=lambda phase: (abs(phase), phase))
+
+
+def linear_schedule():
+    """Phase of div_out at each reference cycle: warm-up cycles at zero, then each point held POINT_CYCLES."""
+    return [0.0] * LINEAR_WARM_CYCLES + [phase for phase in linear_phases() for _ in range(POINT_CYCLES)]
+
+
+def linearity_deck(header, netlist, code, vdd):
+    """Buffers, detector and pump into the filter from vdd / 2, div_out stepped through the charge points."""
+    schedule = linear_schedule()
+    rises = [LINEAR_FIRST_EDGE + cycle / REFERENCE_HZ for cycle in range(len(schedule))]
+    stop = rises[-1] + 0.8 / REFERENCE_HZ
+    reference = ngspice.pulse_pwl(rises, LINEAR_EDGE)
+    divided = ngspice.pulse_pwl([rise + phase for rise, phase in zip(rises, schedule)], LINEAR_EDGE)
+    return f"""* Pump charge against phase error
+.include {header}
+.include {netlist}
+
+* supplies and bias
+vvdd vdd 0 {{vdd}}
+vvcc vcc 0 {{vcc}}
+ven en_src 0 {{vdd}}
+ren en_src en 1k
+xbias vcc vdd 0 en vbn icp_ref bias
+{code_bits(code)}
+
+* reference and div_out from 50 ohm, each through a reference buffer
+vref ref_src 0 {reference}
+rref ref_src ref_in 50
+xref_buffer vdd 0 ref_in ref ref_buffer
+vdiv div_src 0 {divided}
+rdiv div_src div_in 50
+xdiv_buffer vdd 0 div_in div ref_buffer
+
+* detector and pump into vtune held at the hold level through a sense source
+* The output is held, as in the match run, because into the filter a pulse of
+* 1.2 ns at code 7 would take vtune past the rails through R1 and measure the
+* filter's range rather than the pump.
+vpump_en pump_en 0 {{vdd}}
+xpfd vdd 0 ref div pump_en up upb dn dnb pfd
+xpump vdd 0 up upb dn dnb c0 c1 c2 icp_ref pump_out charge_pump
+vsense pump_out vtune 0
+vtune vtune 0 {vdd / 2:.4f}
+
+* Hold the truncation error tight, so that steps stay short at the edges and
+* grow in the quiet part of each cycle. With the default tolerance, steps of
+* 20 ps set the gain near lock 30 % low and steps of 200 ps left it unknown.
+.options rshunt=1e12 trtol=1
+.nodeset v(vbn)=0.8 v(icp_ref)=0.7
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(ref) v(div) v(vtune) v(xpump.dummy) i(vsense)
+tran 1p {stop:.6e} 0 {LINEAR_STEP:.3e}
+wrdata linearity_{code}.txt v(ref) v(div) v(vtune) v(xpump.dummy) i(vsense)
+.endc
+.end
+"""
+
+
+def charge_points(table, vdd):
+    """[(phase error at the detector, mean charge a cycle into vtune)] of the charge points, and the largest move of
+    the dummy from vtune after the warm-up cycles."""
+    time, current = table["time"], table["i(vsense)"]
+    reference = waves.crossings(time, table["v(ref)"], vdd / 2)
+    divided = waves.crossings(time, table["v(div)"], vdd / 2)
+    schedule = linear_schedule()
+    if len(reference) != len(schedule) or len(divided) != len(schedule):
+        raise waves.MeasurementError(f"{len(reference)} reference and {len(divided)} div_out edges, "
+                                     f"{len(schedule)} expected")
+    if numpy.any(reference[1:] - reference[:-1] <= 0.5 / REFERENCE_HZ):
+        raise waves.MeasurementError("reference edges closer than half a period")
+    period = 1 / REFERENCE_HZ
+    points = []
+    for first in range(LINEAR_WARM_CYCLES, len(schedule), POINT_CYCLES):
+        cycles = range(first + POINT_CYCLES - MEAN_CYCLES, first + POINT_CYCLES)
+        charges = [cycle_charge(time, current, reference[cycle] - 0.3 * period, 1) for cycle in cycles]
+        phases = [divided[cycle] - reference[cycle] for cycle in cycles]
+        points.append((float(numpy.mean(phases)), float(numpy.mean(charges))))
+    after = time >= reference[LINEAR_WARM_CYCLES] - 0.3 * period
+    excursion = float(numpy.max(numpy.abs(table["v(xpump.dummy)"][after] - table["v(vtune)"][after])))
+    return sorted(points), excursion
+
+
+def departure(points, icp, far=min(abs(phase) for phase in FAR_PHASES)):
+    """Largest departure of a far charge point from the least-squares line through every point, as a share of
+    Icp times its phase; far points lie at least far from zero phase."""
+    if not icp > 0:
+        raise waves.MeasurementError(f"pump current {icp:.3g} A is not positive")
+    phases = numpy.array([phase for phase, _ in points], float)
+    charges = numpy.array([charge for _, charge in points], float)
+    outer = numpy.abs(phases) >= far * (1 - 1e-3)
+    if len(points) < 4 or numpy.count_nonzero(outer & (phases > 0)) < 1 or numpy.count_nonzero(outer & (phases < 0)) < 1:
+        raise waves.MeasurementError(f"{len(points)} charge points, with none beyond {far * 1e12:.0f} ps on one side")
+    if not numpy.all(numpy.isfinite(phases)) or not numpy.all(numpy.isfinite(charges)):
+        raise waves.MeasurementError("a charge point is not finite")
+    slope, offset = numpy.polyfit(phases, charges, 1)
+    if not slope > 0:
+        raise waves.MeasurementError(f"charge falls with phase error ({slope:.3g} A)")
+    shares = numpy.abs(charges - (slope * phases + offset))[outer] / (icp * numpy.abs(phases[outer]))
+    return float(numpy.max(shares)), float(slope)
+
+
 def cycle_charge(time, current, start, cycles):
     """Mean charge a reference cycle of current over whole cycles from start, by the trapezoid rule."""
     time, current = numpy.asarray(time, float), numpy.asarray(current, float)
@@ -316,6 +547,11 @@ def ring_gain(files):
     return band, 2 * gain, (below + above) / 2
 
 
+def top_code():
+    """Highest pump code that the table gives."""
+    return max(value for groups in pump_table.TABLE.values() for _, value in groups)
+
+
 def filter_impedance(frequency):
     """Nominal filter impedance seen by the pump."""
     s = 2j * math.pi * frequency
@@ -345,12 +581,18 @@ def bench():
     for vtune, (up, dn) in sorted(currents.items()):
         print(f"vtune {vtune} V: up {up:.2f} uA, dn {dn:.2f} uA, mismatch {mismatch[vtune]:+.3f}%", flush=True)
 
-    # Run the locked detector, pump and filter beside one search trial with pump_en low
+    # Run the locked detector, pump and filter beside one search trial with pump_en low, the kicks into the
+    # idle pump and the charge points at the codes that bound the table
+    linear_codes = sorted({0, top_code(), 7})
     stop = 1e-9 + (SETTLE_CYCLES + MEASURE_CYCLES) / REFERENCE_HZ + 0.2e-9
     print(f"lock run: {SETTLE_CYCLES} cycles to settle, {MEASURE_CYCLES} measured; trial run: {TRIAL_CYCLES} "
-          f"reference cycles, div_out at {TRIAL_DIVIDER_HZ / 1e6:.0f} MHz, pump_en low", flush=True)
+          f"reference cycles, div_out at {TRIAL_DIVIDER_HZ / 1e6:.0f} MHz, pump_en low; kick runs at codes "
+          f"{', '.join(map(str, KICK_CODES))}; charge runs at codes {', '.join(map(str, linear_codes))}, "
+          f"{len(linear_phases())} points of {POINT_CYCLES} cycles, the last {MEAN_CYCLES} averaged", flush=True)
     jobs = [("lock", lock_deck(files[0], files[1], stop, code)),
-            ("trial", trial_deck(files[0], files[1], TRIAL_CYCLES / REFERENCE_HZ + 1e-9, code))]
+            *((f"linearity_{value}", linearity_deck(files[0], files[1], value, vdd)) for value in linear_codes),
+            ("trial", trial_deck(files[0], files[1], TRIAL_CYCLES / REFERENCE_HZ + 1e-9, code)),
+            *((f"kick_{value}", kick_deck(files[0], files[1], value)) for value in KICK_CODES)]
     ngspice.run_many(jobs, files[2], workers=WORKERS, minutes=40)
     found = lock_figures(waves.read_table(files[2] / "lock.txt"), vdd)
     print(f"lock run: vtune {found['vtune']:.4f} V, drift {found['drift'] * 1e-6 * 1e3:+.3f} mV/us, "
@@ -367,6 +609,33 @@ def bench():
     estimate = filter_impedance(REFERENCE_HZ) * 2 * abs(found["net_charge"]) * REFERENCE_HZ
     spur = waves.fm_sideband_dbc(found["amplitude"], gain, REFERENCE_HZ)
     spur_estimate = waves.fm_sideband_dbc(estimate, gain, REFERENCE_HZ)
+
+    # Ringing left after each kick, and the charge curve's straightness at each bounding code
+    ringing_left = {}
+    for value in KICK_CODES:
+        for node, (first, share) in kick_figures(waves.read_table(files[2] / f"kick_{value}.txt")).items():
+            ringing_left[(value, node)] = share
+            print(f"kick at code {value} into {node}: first swing {first * 1e3:.4f} mV, {100 * share:.3f} % of it left "
+                  f"after {KICK_DIES * 1e9:.0f} ns", flush=True)
+    departures, excursions = {}, {}
+    for value in linear_codes:
+        icp = sum(pump_currents(files, value, f"match_{value}")[LOCK_VTUNE]) / 2 * 1e-6
+        points, excursions[value] = charge_points(waves.read_table(files[2] / f"linearity_{value}.txt"), vdd)
+        departures[value], slope = departure(points, icp)
+        near = [(phase, charge) for phase, charge in points if abs(phase) <= NEAR_PHASES[-1] * 1.5]
+        near_gain = numpy.polyfit([phase for phase, _ in near], [charge for _, charge in near], 1)[0]
+        for phase, charge in points:
+            print(f"charge at code {value}: phase {phase * 1e12:8.2f} ps, {charge * 1e15:9.3f} fC, "
+                  f"{charge / icp * 1e12:9.3f} ps x Icp", flush=True)
+        print(f"charge at code {value}: Icp {icp * 1e6:.2f} uA, line {slope / icp:.4f} Icp, near lock {near_gain / icp:.4f} Icp, "
+              f"departure {100 * departures[value]:.3f} % of Icp times the phase, dummy {1e3 * excursions[value]:.2f} mV "
+              f"from vtune at most", flush=True)
+        print(f"charge_departure_pct_code{value} = {100 * departures[value]:.4f}")
+        print(f"dummy_excursion_mv_code{value} = {1e3 * excursions[value]:.3f}")
+        print(f"near_gain_per_icp_code{value} = {near_gain / icp:.4f}")
+    print(f"kick_ringing_pct = {100 * max(ringing_left.values()):.4f}")
+    print(f"charge_departure_pct = {100 * max(departures.values()):.4f}")
+    print(f"dummy_excursion_mv = {1e3 * max(excursions.values()):.3f}")
 
     print(f"pump_code = {code}")
     print(f"ring_band = {band}")

@@ -94,3 +94,11 @@ def test_run_tries_raises_other_errors_and_the_last_failure(monkeypatch, tmp_pat
     with pytest.raises(ngspice.SimulationError):
         ngspice.run_tries([("first", "a", "one"), ("second", "b", "two")], tmp_path)
     assert names == ["a", "b"]
+
+
+def test_pulse_pwl_puts_edge_midpoints_at_the_rises():
+    text = ngspice.pulse_pwl([5e-9, 15.000000123e-9], 100e-12, width=2e-9)
+    assert text.startswith("pwl(0 0 4.950000000e-09 0 5.050000000e-09 {vdd} 6.950000000e-09 {vdd} 7.050000000e-09 0 ")
+    # A rise 0.123 fs past the nanosecond survives the printing
+    assert "1.495000012e-08 0 1.505000012e-08 {vdd}" in text
+    assert text.endswith("1.705000012e-08 0)")

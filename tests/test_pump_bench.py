@@ -159,9 +159,9 @@ def test_pump_currents_of_the_wrong_sign_fail(monkeypatch, tmp_path, up, dn):
 def test_filter_impedance():
     for frequency in (1e6, 100e6, 10e9):
         s = 2j * math.pi * frequency
-        expected = abs(1 / (1 / (10e3 + 1 / (s * 16e-12)) + s * 0.64e-12))
+        expected = abs(1 / (1 / (10e3 + 1 / (s * 40e-12)) + s * 0.64e-12))
         assert pump.filter_impedance(frequency) == pytest.approx(expected, rel=1e-9)
-    assert pump.filter_impedance(1e3) == pytest.approx(1 / (2 * math.pi * 1e3 * 16.64e-12), rel=1e-3)
+    assert pump.filter_impedance(1e3) == pytest.approx(1 / (2 * math.pi * 1e3 * 40.64e-12), rel=1e-3)
     assert pump.filter_impedance(20e9) == pytest.approx(1 / (2 * math.pi * 20e9 * 0.64e-12), rel=1e-3)
     with pytest.raises(ZeroDivisionError):
         pump.filter_impedance(0.0)
@@ -257,20 +257,25 @@ def test_code_bits():
         pump.code_bits(8)
 
 
-def run_bench(monkeypatch, tmp_path, capsys, currents, ring_found=(12, 2.3e9, 3.2e9), trial=None, table_code=None):
+def run_bench(monkeypatch, tmp_path, capsys, currents, ring_found=(12, 2.3e9, 3.2e9), trial=None, table_code=None,
+              worst_first=False):
     header, netlist = tmp_path / "header.spice", tmp_path / "netlist.spice"
     monkeypatch.setattr(ngspice, "signoff_files", lambda **_: (header, netlist, tmp_path))
     monkeypatch.setattr(ngspice, "corner", lambda: CORNER)
     codes = []
-    monkeypatch.setattr(pump, "pump_currents", lambda files, code: codes.append(code) or currents)
+    monkeypatch.setattr(pump, "pump_currents", lambda files, code, name="match": codes.append(code) or currents)
     if table_code is not None:
         monkeypatch.setattr(pump.pump_table, "code", lambda ratio, band: table_code)
     decks = {}
 
     def run(deck, folder, name, minutes=20):
         decks[name] = deck
-        write_table(folder / "lock.txt", lock_table())
-        write_table(folder / "trial.txt", trial or trial_table())
+        kind, _, code = name.partition("_")
+        tables = {"lock": lock_table, "trial": lambda: trial or trial_table(),
+                  "kick": lambda: kick_table(left=0.01 * (8 - int(code) if worst_first else 1 + int(code))),
+                  "linearity": lambda: linearity_table(bend=0.01 * (8 - int(code) if worst_first else 1 + int(code)))}
+        if kind in tables:
+            write_table(folder / f"{name}.txt", tables[kind]())
         return ""
     monkeypatch.setattr(ngspice, "run", run)
     level = tmp_path / "ring.spice"
@@ -300,7 +305,13 @@ def test_bench_figures(monkeypatch, tmp_path, capsys):
     currents = {0.3: (52.0, 50.0), 0.6: (50.4, 49.6), 0.9: (47.0, 50.0)}
     found, codes, _ = run_bench(monkeypatch, tmp_path, capsys, currents)
     assert found["pump_code"] == pump.pump_table.code(2, 12)
-    assert codes == [pump.pump_table.code(2, 12)]
+    assert codes[0] == pump.pump_table.code(2, 12)
+    assert found["kick_ringing_pct"] == pytest.approx(8.0, rel=0.02)
+    # The worst code is code 7, whose table is bent most
+    points, _ = pump.charge_points(linearity_table(bend=0.08), 1.2)
+    assert found["charge_departure_pct"] == pytest.approx(100 * pump.departure(points, 50e-6)[0], abs=1e-3)
+    assert found["charge_departure_pct_code0"] < found["charge_departure_pct"]
+    assert found["dummy_excursion_mv"] == pytest.approx(30.0, rel=0.01)
     assert found["ring_band"] == 12
     assert found["kv_fwd_ghz_per_v"] == pytest.approx(2.3, abs=1e-4)
     assert found["icp_ua"] == pytest.approx(50.0, abs=0.01)
@@ -315,7 +326,7 @@ def test_bench_figures(monkeypatch, tmp_path, capsys):
 
     # Check the estimate: 2 fC each 10 ns into the filter
     s = 2j * math.pi * 100e6
-    impedance = abs(1 / (1 / (10e3 + 1 / (s * 16e-12)) + s * 0.64e-12))
+    impedance = abs(1 / (1 / (10e3 + 1 / (s * 40e-12)) + s * 0.64e-12))
     estimate = 20 * math.log10(2.3e9 * impedance * 2 * 2e-15 * 100e6 / 200e6)
     assert found["spur_estimate_dbc"] == pytest.approx(estimate, abs=0.02)
     assert found["spur_estimate_error_db"] == pytest.approx(estimate - spur, abs=0.1)
@@ -329,9 +340,18 @@ def test_bench_takes_the_pump_code_from_the_table(monkeypatch, tmp_path, capsys)
     currents = {0.3: (52.0, 50.0), 0.6: (50.4, 49.6), 0.9: (47.0, 50.0)}
     found, codes, decks = run_bench(monkeypatch, tmp_path, capsys, currents, table_code=5)
     assert found["pump_code"] == 5
-    assert codes == [5]
+    assert codes[0] == 5 and sorted(codes[1:]) == sorted({0, pump.top_code(), 7})
     for name in ("lock", "trial"):
         assert "vc0 c0 0 {vdd*1}\nvc1 c1 0 {vdd*0}\nvc2 c2 0 {vdd*1}" in decks[name]
+
+
+@pytest.mark.parametrize("worst_first", [False, True])
+def test_bench_takes_the_worst_kick_and_charge_curve(monkeypatch, tmp_path, capsys, worst_first):
+    currents = {0.3: (52.0, 50.0), 0.6: (50.4, 49.6), 0.9: (47.0, 50.0)}
+    found, _, _ = run_bench(monkeypatch, tmp_path, capsys, currents, worst_first=worst_first)
+    assert found["kick_ringing_pct"] == pytest.approx(8.0, rel=0.02)
+    points, _ = pump.charge_points(linearity_table(bend=0.08), 1.2)
+    assert found["charge_departure_pct"] == pytest.approx(100 * pump.departure(points, 50e-6)[0], abs=1e-3)
 
 
 def test_trial_deck_holds_the_detector_off():
@@ -352,3 +372,186 @@ def test_bench_with_a_pulse_during_the_trial_fails(monkeypatch, tmp_path, capsys
     currents = {0.3: (52.0, 50.0), 0.6: (50.4, 49.6), 0.9: (47.0, 50.0)}
     with pytest.raises(waves.MeasurementError):
         run_bench(monkeypatch, tmp_path, capsys, currents, trial=trial_table(up_high=True))
+
+
+def kick_table(left=0.01, first=1e-3, stop=pump.KICK_STOP, drift=0.0):
+    """Kick-run table: each node at its own level, stepped by first at its kick and decaying so that the share left
+    after KICK_DIES is left, with an optional slow drift before the kick."""
+    time = grid(stop, 0.1e-9)
+    table = {"time": time, "v(vtune)": numpy.full_like(time, 0.6)}
+    decay = pump.KICK_DIES / -math.log(left)
+    for index, (node, kick, _) in enumerate(pump.KICKS):
+        after = numpy.clip(time - kick, 0, None)
+        step = numpy.where(time > kick + 1e-13, first * numpy.exp(-after / decay), 0.0)
+        table[f"v({node})"] = 0.4 + 0.2 * index + step + drift * time
+    return table
+
+
+@pytest.mark.parametrize("left", [0.5, 0.05, 0.001])
+def test_ringing_reads_the_share_left(left):
+    table = kick_table(left=left)
+    node, kick, _ = pump.KICKS[0]
+    first, share = pump.ringing(table["time"], table[f"v({node})"], kick)
+    # The first sample after the kick has decayed for one 0.1 ns step
+    assert first == pytest.approx(1e-3 * left ** (0.1e-9 / pump.KICK_DIES), rel=1e-3)
+    # The largest move in the window after KICK_DIES is at its start
+    assert share == pytest.approx(left, rel=0.02)
+
+
+def test_ringing_of_a_growing_tone_is_over_one():
+    time = grid(pump.KICK_STOP, 0.1e-9)
+    kick = pump.KICKS[0][1]
+    after = numpy.clip(time - kick, 0, None)
+    tone = numpy.where(time >= kick, 1e-3 * numpy.exp(after / 100e-9) * numpy.sin(2 * math.pi * 55e6 * after + 0.3), 0.0)
+    _, share = pump.ringing(time, 0.4 + tone, kick)
+    assert share > 1
+
+
+def test_ringing_of_a_node_moving_before_the_kick_fails():
+    table = kick_table(drift=2e3)
+    node, kick, _ = pump.KICKS[0]
+    with pytest.raises(waves.MeasurementError, match="not settled"):
+        pump.ringing(table["time"], table[f"v({node})"], kick)
+
+
+def test_ringing_of_a_short_or_quiet_record_fails():
+    table = kick_table()
+    node, kick, _ = pump.KICKS[0]
+    short = table["time"] < kick + 150e-9
+    with pytest.raises(waves.MeasurementError):
+        pump.ringing(table["time"][short], table[f"v({node})"][short], kick)
+    with pytest.raises(waves.MeasurementError, match="did not move"):
+        pump.ringing(table["time"], numpy.full_like(table["time"], 0.4), kick)
+
+
+def test_kick_figures_of_each_node_and_a_missing_node():
+    table = kick_table(left=0.02)
+    found = pump.kick_figures(table)
+    assert sorted(found) == sorted(node for node, _, _ in pump.KICKS)
+    assert all(share == pytest.approx(0.02, rel=0.02) for _, share in found.values())
+    del table[f"v({pump.KICKS[1][0]})"]
+    with pytest.raises(waves.MeasurementError, match="lacks"):
+        pump.kick_figures(table)
+
+
+def test_kick_deck_kicks_each_node_once():
+    deck = pump.kick_deck("header.spice", "netlist.spice", 3)
+    for index, (node, time, charge) in enumerate(pump.KICKS):
+        line = next(line for line in deck.split("\n") if line.startswith(f"ikick{index} 0 {node} pwl("))
+        level = charge / pump.KICK_WIDTH
+        assert f"{time:.6e} 0 {time + 1e-12:.6e} {level:.6e}" in line
+    assert "vc0 c0 0 {vdd*1}\nvc1 c1 0 {vdd*1}\nvc2 c2 0 {vdd*0}" in deck
+    assert "vpump_en pump_en_src 0 0" in deck and "vhold hold_src 0 {vdd}" in deck
+    assert "wrdata kick_3.txt " in deck
+
+
+def test_linearity_deck_writes_its_own_record():
+    deck = pump.linearity_deck("header.spice", "netlist.spice", 7, 1.2)
+    assert "wrdata linearity_7.txt " in deck
+    assert "vc0 c0 0 {vdd*1}\nvc1 c1 0 {vdd*1}\nvc2 c2 0 {vdd*1}" in deck
+
+
+def test_linear_schedule_holds_each_point():
+    phases = pump.linear_phases()
+    assert len(phases) == 25 and phases[0] == 0.0
+    assert [round(phase * 1e12) for phase in phases[-4:]] == [-200, 200, -1200, 1200]
+    schedule = pump.linear_schedule()
+    assert len(schedule) == pump.LINEAR_WARM_CYCLES + 25 * pump.POINT_CYCLES
+    assert schedule[pump.LINEAR_WARM_CYCLES + pump.POINT_CYCLES] == phases[1]
+    # Near-lock points lie 2 ps apart within 20 ps
+    near = sorted(phase for phase in phases if abs(phase) <= 20e-12 * 1.001)
+    assert numpy.allclose(numpy.diff(near), 2e-12) and len(near) == 21
+
+
+def linearity_table(icp=50e-6, offset=-0.5e-15, bend=0.0, near_gain=1.3, dummy=0.03, skip=None):
+    """Charge-run table: reference and div_out edges by the schedule, and in each cycle a current packet of charge
+    Icp x phase (with near_gain x Icp within 20 ps) + offset, bent by bend x Icp x phase beyond 100 ps."""
+    schedule = pump.linear_schedule()
+    period = 1 / pump.REFERENCE_HZ
+    rises = pump.LINEAR_FIRST_EDGE + period * numpy.arange(len(schedule))
+    divided = rises + numpy.array(schedule)
+    packets = rises + 1.5e-9
+    stop = rises[-1] + 0.8 * period
+    time = grid(stop, 50e-12, corners(rises, 2e-9, 20e-12) + corners(divided, 2e-9, 20e-12) +
+                corners(packets, 100e-12, 20e-12))
+    charges = []
+    for phase in schedule:
+        near = max(-20e-12, min(20e-12, phase))
+        charge = icp * (phase + (near_gain - 1) * near) + offset
+        if abs(phase) > 100e-12:
+            charge += bend * icp * phase
+        charges.append(charge)
+    points, levels = [0.0], [0.0]
+    for packet, charge in zip(packets, charges):
+        points += [packet - 10e-12, packet + 10e-12, packet + 90e-12, packet + 110e-12]
+        levels += [0.0, charge / 100e-12, charge / 100e-12, 0.0]
+    current = numpy.interp(time, points, levels)
+    return {"time": time, "v(ref)": pulses(time, rises, 2e-9, 20e-12, 0.0, 1.2),
+            "v(div)": pulses(time, divided, 2e-9, 20e-12, 0.0, 1.2), "v(vtune)": numpy.full_like(time, 0.6),
+            "v(xpump.dummy)": 0.6 + dummy * numpy.sin(2 * math.pi * time / 77e-9), "i(vsense)": current}
+
+
+def test_charge_points_are_the_mean_of_each_point():
+    table = linearity_table()
+    points, excursion = pump.charge_points(table, 1.2)
+    assert len(points) == 25
+    assert excursion == pytest.approx(0.03, rel=0.01)
+    found = dict((round(phase * 1e12), charge) for phase, charge in points)
+    assert found[0] == pytest.approx(-0.5e-15, abs=1e-19)
+    assert found[10] == pytest.approx(50e-6 * 1.3 * 10e-12 - 0.5e-15, rel=1e-3)
+    assert found[-1200] == pytest.approx(-50e-6 * 1200e-12 - 6e-12 * 50e-6 - 0.5e-15, rel=1e-3)
+
+
+def test_charge_points_with_a_missing_edge_fail():
+    table = linearity_table()
+    cut = table["time"] < table["time"][-1] - 8e-9
+    with pytest.raises(waves.MeasurementError):
+        pump.charge_points({name: values[cut] for name, values in table.items()}, 1.2)
+
+
+def straight_points(slope=50e-6, offset=0.0, bend=(0.0, 0.0)):
+    phases = list(pump.linear_phases())
+    charges = [slope * phase + offset for phase in phases]
+    for index, phase in enumerate(phases):
+        if phase == 1200e-12:
+            charges[index] += bend[0] * slope * phase
+        if phase == -1200e-12:
+            charges[index] += bend[1] * slope * phase
+    return sorted(zip(phases, charges))
+
+
+def test_departure_of_a_straight_line_is_zero():
+    share, slope = pump.departure(straight_points(offset=-1e-15), 50e-6)
+    assert share == pytest.approx(0.0, abs=1e-9)
+    assert slope == pytest.approx(50e-6, rel=1e-9)
+
+
+@pytest.mark.parametrize("bend", [(-0.2, 0.0), (0.0, -0.2)])
+def test_departure_catches_a_compressed_end_either_side(bend):
+    share, _ = pump.departure(straight_points(bend=bend), 50e-6)
+    # A fifth of one end's charge lost moves that point most, by a little under a fifth
+    assert 0.12 < share < 0.2
+
+
+def test_departure_is_a_share_of_the_current_given():
+    points = straight_points(bend=(-0.2, 0.0))
+    share, _ = pump.departure(points, 50e-6)
+    assert pump.departure(points, 100e-6)[0] == pytest.approx(share / 2, rel=1e-9)
+
+
+def test_departure_of_bad_input_fails():
+    with pytest.raises(waves.MeasurementError):
+        pump.departure(straight_points(), 0.0)
+    with pytest.raises(waves.MeasurementError):
+        pump.departure([(phase, charge) for phase, charge in straight_points() if phase < 100e-12], 50e-6)
+    with pytest.raises(waves.MeasurementError):
+        pump.departure(straight_points(slope=-50e-6), 50e-6)
+    points = straight_points()
+    points[3] = (points[3][0], float("nan"))
+    with pytest.raises(waves.MeasurementError):
+        pump.departure(points, 50e-6)
+
+
+def test_top_code_is_the_table_maximum(monkeypatch):
+    monkeypatch.setattr(pump.pump_table, "TABLE", {0: ((10, 3), (31, 1)), 1: ((31, 5),), 2: ((31, 0),)})
+    assert pump.top_code() == 5

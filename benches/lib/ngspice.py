@@ -51,6 +51,16 @@ def signoff_files(merge_units=False):
     return header, netlist, folder
 
 
+def pulse_pwl(rises, edge, width=5e-9):
+    """PWL text of pulses from 0 to {vdd} with linear edges whose midpoints lie at each rise and rise + width."""
+    points = ["0 0"]
+    for rise in rises:
+        for time, level in ((rise - edge / 2, "0"), (rise + edge / 2, "{vdd}"), (rise + width - edge / 2, "{vdd}"),
+                            (rise + width + edge / 2, "0")):
+            points.append(f"{time:.9e} {level}")
+    return "pwl(" + " ".join(points) + ")"
+
+
 def corner():
     """The corner's name and numbers as the sign-off command gives them."""
     try:

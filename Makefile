@@ -5,7 +5,7 @@ CORNER ?= typ
 PYTHON ?= python3
 PACKAGES := numpy pytest matplotlib
 
-.PHONY: setup build layout extracted layout_plot test loop ring pump doubler divider bias logic jitter phase_noise signoff release plots clean crossings model alternation-budget flow doubler-loads cold-start-plot
+.PHONY: setup build layout extracted layout_plot test loop ring pump doubler divider bias logic jitter phase_noise signoff release plots clean crossings model alternation-budget flow doubler-loads cold-start-plot pump-mismatch
 
 # Install the Python packages that the benches, the model and the tests import
 setup:
@@ -65,6 +65,10 @@ cold-start-plot:
 # Compare the ring-driven doubler with regenerative and with dynamic loads, outside CI
 doubler-loads:
 	signoff sim benches/doubler_loads.toml doubler_loads --corner $(CORNER)
+
+# Draw 8 mismatch samples of the pump match at typical, outside CI (runs in build/pump_mismatch)
+pump-mismatch:
+	signoff sim benches/pump_mismatch.toml pump_mismatch --corner typ --out build/pump_mismatch
 
 # Take the logic through the stock OpenROAD flow, outside signoff
 flow:

@@ -420,6 +420,42 @@ Spur estimate where the net charge is small
 
   The third form brings both cases within the 6 dB of spur_estimate, and the pump bench's estimate has not been changed to it yet.
 
+Replica amplifier oscillating on its own
+  The replica amplifier's loop rang at 55 MHz with no detector edges (7.7 mV peak to peak on vbn_cp at typical and code 0), and the same deck in hand runs on the new kick deck of the pump bench grew a 1 fC kick on vbn_cp to 3.4 times its first swing after 200 ns. The switches cascode the replica's source and sink, so the replica node sits near 2 Mohm and its pole lay near 2 MHz, under the amplifier's crossover, and the two poles left no phase. A resistor from the replica node now brings that pole above the crossover, so vbn_cp's capacitor is the one dominant pole. Returned to vtune (50 kohm) it cured the kick, but it loaded the filter above the replica loop's bandwidth, and the model bench's filter fit then failed with 5.3 % of the admittance unfitted at typical. Returned to the dummy (200 kohm) it stays off the filter, and the holder's error under a one-sided DC load (60 to 270 mV) costs 0.5 to 1.8 % of up and dn match through it. With 1 pF on vbn_cp that version grew a kick at the fast corner and code 0, and with 4 pF every kick at codes 0, 3 and 7 at the three corners falls under 3 % of its first swing within 40 ns (hand runs of the kick deck, schematic pump, filter held by the hold switch).
+
+Disabled groups and the dummy's holder
+  A disabled group kept toggling its switches with its source and sink off, so its source and sink nodes floated between off devices and switched charge onto a dummy that a 10 uA buffer held. Every group's four switch gates now pass through pass gates that a disabled group turns off, and pull-ups and pull-downs then hold its output switches off and its dummy switches on, so its nodes rest on the dummy. The base group has the same pass gates held on, so that every group switches with the same delay. The holder's two halves each have a tail of 1.25 Icp in groups that follow the code, and 2 pF decouples the dummy.
+
+Amplifier offset through the replica resistor
+  With the resistor returned to vtune, the amplifier's systematic offset (2 to 4 mV) drove 0.05 to 0.08 uA through it into vtune, which the lock run read as -0.7 to -1.0 fC a cycle of steady charge (pump bench at the three corners, hand runs). An open-loop lock run shows a steady current as drift and not as a tone, so the bench's spur fell to -60 dBc while its net-charge estimate stayed at -44 to -51 dBc, 10 to 16 dB apart. Returning the resistor to the dummy removes that path.
+
+Charge run into the filter at code 7
+  Into the loop filter, a one-sided pulse of 1.2 ns at code 7 (400 uA) puts 480 fC on about 0.8 pF of C2 through R1, which takes vtune past the rails and the pump out of its headroom. The charge at plus and minus 1200 ps then fell 26 to 34 % short of a straight line at code 7 (hand runs of the pump bench at the three corners), which measured the filter's range and not the pump. The charge run now holds vtune at the hold level through the sense source, as the match run does, and the same pump then departs by 9.4 % at code 7 and 6.9 % at code 0 at typical.
+
+Charge curve at the slow corner and code 7
+  With vtune held, the charge a cycle at plus and minus 200 ps lies 8 to 11 % of Icp times the phase off the least-squares line through the charge points, and the departure at plus and minus 1200 ps stays under 2 %. The curve is steeper within about 30 ps of lock (1.31 to 1.42 Icp) than beyond it, so the points at 200 ps carry about 20 ps x Icp more than the line, and the lock phase sits a few ps early. The pump bench read 9.69 % at typical and 7.09 % at fast at code 7, and 10.73 % at slow, over the 10 % of pump_linearity (hand runs of the pump bench at the three corners on commit 7a901d3). The attempts, each a hand run of the slow corner's charge deck at codes 0 and 7:
+
+  1. Pass gates of the switch gates twice as wide, so that the switches turn faster: 11.85 % at code 7 (near-lock gain 1.47 Icp), 8.30 % at code 0.
+  2. 4 pF in place of 2 pF on the dummy, which cut its largest excursion at code 7 from 123 to 87 mV: 10.56 % at code 7, 8.36 % at code 0.
+  3. Pass gates half as wide: 11.10 % at code 7, 8.59 % at code 0.
+
+  The switch edges and the dummy move the figure by about a point either way, and the excess near lock follows the detector's reset pulse rather than the pump, so the row stays open at slow with the pump as drawn.
+
+Time step of the charge run
+  The charge a cycle near lock changes by about 0.1 fC for 2 ps of phase error, the difference of two packets of about 10 fC each, and it depended on the time step. Against a run with 5 ps steps and a tenfold tighter tolerance, steps of 20 ps set the gain near lock 30 % low, and steps of 100 or 200 ps 40 % high or with the wrong sign (hand runs of 20 cycles of the charge deck at typical). With ``trtol=1`` the steps stay short at the edges and grow to 200 ps between them, which came within 10 % at a quarter of the points of 20 ps steps. The charge run now uses that. The model bench's charge fit still runs 20 ps steps with the default tolerance, so its detector gain near lock is likely low, and the pump-code table is checked with the gain at 1.2 and 1.4 Icp as well.
+
+Edge times of the charge run's sources
+  The charge run's PWL sources printed their edge times with seven digits, which at 2 us of run rounds each corner to 1 ps, so a phase step of 2 ps landed 0.3 to 2.3 ps off. The times now carry ten digits, and the bench reads the phase error at the detector's inputs in any case.
+
+Hold level with 40 pF
+  With C1 at 40 pF the hold divider (2 x 19 kohm) and its pass gate (about 3 kohm at mid-rail at slow) took 3.8 us to bring the C1 node within 1 mV of the hold level from a rail at the slow corner, against the 72 reference cycles before the first trial counts, and left it 144 mV off there. The divider legs are now 2 kohm and the pass gate 8 and 16 um wide, which settle within 0.54 us at slow (filter alone from each rail, hand runs). The divider draws about 0.3 mA while hold is high. The first loop's 16 pF had missed as well (1.57 us, 26 mV off).
+
+Pump-code table with the new filter and pump
+  The table was derived again (model/pump_table.py) from model bench runs at the three corners on the schematic pump with the 40 pF filter and the extracted core. Every ratio keeps code 0 except N = 32 at bands 0 to 8, which the slow corner reaches and where code 1 gives 57.8 degrees at a 3.55 MHz crossover. At the fast corner and N = 32 the crossover is 4.01 MHz with the measured detector gain and 4.47 MHz with 1.4 Icp, 1.6 % over the 4.4 MHz that the table aims at, on the lowest code, and the margin there is 58.0 degrees. The closed-loop bandwidth spans 3.3 to 7.4 MHz over the corners and ratios.
+
+Pump match under mismatch
+  The match run held up on in one pump and dn on in a second pump, each with its own bias cell, so under mismatch it also read the difference of the two reference currents. It now alters one pump from up to dn. Under the kit's mismatch models the match spreads far beyond the 3 % that pump_match holds at nominal (doc/pump_mismatch.rst), because every unit source and sink is compared with the replica's own source and sink, each of about 3 to 8 um2.
+
 Loop bench
 ----------
 

@@ -147,3 +147,28 @@ The plan was reviewed before design by reviewers who had only the requirement an
      - medium
      - After lost lock, lock stays low until a new search or a write that clears lost lock.
      - logic bench, cases slipping 0.05 % at N = 32 and 0.1 % at N = 24 (logic_failures).
+   * - X1
+     - The pump's replica loop oscillated at 55 MHz with no detector edges, because the switches cascode the replica node to about 2 Mohm and put its pole under the amplifier's crossover.
+     - high
+     - A 200 kohm resistor from the replica node to the dummy brings that pole above the crossover, and 4 pF on vbn_cp (over twenty times the gate load of the largest group) is the one dominant pole at every code.
+     - pump bench at every corner (pump_kick): a 1 fC kick into vbn_cp and a 10 fC kick into the dummy of the idle pump at codes 0, 3 and 7, with the share of the first swing left after 200 ns.
+   * - X2
+     - Disabled pump groups kept toggling their switches with their source and sink off, so their nodes floated and switched charge onto a dummy held by 10 uA, and long pulses delivered 72 to 78 % of Icp times the phase.
+     - high
+     - Each group's switch gates pass through pass gates, and a disabled group holds its output switches off and its dummy switches on, so its nodes rest on the dummy.
+     - pump bench at every corner (pump_linearity): the charge a cycle at 25 phase errors, each the mean of 8 cycles, at codes 0, 7 and the table's highest, within 10 % of a straight line at plus and minus 200 and 1200 ps; pump_match at nominal and doc/pump_mismatch.rst under mismatch.
+   * - X4
+     - No pump code gave 55 degrees with C1 = 16 pF, the worst margin being 50.24 degrees at slow.
+     - medium
+     - C1 = 40 pF, C2 in all kept at about 0.8 pF, and the pump-code table derived again from the three corners.
+     - model bench at every corner and ratio (phase_margin, and phase_margin_55 with the detector gain at the measured value and at 1.2 and 1.4 Icp); the planted fault filter_c1_quarter must fail phase_margin.
+   * - Y1
+     - A C2 of 0.26 pF would cost 7 to 9 dB of spur, and no filter gives 55 degrees at a 5.7 MHz crossover.
+     - high
+     - C2 in all stays about 0.8 pF, over 0.61 of the first loop's value, and the table keeps the crossover at or under 4.4 MHz where a code allows it (the fast corner at N = 32 reaches 4.47 MHz with Kd at 1.4 Icp on the lowest code, with 58 degrees).
+     - model bench (phase_margin_55, and the crossover and closed-loop bandwidth printed for each ratio); pump bench (reference_spur, at most -38 dBc aimed).
+   * - Y2
+     - A dummy holder of one unit's current and 0.36 pF let a one-sided pulse pull the dummy to a rail from code 2 up, and the replica loop's bandwidth fell eightfold at code 7.
+     - high
+     - Holder tails of 1.25 Icp on each side in groups that follow the code, 2 pF on the dummy, and a compensation capacitor of 4 pF against about 0.2 pF of gate load at code 7.
+     - pump bench at every corner: the dummy's largest excursion from vtune in the charge runs at codes 0, 7 and the table's highest, and the kick at code 7 (pump_kick).

@@ -1,29 +1,27 @@
 Charge pump match under mismatch
 ================================
 
-The charge pump steers unit currents to vtune or to a dummy held at vtune. Its replica amplifier sets the sink gate line (vbn_cp) so that a replica unit with both switches on sits at vtune, which makes the dn current follow the up current. The pump_match row of ``signoff/gurix.toml`` holds the up and dn mismatch within 3 % at every corner, on nominal models. This page shows how far the match spreads when the kit's mismatch models are drawn.
+The charge pump steers unit currents to vtune or to a dummy held at vtune. Its replica amplifier sets the sink gate line (vbn_cp) so that a replica unit with both switches on sits at vtune, which makes the dn current follow the up current. The replica node is tied to the dummy through about 200 kohm, which keeps the replica loop stable and carries no current at balance, and 4 pF on vbn_cp sets the loop's dominant pole. The pump_match row of ``signoff/gurix.toml`` holds the up and dn mismatch within 3 % at every corner, on nominal models. This page shows how far the match spreads when the kit's mismatch models are drawn.
 
 Running the samples
 -------------------
 
 You run the samples with ``make pump-mismatch``, which writes its runs into ``build/pump_mismatch/``. The target is not part of CI. It calls ``signoff sim`` on ``benches/pump_mismatch.toml``, which includes ``signoff/gurix.toml`` and adds the bench pump_mismatch and the row pump_match_mismatch. That row asks for 8 samples at the typical corner, so signoff runs the bench 8 times, each with the kit's mismatch sections and its own seed (1 to 8) in the model header.
 
-Each sample runs the match deck of the pump bench at three codes: 0, the top code of the pump table and 7. The deck holds up on in one pump and dn on in a second pump, each fed by its own bias cell, and forces both outputs to 0.3, 0.6 and 0.9 V. The mismatch is 200 (up - dn) / (up + dn) in percent, and the bench prints the worst by magnitude of each code (``updn_mismatch_pct_code0`` and so on) and of all codes and vtune (``updn_mismatch_pct``). The row holds that worst figure between -3 and 3 % in every sample.
+Each sample runs the match deck of the pump bench at three codes: 0, the top code of the pump table and 7. The deck forces the pump output to 0.3, 0.6 and 0.9 V and solves two operating points at each, with up held on in the first and dn held on in the second, by altering a source (vside) from 1 to 0. One pump and one bias cell carry both currents, so the figure is the pump's own match and not a difference between two bias cells. The mismatch is 200 (up - dn) / (up + dn) in percent, and the bench prints the worst by magnitude of each code (``updn_mismatch_pct_code0`` and so on) and of all codes and vtune (``updn_mismatch_pct``). The row holds that worst figure between -3 and 3 % in every sample.
 
-Note that the two pumps and their bias cells are separate instances with their own draws. The figure therefore contains the difference between the two reference currents as well as the mismatch between up and dn inside one pump. The netlist is simulated as signoff writes it, so every unit HBT of the bias cell has its own draw.
-
-A sample's printed currents are in ``spec/pump_mismatch/typ_sample_N/command.log`` and its ngspice decks and logs sit beside it. ``spec/table.md`` holds the row's verdict over all samples.
+The netlist is simulated as signoff writes it, so every unit HBT of the bias cell has its own draw. A sample's printed currents are in ``spec/pump_mismatch/typ_sample_N/command.log`` and its ngspice decks and logs sit beside it. ``spec/table.md`` holds the row's verdict over all samples.
 
 Results
 -------
 
-The run below simulated the schematic bias and charge_pump with the kit's mismatch models, 8 seeds at the typical corner (tt, vdd 1.2 V, vcc 1.8 V, 25 C). It ran on commit 40943d4 with uncommitted changes to spice/charge_pump.spice, where the top code of the pump table was 1. The command was the following, and it took 1 min 58 s on two cores.
+The run below simulated the schematic bias and charge_pump with the kit's mismatch models, 8 seeds at the typical corner (tt, vdd 1.2 V, vcc 1.8 V, 25 C). It ran on commit 7a901d3 with no uncommitted changes to ``spice/`` or ``benches/pump.py``, and the top code of the pump table was 1. The command was the following, and it took 1 min 36 s on two cores. No other corner and no extracted layout were sampled.
 
 .. code-block:: sh
 
-   signoff sim benches/pump_mismatch.toml pump_mismatch --corner typ -j 2 --out build/mismatch_work/run1
+   signoff sim benches/pump_mismatch.toml pump_mismatch --corner typ -j 2 --out build/mismatch_work/run2
 
-.. list-table:: Up and dn mismatch in %, by seed, code and vtune
+.. list-table:: Up and dn mismatch in %, by seed, code and vtune (schematic, run2)
    :header-rows: 1
 
    * - Seed
@@ -33,125 +31,125 @@ The run below simulated the schematic bias and charge_pump with the kit's mismat
      - 0.9 V
    * - 1
      - 0
-     - +1.03
-     - +1.30
-     - +1.58
+     - +3.87
+     - +4.03
+     - +4.78
    * - 1
      - 1
-     - +2.46
-     - +2.62
-     - +2.73
+     - +1.80
+     - +1.97
+     - +2.79
    * - 1
      - 7
-     - +1.79
-     - +1.85
-     - +1.81
+     - -0.20
+     - +0.06
+     - +1.11
    * - 2
      - 0
-     - -7.34
-     - -7.22
-     - -7.03
+     - -8.39
+     - -7.89
+     - -7.45
    * - 2
      - 1
-     - -4.53
-     - -4.41
-     - -4.35
+     - -7.02
+     - -6.52
+     - -6.02
    * - 2
      - 7
-     - -3.33
-     - -3.21
-     - -3.21
+     - -7.96
+     - -7.31
+     - -6.46
    * - 3
      - 0
-     - +7.33
-     - +7.28
-     - +7.88
+     - +6.38
+     - +6.69
+     - +7.02
    * - 3
      - 1
-     - +8.23
-     - +8.18
-     - +8.75
+     - +5.67
+     - +6.00
+     - +6.45
    * - 3
      - 7
-     - +6.54
-     - +6.50
-     - +6.93
+     - +3.82
+     - +4.20
+     - +4.91
    * - 4
      - 0
-     - -0.62
-     - -0.18
-     - +0.67
+     - -2.40
+     - -2.23
+     - -1.71
    * - 4
      - 1
-     - -0.33
-     - -0.13
-     - +0.34
+     - -4.14
+     - -3.94
+     - -3.35
    * - 4
      - 7
-     - +0.89
-     - +1.03
-     - +1.36
+     - -1.90
+     - -1.56
+     - -0.59
    * - 5
      - 0
-     - +7.49
-     - +7.89
-     - +8.79
+     - -5.40
+     - -5.15
+     - -4.71
    * - 5
      - 1
-     - +10.81
-     - +11.16
-     - +11.88
+     - -1.62
+     - -1.33
+     - -0.74
    * - 5
      - 7
-     - +7.51
-     - +7.82
-     - +8.30
+     - -2.22
+     - -1.80
+     - -0.93
    * - 6
      - 0
-     - +4.26
-     - +4.89
-     - +6.89
+     - +4.83
+     - +5.25
+     - +5.97
    * - 6
      - 1
-     - +5.27
-     - +5.82
-     - +7.48
+     - +3.29
+     - +3.78
+     - +4.63
    * - 6
      - 7
-     - +6.48
-     - +6.84
-     - +8.07
+     - +3.61
+     - +4.33
+     - +5.55
    * - 7
      - 0
-     - -4.51
-     - -4.47
-     - -4.15
+     - -0.82
+     - -0.46
+     - +0.05
    * - 7
      - 1
-     - -4.63
-     - -4.66
-     - -4.54
+     - -0.39
+     - +0.04
+     - +0.68
    * - 7
      - 7
-     - -5.66
-     - -5.60
-     - -5.56
+     - -3.30
+     - -2.72
+     - -1.81
    * - 8
      - 0
-     - -9.72
-     - -9.60
-     - -9.16
+     - +4.43
+     - +5.41
+     - +5.75
    * - 8
      - 1
-     - -9.74
-     - -9.65
-     - -9.33
+     - +0.52
+     - +1.63
+     - +2.09
    * - 8
      - 7
-     - -6.22
-     - -6.07
-     - -5.72
+     - +3.16
+     - +4.32
+     - +5.06
 
-The worst mismatch is +11.88 % at seed 5, code 1 and vtune 0.9 V, where up gave 97.26 uA and dn 86.35 uA. Only seeds 1 (+2.73 %) and 4 (+1.36 %) stay within 3 %, and the other six miss the row, so pump_match_mismatch fails. The worst of each sample lies between -9.74 % (seed 8) and +11.88 % (seed 5).
+The worst mismatch is -8.39 % at seed 2, code 0 and vtune 0.3 V, where up gave 48.06 uA and dn 52.27 uA. None of the 8 seeds stays within 3 %, and the nearest is seed 7, whose worst is -3.30 % at code 7. The row pump_match_mismatch of ``benches/pump_mismatch.toml`` therefore fails, and ``spec/table.md`` reports it missed on the schematic. The worst of each sample lies between -8.39 % (seed 2) and +7.02 % (seed 3).
 
-Within one sample the figure changes by at most 4.4 points across codes and vtune, and it keeps its sign in every sample but seed 4. Most of the spread is therefore common to all codes and does not come from the switched code groups.
+The spread comes from each unit source and sink being compared with the replica's own source and sink, of about 8 and 3 um2 of gate. Note that at code 7 the eight units average their own draws, yet seed 2 still reads -7.96 % there, because the replica's error is common to every code. Only larger devices would narrow the spread.

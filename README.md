@@ -71,7 +71,7 @@ The figures below come from one run of `.ci/run` on a clean clone of commit e375
 | transistor_count | at most 0 | 0 | 0 | 0 | loop bench, extracted core | met |
 | transistor_sign | at least 1 | 1 | 1 | 1 | loop bench, extracted core | met |
 
-tune_vi drives the ring's tuning tails through a cascoded converter, and the model bench measures the pole from vtune to the tails (an .ac of tune_vi into the extracted core's vtn port) and carries it in the loop model, about 8 to 14 degrees at 5 MHz. The pump-code table (model/pump_table.py, rtl/pump_table.svh) is derived from the model bench's fits at the three corners so that every ratio keeps 50 degrees, which puts the crossover at 2.5 to 4.2 MHz, under the 5 MHz aim. doc/model.rst gives the derivation, the jitter estimate's sources, its method and its plot are in doc/jitter.rst, the alternation budget by device group in doc/alternation_budget.rst, and the floorplan that set the wire estimates before the layout in doc/floorplan.rst.
+tune_vi drives the ring's tuning tails through a cascoded converter, and the model bench measures the pole from vtune to the tails (an .ac of tune_vi into the extracted core's vtn port) and carries it in the loop model, about 8 to 14 degrees at 5 MHz. The loop filter is R1 = 10 kohm in series with C1 = 40 pF, with about 0.8 pF of C2 in all. The pump-code table (model/pump_table.py, rtl/pump_table.svh) is derived from the model bench's fits at the three corners so that every ratio keeps 55 degrees with the detector gain anywhere from 1.2 to 1.4 Icp, with the crossover at or under 4.4 MHz where a code allows it. The specification's 5 MHz is the closed-loop bandwidth, which the model bench prints beside the crossover for each ratio. The charge pump steers each unit current either to vtune or to a dummy that a holder of 1.25 Icp keeps at vtune. A replica amplifier sets the sinks so that up and dn match, and its loop is compensated to one dominant pole. A disabled pump group holds its output switches off and its dummy switches on. The pump bench kicks the idle pump at codes 0, 3 and 7 and measures the charge a cycle against phase error at codes 0, 7 and the table's highest. doc/model.rst gives the derivation, the jitter estimate's sources, its method and its plot are in doc/jitter.rst, the alternation budget by device group in doc/alternation_budget.rst, and the floorplan that set the wire estimates before the layout in doc/floorplan.rst.
 
 `make plots` (scripts/plots.py) draws the band tuning curves and the settling run at typical from a sign-off run into doc/plots/, `make phase_noise` the phase noise by source from a jitter budget, and `make cold-start-plot` the model's cold start. The committed plots come from the clean-clone run of 982a4fc, which simulated the same circuits with every HBT unit as its own instance (the phase noise is an estimate).
 
@@ -100,7 +100,7 @@ make test      # the unit tests of the measurement code
 
 Both first run `make setup`, which installs the Python packages that the benches, the model and the tests import (NumPy, pytest and matplotlib).
 
-`make loop`, `make model`, `make ring`, `make pump`, `make doubler`, `make divider`, `make bias` and `make logic` run one bench at one corner (`CORNER=slow` or `CORNER=fast` picks another). `make layout`, `make extracted` and `make layout_plot` draw, extract and plot the ring core. Longer runs are kept out of CI and their results are recorded in doc/: `make alternation-budget` (alternation by device group, doc/alternation_budget.rst), `make crossings` (each block's shortest bench at the crossings of the ranges, doc/crossings.rst), `make jitter` with `make phase_noise` (the jitter budget and its plot, doc/jitter.rst), `make doubler-loads` (the doubler with regenerative and with dynamic loads, doc/datasheet.rst) and `make cold-start-plot` (the model's cold start, doc/datasheet.rst).
+`make loop`, `make model`, `make ring`, `make pump`, `make doubler`, `make divider`, `make bias` and `make logic` run one bench at one corner (`CORNER=slow` or `CORNER=fast` picks another). `make layout`, `make extracted` and `make layout_plot` draw, extract and plot the ring core. Longer runs are kept out of CI and their results are recorded in doc/: `make alternation-budget` (alternation by device group, doc/alternation_budget.rst), `make crossings` (each block's shortest bench at the crossings of the ranges, doc/crossings.rst), `make jitter` with `make phase_noise` (the jitter budget and its plot, doc/jitter.rst), `make doubler-loads` (the doubler with regenerative and with dynamic loads, doc/datasheet.rst), `make pump-mismatch` (the pump's up and dn match over 8 mismatch samples at typical, doc/pump_mismatch.rst) and `make cold-start-plot` (the model's cold start, doc/datasheet.rst).
 
 ## Layout of the repository
 

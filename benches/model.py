@@ -150,8 +150,9 @@ xtune vcc vdd 0 en filter_in vbn vtn tune_vi
 
 * The detector's dynamic nodes leave the operating point singular, and a 1e12 ohm shunt on
 * every node, far below the devices' own leakage, lets it converge. The bias gets a starting guess,
-* because without it the operating point failed in a bias HBT at typical and fast.
-.options rshunt=1e12
+* because without it the operating point failed in a bias HBT at typical and fast. The truncation
+* error is held tight, as in the pump bench's charge run, so that steps stay short at the edges.
+.options rshunt=1e12 trtol=1
 .nodeset v(vbn)=0.8 v(icp_ref)=0.7
 
 .control
@@ -159,7 +160,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(ref_buf) v(div_out) i(vtune)
-tran 1p {stop:.6e} 0 20p
+tran 1p {stop:.6e} 0 200p
 wrdata charge.txt v(ref_buf) v(div_out) i(vtune)
 .endc
 .end

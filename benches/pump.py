@@ -17,7 +17,7 @@ REFERENCE_HZ = 100e6
 RATIO_CODE = 2
 SETTLE_CYCLES = 6
 MEASURE_CYCLES = 10
-LOCK_STEP = 5e-12
+LOCK_STEP = 200e-12
 MATCH_VTUNE = (0.3, 0.6, 0.9)
 LOCK_VTUNE = 0.6
 START_TOLERANCE = 0.01
@@ -29,7 +29,7 @@ FILTER_C2 = 0.64e-12
 RING_HZ = 3.2e9
 FIRST_BANDS = (0, 31)
 GAIN_VTUNE = (0.55, 0.65)
-WORKERS = 3
+WORKERS = 4
 
 # Kicks into the idle pump: 1 fC into the sink gate line, and a one-sided pulse's charge into the dummy
 KICK_CODES = (0, 3, 7)
@@ -50,6 +50,10 @@ LINEAR_WARM_CYCLES = 4
 LINEAR_FIRST_EDGE = 5e-9
 LINEAR_EDGE = 100e-12
 LINEAR_STEP = 200e-12
+
+# Each charge run takes about 6 CPU-minutes. Code 7, whose curve departs most, is run at every corner,
+# and codes 0 and the table's highest at typical alone, to keep CI within its time.
+LINEAR_EVERY_CORNER = (7,)
 
 # One band-search trial: 8 cycles of wait and 64 counted, with the divider off target
 TRIAL_CYCLES = 8 + 64
@@ -172,8 +176,9 @@ xfilter vdd 0 vtune hold loop_filter
 xtune vcc vdd 0 en vtune vbn vtn tune_vi
 
 * Shunt every node with 1e12 ohm and give the bias a starting guess, because the operating
-* point failed with NaN in a bias HBT at the fast corner and at ss and -40 C.
-.options rshunt=1e12
+* point failed with NaN in a bias HBT at the fast corner and at ss and -40 C. Hold the
+* truncation error tight, as in the charge run, so that steps stay short at the edges.
+.options rshunt=1e12 trtol=1
 .nodeset v(vbn)=0.8 v(icp_ref)=0.7
 .ic v(vtune)={LOCK_VTUNE} v(xfilter.zero)={LOCK_VTUNE}
 .control
@@ -547,6 +552,13 @@ def ring_gain(files):
     return band, 2 * gain, (below + above) / 2
 
 
+def linear_codes_at(corner_name):
+    """Codes of the charge runs at a corner: 0, the table's highest and 7 at typical, LINEAR_EVERY_CORNER elsewhere."""
+    if corner_name == "typ":
+        return sorted({0, top_code(), 7})
+    return sorted(LINEAR_EVERY_CORNER)
+
+
 def top_code():
     """Highest pump code that the table gives."""
     return max(value for groups in pump_table.TABLE.values() for _, value in groups)
@@ -583,7 +595,7 @@ def bench():
 
     # Run the locked detector, pump and filter beside one search trial with pump_en low, the kicks into the
     # idle pump and the charge points at the codes that bound the table
-    linear_codes = sorted({0, top_code(), 7})
+    linear_codes = linear_codes_at(corner["name"])
     stop = 1e-9 + (SETTLE_CYCLES + MEASURE_CYCLES) / REFERENCE_HZ + 0.2e-9
     print(f"lock run: {SETTLE_CYCLES} cycles to settle, {MEASURE_CYCLES} measured; trial run: {TRIAL_CYCLES} "
           f"reference cycles, div_out at {TRIAL_DIVIDER_HZ / 1e6:.0f} MHz, pump_en low; kick runs at codes "

@@ -552,6 +552,13 @@ def test_departure_of_bad_input_fails():
         pump.departure(points, 50e-6)
 
 
+def test_linear_codes_by_corner(monkeypatch):
+    monkeypatch.setattr(pump.pump_table, "TABLE", {0: ((10, 3), (31, 1)), 1: ((31, 5),), 2: ((31, 0),)})
+    assert pump.linear_codes_at("typ") == [0, 5, 7]
+    assert pump.linear_codes_at("slow") == [7]
+    assert pump.linear_codes_at("fast") == [7]
+
+
 def test_top_code_is_the_table_maximum(monkeypatch):
     monkeypatch.setattr(pump.pump_table, "TABLE", {0: ((10, 3), (31, 1)), 1: ((31, 5),), 2: ((31, 0),)})
     assert pump.top_code() == 5

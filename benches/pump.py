@@ -193,13 +193,11 @@ wrdata lock.txt v(vtune) v(up) v(dn) v(upb) v(dnb) i(vvdd_ref) i(vvdd_pfd) i(vvd
 """
 
 
-def trial_deck(header, netlist, stop, code):
-    """Bias, buffer, detector, pump and filter through one band-search trial: hold high, pump_en low."""
+def search_state(header, netlist, code, divided, title):
+    """Bias, buffer, detector, pump and filter as in a band search: hold high, pump_en low, div_out from divided."""
     period = 1 / REFERENCE_HZ
-    divider = 1 / TRIAL_DIVIDER_HZ
     reference = f"pulse(0 {{vdd}} 1n 100p 100p {period / 2 - 100e-12:.6e} {period:.6e})"
-    divided = f"pulse(0 {{vdd}} 1.3n 100p 100p {divider / 2 - 100e-12:.6e} {divider:.6e})"
-    return f"""* Pump through a search trial
+    return f"""* {title}
 .include {header}
 .include {netlist}
 
@@ -216,7 +214,7 @@ vpump_en pump_en_src 0 0
 rpump_en pump_en_src pump_en 1k
 {code_bits(code)}
 
-* reference through its buffer, and div_out off target, both from 50 ohm
+* reference through its buffer, and div_out, both from 50 ohm
 vref ref_src 0 {reference}
 rref ref_src ref_in 50
 xref_buffer vdd 0 ref_in ref ref_buffer
@@ -231,7 +229,14 @@ xfilter vdd 0 vtune hold loop_filter
 
 * tuning input as the next stage
 xtune vcc vdd 0 en vtune vbn vtn tune_vi
+"""
 
+
+def trial_deck(header, netlist, stop, code):
+    """One band-search trial with div_out off target."""
+    divider = 1 / TRIAL_DIVIDER_HZ
+    divided = f"pulse(0 {{vdd}} 1.3n 100p 100p {divider / 2 - 100e-12:.6e} {divider:.6e})"
+    return search_state(header, netlist, code, divided, "Pump through a search trial") + f"""
 .options rshunt=1e12
 .nodeset v(vbn)=0.8 v(icp_ref)=0.7
 .control
@@ -263,46 +268,16 @@ def trial_excursion(table, vdd):
 
 
 def kick_deck(header, netlist, code):
-    """Bias, detector held by pump_en and idle pump on the held filter, kicked once in each local loop."""
+    """The idle pump in the search state, with div_out on the reference, kicked once in each local loop."""
     period = 1 / REFERENCE_HZ
-    reference = f"pulse(0 {{vdd}} 1n 100p 100p {period / 2 - 100e-12:.6e} {period:.6e})"
+    divided = f"pulse(0 {{vdd}} 1n 100p 100p {period / 2 - 100e-12:.6e} {period:.6e})"
     kicks = []
     for index, (node, time, charge) in enumerate(KICKS):
         level = charge / KICK_WIDTH
         kicks.append(f"ikick{index} 0 {node} pwl(0 0 {time:.6e} 0 {time + 1e-12:.6e} {level:.6e} "
                      f"{time + KICK_WIDTH:.6e} {level:.6e} {time + KICK_WIDTH + 1e-12:.6e} 0)")
     saved = " ".join(f"v({node})" for node, _, _ in KICKS)
-    return f"""* Kicks into the idle pump
-.include {header}
-.include {netlist}
-
-* supplies
-vvdd vdd 0 {{vdd}}
-vvcc vcc 0 {{vcc}}
-
-* controls from the logic, through its output resistance, as in a band search
-ven en_src 0 {{vdd}}
-ren en_src en 1k
-vhold hold_src 0 {{vdd}}
-rhold hold_src hold 1k
-vpump_en pump_en_src 0 0
-rpump_en pump_en_src pump_en 1k
-{code_bits(code)}
-
-* reference through its buffer, and div_out from 50 ohm
-vref ref_src 0 {reference}
-rref ref_src ref_in 50
-xref_buffer vdd 0 ref_in ref ref_buffer
-vdiv div_src 0 {reference}
-rdiv div_src div_out 50
-
-* detector, pump and filter
-xbias vcc vdd 0 en vbn icp_ref bias
-xpfd vdd 0 ref div_out pump_en up upb dn dnb pfd
-xpump vdd 0 up upb dn dnb c0 c1 c2 icp_ref vtune charge_pump
-xfilter vdd 0 vtune hold loop_filter
-xtune vcc vdd 0 en vtune vbn vtn tune_vi
-
+    return search_state(header, netlist, code, divided, "Kicks into the idle pump") + f"""
 * kicks
 {chr(10).join(kicks)}
 

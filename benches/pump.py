@@ -29,7 +29,7 @@ FILTER_C2 = 0.64e-12
 RING_HZ = 3.2e9
 FIRST_BANDS = (0, 31)
 GAIN_VTUNE = (0.55, 0.65)
-WORKERS = 4
+WORKERS = 6
 
 # Kicks into the idle pump: 1 fC into the sink gate line, and a one-sided pulse's charge into the dummy
 KICK_CODES = (0, 3, 7)
@@ -46,6 +46,7 @@ NEAR_PHASES = tuple(step * 2e-12 for step in range(-10, 11))
 FAR_PHASES = (-1200e-12, -200e-12, 200e-12, 1200e-12)
 POINT_CYCLES = 9
 MEAN_CYCLES = 8
+LINEAR_PARTS = 3
 LINEAR_WARM_CYCLES = 4
 LINEAR_FIRST_EDGE = 5e-9
 LINEAR_EDGE = 100e-12
@@ -336,19 +337,26 @@ def kick_figures(table):
     return found
 
 
-def linear_phases():
-    """The charge points from zero outwards, alternating in sign, so that vtune stays near its start."""
-    return sorted(NEAR_PHASES + FAR_PHASES, key=lambda phase: (abs(phase), phase))
+def linear_phases(part=None):
+    """The charge points from zero outwards, alternating in sign, so that each point follows a history near it; with
+    part, every LINEAR_PARTS-th of them from that one, which one deck of the charge run holds."""
+    phases = sorted(NEAR_PHASES + FAR_PHASES, key=lambda phase: (abs(phase), phase))
+    return phases if part is None else phases[part::LINEAR_PARTS]
 
 
-def linear_schedule():
-    """Phase of div_out at each reference cycle: warm-up cycles at zero, then each point held POINT_CYCLES."""
-    return [0.0] * LINEAR_WARM_CYCLES + [phase for phase in linear_phases() for _ in range(POINT_CYCLES)]
+def linear_schedule(part):
+    """Phase of div_out at each reference cycle of one part: warm-up cycles at zero, then each point held
+    POINT_CYCLES."""
+    return [0.0] * LINEAR_WARM_CYCLES + [phase for phase in linear_phases(part) for _ in range(POINT_CYCLES)]
 
 
-def linearity_deck(header, netlist, code, vdd):
-    """Buffers, detector and pump into the filter from vdd / 2, div_out stepped through the charge points."""
-    schedule = linear_schedule()
+def linearity_deck(header, netlist, code, vdd, part):
+    """Buffers, detector and pump into vtune held at vdd / 2, div_out stepped through one part of the charge points.
+
+    The points are split over LINEAR_PARTS decks that run side by side, because one deck of every point took about
+    12 minutes on a loaded machine and ended the sign-off run's rows.
+    """
+    schedule = linear_schedule(part)
     rises = [LINEAR_FIRST_EDGE + cycle / REFERENCE_HZ for cycle in range(len(schedule))]
     stop = rises[-1] + 0.8 / REFERENCE_HZ
     reference = ngspice.pulse_pwl(rises, LINEAR_EDGE)
@@ -394,19 +402,19 @@ set wr_singlescale
 set wr_vecnames
 save v(ref) v(div) v(vtune) v(xpump.dummy) i(vsense)
 tran 1p {stop:.6e} 0 {LINEAR_STEP:.3e}
-wrdata linearity_{code}.txt v(ref) v(div) v(vtune) v(xpump.dummy) i(vsense)
+wrdata linearity_{code}_{part}.txt v(ref) v(div) v(vtune) v(xpump.dummy) i(vsense)
 .endc
 .end
 """
 
 
-def charge_points(table, vdd):
-    """[(phase error at the detector, mean charge a cycle into vtune)] of the charge points, and the largest move of
-    the dummy from vtune after the warm-up cycles."""
+def charge_points(table, vdd, part):
+    """[(phase error at the detector, mean charge a cycle into vtune)] of one part's charge points, and the largest
+    move of the dummy from vtune after the warm-up cycles."""
     time, current = table["time"], table["i(vsense)"]
     reference = waves.crossings(time, table["v(ref)"], vdd / 2)
     divided = waves.crossings(time, table["v(div)"], vdd / 2)
-    schedule = linear_schedule()
+    schedule = linear_schedule(part)
     if len(reference) != len(schedule) or len(divided) != len(schedule):
         raise waves.MeasurementError(f"{len(reference)} reference and {len(divided)} div_out edges, "
                                      f"{len(schedule)} expected")
@@ -575,9 +583,11 @@ def bench():
     print(f"lock run: {SETTLE_CYCLES} cycles to settle, {MEASURE_CYCLES} measured; trial run: {TRIAL_CYCLES} "
           f"reference cycles, div_out at {TRIAL_DIVIDER_HZ / 1e6:.0f} MHz, pump_en low; kick runs at codes "
           f"{', '.join(map(str, KICK_CODES))}; charge runs at codes {', '.join(map(str, linear_codes))}, "
-          f"{len(linear_phases())} points of {POINT_CYCLES} cycles, the last {MEAN_CYCLES} averaged", flush=True)
+          f"{len(linear_phases())} points of {POINT_CYCLES} cycles, the last {MEAN_CYCLES} averaged, in "
+          f"{LINEAR_PARTS} decks a code", flush=True)
     jobs = [("lock", lock_deck(files[0], files[1], stop, code)),
-            *((f"linearity_{value}", linearity_deck(files[0], files[1], value, vdd)) for value in linear_codes),
+            *((f"linearity_{value}_{part}", linearity_deck(files[0], files[1], value, vdd, part))
+              for value in linear_codes for part in range(LINEAR_PARTS)),
             ("trial", trial_deck(files[0], files[1], TRIAL_CYCLES / REFERENCE_HZ + 1e-9, code)),
             *((f"kick_{value}", kick_deck(files[0], files[1], value)) for value in KICK_CODES)]
     ngspice.run_many(jobs, files[2], workers=WORKERS, minutes=40)
@@ -607,7 +617,10 @@ def bench():
     departures, excursions = {}, {}
     for value in linear_codes:
         icp = sum(pump_currents(files, value, f"match_{value}")[LOCK_VTUNE]) / 2 * 1e-6
-        points, excursions[value] = charge_points(waves.read_table(files[2] / f"linearity_{value}.txt"), vdd)
+        parts = [charge_points(waves.read_table(files[2] / f"linearity_{value}_{part}.txt"), vdd, part)
+                 for part in range(LINEAR_PARTS)]
+        points = sorted(point for found, _ in parts for point in found)
+        excursions[value] = max(excursion for _, excursion in parts)
         departures[value], slope = departure(points, icp)
         near = [(phase, charge) for phase, charge in points if abs(phase) <= NEAR_PHASES[-1] * 1.5]
         near_gain = numpy.polyfit([phase for phase, _ in near], [charge for _, charge in near], 1)[0]

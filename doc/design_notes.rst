@@ -445,7 +445,7 @@ Time step of the charge run
   The charge a cycle near lock changes by about 0.1 fC for 2 ps of phase error, the difference of two packets of about 10 fC each, and it depended on the time step. Against a run with 5 ps steps and a tenfold tighter tolerance, steps of 20 ps set the gain near lock 30 % low, and steps of 100 or 200 ps 40 % high or with the wrong sign (hand runs of 20 cycles of the charge deck at typical). With ``trtol=1`` the steps stay short at the edges and grow to 200 ps between them, which came within 10 % at a quarter of the points of 20 ps steps. The charge run now uses that, and so does the model bench's charge fit, which at typical then ran in 94 s instead of about 3 minutes and read a detector gain of 1.286 Icp against 1.244 Icp with 20 ps steps (hand run of the model bench's charge deck on the pump of commit 7a901d3). The pump-code table is checked with the gain at 1.2 and 1.4 Icp as well as the measured one.
 
 Pump bench time
-  With the kick and charge runs the pump bench took 19 to 20 minutes a corner in a clean-clone run of .ci/run (commit f812ff8), whose chip rows took 37.4 minutes and whose whole run about 47 minutes, over the 40 minutes that CI aims at. The pump bench starts after the doubler's 51 runs, so it ended the rows, and its lock run with 5 ps steps (9 minutes under load) held back one of the three charge runs. The lock run now steps as the charge run does, the bench runs four decks at a time, and the charge runs at codes 0 and the table's highest are made at typical alone, while code 7, whose curve departs most, is run at every corner. Codes 0 and 1 departed by 8.39 and 8.83 % at slow and by 5.51 and 5.46 % at fast in the hand runs on commit 7a901d3.
+  With the kick and charge runs the pump bench took 19 to 20 minutes a corner in a clean-clone run of .ci/run (commit f812ff8), whose chip rows took 37.4 minutes and whose whole run about 47 minutes, over the 40 minutes that CI aims at. The pump bench starts after the doubler's 51 runs, so it ended the rows, and its lock run with 5 ps steps (9 minutes under load) held back one of the three charge runs. The lock run now steps as the charge run does, each code's charge points are split over three decks that run side by side, the bench runs six decks at a time, and the charge runs at codes 0 and the table's highest are made at typical alone, while code 7, whose curve departs most, is run at every corner. Codes 0 and 1 departed by 8.39 and 8.83 % at slow and by 5.51 and 5.46 % at fast in the hand runs on commit 7a901d3.
 
 Time step of the lock run
   The lock run stepped at most 5 ps, about 2000 steps a cycle, and took about 5 minutes a corner. With ``trtol=1`` and steps of up to 200 ps, as in the charge run, the same deck at typical gave -0.240 against -0.239 fC a cycle, 0.103 against 0.101 mV of ripple at 100 MHz and -60.79 against -60.93 dBc of spur, in 36 s (hand runs of the lock deck of the pump bench on commit 7a901d3). The lock run now uses those settings.

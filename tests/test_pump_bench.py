@@ -270,10 +270,12 @@ def run_bench(monkeypatch, tmp_path, capsys, currents, ring_found=(12, 2.3e9, 3.
 
     def run(deck, folder, name, minutes=20):
         decks[name] = deck
-        kind, _, code = name.partition("_")
+        kind, _, rest = name.partition("_")
+        code, _, part = rest.partition("_")
         tables = {"lock": lock_table, "trial": lambda: trial or trial_table(),
                   "kick": lambda: kick_table(left=0.01 * (8 - int(code) if worst_first else 1 + int(code))),
-                  "linearity": lambda: linearity_table(bend=0.01 * (8 - int(code) if worst_first else 1 + int(code)))}
+                  "linearity": lambda: linearity_table(bend=0.01 * (8 - int(code) if worst_first else 1 + int(code)),
+                                                       part=int(part or 0))}
         if kind in tables:
             write_table(folder / f"{name}.txt", tables[kind]())
         return ""
@@ -308,7 +310,8 @@ def test_bench_figures(monkeypatch, tmp_path, capsys):
     assert codes[0] == pump.pump_table.code(2, 12)
     assert found["kick_ringing_pct"] == pytest.approx(8.0, rel=0.02)
     # The worst code is code 7, whose table is bent most
-    points, _ = pump.charge_points(linearity_table(bend=0.08), 1.2)
+    points = sorted(point for part in range(pump.LINEAR_PARTS)
+                    for point in pump.charge_points(linearity_table(bend=0.08, part=part), 1.2, part)[0])
     assert found["charge_departure_pct"] == pytest.approx(100 * pump.departure(points, 50e-6)[0], abs=1e-3)
     assert found["charge_departure_pct_code0"] < found["charge_departure_pct"]
     assert found["dummy_excursion_mv"] == pytest.approx(30.0, rel=0.01)
@@ -350,7 +353,8 @@ def test_bench_takes_the_worst_kick_and_charge_curve(monkeypatch, tmp_path, caps
     currents = {0.3: (52.0, 50.0), 0.6: (50.4, 49.6), 0.9: (47.0, 50.0)}
     found, _, _ = run_bench(monkeypatch, tmp_path, capsys, currents, worst_first=worst_first)
     assert found["kick_ringing_pct"] == pytest.approx(8.0, rel=0.02)
-    points, _ = pump.charge_points(linearity_table(bend=0.08), 1.2)
+    points = sorted(point for part in range(pump.LINEAR_PARTS)
+                    for point in pump.charge_points(linearity_table(bend=0.08, part=part), 1.2, part)[0])
     assert found["charge_departure_pct"] == pytest.approx(100 * pump.departure(points, 50e-6)[0], abs=1e-3)
 
 
@@ -446,8 +450,8 @@ def test_kick_deck_kicks_each_node_once():
 
 
 def test_linearity_deck_writes_its_own_record():
-    deck = pump.linearity_deck("header.spice", "netlist.spice", 7, 1.2)
-    assert "wrdata linearity_7.txt " in deck
+    deck = pump.linearity_deck("header.spice", "netlist.spice", 7, 1.2, 2)
+    assert "wrdata linearity_7_2.txt " in deck
     assert "vc0 c0 0 {vdd*1}\nvc1 c1 0 {vdd*1}\nvc2 c2 0 {vdd*1}" in deck
 
 
@@ -455,18 +459,25 @@ def test_linear_schedule_holds_each_point():
     phases = pump.linear_phases()
     assert len(phases) == 25 and phases[0] == 0.0
     assert [round(phase * 1e12) for phase in phases[-4:]] == [-200, 200, -1200, 1200]
-    schedule = pump.linear_schedule()
-    assert len(schedule) == pump.LINEAR_WARM_CYCLES + 25 * pump.POINT_CYCLES
-    assert schedule[pump.LINEAR_WARM_CYCLES + pump.POINT_CYCLES] == phases[1]
     # Near-lock points lie 2 ps apart within 20 ps
     near = sorted(phase for phase in phases if abs(phase) <= 20e-12 * 1.001)
     assert numpy.allclose(numpy.diff(near), 2e-12) and len(near) == 21
 
 
-def linearity_table(icp=50e-6, offset=-0.5e-15, bend=0.0, near_gain=1.3, dummy=0.03, skip=None):
+def test_linear_parts_hold_every_point_once():
+    parts = [pump.linear_phases(part) for part in range(pump.LINEAR_PARTS)]
+    assert sorted(phase for part in parts for phase in part) == sorted(pump.linear_phases())
+    assert [len(part) for part in parts] == [9, 8, 8]
+    schedule = pump.linear_schedule(1)
+    assert len(schedule) == pump.LINEAR_WARM_CYCLES + 8 * pump.POINT_CYCLES
+    assert schedule[:pump.LINEAR_WARM_CYCLES] == [0.0] * pump.LINEAR_WARM_CYCLES
+    assert schedule[pump.LINEAR_WARM_CYCLES + pump.POINT_CYCLES] == parts[1][1]
+
+
+def linearity_table(icp=50e-6, offset=-0.5e-15, bend=0.0, near_gain=1.3, dummy=0.03, part=0):
     """Charge-run table: reference and div_out edges by the schedule, and in each cycle a current packet of charge
     Icp x phase (with near_gain x Icp within 20 ps) + offset, bent by bend x Icp x phase beyond 100 ps."""
-    schedule = pump.linear_schedule()
+    schedule = pump.linear_schedule(part)
     period = 1 / pump.REFERENCE_HZ
     rises = pump.LINEAR_FIRST_EDGE + period * numpy.arange(len(schedule))
     divided = rises + numpy.array(schedule)
@@ -491,22 +502,29 @@ def linearity_table(icp=50e-6, offset=-0.5e-15, bend=0.0, near_gain=1.3, dummy=0
             "v(xpump.dummy)": 0.6 + dummy * numpy.sin(2 * math.pi * time / 77e-9), "i(vsense)": current}
 
 
-def test_charge_points_are_the_mean_of_each_point():
-    table = linearity_table()
-    points, excursion = pump.charge_points(table, 1.2)
-    assert len(points) == 25
+@pytest.mark.parametrize("part", range(pump.LINEAR_PARTS))
+def test_charge_points_are_the_mean_of_each_point(part):
+    table = linearity_table(part=part)
+    points, excursion = pump.charge_points(table, 1.2, part)
+    assert [round(phase * 1e12) for phase, _ in points] == sorted(round(phase * 1e12) for phase in pump.linear_phases(part))
     assert excursion == pytest.approx(0.03, rel=0.01)
     found = dict((round(phase * 1e12), charge) for phase, charge in points)
-    assert found[0] == pytest.approx(-0.5e-15, abs=1e-19)
-    assert found[10] == pytest.approx(50e-6 * 1.3 * 10e-12 - 0.5e-15, rel=1e-3)
-    assert found[-1200] == pytest.approx(-50e-6 * 1200e-12 - 6e-12 * 50e-6 - 0.5e-15, rel=1e-3)
+    expected = {0: -0.5e-15, 10: 50e-6 * 1.3 * 10e-12 - 0.5e-15, -1200: -50e-6 * 1200e-12 - 6e-12 * 50e-6 - 0.5e-15}
+    for phase, charge in expected.items():
+        if phase in found:
+            assert found[phase] == pytest.approx(charge, rel=1e-3, abs=1e-19)
+
+
+def test_charge_points_of_another_part_fail():
+    with pytest.raises(waves.MeasurementError):
+        pump.charge_points(linearity_table(part=0), 1.2, 1)
 
 
 def test_charge_points_with_a_missing_edge_fail():
     table = linearity_table()
     cut = table["time"] < table["time"][-1] - 8e-9
     with pytest.raises(waves.MeasurementError):
-        pump.charge_points({name: values[cut] for name, values in table.items()}, 1.2)
+        pump.charge_points({name: values[cut] for name, values in table.items()}, 1.2, 0)
 
 
 def straight_points(slope=50e-6, offset=0.0, bend=(0.0, 0.0)):

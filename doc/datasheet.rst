@@ -112,7 +112,7 @@ While hold is high, vtune stays at vdd/2 and the band code steps through the fiv
 Results
 -------
 
-The results come from one run of ``.ci/run`` on a clean clone of commit e375848 (2026-12-21), the clean-clone run of e375848 below, at the three corners: typ (tt, 1.2 V / 1.8 V, 25 C), slow (ss, 1.14 V / 1.71 V, 125 C, wcs passives) and fast (ff, 1.26 V / 1.89 V, -40 C, bcs passives). Every bench that holds the ring simulates ring_core extracted, with the other blocks as schematics. A figure with several samples or conditions gives the worst one and where it fell. The jitter is an estimate from device noise.
+The results come from one run of ``.ci/run`` on a clean clone of commit 301c180 (2026-12-21, 8 cores, empty HOME), the clean-clone run of 301c180 below, which ends in ``SIGNOFF OPEN`` for the chip and ``SIGNOFF PASS`` for the drawn core. It covers the three corners: typ (tt, 1.2 V / 1.8 V, 25 C), slow (ss, 1.14 V / 1.71 V, 125 C, wcs passives) and fast (ff, 1.26 V / 1.89 V, -40 C, bcs passives). Every bench that holds the ring simulates ring_core extracted, with the other blocks as schematics. A figure with several samples or conditions gives the worst one and where it fell. The run misses three rows (model_agreement, alternation and pump_linearity) and meets the other 38 rows that it judges, besides two stretch rows that it only prints. The jitter is an estimate from device noise.
 
 .. list-table::
    :header-rows: 1
@@ -127,28 +127,28 @@ The results come from one run of ``.ci/run`` on a clean clone of commit e375848 
      - Status
    * - lock_typical
      - at most 25 ps
-     - 0.913
+     - 13.29
      - -
      - -
      - loop bench, extracted core
      - met
    * - lock
      - at most 25 ps
-     - 0.913
-     - 7.223
-     - 5.359
+     - 13.29
+     - 1.57
+     - 10.43
      - loop bench, extracted core
      - met
    * - model_agreement
      - at most 20 %
-     - 35.03
-     - 77.1
-     - 71.08
+     - 16.23
+     - 73.11
+     - 31.94
      - loop bench, extracted core
      - missed, pending
    * - power
      - at most 60 mW
-     - 44.63
+     - 44.78
      - -
      - -
      - loop bench, extracted core
@@ -156,34 +156,34 @@ The results come from one run of ``.ci/run`` on a clean clone of commit e375848 
    * - jitter
      - at most 6 ps rms
      - -
-     - 2.532
+     - 2.341
      - -
      - model bench, model fitted to the extracted core
      - met
    * - jitter_stretch
      - at most 4 ps rms
      - -
-     - 2.532
+     - 2.341
      - -
      - model bench, model fitted to the extracted core
      - stretch, printed
    * - phase_margin
      - at least 50 deg
-     - 52.85
-     - 50.24
-     - 50.86
+     - 62.97
+     - 57.90
+     - 59.83
      - model bench, model fitted to the extracted core
      - met
    * - cold_start
      - at most 20 us
-     - 9.945
-     - 9.645
-     - 9.765
+     - 9.935
+     - 9.695
+     - 9.635
      - model bench, model fitted to the extracted core
      - met
    * - range_low
      - at most 4.8 GHz
-     - 3.16
+     - 3.160
      - 2.496
      - 4.207
      - ring bench, extracted core
@@ -220,14 +220,14 @@ The results come from one run of ``.ci/run`` on a clean clone of commit e375848 
      - at least 46 and at most 54 %
      - 48.35 to 51.47
      - 47.82 to 52.01
-     - 48.7 to 51.07
+     - 48.70 to 51.07
      - doubler bench, extracted core
      - met
    * - reference_spur
      - at most -35 dBc
-     - -45.71
-     - -46.28
-     - -41.88
+     - -60.79
+     - -54.01
+     - -59.84
      - pump bench, extracted core
      - met
    * - logic_failures
@@ -253,14 +253,14 @@ The results come from one run of ``.ci/run`` on a clean clone of commit e375848 
      - met
    * - setup_slack
      - at least 0 ns
-     - 1.79
+     - 1.784
      - -
      - -
      - flow bench, routed logic
      - met
    * - hold_slack
      - at least 0 ns
-     - 0.0645
+     - 0.0566
      - -
      - -
      - flow bench, routed logic
@@ -372,23 +372,37 @@ The results come from one run of ``.ci/run`` on a clean clone of commit e375848 
      - met
    * - pump_match
      - at least -3 and at most 3 %
-     - -0.262
-     - 0.416
-     - -0.348
+     - -0.902
+     - -1.131
+     - -0.966
      - pump bench, extracted core
      - met
    * - spur_estimate
      - at least -6 and at most 6 dB
-     - -3.61
-     - 0.81
-     - -15.33
+     - 1.04
+     - 1.96
+     - -1.06
+     - pump bench, extracted core
+     - met
+   * - pump_kick
+     - at most 5 %
+     - 0.0006
+     - 0.0007
+     - 0.0006
+     - pump bench, extracted core
+     - met
+   * - pump_linearity
+     - at most 10 %
+     - 9.696
+     - 10.64
+     - 7.031
      - pump bench, extracted core
      - missed, pending
    * - search_hold
      - at most 10 mV
-     - 0.0003
-     - 0.0001
-     - 1.085
+     - 0
+     - 0
+     - 0
      - pump bench, extracted core
      - met
    * - transistor_count
@@ -405,8 +419,15 @@ The results come from one run of ``.ci/run`` on a clean clone of commit e375848 
      - 1
      - loop bench, extracted core
      - met
+   * - phase_margin_55
+     - at least 55 deg
+     - 61.94
+     - 55.27
+     - 58.00
+     - model bench, model fitted to the extracted core
+     - met
 
-Three rows are missed and stand on signoff/pending with their best figures, reasons and three recorded attempts each: alternation, model_agreement and spur_estimate. The doubler bench reads the alternation over 16 periods from 2.9 ns of a 5.6 ns run, where fwd_buffer's input bias is still settling: the final deck of slow sample 6, run by hand for 14 ns, gave 3.51 ps in that window and 2.26 ps settled, still above the 2 ps of the row (doc/design_notes.rst, Alternation still settling at the end of the final run).
+Three rows are missed and stand in signoff/pending with their reasons and three recorded attempts each. alternation reaches 3.507 ps at slow sample 6 against 2 ps, with 7 of the 48 samples over the limit, and model_agreement reaches 73.11 % at slow against 20 %, from the small step, with 31.94 % at fast and 16.23 % at typ. pump_linearity reaches 10.64 % at slow against 10 %, while typ and fast stay under the limit with 9.696 and 7.031 %.
 
 .. figure:: plots/tuning_typ.png
 
@@ -607,6 +628,18 @@ Design choices
    * - pump replica amplifier
      - channel-length modulation moved the pump current by 14 % over vtune 0.3 to 0.9 V
      - up and dn within 0.51 % over 0.3 to 0.9 V at every corner (pump bench, clean-clone run of a8f8a00, schematic), against 14 % with plain mirrors (pump study recorded in doc/design_notes.rst, Plain mirrors in the pump)
+   * - replica loop through a resistor to the dummy
+     - the switches cascode the replica node to about 2 Mohm, which put its pole under the amplifier's crossover
+     - a 1 fC kick on vbn_cp of the idle pump grew to 3.4 times its first swing after 200 ns with the earlier pump (hand run of a kick deck of the idle pump in the search state at typical and code 0, schematic); with 200 kohm to the dummy and 4 pF on vbn_cp, 0.0007 % or less of the first swing is left after 200 ns at codes 0, 3 and 7 at every corner (pump_kick, clean-clone run of 301c180, schematic pump)
+   * - disabled pump groups on the dummy
+     - a disabled group that keeps switching with its source and sink off leaves their nodes floating and throws charge at the dummy
+     - long pulses delivered 72 to 78 % of Icp times the phase with the earlier pump; the charge at plus and minus 1200 ps now lies within 2 % of the line through the charge points, and the worst point, at plus or minus 200 ps, within 10.64 % (pump_linearity, clean-clone run of 301c180, schematic pump); the spur is -60.79, -54.01 and -59.84 dBc at typ, slow and fast, against -45.71, -46.28 and -41.88 dBc with the earlier pump (reference_spur, clean-clone runs of 301c180 and e375848)
+   * - dummy holder of 1.25 Icp by code, 2 pF
+     - a one-sided pulse puts the whole of Icp through the dummy
+     - the dummy stays within 123 mV of vtune through pulses of 1.2 ns at code 7 at every corner (pump bench, clean-clone run of 301c180, schematic pump), and up and dn match within 1.13 % at nominal (pump_match); under the kit's mismatch the match spreads to -8.39 % (doc/pump_mismatch.rst)
+   * - C1 = 40 pF and the pump-code table for 55 degrees
+     - no code held 55 degrees with C1 = 16 pF
+     - 57.9 degrees at the worst corner and ratio with the measured detector gain and 55.3 degrees with 1.4 Icp, against 50.24 degrees before (phase_margin and phase_margin_55, clean-clone runs of 301c180 and e375848, model fitted to the extracted core)
    * - detector reset pulse
      - the reset pulse sets the dead zone and the charge that both switches pass each cycle
      - 580 ps in the first detector (doc/design_notes.rst, Long reset pulse, schematic), 203 ps at typical after the rebuild (pump bench, clean-clone run of a8f8a00, schematic) and 297 ps at slow (jitter budget, clean-clone run of a553dba, schematic); the spur is -42.6 dBc or lower at every corner (clean-clone run of a8f8a00, schematic)

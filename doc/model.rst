@@ -58,7 +58,7 @@ The margin comes from the open-loop gain at the band that the model's own search
 
 Kring is the slope of the fitted ring in Hz/V at the lock vtune of that band, and Kd/2 pi is the detector gain in A/rad. H(s) is the lag from vtune to the ring's tuning tails, with fp read from ``tune_pole_hz`` at the lock vtune. tune_vi's response is not a single pole. Its tail current lags vtune by a few degrees already at 1 MHz and falls by about 6 % up to 5 MHz, with two higher poles near 70 MHz, so fp is the single pole with the measured phase at 5 MHz, where the margin is read, and it lies below the -3 dB frequency. The SystemVerilog ring follows the same lag: at each of its edges it steps a lagged vtune exactly for a vtune ramp between edges, and reads its frequency at that voltage. The crossover is found by bisection of ``|G| = 1``, and the margin is 180 degrees plus the phase of G there. The exponential is the detector's sampling delay of half a reference period, which costs 9 degrees at 5 MHz.
 
-The model bench prints ``pm_nN_deg``, ``crossover_nN_mhz``, ``band_nN``, ``pump_code_nN`` and ``ring_gain_nN_mhz_per_v`` for N = 24, 28 and 32, and ``pm_min_deg``, the worst of the three.
+The model bench prints ``pm_nN_deg``, ``crossover_nN_mhz``, ``closed_bw_nN_mhz`` (the closed-loop -3 dB bandwidth), ``pm_kd12_nN_deg`` and ``pm_kd14_nN_deg`` (the margin with Kd at 1.2 and 1.4 Icp), ``band_nN``, ``pump_code_nN`` and ``ring_gain_nN_mhz_per_v`` for N = 24, 28 and 32. ``pm_min_deg`` is the worst margin of the three at the measured Kd, which the row phase_margin holds at 50 degrees, and ``pm_kd_min_deg`` the worst over the three ratios and the three detector gains, which the row phase_margin_55 holds at 55 degrees.
 
 Cold start and jitter
 ---------------------
@@ -94,7 +94,7 @@ The loop bench takes the band for N = 32 that is nearest the target at vdd/2 in 
 Results
 -------
 
-Every figure below comes from the model fitted to the extracted ring_core and the schematics of the other blocks, except where a transistor run is named, all from the clean-clone run of e375848 (``.ci/run``). At each corner one of the model and loop benches made the fit and the other read it (model/fast, model/typ and loop/slow made them).
+Every figure below comes from the model fitted to the extracted ring_core and the schematics of the other blocks, except where a transistor run is named, all from the clean-clone run of 301c180 (``.ci/run``). At each corner one of the model and loop benches made the fit and the other read it (the model bench made all three in that run).
 
 .. list-table::
    :header-rows: 1
@@ -105,44 +105,52 @@ Every figure below comes from the model fitted to the extracted ring_core and th
      - slow
      - fast
    * - ``pm_min_deg``
-     - 52.85
-     - 50.24
-     - 50.86
+     - 62.97
+     - 57.90
+     - 59.83
+   * - ``pm_kd_min_deg``
+     - 61.94
+     - 55.27
+     - 58.00
    * - crossover (MHz)
-     - 2.54 to 2.77
-     - 3.08 to 3.89
-     - 3.90 to 4.17
+     - 2.68 to 2.94
+     - 2.03 to 3.52
+     - 3.75 to 4.03
+   * - ``closed_bw_nN_mhz``
+     - 4.45 to 5.05
+     - 3.23 to 6.70
+     - 6.80 to 7.48
    * - ``coldstart_us``
-     - 9.95
-     - 9.65
-     - 9.77
+     - 9.935
+     - 9.695
+     - 9.635
    * - ``jitter_ps`` (estimate)
      -
-     - 2.53
+     - 2.34
      -
    * - ``lock_error_ps`` (settling run, transistors with fitted ring)
-     - 0.91
-     - 7.22
-     - 5.36
+     - 13.29
+     - 1.57
+     - 10.43
    * - ``model_error_settle_pct``, ``model_error_small_step_pct``
-     - 6.6, 35.0
-     - 10.4, 77.1
-     - 9.3, 71.1
+     - 3.7, 16.2
+     - 10.2, 73.1
+     - 2.8, 24.0
    * - ``model_error_transistors_pct``
-     - 29.4
-     - 41.2
-     - 26.4
+     - 2.2
+     - 23.3
+     - 31.9
    * - ``power_mw`` (transistor run)
-     - 44.6
-     - 50.1
-     - 42.7
+     - 44.8
+     - 50.3
+     - 42.9
 
-The margin holds 50 degrees at every corner and ratio, with the crossover under the 5 MHz aim (see Derivation of the pump-code table), and the cold start locks at every corner and ratio. The transistor runs start about 0.9 ns late and come to 224, 25 and 535 ps (typ, slow, fast) at their sixth cycle, and the model from the same start follows within 26 to 41 % of that step. After the 20 ps step of the settling run the model settles a few ps away from the transistors, inside the nearly flat stretch of the charge curve, so model_agreement is missed at every corner (doc/design_notes.rst, Loop bench, Model agreement on the extracted core). The loop bench's start run at typical found no operating point with both the shunt and the bias guess, nor with the guess alone, and converged with the shunt alone (benches/loop.py, START_OPTIONS).
+The margin at the measured Kd is 57.9 to 63.0 degrees at the worst ratio of each corner, and with Kd at 1.2 and 1.4 Icp it is 55.3 to 61.9 degrees, so phase_margin and phase_margin_55 are met at every corner. The least margin falls at the slow corner and N = 32, the one ratio on code 1. The crossover lies at 2.03 to 4.03 MHz and the closed-loop bandwidth at 3.23 to 7.48 MHz over the corners and ratios. The cold start locks at every corner and ratio, in 9.61 to 9.94 us. model_agreement is met at typ with 16.2 %, from the small step. It is missed at slow with 73.1 %, from the small step, and at fast with 31.9 %, from the transistor run, where the small step gives 24.0 % (doc/design_notes.rst, Loop bench, Model agreement on the extracted core).
 
 Planted filter fault
 --------------------
 
-The fault filter_c1_quarter (tests/faults/filter_c1_quarter.patch) draws the four C1 units with half their side, so C1 is a quarter of its size. In the fault run of the clean-clone run of e375848 the model bench fitted C1 = 4.01 pF at typical and gave ``pm_min_deg`` = 20.2, 23.3 and 19.0 degrees at typ, slow and fast against 50, so phase_margin catches it at every corner. The cold start still locked, in 9.87 to 10.01 us.
+The fault filter_c1_quarter (tests/faults/filter_c1_quarter.patch) draws the ten C1 units with half their side, so C1 is a quarter of its size. In the fault run of the clean-clone run of 301c180 the model bench fitted C1 = 10.0, 11.0 and 9.0 pF at typ, slow and fast and gave ``pm_min_deg`` = 42.7, 43.1 and 41.2 degrees against 50, so phase_margin catches it at every corner. The cold start still locked, in 9.76 to 9.93 us.
 
 Pump-code table
 ---------------
@@ -153,7 +161,7 @@ The chip cannot tell its corner, but the band that the search keeps for a ratio 
 
    python3 model/pump_table.py build/.../typ/fit.json build/.../slow/fit.json build/.../fast/fit.json
 
-It prints each corner's band, ring gain, tails' pole and the crossover and margin of every code, picks the code whose crossover lies nearest 5 MHz among those with at least 50 degrees (or the code with the most margin where none has 50 degrees), places the group boundaries midway between the corners' bands, and checks that every corner and ratio keeps its crossover within 0.6 to 1.5 times 5 MHz with at least 50 degrees. Copy the printed table into ``TABLE`` and regenerate the logic's copy with ``python3 model/pump_table.py > rtl/pump_table.svh``.
+It prints each corner's band, ring gain, tails' pole and, for every code, the lowest margin and the highest crossover over the measured detector gain and 1.2 and 1.4 Icp, the two ends of the near-lock fit. It picks the code with the highest crossover among those that keep at least 55 degrees with the crossover at or under 4.4 MHz (or the code with the most margin where none does), places the group boundaries midway between the corners' bands, and checks every corner and ratio against the same two limits, printing the closed-loop bandwidth beside the crossover. The specification's 5 MHz is the closed-loop bandwidth, which a crossover of 2 to 4.4 MHz gives. Copy the printed table into ``TABLE`` and regenerate the logic's copy with ``python3 model/pump_table.py > rtl/pump_table.svh``.
 
 Fitted values
 -------------
@@ -210,11 +218,11 @@ C2 includes tune_vi's converter gate, which adds about 0.07 pF at typical and 0.
 Derivation of the pump-code table
 ---------------------------------
 
-The table below comes from the fits above through ``python3 model/pump_table.py`` with the three fit.json files. The band is the one that the model's search kept (the SystemVerilog cold start). The gain is the fitted ring's slope at the lock vtune.
+The table below comes from hand runs of the model bench at the three corners on the circuits of commit 7d278da, whose charge fit still took the earlier 20 ps steps, through ``python3 model/pump_table.py`` with their three fit.json files. The band is the one that the model's search kept (the SystemVerilog cold start). The gain is the fitted ring's slope at the lock vtune. The crossover is the highest and the margin the lowest over Kd at the measured value and at 1.2 and 1.4 Icp, and the closed-loop bandwidth is the one at the measured Kd.
 
 .. list-table::
    :header-rows: 1
-   :widths: 10 10 10 16 10 22 22
+   :widths: 8 10 10 14 8 16 16 18
 
    * - Corner
      - N
@@ -223,29 +231,33 @@ The table below comes from the fits above through ``python3 model/pump_table.py`
      - Code
      - Crossover (MHz)
      - Margin (degrees)
+     - Closed-loop bandwidth (MHz)
    * - typ
      - 24, 28, 32
      - 21, 16, 12
      - 713, 802, 862
-     - 0
-     - 2.77, 2.68, 2.54
-     - 53.0, 52.9, 52.9
+     - 0, 0, 0
+     - 3.19, 3.08, 2.91
+     - 61.9, 62.3, 63.1
+     - 4.84, 4.63, 4.27
    * - slow
      - 24, 28, 32
      - 14, 9, 4
      - 586, 592, 604
-     - 1
-     - 3.89, 3.41, 3.08
-     - 50.2, 52.0, 53.0
+     - 0, 0, 1
+     - 2.63, 2.29, 3.95
+     - 62.9, 64.4, 55.3
+     - 3.90, 3.25, 6.76
    * - fast
      - 24, 28, 32
      - 31, 26, 22
      - 951, 1087, 1338
-     - 0
-     - 3.97, 3.90, 4.17
-     - 51.0, 51.1, 50.9
+     - 0, 0, 0
+     - 4.24, 4.16, 4.47
+     - 58.8, 59.2, 58.0
+     - 6.95, 6.76, 7.44
 
-Each corner keeps the code that puts its crossover nearest 5 MHz among those with at least 50 degrees, and the group boundaries fall midway between the corners' bands:
+Each corner keeps the code with the highest crossover among those that meet the rule below, and the group boundaries fall midway between the corners' bands:
 
 .. list-table::
    :header-rows: 1
@@ -255,13 +267,13 @@ Each corner keeps the code that puts its crossover nearest 5 MHz among those wit
      - Code 1
      - Code 0
    * - 24
-     - bands 0 to 17
-     - bands 18 to 31
+     - none
+     - bands 0 to 31
    * - 28
-     - bands 0 to 12
-     - bands 13 to 31
+     - none
+     - bands 0 to 31
    * - 32
      - bands 0 to 8
      - bands 9 to 31
 
-The margin now decides the code. tune_vi's pole costs 8 to 14 degrees at 5 MHz, so the next code up, which would bring the crossover near 5 MHz, leaves 47 to 49 degrees at typical. The crossover therefore sits at 0.51 to 0.83 of the aim, under the script's own span of 0.6 to 1.5 at typical, which the script reports as missed. The slow corner's N = 24 keeps the least margin, 50.2 degrees, with code 1. You must derive the table again whenever the ring, the pump, the filter or tune_vi changes, because the bands, gains and the pole move with them.
+The rule is now at least 55 degrees with Kd at the measured value and at 1.2 and 1.4 Icp, and the crossover at or under 4.4 MHz. Code 1 leaves 39.1 to 52.6 degrees everywhere except at the slow corner and N = 32, where it keeps 55.3 degrees with a crossover of 3.95 MHz, so that band takes code 1 and every other ratio keeps code 0. At the fast corner and N = 32 the crossover with Kd at 1.4 Icp is 4.47 MHz on the lowest code, 1.6 % over 4.4 MHz, with 58.0 degrees, which the script prints as missed. The model bench of the clean-clone run of 301c180 kept the same bands and codes at every corner. You must derive the table again whenever the ring, the pump, the filter or tune_vi changes, because the bands, gains and the pole move with them.

@@ -26,30 +26,30 @@ The logic (rtl/, SystemVerilog) brings the chip up, searches the band for the ch
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit e375848 (2026-12-21, 8 cores, `SIGNOFF OPEN` for the chip and `SIGNOFF PASS` for the drawn core), called the clean-clone run below. Every bench that holds the ring simulates the drawn ring_core extracted, with the other blocks as schematics, and the model is fitted to that netlist. signoff's own table labels these rows "on the schematic", although the netlist that it hands the benches holds ring_core extracted. A figure with several samples or conditions gives the worst one. The corners are typ (tt, 1.2 V and 1.8 V, 25 C), slow (ss with wcs passives, 1.14 V and 1.71 V, 125 C) and fast (ff with bcs passives, 1.26 V and 1.89 V, -40 C). Three rows are missed and stand in `signoff/pending` with their best figures, reasons and three recorded attempts each: alternation, model_agreement and spur_estimate. The jitter is an estimate.
+The figures below come from one run of `.ci/run` on a clean clone of commit 301c180 (2026-12-21, 8 cores, empty HOME, `SIGNOFF OPEN` for the chip and `SIGNOFF PASS` for the drawn core), called the clean-clone run of 301c180 below. Every bench that holds the ring simulates the drawn ring_core extracted, with the other blocks as schematics, and the model is fitted to that netlist. signoff's own table labels these rows "on the schematic", although the netlist that it hands the benches holds ring_core extracted. A figure with several samples or conditions gives the worst one. The corners are typ (tt, 1.2 V and 1.8 V, 25 C), slow (ss with wcs passives, 1.14 V and 1.71 V, 125 C) and fast (ff with bcs passives, 1.26 V and 1.89 V, -40 C). The run met 38 of the 41 rows that it judges, besides the two stretch rows that it prints. Three rows are missed and stand in `signoff/pending` with their best figures, reasons and three recorded attempts each: model_agreement, alternation and pump_linearity. The jitter is an estimate.
 
 | Row | Limit | typ | slow | fast | View | Status |
 |---|---|---|---|---|---|---|
-| lock_typical | at most 25 ps | 0.913 | - | - | loop bench, extracted core | met |
-| lock | at most 25 ps | 0.913 | 7.223 | 5.359 | loop bench, extracted core | met |
-| model_agreement | at most 20 % | 35.03 | 77.1 | 71.08 | loop bench, extracted core | missed, pending |
-| power | at most 60 mW | 44.63 | - | - | loop bench, extracted core | met |
-| jitter | at most 6 ps rms | - | 2.532 | - | model bench, model fitted to the extracted core | met |
-| jitter_stretch | at most 4 ps rms | - | 2.532 | - | model bench, model fitted to the extracted core | stretch, printed |
-| phase_margin | at least 50 deg | 52.85 | 50.24 | 50.86 | model bench, model fitted to the extracted core | met |
-| cold_start | at most 20 us | 9.945 | 9.645 | 9.765 | model bench, model fitted to the extracted core | met |
-| range_low | at most 4.8 GHz | 3.16 | 2.496 | 4.207 | ring bench, extracted core | met |
+| lock_typical | at most 25 ps | 13.29 | - | - | loop bench, extracted core | met |
+| lock | at most 25 ps | 13.29 | 1.57 | 10.43 | loop bench, extracted core | met |
+| model_agreement | at most 20 % | 16.23 | 73.11 | 31.94 | loop bench, extracted core | missed, pending |
+| power | at most 60 mW | 44.78 | - | - | loop bench, extracted core | met |
+| jitter | at most 6 ps rms | - | 2.341 | - | model bench, model fitted to the extracted core | met |
+| jitter_stretch | at most 4 ps rms | - | 2.341 | - | model bench, model fitted to the extracted core | stretch, printed |
+| phase_margin | at least 50 deg | 62.97 | 57.90 | 59.83 | model bench, model fitted to the extracted core | met |
+| cold_start | at most 20 us | 9.935 | 9.695 | 9.635 | model bench, model fitted to the extracted core | met |
+| range_low | at most 4.8 GHz | 3.160 | 2.496 | 4.207 | ring bench, extracted core | met |
 | range_high | at least 6.4 GHz | 9.098 | 7.308 | 11.62 | ring bench, extracted core | met |
 | band_overlap | at least 5 % | 13.49 | 9.283 | 21.74 | ring bench, extracted core | met |
 | alternation | at most 2 ps | 2.571 (sample 13) | 3.507 (sample 6) | 2.301 (sample 13) | doubler bench, extracted core | missed, pending |
 | alternation_stretch | at most 1 ps | 2.571 (sample 13) | 3.507 (sample 6) | 2.301 (sample 13) | doubler bench, extracted core | stretch, printed |
-| duty_cycle | at least 46 and at most 54 % | 48.35 to 51.47 | 47.82 to 52.01 | 48.7 to 51.07 | doubler bench, extracted core | met |
-| reference_spur | at most -35 dBc | -45.71 | -46.28 | -41.88 | pump bench, extracted core | met |
+| duty_cycle | at least 46 and at most 54 % | 48.35 to 51.47 | 47.82 to 52.01 | 48.70 to 51.07 | doubler bench, extracted core | met |
+| reference_spur | at most -35 dBc | -60.79 | -54.01 | -59.84 | pump bench, extracted core | met |
 | logic_failures | at most 0 | 0 | - | - | logic bench, RTL in the model | met |
 | logic_cases | at least 6 | 34 | - | - | logic bench, RTL in the model | met |
 | reset_unknowns | at most 0 | 0 | - | - | logic bench, RTL in the model | met |
-| setup_slack | at least 0 ns | 1.79 | - | - | flow bench, routed logic | met |
-| hold_slack | at least 0 ns | 0.0645 | - | - | flow bench, routed logic | met |
+| setup_slack | at least 0 ns | 1.784 | - | - | flow bench, routed logic | met |
+| hold_slack | at least 0 ns | 0.0566 | - | - | flow bench, routed logic | met |
 | route_violations | at most 0 | 0 | - | - | flow bench, routed logic | met |
 | ring_gain | at least 13.5 %/V | 21.12 | 16.39 | 27.94 | ring bench, extracted core | met |
 | ring_stall | at most 0 | 0 | 0 | 0 | ring bench, extracted core | met |
@@ -65,11 +65,14 @@ The figures below come from one run of `.ci/run` on a clean clone of commit e375
 | ring_off | at most 20 uA | 0.452 (temp=-40 vcc=1.89 vdd=1.26) | 0.397 (temp=-40 vcc=1.89 vdd=1.26) | 0.509 (temp=-40 vcc=1.89 vdd=1.26) | bias_off bench, extracted core | met |
 | bias_off_lv | at most 1.32 V | 1.26 (temp=-40 vcc=1.89 vdd=1.26) | 1.26 (temp=-40 vcc=1.89 vdd=1.26) | 1.26 (temp=-40 vcc=1.89 vdd=1.26) | bias_off bench, extracted core | met |
 | bias_off_vce | at most 1.6 V | 0.3137 (temp=25 vcc=1.89 vdd=1.26) | 0.2828 (temp=125 vcc=1.89 vdd=1.26) | 0.3537 (temp=25 vcc=1.89 vdd=1.26) | bias_off bench, extracted core | met |
-| pump_match | at least -3 and at most 3 % | -0.262 | 0.416 | -0.348 | pump bench, extracted core | met |
-| spur_estimate | at least -6 and at most 6 dB | -3.61 | 0.81 | -15.33 | pump bench, extracted core | missed, pending |
-| search_hold | at most 10 mV | 0.0003 | 0.0001 | 1.085 | pump bench, extracted core | met |
+| pump_match | at least -3 and at most 3 % | -0.902 | -1.131 | -0.966 | pump bench, extracted core | met |
+| spur_estimate | at least -6 and at most 6 dB | 1.04 | 1.96 | -1.06 | pump bench, extracted core | met |
+| pump_kick | at most 5 % | 0.0006 | 0.0007 | 0.0006 | pump bench, extracted core | met |
+| pump_linearity | at most 10 % | 9.696 | 10.64 | 7.031 | pump bench, extracted core | missed, pending |
+| search_hold | at most 10 mV | 0 | 0 | 0 | pump bench, extracted core | met |
 | transistor_count | at most 0 | 0 | 0 | 0 | loop bench, extracted core | met |
 | transistor_sign | at least 1 | 1 | 1 | 1 | loop bench, extracted core | met |
+| phase_margin_55 | at least 55 deg | 61.94 | 55.27 | 58.00 | model bench, model fitted to the extracted core | met |
 
 tune_vi drives the ring's tuning tails through a cascoded converter, and the model bench measures the pole from vtune to the tails (an .ac of tune_vi into the extracted core's vtn port) and carries it in the loop model, about 8 to 14 degrees at 5 MHz. The loop filter is R1 = 10 kohm in series with C1 = 40 pF, with about 0.8 pF of C2 in all. The pump-code table (model/pump_table.py, rtl/pump_table.svh) is derived from the model bench's fits at the three corners so that every ratio keeps 55 degrees with the detector gain anywhere from 1.2 to 1.4 Icp, with the crossover at or under 4.4 MHz where a code allows it. The specification's 5 MHz is the closed-loop bandwidth, which the model bench prints beside the crossover for each ratio. The charge pump steers each unit current either to vtune or to a dummy that a holder of 1.25 Icp keeps at vtune. A replica amplifier sets the sinks so that up and dn match, and its loop is compensated to one dominant pole. A disabled pump group holds its output switches off and its dummy switches on. The pump bench kicks the idle pump at codes 0, 3 and 7 and measures the charge a cycle against phase error at codes 0, 7 and the table's highest. doc/model.rst gives the derivation, the jitter estimate's sources, its method and its plot are in doc/jitter.rst, the alternation budget by device group in doc/alternation_budget.rst, and the floorplan that set the wire estimates before the layout in doc/floorplan.rst.
 
@@ -121,25 +124,25 @@ Both first run `make setup`, which installs the Python packages that the benches
 
 .ci/run installs what it uses, runs the unit tests and then `make signoff`, which runs `signoff run signoff/ring_core.toml` (the drawn core) and `signoff run signoff/gurix.toml` (the chip), and passes when the last line of each is `SIGNOFF PASS` or `SIGNOFF OPEN`. The benches off the loop bench's path run their simulators at a raised niceness, so that the loop bench's chain of whole-chip runs keeps whole cores while signoff runs eight benches at once.
 
-The clean-clone run took 29.6 minutes on 8 cores (1775 s, 677 % of one core on average, 199 CPU-minutes): about 2 minutes of set-up, build, unit tests and the drawn core's configuration, 20.3 minutes of the chip's rows (1219 s) and 7.3 minutes of its planted faults (436 s). That is under the 45 minutes that CI is given. Four changes took the run from 57.4 minutes (clean-clone run of 982a4fc) to this, each recorded in doc/design_notes.rst (Simulation time): at a corner without mismatch the benches that hold the core simulate each set of unit HBTs that share their nets as one instance with m (doc/layout.rst, Unit HBTs at a corner without mismatch), ring and doubler decks run with the KLU solver first, the model and loop benches make the block fit once a corner between them, and the transistor run is six reference cycles long. The loop bench is the longest path (12 to 14 minutes a corner), and the pump and divider benches, which signoff starts last, end the rows.
+The clean-clone run of 301c180 took 37.8 minutes on 8 cores (2269 s): about 2.6 minutes of set-up, build, unit tests and the drawn core's configuration, 27.9 minutes of the chip's rows (1672 s) and 7.4 minutes of its planted faults (444 s). That is under the 40 minutes that CI aims at. The pump bench now holds kick runs at three codes and the charge curve of the pump, and signoff starts it after the doubler's 51 runs, so it ends the rows. Its lock run and charge runs step with a tight truncation error and steps of up to 200 ps, each code's charge points are split over three decks that run side by side, and the charge curve at codes 0 and the table's highest is run at typical alone (doc/design_notes.rst, Pump bench time). The model bench's charge fit steps the same way, which shortened the model bench and the planted fault that reruns it.
 
-| Bench | Runs | Wall time of each run in the clean-clone run |
+| Bench | Runs | Wall time of each run in the clean-clone run of 301c180 |
 |---|---|---|
-| loop | 3 corners | 12.1 (typ), 11.9 (slow), 13.5 (fast) minutes |
-| model | 3 corners | 5.0, 5.9 (with the jitter budget), 5.7 minutes |
-| ring | 3 corners | 2.9, 3.1, 1.6 minutes |
-| doubler | 51 (16 mismatch samples and one cold run a corner) | 0.5 to 2.2 minutes, 57.2 run-minutes in all |
-| pump | 3 corners | 5.2, 5.5, 5.3 minutes |
-| divider | 3 corners | 4.0, 4.0, 4.6 minutes |
-| flow | 1 | 4.2 minutes |
-| logic | 1 | 1.0 minute |
-| bias, bias_off | 3 corners, and 9 conditions | under 1 minute each |
-| ring_core (drawn core: drc, lvs, pex, core bench at 3 corners, lvs fault) | 1 | about 1.8 minutes |
-| faults | filter_c1_quarter (model, 3.8, 4.9 and 3.1 minutes), ratio_bits_swapped (divider, 3.5, 3.6 and 2.8 minutes), search_comparison_reversed (logic, 1.4 minutes) | 7.3 minutes together |
+| loop | 3 corners | 14.4 (typ), 14.5 (slow), 14.3 (fast) minutes |
+| model | 3 corners | 3.5, 6.0 (with the jitter budget), 4.0 minutes |
+| ring | 3 corners | 2.7, 2.8, 3.1 minutes |
+| doubler | 51 (16 mismatch samples and one cold run a corner) | at most 3.0 minutes, 68.5 run-minutes in all |
+| pump | 3 corners | 12.0, 9.1, 9.4 minutes |
+| divider | 3 corners | 7.6, 7.8, 7.8 minutes |
+| flow | 1 | 7.4 minutes |
+| logic | 1 | 1.1 minutes |
+| bias, bias_off | 3 corners, and 9 conditions | 1.7 and 4.7 run-minutes in all |
+| ring_core (drawn core: drc, lvs, pex, core bench at 3 corners, lvs fault) | 1 | about 2 minutes |
+| faults | filter_c1_quarter (model, 3.4, 4.8 and 2.8 minutes), ratio_bits_swapped (divider, 4.0, 4.2 and 3.4 minutes), search_comparison_reversed (logic, 1.5 minutes) | 7.4 minutes together |
 
 ## Release run
 
-`signoff run --release` holds the release bars, where nothing may stay open. `make release` runs it on both configurations (not part of CI). It was run once, on a clean clone of commit a80f9fe, whose circuits, benches and configurations are those of the clean-clone run, in 26.3 minutes on 8 cores:
+`signoff run --release` holds the release bars, where nothing may stay open. `make release` runs it on both configurations (not part of CI). It was last run on a clean clone of commit a80f9fe, before the pump, the filter and the pump-code table of the clean-clone run of 301c180, in 26.3 minutes on 8 cores, and it has not been run on 301c180:
 
 - signoff/ring_core.toml ended `SIGNOFF PASS ring_core: 6 passed; not applicable: lef, rebuilt, goals`.
 - signoff/gurix.toml ended `SIGNOFF FAIL gurix (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. lock and faults passed (3 of 3 planted faults caught), and spec passed 35 of its 38 items. The three that failed are the open rows of signoff/pending, with the same figures as the clean-clone run: model_agreement (77.1 % at slow), alternation (3.507 ps at slow sample 6) and spur_estimate (-15.33 dB at fast). The release bars let an unmet row stand only with the records of its attempts in the row itself (out_of_reach), and these rows are in the locked limits, so the chip is not signed off for release.

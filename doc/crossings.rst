@@ -307,3 +307,55 @@ fast_wcs, spur_estimate
   The pump put +0.48 fC a cycle on vtune at code 0, and the net-charge estimate (-52.60 dBc) fell 7.59 dB under the bench's -45.01 dBc, outside the 6 dB of spur_estimate. With so little net charge the tone comes from the timing of the up and dn packets. The fundamental of the pump's output current, read by hand from the same lock run, gives -49.87 dBc (-4.86 dB), and -37.42 against -36.74 dBc in fast_hot_low (design notes, Detector, pump and filter). The bench's estimate has not been changed to that form, so the case stays open. The spur itself has 10 dB of margin.
 
 The fwd_buffer swing at 6.4 GHz meets cold_swing's 0.4 V in every case, with the least margin in slow_cold (0.419 V), and every tail keeps at least 0.418 V.
+
+Pump crossings on the redesigned pump
+-------------------------------------
+
+The pump bench was run again at the four crossings on the redesigned pump (replica loop through a resistor to the dummy, disabled groups held on the dummy, holder by code) and the 40 pF filter, on the circuits of the clean-clone run of 301c180 (commit ad6ff05), with ``signoff sim scripts/crossings.toml pump`` and each case's options as ``make crossings`` gives them, the four cases side by side. Each case took about 8 minutes. Every figure comes from the extracted ring core with the other blocks as schematics, and the charge curve is run at code 7 alone, as at every corner but typical.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - slow_cold
+     - fast_hot_low
+     - slow_bcs
+     - fast_wcs
+   * - band and pump code (table)
+     - 5, 1
+     - 20, 0
+     - 15, 0
+     - 10, 0
+   * - reference_spur (dBc)
+     - -50.52
+     - -58.23
+     - -56.98
+     - -64.19
+   * - spur_estimate (dB)
+     - +1.32
+     - +0.67
+     - +0.64
+     - -1.22
+   * - pump_match (%)
+     - -1.128
+     - -1.173
+     - -1.225
+     - -0.808
+   * - search_hold (mV)
+     - 0.0000
+     - 0.0000
+     - 0.0000
+     - 0.0000
+   * - pump_kick (%)
+     - 0.430
+     - 0.0005
+     - 0.0007
+     - 0.0006
+   * - pump_linearity at code 7 (%)
+     - 9.37
+     - 8.69
+     - 10.39
+     - 7.58
+
+Every deck of the pump bench found its operating point with its one set of options in every case, the search trial at ss and -40 C included, which had failed on the earlier pump. The disabled groups' sinks no longer reach vtune, so the match at ff, 125 C and 1.14 V is -1.17 % where it was -3.97 %. The net-charge estimate of the spur now lies within 1.4 dB of the bench in every case, where it fell 7.59 dB short at ff with wcs passives. The charge curve at code 7 departs by 10.39 % at ss with bcs passives, over the 10 % of pump_linearity, for the same reason as at the slow corner (doc/design_notes.rst, Charge curve at the slow corner and code 7). The kick at slow_cold leaves 0.43 % of its first swing after 200 ns, the slowest of every case.

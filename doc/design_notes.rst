@@ -421,7 +421,7 @@ Spur estimate where the net charge is small
   The third form brings both cases within the 6 dB of spur_estimate, and the pump bench's estimate has not been changed to it yet.
 
 Replica amplifier oscillating on its own
-  The replica amplifier's loop rang at 55 MHz with no detector edges (7.7 mV peak to peak on vbn_cp at typical and code 0), and in a hand-run kick deck (the idle pump in the search state, as the pump bench's kick runs now hold it) a 1 fC kick on vbn_cp grew to 3.4 times its first swing after 200 ns. The switches cascode the replica's source and sink, so the replica node sits near 2 Mohm and its pole lay near 2 MHz, under the amplifier's crossover, and the two poles left no phase. A resistor from the replica node now brings that pole above the crossover, so vbn_cp's capacitor is the one dominant pole. Returned to vtune (50 kohm) it cured the kick, but it loaded the filter above the replica loop's bandwidth, and the model bench's filter fit then failed with 5.3 % of the admittance unfitted at typical. Returned to the dummy (200 kohm) it stays off the filter, and the holder's error under a one-sided DC load (60 to 270 mV) costs 0.5 to 1.8 % of up and dn match through it. With 1 pF on vbn_cp that version grew a kick at the fast corner and code 0, and with 4 pF every kick at codes 0, 3 and 7 at the three corners falls under 3 % of its first swing within 40 ns (hand runs of the kick deck, schematic pump, filter held by the hold switch).
+  The replica amplifier's loop rang at 55 MHz with no detector edges (7.7 mV peak to peak on vbn_cp at typical and code 0), and in a hand-run kick deck (the idle pump in the search state, as the pump bench's kick runs now hold it) a 1 fC kick on vbn_cp grew to 3.4 times its first swing after 200 ns. The switches cascode the replica's source and sink, so the replica node sits near 2 Mohm and its pole lay near 2 MHz, under the amplifier's crossover, and the two poles left no phase. A resistor from the replica node now brings that pole above the crossover, so vbn_cp's capacitor is the one dominant pole. The first version returned 20 kohm to the dummy with the amplifier comparing the replica node with vtune, and the holder's error under a one-sided DC load (50 to 95 mV at code 0) then set the sink current 5 to 7 % high in the match run at typical. Returned to vtune (50 kohm) it cured the kick, but it loaded the filter above the replica loop's bandwidth, and the model bench's filter fit then failed with 5.3 % of the admittance unfitted at typical. Returned to the dummy (200 kohm) it stays off the filter, and the holder's error under a one-sided DC load (60 to 270 mV) costs 0.5 to 1.8 % of up and dn match through it. With 1 pF on vbn_cp that version grew a kick at the fast corner and code 0, and with 4 pF every kick at codes 0, 3 and 7 at the three corners falls under 3 % of its first swing within 40 ns (hand runs of the kick deck, schematic pump, filter held by the hold switch).
 
 Disabled groups and the dummy's holder
   A disabled group kept toggling its switches with its source and sink off, so its source and sink nodes floated between off devices and switched charge onto a dummy that a 10 uA buffer held. Every group's four switch gates now pass through pass gates that a disabled group turns off, and pull-ups and pull-downs then hold its output switches off and its dummy switches on, so its nodes rest on the dummy. The base group has the same pass gates held on, so that every group switches with the same delay. The holder's two halves each have a tail of 1.25 Icp in groups that follow the code, and 2 pF decouples the dummy.

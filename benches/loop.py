@@ -11,21 +11,58 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches import model as model_bench  # noqa: E402
+from benches import ring  # noqa: E402
 from benches.lib import ngspice, waves  # noqa: E402
 from model import loop as loop_model  # noqa: E402
+from model import pump_table  # noqa: E402
 from model import run as model_run  # noqa: E402
 
 REFERENCE_HZ = 100e6
 RATIO_CODE = 2
 MODULUS = 32
-PHASE_ERROR = 300e-12
+TARGET_HZ = MODULUS * REFERENCE_HZ
+FIT_WORKERS = 3
+
+# Settling run
+# The reference passes its buffer, so the detector sees div_out about 140 ps earlier than its source puts it, and
+# the run starts with div_out about 200 ps late there
+PHASE_ERROR = 340e-12
 SMALL_STEP = 20e-12
-SETTLE_CYCLES = 100
-SECOND_CYCLES = 60
-FIRST_EDGE_STOP = 18e-9
-TRANSISTOR_CYCLES = 6
-TRANSISTOR_LATE = 0.9e-9
+SETTLE_CYCLES = 60
+SECOND_CYCLES = 100
+WINDOW_CYCLES = 10
+LOCK_AGREE = 0.5e-12
 STEP_FLOOR = 5e-12
+
+# Breakpoints hold the time step over the detector's inputs, out to div_out's start in the first cycles and after
+# the step, and out to the fitted lock phase elsewhere
+WIDE_CYCLES = 40
+
+# Lock point of the transistor ring
+WARM_STOP = 100e-9
+LOCK_CYCLES = 40
+RING_WINDOW = 12
+RING_AGREE = 1e-4
+LOCK_TOLERANCE = 2e-4
+LOCK_RUNS = 6
+FIRST_OFFSETS = (-0.04, 0.04)
+
+# Nodes of the ring deck that its sources drive, and loads that only the ring deck has
+SOURCE_NODES = {"time", "vcc", "vdd", "vtune", "b0", "b1", "b2", "b3", "b4"}
+
+# Nodes that start from the operating point. tune_vi's follow vtune, and started at the warm run's levels 40 mV away
+# they moved the ring by 0.04 % in 4 ns. The bias's levels made the chip's operating point fail in its xq1_1, and
+# without them the ring held its frequency within 0.002 % in 5 ns.
+OWN_START = ("xring.xtune.", "xbias.")
+OWN_START_NODES = {"xring.vtn", "vbn", "icp_ref"}
+RING_DECK_ONLY = ("xloads.xclock_load_", "xloads.xconv.", "xloads.clk")
+DIVIDER_PARTS = ("xdiv1.", "xdiv2.", "xdummy.", "half_", "quarter_", "dummy_")
+
+# Transistor run
+TRANSISTOR_CYCLES = 10
+TRANSISTOR_LATE = 0.2e-9
+EARLIEST_EDGE = 10e-9
+START_AGREE = 3e-4
 BUFFER_DELAY = 130e-12
 PUMP_LEAD = 1e-9
 
@@ -53,28 +90,30 @@ START_OPTIONS = ((SHUNT, BIAS_GUESS), (BIAS_GUESS,), (SHUNT,))
 
 SEVERITY = re.compile(r"\b(FATAL|ERROR|%Fatal|%Error)\b:?\s*")
 ERROR_LINE = re.compile(r"^error (\d+) ([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)\s*$", re.M)
+START_LINE = re.compile(r"^start_hz = ([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)\s*$", re.M)
 
 
 def deck(header, netlist, band, pump_code, vtune, ref_delay, stop, reference_on=True, starts_high=True, maxstep=MAX_STEP,
-         options=START_OPTIONS[0]):
-    """Whole transistor deck of the chip with its bench loads, locked controls and vtune starting at vtune.
+         options=START_OPTIONS[0], levels=None):
+    """Whole transistor deck of the chip with its bench loads, locked controls and vtune held at vtune until the pump
+    is enabled; levels, when given, are {node: V} of the ring deck that start the chip's bias and couplings.
 
-    pump_en rises PUMP_LEAD before the reference's first rising edge, as after a band search. While the reference
-    is held, div_out's edges would otherwise pump vtune down. It is high at DC and for the first 100 ps, because
-    with it low the operating point of the bias failed at typical. With the reference held, pump_en stays low, so
-    that the run follows the transistor run's own deck up to the reference's first edge.
+    pump_en rises PUMP_LEAD before the reference's first rising edge, as after a band search. It is high at DC and
+    for the first 100 ps, because with it low the operating point of the bias failed at typical. With the reference
+    held, pump_en stays low, so that the run follows the transistor run's own deck up to the reference's first edge.
     """
-    pump_enable = "pwl(0 {vdd} 100p {vdd} 200p 0)"
-    if reference_on:
-        pump_on = ref_delay + 50e-12 - PUMP_LEAD
-        pump_enable = f"pwl(0 {{vdd}} 100p {{vdd}} 200p 0 {pump_on:.6e} 0 {pump_on + 100e-12:.6e} {{vdd}})"
+    pump_on = ref_delay + 50e-12 - PUMP_LEAD if reference_on else stop + 1e-9
+    pump_enable = f"pwl(0 {{vdd}} 100p {{vdd}} 200p 0 {pump_on:.6e} 0 {pump_on + 100e-12:.6e} {{vdd}})"
+    if not reference_on:
+        pump_enable = "pwl(0 {vdd} 100p {vdd} 200p 0)"
     bits = {f"b{bit}": (band >> bit) & 1 for bit in range(5)}
     bits |= {"m0": RATIO_CODE & 1, "m1": RATIO_CODE >> 1 & 1}
     bits |= {f"c{bit}": (pump_code >> bit) & 1 for bit in range(3)}
-    levels = "\n".join(f"v{name} {name}_src 0 {{vdd*{level}}}\nr{name} {name}_src {name} 1k" for name, level in bits.items())
+    controls = "\n".join(f"v{name} {name}_src 0 {{vdd*{level}}}\nr{name} {name}_src {name} 1k" for name, level in bits.items())
     reference = f"vref ref_src 0 {{vdd*{int(starts_high)}}}"
     if reference_on:
         reference = "vref ref_src 0 " + reference_pulse(ref_delay, starts_high)
+    starts = ic_lines(chip_levels(levels or {}))
     return f"""* Gurix closed loop
 .include {header}
 .include {netlist}
@@ -97,7 +136,7 @@ ven en 0 {{vdd}}
 vhold hold 0 0
 vpump_en pump_en_src 0 {pump_enable}
 rpump_en pump_en_src pump_en 1k
-{levels}
+{controls}
 
 xchip vcc vdd 0 ref_in en hold pump_en b0 b1 b2 b3 b4 m0 m1 c0 c1 c2 fwd_p fwd_n ser_ip ser_in ser_qp ser_qn div_out win gurix
 
@@ -108,9 +147,17 @@ xserial_q vcc 0 ser_qp ser_qn serial_input
 xcounter vdd 0 div_out logic_input
 xwindow vdd 0 win logic_input
 
-* Start at the lock vtune that the model finds
-.ic v(xchip.vtune)={vtune:.4f} v(xchip.xfilter.zero)={vtune:.4f}
-{chr(10).join(options)}
+* Hold vtune and the C1 node at the lock level until the pump is enabled, because the pump is not idle at the
+* operating point and drained vtune by 30 mV in the first nanosecond.
+vlock lock_level 0 {vtune:.6f}
+vrelease release 0 pwl(0 1 {pump_on:.6e} 1 {pump_on + 10e-12:.6e} 0)
+sclamp xchip.vtune lock_level release 0 clamp
+sclamp_zero xchip.xfilter.zero lock_level release 0 clamp
+.model clamp sw vt=0.5 vh=0.1 ron=1 roff=1e15
+
+* Start in lock, with every node of the ring, its bias and its loads at the levels of the warm ring run
+.ic v(xchip.vtune)={vtune:.6f} v(xchip.xfilter.zero)={vtune:.6f}
+{starts}{chr(10).join(options)}
 .control
 set num_threads=1
 set wr_singlescale
@@ -120,6 +167,36 @@ tran 1p {stop:.6e} 0 {maxstep:.3e}
 wrdata loop.txt v(xchip.ref_buf) v(div_out) v(xchip.vtune) v(xchip.xfilter.zero) v(xchip.ip) v(xchip.in) i(vvcc) i(vvdd)
 .endc
 """
+
+
+def chip_levels(levels):
+    """{chip node: V} of {ring deck node: V}. The ring deck's bias, ring, divider and buffers sit in the chip under
+    xchip, and its link and serializer inputs at the top as in the chip deck."""
+    found = {}
+    for node, value in levels.items():
+        if node.startswith(RING_DECK_ONLY):
+            continue
+        if node.startswith("xloads."):
+            inner = node[len("xloads."):]
+            if inner.startswith(DIVIDER_PARTS):
+                found[f"xchip.xdivider.{inner}"] = value
+            elif inner.startswith(("xfwd.", "xquad_i.", "xquad_q.")):
+                found[f"xchip.{inner}"] = value
+            elif inner.startswith(("xlink.", "xserial_i.", "xserial_q.", "ser_")):
+                found[inner] = value
+            else:
+                raise waves.MeasurementError(f"no chip node for {node} of the ring deck")
+        elif node in ("fwd_p", "fwd_n"):
+            found[node] = value
+        else:
+            found[f"xchip.{node}"] = value
+    return found
+
+
+def ic_lines(levels):
+    """.ic lines of {node: V}, twenty nodes a line."""
+    items = [f"v({node})={value:.6f}" for node, value in sorted(levels.items())]
+    return "".join(".ic " + " ".join(items[start:start + 20]) + "\n" for start in range(0, len(items), 20))
 
 
 def reference_pulse(first_rise, starts_high):
@@ -135,6 +212,21 @@ def reference_pulse(first_rise, starts_high):
     return f"pulse(0 {{vdd}} {first_rise:.6e} 100p 100p {width:.6e} {period:.6e})"
 
 
+def reference_pwl(first_rise, cycles):
+    """The reference of reference_pulse, starting high, as a PWL of its corners over cycles periods.
+
+    In a run of 160 cycles the pulse source let the reference buffer's crossing move by up to 2 ps from one cycle
+    to the next after about 1 us, and a PWL sets every corner as a breakpoint.
+    """
+    period = 1 / REFERENCE_HZ
+    points = ["0 {vdd}"]
+    for cycle in range(cycles):
+        fall = first_rise - period / 2 + cycle * period
+        for time, level in ((fall, "{vdd}"), (fall + 100e-12, "0"), (fall + period / 2, "0"), (fall + period / 2 + 100e-12, "{vdd}")):
+            points.append(f"{time:.9e} {level}")
+    return "pwl(" + " ".join(points) + ")"
+
+
 def phase_errors(reference, divided):
     """Time from each reference edge to the nearest div_out edge (positive: div_out late)."""
     if len(divided) == 0 or len(reference) == 0:
@@ -147,19 +239,162 @@ def phase_errors(reference, divided):
     return numpy.array(errors)
 
 
-def settling_deck(header, netlist, lock_vtune, slope, code, edge, stop, tune):
+# Lock point of the transistor ring
+
+def ring_windows(table, cycles=RING_WINDOW):
+    """(frequency of the last window, frequency of the window before it, start of the last window) over whole
+    cycles of the I phases."""
+    rises = waves.crossings(table["time"], table["v(ip)"] - table["v(in)"])
+    if len(rises) < 2 * cycles + 1:
+        raise waves.MeasurementError(f"{len(rises)} ring edges, {2 * cycles + 1} needed for two windows")
+    last, before = rises[-(cycles + 1):], rises[-(2 * cycles + 1):-cycles]
+    return cycles / (last[-1] - last[0]), cycles / (before[-1] - before[0]), float(last[0])
+
+
+def settled_frequency(table, name):
+    """Frequency of the last window, which must agree with the window before it within RING_AGREE."""
+    last, before, _ = ring_windows(table)
+    if abs(last / before - 1) > RING_AGREE:
+        raise waves.MeasurementError(f"{name}: the ring moves from {before / 1e9:.6f} to {last / 1e9:.6f} GHz "
+                                     f"between its last two windows")
+    return last
+
+
+def ring_deck(files, band, vtune, name, levels=None, stop=None):
+    """A ring deck of the ring bench at band and vtune, started from levels {node: V} when given. With stop, the
+    deck runs to stop and writes every node over its last ring period only."""
+    cycles = (stop - ring.SETTLE) * 0.95 * TARGET_HZ if stop else LOCK_CYCLES
+    text = ring.deck(files, band, vtune, name, (1.05 * TARGET_HZ, 0.95 * TARGET_HZ), cycles=cycles)
+    if stop:
+        text = re.sub(r"^\.tran (\S+) (\S+)$", lambda match: f".tran {match[1]} {match[2]} {float(match[2]) - 1 / TARGET_HZ:.6e}",
+                      text, count=1, flags=re.M)
+        text = re.sub(r"^wrdata .*$", f"wrdata {name}.txt all", text, count=1, flags=re.M)
+
+    # The KLU solver cannot set an initial condition on a node whose matrix element it has not made
+    if levels:
+        text = text.replace(ring.KLU, "").replace(".tran ", ic_lines(levels) + ".tran ", 1)
+    return text
+
+
+def warm_levels(table):
+    """{node: mean over the record} of every node of a warm run that no source drives."""
+    found = {}
+    for name, values in table.items():
+        node = name[2:-1] if name.startswith("v(") else name
+        if (node in SOURCE_NODES | OWN_START_NODES or node.startswith(OWN_START) or "#" in node or "branch" in node
+                or name.startswith("i(")):
+            continue
+        found[node] = float(numpy.mean(values))
+    if not any(node.startswith("xring.") for node in found) or not any(node.startswith("xloads.") for node in found):
+        raise waves.MeasurementError("the warm ring run wrote no node of the ring or of its loads")
+    return found
+
+
+def next_vtune(runs, vdd):
+    """vtune on the secant through the two runs nearest the target, {vtune: Hz}, inside 0 V to vdd."""
+    (low, low_hz), (high, high_hz) = sorted(sorted(runs.items(), key=lambda run: abs(run[1] - TARGET_HZ))[:2])
+    if not high_hz > low_hz:
+        raise waves.MeasurementError(f"the ring runs {low_hz / 1e9:.6f} GHz at {low:.4f} V and {high_hz / 1e9:.6f} GHz "
+                                     f"at {high:.4f} V, not faster at the higher vtune")
+    vtune = low + (TARGET_HZ - low_hz) * (high - low) / (high_hz - low_hz)
+    if not 0 <= vtune <= vdd:
+        raise waves.MeasurementError(f"the band reaches {TARGET_HZ / 1e9:.2f} GHz only at {vtune:.3f} V, outside 0 V "
+                                     f"to vdd")
+    return round(vtune, 5)
+
+
+def local_gain(runs, vtune):
+    """dHz/dV at vtune of a line through two runs, or a parabola through three or more, {vtune: Hz}."""
+    points = numpy.array(sorted(runs))
+    if len(points) < 2:
+        raise waves.MeasurementError("one ring run gives no gain")
+    fit = numpy.polyfit(points, [runs[point] for point in points], min(2, len(points) - 1))
+    gain = float(numpy.polyval(numpy.polyder(fit), vtune))
+    if not gain > 0:
+        raise waves.MeasurementError(f"the ring's gain at {vtune:.4f} V is {gain:.3g} Hz/V")
+    return gain
+
+
+def ring_lock(files, folder, band, vdd):
+    """Lock point of the transistor ring at band: {vtune, hz, gain, levels, runs}.
+
+    After the operating point the ring slows by 0.3 % over about 100 ns while its bias and loads settle. A warm run
+    at the hold level settles them, and every lock run and the chip deck start from its levels. The lock runs then
+    close on the target along the secant through the two nearest.
+    """
+    folder = Path(folder)
+    hold = round(vdd / 2, 4)
+    warm = ring.point_name("warm", band, hold)
+    print(f"loop: warm ring run at band {band}, {hold:.3f} V, {WARM_STOP * 1e9:.0f} ns", flush=True)
+    ring.simulate(ring_deck(files, band, hold, warm, stop=WARM_STOP), folder, warm)
+    levels = warm_levels(waves.read_table(folder / f"{warm}.txt"))
+    print(f"loop: {len(levels)} nodes of the warm ring run start the runs after it", flush=True)
+
+    runs = {}
+
+    def run(vtune):
+        name = ring.point_name("lock", band, vtune)
+        ring.simulate(ring_deck(files, band, vtune, name, levels=levels), folder, name)
+        runs[vtune] = settled_frequency(waves.read_table(folder / f"{name}.txt"), name)
+        print(f"loop: ring at band {band}, {vtune:.5f} V: {runs[vtune] / 1e9:.6f} GHz, "
+              f"{100 * (runs[vtune] / TARGET_HZ - 1):+.4f} %", flush=True)
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(FIRST_OFFSETS)) as pool:
+        list(pool.map(run, [round(hold + offset, 5) for offset in FIRST_OFFSETS]))
+    for _ in range(LOCK_RUNS - len(FIRST_OFFSETS)):
+        vtune = next_vtune(runs, vdd)
+        if vtune in runs:
+            break
+        run(vtune)
+        if abs(runs[vtune] / TARGET_HZ - 1) <= LOCK_TOLERANCE:
+            break
+    vtune = min(runs, key=lambda point: abs(runs[point] - TARGET_HZ))
+    if abs(runs[vtune] / TARGET_HZ - 1) > LOCK_TOLERANCE:
+        raise waves.MeasurementError(f"no ring run within {100 * LOCK_TOLERANCE:.2f} % of {TARGET_HZ / 1e9:.1f} GHz in "
+                                     f"{len(runs)} runs; nearest {runs[vtune] / 1e9:.6f} GHz at {vtune:.5f} V")
+    return {"vtune": vtune, "hz": runs[vtune], "gain": local_gain(runs, vtune), "levels": levels, "runs": runs}
+
+
+def ring_at(lock, vtune):
+    """Transistor ring frequency at vtune near the lock point, along its measured gain."""
+    return lock["hz"] + lock["gain"] * (vtune - lock["vtune"])
+
+
+def fitted_ring(found):
+    """The model's ring from its fit, as loop.ring_hz takes it."""
+    return {"vtune": found["vtune"], **{f"band{code}": found[f"band{code}"] for code in loop_model.FIT_BANDS}}
+
+
+# Settling run
+
+def settling_windows(edge, buffer_delay, lock_phase):
+    """Windows of breakpoints over the detector's inputs in each cycle of the settling run: from before the
+    reference's source edge to past div_out's, which lies up to PHASE_ERROR late in the first cycles and after the
+    step, and about lock_phase elsewhere."""
+    windows = []
+    for cycle in range(SETTLE_CYCLES + SECOND_CYCLES + 1):
+        source = edge + cycle / REFERENCE_HZ
+        wide = cycle < WIDE_CYCLES or SETTLE_CYCLES <= cycle < SETTLE_CYCLES + WIDE_CYCLES // 2
+        last = source + PHASE_ERROR if wide else source + buffer_delay + max(0.0, lock_phase + SMALL_STEP)
+        windows.append((source - model_bench.GRID_BEFORE, max(last, source + buffer_delay) + model_bench.GRID_AFTER))
+    return windows
+
+
+def settling_deck(header, netlist, lock_vtune, slope, code, edge, stop, tune, buffer_delay, lock_phase):
     """Transistor bias, reference buffer, detector, pump and filter around a ring and divider fitted at this corner.
 
-    div_out starts PHASE_ERROR late with vtune at the hold level, and steps SMALL_STEP later half a cycle after
-    reference edge SETTLE_CYCLES. tune gives the tails' pole at each of its vtune points, as the fit holds them.
+    vtune and the C1 node start at the lock level and div_out PHASE_ERROR late, and div_out steps SMALL_STEP later
+    half a cycle after reference edge SETTLE_CYCLES. tune gives the tails' pole at each of its vtune points, as the
+    fit holds them.
     """
-    hold_level = ngspice.corner()["vdd"] / 2
     points, poles = tune["tune_vtune"], tune["tune_pole_hz"]
     table = [(-10.0, poles[0]), *zip(points, poles), (10.0, poles[-1])]
     pole = ", ".join(f"{vtune:.4f}, {value:.6e}" for vtune, value in table)
     bits = {f"c{bit}": (code >> bit) & 1 for bit in range(3)}
     levels = "\n".join(f"v{name} {name}_src 0 {{vdd*{level}}}\nr{name} {name}_src {name} 1k" for name, level in bits.items())
     step_time = edge + (SETTLE_CYCLES - 0.5) / REFERENCE_HZ
+    release = edge - PUMP_LEAD
+    late = f"{SMALL_STEP * REFERENCE_HZ:.6e}*u(time-{step_time:.6e})-v(excess)"
     return f"""* Gurix settling run, behavioural ring and dividers
 .include {header}
 .include {netlist}
@@ -171,10 +406,12 @@ vvdd vdd 0 {{vdd}}
 
 * bias, reference and detector on transistors
 xbias vcc vdd 0 vdd vbn icp_ref bias
-vref ref_src 0 {reference_pulse(edge - 50e-12, True)}
+vref ref_src 0 {reference_pwl(edge - 50e-12, SETTLE_CYCLES + SECOND_CYCLES + 1)}
 rref ref_src ref_in 50
 xref vdd 0 ref_in ref_buf ref_buffer
-xpfd vdd 0 ref_buf div_out vdd up upb dn dnb pfd
+vpump_en pump_en_src 0 pwl(0 {{vdd}} 100p {{vdd}} 200p 0 {release:.6e} 0 {release + 100e-12:.6e} {{vdd}})
+rpump_en pump_en_src pump_en 1k
+xpfd vdd 0 ref_buf div_out pump_en up upb dn dnb pfd
 {levels}
 xpump vdd 0 up upb dn dnb c0 c1 c2 icp_ref vtune charge_pump
 vhold hold 0 0
@@ -193,22 +430,73 @@ rtails tails 0 1e12
 bexcess 0 excess i={{1n*{slope / MODULUS:.6e}*(v(tails)-{lock_vtune:.6f})}}
 cexcess excess 0 1n
 rexcess excess 0 1e12
-bdivider div_src 0 v={{vdd/2*(1+tanh(40*sin(2*pi*({REFERENCE_HZ:.6e}*(time-{edge + PHASE_ERROR:.6e}-{SMALL_STEP:.3e}*u(time-{step_time:.6e}))+v(excess)))))}}
-rdivider div_src div_out 200
-xcounter vdd 0 div_out logic_input
+{model_bench.divider_lines(edge + PHASE_ERROR, late)}
+{model_bench.edge_grid(settling_windows(edge, buffer_delay, lock_phase))}
 
-* Start as the band search leaves the filter, at its hold level
-.ic v(vtune)={hold_level:.4f} v(xfilter.zero)={hold_level:.4f} v(tails)={hold_level:.4f} v(excess)=0
+* Hold vtune and the C1 node at the lock level until the pump is enabled a nanosecond before the first reference
+* edge, as in the transistor run, because the detector left at its operating point pumped vtune up by 64 mV
+vlock lock_level 0 {lock_vtune:.6f}
+vrelease release 0 pwl(0 1 {release:.6e} 1 {release + 10e-12:.6e} 0)
+sclamp vtune lock_level release 0 clamp
+sclamp_zero xfilter.zero lock_level release 0 clamp
+.model clamp sw vt=0.5 vh=0.1 ron=1 roff=1e15
+
+* Hold the fitted ring at the lock level and its excess phase at zero until then too, because at the fast corner
+* the operating point came from gmin stepping, which left the tails 0.27 V off their initial condition
+sclamp_tails tails lock_level release 0 clamp
+sclamp_excess excess 0 release 0 clamp
+
+* Start in lock, with div_out late
+* The truncation error is held tight, as in the charge fit, so that steps stay short at the edges.
+.ic v(vtune)={lock_vtune:.6f} v(xfilter.zero)={lock_vtune:.6f} v(tails)={lock_vtune:.6f} v(excess)=0
+.options rshunt=1e12 trtol=1
+.nodeset v(vbn)=0.8 v(icp_ref)=0.7
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(ref_buf) v(div_out) v(vtune) v(xfilter.zero)
-tran 1p {stop:.6e} 0 20p
+tran 1p {stop:.6e} 0 200p
 wrdata settle.txt v(ref_buf) v(div_out) v(vtune) v(xfilter.zero)
 .endc
 """
 
+
+def settled_phase(errors, end, name):
+    """Mean phase error of the window of WINDOW_CYCLES that ends before cycle end, which must agree with the
+    window before it within LOCK_AGREE."""
+    errors = numpy.asarray(errors, float)
+    if end > len(errors) or end < 2 * WINDOW_CYCLES:
+        raise waves.MeasurementError(f"{name}: {len(errors)} cycles hold no two windows before cycle {end}")
+    last = float(numpy.mean(errors[end - WINDOW_CYCLES:end]))
+    before = float(numpy.mean(errors[end - 2 * WINDOW_CYCLES:end - WINDOW_CYCLES]))
+    if not abs(last - before) <= LOCK_AGREE:
+        raise waves.MeasurementError(f"{name}: the phase error moves from {before * 1e12:.3f} to {last * 1e12:.3f} ps "
+                                     f"between its last two windows of {WINDOW_CYCLES} cycles")
+    return last
+
+
+def settling_run(files, folder, lock, code, buffer_delay, vdd, tune):
+    """Settle from div_out PHASE_ERROR late with vtune at the lock level, then from a SMALL_STEP step, with a ring
+    and dividers fitted at the corner; gives the run's table, its phase errors at the detector and the reference
+    edges."""
+    header, netlist = files
+    edge = 7e-9 + buffer_delay
+    cycles = SETTLE_CYCLES + SECOND_CYCLES
+    stop = edge + (cycles - 0.5) / REFERENCE_HZ
+    print(f"loop: settling run, {cycles} reference cycles, behavioural ring and dividers", flush=True)
+    lock_phase = model_bench.lock_phase(list(zip(tune["phase"], tune["charge_per_amp"])))
+    ngspice.run(settling_deck(header, netlist, lock["vtune"], lock["gain"], code, edge, stop, tune, buffer_delay,
+                              lock_phase), folder, "settle", minutes=40)
+    table = waves.read_table(Path(folder) / "settle.txt")
+    reference = waves.crossings(table["time"], table["v(ref_buf)"], vdd / 2)
+    divided = waves.crossings(table["time"], table["v(div_out)"], vdd / 2)
+    if len(reference) < cycles:
+        raise waves.MeasurementError(f"settling run holds {len(reference)} reference edges, {cycles} needed")
+    return table, phase_errors(reference, divided)[:cycles], reference
+
+
+# Model runs
 
 def model_errors(output, cycles):
     """[seconds] of the model's 'error K SECONDS' lines, K = 1 to cycles in order; anything else fails."""
@@ -222,17 +510,26 @@ def model_errors(output, cycles):
     return values
 
 
-def model_step(params, folder, name, band, code, vtune, vzero, phase, cycles):
-    """Phase errors of the SV model in loop-step mode from the given state."""
+def model_start(output):
+    """The ring frequency that the model printed at its first comparison."""
+    found = START_LINE.findall(output)
+    if len(found) != 1 or not float(found[0]) > 0:
+        raise waves.MeasurementError(f"model printed {len(found)} start_hz lines, one positive expected")
+    return float(found[0])
+
+
+def model_step(params, folder, name, band, code, start, cycles, scale):
+    """(phase errors, start frequency) of the SV model in loop-step mode from start, (vtune, vzero, phase)."""
+    vtune, vzero, phase = start
     arguments = [f"+band={band}", f"+ratio={RATIO_CODE}", f"+code={code}", f"+vtune={vtune:.6f}",
-                  f"+vzero={vzero:.6f}", f"+phase={phase:.6e}", f"+cycles={cycles}"]
+                 f"+vzero={vzero:.6f}", f"+phase={phase:.6e}", f"+cycles={cycles}", f"+scale={scale:.9f}"]
     print(f"loop: model step {name}: {' '.join(arguments)}", flush=True)
     try:
         output = model_run.run(params, arguments, STEP_SIMULATOR, Path(folder) / STEP_SIMULATOR)
     except model_run.ModelError as error:
         raise waves.MeasurementError(f"model step {name}: {error}") from None
     (Path(folder) / f"model_{name}.log").write_text(output)
-    return model_errors(output, cycles)
+    return model_errors(output, cycles), model_start(output)
 
 
 def disagreement(transistors, model, step):
@@ -252,93 +549,33 @@ def worst_disagreement(figures):
     return max(figures.values())
 
 
+def start_gap(measured_hz, model_hz):
+    """Gap between the model's start frequency and the transistor ring's, as a share of the transistor ring's."""
+    if not measured_hz > 0 or not model_hz > 0:
+        raise waves.MeasurementError(f"start frequencies {measured_hz:.6g} and {model_hz:.6g} Hz")
+    return model_hz / measured_hz - 1
+
+
+def lock_gap(model, settled, name):
+    """Model's lock phase less the settling run's, each the mean of its last window."""
+    return settled_phase(model, len(model), f"model {name}") - settled_phase(settled, len(settled), name)
+
+
 def state_at(table, time, names):
     """Values of the named columns at a time, interpolated."""
     return [float(numpy.interp(time, table["time"], table[name])) for name in names]
 
 
-def main():
-    header, netlist, folder = ngspice.signoff_files(merge_units=True)
-    corner = ngspice.corner()
-    files = (header, netlist)
-    vdd = corner["vdd"]
-    folder.mkdir(parents=True, exist_ok=True)
-    print(f"loop bench at corner {corner['name']}: fits, settling run, transistor run and the model beside them", flush=True)
-
-    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
-        jobs = {}
-
-        # Start the chip's runs once the ring is fitted inside the tuning window, beside the rest of the fits
-        def on_band(band, code, hold):
-            jobs["band"] = band, code
-
-        def on_window(ring_window):
-            band, code = jobs["band"]
-            jobs["vtune"] = loop_model.lock_point(ring_window, RATIO_CODE, band)[0]
-            jobs["transistors"] = pool.submit(chip_runs, files, folder, band, code, jobs["vtune"], vdd)
-
-        found, _ = model_bench.shared_fit(files, folder, corner, workers=max(1, model_bench.WORKERS - 1),
-                                          on_band=on_band, on_window=on_window)
-        model_bench.report_fit(found)
-        params = folder / "gurix_params.svh"
-        params.write_text(model_bench.params_text(found, corner["name"]))
-        loop = loop_model.loop_values(found, RATIO_CODE, model_bench.pump_table.code)
-        band, code, lock_vtune, slope = loop["band"], loop["code"], loop["vtune"], loop["ring_gain_hz_per_v"]
-        if (band, code) != jobs["band"] or abs(lock_vtune - jobs["vtune"]) > 1e-6:
-            raise waves.MeasurementError(f"the whole fit puts the lock at band {band}, {lock_vtune:.4f} V, and the "
-                                         f"fit inside the window at band {jobs['band'][0]}, {jobs['vtune']:.4f} V")
-        print(f"loop: band {band}, pump code {code}, lock vtune {lock_vtune:.4f} V, gain {slope / 1e6:.1f} MHz/V", flush=True)
-        print(f"band = {band}")
-        print(f"pump_code = {code}")
-        print(f"lock_vtune_v = {lock_vtune:.4f}")
-        print(f"ring_gain_mhz_per_v = {slope / 1e6:.2f}")
-
-        # Settling run beside the transistor run
-        settle_table, settle_errors, reference = settling_run(files, folder, lock_vtune, slope, code, found["ref_delay"], vdd,
-                                                              found)
-
-        # Model from the settling run's start and from its small step
-        figures, missing = {}, {}
-        start = state_at(settle_table, reference[0], ("v(vtune)", "v(xfilter.zero)"))
-        compare(figures, missing, "settle", settle_errors[:SETTLE_CYCLES], settle_errors[0],
-                lambda: model_step(params, folder, "settle", band, code, *start, settle_errors[0], SETTLE_CYCLES))
-        stepped = state_at(settle_table, reference[SETTLE_CYCLES], ("v(vtune)", "v(xfilter.zero)"))
-        compare(figures, missing, "small_step", settle_errors[SETTLE_CYCLES:SETTLE_CYCLES + SECOND_CYCLES], SMALL_STEP,
-                lambda: model_step(params, folder, "small_step", band, code, *stepped, settle_errors[SETTLE_CYCLES],
-                                   SECOND_CYCLES))
-        table = jobs["transistors"].result()
-
-    # Settling figures
-    print(f"loop: settling phase errors {', '.join(f'{1e12 * value:.0f}' for value in settle_errors[:4])} ... "
-          f"{', '.join(f'{1e12 * value:.1f}' for value in settle_errors[-3:])} ps", flush=True)
-    print(f"lock_error_ps = {1e12 * numpy.max(numpy.abs(settle_errors[-10:])):.3f}")
-    print(f"settle_vtune_v = {float(numpy.mean(settle_table['v(vtune)'][settle_table['time'] >= reference[-10]])):.4f}")
-
-    # Transistor figures and the model from the same start
-    transistor_errors = transistor_figures(table, corner)
-    reference_edges = waves.crossings(table["time"], table["v(xchip.ref_buf)"], vdd / 2)
-    start = state_at(table, reference_edges[0], ("v(xchip.vtune)", "v(xchip.xfilter.zero)"))
-    cycles = len(transistor_errors)
-    compare(figures, missing, "transistors", transistor_errors, transistor_errors[0],
-            lambda: model_step(params, folder, "transistors", band, code, *start, transistor_errors[0], cycles))
-    for name, value in figures.items():
-        print(f"model_error_{name}_pct = {value:.3f}")
-
-    # A comparison that the model refuses leaves model_error_pct unprinted, so its row fails as not measured
-    for name, reason in missing.items():
-        print(f"loop: no model comparison for {name}: {reason}", flush=True)
-    if not missing:
-        print(f"model_error_pct = {worst_disagreement(figures):.3f}")
-
-
 def compare(figures, missing, name, transistors, step, run_model):
-    """Score one comparison into figures, or its reason into missing when the model run refuses the start."""
+    """Score one comparison into figures, or its reason into missing when the model run refuses the start; gives
+    the model's record, or None."""
     try:
         model = run_model()
     except waves.MeasurementError as error:
         missing[name] = refusal(error)
-        return
+        return None
     figures[name] = disagreement(transistors, model, step)
+    return model
 
 
 def refusal(error):
@@ -349,116 +586,220 @@ def refusal(error):
     return SEVERITY.sub("", (found or lines or ["no reason given"])[0]).strip()
 
 
-def settling_run(files, folder, lock_vtune, slope, code, buffer_delay, vdd, tune):
-    """Settle from vtune released at the hold level and a 300 ps phase error, then from a 20 ps step, with a ring
-    and dividers fitted at the corner; gives the run's table, its phase errors at the detector and the reference
-    edges.
+# Transistor run
 
-    Both detector inputs sit high at DC, where the detector is idle.
-    """
-    header, netlist = files
-    edge = 7e-9
-    cycles = SETTLE_CYCLES + SECOND_CYCLES
-    stop = edge + (cycles - 0.5) / REFERENCE_HZ
-    print(f"loop: settling run, {cycles} reference cycles, behavioural ring and dividers", flush=True)
-    ngspice.run(settling_deck(header, netlist, lock_vtune, slope, code, edge + buffer_delay, stop, tune),
-                folder, "settle", minutes=40)
-    table = waves.read_table(folder / "settle.txt")
-    reference = waves.crossings(table["time"], table["v(ref_buf)"], vdd / 2)
-    divided = waves.crossings(table["time"], table["v(div_out)"], vdd / 2)
-    if len(reference) < cycles:
-        raise waves.MeasurementError(f"settling run holds {len(reference)} reference edges, {cycles} needed")
-    return table, phase_errors(reference, divided), reference
-
-
-def find_first_edge(files, folder, band, code, vtune, vdd):
-    """(reference level at DC, time of the first usable div_out edge) of the chip with the reference held."""
+def find_first_edge(files, folder, band, code, lock, vdd):
+    """(reference level at DC, time of the first usable div_out edge, options) of the chip with the reference held."""
     header, netlist = files
     print("loop: transistor run, finding the first div_out edge", flush=True)
     starts_high, options = True, START_OPTIONS[0]
     for attempt in range(2):
-        options = start_run(header, netlist, band, code, vtune, starts_high, folder, options)
-        table = waves.read_table(folder / "loop.txt")
+        options = start_run(header, netlist, band, code, lock, starts_high, folder, options)
+        table = waves.read_table(Path(folder) / "loop.txt")
         if (table["v(div_out)"][0] > vdd / 2) == starts_high:
             break
         starts_high = not starts_high
     else:
         raise waves.MeasurementError("div_out changes its DC level with the reference level")
     first = waves.crossings(table["time"], table["v(div_out)"], vdd / 2)
-
-    # The reference must fall half a period before its first rising edge, which comes TRANSISTOR_LATE early
-    earliest = 0.5 / REFERENCE_HZ + TRANSISTOR_LATE + 0.5e-9
-    first = first[first > earliest]
+    first = first[first > EARLIEST_EDGE]
     if len(first) == 0:
-        raise waves.MeasurementError(f"div_out never rose between {earliest * 1e9:.2f} and {FIRST_EDGE_STOP * 1e9:.0f} ns")
+        raise waves.MeasurementError(f"div_out never rose between {EARLIEST_EDGE * 1e9:.2f} and "
+                                     f"{first_edge_stop() * 1e9:.1f} ns")
     return starts_high, float(first[0]), options
 
 
-def start_run(header, netlist, band, code, vtune, starts_high, folder, first_options):
+def first_edge_stop():
+    """End of the start run: the earliest usable edge and a whole div_out period with 15 % to spare."""
+    return EARLIEST_EDGE + 1.15 / REFERENCE_HZ
+
+
+def start_run(header, netlist, band, code, lock, starts_high, folder, first_options):
     """Run the chip with the reference held, from first_options on through START_OPTIONS until the operating point
     converges; gives the options that converged."""
     tried = START_OPTIONS[START_OPTIONS.index(first_options):]
-    tries = [(deck(header, netlist, band, code, vtune, 0, FIRST_EDGE_STOP, reference_on=False, starts_high=starts_high,
-                   options=options), "start", ", ".join(options)) for options in tried]
+    tries = [(deck(header, netlist, band, code, lock["vtune"], 0, first_edge_stop(), reference_on=False,
+                   starts_high=starts_high, options=options, levels=lock["levels"]), "start", ", ".join(options))
+             for options in tried]
     return tried[ngspice.run_tries(tries, folder)[0]]
 
 
-def chip_runs(files, folder, band, code, vtune, vdd):
-    """The start run and then the transistor run, both from vtune.
+def chip_runs(files, folder, band, code, lock_job, vdd):
+    """The start run and then the transistor run, both from the lock point that lock_job finds.
 
     The TSPC divider's state at the operating point depends on the deck, so the start run is the transistor
-    run's own deck with the reference held. Found at the hold level instead, the first edge at typical came
-    1.6 ns later in the transistor run than in the start run.
+    run's own deck with the reference held.
     """
-    return transistor_run(files, folder, band, code, vtune, vdd, *find_first_edge(files, folder, band, code, vtune, vdd))
+    lock = lock_job.result()
+    return transistor_run(files, folder, band, code, lock, *find_first_edge(files, folder, band, code, lock, vdd))
 
 
-def transistor_run(files, folder, band, code, vtune, vdd, starts_high, first, options=START_OPTIONS[0]):
-    """The whole chip on transistors for TRANSISTOR_CYCLES reference cycles from vtune, with the reference placed
-    about TRANSISTOR_LATE before the first usable div_out edge; gives the run's table.
+def transistor_run(files, folder, band, code, lock, starts_high, first, options):
+    """The whole chip on transistors for TRANSISTOR_CYCLES reference cycles from the lock point, with the reference
+    placed about TRANSISTOR_LATE before the first usable div_out edge; gives the run's table.
 
-    The reference buffer's delay is taken as BUFFER_DELAY, because its fit is not done when this run starts. The
-    comparison reads the phase error that the run gives.
+    The reference buffer's delay is taken as BUFFER_DELAY, about its fitted value, because its fit is not done when
+    this run starts. The comparison reads the phase error that the run gives.
     """
     header, netlist = files
     ref_delay = first - TRANSISTOR_LATE - BUFFER_DELAY - 50e-12
-    stop = ref_delay + (TRANSISTOR_CYCLES + 0.5) / REFERENCE_HZ
+    stop = ref_delay + (TRANSISTOR_CYCLES + 0.6) / REFERENCE_HZ
     print(f"loop: first div_out edge {first * 1e9:.3f} ns; transistor run of {TRANSISTOR_CYCLES} cycles", flush=True)
-    ngspice.run(deck(header, netlist, band, code, vtune, ref_delay, stop, starts_high=starts_high, options=options),
-                folder, "transistors", minutes=55)
-    return waves.read_table(folder / "loop.txt")
+    ngspice.run(deck(header, netlist, band, code, lock["vtune"], ref_delay, stop, starts_high=starts_high,
+                     options=options, levels=lock["levels"]), folder, "transistors", minutes=55)
+    return waves.read_table(Path(folder) / "loop.txt")
+
+
+def start_frequency(table, first_reference):
+    """Ring frequency of the transistor run in the window before its first reference edge, which must agree with
+    the window before it."""
+    early = {name: values[table["time"] <= first_reference] for name, values in
+             (("time", table["time"]), ("v(ip)", table["v(xchip.ip)"]), ("v(in)", table["v(xchip.in)"]))}
+    return settled_frequency(early, "transistor run before its first reference edge")
 
 
 def transistor_figures(table, corner):
-    """Count, sign of the correction, phase error and power of the transistor run; gives its phase errors."""
+    """Counts, sign of the correction, phase error, start frequency and power of the transistor run; gives its phase
+    errors and its start frequency."""
     time, vdd = table["time"], corner["vdd"]
     reference = waves.crossings(time, table["v(xchip.ref_buf)"], vdd / 2)
     divided = waves.crossings(time, table["v(div_out)"], vdd / 2)
     ring_edges = waves.crossings(time, table["v(xchip.ip)"] - table["v(xchip.in)"], 0)
 
     # Count the periods that start after the first reference edge. The period that ends just after it is the
-    # TSPC divider's start from power-up, because div_out comes about 0.9 ns late.
+    # TSPC divider's start from power-up.
     counts = [int(numpy.sum((ring_edges > first) & (ring_edges <= second)))
               for first, second in zip(divided[:-1], divided[1:]) if first > reference[0]]
-    if len(counts) < TRANSISTOR_CYCLES - 1:
-        raise waves.MeasurementError(f"{len(counts)} div_out periods in the transistor run")
-    errors = phase_errors(reference, divided)
+    if len(counts) < TRANSISTOR_CYCLES:
+        raise waves.MeasurementError(f"{len(counts)} div_out periods in the transistor run, {TRANSISTOR_CYCLES} needed")
+    counts = counts[:TRANSISTOR_CYCLES]
+    errors = phase_errors(reference, divided)[:TRANSISTOR_CYCLES]
     vtune = table["v(xchip.vtune)"]
-    before = numpy.interp(reference[0] - 1e-9, time, vtune)
+    before = numpy.interp(reference[0] - 0.5e-9, time, vtune)
     after = numpy.interp(reference[0] + 5e-9, time, vtune)
+    started = start_frequency(table, reference[0])
 
     # A late div_out must raise vtune, and an early one lower it
     right_sign = numpy.sign(after - before) == numpy.sign(errors[0])
-    print(f"loop: div_out periods hold {sorted(set(counts))} ring cycles; phase errors "
-          f"{', '.join(f'{1e12 * value:.0f}' for value in errors)} ps, first vtune step {1e3 * (after - before):.2f} mV",
-          flush=True)
+    print(f"loop: ring {started / 1e9:.6f} GHz before the first reference edge; div_out periods "
+          f"{', '.join(str(count) for count in counts)} ring cycles; phase errors "
+          f"{', '.join(f'{1e12 * value:.0f}' for value in errors)} ps; first vtune step {1e3 * (after - before):+.2f} mV "
+          f"({'up' if after > before else 'down'})", flush=True)
     window = time >= reference[-2]
     power = -numpy.mean(table["i(vvcc)"][window]) * corner["vcc"] - numpy.mean(table["i(vvdd)"][window]) * vdd
     print(f"transistor_count_errors = {sum(count != MODULUS for count in counts)}")
     print(f"transistor_right_sign = {int(right_sign)}")
     print(f"transistor_phase_error_ps = {1e12 * numpy.max(numpy.abs(errors[-3:])):.3f}")
+    print(f"transistor_start_ghz = {started / 1e9:.6f}")
     print(f"power_mw = {1e3 * power:.3f}")
-    return errors
+    return errors, started
+
+
+def main():
+    header, netlist, folder = ngspice.signoff_files(merge_units=True)
+    corner = ngspice.corner()
+    files = (header, netlist)
+    vdd = corner["vdd"]
+    folder.mkdir(parents=True, exist_ok=True)
+    print(f"loop bench at corner {corner['name']}: its own fits, the ring's lock point, settling run, transistor run "
+          "and the model beside them", flush=True)
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as chain:
+        jobs = {}
+
+        # Find the ring's lock point and run the chip as soon as the band is known, beside the rest of the fits
+        def on_band(band, code, hold):
+            jobs["band"] = band, code
+            jobs["lock"] = chain.submit(ring_lock, files, folder, band, vdd)
+            jobs["chip"] = chain.submit(chip_runs, files, folder, band, code, jobs["lock"], vdd)
+
+        found = model_bench.fit(files, folder, corner, workers=FIT_WORKERS, on_band=on_band)
+        model_bench.report_fit(found)
+        params = folder / "gurix_params.svh"
+        params.write_text(model_bench.params_text(found, corner["name"]))
+        loop = loop_model.loop_values(found, RATIO_CODE, pump_table.code)
+        band, code = loop["band"], loop["code"]
+        if (band, code) != jobs["band"]:
+            raise waves.MeasurementError(f"the whole fit keeps band {band} and code {code}, the runs at the hold level "
+                                         f"band {jobs['band'][0]} and code {jobs['band'][1]}")
+        lock = jobs["lock"].result()
+        ring_model = fitted_ring(found)
+        print(f"loop: band {band}, pump code {code}; transistor ring at {lock['hz'] / 1e9:.6f} GHz at "
+              f"{lock['vtune']:.5f} V with {lock['gain'] / 1e6:.1f} MHz/V; the fit puts the lock at {loop['vtune']:.4f} V",
+              flush=True)
+        print(f"band = {band}")
+        print(f"pump_code = {code}")
+        print(f"lock_vtune_v = {lock['vtune']:.4f}")
+        print(f"ring_gain_mhz_per_v = {lock['gain'] / 1e6:.2f}")
+        print(f"fit_lock_vtune_v = {loop['vtune']:.4f}")
+
+        # Settling run beside the transistor run, and the model from its start and from its small step
+        settle_table, settle_errors, reference = settling_run(files, folder, lock, code, found["ref_delay"], vdd, found)
+        settle_scale = TARGET_HZ / loop_model.ring_hz(ring_model, band, lock["vtune"])
+        figures, missing, records = {}, {}, {}
+        start = (*state_at(settle_table, reference[0], ("v(vtune)", "v(xfilter.zero)")), settle_errors[0])
+        records["settle"] = compare(figures, missing, "settle", settle_errors[:SETTLE_CYCLES], settle_errors[0],
+                                    lambda: model_step(params, folder, "settle", band, code, start, SETTLE_CYCLES,
+                                                       settle_scale)[0])
+        stepped = (*state_at(settle_table, reference[SETTLE_CYCLES], ("v(vtune)", "v(xfilter.zero)")),
+                   settle_errors[SETTLE_CYCLES])
+        after_step = settle_errors[SETTLE_CYCLES:]
+        records["small_step"] = compare(figures, missing, "small_step", after_step, SMALL_STEP,
+                                        lambda: model_step(params, folder, "small_step", band, code, stepped,
+                                                           SECOND_CYCLES, settle_scale)[0])
+        table = jobs["chip"].result()
+
+    # Settling figures, from settled windows before the step and at the end
+    print(f"loop: settling phase errors {', '.join(f'{1e12 * value:.0f}' for value in settle_errors[:4])} ... "
+          f"{', '.join(f'{1e12 * value:.2f}' for value in settle_errors[-3:])} ps", flush=True)
+
+    # A settling run whose last windows disagree gives no lock figure, and the rows that read it fail as not measured
+    try:
+        locked = settled_phase(settle_errors, len(settle_errors), "settling run")
+        gap = lock_gap(records["small_step"], after_step, "small step") if records["small_step"] is not None else None
+    except waves.MeasurementError as error:
+        missing["lock"] = str(error)
+    else:
+        print(f"loop: settling run at {settle_errors[SETTLE_CYCLES - 1] * 1e12:.3f} ps before its step and "
+              f"{locked * 1e12:.3f} ps in its last window", flush=True)
+        print(f"lock_error_ps = {1e12 * numpy.max(numpy.abs(settle_errors[-WINDOW_CYCLES:])):.3f}")
+        print(f"lock_phase_ps = {1e12 * locked:.3f}")
+        window = settle_table["time"] >= reference[len(settle_errors) - WINDOW_CYCLES]
+        print(f"settle_vtune_v = {float(numpy.mean(settle_table['v(vtune)'][window])):.4f}")
+        if gap is not None:
+            print(f"lock_gap_ps = {1e12 * gap:.3f}")
+
+    # Transistor figures and the model from the same start, at the transistor ring's measured frequency
+    transistor_errors, started = transistor_figures(table, corner)
+    reference_edges = waves.crossings(table["time"], table["v(xchip.ref_buf)"], vdd / 2)
+    state = state_at(table, reference_edges[0], ("v(xchip.vtune)", "v(xchip.xfilter.zero)"))
+    measured = ring_at(lock, state[0])
+    scale = measured / loop_model.ring_hz(ring_model, band, state[0])
+    starts = {}
+
+    def transistor_model():
+        errors, starts["model"] = model_step(params, folder, "transistors", band, code, (*state, transistor_errors[0]),
+                                             TRANSISTOR_CYCLES, scale)
+        return errors
+
+    compare(figures, missing, "transistors", transistor_errors, transistor_errors[0], transistor_model)
+    if "model" in starts:
+        gap = start_gap(started, starts["model"])
+        print(f"loop: start frequency {started / 1e9:.6f} GHz in the transistor run, {measured / 1e9:.6f} GHz from the "
+              f"ring runs, {starts['model'] / 1e9:.6f} GHz in the model", flush=True)
+        print(f"model_start_ghz = {starts['model'] / 1e9:.6f}")
+        print(f"start_gap_pct = {100 * gap:.4f}")
+        if abs(gap) > START_AGREE:
+            missing["start"] = (f"the model starts {100 * gap:+.4f} % off the transistor ring, more than "
+                                f"{100 * START_AGREE:.2f} %")
+    for name, value in figures.items():
+        print(f"model_error_{name}_pct = {value:.3f}")
+
+    # A comparison that the model refuses leaves model_error_pct unprinted, so its row fails as not measured
+    for name, reason in missing.items():
+        print(f"loop: no model comparison for {name}: {reason}", flush=True)
+    if not missing:
+        print(f"model_error_pct = {worst_disagreement(figures):.3f}")
 
 
 if __name__ == "__main__":

@@ -1,8 +1,6 @@
 # Model bench
 
 import concurrent.futures
-import fcntl
-import hashlib
 import json
 import math
 import os
@@ -24,17 +22,51 @@ from model import run as model_run  # noqa: E402
 
 REFERENCE_HZ = 100e6
 FIT_RATIO = 2
-PHASES = (-1200e-12, -200e-12, -100e-12, -50e-12, -30e-12, -20e-12, -10e-12, 0.0,
-          10e-12, 20e-12, 30e-12, 50e-12, 100e-12, 200e-12, 1200e-12)
-NEAR_LOCK = 20e-12
 AIM_HZ = loop_model.AIM_HZ
 
-# The pump's dummy node and replica loop carry charge from one cycle into the next, so each
-# point is held for three cycles and the last one is read, and the run starts with six cycles
-# in lock and works outwards from zero
-CYCLES_PER_PHASE = 3
-WARM_CYCLES = 6
-FIRST_EDGE = 5e-9
+# Charge points: a coarse pass out to 1.2 ns each side, then 2 ps apart within 20 ps of the coarse pass's lock.
+# Each deck sweeps outwards from its first point, because at the slow corner the charge took five cycles to settle
+# after a jump of 100 ps and more.
+COARSE_DECKS = ((0.0, 20e-12, 50e-12), (-20e-12, -50e-12), (100e-12, 200e-12), (-100e-12, -200e-12), (1200e-12,),
+                (-1200e-12,))
+FINE_STEP = 2e-12
+NEAR_LOCK = 20e-12
+FINE_SPLIT = 6
+
+# The filter, the pump's dummy and its replica loop carry charge from one cycle into the next, so each point is held
+# for POINT_CYCLES and read as the mean of the last MEAN_CYCLES, and each deck starts with cycles at its first point.
+# After a jump of 2.4 ns the second cycle still read 3 % low, which moves the mean by 0.4 %.
+POINT_CYCLES = 9
+MEAN_CYCLES = 8
+WARM_CYCLES = 4
+
+# The first edges come a quarter period in, where div_out's sine is at its low peak, so that both detector inputs
+# sit low at DC
+FIRST_EDGE = 2.5e-9
+
+# div_out reaches the detector unbuffered, so its source runs about a reference buffer's delay late, which puts the
+# source phases about the phase at the detector
+BUFFER_DELAY = 110e-12
+
+# Two halves of a point's cycles may differ by this much, or by CHARGE_AGREE_SHARE of the point's charge. At some
+# points 50 to 100 ps late the detector's input crossing moved by up to 5 ps from cycle to cycle, and the charge with
+# it by up to 4 %.
+CHARGE_AGREE = 0.05e-15
+CHARGE_AGREE_SHARE = 0.05
+
+# div_out comes from a behavioural divider in the charge fit and the settling run alike. A slope of 32 in the
+# tanh gives a 20-80 % edge of about 75 ps into the detector and logic input, as the TSPC divider's output has.
+DIVIDER_SLOPE = 32
+DIVIDER_SOURCE = 200
+
+# With no breakpoint near them, the steps at the detector's inputs grew to 100 ps and more, and the crossings read
+# from them moved by up to 5 ps from one cycle to the next. A source with a corner every GRID_STEP from GRID_BEFORE
+# ahead of each input's source edge to GRID_AFTER past it holds the time step over the detector's and pump's
+# switching. Corners 10 ps apart within 60 ps of the edges alone left the slow corner's crossings moving by 4 ps.
+GRID_STEP = 20e-12
+GRID_BEFORE = 100e-12
+GRID_AFTER = 250e-12
+
 FIT_BANDS = loop_model.FIT_BANDS
 END_BANDS = (FIT_BANDS[0], FIT_BANDS[-1])
 MIDDLE_BAND = FIT_BANDS[1]
@@ -74,16 +106,6 @@ def code_lines(code):
     return "\n".join(f"vc{bit} c{bit} 0 {{vdd*{(code >> bit) & 1}}}" for bit in range(3))
 
 
-def edge_pwl(rises, vdd, edge=100e-12, width=5e-9):
-    """PWL text of pulses 0 to vdd with linear edges whose midpoints lie at each rise and rise + width."""
-    points = [(0.0, 0.0)]
-    for rise in rises:
-        for time, level in ((rise - edge / 2, 0.0), (rise + edge / 2, vdd), (rise + width - edge / 2, vdd),
-                            (rise + width + edge / 2, 0.0)):
-            points.append((time, level))
-    return "pwl(" + " ".join(f"{time:.6e} {level:.4f}" for time, level in points) + ")"
-
-
 def ring_frequency(table, name):
     """Ring frequency over its last RING_CYCLES periods after ring.SETTLE, from the I phases."""
     rises = waves.crossings(table["time"], table["v(ip)"] - table["v(in)"])
@@ -98,20 +120,69 @@ def ring_frequency(table, name):
     return float(1 / periods.mean())
 
 
-def phase_order():
-    """The phase points from zero outwards, alternating in sign, so that the points near lock follow a history
-    near lock as they do in the loop."""
-    return sorted(PHASES, key=lambda phase: (abs(phase), phase))
+def divider_lines(first_rise, late):
+    """div_out from a behavioural divider at the reference frequency, first rising at first_rise and late by the
+    expression late, in reference cycles, with the detector and the logic counter as its loads."""
+    return f"""bdivider div_src 0 v={{vdd/2*(1+tanh({DIVIDER_SLOPE}*sin(2*pi*({REFERENCE_HZ:.6e}*(time-{first_rise:.9e})-({late})))))}}
+rdivider div_src div_out {DIVIDER_SOURCE}
+xcounter vdd 0 div_out logic_input"""
 
 
-def phase_schedule():
-    """Source-level phase of div_out at each reference cycle: warm-up cycles at zero, then each point."""
-    return [0.0] * WARM_CYCLES + [phase for phase in phase_order() for _ in range(CYCLES_PER_PHASE)]
+def edge_grid(windows):
+    """A source with a corner every GRID_STEP across each (start, stop) window, which sets a breakpoint at each
+    corner; windows that overlap are merged."""
+    merged = []
+    for start, stop in sorted(windows):
+        if merged and start <= merged[-1][1]:
+            merged[-1][1] = max(merged[-1][1], stop)
+        else:
+            merged.append([start, stop])
+    points = []
+    for start, stop in merged:
+        corners = int(numpy.ceil((stop - start) / GRID_STEP - 1e-9))
+        points += [(start + index * GRID_STEP, 1e-6 * (index % 2)) for index in range(corners + 1)]
+    text = " ".join(f"{time:.9e} {value:g}" for time, value in points)
+    return f"vgrid grid 0 pwl(0 0 {text})\nrgrid grid 0 1g"
 
 
-def charge_deck(header, netlist, code, vdd):
-    """Buffer, detector and pump into the filter from vdd / 2, div_out stepped through the phase points."""
-    schedule = phase_schedule()
+def around(times, before=GRID_BEFORE, after=GRID_AFTER):
+    """(start, stop) windows about each time."""
+    return [(time - before, time + after) for time in times]
+
+
+def fine_decks(lock_source):
+    """Decks of source phases 2 ps apart within NEAR_LOCK of lock_source, on a 2 ps grid: each side of the middle in
+    two runs of steps outwards, the middle itself with the first."""
+    middle = round(lock_source / FINE_STEP) * FINE_STEP
+    steps = round(NEAR_LOCK / FINE_STEP)
+    decks = []
+    for sign in (1, -1):
+        first = range(0 if sign > 0 else 1, FINE_SPLIT)
+        for run in (first, range(FINE_SPLIT, steps + 1)):
+            decks.append([middle + sign * step * FINE_STEP for step in run])
+    return decks
+
+
+def charge_schedule(points):
+    """Source phase of div_out at each reference cycle: warm-up cycles at the first point, then each point."""
+    return [points[0]] * WARM_CYCLES + [phase for phase in points for _ in range(POINT_CYCLES)]
+
+
+def late_pwl(schedule):
+    """PWL of div_out's lateness in reference cycles, which moves to each cycle's phase over 1 ns at the middle of
+    div_out's high half, far from every edge."""
+    period = 1 / REFERENCE_HZ
+    points = [(0.0, schedule[0])]
+    for cycle, (before, after) in enumerate(zip(schedule[:-1], schedule[1:]), start=1):
+        if after != before:
+            middle = FIRST_EDGE + (cycle - 0.75) * period
+            points += [(middle - 0.5e-9, before), (middle + 0.5e-9, after)]
+    return "pwl(" + " ".join(f"{time:.9e} {phase * REFERENCE_HZ:.9e}" for time, phase in points) + ")"
+
+
+def charge_deck(header, netlist, code, vdd, points, name):
+    """Buffer, detector and pump into the filter from vdd / 2, div_out stepped through points."""
+    schedule = charge_schedule(points)
     rises = [FIRST_EDGE + cycle / REFERENCE_HZ for cycle in range(len(schedule))]
     stop = rises[-1] + 0.7 / REFERENCE_HZ
     return f"""* detector and pump charge per cycle
@@ -127,15 +198,15 @@ ren en_src en 1k
 xbias vcc vdd 0 en vbn icp_ref bias
 {code_lines(code)}
 
-* reference and div_out from 50 ohm
-* div_out passes a copy of the reference buffer, so both detector inputs have the same edges.
-vref ref_src 0 {edge_pwl(rises, vdd)}
+* reference from 50 ohm
+vref ref_src 0 {ngspice.pulse_pwl(rises, 100e-12)}
 rref ref_src ref_in 50
 xref vdd 0 ref_in ref_buf ref_buffer
-vdiv div_src 0 {edge_pwl([rise + phase for rise, phase in zip(rises, schedule)], vdd)}
-rdiv div_src div_in 50
-xdiv_buffer vdd 0 div_in div_out ref_buffer
-xcounter vdd 0 div_out logic_input
+
+* div_out from the divider of the settling run, late by the schedule
+vlate late 0 {late_pwl(schedule)}
+{divider_lines(FIRST_EDGE + BUFFER_DELAY, "v(late)")}
+{edge_grid(around(rises, after=BUFFER_DELAY + GRID_AFTER) + around([rise + BUFFER_DELAY + phase for rise, phase in zip(rises, schedule)]))}
 
 * detector and pump into the loop filter and tune_vi, from the hold level
 * The pump works into the filter as in the chip, because against a source that held vtune its replica loop
@@ -161,30 +232,60 @@ set wr_singlescale
 set wr_vecnames
 save v(ref_buf) v(div_out) i(vtune)
 tran 1p {stop:.6e} 0 200p
-wrdata charge.txt v(ref_buf) v(div_out) i(vtune)
+wrdata {name}.txt v(ref_buf) v(div_out) i(vtune)
 .endc
 .end
 """
 
 
-def charge_curve(table, vdd):
-    """[(phase error at the detector, charge into vtune)] per reference cycle, the last cycle of each point."""
+def cycle_charge(time, current, start, stop):
+    """Charge of current from start to stop, by the trapezoid rule."""
+    inside = (time > start) & (time < stop)
+    grid = numpy.concatenate(([start], time[inside], [stop]))
+    return float(numpy.trapezoid(numpy.interp(grid, time, current), grid))
+
+
+def charge_curve(table, vdd, points):
+    """[(source phase, phase error at the detector, charge into vtune)] a point, each the mean of its last
+    MEAN_CYCLES cycles; a point whose two halves disagree fails."""
     time, current = table["time"], table["i(vtune)"]
     reference = waves.crossings(time, table["v(ref_buf)"], vdd / 2)
     divided = waves.crossings(time, table["v(div_out)"], vdd / 2)
-    schedule = phase_schedule()
+    schedule = charge_schedule(points)
     if len(reference) != len(schedule) or len(divided) != len(schedule):
         raise waves.MeasurementError(f"{len(reference)} reference and {len(divided)} div_out edges, "
                                      f"{len(schedule)} expected")
     period = 1 / REFERENCE_HZ
     found = []
-    for cycle in range(WARM_CYCLES + CYCLES_PER_PHASE - 1, len(schedule), CYCLES_PER_PHASE):
-        start, stop = reference[cycle] - 0.3 * period, reference[cycle] + 0.7 * period
-        inside = (time >= start) & (time <= stop)
-        grid = numpy.concatenate(([start], time[inside], [stop]))
-        samples = numpy.interp(grid, time, current)
-        found.append((float(divided[cycle] - reference[cycle]), float(numpy.trapezoid(samples, grid))))
-    return sorted(found)
+    for index, source in enumerate(points):
+        last = WARM_CYCLES + (index + 1) * POINT_CYCLES
+        cycles = range(last - MEAN_CYCLES, last)
+        charges = [cycle_charge(time, current, reference[cycle] - 0.3 * period, reference[cycle] + 0.7 * period)
+                   for cycle in cycles]
+        half = MEAN_CYCLES // 2
+        first, second = numpy.mean(charges[:half]), numpy.mean(charges[half:])
+        if abs(first - second) > max(CHARGE_AGREE, CHARGE_AGREE_SHARE * abs(numpy.mean(charges))):
+            raise waves.MeasurementError(f"charge at {source * 1e12:.0f} ps moves from {first * 1e15:.4f} to "
+                                         f"{second * 1e15:.4f} fC between the halves of its cycles")
+        phases = [divided[cycle] - reference[cycle] for cycle in cycles]
+        found.append((source, float(numpy.mean(phases)), float(numpy.mean(charges))))
+    return found
+
+
+def merged_curve(coarse, fine):
+    """[(phase, charge)] in rising phase: the fine points, and the coarse points beyond them."""
+    low, high = min(phase for _, phase, _ in fine), max(phase for _, phase, _ in fine)
+    kept = [(phase, charge) for _, phase, charge in coarse if phase < low or phase > high]
+    curve = sorted(kept + [(phase, charge) for _, phase, charge in fine])
+    if any(second - first <= 0.1e-12 for (first, _), (second, _) in zip(curve[:-1], curve[1:])):
+        raise waves.MeasurementError("two charge points lie within 0.1 ps of each other")
+    return curve
+
+
+def source_of(curve, phase):
+    """Source phase that puts div_out phase late at the detector, by the coarse points' mean offset."""
+    offset = numpy.mean([source - measured for source, measured, _ in curve])
+    return phase + float(offset)
 
 
 def lock_phase(curve):
@@ -196,17 +297,36 @@ def lock_phase(curve):
 
 
 def detector_gain(curve, near=NEAR_LOCK):
-    """Kd in A: least-squares slope of charge per cycle against phase error within twice near of the lock phase."""
+    """Kd in A: least-squares slope of charge per cycle against phase error within near of the lock phase."""
     lock = lock_phase(curve)
-    points = [(phase, charge) for phase, charge in curve if abs(phase - lock) <= 2 * near]
+    points = [(phase, charge) for phase, charge in curve if abs(phase - lock) <= near]
     phases = numpy.array([phase for phase, _ in points])
     if len(points) < 3 or phases.min() > lock or phases.max() < lock:
-        raise waves.MeasurementError(f"{len(points)} charge points within {2 * near * 1e12:.0f} ps of the lock phase "
+        raise waves.MeasurementError(f"{len(points)} charge points within {near * 1e12:.0f} ps of the lock phase "
                                      f"{lock * 1e12:.1f} ps, three across it needed")
     slope = numpy.polyfit(phases, [charge for _, charge in points], 1)[0]
     if not slope > 0:
         raise waves.MeasurementError(f"detector gain {slope:.3g} A is not positive")
     return float(slope)
+
+
+def charge_fit(files, folder, code, vdd, pool):
+    """[(phase, charge)] of the detector and pump at code: the coarse decks, then the fine decks about their lock."""
+    header, netlist = files
+
+    def run(points, name):
+        ngspice.run(charge_deck(header, netlist, code, vdd, points, name), folder, name)
+        return charge_curve(waves.read_table(Path(folder) / f"{name}.txt"), vdd, points)
+
+    jobs = [pool.submit(run, list(points), f"charge_coarse_{part}") for part, points in enumerate(COARSE_DECKS)]
+    coarse = sorted(point for job in jobs for point in job.result())
+    lock = lock_phase([(phase, charge) for _, phase, charge in coarse])
+    print(f"model fit: coarse charge points cross zero at {lock * 1e12:.2f} ps, fine points 2 ps apart about it",
+          flush=True)
+    jobs = [pool.submit(run, points, f"charge_fine_{part}")
+            for part, points in enumerate(fine_decks(source_of(coarse, lock)))]
+    fine = sorted(point for job in jobs for point in job.result())
+    return merged_curve(coarse, fine)
 
 
 def currents_deck(header, netlist, code, points):
@@ -594,7 +714,9 @@ def fit(files, folder, corner, workers=WORKERS, on_band=None, on_window=None):
                     for band in END_BANDS}
 
         window = [vtune for vtune in points if WINDOW[0] <= vtune <= WINDOW[1]]
-        charge = pool.submit(ngspice.run, charge_deck(header, netlist, code, vdd), folder, "charge")
+        # The charge fit waits on its coarse decks before it starts the fine ones, so it runs beside the pool
+        side = concurrent.futures.ThreadPoolExecutor(max_workers=1)
+        charge = side.submit(charge_fit, files, folder, code, vdd, pool)
         for vtune in window:
             if (0, vtune) not in rings:
                 rings |= ring_at(vtune)
@@ -619,7 +741,8 @@ def fit(files, folder, corner, workers=WORKERS, on_band=None, on_window=None):
         found["ref_delay"] = ngspice.values(reference.result(), ["delay"])["delay"]
         pairs = pump_currents(currents.result(), points)
         impedance.result()
-        charge.result()
+        curve = charge.result()
+        side.shutdown()
         tune.result()
 
     # Pump, normalised at the hold level
@@ -629,7 +752,6 @@ def fit(files, folder, corner, workers=WORKERS, on_band=None, on_window=None):
     found["icp_unit"] = icp / (1 + code)
     found["up_share"] = [up / up_hold for up, _ in pairs]
     found["dn_share"] = [dn / dn_hold for _, dn in pairs]
-    curve = charge_curve(waves.read_table(folder / "charge.txt"), vdd)
     found["phase"] = [phase for phase, _ in curve]
     found["charge_per_amp"] = [charge / icp for _, charge in curve]
     found["detector_gain_per_amp"] = detector_gain(curve) / icp
@@ -651,50 +773,6 @@ def ring_window(window, ends, bow):
     """The ring inside the tuning window as loop.ring_hz takes it, from the end bands' {band: [Hz]} at window."""
     ends = {f"band{band}": list(values) for band, values in ends.items()}
     return {"vtune": list(window), **ends, **middle_band(ends, bow)}
-
-
-def fit_key(files):
-    """Digest of the header and the netlist without their comment lines, which name the bench that they came to."""
-    digest = hashlib.sha256()
-    for path in files:
-        text = Path(path).read_text()
-        digest.update("\n".join(line for line in text.split("\n") if not line.lstrip().startswith("*")).encode())
-    return digest.hexdigest()[:20]
-
-
-def shared_fit(files, folder, corner, workers=WORKERS, on_band=None, on_window=None):
-    """The fit of every block, made once for each header and netlist in a sign-off run; (found, where it was made).
-
-    The model and loop benches hold the same cells at each corner. The first of the two to come here makes the fit in
-    its own run folder and writes it to shared_fits/ beside the benches' folders in the sign-off command's run tree,
-    which every run empties first; the other waits on the lock and reads it, and calls on_band and on_window from it.
-    A fit that fails writes nothing, and the bench that waited then makes its own.
-    """
-    folder = Path(folder)
-    shared = folder.parent.parent / "shared_fits"
-    shared.mkdir(parents=True, exist_ok=True)
-    key = fit_key(files)
-    stored = shared / f"{key}.json"
-    with open(shared / f"{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if stored.is_file():
-            record = json.loads(stored.read_text())
-            found = record["found"]
-            print(f"model fit: read from {stored.name}, made in {record['made_in']} of this run", flush=True)
-            if on_band:
-                on_band(found["hold_band"], found["code"], found["vtune"][2])
-            if on_window:
-                window = [vtune for vtune in found["vtune"] if WINDOW[0] <= vtune <= WINDOW[1]]
-                at = [found["vtune"].index(vtune) for vtune in window]
-                on_window(ring_window(window, {band: [found[f"band{band}"][index] for index in at]
-                                               for band in END_BANDS}, found["middle_bow"]))
-            return found, record["made_in"]
-        found = fit(files, folder, corner, workers, on_band, on_window)
-        made_in = f"{folder.parent.name}/{folder.name}"
-        temporary = shared / f"{key}.json.part"
-        temporary.write_text(json.dumps({"made_in": made_in, "found": found}, indent=1))
-        temporary.replace(stored)
-        return found, made_in
 
 
 def expected_span(hold_hz, vtune, hold):
@@ -872,8 +950,8 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     print(f"model bench at corner {corner['name']}: block fits, {WORKERS} ngspice runs at a time", flush=True)
 
-    # Fit every block, or read the loop bench's fit of the same cells, and write the model's parameters
-    found, _ = shared_fit((header, netlist), folder, corner)
+    # Fit every block and write the model's parameters
+    found = fit((header, netlist), folder, corner)
     report_fit(found)
     params = folder / "gurix_params.svh"
     params.write_text(params_text(found, corner["name"]))

@@ -52,8 +52,8 @@ LINEAR_FIRST_EDGE = 5e-9
 LINEAR_EDGE = 100e-12
 LINEAR_STEP = 200e-12
 
-# Each charge run takes about 6 CPU-minutes. Code 7, whose curve departs most, is run at every corner,
-# and codes 0 and the table's highest at typical alone, to keep CI within its time.
+# Each charge run takes about 6 CPU-minutes, so only code 7, whose curve departs most, is run, at every corner. The
+# tabled codes' curves are measured into the filter at every corner by the model and loop benches' charge fits.
 LINEAR_EVERY_CORNER = (7,)
 
 # One band-search trial: 8 cycles of wait and 64 counted, with the divider off target
@@ -536,9 +536,7 @@ def ring_gain(files):
 
 
 def linear_codes_at(corner_name):
-    """Codes of the charge runs at a corner: 0, the table's highest and 7 at typical, LINEAR_EVERY_CORNER elsewhere."""
-    if corner_name == "typ":
-        return sorted({0, top_code(), 7})
+    """Codes of the charge runs at a corner."""
     return sorted(LINEAR_EVERY_CORNER)
 
 

@@ -105,7 +105,7 @@ set num_threads=1
 run
 set wr_singlescale
 set wr_vecnames
-wrdata {name}.txt v(ip) v(in) v(xloads.half_p) v(xloads.half_n) v(xloads.quarter_p) v(xloads.quarter_n) v(xloads.clk)
+wrdata {name}.txt v(ip) v(in){saved} v(xloads.half_p) v(xloads.half_n) v(xloads.quarter_p) v(xloads.quarter_n) v(xloads.clk)
 .endc
 .end
 """
@@ -116,8 +116,9 @@ def timing(fastest_hz, slowest_hz, cycles=11.5):
     return 1 / (50 * fastest_hz), SETTLE + cycles / slowest_hz
 
 
-def deck(files, code, vtune, name, expected_hz, cycles=11.5, conditions=None):
-    """Ring deck; conditions, when given, is {"temp", "vdd", "vcc"} in place of the corner's own."""
+def deck(files, code, vtune, name, expected_hz, cycles=11.5, conditions=None, saved=()):
+    """Ring deck; conditions, when given, is {"temp", "vdd", "vcc"} in place of the corner's own, and saved names
+    more vectors to write."""
     header, netlist = files
     bits = "\n".join(f"vb{bit} b{bit} 0 {'{vdd}' if code >> bit & 1 else 0}" for bit in range(5))
     step, stop = timing(*expected_hz, cycles)
@@ -125,7 +126,8 @@ def deck(files, code, vtune, name, expected_hz, cycles=11.5, conditions=None):
     if conditions:
         moved = f".temp {conditions['temp']:g}\n.param vdd={conditions['vdd']:g} vcc={conditions['vcc']:g}\n"
     return DECK.format(code=code, vtune=vtune, header=header, netlist=netlist, level=LEVEL, root=ROOT, bits=bits,
-                       step=f"{step:.4g}", stop=f"{stop:.4g}", name=name, conditions=moved, solver=KLU)
+                       step=f"{step:.4g}", stop=f"{stop:.4g}", name=name, conditions=moved, solver=KLU,
+                       saved="".join(f" {vector}" for vector in saved))
 
 
 def ring_frequency(folder, name, cycles=CYCLES):

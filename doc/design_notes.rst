@@ -447,6 +447,8 @@ Time step of the charge run
 Pump bench time
   With the kick and charge runs the pump bench took 19 to 20 minutes a corner in a clean-clone run of .ci/run (commit f812ff8), whose chip rows took 37.4 minutes and whose whole run about 47 minutes, over the 40 minutes that CI aims at. The pump bench starts after the doubler's 51 runs, so it ended the rows, and its lock run with 5 ps steps (9 minutes under load) held back one of the three charge runs. The lock run now steps as the charge run does, each code's charge points are split over three decks that run side by side, the bench runs six decks at a time, and the charge runs at codes 0 and the table's highest are made at typical alone, while code 7, whose curve departs most, is run at every corner. Codes 0 and 1 departed by 8.39 and 8.83 % at slow and by 5.51 and 5.46 % at fast in the hand runs on commit 7a901d3.
 
+  With the loop bench making its own fits, its transistor run back at ten cycles and the model bench's charge fit at eight cycles a point, the charge runs at codes 0 and the table's highest at typical (six decks, about 45 run-minutes of the clean-clone run of 301c180) are left out. Code 7 is still run at every corner, and the tabled codes' charge curves are measured into the filter at every corner by the model and loop benches' charge fits, which the pump_linearity row does not judge. Codes 0 and 1 departed by 6.83 and 7.47 % at typical in the clean-clone run of 301c180.
+
 Time step of the lock run
   The lock run stepped at most 5 ps, about 2000 steps a cycle, and took about 5 minutes a corner. With ``trtol=1`` and steps of up to 200 ps, as in the charge run, the same deck at typical gave -0.240 against -0.239 fC a cycle, 0.103 against 0.101 mV of ripple at 100 MHz and -60.79 against -60.93 dBc of spur, in 36 s (hand runs of the lock deck of the pump bench on commit 7a901d3). The lock run now uses those settings.
 
@@ -581,8 +583,29 @@ Model agreement on the extracted core
 
   The third row is a hand run. The charge deck of the model bench was run at typical with each point held for six cycles and read as the mean of its last four, and the model steps were run from the loop bench's own start states with that table. The fitted zero then lies at +3.4 ps, as in the settling run, Kd rises from 1.18 to 1.29 Icp, and the small step misses by 26.3 %, because the model pulls in faster and undershoots to -2.7 ps near cycle 22, while the transistors stay at +2 to +3 ps. The change is not in the model bench yet, because it moves Kd, so the pump-code table must be derived again from all three corners with it and the model and loop benches run again. The transistor run was not repeated with it.
 
+Ring slows after its operating point
+  Started from its operating point, the transistor ring at band 12 and vtune = 0.6 V slowed from 3.2102 GHz at 5 ns to 3.2004 GHz at 95 ns at typical, by 0.3 % with a time constant of about 35 ns, and vbn fell by 1.4 mV with it (hand runs of the ring bench's deck, extracted core). Starting the HBTs' thermal nodes and the bias at their settled levels left the drift as it was. Starting every node of the deck at its mean over the last ring period of a 100 ns run removed it (3.20023 and 3.20011 GHz, 5 ns apart). The transistor run, which started from its operating point, had its ring slowing by about 0.2 % through the run, which the model does not carry. The loop bench now makes one warm ring run of 100 ns at its band and the hold level, and every lock run and the chip deck start from its levels (loop.ring_lock, warm_levels, chip_levels). tune_vi's nodes start from the operating point, because they follow vtune: started at the warm run's levels 40 mV away they moved the ring by 0.04 % in 4 ns.
+
+Transistor run away from lock
+  The transistor run started at the model's lock vtune, where the model's ring table can be off by a sixth of a band step, and with div_out 0.9 ns late, so it never ran in lock. The bench now finds the vtune at which the transistor ring runs within 0.02 % of 3.2 GHz from lock runs of 40 ring cycles that start at the warm levels. The runs close on the target along the secant from 40 mV either side of the hold level, and each is read in two windows of 12 cycles that must agree within 0.01 %. At typical three runs gave 3.199854 GHz at 0.58294 V and 882 MHz/V, where the model's table gives 0.5835 V and 862 MHz/V (``signoff sim`` of the loop bench). The transistor run starts there with div_out about 200 ps late and runs ten reference cycles. The model starts from the ring's frequency measured by the lock runs, through a scale on its ring table, and the comparison fails when the model's start frequency and the transistor ring's own, read before the first reference edge, differ by more than 0.03 %.
+
+vtune drained at the start of the chip deck
+  The pump is not idle at the chip's operating point. In the transistor run of the clean-clone run of 301c180 at typical, vtune fell from 0.5835 to 0.5496 V within 1 ns and was still 21 mV low at the first reference edge, so the ring ran 0.56 % slow there. A 1 ohm switch now holds vtune and the C1 node at the lock level until the pump is enabled, in the chip deck and in the settling run.
+
+Settling run read in its tail
+  The settling run started with vtune at the hold level, so C1 had to move by 16.5 mV at typical, and with R1 C1 = 400 ns the loop's tail still moved by 0.9 ps a cycle at the 20 ps step and by 0.15 ps a cycle at the run's end (clean-clone run of 301c180). The step and the lock figure were read before the loop had settled. The run now starts with vtune and C1 at the transistor ring's lock level and div_out about 200 ps late, steps 20 ps after 60 cycles and runs 100 cycles more. Its last two windows of ten cycles must agree within 0.5 ps, and the lock figure and the lock phase come from them.
+
 Model
 -----
+
+Charge fit read in one cycle a point
+  The charge fit held each phase point for three cycles and read the last one, on a 10 ps grid out to 50 ps. At typical the cycle chosen alone put the zero of the charge curve anywhere from -6 to +16 ps, while the mean curve was linear through zero, so after the 20 ps step the model settled at its fitted zero and the transistors at theirs (model_agreement 35 to 77 %). The fit now runs in two passes. A coarse pass out to 1.2 ns each side finds the zero, and a fine pass places points 2 ps apart within 20 ps of it. Each point is held for nine cycles and read as the mean of the last eight, and its two halves of four cycles must agree within 0.05 fC or 3 % (benches/model.py, charge_fit). The detector gain is the slope within 20 ps of the zero. At typical it is 1.296 Icp, against 1.286 Icp from the single cycles (``signoff sim`` of the model bench).
+
+div_out in the charge fit
+  The charge fit passed div_out through a copy of the reference buffer, whose edge rises in 27 ps (20 to 80 %), while the TSPC divider's output rises in 74 ps and the settling run's behavioural divider in 60 ps. The fit and the settling run now take div_out from one behavioural divider (model.divider_lines), a tanh of a sine with a slope of 32 through 200 ohm, whose edge rises in 72 ps as the TSPC divider's does.
+
+Crossings read between coarse steps
+  With steps of up to 200 ps, the detector's inputs were sampled 100 ps and more apart across their edges, and the crossings read from the record moved by up to 5 ps from one cycle to the next at one phase point, with the charge following them. A PWL source with a corner every 10 ps within 60 ps of each expected edge now holds the time step there, in the charge fit about both inputs and in the settling run about the reference edge and div_out's span (model.edge_grid, loop.settling_windows). Far from lock the crossings still move by up to 4 ps at a few points, which the 3 % agreement of the two halves allows.
 
 Filter fit above 100 MHz at the slow corner
   With the cascoded tune_vi on vtune, the model bench stopped at the slow corner because the filter fit left 5.5 % of the admittance unfitted (limit 5 %). The converter's wide gate adds a conductance that rises with frequency, from 89 uS at 10 MHz to 293 uS at 1 GHz, which R1, C1 and C2 cannot give, and it adds about 0.2 pF to C2 at slow (0.07 pF at typical). The filter run now ends at 100 MHz, twenty times the crossover, where the worst point is the pump's replica loop near 63 MHz at typical (4.9 %).
@@ -672,8 +695,8 @@ KLU solver
   ngspice's KLU solver ran the same ring fit deck in 20 s instead of 38 s and the doubler's final deck in 40 s instead of 49.5 s (every unit, hand runs). It lost a time step at 235 ns in the model bench's charge deck at the slow corner, and the operating point of the loop bench's start deck with the shunt, both of which ngspice's own solver runs. Ring and doubler decks now run with KLU first and run again with the own solver, then with the shunt, when the operating point or a time step fails (ring.simulate, doubler.simulate). The chip, pump, charge and settling decks keep the own solver.
 
 The block fit made twice
-  The loop bench made the same block fit as the model bench at each corner, 16 runs of the same cells, about 12 of its 33 minutes at the slow corner in the clean-clone run of 982a4fc. The first of the two benches to start at a corner now makes the fit and writes it beside the benches' run folders in the sign-off command's run tree, which each run empties first; the other waits for it and reads it (model.shared_fit), and makes its own if that fit failed. In the clean-clone run of e375848 the model bench made the fits at typ and fast and the loop bench the one at slow.
+  The loop bench made the same block fit as the model bench at each corner, 16 runs of the same cells, about 12 of its 33 minutes at the slow corner in the clean-clone run of 982a4fc. The first of the two benches to start at a corner now makes the fit and writes it beside the benches' run folders in the sign-off command's run tree, which each run empties first; the other waits for it and reads it (model.shared_fit), and makes its own if that fit failed. In the clean-clone run of e375848 the model bench made the fits at typ and fast and the loop bench the one at slow. The sharing passed a fit between benches through the run tree, so the loop bench waited behind the model bench and depended on the tree's layout, and it is removed. Each bench makes its own fits in its own folder again.
 
 Transistor run of ten cycles
-  The loop bench's transistor run of ten reference cycles took 16.5 to 21.2 minutes in the clean-clone run of 982a4fc, its longest run. It now runs six cycles, which still hold the count of every divider period, the sign of the first correction, the power over the last cycle and the comparison with the model from the same start. In the clean-clone run of e375848, with the changes of this section, the loop bench took 11.9 to 13.5 minutes a corner and .ci/run 29.6 minutes (199 CPU-minutes), against 28.2 to 33.4 and 57.4 minutes (409 CPU-minutes) in the clean-clone run of 982a4fc, The ring and pump figures agreed with that run within 0.2 % and the doubler's within 0.5 %, except alternation figures under 0.6 ps, which moved by up to 0.064 ps (the cold runs found their vtune up to 2.5 mV apart); the worst alternation of each corner stayed the same to 0.001 ps.
+  The loop bench's transistor run of ten reference cycles took 16.5 to 21.2 minutes in the clean-clone run of 982a4fc, its longest run. It now runs six cycles, which still hold the count of every divider period, the sign of the first correction, the power over the last cycle and the comparison with the model from the same start. In the clean-clone run of e375848, with the changes of this section, the loop bench took 11.9 to 13.5 minutes a corner and .ci/run 29.6 minutes (199 CPU-minutes), against 28.2 to 33.4 and 57.4 minutes (409 CPU-minutes) in the clean-clone run of 982a4fc, The ring and pump figures agreed with that run within 0.2 % and the doubler's within 0.5 %, except alternation figures under 0.6 ps, which moved by up to 0.064 ps (the cold runs found their vtune up to 2.5 mV apart); the worst alternation of each corner stayed the same to 0.001 ps. The transistor run has ten cycles again, because the specification asks for ten, and it now starts in lock with div_out about 200 ps late (Transistor run away from lock).
 

@@ -156,12 +156,27 @@ The plan was reviewed before design by reviewers who had only the requirement an
      - Disabled pump groups kept toggling their switches with their source and sink off, so their nodes floated and switched charge onto a dummy held by 10 uA, and long pulses delivered 72 to 78 % of Icp times the phase.
      - high
      - Each group's switch gates pass through pass gates, and a disabled group holds its output switches off and its dummy switches on, so its nodes rest on the dummy.
-     - pump bench at every corner (pump_linearity): the charge a cycle at 25 phase errors, each the mean of 8 cycles, at codes 0, 7 and the table's highest, within 10 % of a straight line at plus and minus 200 and 1200 ps; pump_match at nominal and doc/pump_mismatch.rst under mismatch.
+     - pump bench at every corner (pump_linearity): the charge a cycle at 25 phase errors, each the mean of 8 cycles, at code 7, within 10 % of a straight line at plus and minus 200 and 1200 ps (codes 0 and the table's highest until the clean-clone run of 301c180, and since then into the filter by the model and loop benches' charge fits, not judged against the line); pump_match at nominal and doc/pump_mismatch.rst under mismatch.
+   * - X3
+     - The charge fit read the last of three cycles a point on a 10 ps grid, and the cycle chosen alone put the zero of the charge curve anywhere from -6 to +16 ps, so after the 20 ps step the model and the transistors settled at different phases.
+     - high
+     - Each point is the mean of eight cycles, 2 ps apart within 20 ps of lock from a fine pass about the coarse pass's zero, out to 1.2 ns, with div_out from the settling run's own behavioural divider and the time step held at the detector's inputs.
+     - loop bench at every corner (model_agreement), which prints ``lock_gap_ps``, the model's lock phase less the settling run's.
    * - X4
      - No pump code gave 55 degrees with C1 = 16 pF, the worst margin being 50.24 degrees at slow.
      - medium
      - C1 = 40 pF, C2 in all kept at about 0.8 pF, and the pump-code table derived again from the three corners.
      - model bench at every corner and ratio (phase_margin, and phase_margin_55 with the detector gain at the measured value and at 1.2 and 1.4 Icp); the planted fault filter_c1_quarter must fail phase_margin.
+   * - X5
+     - The loop bench read the model bench's fit from a folder of the sign-off command's run tree under a file lock, so it waited behind the model bench and depended on the run tree's layout.
+     - high
+     - Each bench makes its own fits in its own run folder, and model.shared_fit is gone.
+     - no shared folder or lock in benches/; each loop run folder holds its own ring, charge, filter and tune decks.
+   * - X9
+     - The transistor run was six cycles from 0.9 ns late at the model's lock vtune, and never in lock.
+     - high
+     - Ten reference cycles from the vtune at which the transistor ring runs within 0.02 % of 3.2 GHz (lock runs of the ring bench's deck from a warm run's levels), with div_out about 200 ps late, vtune held at that level until pump_en rises, and power read in it.
+     - loop bench at every corner: the ten counted periods, the sign of the first vtune step (transistor_count, transistor_sign) and power.
    * - Y1
      - A C2 of 0.26 pF would cost 7 to 9 dB of spur, and no filter gives 55 degrees at a 5.7 MHz crossover.
      - high
@@ -171,4 +186,9 @@ The plan was reviewed before design by reviewers who had only the requirement an
      - A dummy holder of one unit's current and 0.36 pF let a one-sided pulse pull the dummy to a rail from code 2 up, and the replica loop's bandwidth fell eightfold at code 7.
      - high
      - Holder tails of 1.25 Icp on each side in groups that follow the code, 2 pF on the dummy, and a compensation capacitor of 4 pF against about 0.2 pF of gate load at code 7.
-     - pump bench at every corner: the dummy's largest excursion from vtune in the charge runs at codes 0, 7 and the table's highest, and the kick at code 7 (pump_kick).
+     - pump bench at every corner: the dummy's largest excursion from vtune in the charge runs at code 7 (and at codes 0 and the table's highest up to the clean-clone run of 301c180), and the kick at code 7 (pump_kick).
+   * - Y4
+     - The model started from the transistor ring's vtune, where its ring table can be off by 0.13 to 0.17 %, which alone uses up the 20 % of a 200 ps step.
+     - medium
+     - The model starts from the transistor ring's frequency measured by the lock runs, through a scale on its ring table.
+     - loop bench at every corner: it prints the transistor run's ring frequency before its first reference edge and the model's start frequency, and gives no model_error_pct when they differ by more than 0.03 %.

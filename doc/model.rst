@@ -27,8 +27,8 @@ The model bench measures each block through the corner's header and the netlists
      - ref_buffer from 50 ohm with 100 ps edges, loaded by the pfd
      - source 50 % point to the buffer output
    * - ``phase_point``, ``charge_per_amp``
-     - ref_buffer, pfd and charge_pump at the tabled code for N = 32 into loop_filter and tune_vi from vdd/2, div_out stepped over plus and minus 1.2 ns
-     - net charge per reference cycle over Icp, against the phase error at the detector inputs
+     - ref_buffer, pfd and charge_pump at the tabled code for N = 32 into loop_filter and tune_vi from vdd/2, div_out from the settling run's behavioural divider, stepped over plus and minus 1.2 ns and then 2 ps apart within 20 ps of lock
+     - net charge per reference cycle over Icp, the mean of eight cycles, against the phase error at the detector inputs
    * - ``up_share``, ``dn_share``, ``ICP_UNIT``
      - DC runs of the pump with up or dn held on, vtune forced to each fit point
      - current over its value at vdd/2, and Icp / (1 + code)
@@ -41,9 +41,11 @@ The model bench measures each block through the corner's header and the netlists
 
 The period is bowed in the band code, because a larger bank slows the ring's edges as well as loading them, so band 16 runs about 14 % faster than a straight line in the period from band 0 to band 31 would give. Band 16 is run at vdd/2 only, and its table at the other vtune points is the straight line scaled by the bow measured there (``middle_bow``). The bow moves by about 1.4 % from 0.3 to 0.9 V (ring bench, fast corner), and the quadratic lies within 0.2 % of the ring bench's bands 12, 20 and 24. Each run below or above vdd/2 is as long and as finely stepped as its own side of the span needs.
 
-The ring is fitted out to the rails because acquisition drives vtune there, and the pump's current is fitted out to the rails for the same reason. The charge is fitted out to 1.2 ns, a little beyond the largest step that the loop bench applies, because the model stops on a phase error outside the fitted span. The charge fit holds each phase point for three reference cycles and reads the last one, because the pump's dummy node and replica loop carry a few percent of the charge from one cycle into the next. For the same reason it starts with six cycles in lock and takes the points from zero outwards, alternating in sign, so that the points near lock follow a history near lock. The phase error is read where the detector sees it, so the fit is independent of the bench's own buffers.
+The ring is fitted out to the rails because acquisition drives vtune there, and the pump's current is fitted out to the rails for the same reason. The charge is fitted out to 1.2 ns, beyond the largest step that the loop bench applies, because the model stops on a phase error outside the fitted span.
 
-The detector gain Kd is the least-squares slope of the charge per cycle within 40 ps of the phase where the charge crosses zero, in amperes (charge per cycle per second of phase error).
+The charge fit runs in two passes of decks that run side by side. The coarse pass holds 11 points from -1.2 to +1.2 ns and finds where the charge crosses zero. The fine pass holds 21 points 2 ps apart within 20 ps of that phase. Each point is held for nine reference cycles and read as the mean of the last eight, because the filter, the pump's dummy and its replica loop carry charge from one cycle into the next, and the two halves of the eight cycles must agree within 0.05 fC or 3 %. Each deck deals whole pairs of points at equal distance from its middle, from the middle outwards, so that each point follows a history near it. div_out comes from the same behavioural divider as in the settling run (a tanh of a sine through 200 ohm, 72 ps from 20 to 80 %, as the TSPC divider's output), and a source with a corner every 10 ps within 60 ps of each expected edge holds the time step at the detector's inputs. The phase error is read where the detector sees it, so the fit is independent of the bench's own buffers.
+
+The detector gain Kd is the least-squares slope of the charge per cycle within 20 ps of the phase where the charge crosses zero, in amperes (charge per cycle per second of phase error).
 
 Loop equations
 --------------
@@ -70,7 +72,7 @@ The jitter budget (model/jitter.py) runs at N = 32 with the fitted loop values a
 Comparison with the transistors
 -------------------------------
 
-The loop bench runs the fits, then two ngspice runs and the SystemVerilog model in loop-step mode, in Icarus, from the start state of each:
+The loop bench makes its own fits in its own run folder, as the model bench does, and shares nothing with it. It then finds the transistor ring's lock point, runs two ngspice runs and the SystemVerilog model in loop-step mode, in Icarus, from the start state of each:
 
 .. list-table::
    :header-rows: 1
@@ -80,16 +82,20 @@ The loop bench runs the fits, then two ngspice runs and the SystemVerilog model 
      - Transistor run
      - Step
    * - ``transistors``
-     - whole chip for six reference cycles with hold low, vtune at the model's lock vtune for N = 32, pump_en raised 1 ns before the first reference edge, div_out about 0.9 ns late
-     - the first phase error (about 0.9 ns)
+     - whole chip for ten reference cycles with hold low, started in lock: the band for N = 32, the vtune at which the transistor ring runs within 0.02 % of 3.2 GHz, pump_en raised 1 ns before the first reference edge, div_out about 200 ps late
+     - the first phase error (about 200 ps)
    * - ``settle``
-     - bias, ref_buffer, pfd, charge_pump, loop_filter and tune_vi on transistors around a ring and dividers fitted at the corner, from the hold level and 300 ps, 100 cycles
-     - the first phase error (160 ps at typical)
+     - bias, ref_buffer, pfd, charge_pump, loop_filter and tune_vi on transistors around a ring and dividers fitted at the corner, from the transistor ring's lock vtune and div_out about 200 ps late, 60 cycles
+     - the first phase error
    * - ``small_step``
-     - the same run after div_out steps 20 ps later at cycle 100, 60 cycles
+     - the same run after div_out steps 20 ps later at cycle 60, 100 cycles
      - 20 ps
 
-The loop bench takes the band for N = 32 that is nearest the target at vdd/2 in the fitted ring, and the lock vtune from the fitted ring at that band, because the transistor run starts as soon as the ring is fitted inside the tuning window (0.3 to 0.9 V), well before the fits end. The reference's first edge is placed from a start run, which is the transistor run's own deck with the reference held and pump_en low. The TSPC divider's state at the operating point depends on the deck, so a start run with other sources put the first div_out edge 1.6 ns away from where the transistor run had it. Each comparison pairs the model's error K with the transistors' reference edge K, starting from the same vtune, C1 node voltage and phase. ``model_error_pct`` is the largest difference in any cycle as a share of the step, worst of the three. ``lock_error_ps`` is the settling run's last ten cycles.
+The band is the one nearest the target at vdd/2 in the fitted ring. The lock point comes from ring runs of the ring bench's deck at that band. After its operating point the ring slows by about 0.3 % over 100 ns while its nodes settle, so one warm run of 100 ns at vdd/2 comes first, and every later ring run and the chip deck start from its nodes' levels (the bias and tune_vi start from their operating point). Lock runs of 40 ring cycles, 40 mV either side of vdd/2 and then along the secant, close on the vtune where the ring runs within 0.02 % of 3.2 GHz, each read in two windows of 12 cycles that must agree within 0.01 %. Their slope there is the ring gain of the settling run's behavioural ring.
+
+The reference's first edge is placed from a start run, which is the transistor run's own deck with the reference held and pump_en low, because the TSPC divider's state at the operating point depends on the deck. In both decks a switch holds vtune and the C1 node at the lock vtune until pump_en rises, because the pump is not idle at the operating point. The bench prints the ten counted div_out periods, the sign of the first vtune step and the power over the last cycle.
+
+The model starts each comparison from the same vtune, C1 node voltage and phase, and from the ring's frequency, not its vtune: a scale on its ring table puts its start frequency on the lock runs' frequency at the start vtune (on 3.2 GHz at the lock vtune for the settling run). The bench prints the transistor run's own ring frequency before its first reference edge and the model's start frequency, and gives no ``model_error_pct`` when they differ by more than 0.03 %. Each comparison pairs the model's error K with the transistors' reference edge K. ``model_error_pct`` is the largest difference in any cycle as a share of the step, worst of the three. ``lock_error_ps`` is the worst of the settling run's last ten cycles, whose mean must agree with the ten before within 0.5 ps, and ``lock_gap_ps`` is the model's lock phase less the settling run's, each the mean of its last ten cycles.
 
 Results
 -------

@@ -107,6 +107,7 @@ module gurix_model;
   // Print each comparison of a loop step
   always @(comparisons) begin
     if (step_mode && comparisons > 0) begin
+      if (comparisons == 1) $display("start_hz = %.9e", frequency);
       if (comparisons <= step_cycles) $display("error %0d %.6e", comparisons, phase);
       if (!phase_in_fit(phase))
         $error("pump: phase %e s outside the fitted span", phase);
@@ -190,7 +191,7 @@ module gurix_model;
 
     // Check the parameter tables
     assert (VTUNE_POINTS >= 2 && VTUNE_POINTS <= 8) else $fatal(1, "model: %0d vtune points, 2 to 8 expected", VTUNE_POINTS);
-    assert (PHASE_POINTS >= 2 && PHASE_POINTS <= 32) else $fatal(1, "model: %0d phase points, 2 to 32 expected", PHASE_POINTS);
+    assert (PHASE_POINTS >= 2 && PHASE_POINTS <= 64) else $fatal(1, "model: %0d phase points, 2 to 64 expected", PHASE_POINTS);
     assert (vtune_point(0) ** 2 < 1e-12 && (vtune_point(VTUNE_POINTS - 1) - VDD) ** 2 < 1e-12)
       else $fatal(1, "model: vtune points run from %f V to %f V, 0 V to vdd expected", vtune_point(0), vtune_point(VTUNE_POINTS - 1));
     for (int i = 1; i < VTUNE_POINTS; i++)

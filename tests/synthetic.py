@@ -1,5 +1,6 @@
 # Synthetic bench records
 
+import math
 import re
 
 import numpy
@@ -44,3 +45,14 @@ def pulses(time, rises, widths, edge, low=0.0, high=1.0):
 def figures(text):
     """{name: value} of the figure lines that a bench printed."""
     return {name: float(value) for name, value in FIGURE.findall(text)}
+
+
+def behavioural_wave(deck, name, time, vdd, nodes=None):
+    """Samples over time of the behavioural source name of a deck, v={...}, with {node: samples} for its v(node)."""
+    expression = re.search(rf"^{name} \S+ \S+ v=\{{(.+)\}}$", deck, re.M)[1]
+    names = {"vdd": vdd, "time": time, "pi": math.pi, "sin": numpy.sin, "tanh": numpy.tanh,
+             "u": lambda value: numpy.where(value > 0, 1.0, 0.0)}
+    for index, (node, samples) in enumerate((nodes or {}).items()):
+        expression = expression.replace(f"v({node})", f"node_{index}")
+        names[f"node_{index}"] = samples
+    return eval(expression, {"__builtins__": {}}, names)

@@ -6,9 +6,9 @@ import re
 import numpy
 import pytest
 
-from benches import loop
+from benches import loop, ring
 from benches.lib import ngspice, waves
-from synthetic import corners, figures, grid, pulses
+from synthetic import behavioural_wave, corners, figures, grid, pulses
 
 CORNER = {"name": "typ", "vdd": 1.2, "vcc": 1.8, "temp": 25.0, "seed": ""}
 SUFFIX = {"": 1.0, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
@@ -73,16 +73,26 @@ def test_reference_pulse_first_rise_and_duty(starts_high):
     assert high == pytest.approx(5e-9, abs=1e-13)
 
 
-def chip_run(errors, ring_hz=3.2e9, vtune_step=2e-3, stop=108e-9, divided_rises=None):
-    """Transistor-run table: reference edges at 5 + 10 k ns, div_out late by errors[k], ring at ring_hz."""
-    reference = 5e-9 + 10e-9 * numpy.arange(11)
+# Transistor run
+
+# Start the reference late enough for two ring windows before it, at the slowest ring of these tests. Two
+# edges more than the cycles leave a whole count when div_out leads the reference.
+CYCLES = loop.TRANSISTOR_CYCLES
+EDGES = CYCLES + 2
+FIRST_REFERENCE = 2e-9 + 2 * (loop.RING_WINDOW + 1) / 3.1e9
+
+
+def chip_run(errors, ring_hz=3.2e9, vtune_step=2e-3, stop=None, divided_rises=None, first=FIRST_REFERENCE):
+    """Transistor-run table: reference edges every 10 ns from first, div_out late by errors[k], ring at ring_hz."""
+    stop = stop or first + (EDGES - 0.7) * 10e-9
+    reference = first + 10e-9 * numpy.arange(EDGES)
     reference = reference[reference < stop - 2.5e-9]
     if divided_rises is None:
         divided_rises = reference[:len(errors)] + numpy.asarray(errors)
     time = grid(stop, 2e-12, corners(reference, 5e-9, 50e-12) + corners(divided_rises, 5e-9, 50e-12))
 
     # Place ring edges 100 ps after each reference edge, well clear of div_out
-    ring_wave = 0.3 * numpy.sin(2 * math.pi * ring_hz * (time - 5.1e-9))
+    ring_wave = 0.3 * numpy.sin(2 * math.pi * ring_hz * (time - first - 0.1e-9))
     vtune = 0.6 + vtune_step * numpy.clip((time - reference[0] - 0.5e-9) / 2e-9, 0, 1)
     return {
         "time": time,
@@ -91,23 +101,27 @@ def chip_run(errors, ring_hz=3.2e9, vtune_step=2e-3, stop=108e-9, divided_rises=
         "v(xchip.ip)": 1.4 + ring_wave / 2,
         "v(xchip.in)": 1.4 - ring_wave / 2,
         "v(xchip.vtune)": vtune,
-        "i(vvcc)": numpy.where(time < 20e-9, -40e-3, -10e-3),
+        "i(vvcc)": numpy.where(time < first + 15e-9, -40e-3, -10e-3),
         "i(vvdd)": numpy.full_like(time, -2e-3),
     }
 
 
 def test_transistor_figures_in_lock(capsys):
-    loop.transistor_figures(chip_run([20e-12] * 11), CORNER)
-    found = figures(capsys.readouterr().out)
+    loop.transistor_figures(chip_run([20e-12] * EDGES), CORNER)
+    out = capsys.readouterr().out
+    found = figures(out)
+    counts = re.search(r"div_out periods ([\d, ]+) ring cycles", out)[1].split(", ")
+    assert counts == [str(loop.MODULUS)] * CYCLES
     assert found["transistor_count_errors"] == 0
     assert found["transistor_right_sign"] == 1
     assert found["transistor_phase_error_ps"] == pytest.approx(20.0, abs=1e-3)
+    assert found["transistor_start_ghz"] == pytest.approx(3.2, abs=2e-6)
     assert found["power_mw"] == pytest.approx(10e-3 * 1.8 * 1e3 + 2e-3 * 1.2 * 1e3, abs=1e-3)
 
 
 @pytest.mark.parametrize("last, worst", [([20e-12, -30e-12, 10e-12], 30.0), ([-30e-12, 10e-12, 45e-12], 45.0)])
 def test_transistor_phase_error_is_the_worst_of_the_last_three(capsys, last, worst):
-    errors = [60e-12] * 8 + last
+    errors = [60e-12] * (CYCLES - 3) + last + [60e-12] * 2
     loop.transistor_figures(chip_run(errors), CORNER)
     found = figures(capsys.readouterr().out)
     assert found["transistor_phase_error_ps"] == pytest.approx(worst, abs=1e-3)
@@ -117,37 +131,76 @@ def test_transistor_phase_error_is_the_worst_of_the_last_three(capsys, last, wor
 @pytest.mark.parametrize("error, step, right", [(20e-12, 2e-3, 1), (20e-12, -2e-3, 0), (-20e-12, -2e-3, 1),
                                                 (-20e-12, 2e-3, 0)])
 def test_transistor_sign_of_the_correction(capsys, error, step, right):
-    loop.transistor_figures(chip_run([error] * 11, vtune_step=step), CORNER)
+    loop.transistor_figures(chip_run([error] * EDGES, vtune_step=step), CORNER)
     assert figures(capsys.readouterr().out)["transistor_right_sign"] == right
 
 
 def test_transistor_count_errors_of_a_wrong_ratio(capsys):
-    loop.transistor_figures(chip_run([20e-12] * 11, ring_hz=3.1e9), CORNER)
-    assert figures(capsys.readouterr().out)["transistor_count_errors"] == 10
+    loop.transistor_figures(chip_run([20e-12] * EDGES, ring_hz=3.1e9), CORNER)
+    found = figures(capsys.readouterr().out)
+    assert found["transistor_count_errors"] == CYCLES
+    assert found["transistor_start_ghz"] == pytest.approx(3.1, abs=2e-6)
 
 
 def test_transistor_count_errors_of_one_extra_cycle(capsys):
-    # Let div_out follow the ring with one period of 33 cycles
+    # Let div_out follow the ring with one period a ring cycle too long
     cycle = 1 / 3.2e9
-    counts = numpy.cumsum([0, 32, 32, 33, 32, 32, 32, 32, 32, 32, 32])
-    rises = 5.02e-9 + counts * cycle
+    periods = [loop.MODULUS] * CYCLES
+    periods[2] += 1
+    rises = FIRST_REFERENCE + 20e-12 + numpy.cumsum([0] + periods) * cycle
     loop.transistor_figures(chip_run([], divided_rises=rises, stop=rises[-1] + 3e-9), CORNER)
     assert figures(capsys.readouterr().out)["transistor_count_errors"] == 1
 
 
+def test_transistor_count_leaves_out_the_start_up_period_that_ends_late(capsys):
+    """The divider's first period from power-up ends 0.9 ns after the first reference edge, with 20 cycles."""
+    cycle = 1 / 3.2e9
+    first = FIRST_REFERENCE + 0.9e-9
+    rises = numpy.concatenate([[first - 20 * cycle], first + loop.MODULUS * cycle * numpy.arange(CYCLES + 1)])
+    loop.transistor_figures(chip_run([], divided_rises=rises, stop=rises[-1] + 3e-9), CORNER)
+    assert figures(capsys.readouterr().out)["transistor_count_errors"] == 0
+
+
 def test_transistor_run_too_short_fails():
     with pytest.raises(waves.MeasurementError):
-        loop.transistor_figures(chip_run([20e-12] * 5, stop=50e-9), CORNER)
+        loop.transistor_figures(chip_run([20e-12] * (CYCLES // 2), stop=FIRST_REFERENCE + CYCLES / 2 * 10e-9), CORNER)
+
+
+def test_transistor_run_with_too_few_ring_cycles_before_the_reference_fails():
+    first = (2 * loop.RING_WINDOW - 1) / 3.2e9
+    with pytest.raises(waves.MeasurementError):
+        loop.transistor_figures(chip_run([20e-12] * EDGES, first=first), CORNER)
 
 
 def test_transistor_run_without_div_out_fails():
-    table = chip_run([20e-12] * 11)
+    table = chip_run([20e-12] * EDGES)
     table["v(div_out)"] = numpy.zeros_like(table["time"])
     with pytest.raises(waves.MeasurementError):
         loop.transistor_figures(table, CORNER)
     del table["v(div_out)"]
     with pytest.raises(KeyError):
         loop.transistor_figures(table, CORNER)
+
+
+def chip_ring(time, cycles):
+    wave = 0.3 * numpy.sin(2 * math.pi * cycles)
+    return {"time": time, "v(xchip.ip)": 1.4 + wave / 2, "v(xchip.in)": 1.4 - wave / 2}
+
+
+def test_start_frequency_reads_the_ring_before_the_first_reference_edge():
+    time = numpy.arange(0, FIRST_REFERENCE + 5e-9, 1e-12)
+    cycles = 3.2e9 * time + 0.1e9 * numpy.clip(time - FIRST_REFERENCE, 0, None)
+    assert loop.start_frequency(chip_ring(time, cycles), FIRST_REFERENCE) == pytest.approx(3.2e9, rel=1e-7)
+
+
+def test_start_frequency_of_a_ring_still_moving_fails():
+    time = numpy.arange(0, FIRST_REFERENCE + 5e-9, 1e-12)
+    slope = 3 * loop.RING_AGREE * 3.2e9 ** 2 / loop.RING_WINDOW
+    with pytest.raises(waves.MeasurementError):
+        loop.start_frequency(chip_ring(time, 3.2e9 * time + slope * time ** 2 / 2), FIRST_REFERENCE)
+
+
+# Model runs
 
 def error_lines(values):
     return "".join(f"error {index} {value:.6e}\n" for index, value in enumerate(values, 1))
@@ -169,6 +222,41 @@ def test_model_errors_in_order():
 def test_garbled_model_output_fails(output):
     with pytest.raises(waves.MeasurementError):
         loop.model_errors(output, 3)
+
+
+def test_model_start_reads_its_line():
+    output = "model: loop step\nstart_hz = 3.201234567e+09\n" + error_lines([1e-10, 5e-11])
+    assert loop.model_start(output) == pytest.approx(3.201234567e9, rel=1e-12)
+
+
+@pytest.mark.parametrize("output", ["", error_lines([1e-10]), "start_hz = 3.2e9\nstart_hz = 3.2e9\n", "start_hz = -3.2e9\n",
+                                    "start_hz = 0\n", "start_hz = 3.2 GHz\n", "start_hz = nan\n"])
+def test_garbled_model_start_fails(output):
+    with pytest.raises(waves.MeasurementError):
+        loop.model_start(output)
+
+
+def test_model_step_passes_the_ring_scale_and_reads_the_start(monkeypatch, tmp_path):
+    calls = []
+
+    def run(params, plusargs, simulator, folder):
+        calls.append(plusargs)
+        return "start_hz = 3.2016e+09\n" + error_lines([1e-10, 5e-11])
+
+    monkeypatch.setattr(loop.model_run, "run", run)
+    errors, start = loop.model_step("params.svh", tmp_path, "settle", 9, 2, (0.6, 0.59, 1e-10), 2, 1.0005)
+    assert list(errors) == pytest.approx([1e-10, 5e-11]) and start == pytest.approx(3.2016e9)
+    assert "+scale=1.000500000" in calls[0] and "+cycles=2" in calls[0] and "+phase=1.000000e-10" in calls[0]
+    assert "start_hz" in (tmp_path / "model_settle.log").read_text()
+
+
+def test_model_step_that_the_model_refuses_fails(monkeypatch, tmp_path):
+    def refused(params, plusargs, simulator, folder):
+        raise loop.model_run.ModelError("FATAL: model: phase outside the fitted span")
+
+    monkeypatch.setattr(loop.model_run, "run", refused)
+    with pytest.raises(waves.MeasurementError):
+        loop.model_step("params.svh", tmp_path, "settle", 9, 2, (0.6, 0.59, 1e-10), 2, 1.0)
 
 
 def test_disagreement_pairs_cycle_by_cycle():
@@ -200,45 +288,350 @@ def test_worst_disagreement_of_nothing_fails():
         loop.worst_disagreement({})
 
 
+def test_start_gap_is_the_model_against_the_transistors():
+    assert loop.start_gap(3.2e9, 3.2032e9) == pytest.approx(1e-3, rel=1e-9)
+    assert loop.start_gap(3.2032e9, 3.2e9) == pytest.approx(3.2e9 / 3.2032e9 - 1, rel=1e-9)
+    assert loop.start_gap(3.2032e9, 3.2e9) < 0
+
+
+@pytest.mark.parametrize("measured, model", [(0.0, 3.2e9), (3.2e9, 0.0), (-3.2e9, 3.2e9), (3.2e9, -3.2e9),
+                                             (3.2e9, math.nan)])
+def test_start_gap_of_a_missing_frequency_fails(measured, model):
+    with pytest.raises(waves.MeasurementError):
+        loop.start_gap(measured, model)
+
+
+# Settled phase
+
+def settling(before, last, cycles=loop.SETTLE_CYCLES, transient=50e-12):
+    """Phase errors that start off at transient and end in two windows at before and last, with a 0.2 ps ripple."""
+    ripple = 0.2e-12 * (-1) ** numpy.arange(loop.WINDOW_CYCLES)
+    head = [transient] * (cycles - 2 * loop.WINDOW_CYCLES)
+    return numpy.concatenate([head, before + ripple, last + ripple])
+
+
+def test_settled_phase_is_the_last_window():
+    errors = settling(3e-12 + 0.5 * loop.LOCK_AGREE, 3e-12)
+    assert loop.settled_phase(errors, len(errors), "settle") == pytest.approx(3e-12, abs=1e-16)
+    after = numpy.concatenate([errors, [40e-12] * loop.SECOND_CYCLES])
+    assert loop.settled_phase(after, len(errors), "settle") == pytest.approx(3e-12, abs=1e-16)
+
+
+@pytest.mark.parametrize("before, last", [(3e-12 + 2 * loop.LOCK_AGREE, 3e-12), (3e-12, 3e-12 + 2 * loop.LOCK_AGREE)])
+def test_settled_phase_of_a_drifting_record_fails(before, last):
+    with pytest.raises(waves.MeasurementError):
+        loop.settled_phase(settling(before, last), loop.SETTLE_CYCLES, "settle")
+
+
+def test_settled_phase_without_two_windows_fails():
+    errors = settling(3e-12, 3e-12)
+    with pytest.raises(waves.MeasurementError):
+        loop.settled_phase(errors, len(errors) + 1, "settle")
+    with pytest.raises(waves.MeasurementError):
+        loop.settled_phase(errors[:2 * loop.WINDOW_CYCLES - 1], 2 * loop.WINDOW_CYCLES - 1, "settle")
+
+
+def test_lock_gap_is_the_model_less_the_settling_run():
+    model = settling(4e-12, 4e-12, loop.SECOND_CYCLES)
+    settled = settling(1e-12, 1e-12, loop.SECOND_CYCLES, transient=20e-12)
+    assert loop.lock_gap(model, settled, "small step") == pytest.approx(3e-12, abs=1e-16)
+    assert loop.lock_gap(settled, model, "small step") == pytest.approx(-3e-12, abs=1e-16)
+
+
+def test_lock_gap_of_a_drifting_model_fails():
+    model = settling(4e-12 + 2 * loop.LOCK_AGREE, 4e-12, loop.SECOND_CYCLES)
+    with pytest.raises(waves.MeasurementError):
+        loop.lock_gap(model, settling(1e-12, 1e-12, loop.SECOND_CYCLES), "small step")
+
+
+# Lock point of the transistor ring
+
+def ring_record(cycles, step=1e-12):
+    """I phases of a ring whose phase in cycles is cycles(time), over whole cycles plus a little."""
+    time = numpy.arange(0, (2 * loop.RING_WINDOW + 4) / 3.2e9, step)
+    wave = 0.3 * numpy.sin(2 * math.pi * cycles(time))
+    return {"time": time, "v(ip)": 1.4 + wave / 2, "v(in)": 1.4 - wave / 2}
+
+
+def chirp_edge(cycle, start_hz, slope):
+    """Time at which a linear chirp from start_hz completes cycle."""
+    return (math.sqrt(start_hz ** 2 + 2 * slope * cycle) - start_hz) / slope
+
+
+def test_settled_frequency_of_a_steady_ring():
+    table = ring_record(lambda time: 3.2e9 * time + 0.3)
+    assert loop.settled_frequency(table, "lock") == pytest.approx(3.2e9, rel=1e-7)
+
+
+def test_ring_windows_are_the_last_two():
+    slope = 0.3 * loop.RING_AGREE * 3.2e9 ** 2 / loop.RING_WINDOW
+    table = ring_record(lambda time: 3.2e9 * time + slope * time ** 2 / 2)
+    last_cycle = int(3.2e9 * table["time"][-1] + slope * table["time"][-1] ** 2 / 2)
+    edges = [chirp_edge(last_cycle - windows * loop.RING_WINDOW, 3.2e9, slope) for windows in (2, 1, 0)]
+    last, before, start = loop.ring_windows(table)
+    assert last == pytest.approx(loop.RING_WINDOW / (edges[2] - edges[1]), rel=1e-8)
+    assert before == pytest.approx(loop.RING_WINDOW / (edges[1] - edges[0]), rel=1e-8)
+    assert start == pytest.approx(edges[1], abs=1e-15)
+    assert loop.settled_frequency(table, "lock") == last
+
+
+def test_settled_frequency_of_a_chirp_fails():
+    slope = 3 * loop.RING_AGREE * 3.2e9 ** 2 / loop.RING_WINDOW
+    with pytest.raises(waves.MeasurementError):
+        loop.settled_frequency(ring_record(lambda time: 3.2e9 * time + slope * time ** 2 / 2), "lock")
+
+
+def test_settled_frequency_with_too_few_edges_fails():
+    table = ring_record(lambda time: 3.2e9 * time + 0.3)
+    short = {name: values[table["time"] < 2 * loop.RING_WINDOW / 3.2e9] for name, values in table.items()}
+    with pytest.raises(waves.MeasurementError):
+        loop.settled_frequency(short, "lock")
+
+
+def linear_ring(vtune):
+    return 2.9e9 + 0.75e9 * vtune
+
+
+@pytest.mark.parametrize("order", [(0.36, 0.44, 0.9, 0.1), (0.1, 0.9, 0.44, 0.36)])
+def test_next_vtune_on_the_secant_of_the_two_nearest(order):
+    # The far runs lie off the line, so a secant through either of them misses 0.4 V
+    far = {0.1: 2.5e9, 0.9: 3.8e9}
+    runs = {vtune: far.get(vtune, linear_ring(vtune)) for vtune in order}
+    assert loop.next_vtune(runs, 1.2) == pytest.approx(0.4, abs=1e-9)
+
+
+@pytest.mark.parametrize("runs", [{0.36: linear_ring(0.44), 0.44: linear_ring(0.36)},
+                                  {0.1: 2.2e9, 0.2: 2.25e9}, {0.1: 3.5e9, 0.2: 3.6e9}])
+def test_next_vtune_of_a_falling_ring_or_beyond_the_rails_fails(runs):
+    with pytest.raises(waves.MeasurementError):
+        loop.next_vtune(runs, 1.2)
+
+
+def test_local_gain_of_a_line_and_a_parabola():
+    assert loop.local_gain({0.7: linear_ring(0.7), 0.5: linear_ring(0.5)}, 0.62) == pytest.approx(0.75e9, rel=1e-9)
+
+    def bowed(vtune):
+        return 3.2e9 + 0.8e9 * (vtune - 0.6) - 0.5e9 * (vtune - 0.6) ** 2
+
+    for points in ((0.5, 0.6, 0.7), (0.7, 0.56, 0.64, 0.5)):
+        runs = {vtune: bowed(vtune) for vtune in points}
+        assert loop.local_gain(runs, 0.62) == pytest.approx(0.8e9 - 1e9 * 0.02, rel=1e-6)
+
+
+@pytest.mark.parametrize("runs", [{0.6: 3.2e9}, {0.5: 3.3e9, 0.7: 3.1e9}, {0.5: 3.1e9, 0.6: 3.2e9, 0.7: 3.15e9}])
+def test_local_gain_that_is_not_positive_fails(runs):
+    with pytest.raises(waves.MeasurementError):
+        loop.local_gain(runs, 0.68)
+
+
+def test_warm_levels_leave_out_the_sources():
+    record = numpy.array([1.0, 1.2, 1.4])
+    table = {name: record for name in ("time", "vdd", "vcc", "vtune", "b0", "b4", "vvdd#branch", "i(vvcc)",
+                                       "xring.xstage1.xm1#dbody", "xring.vtn", "xring.xtune.cascode", "vbn",
+                                       "icp_ref", "xbias.gate")}
+    table |= {"ip": record, "xring.xstage1.out": record + 0.1, "xloads.half_p": record - 0.1}
+    found = loop.warm_levels(table)
+    assert found == pytest.approx({"ip": 1.2, "xring.xstage1.out": 1.3, "xloads.half_p": 1.1})
+
+
+@pytest.mark.parametrize("missing", ["xloads.half_p", "xring.xstage1.out"])
+def test_warm_levels_without_the_ring_or_its_loads_fail(missing):
+    record = numpy.array([1.0, 1.2])
+    table = {"time": record, "xloads.half_p": record, "xring.xstage1.out": record}
+    del table[missing]
+    with pytest.raises(waves.MeasurementError):
+        loop.warm_levels(table)
+
+
+@pytest.mark.parametrize("node, chip", [
+    ("vbn", "xchip.vbn"),
+    ("xring.xstage1.out", "xchip.xring.xstage1.out"),
+    ("xbias.mirror", "xchip.xbias.mirror"),
+    ("xloads.xfwd.mid_p", "xchip.xfwd.mid_p"),
+    ("xloads.xquad_q.mid_n", "xchip.xquad_q.mid_n"),
+    ("xloads.xdiv1.master_p", "xchip.xdivider.xdiv1.master_p"),
+    ("xloads.xdummy.master_p", "xchip.xdivider.xdummy.master_p"),
+    ("xloads.half_p", "xchip.xdivider.half_p"),
+    ("xloads.quarter_n", "xchip.xdivider.quarter_n"),
+    ("xloads.xlink.tail", "xlink.tail"),
+    ("xloads.xserial_i.tail", "xserial_i.tail"),
+    ("xloads.ser_ip", "ser_ip"),
+    ("fwd_p", "fwd_p"),
+    ("fwd_n", "fwd_n"),
+])
+def test_chip_levels_map_each_ring_deck_node(node, chip):
+    assert loop.chip_levels({node: 0.75}) == {chip: 0.75}
+
+
+def test_chip_levels_drop_the_loads_of_the_ring_deck_alone():
+    levels = {"xloads.xclock_load_1.a": 0.3, "xloads.xconv.out": 0.2, "xloads.clk": 0.6, "vbn": 0.8}
+    assert loop.chip_levels(levels) == {"xchip.vbn": 0.8}
+
+
+def test_chip_levels_of_an_unknown_load_fail():
+    with pytest.raises(waves.MeasurementError):
+        loop.chip_levels({"vbn": 0.8, "xloads.xspare.a": 0.5})
+
+
+def test_ic_lines_hold_twenty_nodes_a_line():
+    levels = {f"node{index:02d}": index / 100 for index in range(45)}
+    lines = loop.ic_lines(levels).splitlines()
+    assert [line.count("=") for line in lines] == [20, 20, 5]
+    assert all(line.startswith(".ic v(") for line in lines)
+    assert lines[0].split()[1] == "v(node00)=0.000000" and lines[2].split()[-1] == "v(node44)=0.440000"
+    assert loop.ic_lines({}) == ""
+
+
+FILES = ("header.spice", "cells.spice")
+LEVELS = {"vbn": 0.812, "xring.xstage1.out": 1.05, "xloads.half_p": 1.1, "fwd_p": 1.3}
+
+
+def test_ring_deck_starts_from_the_warm_levels():
+    text = loop.ring_deck(FILES, 9, 0.58, "lock_09_0580", levels=LEVELS)
+    assert ring.KLU not in text
+    assert text.index(loop.ic_lines(LEVELS)) < text.index(".tran ")
+    assert "v(xloads.half_p)=1.100000" in text
+
+
+def test_warm_ring_deck_writes_every_node_over_its_last_period():
+    text = loop.ring_deck(FILES, 9, 0.6, "warm_09_0600", stop=loop.WARM_STOP)
+    step, stop, start = (float(word) for word in re.search(r"^\.tran (\S+) (\S+) (\S+)$", text, re.M).groups())
+    assert stop == pytest.approx(loop.WARM_STOP, rel=1e-3)
+    assert stop - start == pytest.approx(1 / loop.TARGET_HZ, rel=1e-6)
+    assert re.search(r"^wrdata warm_09_0600\.txt all$", text, re.M)
+    assert ring.KLU in text and ".ic " not in text
+
+
+def test_lock_ring_deck_holds_two_windows():
+    text = loop.ring_deck(FILES, 9, 0.58, "lock_09_0580", levels=LEVELS)
+    stop = float(re.search(r"^\.tran \S+ (\S+)$", text, re.M)[1])
+    assert (stop - ring.SETTLE) * 0.95 * loop.TARGET_HZ > 2 * loop.RING_WINDOW + 1
+
+
+# Decks
+
 TUNE = {"tune_vtune": [0.3, 0.6, 0.9], "tune_pole_hz": [22e6, 29e6, 34e6]}
+SETTLE_EDGE = 7.13e-9
+SETTLE_STOP = SETTLE_EDGE + (loop.SETTLE_CYCLES + loop.SECOND_CYCLES - 0.5) / loop.REFERENCE_HZ
 
 
-def test_settling_deck_steps_div_out_later(monkeypatch):
-    monkeypatch.setattr(loop.ngspice, "corner", lambda: CORNER)
-    text = loop.settling_deck("header", "netlist", 0.6, 6e8, 2, 7e-9, 1.6e-6, TUNE)
-    assert f"-{loop.SMALL_STEP:.3e}*u(time-{7e-9 + (loop.SETTLE_CYCLES - 0.5) / 100e6:.6e})" in text
-    assert "xpfd vdd 0 ref_buf div_out vdd up upb dn dnb pfd" in text
+SETTLE_BUFFER = 114e-12
+SETTLE_LOCK = -13e-12
 
 
-def test_settling_deck_ring_follows_the_tails(monkeypatch):
-    monkeypatch.setattr(loop.ngspice, "corner", lambda: CORNER)
-    text = loop.settling_deck("header", "netlist", 0.6, 6e8, 2, 7e-9, 1.6e-6, TUNE)
+def settle_deck():
+    return loop.settling_deck("header", "netlist", 0.6123, 6e8, 2, SETTLE_EDGE, SETTLE_STOP, TUNE, SETTLE_BUFFER,
+                              SETTLE_LOCK)
+
+
+def test_settling_deck_steps_div_out_later():
+    text = settle_deck()
+    time = numpy.arange(0, SETTLE_STOP, 2e-12)
+    wave = behavioural_wave(text, "bdivider", time, 1.2, {"excess": numpy.zeros_like(time)})
+    rises = waves.crossings(time, wave, 0.6)
+    cycles = numpy.arange(loop.SETTLE_CYCLES + loop.SECOND_CYCLES)
+    stepped = loop.SMALL_STEP * (cycles >= loop.SETTLE_CYCLES)
+    expected = SETTLE_EDGE + loop.PHASE_ERROR + cycles / loop.REFERENCE_HZ + stepped
+    assert rises == pytest.approx(expected, abs=0.05e-12)
+
+    # Check for breakpoints about div_out's edges in the wide cycles and about the lock elsewhere
+    breaks = numpy.array([float(word) for word in pwl_words(text, "vgrid")[::2]])
+    step = loop.model_bench.GRID_STEP
+    for cycle, rise in enumerate(rises):
+        wide = cycle < loop.WIDE_CYCLES or loop.SETTLE_CYCLES <= cycle < loop.SETTLE_CYCLES + loop.WIDE_CYCLES // 2
+        reference = SETTLE_EDGE + cycle / loop.REFERENCE_HZ + SETTLE_BUFFER
+        for edge in (rise - SETTLE_BUFFER, reference) if wide else (reference, reference + SETTLE_LOCK):
+            assert numpy.any((breaks <= edge) & (breaks >= edge - 1.001 * step))
+            assert numpy.any((breaks >= edge) & (breaks <= edge + 1.001 * step))
+
+
+def test_settling_windows_are_wide_at_the_start_and_after_the_step():
+    windows = loop.settling_windows(SETTLE_EDGE, SETTLE_BUFFER, SETTLE_LOCK)
+    assert len(windows) == loop.SETTLE_CYCLES + loop.SECOND_CYCLES + 1
+    before, after = loop.model_bench.GRID_BEFORE, loop.model_bench.GRID_AFTER
+    widths = [stop - start for start, stop in windows]
+    wide = before + loop.PHASE_ERROR + after
+    narrow = before + SETTLE_BUFFER + loop.SMALL_STEP + SETTLE_LOCK + after
+    assert widths[0] == pytest.approx(wide) and widths[loop.SETTLE_CYCLES] == pytest.approx(wide)
+    assert widths[loop.WIDE_CYCLES] == pytest.approx(narrow) and widths[-1] == pytest.approx(narrow)
+    assert windows[loop.WIDE_CYCLES][0] == pytest.approx(SETTLE_EDGE + loop.WIDE_CYCLES / loop.REFERENCE_HZ - before)
+
+def test_settling_deck_runs_div_out_early_as_the_ring_gains_phase():
+    time = numpy.arange(0, SETTLE_EDGE + 1e-9, 1e-12)
+    wave = behavioural_wave(settle_deck(), "bdivider", time, 1.2, {"excess": numpy.full_like(time, 1e-3)})
+    first = waves.crossings(time, wave, 0.6)[0]
+    assert first == pytest.approx(SETTLE_EDGE + loop.PHASE_ERROR - 1e-3 / loop.REFERENCE_HZ, abs=0.05e-12)
+
+
+def test_settling_deck_starts_clamped_at_the_lock_vtune():
+    text = settle_deck()
+    release = SETTLE_EDGE - loop.PUMP_LEAD
+    assert f"vrelease release 0 pwl(0 1 {release:.6e} 1 {release + 10e-12:.6e} 0)" in text
+    assert "vlock lock_level 0 0.612300" in text
+    assert "sclamp vtune lock_level release 0 clamp" in text
+    assert "sclamp_zero xfilter.zero lock_level release 0 clamp" in text
+    assert "sclamp_tails tails lock_level release 0 clamp" in text and "sclamp_excess excess 0 release 0 clamp" in text
+    assert ".ic v(vtune)=0.612300 v(xfilter.zero)=0.612300 v(tails)=0.612300 v(excess)=0" in text
+    assert "*(v(tails)-0.612300)" in text
+    assert f"rdivider div_src div_out {loop.model_bench.DIVIDER_SOURCE}\nxcounter vdd 0 div_out logic_input" in text
+    assert (f"vpump_en pump_en_src 0 pwl(0 {{vdd}} 100p {{vdd}} 200p 0 {release:.6e} 0 {release + 100e-12:.6e} {{vdd}})"
+            in text)
+    assert "xpfd vdd 0 ref_buf div_out pump_en up upb dn dnb pfd" in text
+
+
+def test_settling_deck_ring_follows_the_tails():
     assert ("pwl(v(vtune), -10.0000, 2.200000e+07, 0.3000, 2.200000e+07, 0.6000, 2.900000e+07, 0.9000, 3.400000e+07, "
-            "10.0000, 3.400000e+07)*(v(vtune)-v(tails))") in text
-    assert "*(v(tails)-0.600000)" in text
+            "10.0000, 3.400000e+07)*(v(vtune)-v(tails))") in settle_deck()
 
 
-def test_chip_deck_releases_the_pump_and_starts_at_lock(monkeypatch):
-    monkeypatch.setattr(loop.ngspice, "corner", lambda: CORNER)
-    text = loop.deck("header", "netlist", 9, 3, 0.6123, 6e-9, 100e-9)
+def pwl_words(text, name):
+    return re.search(rf"^{name} \S+ \S+ pwl\(([^)]*)\)$", text, re.M)[1].split()
+
+
+def clamp_on(text, level):
+    """Whether the clamp switch conducts with its control at level."""
+    model = dict(word.split("=") for word in re.search(r"^\.model clamp sw (.*)$", text, re.M)[1].split())
+    return level > float(model["vt"]) + float(model["vh"])
+
+
+def test_chip_deck_releases_the_pump_and_starts_at_lock():
+    text = loop.deck("header", "netlist", 9, 3, 0.6123, 6e-9, 100e-9, levels=LEVELS)
+    pump_on = 6e-9 + 50e-12 - loop.PUMP_LEAD
     assert "vhold hold 0 0" in text
-    assert (f"vpump_en pump_en_src 0 pwl(0 {{vdd}} 100p {{vdd}} 200p 0 {6e-9 + 50e-12 - 1e-9:.6e} 0 "
-            f"{6e-9 + 50e-12 - 0.9e-9:.6e} {{vdd}})") in text
+    assert (f"vpump_en pump_en_src 0 pwl(0 {{vdd}} 100p {{vdd}} 200p 0 {pump_on:.6e} 0 "
+            f"{pump_on + 100e-12:.6e} {{vdd}})") in text
     assert "xchip vcc vdd 0 ref_in en hold pump_en b0 b1 b2 b3 b4 m0 m1 c0 c1 c2" in text
-    assert ".ic v(xchip.vtune)=0.6123 v(xchip.xfilter.zero)=0.6123" in text
     assert "vb0 b0_src 0 {vdd*1}" in text and "vb3 b3_src 0 {vdd*1}" in text and "vb1 b1_src 0 {vdd*0}" in text
 
+    # Check the start in lock from the warm ring's levels
+    assert ".ic v(xchip.vtune)=0.612300 v(xchip.xfilter.zero)=0.612300\n" in text
+    assert loop.ic_lines(loop.chip_levels(LEVELS)) in text
+    assert "v(xchip.xdivider.half_p)=1.100000" in text and "v(xchip.xring.xstage1.out)=1.050000" in text
 
-def test_chip_deck_without_a_reference_follows_the_transistor_run(monkeypatch):
-    """The start deck holds the reference and pump_en low, with the transistor run's operating point and first
-    200 ps."""
-    monkeypatch.setattr(loop.ngspice, "corner", lambda: CORNER)
-    start = loop.deck("header", "netlist", 9, 3, 0.6123, 0, 16e-9, reference_on=False)
-    run = loop.deck("header", "netlist", 9, 3, 0.6123, 7e-9, 112e-9)
+
+def test_chip_deck_clamps_vtune_until_the_pump_is_enabled():
+    text = loop.deck("header", "netlist", 9, 3, 0.6123, 6e-9, 100e-9)
+    release = pwl_words(text, "vrelease")
+    assert float(release[2]) == pytest.approx(float(pwl_words(text, "vpump_en")[6]), abs=1e-15)
+    assert clamp_on(text, float(release[1])) and not clamp_on(text, float(release[-1]))
+    assert "vlock lock_level 0 0.612300" in text
+    assert "sclamp xchip.vtune lock_level release 0 clamp" in text
+    assert "sclamp_zero xchip.xfilter.zero lock_level release 0 clamp" in text
+
+
+def test_chip_deck_without_a_reference_follows_the_transistor_run():
+    """The start deck holds the reference, pump_en low and the clamp on, with the transistor run's operating point
+    and first 200 ps."""
+    start = loop.deck("header", "netlist", 9, 3, 0.6123, 0, 16e-9, reference_on=False, levels=LEVELS)
+    run = loop.deck("header", "netlist", 9, 3, 0.6123, 7e-9, 112e-9, levels=LEVELS)
     assert "vpump_en pump_en_src 0 pwl(0 {vdd} 100p {vdd} 200p 0)" in start
     assert "vpump_en pump_en_src 0 pwl(0 {vdd} 100p {vdd} 200p 0 " in run
-    assert ".ic v(xchip.vtune)=0.6123" in start and ".ic v(xchip.vtune)=0.6123" in run
+    assert float(pwl_words(start, "vrelease")[2]) > 16e-9
+    for text in (start, run):
+        assert ".ic v(xchip.vtune)=0.612300" in text and loop.ic_lines(loop.chip_levels(LEVELS)) in text
 
+
+# Comparison
 
 def test_compare_records_a_refused_model_run_as_missing():
     figures, missing = {}, {}
@@ -262,13 +655,9 @@ def test_refusal_keeps_the_assertion_in_one_line():
     assert loop.refusal(waves.MeasurementError("")) == "no reason given"
 
 
-def test_transistor_count_leaves_out_the_start_up_period_that_ends_late(capsys):
-    """The divider's first period from power-up ends 0.9 ns after the first reference edge, with 20 cycles."""
-    cycle = 1 / 3.2e9
-    first = 5e-9 + 0.9e-9
-    rises = numpy.concatenate([[first - 20 * cycle], first + 32 * cycle * numpy.arange(11)])
-    loop.transistor_figures(chip_run([], divided_rises=rises, stop=rises[-1] + 3e-9), CORNER)
-    assert figures(capsys.readouterr().out)["transistor_count_errors"] == 0
+# Start run
+
+LOCK = {"vtune": 0.58, "levels": LEVELS}
 
 
 def test_start_run_tries_the_next_options_when_the_operating_point_fails(monkeypatch, tmp_path):
@@ -281,10 +670,11 @@ def test_start_run_tries_the_next_options_when_the_operating_point_fails(monkeyp
         return "log"
 
     monkeypatch.setattr(ngspice, "run", run)
-    options = loop.start_run("header", "netlist", 12, 0, 0.58, True, tmp_path, loop.START_OPTIONS[0])
+    options = loop.start_run("header", "netlist", 12, 0, LOCK, True, tmp_path, loop.START_OPTIONS[0])
     assert options == loop.START_OPTIONS[1]
     assert loop.SHUNT in decks[0] and loop.BIAS_GUESS in decks[0]
     assert loop.SHUNT not in decks[1] and loop.BIAS_GUESS in decks[1]
+    assert all(".ic v(xchip.vtune)=0.580000" in text and "v(xchip.vbn)=0.812000" in text for text in decks)
 
 
 def test_start_run_passes_other_errors_and_the_last_failure_on(monkeypatch, tmp_path):
@@ -293,11 +683,22 @@ def test_start_run_passes_other_errors_and_the_last_failure_on(monkeypatch, tmp_
 
     monkeypatch.setattr(ngspice, "run", other)
     with pytest.raises(ngspice.SimulationError):
-        loop.start_run("header", "netlist", 12, 0, 0.58, True, tmp_path, loop.START_OPTIONS[0])
+        loop.start_run("header", "netlist", 12, 0, LOCK, True, tmp_path, loop.START_OPTIONS[0])
 
     def stuck(text, folder, name, minutes=40):
         raise ngspice.SimulationError(f"{name}: ngspice Error: Transient op failed, timestep too small")
 
     monkeypatch.setattr(ngspice, "run", stuck)
     with pytest.raises(ngspice.SimulationError):
-        loop.start_run("header", "netlist", 12, 0, 0.58, True, tmp_path, loop.START_OPTIONS[0])
+        loop.start_run("header", "netlist", 12, 0, LOCK, True, tmp_path, loop.START_OPTIONS[0])
+
+
+def test_reference_pwl_follows_the_pulse():
+    vdd = 1.2
+    text = loop.reference_pwl(7e-9, 4)
+    words = text[text.index("(") + 1:text.index(")")].split()
+    times = [float(word) for word in words[::2]]
+    levels = [spice_number(word, vdd) for word in words[1::2]]
+    time = numpy.arange(0, 7e-9 + 3.5e-8, 1e-12)
+    expected = pulse_wave(loop.reference_pulse(7e-9, True), vdd, time)
+    assert numpy.interp(time, times, levels) == pytest.approx(expected, abs=1e-9)

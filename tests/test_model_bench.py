@@ -1,6 +1,7 @@
 # Model bench tests
 
 import math
+import re
 
 import numpy
 import pytest
@@ -8,7 +9,7 @@ import pytest
 from benches import model
 from benches.lib import waves
 from model import loop as loop_model
-from synthetic import corners, grid, pulses, write_table
+from synthetic import behavioural_wave, corners, grid, pulses
 
 VDD = 1.2
 
@@ -79,40 +80,225 @@ def test_chain_delay_without_an_output_edge_fails():
         model.chain_delay(time, [numpy.sin(2 * math.pi * 3.2e9 * time), numpy.full_like(time, -1.0)])
 
 
-def charge_table(slope_near=1.5, slope_far=1.0, icp=150e-6, offset=0.0, skip=None):
-    """Detector inputs by the schedule, with the pump's current a pulse whose charge follows a known curve."""
-    schedule = model.phase_schedule()
+GAIN = 150e-6
+LOCK = 4e-12
+OFFSET = -3e-12
+
+
+def charge_table(points, settle=0.0, moved=None, change=0.0, skip=None):
+    """Detector inputs by the charge schedule of points, div_out OFFSET from its source phase, and a pump pulse a
+    cycle of GAIN times the phase from LOCK. The cycles before each point's mean carry settle more, and the second
+    half of the mean of point moved carries change more."""
+    schedule = numpy.array(model.charge_schedule(points))
     rises = model.FIRST_EDGE + numpy.arange(len(schedule)) / model.REFERENCE_HZ
-    late = rises + numpy.array(schedule) + offset
-    time = grid(rises[-1] + 8e-9, 5e-12, corners(rises, 5e-9, 50e-12) + corners(late, 5e-9, 50e-12))
-    current = numpy.zeros_like(time)
-    for rise, phase in zip(rises, numpy.array(schedule) + offset):
-        near = min(abs(phase), 20e-12)
-        charge = numpy.sign(phase) * (slope_near * near + slope_far * (abs(phase) - near)) * icp
-        # spread the charge over 1 ns from the reference edge
-        current += numpy.where((time >= rise) & (time < rise + 1e-9), charge / 1e-9, 0.0)
+    late = rises + schedule + OFFSET
+    charges = GAIN * (schedule + OFFSET - LOCK)
+    held = numpy.arange(len(schedule)) - model.WARM_CYCLES
+    position = held % model.POINT_CYCLES
+    charges[(held < 0) | (position < model.POINT_CYCLES - model.MEAN_CYCLES)] += settle
+    if moved is not None:
+        second_half = position >= model.POINT_CYCLES - model.MEAN_CYCLES // 2
+        charges[(held // model.POINT_CYCLES == moved) & second_half] += change
+
+    # Spread each charge over 1 ns from 200 ps after the reference edge
+    starts = rises + 0.2e-9
+    time = grid(rises[-1] + 7e-9, 20e-12,
+                corners(rises, 5e-9, 50e-12) + corners(late, 5e-9, 50e-12) + corners(starts, 1e-9, 50e-12))
+    current = sum(pulses(time, [start], 1e-9, 50e-12, 0.0, charge / 1e-9) for start, charge in zip(starts, charges))
     divided = late if skip is None else numpy.delete(late, skip)
     return {"time": time, "v(ref_buf)": pulses(time, rises, 5e-9, 50e-12, 0, VDD),
             "v(div_out)": pulses(time, divided, 5e-9, 50e-12, 0, VDD), "i(vtune)": current}
 
 
-def test_charge_curve_and_detector_gain():
-    curve = model.charge_curve(charge_table(), VDD)
-    assert [phase for phase, _ in curve] == pytest.approx(list(model.PHASES), abs=0.5e-12)
-    by_phase = dict((round(phase * 1e12), charge) for phase, charge in curve)
-    assert by_phase[1200] == pytest.approx((1.5 * 20e-12 + 1180e-12) * 150e-6, rel=2e-3)
-    assert by_phase[-1200] == pytest.approx(-(1.5 * 20e-12 + 1180e-12) * 150e-6, rel=2e-3)
-    assert 1.3 * 150e-6 < model.detector_gain(curve) < 1.5 * 150e-6
+def test_charge_curve_reads_each_point_from_its_last_cycles():
+    points = [0.0, -10e-12, 10e-12]
+    curve = model.charge_curve(charge_table(points, settle=40e-15), VDD, points)
+    assert [source for source, _, _ in curve] == points
+    assert [phase for _, phase, _ in curve] == pytest.approx([source + OFFSET for source in points], abs=1e-15)
+    assert [charge for _, _, charge in curve] == pytest.approx([GAIN * (source + OFFSET - LOCK) for source in points],
+                                                               abs=1e-20)
 
 
-def test_charge_curve_sign_follows_a_late_div_out():
-    curve = model.charge_curve(charge_table(), VDD)
-    assert all(numpy.sign(charge) == numpy.sign(phase) for phase, charge in curve if abs(phase) > 1e-12)
+@pytest.mark.parametrize("source, share, fails", [(LOCK - OFFSET, 0.5, False), (LOCK - OFFSET, 2.0, True),
+                                                  (1200e-12, 0.5, False), (1200e-12, 2.0, True)])
+def test_charge_curve_holds_the_halves_of_a_point_together(source, share, fails):
+    points = [0.0, source]
+    bound = max(model.CHARGE_AGREE, model.CHARGE_AGREE_SHARE * abs(GAIN * (source + OFFSET - LOCK)))
+    table = charge_table(points, moved=1, change=share * bound)
+    if fails:
+        with pytest.raises(waves.MeasurementError):
+            model.charge_curve(table, VDD, points)
+    else:
+        assert model.charge_curve(table, VDD, points)[1][0] == source
 
 
-def test_charge_curve_with_a_missing_edge_fails():
+def test_charge_curve_with_a_missing_or_extra_point_fails():
+    points = [0.0, -10e-12, 10e-12]
     with pytest.raises(waves.MeasurementError):
-        model.charge_curve(charge_table(skip=5), VDD)
+        model.charge_curve(charge_table(points, skip=model.WARM_CYCLES + 3), VDD, points)
+    with pytest.raises(waves.MeasurementError):
+        model.charge_curve(charge_table(points), VDD, points + [20e-12])
+
+
+def test_charge_schedule_holds_each_point():
+    schedule = model.charge_schedule([5e-12, -7e-12])
+    held = model.WARM_CYCLES + model.POINT_CYCLES
+    assert schedule == [5e-12] * held + [-7e-12] * model.POINT_CYCLES
+
+
+def test_late_pwl_moves_in_reference_cycles():
+    schedule = [0.0, 0.0, 50e-12, 50e-12, -30e-12]
+    words = model.late_pwl(schedule)[len("pwl("):-1].split()
+    times, values = [float(word) for word in words[::2]], [float(word) for word in words[1::2]]
+    assert values == pytest.approx([0.0, 0.0, 50e-12 * model.REFERENCE_HZ, 50e-12 * model.REFERENCE_HZ,
+                                    -30e-12 * model.REFERENCE_HZ], abs=1e-15)
+    assert [times[2] - times[1], times[4] - times[3]] == pytest.approx([1e-9, 1e-9])
+    assert times[3] - times[1] == pytest.approx(2 / model.REFERENCE_HZ)
+
+
+def source_pwl(deck, name):
+    """[(time, value)] of the pwl() of source name in a deck."""
+    words = re.search(rf"^{name} \S+ \S+ pwl\(([^)]*)\)$", deck, re.M)[1].split()
+    return list(zip(map(float, words[::2]), map(float, words[1::2])))
+
+
+def test_charge_deck_steps_div_out_through_the_schedule():
+    points = [0.0, 1200e-12, -1200e-12, 1200e-12]
+    deck = model.charge_deck("header.spice", "cells.spice", 1, VDD, points, "charge_coarse_0")
+    schedule = numpy.array(model.charge_schedule(points))
+    period = 1 / model.REFERENCE_HZ
+    time = numpy.arange(0, model.FIRST_EDGE + (len(schedule) - 0.3) * period, 2e-12)
+    late = source_pwl(deck, "vlate")
+    wave = behavioural_wave(deck, "bdivider", time, VDD, {"late": numpy.interp(time, *zip(*late))})
+
+    # Check the DC level and the rising edges
+    assert wave[0] < 0.001 * VDD
+    rises = waves.crossings(time, wave, VDD / 2)
+    expected = model.FIRST_EDGE + model.BUFFER_DELAY + numpy.arange(len(schedule)) * period + schedule
+    assert rises == pytest.approx(expected, abs=0.05e-12)
+
+    # Check for breakpoints about every edge
+    breaks = numpy.array([point for point, _ in source_pwl(deck, "vgrid")])
+    for rise in rises:
+        assert numpy.any((breaks <= rise) & (breaks >= rise - 1.001 * model.GRID_STEP))
+        assert numpy.any((breaks >= rise) & (breaks <= rise + 1.001 * model.GRID_STEP))
+
+    # Check that each move is 1 ns wide and inside div_out's high half
+    moves = [(start, end) for (start, before), (end, after) in zip(late[:-1], late[1:]) if before != after]
+    assert len(moves) == len(points) - 1
+    for start, end in moves:
+        assert end - start == pytest.approx(1e-9)
+        assert wave[(time >= start - 0.25e-9) & (time <= end + 0.25e-9)].min() > 0.999 * VDD
+
+
+def test_charge_deck_loads_the_pump_with_the_filter():
+    points = [0.0, -10e-12, 10e-12]
+    deck = model.charge_deck("header.spice", "cells.spice", 1, VDD, points, "charge_fine_2")
+    schedule = model.charge_schedule(points)
+    assert f"vlate late 0 {model.late_pwl(schedule)}\n" in deck
+    assert f"tanh({model.DIVIDER_SLOPE}*sin(" in deck and "(v(late))" in deck
+    assert f"rdivider div_src div_out {model.DIVIDER_SOURCE}\n" in deck
+    assert "vtune vtune filter_in 0\n" in deck
+    assert "xfilter vdd 0 filter_in hold loop_filter" in deck
+    assert "xtune vcc vdd 0 en filter_in vbn vtn tune_vi" in deck
+    assert ".ic v(filter_in)=0.6000 v(xfilter.zero)=0.6000" in deck
+    assert ".options rshunt=1e12 trtol=1\n" in deck
+    stop = model.FIRST_EDGE + (len(schedule) - 1 + 0.7) / model.REFERENCE_HZ
+    assert f"tran 1p {stop:.6e} 0 200p\n" in deck
+    assert "wrdata charge_fine_2.txt v(ref_buf) v(div_out) i(vtune)\n" in deck
+
+
+def test_edge_grid_puts_corners_across_each_window():
+    windows = [(20e-9, 20.1e-9), (5e-9, 5.12e-9), (5.1e-9, 5.3e-9)]
+    text = model.edge_grid(windows)
+    times = numpy.array([point for point, _ in source_pwl(text, "vgrid")])
+    assert times[0] == 0 and numpy.all(numpy.diff(times) > 0)
+    for start, stop in ((5e-9, 5.3e-9), (20e-9, 20.1e-9)):
+        near = times[(times >= start - 1e-15) & (times <= stop + model.GRID_STEP)]
+        assert near[0] == pytest.approx(start, abs=1e-15)
+        assert near[-1] >= stop - 1e-15
+        assert numpy.diff(near).max() <= model.GRID_STEP * (1 + 1e-9)
+    assert "\nrgrid grid 0 1g" in text
+
+
+def test_around_gives_windows_about_each_time():
+    found = [value for window in model.around([1e-9, 2e-9]) for value in window]
+    assert found == pytest.approx([1e-9 - model.GRID_BEFORE, 1e-9 + model.GRID_AFTER,
+                                   2e-9 - model.GRID_BEFORE, 2e-9 + model.GRID_AFTER])
+
+
+def test_coarse_decks_sweep_outwards_over_both_sides():
+    phases = [phase for deck in model.COARSE_DECKS for phase in deck]
+    assert len(set(phases)) == len(phases)
+    assert min(phases) <= -1e-9 and max(phases) >= 1e-9 and 0.0 in phases
+    for deck in model.COARSE_DECKS:
+        distances = [abs(phase) for phase in deck]
+        assert distances == sorted(distances)
+        assert all(phase >= 0 for phase in deck) or all(phase < 0 for phase in deck)
+
+
+@pytest.mark.parametrize("lock, middle", [(13.1e-12, 14e-12), (12.9e-12, 12e-12), (-7.3e-12, -8e-12)])
+def test_fine_decks_on_the_grid_about_the_lock(lock, middle):
+    decks = model.fine_decks(lock)
+    points = sorted(phase for deck in decks for phase in deck)
+    assert len(points) == 2 * round(model.NEAR_LOCK / model.FINE_STEP) + 1
+    assert numpy.diff(points) == pytest.approx([model.FINE_STEP] * (len(points) - 1), abs=1e-18)
+    assert (points[0], points[-1]) == pytest.approx((middle - model.NEAR_LOCK, middle + model.NEAR_LOCK), abs=1e-18)
+    assert decks[0][0] == pytest.approx(middle, abs=1e-18)
+
+    # Check that each deck steps outwards from the middle by one grid step
+    for deck in decks:
+        distances = [round(abs(phase - middle) / model.FINE_STEP) for phase in deck]
+        assert numpy.diff(distances).tolist() == [1] * (len(deck) - 1)
+        assert all(phase >= middle for phase in deck) or all(phase < middle for phase in deck)
+
+
+def measured(phases, offset=3e-12):
+    return [(phase + offset, phase, 1e-4 * phase) for phase in phases]
+
+
+def test_merged_curve_keeps_the_coarse_points_beyond_the_fine_span():
+    coarse = measured([-100e-12, -20e-12, -10e-12, 0.0, 10e-12, 20e-12, 100e-12])
+    fine = [step * 2e-12 for step in range(-7, 8)]
+    merged = model.merged_curve(coarse, measured(fine[::-1]))
+    assert [phase for phase, _ in merged] == pytest.approx([-100e-12, -20e-12, *fine, 20e-12, 100e-12])
+    assert [charge for _, charge in merged] == pytest.approx([1e-4 * phase for phase, _ in merged])
+
+
+def test_merged_curve_with_two_points_too_close_fails():
+    fine = measured([step * 2e-12 for step in range(-7, 8)])
+    with pytest.raises(waves.MeasurementError):
+        model.merged_curve(measured([-100e-12, -14.05e-12]), fine)
+    with pytest.raises(waves.MeasurementError):
+        model.merged_curve(measured([100e-12, 14.08e-12]), fine)
+
+
+def test_source_of_adds_the_mean_offset():
+    curve = [(100e-12 + 100e-12, 100e-12, 1e-14), (-20e-12 + 120e-12, -20e-12, -2e-15)]
+    assert model.source_of(curve, 5e-12) == pytest.approx(115e-12, abs=1e-18)
+    assert model.source_of(curve, -5e-12) == pytest.approx(105e-12, abs=1e-18)
+
+
+def kinked_curve(lock, gain=1.3 * GAIN, sign=1):
+    """[(phase, charge)] that rises at gain within NEAR_LOCK of lock and at 0.4 gain beyond it, on the fine grid
+    about lock and at coarse points out to 1.2 ns."""
+    steps = round(model.NEAR_LOCK / model.FINE_STEP)
+    fine = [lock + step * model.FINE_STEP for step in range(-steps, steps + 1)]
+    far = [lock + side * distance for side in (-1, 1) for distance in (1.5 * model.NEAR_LOCK, 100e-12, 1200e-12)]
+
+    def charge(phase):
+        distance = abs(phase - lock)
+        bent = min(distance, model.NEAR_LOCK) + 0.4 * max(distance - model.NEAR_LOCK, 0.0)
+        return sign * numpy.sign(phase - lock) * gain * bent
+
+    return [(phase, charge(phase)) for phase in sorted(fine + far)]
+
+
+@pytest.mark.parametrize("lock", [-15e-12, 0.0, 12e-12])
+def test_detector_gain_is_the_slope_near_the_lock(lock):
+    curve = kinked_curve(lock)
+    assert model.lock_phase(curve) == pytest.approx(lock, abs=1e-16)
+    assert model.detector_gain(curve) == pytest.approx(1.3 * GAIN, rel=1e-9)
 
 
 def test_detector_gain_needs_points_on_both_sides():
@@ -122,9 +308,8 @@ def test_detector_gain_needs_points_on_both_sides():
 
 
 def test_detector_gain_of_a_swapped_pump_fails():
-    curve = [(phase, -1e-4 * phase) for phase in model.PHASES]
     with pytest.raises(waves.MeasurementError):
-        model.detector_gain(curve)
+        model.detector_gain(kinked_curve(0.0, sign=-1))
 
 
 def pump_log(points, skip=None):
@@ -156,7 +341,10 @@ def test_pump_currents_of_a_garbled_log_fail():
         model.pump_currents(text, points)
 
 
-def fitted(ring_scale=1.0):
+COARSE = tuple(sorted(phase for deck in model.COARSE_DECKS for phase in deck))
+
+
+def fitted(ring_scale=1.0, phases=COARSE):
     points = list(model.vtune_points(VDD))
     return {"vdd": VDD, "vtune": points, "ref_delay": 150e-12, "div_delay": 400e-12, "r1": 10e3, "c1": 40e-12,
             "c2": 0.64e-12, "icp_unit": 50e-6, "code": 2,
@@ -164,7 +352,7 @@ def fitted(ring_scale=1.0):
             "band16": [ring_scale * value for value in (2.6e9, 2.77e9, 2.94e9, 3.11e9, 3.27e9)],
             "band31": [ring_scale * value for value in (2.0e9, 2.12e9, 2.24e9, 2.36e9, 2.48e9)],
             "up_share": [1.01, 1.0, 1.0, 0.99, 0.8], "dn_share": [0.7, 0.99, 1.0, 1.0, 1.01],
-            "phase": list(model.PHASES), "charge_per_amp": [1.0 * phase for phase in model.PHASES],
+            "phase": list(phases), "charge_per_amp": [1.0 * phase for phase in phases],
             "detector_gain_per_amp": 1.5, "tune_vtune": [0.3, 0.6, 0.9], "tune_pole_hz": [22e6, 29e6, 34e6]}
 
 
@@ -177,10 +365,21 @@ def test_params_text_holds_every_name():
                  "charge_per_amp", "tune_point", "tune_pole_hz"):
         assert f"function automatic real {name}(input int i);" in text
     assert "localparam int VTUNE_POINTS = 5;" in text
-    assert f"localparam int PHASE_POINTS = {len(model.PHASES)};" in text
+    assert f"localparam int PHASE_POINTS = {len(COARSE)};" in text
     assert "    4: ring_hz_band0 = 4.100000000e+09;" in text
     assert "localparam int TUNE_POINTS = 3;" in text
     assert "    1: tune_pole_hz = 2.900000000e+07;" in text
+
+
+def test_params_text_holds_the_fine_points():
+    phases = [-1200e-12, -500e-12, -200e-12, -100e-12, -50e-12, -30e-12] + [step * 2e-12 for step in range(-10, 11)] + \
+        [30e-12, 50e-12, 100e-12, 200e-12, 500e-12, 1200e-12]
+    text = model.params_text(fitted(phases=phases), "slow")
+    assert len(phases) > 32
+    assert f"localparam int PHASE_POINTS = {len(phases)};" in text
+    assert f"    {len(phases) - 1}: phase_point = 1.200000000e-09;" in text
+    assert "    16: phase_point = 0.000000000e+00;" in text
+    assert f"    {len(phases) - 1}: charge_per_amp = 1.200000000e-09;" in text
 
 
 def test_margins_use_the_kept_band_and_the_tabled_code():
@@ -251,15 +450,6 @@ def test_worst_margins_take_the_measured_kd_when_it_is_worst(order):
 def test_worst_margins_of_no_ratio_fail():
     with pytest.raises(waves.MeasurementError):
         model.worst_margins({})
-
-
-@pytest.mark.parametrize("offset", [-15e-12, 12e-12])
-def test_detector_gain_about_a_lock_phase_off_zero(offset):
-    curve = [(phase, 150e-6 * (1.3 * (phase - offset) if abs(phase - offset) < 25e-12 else
-                               numpy.sign(phase - offset) * (abs(phase - offset) + 0.3 * 25e-12)))
-             for phase in model.PHASES]
-    assert model.lock_phase(curve) == pytest.approx(offset, abs=0.1e-12)
-    assert model.detector_gain(curve) == pytest.approx(1.3 * 150e-6, rel=0.1)
 
 
 def ring_table(frequency, stop, start=0.0, swing=0.3):
@@ -404,70 +594,3 @@ def test_tune_deck_sweeps_every_point():
     assert deck.count("alter vtune dc=") == 3 and "alter vtune dc=0.9000" in deck
     assert all(f"wrdata tune_{index}.txt tail_re tail_im" in deck for index in range(3))
     assert "xcore core_vcc 0 vbn vtn" in deck and "xtune vcc vdd 0 vdd vtune vbn vtn tune_vi" in deck
-
-
-def test_charge_deck_loads_the_pump_with_the_filter():
-    deck = model.charge_deck("header.spice", "cells.spice", 1, VDD)
-    assert "vtune vtune filter_in 0\n" in deck
-    assert "xfilter vdd 0 filter_in hold loop_filter" in deck
-    assert "xtune vcc vdd 0 en filter_in vbn vtn tune_vi" in deck
-    assert ".ic v(filter_in)=0.6000 v(xfilter.zero)=0.6000" in deck
-    assert "vtune_held" not in deck
-
-
-def shared_inputs(tmp_path, bench, netlist_text="xr a b 1k\n"):
-    """Header, netlist and run folder of one bench at one corner, in the layout of the sign-off command's run tree."""
-    header = tmp_path / bench / "typ" / "header.spice"
-    header.parent.mkdir(parents=True)
-    header.write_text("* typ\n.lib models tt\n")
-    netlist = header.parent / "cells.spice"
-    netlist.write_text(f"* The cells of bench {bench}\n{netlist_text}")
-    return (header, netlist), header.parent
-
-
-def stored_fit():
-    return {"vtune": [0.0, 0.3, 0.6, 0.9, 1.2], "band0": [4.0e9, 4.1e9, 4.3e9, 4.5e9, 4.7e9],
-            "band31": [1.5e9, 1.6e9, 1.7e9, 1.9e9, 2.0e9], "middle_bow": 0.86, "hold_band": 12, "code": 0}
-
-
-def test_shared_fit_is_made_once_and_read_by_the_other_bench(monkeypatch, tmp_path, capsys):
-    made = []
-
-    def fit(files, folder, corner, workers, on_band, on_window):
-        made.append(folder)
-        on_band(12, 0, 0.6)
-        found = stored_fit()
-        on_window(model.ring_window([0.3, 0.6, 0.9], {0: found["band0"][1:4], 31: found["band31"][1:4]}, 0.86))
-        return found
-
-    monkeypatch.setattr(model, "fit", fit)
-    calls = {"model": [], "loop": []}
-    for bench in ("model", "loop"):
-        files, folder = shared_inputs(tmp_path, bench)
-        found, made_in = model.shared_fit(files, folder, {"vdd": 1.2}, 3,
-                                          on_band=lambda *values, bench=bench: calls[bench].append(values),
-                                          on_window=lambda ring, bench=bench: calls[bench].append(ring))
-        assert found == stored_fit() and made_in == "model/typ"
-    assert made == [tmp_path / "model" / "typ"]
-    assert calls["loop"] == calls["model"]
-    assert calls["loop"][1]["vtune"] == [0.3, 0.6, 0.9] and calls["loop"][1]["band0"] == [4.1e9, 4.3e9, 4.5e9]
-    assert "read from" in capsys.readouterr().out
-
-
-def test_other_cells_get_their_own_fit(monkeypatch, tmp_path):
-    made = []
-    monkeypatch.setattr(model, "fit", lambda files, folder, *rest: made.append(folder) or stored_fit())
-    model.shared_fit(*shared_inputs(tmp_path, "model"), {"vdd": 1.2})
-    model.shared_fit(*shared_inputs(tmp_path, "loop", "xr a b 2k\n"), {"vdd": 1.2})
-    assert len(made) == 2
-
-
-def test_a_failed_fit_leaves_nothing_to_read(monkeypatch, tmp_path):
-    def broken(*arguments):
-        raise waves.MeasurementError("charge run: no edges")
-
-    monkeypatch.setattr(model, "fit", broken)
-    with pytest.raises(waves.MeasurementError):
-        model.shared_fit(*shared_inputs(tmp_path, "model"), {"vdd": 1.2})
-    monkeypatch.setattr(model, "fit", lambda *arguments: stored_fit())
-    assert model.shared_fit(*shared_inputs(tmp_path, "loop"), {"vdd": 1.2})[1] == "loop/typ"

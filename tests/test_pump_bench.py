@@ -262,6 +262,9 @@ def run_bench(monkeypatch, tmp_path, capsys, currents, ring_found=(12, 2.3e9, 3.
     header, netlist = tmp_path / "header.spice", tmp_path / "netlist.spice"
     monkeypatch.setattr(ngspice, "signoff_files", lambda **_: (header, netlist, tmp_path))
     monkeypatch.setattr(ngspice, "corner", lambda: CORNER)
+
+    # Run two charge codes, so that the bench must pick the worst
+    monkeypatch.setattr(pump, "LINEAR_EVERY_CORNER", (0, 7))
     codes = []
     monkeypatch.setattr(pump, "pump_currents", lambda files, code, name="match": codes.append(code) or currents)
     if table_code is not None:
@@ -343,7 +346,7 @@ def test_bench_takes_the_pump_code_from_the_table(monkeypatch, tmp_path, capsys)
     currents = {0.3: (52.0, 50.0), 0.6: (50.4, 49.6), 0.9: (47.0, 50.0)}
     found, codes, decks = run_bench(monkeypatch, tmp_path, capsys, currents, table_code=5)
     assert found["pump_code"] == 5
-    assert codes[0] == 5 and sorted(codes[1:]) == sorted({0, pump.top_code(), 7})
+    assert codes[0] == 5 and sorted(codes[1:]) == [0, 7]
     for name in ("lock", "trial"):
         assert "vc0 c0 0 {vdd*1}\nvc1 c1 0 {vdd*0}\nvc2 c2 0 {vdd*1}" in decks[name]
 
@@ -572,7 +575,7 @@ def test_departure_of_bad_input_fails():
 
 def test_linear_codes_by_corner(monkeypatch):
     monkeypatch.setattr(pump.pump_table, "TABLE", {0: ((10, 3), (31, 1)), 1: ((31, 5),), 2: ((31, 0),)})
-    assert pump.linear_codes_at("typ") == [0, 5, 7]
+    assert pump.linear_codes_at("typ") == [7]
     assert pump.linear_codes_at("slow") == [7]
     assert pump.linear_codes_at("fast") == [7]
 

@@ -74,7 +74,7 @@ The figures below come from one run of `.ci/run` on a clean clone of commit 301c
 | transistor_sign | at least 1 | 1 | 1 | 1 | loop bench, extracted core | met |
 | phase_margin_55 | at least 55 deg | 61.94 | 55.27 | 58.00 | model bench, model fitted to the extracted core | met |
 
-tune_vi drives the ring's tuning tails through a cascoded converter, and the model bench measures the pole from vtune to the tails (an .ac of tune_vi into the extracted core's vtn port) and carries it in the loop model, about 8 to 14 degrees at 5 MHz. The loop filter is R1 = 10 kohm in series with C1 = 40 pF, with about 0.8 pF of C2 in all. The pump-code table (model/pump_table.py, rtl/pump_table.svh) is derived from the model bench's fits at the three corners so that every ratio keeps 55 degrees with the detector gain anywhere from 1.2 to 1.4 Icp, with the crossover at or under 4.4 MHz where a code allows it. The specification's 5 MHz is the closed-loop bandwidth, which the model bench prints beside the crossover for each ratio. The charge pump steers each unit current either to vtune or to a dummy that a holder of 1.25 Icp keeps at vtune. A replica amplifier sets the sinks so that up and dn match, and its loop is compensated to one dominant pole. A disabled pump group holds its output switches off and its dummy switches on. The pump bench kicks the idle pump at codes 0, 3 and 7 and measures the charge a cycle against phase error at codes 0, 7 and the table's highest. doc/model.rst gives the derivation, the jitter estimate's sources, its method and its plot are in doc/jitter.rst, the alternation budget by device group in doc/alternation_budget.rst, and the floorplan that set the wire estimates before the layout in doc/floorplan.rst.
+tune_vi drives the ring's tuning tails through a cascoded converter, and the model bench measures the pole from vtune to the tails (an .ac of tune_vi into the extracted core's vtn port) and carries it in the loop model, about 8 to 14 degrees at 5 MHz. The loop filter is R1 = 10 kohm in series with C1 = 40 pF, with about 0.8 pF of C2 in all. The pump-code table (model/pump_table.py, rtl/pump_table.svh) is derived from the model bench's fits at the three corners so that every ratio keeps 55 degrees with the detector gain anywhere from 1.2 to 1.4 Icp, with the crossover at or under 4.4 MHz where a code allows it. The specification's 5 MHz is the closed-loop bandwidth, which the model bench prints beside the crossover for each ratio. The charge pump steers each unit current either to vtune or to a dummy that a holder of 1.25 Icp keeps at vtune. A replica amplifier sets the sinks so that up and dn match, and its loop is compensated to one dominant pole. A disabled pump group holds its output switches off and its dummy switches on. The pump bench kicks the idle pump at codes 0, 3 and 7 and measures the charge a cycle against phase error at code 7, and the model and loop benches measure it at the tabled code. doc/model.rst gives the derivation, the jitter estimate's sources, its method and its plot are in doc/jitter.rst, the alternation budget by device group in doc/alternation_budget.rst, and the floorplan that set the wire estimates before the layout in doc/floorplan.rst.
 
 `make plots` (scripts/plots.py) draws the band tuning curves and the settling run at typical from a sign-off run into doc/plots/, `make phase_noise` the phase noise by source from a jitter budget, and `make cold-start-plot` the model's cold start. The committed plots come from the clean-clone run of 982a4fc, which simulated the same circuits with every HBT unit as its own instance (the phase noise is an estimate).
 

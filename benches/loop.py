@@ -23,6 +23,10 @@ MODULUS = 32
 TARGET_HZ = MODULUS * REFERENCE_HZ
 FIT_WORKERS = 3
 
+# The fits run at the niceness of the benches off the loop's path, so that the lock point, the start run and the
+# transistor run keep whole cores while sign-off runs eight benches at once
+FIT_NICENESS = 5
+
 # Settling run
 # The reference passes its buffer, so the detector sees div_out about 140 ps earlier than its source puts it, and
 # the run starts with div_out about 200 ps late there
@@ -45,7 +49,7 @@ RING_WINDOW = 12
 RING_AGREE = 1e-4
 LOCK_TOLERANCE = 2e-4
 LOCK_RUNS = 6
-FIRST_OFFSETS = (-0.04, 0.04)
+FIRST_OFFSETS = (-0.04, 0.0, 0.04)
 
 # Nodes of the ring deck that its sources drive, and loads that only the ring deck has
 SOURCE_NODES = {"time", "vcc", "vdd", "vtune", "b0", "b1", "b2", "b3", "b4"}
@@ -315,12 +319,15 @@ def local_gain(runs, vtune):
     return gain
 
 
-def ring_lock(files, folder, band, vdd):
-    """Lock point of the transistor ring at band: {vtune, hz, gain, levels, runs}.
+def ring_lock(files, folder, band, vdd, start=None):
+    """Lock point of the transistor ring at band: {vtune, hz, gain, levels, runs}, and with start the start run's
+    result at that vtune under "start".
 
     After the operating point the ring slows by 0.3 % over about 100 ns while its bias and loads settle. A warm run
-    at the hold level settles them, and every lock run and the chip deck start from its levels. The lock runs then
-    close on the target along the secant through the two nearest.
+    at the hold level settles them, and every lock run and the chip deck start from its levels. Three lock runs
+    about the hold level come next, side by side, and then runs along the secant through the two nearest the
+    target. start(vtune, levels), when given, runs beside each of those, because the run that lands within
+    LOCK_TOLERANCE gives the lock point.
     """
     folder = Path(folder)
     hold = round(vdd / 2, 4)
@@ -330,7 +337,7 @@ def ring_lock(files, folder, band, vdd):
     levels = warm_levels(waves.read_table(folder / f"{warm}.txt"))
     print(f"loop: {len(levels)} nodes of the warm ring run start the runs after it", flush=True)
 
-    runs = {}
+    runs, starts = {}, {}
 
     def run(vtune):
         name = ring.point_name("lock", band, vtune)
@@ -339,20 +346,30 @@ def ring_lock(files, folder, band, vdd):
         print(f"loop: ring at band {band}, {vtune:.5f} V: {runs[vtune] / 1e9:.6f} GHz, "
               f"{100 * (runs[vtune] / TARGET_HZ - 1):+.4f} %", flush=True)
 
+    def near(vtune):
+        return abs(runs[vtune] / TARGET_HZ - 1) <= LOCK_TOLERANCE
+
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(FIRST_OFFSETS)) as pool:
         list(pool.map(run, [round(hold + offset, 5) for offset in FIRST_OFFSETS]))
     for _ in range(LOCK_RUNS - len(FIRST_OFFSETS)):
+        if any(near(point) for point in runs):
+            break
         vtune = next_vtune(runs, vdd)
         if vtune in runs:
             break
-        run(vtune)
-        if abs(runs[vtune] / TARGET_HZ - 1) <= LOCK_TOLERANCE:
-            break
+        with concurrent.futures.ThreadPoolExecutor(max_workers=1) as side:
+            started = side.submit(start, vtune, levels) if start else None
+            run(vtune)
+            if started:
+                starts[vtune] = started.result()
     vtune = min(runs, key=lambda point: abs(runs[point] - TARGET_HZ))
-    if abs(runs[vtune] / TARGET_HZ - 1) > LOCK_TOLERANCE:
+    if not near(vtune):
         raise waves.MeasurementError(f"no ring run within {100 * LOCK_TOLERANCE:.2f} % of {TARGET_HZ / 1e9:.1f} GHz in "
                                      f"{len(runs)} runs; nearest {runs[vtune] / 1e9:.6f} GHz at {vtune:.5f} V")
-    return {"vtune": vtune, "hz": runs[vtune], "gain": local_gain(runs, vtune), "levels": levels, "runs": runs}
+    found = {"vtune": vtune, "hz": runs[vtune], "gain": local_gain(runs, vtune), "levels": levels, "runs": runs}
+    if start:
+        found["start"] = starts[vtune] if vtune in starts else start(vtune, levels)
+    return found
 
 
 def ring_at(lock, vtune):
@@ -624,14 +641,14 @@ def start_run(header, netlist, band, code, lock, starts_high, folder, first_opti
     return tried[ngspice.run_tries(tries, folder)[0]]
 
 
-def chip_runs(files, folder, band, code, lock_job, vdd):
-    """The start run and then the transistor run, both from the lock point that lock_job finds.
+def chip_runs(files, folder, band, code, lock_job):
+    """The transistor run from the lock point and the start run that lock_job found.
 
     The TSPC divider's state at the operating point depends on the deck, so the start run is the transistor
     run's own deck with the reference held.
     """
     lock = lock_job.result()
-    return transistor_run(files, folder, band, code, lock, *find_first_edge(files, folder, band, code, lock, vdd))
+    return transistor_run(files, folder, band, code, lock, *lock["start"])
 
 
 def transistor_run(files, folder, band, code, lock, starts_high, first, options):
@@ -710,10 +727,13 @@ def main():
         # Find the ring's lock point and run the chip as soon as the band is known, beside the rest of the fits
         def on_band(band, code, hold):
             jobs["band"] = band, code
-            jobs["lock"] = chain.submit(ring_lock, files, folder, band, vdd)
-            jobs["chip"] = chain.submit(chip_runs, files, folder, band, code, jobs["lock"], vdd)
+            def start(vtune, levels):
+                return find_first_edge(files, folder, band, code, {"vtune": vtune, "levels": levels}, vdd)
 
-        found = model_bench.fit(files, folder, corner, workers=FIT_WORKERS, on_band=on_band)
+            jobs["lock"] = chain.submit(ring_lock, files, folder, band, vdd, start)
+            jobs["chip"] = chain.submit(chip_runs, files, folder, band, code, jobs["lock"])
+
+        found = model_bench.fit(files, folder, corner, workers=FIT_WORKERS, on_band=on_band, niceness=FIT_NICENESS)
         model_bench.report_fit(found)
         params = folder / "gurix_params.svh"
         params.write_text(model_bench.params_text(found, corner["name"]))

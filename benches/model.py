@@ -38,7 +38,7 @@ FINE_SPLIT = 6
 # After a jump of 2.4 ns the second cycle still read 3 % low, which moves the mean by 0.4 %.
 POINT_CYCLES = 9
 MEAN_CYCLES = 8
-WARM_CYCLES = 4
+WARM_CYCLES = 2
 
 # The first edges come a quarter period in, where div_out's sine is at its low peak, so that both detector inputs
 # sit low at DC
@@ -273,9 +273,11 @@ def charge_curve(table, vdd, points):
 
 
 def merged_curve(coarse, fine):
-    """[(phase, charge)] in rising phase: the fine points, and the coarse points beyond them."""
-    low, high = min(phase for _, phase, _ in fine), max(phase for _, phase, _ in fine)
-    kept = [(phase, charge) for _, phase, charge in coarse if phase < low or phase > high]
+    """[(phase, charge)] in rising phase: the fine points, and the coarse points whose source phase lies more than
+    half a fine step beyond theirs, so that a coarse point on the fine grid's end is not read twice."""
+    sources = [source for source, _, _ in fine]
+    low, high = min(sources) - FINE_STEP / 2, max(sources) + FINE_STEP / 2
+    kept = [(phase, charge) for source, phase, charge in coarse if source < low or source > high]
     curve = sorted(kept + [(phase, charge) for _, phase, charge in fine])
     if any(second - first <= 0.1e-12 for (first, _), (second, _) in zip(curve[:-1], curve[1:])):
         raise waves.MeasurementError("two charge points lie within 0.1 ps of each other")
@@ -310,7 +312,7 @@ def detector_gain(curve, near=NEAR_LOCK):
     return float(slope)
 
 
-def charge_fit(files, folder, code, vdd, pool):
+def charge_fit(files, folder, code, vdd, submit):
     """[(phase, charge)] of the detector and pump at code: the coarse decks, then the fine decks about their lock."""
     header, netlist = files
 
@@ -318,12 +320,12 @@ def charge_fit(files, folder, code, vdd, pool):
         ngspice.run(charge_deck(header, netlist, code, vdd, points, name), folder, name)
         return charge_curve(waves.read_table(Path(folder) / f"{name}.txt"), vdd, points)
 
-    jobs = [pool.submit(run, list(points), f"charge_coarse_{part}") for part, points in enumerate(COARSE_DECKS)]
+    jobs = [submit(run, list(points), f"charge_coarse_{part}") for part, points in enumerate(COARSE_DECKS)]
     coarse = sorted(point for job in jobs for point in job.result())
     lock = lock_phase([(phase, charge) for _, phase, charge in coarse])
     print(f"model fit: coarse charge points cross zero at {lock * 1e12:.2f} ps, fine points 2 ps apart about it",
           flush=True)
-    jobs = [pool.submit(run, points, f"charge_fine_{part}")
+    jobs = [submit(run, points, f"charge_fine_{part}")
             for part, points in enumerate(fine_decks(source_of(coarse, lock)))]
     fine = sorted(point for job in jobs for point in job.result())
     return merged_curve(coarse, fine)
@@ -674,11 +676,12 @@ run
 """
 
 
-def fit(files, folder, corner, workers=WORKERS, on_band=None, on_window=None):
+def fit(files, folder, corner, workers=WORKERS, on_band=None, on_window=None, niceness=0):
     """Measure every block at this corner; the model's parameters as a dict.
 
     on_band(band, code, hold), when given, is called as soon as the runs at the hold level set the band for N = 32,
     and on_window(ring) as soon as the ring is fitted inside the tuning window, with ring as loop.ring_hz takes it.
+    The fit's ngspice runs take niceness above the bench's own.
     """
     header, netlist = files
     folder = Path(folder)
@@ -693,11 +696,14 @@ def fit(files, folder, corner, workers=WORKERS, on_band=None, on_window=None):
         return ring_frequency(waves.read_table(folder / f"{name}.txt"), name)
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        def submit(function, *args):
+            return pool.submit(ngspice.niced, niceness, function, *args)
+
         # Start with the hold level, which sets the bands and the pump code
         print(f"model fit: ring at bands {FIT_BANDS} at {hold:.3f} V, bands {END_BANDS} at "
               f"{', '.join(f'{vtune:.3f}' for vtune in points)} V", flush=True)
-        rings = {(band, hold): pool.submit(ring_job, band, hold, RAIL_RANGE[band]) for band in FIT_BANDS}
-        delays = pool.submit(ngspice.run, divider_deck(header, netlist, vdd, corner["temp"], 3.2e9), folder, "divider")
+        rings = {(band, hold): submit(ring_job, band, hold, RAIL_RANGE[band]) for band in FIT_BANDS}
+        delays = submit(ngspice.run, divider_deck(header, netlist, vdd, corner["temp"], 3.2e9), folder, "divider")
         ring_at_hold = {band: rings[(band, hold)].result() for band in FIT_BANDS}
         at_hold = {"vtune": [hold - 0.01, hold + 0.01], **{f"band{code}": [ring_at_hold[code]] * 2 for code in FIT_BANDS}}
         band = loop_model.search(at_hold, FIT_RATIO, hold)
@@ -710,20 +716,20 @@ def fit(files, folder, corner, workers=WORKERS, on_band=None, on_window=None):
 
         # Detector and pump, the end bands inside the tuning window, then the rest
         def ring_at(vtune):
-            return {(band, vtune): pool.submit(ring_job, band, vtune, expected_span(ring_at_hold[band], vtune, hold))
+            return {(band, vtune): submit(ring_job, band, vtune, expected_span(ring_at_hold[band], vtune, hold))
                     for band in END_BANDS}
 
         window = [vtune for vtune in points if WINDOW[0] <= vtune <= WINDOW[1]]
         # The charge fit waits on its coarse decks before it starts the fine ones, so it runs beside the pool
         side = concurrent.futures.ThreadPoolExecutor(max_workers=1)
-        charge = side.submit(charge_fit, files, folder, code, vdd, pool)
+        charge = side.submit(charge_fit, files, folder, code, vdd, submit)
         for vtune in window:
             if (0, vtune) not in rings:
                 rings |= ring_at(vtune)
-        currents = pool.submit(ngspice.run, currents_deck(header, netlist, code, points), folder, "currents")
-        impedance = pool.submit(ngspice.run, filter_deck(header, netlist, vdd), folder, "filter")
-        reference = pool.submit(ngspice.run, reference_deck(header, netlist, vdd), folder, "reference")
-        tune = pool.submit(ngspice.run, tune_deck(header, netlist, window), folder, "tune")
+        currents = submit(ngspice.run, currents_deck(header, netlist, code, points), folder, "currents")
+        impedance = submit(ngspice.run, filter_deck(header, netlist, vdd), folder, "filter")
+        reference = submit(ngspice.run, reference_deck(header, netlist, vdd), folder, "reference")
+        tune = submit(ngspice.run, tune_deck(header, netlist, window), folder, "tune")
         for vtune in points:
             if (0, vtune) not in rings:
                 rings |= ring_at(vtune)
@@ -986,4 +992,4 @@ def main():
 
 
 if __name__ == "__main__":
-    ngspice.entry("model bench", main, niceness=2)
+    ngspice.entry("model bench", main, niceness=5)

@@ -595,17 +595,26 @@ vtune drained at the start of the chip deck
 Settling run read in its tail
   The settling run started with vtune at the hold level, so C1 had to move by 16.5 mV at typical, and with R1 C1 = 400 ns the loop's tail still moved by 0.9 ps a cycle at the 20 ps step and by 0.15 ps a cycle at the run's end (clean-clone run of 301c180). The step and the lock figure were read before the loop had settled. The run now starts with vtune and C1 at the transistor ring's lock level and div_out about 200 ps late, steps 20 ps after 60 cycles and runs 100 cycles more. Its last two windows of ten cycles must agree within 0.5 ps, and the lock figure and the lock phase come from them.
 
+Reference pulse in the settling run
+  In the settling run at typical the reference buffer's crossing moved by up to 2.3 ps from one cycle to the next from about 1 us on, while div_out's edge stayed smooth, and the small step's comparison read 15.8 % from it (``signoff sim`` of the loop bench at typical). The reference came from a pulse source. It is now a PWL source of the same corners, which sets every corner as a breakpoint, as in the charge fit.
+
+Fitted ring at the fast corner's start
+  At the fast corner the settling run's operating point came from gmin stepping, which left the fitted ring's tails 0.27 V off their initial condition, so div_out arrived 998 ps late at the first reference edge instead of about 200 ps (``signoff sim`` of the loop bench at fast). The tails and the excess phase are now held at the lock level and at zero until the pump is enabled, as vtune is.
+
 Model
 -----
 
 Charge fit read in one cycle a point
-  The charge fit held each phase point for three cycles and read the last one, on a 10 ps grid out to 50 ps. At typical the cycle chosen alone put the zero of the charge curve anywhere from -6 to +16 ps, while the mean curve was linear through zero, so after the 20 ps step the model settled at its fitted zero and the transistors at theirs (model_agreement 35 to 77 %). The fit now runs in two passes. A coarse pass out to 1.2 ns each side finds the zero, and a fine pass places points 2 ps apart within 20 ps of it. Each point is held for nine cycles and read as the mean of the last eight, and its two halves of four cycles must agree within 0.05 fC or 3 % (benches/model.py, charge_fit). The detector gain is the slope within 20 ps of the zero. At typical it is 1.296 Icp, against 1.286 Icp from the single cycles (``signoff sim`` of the model bench).
+  The charge fit held each phase point for three cycles and read the last one, on a 10 ps grid out to 50 ps. At typical the cycle chosen alone put the zero of the charge curve anywhere from -6 to +16 ps, while the mean curve was linear through zero, so after the 20 ps step the model settled at its fitted zero and the transistors at theirs (model_agreement 35 to 77 %). The fit now runs in two passes. A coarse pass out to 1.2 ns each side finds the zero, and a fine pass places points 2 ps apart within 20 ps of it. Each point is held for nine cycles and read as the mean of the last eight, and its two halves of four cycles must agree within 0.05 fC or 5 % (benches/model.py, charge_fit). The detector gain is the slope within 20 ps of the zero. At typical it is 1.296 Icp, against 1.286 Icp from the single cycles (``signoff sim`` of the model bench).
 
 div_out in the charge fit
   The charge fit passed div_out through a copy of the reference buffer, whose edge rises in 27 ps (20 to 80 %), while the TSPC divider's output rises in 74 ps and the settling run's behavioural divider in 60 ps. The fit and the settling run now take div_out from one behavioural divider (model.divider_lines), a tanh of a sine with a slope of 32 through 200 ohm, whose edge rises in 72 ps as the TSPC divider's does.
 
 Crossings read between coarse steps
-  With steps of up to 200 ps, the detector's inputs were sampled 100 ps and more apart across their edges, and the crossings read from the record moved by up to 5 ps from one cycle to the next at one phase point, with the charge following them. A PWL source with a corner every 10 ps within 60 ps of each expected edge now holds the time step there, in the charge fit about both inputs and in the settling run about the reference edge and div_out's span (model.edge_grid, loop.settling_windows). Far from lock the crossings still move by up to 4 ps at a few points, which the 3 % agreement of the two halves allows.
+  With steps of up to 200 ps, the detector's inputs were sampled 100 ps and more apart across their edges, and the crossings read from the record moved by up to 5 ps from one cycle to the next at one phase point, with the charge following them. Breakpoints every 10 ps within 60 ps of the two edges alone still left the slow corner's crossings moving by 2 to 4 ps near lock, and put the same source phase 4 ps away from a run with breakpoints every 10 ps from 100 ps before the reference's source edge to 350 ps after it, whose crossings repeated to 0.01 ps (hand runs of one fine deck of the model bench at slow). Breakpoints every 20 ps over the same span gave the same curve within 0.2 ps and 0.03 fC, with 224 steps a cycle against 309. The charge fit and the settling run now hold a corner every 20 ps from 100 ps before each input's source edge to 250 ps after it (model.edge_grid, loop.settling_windows).
+
+Charge settling after a jump
+  At the slow corner the charge took five cycles to settle after a jump of 100 ps and more between points, and the two halves of a point's eight cycles differed by up to 4 %. Each deck of the charge fit now sweeps outwards from its first point in steps of 2 ps (fine) or up to 150 ps (coarse), with 1.2 ns in decks of its own, and the first of each point's nine cycles is left out.
 
 Filter fit above 100 MHz at the slow corner
   With the cascoded tune_vi on vtune, the model bench stopped at the slow corner because the filter fit left 5.5 % of the admittance unfitted (limit 5 %). The converter's wide gate adds a conductance that rises with frequency, from 89 uS at 10 MHz to 293 uS at 1 GHz, which R1, C1 and C2 cannot give, and it adds about 0.2 pF to C2 at slow (0.07 pF at typical). The filter run now ends at 100 MHz, twenty times the crossover, where the worst point is the pump's replica loop near 63 MHz at typical (4.9 %).

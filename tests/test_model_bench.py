@@ -265,12 +265,20 @@ def test_merged_curve_keeps_the_coarse_points_beyond_the_fine_span():
     assert [charge for _, charge in merged] == pytest.approx([1e-4 * phase for phase, _ in merged])
 
 
+def test_merged_curve_drops_a_coarse_point_on_the_fine_grid():
+    """A coarse point at the fine grid's end source phase, read 0.05 ps beyond the fine point, is dropped."""
+    fine = measured([step * 2e-12 for step in range(-7, 8)])
+    coarse = [(-14e-12 + 3e-12, -14.05e-12, -1.4e-15), (14e-12 + 3e-12, 14.05e-12, 1.4e-15)]
+    merged = model.merged_curve(coarse + measured([-100e-12, 100e-12]), fine)
+    assert len(merged) == len(fine) + 2
+
+
 def test_merged_curve_with_two_points_too_close_fails():
     fine = measured([step * 2e-12 for step in range(-7, 8)])
     with pytest.raises(waves.MeasurementError):
-        model.merged_curve(measured([-100e-12, -14.05e-12]), fine)
+        model.merged_curve([(-13e-12, -14.05e-12, -1e-15)], fine)
     with pytest.raises(waves.MeasurementError):
-        model.merged_curve(measured([100e-12, 14.08e-12]), fine)
+        model.merged_curve([(17e-12 + 2e-12, 14.08e-12, 1e-15)], fine)
 
 
 def test_source_of_adds_the_mean_offset():

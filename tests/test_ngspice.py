@@ -1,5 +1,7 @@
 # ngspice runner tests
 
+import subprocess
+
 import pytest
 
 from benches.lib import ngspice, waves
@@ -102,3 +104,16 @@ def test_pulse_pwl_puts_edge_midpoints_at_the_rises():
     # A rise 0.123 fs past the nanosecond survives the printing
     assert "1.495000012e-08 0 1.505000012e-08 {vdd}" in text
     assert text.endswith("1.705000012e-08 0)")
+
+
+def test_niced_runs_raise_their_niceness_in_their_thread_only(monkeypatch, tmp_path):
+    hooks = []
+
+    def fake_run(command, **options):
+        hooks.append(options.get("preexec_fn"))
+        return subprocess.CompletedProcess(command, 0, stdout="", stderr="")
+
+    monkeypatch.setattr(ngspice.subprocess, "run", fake_run)
+    ngspice.niced(5, ngspice.run, "* deck\n", tmp_path, "niced")
+    ngspice.run("* deck\n", tmp_path, "plain")
+    assert callable(hooks[0]) and hooks[1] is None

@@ -5,6 +5,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 from pathlib import Path
 
 from . import units, waves
@@ -22,6 +23,24 @@ NO_START = re.compile(r"timestep too small|op failed|operating point could not",
 
 class SimulationError(RuntimeError):
     pass
+
+
+# Niceness that the runs of the calling thread add to the bench's own
+_thread = threading.local()
+
+
+def niced(niceness, function, *args):
+    """Call function with args, its ngspice runs in this thread at niceness above the bench's own."""
+    _thread.niceness = niceness
+    try:
+        return function(*args)
+    finally:
+        _thread.niceness = 0
+
+
+def _raise_niceness():
+    niceness = getattr(_thread, "niceness", 0)
+    return (lambda: os.nice(niceness)) if niceness else None
 
 
 def signoff_files(merge_units=False):
@@ -78,7 +97,8 @@ def run(deck, folder, name, minutes=40):
     path = folder / f"{name}.sp"
     path.write_text(deck if deck.endswith("\n") else deck + "\n")
     try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=minutes * 60)
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=minutes * 60,
+                              preexec_fn=_raise_niceness())
     except subprocess.TimeoutExpired:
         raise SimulationError(f"{name}: ngspice ran over {minutes} minutes") from None
     log = done.stdout + done.stderr

@@ -112,7 +112,7 @@ While hold is high, vtune stays at vdd/2 and the band code steps through the fiv
 Results
 -------
 
-The results come from one run of ``.ci/run`` on a clean clone of commit 301c180 (2026-12-21, 8 cores, empty HOME), the clean-clone run of 301c180 below, which ends in ``SIGNOFF OPEN`` for the chip and ``SIGNOFF PASS`` for the drawn core. It covers the three corners: typ (tt, 1.2 V / 1.8 V, 25 C), slow (ss, 1.14 V / 1.71 V, 125 C, wcs passives) and fast (ff, 1.26 V / 1.89 V, -40 C, bcs passives). Every bench that holds the ring simulates ring_core extracted, with the other blocks as schematics. A figure with several samples or conditions gives the worst one and where it fell. The run misses three rows (model_agreement, alternation and pump_linearity) and meets the other 38 rows that it judges, besides two stretch rows that it only prints. The jitter is an estimate from device noise.
+The results come from one run of ``.ci/run`` on a clean clone of commit 9c58bb4 (2026-12-22, 8 cores, empty HOME), the clean-clone run of 9c58bb4 below, which ends in ``SIGNOFF OPEN`` for the chip and ``SIGNOFF PASS`` for the drawn core. It covers the three corners: typ (tt, 1.2 V / 1.8 V, 25 C), slow (ss, 1.14 V / 1.71 V, 125 C, wcs passives) and fast (ff, 1.26 V / 1.89 V, -40 C, bcs passives). Every bench that holds the ring simulates ring_core extracted, with the other blocks as schematics. A figure with several samples or conditions gives the worst one and where it fell. The run misses two rows (alternation and pump_linearity) and meets the other 39 rows that it judges, besides two stretch rows that it only prints. The benches other than the loop, model and pump benches ran the circuits and decks of the clean-clone run of 301c180 and gave the same figures. The jitter is an estimate from device noise.
 
 .. list-table::
    :header-rows: 1
@@ -127,28 +127,28 @@ The results come from one run of ``.ci/run`` on a clean clone of commit 301c180 
      - Status
    * - lock_typical
      - at most 25 ps
-     - 13.29
+     - 14.58
      - -
      - -
      - loop bench, extracted core
      - met
    * - lock
      - at most 25 ps
-     - 13.29
-     - 1.57
-     - 10.43
+     - 14.58
+     - 7.239
+     - 15.90
      - loop bench, extracted core
      - met
    * - model_agreement
      - at most 20 %
-     - 16.23
-     - 73.11
-     - 31.94
+     - 4.571
+     - 4.353
+     - 6.152
      - loop bench, extracted core
-     - missed, pending
+     - met
    * - power
      - at most 60 mW
-     - 44.78
+     - 44.60
      - -
      - -
      - loop bench, extracted core
@@ -156,22 +156,22 @@ The results come from one run of ``.ci/run`` on a clean clone of commit 301c180 
    * - jitter
      - at most 6 ps rms
      - -
-     - 2.341
+     - 2.324
      - -
      - model bench, model fitted to the extracted core
      - met
    * - jitter_stretch
      - at most 4 ps rms
      - -
-     - 2.341
+     - 2.324
      - -
      - model bench, model fitted to the extracted core
      - stretch, printed
    * - phase_margin
      - at least 50 deg
-     - 62.97
-     - 57.90
-     - 59.83
+     - 62.79
+     - 57.46
+     - 59.32
      - model bench, model fitted to the extracted core
      - met
    * - cold_start
@@ -427,7 +427,7 @@ The results come from one run of ``.ci/run`` on a clean clone of commit 301c180 
      - model bench, model fitted to the extracted core
      - met
 
-Three rows are missed and stand in signoff/pending with their reasons and three recorded attempts each. alternation reaches 3.507 ps at slow sample 6 against 2 ps, with 7 of the 48 samples over the limit, and model_agreement reaches 73.11 % at slow against 20 %, from the small step, with 31.94 % at fast and 16.23 % at typ. pump_linearity reaches 10.64 % at slow against 10 %, while typ and fast stay under the limit with 9.696 and 7.031 %.
+Two rows are missed and stand in signoff/pending with their reasons and three recorded attempts each. alternation reaches 3.507 ps at slow sample 6 against 2 ps, with 7 of the 48 samples over the limit. pump_linearity reaches 10.64 % at slow against 10 %, while typ and fast stay under the limit with 9.696 and 7.031 %. model_agreement is met at every corner, with 4.571, 4.353 and 6.152 % at typ, slow and fast, where the clean-clone run of 301c180 gave 16.23, 73.11 and 31.94 %.
 
 .. figure:: plots/tuning_typ.png
 

@@ -577,11 +577,14 @@ Model agreement on the extracted core
   tune_vi's pole in the model                 21.8 %       94.1 %       15.0 %       3.81
   and the charge fitted into the filter       5.9 %        51.3 %       23.2 %       3.81
   and six cycles a point, last four averaged  4.0 %        26.3 %                    3.81
+  clean-clone run of 9c58bb4                  1.9 %        4.6 %        1.5 %        14.58
   ==========================================  ===========  ===========  ===========  ==========
 
   The pole took the transistor run from 94 % to 15 %. After the small step the model still settles away from the settling run. It locks at -4.1 ps, where the fitted charge crosses zero, while the settling run holds +3.3 ps. Both lie in a stretch of the charge curve that is nearly flat (0.15 Icp from -4 to +6 ps), where a net charge of 0.05 fC a cycle moves the lock by 7 ps, and that is within the spread of the fit's single cycles (about 0.1 fC). With the charge fitted into the filter, the transistor run pulls in faster than the model from its 917 ps start (50 ps after ten cycles against the model's 220 ps). The filter-loaded fit gives about 72 % of Icp times the phase at 218 and 1218 ps, against 112 and 89 % in the fit against a held vtune. A likely cause, not checked yet, is the up source's headroom, because vtune rises by up to Icp x R1 (0.5 V) during a long pulse and the fit's pulses start from the hold level, while the transistor run starts at 0.571 V.
 
   The third row is a hand run. The charge deck of the model bench was run at typical with each point held for six cycles and read as the mean of its last four, and the model steps were run from the loop bench's own start states with that table. The fitted zero then lies at +3.4 ps, as in the settling run, Kd rises from 1.18 to 1.29 Icp, and the small step misses by 26.3 %, because the model pulls in faster and undershoots to -2.7 ps near cycle 22, while the transistors stay at +2 to +3 ps. The change is not in the model bench yet, because it moves Kd, so the pump-code table must be derived again from all three corners with it and the model and loop benches run again. The transistor run was not repeated with it.
+
+  The last row has every change of the notes below: the charge fit of eight-cycle means 2 ps apart about lock, the same behavioural divider and time-step grid in the fit and the settling run, the settling run started at the lock vtune, and the transistor run of ten cycles started in lock at the ring's measured frequency. At slow and fast the same run gave 2.8, 3.3 and 4.4 % and 2.3, 6.2 and 4.6 %, so model_agreement is met at every corner.
 
 Ring slows after its operating point
   Started from its operating point, the transistor ring at band 12 and vtune = 0.6 V slowed from 3.2102 GHz at 5 ns to 3.2004 GHz at 95 ns at typical, by 0.3 % with a time constant of about 35 ns, and vbn fell by 1.4 mV with it (hand runs of the ring bench's deck, extracted core). Starting the HBTs' thermal nodes and the bias at their settled levels left the drift as it was. Starting every node of the deck at its mean over the last ring period of a 100 ns run removed it (3.20023 and 3.20011 GHz, 5 ns apart). The transistor run, which started from its operating point, had its ring slowing by about 0.2 % through the run, which the model does not carry. The loop bench now makes one warm ring run of 100 ns at its band and the hold level, and every lock run and the chip deck start from its levels (loop.ring_lock, warm_levels, chip_levels). tune_vi's nodes start from the operating point, because they follow vtune: started at the warm run's levels 40 mV away they moved the ring by 0.04 % in 4 ns.
@@ -600,6 +603,12 @@ Reference pulse in the settling run
 
 Fitted ring at the fast corner's start
   At the fast corner the settling run's operating point came from gmin stepping, which left the fitted ring's tails 0.27 V off their initial condition, so div_out arrived 998 ps late at the first reference edge instead of about 200 ps (``signoff sim`` of the loop bench at fast). The tails and the excess phase are now held at the lock level and at zero until the pump is enabled, as vtune is.
+
+Coarse point read twice
+  In the clean-clone run of 2078acf the model and loop benches stopped at the slow corner, because the fine pass's grid about the coarse zero ended on the coarse pass's source phase of -20 ps, and the two readings of that phase lay within 0.1 ps of each other. The merged curve now keeps only the coarse points whose source phase lies more than 1 ps beyond the fine grid's ends.
+
+Loop bench time
+  In the clean-clone run of 2078acf the chip's rows took 40.3 minutes (2420 s). The loop bench's chain of runs was the longest path, about 35 minutes a corner, because its fit's ten charge decks and ring runs ran at its own niceness beside the warm run, the lock runs, the start run (7.4 minutes under load) and the transistor run (12 minutes). The fit's runs now take the niceness of the benches off the loop's path, the lock runs start three at a time, the start run runs beside the last lock run at the same vtune, and the charge decks start with two cycles at their first point instead of four. In the clean-clone run of 9c58bb4 the loop bench took 26.4 to 30.9 minutes a corner and the model bench 20.8 to 25.2, the rows 37.0 minutes and the whole run 52.7 minutes, over the 40 minutes that CI aims at (signoff/pending, ci_time). At typical the start run's operating point failed with the shunt and the bias guess after about 10 minutes under load and converged with the guess alone, while in the clean-clone run of 2078acf, 0.1 mV of vtune away, it converged with both. The chip deck now sets about 490 nodes by initial condition, among them the divider's latches at the means of their swings, which may be what makes its operating point fragile. That is not checked yet.
 
 Model
 -----

@@ -91,16 +91,16 @@ The loop bench makes its own fits in its own run folder, as the model bench does
      - the same run after div_out steps 20 ps later at cycle 60, 100 cycles
      - 20 ps
 
-The band is the one nearest the target at vdd/2 in the fitted ring. The lock point comes from ring runs of the ring bench's deck at that band. After its operating point the ring slows by about 0.3 % over 100 ns while its nodes settle, so one warm run of 100 ns at vdd/2 comes first, and every later ring run and the chip deck start from its nodes' levels (the bias and tune_vi start from their operating point). Lock runs of 40 ring cycles, 40 mV either side of vdd/2 and then along the secant, close on the vtune where the ring runs within 0.02 % of 3.2 GHz, each read in two windows of 12 cycles that must agree within 0.01 %. Their slope there is the ring gain of the settling run's behavioural ring.
+The band is the one nearest the target at vdd/2 in the fitted ring. The lock point comes from ring runs of the ring bench's deck at that band. After its operating point the ring slows by about 0.3 % over 100 ns while its nodes settle, so one warm run of 100 ns at vdd/2 comes first, and every later ring run and the chip deck start from its nodes' levels (the bias and tune_vi start from their operating point). Lock runs of 40 ring cycles, three side by side at vdd/2 and 40 mV either side and then along the secant, close on the vtune where the ring runs within 0.02 % of 3.2 GHz, each read in two windows of 12 cycles that must agree within 0.01 %. Their slope there is the ring gain of the settling run's behavioural ring.
 
-The reference's first edge is placed from a start run, which is the transistor run's own deck with the reference held and pump_en low, because the TSPC divider's state at the operating point depends on the deck. In both decks a switch holds vtune and the C1 node at the lock vtune until pump_en rises, because the pump is not idle at the operating point. The bench prints the ten counted div_out periods, the sign of the first vtune step and the power over the last cycle.
+The reference's first edge is placed from a start run, which is the transistor run's own deck with the reference held and pump_en low, because the TSPC divider's state at the operating point depends on the deck. It runs beside each lock run along the secant, at the same vtune, so that the one whose lock run lands within 0.02 % is ready with it. In both decks a switch holds vtune and the C1 node at the lock vtune until pump_en rises, because the pump is not idle at the operating point. The bench prints the ten counted div_out periods, the sign of the first vtune step and the power over the last cycle.
 
 The model starts each comparison from the same vtune, C1 node voltage and phase, and from the ring's frequency, not its vtune: a scale on its ring table puts its start frequency on the lock runs' frequency at the start vtune (on 3.2 GHz at the lock vtune for the settling run). The bench prints the transistor run's own ring frequency before its first reference edge and the model's start frequency, and gives no ``model_error_pct`` when they differ by more than 0.03 %. Each comparison pairs the model's error K with the transistors' reference edge K. ``model_error_pct`` is the largest difference in any cycle as a share of the step, worst of the three. ``lock_error_ps`` is the worst of the settling run's last ten cycles, whose mean must agree with the ten before within 0.5 ps, and ``lock_gap_ps`` is the model's lock phase less the settling run's, each the mean of its last ten cycles.
 
 Results
 -------
 
-Every figure below comes from the model fitted to the extracted ring_core and the schematics of the other blocks, except where a transistor run is named, all from the clean-clone run of 301c180 (``.ci/run``). At each corner one of the model and loop benches made the fit and the other read it (the model bench made all three in that run).
+Every figure below comes from the model fitted to the extracted ring_core and the schematics of the other blocks, except where a transistor run is named, all from the clean-clone run of 9c58bb4 (``.ci/run``). The model and loop benches each made their own fits at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -111,52 +111,66 @@ Every figure below comes from the model fitted to the extracted ring_core and th
      - slow
      - fast
    * - ``pm_min_deg``
-     - 62.97
-     - 57.90
-     - 59.83
+     - 62.79
+     - 57.46
+     - 59.32
    * - ``pm_kd_min_deg``
      - 61.94
      - 55.27
      - 58.00
+   * - ``detector_gain_per_icp``
+     - 1.307
+     - 1.264
+     - 1.296
    * - crossover (MHz)
-     - 2.68 to 2.94
-     - 2.03 to 3.52
-     - 3.75 to 4.03
+     - 2.72 to 2.99
+     - 2.08 to 3.60
+     - 3.87 to 4.15
    * - ``closed_bw_nN_mhz``
-     - 4.45 to 5.05
-     - 3.23 to 6.70
-     - 6.80 to 7.48
+     - 4.55 to 5.16
+     - 3.31 to 6.87
+     - 7.09 to 7.80
    * - ``coldstart_us``
      - 9.935
      - 9.695
      - 9.635
    * - ``jitter_ps`` (estimate)
      -
-     - 2.34
+     - 2.32
      -
    * - ``lock_error_ps`` (settling run, transistors with fitted ring)
-     - 13.29
-     - 1.57
-     - 10.43
+     - 14.58
+     - 7.24
+     - 15.90
+   * - ``lock_gap_ps`` (model less settling run)
+     - -0.06
+     - +0.04
+     - -0.58
+   * - ``start_gap_pct`` (model less transistor run)
+     - 0.012
+     - 0.020
+     - 0.004
    * - ``model_error_settle_pct``, ``model_error_small_step_pct``
-     - 3.7, 16.2
-     - 10.2, 73.1
-     - 2.8, 24.0
+     - 1.9, 4.6
+     - 2.8, 3.3
+     - 2.3, 6.2
    * - ``model_error_transistors_pct``
-     - 2.2
-     - 23.3
-     - 31.9
+     - 1.5
+     - 4.4
+     - 4.6
    * - ``power_mw`` (transistor run)
-     - 44.8
-     - 50.3
-     - 42.9
+     - 44.6
+     - 50.0
+     - 42.7
 
-The margin at the measured Kd is 57.9 to 63.0 degrees at the worst ratio of each corner, and with Kd at 1.2 and 1.4 Icp it is 55.3 to 61.9 degrees, so phase_margin and phase_margin_55 are met at every corner. The least margin falls at the slow corner and N = 32, the one ratio on code 1. The crossover lies at 2.03 to 4.03 MHz and the closed-loop bandwidth at 3.23 to 7.48 MHz over the corners and ratios. The cold start locks at every corner and ratio, in 9.61 to 9.94 us. model_agreement is met at typ with 16.2 %, from the small step. It is missed at slow with 73.1 %, from the small step, and at fast with 31.9 %, from the transistor run, where the small step gives 24.0 % (doc/design_notes.rst, Loop bench, Model agreement on the extracted core).
+The margin at the measured Kd is 57.5 to 62.8 degrees at the worst ratio of each corner, and with Kd at 1.2 and 1.4 Icp it is 55.3 to 61.9 degrees, so phase_margin and phase_margin_55 are met at every corner. The least margin falls at the slow corner and N = 32, the one ratio on code 1. The crossover lies at 2.08 to 4.15 MHz and the closed-loop bandwidth at 3.31 to 7.80 MHz over the corners and ratios. The cold start locks at every corner and ratio, in 9.64 to 9.94 us.
+
+model_agreement is met at every corner, with 4.6, 4.4 and 6.2 % at typ, slow and fast against 20 %. The model settles within 0.6 ps of the settling run's lock phase, and its start frequency lies within 0.021 % of the transistor run's ring. In the transistor runs the ten counted periods hold 32 ring cycles each and the first vtune step is up for the late div_out, at every corner. The change from 16.2, 73.1 and 31.9 % (clean-clone run of 301c180) came from the charge fit's eight-cycle means on a 2 ps grid about lock with div_out shaped as in the settling run (X3), the transistor run started in lock with its ring's nodes settled (X9), the model started at the ring's measured frequency (Y4), and the settling run started at the lock vtune and read in settled windows (doc/design_notes.rst, Loop bench and Model).
 
 Planted filter fault
 --------------------
 
-The fault filter_c1_quarter (tests/faults/filter_c1_quarter.patch) draws the ten C1 units with half their side, so C1 is a quarter of its size. In the fault run of the clean-clone run of 301c180 the model bench fitted C1 = 10.0, 11.0 and 9.0 pF at typ, slow and fast and gave ``pm_min_deg`` = 42.7, 43.1 and 41.2 degrees against 50, so phase_margin catches it at every corner. The cold start still locked, in 9.76 to 9.93 us.
+The fault filter_c1_quarter (tests/faults/filter_c1_quarter.patch) draws the ten C1 units with half their side, so C1 is a quarter of its size. In the fault run of the clean-clone run of 9c58bb4 the model bench fitted C1 = 10.0, 11.0 and 9.0 pF at typ, slow and fast and gave ``pm_min_deg`` = 42.8, 43.2 and 41.2 degrees against 50, so phase_margin catches it at every corner. The cold start still locked, in 9.76 to 9.92 us.
 
 Pump-code table
 ---------------

@@ -26,17 +26,17 @@ The logic (rtl/, SystemVerilog) brings the chip up, searches the band for the ch
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 301c180 (2026-12-21, 8 cores, empty HOME, `SIGNOFF OPEN` for the chip and `SIGNOFF PASS` for the drawn core), called the clean-clone run of 301c180 below. Every bench that holds the ring simulates the drawn ring_core extracted, with the other blocks as schematics, and the model is fitted to that netlist. signoff's own table labels these rows "on the schematic", although the netlist that it hands the benches holds ring_core extracted. A figure with several samples or conditions gives the worst one. The corners are typ (tt, 1.2 V and 1.8 V, 25 C), slow (ss with wcs passives, 1.14 V and 1.71 V, 125 C) and fast (ff with bcs passives, 1.26 V and 1.89 V, -40 C). The run met 38 of the 41 rows that it judges, besides the two stretch rows that it prints. Three rows are missed and stand in `signoff/pending` with their best figures, reasons and three recorded attempts each: model_agreement, alternation and pump_linearity. The jitter is an estimate.
+The figures below come from one run of `.ci/run` on a clean clone of commit 9c58bb4 (2026-12-22, 8 cores, empty HOME, `SIGNOFF OPEN` for the chip and `SIGNOFF PASS` for the drawn core), called the clean-clone run of 9c58bb4 below. Every bench that holds the ring simulates the drawn ring_core extracted, with the other blocks as schematics, and the model is fitted to that netlist. signoff's own table labels these rows "on the schematic", although the netlist that it hands the benches holds ring_core extracted. A figure with several samples or conditions gives the worst one. The corners are typ (tt, 1.2 V and 1.8 V, 25 C), slow (ss with wcs passives, 1.14 V and 1.71 V, 125 C) and fast (ff with bcs passives, 1.26 V and 1.89 V, -40 C). The run met 39 of the 41 rows that it judges, besides the two stretch rows that it prints. Two rows are missed and stand in `signoff/pending` with their best figures, reasons and three recorded attempts each: alternation and pump_linearity. The ring, doubler, divider, bias, logic and flow benches ran the same circuits and decks as in the clean-clone run of 301c180 and gave the same figures. The jitter is an estimate.
 
 | Row | Limit | typ | slow | fast | View | Status |
 |---|---|---|---|---|---|---|
-| lock_typical | at most 25 ps | 13.29 | - | - | loop bench, extracted core | met |
-| lock | at most 25 ps | 13.29 | 1.57 | 10.43 | loop bench, extracted core | met |
-| model_agreement | at most 20 % | 16.23 | 73.11 | 31.94 | loop bench, extracted core | missed, pending |
-| power | at most 60 mW | 44.78 | - | - | loop bench, extracted core | met |
-| jitter | at most 6 ps rms | - | 2.341 | - | model bench, model fitted to the extracted core | met |
-| jitter_stretch | at most 4 ps rms | - | 2.341 | - | model bench, model fitted to the extracted core | stretch, printed |
-| phase_margin | at least 50 deg | 62.97 | 57.90 | 59.83 | model bench, model fitted to the extracted core | met |
+| lock_typical | at most 25 ps | 14.58 | - | - | loop bench, extracted core | met |
+| lock | at most 25 ps | 14.58 | 7.239 | 15.90 | loop bench, extracted core | met |
+| model_agreement | at most 20 % | 4.571 | 4.353 | 6.152 | loop bench, extracted core | met |
+| power | at most 60 mW | 44.60 | - | - | loop bench, extracted core | met |
+| jitter | at most 6 ps rms | - | 2.324 | - | model bench, model fitted to the extracted core | met |
+| jitter_stretch | at most 4 ps rms | - | 2.324 | - | model bench, model fitted to the extracted core | stretch, printed |
+| phase_margin | at least 50 deg | 62.79 | 57.46 | 59.32 | model bench, model fitted to the extracted core | met |
 | cold_start | at most 20 us | 9.935 | 9.695 | 9.635 | model bench, model fitted to the extracted core | met |
 | range_low | at most 4.8 GHz | 3.160 | 2.496 | 4.207 | ring bench, extracted core | met |
 | range_high | at least 6.4 GHz | 9.098 | 7.308 | 11.62 | ring bench, extracted core | met |
@@ -124,21 +124,21 @@ Both first run `make setup`, which installs the Python packages that the benches
 
 .ci/run installs what it uses, runs the unit tests and then `make signoff`, which runs `signoff run signoff/ring_core.toml` (the drawn core) and `signoff run signoff/gurix.toml` (the chip), and passes when the last line of each is `SIGNOFF PASS` or `SIGNOFF OPEN`. The benches off the loop bench's path run their simulators at a raised niceness, so that the loop bench's chain of whole-chip runs keeps whole cores while signoff runs eight benches at once.
 
-The clean-clone run of 301c180 took 37.8 minutes on 8 cores (2269 s): about 2.6 minutes of set-up, build, unit tests and the drawn core's configuration, 27.9 minutes of the chip's rows (1672 s) and 7.4 minutes of its planted faults (444 s). That is under the 40 minutes that CI aims at. The pump bench now holds kick runs at three codes and the charge curve of the pump, and signoff starts it after the doubler's 51 runs, so it ends the rows. Its lock run and charge runs step with a tight truncation error and steps of up to 200 ps, each code's charge points are split over three decks that run side by side, and the charge curve at codes 0 and the table's highest is run at typical alone (doc/design_notes.rst, Pump bench time). The model bench's charge fit steps the same way, which shortened the model bench and the planted fault that reruns it.
+The clean-clone run of 9c58bb4 took 52.7 minutes on 8 cores (3163 s): 1.9 minutes of set-up, build, unit tests and the drawn core's configuration, 37.0 minutes of the chip's rows (2217 s) and 14.0 minutes of its planted faults (842 s). That is over the 40 minutes that CI aims at, and the overrun stands in signoff/pending (ci_time). The clean-clone run of 301c180 took 37.8 minutes. The loop bench now makes its own fits instead of reading the model bench's, its transistor run has ten cycles instead of six, and both benches read each charge point as the mean of eight cycles on a 2 ps grid about lock, which puts ten charge decks in each fit, nine fits in a run with the planted filter fault. The charge runs at codes 0 and the table's highest were taken out of the pump bench to make up part of it (doc/design_notes.rst, Pump bench time and Loop bench time). At typical the loop bench's start run found its operating point only with its second set of options, which held its chain back by about 10 minutes.
 
-| Bench | Runs | Wall time of each run in the clean-clone run of 301c180 |
+| Bench | Runs | Wall time of each run in the clean-clone run of 9c58bb4 |
 |---|---|---|
-| loop | 3 corners | 14.4 (typ), 14.5 (slow), 14.3 (fast) minutes |
-| model | 3 corners | 3.5, 6.0 (with the jitter budget), 4.0 minutes |
-| ring | 3 corners | 2.7, 2.8, 3.1 minutes |
-| doubler | 51 (16 mismatch samples and one cold run a corner) | at most 3.0 minutes, 68.5 run-minutes in all |
-| pump | 3 corners | 12.0, 9.1, 9.4 minutes |
-| divider | 3 corners | 7.6, 7.8, 7.8 minutes |
-| flow | 1 | 7.4 minutes |
-| logic | 1 | 1.1 minutes |
-| bias, bias_off | 3 corners, and 9 conditions | 1.7 and 4.7 run-minutes in all |
-| ring_core (drawn core: drc, lvs, pex, core bench at 3 corners, lvs fault) | 1 | about 2 minutes |
-| faults | filter_c1_quarter (model, 3.4, 4.8 and 2.8 minutes), ratio_bits_swapped (divider, 4.0, 4.2 and 3.4 minutes), search_comparison_reversed (logic, 1.5 minutes) | 7.4 minutes together |
+| loop | 3 corners | 30.9 (typ), 27.1 (slow), 26.4 (fast) minutes |
+| model | 3 corners | 20.8, 25.2 (with the jitter budget), 21.8 minutes |
+| ring | 3 corners | 2.8, 3.1, 4.8 minutes |
+| doubler | 51 (16 mismatch samples and one cold run a corner) | at most 3 minutes, 71 run-minutes in all |
+| pump | 3 corners | 8.0, 8.1, 8.1 minutes |
+| divider | 3 corners | 6.1, 5.8, 5.9 minutes |
+| flow | 1 | 6.9 minutes |
+| logic | 1 | 1.0 minute |
+| bias, bias_off | 3 corners, and 9 conditions | 1.7 and 3.3 run-minutes in all |
+| ring_core (drawn core: drc, lvs, pex, core bench at 3 corners, lvs fault) | 1 | about 1.5 minutes |
+| faults | filter_c1_quarter (model, 7.2, 9.0 and 6.7 minutes), ratio_bits_swapped (divider, 2.9, 3.0 and 2.8 minutes), search_comparison_reversed (logic, 1.1 minutes) | 14.0 minutes together |
 
 ## Release run
 

@@ -67,6 +67,7 @@ TRANSISTOR_CYCLES = 10
 TRANSISTOR_LATE = 0.2e-9
 EARLIEST_EDGE = 10e-9
 START_AGREE = 3e-4
+POWER_AGREE = 0.01
 BUFFER_DELAY = 130e-12
 PUMP_LEAD = 1e-9
 
@@ -675,6 +676,25 @@ def start_frequency(table, first_reference):
     return settled_frequency(early, "transistor run before its first reference edge")
 
 
+def settled_power(table, corner, reference):
+    """Power from both supplies from the last reference edge but one to the end of the run, which must agree with
+    the reference cycle before it within POWER_AGREE."""
+    time = table["time"]
+    if len(reference) < 3:
+        raise waves.MeasurementError(f"{len(reference)} reference edges hold no two windows of power")
+
+    def power(window):
+        return (-numpy.mean(table["i(vvcc)"][window]) * corner["vcc"]
+                - numpy.mean(table["i(vvdd)"][window]) * corner["vdd"])
+
+    last = power(time >= reference[-2])
+    before = power((time >= reference[-3]) & (time < reference[-2]))
+    if not abs(last / before - 1) <= POWER_AGREE:
+        raise waves.MeasurementError(f"power moves from {1e3 * before:.3f} to {1e3 * last:.3f} mW between the last two "
+                                     "windows of the transistor run")
+    return last
+
+
 def transistor_figures(table, corner):
     """Counts, sign of the correction, phase error, start frequency and power of the transistor run; gives its phase
     errors and its start frequency."""
@@ -702,8 +722,7 @@ def transistor_figures(table, corner):
           f"{', '.join(str(count) for count in counts)} ring cycles; phase errors "
           f"{', '.join(f'{1e12 * value:.0f}' for value in errors)} ps; first vtune step {1e3 * (after - before):+.2f} mV "
           f"({'up' if after > before else 'down'})", flush=True)
-    window = time >= reference[-2]
-    power = -numpy.mean(table["i(vvcc)"][window]) * corner["vcc"] - numpy.mean(table["i(vvdd)"][window]) * vdd
+    power = settled_power(table, corner, reference)
     print(f"transistor_count_errors = {sum(count != MODULUS for count in counts)}")
     print(f"transistor_right_sign = {int(right_sign)}")
     print(f"transistor_phase_error_ps = {1e12 * numpy.max(numpy.abs(errors[-3:])):.3f}")

@@ -589,6 +589,9 @@ Model agreement on the extracted core
 Ring slows after its operating point
   Started from its operating point, the transistor ring at band 12 and vtune = 0.6 V slowed from 3.2102 GHz at 5 ns to 3.2004 GHz at 95 ns at typical, by 0.3 % with a time constant of about 35 ns, and vbn fell by 1.4 mV with it (hand runs of the ring bench's deck, extracted core). Starting the HBTs' thermal nodes and the bias at their settled levels left the drift as it was. Starting every node of the deck at its mean over the last ring period of a 100 ns run removed it (3.20023 and 3.20011 GHz, 5 ns apart). The transistor run, which started from its operating point, had its ring slowing by about 0.2 % through the run, which the model does not carry. The loop bench now makes one warm ring run of 100 ns at its band and the hold level, and every lock run and the chip deck start from its levels (loop.ring_lock, warm_levels, chip_levels). tune_vi's nodes start from the operating point, because they follow vtune: started at the warm run's levels 40 mV away they moved the ring by 0.04 % in 4 ns.
 
+Initial conditions from the warm run
+  With the warm run's levels as initial conditions, a lock run under the KLU solver stopped, because KLU cannot set a condition on a node whose matrix element it has not made, so the runs that start from levels use ngspice's own solver. With the bias's levels among them, the chip deck's operating point failed in the bias's xq1_1 after about 5 minutes at typical. Without them the ring held its frequency within 0.002 % over 5 ns (hand run of the ring deck), so the bias and tune_vi start from their operating point.
+
 Transistor run away from lock
   The transistor run started at the model's lock vtune, where the model's ring table can be off by a sixth of a band step, and with div_out 0.9 ns late, so it never ran in lock. The bench now finds the vtune at which the transistor ring runs within 0.02 % of 3.2 GHz from lock runs of 40 ring cycles that start at the warm levels. The runs close on the target along the secant from 40 mV either side of the hold level, and each is read in two windows of 12 cycles that must agree within 0.01 %. At typical three runs gave 3.199854 GHz at 0.58294 V and 882 MHz/V, where the model's table gives 0.5835 V and 862 MHz/V (``signoff sim`` of the loop bench). The transistor run starts there with div_out about 200 ps late and runs ten reference cycles. The model starts from the ring's frequency measured by the lock runs, through a scale on its ring table, and the comparison fails when the model's start frequency and the transistor ring's own, read before the first reference edge, differ by more than 0.03 %.
 

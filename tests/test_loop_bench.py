@@ -702,3 +702,21 @@ def test_reference_pwl_follows_the_pulse():
     time = numpy.arange(0, 7e-9 + 3.5e-8, 1e-12)
     expected = pulse_wave(loop.reference_pulse(7e-9, True), vdd, time)
     assert numpy.interp(time, times, levels) == pytest.approx(expected, abs=1e-9)
+
+
+def test_settled_power_reads_the_last_window():
+    time = numpy.linspace(0, 40e-9, 4001)
+    table = {"time": time, "i(vvcc)": numpy.full_like(time, -20e-3), "i(vvdd)": numpy.full_like(time, -1e-3)}
+    reference = numpy.array([5e-9, 15e-9, 25e-9, 35e-9])
+    assert loop.settled_power(table, CORNER, reference) == pytest.approx(20e-3 * 1.8 + 1e-3 * 1.2)
+
+
+@pytest.mark.parametrize("late", [-24e-3, -16e-3])
+def test_settled_power_that_moves_fails(late):
+    time = numpy.linspace(0, 40e-9, 4001)
+    vcc = numpy.where(time >= 25e-9, late, -20e-3)
+    table = {"time": time, "i(vvcc)": vcc, "i(vvdd)": numpy.full_like(time, -1e-3)}
+    with pytest.raises(waves.MeasurementError):
+        loop.settled_power(table, CORNER, numpy.array([5e-9, 15e-9, 25e-9, 35e-9]))
+    with pytest.raises(waves.MeasurementError):
+        loop.settled_power(table, CORNER, numpy.array([25e-9, 35e-9]))

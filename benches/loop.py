@@ -21,7 +21,7 @@ REFERENCE_HZ = 100e6
 RATIO_CODE = 2
 MODULUS = 32
 TARGET_HZ = MODULUS * REFERENCE_HZ
-FIT_WORKERS = 3
+FIT_WORKERS = 6
 
 # The fits run at the niceness of the benches off the loop's path, so that the lock point, the start run and the
 # transistor run keep whole cores while sign-off runs eight benches at once
@@ -60,12 +60,26 @@ SOURCE_NODES = {"time", "vcc", "vdd", "vtune", "b0", "b1", "b2", "b3", "b4"}
 OWN_START = ("xring.xtune.", "xbias.")
 OWN_START_NODES = {"xring.vtn", "vbn", "icp_ref"}
 RING_DECK_ONLY = ("xloads.xclock_load_", "xloads.xconv.", "xloads.clk")
+
+# The dividers' latches start from the chip deck's operating point. Held at the means of their swings, they made its
+# operating point fail at typical with the shunt and the bias guess, and without them it converged in 2.6 minutes
+# (hand runs of the transistor deck). Starting the ring deck's quieter nodes only, those that swing by less than
+# 30 mV, let the ring drift by 0.04 % in a lock run.
 DIVIDER_PARTS = ("xdiv1.", "xdiv2.", "xdummy.", "half_", "quarter_", "dummy_")
 
 # Transistor run
 TRANSISTOR_CYCLES = 10
 TRANSISTOR_LATE = 0.2e-9
-EARLIEST_EDGE = 10e-9
+
+# The transistor run places its reference itself: it runs to PLACE_AFTER and on to div_out's next rising edge, and
+# puts the reference's first rise TRANSISTOR_LATE before the edge one div_out period after that one, at the lock
+# runs' frequency. So one operating point serves the whole run, and the ring runs at least 14 ns before the
+# reference, which holds two windows of RING_WINDOW cycles for its start frequency.
+PLACE_AFTER = 5e-9
+
+# Delay of the reference, pump_en's rise and the clamps' release before the control script places them, far beyond
+# the run's end
+PARKED = 1.0
 START_AGREE = 3e-4
 POWER_AGREE = 0.01
 BUFFER_DELAY = 130e-12
@@ -84,13 +98,14 @@ STEP_SIMULATOR = "icarus"
 SHUNT = ".options rshunt=1e12"
 
 # The whole chip's operating point failed in a bias HBT at typical once fwd_buffer's second stage was
-# AC-coupled, and a starting guess for the bias lets it converge.
-BIAS_GUESS = ".nodeset v(xchip.vbn)=0.8 v(xchip.icp_ref)=0.7"
+# AC-coupled, and a starting guess for the bias's outputs lets it converge. The guess is their level in the warm
+# ring run at the same corner: with 0.8 and 0.7 V, each about 60 mV off at typical, the operating point failed there
+# after four minutes, and with the warm run's levels it converged. BIAS_GUESS stands for that .nodeset line.
+BIAS_GUESS = "bias guess"
+GUESS_NODES = ("vbn", "icp_ref")
 
-# The whole chip's operating point moves with small changes of the netlist: at typical on the extracted core it
-# failed with both lines and converged without either one of them. The start run tries these in order, and the
-# transistor run keeps the one that converged, because the TSPC divider's state at the operating point depends
-# on the deck.
+# The whole chip's operating point moves with small changes of the netlist. The transistor run tries these in
+# order until its operating point converges.
 START_OPTIONS = ((SHUNT, BIAS_GUESS), (BIAS_GUESS,), (SHUNT,))
 
 SEVERITY = re.compile(r"\b(FATAL|ERROR|%Fatal|%Error)\b:?\s*")
@@ -98,27 +113,26 @@ ERROR_LINE = re.compile(r"^error (\d+) ([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)\s*$
 START_LINE = re.compile(r"^start_hz = ([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)\s*$", re.M)
 
 
-def deck(header, netlist, band, pump_code, vtune, ref_delay, stop, reference_on=True, starts_high=True, maxstep=MAX_STEP,
-         options=START_OPTIONS[0], levels=None):
+def deck(header, netlist, band, pump_code, vtune, vdd, div_period, starts_high=True, maxstep=MAX_STEP,
+         options=START_OPTIONS[0], levels=None, guess=None):
     """Whole transistor deck of the chip with its bench loads, locked controls and vtune held at vtune until the pump
-    is enabled; levels, when given, are {node: V} of the ring deck that start the chip's bias and couplings.
+    is enabled; levels, when given, are {node: V} of the ring deck that start the chip's bias and couplings, and
+    guess the .nodeset line that stands for BIAS_GUESS in options.
 
-    pump_en rises PUMP_LEAD before the reference's first rising edge, as after a band search. It is high at DC and
-    for the first 100 ps, because with it low the operating point of the bias failed at typical. With the reference
-    held, pump_en stays low, so that the run follows the transistor run's own deck up to the reference's first edge.
+    The reference holds the level that div_out holds at DC (starts_high) until the control script has found
+    div_out's first rising edge after PLACE_AFTER, and then starts so that its first rise comes TRANSISTOR_LATE
+    before div_out's edge div_period later (placement_lines). pump_en rises PUMP_LEAD before that rise, as after a
+    band search. It is high at DC and for the first 100 ps, because with it low the operating point of the bias
+    failed at typical.
     """
-    pump_on = ref_delay + 50e-12 - PUMP_LEAD if reference_on else stop + 1e-9
-    pump_enable = f"pwl(0 {{vdd}} 100p {{vdd}} 200p 0 {pump_on:.6e} 0 {pump_on + 100e-12:.6e} {{vdd}})"
-    if not reference_on:
-        pump_enable = "pwl(0 {vdd} 100p {vdd} 200p 0)"
+    period = 1 / REFERENCE_HZ
     bits = {f"b{bit}": (band >> bit) & 1 for bit in range(5)}
     bits |= {"m0": RATIO_CODE & 1, "m1": RATIO_CODE >> 1 & 1}
     bits |= {f"c{bit}": (pump_code >> bit) & 1 for bit in range(3)}
     controls = "\n".join(f"v{name} {name}_src 0 {{vdd*{level}}}\nr{name} {name}_src {name} 1k" for name, level in bits.items())
-    reference = f"vref ref_src 0 {{vdd*{int(starts_high)}}}"
-    if reference_on:
-        reference = "vref ref_src 0 " + reference_pulse(ref_delay, starts_high)
     starts = ic_lines(chip_levels(levels or {}))
+    options = option_lines(options, guess)
+    limit = PLACE_AFTER + 2 * div_period + (TRANSISTOR_CYCLES + 1) * period
     return f"""* Gurix closed loop
 .include {header}
 .include {netlist}
@@ -131,15 +145,16 @@ def deck(header, netlist, band, pump_code, vtune, ref_delay, stop, reference_on=
 vvcc vcc 0 {{vcc}}
 vvdd vdd 0 {{vdd}}
 
-* reference from 50 ohm
-{reference}
+* reference from 50 ohm with 100 ps edges, parked at its DC level until the control script places it
+vref ref_src 0 {reference_pulse(PARKED, starts_high, vdd)}
 rref ref_src ref_in 50
 
 * static controls
 * en comes straight from the supply, because through 1 kohm the bias's operating point failed at typical
 ven en 0 {{vdd}}
 vhold hold 0 0
-vpump_en pump_en_src 0 {pump_enable}
+vpump_off pump_en_mid 0 pwl(0 {{vdd}} 100p {{vdd}} 200p 0)
+vpump_on pump_en_src pump_en_mid pulse(0 {{vdd}} {PARKED:g} 100p 100p 1 2)
 rpump_en pump_en_src pump_en 1k
 {controls}
 
@@ -155,7 +170,7 @@ xwindow vdd 0 win logic_input
 * Hold vtune and the C1 node at the lock level until the pump is enabled, because the pump is not idle at the
 * operating point and drained vtune by 30 mV in the first nanosecond.
 vlock lock_level 0 {vtune:.6f}
-vrelease release 0 pwl(0 1 {pump_on:.6e} 1 {pump_on + 10e-12:.6e} 0)
+vrelease release 0 pulse(1 0 {PARKED:g} 10p 10p 1 2)
 sclamp xchip.vtune lock_level release 0 clamp
 sclamp_zero xchip.xfilter.zero lock_level release 0 clamp
 .model clamp sw vt=0.5 vh=0.1 ron=1 roff=1e15
@@ -168,15 +183,69 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(xchip.ref_buf) v(div_out) v(xchip.vtune) v(xchip.xfilter.zero) v(xchip.ip) v(xchip.in) i(vvcc) i(vvdd)
-tran 1p {stop:.6e} 0 {maxstep:.3e}
+stop when time > {PLACE_AFTER:.6e}
+tran 1p {limit:.6e} 0 {maxstep:.3e}
+delete all
+{placement_lines(vdd, div_period, starts_high)}
 wrdata loop.txt v(xchip.ref_buf) v(div_out) v(xchip.vtune) v(xchip.xfilter.zero) v(xchip.ip) v(xchip.in) i(vvcc) i(vvdd)
 .endc
 """
 
 
+def placement_lines(vdd, div_period, starts_high):
+    """Control lines that run on to div_out's next rising edge, place the reference, pump_en and the clamps' release
+    from it, and run the transistor run's TRANSISTOR_CYCLES; the log gets first_edge and reference_rise."""
+    period = 1 / REFERENCE_HZ
+    middle = vdd / 2
+    rise_to_delay = period / 2 if starts_high else 0.0
+    return f"""* Run on to div_out's next rising edge, through a fall first when it is high
+let n = length(time) - 1
+if v(div_out)[n] > {middle:.4f}
+  stop when v(div_out) < {middle:.4f}
+  resume
+  delete all
+end
+stop when v(div_out) > {middle:.4f}
+resume
+delete all
+let n = length(time) - 1
+let first_edge = time[n-1] + ({middle:.4f} - v(div_out)[n-1]) * (time[n] - time[n-1]) / (v(div_out)[n] - v(div_out)[n-1])
+* Place the reference's first rise TRANSISTOR_LATE and the buffer's delay before div_out's next edge
+let reference_rise = first_edge + {div_period:.9e} - {TRANSISTOR_LATE + BUFFER_DELAY + 50e-12:.6e}
+let reference_delay = reference_rise - {rise_to_delay:.6e}
+let pump_on = reference_rise + 50e-12 - {PUMP_LEAD:.6e}
+let run_stop = reference_rise + {(TRANSISTOR_CYCLES + 0.6) * period:.6e}
+alter @vref[pulse] = [ {" ".join(reference_words("$&reference_delay", starts_high, vdd))} ]
+alter @vpump_on[pulse] = [ 0 {vdd:.4f} $&pump_on 100p 100p 1 2 ]
+alter @vrelease[pulse] = [ 1 0 $&pump_on 10p 10p 1 2 ]
+print first_edge reference_rise
+stop when time > $&run_stop
+resume
+delete all"""
+
+
+def option_lines(options, guess):
+    """The deck's lines of options, with guess for BIAS_GUESS."""
+    if BIAS_GUESS in options and not guess:
+        raise waves.MeasurementError("the options ask for the bias guess, and no warm run gave one")
+    return [guess if line == BIAS_GUESS else line for line in options]
+
+
+def guess_line(table):
+    """.nodeset line of the bias's outputs at their mean levels in a warm ring run's table."""
+    found = []
+    for node in GUESS_NODES:
+        values = table.get(f"v({node})", table.get(node))
+        if values is None or not numpy.all(numpy.isfinite(values)):
+            raise waves.MeasurementError(f"the warm ring run wrote no level of {node}")
+        found.append(f"v(xchip.{node})={float(numpy.mean(values)):.4f}")
+    return ".nodeset " + " ".join(found)
+
+
 def chip_levels(levels):
-    """{chip node: V} of {ring deck node: V}. The ring deck's bias, ring, divider and buffers sit in the chip under
-    xchip, and its link and serializer inputs at the top as in the chip deck."""
+    """{chip node: V} of {ring deck node: V}. The ring deck's bias, ring and buffers sit in the chip under xchip, and
+    its link and serializer inputs at the top as in the chip deck; its dividers start from the chip deck's operating
+    point."""
     found = {}
     for node, value in levels.items():
         if node.startswith(RING_DECK_ONLY):
@@ -184,7 +253,7 @@ def chip_levels(levels):
         if node.startswith("xloads."):
             inner = node[len("xloads."):]
             if inner.startswith(DIVIDER_PARTS):
-                found[f"xchip.xdivider.{inner}"] = value
+                continue
             elif inner.startswith(("xfwd.", "xquad_i.", "xquad_q.")):
                 found[f"xchip.{inner}"] = value
             elif inner.startswith(("xlink.", "xserial_i.", "xserial_q.", "ser_")):
@@ -204,17 +273,23 @@ def ic_lines(levels):
     return "".join(".ic " + " ".join(items[start:start + 20]) + "\n" for start in range(0, len(items), 20))
 
 
-def reference_pulse(first_rise, starts_high):
-    """Reference from the 50 ohm source with 100 ps edges, first rising at first_rise.
+def reference_words(delay, starts_high, vdd):
+    """Words v1 v2 td tr tf pw per of the reference's pulse source, with 100 ps edges and high for half a period less
+    an edge: its first rise comes at delay, and half a period later when it starts high. delay is a word, so that
+    a control script can give a variable.
 
     The detector is idle at DC only while its inputs sit at one level, so the
     reference starts at the level that div_out holds at DC.
     """
     period = 1 / REFERENCE_HZ
-    width = period / 2 - 100e-12
-    if starts_high:
-        return f"pulse({{vdd}} 0 {first_rise - period / 2:.6e} 100p 100p {width:.6e} {period:.6e})"
-    return f"pulse(0 {{vdd}} {first_rise:.6e} 100p 100p {width:.6e} {period:.6e})"
+    high, low = (f"{vdd:.4f}", "0") if starts_high else ("0", f"{vdd:.4f}")
+    return [high, low, delay, "100p", "100p", f"{period / 2 - 100e-12:.6e}", f"{period:.6e}"]
+
+
+def reference_pulse(first_rise, starts_high, vdd):
+    """The reference's pulse source, first rising at first_rise."""
+    delay = first_rise - (0.5 / REFERENCE_HZ if starts_high else 0.0)
+    return "pulse(" + " ".join(reference_words(f"{delay:.6e}", starts_high, vdd)) + ")"
 
 
 def reference_pwl(first_rise, cycles):
@@ -320,25 +395,25 @@ def local_gain(runs, vtune):
     return gain
 
 
-def ring_lock(files, folder, band, vdd, start=None):
-    """Lock point of the transistor ring at band: {vtune, hz, gain, levels, runs}, and with start the start run's
-    result at that vtune under "start".
+def ring_lock(files, folder, band, vdd):
+    """Lock point of the transistor ring at band: {vtune, hz, gain, levels, guess, runs}.
 
     After the operating point the ring slows by 0.3 % over about 100 ns while its bias and loads settle. A warm run
     at the hold level settles them, and every lock run and the chip deck start from its levels. Three lock runs
     about the hold level come next, side by side, and then runs along the secant through the two nearest the
-    target. start(vtune, levels), when given, runs beside each of those, because the run that lands within
-    LOCK_TOLERANCE gives the lock point.
+    target, until one lands within LOCK_TOLERANCE.
     """
     folder = Path(folder)
     hold = round(vdd / 2, 4)
     warm = ring.point_name("warm", band, hold)
     print(f"loop: warm ring run at band {band}, {hold:.3f} V, {WARM_STOP * 1e9:.0f} ns", flush=True)
     ring.simulate(ring_deck(files, band, hold, warm, stop=WARM_STOP), folder, warm)
-    levels = warm_levels(waves.read_table(folder / f"{warm}.txt"))
-    print(f"loop: {len(levels)} nodes of the warm ring run start the runs after it", flush=True)
+    table = waves.read_table(folder / f"{warm}.txt")
+    levels, guess = warm_levels(table), guess_line(table)
+    print(f"loop: {len(levels)} nodes of the warm ring run start the runs after it, and it guesses the chip's bias "
+          f"({guess})", flush=True)
 
-    runs, starts = {}, {}
+    runs = {}
 
     def run(vtune):
         name = ring.point_name("lock", band, vtune)
@@ -358,19 +433,13 @@ def ring_lock(files, folder, band, vdd, start=None):
         vtune = next_vtune(runs, vdd)
         if vtune in runs:
             break
-        with concurrent.futures.ThreadPoolExecutor(max_workers=1) as side:
-            started = side.submit(start, vtune, levels) if start else None
-            run(vtune)
-            if started:
-                starts[vtune] = started.result()
+        run(vtune)
     vtune = min(runs, key=lambda point: abs(runs[point] - TARGET_HZ))
     if not near(vtune):
         raise waves.MeasurementError(f"no ring run within {100 * LOCK_TOLERANCE:.2f} % of {TARGET_HZ / 1e9:.1f} GHz in "
                                      f"{len(runs)} runs; nearest {runs[vtune] / 1e9:.6f} GHz at {vtune:.5f} V")
-    found = {"vtune": vtune, "hz": runs[vtune], "gain": local_gain(runs, vtune), "levels": levels, "runs": runs}
-    if start:
-        found["start"] = starts[vtune] if vtune in starts else start(vtune, levels)
-    return found
+    return {"vtune": vtune, "hz": runs[vtune], "gain": local_gain(runs, vtune), "levels": levels, "guess": guess,
+            "runs": runs}
 
 
 def ring_at(lock, vtune):
@@ -494,18 +563,19 @@ def settled_phase(errors, end, name):
     return last
 
 
-def settling_run(files, folder, lock, code, buffer_delay, vdd, tune):
+def settling_run(files, folder, lock, code, vdd, settle):
     """Settle from div_out PHASE_ERROR late with vtune at the lock level, then from a SMALL_STEP step, with a ring
     and dividers fitted at the corner; gives the run's table, its phase errors at the detector and the reference
-    edges."""
+    edges. settle holds the fit's reference buffer delay, tune_vi's poles and the coarse lock phase (model.fit's
+    on_settle), which places the breakpoint windows."""
     header, netlist = files
+    buffer_delay = settle["ref_delay"]
     edge = 7e-9 + buffer_delay
     cycles = SETTLE_CYCLES + SECOND_CYCLES
     stop = edge + (cycles - 0.5) / REFERENCE_HZ
     print(f"loop: settling run, {cycles} reference cycles, behavioural ring and dividers", flush=True)
-    lock_phase = model_bench.lock_phase(list(zip(tune["phase"], tune["charge_per_amp"])))
-    ngspice.run(settling_deck(header, netlist, lock["vtune"], lock["gain"], code, edge, stop, tune, buffer_delay,
-                              lock_phase), folder, "settle", minutes=40)
+    ngspice.run(settling_deck(header, netlist, lock["vtune"], lock["gain"], code, edge, stop, settle, buffer_delay,
+                              settle["lock_phase"]), folder, "settle", minutes=40)
     table = waves.read_table(Path(folder) / "settle.txt")
     reference = waves.crossings(table["time"], table["v(ref_buf)"], vdd / 2)
     divided = waves.crossings(table["time"], table["v(div_out)"], vdd / 2)
@@ -606,66 +676,36 @@ def refusal(error):
 
 # Transistor run
 
-def find_first_edge(files, folder, band, code, lock, vdd):
-    """(reference level at DC, time of the first usable div_out edge, options) of the chip with the reference held."""
+def transistor_run(files, folder, band, code, lock, vdd):
+    """The whole chip on transistors for TRANSISTOR_CYCLES reference cycles from the lock point, with the reference
+    placed TRANSISTOR_LATE before a div_out edge by the run itself (placement_lines); gives the run's table.
+
+    The reference holds div_out's level at DC, because the detector is idle at DC only while its inputs sit at one
+    level; a run whose div_out starts at the other level runs again with the reference at that level. Options that
+    find no operating point move on to the next of START_OPTIONS. The reference buffer's delay is taken as
+    BUFFER_DELAY, about its fitted value, because its fit is not done when this run starts.
+    """
     header, netlist = files
-    print("loop: transistor run, finding the first div_out edge", flush=True)
-    starts_high, options = True, START_OPTIONS[0]
+    div_period = MODULUS / lock["hz"]
+    print(f"loop: transistor run of {TRANSISTOR_CYCLES} cycles, placing its reference at div_out's edges", flush=True)
+    starts_high = True
     for attempt in range(2):
-        options = start_run(header, netlist, band, code, lock, starts_high, folder, options)
+        tries = [(deck(header, netlist, band, code, lock["vtune"], vdd, div_period, starts_high=starts_high,
+                       options=options, levels=lock["levels"], guess=lock.get("guess")), "transistors",
+                  ", ".join(option_lines(options, lock.get("guess")))) for options in START_OPTIONS]
+        _, log = ngspice.run_tries(tries, folder, minutes=55)
         table = waves.read_table(Path(folder) / "loop.txt")
         if (table["v(div_out)"][0] > vdd / 2) == starts_high:
             break
+        print(f"loop: div_out starts {'low' if starts_high else 'high'} at the operating point; run again with the "
+              f"reference {'low' if starts_high else 'high'}", flush=True)
         starts_high = not starts_high
     else:
         raise waves.MeasurementError("div_out changes its DC level with the reference level")
-    first = waves.crossings(table["time"], table["v(div_out)"], vdd / 2)
-    first = first[first > EARLIEST_EDGE]
-    if len(first) == 0:
-        raise waves.MeasurementError(f"div_out never rose between {EARLIEST_EDGE * 1e9:.2f} and "
-                                     f"{first_edge_stop() * 1e9:.1f} ns")
-    return starts_high, float(first[0]), options
-
-
-def first_edge_stop():
-    """End of the start run: the earliest usable edge and a whole div_out period with 15 % to spare."""
-    return EARLIEST_EDGE + 1.15 / REFERENCE_HZ
-
-
-def start_run(header, netlist, band, code, lock, starts_high, folder, first_options):
-    """Run the chip with the reference held, from first_options on through START_OPTIONS until the operating point
-    converges; gives the options that converged."""
-    tried = START_OPTIONS[START_OPTIONS.index(first_options):]
-    tries = [(deck(header, netlist, band, code, lock["vtune"], 0, first_edge_stop(), reference_on=False,
-                   starts_high=starts_high, options=options, levels=lock["levels"]), "start", ", ".join(options))
-             for options in tried]
-    return tried[ngspice.run_tries(tries, folder)[0]]
-
-
-def chip_runs(files, folder, band, code, lock_job):
-    """The transistor run from the lock point and the start run that lock_job found.
-
-    The TSPC divider's state at the operating point depends on the deck, so the start run is the transistor
-    run's own deck with the reference held.
-    """
-    lock = lock_job.result()
-    return transistor_run(files, folder, band, code, lock, *lock["start"])
-
-
-def transistor_run(files, folder, band, code, lock, starts_high, first, options):
-    """The whole chip on transistors for TRANSISTOR_CYCLES reference cycles from the lock point, with the reference
-    placed about TRANSISTOR_LATE before the first usable div_out edge; gives the run's table.
-
-    The reference buffer's delay is taken as BUFFER_DELAY, about its fitted value, because its fit is not done when
-    this run starts. The comparison reads the phase error that the run gives.
-    """
-    header, netlist = files
-    ref_delay = first - TRANSISTOR_LATE - BUFFER_DELAY - 50e-12
-    stop = ref_delay + (TRANSISTOR_CYCLES + 0.6) / REFERENCE_HZ
-    print(f"loop: first div_out edge {first * 1e9:.3f} ns; transistor run of {TRANSISTOR_CYCLES} cycles", flush=True)
-    ngspice.run(deck(header, netlist, band, code, lock["vtune"], ref_delay, stop, starts_high=starts_high,
-                     options=options, levels=lock["levels"]), folder, "transistors", minutes=55)
-    return waves.read_table(Path(folder) / "loop.txt")
+    placed = ngspice.values(log, ["first_edge", "reference_rise"])
+    print(f"loop: div_out rose at {placed['first_edge'] * 1e9:.3f} ns; reference first rises at "
+          f"{placed['reference_rise'] * 1e9:.3f} ns", flush=True)
+    return table
 
 
 def start_frequency(table, first_reference):
@@ -740,19 +780,24 @@ def main():
     print(f"loop bench at corner {corner['name']}: its own fits, the ring's lock point, settling run, transistor run "
           "and the model beside them", flush=True)
 
-    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as chain:
+    # The settling run starts as soon as the lock point and the parts of the fit that it needs are known, beside
+    # the transistor run
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as chain, \
+            concurrent.futures.ThreadPoolExecutor(max_workers=1) as settler:
         jobs = {}
 
         # Find the ring's lock point and run the chip as soon as the band is known, beside the rest of the fits
         def on_band(band, code, hold):
             jobs["band"] = band, code
-            def start(vtune, levels):
-                return find_first_edge(files, folder, band, code, {"vtune": vtune, "levels": levels}, vdd)
+            jobs["lock"] = chain.submit(ring_lock, files, folder, band, vdd)
+            jobs["chip"] = chain.submit(lambda: transistor_run(files, folder, band, code, jobs["lock"].result(), vdd))
 
-            jobs["lock"] = chain.submit(ring_lock, files, folder, band, vdd, start)
-            jobs["chip"] = chain.submit(chip_runs, files, folder, band, code, jobs["lock"])
+        def on_settle(settle):
+            _, code = jobs["band"]
+            jobs["settle"] = settler.submit(lambda: settling_run(files, folder, jobs["lock"].result(), code, vdd, settle))
 
-        found = model_bench.fit(files, folder, corner, workers=FIT_WORKERS, on_band=on_band, niceness=FIT_NICENESS)
+        found = model_bench.fit(files, folder, corner, workers=FIT_WORKERS, on_band=on_band, on_settle=on_settle,
+                                niceness=FIT_NICENESS)
         model_bench.report_fit(found)
         params = folder / "gurix_params.svh"
         params.write_text(model_bench.params_text(found, corner["name"]))
@@ -773,7 +818,7 @@ def main():
         print(f"fit_lock_vtune_v = {loop['vtune']:.4f}")
 
         # Settling run beside the transistor run, and the model from its start and from its small step
-        settle_table, settle_errors, reference = settling_run(files, folder, lock, code, found["ref_delay"], vdd, found)
+        settle_table, settle_errors, reference = jobs["settle"].result()
         settle_scale = TARGET_HZ / loop_model.ring_hz(ring_model, band, lock["vtune"])
         figures, missing, records = {}, {}, {}
         start = (*state_at(settle_table, reference[0], ("v(vtune)", "v(xfilter.zero)")), settle_errors[0])

@@ -31,7 +31,12 @@ COARSE_DECKS = ((0.0, 20e-12, 50e-12), (-20e-12, -50e-12), (100e-12, 200e-12), (
                 (-1200e-12,))
 FINE_STEP = 2e-12
 NEAR_LOCK = 20e-12
-FINE_SPLIT = 6
+
+# The fine points of each side in three decks, so that six decks run side by side. The coarse decks that hold the
+# points within NEAR_DECKS of zero phase bracket the lock at every corner, and the fine pass starts as soon as they
+# are read, beside the far decks.
+FINE_RUNS = 3
+NEAR_DECKS = 2
 
 # The filter, the pump's dummy and its replica loop carry charge from one cycle into the next, so each point is held
 # for POINT_CYCLES and read as the mean of the last MEAN_CYCLES, and each deck starts with cycles at its first point.
@@ -73,9 +78,10 @@ MIDDLE_BAND = FIT_BANDS[1]
 
 JITTER_CORNERS = ("slow",)
 
-# CI runs three corners of this bench side by side, so each keeps to three ngspice runs.
-# GURIX_WORKERS lowers that on a shared machine.
-WORKERS = int(os.environ.get("GURIX_WORKERS", "3"))
+# Six ngspice runs at a time hold the charge pass's six decks side by side. The planted filter fault reruns this
+# bench two corners at a time on an otherwise quiet machine, where they shorten it; among the rows its runs take the
+# niceness of the benches off the loop's path. GURIX_WORKERS lowers that on a shared machine.
+WORKERS = int(os.environ.get("GURIX_WORKERS", "6"))
 
 # Expected (fastest, slowest) ring frequency of the fitted bands from 0 V to vdd over every corner, and the
 # span from 0 V to vdd about the frequency at the hold level (0.85 to 1.25 in the fits of every corner)
@@ -152,14 +158,14 @@ def around(times, before=GRID_BEFORE, after=GRID_AFTER):
 
 def fine_decks(lock_source):
     """Decks of source phases 2 ps apart within NEAR_LOCK of lock_source, on a 2 ps grid: each side of the middle in
-    two runs of steps outwards, the middle itself with the first."""
+    FINE_RUNS runs of steps outwards, the middle itself with the first."""
     middle = round(lock_source / FINE_STEP) * FINE_STEP
     steps = round(NEAR_LOCK / FINE_STEP)
     decks = []
     for sign in (1, -1):
-        first = range(0 if sign > 0 else 1, FINE_SPLIT)
-        for run in (first, range(FINE_SPLIT, steps + 1)):
-            decks.append([middle + sign * step * FINE_STEP for step in run])
+        side = numpy.arange(0 if sign > 0 else 1, steps + 1)
+        for run in numpy.array_split(side, FINE_RUNS):
+            decks.append([middle + sign * int(step) * FINE_STEP for step in run])
     return decks
 
 
@@ -312,8 +318,9 @@ def detector_gain(curve, near=NEAR_LOCK):
     return float(slope)
 
 
-def charge_fit(files, folder, code, vdd, submit):
-    """[(phase, charge)] of the detector and pump at code: the coarse decks, then the fine decks about their lock."""
+def charge_fit(files, folder, code, vdd, submit, on_lock=None):
+    """[(phase, charge)] of the detector and pump at code: the coarse decks, then the fine decks about their lock,
+    which start once the NEAR_DECKS decks read a crossing. on_lock(phase), when given, gets the coarse lock phase."""
     header, netlist = files
 
     def run(points, name):
@@ -321,13 +328,20 @@ def charge_fit(files, folder, code, vdd, submit):
         return charge_curve(waves.read_table(Path(folder) / f"{name}.txt"), vdd, points)
 
     jobs = [submit(run, list(points), f"charge_coarse_{part}") for part, points in enumerate(COARSE_DECKS)]
-    coarse = sorted(point for job in jobs for point in job.result())
-    lock = lock_phase([(phase, charge) for _, phase, charge in coarse])
+    near = sorted(point for job in jobs[:NEAR_DECKS] for point in job.result())
+    try:
+        lock = lock_phase([(phase, charge) for _, phase, charge in near])
+    except waves.MeasurementError:
+        near = sorted(point for job in jobs for point in job.result())
+        lock = lock_phase([(phase, charge) for _, phase, charge in near])
     print(f"model fit: coarse charge points cross zero at {lock * 1e12:.2f} ps, fine points 2 ps apart about it",
           flush=True)
-    jobs = [submit(run, points, f"charge_fine_{part}")
-            for part, points in enumerate(fine_decks(source_of(coarse, lock)))]
-    fine = sorted(point for job in jobs for point in job.result())
+    if on_lock:
+        on_lock(lock)
+    fine_jobs = [submit(run, points, f"charge_fine_{part}")
+                 for part, points in enumerate(fine_decks(source_of(near, lock)))]
+    coarse = sorted(point for job in jobs for point in job.result())
+    fine = sorted(point for job in fine_jobs for point in job.result())
     return merged_curve(coarse, fine)
 
 
@@ -676,12 +690,14 @@ run
 """
 
 
-def fit(files, folder, corner, workers=WORKERS, on_band=None, on_window=None, niceness=0):
+def fit(files, folder, corner, workers=WORKERS, on_band=None, on_window=None, on_settle=None, niceness=0):
     """Measure every block at this corner; the model's parameters as a dict.
 
     on_band(band, code, hold), when given, is called as soon as the runs at the hold level set the band for N = 32,
     and on_window(ring) as soon as the ring is fitted inside the tuning window, with ring as loop.ring_hz takes it.
-    The fit's ngspice runs take niceness above the bench's own.
+    on_settle(found) is called as soon as the reference buffer's delay, tune_vi's poles and the coarse charge pass's
+    lock are known, with {ref_delay, tune_vtune, tune_pole_hz, lock_phase}. The fit's ngspice runs take niceness
+    above the bench's own.
     """
     header, netlist = files
     folder = Path(folder)
@@ -722,7 +738,8 @@ def fit(files, folder, corner, workers=WORKERS, on_band=None, on_window=None, ni
         window = [vtune for vtune in points if WINDOW[0] <= vtune <= WINDOW[1]]
         # The charge fit waits on its coarse decks before it starts the fine ones, so it runs beside the pool
         side = concurrent.futures.ThreadPoolExecutor(max_workers=1)
-        charge = side.submit(charge_fit, files, folder, code, vdd, submit)
+        coarse_lock = concurrent.futures.Future()
+        charge = side.submit(charge_fit, files, folder, code, vdd, submit, coarse_lock.set_result)
         for vtune in window:
             if (0, vtune) not in rings:
                 rings |= ring_at(vtune)
@@ -733,6 +750,15 @@ def fit(files, folder, corner, workers=WORKERS, on_band=None, on_window=None, ni
         for vtune in points:
             if (0, vtune) not in rings:
                 rings |= ring_at(vtune)
+        if on_settle:
+            # A charge pass that fails before its lock leaves coarse_lock unset, and its error stops the fit here
+            concurrent.futures.wait([coarse_lock, charge], return_when=concurrent.futures.FIRST_COMPLETED)
+            if not coarse_lock.done():
+                charge.result()
+            tune.result()
+            on_settle({"ref_delay": ngspice.values(reference.result(), ["delay"])["delay"], "tune_vtune": list(window),
+                       "tune_pole_hz": [pole for pole, _, _ in tune_poles(folder, window)],
+                       "lock_phase": coarse_lock.result()})
         bow = middle_bow(ring_at_hold)
         if on_window:
             on_window(ring_window(window, {band: [rings[(band, vtune)].result() for vtune in window]

@@ -613,6 +613,15 @@ Coarse point read twice
 Loop bench time
   In the clean-clone run of 2078acf the chip's rows took 40.3 minutes (2420 s). The loop bench's chain of runs was the longest path, about 35 minutes a corner, because its fit's ten charge decks and ring runs ran at its own niceness beside the warm run, the lock runs, the start run (7.4 minutes under load) and the transistor run (12 minutes). The fit's runs now take the niceness of the benches off the loop's path, the lock runs start three at a time, the start run runs beside the last lock run at the same vtune, and the charge decks start with two cycles at their first point instead of four. In the clean-clone run of 9c58bb4 the loop bench took 26.4 to 30.9 minutes a corner and the model bench 20.8 to 25.2, the rows 37.0 minutes and the whole run 52.7 minutes, over the 40 minutes that CI aims at (signoff/pending, ci_time). At typical the start run's operating point failed with the shunt and the bias guess after about 10 minutes under load and converged with the guess alone, while in the clean-clone run of 2078acf, 0.1 mV of vtune away, it converged with both. The chip deck now sets about 490 nodes by initial condition, among them the divider's latches at the means of their swings, which may be what makes its operating point fragile. That is not checked yet.
 
+Operating point of the chip deck at typical
+  In ``signoff sim`` of the loop bench at typical on commit 6fc721e, the start deck's operating point failed again with the shunt and the fixed bias guess of 0.8 and 0.7 V for vbn and icp_ref, after 3.8 minutes, and with the guess alone after four more; it converged with the shunt alone. The warm ring run holds vbn at 0.863 V and icp_ref at 0.638 V at that corner, each about 60 mV from the fixed guess, and the chip deck's guess is now those two levels of the warm run at the same corner (loop.guess_line). That alone did not hold: with the guess at 0.8631 and 0.6383 V the transistor deck failed again, where 0.863 and 0.638 V had converged. Hand runs of that deck (a 0.2 ns run each) showed the cause in its initial conditions. With all 479 of them it failed after 4.5 minutes; without the 114 on the dividers, whose latches sat at the means of their swings, it converged in 2.6 minutes; with only vtune and the C1 node it converged in 19 s. Starting only the nodes that swing by less than 30 mV converged in 2 minutes, but then a lock run's ring drifted by 0.04 % between its windows, so the ring, its bias and buffers keep all their levels. The chip deck now leaves the dividers to its operating point (loop.chip_levels).
+
+Start run and transistor run
+  The start run, the chip deck with the reference held for 21.5 ns, found div_out's first edge so that the transistor run could place its reference about 200 ps before it. It cost about 5 minutes a corner, 3.7 of them for the operating point, which the transistor run then found again, and at typical the settling run waited for it. The transistor run now places its reference itself: its control script runs to 5 ns and on to div_out's next rising edge, moves the parked reference, pump_en's rise and the clamps' release with ngspice's alter, and resumes (loop.placement_lines). The reference's first rise comes one div_out period after that edge, at the lock runs' frequency, so the run is about 10 ns longer and needs one operating point. The settling run no longer waits for the whole fit: it starts once the lock point, the reference buffer's delay, tune_vi's poles and the coarse charge pass's lock are known (model.fit's on_settle), and its breakpoint windows lie about the coarse lock, within about 1 ps of the fine one and 250 ps wide.
+
+Lines of two threads in one
+  In that run the settling run's first line, printed from its own thread, fell inside the line that printed ring_gain_mhz_per_v, because print writes a line's text and its end in two calls. Each bench's printed lines now pass whole (ngspice.LineWriter).
+
 Model
 -----
 

@@ -91,9 +91,11 @@ The loop bench makes its own fits in its own run folder, as the model bench does
      - the same run after div_out steps 20 ps later at cycle 60, 100 cycles
      - 20 ps
 
-The band is the one nearest the target at vdd/2 in the fitted ring. The lock point comes from ring runs of the ring bench's deck at that band. After its operating point the ring slows by about 0.3 % over 100 ns while its nodes settle, so one warm run of 100 ns at vdd/2 comes first, and every later ring run and the chip deck start from its nodes' levels (the bias and tune_vi start from their operating point). Lock runs of 40 ring cycles, three side by side at vdd/2 and 40 mV either side and then along the secant, close on the vtune where the ring runs within 0.02 % of 3.2 GHz, each read in two windows of 12 cycles that must agree within 0.01 %. Their slope there is the ring gain of the settling run's behavioural ring.
+The band is the one nearest the target at vdd/2 in the fitted ring. The lock point comes from ring runs of the ring bench's deck at that band. After its operating point the ring slows by about 0.3 % over 100 ns while its nodes settle, so one warm run of 100 ns at vdd/2 comes first, and every later ring run and the chip deck start from its nodes' levels (the bias and tune_vi start from their operating point, and in the chip deck the dividers too, whose latches held at the means of their swings made its operating point fail). Lock runs of 40 ring cycles, three side by side at vdd/2 and 40 mV either side and then along the secant, close on the vtune where the ring runs within 0.02 % of 3.2 GHz, each read in two windows of 12 cycles that must agree within 0.01 %. Their slope there is the ring gain of the settling run's behavioural ring.
 
-The reference's first edge is placed from a start run, which is the transistor run's own deck with the reference held and pump_en low, because the TSPC divider's state at the operating point depends on the deck. It runs beside each lock run along the secant, at the same vtune, so that the one whose lock run lands within 0.02 % is ready with it. In both decks a switch holds vtune and the C1 node at the lock vtune until pump_en rises, because the pump is not idle at the operating point. The bench prints the ten counted div_out periods, the sign of the first vtune step and the power over the run's end, which must agree with the reference cycle before within 1 % (0.07 % or less in the clean-clone run of 9c58bb4, read from its records afterwards).
+The transistor run places its reference itself, because the TSPC divider's state at the operating point depends on the deck. The reference is parked at div_out's DC level, pump_en low and the clamps on; the run's control script runs to 5 ns and on to div_out's next rising edge, then moves the reference's first rise to about 200 ps before div_out's edge one period later (at the lock runs' frequency), and pump_en's rise and the clamps' release to 1 ns before it, with ngspice's alter, and resumes. So one operating point serves the whole run. Its guess for the bias's outputs is their level in the warm run. A switch holds vtune and the C1 node at the lock vtune until pump_en rises, because the pump is not idle at the operating point. The bench prints the ten counted div_out periods, the sign of the first vtune step and the power over the run's end, which must agree with the reference cycle before within 1 % (0.07 % or less in the clean-clone run of 9c58bb4, read from its records afterwards).
+
+The settling run starts as soon as the lock point, the reference buffer's delay, tune_vi's poles and the coarse charge pass's lock are known, beside the fine charge pass and the transistor run.
 
 The model starts each comparison from the same vtune, C1 node voltage and phase, and from the ring's frequency, not its vtune: a scale on its ring table puts its start frequency on the lock runs' frequency at the start vtune (on 3.2 GHz at the lock vtune for the settling run). The bench prints the transistor run's own ring frequency before its first reference edge and the model's start frequency, and gives no ``model_error_pct`` when they differ by more than 0.03 %. Each comparison pairs the model's error K with the transistors' reference edge K. ``model_error_pct`` is the largest difference in any cycle as a share of the step, worst of the three. ``lock_error_ps`` is the worst of the settling run's last ten cycles, whose mean must agree with the ten before within 0.5 ps, and ``lock_gap_ps`` is the model's lock phase less the settling run's, each the mean of its last ten cycles.
 

@@ -63,7 +63,7 @@ def pulse_wave(text, vdd, time):
 def test_reference_pulse_first_rise_and_duty(starts_high):
     vdd = 1.2
     time = numpy.arange(0, 40e-9, 1e-12)
-    wave = pulse_wave(loop.reference_pulse(7e-9, starts_high), vdd, time)
+    wave = pulse_wave(loop.reference_pulse(7e-9, starts_high, vdd), vdd, time)
     assert wave[0] == pytest.approx(vdd if starts_high else 0.0)
     rises = waves.crossings(time, wave, vdd / 2, rising=True)
     falls = waves.crossings(time, wave, vdd / 2, rising=False)
@@ -425,7 +425,7 @@ def test_local_gain_that_is_not_positive_fails(runs):
 
 
 def test_warm_levels_leave_out_the_sources():
-    record = numpy.array([1.0, 1.2, 1.4])
+    record = numpy.array([1.19, 1.2, 1.21])
     table = {name: record for name in ("time", "vdd", "vcc", "vtune", "b0", "b4", "vvdd#branch", "i(vvcc)",
                                        "xring.xstage1.xm1#dbody", "xring.vtn", "xring.xtune.cascode", "vbn",
                                        "icp_ref", "xbias.gate")}
@@ -436,7 +436,7 @@ def test_warm_levels_leave_out_the_sources():
 
 @pytest.mark.parametrize("missing", ["xloads.half_p", "xring.xstage1.out"])
 def test_warm_levels_without_the_ring_or_its_loads_fail(missing):
-    record = numpy.array([1.0, 1.2])
+    record = numpy.array([1.0, 1.02])
     table = {"time": record, "xloads.half_p": record, "xring.xstage1.out": record}
     del table[missing]
     with pytest.raises(waves.MeasurementError):
@@ -449,10 +449,6 @@ def test_warm_levels_without_the_ring_or_its_loads_fail(missing):
     ("xbias.mirror", "xchip.xbias.mirror"),
     ("xloads.xfwd.mid_p", "xchip.xfwd.mid_p"),
     ("xloads.xquad_q.mid_n", "xchip.xquad_q.mid_n"),
-    ("xloads.xdiv1.master_p", "xchip.xdivider.xdiv1.master_p"),
-    ("xloads.xdummy.master_p", "xchip.xdivider.xdummy.master_p"),
-    ("xloads.half_p", "xchip.xdivider.half_p"),
-    ("xloads.quarter_n", "xchip.xdivider.quarter_n"),
     ("xloads.xlink.tail", "xlink.tail"),
     ("xloads.xserial_i.tail", "xserial_i.tail"),
     ("xloads.ser_ip", "ser_ip"),
@@ -466,6 +462,12 @@ def test_chip_levels_map_each_ring_deck_node(node, chip):
 def test_chip_levels_drop_the_loads_of_the_ring_deck_alone():
     levels = {"xloads.xclock_load_1.a": 0.3, "xloads.xconv.out": 0.2, "xloads.clk": 0.6, "vbn": 0.8}
     assert loop.chip_levels(levels) == {"xchip.vbn": 0.8}
+
+
+@pytest.mark.parametrize("node", ["xloads.xdiv1.master_p", "xloads.xdiv2.em_hold", "xloads.xdummy.master_p",
+                                  "xloads.half_p", "xloads.quarter_n", "xloads.dummy_p"])
+def test_chip_levels_leave_the_dividers_to_the_operating_point(node):
+    assert loop.chip_levels({node: 0.75, "xring.xstage1.out": 1.05}) == {"xchip.xring.xstage1.out": 1.05}
 
 
 def test_chip_levels_of_an_unknown_load_fail():
@@ -594,41 +596,82 @@ def clamp_on(text, level):
     return level > float(model["vt"]) + float(model["vh"])
 
 
-def test_chip_deck_releases_the_pump_and_starts_at_lock():
-    text = loop.deck("header", "netlist", 9, 3, 0.6123, 6e-9, 100e-9, levels=LEVELS)
-    pump_on = 6e-9 + 50e-12 - loop.PUMP_LEAD
+DIV_PERIOD = loop.MODULUS / 3.2e9
+
+
+def chip_deck(**options):
+    return loop.deck("header", "netlist", 9, 3, 0.6123, 1.2, DIV_PERIOD, levels=LEVELS, guess=GUESS, **options)
+
+
+def test_chip_deck_parks_the_reference_the_pump_and_the_clamps_and_starts_at_lock():
+    text = chip_deck()
     assert "vhold hold 0 0" in text
-    assert (f"vpump_en pump_en_src 0 pwl(0 {{vdd}} 100p {{vdd}} 200p 0 {pump_on:.6e} 0 "
-            f"{pump_on + 100e-12:.6e} {{vdd}})") in text
+    assert "vpump_off pump_en_mid 0 pwl(0 {vdd} 100p {vdd} 200p 0)" in text
+    assert f"vpump_on pump_en_src pump_en_mid pulse(0 {{vdd}} {loop.PARKED:g} 100p 100p 1 2)" in text
+    assert f"vrelease release 0 pulse(1 0 {loop.PARKED:g} 10p 10p 1 2)" in text
+    assert f"vref ref_src 0 {loop.reference_pulse(loop.PARKED, True, 1.2)}" in text
     assert "xchip vcc vdd 0 ref_in en hold pump_en b0 b1 b2 b3 b4 m0 m1 c0 c1 c2" in text
     assert "vb0 b0_src 0 {vdd*1}" in text and "vb3 b3_src 0 {vdd*1}" in text and "vb1 b1_src 0 {vdd*0}" in text
 
     # Check the start in lock from the warm ring's levels
     assert ".ic v(xchip.vtune)=0.612300 v(xchip.xfilter.zero)=0.612300\n" in text
     assert loop.ic_lines(loop.chip_levels(LEVELS)) in text
-    assert "v(xchip.xdivider.half_p)=1.100000" in text and "v(xchip.xring.xstage1.out)=1.050000" in text
+    assert "v(xchip.xdivider." not in text and "v(xchip.xring.xstage1.out)=1.050000" in text
 
 
 def test_chip_deck_clamps_vtune_until_the_pump_is_enabled():
-    text = loop.deck("header", "netlist", 9, 3, 0.6123, 6e-9, 100e-9)
-    release = pwl_words(text, "vrelease")
-    assert float(release[2]) == pytest.approx(float(pwl_words(text, "vpump_en")[6]), abs=1e-15)
-    assert clamp_on(text, float(release[1])) and not clamp_on(text, float(release[-1]))
+    text = chip_deck()
+    model = re.search(r"^vrelease release 0 pulse\(([^)]*)\)$", text, re.M)[1].split()
+    assert clamp_on(text, float(model[0])) and not clamp_on(text, float(model[1]))
     assert "vlock lock_level 0 0.612300" in text
     assert "sclamp xchip.vtune lock_level release 0 clamp" in text
     assert "sclamp_zero xchip.xfilter.zero lock_level release 0 clamp" in text
+    assert f"alter @vrelease[pulse] = [ 1 0 $&pump_on 10p 10p 1 2 ]" in text
+    assert f"alter @vpump_on[pulse] = [ 0 1.2000 $&pump_on 100p 100p 1 2 ]" in text
 
 
-def test_chip_deck_without_a_reference_follows_the_transistor_run():
-    """The start deck holds the reference, pump_en low and the clamp on, with the transistor run's operating point
-    and first 200 ps."""
-    start = loop.deck("header", "netlist", 9, 3, 0.6123, 0, 16e-9, reference_on=False, levels=LEVELS)
-    run = loop.deck("header", "netlist", 9, 3, 0.6123, 7e-9, 112e-9, levels=LEVELS)
-    assert "vpump_en pump_en_src 0 pwl(0 {vdd} 100p {vdd} 200p 0)" in start
-    assert "vpump_en pump_en_src 0 pwl(0 {vdd} 100p {vdd} 200p 0 " in run
-    assert float(pwl_words(start, "vrelease")[2]) > 16e-9
-    for text in (start, run):
-        assert ".ic v(xchip.vtune)=0.612300" in text and loop.ic_lines(loop.chip_levels(LEVELS)) in text
+def placed(text, first_edge):
+    """{name: value} of the placement's let lines after the first edge, evaluated in order."""
+    found = {"first_edge": first_edge}
+    for name, expression in re.findall(r"^let (\w+) = (.*)$", text, re.M):
+        if name in ("n", "first_edge"):
+            continue
+        found[name] = eval(expression.replace("$&", ""), {}, dict(found))
+    return found
+
+
+@pytest.mark.parametrize("starts_high, before", [(True, 5e-9), (False, 0.0)])
+def test_placement_puts_the_reference_late_before_the_next_edge(starts_high, before):
+    text = chip_deck(starts_high=starts_high)
+    found = placed(text, 15e-9)
+    rise = 15e-9 + DIV_PERIOD - loop.TRANSISTOR_LATE - loop.BUFFER_DELAY - 50e-12
+    assert found["reference_rise"] == pytest.approx(rise, abs=1e-16)
+    assert found["reference_delay"] == pytest.approx(rise - before, abs=1e-16)
+    assert found["pump_on"] == pytest.approx(rise + 50e-12 - loop.PUMP_LEAD, abs=1e-16)
+    assert found["run_stop"] == pytest.approx(rise + (loop.TRANSISTOR_CYCLES + 0.6) / loop.REFERENCE_HZ, abs=1e-16)
+    words = " ".join(loop.reference_words("$&reference_delay", starts_high, 1.2))
+    assert f"alter @vref[pulse] = [ {words} ]" in text
+
+    # The reference's first rise with that delay, and its level before it
+    time = numpy.arange(0, 60e-9, 1e-12)
+    wave = pulse_wave("pulse(" + words.replace("$&reference_delay", f"{found['reference_delay']:.9e}") + ")", 1.2, time)
+    assert wave[0] == pytest.approx(1.2 if starts_high else 0.0)
+    assert waves.crossings(time, wave, 0.6, rising=True)[0] == pytest.approx(rise + 50e-12, abs=1e-13)
+
+
+def test_placement_runs_on_to_the_edge_and_reads_it():
+    text = chip_deck()
+    assert f"stop when time > {loop.PLACE_AFTER:.6e}\ntran 1p " in text
+    assert text.index("if v(div_out)[n] > 0.6000") < text.index("stop when v(div_out) > 0.6000")
+    assert "print first_edge reference_rise" in text
+    assert text.index("stop when time > $&run_stop") < text.index("wrdata loop.txt")
+
+    # The crossing between the last two points, at a known place
+    expression = re.search(r"^let first_edge = (.*)$", text, re.M)[1]
+    time, level = numpy.array([1e-9, 1.01e-9]), numpy.array([0.5, 0.7])
+    expression = expression.replace("time[n-1]", "time[0]").replace("time[n]", "time[1]")
+    expression = expression.replace("v(div_out)[n-1]", "level[0]").replace("v(div_out)[n]", "level[1]")
+    assert eval(expression, {}, {"time": time, "level": level}) == pytest.approx(1.005e-9, abs=1e-18)
 
 
 # Comparison
@@ -657,40 +700,80 @@ def test_refusal_keeps_the_assertion_in_one_line():
 
 # Start run
 
-LOCK = {"vtune": 0.58, "levels": LEVELS}
+GUESS = ".nodeset v(xchip.vbn)=0.8630 v(xchip.icp_ref)=0.6380"
 
 
-def test_start_run_tries_the_next_options_when_the_operating_point_fails(monkeypatch, tmp_path):
+LOCK = {"vtune": 0.58, "hz": 3.2e9, "levels": LEVELS, "guess": GUESS}
+PLACED_LOG = "first_edge = 1.500000e-08\nreference_rise = 2.462000e-08\n"
+
+
+def fake_table(starts):
+    """read_table stand-in whose div_out starts at each level of starts in turn."""
+    levels = iter(starts)
+    return lambda path: {"v(div_out)": numpy.array([next(levels), 0.6])}
+
+
+def test_transistor_run_tries_the_next_options_when_the_operating_point_fails(monkeypatch, tmp_path):
     decks = []
 
     def run(text, folder, name, minutes=40):
         decks.append(text)
         if len(decks) == 1:
             raise ngspice.SimulationError(f"{name}: ngspice Error: Transient op failed, timestep too small")
-        return "log"
+        return PLACED_LOG
 
     monkeypatch.setattr(ngspice, "run", run)
-    options = loop.start_run("header", "netlist", 12, 0, LOCK, True, tmp_path, loop.START_OPTIONS[0])
-    assert options == loop.START_OPTIONS[1]
-    assert loop.SHUNT in decks[0] and loop.BIAS_GUESS in decks[0]
-    assert loop.SHUNT not in decks[1] and loop.BIAS_GUESS in decks[1]
+    monkeypatch.setattr(waves, "read_table", fake_table([1.2]))
+    loop.transistor_run(("header", "netlist"), tmp_path, 12, 0, LOCK, 1.2)
+    assert len(decks) == 2
+    assert loop.SHUNT in decks[0] and GUESS in decks[0]
+    assert loop.SHUNT not in decks[1] and GUESS in decks[1]
+    assert not any(f"\n{loop.BIAS_GUESS}\n" in text for text in decks)
     assert all(".ic v(xchip.vtune)=0.580000" in text and "v(xchip.vbn)=0.812000" in text for text in decks)
+    assert all(f"+ {loop.MODULUS / 3.2e9:.9e} -" in text for text in decks)
 
 
-def test_start_run_passes_other_errors_and_the_last_failure_on(monkeypatch, tmp_path):
+def test_transistor_run_holds_the_reference_at_div_outs_level(monkeypatch, tmp_path):
+    decks = []
+
+    def run(text, folder, name, minutes=40):
+        decks.append(text)
+        return PLACED_LOG
+
+    monkeypatch.setattr(ngspice, "run", run)
+    monkeypatch.setattr(waves, "read_table", fake_table([0.0, 0.0]))
+    loop.transistor_run(("header", "netlist"), tmp_path, 12, 0, LOCK, 1.2)
+    assert len(decks) == 2
+    assert f"vref ref_src 0 {loop.reference_pulse(loop.PARKED, True, 1.2)}" in decks[0]
+    assert f"vref ref_src 0 {loop.reference_pulse(loop.PARKED, False, 1.2)}" in decks[1]
+
+    # div_out that follows the reference's level gives no run
+    monkeypatch.setattr(waves, "read_table", fake_table([0.0, 1.2]))
+    with pytest.raises(waves.MeasurementError):
+        loop.transistor_run(("header", "netlist"), tmp_path, 12, 0, LOCK, 1.2)
+
+
+def test_transistor_run_without_its_placement_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(ngspice, "run", lambda text, folder, name, minutes=40: "first_edge = 1.5e-08\n")
+    monkeypatch.setattr(waves, "read_table", fake_table([1.2]))
+    with pytest.raises(ngspice.SimulationError):
+        loop.transistor_run(("header", "netlist"), tmp_path, 12, 0, LOCK, 1.2)
+
+
+def test_transistor_run_passes_other_errors_and_the_last_failure_on(monkeypatch, tmp_path):
     def other(text, folder, name, minutes=40):
         raise ngspice.SimulationError(f"{name}: ngspice Error: no such vector v(div_out)")
 
     monkeypatch.setattr(ngspice, "run", other)
     with pytest.raises(ngspice.SimulationError):
-        loop.start_run("header", "netlist", 12, 0, LOCK, True, tmp_path, loop.START_OPTIONS[0])
+        loop.transistor_run(("header", "netlist"), tmp_path, 12, 0, LOCK, 1.2)
 
     def stuck(text, folder, name, minutes=40):
         raise ngspice.SimulationError(f"{name}: ngspice Error: Transient op failed, timestep too small")
 
     monkeypatch.setattr(ngspice, "run", stuck)
     with pytest.raises(ngspice.SimulationError):
-        loop.start_run("header", "netlist", 12, 0, LOCK, True, tmp_path, loop.START_OPTIONS[0])
+        loop.transistor_run(("header", "netlist"), tmp_path, 12, 0, LOCK, 1.2)
 
 
 def test_reference_pwl_follows_the_pulse():
@@ -700,7 +783,7 @@ def test_reference_pwl_follows_the_pulse():
     times = [float(word) for word in words[::2]]
     levels = [spice_number(word, vdd) for word in words[1::2]]
     time = numpy.arange(0, 7e-9 + 3.5e-8, 1e-12)
-    expected = pulse_wave(loop.reference_pulse(7e-9, True), vdd, time)
+    expected = pulse_wave(loop.reference_pulse(7e-9, True, vdd), vdd, time)
     assert numpy.interp(time, times, levels) == pytest.approx(expected, abs=1e-9)
 
 
@@ -720,3 +803,27 @@ def test_settled_power_that_moves_fails(late):
         loop.settled_power(table, CORNER, numpy.array([5e-9, 15e-9, 25e-9, 35e-9]))
     with pytest.raises(waves.MeasurementError):
         loop.settled_power(table, CORNER, numpy.array([25e-9, 35e-9]))
+
+
+def test_guess_line_reads_the_bias_outputs_of_the_warm_run():
+    time = numpy.linspace(0, 1e-9, 11)
+    table = {"time": time, "vbn": 0.86 + 0.01 * numpy.sin(2 * numpy.pi * time / 1e-9), "v(icp_ref)": numpy.full_like(time, 0.638)}
+    assert loop.guess_line(table) == ".nodeset v(xchip.vbn)=0.8600 v(xchip.icp_ref)=0.6380"
+
+
+@pytest.mark.parametrize("broken", [{"vbn": None}, {"vbn": numpy.full(11, numpy.nan)}])
+def test_guess_line_without_a_bias_level_fails(broken):
+    table = {"time": numpy.linspace(0, 1e-9, 11), "vbn": numpy.full(11, 0.86), "icp_ref": numpy.full(11, 0.64)}
+    table |= broken
+    table = {name: values for name, values in table.items() if values is not None}
+    with pytest.raises(waves.MeasurementError):
+        loop.guess_line(table)
+
+
+def test_chip_deck_writes_the_guess_for_its_placeholder():
+    text = chip_deck()
+    assert f"\n{loop.SHUNT}\n{GUESS}\n" in text and f"\n{loop.BIAS_GUESS}\n" not in text
+    shunt_only = chip_deck(options=(loop.SHUNT,))
+    assert ".nodeset" not in shunt_only
+    with pytest.raises(waves.MeasurementError):
+        loop.deck("header", "netlist", 9, 3, 0.6123, 1.2, DIV_PERIOD, levels=LEVELS)

@@ -1,6 +1,8 @@
 # ngspice runner tests
 
+import io
 import subprocess
+import threading
 
 import pytest
 
@@ -117,3 +119,33 @@ def test_niced_runs_raise_their_niceness_in_their_thread_only(monkeypatch, tmp_p
     ngspice.niced(5, ngspice.run, "* deck\n", tmp_path, "niced")
     ngspice.run("* deck\n", tmp_path, "plain")
     assert callable(hooks[0]) and hooks[1] is None
+
+
+def test_line_writer_keeps_the_lines_of_threads_whole():
+    stream = io.StringIO()
+    writer = ngspice.LineWriter(stream)
+    started = threading.Barrier(2)
+
+    def write(name):
+        started.wait()
+        for index in range(200):
+            writer.write(f"{name} = {index}")
+            writer.write("\n")
+
+    threads = [threading.Thread(target=write, args=(name,)) for name in ("first", "second")]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    lines = stream.getvalue().splitlines()
+    assert sorted(lines) == sorted([f"{name} = {index}" for name in ("first", "second") for index in range(200)])
+
+
+def test_line_writer_passes_a_partial_line_on_flush():
+    stream = io.StringIO()
+    writer = ngspice.LineWriter(stream)
+    writer.write("a = 1\nb = ")
+    assert stream.getvalue() == "a = 1\n"
+    writer.write("2")
+    writer.flush()
+    assert stream.getvalue() == "a = 1\nb = 2"

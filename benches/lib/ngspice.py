@@ -144,12 +144,41 @@ def values(log, wanted=()):
     return found
 
 
+class LineWriter:
+    """A text stream that passes on whole lines only, so that lines that several threads print never mix: print
+    writes a line's text and its end in two calls, between which another thread's line could come."""
+
+    def __init__(self, stream):
+        self.stream = stream
+        self.lock = threading.Lock()
+        self.local = threading.local()
+
+    def write(self, text):
+        *lines, rest = (getattr(self.local, "pending", "") + text).split("\n")
+        self.local.pending = rest
+        if lines:
+            with self.lock:
+                self.stream.write("".join(line + "\n" for line in lines))
+        return len(text)
+
+    def flush(self):
+        pending, self.local.pending = getattr(self.local, "pending", ""), ""
+        with self.lock:
+            self.stream.write(pending)
+            self.stream.flush()
+
+    def __getattr__(self, name):
+        return getattr(self.stream, name)
+
+
 def entry(label, main, niceness=0):
     """Run a bench's main and exit: its return code, or 1 when a simulation or a measurement fails.
 
     A bench off the run's longest path raises its niceness, which its ngspice runs inherit, so that the loop
-    bench's chain of runs keeps whole cores while sign-off runs eight benches at once.
+    bench's chain of runs keeps whole cores while sign-off runs eight benches at once. Its printed lines pass
+    whole (LineWriter).
     """
+    sys.stdout = LineWriter(sys.stdout)
     if niceness:
         os.nice(niceness)
     try:
@@ -157,4 +186,5 @@ def entry(label, main, niceness=0):
     except (SimulationError, waves.MeasurementError) as error:
         print(f"{label}: {error}", file=sys.stderr)
         code = 1
+    sys.stdout.flush()
     sys.exit(code or 0)

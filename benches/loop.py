@@ -21,7 +21,7 @@ REFERENCE_HZ = 100e6
 RATIO_CODE = 2
 MODULUS = 32
 TARGET_HZ = MODULUS * REFERENCE_HZ
-FIT_WORKERS = 6
+FIT_WORKERS = model_bench.WORKERS
 
 # The fits run at the niceness of the benches off the loop's path, so that the lock point, the start run and the
 # transistor run keep whole cores while sign-off runs eight benches at once
@@ -468,11 +468,12 @@ def settling_windows(edge, buffer_delay, lock_phase):
 
 
 def settling_deck(header, netlist, lock_vtune, slope, code, edge, stop, tune, buffer_delay, lock_phase):
-    """Transistor bias, reference buffer, detector, pump and filter around a ring and divider fitted at this corner.
+    """Transistor reference buffer, detector, pump, filter and tune_vi around a ring and divider fitted at this corner,
+    with the bias held at its operating point as in the charge fit.
 
     vtune and the C1 node start at the lock level and div_out PHASE_ERROR late, and div_out steps SMALL_STEP later
     half a cycle after reference edge SETTLE_CYCLES. tune gives the tails' pole at each of its vtune points, as the
-    fit holds them.
+    fit holds them, and the bias's levels.
     """
     points, poles = tune["tune_vtune"], tune["tune_pole_hz"]
     table = [(-10.0, poles[0]), *zip(points, poles), (10.0, poles[-1])]
@@ -491,8 +492,10 @@ def settling_deck(header, netlist, lock_vtune, slope, code, edge, stop, tune, bu
 vvcc vcc 0 {{vcc}}
 vvdd vdd 0 {{vdd}}
 
-* bias, reference and detector on transistors
-xbias vcc vdd 0 vdd vbn icp_ref bias
+* the bias held at its operating point, as in the charge fit
+{model_bench.bias_lines(tune["bias"])}
+
+* reference and detector on transistors
 vref ref_src 0 {reference_pwl(edge - 50e-12, SETTLE_CYCLES + SECOND_CYCLES + 1)}
 rref ref_src ref_in 50
 xref vdd 0 ref_in ref_buf ref_buffer
@@ -537,7 +540,6 @@ sclamp_excess excess 0 release 0 clamp
 * The truncation error is held tight, as in the charge fit, so that steps stay short at the edges.
 .ic v(vtune)={lock_vtune:.6f} v(xfilter.zero)={lock_vtune:.6f} v(tails)={lock_vtune:.6f} v(excess)=0
 .options rshunt=1e12 trtol=1
-.nodeset v(vbn)=0.8 v(icp_ref)=0.7
 .control
 set num_threads=1
 set wr_singlescale

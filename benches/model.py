@@ -32,6 +32,12 @@ COARSE_DECKS = ((0.0, 20e-12, 50e-12), (-20e-12, -50e-12), (100e-12, 200e-12), (
 FINE_STEP = 2e-12
 NEAR_LOCK = 20e-12
 
+# The charge decks and the settling run hold the bias at its operating point: a source sinks the current that the
+# bias sinks from the pump's icp_ref at this corner, and another holds vbn, both from a DC run of the bias into an
+# idle pump (bias_deck), as the divider bench's unit tail stands in for the bias too. Its fifty HBT instances took
+# 30 % of a charge deck's time, and without them the charge of each point of a fine deck at typical moved by
+# 0.001 fC or less (hand runs).
+
 # The fine points of each side in three decks, so that six decks run side by side. The coarse decks that hold the
 # points within NEAR_DECKS of zero phase bracket the lock at every corner, and the fine pass starts as soon as they
 # are read, beside the far decks.
@@ -78,10 +84,10 @@ MIDDLE_BAND = FIT_BANDS[1]
 
 JITTER_CORNERS = ("slow",)
 
-# Six ngspice runs at a time hold the charge pass's six decks side by side. The planted filter fault reruns this
-# bench two corners at a time on an otherwise quiet machine, where they shorten it; among the rows its runs take the
-# niceness of the benches off the loop's path. GURIX_WORKERS lowers that on a shared machine.
-WORKERS = int(os.environ.get("GURIX_WORKERS", "6"))
+# Four ngspice runs at a time. With six a bench, in the loop and model benches at every corner, sign-off ran about
+# 47 runs on 8 cores and each charge deck took 25 to 45 % more CPU time than on its own (clean-clone run of
+# e7d1a6a). GURIX_WORKERS lowers that on a shared machine.
+WORKERS = int(os.environ.get("GURIX_WORKERS", "4"))
 
 # Expected (fastest, slowest) ring frequency of the fitted bands from 0 V to vdd over every corner, and the
 # span from 0 V to vdd about the frequency at the hold level (0.85 to 1.25 in the fits of every corner)
@@ -186,8 +192,53 @@ def late_pwl(schedule):
     return "pwl(" + " ".join(f"{time:.9e} {phase * REFERENCE_HZ:.9e}" for time, phase in points) + ")"
 
 
-def charge_deck(header, netlist, code, vdd, points, name):
-    """Buffer, detector and pump into the filter from vdd / 2, div_out stepped through points."""
+def bias_deck(header, netlist, code):
+    """The bias into an idle pump at code, at its operating point: the current that it sinks from icp_ref, and vbn."""
+    return f"""* bias at its operating point
+.include {header}
+.include {netlist}
+
+vvdd vdd 0 {{vdd}}
+vvcc vcc 0 {{vcc}}
+ven en 0 {{vdd}}
+{code_lines(code)}
+von on 0 {{vdd}}
+voff off 0 0
+xbias vcc vdd 0 en vbn icp_bias bias
+vsense icp_ref icp_bias 0
+xpump vdd 0 off on off on c0 c1 c2 icp_ref out charge_pump
+vout out 0 {{vdd/2}}
+.nodeset v(vbn)=0.8 v(icp_ref)=0.7
+
+.control
+set num_threads=1
+op
+let icp_ref_a = i(vsense)
+let vbn_v = v(vbn)
+print icp_ref_a vbn_v
+.endc
+.end
+"""
+
+
+def bias_levels(log):
+    """{icp_ref: A, vbn: V} of a bias run's log; a current or level out of reach fails."""
+    found = ngspice.values(log, ["icp_ref_a", "vbn_v"])
+    levels = {"icp_ref": found["icp_ref_a"], "vbn": found["vbn_v"]}
+    if not (1e-6 < levels["icp_ref"] < 1e-3 and 0.2 < levels["vbn"] < 1.5):
+        raise waves.MeasurementError(f"the bias sinks {levels['icp_ref'] * 1e6:.2f} uA with vbn at "
+                                     f"{levels['vbn']:.3f} V, outside its working range")
+    return levels
+
+
+def bias_lines(levels):
+    """Sources that hold the bias at its operating point levels, in place of the bias cell."""
+    return f"ibias icp_ref 0 {levels['icp_ref']:.6e}\nvbias_vbn vbn 0 {levels['vbn']:.6f}"
+
+
+def charge_deck(header, netlist, code, vdd, points, name, bias):
+    """Buffer, detector and pump into the filter from vdd / 2, div_out stepped through points, with the bias held at
+    its levels bias (bias_levels)."""
     schedule = charge_schedule(points)
     rises = [FIRST_EDGE + cycle / REFERENCE_HZ for cycle in range(len(schedule))]
     stop = rises[-1] + 0.7 / REFERENCE_HZ
@@ -196,12 +247,12 @@ def charge_deck(header, netlist, code, vdd, points, name):
 .include {netlist}
 .include {ROOT}/benches/loads.spice
 
-* supplies and bias
+* supplies, and the bias at its operating point
 vvdd vdd 0 {{vdd}}
 vvcc vcc 0 {{vcc}}
 ven en_src 0 {{vdd}}
 ren en_src en 1k
-xbias vcc vdd 0 en vbn icp_ref bias
+{bias_lines(bias)}
 {code_lines(code)}
 
 * reference from 50 ohm
@@ -226,11 +277,9 @@ xtune vcc vdd 0 en filter_in vbn vtn tune_vi
 .ic v(filter_in)={vdd / 2:.4f} v(xfilter.zero)={vdd / 2:.4f}
 
 * The detector's dynamic nodes leave the operating point singular, and a 1e12 ohm shunt on
-* every node, far below the devices' own leakage, lets it converge. The bias gets a starting guess,
-* because without it the operating point failed in a bias HBT at typical and fast. The truncation
-* error is held tight, as in the pump bench's charge run, so that steps stay short at the edges.
+* every node, far below the devices' own leakage, lets it converge. The truncation error is
+* held tight, as in the pump bench's charge run, so that steps stay short at the edges.
 .options rshunt=1e12 trtol=1
-.nodeset v(vbn)=0.8 v(icp_ref)=0.7
 
 .control
 set num_threads=1
@@ -318,13 +367,14 @@ def detector_gain(curve, near=NEAR_LOCK):
     return float(slope)
 
 
-def charge_fit(files, folder, code, vdd, submit, on_lock=None):
-    """[(phase, charge)] of the detector and pump at code: the coarse decks, then the fine decks about their lock,
-    which start once the NEAR_DECKS decks read a crossing. on_lock(phase), when given, gets the coarse lock phase."""
+def charge_fit(files, folder, code, vdd, submit, bias, on_lock=None):
+    """[(phase, charge)] of the detector and pump at code, with the bias held at its levels bias: the coarse decks,
+    then the fine decks about their lock, which start once the NEAR_DECKS decks read a crossing. on_lock(phase),
+    when given, gets the coarse lock phase."""
     header, netlist = files
 
     def run(points, name):
-        ngspice.run(charge_deck(header, netlist, code, vdd, points, name), folder, name)
+        ngspice.run(charge_deck(header, netlist, code, vdd, points, name, bias), folder, name)
         return charge_curve(waves.read_table(Path(folder) / f"{name}.txt"), vdd, points)
 
     jobs = [submit(run, list(points), f"charge_coarse_{part}") for part, points in enumerate(COARSE_DECKS)]
@@ -696,7 +746,7 @@ def fit(files, folder, corner, workers=WORKERS, on_band=None, on_window=None, on
     on_band(band, code, hold), when given, is called as soon as the runs at the hold level set the band for N = 32,
     and on_window(ring) as soon as the ring is fitted inside the tuning window, with ring as loop.ring_hz takes it.
     on_settle(found) is called as soon as the reference buffer's delay, tune_vi's poles and the coarse charge pass's
-    lock are known, with {ref_delay, tune_vtune, tune_pole_hz, lock_phase}. The fit's ngspice runs take niceness
+    lock are known, with {ref_delay, tune_vtune, tune_pole_hz, lock_phase, bias}. The fit's ngspice runs take niceness
     above the bench's own.
     """
     header, netlist = files
@@ -739,7 +789,11 @@ def fit(files, folder, corner, workers=WORKERS, on_band=None, on_window=None, on
         # The charge fit waits on its coarse decks before it starts the fine ones, so it runs beside the pool
         side = concurrent.futures.ThreadPoolExecutor(max_workers=1)
         coarse_lock = concurrent.futures.Future()
-        charge = side.submit(charge_fit, files, folder, code, vdd, submit, coarse_lock.set_result)
+        bias = bias_levels(submit(ngspice.run, bias_deck(header, netlist, code), folder, "bias").result())
+        found["bias"] = bias
+        print(f"model fit: the bias sinks {bias['icp_ref'] * 1e6:.3f} uA from icp_ref with vbn at {bias['vbn']:.4f} V, "
+              "and holds those levels in the charge decks", flush=True)
+        charge = side.submit(charge_fit, files, folder, code, vdd, submit, bias, coarse_lock.set_result)
         for vtune in window:
             if (0, vtune) not in rings:
                 rings |= ring_at(vtune)
@@ -758,7 +812,7 @@ def fit(files, folder, corner, workers=WORKERS, on_band=None, on_window=None, on
             tune.result()
             on_settle({"ref_delay": ngspice.values(reference.result(), ["delay"])["delay"], "tune_vtune": list(window),
                        "tune_pole_hz": [pole for pole, _, _ in tune_poles(folder, window)],
-                       "lock_phase": coarse_lock.result()})
+                       "lock_phase": coarse_lock.result(), "bias": bias})
         bow = middle_bow(ring_at_hold)
         if on_window:
             on_window(ring_window(window, {band: [rings[(band, vtune)].result() for vtune in window]

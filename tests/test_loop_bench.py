@@ -512,7 +512,7 @@ def test_lock_ring_deck_holds_two_windows():
 
 # Decks
 
-TUNE = {"tune_vtune": [0.3, 0.6, 0.9], "tune_pole_hz": [22e6, 29e6, 34e6]}
+TUNE = {"tune_vtune": [0.3, 0.6, 0.9], "tune_pole_hz": [22e6, 29e6, 34e6], "bias": {"icp_ref": 50.1e-6, "vbn": 0.8631}}
 SETTLE_EDGE = 7.13e-9
 SETTLE_STOP = SETTLE_EDGE + (loop.SETTLE_CYCLES + loop.SECOND_CYCLES - 0.5) / loop.REFERENCE_HZ
 

@@ -7,7 +7,7 @@ import numpy
 import pytest
 
 from benches import model
-from benches.lib import waves
+from benches.lib import ngspice, waves
 from model import loop as loop_model
 from synthetic import behavioural_wave, corners, grid, pulses
 
@@ -162,9 +162,40 @@ def source_pwl(deck, name):
     return list(zip(map(float, words[::2]), map(float, words[1::2])))
 
 
+BIAS = {"icp_ref": 50.1e-6, "vbn": 0.8631}
+
+
+def test_charge_deck_holds_the_bias_at_its_levels():
+    deck = model.charge_deck("header.spice", "cells.spice", 1, VDD, [0.0], "charge_coarse_0", BIAS)
+    assert "ibias icp_ref 0 5.010000e-05\nvbias_vbn vbn 0 0.863100\n" in deck
+    assert "xbias " not in deck and ".nodeset" not in deck
+    assert "xpump vdd 0 up upb dn dnb c0 c1 c2 icp_ref vtune charge_pump" in deck
+    assert "xtune vcc vdd 0 en filter_in vbn vtn tune_vi" in deck
+
+
+def test_bias_deck_senses_the_current_into_the_bias():
+    deck = model.bias_deck("header.spice", "cells.spice", 5)
+    assert "xbias vcc vdd 0 en vbn icp_bias bias\nvsense icp_ref icp_bias 0\n" in deck
+    assert "xpump vdd 0 off on off on c0 c1 c2 icp_ref out charge_pump" in deck
+    assert "vc0 c0 0 {vdd*1}" in deck and "vc1 c1 0 {vdd*0}" in deck and "vc2 c2 0 {vdd*1}" in deck
+    assert "let icp_ref_a = i(vsense)" in deck
+
+
+def test_bias_levels_read_the_log():
+    log = "icp_ref_a = 5.001592e-05\nvbn_v = 8.630132e-01\n"
+    assert model.bias_levels(log) == pytest.approx({"icp_ref": 5.001592e-05, "vbn": 0.8630132})
+
+
+@pytest.mark.parametrize("log", ["icp_ref_a = 5.0e-05\n", "vbn_v = 0.86\n", "icp_ref_a = -5.0e-05\nvbn_v = 0.86\n",
+                                 "icp_ref_a = 5.0e-05\nvbn_v = 0.02\n", "icp_ref_a = 5.0e-02\nvbn_v = 0.86\n"])
+def test_bias_levels_missing_or_out_of_reach_fail(log):
+    with pytest.raises((ngspice.SimulationError, waves.MeasurementError)):
+        model.bias_levels(log)
+
+
 def test_charge_deck_steps_div_out_through_the_schedule():
     points = [0.0, 1200e-12, -1200e-12, 1200e-12]
-    deck = model.charge_deck("header.spice", "cells.spice", 1, VDD, points, "charge_coarse_0")
+    deck = model.charge_deck("header.spice", "cells.spice", 1, VDD, points, "charge_coarse_0", BIAS)
     schedule = numpy.array(model.charge_schedule(points))
     period = 1 / model.REFERENCE_HZ
     time = numpy.arange(0, model.FIRST_EDGE + (len(schedule) - 0.3) * period, 2e-12)
@@ -193,7 +224,7 @@ def test_charge_deck_steps_div_out_through_the_schedule():
 
 def test_charge_deck_loads_the_pump_with_the_filter():
     points = [0.0, -10e-12, 10e-12]
-    deck = model.charge_deck("header.spice", "cells.spice", 1, VDD, points, "charge_fine_2")
+    deck = model.charge_deck("header.spice", "cells.spice", 1, VDD, points, "charge_fine_2", BIAS)
     schedule = model.charge_schedule(points)
     assert f"vlate late 0 {model.late_pwl(schedule)}\n" in deck
     assert f"tanh({model.DIVIDER_SLOPE}*sin(" in deck and "(v(late))" in deck

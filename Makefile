@@ -44,10 +44,15 @@ JITTER_JSON ?= $(firstword $(shell find build/signoff -name jitter.json -path '*
 phase_noise:
 	$(PYTHON) scripts/phase_noise_plot.py $(JITTER_JSON) doc/plots/phase_noise_$(CORNER).png
 
-# Sign off the drawn core first, because every bench of the chip simulates its extracted netlist
+# Sign off the drawn core beside the chip, whose benches simulate the extracted netlist that make build wrote, and
+# fail unless both verdicts are SIGNOFF PASS or OPEN
 signoff: setup build
-	signoff run signoff/ring_core.toml | tee build/signoff_ring_core.log
-	signoff run $(CONFIG) | tee build/signoff_gurix.log
+	signoff run signoff/ring_core.toml > build/signoff_ring_core.log 2>&1 & core=$$!; \
+	signoff run $(CONFIG) | tee build/signoff_gurix.log; \
+	wait $$core; cat build/signoff_ring_core.log; \
+	for log in build/signoff_ring_core.log build/signoff_gurix.log; do \
+	    tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' || { echo "make signoff: $$log does not end in SIGNOFF PASS or OPEN"; exit 1; }; \
+	done
 
 # The release bars, where nothing may stay open (not part of CI)
 release: setup build

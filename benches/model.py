@@ -38,9 +38,9 @@ NEAR_LOCK = 20e-12
 # 30 % of a charge deck's time, and without them the charge of each point of a fine deck at typical moved by
 # 0.001 fC or less (hand runs).
 
-# The fine points of each side in three decks, so that six decks run side by side. The coarse decks that hold the
-# points within NEAR_DECKS of zero phase bracket the lock at every corner, and the fine pass starts as soon as they
-# are read, beside the far decks.
+# The fine points of each side in three decks, so that the six decks run side by side in one round of WORKERS. The
+# coarse decks that hold the points within NEAR_DECKS of zero phase bracket the lock at every corner, and the fine
+# pass starts as soon as they are read, beside the far decks.
 FINE_RUNS = 3
 NEAR_DECKS = 2
 
@@ -84,10 +84,11 @@ MIDDLE_BAND = FIT_BANDS[1]
 
 JITTER_CORNERS = ("slow",)
 
-# Four ngspice runs at a time. With six a bench, in the loop and model benches at every corner, sign-off ran about
-# 47 runs on 8 cores and each charge deck took 25 to 45 % more CPU time than on its own (clean-clone run of
-# e7d1a6a). GURIX_WORKERS lowers that on a shared machine.
-WORKERS = int(os.environ.get("GURIX_WORKERS", "4"))
+# Six ngspice runs at a time hold the fine pass's six decks side by side. The planted filter fault reruns this bench
+# two corners at a time on an otherwise quiet machine, where they shorten it. With four at a time the fine pass ran
+# in two rounds, and the loop and model benches and the filter fault took longer (clean-clone run of 053e642).
+# GURIX_WORKERS lowers that on a shared machine.
+WORKERS = int(os.environ.get("GURIX_WORKERS", "6"))
 
 # Expected (fastest, slowest) ring frequency of the fitted bands from 0 V to vdd over every corner, and the
 # span from 0 V to vdd about the frequency at the hold level (0.85 to 1.25 in the fits of every corner)

@@ -29,10 +29,7 @@ FILTER_C2 = 0.64e-12
 RING_HZ = 3.2e9
 FIRST_BANDS = (0, 31)
 GAIN_VTUNE = (0.55, 0.65)
-
-# Four ngspice runs at a time, as in the model and loop benches' fits, so that the benches that sign-off runs side
-# by side do not crowd the cores
-WORKERS = 4
+WORKERS = 6
 
 # Kicks into the idle pump: 1 fC into the sink gate line, and a one-sided pulse's charge into the dummy
 KICK_CODES = (0, 3, 7)

@@ -623,7 +623,7 @@ Lines of two threads in one
   In that run the settling run's first line, printed from its own thread, fell inside the line that printed ring_gain_mhz_per_v, because print writes a line's text and its end in two calls. Each bench's printed lines now pass whole (ngspice.LineWriter).
 
 Runs crowded on the cores
-  In the clean-clone run of e7d1a6a, with six fit runs at a time in each of the loop and model benches and six in the pump bench, sign-off ran up to 47 ngspice runs on 8 cores (load average 46). Each charge deck then took 25 to 45 % more CPU time than the same deck on its own, and the whole run 339 CPU-minutes. The loop bench's chain of runs took 21 to 25 minutes a corner, against 13 minutes on its own, so the rows took 36.9 minutes and .ci/run 49.2 minutes. The fits and the pump bench now run four ngspice runs at a time.
+  In the clean-clone run of e7d1a6a, with six fit runs at a time in each of the loop and model benches and six in the pump bench, sign-off ran up to 47 ngspice runs on 8 cores (load average 46). Each charge deck then took 25 to 45 % more CPU time than the same deck on its own, and the whole run 339 CPU-minutes; the loop bench's chain of runs took 21 to 25 minutes a corner, against 13 minutes on its own, the rows 36.9 minutes and .ci/run 49.2 minutes. With four runs at a time (commit 053e642) the fine pass's six decks ran in two rounds, the loop benches took 26 to 30 minutes, the rows 38.9 and the planted faults 13.8, and .ci/run 55.1 minutes, so the fits and the pump bench run six at a time again. Under the full load of the rows a run's CPU time grows by a quarter to a half whatever the count, so the run is bound by its CPU time: about 320 CPU-minutes, of which the loop benches take about 120, the model benches and the filter fault about 95, the doubler 35 to 40 and the pump 25 to 40.
 
 Bias held in the charge fit
   The bias cell's fifty HBT instances took about 30 % of each charge deck's time (a fine deck of six points ran in 70 s instead of 101 s without them), and the fit runs ten such decks at each corner in each of the loop and model benches and in the planted filter fault. Held at its operating point by a source that sinks the bias's own current from icp_ref and one that holds vbn, both from a DC run of the bias into an idle pump, the charge of each point of that deck moved by 0.001 fC or less. The charge decks and the settling run now hold the bias so (model.bias_deck), as the divider bench's unit tail already stands in for it; the pump bench, the chip deck and the transistor run keep the bias cell.

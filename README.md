@@ -124,7 +124,7 @@ Both first run `make setup`, which installs the Python packages that the benches
 
 .ci/run installs what it uses, runs the unit tests and then `make signoff`, which runs `signoff run signoff/ring_core.toml` (the drawn core) beside `signoff run signoff/gurix.toml` (the chip), and fails unless the last line of each is `SIGNOFF PASS` or `SIGNOFF OPEN`. The benches off the loop bench's path run their simulators at a raised niceness, so that the loop bench's chain of whole-chip runs keeps whole cores while signoff runs eight benches at once.
 
-The clean-clone run of 9c58bb4 took 52.7 minutes on 8 cores (3163 s): 1.9 minutes of set-up, build, unit tests and the drawn core's configuration, 37.0 minutes of the chip's rows (2217 s) and 14.0 minutes of its planted faults (842 s). That is over the 40 minutes that CI aims at, and the overrun stands in signoff/pending (ci_time). The clean-clone run of 301c180 took 37.8 minutes. The loop bench now makes its own fits instead of reading the model bench's, its transistor run has ten cycles instead of six, and both benches read each charge point as the mean of eight cycles on a 2 ps grid about lock, which puts ten charge decks in each fit, nine fits in a run with the planted filter fault. The charge runs at codes 0 and the table's highest were taken out of the pump bench to make up part of it (doc/design_notes.rst, Pump bench time and Loop bench time). At typical the loop bench's start run found its operating point only with its second set of options, which held its chain back by about 10 minutes.
+The clean-clone run of abd9d62 took 52.2 minutes on 8 cores (3134 s): 1.4 minutes of set-up, build and unit tests, 43.1 minutes of the chip's rows (2588 s, with the drawn core's configuration beside them) and 7.7 minutes of its planted faults (459 s). That is over the 40 minutes that CI aims at, and the overrun stands in signoff/pending (ci_time) with its three attempts; the shortest run so far took 49.2 minutes (e7d1a6a). The run is bound by its CPU time, about 320 CPU-minutes, and under the full load of the rows each ngspice run takes a quarter to a half more CPU time than on its own (doc/design_notes.rst, Runs crowded on the cores). The table below still gives the wall times of the clean-clone run of 9c58bb4; in the run of abd9d62 they were: loop 31.1, 31.1 and 36.9 minutes, model 21.8, 25.2 and 22.4, ring 6.2, 6.9 and 11.4, doubler 51 runs and 73 run-minutes, pump 10.7, 11.0 and 11.0, divider 7.7, 6.7 and 6.8, flow 9.1, logic 1.8.
 
 | Bench | Runs | Wall time of each run in the clean-clone run of 9c58bb4 |
 |---|---|---|

@@ -34,6 +34,8 @@ TARGET_HZ = {0: 2.4e9, 1: 2.8e9, 2: 3.2e9}
 LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$", re.M)
 NUMBER = re.compile(r"^[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?$")
 SUMMARY = ("lock_rises", "searches", "lock_final", "status", "band", "pump_code", "vtune_final", "phase_outside_fit")
+WATCH = ("code_changes_pumping", "pump_wait_misses", "coded_closings", "status_gaps", "lost_gaps")
+UNIT_CASES = ("status_search_end", "status_lock_loss", "pump_write_tracking", "pump_under_hold")
 
 LOCKED, LOST, CALIBRATED, FAILED, BUSY, ERROR = (1 << bit for bit in range(6))
 
@@ -121,6 +123,17 @@ def recalibrates(figures):
     return [name for name, passed in checks.items() if not passed]
 
 
+def watched(figures):
+    """Checks that hold in every model case: the pump code and the status bits over every cycle."""
+    checks = {
+        "pump code steady while pump_en is high": figures["code_changes_pumping"] == 0,
+        "pump_en ten cycles after the code": figures["pump_wait_misses"] == 0,
+        "status never without busy, calibrated or failed": figures["status_gaps"] == 0,
+        "lost lock from the cycle in which lock falls": figures["lost_gaps"] == 0,
+    }
+    return [name for name, passed in checks.items() if not passed]
+
+
 def short_scale(short):
     """Ring scale that leaves band 0 short of 3.2 GHz by the given share at vdd/2."""
     return TARGET_HZ[2] * (1 - short) / END_BAND_HZ
@@ -153,10 +166,10 @@ def run_model_case(simulator, case):
     name, table, plusargs, cycles, expectation = case
     folder = BUILD / f"{simulator}_{table.stem}"
     output = model.run(table, plusargs + [f"+run_cycles={cycles}"], simulator, folder)
-    figures = parse_figures(output, SUMMARY)
+    figures = parse_figures(output, SUMMARY + WATCH)
     if "coldstart_us" in output:
         figures |= parse_figures(output, ("coldstart_us",))
-    return expectation(figures), figures
+    return expectation(figures) + watched(figures), figures
 
 
 def run_unit_case(simulator, plusargs):
@@ -206,6 +219,8 @@ def main():
             jobs.append((simulator, case[0], lambda s=simulator, c=case: run_model_case(s, c)))
         jobs.append((simulator, "registers", lambda s=simulator: run_unit_case(s, [])))
         jobs.append((simulator, "gray_skew", lambda s=simulator: run_unit_case(s, ["+skew"])))
+        for name in UNIT_CASES:
+            jobs.append((simulator, name, lambda s=simulator, n=name: run_unit_case(s, [f"+case={n}"])))
 
     # Build each model once before the cases share it
     print(f"logic: {len(jobs)} cases in {' and '.join(SIMULATORS)}", flush=True)

@@ -71,7 +71,7 @@ Ports
      - divider ratio code
    * - icp[2:0]
      - output
-     - pump-current code, Icp = 50 uA x (1 + icp)
+     - pump-current code, Icp = 12.5 uA x (4 + icp), changed only while hold is high and pump_en low
    * - hold
      - output
      - holds the C1 node at vdd/2
@@ -111,7 +111,7 @@ Registers
      - read and write
    * - 3
      - pump
-     - pump-current code [2:0], loaded from the table after each search
+     - pump-current code [2:0], loaded from the table before the loop closes
      - 0
      - read and write
    * - 4
@@ -137,21 +137,23 @@ Registers
      - the lock output
    * - 1
      - lost lock
-     - set when lock falls (also while the watchdog holds lock low), cleared by writing 1
+     - reads 1 from the cycle in which lock falls (also while the watchdog holds lock low), cleared by writing 1
    * - 2
      - calibrated
-     - set when the loop is closed after a search or with the override, cleared when a search starts
+     - rises in the cycle in which busy falls and pump_en rises, cleared when a search or an override closing starts
    * - 3
      - calibration failed
-     - set when the search ends beyond the tuning reach, cleared when a search starts
+     - rises in the cycle in which busy falls at a search that ends beyond the tuning reach, cleared when a search or an override closing starts
    * - 4
      - busy
-     - high during the bias wait and the search
+     - high during the bias wait, the search and the pump wait
    * - 5
      - error
      - set by a refused write, cleared by writing 1
 
-The chip starts on its own after reset, because enable resets to 1. You can start a search by writing the ratio or by writing control with enable and start calibration set. With the override bit set, a search request skips the search and closes the loop at the band register's code, with the tabled pump code for it.
+The chip starts on its own after reset, because enable resets to 1. You can start a search by writing the ratio or by writing control with enable and start calibration set. With the override bit set, a search request skips the search and closes the loop at the band register's code, with the tabled pump code for it and the same pump wait as after a search.
+
+While en is high, status reads exactly one of busy, calibrated and calibration failed. Each status bit changes on the clock edge of its cause, so a read in any cycle is consistent with hold, pump_en and lock in that cycle.
 
 Writes are refused, with the error bit set and no other state changed, in these cases:
 
@@ -165,19 +167,49 @@ Writes are refused, with the error bit set and no other state changed, in these 
      - refused
    * - ratio code 3
      - refused, the old ratio is kept
-   * - control, band or pump during a search
-     - refused, so a search never sees its band or pump change
-   * - ratio during a search
+   * - control, band or pump during a search or the pump wait
+     - refused, so neither sees its band or pump change
+   * - pump while the loop is closed (pump_en high), locked or not
+     - refused, the code and lock are kept
+   * - ratio during a search or the pump wait
      - accepted, the search restarts at the new ratio
-   * - status during a search
+   * - status during a search or the pump wait
      - accepted
+
+A pump write is taken only while pump_en is low and neither a search nor the pump wait runs, so no code ever changes under a running pump. A written code drives icp at once, and the tabled code replaces it when the loop next closes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 15 55
+
+   * - State
+     - pump_en
+     - Pump write
+   * - enable low
+     - low
+     - taken
+   * - bias wait
+     - low
+     - taken
+   * - search
+     - low
+     - refused
+   * - pump wait
+     - low
+     - refused
+   * - loop closed
+     - high
+     - refused
+   * - calibration failed
+     - low
+     - taken
 
 Note that a write in the two cycles after rst_n rises is lost, because the register block is still in reset.
 
 Start-up and band search
 ------------------------
 
-After reset the sequencer holds en low for one cycle, then raises en and waits 64 cycles for the bias. During the search hold is high and pump_en low, so the detector is idle and vtune stays at vdd/2.
+After reset the sequencer holds en low for one cycle, then raises en and waits 64 cycles for the bias. During the search hold is high and pump_en low, so the detector is idle and vtune stays at vdd/2. At the end of the search the pump code is applied with hold still high, and pump_en rises exactly 10 cycles (100 ns) later, which gives the pump's gate lines time to settle before the detector runs.
 
 .. list-table::
    :header-rows: 1
@@ -201,13 +233,21 @@ After reset the sequencer holds en low for one cycle, then raises en and waits 6
    * - check of two bands
      - 2 x (8 + 128)
      - the found code and its neighbour are counted over 128 cycles each
-   * - close the loop
+   * - band loaded
      - 1
-     - band and tabled pump code loaded, hold low, pump_en high, lock detection starts
+     - search result in the band register, hold high, pump_en low, tabled pump code loaded at the end of the cycle
+   * - pump wait
+     - 10
+     - pump code steady, hold high, pump_en low
+   * - close the loop
+     -
+     - hold falls, pump_en rises, busy falls, calibrated rises and lock detection starts, all on one edge
 
 At the target frequency div_out runs at f_ring / N = fref, so a trial counts 64 edges in 64 reference cycles. A count above 64 means the ring is fast, and because band 0 is the fastest, the bit is kept. The search therefore ends at the highest code whose ring is still fast, and its neighbour one code up is the first slow one. The nearer of the two to 128 counts is kept.
 
-The reach is the fine span from vdd/2 to the edge of the 0.3 to 0.9 V tuning window at the lowest ring gain of 13.5 %/V, which is 4.05 %, or 5.2 counts of 128. A final error of 5 counts or more sets calibration failed. Because a count of 128 cycles is exact to one count, a ring up to 3.1 % off always passes, and one that passes is never more than 3.9 % off. The sequencer then stops with en and hold high and pump_en low, and lock never rises.
+The reach is the fine span from vdd/2 to the edge of the 0.3 to 0.9 V tuning window at the lowest ring gain of 13.5 %/V, which is 4.05 %, or 5.2 counts of 128. A final error of 5 counts or more sets calibration failed. Because a count of 128 cycles is exact to one count, a ring up to 3.1 % off always passes, and one that passes is never more than 3.9 % off. The sequencer then stops with en and hold high and pump_en low, and lock never rises. Such a search skips the pump wait, and busy falls in the cycle in which calibration failed rises.
+
+An override closing goes from the bias wait, or from a request in any later state, straight to the band-loaded step with the band register's code. When it starts with the loop closed, pump_en falls first and the code changes one cycle later, so the code never changes on the edge that moves pump_en.
 
 Lock detection
 --------------
@@ -222,7 +262,7 @@ The Gray counter counts div_out edges in the div_out domain. The reference domai
      - Condition
    * - lock rises
      - 256 cycles in a row with the difference unchanged and every win sample high, and lost lock not set since the last search or clear
-   * - lock falls, lost lock set
+   * - lock falls, lost lock reads 1 in the same cycle
      - the difference moves 2 or more from its value at lock, or 4 win samples in a row are low, or the watchdog trips
    * - new search
      - lock falls with recalibrate on loss of lock set
@@ -277,7 +317,9 @@ The loop model in ``model/`` puts ``gurix_logic`` inside real-number blocks, one
    * - gurix_divider
      - counts N ring cycles and places div_out and win DIV_DELAY after the ring edge, win 4 ring cycles either side of the div_out edge
    * - gurix_pump
-     - tri-state detector with a net charge per reference cycle of ICP_UNIT x (1 + icp) x charge_per_amp(phase) x the up or dn share at vtune. The up or dn current flows from the first edge to the second, and the rest of the charge is put on C2 at the second edge.
+     - tri-state detector with a net charge per reference cycle of ICP_UNIT x (PUMP_BASE_UNITS + icp) x charge_per_amp(phase) x the up or dn share at vtune. The up or dn current flows from the first edge to the second, and the rest of the charge is put on C2 at the second edge.
+   * - gurix_model
+     - top, drives the register port and counts, once a cycle, pump-code changes with pump_en high, closings that do not come 10 cycles after the code, status reads with none of busy, calibrated and failed, and reads with lock fallen and lost lock low
    * - gurix_loop_filter
      - R1 in series with C1, C2 across, solved exactly between pump events for a constant current, both nodes at vdd/2 while hold is high
 
@@ -319,7 +361,7 @@ The parameters come from ``gurix_params.svh`` on the include path. The model ben
      - up and dn current at vtune_point(i) over their values at VDD/2
    * - ICP_UNIT
      - A
-     - Icp = ICP_UNIT x (1 + icp)
+     - Icp = ICP_UNIT x (PUMP_BASE_UNITS + icp), with PUMP_BASE_UNITS = 4 in ``gurix_model.svh``
 
 The model checks the sizes, order and spans of the tables when it starts. Assertions stop the run when vtune at the ring is outside 0 V to VDD or not a number, or when band or ratio is out of range. vtune is held at the rails, because the pump runs out of headroom there. Beyond the fitted phase span the charge grows with unit slope, as a tri-state detector pumps for the whole gap. Acquisition in a cold start passes through such phases, so the model counts them (phase_outside_fit), while in a loop step each one is an error.
 
@@ -340,7 +382,7 @@ You run the model with ``model/run.py``, which compiles it once for a params fil
    * - ``+band=B +ratio=R +code=C +vtune=V +vzero=V1 +phase=P +cycles=K``
      - loop step with the logic's outputs held (hold low, pump_en high), the filter at vtune V and C1 node V1, div_out P seconds late, and one line ``error k SECONDS`` for k = 1 to K, the first at the start phase
    * - ``+run_cycles=K``
-     - cold start run for K reference cycles, then a summary of lock rises, searches, status, band, pump code and vtune
+     - cold start run for K reference cycles, then a summary of lock rises, searches, status, band, pump code and vtune, and the counts of the status and pump-code watch
    * - ``+scale=X``
      - every ring frequency multiplied by X
    * - ``+offset_after_lock=X``, ``+offset_cycles=K``, ``+pump_off_after_lock``
@@ -355,7 +397,9 @@ You run the model with ``model/run.py``, which compiles it once for a params fil
 Testbench
 ---------
 
-``benches/logic.py`` runs every case in Verilator and in Icarus and checks the result itself. Ring tables are the case files ``tests/cases/params_typical.svh`` (2.2 to 3.6 GHz over the bands at vdd/2, 18 %/V) and ``tests/cases/params_pinned.svh`` (every band at 3.2 GHz with vtune at vdd, flat above vdd/2). ``tests/cases/logic_unit_tb.sv`` holds the register and Gray-skew testbench, and ``tests/cases/logic_reset_tb.sv`` the reset test. You run it with ``make logic``.
+``benches/logic.py`` runs every case in Verilator and in Icarus and checks the result itself. Ring tables are the case files ``tests/cases/params_typical.svh`` (2.2 to 3.6 GHz over the bands at vdd/2, 18 %/V) and ``tests/cases/params_pinned.svh`` (every band at 3.2 GHz with vtune at vdd, flat above vdd/2). ``tests/cases/logic_unit_tb.sv`` holds the register, status, pump-write and Gray-skew testbench, which drives div_out and win directly and samples the outputs and status once a cycle, and ``tests/cases/logic_reset_tb.sv`` the reset test. You run it with ``make logic``.
+
+Every model case also passes the model's once-a-cycle watch: no pump-code change with pump_en high, pump_en exactly 10 cycles after the last code change, no status read without busy, calibrated or failed, and lost lock from the cycle in which lock falls.
 
 .. list-table::
    :header-rows: 1
@@ -393,7 +437,19 @@ Testbench
      - lock falls, lost lock set
    * - registers
      - every register read and written, refused writes, write-one-to-clear bits, start calibration, override, enable
-     - 52 checks pass
+     - 57 checks pass
+   * - status_search_end
+     - a search that ends on band 31, then one beyond the reach, status read every cycle
+     - busy falls in the cycle in which calibrated or failed rises, never a cycle with none or two of them, the loop closes as busy falls
+   * - status_lock_loss
+     - lock on the override band, lost by win, by a stopped reference and by drift, status read every cycle
+     - lost lock reads 1 from the cycle in which lock falls each time, and status bit 0 follows the lock pin
+   * - pump_write_tracking
+     - pump writes while locked, after lost lock, in the pump wait and with enable low
+     - refused with the error bit and the code and lock kept while pump_en is high or in the wait, taken with enable low
+   * - pump_under_hold
+     - four closings (a search, the override from enable low and from tracking, a second search), two or more after a code that the table cannot give
+     - no code change with pump_en high, pump_en exactly 10 cycles after the last code change, hold high until then
    * - gray_skew
      - Gray bits delayed 0 to 296 ps each, div_out within 30 ps of the reference edge for 1500 cycles
      - lock rises once and is never lost
@@ -414,12 +470,12 @@ In the run of ``signoff sim signoff/gurix.toml logic --corner typ`` on this vers
    * - failures
      - 0
    * - cases_passed
-     - 34 of 34
+     - 42 of 42
    * - reset_unknowns
      - 0
    * - cold start from reset, N = 24, 28, 32
-     - 9.59, 9.63, 9.66 us
+     - 9.785, 9.845, 9.805 us
    * - cold start, coincident edges, N = 32
-     - 9.62 us
+     - 9.785 us
 
-The bench takes 1.5 to 2 minutes of wall time with two simulator processes, most of it in the Verilator builds and the Icarus runs. Yosys (``read_slang``, generic ``synth``) maps ``gurix_logic`` to 874 cells with 177 flip-flops, which shows that the RTL synthesises. The PDK's stock OpenROAD flow places and routes it, as doc/flow.rst describes.
+The bench takes 1.5 to 2 minutes of wall time with two simulator processes, most of it in the Verilator builds and the Icarus runs. Yosys (``read_slang``, generic ``synth``) maps ``gurix_logic`` to 928 cells with 177 flip-flops, which shows that the RTL synthesises. The PDK's stock OpenROAD flow places and routes it, as doc/flow.rst describes.

@@ -129,6 +129,40 @@ module gurix_model;
   always @(posedge ref_in)
     if (logic_block.search_start === 1'b1) searches++;
 
+  // Watch the logic's status and pump code once a cycle
+  int code_changes_pumping = 0, pump_wait_misses = 0, coded_closings = 0, status_gaps = 0, lost_gaps = 0;
+  int since_code = -1;
+  logic [2:0] last_icp = 3'd0;
+  logic last_pump_en = 1'b0, last_lock = 1'b0;
+  bit seen_busy = 1'b0, lock_fell = 1'b0;
+
+  always @(negedge ref_in) begin
+    #1;
+    if (rst_n === 1'b1 && reg_addr == 3'd4) begin
+      if (reg_rdata[4]) seen_busy = 1'b1;
+      if (seen_busy && logic_en && reg_rdata[4:2] == 3'b000) status_gaps++;
+      if (lock_fell && !reg_rdata[1]) lost_gaps++;
+    end
+    if (last_lock && !lock) lock_fell = 1'b1;
+
+    // A closing must come exactly ten cycles after the code it uses
+    if (logic_icp !== last_icp) begin
+      if (logic_pump_en || last_pump_en) code_changes_pumping++;
+      since_code = 0;
+    end else if (since_code >= 0) begin
+      since_code++;
+    end
+    if (logic_pump_en && !last_pump_en) begin
+      if (since_code >= 0) coded_closings++;
+      if (since_code >= 0 && since_code != 10) pump_wait_misses++;
+      since_code = -1;
+    end
+
+    last_icp = logic_icp;
+    last_pump_en = logic_pump_en;
+    last_lock = lock;
+  end
+
   // Disturb the loop once it has locked
   initial begin
     wait (lock === 1'b1);
@@ -160,6 +194,11 @@ module gurix_model;
     $display("pump_code = %0d", logic_icp);
     $display("vtune_final = %.6f", vtune_at(`SECONDS_NOW));
     $display("phase_outside_fit = %0d", outside_fit);
+    $display("code_changes_pumping = %0d", code_changes_pumping);
+    $display("pump_wait_misses = %0d", pump_wait_misses);
+    $display("coded_closings = %0d", coded_closings);
+    $display("status_gaps = %0d", status_gaps);
+    $display("lost_gaps = %0d", lost_gaps);
   endtask
 
   initial begin

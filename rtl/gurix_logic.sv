@@ -21,7 +21,8 @@ module gurix_logic (
   logic       reset_n, div_reset_n;
   logic [8:0] gray, div_count;
   logic       enable, override, recalibrate, request, rearm;
-  logic       tracking, searching, bias_wait, search_start, settled;
+  logic       tracking, searching, bias_wait, applying, apply_code, calibration_start, closing;
+  logic       search_start, settled;
   logic       search_done, search_failed;
   logic       lost, stall_drop, heartbeat, stalled;
   logic [4:0] search_band, register_band;
@@ -49,7 +50,9 @@ module gurix_logic (
   gurix_registers registers (
     .ref_in(ref_in), .rst_n(reset_n),
     .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_write(reg_write), .reg_rdata(reg_rdata),
-    .searching(searching), .bias_wait(bias_wait), .search_start(search_start),
+    .searching(searching), .bias_wait(bias_wait), .applying(applying), .tracking(tracking),
+    .apply_code(apply_code), .calibration_start(calibration_start), .closing(closing),
+    .search_start(search_start),
     .search_done(search_done), .search_failed(search_failed), .search_band(search_band),
     .settled(settled), .lock(lock), .lost(lost), .stall_drop(stall_drop),
     .enable(enable), .override(override), .recalibrate(recalibrate),
@@ -61,7 +64,8 @@ module gurix_logic (
     .enable(enable), .override(override), .recalibrate(recalibrate), .request(request), .lost(lost),
     .search_done(search_done), .search_failed(search_failed),
     .en(en), .hold(hold), .pump_en(pump_en), .tracking(tracking), .searching(searching),
-    .bias_wait(bias_wait), .search_start(search_start), .settled(settled)
+    .bias_wait(bias_wait), .applying(applying), .apply_code(apply_code),
+    .calibration_start(calibration_start), .closing(closing), .search_start(search_start), .settled(settled)
   );
 
   gurix_band_search band_search (

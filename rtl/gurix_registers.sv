@@ -9,6 +9,11 @@ module gurix_registers (
   output logic [7:0] reg_rdata,
   input  logic       searching,
   input  logic       bias_wait,
+  input  logic       applying,
+  input  logic       tracking,
+  input  logic       apply_code,
+  input  logic       calibration_start,
+  input  logic       closing,
   input  logic       search_start,
   input  logic       search_done,
   input  logic       search_failed,
@@ -35,15 +40,20 @@ module gurix_registers (
   localparam logic [2:0] STATUS = 3'd4;
 
   logic lost_lock, calibrated, calibration_failed, error;
-  logic refused, accepted, clear_lost;
+  logic refused, accepted, clear_lost, busy;
+
+  assign busy = bias_wait || searching || applying;
 
   // Refuse a bad write
-  // During a search only the ratio (which restarts it) and the status bits
-  // may be written, so the search never sees a band or pump change.
+  // During a search and the pump wait only the ratio (which restarts the
+  // search) and the status bits may be written, so neither sees a band or pump
+  // change. A pump write is refused while pump_en is high as well, because a
+  // code change under a running pump disturbs vtune.
   always_comb begin
     refused = 1'b0;
     case (reg_addr)
-      CONTROL, BAND, PUMP: refused = searching;
+      CONTROL, BAND: refused = searching || applying;
+      PUMP: refused = searching || applying || tracking;
       RATIO: refused = reg_wdata[1:0] == 2'd3;
       STATUS: refused = 1'b0;
       default: refused = 1'b1;
@@ -76,13 +86,12 @@ module gurix_registers (
       end
       if (accepted && reg_addr == RATIO) ratio <= reg_wdata[1:0];
 
-      // Take the search result and its tabled pump code
+      // Take the search result, then its tabled pump code under hold
       if (accepted && reg_addr == BAND) band <= reg_wdata[4:0];
       else if (search_done && !search_failed) band <= search_band;
 
       if (accepted && reg_addr == PUMP) icp <= reg_wdata[2:0];
-      else if (search_done && !search_failed) icp <= pump_code_for(ratio, search_band);
-      else if (settled && override) icp <= pump_code_for(ratio, band);
+      else if (apply_code) icp <= pump_code_for(ratio, band);
     end
 
   // Set and clear the status bits
@@ -99,10 +108,11 @@ module gurix_registers (
       if (reg_write && refused) error <= 1'b1;
       else if (accepted && reg_addr == STATUS && reg_wdata[5]) error <= 1'b0;
 
-      if (search_start) begin
+      // Follow the sequencer's own edges, so busy and calibrated swap in one cycle
+      if (calibration_start) begin
         calibrated <= 1'b0;
         calibration_failed <= 1'b0;
-      end else if (settled) begin
+      end else if (closing) begin
         calibrated <= 1'b1;
       end else if (search_done && search_failed) begin
         calibration_failed <= 1'b1;
@@ -116,8 +126,8 @@ module gurix_registers (
       BAND: reg_rdata = {3'd0, band};
       RATIO: reg_rdata = {6'd0, ratio};
       PUMP: reg_rdata = {5'd0, icp};
-      STATUS: reg_rdata = {2'd0, error, searching || bias_wait, calibration_failed, calibrated,
-                           lost_lock || stall_drop, lock};
+      STATUS: reg_rdata = {2'd0, error, busy, calibration_failed, calibrated,
+                           lost_lock || lost || stall_drop, lock};
       default: reg_rdata = 8'd0;
     endcase
 endmodule

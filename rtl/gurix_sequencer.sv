@@ -16,16 +16,21 @@ module gurix_sequencer (
   output logic tracking,
   output logic searching,
   output logic bias_wait,
+  output logic applying,
+  output logic apply_code,
+  output logic calibration_start,
+  output logic closing,
   output logic search_start,
   output logic settled
 );
   localparam int BIAS_CYCLES = 64;
+  localparam int PUMP_WAIT_CYCLES = 10;
 
-  typedef enum logic [2:0] {OFF, BIAS, SEARCH, TRACK, STOPPED} state_t;
+  typedef enum logic [2:0] {OFF, BIAS, SEARCH, APPLY, TRACK, STOPPED} state_t;
 
-  state_t     state;
+  state_t     state, next_state;
   logic [5:0] timer;
-  logic       go_search;
+  logic       go_search, starting, enter_apply;
 
   assign en = state != OFF;
   assign hold = state != TRACK;
@@ -33,7 +38,45 @@ module gurix_sequencer (
   assign tracking = state == TRACK;
   assign searching = state == SEARCH;
   assign bias_wait = state == BIAS;
+  assign applying = state == APPLY;
   assign go_search = request || state == TRACK && lost && recalibrate;
+
+  // The pump code is loaded in the first cycle of APPLY, one cycle after
+  // pump_en has fallen when the loop was tracking, so the code never changes
+  // on the edge that moves pump_en.
+  assign apply_code = state == APPLY && timer == '0;
+
+  // Choose the next state
+  always_comb begin
+    next_state = state;
+    starting = 1'b0;
+    enter_apply = 1'b0;
+    if (!enable) begin
+      next_state = OFF;
+    end else case (state)
+      OFF:
+        next_state = BIAS;
+      BIAS:
+        if (timer == 6'(BIAS_CYCLES - 1)) begin
+          if (override) enter_apply = 1'b1;
+          else starting = 1'b1;
+        end
+      SEARCH:
+        if (request) starting = 1'b1;
+        else if (search_done && search_failed) next_state = STOPPED;
+        else if (search_done) enter_apply = 1'b1;
+      default:
+        if (go_search && override) enter_apply = 1'b1;
+        else if (go_search) starting = 1'b1;
+        else if (state == APPLY && timer == 6'(PUMP_WAIT_CYCLES)) next_state = TRACK;
+    endcase
+    if (starting) next_state = SEARCH;
+    if (enter_apply) next_state = APPLY;
+  end
+
+  // Status bits change on the same edge as the state
+  assign calibration_start = starting || enter_apply;
+  assign closing = next_state == TRACK && state != TRACK;
 
   always_ff @(posedge ref_in or negedge rst_n)
     if (!rst_n) begin
@@ -42,43 +85,10 @@ module gurix_sequencer (
       search_start <= 1'b0;
       settled <= 1'b0;
     end else begin
-      search_start <= 1'b0;
-      settled <= 1'b0;
-      if (!enable) begin
-        state <= OFF;
-      end else case (state)
-        OFF: begin
-          state <= BIAS;
-          timer <= '0;
-        end
-        BIAS: begin
-          // Wait for the bias, then search or take the override band
-          timer <= timer + 6'd1;
-          if (timer == 6'(BIAS_CYCLES - 1)) begin
-            if (override) begin
-              state <= TRACK;
-              settled <= 1'b1;
-            end else begin
-              state <= SEARCH;
-              search_start <= 1'b1;
-            end
-          end
-        end
-        SEARCH:
-          if (request) search_start <= 1'b1;
-          else if (search_done && search_failed) state <= STOPPED;
-          else if (search_done) begin
-            state <= TRACK;
-            settled <= 1'b1;
-          end
-        default:
-          if (go_search && override) begin
-            state <= TRACK;
-            settled <= 1'b1;
-          end else if (go_search) begin
-            state <= SEARCH;
-            search_start <= 1'b1;
-          end
-      endcase
+      state <= next_state;
+      if (next_state == BIAS && state != BIAS || enter_apply) timer <= '0;
+      else if (state == BIAS || state == APPLY) timer <= timer + 6'd1;
+      search_start <= starting;
+      settled <= closing;
     end
 endmodule

@@ -16,6 +16,13 @@ vtune_final = 0.590949
 phase_outside_fit = 23
 """
 
+WATCH_TEXT = """code_changes_pumping = 0
+pump_wait_misses = 0
+coded_closings = 1
+status_gaps = 0
+lost_gaps = 0
+"""
+
 
 def summary(**changes):
     figures = logic.parse_figures(SUMMARY_TEXT, logic.SUMMARY + ("coldstart_us",))
@@ -133,3 +140,55 @@ def test_missing_params_file_raises(tmp_path):
 def test_unknown_simulator_raises(tmp_path):
     with pytest.raises(model.ModelError, match="unknown simulator"):
         model.build(tmp_path / "missing.svh", "nosim", tmp_path)
+
+
+def watch(**changes):
+    figures = logic.parse_figures(WATCH_TEXT, logic.WATCH)
+    figures.update(changes)
+    return figures
+
+
+def test_watch_passes_a_clean_run():
+    assert logic.watched(watch()) == []
+    assert logic.watched(watch(coded_closings=0)) == []
+
+
+def test_watch_names_each_miss():
+    assert logic.watched(watch(code_changes_pumping=1)) == ["pump code steady while pump_en is high"]
+    assert logic.watched(watch(pump_wait_misses=2)) == ["pump_en ten cycles after the code"]
+    assert logic.watched(watch(status_gaps=1)) == ["status never without busy, calibrated or failed"]
+    assert logic.watched(watch(lost_gaps=3)) == ["lost lock from the cycle in which lock falls"]
+
+
+def test_model_case_adds_the_watch_checks(monkeypatch):
+    text = SUMMARY_TEXT.replace("coldstart_us = 9.7950", "coldstart_us = 9.8050")
+    text += WATCH_TEXT.replace("status_gaps = 0", "status_gaps = 1")
+    monkeypatch.setattr(model, "run", lambda *arguments, **keywords: text)
+    failed, figures = logic.run_model_case("icarus", logic.MODEL_CASES[2])
+    assert failed == ["status never without busy, calibrated or failed"]
+    assert figures["coldstart_us"] == pytest.approx(9.805)
+
+
+def test_model_case_fails_without_the_watch_lines(monkeypatch):
+    monkeypatch.setattr(model, "run", lambda *arguments, **keywords: SUMMARY_TEXT)
+    with pytest.raises(logic.BenchError, match="code_changes_pumping"):
+        logic.run_model_case("icarus", logic.MODEL_CASES[2])
+
+
+def test_model_case_fails_on_a_garbled_watch_line(monkeypatch):
+    text = SUMMARY_TEXT + WATCH_TEXT.replace("lost_gaps = 0", "lost_gaps = x")
+    monkeypatch.setattr(model, "run", lambda *arguments, **keywords: text)
+    with pytest.raises(logic.BenchError, match="lost_gaps"):
+        logic.run_model_case("icarus", logic.MODEL_CASES[2])
+
+
+def test_unit_cases_pass_their_name(monkeypatch):
+    seen = []
+
+    def run(params, plusargs, *arguments, **keywords):
+        seen.append(plusargs)
+        return "check busy falls at both search ends ok\nchecks_run = 1\nchecks_failed = 0\n"
+    monkeypatch.setattr(model, "run", run)
+    for name in logic.UNIT_CASES:
+        assert logic.run_unit_case("icarus", [f"+case={name}"])[0] == []
+    assert seen == [[f"+case={name}"] for name in logic.UNIT_CASES]

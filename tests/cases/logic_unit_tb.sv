@@ -11,7 +11,7 @@ module gurix_logic_tb;
   logic [2:0] icp;
   int checks = 0, failed = 0;
   real div_period = 10.0, div_offset = 3.0;
-  bit div_running = 1'b0;
+  bit div_running = 1'b0, ref_stopped = 1'b0;
 
   gurix_logic dut (
     .ref_in(ref_in), .rst_n(rst_n),
@@ -20,8 +20,8 @@ module gurix_logic_tb;
     .en(en), .band(band), .ratio(ratio), .icp(icp), .hold(hold), .pump_en(pump_en), .lock(lock)
   );
 
-  // Reference at 100 MHz
-  always #5 ref_in = ~ref_in;
+  // Reference at 100 MHz, stopped low on request
+  always #5 if (!ref_stopped || ref_in) ref_in = ~ref_in;
 
   // div_out at its own period, started against a reference edge
   initial begin
@@ -145,9 +145,11 @@ module gurix_logic_tb;
     write_register(3'd1, 8'd5);
     expect_register("band written", 3'd1, 8'd5);
     check("band drives the ring", {3'd0, band}, 8'd5);
-    write_register(3'd3, 8'd6);
-    expect_register("pump written", 3'd3, 8'd6);
-    check("pump drives icp", {5'd0, icp}, 8'd6);
+    write_register(3'd3, 8'(~pump_code_for(2'd2, 5'd31)));
+    expect_register("pump write refused while tracking", 3'd3, 8'(pump_code_for(2'd2, 5'd31)));
+    check("icp kept while tracking", {5'd0, icp}, 8'(pump_code_for(2'd2, 5'd31)));
+    expect_register("refused pump write sets error", 3'd4, 8'h24);
+    write_register(3'd4, 8'h20);
     write_register(3'd0, 8'h09);
     expect_register("control written", 3'd0, 8'h09);
     write_register(3'd0, 8'h01);
@@ -183,6 +185,9 @@ module gurix_logic_tb;
     write_register(3'd1, 8'd20);
     write_register(3'd0, 8'h07);
     wait_cycles(4);
+    expect_register("override waits for the pump code", 3'd4, 8'h10);
+    check("override holds the loop open", {6'd0, hold, pump_en}, 8'b10);
+    wait_cycles(12);
     expect_register("override skips the search", 3'd4, 8'h04);
     expect_register("override band kept", 3'd1, 8'd20);
     check("override band drives the ring", {3'd0, band}, 8'd20);
@@ -195,6 +200,9 @@ module gurix_logic_tb;
     wait_cycles(2);
     check("disabled", {5'd0, en, hold, pump_en}, 8'b010);
     expect_register("lock low when disabled", 3'd4, 8'h04);
+    write_register(3'd3, 8'd6);
+    expect_register("pump written", 3'd3, 8'd6);
+    check("pump drives icp", {5'd0, icp}, 8'd6);
     write_register(3'd0, 8'h01);
     wait_cycles(2);
     check("enabled", {5'd0, en, hold, pump_en}, 8'b110);
@@ -202,9 +210,273 @@ module gurix_logic_tb;
 
   `include "pump_table.svh"
 
+  // Watch the outputs once a cycle, after the read tasks have restored reg_addr
+  logic [7:0] status, last_status;
+  logic [2:0] last_icp = 3'd0;
+  logic last_lock = 1'b0, last_pump_en = 1'b0, status_valid, last_valid = 1'b0;
+  bit seen_busy = 1'b0, lock_fell = 1'b0;
+  int status_gaps = 0, status_overlaps = 0, busy_falls = 0, swap_misses = 0, open_ends = 0;
+  int lock_falls = 0, lost_gaps = 0, lock_mismatches = 0;
+  int code_changes_pumping = 0, hold_gaps = 0, closings = 0, coded_closings = 0, wait_misses = 0;
+  int since_code = -1;
+
+  always @(negedge ref_in) begin
+    #2;
+    status_valid = reg_addr == 3'd4 && rst_n === 1'b1;
+    status = reg_rdata;
+
+    // Status against busy, calibrated and failed
+    if (status_valid) begin
+      if (status[4]) seen_busy = 1'b1;
+      if (seen_busy && en && !status[4] && !status[3] && !status[2]) status_gaps++;
+      if (status[4] && (status[3] || status[2])) status_overlaps++;
+      if (last_valid && last_status[4] && !status[4] && en) begin
+        busy_falls++;
+        if (last_status[3] || last_status[2] || !(status[3] || status[2])) swap_misses++;
+        if (status[2] && !pump_en) open_ends++;
+      end
+      if (status[0] !== lock) lock_mismatches++;
+    end
+
+    // Lost lock from the cycle in which lock falls
+    if (last_lock && !lock) begin
+      lock_falls++;
+      lock_fell = 1'b1;
+    end
+    if (lock_fell && status_valid && !status[1]) lost_gaps++;
+
+    // Pump code only under hold, pump_en ten cycles later
+    if (icp !== last_icp) begin
+      if (pump_en || last_pump_en) code_changes_pumping++;
+      since_code = 0;
+    end else if (since_code >= 0) begin
+      since_code++;
+    end
+    if (!pump_en && !hold) hold_gaps++;
+    if (pump_en && !last_pump_en) begin
+      closings++;
+      if (since_code >= 0) begin
+        coded_closings++;
+        if (since_code != 10) wait_misses++;
+        $display("pump_en rose %0d cycles after the code changed", since_code);
+      end
+      since_code = -1;
+    end
+
+    last_status = status;
+    last_valid = status_valid;
+    last_lock = lock;
+    last_icp = icp;
+    last_pump_en = pump_en;
+  end
+
+  task automatic count(input string name, input int seen, input int expected);
+    checks++;
+    if (seen == expected) $display("check %s ok", name);
+    else begin
+      failed++;
+      $display("check %s FAILED: counted %0d, expected %0d", name, seen, expected);
+    end
+  endtask
+
+  task automatic at_least(input string name, input int seen, input int least);
+    checks++;
+    if (seen >= least) $display("check %s ok", name);
+    else begin
+      failed++;
+      $display("check %s FAILED: counted %0d, expected at least %0d", name, seen, least);
+    end
+  endtask
+
+  task automatic reset_chip();
+    #1 rst_n = 1'b0;
+    wait_cycles(3);
+    rst_n = 1'b1;
+    wait_cycles(3);
+  endtask
+
+  task automatic wait_lock(input int limit);
+    int cycles = 0;
+    while (lock !== 1'b1 && cycles < limit) begin
+      wait_cycles(1);
+      cycles++;
+    end
+  endtask
+
+  // Wait for busy to rise and fall again
+  task automatic wait_idle(input int limit);
+    int cycles = 3;
+    wait_cycles(3);
+    while ((status[4] || !status_valid) && cycles < limit) begin
+      wait_cycles(1);
+      cycles++;
+    end
+  endtask
+
+  // Close the loop on the override band, div_out on the reference
+  task automatic close_on_override();
+    div_period = 10.0;
+    div_running = 1'b1;
+    reset_chip();
+    write_register(3'd0, 8'h05);
+    wait_idle(200);
+    wait_lock(400);
+  endtask
+
+  task automatic test_search_end();
+    // End a search on band 31
+    div_period = 10.0 / 1.02;
+    div_running = 1'b1;
+    reset_chip();
+    wait_cycles(10);
+    wait_idle(2000);
+    wait_cycles(20);
+    expect_register("search ends calibrated", 3'd4, 8'h04);
+
+    // End a search beyond the reach
+    div_period = 10.0 / 1.2;
+    write_register(3'd2, 8'h02);
+    wait_cycles(10);
+    wait_idle(2000);
+    wait_cycles(20);
+    expect_register("search ends failed", 3'd4, 8'h08);
+
+    count("busy falls at both search ends", busy_falls, 2);
+    count("calibrated or failed rise as busy falls", swap_misses, 0);
+    count("cycles without busy, calibrated or failed", status_gaps, 0);
+    count("cycles with busy and a result", status_overlaps, 0);
+    count("calibrated ends with the loop open", open_ends, 0);
+  endtask
+
+  task automatic test_lock_loss();
+    // Lose lock by win
+    close_on_override();
+    expect_register("locked on the override band", 3'd4, 8'h05);
+    win = 1'b0;
+    wait_cycles(8);
+    win = 1'b1;
+    wait_cycles(4);
+    expect_register("lost lock by win", 3'd4, 8'h06);
+
+    // Lose lock by a stopped reference
+    write_register(3'd4, 8'h02);
+    lock_fell = 1'b0;
+    wait_lock(400);
+    expect_register("locked before the reference stops", 3'd4, 8'h05);
+    ref_stopped = 1'b1;
+    #200;
+    check("lock low with the reference stopped", {7'd0, lock}, 8'd0);
+    check("lost lock with the reference stopped", {7'd0, reg_rdata[1]}, 8'd1);
+    ref_stopped = 1'b0;
+    wait_cycles(20);
+    expect_register("lost lock after the reference returns", 3'd4, 8'h06);
+
+    // Lose lock by drift
+    write_register(3'd4, 8'h02);
+    lock_fell = 1'b0;
+    wait_lock(400);
+    expect_register("locked before the drift", 3'd4, 8'h05);
+    div_period = 10.5;
+    wait_cycles(60);
+    expect_register("lost lock by drift", 3'd4, 8'h06);
+
+    count("lock falls", lock_falls, 3);
+    count("cycles with lock fallen and lost lock low", lost_gaps, 0);
+    count("cycles with status bit 0 off the lock pin", lock_mismatches, 0);
+  endtask
+
+  task automatic test_pump_write();
+    logic [2:0] code;
+
+    // Refuse a write while locked
+    close_on_override();
+    code = icp;
+    expect_register("locked before the pump write", 3'd4, 8'h05);
+    write_register(3'd3, 8'(code ^ 3'b101));
+    expect_register("pump write while locked sets error", 3'd4, 8'h25);
+    expect_register("pump code kept while locked", 3'd3, 8'(code));
+    check("icp kept while locked", {5'd0, icp}, 8'(code));
+    wait_cycles(300);
+    check("lock held after the pump write", {7'd0, lock}, 8'd1);
+    count("lock falls after the pump write", lock_falls, 0);
+    write_register(3'd4, 8'h20);
+
+    // Refuse a write with lock lost and pump_en still high
+    win = 1'b0;
+    wait_cycles(8);
+    win = 1'b1;
+    write_register(3'd3, 8'(code ^ 3'b101));
+    expect_register("pump write after lost lock sets error", 3'd4, 8'h26);
+    check("icp kept after lost lock", {5'd0, icp}, 8'(code));
+    write_register(3'd4, 8'h22);
+
+    // Refuse a write during the pump wait
+    write_register(3'd0, 8'h07);
+    write_register(3'd3, 8'(code ^ 3'b101));
+    expect_register("pump write in the wait sets error", 3'd4, 8'h30);
+    check("tabled code in the wait", {5'd0, icp}, 8'(pump_code_for(2'd2, 5'd16)));
+    write_register(3'd4, 8'h20);
+    wait_idle(20);
+
+    // Take a write with pump_en low
+    write_register(3'd0, 8'h00);
+    write_register(3'd3, 8'(code ^ 3'b101));
+    expect_register("pump write while disabled taken", 3'd3, 8'(code ^ 3'b101));
+    check("icp follows while disabled", {5'd0, icp}, 8'(code ^ 3'b101));
+    expect_register("no error while disabled", 3'd4, 8'h04);
+    count("code changes with pump_en high", code_changes_pumping, 0);
+  endtask
+
+  task automatic test_pump_hold();
+    // Search from a code that the table cannot give
+    div_period = 10.0 / 1.02;
+    div_running = 1'b1;
+    reset_chip();
+    write_register(3'd3, 8'(~pump_code_for(2'd2, 5'd31)));
+    wait_idle(2000);
+    wait_cycles(20);
+    expect_register("search ends on band 31", 3'd1, 8'd31);
+    check("tabled code after the search", {5'd0, icp}, 8'(pump_code_for(2'd2, 5'd31)));
+
+    // Close on the override band from the disabled state
+    write_register(3'd0, 8'h00);
+    write_register(3'd3, 8'(~pump_code_for(2'd2, 5'd20)));
+    write_register(3'd1, 8'd20);
+    write_register(3'd0, 8'h05);
+    wait_idle(200);
+    wait_cycles(20);
+    check("tabled code on the override band", {5'd0, icp}, 8'(pump_code_for(2'd2, 5'd20)));
+
+    // Close again from tracking on another band
+    write_register(3'd1, 8'd5);
+    write_register(3'd0, 8'h07);
+    wait_idle(200);
+    wait_cycles(20);
+    check("tabled code on the new band", {5'd0, icp}, 8'(pump_code_for(2'd2, 5'd5)));
+
+    // Search again from tracking
+    write_register(3'd0, 8'h03);
+    wait_cycles(10);
+    wait_idle(2000);
+    wait_cycles(20);
+
+    count("loop closings", closings, 4);
+    at_least("closings after a code change", coded_closings, 2);
+    count("pump_en not ten cycles after the code", wait_misses, 0);
+    count("code changes with pump_en high", code_changes_pumping, 0);
+    count("cycles with hold and pump_en low", hold_gaps, 0);
+  endtask
+
   initial begin
+    string name;
     if (!$test$plusargs("skew")) begin
-      test_registers();
+      if (!$value$plusargs("case=%s", name)) name = "registers";
+      if (name == "registers") test_registers();
+      else if (name == "status_search_end") test_search_end();
+      else if (name == "status_lock_loss") test_lock_loss();
+      else if (name == "pump_write_tracking") test_pump_write();
+      else if (name == "pump_under_hold") test_pump_hold();
+      else $display("unknown case %s", name);
       $display("checks_run = %0d", checks);
       $display("checks_failed = %0d", failed);
       $finish;

@@ -6,6 +6,9 @@ localparam real FILTER_TAU = R1 * C1 * C2 / C_TOTAL;
 localparam real REF_PERIOD = 10e-9;
 localparam real PI = 3.141592653589793;
 
+// Pump current in units of ICP_UNIT, Icp = ICP_UNIT x (PUMP_BASE_UNITS + icp)
+localparam int PUMP_BASE_UNITS = 4;
+
 // Read the time in seconds
 // $realtime is divided, never multiplied, because Verilator 5.046 rounds it to
 // whole time units in a product with a constant.

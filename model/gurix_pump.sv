@@ -68,7 +68,7 @@ module gurix_pump (
         first_time = `SECONDS_NOW;
         vtune = vtune_from(state_vzero, state_vtune, state_current, first_time - state_time);
         share = pump_share(ref_seen, vtune);
-        current = (ref_seen ? 1.0 : -1.0) * ICP_UNIT * (1 + icp) * share;
+        current = (ref_seen ? 1.0 : -1.0) * ICP_UNIT * (PUMP_BASE_UNITS + icp) * share;
         correction = 0.0;
         pump_events++;
       end
@@ -90,7 +90,7 @@ module gurix_pump (
         vtune = vtune_from(state_vzero, state_vtune, state_current, first_time - state_time);
         share = pump_share(phase >= 0.0, vtune);
       end
-      charge = ICP_UNIT * (1 + icp) * charge_per_amp_at(phase) * share;
+      charge = ICP_UNIT * (PUMP_BASE_UNITS + icp) * charge_per_amp_at(phase) * share;
       correction = charge - current * (`SECONDS_NOW - first_time);
       pulse_on = 1'b0;
       current = 0.0;

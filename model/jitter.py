@@ -15,6 +15,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from benches.lib import ngspice, waves  # noqa: E402
+from model import loop as loop_model  # noqa: E402
 
 BAND_HZ = (1e4, 5e7)
 GRID_POINTS = 241
@@ -35,11 +36,11 @@ EDGE_BAND_HZ = 2e10
 RING_LEVEL = ROOT / "spice" / "ring.spice"
 LOADS = ROOT / "benches" / "loads.spice"
 
-TYPICAL_LOOP = {"n": 32, "fref": 100e6, "ring_hz": 3.2e9, "ring_gain_hz_per_v": 6.3e8, "icp_a": 150e-6,
-                "detector_gain": 1.5 * 150e-6, "r1": 10e3, "c1": 40e-12, "c2": 0.64e-12, "band": 8, "vtune": 0.6,
+TYPICAL_LOOP = {"n": 32, "fref": 100e6, "ring_hz": 3.2e9, "ring_gain_hz_per_v": 6.3e8, "code": 4, "icp_a": 100e-6,
+                "detector_gain": 1.5 * 100e-6, "r1": 10e3, "c1": 40e-12, "c2": 0.64e-12, "band": 8, "vtune": 0.6,
                 "vdd": 1.2, "tune_pole_hz": 29e6}
 # Band 25 puts the ring at 3.2 GHz at the slow corner (3.53 GHz at band 20, 2.84 GHz at band 31, vtune 0.6 V)
-SLOW_LOOP = dict(TYPICAL_LOOP, ring_gain_hz_per_v=5.1e8, icp_a=200e-6, detector_gain=1.5 * 200e-6, band=25,
+SLOW_LOOP = dict(TYPICAL_LOOP, ring_gain_hz_per_v=5.1e8, code=6, icp_a=125e-6, detector_gain=1.5 * 125e-6, band=25,
                  tune_pole_hz=25e6)
 
 
@@ -394,18 +395,18 @@ set wr_vecnames
 """
 
 
-def pump_code(icp_a):
-    """Code bits c0, c1, c2 of a pump current: 50 uA base plus 50, 100 and 200 uA groups."""
-    code = round(icp_a / 50e-6) - 1
-    if not 0 <= code <= 7:
-        raise waves.MeasurementError(f"pump current {icp_a * 1e6:.0f} uA has no code")
+def pump_code(loop):
+    """Code bits c0, c1, c2 of the loop's pump code."""
+    code = loop.get("code")
+    if code not in loop_model.PUMP_CODES:
+        raise waves.MeasurementError(f"pump code {code} is not 0 to 7")
     return [(code >> bit) & 1 for bit in range(3)]
 
 
 def loop_decks(files, loop):
     """Decks of the pump, filter, tuning converter and detector reset at the locked point."""
     header, netlist = files
-    bits = "\n".join(f"vc{bit} c{bit} 0 {'{vdd}' if on else 0}" for bit, on in enumerate(pump_code(loop["icp_a"])))
+    bits = "\n".join(f"vc{bit} c{bit} 0 {'{vdd}' if on else 0}" for bit, on in enumerate(pump_code(loop)))
     common = f""".include {header}
 .include {netlist}
 vdd vdd 0 {{vdd}}

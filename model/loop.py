@@ -14,9 +14,22 @@ AIM_HZ = 5e6
 # Detector gain in units of Icp at both ends of the near-lock charge fit
 NEAR_LOCK_GAINS = (1.2, 1.4)
 
+# Pump current in units: a base group of four and code groups of 1, 2 and 4, so adjacent codes are at most 1.25
+# times apart
+PUMP_UNIT_A = 12.5e-6
+PUMP_BASE_UNITS = 4
+PUMP_CODES = range(8)
+
 
 class ModelError(ValueError):
     pass
+
+
+def pump_units(code):
+    """Pump current of a code in units, Icp = unit x (4 + code)."""
+    if code not in PUMP_CODES:
+        raise ModelError(f"pump code {code} is not 0 to 7")
+    return PUMP_BASE_UNITS + code
 
 
 def filter_impedance(s, r1, c1, c2):
@@ -191,7 +204,7 @@ def loop_values(fit, ratio, table, band=None):
     code = table(ratio, band)
     vtune, gain = lock_point(ring, ratio, band)
     pole = tune_pole(fit, vtune)
-    icp = fit["icp_unit"] * (1 + code)
+    icp = fit["icp_unit"] * pump_units(code)
     return {"n": RATIOS[ratio], "fref": REFERENCE_HZ, "ring_hz": RATIOS[ratio] * REFERENCE_HZ,
             "ring_gain_hz_per_v": gain, "tune_pole_hz": pole, "icp_a": icp, "detector_gain": fit["detector_gain_per_amp"] * icp,
             "r1": fit["r1"], "c1": fit["c1"], "c2": fit["c2"], "band": band, "code": code, "vtune": vtune,

@@ -5,7 +5,8 @@
 The chip cannot tell its corner, but the band that the search picks for a ratio
 follows it: a slow part picks a low code and a fast part a high one. From that
 the table keeps 55 degrees with the detector gain anywhere in the near-lock fit
-and the crossover at or under 4.4 MHz, as fast as those two allow. Run as a
+and the crossover at or under 4.4 MHz, as fast as those two allow, and the check
+counts a tabled crossover under 3.3 MHz at the measured gain as a miss. Run as a
 script, it writes the logic's copy of the table, rtl/pump_table.svh. With model
 bench fits (fit.json of each corner) as arguments, it prints the derivation
 instead.
@@ -21,9 +22,10 @@ from model import loop  # noqa: E402
 
 RATIOS = (0, 1, 2)
 BANDS = 32
-CODES = range(8)
+CODES = loop.PUMP_CODES
 MARGIN_DEG = 55.0
 CROSSOVER_LIMIT_HZ = 4.4e6
+CROSSOVER_FLOOR_HZ = 3.3e6
 
 # (highest band of the group, pump code) for each ratio code, in rising band order
 TABLE = {
@@ -44,8 +46,8 @@ def code(ratio, band):
 
 
 def current(code_value):
-    """Pump current of a code, Icp = 50 uA x (1 + code)."""
-    return 50e-6 * (1 + code_value)
+    """Nominal pump current of a code, Icp = 12.5 uA x (4 + code)."""
+    return loop.PUMP_UNIT_A * loop.pump_units(code_value)
 
 
 def svh():
@@ -160,7 +162,7 @@ def report(fits):
             bandwidth = loop.closed_bandwidth(values)
             near = [loop.margin(loop.at_detector_gain(values, gain))[0] for gain in loop.NEAR_LOCK_GAINS]
             lowest, highest = worst(values)
-            good = holds(lowest, highest)
+            good = holds(lowest, highest) and crossover >= CROSSOVER_FLOOR_HZ
             failures += not good
             print(f"check {name} N = {values['n']}: band {values['band']} code {values['code']}, crossover "
                   f"{crossover / 1e6:.2f} MHz ({highest / 1e6:.2f} MHz at the highest Kd), closed-loop bandwidth "

@@ -202,12 +202,16 @@ def test_detector_pulse_width_and_a_missing_pulse():
         jitter.pulse_duty({"time": time, "v(up)": numpy.zeros_like(time), "v(dn)": dn}, 1.2, 100e6)
 
 
-def test_pump_code_of_the_tabled_currents():
+def test_pump_code_bits_of_the_loop_code():
     report("pump codes")
-    assert jitter.pump_code(150e-6) == [0, 1, 0]
-    assert jitter.pump_code(200e-6) == [1, 1, 0]
+    assert jitter.pump_code({"code": 2}) == [0, 1, 0]
+    assert jitter.pump_code({"code": 3}) == [1, 1, 0]
+    assert jitter.pump_code({"code": 6}) == [0, 1, 1]
+    for code in (8, -1, None):
+        with pytest.raises(waves.MeasurementError):
+            jitter.pump_code({"code": code})
     with pytest.raises(waves.MeasurementError):
-        jitter.pump_code(1e-3)
+        jitter.pump_code({})
 
 
 def test_budget_refuses_an_incomplete_loop(tmp_path):

@@ -15,6 +15,7 @@ sys.path.insert(0, str(ROOT))
 
 from benches import divider, ring  # noqa: E402
 from benches.lib import ngspice, waves  # noqa: E402
+from benches.lib.loop_filter import filter_deck, fit_filter  # noqa: E402
 from model import jitter  # noqa: E402
 from model import loop as loop_model  # noqa: E402
 from model import pump_table  # noqa: E402
@@ -24,12 +25,12 @@ REFERENCE_HZ = 100e6
 FIT_RATIO = 2
 AIM_HZ = loop_model.AIM_HZ
 
-# Charge points: a coarse pass out to 1.2 ns each side, then 2 ps apart within 20 ps of the coarse pass's lock.
+# Charge points: a coarse pass out to 1.2 ns each side, then 4 ps apart within 20 ps of the coarse pass's lock.
 # Each deck sweeps outwards from its first point, because at the slow corner the charge took five cycles to settle
 # after a jump of 100 ps and more.
 COARSE_DECKS = ((0.0, 20e-12, 50e-12), (-20e-12, -50e-12), (100e-12, 200e-12), (-100e-12, -200e-12), (1200e-12,),
                 (-1200e-12,))
-FINE_STEP = 2e-12
+FINE_STEP = 4e-12
 NEAR_LOCK = 20e-12
 
 # The charge decks and the settling run hold the bias at its operating point: a source sinks the current that the
@@ -84,10 +85,9 @@ MIDDLE_BAND = FIT_BANDS[1]
 
 JITTER_CORNERS = ("slow",)
 
-# Six ngspice runs at a time hold the fine pass's six decks side by side. The planted filter fault reruns this bench
-# two corners at a time on an otherwise quiet machine, where they shorten it. With four at a time the fine pass ran
-# in two rounds, and the loop and model benches and the filter fault took longer (clean-clone run of 053e642).
-# GURIX_WORKERS lowers that on a shared machine.
+# Six ngspice runs at a time hold the fine pass's six decks side by side. With four at a time the fine pass ran in
+# two rounds, and the loop and model benches took longer (clean-clone run of 053e642). GURIX_WORKERS lowers that on
+# a shared machine.
 WORKERS = int(os.environ.get("GURIX_WORKERS", "6"))
 
 # Expected (fastest, slowest) ring frequency of the fitted bands from 0 V to vdd over every corner, and the
@@ -101,12 +101,8 @@ WINDOW = (0.3, 0.9)
 RING_CYCLES = 6
 RING_SPREAD = 0.01
 
-FILTER_NOMINAL = (10e3, 40e-12, 0.64e-12)
 SIMULATOR = "verilator"
 
-# The filter is fitted up to 100 MHz, twenty times the crossover. Above it tune_vi's wide converter gate adds a
-# conductance that rises with frequency, which left 8.5 % of the admittance unfitted at 1 GHz at the slow corner.
-FILTER_FREQUENCIES = "dec 10 10k 100meg"
 TUNE_FREQUENCIES = "dec 40 10k 1g"
 
 
@@ -164,8 +160,8 @@ def around(times, before=GRID_BEFORE, after=GRID_AFTER):
 
 
 def fine_decks(lock_source):
-    """Decks of source phases 2 ps apart within NEAR_LOCK of lock_source, on a 2 ps grid: each side of the middle in
-    FINE_RUNS runs of steps outwards, the middle itself with the first."""
+    """Decks of source phases FINE_STEP apart within NEAR_LOCK of lock_source, on a grid of that step: each side of
+    the middle in FINE_RUNS runs of steps outwards, the middle itself with the first."""
     middle = round(lock_source / FINE_STEP) * FINE_STEP
     steps = round(NEAR_LOCK / FINE_STEP)
     decks = []
@@ -385,8 +381,8 @@ def charge_fit(files, folder, code, vdd, submit, bias, on_lock=None):
     except waves.MeasurementError:
         near = sorted(point for job in jobs for point in job.result())
         lock = lock_phase([(phase, charge) for _, phase, charge in near])
-    print(f"model fit: coarse charge points cross zero at {lock * 1e12:.2f} ps, fine points 2 ps apart about it",
-          flush=True)
+    print(f"model fit: coarse charge points cross zero at {lock * 1e12:.2f} ps, fine points "
+          f"{FINE_STEP * 1e12:g} ps apart about it", flush=True)
     if on_lock:
         on_lock(lock)
     fine_jobs = [submit(run, points, f"charge_fine_{part}")
@@ -449,98 +445,6 @@ def pump_currents(log, points):
     if sorted(found) != sorted(wanted):
         raise waves.MeasurementError(f"pump run gave points {sorted(found)}, not {wanted}")
     return [found[vtune] for vtune in wanted]
-
-
-def filter_deck(header, netlist, vdd):
-    """Small-signal impedance at vtune of the filter as built, with the idle pump and tune_vi on it."""
-    return f"""* loop filter impedance
-.include {header}
-.include {netlist}
-
-vvdd vdd 0 {{vdd}}
-vvcc vcc 0 {{vcc}}
-ven en 0 {{vdd}}
-xbias vcc vdd 0 en vbn icp_ref bias
-vhold hold 0 0
-{code_lines(0)}
-vupb upb 0 {{vdd}}
-vdnb dnb 0 {{vdd}}
-vup up 0 0
-vdn dn 0 0
-xpump vdd 0 up upb dn dnb c0 c1 c2 icp_ref vtune charge_pump
-xfilter vdd 0 vtune hold loop_filter
-xtune vcc vdd 0 en vtune vbn vtn tune_vi
-
-* test current, and a 1 Gohm path that sets the operating point at the hold level
-iac 0 vtune dc 0 ac 1
-rset vtune set 1g
-vset set 0 {vdd / 2:.4f}
-.nodeset v(vbn)=0.8 v(icp_ref)=0.7
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-ac {FILTER_FREQUENCIES}
-let z_re = real(v(vtune))
-let z_im = imag(v(vtune))
-wrdata filter.txt z_re z_im
-.endc
-.end
-"""
-
-
-def filter_admittance(omega, r1, c1, c2, leak):
-    return leak + 1j * omega * c2 + 1j * omega * c1 / (1 + 1j * omega * r1 * c1)
-
-
-def fit_filter(frequency, impedance, start=FILTER_NOMINAL):
-    """(R1, C1, C2, leak) that fit Y = G + jwC2 + jwC1 / (1 + jwR1C1) to the measured impedance.
-
-    Levenberg-Marquardt on the relative error of Y, with R1, C1 and C2 in logarithms and G scaled by the
-    admittance of C1 at the lowest frequency.
-    """
-    frequency, impedance = numpy.asarray(frequency, float), numpy.asarray(impedance, complex)
-    if len(frequency) < 6 or not numpy.all(numpy.isfinite(impedance)) or numpy.any(impedance == 0):
-        raise waves.MeasurementError("filter run holds fewer than 6 usable points")
-    omega = 2 * math.pi * frequency
-    measured = 1 / impedance
-    unit = omega[0] * start[1]
-
-    def parts(vector):
-        return (*numpy.exp(vector[:3]), vector[3] * unit)
-
-    def residual(vector):
-        error = (filter_admittance(omega, *parts(vector)) - measured) / numpy.abs(measured)
-        return numpy.concatenate((error.real, error.imag))
-
-    vector = numpy.array([*numpy.log(start), 0.0])
-    damping = 1e-3
-    cost = numpy.sum(residual(vector) ** 2)
-    for _ in range(200):
-        jacobian = numpy.column_stack([(residual(vector + step) - residual(vector)) / 1e-7
-                                       for step in numpy.eye(4) * 1e-7])
-        error = residual(vector)
-        normal = jacobian.T @ jacobian
-        change = numpy.linalg.solve(normal + damping * numpy.diag(numpy.diag(normal)), -jacobian.T @ error)
-        trial = numpy.sum(residual(vector + change) ** 2)
-        if trial < cost:
-            vector, damping = vector + change, damping / 3
-            done = cost - trial < 1e-14 * max(cost, 1e-30)
-            cost = trial
-            if done:
-                break
-        else:
-            damping *= 10
-    worst = float(numpy.max(numpy.abs(residual(vector))))
-    if not numpy.all(numpy.isfinite(vector)) or worst > 0.05:
-        raise waves.MeasurementError(f"filter fit leaves a {100 * worst:.1f} % error in the admittance")
-    r1, c1, c2, leak = (float(value) for value in parts(vector))
-    zero, pole = 1 / (2 * math.pi * r1 * c1), (c1 + c2) / (2 * math.pi * r1 * c1 * c2)
-    if not frequency[0] < zero < pole / 2 < frequency[-1]:
-        raise waves.MeasurementError(f"filter fit puts the zero at {zero:.3g} Hz and the pole at {pole:.3g} Hz, "
-                                     f"outside the run's {frequency[0]:.3g} to {frequency[-1]:.3g} Hz")
-    return r1, c1, c2, leak
 
 
 def tune_deck(header, netlist, points):
@@ -836,7 +740,7 @@ def fit(files, folder, corner, workers=WORKERS, on_band=None, on_window=None, on
     found["code"] = code
     up_hold, dn_hold = pairs[2]
     icp = (up_hold + dn_hold) / 2
-    found["icp_unit"] = icp / (1 + code)
+    found["icp_unit"] = icp / loop_model.pump_units(code)
     found["up_share"] = [up / up_hold for up, _ in pairs]
     found["dn_share"] = [dn / dn_hold for _, dn in pairs]
     found["phase"] = [phase for phase, _ in curve]

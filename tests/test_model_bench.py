@@ -268,7 +268,7 @@ def test_coarse_decks_sweep_outwards_over_both_sides():
         assert all(phase >= 0 for phase in deck) or all(phase < 0 for phase in deck)
 
 
-@pytest.mark.parametrize("lock, middle", [(13.1e-12, 14e-12), (12.9e-12, 12e-12), (-7.3e-12, -8e-12)])
+@pytest.mark.parametrize("lock, middle", [(13.1e-12, 12e-12), (14.1e-12, 16e-12), (-7.3e-12, -8e-12)])
 def test_fine_decks_on_the_grid_about_the_lock(lock, middle):
     decks = model.fine_decks(lock)
     points = sorted(phase for deck in decks for phase in deck)
@@ -305,11 +305,15 @@ def test_merged_curve_drops_a_coarse_point_on_the_fine_grid():
 
 
 def test_merged_curve_with_two_points_too_close_fails():
-    fine = measured([step * 2e-12 for step in range(-7, 8)])
+    """Coarse points whose sources lie just past the fine span's half step, read within 0.1 ps of a fine point."""
+    step = model.FINE_STEP
+    fine = measured([index * step for index in range(-5, 6)])
+    beyond = 0.6 * step
     with pytest.raises(waves.MeasurementError):
-        model.merged_curve([(-13e-12, -14.05e-12, -1e-15)], fine)
+        model.merged_curve([(-5 * step + 3e-12 - beyond, -5 * step - 0.05e-12, -1e-15)], fine)
     with pytest.raises(waves.MeasurementError):
-        model.merged_curve([(17e-12 + 2e-12, 14.08e-12, 1e-15)], fine)
+        model.merged_curve([(5 * step + 3e-12 + beyond, 5 * step + 0.08e-12, 1e-15)], fine)
+    assert len(model.merged_curve([(5 * step + 3e-12 + beyond, 5 * step + 2e-12, 1e-15)], fine)) == len(fine) + 1
 
 
 def test_source_of_adds_the_mean_offset():
@@ -386,7 +390,7 @@ COARSE = tuple(sorted(phase for deck in model.COARSE_DECKS for phase in deck))
 def fitted(ring_scale=1.0, phases=COARSE):
     points = list(model.vtune_points(VDD))
     return {"vdd": VDD, "vtune": points, "ref_delay": 150e-12, "div_delay": 400e-12, "r1": 10e3, "c1": 40e-12,
-            "c2": 0.64e-12, "icp_unit": 50e-6, "code": 2,
+            "c2": 0.64e-12, "icp_unit": 12.5e-6, "code": 2,
             "band0": [ring_scale * value for value in (3.3e9, 3.5e9, 3.7e9, 3.9e9, 4.1e9)],
             "band16": [ring_scale * value for value in (2.6e9, 2.77e9, 2.94e9, 3.11e9, 3.27e9)],
             "band31": [ring_scale * value for value in (2.0e9, 2.12e9, 2.24e9, 2.36e9, 2.48e9)],

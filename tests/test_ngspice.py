@@ -2,6 +2,7 @@
 
 import io
 import subprocess
+import sys
 import threading
 
 import pytest
@@ -53,6 +54,22 @@ def test_entry_passes_the_return_code_on():
         with pytest.raises(SystemExit) as stop:
             ngspice.entry("bench", lambda: returned)
         assert stop.value.code == code
+
+
+def test_entry_prints_its_cpu_time_last(capsys):
+    for returned in (None, 1):
+        with pytest.raises(SystemExit):
+            ngspice.entry("bench", lambda: print("figure = 1") or returned)
+        lines = capsys.readouterr().out.strip().splitlines()
+        assert lines[0] == "figure = 1"
+        name, value = lines[-1].split(" = ")
+        assert name == "cpu_minutes" and 0 <= float(value) < 10
+
+
+def test_cpu_minutes_grow_with_a_finished_run():
+    before = ngspice.cpu_minutes()
+    subprocess.run([sys.executable, "-c", "sum(range(3000000))"], check=True)
+    assert ngspice.cpu_minutes() > before
 
 
 def test_entry_lets_a_programming_error_through():

@@ -3,6 +3,7 @@
 import concurrent.futures
 import os
 import re
+import resource
 import subprocess
 import sys
 import threading
@@ -171,12 +172,18 @@ class LineWriter:
         return getattr(self.stream, name)
 
 
+def cpu_minutes():
+    """User and system CPU time of this process and of its finished simulator runs, in minutes."""
+    own, runs = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + runs.ru_utime + runs.ru_stime) / 60
+
+
 def entry(label, main, niceness=0):
     """Run a bench's main and exit: its return code, or 1 when a simulation or a measurement fails.
 
     A bench off the run's longest path raises its niceness, which its ngspice runs inherit, so that the loop
     bench's chain of runs keeps whole cores while sign-off runs eight benches at once. Its printed lines pass
-    whole (LineWriter).
+    whole (LineWriter), and the last gives the CPU time that the bench and its runs took.
     """
     sys.stdout = LineWriter(sys.stdout)
     if niceness:
@@ -186,5 +193,6 @@ def entry(label, main, niceness=0):
     except (SimulationError, waves.MeasurementError) as error:
         print(f"{label}: {error}", file=sys.stderr)
         code = 1
+    print(f"cpu_minutes = {cpu_minutes():.2f}")
     sys.stdout.flush()
     sys.exit(code or 0)

@@ -885,6 +885,14 @@ def margins(found, bands):
     return result
 
 
+def crossover_span(loops):
+    """(lowest, highest) crossover in Hz over every ratio, with Kd at its measured value."""
+    if not loops:
+        raise waves.MeasurementError("no ratio has a crossover")
+    crossovers = [figures["crossover_hz"] for figures in loops.values()]
+    return min(crossovers), max(crossovers)
+
+
 def worst_margins(loops):
     """(pm_min_deg, pm_kd_min_deg): the worst margin over every ratio with Kd at its measured value, and the
     worst with Kd at its measured value, 1.2 Icp or 1.4 Icp."""
@@ -961,6 +969,9 @@ def main():
         at_measured, over_kd = worst_margins(loops)
         print(f"pm_min_deg = {at_measured:.3f}")
         print(f"pm_kd_min_deg = {over_kd:.3f}")
+        lowest, highest = crossover_span(loops)
+        print(f"crossover_min_mhz = {lowest / 1e6:.4f}")
+        print(f"crossover_max_mhz = {highest / 1e6:.4f}")
 
     # Jitter budget at 6.4 GHz, at the slow corner where the specification states it
     if corner["name"] not in JITTER_CORNERS:

@@ -89,7 +89,7 @@ Registers
      - read and write
    * - 3
      - pump
-     - pump-current code [2:0], Icp = 50 uA x (1 + code), set from the table after each search
+     - pump-current code [2:0], Icp = 12.5 uA x (4 + code), set from the table after each search; a write is refused with the error bit while the loop runs
      - read and write
    * - 4
      - status
@@ -101,7 +101,7 @@ A write of ratio code 3 or to an unused address is refused and sets the error bi
 Start-up
 --------
 
-After reset the logic raises en and waits 64 reference cycles for the bias. It then searches the band for the chosen ratio with the loop filter held at vdd/2 and the detector held off: five trials of 72 cycles set the band code from its top bit down, and two checks of 136 cycles keep the nearer of the found band and its neighbour. The logic then loads the pump code that its table gives for the ratio and band, releases the filter and the detector, and raises lock once the phase has stayed inside the lock window. When the best band leaves the ring more than 3.9 % off the target at vdd/2 (from 3.1 %, depending on where the count window falls), the search sets calibration failed and the loop is not closed. Reset to lock takes at most 9.65 to 9.95 us in the loop model, the slowest ratio at each corner (model bench, clean-clone run of 982a4fc, model fitted to the extracted core), against 20 us.
+After reset the logic raises en and waits 64 reference cycles for the bias. It then searches the band for the chosen ratio with the loop filter held at vdd/2 and the detector held off: five trials of 72 cycles set the band code from its top bit down, and two checks of 136 cycles keep the nearer of the found band and its neighbour. The logic then loads the pump code that its table gives for the ratio and band with the filter still held, waits ten reference cycles, releases the filter and the detector, and raises lock once the phase has stayed inside the lock window. When the best band leaves the ring more than 3.9 % off the target at vdd/2 (from 3.1 %, depending on where the count window falls), the search sets calibration failed and the loop is not closed. Reset to lock takes at most 9.65 to 9.95 us in the loop model, the slowest ratio at each corner (model bench, clean-clone run of 982a4fc, model fitted to the extracted core), against 20 us.
 
 .. figure:: plots/cold_start.png
 

@@ -26,7 +26,7 @@ class ModelError(ValueError):
 
 
 def pump_units(code):
-    """Pump current of a code in units, Icp = unit x (4 + code)."""
+    """Pump current of a code in units, Icp = unit x (PUMP_BASE_UNITS + code)."""
     if code not in PUMP_CODES:
         raise ModelError(f"pump code {code} is not 0 to 7")
     return PUMP_BASE_UNITS + code

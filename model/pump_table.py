@@ -29,9 +29,9 @@ CROSSOVER_FLOOR_HZ = 3.3e6
 
 # (highest band of the group, pump code) for each ratio code, in rising band order
 TABLE = {
-    0: ((31, 0),),
-    1: ((31, 0),),
-    2: ((8, 1), (31, 0)),
+    0: ((17, 2), (26, 1), (31, 0)),
+    1: ((12, 3), (21, 1), (31, 0)),
+    2: ((8, 4), (17, 2), (31, 0)),
 }
 
 

@@ -637,3 +637,11 @@ def test_tune_deck_sweeps_every_point():
     assert deck.count("alter vtune dc=") == 3 and "alter vtune dc=0.9000" in deck
     assert all(f"wrdata tune_{index}.txt tail_re tail_im" in deck for index in range(3))
     assert "xcore core_vcc 0 vbn vtn" in deck and "xtune vcc vdd 0 vdd vtune vbn vtn tune_vi" in deck
+
+
+def test_crossover_span_takes_both_ends_in_either_order():
+    loops = {0: {"crossover_hz": 3.9e6}, 1: {"crossover_hz": 3.4e6}, 2: {"crossover_hz": 4.2e6}}
+    assert model.crossover_span(loops) == (3.4e6, 4.2e6)
+    assert model.crossover_span(dict(reversed(list(loops.items())))) == (3.4e6, 4.2e6)
+    with pytest.raises(waves.MeasurementError):
+        model.crossover_span({})

@@ -166,3 +166,51 @@ def test_line_writer_passes_a_partial_line_on_flush():
     writer.write("2")
     writer.flush()
     assert stream.getvalue() == "a = 1\nb = 2"
+
+
+def stand_in_ngspice(monkeypatch, failing):
+    """ngspice.run_once that fails on its operating point for every deck that holds the text failing."""
+    decks = []
+
+    def run_once(deck, folder, name, minutes=40):
+        decks.append(deck)
+        if failing in deck:
+            raise ngspice.SimulationError(f"{name}: ngspice Error: Transient op failed, timestep too small")
+        return "log"
+
+    monkeypatch.setattr(ngspice, "run_once", run_once)
+    return decks
+
+
+def test_run_drops_the_bias_guess_after_a_failed_operating_point(monkeypatch, tmp_path, capsys):
+    decks = stand_in_ngspice(monkeypatch, ".nodeset")
+    deck = "* deck\nr1 a 0 1\n.options rshunt=1e12 trtol=1\n.nodeset v(vbn)=0.8 v(icp_ref)=0.7\n.control\nop\n.endc\n.end"
+    assert ngspice.run(deck, tmp_path, "lock") == "log"
+    assert decks == [deck, "* deck\nr1 a 0 1\n.options trtol=1\n.options rshunt=1e9\n.control\nop\n.endc\n.end"]
+    assert f"lock: no operating point, run again {ngspice.PLAIN_START_LABEL}" in capsys.readouterr().out
+
+
+def test_plain_start_drops_a_lone_shunt_line_and_adds_its_own():
+    text = ngspice.plain_start("* deck\n.options rshunt=1e12\n.nodeset v(a)=1\nr1 a 0 1\n.end")
+    assert text == "* deck\nr1 a 0 1\n.options rshunt=1e9\n.end"
+    assert ngspice.plain_start("* deck\nr1 a 0 1") == "* deck\nr1 a 0 1\n.options rshunt=1e9"
+
+
+def test_run_raises_when_the_plain_start_fails_too(monkeypatch, tmp_path):
+    decks = stand_in_ngspice(monkeypatch, "r1")
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.run("* deck\nr1 a 0 1\n.nodeset v(a)=1\n.end", tmp_path, "lock")
+    assert len(decks) == 2
+
+
+def test_run_passes_other_errors_on_at_once(monkeypatch, tmp_path):
+    decks = []
+
+    def run_once(deck, folder, name, minutes=40):
+        decks.append(deck)
+        raise ngspice.SimulationError(f"{name}: ngspice Error: no such vector v(ip)")
+
+    monkeypatch.setattr(ngspice, "run_once", run_once)
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.run("* deck\n.nodeset v(a)=1\n.end", tmp_path, "ring")
+    assert len(decks) == 1

@@ -48,7 +48,9 @@ def run_bench(monkeypatch, tmp_path, capsys, logs, header=HEADER):
     decks = fake_runs(monkeypatch, logs)
     with pytest.raises(SystemExit) as stop:
         ngspice.entry("pump mismatch bench", pump_mismatch.bench)
-    return stop.value.code, figures(capsys.readouterr().out), decks
+    found = figures(capsys.readouterr().out)
+    assert found.pop("cpu_minutes") >= 0
+    return stop.value.code, found, decks
 
 
 FLAT = {0.3: (50.0, 50.0), 0.6: (50.0, 50.0), 0.9: (50.0, 50.0)}

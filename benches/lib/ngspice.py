@@ -92,6 +92,44 @@ def corner():
 
 
 def run(deck, folder, name, minutes=40):
+    """Write deck as NAME.sp in folder, run it in batch and return the log. Any error raises.
+
+    A deck whose operating point fails (NO_START) runs once more in plain_start(). The guess of the bias's levels let
+    the bias start with the earlier pump, and with the pump of 12.5 uA units it made the operating point fail where
+    the plain one converged (lock and currents decks at the slow and fast corners).
+    """
+    try:
+        return run_once(deck, folder, name, minutes)
+    except SimulationError as error:
+        log = Path(folder) / f"{name}.log"
+        failed = NO_START.search(str(error)) or (log.is_file() and NO_START.search(log.read_text()))
+        if not failed:
+            raise
+        print(f"{name}: no operating point, run again {PLAIN_START_LABEL}", flush=True)
+        return run_once(plain_start(deck), folder, name, minutes)
+
+
+# Without the bias guess, the pump's operating point still failed at vtune 0.57 V at slow and 0.9 V at fast with every
+# node shunted by 1 Tohm, and converged with 1 Gohm. 1 Gohm takes under 1 nA from vtune, 0.01 fC a reference cycle.
+PLAIN_SHUNT = ".options rshunt=1e9"
+PLAIN_START_LABEL = "without the .nodeset guess and with every node shunted by 1 Gohm"
+
+
+def without_guess(deck):
+    """The deck without its .nodeset lines."""
+    return "\n".join(line for line in deck.split("\n") if not line.lower().startswith(".nodeset"))
+
+
+def plain_start(deck):
+    """The deck without its .nodeset lines and with every node shunted by 1 Gohm, in place of any other shunt."""
+    lines = [re.sub(r"\s*rshunt=\S+", "", line) if line.lower().startswith(".option") else line
+             for line in without_guess(deck).split("\n")]
+    lines = [line for line in lines if line.strip().lower() not in (".options", ".option")]
+    end = next((index for index, line in enumerate(lines) if line.strip().lower() in (".control", ".end")), len(lines))
+    return "\n".join(lines[:end] + [PLAIN_SHUNT] + lines[end:])
+
+
+def run_once(deck, folder, name, minutes=40):
     """Write deck as NAME.sp in folder, run it in batch and return the log. Any error raises."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)

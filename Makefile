@@ -5,7 +5,7 @@ CORNER ?= typ
 PYTHON ?= python3
 PACKAGES := numpy pytest matplotlib
 
-.PHONY: setup build layout extracted layout_plot test loop ring pump doubler divider bias logic jitter phase_noise signoff release plots clean crossings model alternation-budget flow doubler-loads cold-start-plot pump-mismatch
+.PHONY: setup build layout extracted layout_plot test loop ring pump doubler divider bias logic filter jitter phase_noise signoff release plots clean crossings model alternation-budget flow doubler-loads cold-start-plot pump-mismatch
 
 # Install the Python packages that the benches, the model and the tests import
 setup:
@@ -32,7 +32,7 @@ test: setup
 	$(PYTHON) -m pytest -q tests
 
 # Run one bench at one corner while designing
-loop model ring pump doubler divider bias logic:
+loop model ring pump doubler divider bias logic filter:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # Run the jitter budget at one corner, which the model bench calls with the fitted loop

@@ -89,7 +89,7 @@ Registers
      - read and write
    * - 3
      - pump
-     - pump-current code [2:0], Icp = 12.5 uA x (4 + code), set from the table after each search; a write is refused with the error bit while the loop runs
+     - pump-current code [2:0], Icp = 50 uA x (1 + code), set from the table after each search; a write is refused with the error bit while the loop runs
      - read and write
    * - 4
      - status

@@ -464,26 +464,17 @@ Pump-code table with the new filter and pump
 Pump match under mismatch
   The match run held up on in one pump and dn on in a second pump, each with its own bias cell, so under mismatch it also read the difference of the two reference currents. It now alters one pump from up to dn. Under the kit's mismatch models the match spreads far beyond the 3 % that pump_match holds at nominal (doc/pump_mismatch.rst), because every unit source and sink is compared with the replica's own source and sink, each of about 3 to 8 um2.
 
-Dummy holder in the top third of the window
-  The holder of the earlier pump let the dummy sit 35 mV (typical, code 0) to 149 mV (slow, code 7) below vtune at 0.9 V, because its pmos-input half was in triode from 0.5 V up and its nmos input left saturation above 0.8 V, with 10 to 21 dB of loop gain. Each unit's source and sink then jumped by that much at every pulse. The holder is now a folded cascode with nmos and pmos input pairs (L = 1u), a class-A pmos output of 165 to 215 uA and an nmos sink, with 49 to 62 dB of loop gain. Idle, the dummy stays within 0.25 mV of vtune from 0.3 to 0.9 V at codes 0 and 7 at the three corners and the four crossings (holder_offset, and the pump's own DC decks at the crossings). At each end of the window one input pair turns off, so its tail leaves saturation by 90 to 190 mV while the other pair's tail keeps 165 mV or more. Both tails cannot stay in saturation with the inputs at vtune on a 1.14 V supply.
+Pump of 12.5 uA units
+  The earlier pump's holder let the dummy sit 35 to 149 mV below vtune at 0.9 V, its sources left saturation at 0.9 V at slow (Icp 8 % down), its parked gate lines rested at the rails so that a code change put about 50 fC on vtune, and its codes stepped by 2 and 1.5 times. A pump of 12.5 uA units was drawn against all four (commit 70bfc08): Icp = 12.5 uA x (4 + code), 56u/3u sources in 7 fingers, every source and sink biased at every code with disabled groups steered to the dummy, a folded-cascode holder with nmos and pmos inputs and 49 to 62 dB of loop gain, and a replica amplifier of L = 2u devices with 50 kohm to the dummy and 5 pF. In its own DC and .ac decks at the three corners and four crossings it held the dummy within 0.25 mV of vtune, Icp within 3.0 % over 0.3 to 0.9 V and the replica loop at 72 to 90 degrees. At each end of the window one input pair of the holder turns off and its tail leaves saturation, which a 1.14 V supply cannot avoid with the inputs at vtune. The kit's pmos model gave a fifth of the expected current to a 48u/3u finger, so every pmos finger of that pump is 10u or less. It is not the chip's pump, for the reasons below, and its rows stand open (signoff/pending).
 
-PMOS fingers wider than 16 um
-  The kit's pmos model gave about a fifth of the expected current to a 48u/3u device against four 12u/3u fingers in a DC check of the pump's unit source, so a single wide finger is not a scaled copy of narrow ones. Every pmos finger of the pump is now 10u or less, widened by m. The earlier pump used fingers of 16, 20 and 40u, and other blocks were not rechecked.
+  1. As drawn, its charge a cycle at code 7 departed from the line by 13.41 % at typical and 15.61 % at slow. While up or dn crosses over, both switches of a unit are part off and the source charges its drain node, and that charge came back through the switch over about 250 ps, near the reset pulse, so the gain within 23 ps of lock was 1.39 Icp. Switch and pass-gate widths moved it between 11.29 and 18.05 %.
+  2. A cap of 0.25 pF a unit from each source drain to vdd brought the departure to 7.24, 8.61 and 5.67 % at typical, slow and fast. The lock run then carried -6.9 fC a cycle at slow and code 4 (a lock phase of -54 ps), code steps moved vtune by 5.3 to 6.1 mV, and the loop bench at slow failed on its own charge fit, its charge at 200 ps moving by 6 % between the halves of its cycles, after the whole chip's operating point had failed with four of its options.
+  3. The same caps on the sink drains met holder_offset, replica_margin, kick_second_swing, code_step, code_step_phase and icp_window at every corner and held the net charge at 0.6 V to -0.5 to -0.9 fC, but the drains then carried charge for six to seven cycles after each phase step, so the model bench's charge fit failed at slow (-1.58 against -1.36 fC between the halves of a point), and so did half-size sink caps.
 
-Pump current at vtune 0.9 V
-  The earlier unit sources (16u/0.5u for 50 uA) were 36 to 63 mV into triode at 0.9 V at slow, and Icp fell 8 %. An 8u/1u source for 12.5 uA still fell 4.7 %. Each unit source is now 56u/3u in 7 fingers, and Icp stays within 2.1 to 3.0 % of its 0.6 V value from 0.3 to 0.9 V at the corners and crossings (icp_window, and the pump's DC decks at the crossings, slow with bcs passives the worst).
-
-Replica amplifier offset and crossover
-  With L = 1u the replica amplifier's own offset was 6 to 9 mV, which the 50 kohm from the replica node to the dummy turned into about 1 % of up and dn mismatch. With an rhigh resistor there and weak-inversion tails the replica loop's crossover moved from 0.4 to 13 MHz over temperature, so a kick died too slowly when hot. The amplifier now uses L = 2u devices, 4 uA tails, an rppd of 50 kohm and 5 pF on vbn_cp, and the loop keeps 72 to 90 degrees with its crossover at 0.8 to 9.2 MHz and at least 4.6 times under the amplifier's own 45-degree lag (replica_margin, and the pump's .ac decks at the crossings).
-
-Code change while the loop runs
-  A parked group's gate lines rested at the rails and its pass gates took about 40 ns to bring them to the bias lines, which charged icp_ref and vbn_cp, so a change from code 3 to 4 put about 50 fC on vtune. Every unit source and sink now stays biased at every code, and a disabled group steers its current from source to dummy to sink, so only the switch gates follow the code bits. The logic applies a new code under hold and raises pump_en ten reference cycles later. A code step of 3 to 4 in lock now moves vtune by 3.6 mV at typical (code_step).
-
-Charge curve of the 12.5 uA units
-  With the 56u/3u sources the charge a cycle at code 7 departed from its line by 13.41 % at typical and 15.61 % at slow, against 9.70 and 10.64 % with the earlier pump. While up or dn crosses over, both switches of a unit are part off and the source charges its drain node, whose charge came back through the switch over about 250 ps, near the length of the reset pulse, so the gain within 23 ps of lock was 1.39 Icp against 1.0 beyond 200 ps. Wider switches made it worse (18.05 %), pass gates twice or half as wide gave 15.30 and 13.81 %, switches of 1u a unit 12.08 %, and narrower pmos switches 11.29 % with Icp 4.38 % down at 0.9 V. A cap of 0.25 pF a unit from each source drain to vdd holds the step to a few mV and spreads its return over nanoseconds, and the departure is 7.23, 8.61 and 5.71 % at typical, slow and fast (the pump bench's charge deck and fit, hand runs).
+  The next pump keeps the holder, the replica loop and the steering-only groups and must return the drain charge within a cycle, for example through a low-impedance cascode at each unit's drain rather than a cap.
 
 Operating point without the bias guess
-  With the new pump the bias guess (.nodeset of vbn and icp_ref) made the operating point fail in the bias's HBT, in the lock decks at 0.6 and 0.9 V at fast, the model bench's pump-current deck at 0.57 V at slow and the whole chip's deck at typical, where the same decks without the guess converged. A deck whose operating point fails now runs once more without its .nodeset lines and with every node shunted by 1 Gohm (ngspice.plain_start). With 1 Tohm shunts the deck at 0.9 V at fast still fell back to a transient start. 1 Gohm takes under 1 nA from vtune, 0.01 fC a reference cycle.
+  With the pump of 12.5 uA units the bias guess (.nodeset of vbn and icp_ref) made the operating point fail in the bias's HBT, in the lock decks at 0.6 and 0.9 V at fast, the model bench's pump-current deck at 0.57 V at slow and the whole chip's deck at typical, where the same decks without the guess converged. A deck whose operating point fails now runs once more without its .nodeset lines and with every node shunted by 1 Gohm (ngspice.plain_start). With 1 Tohm shunts the deck at 0.9 V at fast still fell back to a transient start. 1 Gohm takes under 1 nA from vtune, 0.01 fC a reference cycle.
 
 Spur estimate where the net charge cancels
   Read at 0.3 V at typical on the earlier pump, the net charge was 0.06 fC a cycle and the estimate from it gave -73.7 dBc against a simulated -64.7 dBc, because the tone then comes from the shape of the up and dn pulses. The estimate is held where the spur is worst, and the bench prints its error at each vtune.
@@ -714,6 +705,9 @@ Verilator and the real-number model
 
 Band code zero at the start of the first search
   The cold-start plot of the SV model (typical parameters, N = 32) showed band[4:0] at 0 for one reference cycle 0.675 us after reset, between the register's initial band 16 and the first trial's band 16. The sequencer selects the search's band in the cycle that it raises the start pulse, and the search still held its reset value of 0 then, so every bank bit switched on for 10 ns while vtune was held. The search now resets to band 16, its first trial. The logic bench passed every case after the change (34 cases, no failure, ``signoff sim signoff/gurix.toml logic``).
+
+Pump code on the closing edge
+  The logic loaded the tabled pump code on the same edge that released hold and raised pump_en, and took pump writes while the loop ran, so a code step met a running pump. It now loads the code in a pump wait with hold high and pump_en low and closes the loop ten reference cycles later, and refuses a pump write while the loop runs (logic bench cases pump_under_hold and pump_write_tracking). The cold start grew by 0.12 to 0.22 us.
 
 Status bits one cycle late
   Calibrated rose one cycle after busy fell, so the status read 0x00 for one cycle at the end of a search, and lost lock read low for one cycle after lock fell. The status now takes the sequencer's own edges, so busy falls and calibrated rises in the same cycle, and lost lock reads high from the cycle in which lock falls (logic bench cases status_search_end and status_lock_loss).

@@ -160,7 +160,7 @@ The plan was reviewed before design by reviewers who had only the requirement an
    * - X3
      - The charge fit read the last of three cycles a point on a 10 ps grid, and the cycle chosen alone put the zero of the charge curve anywhere from -6 to +16 ps, so after the 20 ps step the model and the transistors settled at different phases.
      - high
-     - Each point is the mean of eight cycles, 4 ps apart within 20 ps of lock from a fine pass about the coarse pass's zero (2 ps apart until the pump of 12.5 uA units), out to 1.2 ns, with div_out from the settling run's own behavioural divider and the time step held at the detector's inputs.
+     - Each point is the mean of eight cycles, 4 ps apart within 20 ps of lock from a fine pass about the coarse pass's zero (2 ps apart until the fit was shortened for CI time), out to 1.2 ns, with div_out from the settling run's own behavioural divider and the time step held at the detector's inputs.
      - loop bench at every corner (model_agreement), which prints ``lock_gap_ps``, the model's lock phase less the settling run's.
    * - X4
      - No pump code gave 55 degrees with C1 = 16 pF, the worst margin being 50.24 degrees at slow.
@@ -195,22 +195,22 @@ The plan was reviewed before design by reviewers who had only the requirement an
    * - Z1
      - Idle, the dummy sat 35 mV (typical, code 0) to 149 mV (slow, code 7) below vtune at 0.9 V, because the holder's pmos-input half was in triode from 0.5 V up, and the lock run at 0.9 V carried -3.08 fC a cycle, 11 dB more tone than at 0.6 V.
      - high
-     - A rail-to-rail holder: nmos and pmos input pairs into a folded cascode, a class-A output of 165 to 215 uA, 49 to 62 dB of loop gain, 2 pF on the dummy; every length at least 0.5u. At each window end one input pair turns off and its tail leaves saturation, which cannot be avoided with the inputs at vtune on 1.14 V; the active pair's tail keeps 165 mV or more.
+     - Open (signoff/pending, holder_offset). Drawn in the pump of 12.5 uA units (commit 70bfc08, doc/design_notes.rst, Pump of 12.5 uA units), which held the dummy within 0.25 mV, but that pump is not the chip's. Its holder:  nmos and pmos input pairs into a folded cascode, a class-A output of 165 to 215 uA, 49 to 62 dB of loop gain, 2 pF on the dummy; every length at least 0.5u. At each window end one input pair turns off and its tail leaves saturation, which cannot be avoided with the inputs at vtune on 1.14 V; the active pair's tail keeps 165 mV or more.
      - pump bench at every corner: holder_offset (idle .dc sweep of vtune from 0.3 to 0.9 V at codes 0 and 7, at most 5 mV), lock runs at 0.3, 0.6 and 0.9 V with reference_spur the worst of the three; the pump's own DC decks at the four crossings (doc/crossings.rst).
    * - Z2
      - The replica loop had 18 degrees of margin at ss, -40 C and vtune 0.57 V and rang at 47 MHz, while pump_kick, which reads only what is left after 200 ns, passed.
      - high
-     - L = 2u amplifier devices with 4 uA tails, 50 kohm of rppd from the replica node to the dummy, 5 pF on vbn_cp: 72 to 90 degrees with the crossover 4.6 times or more under the amplifier's own 45-degree lag.
+     - Met by the earlier pump at the corners (replica_margin 45.1 to 64.5 degrees); kick_second_swing is open at fast (21.7 %). The pump of 12.5 uA units used L = 2u amplifier devices with 4 uA tails, 50 kohm of rppd from the replica node to the dummy, 5 pF on vbn_cp: 72 to 90 degrees with the crossover 4.6 times or more under the amplifier's own 45-degree lag.
      - pump bench at every corner: replica_margin (the loop broken at the replica sink's gate for an .ac at vtune 0.3, 0.57 and 0.9 V, codes 0 and 7, at least 45 degrees) and kick_second_swing (at most a fifth of the first swing); the pump's .ac decks at the four crossings.
    * - Z3
      - A code change while the loop ran put about 50 fC on vtune (code 3 to 4 at typical, a 56 mV dip), because parked gate lines rested at the rails, and the logic changed the code on the edge that closed the loop.
      - high
-     - Every unit source and sink stays biased at every code, and a disabled group steers its current to the dummy, so only switch gates follow the code bits. The logic loads a new code under hold and raises pump_en ten reference cycles later, and refuses a pump write while the loop runs.
+     - The logic loads a new code under hold and raises pump_en ten reference cycles later, and refuses a pump write while the loop runs, so the chip never changes code while pumping. The pump itself still moves charge on a code step (code_step open in signoff/pending); the pump of 12.5 uA units (commit 70bfc08) kept every unit source and sink biased at every code, steered a disabled group to the dummy, and met code_step.
      - pump bench at every corner: code_step and code_step_phase (code 3 to 4 and the table's step at N = 32, in lock); logic bench cases pump_under_hold and pump_write_tracking.
    * - Z4
      - The unit sources were 36 to 63 mV into triode at vtune 0.9 V at slow, and Icp fell 8 %.
      - medium
-     - Units of 12.5 uA with 56u/3u sources in 7 fingers of 8u.
+     - Open (signoff/pending, icp_window). The pump of 12.5 uA units (commit 70bfc08) used units of 12.5 uA with 56u/3u sources in 7 fingers of 8u.
      - pump bench at every corner: icp_window (Icp at 0.3 and 0.9 V within 3 % of its 0.6 V value) with Icp printed at each; the pump's DC decks at the crossings.
    * - Z9
      - Calibrated rose one cycle after busy fell, so the status read 0x00 for one cycle at the end of a search; lost lock read low for one cycle after lock fell.
@@ -220,5 +220,5 @@ The plan was reviewed before design by reviewers who had only the requirement an
    * - T5
      - With pump steps of 2 and 1.5 times, a band whose gain was above about 18 %/V fell back to code 0, a crossover near 2 MHz and a closed-loop bandwidth of 2.3 to 2.9 MHz.
      - medium
-     - Icp = 12.5 uA x (4 + code), adjacent codes at most 1.25 times apart, and the table derived again; every tabled crossover is 3.39 to 3.96 MHz at the measured detector gain, and only the fast corner's N = 32 on the lowest code passes 4.4 MHz (4.57 MHz) with 1.4 Icp, at 57.3 degrees.
+     - Open (signoff/pending, crossover_low). The pump of 12.5 uA units (commit 70bfc08) used Icp = 12.5 uA x (4 + code), adjacent codes at most 1.25 times apart, and the table derived again; every tabled crossover is 3.39 to 3.96 MHz at the measured detector gain, and only the fast corner's N = 32 on the lowest code passes 4.4 MHz (4.57 MHz) with 1.4 Icp, at 57.3 degrees.
      - model bench at every corner (phase_margin_55, and each ratio's crossover and closed-loop bandwidth printed); model/pump_table.py counts a tabled crossover under 3.3 MHz as a miss.

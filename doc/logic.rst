@@ -71,7 +71,7 @@ Ports
      - divider ratio code
    * - icp[2:0]
      - output
-     - pump-current code, Icp = 12.5 uA x (4 + icp), changed only while hold is high and pump_en low
+     - pump-current code, Icp = 50 uA x (1 + icp), changed only while hold is high and pump_en low
    * - hold
      - output
      - holds the C1 node at vdd/2

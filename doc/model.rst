@@ -31,7 +31,7 @@ The model bench measures each block through the corner's header and the netlists
      - net charge per reference cycle over Icp, the mean of eight cycles, against the phase error at the detector inputs
    * - ``up_share``, ``dn_share``, ``ICP_UNIT``
      - DC runs of the pump with up or dn held on, vtune forced to each fit point
-     - current over its value at vdd/2, and Icp / (4 + code)
+     - current over its value at vdd/2, and Icp / (1 + code)
    * - ``R1``, ``C1``, ``C2``
      - AC run of loop_filter with the idle pump and tune_vi on vtune, 10 kHz to 1 GHz
      - Y = G + jwC2 + jwC1 / (1 + jwR1C1), Levenberg-Marquardt on the relative error
@@ -172,7 +172,7 @@ model_agreement is met at every corner, with 4.6, 4.4 and 6.2 % at typ, slow and
 Planted filter fault
 --------------------
 
-The fault filter_c1_quarter (tests/faults/filter_c1_quarter.patch) draws the ten C1 units with half their side, so C1 is a quarter of its size. In the fault run of the clean-clone run of 9c58bb4 the model bench fitted C1 = 10.0, 11.0 and 9.0 pF at typ, slow and fast and gave ``pm_min_deg`` = 42.8, 43.2 and 41.2 degrees against 50, so phase_margin catches it at every corner. The cold start still locked, in 9.76 to 9.92 us.
+The fault filter_c1_quarter (tests/faults/filter_c1_quarter.patch) draws the ten C1 units with half their side, so C1 is a quarter of its size. The filter bench (benches/filter.py) fits R1, C1 and C2 to an .ac of the filter with the idle pump and tune_vi on vtune, and its row filter_zero holds the zero of R1 and C1 within 30 % of the 10 kohm and 40 pF for which the pump-code table holds 55 degrees. The kit's resistor and capacitor corners move that zero by -19 to +24 % (filter bench at the three corners, schematic). A quartered C1 moves it up four times, so filter_zero catches the fault at every corner without the model bench's rerun. phase_margin keeps its row on the model bench.
 
 Pump-code table
 ---------------

@@ -1,7 +1,7 @@
 Charge pump match under mismatch
 ================================
 
-The charge pump steers unit currents to vtune or to a dummy held at vtune. Its replica amplifier sets the sink gate line (vbn_cp) so that a replica unit with both switches on sits at vtune, which makes the dn current follow the up current. The replica node is tied to the dummy through 50 kohm, which carries no current at balance, and 5 pF on vbn_cp sets the loop's dominant pole. Each unit carries 12.5 uA, and each unit source is 56u/3u and each sink 6u/3u, so every unit is compared with a replica of the same area. The pump_match row of ``signoff/gurix.toml`` holds the up and dn mismatch within 3 % at every corner, on nominal models. This page shows how far the match spreads when the kit's mismatch models are drawn.
+The charge pump steers unit currents to vtune or to a dummy held at vtune. Its replica amplifier sets the sink gate line (vbn_cp) so that a replica unit with both switches on sits at vtune, which makes the dn current follow the up current. The replica node is tied to the dummy through about 200 kohm, which keeps the replica loop stable and carries no current at balance, and 4 pF on vbn_cp sets the loop's dominant pole. The pump_match row of ``signoff/gurix.toml`` holds the up and dn mismatch within 3 % at every corner, on nominal models. This page shows how far the match spreads when the kit's mismatch models are drawn.
 
 Running the samples
 -------------------
@@ -15,50 +15,146 @@ The netlist is simulated as signoff writes it, so every unit HBT of the bias cel
 Results
 -------
 
-The run below simulated the schematic bias and charge_pump (the pump of 12.5 uA units) with the kit's mismatch models, 8 seeds at the typical corner (tt, vdd 1.2 V, vcc 1.8 V, 25 C), with the pump table whose top code is 4. It took about 2 minutes on two cores. No other corner and no extracted layout were sampled.
+The run below simulated the schematic bias and charge_pump with the kit's mismatch models, 8 seeds at the typical corner (tt, vdd 1.2 V, vcc 1.8 V, 25 C). It ran on commit 7a901d3 with no uncommitted changes to ``spice/`` or ``benches/pump.py``, and the top code of the pump table was 1. The command was the following, and it took 1 min 36 s on two cores. No other corner and no extracted layout were sampled.
 
 .. code-block:: sh
 
-   signoff sim benches/pump_mismatch.toml pump_mismatch --corner typ -j 2
+   signoff sim benches/pump_mismatch.toml pump_mismatch --corner typ -j 2 --out build/mismatch_work/run2
 
-.. list-table:: Worst up and dn mismatch in % over vtune 0.3 to 0.9 V, by seed and code (schematic)
+.. list-table:: Up and dn mismatch in %, by seed, code and vtune (schematic, run2)
    :header-rows: 1
 
    * - Seed
-     - Code 0
-     - Code 4
-     - Code 7
+     - Code
+     - 0.3 V
+     - 0.6 V
+     - 0.9 V
    * - 1
-     - -2.50
-     - -1.99
-     - -1.91
+     - 0
+     - +3.87
+     - +4.03
+     - +4.78
+   * - 1
+     - 1
+     - +1.80
+     - +1.97
+     - +2.79
+   * - 1
+     - 7
+     - -0.20
+     - +0.06
+     - +1.11
    * - 2
-     - -2.20
-     - -2.19
-     - -1.97
+     - 0
+     - -8.39
+     - -7.89
+     - -7.45
+   * - 2
+     - 1
+     - -7.02
+     - -6.52
+     - -6.02
+   * - 2
+     - 7
+     - -7.96
+     - -7.31
+     - -6.46
    * - 3
-     - -1.63
-     - -1.56
-     - -1.43
+     - 0
+     - +6.38
+     - +6.69
+     - +7.02
+   * - 3
+     - 1
+     - +5.67
+     - +6.00
+     - +6.45
+   * - 3
+     - 7
+     - +3.82
+     - +4.20
+     - +4.91
    * - 4
-     - -0.36
-     - -0.35
-     - +1.49
+     - 0
+     - -2.40
+     - -2.23
+     - -1.71
+   * - 4
+     - 1
+     - -4.14
+     - -3.94
+     - -3.35
+   * - 4
+     - 7
+     - -1.90
+     - -1.56
+     - -0.59
    * - 5
-     - +1.61
-     - +1.82
-     - +1.74
+     - 0
+     - -5.40
+     - -5.15
+     - -4.71
+   * - 5
+     - 1
+     - -1.62
+     - -1.33
+     - -0.74
+   * - 5
+     - 7
+     - -2.22
+     - -1.80
+     - -0.93
    * - 6
-     - -0.83
-     - -1.00
-     - -0.72
+     - 0
+     - +4.83
+     - +5.25
+     - +5.97
+   * - 6
+     - 1
+     - +3.29
+     - +3.78
+     - +4.63
+   * - 6
+     - 7
+     - +3.61
+     - +4.33
+     - +5.55
    * - 7
-     - -2.13
-     - -2.09
-     - -1.96
+     - 0
+     - -0.82
+     - -0.46
+     - +0.05
+   * - 7
+     - 1
+     - -0.39
+     - +0.04
+     - +0.68
+   * - 7
+     - 7
+     - -3.30
+     - -2.72
+     - -1.81
    * - 8
-     - -2.24
-     - +1.31
-     - +1.31
+     - 0
+     - +4.43
+     - +5.41
+     - +5.75
+   * - 8
+     - 1
+     - +0.52
+     - +1.63
+     - +2.09
+   * - 8
+     - 7
+     - +3.16
+     - +4.32
+     - +5.06
 
-Every seed stays within 3 %, from -2.50 % (seed 1, code 0, vtune 0.3 V) to +1.82 %, with a spread of 1.73 % (one sigma over all codes). The earlier pump, whose unit source and sink were about 8 and 3 um2 of gate, spread from -8.39 to +7.02 % over the same seeds (commit 7a901d3).
+The worst mismatch is -8.39 % at seed 2, code 0 and vtune 0.3 V, where up gave 48.06 uA and dn 52.27 uA. None of the 8 seeds stays within 3 %, and the nearest is seed 7, whose worst is -3.30 % at code 7. The row pump_match_mismatch of ``benches/pump_mismatch.toml`` therefore fails, and ``spec/table.md`` reports it missed on the schematic. The worst of each sample lies between -8.39 % (seed 2) and +7.02 % (seed 3).
+
+The spread comes from each unit source and sink being compared with the replica's own source and sink, of about 8 and 3 um2 of gate. Note that at code 7 the eight units average their own draws, yet seed 2 still reads -7.96 % there, because the replica's error is common to every code. Only larger devices would narrow the spread.
+
+Pump of 12.5 uA units
+---------------------
+
+The pump of 12.5 uA units (commit 70bfc08, not the chip's pump), whose unit source is 56u/3u and sink 6u/3u, compares each unit with a replica of the same area. With the same command on that commit and the table whose top code is 4, every one of the 8 seeds stayed within 3 %: from -2.50 % (seed 1, code 0, vtune 0.3 V) to +1.82 %, with a spread of 1.73 % (one sigma over codes 0, 4 and 7, schematic).

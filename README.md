@@ -26,30 +26,30 @@ The logic (rtl/, SystemVerilog) brings the chip up, searches the band for the ch
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 9c58bb4 (2026-12-22, 8 cores, empty HOME, `SIGNOFF OPEN` for the chip and `SIGNOFF PASS` for the drawn core), called the clean-clone run of 9c58bb4 below. Every bench that holds the ring simulates the drawn ring_core extracted, with the other blocks as schematics, and the model is fitted to that netlist. signoff's own table labels these rows "on the schematic", although the netlist that it hands the benches holds ring_core extracted. A figure with several samples or conditions gives the worst one. The corners are typ (tt, 1.2 V and 1.8 V, 25 C), slow (ss with wcs passives, 1.14 V and 1.71 V, 125 C) and fast (ff with bcs passives, 1.26 V and 1.89 V, -40 C). The run met 39 of the 41 rows that it judges, besides the two stretch rows that it prints. Two rows are missed and stand in `signoff/pending` with their best figures, reasons and three recorded attempts each: alternation and pump_linearity. The ring, doubler, divider, bias, logic and flow benches ran the same circuits and decks as in the clean-clone run of 301c180 and gave the same figures. The jitter is an estimate.
+The figures below come from one run of `.ci/run` on a clean clone of commit d55348d (2026-12-22, 8 cores, empty HOME, `SIGNOFF OPEN` for the chip and `SIGNOFF PASS` for the drawn core), called the clean-clone run of d55348d below. Every bench that holds the ring simulates the drawn ring_core extracted, with the other blocks as schematics, and the model is fitted to that netlist. signoff's own table labels these rows "on the schematic", although the netlist that it hands the benches holds ring_core extracted. A figure with several samples or conditions gives the worst one. The corners are typ (tt, 1.2 V and 1.8 V, 25 C), slow (ss with wcs passives, 1.14 V and 1.71 V, 125 C) and fast (ff with bcs passives, 1.26 V and 1.89 V, -40 C). The run met 43 of the 51 rows that it judges, besides the two stretch rows that it prints. Eight rows are missed and stand in `signoff/pending` with their best figures and reasons: alternation, pump_linearity, and the pump rows that the earlier pump misses (holder_offset, code_step, code_step_phase, icp_window, kick_second_swing, crossover_low). The jitter is an estimate.
 
 | Row | Limit | typ | slow | fast | View | Status |
 |---|---|---|---|---|---|---|
-| lock_typical | at most 25 ps | 14.58 | - | - | loop bench, extracted core | met |
-| lock | at most 25 ps | 14.58 | 7.239 | 15.90 | loop bench, extracted core | met |
-| model_agreement | at most 20 % | 4.571 | 4.353 | 6.152 | loop bench, extracted core | met |
+| lock_typical | at most 25 ps | 14.57 | - | - | loop bench, extracted core | met |
+| lock | at most 25 ps | 14.57 | 7.205 | 15.89 | loop bench, extracted core | met |
+| model_agreement | at most 20 % | 4.721 | 4.236 | 6.221 | loop bench, extracted core | met |
 | power | at most 60 mW | 44.60 | - | - | loop bench, extracted core | met |
 | jitter | at most 6 ps rms | - | 2.324 | - | model bench, model fitted to the extracted core | met |
 | jitter_stretch | at most 4 ps rms | - | 2.324 | - | model bench, model fitted to the extracted core | stretch, printed |
-| phase_margin | at least 50 deg | 62.79 | 57.46 | 59.32 | model bench, model fitted to the extracted core | met |
-| cold_start | at most 20 us | 9.935 | 9.695 | 9.635 | model bench, model fitted to the extracted core | met |
+| phase_margin | at least 50 deg | 62.77 | 57.47 | 59.34 | model bench, model fitted to the extracted core | met |
+| cold_start | at most 20 us | 9.995 | 9.805 | 9.735 | model bench, model fitted to the extracted core | met |
 | range_low | at most 4.8 GHz | 3.160 | 2.496 | 4.207 | ring bench, extracted core | met |
 | range_high | at least 6.4 GHz | 9.098 | 7.308 | 11.62 | ring bench, extracted core | met |
 | band_overlap | at least 5 % | 13.49 | 9.283 | 21.74 | ring bench, extracted core | met |
 | alternation | at most 2 ps | 2.571 (sample 13) | 3.507 (sample 6) | 2.301 (sample 13) | doubler bench, extracted core | missed, pending |
 | alternation_stretch | at most 1 ps | 2.571 (sample 13) | 3.507 (sample 6) | 2.301 (sample 13) | doubler bench, extracted core | stretch, printed |
 | duty_cycle | at least 46 and at most 54 % | 48.35 to 51.47 | 47.82 to 52.01 | 48.70 to 51.07 | doubler bench, extracted core | met |
-| reference_spur | at most -35 dBc | -60.79 | -54.01 | -59.84 | pump bench, extracted core | met |
+| reference_spur | at most -35 dBc | -53.45 | -43.60 | -54.41 | pump bench (worst of vtune 0.3, 0.6 and 0.9 V), extracted core | met |
 | logic_failures | at most 0 | 0 | - | - | logic bench, RTL in the model | met |
-| logic_cases | at least 6 | 34 | - | - | logic bench, RTL in the model | met |
+| logic_cases | at least 6 | 42 | - | - | logic bench, RTL in the model | met |
 | reset_unknowns | at most 0 | 0 | - | - | logic bench, RTL in the model | met |
-| setup_slack | at least 0 ns | 1.784 | - | - | flow bench, routed logic | met |
-| hold_slack | at least 0 ns | 0.0566 | - | - | flow bench, routed logic | met |
+| setup_slack | at least 0 ns | 1.812 | - | - | flow bench, routed logic | met |
+| hold_slack | at least 0 ns | 0.0549 | - | - | flow bench, routed logic | met |
 | route_violations | at most 0 | 0 | - | - | flow bench, routed logic | met |
 | ring_gain | at least 13.5 %/V | 21.12 | 16.39 | 27.94 | ring bench, extracted core | met |
 | ring_stall | at most 0 | 0 | 0 | 0 | ring bench, extracted core | met |
@@ -66,13 +66,23 @@ The figures below come from one run of `.ci/run` on a clean clone of commit 9c58
 | bias_off_lv | at most 1.32 V | 1.26 (temp=-40 vcc=1.89 vdd=1.26) | 1.26 (temp=-40 vcc=1.89 vdd=1.26) | 1.26 (temp=-40 vcc=1.89 vdd=1.26) | bias_off bench, extracted core | met |
 | bias_off_vce | at most 1.6 V | 0.3137 (temp=25 vcc=1.89 vdd=1.26) | 0.2828 (temp=125 vcc=1.89 vdd=1.26) | 0.3537 (temp=25 vcc=1.89 vdd=1.26) | bias_off bench, extracted core | met |
 | pump_match | at least -3 and at most 3 % | -0.902 | -1.131 | -0.966 | pump bench, extracted core | met |
-| spur_estimate | at least -6 and at most 6 dB | 1.04 | 1.96 | -1.06 | pump bench, extracted core | met |
+| spur_estimate | at least -6 and at most 6 dB | 1.75 | 2.43 | 1.39 | pump bench, extracted core | met |
 | pump_kick | at most 5 % | 0.0006 | 0.0007 | 0.0006 | pump bench, extracted core | met |
 | pump_linearity | at most 10 % | 9.696 | 10.64 | 7.031 | pump bench, extracted core | missed, pending |
 | search_hold | at most 10 mV | 0 | 0 | 0 | pump bench, extracted core | met |
 | transistor_count | at most 0 | 0 | 0 | 0 | loop bench, extracted core | met |
 | transistor_sign | at least 1 | 1 | 1 | 1 | loop bench, extracted core | met |
 | phase_margin_55 | at least 55 deg | 61.94 | 55.27 | 58.00 | model bench, model fitted to the extracted core | met |
+| filter_zero | at least -30 and at most 30 % | -0.477 | -18.70 | 23.72 | filter bench, schematic | met |
+| filter_c2 | at least 0.39 pF | 0.7951 | 0.9281 | 0.7397 | filter bench, schematic | met |
+| replica_margin | at least 45 deg | 57.54 | 64.49 | 45.09 | pump bench, schematic | met |
+| kick_second_swing | at most 20 % | 14.03 | 3.079 | 21.72 | pump bench, schematic | missed, pending |
+| holder_offset | at most 5 mV | 98.23 | 149.4 | 51.78 | pump bench, schematic | missed, pending |
+| code_step | at most 5 mV | 23.29 | 39.42 | 11.42 | pump bench, schematic | missed, pending |
+| code_step_phase | at most 10 ps | 50.71 | 140.7 | 9.138 | pump bench, schematic | missed, pending |
+| icp_window | at most 3 % | 5.108 | 8.661 | 4.406 | pump bench, schematic | missed, pending |
+| crossover_low | at least 3.3 MHz | 2.729 | 2.075 | 3.862 | model bench, model fitted to the extracted core | missed, pending |
+| crossover_high | at most 4.4 MHz | 2.995 | 3.594 | 4.146 | model bench, model fitted to the extracted core | met |
 
 tune_vi drives the ring's tuning tails through a cascoded converter, and the model bench measures the pole from vtune to the tails (an .ac of tune_vi into the extracted core's vtn port) and carries it in the loop model, about 8 to 14 degrees at 5 MHz. The loop filter is R1 = 10 kohm in series with C1 = 40 pF, with about 0.8 pF of C2 in all. The pump-code table (model/pump_table.py, rtl/pump_table.svh) is derived from the model bench's fits at the three corners so that every ratio keeps 55 degrees with the detector gain anywhere from 1.2 to 1.4 Icp, with the crossover at or under 4.4 MHz where a code allows it. The specification's 5 MHz is the closed-loop bandwidth, which the model bench prints beside the crossover for each ratio. The charge pump steers each unit current either to vtune or to a dummy that a holder of 1.25 Icp keeps at vtune. A replica amplifier sets the sinks so that up and dn match, and its loop is compensated to one dominant pole. A disabled pump group holds its output switches off and its dummy switches on. The pump bench locks the detector, pump and filter at vtune 0.3, 0.6 and 0.9 V and reads the spur where it is worst, breaks the replica loop at one gate for an .ac at 0.3, 0.57 and 0.9 V, sweeps the idle holder over the window, steps the code in lock, kicks the idle pump at codes 0, 3 and 7 and measures the charge a cycle against phase error at code 7, and the model and loop benches measure the charge at the tabled code. The earlier pump misses the holder, code-step, pump-current and second-swing rows. A pump of 12.5 uA units that met them all (commit 70bfc08) held charge on its unit drains from cycle to cycle and failed the loop and model benches' fits at the slow corner, so the chip keeps the earlier pump and those rows stand open (doc/design_notes.rst, Pump of 12.5 uA units). The logic loads a new pump code with hold high and closes the loop ten reference cycles later, and refuses a pump write while the loop runs. The filter bench fits R1, C1 and C2 to an .ac of the filter and holds its zero to the values for which the table was derived. doc/model.rst gives the derivation, the jitter estimate's sources, its method and its plot are in doc/jitter.rst, the alternation budget by device group in doc/alternation_budget.rst, and the floorplan that set the wire estimates before the layout in doc/floorplan.rst.
 
@@ -124,21 +134,19 @@ Both first run `make setup`, which installs the Python packages that the benches
 
 .ci/run installs what it uses, runs the unit tests and then `make signoff`, which runs `signoff run signoff/ring_core.toml` (the drawn core) beside `signoff run signoff/gurix.toml` (the chip), and fails unless the last line of each is `SIGNOFF PASS` or `SIGNOFF OPEN`. The benches off the loop bench's path run their simulators at a raised niceness, so that the loop bench's chain of whole-chip runs keeps whole cores while signoff runs eight benches at once.
 
-The clean-clone run of abd9d62 took 52.2 minutes on 8 cores (3134 s): 1.4 minutes of set-up, build and unit tests, 43.1 minutes of the chip's rows (2588 s, with the drawn core's configuration beside them) and 7.7 minutes of its planted faults (459 s). That is over the 40 minutes that CI aims at, and the overrun stands in signoff/pending (ci_time) with its three attempts; the shortest run so far took 49.2 minutes (e7d1a6a). The run is bound by its CPU time, about 320 CPU-minutes, and under the full load of the rows each ngspice run takes a quarter to a half more CPU time than on its own (doc/design_notes.rst, Runs crowded on the cores). The table below still gives the wall times of the clean-clone run of 9c58bb4; in the run of abd9d62 they were: loop 31.1, 31.1 and 36.9 minutes, model 21.8, 25.2 and 22.4, ring 6.2, 6.9 and 11.4, doubler 51 runs and 73 run-minutes, pump 10.7, 11.0 and 11.0, divider 7.7, 6.7 and 6.8, flow 9.1, logic 1.8.
+The clean-clone run of d55348d took 20.8 minutes of wall time and 144 CPU-minutes (user plus system, /usr/bin/time) on 8 cores, against the budget of 60 minutes and 250 CPU-minutes. The chip's rows took 17.0 minutes (1023 s) and its planted faults 2.6 minutes (154 s). Each bench prints its own CPU time, that of its simulator runs included, as `cpu_minutes` on its last line. The clean-clone run of abd9d62 took 52.2 minutes and about 320 CPU-minutes on another machine, so these figures hold for the machine that ran them.
 
-| Bench | Runs | Wall time of each run in the clean-clone run of 9c58bb4 |
+| Bench | Runs | CPU-minutes at typ, slow and fast in the clean-clone run of d55348d |
 |---|---|---|
-| loop | 3 corners | 30.9 (typ), 27.1 (slow), 26.4 (fast) minutes |
-| model | 3 corners | 20.8, 25.2 (with the jitter budget), 21.8 minutes |
-| ring | 3 corners | 2.8, 3.1, 4.8 minutes |
-| doubler | 51 (16 mismatch samples and one cold run a corner) | at most 3 minutes, 71 run-minutes in all |
-| pump | 3 corners | 8.0, 8.1, 8.1 minutes |
-| divider | 3 corners | 6.1, 5.8, 5.9 minutes |
-| flow | 1 | 6.9 minutes |
-| logic | 1 | 1.0 minute |
-| bias, bias_off | 3 corners, and 9 conditions | 1.7 and 3.3 run-minutes in all |
-| ring_core (drawn core: drc, lvs, pex, core bench at 3 corners, lvs fault) | 1 | about 1.5 minutes |
-| faults | filter_c1_quarter (model, 7.2, 9.0 and 6.7 minutes), ratio_bits_swapped (divider, 2.9, 3.0 and 2.8 minutes), search_comparison_reversed (logic, 1.1 minutes) | 14.0 minutes together |
+| loop | 3 corners | 15.6, 16.1, 17.7 (49.4 in all) |
+| model | 3 corners, jitter budget at slow | 5.4, 7.0, 5.8 (18.2) |
+| pump | 3 corners | 8.9, 9.4, 9.6 (27.8) |
+| doubler | 51 (16 mismatch samples and one cold run a corner) | 0.21 to 0.48 a run, 17.2 in all |
+| divider | 3 corners | 2.7, 2.8, 3.3 (8.8) |
+| ring | 3 corners | 1.3, 1.4, 1.6 (4.2) |
+| bias, bias_off, filter | 3 corners, 9 conditions, 3 corners | 0.3, 1.0, 0.1 |
+| faults | filter_c1_quarter (filter bench), ratio_bits_swapped (divider), search_comparison_reversed (logic) | 0.1, 7.6, not printed |
+| flow, logic, set-up, unit tests and the drawn core | 1 each | the rest, about 9 |
 
 ## Release run
 

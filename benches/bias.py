@@ -45,7 +45,7 @@ xwire vbn 0 cparasitic c=1p ; wire estimate
 
 * pump reference diode
 vpump vdd pump 0
-xpump icp_ref icp_ref pump vdd sg13_lv_pmos w=16u l=0.5u ad=4.8p as=4.8p pd=32.6u ps=32.6u
+xpump icp_ref icp_ref pump vdd sg13_lv_pmos w=8u l=3u ad=2.4p as=2.4p pd=16.6u ps=16.6u m=28
 {initial}
 .control
 set wr_singlescale

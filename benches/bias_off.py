@@ -103,7 +103,7 @@ vbits bits 0 0
 
 * bias and the pump's reference diode
 xbias vcc vdd 0 en vbn icp_ref bias
-xpump_diode icp_ref icp_ref vdd vdd sg13_lv_pmos w=16u l=0.5u ad=4.8p as=4.8p pd=32.6u ps=32.6u
+xpump_diode icp_ref icp_ref vdd vdd sg13_lv_pmos w=8u l=3u ad=2.4p as=2.4p pd=16.6u ps=16.6u m=28
 
 * HBT blocks
 {block_lines}

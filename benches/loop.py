@@ -678,6 +678,64 @@ def refusal(error):
 
 # Transistor run
 
+# The pump's holder made the whole chip's operating point fail at the slow corner with every option of
+# START_OPTIONS, while the same deck converged with the pump's own nodes started at their idle levels. Those levels
+# come from a DC run of the bias and the idle pump at the run's code and vtune; a node within PUMP_RAIL_MARGIN of a
+# rail is a logic level and is left to the operating point.
+PUMP_RAIL_MARGIN = 0.05
+
+
+def pump_deck(header, netlist, code, vtune):
+    """The bias and the idle pump at code with vtune held, for its operating point."""
+    bits = "\n".join(f"vc{bit} c{bit} 0 {{vdd*{(code >> bit) & 1}}}" for bit in range(3))
+    return f"""* Idle pump levels
+.include {header}
+.include {netlist}
+vvdd vdd 0 {{vdd}}
+vvcc vcc 0 {{vcc}}
+ven en_src 0 {{vdd}}
+ren en_src en 1k
+xbias vcc vdd 0 en vbn icp_ref bias
+{bits}
+vup up 0 0
+vupb upb 0 {{vdd}}
+vdn dn 0 0
+vdnb dnb 0 {{vdd}}
+xpump vdd 0 up upb dn dnb c0 c1 c2 icp_ref vtune charge_pump
+vtune vtune 0 {vtune:.6f}
+.options rshunt=1e9
+.control
+set num_threads=1
+op
+print all
+.endc
+.end
+"""
+
+
+def pump_levels(log, vdd):
+    """{xpump.node: V} of the pump's own nodes in an operating point's printout, logic levels left out."""
+    found = {}
+    for name, value in re.findall(r"^xpump\.([a-z0-9_]+)\s*=\s*(\S+)\s*$", log, re.M):
+        try:
+            level = float(value)
+        except ValueError:
+            raise waves.MeasurementError(f"the idle pump's node {name} reads {value!r}") from None
+        if not numpy.isfinite(level):
+            raise waves.MeasurementError(f"the idle pump's node {name} is not finite")
+        if PUMP_RAIL_MARGIN < level < vdd - PUMP_RAIL_MARGIN:
+            found[f"xpump.{name}"] = level
+    if "xpump.dummy" not in found or "xpump.vbn_cp" not in found:
+        raise waves.MeasurementError("the idle pump's operating point gave no level of its dummy or vbn_cp")
+    return found
+
+
+def idle_pump_levels(files, folder, code, vtune, vdd):
+    """{xpump.node: V} of the idle pump at code and vtune, from its own DC run."""
+    header, netlist = files
+    return pump_levels(ngspice.run(pump_deck(header, netlist, code, vtune), folder, "pump_levels"), vdd)
+
+
 def transistor_run(files, folder, band, code, lock, vdd):
     """The whole chip on transistors for TRANSISTOR_CYCLES reference cycles from the lock point, with the reference
     placed TRANSISTOR_LATE before a div_out edge by the run itself (placement_lines); gives the run's table.
@@ -689,11 +747,14 @@ def transistor_run(files, folder, band, code, lock, vdd):
     """
     header, netlist = files
     div_period = MODULUS / lock["hz"]
+    pump = idle_pump_levels(files, folder, code, lock["vtune"], vdd)
+    levels = dict(lock["levels"], **pump)
+    print(f"loop: {len(pump)} nodes of the idle pump start the transistor run", flush=True)
     print(f"loop: transistor run of {TRANSISTOR_CYCLES} cycles, placing its reference at div_out's edges", flush=True)
     starts_high = True
     for attempt in range(2):
         tries = [(deck(header, netlist, band, code, lock["vtune"], vdd, div_period, starts_high=starts_high,
-                       options=options, levels=lock["levels"], guess=lock.get("guess")), "transistors",
+                       options=options, levels=levels, guess=lock.get("guess")), "transistors",
                   ", ".join(option_lines(options, lock.get("guess")))) for options in START_OPTIONS]
         _, log = ngspice.run_tries(tries, folder, minutes=55)
         table = waves.read_table(Path(folder) / "loop.txt")

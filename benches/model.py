@@ -47,8 +47,9 @@ NEAR_DECKS = 2
 
 # The filter, the pump's dummy and its replica loop carry charge from one cycle into the next, so each point is held
 # for POINT_CYCLES and read as the mean of the last MEAN_CYCLES, and each deck starts with cycles at its first point.
-# After a jump of 2.4 ns the second cycle still read 3 % low, which moves the mean by 0.4 %.
-POINT_CYCLES = 9
+# The dummy lags vtune's pulses by some millivolts and settles over about five cycles: at the slow corner 15 % of a
+# step in the charge came over those cycles, so five cycles pass before the mean.
+POINT_CYCLES = 13
 MEAN_CYCLES = 8
 WARM_CYCLES = 2
 
@@ -473,7 +474,7 @@ vb4 b4 0 0
 
 * bias, with the pump's reference diode on icp_ref
 xbias vcc vdd 0 vdd vbn icp_ref bias
-xicp_diode icp_ref icp_ref vdd vdd sg13_lv_pmos w=16u l=0.5u ad=4.8p as=4.8p pd=32.6u ps=32.6u
+xicp_diode icp_ref icp_ref vdd vdd sg13_lv_pmos w=8u l=3u ad=2.4p as=2.4p pd=16.6u ps=16.6u m=28
 
 * tune_vi into the core and its next stages
 * The core alone draws from vcore, so its current follows the tuning tails.

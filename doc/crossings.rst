@@ -359,3 +359,58 @@ The pump bench was run again at the four crossings on the redesigned pump (repli
      - 7.58
 
 Every deck of the pump bench found its operating point with its one set of options in every case, the search trial at ss and -40 C included, which had failed on the earlier pump. The disabled groups' sinks no longer reach vtune, so the match at ff, 125 C and 1.14 V is -1.17 % where it was -3.97 %. The net-charge estimate of the spur now lies within 1.4 dB of the bench in every case, where it fell 7.59 dB short at ff with wcs passives. The charge curve at code 7 departs by 10.39 % at ss with bcs passives, over the 10 % of pump_linearity, for the same reason as at the slow corner (doc/design_notes.rst, Charge curve at the slow corner and code 7). The kick at slow_cold leaves 0.43 % of its first swing after 200 ns, the slowest of every case.
+
+Pump crossings on the pump of 12.5 uA units
+-------------------------------------------
+
+The pump bench was run at the four crossings on the pump of 12.5 uA units (doc/design_notes.rst, Pump of 12.5 uA units, fourth version), on the circuits of commit PUMP_COMMIT, with ``signoff sim scripts/crossings.toml pump -j 1`` and each case's options as ``make crossings`` gives them, the four cases side by side. The other blocks' benches were not run again: their circuits did not change. Every figure comes from the extracted ring core with the other blocks as schematics.
+
+.. list-table:: Pump bench at the crossings (commit PUMP_COMMIT, extracted ring core, schematic pump)
+   :header-rows: 1
+
+   * - figure
+     - fast_hot_low
+     - slow_bcs
+     - fast_wcs
+   * - band and pump code (table)
+     - 20, 0
+     - 15, 2
+     - 10, 2
+   * - reference_spur (dBc, worst of 0.3, 0.6 and 0.9 V)
+     - -47.93
+     - -47.06
+     - -43.26
+   * - holder_offset (mV)
+     - 0.252
+     - 0.155
+     - 0.023
+   * - replica_margin (deg)
+     - 80.44
+     - 82.32
+     - 72.34
+   * - kick_second_swing (%)
+     - 6.312
+     - 6.357
+     - 6.511
+   * - code_step (mV)
+     - 2.946
+     - 3.917
+     - 3.376
+   * - code_step_phase (ps)
+     - 4.909
+     - 2.307
+     - 10.707, over 10
+   * - icp_window (%)
+     - 2.242
+     - 2.661
+     - 1.882
+   * - pump_match (%)
+     - -0.869
+     - 0.501
+     - -1.81
+   * - pump_linearity at code 7 (%)
+     - 16.06
+     - 16.82
+     - 16.18
+
+slow_cold has no figures: the lock run at vtune 0.3 V found no operating point with any of its four options (the bias guess with and without the shunt, neither, and every node shunted by 1 Gohm), and the bench stopped there. The whole chip's deck at the slow corner failed in the same way until the loop bench started the pump's own nodes at their idle levels (doc/design_notes.rst, Operating point of the whole chip with the pump of 12.5 uA units); the pump bench's decks do not do that yet, so the case is open. code_step_phase at fast_wcs is 0.7 ps over its 10 ps, and pump_linearity misses in every case, for the reason in doc/design_notes.rst (Near-lock gain of the detector). The cases took 291 to 420 s of wall time each with two workers.

@@ -89,7 +89,7 @@ Registers
      - read and write
    * - 3
      - pump
-     - pump-current code [2:0], Icp = 50 uA x (1 + code), set from the table after each search; a write is refused with the error bit while the loop runs
+     - pump-current code [2:0], Icp = 12.5 uA x (3 + code), set from the table after each search; a write is refused with the error bit while the loop runs
      - read and write
    * - 4
      - status
@@ -108,6 +108,12 @@ After reset the logic raises en and waits 64 reference cycles for the bias. It t
    Cold start at N = 32, from reset release to lock, in the SystemVerilog model under Verilator. The model's parameters come from the model bench at typical on the extracted ring core (clean-clone run of 982a4fc), and ``make cold-start-plot`` drew the run.
 
 While hold is high, vtune stays at vdd/2 and the band code steps through the five trials and two checks of the search, here ending at band 12. When hold falls, the first detector pulses lift vtune by about 0.2 V, vtune settles near 0.58 V within about 0.5 us, and lock rises at 9.93 us, once the lock detector has counted its 256 cycles. In the same run the cold start of the slowest ratio took 9.65 us at slow, 9.77 us at fast and 9.95 us at typical.
+
+Loop bandwidth
+--------------
+
+The specification asks for a loop bandwidth of 5 MHz. The pump-code table sets, for each ratio and band, the code whose open loop crosses over at or under 4.4 MHz with 55 degrees at the detector gain anywhere from 1.2 to 1.4 Icp. In the model bench's fits of commit PUMP_COMMIT (hand runs at the three corners, model fitted to the extracted ring core and the schematic blocks) every tabled crossover lies at 3.48 to 4.35 MHz, and the closed loop's -3 dB bandwidth at 5.92 to 8.05 MHz, at 55.2 to 61.8 degrees (doc/model.rst, Derivation of the pump-code table). crossover_low and crossover_high hold that range in every CI run (README, results table).
+
 
 Results
 -------

@@ -465,13 +465,21 @@ Pump match under mismatch
   The match run held up on in one pump and dn on in a second pump, each with its own bias cell, so under mismatch it also read the difference of the two reference currents. It now alters one pump from up to dn. Under the kit's mismatch models the match spreads far beyond the 3 % that pump_match holds at nominal (doc/pump_mismatch.rst), because every unit source and sink is compared with the replica's own source and sink, each of about 3 to 8 um2.
 
 Pump of 12.5 uA units
-  The earlier pump's holder let the dummy sit 35 to 149 mV below vtune at 0.9 V, its sources left saturation at 0.9 V at slow (Icp 8 % down), its parked gate lines rested at the rails so that a code change put about 50 fC on vtune, and its codes stepped by 2 and 1.5 times. A pump of 12.5 uA units was drawn against all four (commit 70bfc08): Icp = 12.5 uA x (4 + code), 56u/3u sources in 7 fingers, every source and sink biased at every code with disabled groups steered to the dummy, a folded-cascode holder with nmos and pmos inputs and 49 to 62 dB of loop gain, and a replica amplifier of L = 2u devices with 50 kohm to the dummy and 5 pF. In its own DC and .ac decks at the three corners and four crossings it held the dummy within 0.25 mV of vtune, Icp within 3.0 % over 0.3 to 0.9 V and the replica loop at 72 to 90 degrees. At each end of the window one input pair of the holder turns off and its tail leaves saturation, which a 1.14 V supply cannot avoid with the inputs at vtune. The kit's pmos model gave a fifth of the expected current to a 48u/3u finger, so every pmos finger of that pump is 10u or less. It is not the chip's pump, for the reasons below, and its rows stand open (signoff/pending).
+  The earlier pump's holder let the dummy sit 35 to 149 mV below vtune at 0.9 V, its sources left saturation at 0.9 V at slow (Icp 8 % down), its parked gate lines rested at the rails so that a code change put about 50 fC on vtune, and its codes stepped by 2 and 1.5 times. A pump of 12.5 uA units was drawn against all four (commit 70bfc08): Icp = 12.5 uA x (4 + code), 56u/3u sources in 7 fingers, every source and sink biased at every code with disabled groups steered to the dummy, a folded-cascode holder with nmos and pmos inputs and 49 to 62 dB of loop gain, and a replica amplifier of L = 2u devices with 50 kohm to the dummy and 5 pF. In its own DC and .ac decks at the three corners and four crossings it held the dummy within 0.25 mV of vtune, Icp within 3.0 % over 0.3 to 0.9 V and the replica loop at 72 to 90 degrees. At each end of the window one input pair of the holder turns off and its tail leaves saturation, which a 1.14 V supply cannot avoid with the inputs at vtune. The kit's pmos model gave a fifth of the expected current to a 48u/3u finger, so every pmos finger of that pump is 10u or less. Its fourth version, below, is the chip's pump.
 
   1. As drawn, its charge a cycle at code 7 departed from the line by 13.41 % at typical and 15.61 % at slow. While up or dn crosses over, both switches of a unit are part off and the source charges its drain node, and that charge came back through the switch over about 250 ps, near the reset pulse, so the gain within 23 ps of lock was 1.39 Icp. Switch and pass-gate widths moved it between 11.29 and 18.05 %.
   2. A cap of 0.25 pF a unit from each source drain to vdd brought the departure to 7.24, 8.61 and 5.67 % at typical, slow and fast. The lock run then carried -6.9 fC a cycle at slow and code 4 (a lock phase of -54 ps), code steps moved vtune by 5.3 to 6.1 mV, and the loop bench at slow failed on its own charge fit, its charge at 200 ps moving by 6 % between the halves of its cycles, after the whole chip's operating point had failed with four of its options.
   3. The same caps on the sink drains met holder_offset, replica_margin, kick_second_swing, code_step, code_step_phase and icp_window at every corner and held the net charge at 0.6 V to -0.5 to -0.9 fC, but the drains then carried charge for six to seven cycles after each phase step, so the model bench's charge fit failed at slow (-1.58 against -1.36 fC between the halves of a point), and so did half-size sink caps.
+  4. Without the drain caps, each gate line of the switches is driven by an inverter that makes before it breaks (pmos lines fall fast and rise slowly, nmos lines the other way), and the base group holds three units, so Icp = 12.5 uA x (3 + code). Driven straight through the pass gates as in version 1, the lock run at slow carried -4.0 fC a cycle at 0.6 V (a lock phase of -30 ps) and a code step put 22.6 ps of phase on vtune; with the drivers -0.44 fC and 2.3 to 3.4 ps. With four base units the fast corner's N = 32 at code 0 crossed over at 4.53 MHz, over 4.4 MHz, and no code held it; three base units keep the adjacent codes within 1.33 times. The pump bench then met every row at every corner but pump_linearity, and the charge that the drains carry from one cycle to the next is the subject of the next note.
 
-  The next pump keeps the holder, the replica loop and the steering-only groups and must return the drain charge within a cycle, for example through a low-impedance cascode at each unit's drain rather than a cap.
+Charge memory of the pump of 12.5 uA units
+  In the model bench's charge decks, where the pump works into the filter, the charge a cycle of the fourth version at slow and code 4 settled over five to six cycles after each phase step: at 1165 ps it rose from 83.1 to 97.1 fC, and after a step from -35 to -15 ps the first cycle read -1.39 fC against -1.01 fC settled, 15 % of the step, decaying about 0.6 times a cycle. The charge fit's check failed (-1.12 against -1.01 fC between the halves of a point's cycles). The cause is the dummy: each pulse lifts vtune by up to about 150 mV on C2, which decays through R1 in about 6 ns, and the holder, with a crossover of 5 to 20 MHz, lags it, so that over the cycles the dummy came to sit 35 mV above vtune at the next edge, and each unit's drain carries that step into vtune when it is steered. With the dummy tied to vtune by an ideal copy, the same deck rose from 88.6 to 91.5 fC within two cycles. Halving the holder's Miller cap, doubling the dummy's cap, cutting the unit sources' drain junction to a tenth, buffering or freezing icp_ref and vbn_cp, degenerating the holder's input pairs and filtering its vtune input each changed the memory by a few points at most (hand runs of the charge decks at slow). The charge fit now holds each point 13 cycles and averages the last 8, and the fit's decks take about half as long again. By estimate the memory, 15 % of a step in the charge arriving with a time constant of two reference cycles, costs about 3.5 degrees of phase at a 4 MHz crossover, which the model, fitted to the settled charge, does not hold. A holder that follows vtune's pulses, or a dummy that does not take the steered current, is the next step.
+
+Near-lock gain of the detector
+  Read at the pump's switch gates at slow, the width of up less the width of dn grew 1.3 to 1.4 times as fast as the phase error within about 20 ps of lock and settled to the phase plus about 22 ps beyond 200 ps: the later output's pulse is about 12 ps longer when the two inputs arrive together than when they arrive far apart. The likely cause is the reset gate: with the inputs far apart one of its pmos stacks has its inner node charged before the later edge arrives, and with the inputs together neither has; no run of the gate alone has confirmed it yet. This sets the charge curve's departure from its line (pump_linearity, 14.0 to 17.2 % with the fourth version of the pump of 12.5 uA units), because the line through every point follows the 21 points near lock. A reset gate whose delay does not depend on how far apart its inputs arrive is the next step.
+
+Operating point of the whole chip with the pump of 12.5 uA units
+  At the slow corner the loop bench's transistor run found no operating point with any of its options (the shunt and the bias guess, the guess alone, the shunt alone, and 1 Gohm shunts without the guess), each failing in the bias's xq1_1. The stand-in diodes on icp_ref in the other benches' decks were the earlier pump's 16u/0.5u, so the warm ring run guessed icp_ref at 0.579 V where the new reference mirror sits at 0.693 V; with the diodes drawn as the new mirror the guess was right and the run still failed. Hand runs of the operating point alone showed the cause: with the holder's output cut and the dummy tied to vtune it converged, and with the earlier pump it converged; starting guesses on every node of the pump and the bias did not help, and initial conditions on the pump's own nodes did. The transistor run now starts the pump's nodes at the levels of an idle pump's DC run at the same code and vtune (benches/loop.py, pump_levels), as it starts the ring and its loads at the warm ring run's levels.
 
 Operating point without the bias guess
   With the pump of 12.5 uA units the bias guess (.nodeset of vbn and icp_ref) made the operating point fail in the bias's HBT, in the lock decks at 0.6 and 0.9 V at fast, the model bench's pump-current deck at 0.57 V at slow and the whole chip's deck at typical, where the same decks without the guess converged. A deck whose operating point fails now runs once more without its .nodeset lines and with every node shunted by 1 Gohm (ngspice.plain_start). With 1 Tohm shunts the deck at 0.9 V at fast still fell back to a transient start. 1 Gohm takes under 1 nA from vtune, 0.01 fC a reference cycle.

@@ -195,22 +195,22 @@ The plan was reviewed before design by reviewers who had only the requirement an
    * - Z1
      - Idle, the dummy sat 35 mV (typical, code 0) to 149 mV (slow, code 7) below vtune at 0.9 V, because the holder's pmos-input half was in triode from 0.5 V up, and the lock run at 0.9 V carried -3.08 fC a cycle, 11 dB more tone than at 0.6 V.
      - high
-     - Open (signoff/pending, holder_offset). Drawn in the pump of 12.5 uA units (commit 70bfc08, doc/design_notes.rst, Pump of 12.5 uA units), which held the dummy within 0.25 mV, but that pump is not the chip's. Its holder:  nmos and pmos input pairs into a folded cascode, a class-A output of 165 to 215 uA, 49 to 62 dB of loop gain, 2 pF on the dummy; every length at least 0.5u. At each window end one input pair turns off and its tail leaves saturation, which cannot be avoided with the inputs at vtune on 1.14 V; the active pair's tail keeps 165 mV or more.
+     - The chip's pump is now the pump of 12.5 uA units in its fourth version (doc/design_notes.rst, Pump of 12.5 uA units), and holder_offset is met at every corner (README, results table). Its holder:  nmos and pmos input pairs into a folded cascode, a class-A output of 165 to 215 uA, 49 to 62 dB of loop gain, 2 pF on the dummy; every length at least 0.5u. At each window end one input pair turns off and its tail leaves saturation, which cannot be avoided with the inputs at vtune on 1.14 V; the active pair's tail keeps 165 mV or more.
      - pump bench at every corner: holder_offset (idle .dc sweep of vtune from 0.3 to 0.9 V at codes 0 and 7, at most 5 mV), lock runs at 0.3, 0.6 and 0.9 V with reference_spur the worst of the three; the pump's own DC decks at the four crossings (doc/crossings.rst).
    * - Z2
      - The replica loop had 18 degrees of margin at ss, -40 C and vtune 0.57 V and rang at 47 MHz, while pump_kick, which reads only what is left after 200 ns, passed.
      - high
-     - Met by the earlier pump at the corners (replica_margin 45.1 to 64.5 degrees); kick_second_swing is open at fast (21.7 %). The pump of 12.5 uA units used L = 2u amplifier devices with 4 uA tails, 50 kohm of rppd from the replica node to the dummy, 5 pF on vbn_cp: 72 to 90 degrees with the crossover 4.6 times or more under the amplifier's own 45-degree lag.
+     - Met at every corner by the pump of 12.5 uA units, replica_margin and kick_second_swing both (README, results table). It uses L = 2u amplifier devices with 4 uA tails, 50 kohm of rppd from the replica node to the dummy, 5 pF on vbn_cp: 72 to 90 degrees with the crossover 4.6 times or more under the amplifier's own 45-degree lag.
      - pump bench at every corner: replica_margin (the loop broken at the replica sink's gate for an .ac at vtune 0.3, 0.57 and 0.9 V, codes 0 and 7, at least 45 degrees) and kick_second_swing (at most a fifth of the first swing); the pump's .ac decks at the four crossings.
    * - Z3
      - A code change while the loop ran put about 50 fC on vtune (code 3 to 4 at typical, a 56 mV dip), because parked gate lines rested at the rails, and the logic changed the code on the edge that closed the loop.
      - high
-     - The logic loads a new code under hold and raises pump_en ten reference cycles later, and refuses a pump write while the loop runs, so the chip never changes code while pumping. The pump itself still moves charge on a code step (code_step open in signoff/pending); the pump of 12.5 uA units (commit 70bfc08) kept every unit source and sink biased at every code, steered a disabled group to the dummy, and met code_step.
+     - The logic loads a new code under hold and raises pump_en ten reference cycles later, and refuses a pump write while the loop runs, so the chip never changes code while pumping. The pump of 12.5 uA units keeps every unit source and sink biased at every code and steers a disabled group to the dummy, and its switch lines make before they break; code_step and code_step_phase are met at every corner (README, results table). At the fast_wcs crossing code_step_phase read 10.7 ps (doc/crossings.rst).
      - pump bench at every corner: code_step and code_step_phase (code 3 to 4 and the table's step at N = 32, in lock); logic bench cases pump_under_hold and pump_write_tracking.
    * - Z4
      - The unit sources were 36 to 63 mV into triode at vtune 0.9 V at slow, and Icp fell 8 %.
      - medium
-     - Open (signoff/pending, icp_window). The pump of 12.5 uA units (commit 70bfc08) used units of 12.5 uA with 56u/3u sources in 7 fingers of 8u.
+     - Met at every corner by the pump of 12.5 uA units, whose units of 12.5 uA have 56u/3u sources in 7 fingers of 8u (README, results table).
      - pump bench at every corner: icp_window (Icp at 0.3 and 0.9 V within 3 % of its 0.6 V value) with Icp printed at each; the pump's DC decks at the crossings.
    * - Z9
      - Calibrated rose one cycle after busy fell, so the status read 0x00 for one cycle at the end of a search; lost lock read low for one cycle after lock fell.
@@ -220,5 +220,5 @@ The plan was reviewed before design by reviewers who had only the requirement an
    * - T5
      - With pump steps of 2 and 1.5 times, a band whose gain was above about 18 %/V fell back to code 0, a crossover near 2 MHz and a closed-loop bandwidth of 2.3 to 2.9 MHz.
      - medium
-     - Open (signoff/pending, crossover_low). The pump of 12.5 uA units (commit 70bfc08) used Icp = 12.5 uA x (4 + code), adjacent codes at most 1.25 times apart, and the table derived again; every tabled crossover is 3.39 to 3.96 MHz at the measured detector gain, and only the fast corner's N = 32 on the lowest code passes 4.4 MHz (4.57 MHz) with 1.4 Icp, at 57.3 degrees.
+     - The chip's pump is Icp = 12.5 uA x (3 + code), adjacent codes at most 1.33 times apart; with four base units the fast corner's N = 32 could not get under 4.4 MHz at code 0. The table was derived again from the model bench's fits at the three corners, and crossover_low and crossover_high are rows of the model bench (README, results table, with each ratio's crossover and closed-loop bandwidth in doc/datasheet.rst).
      - model bench at every corner (phase_margin_55, and each ratio's crossover and closed-loop bandwidth printed); model/pump_table.py counts a tabled crossover under 3.3 MHz as a miss.

@@ -43,7 +43,7 @@ The period is bowed in the band code, because a larger bank slows the ring's edg
 
 The ring is fitted out to the rails because acquisition drives vtune there, and the pump's current is fitted out to the rails for the same reason. The charge is fitted out to 1.2 ns, beyond the largest step that the loop bench applies, because the model stops on a phase error outside the fitted span.
 
-The charge fit runs in two passes of decks that run side by side. The coarse pass holds 11 points from -1.2 to +1.2 ns and finds where the charge crosses zero. The fine pass holds 11 points 4 ps apart within 20 ps of that phase. Each point is held for nine reference cycles and read as the mean of the last eight, because the filter, the pump's dummy and its replica loop carry charge from one cycle into the next, and the two halves of the eight cycles must agree within 0.05 fC or 5 %. Each deck sweeps outwards from its first point, so that each point follows a history near it. div_out comes from the same behavioural divider as in the settling run (a tanh of a sine through 200 ohm, 72 ps from 20 to 80 %, as the TSPC divider's output), and a source with a corner every 20 ps from 100 ps before each input's source edge to 250 ps after it holds the time step over the detector's and pump's switching. The phase error is read where the detector sees it, so the fit is independent of the bench's own buffers. The decks hold the bias at its operating point, with a source that sinks the current that the bias sinks from the pump's icp_ref and one that holds vbn, both read from a DC run of the bias into an idle pump at the corner; without the bias's fifty HBTs a deck runs in 30 % less time and the charge of a fine point moved by 0.001 fC or less at typical. The fine pass starts as soon as the coarse decks nearest zero phase bracket the lock.
+The charge fit runs in two passes of decks that run side by side. The coarse pass holds 11 points from -1.2 to +1.2 ns and finds where the charge crosses zero. The fine pass holds 11 points 4 ps apart within 20 ps of that phase. Each point is held for 13 reference cycles and read as the mean of the last eight, because the filter, the pump's dummy and its replica loop carry charge from one cycle into the next (at the slow corner 15 % of a step in the charge arrives over the next five cycles), and the two halves of the eight cycles must agree within 0.05 fC or 5 %. Each deck sweeps outwards from its first point, so that each point follows a history near it. div_out comes from the same behavioural divider as in the settling run (a tanh of a sine through 200 ohm, 72 ps from 20 to 80 %, as the TSPC divider's output), and a source with a corner every 20 ps from 100 ps before each input's source edge to 250 ps after it holds the time step over the detector's and pump's switching. The phase error is read where the detector sees it, so the fit is independent of the bench's own buffers. The decks hold the bias at its operating point, with a source that sinks the current that the bias sinks from the pump's icp_ref and one that holds vbn, both read from a DC run of the bias into an idle pump at the corner; without the bias's fifty HBTs a deck runs in 30 % less time and the charge of a fine point moved by 0.001 fC or less at typical. The fine pass starts as soon as the coarse decks nearest zero phase bracket the lock.
 
 The detector gain Kd is the least-squares slope of the charge per cycle within 20 ps of the phase where the charge crosses zero, in amperes (charge per cycle per second of phase error).
 
@@ -240,7 +240,7 @@ C2 includes tune_vi's converter gate, which adds about 0.07 pF at typical and 0.
 Derivation of the pump-code table
 ---------------------------------
 
-The table below comes from hand runs of the model bench at the three corners on the circuits of commit 7d278da, whose charge fit still took the earlier 20 ps steps, through ``python3 model/pump_table.py`` with their three fit.json files. The band is the one that the model's search kept (the SystemVerilog cold start). The gain is the fitted ring's slope at the lock vtune. The crossover is the highest and the margin the lowest over Kd at the measured value and at 1.2 and 1.4 Icp, and the closed-loop bandwidth is the one at the measured Kd.
+The table below comes from hand runs of the model bench at the three corners on the circuits of commit PUMP_COMMIT (the pump of 12.5 uA units, Icp = 12.5 uA x (3 + code)), through ``python3 model/pump_table.py`` with their three fit.json files. The band is the one that the model's search keeps at each corner, the gain is the ring's at the lock, each crossover and margin is the worst over Kd at the measured value and at 1.2 and 1.4 Icp, and the closed-loop bandwidth is at the measured Kd.
 
 .. list-table::
    :header-rows: 1
@@ -258,44 +258,48 @@ The table below comes from hand runs of the model bench at the three corners on 
      - 24, 28, 32
      - 21, 16, 12
      - 713, 802, 862
-     - 0, 0, 0
-     - 3.19, 3.08, 2.91
-     - 61.9, 62.3, 63.1
-     - 4.84, 4.63, 4.27
+     - 2, 2, 2
+     - 4.11, 3.96, 3.75
+     - 57.4, 58.0, 59.3
+     - 7.93, 7.60, 7.04
    * - slow
      - 24, 28, 32
      - 14, 9, 4
      - 586, 592, 604
-     - 0, 0, 1
-     - 2.63, 2.29, 3.95
-     - 62.9, 64.4, 55.3
-     - 3.90, 3.25, 6.76
+     - 3, 4, 4
+     - 4.04, 4.07, 3.67
+     - 55.4, 55.2, 57.6
+     - 7.88, 7.96, 7.03
    * - fast
      - 24, 28, 32
      - 31, 26, 22
      - 951, 1087, 1338
-     - 0, 0, 0
-     - 4.24, 4.16, 4.47
-     - 58.8, 59.2, 58.0
-     - 6.95, 6.76, 7.44
+     - 1, 1, 0
+     - 4.35, 4.26, 3.48
+     - 58.2, 58.6, 61.8
+     - 8.05, 7.84, 5.92
 
 Each corner keeps the code with the highest crossover among those that meet the rule below, and the group boundaries fall midway between the corners' bands:
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 40 40
+   :widths: 16 28 28 28
 
    * - N
-     - Code 1
-     - Code 0
+     - Slow corner's side
+     - Middle bands
+     - Fast corner's side
    * - 24
-     - none
-     - bands 0 to 31
+     - bands 0 to 17: code 3
+     - bands 18 to 26: code 2
+     - bands 27 to 31: code 1
    * - 28
-     - none
-     - bands 0 to 31
+     - bands 0 to 12: code 4
+     - bands 13 to 21: code 2
+     - bands 22 to 31: code 1
    * - 32
-     - bands 0 to 8
-     - bands 9 to 31
+     - bands 0 to 8: code 4
+     - bands 9 to 17: code 2
+     - bands 18 to 31: code 0
 
-The rule is now at least 55 degrees with Kd at the measured value and at 1.2 and 1.4 Icp, and the crossover at or under 4.4 MHz. Code 1 leaves 39.1 to 52.6 degrees everywhere except at the slow corner and N = 32, where it keeps 55.3 degrees with a crossover of 3.95 MHz, so that band takes code 1 and every other ratio keeps code 0. At the fast corner and N = 32 the crossover with Kd at 1.4 Icp is 4.47 MHz on the lowest code, 1.6 % over 4.4 MHz, with 58.0 degrees, which the script prints as missed. The model bench of the clean-clone run of 301c180 kept the same bands and codes at every corner. You must derive the table again whenever the ring, the pump, the filter or tune_vi changes, because the bands, gains and the pole move with them.
+The rule is at least 55 degrees with Kd at the measured value and at 1.2 and 1.4 Icp, and the crossover at or under 4.4 MHz; a tabled crossover under 3.3 MHz counts as a miss. With codes at most 1.33 times apart every tabled crossover lies at 3.48 to 4.35 MHz, where the earlier pump's steps of 2 and 1.5 times left 2.3 to 4.5 MHz. With four base units (Icp = 12.5 uA x (4 + code)) the fast corner's N = 32 crossed over at 4.53 MHz or more at code 0, so the base group holds three. The margins at the slow corner stand 0.2 to 0.4 degrees over 55, and the pump's charge memory (doc/design_notes.rst, Charge memory of the pump of 12.5 uA units) is estimated to take about 3.5 degrees at these crossovers, which the model, fitted to the settled charge, does not hold. You must derive the table again whenever the ring, the pump, the filter or tune_vi changes, because the bands, gains and the pole move with them.

@@ -157,4 +157,39 @@ The spread comes from each unit source and sink being compared with the replica'
 Pump of 12.5 uA units
 ---------------------
 
-The pump of 12.5 uA units (commit 70bfc08, not the chip's pump), whose unit source is 56u/3u and sink 6u/3u, compares each unit with a replica of the same area. With the same command on that commit and the table whose top code is 4, every one of the 8 seeds stayed within 3 %: from -2.50 % (seed 1, code 0, vtune 0.3 V) to +1.82 %, with a spread of 1.73 % (one sigma over codes 0, 4 and 7, schematic).
+The chip's pump is now the pump of 12.5 uA units in its fourth version (doc/design_notes.rst, Pump of 12.5 uA units), whose unit source is 56u/3u and sink 6u/3u and whose replica has the same area as a unit. The samples above are of the earlier pump. An earlier version of the same pump (commit 70bfc08, with caps on the unit drains and four base units) kept every one of the 8 seeds within -2.50 to +1.82 %.
+
+The fourth version was run with the same command on commit PUMP_COMMIT less its last change of the table, when the top code of the table was 5 (it is now 4), at codes 0, 5 and 7 and vtune 0.3, 0.6 and 0.9 V, schematic bias and pump, 8 seeds at the typical corner. Every seed stays within 3 %, and pump_match_mismatch is met:
+
+.. list-table:: Worst up and dn mismatch of each seed (schematic, pump of 12.5 uA units)
+   :header-rows: 1
+
+   * - Seed
+     - Worst (%)
+     - Code and vtune
+   * - 1
+     - -1.53
+     - 7, 0.3 V
+   * - 2
+     - +1.82
+     - 0, 0.9 V
+   * - 3
+     - -2.27
+     - 0, 0.3 V
+   * - 4
+     - -1.58
+     - 0, 0.3 V
+   * - 5
+     - +2.14
+     - 0, 0.9 V
+   * - 6
+     - -2.06
+     - 0, 0.3 V
+   * - 7
+     - -1.49
+     - 5, 0.9 V
+   * - 8
+     - -1.80
+     - 0, 0.3 V
+
+Over the 72 readings the mismatch runs from -2.27 to +2.14 %, with a spread of 1.05 % (one sigma).

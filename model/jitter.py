@@ -36,11 +36,11 @@ EDGE_BAND_HZ = 2e10
 RING_LEVEL = ROOT / "spice" / "ring.spice"
 LOADS = ROOT / "benches" / "loads.spice"
 
-TYPICAL_LOOP = {"n": 32, "fref": 100e6, "ring_hz": 3.2e9, "ring_gain_hz_per_v": 6.3e8, "code": 2, "icp_a": 150e-6,
-                "detector_gain": 1.5 * 150e-6, "r1": 10e3, "c1": 40e-12, "c2": 0.64e-12, "band": 8, "vtune": 0.6,
+TYPICAL_LOOP = {"n": 32, "fref": 100e6, "ring_hz": 3.2e9, "ring_gain_hz_per_v": 6.3e8, "code": 5, "icp_a": 100e-6,
+                "detector_gain": 1.5 * 100e-6, "r1": 10e3, "c1": 40e-12, "c2": 0.64e-12, "band": 8, "vtune": 0.6,
                 "vdd": 1.2, "tune_pole_hz": 29e6}
 # Band 25 puts the ring at 3.2 GHz at the slow corner (3.53 GHz at band 20, 2.84 GHz at band 31, vtune 0.6 V)
-SLOW_LOOP = dict(TYPICAL_LOOP, ring_gain_hz_per_v=5.1e8, code=3, icp_a=200e-6, detector_gain=1.5 * 200e-6, band=25,
+SLOW_LOOP = dict(TYPICAL_LOOP, ring_gain_hz_per_v=5.1e8, code=7, icp_a=125e-6, detector_gain=1.5 * 125e-6, band=25,
                  tune_pole_hz=25e6)
 
 
@@ -218,7 +218,7 @@ vtune vtune 0 {loop['vtune']}
 
 * bias with the pump reference diode
 xbias vcc vdd 0 vdd vbn icp_ref bias
-xicp_diode icp_ref icp_ref vdd vdd sg13_lv_pmos w=16u l=0.5u ad=4.8p as=4.8p pd=32.6u ps=32.6u
+xicp_diode icp_ref icp_ref vdd vdd sg13_lv_pmos w=8u l=3u ad=2.4p as=2.4p pd=16.6u ps=16.6u m=28
 
 * ring and its chip loads
 xring vcc vdd 0 vdd vtune b0 b1 b2 b3 b4 vbn ip in qp qn dbl_p dbl_n ring

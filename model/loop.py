@@ -14,9 +14,10 @@ AIM_HZ = 5e6
 # Detector gain in units of Icp at both ends of the near-lock charge fit
 NEAR_LOCK_GAINS = (1.2, 1.4)
 
-# Pump current in units: a base group of one and code groups of 1, 2 and 4
-PUMP_UNIT_A = 50e-6
-PUMP_BASE_UNITS = 1
+# Pump current in units: a base group of three and code groups of 1, 2 and 4, so adjacent codes are at most 1.33
+# times apart
+PUMP_UNIT_A = 12.5e-6
+PUMP_BASE_UNITS = 3
 PUMP_CODES = range(8)
 
 

@@ -5,9 +5,8 @@
 The chip cannot tell its corner, but the band that the search picks for a ratio
 follows it: a slow part picks a low code and a fast part a high one. From that
 the table keeps 55 degrees with the detector gain anywhere in the near-lock fit
-and the crossover at or under 4.4 MHz, as fast as those two allow. The check
-marks a tabled crossover under 3.3 MHz at the measured gain, which the pump's
-steps of 1.5 and 2 times between its lowest codes cannot always avoid. Run as a
+and the crossover at or under 4.4 MHz, as fast as those two allow, and the check
+counts a tabled crossover under 3.3 MHz at the measured gain as a miss. Run as a
 script, it writes the logic's copy of the table, rtl/pump_table.svh. With model
 bench fits (fit.json of each corner) as arguments, it prints the derivation
 instead.
@@ -30,9 +29,9 @@ CROSSOVER_FLOOR_HZ = 3.3e6
 
 # (highest band of the group, pump code) for each ratio code, in rising band order
 TABLE = {
-    0: ((31, 0),),
-    1: ((31, 0),),
-    2: ((8, 1), (31, 0)),
+    0: ((17, 3), (26, 2), (31, 1)),
+    1: ((12, 4), (21, 2), (31, 1)),
+    2: ((8, 4), (17, 2), (31, 0)),
 }
 
 
@@ -47,7 +46,7 @@ def code(ratio, band):
 
 
 def current(code_value):
-    """Nominal pump current of a code, Icp = 50 uA x (1 + code)."""
+    """Nominal pump current of a code, Icp = 12.5 uA x (3 + code)."""
     return loop.PUMP_UNIT_A * loop.pump_units(code_value)
 
 
@@ -163,14 +162,13 @@ def report(fits):
             bandwidth = loop.closed_bandwidth(values)
             near = [loop.margin(loop.at_detector_gain(values, gain))[0] for gain in loop.NEAR_LOCK_GAINS]
             lowest, highest = worst(values)
-            good = holds(lowest, highest)
+            good = holds(lowest, highest) and crossover >= CROSSOVER_FLOOR_HZ
             failures += not good
-            low = crossover < CROSSOVER_FLOOR_HZ
             print(f"check {name} N = {values['n']}: band {values['band']} code {values['code']}, crossover "
                   f"{crossover / 1e6:.2f} MHz ({highest / 1e6:.2f} MHz at the highest Kd), closed-loop bandwidth "
                   f"{bandwidth / 1e6:.2f} MHz, margin {degrees:.1f} deg ("
                   + ", ".join(f"{value:.1f} at {gain:g} Icp" for gain, value in zip(loop.NEAR_LOCK_GAINS, near))
-                  + f"){'' if good else ', MISSED'}{', under 3.3 MHz' if low else ''}")
+                  + f"){'' if good else ', MISSED'}")
     return failures
 
 

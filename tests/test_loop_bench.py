@@ -704,6 +704,13 @@ GUESS = ".nodeset v(xchip.vbn)=0.8630 v(xchip.icp_ref)=0.6380"
 
 
 LOCK = {"vtune": 0.58, "hz": 3.2e9, "levels": LEVELS, "guess": GUESS}
+IDLE_PUMP = {"xpump.dummy": 0.5801, "xpump.vbn_cp": 0.4017}
+
+
+@pytest.fixture
+def idle_pump(monkeypatch):
+    """The idle pump's DC run, which every transistor run makes first, stood in by fixed levels."""
+    monkeypatch.setattr(loop, "idle_pump_levels", lambda files, folder, code, vtune, vdd: dict(IDLE_PUMP))
 PLACED_LOG = "first_edge = 1.500000e-08\nreference_rise = 2.462000e-08\n"
 
 
@@ -713,7 +720,7 @@ def fake_table(starts):
     return lambda path: {"v(div_out)": numpy.array([next(levels), 0.6])}
 
 
-def test_transistor_run_tries_the_next_options_when_the_operating_point_fails(monkeypatch, tmp_path):
+def test_transistor_run_tries_the_next_options_when_the_operating_point_fails(monkeypatch, tmp_path, idle_pump):
     decks = []
 
     def run(text, folder, name, minutes=40):
@@ -730,10 +737,11 @@ def test_transistor_run_tries_the_next_options_when_the_operating_point_fails(mo
     assert loop.SHUNT not in decks[1] and GUESS in decks[1]
     assert not any(f"\n{loop.BIAS_GUESS}\n" in text for text in decks)
     assert all(".ic v(xchip.vtune)=0.580000" in text and "v(xchip.vbn)=0.812000" in text for text in decks)
+    assert all("v(xchip.xpump.dummy)=0.580100" in text and "v(xchip.xpump.vbn_cp)=0.401700" in text for text in decks)
     assert all(f"+ {loop.MODULUS / 3.2e9:.9e} -" in text for text in decks)
 
 
-def test_transistor_run_holds_the_reference_at_div_outs_level(monkeypatch, tmp_path):
+def test_transistor_run_holds_the_reference_at_div_outs_level(monkeypatch, tmp_path, idle_pump):
     decks = []
 
     def run(text, folder, name, minutes=40):
@@ -753,14 +761,14 @@ def test_transistor_run_holds_the_reference_at_div_outs_level(monkeypatch, tmp_p
         loop.transistor_run(("header", "netlist"), tmp_path, 12, 0, LOCK, 1.2)
 
 
-def test_transistor_run_without_its_placement_fails(monkeypatch, tmp_path):
+def test_transistor_run_without_its_placement_fails(monkeypatch, tmp_path, idle_pump):
     monkeypatch.setattr(ngspice, "run", lambda text, folder, name, minutes=40: "first_edge = 1.5e-08\n")
     monkeypatch.setattr(waves, "read_table", fake_table([1.2]))
     with pytest.raises(ngspice.SimulationError):
         loop.transistor_run(("header", "netlist"), tmp_path, 12, 0, LOCK, 1.2)
 
 
-def test_transistor_run_passes_other_errors_and_the_last_failure_on(monkeypatch, tmp_path):
+def test_transistor_run_passes_other_errors_and_the_last_failure_on(monkeypatch, tmp_path, idle_pump):
     def other(text, folder, name, minutes=40):
         raise ngspice.SimulationError(f"{name}: ngspice Error: no such vector v(div_out)")
 
@@ -827,3 +835,46 @@ def test_chip_deck_writes_the_guess_for_its_placeholder():
     assert ".nodeset" not in shunt_only
     with pytest.raises(waves.MeasurementError):
         loop.deck("header", "netlist", 9, 3, 0.6123, 1.2, DIV_PERIOD, levels=LEVELS)
+
+
+PUMP_PRINT = """Circuit: * Idle pump levels
+icp_ref = 6.9269821570e-01
+xpump.dummy = 5.5061224929e-01
+xpump.vbn_cp = 4.0166820143e-01
+xpump.ug0 = 1.1399857098e+00
+xpump.dg0 = 5.0939612488e-06
+xpump.t2n = 1.1055122696e-01
+xbias.base = 6.5683428136e-01
+"""
+
+
+def test_pump_levels_keep_the_pump_nodes_between_the_rails():
+    found = loop.pump_levels(PUMP_PRINT, 1.14)
+    assert found == pytest.approx({"xpump.dummy": 0.55061224929, "xpump.vbn_cp": 0.40166820143,
+                                   "xpump.t2n": 0.11055122696})
+
+
+def test_pump_levels_start_the_chip_under_xchip():
+    levels = loop.chip_levels(loop.pump_levels(PUMP_PRINT, 1.14))
+    assert levels["xchip.xpump.dummy"] == pytest.approx(0.55061224929)
+
+
+def test_pump_levels_without_the_dummy_fail():
+    with pytest.raises(waves.MeasurementError):
+        loop.pump_levels(PUMP_PRINT.replace("xpump.dummy", "xpump.other"), 1.14)
+
+
+def test_pump_levels_that_are_not_finite_fail():
+    with pytest.raises(waves.MeasurementError):
+        loop.pump_levels(PUMP_PRINT.replace("5.5061224929e-01", "nan"), 1.14)
+
+
+def test_pump_deck_sets_the_code_bits_and_vtune():
+    text = loop.pump_deck("h.spice", "n.spice", 5, 0.55058)
+    assert "vc0 c0 0 {vdd*1}" in text and "vc1 c1 0 {vdd*0}" in text and "vc2 c2 0 {vdd*1}" in text
+    assert "vtune vtune 0 0.550580" in text
+
+
+def test_pump_levels_with_a_garbled_level_fail():
+    with pytest.raises(waves.MeasurementError):
+        loop.pump_levels(PUMP_PRINT.replace("4.0166820143e-01", "4.01x"), 1.14)

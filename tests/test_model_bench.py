@@ -390,7 +390,7 @@ COARSE = tuple(sorted(phase for deck in model.COARSE_DECKS for phase in deck))
 def fitted(ring_scale=1.0, phases=COARSE):
     points = list(model.vtune_points(VDD))
     return {"vdd": VDD, "vtune": points, "ref_delay": 150e-12, "div_delay": 400e-12, "r1": 10e3, "c1": 40e-12,
-            "c2": 0.64e-12, "icp_unit": 50e-6, "code": 2,
+            "c2": 0.64e-12, "icp_unit": 12.5e-6, "code": 2,
             "band0": [ring_scale * value for value in (3.3e9, 3.5e9, 3.7e9, 3.9e9, 4.1e9)],
             "band16": [ring_scale * value for value in (2.6e9, 2.77e9, 2.94e9, 3.11e9, 3.27e9)],
             "band31": [ring_scale * value for value in (2.0e9, 2.12e9, 2.24e9, 2.36e9, 2.48e9)],
@@ -432,7 +432,7 @@ def test_margins_use_the_kept_band_and_the_tabled_code():
     for ratio, figures in found.items():
         values = figures["loop"]
         assert values["band"] == bands[ratio]
-        assert values["icp_a"] == pytest.approx(50e-6 * (1 + values["code"]))
+        assert values["icp_a"] == pytest.approx(12.5e-6 * loop_model.pump_units(values["code"]))
         assert values["detector_gain"] == pytest.approx(1.5 * values["icp_a"])
         assert 0 < figures["pm_deg"] < 90
         assert 1e6 < figures["crossover_hz"] < 20e6

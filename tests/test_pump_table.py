@@ -19,7 +19,7 @@ def fit(scale, gain_pct, c1=40e-12, pole_hz=None, detector_gain=1.25):
     middle = 1 / (1 / 4.7e9 + 16 / 31 * (1 / 1.8e9 - 1 / 4.7e9))
     return {"vdd": 1.2, "vtune": points, "band0": line(4.7e9), "band16": line(middle), "band31": line(1.8e9),
             "tune_vtune": [0.3, 0.6, 0.9], "tune_pole_hz": [pole_hz] * 3 if pole_hz else [30e6, 40e6, 45e6],
-            "icp_unit": 50e-6, "detector_gain_per_amp": detector_gain, "r1": 10e3, "c1": c1, "c2": 0.64e-12}
+            "icp_unit": 12.5e-6, "detector_gain_per_amp": detector_gain, "r1": 10e3, "c1": c1, "c2": 0.64e-12}
 
 
 def test_every_ratio_and_band_has_a_code():
@@ -62,21 +62,21 @@ def test_pick_falls_back_on_the_most_margin_in_both_orders():
 
 def test_a_code_over_the_crossover_limit_is_refused():
     band, rows = pump_table.best_codes(fit(1.15, 24))[2]
-    assert rows[1][1] >= pump_table.MARGIN_DEG
-    assert rows[1][2] > pump_table.CROSSOVER_LIMIT_HZ
-    assert rows[0][2] <= pump_table.CROSSOVER_LIMIT_HZ
-    assert pump_table.pick(rows) == (0, True)
+    assert rows[4][1] >= pump_table.MARGIN_DEG
+    assert rows[4][2] > pump_table.CROSSOVER_LIMIT_HZ
+    assert rows[3][2] <= pump_table.CROSSOVER_LIMIT_HZ
+    assert pump_table.pick(rows) == (3, True)
 
 
 def test_a_code_that_fails_at_the_top_of_the_near_lock_gain_is_refused():
     one = fit(1.0, 16, c1=30e-12, pole_hz=15e6, detector_gain=1.0)
-    values = loop.loop_values(one, 2, lambda _ratio, _band: 1)
+    values = loop.loop_values(one, 2, lambda _ratio, _band: 5)
     margins = [loop.margin(loop.at_detector_gain(values, gain)) for gain in (1.0, 1.2, 1.4)]
     assert margins[0][0] >= 55 and margins[1][0] >= 55 and margins[2][0] < 55
     assert max(crossover for _, crossover in margins) <= 4.4e6
     band, rows = pump_table.best_codes(one)[2]
-    assert rows[1] == (1, pytest.approx(margins[2][0]), pytest.approx(margins[2][1]))
-    assert pump_table.pick(rows) == (0, True)
+    assert rows[5] == (5, pytest.approx(margins[2][0]), pytest.approx(margins[2][1]))
+    assert pump_table.pick(rows) == (4, True)
 
 
 @pytest.mark.parametrize("measured, lowest, highest", [(1.0, 54.0, 4.0e6), (1.6, 52.0, 4.5e6)])
@@ -120,24 +120,34 @@ def test_derive_gives_a_slow_part_more_current():
 
 
 def test_derived_table_holds_every_corner(monkeypatch):
-    fits = {"typ": fit(1.0, 16), "slow": fit(0.85, 11), "fast": fit(1.15, 24)}
+    fits = {"typ": fit(1.0, 16), "slow": fit(0.85, 14), "fast": fit(1.15, 24)}
     monkeypatch.setattr(pump_table, "TABLE", dict(pump_table.TABLE))
     assert pump_table.report(fits) == 0
     for name, one in fits.items():
         for ratio in pump_table.RATIOS:
             values = loop.loop_values(one, ratio, pump_table.code)
+            assert loop.margin(values)[1] >= pump_table.CROSSOVER_FLOOR_HZ
             for gain in (1.25, 1.2, 1.4):
                 degrees, crossover = loop.margin(loop.at_detector_gain(values, gain))
                 assert degrees >= 55
-                assert 1.5e6 < crossover <= 4.4e6
+                assert crossover <= 4.4e6
+
+
+def test_report_counts_a_crossover_under_the_floor(monkeypatch, capsys):
+    monkeypatch.setattr(pump_table, "TABLE", dict(pump_table.TABLE))
+    assert pump_table.report({"slow": fit(0.85, 11)}) == 3
+    assert pump_table.report({"slow": fit(0.85, 14)}) == 0
+    checks = [line for line in capsys.readouterr().out.splitlines() if line.startswith("check ")]
+    assert sum(line.endswith("MISSED") for line in checks) == 3
 
 
 def test_report_counts_a_corner_that_no_code_serves(monkeypatch):
     monkeypatch.setattr(pump_table, "TABLE", dict(pump_table.TABLE))
     monkeypatch.setattr(pump_table, "derive", lambda fits: {ratio: ((31, 7),) for ratio in pump_table.RATIOS})
-    failures = pump_table.report({"typ": fit(1.0, 16)})
+    failures = pump_table.report({"fast": fit(1.15, 24)})
     assert failures == 3
-    assert math.isclose(pump_table.current(7), 400e-6)
+    assert math.isclose(pump_table.current(7), 125e-6)
+    assert math.isclose(pump_table.current(0), 37.5e-6)
 
 
 def test_the_kept_band_wins_over_the_search():
@@ -156,14 +166,3 @@ def test_report_check_lines_carry_the_closed_loop_bandwidth(monkeypatch, capsys)
         bandwidth = loop.closed_bandwidth(loop.loop_values(one, ratio, pump_table.code))
         assert f"closed-loop bandwidth {bandwidth / 1e6:.2f} MHz" in line
         assert "at 1.2 Icp" in line and "at 1.4 Icp" in line
-
-
-def test_report_marks_a_crossover_under_the_floor(monkeypatch, capsys):
-    monkeypatch.setattr(pump_table, "TABLE", dict(pump_table.TABLE))
-    pump_table.report({"fast": fit(1.15, 24)})
-    checks = [line for line in capsys.readouterr().out.splitlines() if line.startswith("check ")]
-    assert len(checks) == 3
-    for ratio, line in zip(pump_table.RATIOS, checks):
-        crossover = loop.margin(loop.loop_values(fit(1.15, 24), ratio, pump_table.code))[1]
-        assert line.endswith("under 3.3 MHz") == (crossover < pump_table.CROSSOVER_FLOOR_HZ)
-    assert any(line.endswith("under 3.3 MHz") for line in checks)

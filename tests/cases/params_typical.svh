@@ -5,7 +5,7 @@ localparam real DIV_DELAY = 250e-12;
 localparam real R1 = 10e3;
 localparam real C1 = 40e-12;
 localparam real C2 = 0.64e-12;
-localparam real ICP_UNIT = 50e-6;
+localparam real ICP_UNIT = 12.5e-6;
 
 // Ring at 18 %/V about vdd/2
 localparam int VTUNE_POINTS = 5;

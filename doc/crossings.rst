@@ -363,9 +363,9 @@ Every deck of the pump bench found its operating point with its one set of optio
 Pump crossings on the pump of 12.5 uA units
 -------------------------------------------
 
-The pump bench was run at the four crossings on the pump of 12.5 uA units (doc/design_notes.rst, Pump of 12.5 uA units, fourth version), on the circuits of commit PUMP_COMMIT, with ``signoff sim scripts/crossings.toml pump -j 1`` and each case's options as ``make crossings`` gives them, the four cases side by side. The other blocks' benches were not run again: their circuits did not change. Every figure comes from the extracted ring core with the other blocks as schematics.
+The pump bench was run at the four crossings on the pump of 12.5 uA units (doc/design_notes.rst, Pump of 12.5 uA units, fourth version), on the circuits of commit 5c038ed, with ``signoff sim scripts/crossings.toml pump -j 1`` and each case's options as ``make crossings`` gives them, the four cases side by side. The other blocks' benches were not run again: their circuits did not change. Every figure comes from the extracted ring core with the other blocks as schematics.
 
-.. list-table:: Pump bench at the crossings (commit PUMP_COMMIT, extracted ring core, schematic pump)
+.. list-table:: Pump bench at the crossings (commit 5c038ed, extracted ring core, schematic pump)
    :header-rows: 1
 
    * - figure

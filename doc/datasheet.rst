@@ -112,7 +112,7 @@ While hold is high, vtune stays at vdd/2 and the band code steps through the fiv
 Loop bandwidth
 --------------
 
-The specification asks for a loop bandwidth of 5 MHz. The pump-code table sets, for each ratio and band, the code whose open loop crosses over at or under 4.4 MHz with 55 degrees at the detector gain anywhere from 1.2 to 1.4 Icp. In the model bench's fits of commit PUMP_COMMIT (hand runs at the three corners, model fitted to the extracted ring core and the schematic blocks) every tabled crossover lies at 3.48 to 4.35 MHz, and the closed loop's -3 dB bandwidth at 5.92 to 8.05 MHz, at 55.2 to 61.8 degrees (doc/model.rst, Derivation of the pump-code table). crossover_low and crossover_high hold that range in every CI run (README, results table).
+The specification asks for a loop bandwidth of 5 MHz. The pump-code table sets, for each ratio and band, the code whose open loop crosses over at or under 4.4 MHz with 55 degrees at the detector gain anywhere from 1.2 to 1.4 Icp. In the model bench's fits of commit 5c038ed (hand runs at the three corners, model fitted to the extracted ring core and the schematic blocks) every tabled crossover lies at 3.48 to 4.35 MHz, and the closed loop's -3 dB bandwidth at 5.92 to 8.05 MHz, at 55.2 to 61.8 degrees (doc/model.rst, Derivation of the pump-code table). crossover_low and crossover_high hold that range in every CI run (README, results table).
 
 
 Results

@@ -240,7 +240,7 @@ C2 includes tune_vi's converter gate, which adds about 0.07 pF at typical and 0.
 Derivation of the pump-code table
 ---------------------------------
 
-The table below comes from hand runs of the model bench at the three corners on the circuits of commit PUMP_COMMIT (the pump of 12.5 uA units, Icp = 12.5 uA x (3 + code)), through ``python3 model/pump_table.py`` with their three fit.json files. The band is the one that the model's search keeps at each corner, the gain is the ring's at the lock, each crossover and margin is the worst over Kd at the measured value and at 1.2 and 1.4 Icp, and the closed-loop bandwidth is at the measured Kd.
+The table below comes from hand runs of the model bench at the three corners on the circuits of commit 5c038ed (the pump of 12.5 uA units, Icp = 12.5 uA x (3 + code)), through ``python3 model/pump_table.py`` with their three fit.json files. The band is the one that the model's search keeps at each corner, the gain is the ring's at the lock, each crossover and margin is the worst over Kd at the measured value and at 1.2 and 1.4 Icp, and the closed-loop bandwidth is at the measured Kd.
 
 .. list-table::
    :header-rows: 1

@@ -159,7 +159,7 @@ Pump of 12.5 uA units
 
 The chip's pump is now the pump of 12.5 uA units in its fourth version (doc/design_notes.rst, Pump of 12.5 uA units), whose unit source is 56u/3u and sink 6u/3u and whose replica has the same area as a unit. The samples above are of the earlier pump. An earlier version of the same pump (commit 70bfc08, with caps on the unit drains and four base units) kept every one of the 8 seeds within -2.50 to +1.82 %.
 
-The fourth version was run with the same command on commit PUMP_COMMIT less its last change of the table, when the top code of the table was 5 (it is now 4), at codes 0, 5 and 7 and vtune 0.3, 0.6 and 0.9 V, schematic bias and pump, 8 seeds at the typical corner. Every seed stays within 3 %, and pump_match_mismatch is met:
+The fourth version was run with the same command on commit 5c038ed less its last change of the table, when the top code of the table was 5 (it is now 4), at codes 0, 5 and 7 and vtune 0.3, 0.6 and 0.9 V, schematic bias and pump, 8 seeds at the typical corner. Every seed stays within 3 %, and pump_match_mismatch is met:
 
 .. list-table:: Worst up and dn mismatch of each seed (schematic, pump of 12.5 uA units)
    :header-rows: 1

@@ -680,37 +680,9 @@ def refusal(error):
 
 # The pump's holder made the whole chip's operating point fail at the slow corner with every option of
 # START_OPTIONS, while the same deck converged with the pump's own nodes started at their idle levels. Those levels
-# come from a DC run of the bias and the idle pump at the run's code and vtune; a node within PUMP_RAIL_MARGIN of a
-# rail is a logic level and is left to the operating point.
+# come from the model bench's DC run of the bias into the idle pump, at the run's code and vtune; a node within
+# PUMP_RAIL_MARGIN of a rail is a logic level and is left to the operating point.
 PUMP_RAIL_MARGIN = 0.05
-
-
-def pump_deck(header, netlist, code, vtune):
-    """The bias and the idle pump at code with vtune held, for its operating point."""
-    bits = "\n".join(f"vc{bit} c{bit} 0 {{vdd*{(code >> bit) & 1}}}" for bit in range(3))
-    return f"""* Idle pump levels
-.include {header}
-.include {netlist}
-vvdd vdd 0 {{vdd}}
-vvcc vcc 0 {{vcc}}
-ven en_src 0 {{vdd}}
-ren en_src en 1k
-xbias vcc vdd 0 en vbn icp_ref bias
-{bits}
-vup up 0 0
-vupb upb 0 {{vdd}}
-vdn dn 0 0
-vdnb dnb 0 {{vdd}}
-xpump vdd 0 up upb dn dnb c0 c1 c2 icp_ref vtune charge_pump
-vtune vtune 0 {vtune:.6f}
-.options rshunt=1e9
-.control
-set num_threads=1
-op
-print all
-.endc
-.end
-"""
 
 
 def pump_levels(log, vdd):
@@ -733,7 +705,7 @@ def pump_levels(log, vdd):
 def idle_pump_levels(files, folder, code, vtune, vdd):
     """{xpump.node: V} of the idle pump at code and vtune, from its own DC run."""
     header, netlist = files
-    return pump_levels(ngspice.run(pump_deck(header, netlist, code, vtune), folder, "pump_levels"), vdd)
+    return pump_levels(ngspice.run(model_bench.bias_deck(header, netlist, code, vtune), folder, "pump_levels"), vdd)
 
 
 def transistor_run(files, folder, band, code, lock, vdd):

@@ -190,8 +190,10 @@ def late_pwl(schedule):
     return "pwl(" + " ".join(f"{time:.9e} {phase * REFERENCE_HZ:.9e}" for time, phase in points) + ")"
 
 
-def bias_deck(header, netlist, code):
-    """The bias into an idle pump at code, at its operating point: the current that it sinks from icp_ref, and vbn."""
+def bias_deck(header, netlist, code, vtune=None):
+    """The bias into an idle pump at code with its output held at vtune (vdd / 2 when None), at its operating
+    point: the current that the bias sinks from icp_ref, vbn, and every node's level."""
+    held = "{vdd/2}" if vtune is None else f"{vtune:.6f}"
     return f"""* bias at its operating point
 .include {header}
 .include {netlist}
@@ -205,7 +207,7 @@ voff off 0 0
 xbias vcc vdd 0 en vbn icp_bias bias
 vsense icp_ref icp_bias 0
 xpump vdd 0 off on off on c0 c1 c2 icp_ref out charge_pump
-vout out 0 {{vdd/2}}
+vout out 0 {held}
 .nodeset v(vbn)=0.8 v(icp_ref)=0.7
 
 .control
@@ -214,6 +216,7 @@ op
 let icp_ref_a = i(vsense)
 let vbn_v = v(vbn)
 print icp_ref_a vbn_v
+print all
 .endc
 .end
 """

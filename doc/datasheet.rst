@@ -112,13 +112,13 @@ While hold is high, vtune stays at vdd/2 and the band code steps through the fiv
 Loop bandwidth
 --------------
 
-The specification asks for a loop bandwidth of 5 MHz. The pump-code table sets, for each ratio and band, the code whose open loop crosses over at or under 4.4 MHz with 55 degrees at the detector gain anywhere from 1.2 to 1.4 Icp. In the model bench's fits of commit 5c038ed (hand runs at the three corners, model fitted to the extracted ring core and the schematic blocks) every tabled crossover lies at 3.48 to 4.35 MHz, and the closed loop's -3 dB bandwidth at 5.92 to 8.05 MHz, at 55.2 to 61.8 degrees (doc/model.rst, Derivation of the pump-code table). crossover_low and crossover_high hold that range in every CI run (README, results table).
+The specification asks for a loop bandwidth of 5 MHz. The pump-code table sets, for each ratio and band, the code whose open loop crosses over at or under 4.4 MHz with 55 degrees at the detector gain anywhere from 1.2 to 1.4 Icp. In the model bench's fits of commit 5c038ed (hand runs at the three corners, model fitted to the extracted ring core and the schematic blocks) every tabled crossover lies at 3.48 to 4.35 MHz, and the closed loop's -3 dB bandwidth at 5.92 to 8.05 MHz, at 55.2 to 61.8 degrees (doc/model.rst, Derivation of the pump-code table). In the clean-clone run of 919a792 the model bench's crossovers at the bands that its search kept lay at 3.393 to 4.235 MHz over the three corners and ratios (crossover_low and crossover_high, model fitted to the extracted core), with phase_margin_55 at 55.60 degrees or more.
 
 
 Results
 -------
 
-The results come from one run of ``.ci/run`` on a clean clone of commit 9c58bb4 (2026-12-22, 8 cores, empty HOME), the clean-clone run of 9c58bb4 below, which ends in ``SIGNOFF OPEN`` for the chip and ``SIGNOFF PASS`` for the drawn core. It covers the three corners: typ (tt, 1.2 V / 1.8 V, 25 C), slow (ss, 1.14 V / 1.71 V, 125 C, wcs passives) and fast (ff, 1.26 V / 1.89 V, -40 C, bcs passives). Every bench that holds the ring simulates ring_core extracted, with the other blocks as schematics. A figure with several samples or conditions gives the worst one and where it fell. The run misses two rows (alternation and pump_linearity) and meets the other 39 rows that it judges, besides two stretch rows that it only prints. The benches other than the loop, model and pump benches ran the circuits and decks of the clean-clone run of 301c180 and gave the same figures. The jitter is an estimate from device noise.
+The results come from one run of ``.ci/run`` on a clean clone of commit 919a792 (2026-12-22, 8 cores, empty HOME), the clean-clone run of 919a792 below, which ends in ``SIGNOFF OPEN`` for the chip and ``SIGNOFF PASS`` for the drawn core. It covers the three corners: typ (tt, 1.2 V / 1.8 V, 25 C), slow (ss, 1.14 V / 1.71 V, 125 C, wcs passives) and fast (ff, 1.26 V / 1.89 V, -40 C, bcs passives). Every bench that holds the ring simulates ring_core extracted, with the other blocks as schematics. A figure with several samples or conditions gives the worst one and where it fell. The run misses two rows (alternation and pump_linearity) and meets the other 49 rows that it judges, besides two stretch rows that it only prints. The jitter is an estimate from device noise.
 
 .. list-table::
    :header-rows: 1
@@ -133,28 +133,28 @@ The results come from one run of ``.ci/run`` on a clean clone of commit 9c58bb4 
      - Status
    * - lock_typical
      - at most 25 ps
-     - 14.58
+     - 5.568
      - -
      - -
      - loop bench, extracted core
      - met
    * - lock
      - at most 25 ps
-     - 14.58
-     - 7.239
-     - 15.90
+     - 5.568
+     - 7.213
+     - 8.569
      - loop bench, extracted core
      - met
    * - model_agreement
      - at most 20 %
-     - 4.571
-     - 4.353
-     - 6.152
+     - 7.257
+     - 9.018
+     - 13.34
      - loop bench, extracted core
      - met
    * - power
      - at most 60 mW
-     - 44.60
+     - 44.84
      - -
      - -
      - loop bench, extracted core
@@ -162,29 +162,29 @@ The results come from one run of ``.ci/run`` on a clean clone of commit 9c58bb4 
    * - jitter
      - at most 6 ps rms
      - -
-     - 2.324
+     - 2.286
      - -
      - model bench, model fitted to the extracted core
      - met
    * - jitter_stretch
      - at most 4 ps rms
      - -
-     - 2.324
+     - 2.286
      - -
      - model bench, model fitted to the extracted core
      - stretch, printed
    * - phase_margin
      - at least 50 deg
-     - 62.79
-     - 57.46
-     - 59.32
+     - 57.44
+     - 55.60
+     - 58.71
      - model bench, model fitted to the extracted core
      - met
    * - cold_start
      - at most 20 us
-     - 9.935
-     - 9.695
-     - 9.635
+     - 9.765
+     - 9.765
+     - 9.735
      - model bench, model fitted to the extracted core
      - met
    * - range_low
@@ -204,7 +204,7 @@ The results come from one run of ``.ci/run`` on a clean clone of commit 9c58bb4 
    * - band_overlap
      - at least 5 %
      - 13.49
-     - 9.283
+     - 9.282
      - 21.74
      - ring bench, extracted core
      - met
@@ -231,10 +231,10 @@ The results come from one run of ``.ci/run`` on a clean clone of commit 9c58bb4 
      - met
    * - reference_spur
      - at most -35 dBc
-     - -60.79
-     - -54.01
-     - -59.84
-     - pump bench, extracted core
+     - -44.65
+     - -46.98
+     - -44.06
+     - pump bench (worst of vtune 0.3, 0.6 and 0.9 V), extracted core
      - met
    * - logic_failures
      - at most 0
@@ -245,7 +245,7 @@ The results come from one run of ``.ci/run`` on a clean clone of commit 9c58bb4 
      - met
    * - logic_cases
      - at least 6
-     - 34
+     - 42
      - -
      - -
      - logic bench, RTL in the model
@@ -259,14 +259,14 @@ The results come from one run of ``.ci/run`` on a clean clone of commit 9c58bb4 
      - met
    * - setup_slack
      - at least 0 ns
-     - 1.784
+     - 1.832
      - -
      - -
      - flow bench, routed logic
      - met
    * - hold_slack
      - at least 0 ns
-     - 0.0566
+     - 0.0588
      - -
      - -
      - flow bench, routed logic
@@ -302,22 +302,22 @@ The results come from one run of ``.ci/run`` on a clean clone of commit 9c58bb4 
    * - hold_drift
      - at least 0 %
      - 5.772
-     - 0.2679
+     - 0.2675
      - 8.359
      - ring bench, extracted core
      - met
    * - cold_tail
      - at least 0.25 V
      - 0.5521
-     - 0.5567
+     - 0.5569
      - 0.5431
      - doubler bench, extracted core
      - met
    * - cold_swing
      - at least 0.4 V
-     - 0.4704
+     - 0.4703
      - 0.4172
-     - 0.5276
+     - 0.5277
      - doubler bench, extracted core
      - met
    * - divider_counts
@@ -378,30 +378,30 @@ The results come from one run of ``.ci/run`` on a clean clone of commit 9c58bb4 
      - met
    * - pump_match
      - at least -3 and at most 3 %
-     - -0.902
-     - -1.131
-     - -0.966
+     - -1.125
+     - -0.492
+     - -1.694
      - pump bench, extracted core
      - met
    * - spur_estimate
      - at least -6 and at most 6 dB
-     - 1.04
-     - 1.96
-     - -1.06
+     - 1.85
+     - 2.00
+     - 1.55
      - pump bench, extracted core
      - met
    * - pump_kick
      - at most 5 %
-     - 0.0006
-     - 0.0007
-     - 0.0006
+     - 0.0157
+     - 1.903
+     - 0.0023
      - pump bench, extracted core
      - met
    * - pump_linearity
      - at most 10 %
-     - 9.696
-     - 10.64
-     - 7.031
+     - 15.30
+     - 17.21
+     - 14.00
      - pump bench, extracted core
      - missed, pending
    * - search_hold
@@ -427,13 +427,83 @@ The results come from one run of ``.ci/run`` on a clean clone of commit 9c58bb4 
      - met
    * - phase_margin_55
      - at least 55 deg
-     - 61.94
-     - 55.27
-     - 58.00
+     - 57.44
+     - 55.60
+     - 58.24
+     - model bench, model fitted to the extracted core
+     - met
+   * - filter_zero
+     - at least -30 and at most 30 %
+     - -1.389
+     - -18.87
+     - 22.19
+     - filter bench, schematic
+     - met
+   * - filter_c2
+     - at least 0.39 pF
+     - 0.8009
+     - 0.8827
+     - 0.7457
+     - filter bench, schematic
+     - met
+   * - replica_margin
+     - at least 45 deg
+     - 77.35
+     - 82.60
+     - 71.32
+     - pump bench, schematic
+     - met
+   * - kick_second_swing
+     - at most 20 %
+     - 6.329
+     - 6.236
+     - 6.570
+     - pump bench, schematic
+     - met
+   * - holder_offset
+     - at most 5 mV
+     - 0.059
+     - 0.155
+     - 0.026
+     - pump bench, schematic
+     - met
+   * - code_step
+     - at most 5 mV
+     - 3.554
+     - 3.503
+     - 3.660
+     - pump bench, schematic
+     - met
+   * - code_step_phase
+     - at most 10 ps
+     - 6.344
+     - 3.432
+     - 8.839
+     - pump bench, schematic
+     - met
+   * - icp_window
+     - at most 3 %
+     - 1.798
+     - 2.283
+     - 1.820
+     - pump bench, schematic
+     - met
+   * - crossover_low
+     - at least 3.3 MHz
+     - 3.747
+     - 3.604
+     - 3.393
+     - model bench, model fitted to the extracted core
+     - met
+   * - crossover_high
+     - at most 4.4 MHz
+     - 4.106
+     - 4.000
+     - 4.235
      - model bench, model fitted to the extracted core
      - met
 
-Two rows are missed and stand in signoff/pending with their reasons and three recorded attempts each. alternation reaches 3.507 ps at slow sample 6 against 2 ps, with 7 of the 48 samples over the limit. pump_linearity reaches 10.64 % at slow against 10 %, while typ and fast stay under the limit with 9.696 and 7.031 %. model_agreement is met at every corner, with 4.571, 4.353 and 6.152 % at typ, slow and fast, where the clean-clone run of 301c180 gave 16.23, 73.11 and 31.94 %.
+Two rows are missed and stand in signoff/pending with their reasons and three recorded attempts each. alternation reaches 3.507 ps at slow sample 6 against 2 ps, with 7 of the 48 samples over the limit. pump_linearity reaches 17.21, 15.30 and 14.00 % at slow, typ and fast against 10 %, set by the detector's near-lock gain (doc/design_notes.rst, Near-lock gain of the detector). The pump rows that the earlier pump missed (holder_offset, code_step, code_step_phase, icp_window, kick_second_swing and crossover_low) are met at every corner by the pump of 12.5 uA units.
 
 .. figure:: plots/tuning_typ.png
 

@@ -869,10 +869,17 @@ def test_pump_levels_that_are_not_finite_fail():
         loop.pump_levels(PUMP_PRINT.replace("5.5061224929e-01", "nan"), 1.14)
 
 
-def test_pump_deck_sets_the_code_bits_and_vtune():
-    text = loop.pump_deck("h.spice", "n.spice", 5, 0.55058)
-    assert "vc0 c0 0 {vdd*1}" in text and "vc1 c1 0 {vdd*0}" in text and "vc2 c2 0 {vdd*1}" in text
-    assert "vtune vtune 0 0.550580" in text
+def test_idle_pump_levels_hold_the_output_at_vtune(monkeypatch, tmp_path):
+    decks = []
+
+    def run(text, folder, name, minutes=40):
+        decks.append(text)
+        return PUMP_PRINT
+
+    monkeypatch.setattr(ngspice, "run", run)
+    found = loop.idle_pump_levels(("h.spice", "n.spice"), tmp_path, 5, 0.55058, 1.14)
+    assert found["xpump.dummy"] == pytest.approx(0.55061224929)
+    assert "vout out 0 0.550580" in decks[0] and "print all" in decks[0]
 
 
 def test_pump_levels_with_a_garbled_level_fail():

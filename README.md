@@ -26,37 +26,37 @@ The logic (rtl/, SystemVerilog) brings the chip up, searches the band for the ch
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit d55348d (2026-12-22, 8 cores, empty HOME, `SIGNOFF OPEN` for the chip and `SIGNOFF PASS` for the drawn core), called the clean-clone run of d55348d below. Every bench that holds the ring simulates the drawn ring_core extracted, with the other blocks as schematics, and the model is fitted to that netlist. signoff's own table labels these rows "on the schematic", although the netlist that it hands the benches holds ring_core extracted. A figure with several samples or conditions gives the worst one. The corners are typ (tt, 1.2 V and 1.8 V, 25 C), slow (ss with wcs passives, 1.14 V and 1.71 V, 125 C) and fast (ff with bcs passives, 1.26 V and 1.89 V, -40 C). The run met 43 of the 51 rows that it judges, besides the two stretch rows that it prints. Eight rows are missed and stand in `signoff/pending` with their best figures and reasons: alternation, pump_linearity, and the pump rows that the earlier pump misses (holder_offset, code_step, code_step_phase, icp_window, kick_second_swing, crossover_low). The jitter is an estimate.
+The figures below come from one run of `.ci/run` on a clean clone of commit 919a792 (2026-12-22, 8 cores, empty HOME, `SIGNOFF OPEN` for the chip and `SIGNOFF PASS` for the drawn core), called the clean-clone run of 919a792 below. Every bench that holds the ring simulates the drawn ring_core extracted, with the other blocks as schematics, and the model is fitted to that netlist. signoff's own table labels these rows "on the schematic", although the netlist that it hands the benches holds ring_core extracted. A figure with several samples or conditions gives the worst one. The corners are typ (tt, 1.2 V and 1.8 V, 25 C), slow (ss with wcs passives, 1.14 V and 1.71 V, 125 C) and fast (ff with bcs passives, 1.26 V and 1.89 V, -40 C). The run met 49 of the 51 rows that it judges, besides the two stretch rows that it prints. Two rows are missed and stand in `signoff/pending` with their best figures and reasons: alternation and pump_linearity. The jitter is an estimate.
 
 | Row | Limit | typ | slow | fast | View | Status |
 |---|---|---|---|---|---|---|
-| lock_typical | at most 25 ps | 14.57 | - | - | loop bench, extracted core | met |
-| lock | at most 25 ps | 14.57 | 7.205 | 15.89 | loop bench, extracted core | met |
-| model_agreement | at most 20 % | 4.721 | 4.236 | 6.221 | loop bench, extracted core | met |
-| power | at most 60 mW | 44.60 | - | - | loop bench, extracted core | met |
-| jitter | at most 6 ps rms | - | 2.324 | - | model bench, model fitted to the extracted core | met |
-| jitter_stretch | at most 4 ps rms | - | 2.324 | - | model bench, model fitted to the extracted core | stretch, printed |
-| phase_margin | at least 50 deg | 62.77 | 57.47 | 59.34 | model bench, model fitted to the extracted core | met |
-| cold_start | at most 20 us | 9.995 | 9.805 | 9.735 | model bench, model fitted to the extracted core | met |
+| lock_typical | at most 25 ps | 5.568 | - | - | loop bench, extracted core | met |
+| lock | at most 25 ps | 5.568 | 7.213 | 8.569 | loop bench, extracted core | met |
+| model_agreement | at most 20 % | 7.257 | 9.018 | 13.34 | loop bench, extracted core | met |
+| power | at most 60 mW | 44.84 | - | - | loop bench, extracted core | met |
+| jitter | at most 6 ps rms | - | 2.286 | - | model bench, model fitted to the extracted core | met |
+| jitter_stretch | at most 4 ps rms | - | 2.286 | - | model bench, model fitted to the extracted core | stretch, printed |
+| phase_margin | at least 50 deg | 57.44 | 55.60 | 58.71 | model bench, model fitted to the extracted core | met |
+| cold_start | at most 20 us | 9.765 | 9.765 | 9.735 | model bench, model fitted to the extracted core | met |
 | range_low | at most 4.8 GHz | 3.160 | 2.496 | 4.207 | ring bench, extracted core | met |
 | range_high | at least 6.4 GHz | 9.098 | 7.308 | 11.62 | ring bench, extracted core | met |
-| band_overlap | at least 5 % | 13.49 | 9.283 | 21.74 | ring bench, extracted core | met |
+| band_overlap | at least 5 % | 13.49 | 9.282 | 21.74 | ring bench, extracted core | met |
 | alternation | at most 2 ps | 2.571 (sample 13) | 3.507 (sample 6) | 2.301 (sample 13) | doubler bench, extracted core | missed, pending |
 | alternation_stretch | at most 1 ps | 2.571 (sample 13) | 3.507 (sample 6) | 2.301 (sample 13) | doubler bench, extracted core | stretch, printed |
 | duty_cycle | at least 46 and at most 54 % | 48.35 to 51.47 | 47.82 to 52.01 | 48.70 to 51.07 | doubler bench, extracted core | met |
-| reference_spur | at most -35 dBc | -53.45 | -43.60 | -54.41 | pump bench (worst of vtune 0.3, 0.6 and 0.9 V), extracted core | met |
+| reference_spur | at most -35 dBc | -44.65 | -46.98 | -44.06 | pump bench (worst of vtune 0.3, 0.6 and 0.9 V), extracted core | met |
 | logic_failures | at most 0 | 0 | - | - | logic bench, RTL in the model | met |
 | logic_cases | at least 6 | 42 | - | - | logic bench, RTL in the model | met |
 | reset_unknowns | at most 0 | 0 | - | - | logic bench, RTL in the model | met |
-| setup_slack | at least 0 ns | 1.812 | - | - | flow bench, routed logic | met |
-| hold_slack | at least 0 ns | 0.0549 | - | - | flow bench, routed logic | met |
+| setup_slack | at least 0 ns | 1.832 | - | - | flow bench, routed logic | met |
+| hold_slack | at least 0 ns | 0.0588 | - | - | flow bench, routed logic | met |
 | route_violations | at most 0 | 0 | - | - | flow bench, routed logic | met |
 | ring_gain | at least 13.5 %/V | 21.12 | 16.39 | 27.94 | ring bench, extracted core | met |
 | ring_stall | at most 0 | 0 | 0 | 0 | ring bench, extracted core | met |
 | ring_division | at most 0 | 0 | 0 | 0 | ring bench, extracted core | met |
-| hold_drift | at least 0 % | 5.772 | 0.2679 | 8.359 | ring bench, extracted core | met |
-| cold_tail | at least 0.25 V | 0.5521 | 0.5567 | 0.5431 | doubler bench, extracted core | met |
-| cold_swing | at least 0.4 V | 0.4704 | 0.4172 | 0.5276 | doubler bench, extracted core | met |
+| hold_drift | at least 0 % | 5.772 | 0.2675 | 8.359 | ring bench, extracted core | met |
+| cold_tail | at least 0.25 V | 0.5521 | 0.5569 | 0.5431 | doubler bench, extracted core | met |
+| cold_swing | at least 0.4 V | 0.4703 | 0.4172 | 0.5277 | doubler bench, extracted core | met |
 | divider_counts | at most 0 | 0 | 0 | 0 | divider bench, schematic | met |
 | divider_prescale | at most 0 | 0 | 0 | 0 | divider bench, schematic | met |
 | bias_start | at least 1 | 1 | 1 | 1 | bias bench, schematic | met |
@@ -65,26 +65,26 @@ The figures below come from one run of `.ci/run` on a clean clone of commit d553
 | ring_off | at most 20 uA | 0.452 (temp=-40 vcc=1.89 vdd=1.26) | 0.397 (temp=-40 vcc=1.89 vdd=1.26) | 0.509 (temp=-40 vcc=1.89 vdd=1.26) | bias_off bench, extracted core | met |
 | bias_off_lv | at most 1.32 V | 1.26 (temp=-40 vcc=1.89 vdd=1.26) | 1.26 (temp=-40 vcc=1.89 vdd=1.26) | 1.26 (temp=-40 vcc=1.89 vdd=1.26) | bias_off bench, extracted core | met |
 | bias_off_vce | at most 1.6 V | 0.3137 (temp=25 vcc=1.89 vdd=1.26) | 0.2828 (temp=125 vcc=1.89 vdd=1.26) | 0.3537 (temp=25 vcc=1.89 vdd=1.26) | bias_off bench, extracted core | met |
-| pump_match | at least -3 and at most 3 % | -0.902 | -1.131 | -0.966 | pump bench, extracted core | met |
-| spur_estimate | at least -6 and at most 6 dB | 1.75 | 2.43 | 1.39 | pump bench, extracted core | met |
-| pump_kick | at most 5 % | 0.0006 | 0.0007 | 0.0006 | pump bench, extracted core | met |
-| pump_linearity | at most 10 % | 9.696 | 10.64 | 7.031 | pump bench, extracted core | missed, pending |
+| pump_match | at least -3 and at most 3 % | -1.125 | -0.492 | -1.694 | pump bench, extracted core | met |
+| spur_estimate | at least -6 and at most 6 dB | 1.85 | 2.00 | 1.55 | pump bench, extracted core | met |
+| pump_kick | at most 5 % | 0.0157 | 1.903 | 0.0023 | pump bench, extracted core | met |
+| pump_linearity | at most 10 % | 15.30 | 17.21 | 14.00 | pump bench, extracted core | missed, pending |
 | search_hold | at most 10 mV | 0 | 0 | 0 | pump bench, extracted core | met |
 | transistor_count | at most 0 | 0 | 0 | 0 | loop bench, extracted core | met |
 | transistor_sign | at least 1 | 1 | 1 | 1 | loop bench, extracted core | met |
-| phase_margin_55 | at least 55 deg | 61.94 | 55.27 | 58.00 | model bench, model fitted to the extracted core | met |
-| filter_zero | at least -30 and at most 30 % | -0.477 | -18.70 | 23.72 | filter bench, schematic | met |
-| filter_c2 | at least 0.39 pF | 0.7951 | 0.9281 | 0.7397 | filter bench, schematic | met |
-| replica_margin | at least 45 deg | 57.54 | 64.49 | 45.09 | pump bench, schematic | met |
-| kick_second_swing | at most 20 % | 14.03 | 3.079 | 21.72 | pump bench, schematic | missed, pending |
-| holder_offset | at most 5 mV | 98.23 | 149.4 | 51.78 | pump bench, schematic | missed, pending |
-| code_step | at most 5 mV | 23.29 | 39.42 | 11.42 | pump bench, schematic | missed, pending |
-| code_step_phase | at most 10 ps | 50.71 | 140.7 | 9.138 | pump bench, schematic | missed, pending |
-| icp_window | at most 3 % | 5.108 | 8.661 | 4.406 | pump bench, schematic | missed, pending |
-| crossover_low | at least 3.3 MHz | 2.729 | 2.075 | 3.862 | model bench, model fitted to the extracted core | missed, pending |
-| crossover_high | at most 4.4 MHz | 2.995 | 3.594 | 4.146 | model bench, model fitted to the extracted core | met |
+| phase_margin_55 | at least 55 deg | 57.44 | 55.60 | 58.24 | model bench, model fitted to the extracted core | met |
+| filter_zero | at least -30 and at most 30 % | -1.389 | -18.87 | 22.19 | filter bench, schematic | met |
+| filter_c2 | at least 0.39 pF | 0.8009 | 0.8827 | 0.7457 | filter bench, schematic | met |
+| replica_margin | at least 45 deg | 77.35 | 82.60 | 71.32 | pump bench, schematic | met |
+| kick_second_swing | at most 20 % | 6.329 | 6.236 | 6.570 | pump bench, schematic | met |
+| holder_offset | at most 5 mV | 0.059 | 0.155 | 0.026 | pump bench, schematic | met |
+| code_step | at most 5 mV | 3.554 | 3.503 | 3.660 | pump bench, schematic | met |
+| code_step_phase | at most 10 ps | 6.344 | 3.432 | 8.839 | pump bench, schematic | met |
+| icp_window | at most 3 % | 1.798 | 2.283 | 1.820 | pump bench, schematic | met |
+| crossover_low | at least 3.3 MHz | 3.747 | 3.604 | 3.393 | model bench, model fitted to the extracted core | met |
+| crossover_high | at most 4.4 MHz | 4.106 | 4.000 | 4.235 | model bench, model fitted to the extracted core | met |
 
-tune_vi drives the ring's tuning tails through a cascoded converter, and the model bench measures the pole from vtune to the tails (an .ac of tune_vi into the extracted core's vtn port) and carries it in the loop model, about 8 to 14 degrees at 5 MHz. The loop filter is R1 = 10 kohm in series with C1 = 40 pF, with about 0.8 pF of C2 in all. The pump-code table (model/pump_table.py, rtl/pump_table.svh) is derived from the model bench's fits at the three corners so that every ratio keeps 55 degrees with the detector gain anywhere from 1.2 to 1.4 Icp, with the crossover at or under 4.4 MHz where a code allows it. The specification's 5 MHz is the closed-loop bandwidth, which the model bench prints beside the crossover for each ratio. The charge pump steers each unit current of 12.5 uA either to vtune or to a dummy that a rail-to-rail holder keeps at vtune, with Icp = 12.5 uA x (3 + code), so adjacent codes are at most 1.33 times apart. A replica amplifier sets the sinks so that up and dn match, and its loop is compensated to one dominant pole. A disabled pump group keeps its source and sink biased and steers them into the dummy, and each pair of switches makes before it breaks. The pump bench locks the detector, pump and filter at vtune 0.3, 0.6 and 0.9 V and reads the spur where it is worst, breaks the replica loop at one gate for an .ac at 0.3, 0.57 and 0.9 V, sweeps the idle holder over the window, steps the code in lock, kicks the idle pump at codes 0, 3 and 7 and measures the charge a cycle against phase error at code 7, and the model and loop benches measure the charge at the tabled code. The dummy lags vtune's pulses, so about 15 % of a step in the charge arrives over the next five cycles at the slow corner; the charge fits hold each point 13 cycles and average the last 8 (doc/design_notes.rst, Charge memory of the pump of 12.5 uA units). The logic loads a new pump code with hold high and closes the loop ten reference cycles later, and refuses a pump write while the loop runs. The filter bench fits R1, C1 and C2 to an .ac of the filter and holds its zero to the values for which the table was derived. doc/model.rst gives the derivation, the jitter estimate's sources, its method and its plot are in doc/jitter.rst, the alternation budget by device group in doc/alternation_budget.rst, and the floorplan that set the wire estimates before the layout in doc/floorplan.rst.
+tune_vi drives the ring's tuning tails through a cascoded converter, and the model bench measures the pole from vtune to the tails (an .ac of tune_vi into the extracted core's vtn port) and carries it in the loop model, about 8 to 14 degrees at 5 MHz. The loop filter is R1 = 10 kohm in series with C1 = 40 pF, with about 0.8 pF of C2 in all. The pump-code table (model/pump_table.py, rtl/pump_table.svh) is derived from the model bench's fits at the three corners so that every ratio keeps 55 degrees with the detector gain anywhere from 1.2 to 1.4 Icp, with the crossover at or under 4.4 MHz where a code allows it. The specification's 5 MHz is the closed-loop bandwidth, which the model bench prints beside the crossover for each ratio. The charge pump steers each unit current of 12.5 uA either to vtune or to a dummy that a rail-to-rail holder keeps at vtune, with Icp = 12.5 uA x (3 + code), so adjacent codes are at most 1.33 times apart. A replica amplifier sets the sinks so that up and dn match, and its loop is compensated to one dominant pole. A disabled pump group keeps its source and sink biased and steers them into the dummy, and each pair of switches makes before it breaks. The pump bench locks the detector, pump and filter at vtune 0.3, 0.6 and 0.9 V and reads the spur where it is worst, breaks the replica loop at one gate for an .ac at 0.3, 0.57 and 0.9 V, sweeps the idle holder over the window, steps the code in lock, kicks the idle pump at codes 0, 3 and 7 and measures the charge a cycle against phase error at code 7, and the model and loop benches measure the charge at the tabled code. The loop bench's whole-chip run starts the pump's own nodes at the levels of an idle pump's DC run, without which its operating point failed at the slow corner. The dummy lags vtune's pulses, so about 15 % of a step in the charge arrives over the next five cycles at the slow corner; the charge fits hold each point 13 cycles and average the last 8 (doc/design_notes.rst, Charge memory of the pump of 12.5 uA units). The logic loads a new pump code with hold high and closes the loop ten reference cycles later, and refuses a pump write while the loop runs. The filter bench fits R1, C1 and C2 to an .ac of the filter and holds its zero to the values for which the table was derived. doc/model.rst gives the derivation, the jitter estimate's sources, its method and its plot are in doc/jitter.rst, the alternation budget by device group in doc/alternation_budget.rst, and the floorplan that set the wire estimates before the layout in doc/floorplan.rst.
 
 `make plots` (scripts/plots.py) draws the band tuning curves and the settling run at typical from a sign-off run into doc/plots/, `make phase_noise` the phase noise by source from a jitter budget, and `make cold-start-plot` the model's cold start. The committed plots come from the clean-clone run of 982a4fc, which simulated the same circuits with every HBT unit as its own instance (the phase noise is an estimate).
 
@@ -134,19 +134,19 @@ Both first run `make setup`, which installs the Python packages that the benches
 
 .ci/run installs what it uses, runs the unit tests and then `make signoff`, which runs `signoff run signoff/ring_core.toml` (the drawn core) beside `signoff run signoff/gurix.toml` (the chip), and fails unless the last line of each is `SIGNOFF PASS` or `SIGNOFF OPEN`. The benches off the loop bench's path run their simulators at a raised niceness, so that the loop bench's chain of whole-chip runs keeps whole cores while signoff runs eight benches at once.
 
-The clean-clone run of d55348d took 20.8 minutes of wall time and 144 CPU-minutes (user plus system, /usr/bin/time) on 8 cores, against the budget of 60 minutes and 250 CPU-minutes. The chip's rows took 17.0 minutes (1023 s) and its planted faults 2.6 minutes (154 s). Each bench prints its own CPU time, that of its simulator runs included, as `cpu_minutes` on its last line. The clean-clone run of abd9d62 took 52.2 minutes and about 320 CPU-minutes on another machine, so these figures hold for the machine that ran them.
+The clean-clone run of 919a792 took 24.3 minutes of wall time and 169 CPU-minutes (user 10078 s plus system 81 s, /usr/bin/time) on 8 cores, against the budget of 60 minutes and 250 CPU-minutes. The chip's rows took 20.5 minutes (1232 s) and its planted faults 2.5 minutes (148 s). Each bench prints its own CPU time, that of its simulator runs included, as `cpu_minutes` on its last line. The clean-clone run of abd9d62 took 52.2 minutes and about 320 CPU-minutes on another machine, so these figures hold for the machine that ran them.
 
-| Bench | Runs | CPU-minutes at typ, slow and fast in the clean-clone run of d55348d |
+| Bench | Runs | CPU-minutes at typ, slow and fast in the clean-clone run of 919a792 |
 |---|---|---|
-| loop | 3 corners | 15.6, 16.1, 17.7 (49.4 in all) |
-| model | 3 corners, jitter budget at slow | 5.4, 7.0, 5.8 (18.2) |
-| pump | 3 corners | 8.9, 9.4, 9.6 (27.8) |
-| doubler | 51 (16 mismatch samples and one cold run a corner) | 0.21 to 0.48 a run, 17.2 in all |
-| divider | 3 corners | 2.7, 2.8, 3.3 (8.8) |
-| ring | 3 corners | 1.3, 1.4, 1.6 (4.2) |
-| bias, bias_off, filter | 3 corners, 9 conditions, 3 corners | 0.3, 1.0, 0.1 |
-| faults | filter_c1_quarter (filter bench), ratio_bits_swapped (divider), search_comparison_reversed (logic) | 0.1, 7.6, not printed |
-| flow, logic, set-up, unit tests and the drawn core | 1 each | the rest, about 9 |
+| loop | 3 corners | 18.3, 20.1, 20.8 (59.1 in all) |
+| model | 3 corners, jitter budget at slow | 7.5, 10.3, 7.9 (25.6) |
+| pump | 3 corners | 12.4, 9.8, 10.9 (33.2) |
+| doubler | 51 (16 mismatch samples and one cold run a corner) | 0.22 to 0.52 a run, 19.8 in all |
+| divider | 3 corners | 2.6, 2.8, 3.3 (8.8) |
+| ring | 3 corners | 1.4, 1.5, 1.6 (4.5) |
+| bias, bias_off, filter | 3 corners, 9 conditions, 3 corners | 0.3, 0.9, 0.1 |
+| faults | filter_c1_quarter (filter bench), ratio_bits_swapped (divider), search_comparison_reversed (logic) | 0.2, 7.1, not printed |
+| flow, logic, set-up, unit tests and the drawn core | 1 each | the rest, about 10 |
 
 ## Release run
 

@@ -22,8 +22,8 @@ xmnc2 c2b c2 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.09p as=0.09p pd=1.2u ps=1.
 * rise slowly, the nmos lines rise fast and fall slowly, so the switch that
 * turns on conducts before its partner turns off. Driven straight through the
 * pass gates, the lock run at the slow corner carried -4.0 fC a cycle at 0.6 V
-* and a code step moved the lock by 22.6 ps; with these drivers -0.44 fC and
-* 2.3 ps (pump bench).
+* and a code step put 22.6 ps of phase on vtune; with these drivers -0.44 fC and
+* 2.3 ps (hand runs of the pump bench with four base units).
 xmpua upa up vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u ; slow rise
 xmnua upa up vss vss sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u ; fast fall, output switches on
 xmpud upd upb vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u ; slow rise
@@ -100,12 +100,12 @@ xmdb3o dd3 c2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1
 * drain spread it over nanoseconds and cut the charge curve's departure, but
 * held charge for six to seven cycles (design notes, Pump of 12.5 uA units),
 * so the drains carry only their devices.
-xmsp0 p0 icp_ref vdd vdd sg13_lv_pmos w=8u l=3u ad=2.4p as=2.4p pd=16.6u ps=16.6u m=21 ; seven fingers a unit, low saturation voltage, Icp within 3 % at 0.9 V
-xmup0 vtune ug0 p0 vdd sg13_lv_pmos w=1.5u l=0.13u ad=0.45p as=0.45p pd=3.6u ps=3.6u m=3 ; 1.5u a unit, switch charge small against Icp
+xmsp0 p0 icp_ref vdd vdd sg13_lv_pmos w=8u l=3u ad=2.4p as=2.4p pd=16.6u ps=16.6u m=21 ; seven fingers a unit; its drain sits at 0.65 V with vtune at 0.3 V and 0.93 V at 0.9 V (slow, code 7), 0.21 V under 1.14 V and still saturated, so Icp stays within 3 %
+xmup0 vtune ug0 p0 vdd sg13_lv_pmos w=1.5u l=0.13u ad=0.45p as=0.45p pd=3.6u ps=3.6u m=3 ; 1.5u a unit, switch charge small against Icp; on, it follows with 0.35 V across it at vtune 0.3 V and is a 30 mV switch at 0.9 V
 xmud0 dummy ud0 p0 vdd sg13_lv_pmos w=1.5u l=0.13u ad=0.45p as=0.45p pd=3.6u ps=3.6u m=3 ; same as output switch
-xmdn0 vtune dg0 n0 vss sg13_lv_nmos w=1.5u l=0.13u ad=0.45p as=0.45p pd=3.6u ps=3.6u m=3 ; same width as pmos switch
+xmdn0 vtune dg0 n0 vss sg13_lv_nmos w=1.5u l=0.13u ad=0.45p as=0.45p pd=3.6u ps=3.6u m=3 ; same width as pmos switch; on, a 15 mV switch at vtune 0.3 V, a follower with 0.36 V across it at 0.9 V
 xmdd0 dummy dd0 n0 vss sg13_lv_nmos w=1.5u l=0.13u ad=0.45p as=0.45p pd=3.6u ps=3.6u m=3 ; same as output switch
-xmsn0 n0 vbn_cp vss vss sg13_lv_nmos w=6u l=3u ad=1.8p as=1.8p pd=12.6u ps=12.6u m=3 ; long, loads the dummy less, saturated at 0.3 V
+xmsn0 n0 vbn_cp vss vss sg13_lv_nmos w=6u l=3u ad=1.8p as=1.8p pd=12.6u ps=12.6u m=3 ; long, loads the dummy less; its drain sits at 0.28 V with vtune at 0.3 V and 0.54 V at 0.9 V (slow, code 7), saturated at both
 
 * code group c0, 12.5 uA
 xmsp1 p1 icp_ref vdd vdd sg13_lv_pmos w=8u l=3u ad=2.4p as=2.4p pd=16.6u ps=16.6u m=7 ; one unit
@@ -154,10 +154,10 @@ xmcnd vcn vcn vss vss sg13_lv_nmos w=2u l=2u ad=0.6p as=0.6p pd=4.6u ps=4.6u ; m
 * Each tail keeps 100 mV of saturation margin only at its own end of the
 * window, the nmos tail near 0.9 V and the pmos tail near 0.3 V. At the other
 * end that tail leaves saturation and its pair turns off.
-xmhtn htn vbh vss vss sg13_lv_nmos w=6u l=3u ad=1.8p as=1.8p pd=12.6u ps=12.6u ; 12.5 uA, over 0.3 V of margin at 0.9 V
+xmhtn htn vbh vss vss sg13_lv_nmos w=6u l=3u ad=1.8p as=1.8p pd=12.6u ps=12.6u ; 12.5 uA; its drain sits at 0.59 V with vtune at 0.9 V, and at 0.1 V with vtune at 0.3 V, where its pair is off
 xmhna fa vtune htn vss sg13_lv_nmos w=8u l=1u ad=2.4p as=2.4p pd=16.6u ps=16.6u ; moderate inversion for tail headroom
 xmhnb fb dummy htn vss sg13_lv_nmos w=8u l=1u ad=2.4p as=2.4p pd=16.6u ps=16.6u ; same as xmhna
-xmhtp htp icp_ref vdd vdd sg13_lv_pmos w=8u l=3u ad=2.4p as=2.4p pd=16.6u ps=16.6u m=6 ; about 11 uA, over 0.14 V of margin at 0.3 V
+xmhtp htp icp_ref vdd vdd sg13_lv_pmos w=8u l=3u ad=2.4p as=2.4p pd=16.6u ps=16.6u m=6 ; about 11 uA; 0.37 V across it with vtune at 0.3 V, and none at 0.9 V, where its pair is off
 xmhpa ga vtune htp vdd sg13_lv_pmos w=8u l=1u ad=2.4p as=2.4p pd=16.6u ps=16.6u m=2 ; moderate inversion for tail headroom
 xmhpb gb dummy htp vdd sg13_lv_pmos w=8u l=1u ad=2.4p as=2.4p pd=16.6u ps=16.6u m=2 ; same as xmhpa
 
@@ -184,7 +184,7 @@ xcd dummy vss cap_cmim w=36.5u l=36.5u ; 2 pF holds the dummy through a pulse
 * Both halves fold their currents through mirrors into vbn_cp, because a
 * plain five-transistor output cannot pull the sink gates low with vtune at
 * 0.9 V. The nmos half works alone near 0.9 V and the pmos half near 0.3 V.
-xmt2n t2n vbh vss vss sg13_lv_nmos w=4u l=3u ad=1.2p as=1.2p pd=8.6u ps=8.6u ; about 4 uA
+xmt2n t2n vbh vss vss sg13_lv_nmos w=4u l=3u ad=1.2p as=1.2p pd=8.6u ps=8.6u ; about 4 uA; 0.33 V on its drain with vtune at 0.9 V, 20 mV at 0.3 V, where its half is off
 xm2a a2 rep t2n vss sg13_lv_nmos w=1u l=2u ad=0.3p as=0.3p pd=2.6u ps=2.6u ; input pair
 xm2b a2b vtune t2n vss sg13_lv_nmos w=1u l=2u ad=0.3p as=0.3p pd=2.6u ps=2.6u ; input pair
 xm2c a2 a2 vdd vdd sg13_lv_pmos w=2u l=2u ad=0.6p as=0.6p pd=4.6u ps=4.6u ; diode load
@@ -195,7 +195,7 @@ xm2g e2 e2 vss vss sg13_lv_nmos w=2u l=2u ad=0.6p as=0.6p pd=4.6u ps=4.6u ; turn
 xm2h vbn_cp e2 vss vss sg13_lv_nmos w=2u l=2u ad=0.6p as=0.6p pd=4.6u ps=4.6u ; sinks vtune side current
 
 * replica amplifier, pmos half
-xmt2p t2p icp_ref vdd vdd sg13_lv_pmos w=8u l=3u ad=2.4p as=2.4p pd=16.6u ps=16.6u m=2 ; about 4 uA
+xmt2p t2p icp_ref vdd vdd sg13_lv_pmos w=8u l=3u ad=2.4p as=2.4p pd=16.6u ps=16.6u m=2 ; about 4 uA; 0.25 V across it with vtune at 0.3 V, none at 0.9 V, where its half is off
 xm2i b2 rep t2p vdd sg13_lv_pmos w=2u l=2u ad=0.6p as=0.6p pd=4.6u ps=4.6u ; input pair
 xm2j b2b vtune t2p vdd sg13_lv_pmos w=2u l=2u ad=0.6p as=0.6p pd=4.6u ps=4.6u ; input pair
 xm2k b2 b2 vss vss sg13_lv_nmos w=2u l=2u ad=0.6p as=0.6p pd=4.6u ps=4.6u ; diode load

@@ -134,7 +134,7 @@ Both first run `make setup`, which installs the Python packages that the benches
 
 .ci/run installs what it uses, runs the unit tests and then `make signoff`, which runs `signoff run signoff/ring_core.toml` (the drawn core) beside `signoff run signoff/gurix.toml` (the chip), and fails unless the last line of each is `SIGNOFF PASS` or `SIGNOFF OPEN`. The benches off the loop bench's path run their simulators at a raised niceness, so that the loop bench's chain of whole-chip runs keeps whole cores while signoff runs eight benches at once.
 
-The clean-clone run of 919a792 took 24.3 minutes of wall time and 169 CPU-minutes (user 10078 s plus system 81 s, /usr/bin/time) on 8 cores, against the budget of 60 minutes and 250 CPU-minutes. The chip's rows took 20.5 minutes (1232 s) and its planted faults 2.5 minutes (148 s). Each bench prints its own CPU time, that of its simulator runs included, as `cpu_minutes` on its last line. The clean-clone run of abd9d62 took 52.2 minutes and about 320 CPU-minutes on another machine, so these figures hold for the machine that ran them.
+The clean-clone run of 919a792 took 24.3 minutes of wall time and 169 CPU-minutes (user 10078 s plus system 81 s, /usr/bin/time) on 8 cores, against the budget of 60 minutes and 250 CPU-minutes. The chip's rows took 20.5 minutes (1232 s) and its planted faults 2.5 minutes (148 s). Each bench prints its own CPU time, that of its simulator runs included, as `cpu_minutes` on its last line. A clean clone of fe5f0e4, which changes the loop bench's start of the pump and the documents, gave the same figures for every row in 24.6 minutes and 171 CPU-minutes. The clean-clone run of abd9d62 took 52.2 minutes and about 320 CPU-minutes on another machine, so these figures hold for the machine that ran them.
 
 | Bench | Runs | CPU-minutes at typ, slow and fast in the clean-clone run of 919a792 |
 |---|---|---|

@@ -21,6 +21,7 @@ LOW_DRAIN = 0.25
 DECK = """\
 .include {header}
 .include {netlist}
+.include {loads}
 
 * supplies and enable
 vcc vcc 0 {{vcc}}
@@ -45,7 +46,7 @@ xwire vbn 0 cparasitic c=1p ; wire estimate
 
 * pump reference diode
 vpump vdd pump 0
-xpump icp_ref icp_ref pump vdd sg13_lv_pmos w=8u l=3u ad=2.4p as=2.4p pd=16.6u ps=16.6u m=28
+xpump icp_ref pump pump_reference
 {initial}
 .control
 set wr_singlescale
@@ -107,7 +108,8 @@ def main():
     header, netlist, folder = ngspice.signoff_files()
     corner = ngspice.corner()
     print(f"bias: corner {corner['name']}, vcc {corner['vcc']} V, {corner['temp']} C", flush=True)
-    common = dict(header=header, netlist=netlist, stop=STOP_NS, load_count=UNIT_TAILS - 3, low_drain=LOW_DRAIN)
+    common = dict(header=header, netlist=netlist, loads=ROOT / "benches" / "loads.spice", stop=STOP_NS,
+                  load_count=UNIT_TAILS - 3, low_drain=LOW_DRAIN)
 
     # Step enable from low
     print("bias: enable step", flush=True)

@@ -92,6 +92,7 @@ def deck(header, netlist, block_lines):
     return f"""\
 .include {header}
 .include {netlist}
+.include {ROOT}/benches/loads.spice
 
 * supplies and controls with the bias off
 vcc vcc 0 {VCC_HIGH}
@@ -103,7 +104,7 @@ vbits bits 0 0
 
 * bias and the pump's reference diode
 xbias vcc vdd 0 en vbn icp_ref bias
-xpump_diode icp_ref icp_ref vdd vdd sg13_lv_pmos w=8u l=3u ad=2.4p as=2.4p pd=16.6u ps=16.6u m=28
+xpump_diode icp_ref vdd pump_reference
 
 * HBT blocks
 {block_lines}

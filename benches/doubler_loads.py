@@ -100,7 +100,7 @@ ikick 0 ip {RETRY_KICK if retry else KICK}
 
 * chain
 xbias vcc_bias vdd 0 en vbn icp_ref bias
-xpump_diode icp_ref icp_ref vdd vdd sg13_lv_pmos w=8u l=3u ad=2.4p as=2.4p pd=16.6u ps=16.6u m=28
+xpump_diode icp_ref vdd pump_reference
 xring vcc_ring vdd 0 en vtune b0 b1 b2 b3 b4 vbn ip in qp qn dbl_p dbl_n ring
 xloads vcc_fwd vcc_quad vcc_divider vcc_load vdd 0 ip in qp qn vbn dbl_p dbl_n fwd_p fwd_n ring_loads
 

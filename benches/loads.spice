@@ -62,3 +62,10 @@ xwclk clk vss cparasitic c=5f ; wire estimate
 xclock_load_1 vdd vss clk logic_input
 xclock_load_2 vdd vss clk logic_input
 .ends ring_loads
+
+* the pump's reference mirror as the bias sees it, drawn as charge_pump's xmref,
+* for the decks that hold the bias without the pump; a diode of another size
+* moved icp_ref by 0.11 V and misled the whole chip's starting guess
+.subckt pump_reference icp_ref vdd
+xmref icp_ref icp_ref vdd vdd sg13_lv_pmos w=8u l=3u ad=2.4p as=2.4p pd=16.6u ps=16.6u m=28 ; as charge_pump's xmref
+.ends pump_reference

@@ -477,7 +477,7 @@ vb4 b4 0 0
 
 * bias, with the pump's reference diode on icp_ref
 xbias vcc vdd 0 vdd vbn icp_ref bias
-xicp_diode icp_ref icp_ref vdd vdd sg13_lv_pmos w=8u l=3u ad=2.4p as=2.4p pd=16.6u ps=16.6u m=28
+xicp_diode icp_ref vdd pump_reference
 
 * tune_vi into the core and its next stages
 * The core alone draws from vcore, so its current follows the tuning tails.

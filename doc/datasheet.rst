@@ -701,18 +701,33 @@ Design choices
    * - bank unit and bit count
      - 5 binary bits of a 32 fF unit cover the corner spread with at least 5 % overlap between bands, and put band 31 within the search's reach of 2.4 GHz at the hold level at the fast corner
      - 27, 30 and 32 fF units put band 31 at 2.53, 2.28 and 2.07 GHz at the fast corner with vtune at 0.3 V (ring runs recorded in doc/design_notes.rst, Bank unit against the corner spread, schematic); on the extracted core the 30 fF unit left band 31 at 2.562 GHz at the hold level, 6.75 % above 2.4 GHz, so the search failed calibration at N = 24, and the 32 fF unit gives 2.417 GHz there (model bench at fast, clean-clone run of 982a4fc, extracted); range_low 4.207 GHz at fast and range_high 7.308 GHz at slow (clean-clone run of 982a4fc, extracted)
-   * - pump replica amplifier
+   * - pump replica amplifier (earlier pump)
      - channel-length modulation moved the pump current by 14 % over vtune 0.3 to 0.9 V
      - up and dn within 0.51 % over 0.3 to 0.9 V at every corner (pump bench, clean-clone run of a8f8a00, schematic), against 14 % with plain mirrors (pump study recorded in doc/design_notes.rst, Plain mirrors in the pump)
-   * - replica loop through a resistor to the dummy
+   * - replica loop through a resistor to the dummy (earlier pump)
      - the switches cascode the replica node to about 2 Mohm, which put its pole under the amplifier's crossover
      - a 1 fC kick on vbn_cp of the idle pump grew to 3.4 times its first swing after 200 ns with the earlier pump (hand run of a kick deck of the idle pump in the search state at typical and code 0, schematic); with 200 kohm to the dummy and 4 pF on vbn_cp, 0.0007 % or less of the first swing is left after 200 ns at codes 0, 3 and 7 at every corner (pump_kick, clean-clone run of 301c180, schematic pump)
-   * - disabled pump groups on the dummy
+   * - disabled pump groups on the dummy (earlier pump)
      - a disabled group that keeps switching with its source and sink off leaves their nodes floating and throws charge at the dummy
      - long pulses delivered 72 to 78 % of Icp times the phase with the earlier pump; the charge at plus and minus 1200 ps now lies within 2 % of the line through the charge points, and the worst point, at plus or minus 200 ps, within 10.64 % (pump_linearity, clean-clone run of 301c180, schematic pump); the spur is -60.79, -54.01 and -59.84 dBc at typ, slow and fast, against -45.71, -46.28 and -41.88 dBc with the earlier pump (reference_spur, clean-clone runs of 301c180 and e375848)
-   * - dummy holder of 1.25 Icp by code, 2 pF
+   * - dummy holder of 1.25 Icp by code, 2 pF (earlier pump)
      - a one-sided pulse puts the whole of Icp through the dummy
      - the dummy stays within 123 mV of vtune through pulses of 1.2 ns at code 7 at every corner (pump bench, clean-clone run of 301c180, schematic pump), and up and dn match within 1.13 % at nominal (pump_match); under the kit's mismatch the match spreads to -8.39 % (doc/pump_mismatch.rst)
+   * - pump units of 12.5 uA, Icp = 12.5 uA x (3 + code)
+     - codes 2 and 1.5 times apart left some bands on code 0 with a crossover near 2 MHz
+     - every crossover at the kept bands at 3.393 to 4.235 MHz (crossover_low and crossover_high, clean-clone run of 919a792, model fitted to the extracted core), against 2.075 to 4.146 MHz with the earlier pump (clean-clone run of d55348d)
+   * - rail-to-rail dummy holder
+     - the earlier holder's pmos half was in triode from 0.5 V, so the dummy sat up to 149 mV below vtune at 0.9 V
+     - holder_offset 0.026 to 0.155 mV over 0.3 to 0.9 V (clean-clone run of 919a792, schematic pump), against 51.8 to 149.4 mV (clean-clone run of d55348d)
+   * - unit sources of 56u/3u
+     - the earlier 16u/0.5u sources left saturation at 0.9 V at slow, and small devices spread the up and dn match
+     - icp_window 1.80 to 2.28 % against 4.41 to 8.66 % (clean-clone runs of 919a792 and d55348d, schematic pump); up and dn match within -2.27 to +2.14 % over 8 mismatch seeds against -8.39 to +7.02 % (doc/pump_mismatch.rst, schematic)
+   * - disabled groups steered to the dummy, every source and sink biased
+     - parked gate lines at the rails put charge on the bias lines at a code change
+     - a code step in lock moves vtune by 3.50 to 3.66 mV and the phase by 3.4 to 8.8 ps (code_step, code_step_phase, clean-clone run of 919a792, schematic pump), against 11.4 to 39.4 mV and 9.1 to 140.7 ps (clean-clone run of d55348d)
+   * - switch lines that make before they break
+     - a unit's drain charged while both of its switches were part off
+     - the lock run at slow and 0.6 V carried -0.44 fC a cycle against -4.0 fC, and a code step 2.3 ps against 22.6 ps (hand runs of the pump bench at slow with four base units, schematic pump, doc/design_notes.rst, Pump of 12.5 uA units)
    * - C1 = 40 pF and the pump-code table for 55 degrees
      - no code held 55 degrees with C1 = 16 pF
      - 57.9 degrees at the worst corner and ratio with the measured detector gain and 55.3 degrees with 1.4 Icp, against 50.24 degrees before (phase_margin and phase_margin_55, clean-clone runs of 301c180 and e375848, model fitted to the extracted core)

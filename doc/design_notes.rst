@@ -479,7 +479,10 @@ Near-lock gain of the detector
   Read at the pump's switch gates at slow, the width of up less the width of dn grew 1.3 to 1.4 times as fast as the phase error within about 20 ps of lock and settled to the phase plus about 22 ps beyond 200 ps: the later output's pulse is about 12 ps longer when the two inputs arrive together than when they arrive far apart. The likely cause is the reset gate: with the inputs far apart one of its pmos stacks has its inner node charged before the later edge arrives, and with the inputs together neither has; no run of the gate alone has confirmed it yet. This sets the charge curve's departure from its line (pump_linearity, 14.0 to 17.2 % with the fourth version of the pump of 12.5 uA units), because the line through every point follows the 21 points near lock. A reset gate whose delay does not depend on how far apart its inputs arrive is the next step.
 
 Operating point of the whole chip with the pump of 12.5 uA units
-  At the slow corner the loop bench's transistor run found no operating point with any of its options (the shunt and the bias guess, the guess alone, the shunt alone, and 1 Gohm shunts without the guess), each failing in the bias's xq1_1. The stand-in diodes on icp_ref in the other benches' decks were the earlier pump's 16u/0.5u, so the warm ring run guessed icp_ref at 0.579 V where the new reference mirror sits at 0.693 V; with the diodes drawn as the new mirror the guess was right and the run still failed. Hand runs of the operating point alone showed the cause: with the holder's output cut and the dummy tied to vtune it converged, and with the earlier pump it converged; starting guesses on every node of the pump and the bias did not help, and initial conditions on the pump's own nodes did. The transistor run now starts the pump's nodes at the levels of an idle pump's DC run at the same code and vtune (benches/loop.py, pump_levels), as it starts the ring and its loads at the warm ring run's levels.
+  At the slow corner the loop bench's transistor run found no operating point with any of its options (the shunt and the bias guess, the guess alone, the shunt alone, and 1 Gohm shunts without the guess), each failing in the bias's xq1_1. The stand-in diodes on icp_ref in the other benches' decks were the earlier pump's 16u/0.5u, so the warm ring run guessed icp_ref at 0.579 V where the new reference mirror sits at 0.693 V; with the diodes drawn as the new mirror (one subcircuit, pump_reference in benches/loads.spice, which every such deck now takes) the guess was right and the run still failed. Hand runs of the operating point alone showed the cause: with the holder's output cut and the dummy tied to vtune it converged, and with the earlier pump it converged; starting guesses on every node of the pump and the bias did not help, and initial conditions on the pump's own nodes did. The transistor run now starts the pump's nodes at the levels of an idle pump's DC run at the same code and vtune (benches/loop.py, pump_levels), as it starts the ring and its loads at the warm ring run's levels.
+
+Pump-code table on the edge of 55 degrees
+  The table derived from one set of model bench fits gave N = 32 at the slow corner code 5 with 55.1 degrees at the highest detector gain. A second set of fits, after the model bench's tune_vi deck took the new reference mirror on icp_ref, read 54.68 degrees for the same code at the measured gain (1.43 Icp), and phase_margin_55 missed. The table was derived again from the second set, which gives code 4 there (57.6 degrees), and the clean-clone run of 919a792 held 55.60 degrees at slow. The slow corner's N = 24 and 28 still stand 0.2 to 0.4 degrees over 55 in the derivation, so a small change in any fitted block can move them under it; derive the table again after any change to the pump, the detector, the filter, tune_vi or the ring.
 
 Operating point without the bias guess
   With the pump of 12.5 uA units the bias guess (.nodeset of vbn and icp_ref) made the operating point fail in the bias's HBT, in the lock decks at 0.6 and 0.9 V at fast, the model bench's pump-current deck at 0.57 V at slow and the whole chip's deck at typical, where the same decks without the guess converged. A deck whose operating point fails now runs once more without its .nodeset lines and with every node shunted by 1 Gohm (ngspice.plain_start). With 1 Tohm shunts the deck at 0.9 V at fast still fell back to a transient start. 1 Gohm takes under 1 nA from vtune, 0.01 fC a reference cycle.

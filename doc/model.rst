@@ -43,7 +43,7 @@ The period is bowed in the band code, because a larger bank slows the ring's edg
 
 The ring is fitted out to the rails because acquisition drives vtune there, and the pump's current is fitted out to the rails for the same reason. The charge is fitted out to 1.2 ns, beyond the largest step that the loop bench applies, because the model stops on a phase error outside the fitted span.
 
-The charge fit runs in two passes of decks that run side by side. The coarse pass holds 11 points from -1.2 to +1.2 ns and finds where the charge crosses zero. The fine pass holds 11 points 4 ps apart within 20 ps of that phase. Each point is held for 13 reference cycles and read as the mean of the last eight, because the filter, the pump's dummy and its replica loop carry charge from one cycle into the next (at the slow corner 15 % of a step in the charge arrives over the next five cycles), and the two halves of the eight cycles must agree within 0.05 fC or 5 %. Each deck sweeps outwards from its first point, so that each point follows a history near it. div_out comes from the same behavioural divider as in the settling run (a tanh of a sine through 200 ohm, 72 ps from 20 to 80 %, as the TSPC divider's output), and a source with a corner every 20 ps from 100 ps before each input's source edge to 250 ps after it holds the time step over the detector's and pump's switching. The phase error is read where the detector sees it, so the fit is independent of the bench's own buffers. The decks hold the bias at its operating point, with a source that sinks the current that the bias sinks from the pump's icp_ref and one that holds vbn, both read from a DC run of the bias into an idle pump at the corner; without the bias's fifty HBTs a deck runs in 30 % less time and the charge of a fine point moved by 0.001 fC or less at typical. The fine pass starts as soon as the coarse decks nearest zero phase bracket the lock.
+The charge fit runs in two passes of decks that run side by side. The coarse pass holds 11 points from -1.2 to +1.2 ns and finds where the charge crosses zero. The fine pass holds 11 points 4 ps apart within 20 ps of that phase. Each point is held for 13 reference cycles and read as the mean of the last eight, because the filter, the pump's dummy and its replica loop carry charge from one cycle into the next (at the slow corner 15 % of a step in the charge arrives over the next five cycles, in hand runs of the charge decks with four base units, schematic pump), and the two halves of the eight cycles must agree within 0.05 fC or 5 %. Each deck sweeps outwards from its first point, so that each point follows a history near it. div_out comes from the same behavioural divider as in the settling run (a tanh of a sine through 200 ohm, 72 ps from 20 to 80 %, as the TSPC divider's output), and a source with a corner every 20 ps from 100 ps before each input's source edge to 250 ps after it holds the time step over the detector's and pump's switching. The phase error is read where the detector sees it, so the fit is independent of the bench's own buffers. The decks hold the bias at its operating point, with a source that sinks the current that the bias sinks from the pump's icp_ref and one that holds vbn, both read from a DC run of the bias into an idle pump at the corner; without the bias's fifty HBTs a deck runs in 30 % less time and the charge of a fine point moved by 0.001 fC or less at typical. The fine pass starts as soon as the coarse decks nearest zero phase bracket the lock.
 
 The detector gain Kd is the least-squares slope of the charge per cycle within 20 ps of the phase where the charge crosses zero, in amperes (charge per cycle per second of phase error).
 

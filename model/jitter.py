@@ -218,7 +218,7 @@ vtune vtune 0 {loop['vtune']}
 
 * bias with the pump reference diode
 xbias vcc vdd 0 vdd vbn icp_ref bias
-xicp_diode icp_ref icp_ref vdd vdd sg13_lv_pmos w=8u l=3u ad=2.4p as=2.4p pd=16.6u ps=16.6u m=28
+xicp_diode icp_ref vdd pump_reference
 
 * ring and its chip loads
 xring vcc vdd 0 vdd vtune b0 b1 b2 b3 b4 vbn ip in qp qn dbl_p dbl_n ring

@@ -98,10 +98,14 @@ crossings:
 		echo "crossings: $$name finished with exit code $$?, log in build/crossings/$$name.log"; \
 	done
 
-# Alternation by device group on the extracted core, run by hand outside CI
-alternation-budget: layout
-	signoff extract $(CONFIG) ring_core
-	$(PYTHON) benches/alternation_budget.py --corner $(CORNER)
+# Alternation sensitivity by device group on the extracted core, run by hand outside CI (slow unless CORNER is given)
+BUDGET_CORNER := $(if $(filter command line environment,$(origin CORNER)),$(CORNER),slow)
+
+build/extracted/ring_core.reduced.spice:
+	$(MAKE) extracted
+
+alternation-budget: build/extracted/ring_core.reduced.spice
+	$(PYTHON) benches/alternation_budget.py --corner $(BUDGET_CORNER)
 
 clean:
 	rm -rf build

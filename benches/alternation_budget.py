@@ -1,11 +1,13 @@
-# Alternation budget by device group
+# Alternation sensitivity budget
 
 import argparse
 import concurrent.futures
+import json
 import math
 import os
 import re
 import sys
+import time
 from pathlib import Path
 
 import numpy
@@ -14,10 +16,11 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches import doubler  # noqa: E402
-from benches.lib import ngspice, waves  # noqa: E402
+from benches.lib import ngspice, units, waves  # noqa: E402
 
 CELLS = ("bias", "tune_vi", "fwd_buffer", "quad_buffer", "cml_div2", "cml2cmos", "tspc_div")
-EXTRACTED = ROOT / "build" / "extracted" / "ring_core.spice"
+EXTRACTED = ROOT / "build" / "extracted" / "ring_core.reduced.spice"
+LOADS = ROOT / "benches" / "loads.spice"
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 MODELS = KIT / "models"
 CORNERS = {
@@ -25,177 +28,426 @@ CORNERS = {
     "slow": {"process": "ss", "passives": "wcs", "temp": 125.0, "vdd": 1.14, "vcc": 1.71},
     "fast": {"process": "ff", "passives": "bcs", "temp": -40.0, "vdd": 1.26, "vcc": 1.89},
 }
-MISMATCH_DEVICES = ("npn13G2", "sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos", "rppd", "rhigh",
-                    "cap_cmim")
+MODEL_NAMES = ("npn13g2", "sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos", "rppd", "rhigh", "cap_cmim",
+               "cparasitic")
 
-# Each group is a subcircuit and a pattern that the device lines in it carry their mismatch by. The extracted core
-# has lost its instance names, so its devices are told apart by their model and the nets on their terminals
-# (collector, base, emitter of an npn13G2; either channel end of a MOS, which the extraction may swap).
-PHASE = r"(?:ip|in|qp|qn)"
-RING_TAIL = r"xstage_[iq]_(?:pair|latch)_tail"
-DOUBLER_TAIL = r"(?:dbl_[pn]|xdoubler_latch_[iq])"
-GROUPS = {
-    "ring loads": [("ring_core", rf"x\S+ (?:{PHASE} vcc|vcc {PHASE}) \S+ rppd\b")],
-    "ring pairs and latches": [("ring_core", rf"x\S+ \S+ \S+ {RING_TAIL} \S+ npn13g2\b")],
-    "ring tails": [("ring_core", rf"x\S+ (?:{RING_TAIL} \S+ \S+|\S+ \S+ {RING_TAIL}) \S+ sg13_hv_nmos\b")],
-    "bank": [("ring_core", r"x\S+ .*\bxbank_[iq]_plate_\w+\b")],
-    "doubler pairs": [("ring_core", r"x\S+ .*\bxdoubler_(?:base|collector|reference)\w*\b")],
-    "doubler tails": [("ring_core", rf"x\S+ (?:{DOUBLER_TAIL} \S+ \S+|\S+ \S+ {DOUBLER_TAIL}) \S+ sg13_hv_nmos\b")],
-    "fwd_buffer": [("fwd_buffer", r"x")],
-    "fwd_buffer stage 1 pair": [("fwd_buffer", r"xq1")],
-}
-EVERYTHING = "all devices"
+# The couplings settle with a time constant of about 2 ns, so every run reads the two last windows of 16 periods
+# after 14 ns and a group whose windows differ by more than SETTLED_PS fails.
+STOP = 14e-9
+PERIODS = 16
+SETTLED_PS = 0.05
+TARGET_HZ = doubler.RING_HZ
+
+# kit spread
+BOLTZMANN_OVER_Q = 8.617333e-5
+HBT_AREA_SIGMA = 0.1
+SIGMA_COPIES = 200
+SIGMA_SEED = 1
+SIGMA_HZ = 1e9
+
+# Offsets, small enough that the response stays linear
+OFFSETS = {"base": (1e-3, 1e3, "mV"), "load": (0.01, 100, "%"), "bank": (1e-15, 1e15, "fF")}
+
+# The extracted core has lost its instance names, so its devices are found by model and by the nets on their
+# terminals (collector, base, emitter of an npn13G2, either end of an rppd). A base item steps a voltage in series
+# with the bases of its pattern. A load or bank item steps the resistance or capacitance of its own side up, and
+# that of the other side for the step down, because a negative element would be needed otherwise.
+# (group, devices, kind, cell, pattern after the instance name, net, units a side, (pattern, net) of the other side)
+ITEMS = (
+    ("doubler I pair", "xqip units", "base", "ring_core", r"\S+ xdoubler_base_ip dbl_p \S+ npn13g2",
+     "xdoubler_base_ip", 16, None),
+    ("doubler Q pair", "xqqp units", "base", "ring_core", r"\S+ xdoubler_base_qp dbl_n \S+ npn13g2",
+     "xdoubler_base_qp", 16, None),
+    ("doubler latches and loads", "I latch, xlatch_ip units", "base", "ring_core",
+     r"xdoubler_collector_ip xdoubler_collector_in xdoubler_latch_i \S+ npn13g2", "xdoubler_collector_in", 4, None),
+    ("doubler latches and loads", "Q latch, xlatch_qp units", "base", "ring_core",
+     r"xdoubler_collector_qp xdoubler_collector_qn xdoubler_latch_q \S+ npn13g2", "xdoubler_collector_qn", 4, None),
+    ("doubler latches and loads", "I loads, xload_ip against xload_in", "load", "ring_core",
+     r"(?:xdoubler_collector_ip vcc|vcc xdoubler_collector_ip) \S+ rppd", "vcc", 1,
+     (r"(?:xdoubler_collector_in vcc|vcc xdoubler_collector_in) \S+ rppd", "vcc")),
+    ("doubler latches and loads", "Q loads, xload_qp against xload_qn", "load", "ring_core",
+     r"(?:xdoubler_collector_qp vcc|vcc xdoubler_collector_qp) \S+ rppd", "vcc", 1,
+     (r"(?:xdoubler_collector_qn vcc|vcc xdoubler_collector_qn) \S+ rppd", "vcc")),
+    ("ring pairs", "xstage_i, bases on ip", "base", "ring_core", r"qn ip xstage_i_pair_tail \S+ npn13g2", "ip", 16,
+     None),
+    ("ring pairs", "xstage_q, bases on qp", "base", "ring_core", r"ip qp xstage_q_pair_tail \S+ npn13g2", "qp", 16,
+     None),
+    ("ring latches", "xstage_i, bases on qp", "base", "ring_core", r"qn qp xstage_i_latch_tail \S+ npn13g2", "qp",
+     16, None),
+    ("ring latches", "xstage_q, bases on in", "base", "ring_core", r"ip in xstage_q_latch_tail \S+ npn13g2", "in",
+     16, None),
+    ("ring loads", "xstage_i, load on qp against qn", "load", "ring_core", r"(?:qp vcc|vcc qp) \S+ rppd", "vcc", 1,
+     (r"(?:qn vcc|vcc qn) \S+ rppd", "vcc")),
+    ("ring loads", "xstage_q, load on ip against in", "load", "ring_core", r"(?:ip vcc|vcc ip) \S+ rppd", "vcc", 1,
+     (r"(?:in vcc|vcc in) \S+ rppd", "vcc")),
+    ("bank", "xbank_i, qp against qn", "bank", "ring_core", None, "qp", None, (None, "qn")),
+    ("bank", "xbank_q, ip against in", "bank", "ring_core", None, "ip", None, (None, "in")),
+    ("fwd_buffer stage 1 pair", "xq1p units", "base", "fwd_buffer", r"stage1_n base_p tail1 \S+ npn13g2", "base_p",
+     16, None),
+)
+LOAD_SIZES = {"doubler load": ("dbl", "2u", "1.4u"), "ring load": ("ring", "16u", "7.2u")}
+BANK_UNIT = ("4.6u", "4.6u")
 
 
-def header(corner, seed):
-    """Model header of one mismatch sample at a corner, the kit's mismatch sections with a fixed seed."""
+def header(corner):
+    """Model header of the corner with the kit's nominal sections."""
     values = CORNERS[corner]
     process, passives = values["process"], values["passives"]
     hbt = "hbt_typ" if passives == "typ" else f"hbt_{passives}"
-    lines = [f"* {corner} mismatch sample {seed}",
-             f".lib {MODELS}/cornerMOSlv.lib mos_{process}_mismatch",
-             f".lib {MODELS}/cornerMOShv.lib mos_{process}_mismatch",
-             f".lib {MODELS}/cornerRES.lib res_{passives}_mismatch",
-             f".lib {MODELS}/cornerCAP.lib cap_{passives}_mismatch",
-             f".lib {MODELS}/cornerHBT.lib {hbt}_mismatch",
+    lines = [f"* {corner}, nominal models",
+             f".lib {MODELS}/cornerMOSlv.lib mos_{process}",
+             f".lib {MODELS}/cornerMOShv.lib mos_{process}",
+             f".lib {MODELS}/cornerRES.lib res_{passives}",
+             f".lib {MODELS}/cornerCAP.lib cap_{passives}",
+             f".lib {MODELS}/cornerHBT.lib {hbt}",
              f".lib {MODELS}/cornerDIO.lib dio_{process}",
-             f".option seed={seed}",
              f".temp {values['temp']:g}",
              f".param vdd={values['vdd']:g}",
              f".param vcc={values['vcc']:g}"]
     return "\n".join(lines) + "\n"
 
 
+def mismatch_header(corner, seed):
+    """The corner's header with the kit's mismatch sections and a fixed seed, for the spread decks."""
+    text = header(corner).replace(", nominal models", f", mismatch seed {seed}")
+    text = re.sub(r"(\.lib \S+ (?:mos|res|cap|hbt)_\w+)", r"\1_mismatch", text)
+    return text + f".option seed={seed}\n"
+
+
 def cells(extracted=None):
     """The extracted ring core and the schematic of every other block."""
     extracted = EXTRACTED if extracted is None else Path(extracted)
     if not extracted.is_file():
-        raise ngspice.SimulationError(f"{extracted} does not exist: run signoff extract signoff/gurix.toml ring_core")
+        raise ngspice.SimulationError(f"{extracted} does not exist: run make extracted")
     text = extracted.read_text()
     if not re.search(r"(?im)^\s*\.subckt\s+ring_core\s", text):
         raise ngspice.SimulationError(f"{extracted} holds no ring_core")
     return text + "\n" + "".join((ROOT / "spice" / f"{cell}.spice").read_text() + "\n" for cell in CELLS)
 
 
-def keep_mismatch(netlist, group, leave_out=False):
-    """The netlist with mm_ok=0 on every kit device outside the group, or inside it with leave_out; None keeps every
-    device's mismatch."""
-    if group is None:
-        return netlist
-    wanted = GROUPS[group]
-    devices = re.compile(r"\s(" + "|".join(MISMATCH_DEVICES) + r")(\s|$)", re.I)
-    rows, subcircuit = [], None
-    for line in netlist.split("\n"):
-        words = line.split()
-        if words and words[0].lower() == ".subckt":
-            subcircuit = words[1]
-        elif words and words[0].lower() == ".ends":
-            subcircuit = None
-        body = line.split(";")[0]
-        if words and words[0].lower().startswith("x") and devices.search(body):
-            inside = any(subcircuit == name and re.match(pattern, body.strip(), re.I) for name, pattern in wanted)
-            if inside == leave_out:
-                line = body.rstrip() + " mm_ok=0"
-        rows.append(line)
-    return "\n".join(rows)
+def subcircuit_span(lines, cell):
+    """(first, last) line index of the .subckt and .ends of cell."""
+    start = next((index for index, line in enumerate(lines)
+                  if re.match(rf"\s*\.subckt\s+{re.escape(cell)}\s", line, re.I)), None)
+    if start is None:
+        raise ngspice.SimulationError(f"no subcircuit {cell} in the netlist")
+    end = next((index for index in range(start + 1, len(lines)) if re.match(r"\s*\.ends\b", lines[index], re.I)),
+               None)
+    if end is None:
+        raise ngspice.SimulationError(f"subcircuit {cell} has no .ends")
+    return start, end
 
 
-def search(folder, header_path, netlist_path):
-    """Band and vtune that put the forwarded clock at 6.4 GHz, with every device's mismatch."""
-    files = (header_path, netlist_path, folder)
-    band = doubler.choose_band(files, doubler.RING_HZ)
-    band, vtune, _ = doubler.choose_vtune(files, band, doubler.RING_HZ)
-    return band, vtune
+def add_lines(text, cell, rows):
+    """text with rows written at the end of cell."""
+    lines = text.split("\n")
+    _, end = subcircuit_span(lines, cell)
+    return "\n".join(lines[:end] + list(rows) + lines[end:])
 
 
-def final(folder, header_path, netlist_path, band, vtune, vcc):
-    table = doubler.final_run((header_path, netlist_path, folder), band, vtune)
-    found, _ = doubler.figures(table, vcc, doubler.RING_HZ)
-    return found
+def split_net(text, cell, pattern, net, label):
+    """(text, count): net on the devices of cell whose line after the instance name matches pattern renamed
+    NET_LABEL. The devices' other terminals and every other line stay as they were, and no device found raises."""
+    lines = text.split("\n")
+    start, end = subcircuit_span(lines, cell)
+    wanted = re.compile(pattern + r"\b", re.I)
+    renamed, count = f"{net}_{label}", 0
+    for index in range(start + 1, end):
+        body, _, comment = lines[index].partition(";")
+        words = body.split()
+        if not words or not words[0].lower().startswith("x") or not wanted.match(" ".join(words[1:])):
+            continue
+        model = next((position for position, word in enumerate(words) if word.lower() in MODEL_NAMES), None)
+        if model is None or net not in words[1:model]:
+            raise ngspice.SimulationError(f"{cell}: {words[0]} matches {pattern} but has no terminal {net}")
+        words = [renamed if 0 < position < model and word == net else word for position, word in enumerate(words)]
+        lines[index] = " ".join(words) + (f" ;{comment}" if comment else "")
+        count += 1
+    if not count:
+        raise ngspice.SimulationError(f"{cell}: no device matches {pattern}")
+    return "\n".join(lines), count
 
 
-def sample(folder, corner, seed, groups, workers, leave_out=False):
-    """{group: figures} of one mismatch sample; the search runs once, with every device's mismatch."""
-    folder = Path(folder) / f"{corner}_sample_{seed}"
-    folder.mkdir(parents=True, exist_ok=True)
-    header_path = folder / "header.spice"
-    header_path.write_text(header(corner, seed))
-    text = cells()
-    paths = {}
-    for group in [None, *groups]:
-        label = "all" if group is None else re.sub(r"\W+", "_", group)
-        paths[group] = folder / f"cells_{label}.spice"
-        paths[group].write_text(keep_mismatch(text, group, leave_out))
-
-    # find the band and vtune once
-    print(f"sample {seed} at {corner}: searching the band", flush=True)
-    band, vtune = search(folder / "search", header_path, paths[None])
-    print(f"sample {seed}: band {band}, vtune {vtune:.4f} V", flush=True)
-
-    # run every group at that point
-    vcc = CORNERS[corner]["vcc"]
-    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = {group: pool.submit(final, folder / ("all" if group is None else re.sub(r"\W+", "_", group)),
-                                      header_path, paths[group], band, vtune, vcc) for group in paths}
-        found = {}
-        for group, future in futures.items():
-            found[EVERYTHING if group is None else group] = future.result()
-            print(f"sample {seed}: {EVERYTHING if group is None else group}: alternation "
-                  f"{found[EVERYTHING if group is None else group]['alternation_ps']:.3f} ps", flush=True)
-    return found
+def with_offset(text, item, step, load_ohms=None):
+    """The netlist with one item's offset, step being +1 or -1 times its size: a voltage in series with one side's
+    bases, a series resistance on one side's load or a capacitance on one side's phase."""
+    _, _, kind, cell, pattern, net, _, other = item
+    size = OFFSETS[kind][0]
+    if kind == "base":
+        text, _ = split_net(text, cell, pattern, net, "offset")
+        return add_lines(text, cell, [f"voffset {net}_offset {net} dc {step * size:.6e}"])
+    if step < 0:
+        pattern, net = other
+    if kind == "bank":
+        return add_lines(text, cell, [f"cbank_offset {net} vss {size:.6e}"])
+    if load_ohms is None:
+        raise ngspice.SimulationError(f"{item[1]}: no load resistance given")
+    text, _ = split_net(text, cell, pattern, net, "offset")
+    return add_lines(text, cell, [f"roffset {net}_offset {net} {size * load_ohms:.6e}"])
 
 
-def summary(samples):
-    """[(group, worst alternation, rms alternation, worst duty)] over the samples, every group in each sample."""
-    if not samples:
-        raise waves.MeasurementError("no sample to sum up")
-    groups = list(samples[0])
-    rows = []
-    for group in groups:
-        if any(group not in found for found in samples):
-            raise waves.MeasurementError(f"group {group} is missing from a sample")
-        alternation = numpy.array([found[group]["alternation_ps"] for found in samples])
-        duty = [found[group]["duty_pct"] for found in samples]
-        rows.append((group, float(alternation.max()), float(math.sqrt(numpy.mean(alternation ** 2))),
-                     max(duty, key=lambda value: abs(value - 50))))
-    return rows
+def swap_divider_clock(loads):
+    """The ring's loads with the divider's first stage clocked from in and ip swapped."""
+    found = re.subn(r"(?m)^(xdiv1 \S+ \S+) ip in ", r"\1 in ip ", loads)
+    if found[1] != 1:
+        raise ngspice.SimulationError(f"the loads hold {found[1]} xdiv1 lines clocked from ip and in, 1 expected")
+    return found[0]
 
 
-def table_text(rows, corner, count, leave_out=False):
-    """The budget as an RST list-table."""
-    lines = [f".. Alternation budget at {corner}, {count} mismatch samples, written by benches/alternation_budget.py",
-             "", ".. list-table::", "   :header-rows: 1", "",
-             f"   * - Device group {'without' if leave_out else 'with'} its mismatch", "     - Worst alternation (ps)", "     - RMS alternation (ps)",
-             "     - Duty farthest from 50 (%)"]
-    for group, worst, rms, duty in rows:
-        lines += [f"   * - {group}", f"     - {worst:.2f}", f"     - {rms:.2f}", f"     - {duty:.2f}"]
+def chain_deck(header_path, netlist_path, loads_path, band, vtune, table, retry=False, klu=True):
+    step = doubler.FINAL_STEP / 2 if retry else doubler.FINAL_STEP
+    text = doubler.deck(header_path, netlist_path, band, vtune, STOP, step, table, retry=retry, klu=klu)
+    include = f".include {LOADS}"
+    if include not in text:
+        raise ngspice.SimulationError("the doubler chain deck no longer includes benches/loads.spice")
+    return text.replace(include, f".include {loads_path}")
+
+
+def simulate(folder, name, header_path, netlist_path, loads_path, band, vtune):
+    """Run one chain deck to STOP with the doubler bench's fallbacks and return its table."""
+    tries = [(chain_deck(header_path, netlist_path, loads_path, band, vtune, f"{name}.txt"), name, "KLU"),
+             (chain_deck(header_path, netlist_path, loads_path, band, vtune, f"{name}.txt", klu=False), name,
+              "the own solver"),
+             (chain_deck(header_path, netlist_path, loads_path, band, vtune, f"{name}_retry.txt", retry=True,
+                         klu=False), f"{name}_retry", "the own solver, every node shunted, half the step")]
+    index, _ = ngspice.run_tries(tries, folder)
+    return waves.read_table(Path(folder) / f"{tries[index][1]}.txt")
+
+
+def windows(table):
+    """Signed alternation (ps) of the two last windows of PERIODS periods of the forwarded clock, and its
+    frequency (Hz) over both."""
+    time = table["time"]
+    edges = waves.crossings(time, table["v(fwd_p)"] - table["v(fwd_n)"])
+    ring_edges = waves.crossings(time, table["v(ip)"] - table["v(in)"])
+    if len(edges) < 2 * PERIODS + 1:
+        raise waves.MeasurementError(f"{len(edges)} forwarded clock edges, {2 * PERIODS + 1} needed")
+    early, late = edges[-(2 * PERIODS + 1):-PERIODS], edges[-(PERIODS + 1):]
+    found = [waves.signed_alternation(window, ring_edges) * 1e12 for window in (early, late)]
+    return found[0], found[1], 2 * PERIODS / (late[-1] - early[0])
+
+
+def settled(name, table):
+    """Signed alternation (ps) of the last window, which must agree with the window before it."""
+    early, late, frequency = windows(table)
+    print(f"{name}: {late:+.4f} ps, window before {early:+.4f} ps, {frequency / 1e9:.4f} GHz", flush=True)
+    if abs(late - early) > SETTLED_PS:
+        raise waves.MeasurementError(f"{name}: the two last windows differ by {abs(late - early):.3f} ps, "
+                                     f"over {SETTLED_PS} ps")
+    return late, frequency
+
+
+def thermal_voltage(corner):
+    return BOLTZMANN_OVER_Q * (CORNERS[corner]["temp"] + 273.15)
+
+
+def load_size(item):
+    return "doubler load" if item[0].startswith("doubler") else "ring load"
+
+
+def pair_sigma(corner, units_a_side):
+    """sigma of a pair's base offset (V) from the npn13G2 area error of each unit."""
+    return thermal_voltage(corner) * HBT_AREA_SIGMA * math.sqrt(2 / units_a_side)
+
+
+def spread_deck(header_path, copies):
+    """Copies of each load size at 0.1 V and of the bank unit driven at SIGMA_HZ, every copy its own draw."""
+    rows = ["* Load and bank unit spread", f".include {header_path}", "vtop top 0 dc 0.1"]
+    for tag, width, length in LOAD_SIZES.values():
+        for copy in range(copies):
+            rows.append(f"v{tag}{copy} top {tag}{copy} dc 0")
+            rows.append(f"x{tag}{copy} {tag}{copy} 0 0 rppd w={width} l={length}")
+    rows.append("vac drive 0 dc 0 ac 1")
+    for copy in range(copies):
+        rows.append(f"vcap{copy} drive cap{copy} dc 0")
+        rows.append(f"xcap{copy} cap{copy} 0 cap_cmim w={BANK_UNIT[0]} l={BANK_UNIT[1]}")
+    rows += [".control", "set num_threads=1", "op"]
+    for tag, _, _ in LOAD_SIZES.values():
+        rows += [f"let r{tag}{copy} = 0.1 / i(v{tag}{copy})" for copy in range(copies)]
+        rows += [f"print r{tag}{copy}" for copy in range(copies)]
+    rows.append(f"ac lin 1 {SIGMA_HZ:g} {SIGMA_HZ:g}")
+    rows += [f"let c{copy} = imag(i(vcap{copy})) / (2 * pi * {SIGMA_HZ:g})" for copy in range(copies)]
+    rows += [f"print c{copy}" for copy in range(copies)]
+    rows += [".endc", ".end"]
+    return "\n".join(rows) + "\n"
+
+
+def passive_spread(folder, corner, copies=SIGMA_COPIES, seed=SIGMA_SEED):
+    """{size: (mean, relative sigma)} of the doubler load, the ring load and the bank unit under the kit's
+    mismatch models."""
+    header_path = Path(folder) / "spread_header.spice"
+    header_path.parent.mkdir(parents=True, exist_ok=True)
+    header_path.write_text(mismatch_header(corner, seed))
+    log = ngspice.run(spread_deck(header_path, copies), folder, "spread")
+    prefixes = {size: f"r{tag}" for size, (tag, _, _) in LOAD_SIZES.items()} | {"bank unit": "c"}
+    found = ngspice.values(log, [f"{prefix}{copy}" for prefix in prefixes.values() for copy in range(copies)])
+    spread = {}
+    for size, prefix in prefixes.items():
+        values = numpy.abs(numpy.array([found[f"{prefix}{copy}"] for copy in range(copies)]))
+        spread[size] = (float(values.mean()), float(values.std(ddof=1) / values.mean()))
+    return spread
+
+
+def sigma_of(item, corner, spread, band):
+    """(sigma in the offset's own unit, its source) of one item."""
+    group, _, kind, _, _, _, count, _ = item
+    scale = OFFSETS[kind][1]
+    if kind == "base":
+        volts = pair_sigma(corner, count)
+        return volts * scale, f"VT x 0.1 x sqrt(2/{count}), npn13G2 area error"
+    if kind == "load":
+        size = load_size(item)
+        share = spread[size][1] * math.sqrt(2)
+        return share * scale, f"sqrt(2) x {spread[size][1] * 100:.3f} %, rppd mismatch Monte Carlo"
+    capacitance, share = spread["bank unit"]
+    farads = capacitance * share * math.sqrt(2 * band)
+    return farads * scale, f"sqrt(2 x {band}) units x {share * 100:.3f} % of {capacitance * 1e15:.1f} fF, cap_cmim mismatch Monte Carlo"
+
+
+def table_text(rows, systematic, corner, rss, nominal):
+    """The budget as an RST list-table, ranked by sensitivity times spread."""
+    lines = [f".. Alternation sensitivity budget at {corner}, written by benches/alternation_budget.py", "",
+             ".. list-table::", "   :header-rows: 1", "",
+             "   * - Group", "     - Devices", "     - Offset", "     - Step up, step down (ps)",
+             "     - Sensitivity", "     - Sigma", "     - Sensitivity x sigma (ps)", "     - Source of sigma"]
+    blank = ["     -"] * 4
+    for row in sorted(rows, key=lambda row: -abs(row["product_ps"])):
+        lines += [f"   * - {row['group']}", f"     - {row['item']}",
+                  f"     - +/-{row['offset']:g} {row['unit']}",
+                  f"     - {row['up_ps'] - nominal:+.3f}, {row['down_ps'] - nominal:+.3f}",
+                  f"     - {row['sensitivity_ps']:+.4f} ps/{row['unit']}",
+                  f"     - {row['sigma']:.4g} {row['unit']}", f"     - {row['product_ps']:+.4f}",
+                  f"     - {row['source']}"]
+    lines += ["   * - Root-sum-square of the random groups", *blank, "     -", f"     - {rss:.4f}", "     - one sigma"]
+    lines += ["   * - Nominal signed alternation", "     - every device at its nominal value", *blank[:3], "     -",
+              f"     - {nominal:+.4f}", "     - systematic"]
+    for row in systematic:
+        lines += [f"   * - {row['group']}", f"     - {row['item']}", *blank, f"     - {row['product_ps']:+.4f}",
+                  "     - systematic"]
     return "\n".join(lines) + "\n"
 
 
+def item_name(item):
+    return re.sub(r"\W+", "_", f"{item[0]} {item[1]}").strip("_").lower()
+
+
+def search(folder, header_path, netlist_path, corner):
+    """Band and vtune that put the ring at TARGET_HZ with the nominal netlist."""
+    values = CORNERS[corner]
+    files = (header_path, netlist_path, folder)
+    band, vtune, gain = doubler.start_point(files, {"name": corner, "temp": values["temp"], "vcc": values["vcc"]},
+                                            TARGET_HZ)
+    return band, vtune, gain
+
+
+def budget(folder, corner, workers):
+    folder.mkdir(parents=True, exist_ok=True)
+    header_path = folder / "header.spice"
+    header_path.write_text(header(corner))
+    text = cells()
+    loads_text = LOADS.read_text()
+
+    # write the nominal netlist with its unit sets merged and the full one beside it
+    def merged(body, name):
+        body, count, instances = units.merge(body)
+        path = folder / f"{name}.spice"
+        path.write_text(f"* {name}: {count} npn13G2 units as {instances} instances (benches/lib/units.py)\n" + body)
+        return path
+
+    nominal_path = merged(text, "cells_nominal")
+    full_path = folder / "cells_units.spice"
+    full_path.write_text(text)
+    swapped_loads = folder / "loads_divider_swapped.spice"
+    swapped_loads.write_text(swap_divider_clock(loads_text))
+
+    # measure the kit spread
+    print(f"spread of the loads and the bank unit, {SIGMA_COPIES} copies at {corner}", flush=True)
+    spread = passive_spread(folder / "spread", corner)
+    for size, (mean, share) in spread.items():
+        print(f"{size}: mean {mean:.5g}, sigma {share * 100:.4f} %", flush=True)
+
+    # find the band and vtune once at nominal
+    print(f"searching the band at {corner}", flush=True)
+    band, vtune, gain = search(folder / "search", header_path, nominal_path, corner)
+    print(f"band {band}, vtune {vtune:.4f} V", flush=True)
+
+    # nominal run, then the offset and swapped runs at that point
+    jobs = {"nominal": (nominal_path, LOADS), "nominal_units": (full_path, LOADS),
+            "divider_swapped": (nominal_path, swapped_loads)}
+    for item in ITEMS:
+        ohms = spread[load_size(item)][0] if item[2] == "load" else None
+        for step, label in ((1, "up"), (-1, "down")):
+            body = with_offset(text, item, step, ohms)
+            jobs[f"{item_name(item)}_{label}"] = (merged(body, f"cells_{item_name(item)}_{label}"), LOADS)
+
+    print(f"{len(jobs)} runs to {STOP * 1e9:g} ns, {workers} at a time", flush=True)
+    results, failed = {}, []
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {name: pool.submit(simulate, folder / "runs", name, header_path, netlist, loads, band, vtune)
+                   for name, (netlist, loads) in jobs.items()}
+        for name, future in futures.items():
+            try:
+                results[name] = settled(name, future.result())
+            except (ngspice.SimulationError, waves.MeasurementError) as error:
+                print(f"{name} failed: {error}", flush=True)
+                failed.append(name)
+    if failed:
+        raise waves.MeasurementError(f"{len(failed)} of {len(jobs)} runs failed: {', '.join(failed)}")
+
+    nominal, frequency = results["nominal"]
+    if abs(frequency / (2 * TARGET_HZ) - 1) > doubler.TOLERANCE:
+        raise waves.MeasurementError(f"nominal run at {frequency / 1e9:.4f} GHz, not within 1 % of "
+                                     f"{2 * TARGET_HZ / 1e9:.4g} GHz")
+    print(f"nominal {nominal:+.4f} ps, with every unit drawn {results['nominal_units'][0]:+.4f} ps", flush=True)
+
+    # sensitivity times spread
+    rows = []
+    for item in ITEMS:
+        offset, scale, unit = OFFSETS[item[2]]
+        up, down = results[f"{item_name(item)}_up"][0], results[f"{item_name(item)}_down"][0]
+        sensitivity = (up - down) / (2 * offset * scale)
+        sigma, source = sigma_of(item, corner, spread, band)
+        rows.append({"group": item[0], "item": item[1], "offset": offset * scale, "unit": unit, "up_ps": up,
+                     "down_ps": down, "sensitivity_ps": sensitivity, "sigma": sigma,
+                     "product_ps": sensitivity * sigma, "source": source})
+        print(f"{item[0]}, {item[1]}: {sensitivity:+.4f} ps/{unit} x {sigma:.4g} {unit} = "
+              f"{sensitivity * sigma:+.4f} ps (up {up - nominal:+.4f}, down {down - nominal:+.4f})", flush=True)
+    systematic = [{"group": "divider loading", "item": "xdiv1 clocked from in and ip, less from ip and in",
+                   "product_ps": results["divider_swapped"][0] - nominal}]
+    rss = math.sqrt(sum(row["product_ps"] ** 2 for row in rows))
+    return {"corner": corner, "band": band, "vtune_v": vtune, "ring_gain_hz_per_v": gain,
+            "fout_ghz": frequency / 1e9, "nominal_ps": nominal, "nominal_units_ps": results["nominal_units"][0],
+            "rss_ps": rss, "groups": rows, "systematic": systematic,
+            "spread": {size: {"mean": mean, "sigma_share": share} for size, (mean, share) in spread.items()}}
+
+
 def main():
-    parser = argparse.ArgumentParser(description="alternation at 6.4 GHz with one device group's mismatch at a time")
-    parser.add_argument("--corner", default="typ", choices=sorted(CORNERS))
-    parser.add_argument("--seeds", type=int, nargs="+", default=[1, 2, 3, 4])
+    parser = argparse.ArgumentParser(description="sensitivity of the forwarded clock's signed alternation to each "
+                                                 "device group's offset, times the kit's spread")
+    parser.add_argument("--corner", default="slow", choices=sorted(CORNERS))
     parser.add_argument("--workers", type=int, default=3)
     parser.add_argument("--folder", default="build/alternation_budget")
-    parser.add_argument("--leave-out", action="store_true", help="switch off each group's mismatch and keep the rest")
     arguments = parser.parse_args()
     folder = Path(arguments.folder).resolve()
+    started = time.time()
 
     # Use the kit's own ngspice start-up file, which loads the PSP and resistor models, because this script runs
     # outside the sign-off command that would give it one.
     os.environ["SPICE_USERINIT_DIR"] = str(KIT)
     os.environ["PDK"] = "ihp-sg13g2"
-    for model in ("cornerHBT.lib", "cornerMOShv.lib"):
+    for model in ("cornerHBT.lib", "cornerMOShv.lib", "cornerRES.lib", "cornerCAP.lib"):
         if not (MODELS / model).is_file():
             raise ngspice.SimulationError(f"{MODELS / model} does not exist")
 
-    # one sample after the other, each with its groups side by side
-    samples = [sample(folder, arguments.corner, seed, list(GROUPS), arguments.workers, arguments.leave_out)
-               for seed in arguments.seeds]
-    text = table_text(summary(samples), arguments.corner, len(samples), arguments.leave_out)
+    found = budget(folder, arguments.corner, arguments.workers)
+    text = table_text(found["groups"], found["systematic"], arguments.corner, found["rss_ps"], found["nominal_ps"])
     (folder / f"table_{arguments.corner}.rst").write_text(text)
+    found["cpu_minutes"] = ngspice.cpu_minutes()
+    found["wall_minutes"] = (time.time() - started) / 60
+    (folder / f"budget_{arguments.corner}.json").write_text(json.dumps(found, indent=1) + "\n")
     print(text)
+    print(f"rss = {found['rss_ps']:.4f}")
+    print(f"nominal = {found['nominal_ps']:+.4f}")
     print(f"table written to {folder / f'table_{arguments.corner}.rst'}", flush=True)
 
 

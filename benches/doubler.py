@@ -18,9 +18,15 @@ SEARCH_START = 0.5e-9
 SEARCH_STOP = 1.9e-9  # 2 whole ring cycles or more after SEARCH_START from 2.15 GHz up
 MIN_CYCLES = 2
 SEARCH_STEP = 6e-12  # 50 steps a cycle at 3.2 GHz
-FINAL_STOP = 5.6e-9
 FINAL_STEP = 3.125e-12  # 50 steps a cycle at 6.4 GHz
 PERIODS = 16
+
+# The doubler's and fwd_buffer's input couplings and bias references settle over about 2 ns after the ring starts,
+# and the slow sample 6 of the 32 fF bank read 3.6 ps at 3 ns, 2.31 ps at 8 ns and 2.26 ps from 10 ns. Read two
+# windows of PERIODS periods that end the run and fail when they disagree, and run once more to the later stop
+# before failing.
+FINAL_STOPS = (13.6e-9, 20e-9)
+WINDOW_AGREEMENT = 0.05e-12
 FIRST_BANDS = (0, 16)
 
 # Band, vtune and ring gain (Hz/V) at 3.2 GHz at each corner's conditions (corner, temp, vcc), with ring_core
@@ -49,6 +55,9 @@ RETRY_OPTIONS = "rshunt=1e12"
 # The doubler shares ring_core's vcc, so i_ring_ma holds the ring, the doubler and tune_vi.
 BLOCKS = ("ring", "bias", "fwd", "quad", "divider")
 
+# serializer clocks at the serializer's inputs
+SERIAL = ("ser_ip", "ser_in", "ser_qp", "ser_qn")
+
 # Nets inside the extracted core carry their schematic path with / turned into _ (xstage_i/pair_tail).
 TAILS = ("xring.xcore.xstage_i_pair_tail", "xring.xcore.xstage_i_latch_tail", "xring.xcore.xstage_q_pair_tail",
          "xring.xcore.xstage_q_latch_tail", "dbl_p", "dbl_n", "xring.xcore.xdoubler_latch_i",
@@ -65,6 +74,7 @@ def deck(header, netlist, band, vtune, stop, step, table, retry=False, klu=True)
     bits = "\n".join(f"vb{bit} b{bit} 0 {{vdd*{(band >> bit) & 1}}}" for bit in range(5))
     supplies = "\n".join(f"vvcc_{block} vcc_{block} 0 {{vcc}}" for block in BLOCKS)
     probes = " ".join(["v(ip)", "v(in)", "v(qp)", "v(qn)", "v(fwd_p)", "v(fwd_n)"]
+                      + [f"v(xloads.{node})" for node in SERIAL]
                       + [f"v({node})" for node in TAILS if node not in ("fwd_p", "fwd_n")]
                       + [f"i(vvcc_{block})" for block in BLOCKS])
     return f"""* Doubler chain
@@ -187,8 +197,8 @@ def choose_vtune(files, band, target):
     raise waves.MeasurementError(f"no band within {BAND_MOVES} moves reaches {target / 1e9:.4g} GHz")
 
 
-def final_run(files, band, vtune):
-    name = simulate(files, band, vtune, FINAL_STOP, FINAL_STEP, f"final_b{band}_v{round(vtune * 10000)}")
+def final_run(files, band, vtune, stop):
+    name = simulate(files, band, vtune, stop, FINAL_STEP, f"final_b{band}_v{round(vtune * 10000)}_t{round(stop * 1e9)}")
     return waves.read_table(Path(files[2]) / f"{name}.txt")
 
 
@@ -210,11 +220,43 @@ def start_point(files, corner, target):
     return choose_vtune(files, band, target)
 
 
-def figures(table, vcc, target):
+def windows(table, target):
+    """Edges of the forwarded clock in the two windows of PERIODS periods that end the run."""
     time = table["time"]
     output = table["v(fwd_p)"] - table["v(fwd_n)"]
-    start = time[-1] - (PERIODS + 1.5) / (2 * target)
-    edges = waves.edges_after(time, output, start, PERIODS + 1)
+    start = time[-1] - (2 * PERIODS + 1.5) / (2 * target)
+    edges = waves.edges_after(time, output, start, 2 * PERIODS + 1)
+    return edges[:PERIODS + 1], edges[PERIODS:]
+
+
+def quadrature_error(table, first, last):
+    """Mean phase of ser_q after ser_i less a quarter cycle, in degrees, over the serializer cycles in first..last."""
+    time = table["time"]
+    serial_i = table["v(xloads.ser_ip)"] - table["v(xloads.ser_in)"]
+    serial_q = table["v(xloads.ser_qp)"] - table["v(xloads.ser_qn)"]
+    rises_i = waves.crossings(time, serial_i)
+    rises_q = waves.crossings(time, serial_q)
+    rises_i = rises_i[(rises_i >= first) & (rises_i <= last)]
+    if len(rises_i) < 3:
+        raise waves.MeasurementError(f"{len(rises_i)} serializer cycles in the window, 3 needed")
+    period = float(numpy.mean(numpy.diff(rises_i)))
+    phases = []
+    for rise in rises_i[:-1]:
+        after = rises_q[rises_q > rise]
+        if not len(after):
+            raise waves.MeasurementError(f"no ser_q edge after the ser_i edge at {rise:.4g} s")
+        phases.append(360 * ((after[0] - rise) % period) / period)
+    phase = float(numpy.mean(phases))
+    # ser_q leads or lags by a quarter cycle, whichever is nearer
+    return phase - (90 if abs(phase - 90) <= abs(phase - 270) else 270), period
+
+
+def figures(table, vcc, target):
+    """Figures of the later window, with the earlier window's alternation for the settling check."""
+    time = table["time"]
+    output = table["v(fwd_p)"] - table["v(fwd_n)"]
+    earlier, edges = windows(table, target)
+    ring_edges = waves.crossings(time, table["v(ip)"] - table["v(in)"])
     inside = (time >= edges[0]) & (time <= edges[-1])
     swings = []
     for first, second in zip(edges[:-1], edges[1:]):
@@ -223,10 +265,15 @@ def figures(table, vcc, target):
     tails = {node: float(table[f"v({node})"][inside].min()) for node in TAILS}
     lowest = min(tails, key=tails.get)
     currents = {block: -float(numpy.mean(table[f"i(vvcc_{block})"][inside])) for block in BLOCKS}
+    quadrature, serial_period = quadrature_error(table, edges[0], edges[-1])
     return {
         "fout_ghz": PERIODS / (edges[-1] - edges[0]) / 1e9,
         "alternation_ps": waves.alternation(edges) * 1e12,
+        "alternation_earlier_ps": waves.alternation(earlier) * 1e12,
+        "alternation_signed_ps": waves.signed_alternation(edges, ring_edges) * 1e12,
         "duty_pct": waves.duty(time, output, edges[0], PERIODS),
+        "quadrature_deg": quadrature,
+        "quadrature_ps": quadrature / 360 * serial_period * 1e12,
         "fwd_swing_min_v": min(swings),
         "tail_min_v": tails[lowest],
         "ring_swing_v": float(numpy.ptp((table["v(ip)"] - table["v(in)"])[inside]) / 2),
@@ -234,6 +281,19 @@ def figures(table, vcc, target):
         **{f"i_{block}_ma": current * 1e3 for block, current in currents.items()},
         "power_chain_mw": sum(currents.values()) * vcc * 1e3,
     }, lowest
+
+
+def settled_run(files, band, vtune, vcc, target):
+    """Figures of the first final run whose two windows agree on the alternation; None when none does."""
+    for stop in FINAL_STOPS:
+        found, lowest = figures(final_run(files, band, vtune, stop), vcc, target)
+        change = found["alternation_ps"] - found["alternation_earlier_ps"]
+        print(f"run to {stop * 1e9:.1f} ns: alternation {found['alternation_earlier_ps']:.3f} then "
+              f"{found['alternation_ps']:.3f} ps in the last two windows of {PERIODS} periods", flush=True)
+        if abs(change) <= WINDOW_AGREEMENT * 1e12:
+            return found, lowest
+    raise waves.MeasurementError(f"alternation not settled: the last two windows differ by {change:.3f} ps in a "
+                                 f"run to {FINAL_STOPS[-1] * 1e9:.0f} ns, {WINDOW_AGREEMENT * 1e12:.2f} ps allowed")
 
 
 def bench(fout_ghz):
@@ -250,8 +310,7 @@ def bench(fout_ghz):
 
     # run the chain, once more if the ring misses by over 1%
     for attempt in range(2):
-        table = final_run(files, band, vtune)
-        found, lowest = figures(table, corner["vcc"], target)
+        found, lowest = settled_run(files, band, vtune, corner["vcc"], target)
         error = found["fout_ghz"] * 1e9 / (2 * target) - 1
         print(f"final run {attempt + 1}: {found['fout_ghz']:.4f} GHz at vtune {vtune:.4f} V", flush=True)
         if abs(error) <= TOLERANCE:

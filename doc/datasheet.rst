@@ -674,7 +674,7 @@ The table sets the worst figure of each row on the extracted core (clean-clone r
      - 102.1 (typ)
      - 77.1 (slow)
 
-The drawn core runs about 4 % slower at band 0 with vtune at 0.9 V at the slow corner, because the phases carry more wire than their estimate, and range_high keeps 14 % of margin. Alternation rose on the extracted core, to 3.51 ps at its worst sample, and its budget by device group puts the ring loads first (doc/alternation_budget.rst), so that row stays open. The hold drift at the slow corner falls to 0.27 % of margin with the larger bank unit. The phase margin fell by about 4 to 6 degrees, because the model now carries tune_vi's pole, and the jitter estimate fell from 3.30 to 2.54 ps with the cascoded tune_vi.
+The drawn core runs about 4 % slower at band 0 with vtune at 0.9 V at the slow corner, because the phases carry more wire than their estimate, and range_high keeps 14 % of margin. Alternation rose on the extracted core, to 3.51 ps at its worst sample, and the sensitivity budget at slow puts the doubler pairs and the ring latches first (doc/alternation_budget.rst), so that row stays open. The hold drift at the slow corner falls to 0.27 % of margin with the larger bank unit. The phase margin fell by about 4 to 6 degrees, because the model now carries tune_vi's pole, and the jitter estimate fell from 3.30 to 2.54 ps with the cascoded tune_vi.
 
 Design choices
 --------------
@@ -694,7 +694,7 @@ Design choices
      - 1.18 pF coupling with one common bias; alternation at its worst from 3.0 to 8.2 ps (four typical samples, DC coupled, doubler bench runs recorded in doc/design_notes.rst, Alternation under mismatch, schematic) to 2.54 ps (48 samples over three corners, clean-clone run of a8f8a00, schematic)
    * - unit-instance pairs
      - 16 unit npn13G2 a side cut the area mismatch by 4 against one large device
-     - the doubler pair's offset and the ring's duty error scale with it (alternation budget by device group, runs named in doc/alternation_budget.rst, schematic)
+     - the doubler pair's offset and the ring's duty error scale with it (sensitivity budget at slow, ``make alternation-budget`` on the working tree based on commit b0d59e7, extracted core, doc/alternation_budget.rst)
    * - fixed latch tail
      - the latch's loop gain must stay above 1 while the tuning tail moves
      - a 0.5 mA latch ran at 14 to 18 GHz with 25 mV of swing (ring study recorded in doc/design_notes.rst, Weak latch, schematic); with the 2 mA latch the ring oscillates in bands 0 and 31 with vtune at both rails at every corner (ring_stall, clean-clone run of a8f8a00, schematic)

@@ -253,7 +253,7 @@ Mismatch run with the AC-coupled stage 2
   Every sample at these two corners lies within 46 to 54 %. At the fast corner only samples 1 to 10 were run, by hand, for lack of time: 48.65 to 51.90 % and at most 1.46 ps (sample 3). The duty_cycle row stays open until a full run holds it at every corner. The alternation row stays open as well.
 
 Alternation on the extracted core
-  With ring_core extracted, the doubler bench's 16 samples gave up to 2.96 ps of alternation at the slow corner, 2.82 ps at typical and 2.31 ps at the fast corner, sample 13 each time, with 4 of 48 samples above 2 ps (doc/layout.rst, Schematic against extracted). The budget by group at the slow corner names the ring loads first (1.47 ps worst, 1.10 ps RMS over seeds 13, 6 and 1), then the doubler pairs (0.92 ps) and the ring pairs and latches (0.60 ps), as on the schematic (doc/alternation_budget.rst). No fix was tried on the drawn core, and the row stays open. Attempt 3 of Alternation after AC coupling raised the ring loads only together with the doubler pairs, so the ring loads alone are the next change to try, and a larger load area must then be drawn and extracted again.
+  With ring_core extracted, the doubler bench's 16 samples gave up to 2.96 ps of alternation at the slow corner, 2.82 ps at typical and 2.31 ps at the fast corner, sample 13 each time, with 4 of 48 samples above 2 ps (doc/layout.rst, Schematic against extracted). The budget by group at the slow corner names the ring loads first (1.47 ps worst, 1.10 ps RMS over seeds 13, 6 and 1), then the doubler pairs (0.92 ps) and the ring pairs and latches (0.60 ps), as on the schematic (the budget of one group's mismatch at a time, by hand on the code of commit ea3f320, extracted core). The sensitivity budget that replaced it ranks the doubler Q pair, the ring latches and the doubler I pair above the ring loads at slow (doc/alternation_budget.rst). No fix was tried on the drawn core, and the row stays open. Attempt 3 of Alternation after AC coupling raised the ring loads only together with the doubler pairs, so the ring loads alone are the next change to try, and a larger load area must then be drawn and extracted again.
 
 Operating point of a search run
   Mismatch sample 12 at the slow corner stopped in its band 3 search run at vtune = 0.75 V with "Transient op failed, timestep too small", so that sample gave no figure. The same failure was met once with the 32-unit doubler pairs. The message comes from the operating point before the transient, where gmin and source stepping both gave up. The bench now runs such a run once more with rshunt = 1e12 (1 Tohm from every node to ground), half the time step and a smaller, later start-up kick, and it prints the first error and the outcome of the second run on lines that begin with "retry". A second failure still fails the sample. With the present circuit the same run of sample 12 passes at the first attempt.

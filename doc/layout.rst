@@ -314,7 +314,7 @@ The doubler bench ran with 16 mismatch samples and the cold run at each corner, 
      - 0.528 V
      - 0.419 V (slow)
 
-On the extracted core, alternation misses its 2 ps limit at every corner, in 4 of 48 samples, and sample 13 is the worst at every corner. Every sample's duty lies within 46 to 54 %. The forwarded clock ran within 0.24 % of 6.4 GHz, and over the samples fwd_buffer swung at least 0.517 V and the lowest tail kept at least 0.423 V. cold_swing at slow keeps 17 mV over its limit. The samples ran at band 5 (slow), 13 (typ) and 23 (fast), with vtune at 0.49 to 0.68 V, and the cold runs at bands 6, 13 and 23 with vtune at 0.59 to 0.66 V. doc/alternation_budget.rst (On the extracted core) gives the budget of the worst slow samples.
+On the extracted core, alternation misses its 2 ps limit at every corner, in 4 of 48 samples, and sample 13 is the worst at every corner. Every sample's duty lies within 46 to 54 %. The forwarded clock ran within 0.24 % of 6.4 GHz, and over the samples fwd_buffer swung at least 0.517 V and the lowest tail kept at least 0.423 V. cold_swing at slow keeps 17 mV over its limit. The samples ran at band 5 (slow), 13 (typ) and 23 (fast), with vtune at 0.49 to 0.68 V, and the cold runs at bands 6, 13 and 23 with vtune at 0.59 to 0.66 V. doc/alternation_budget.rst gives the sensitivity budget by device group at slow.
 
 The pump bench ran once at the fast corner, ``signoff sim signoff/gurix.toml pump --corner fast`` on the code of commit caca442 (2026-12-21, extracted ring_core with the other blocks as schematic, two ngspice processes, 7 min 3 s). It chose band 23, where the ring runs at 3.183 GHz at vtune = 0.6 V, with the forwarded-clock gain of 2.514 GHz/V and the table's pump code 0.
 

@@ -1,130 +1,189 @@
 # Alternation budget tests
 
+import math
+from pathlib import Path
+
+import numpy
 import pytest
 
 from benches import alternation_budget as budget
-from benches.lib import waves
+from benches.lib import units, waves
 
-NETLIST = """* cells
-.subckt ring_core vcc vss vbn vtn b0 b1 b2 b3 b4 ip in qp qn dbl_p dbl_n
-X1 ip vcc vss rppd l=7.2u w=16u b=0
-X2 vcc qn vss rppd l=7.2u w=16u b=0
-X3 in ip xstage_i_pair_tail vss npn13g2 nx=1
-X4 vss vtn xstage_q_pair_tail vss sg13_hv_nmos ad=1.14p pd=6.38u as=1.14p ps=6.38u w=6u l=1.5u
-X5 xstage_i_latch_tail vbn vss vss sg13_hv_nmos ad=1.14p pd=6.38u as=1.14p ps=6.38u w=6u l=1.5u
-X6 qp xbank_i_plate_p2 cap_cmim l=4.45u w=4.45u
-X7 xbank_i_plate_n1 b1 vss vss sg13_lv_nmos ad=1.9448p pd=12.12u as=1.9448p ps=12.12u w=5.72u l=0.13u
-X8 xdoubler_collector_ip xdoubler_base_ip dbl_p vss npn13g2 nx=1
-X9 ip xdoubler_base_ip cap_cmim l=28u w=28u
-X10 vss vbn dbl_n vss sg13_hv_nmos ad=1.14p pd=6.38u as=1.14p ps=6.38u w=6u l=1.5u
-X11 xdoubler_latch_i vbn vss vss sg13_hv_nmos ad=1.14p pd=6.38u as=1.14p ps=6.38u w=6u l=1.5u
-X12 vss vss vss vss npn13g2 nx=1
-C1 ip vss 1.5f
-.ends ring_core
-.subckt fwd_buffer vcc vss inp inn vbn outp outn
-xq1p_1 stage1_n base_p tail1 vss npn13G2 Nx=1 ; unit device
-xload_p vcc stage1_n vss rppd w=2u l=2u
-xwire inp vss cparasitic c=5f
-.ends fwd_buffer
-"""
+CASE = Path(__file__).parent / "cases" / "offset_core.spice"
 
-GROUP_OF = {"X1": "ring loads", "X2": "ring loads", "X3": "ring pairs and latches", "X4": "ring tails",
-            "X5": "ring tails", "X6": "bank", "X7": "bank", "X8": "doubler pairs", "X9": "doubler pairs",
-            "X10": "doubler tails", "X11": "doubler tails", "xq1p_1": "fwd_buffer stage 1 pair"}
+
+def item(group, devices):
+    return next(entry for entry in budget.ITEMS if entry[0] == group and entry[1].startswith(devices))
 
 
 def lines_of(text):
-    return {line.split()[0]: line for line in text.split("\n") if line[:1] in "xXC" and line.strip()}
+    return {line.split()[0]: line for line in text.split("\n") if line.strip() and line[:1] in "xXvVrRcC"}
 
 
-@pytest.mark.parametrize("group", sorted(set(GROUP_OF.values())))
-def test_keep_mismatch_of_one_group(group):
-    found = lines_of(budget.keep_mismatch(NETLIST, group))
-    for name, owner in GROUP_OF.items():
-        assert found[name].endswith(" mm_ok=0") == (owner != group), name
-        assert owner == group or ";" not in found[name]
-    assert found["X12"].endswith(" mm_ok=0")
-    assert "mm_ok" not in found["xwire"] and "mm_ok" not in found["C1"]
+def core_of(text):
+    return text.split(".ends ring_core")[0]
 
 
-def test_leave_out_one_group():
-    found = lines_of(budget.keep_mismatch(NETLIST, "ring tails", leave_out=True))
-    for name, owner in GROUP_OF.items():
-        assert found[name].endswith(" mm_ok=0") == (owner == "ring tails"), name
-    assert "mm_ok" not in found["X12"]
-    assert "mm_ok" not in found["xwire"]
+def test_base_offset_moves_one_side_only():
+    text = budget.with_offset(CASE.read_text(), item("doubler I pair", "xqip"), 1)
+    found = lines_of(text)
+    assert found["X2"].split()[2] == "xdoubler_base_ip_offset"
+    assert found["X3"].split()[2] == "xdoubler_base_ip_offset"
+    assert found["X4"].split()[2] == "xdoubler_base_in"
+    assert found["X1"].split()[1] == "xdoubler_base_ip"
+    assert found["X13"].split()[2] == "xdoubler_base_ip"
+    assert found["Cw0"].split()[1] == "xdoubler_base_ip"
+    assert "voffset xdoubler_base_ip_offset xdoubler_base_ip dc 1.000000e-03" in core_of(text)
 
 
-def test_keep_mismatch_of_the_whole_buffer():
-    found = lines_of(budget.keep_mismatch(NETLIST, "fwd_buffer"))
-    assert not found["xq1p_1"].endswith("mm_ok=0")
-    assert not found["xload_p"].endswith("mm_ok=0")
-    assert found["X8"].endswith("mm_ok=0")
+def test_base_offset_down_is_negative():
+    text = budget.with_offset(CASE.read_text(), item("doubler I pair", "xqip"), -1)
+    assert "voffset xdoubler_base_ip_offset xdoubler_base_ip dc -1.000000e-03" in core_of(text)
 
 
-def test_keep_mismatch_of_every_device():
-    assert budget.keep_mismatch(NETLIST, None) == NETLIST
+def test_latch_offset_takes_the_latch_bases():
+    text = budget.with_offset(CASE.read_text(), item("doubler latches and loads", "I latch"), 1)
+    found = lines_of(text)
+    assert found["X6"].split()[1:4] == ["xdoubler_collector_ip", "xdoubler_collector_in_offset", "xdoubler_latch_i"]
+    assert found["X8"].split()[2] == "xdoubler_collector_in"
 
 
-def test_cells_take_the_extracted_core(tmp_path):
-    core = tmp_path / "ring_core.spice"
-    core.write_text(NETLIST.split(".subckt fwd_buffer")[0])
-    text = budget.cells(core)
-    assert text.startswith("* cells\n.subckt ring_core")
-    assert ".subckt fwd_buffer" in text
-    assert ".subckt ring_stage" not in text
+def test_unit_sets_still_merge_after_the_offset():
+    text = budget.with_offset(CASE.read_text(), item("doubler I pair", "xqip"), 1)
+    merged, count, instances = units.merge(text)
+    assert "X2 xdoubler_collector_ip xdoubler_base_ip_offset dbl_p vss npn13G2 Nx=1 m=2" in merged
+    assert "voffset" in merged
 
 
-def test_cells_without_the_extracted_core_fail(tmp_path):
-    with pytest.raises(budget.ngspice.SimulationError, match="signoff extract"):
-        budget.cells(tmp_path / "absent.spice")
-    garbled = tmp_path / "garbled.spice"
-    garbled.write_text("* no core here\n.subckt ring_stage a b\n.ends\n")
-    with pytest.raises(budget.ngspice.SimulationError, match="no ring_core"):
-        budget.cells(garbled)
+@pytest.mark.parametrize("step, load, other", [(1, "X7", "X8"), (-1, "X8", "X7")])
+def test_load_offset_puts_a_resistor_on_one_side(step, load, other):
+    text = budget.with_offset(CASE.read_text(), item("doubler latches and loads", "I loads"), step, 200.0)
+    found = lines_of(text)
+    assert "vcc_offset" in found[load].split()[1:3]
+    assert "vcc" in found[other].split()[1:3] and "vcc_offset" not in found[other]
+    assert found["X9"].split()[2] == "vcc"
+    assert "roffset vcc_offset vcc 2.000000e+00" in core_of(text)
 
 
-def test_header_holds_the_mismatch_sections_and_seed():
-    text = budget.header("slow", 7)
-    assert "cornerHBT.lib hbt_wcs_mismatch" in text
-    assert "cornerMOShv.lib mos_ss_mismatch" in text
-    assert "cornerRES.lib res_wcs_mismatch" in text
-    assert ".option seed=7" in text
-    assert ".temp 125" in text and ".param vcc=1.71" in text
-    assert "hbt_typ_mismatch" in budget.header("typ", 1)
-    with pytest.raises(KeyError):
-        budget.header("nokit", 1)
+def test_load_offset_without_resistance_fails():
+    with pytest.raises(budget.ngspice.SimulationError, match="no load resistance"):
+        budget.with_offset(CASE.read_text(), item("doubler latches and loads", "I loads"), 1)
 
 
-def figures(alternation, duty=50.0):
-    return {"alternation_ps": alternation, "duty_pct": duty}
+@pytest.mark.parametrize("step, net", [(1, "ip"), (-1, "in")])
+def test_bank_offset_adds_a_capacitor(step, net):
+    text = budget.with_offset(CASE.read_text(), item("bank", "xbank_q"), step)
+    assert f"cbank_offset {net} vss 1.000000e-15" in core_of(text)
 
 
-@pytest.mark.parametrize("order", [(0.4, 1.2), (1.2, 0.4)])
-def test_summary_worst_and_rms_in_both_orders(order):
-    samples = [{"bank": figures(order[0], 51.0)}, {"bank": figures(order[1], 48.5)}]
-    (group, worst, rms, duty), = budget.summary(samples)
-    assert group == "bank"
-    assert worst == pytest.approx(1.2)
-    assert rms == pytest.approx(((0.4 ** 2 + 1.2 ** 2) / 2) ** 0.5)
-    assert duty == pytest.approx(48.5)
+def test_fwd_buffer_offset_stays_in_its_own_cell():
+    text = budget.with_offset(CASE.read_text(), item("fwd_buffer stage 1 pair", "xq1p"), 1)
+    found = lines_of(text)
+    assert found["xq1p_1"].startswith("xq1p_1 stage1_n base_p_offset tail1 vss npn13G2 Nx=1 ;")
+    assert found["xq1n_1"].split()[2] == "base_n"
+    assert found["xbias_p"].split()[2] == "base_p"
+    buffer = text.split(".subckt fwd_buffer")[1]
+    assert "voffset base_p_offset base_p dc 1.000000e-03" in buffer
+    assert "voffset" not in core_of(text)
 
 
-def test_summary_of_a_missing_group_or_no_sample_fails():
-    with pytest.raises(waves.MeasurementError):
-        budget.summary([{"bank": figures(0.4)}, {"ring tails": figures(0.4)}])
-    with pytest.raises(waves.MeasurementError):
-        budget.summary([])
+def test_offset_without_a_matching_device_fails():
+    absent = ("ring pairs", "absent", "base", "ring_core", r"qn ip xstage_q_pair_tail \S+ npn13g2", "ip", 16, None)
+    with pytest.raises(budget.ngspice.SimulationError, match="no device matches"):
+        budget.with_offset(CASE.read_text(), absent, 1)
+    with pytest.raises(budget.ngspice.SimulationError, match="no subcircuit"):
+        budget.with_offset("* empty\n", item("doubler I pair", "xqip"), 1)
 
 
-def test_table_text_lists_every_group():
-    text = budget.table_text([("bank", 1.234, 0.5, 51.0), ("ring tails", 0.2, 0.1, 49.5)], "typ", 4)
-    assert "typ, 4 mismatch samples" in text
-    assert "   * - bank\n     - 1.23\n     - 0.50\n     - 51.00" in text
-    assert "   * - ring tails" in text
+def test_every_item_finds_its_devices_in_the_extracted_core():
+    if not budget.EXTRACTED.is_file():
+        pytest.fail(f"{budget.EXTRACTED} does not exist: run make extracted")
+    text = budget.cells()
+    for entry in budget.ITEMS:
+        for step in (1, -1):
+            changed = budget.with_offset(text, entry, step, 100.0)
+            assert changed != text, entry[:2]
+        if entry[2] == "base":
+            _, count = budget.split_net(text, entry[3], entry[4], entry[5], "offset")
+            assert count == entry[6], entry[:2]
 
 
-def test_table_text_of_left_out_groups():
-    text = budget.table_text([("bank", 1.234, 0.5, 51.0)], "slow", 1, leave_out=True)
-    assert "Device group without its mismatch" in text
-    assert "Device group with its mismatch" in budget.table_text([("bank", 1.0, 0.5, 51.0)], "slow", 1)
+def test_divider_swap_takes_one_line():
+    loads = budget.LOADS.read_text()
+    swapped = budget.swap_divider_clock(loads)
+    assert "xdiv1 vcc_divider vss in ip vbn half_p half_n cml_div2" in swapped
+    assert swapped.count("xdummy vcc_divider vss qp qn") == 1
+    with pytest.raises(budget.ngspice.SimulationError, match="0 xdiv1"):
+        budget.swap_divider_clock(swapped)
+
+
+def test_header_holds_the_nominal_sections():
+    text = budget.header("slow")
+    assert "cornerHBT.lib hbt_wcs\n" in text and "mismatch" not in text
+    assert "cornerMOShv.lib mos_ss\n" in text and "cornerRES.lib res_wcs\n" in text
+    assert ".temp 125" in text and ".param vdd=1.14" in text and ".param vcc=1.71" in text
+    spread = budget.mismatch_header("slow", 3)
+    assert "hbt_wcs_mismatch" in spread and "res_wcs_mismatch" in spread and "cap_wcs_mismatch" in spread
+    assert "dio_ss\n" in spread and ".option seed=3" in spread
+    assert units.has_mismatch(spread) and not units.has_mismatch(text)
+
+
+def test_pair_sigma_at_125_c():
+    assert budget.pair_sigma("slow", 16) == pytest.approx(0.034310 * 0.1 * math.sqrt(2 / 16), rel=1e-4)
+    assert budget.pair_sigma("slow", 4) == pytest.approx(2 * budget.pair_sigma("slow", 16))
+
+
+def test_bank_sigma_scales_with_the_band():
+    spread = {"bank unit": (35e-15, 0.002)}
+    sigma, source = budget.sigma_of(item("bank", "xbank_i"), "slow", spread, 4)
+    assert sigma == pytest.approx(35 * 0.002 * math.sqrt(8))
+    assert "cap_cmim" in source
+
+
+def table_of(time, signal_of):
+    return {"time": time, "v(fwd_p)": signal_of(time), "v(fwd_n)": 0 * time,
+            "v(ip)": numpy.sin(2 * math.pi * 3.2e9 * time), "v(in)": 0 * time}
+
+
+def test_windows_read_a_settled_alternation():
+    time = numpy.arange(0, 14e-9, 0.5e-12)
+    # a forwarded clock whose edge in the first half of each ring cycle comes 1 ps early
+    phase = 2 * math.pi * 6.4e9 * (time - 40e-12) + 2 * math.pi * 6.4e9 * 1e-12 * numpy.cos(2 * math.pi * 3.2e9 * time)
+    table = table_of(time, lambda _: numpy.sin(phase))
+    early, late, frequency = budget.windows(table)
+    assert early == pytest.approx(late, abs=0.01)
+    assert abs(late) > 0.5
+    assert frequency == pytest.approx(6.4e9, rel=1e-3)
+    assert budget.settled("case", table)[0] == pytest.approx(late)
+
+
+def test_unsettled_windows_fail():
+    time = numpy.arange(0, 14e-9, 0.5e-12)
+    grow = 2 * math.pi * 6.4e9 * 2e-12 * (time / 14e-9) ** 8
+    phase = 2 * math.pi * 6.4e9 * (time - 40e-12) + grow * numpy.cos(2 * math.pi * 3.2e9 * time)
+    with pytest.raises(waves.MeasurementError, match="differ by"):
+        budget.settled("case", table_of(time, lambda _: numpy.sin(phase)))
+
+
+def test_short_run_fails():
+    time = numpy.arange(0, 3e-9, 0.5e-12)
+    with pytest.raises(waves.MeasurementError, match="edges"):
+        budget.windows(table_of(time, lambda values: numpy.sin(2 * math.pi * 6.4e9 * values)))
+
+
+def row(group, product):
+    return {"group": group, "item": "devices", "offset": 1.0, "unit": "mV", "up_ps": 0.2, "down_ps": -0.4,
+            "sensitivity_ps": product, "sigma": 1.0, "product_ps": product, "source": "formula"}
+
+
+def test_table_ranks_by_product_and_sums_the_spread():
+    rows = [row("small", 0.1), row("large", -0.9)]
+    systematic = [{"group": "divider loading", "item": "swap", "product_ps": 0.43}]
+    text = budget.table_text(rows, systematic, "slow", 0.9055, -0.15)
+    assert text.index("* - large") < text.index("* - small") < text.index("Root-sum-square")
+    assert "     - -0.9000\n" in text and "     - 0.9055\n" in text and "     - -0.1500\n" in text
+    assert "     - +0.350, -0.250\n" in text
+    assert text.index("Nominal signed alternation") < text.index("divider loading")
+    for block in text.split("   * - ")[1:]:
+        assert sum(line.startswith("     -") for line in block.split("\n")) == 7, block
+

@@ -59,8 +59,10 @@ def test_window_runs_both_search_levels(monkeypatch):
     assert found == [(0.45, pytest.approx(3.0e9)), (0.75, pytest.approx(3.3e9))]
 
 
-def chain_table(periods=(155.25e-12, 157.25e-12), high_share=0.47, small_cycle=45, tails=None, stop=9.5e-9):
-    """Final-run table: forwarded clock from alternating periods, one smaller cycle, ring at 3.2 GHz."""
+def chain_table(periods=(155.25e-12, 157.25e-12), high_share=0.47, small_cycle=45, tails=None, stop=9.5e-9,
+                quadrature_deg=2.0):
+    """Final-run table: forwarded clock from alternating periods, one smaller cycle, ring and serializer clocks at
+    3.2 GHz, ser_q a quarter cycle and quadrature_deg after ser_i."""
     rises = [0.1e-9]
     while rises[-1] < stop:
         rises.append(rises[-1] + periods[len(rises) % 2])
@@ -80,8 +82,12 @@ def chain_table(periods=(155.25e-12, 157.25e-12), high_share=0.47, small_cycle=4
     output = envelope * unit
 
     ring_wave = 0.5 * numpy.sin(2 * math.pi * 3.2e9 * time)
+    serial_i = 0.3 * numpy.sin(2 * math.pi * 3.2e9 * time)
+    serial_q = 0.3 * numpy.sin(2 * math.pi * 3.2e9 * time - math.pi / 2 - math.radians(quadrature_deg))
     table = {"time": time, "v(ip)": 1.4 + ring_wave / 2, "v(in)": 1.4 - ring_wave / 2,
-             "v(fwd_p)": 1.5 + output / 2, "v(fwd_n)": 1.5 - output / 2}
+             "v(fwd_p)": 1.5 + output / 2, "v(fwd_n)": 1.5 - output / 2,
+             "v(xloads.ser_ip)": 1.5 + serial_i / 2, "v(xloads.ser_in)": 1.5 - serial_i / 2,
+             "v(xloads.ser_qp)": 1.5 + serial_q / 2, "v(xloads.ser_qn)": 1.5 - serial_q / 2}
     for node in doubler.TAILS:
         if node not in ("fwd_p", "fwd_n"):
             table[f"v({node})"] = numpy.full_like(time, 0.5)
@@ -106,6 +112,23 @@ def test_chain_figures():
     assert found["i_fwd_ma"] == pytest.approx(6.0)
     assert found["power_chain_mw"] == pytest.approx(20.0 * 1.8, rel=1e-9)
     assert found["doubler_swing_v"] == pytest.approx(0.0, abs=1e-9)
+    assert found["alternation_earlier_ps"] == pytest.approx(2.0, abs=1e-3)
+    assert abs(found["alternation_signed_ps"]) == pytest.approx(2.0, abs=1e-3)
+    assert found["quadrature_deg"] == pytest.approx(2.0, abs=0.05)
+    assert found["quadrature_ps"] == pytest.approx(2.0 / 360 / 3.2e9 * 1e12, rel=0.03)
+
+
+@pytest.mark.parametrize("error", [-3.0, 0.5])
+def test_chain_quadrature_error_either_way(error):
+    found, _ = doubler.figures(chain_table(quadrature_deg=error), 1.8, 3.2e9)
+    assert found["quadrature_deg"] == pytest.approx(error, abs=0.05)
+
+
+def test_chain_signed_alternation_keeps_its_sign_with_the_ring():
+    """The same periods read from a window one period later keep the sign, which follows the ring phase."""
+    first, _ = doubler.figures(chain_table(), 1.8, 3.2e9)
+    later, _ = doubler.figures(chain_table(stop=9.5e-9 + 156.25e-12), 1.8, 3.2e9)
+    assert first["alternation_signed_ps"] == pytest.approx(later["alternation_signed_ps"], abs=1e-3)
 
 
 def test_chain_doubler_swing():
@@ -249,11 +272,12 @@ def run_bench(monkeypatch, capsys, fout_at):
     monkeypatch.setattr(ngspice, "corner", lambda: CORNER)
     monkeypatch.setattr(doubler, "start_point", lambda files, corner, target: (8, 0.6, 0.8e9))
 
-    def final_run(files, band, vtune):
+    def final_run(files, band, vtune, stop):
         runs.append(vtune)
         return vtune
     monkeypatch.setattr(doubler, "final_run", final_run)
-    monkeypatch.setattr(doubler, "figures", lambda table, vcc, target: ({"fout_ghz": fout_at(table) / 1e9}, "dbl_p"))
+    monkeypatch.setattr(doubler, "figures", lambda table, vcc, target: (
+        {"fout_ghz": fout_at(table) / 1e9, "alternation_ps": 1.0, "alternation_earlier_ps": 1.01}, "dbl_p"))
     doubler.bench(6.4)
     return runs, figures(capsys.readouterr().out)
 
@@ -269,6 +293,29 @@ def test_bench_corrects_vtune_toward_the_target(monkeypatch, capsys):
 def test_bench_after_two_misses_fails(monkeypatch, capsys):
     with pytest.raises(waves.MeasurementError):
         run_bench(monkeypatch, capsys, lambda vtune: 6.6e9)
+
+
+@pytest.mark.parametrize("readings, stops", [([(1.2, 1.17)], [13.6e-9]), ([(1.2, 1.0), (1.2, 1.16)], [13.6e-9, 20e-9])])
+def test_settled_run_reads_later_when_the_windows_disagree(monkeypatch, readings, stops):
+    runs = []
+
+    def final_run(files, band, vtune, stop):
+        runs.append(stop)
+        return readings[len(runs) - 1]
+    monkeypatch.setattr(doubler, "final_run", final_run)
+    monkeypatch.setattr(doubler, "figures", lambda table, vcc, target: (
+        {"alternation_ps": table[0], "alternation_earlier_ps": table[1]}, "dbl_p"))
+    found, _ = doubler.settled_run(None, 8, 0.6, 1.8, 3.2e9)
+    assert runs == stops
+    assert found["alternation_ps"] == 1.2
+
+
+def test_settled_run_fails_when_no_run_settles(monkeypatch):
+    monkeypatch.setattr(doubler, "final_run", lambda files, band, vtune, stop: stop)
+    monkeypatch.setattr(doubler, "figures", lambda table, vcc, target: (
+        {"alternation_ps": 1.2, "alternation_earlier_ps": 1.3}, "dbl_p"))
+    with pytest.raises(waves.MeasurementError):
+        doubler.settled_run(None, 8, 0.6, 1.8, 3.2e9)
 
 
 def offset_log(pairs):

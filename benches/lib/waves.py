@@ -67,6 +67,28 @@ def alternation(edges):
     return float(numpy.max(numpy.abs(numpy.diff(periods))))
 
 
+def signed_alternation(edges, ring_edges):
+    """Mean length of the periods that start in the first half of a ring cycle less that of the others.
+
+    ring_edges are the ring's rising crossings, so the sign stays with the ring phase and not with the window.
+    """
+    edges, ring_edges = numpy.asarray(edges, float), numpy.asarray(ring_edges, float)
+    periods = numpy.diff(edges)
+    if len(periods) < 2 or len(ring_edges) < 2:
+        raise MeasurementError("two periods and two ring edges at least are needed")
+    ring_period = float(numpy.median(numpy.diff(ring_edges)))
+    first, second = [], []
+    for start, period in zip(edges[:-1], periods):
+        before = ring_edges[ring_edges <= start]
+        if not len(before):
+            raise MeasurementError(f"no ring edge before the period at {start:.4g} s")
+        phase = (start - before[-1]) % ring_period
+        (first if phase < ring_period / 2 else second).append(period)
+    if not first or not second:
+        raise MeasurementError("every period starts in the same half of the ring cycle")
+    return float(numpy.mean(first) - numpy.mean(second))
+
+
 def duty(time, signal, start, cycles, level=0.0):
     """High-time share of each cycle after start, in percent; returns the one farthest from 50."""
     rises = edges_after(time, signal, start, cycles + 1, level, rising=True)

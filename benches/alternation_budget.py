@@ -52,41 +52,40 @@ OFFSETS = {"base": (1e-3, 1e3, "mV"), "load": (0.01, 100, "%"), "bank": (1e-15, 
 # terminals (collector, base, emitter of an npn13G2, either end of an rppd). A base item steps a voltage in series
 # with the bases of its pattern. A load or bank item steps the resistance or capacitance of its own side up, and
 # that of the other side for the step down, because a negative element would be needed otherwise.
-# (group, devices, kind, cell, pattern after the instance name, net, units a side, (pattern, net) of the other side)
+# (group, devices, kind, cell, pattern after the instance name, net, (pattern, net) of the other side)
 ITEMS = (
     ("doubler I pair", "xqip units", "base", "ring_core", r"\S+ xdoubler_base_ip dbl_p \S+ npn13g2",
-     "xdoubler_base_ip", 16, None),
+     "xdoubler_base_ip", None),
     ("doubler Q pair", "xqqp units", "base", "ring_core", r"\S+ xdoubler_base_qp dbl_n \S+ npn13g2",
-     "xdoubler_base_qp", 16, None),
+     "xdoubler_base_qp", None),
     ("doubler latches and loads", "I latch, xlatch_ip units", "base", "ring_core",
-     r"xdoubler_collector_ip xdoubler_collector_in xdoubler_latch_i \S+ npn13g2", "xdoubler_collector_in", 4, None),
+     r"xdoubler_collector_ip xdoubler_collector_in xdoubler_latch_i \S+ npn13g2", "xdoubler_collector_in", None),
     ("doubler latches and loads", "Q latch, xlatch_qp units", "base", "ring_core",
-     r"xdoubler_collector_qp xdoubler_collector_qn xdoubler_latch_q \S+ npn13g2", "xdoubler_collector_qn", 4, None),
+     r"xdoubler_collector_qp xdoubler_collector_qn xdoubler_latch_q \S+ npn13g2", "xdoubler_collector_qn", None),
     ("doubler latches and loads", "I loads, xload_ip against xload_in", "load", "ring_core",
-     r"(?:xdoubler_collector_ip vcc|vcc xdoubler_collector_ip) \S+ rppd", "vcc", 1,
+     r"(?:xdoubler_collector_ip vcc|vcc xdoubler_collector_ip) \S+ rppd", "vcc",
      (r"(?:xdoubler_collector_in vcc|vcc xdoubler_collector_in) \S+ rppd", "vcc")),
     ("doubler latches and loads", "Q loads, xload_qp against xload_qn", "load", "ring_core",
-     r"(?:xdoubler_collector_qp vcc|vcc xdoubler_collector_qp) \S+ rppd", "vcc", 1,
+     r"(?:xdoubler_collector_qp vcc|vcc xdoubler_collector_qp) \S+ rppd", "vcc",
      (r"(?:xdoubler_collector_qn vcc|vcc xdoubler_collector_qn) \S+ rppd", "vcc")),
-    ("ring pairs", "xstage_i, bases on ip", "base", "ring_core", r"qn ip xstage_i_pair_tail \S+ npn13g2", "ip", 16,
+    ("ring pairs", "xstage_i, bases on ip", "base", "ring_core", r"qn ip xstage_i_pair_tail \S+ npn13g2", "ip", 
      None),
-    ("ring pairs", "xstage_q, bases on qp", "base", "ring_core", r"ip qp xstage_q_pair_tail \S+ npn13g2", "qp", 16,
+    ("ring pairs", "xstage_q, bases on qp", "base", "ring_core", r"ip qp xstage_q_pair_tail \S+ npn13g2", "qp", 
      None),
     ("ring latches", "xstage_i, bases on qp", "base", "ring_core", r"qn qp xstage_i_latch_tail \S+ npn13g2", "qp",
-     16, None),
+     None),
     ("ring latches", "xstage_q, bases on in", "base", "ring_core", r"ip in xstage_q_latch_tail \S+ npn13g2", "in",
-     16, None),
-    ("ring loads", "xstage_i, load on qp against qn", "load", "ring_core", r"(?:qp vcc|vcc qp) \S+ rppd", "vcc", 1,
+     None),
+    ("ring loads", "xstage_i, load on qp against qn", "load", "ring_core", r"(?:qp vcc|vcc qp) \S+ rppd", "vcc",
      (r"(?:qn vcc|vcc qn) \S+ rppd", "vcc")),
-    ("ring loads", "xstage_q, load on ip against in", "load", "ring_core", r"(?:ip vcc|vcc ip) \S+ rppd", "vcc", 1,
+    ("ring loads", "xstage_q, load on ip against in", "load", "ring_core", r"(?:ip vcc|vcc ip) \S+ rppd", "vcc",
      (r"(?:in vcc|vcc in) \S+ rppd", "vcc")),
-    ("bank", "xbank_i, qp against qn", "bank", "ring_core", None, "qp", None, (None, "qn")),
-    ("bank", "xbank_q, ip against in", "bank", "ring_core", None, "ip", None, (None, "in")),
+    ("bank", "xbank_i, qp against qn", "bank", "ring_core", r"\S+ xbank_i_plate_\w+ cap_cmim", "qp", (None, "qn")),
+    ("bank", "xbank_q, ip against in", "bank", "ring_core", r"\S+ xbank_q_plate_\w+ cap_cmim", "ip", (None, "in")),
     ("fwd_buffer stage 1 pair", "xq1p units", "base", "fwd_buffer", r"stage1_n base_p tail1 \S+ npn13g2", "base_p",
-     16, None),
+     None),
 )
-LOAD_SIZES = {"doubler load": ("dbl", "2u", "1.4u"), "ring load": ("ring", "16u", "7.2u")}
-BANK_UNIT = ("4.6u", "4.6u")
+LOAD_TAGS = {"doubler load": "dbl", "ring load": "ring"}
 
 
 def header(corner):
@@ -168,10 +167,57 @@ def split_net(text, cell, pattern, net, label):
     return "\n".join(lines), count
 
 
+def matched(text, cell, pattern):
+    """Words of each device line of cell whose line after the instance name matches pattern."""
+    lines = text.split("\n")
+    start, end = subcircuit_span(lines, cell)
+    wanted = re.compile(pattern + r"\b", re.I)
+    found = []
+    for index in range(start + 1, end):
+        words = lines[index].split(";")[0].split()
+        if words and words[0].lower().startswith("x") and wanted.match(" ".join(words[1:])):
+            found.append(words)
+    if not found:
+        raise ngspice.SimulationError(f"{cell}: no device matches {pattern}")
+    return found
+
+
+def geometry(words):
+    """(w, l) of one device line."""
+    values = dict(word.split("=", 1) for word in words if "=" in word)
+    if "w" not in values or "l" not in values:
+        raise ngspice.SimulationError(f"{words[0]} gives no w and l")
+    return values["w"], values["l"]
+
+
+def devices(text):
+    """Count of each item's devices, and the geometry of each load size and of the bank unit, read from the
+    netlist, so the budget follows the drawn circuit."""
+    counts, sizes, missing = {}, {}, []
+    for item in ITEMS:
+        _, _, kind, cell, pattern, _, _ = item
+        try:
+            found = matched(text, cell, pattern)
+        except ngspice.SimulationError:
+            missing.append(item[1])
+            continue
+        counts[item_name(item)] = len(found)
+        if kind == "base":
+            continue
+        size = load_size(item) if kind == "load" else "bank unit"
+        shapes = {geometry(words) for words in found}
+        if len(shapes) != 1 or sizes.get(size, shapes) != shapes:
+            raise ngspice.SimulationError(f"{item[1]}: devices of more than one size {sorted(shapes)}")
+        sizes[size] = shapes
+    if missing:
+        raise ngspice.SimulationError(f"no devices in the netlist for {', '.join(missing)}")
+    return counts, {size: next(iter(shapes)) for size, shapes in sizes.items()}
+
+
 def with_offset(text, item, step, load_ohms=None):
     """The netlist with one item's offset, step being +1 or -1 times its size: a voltage in series with one side's
     bases, a series resistance on one side's load or a capacitance on one side's phase."""
-    _, _, kind, cell, pattern, net, _, other = item
+    _, _, kind, cell, pattern, net, other = item
     size = OFFSETS[kind][0]
     if kind == "base":
         text, _ = split_net(text, cell, pattern, net, "offset")
@@ -250,19 +296,20 @@ def pair_sigma(corner, units_a_side):
     return thermal_voltage(corner) * HBT_AREA_SIGMA * math.sqrt(2 / units_a_side)
 
 
-def spread_deck(header_path, copies):
+def spread_deck(header_path, copies, sizes):
     """Copies of each load size at 0.1 V and of the bank unit driven at SIGMA_HZ, every copy its own draw."""
+    loads = [(LOAD_TAGS[size], *sizes[size]) for size in LOAD_TAGS]
     rows = ["* Load and bank unit spread", f".include {header_path}", "vtop top 0 dc 0.1"]
-    for tag, width, length in LOAD_SIZES.values():
+    for tag, width, length in loads:
         for copy in range(copies):
             rows.append(f"v{tag}{copy} top {tag}{copy} dc 0")
             rows.append(f"x{tag}{copy} {tag}{copy} 0 0 rppd w={width} l={length}")
     rows.append("vac drive 0 dc 0 ac 1")
     for copy in range(copies):
         rows.append(f"vcap{copy} drive cap{copy} dc 0")
-        rows.append(f"xcap{copy} cap{copy} 0 cap_cmim w={BANK_UNIT[0]} l={BANK_UNIT[1]}")
+        rows.append(f"xcap{copy} cap{copy} 0 cap_cmim w={sizes['bank unit'][0]} l={sizes['bank unit'][1]}")
     rows += [".control", "set num_threads=1", "op"]
-    for tag, _, _ in LOAD_SIZES.values():
+    for tag, _, _ in loads:
         rows += [f"let r{tag}{copy} = 0.1 / i(v{tag}{copy})" for copy in range(copies)]
         rows += [f"print r{tag}{copy}" for copy in range(copies)]
     rows.append(f"ac lin 1 {SIGMA_HZ:g} {SIGMA_HZ:g}")
@@ -272,14 +319,14 @@ def spread_deck(header_path, copies):
     return "\n".join(rows) + "\n"
 
 
-def passive_spread(folder, corner, copies=SIGMA_COPIES, seed=SIGMA_SEED):
+def passive_spread(folder, corner, sizes, copies=SIGMA_COPIES, seed=SIGMA_SEED):
     """{size: (mean, relative sigma)} of the doubler load, the ring load and the bank unit under the kit's
     mismatch models."""
     header_path = Path(folder) / "spread_header.spice"
     header_path.parent.mkdir(parents=True, exist_ok=True)
     header_path.write_text(mismatch_header(corner, seed))
-    log = ngspice.run(spread_deck(header_path, copies), folder, "spread")
-    prefixes = {size: f"r{tag}" for size, (tag, _, _) in LOAD_SIZES.items()} | {"bank unit": "c"}
+    log = ngspice.run(spread_deck(header_path, copies, sizes), folder, "spread")
+    prefixes = {size: f"r{tag}" for size, tag in LOAD_TAGS.items()} | {"bank unit": "c"}
     found = ngspice.values(log, [f"{prefix}{copy}" for prefix in prefixes.values() for copy in range(copies)])
     spread = {}
     for size, prefix in prefixes.items():
@@ -288,17 +335,18 @@ def passive_spread(folder, corner, copies=SIGMA_COPIES, seed=SIGMA_SEED):
     return spread
 
 
-def sigma_of(item, corner, spread, band):
-    """(sigma in the offset's own unit, its source) of one item."""
-    group, _, kind, _, _, _, count, _ = item
+def sigma_of(item, corner, spread, band, count):
+    """(sigma in the offset's own unit, its source) of one item of count devices a side."""
+    kind = item[2]
     scale = OFFSETS[kind][1]
     if kind == "base":
         volts = pair_sigma(corner, count)
         return volts * scale, f"VT x 0.1 x sqrt(2/{count}), npn13G2 area error"
     if kind == "load":
         size = load_size(item)
-        share = spread[size][1] * math.sqrt(2)
-        return share * scale, f"sqrt(2) x {spread[size][1] * 100:.3f} %, rppd mismatch Monte Carlo"
+        share = spread[size][1] * math.sqrt(2 / count)
+        return share * scale, (f"sqrt(2/{count}) x {spread[size][1] * 100:.3f} % of one of {count} parallel rppd, "
+                               "rppd mismatch Monte Carlo")
     capacitance, share = spread["bank unit"]
     farads = capacitance * share * math.sqrt(2 * band)
     return farads * scale, f"sqrt(2 x {band}) units x {share * 100:.3f} % of {capacitance * 1e15:.1f} fF, cap_cmim mismatch Monte Carlo"
@@ -360,9 +408,15 @@ def budget(folder, corner, workers):
     swapped_loads = folder / "loads_divider_swapped.spice"
     swapped_loads.write_text(swap_divider_clock(loads_text))
 
+    # read the devices of each item from the netlist
+    counts, sizes = devices(text)
+    for item in ITEMS:
+        print(f"{item[0]}, {item[1]}: {counts[item_name(item)]} devices a side", flush=True)
+
     # measure the kit spread
-    print(f"spread of the loads and the bank unit, {SIGMA_COPIES} copies at {corner}", flush=True)
-    spread = passive_spread(folder / "spread", corner)
+    print(f"spread of the loads {sizes['doubler load']} and {sizes['ring load']} and the bank unit "
+          f"{sizes['bank unit']}, {SIGMA_COPIES} copies at {corner}", flush=True)
+    spread = passive_spread(folder / "spread", corner, sizes)
     for size, (mean, share) in spread.items():
         print(f"{size}: mean {mean:.5g}, sigma {share * 100:.4f} %", flush=True)
 
@@ -375,7 +429,7 @@ def budget(folder, corner, workers):
     jobs = {"nominal": (nominal_path, LOADS), "nominal_units": (full_path, LOADS),
             "divider_swapped": (nominal_path, swapped_loads)}
     for item in ITEMS:
-        ohms = spread[load_size(item)][0] if item[2] == "load" else None
+        ohms = spread[load_size(item)][0] / counts[item_name(item)] if item[2] == "load" else None
         for step, label in ((1, "up"), (-1, "down")):
             body = with_offset(text, item, step, ohms)
             jobs[f"{item_name(item)}_{label}"] = (merged(body, f"cells_{item_name(item)}_{label}"), LOADS)
@@ -406,7 +460,7 @@ def budget(folder, corner, workers):
         offset, scale, unit = OFFSETS[item[2]]
         up, down = results[f"{item_name(item)}_up"][0], results[f"{item_name(item)}_down"][0]
         sensitivity = (up - down) / (2 * offset * scale)
-        sigma, source = sigma_of(item, corner, spread, band)
+        sigma, source = sigma_of(item, corner, spread, band, counts[item_name(item)])
         rows.append({"group": item[0], "item": item[1], "offset": offset * scale, "unit": unit, "up_ps": up,
                      "down_ps": down, "sensitivity_ps": sensitivity, "sigma": sigma,
                      "product_ps": sensitivity * sigma, "source": source})

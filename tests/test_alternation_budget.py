@@ -88,7 +88,7 @@ def test_fwd_buffer_offset_stays_in_its_own_cell():
 
 
 def test_offset_without_a_matching_device_fails():
-    absent = ("ring pairs", "absent", "base", "ring_core", r"qn ip xstage_q_pair_tail \S+ npn13g2", "ip", 16, None)
+    absent = ("ring pairs", "absent", "base", "ring_core", r"qn ip xstage_q_pair_tail \S+ npn13g2", "ip", None)
     with pytest.raises(budget.ngspice.SimulationError, match="no device matches"):
         budget.with_offset(CASE.read_text(), absent, 1)
     with pytest.raises(budget.ngspice.SimulationError, match="no subcircuit"):
@@ -103,9 +103,27 @@ def test_every_item_finds_its_devices_in_the_extracted_core():
         for step in (1, -1):
             changed = budget.with_offset(text, entry, step, 100.0)
             assert changed != text, entry[:2]
-        if entry[2] == "base":
-            _, count = budget.split_net(text, entry[3], entry[4], entry[5], "offset")
-            assert count == entry[6], entry[:2]
+    counts, sizes = budget.devices(text)
+    assert all(count >= 1 for count in counts.values())
+    assert set(sizes) == {"doubler load", "ring load", "bank unit"}
+
+
+def test_devices_are_counted_and_sized_from_the_netlist():
+    pair = item("doubler I pair", "xqip")
+    assert len(budget.matched(CASE.read_text(), pair[3], pair[4])) == 2
+    load = item("doubler latches and loads", "I loads")
+    found = budget.matched(CASE.read_text(), load[3], load[4])
+    assert [budget.geometry(words) for words in found] == [("2u", "1.4u")]
+    with pytest.raises(budget.ngspice.SimulationError, match="no devices in the netlist for"):
+        budget.devices(CASE.read_text())
+
+
+def test_load_sigma_falls_with_parallel_segments():
+    spread = {"ring load": (470.0, 0.002)}
+    one, _ = budget.sigma_of(item("ring loads", "xstage_i"), "slow", spread, 4, 1)
+    four, source = budget.sigma_of(item("ring loads", "xstage_i"), "slow", spread, 4, 4)
+    assert four == pytest.approx(one / 2)
+    assert "4 parallel" in source
 
 
 def test_divider_swap_takes_one_line():
@@ -135,7 +153,7 @@ def test_pair_sigma_at_125_c():
 
 def test_bank_sigma_scales_with_the_band():
     spread = {"bank unit": (35e-15, 0.002)}
-    sigma, source = budget.sigma_of(item("bank", "xbank_i"), "slow", spread, 4)
+    sigma, source = budget.sigma_of(item("bank", "xbank_i"), "slow", spread, 4, 31)
     assert sigma == pytest.approx(35 * 0.002 * math.sqrt(8))
     assert "cap_cmim" in source
 

@@ -18,7 +18,7 @@ sys.path.insert(0, str(ROOT))
 from benches import doubler  # noqa: E402
 from benches.lib import ngspice, units, waves  # noqa: E402
 
-CELLS = ("bias", "tune_vi", "fwd_buffer", "quad_buffer", "cml_div2", "cml2cmos", "tspc_div")
+CELLS = ("bias", "tune_vi", "fwd_buffer", "quad_buffer", "cml_div2", "cml_div2_light", "cml2cmos", "tspc_div")
 EXTRACTED = ROOT / "build" / "extracted" / "ring_core.reduced.spice"
 LOADS = ROOT / "benches" / "loads.spice"
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"

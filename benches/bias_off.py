@@ -41,6 +41,17 @@ xstandin_dp vcc double_p 0 rppd w=2u l=1.4u ; missing doubler, load only
 xstandin_dn vcc double_n 0 rppd w=2u l=1.4u
 """
 
+# Followers between the first divide-by-2 and the second
+FOLLOWERS = """\
+xfollow_half_p vcc half_p follow_half_p 0 npn13G2 Nx=1
+xfollow_half_n vcc half_n follow_half_n 0 npn13G2 Nx=1
+xfollow_master_p vcc master_p follow_master_p 0 npn13G2 Nx=1
+xfollow_master_n vcc master_n follow_master_n 0 npn13G2 Nx=1
+xfollow_tail_half_p follow_half_p vbn 0 0 sg13_hv_nmos w=24u l=1.5u ng=4 m=2 ad=3.6p as=5.4p pd=14.4u ps=26.4u
+xfollow_tail_half_n follow_half_n vbn 0 0 sg13_hv_nmos w=24u l=1.5u ng=4 m=2 ad=3.6p as=5.4p pd=14.4u ps=26.4u
+xfollow_tail_master_p follow_master_p vbn 0 0 sg13_hv_nmos w=24u l=1.5u ng=4 m=2 ad=3.6p as=5.4p pd=14.4u ps=26.4u
+xfollow_tail_master_n follow_master_n vbn 0 0 sg13_hv_nmos w=24u l=1.5u ng=4 m=2 ad=3.6p as=5.4p pd=14.4u ps=26.4u"""
+
 
 def subcircuits(path):
     return set(re.findall(r"(?im)^\s*\.subckt\s+(\S+)", Path(path).read_text()))
@@ -77,10 +88,13 @@ def blocks(netlist):
     # Its CMOS stages are left out, because they are AC-coupled and run from vdd,
     # and their floating TSPC nodes stop the operating point from converging at -40 C.
     if "cml_div2" in have:
-        lines.append("xdivide_i vcc 0 ip in vbn half_p half_n cml_div2")
-        lines.append("xdivide_q vcc 0 qp qn vbn dummy_p dummy_n cml_div2")
-        lines.append("xdivide_2 vcc 0 half_p half_n vbn quarter_p quarter_n cml_div2")
-        used.append("cml_div2 x3")
+        lines.append("xdivide_i vcc 0 ip in vbn half_p half_n master_p master_n cml_div2")
+        lines.append("xdivide_q vcc 0 qp qn vbn dummy_p dummy_n dummy_master_p dummy_master_n cml_div2")
+        lines.append(FOLLOWERS)
+        used.append("cml_div2 x2")
+    if "cml_div2" in have and "cml_div2_light" in have:
+        lines.append("xdivide_2 vcc 0 follow_half_p follow_half_n vbn quarter_p quarter_n cml_div2_light")
+        used.append("cml_div2_light")
     return "\n".join(lines), used
 
 

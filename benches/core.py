@@ -15,7 +15,7 @@ EXPECTED_HZ = ring.END_RANGE[0]
 CYCLES = ring.BAND_CYCLES
 DOUBLER_TOLERANCE = 0.01
 NAME = "core_00_0900"
-AROUND = ("bias", "tune_vi", "fwd_buffer", "quad_buffer", "cml_div2", "cml2cmos")
+AROUND = ("bias", "tune_vi", "fwd_buffer", "quad_buffer", "cml_div2", "cml_div2_light", "cml2cmos")
 
 DECK = """\
 * ring core band {band} at vtune {vtune} V
@@ -56,13 +56,39 @@ xwip ip 0 cparasitic c=10f ; wire estimate
 xwin in 0 cparasitic c=10f ; wire estimate
 xwqp qp 0 cparasitic c=10f ; wire estimate
 xwqn qn 0 cparasitic c=10f ; wire estimate
-xdiv1 vcc 0 ip in vbn half_p half_n cml_div2
-xdummy vcc 0 qp qn vbn dummy_p dummy_n cml_div2
-xwdp dummy_p 0 cparasitic c=5f ; wire estimate
-xwdn dummy_n 0 cparasitic c=5f ; wire estimate
+xdiv1 vcc 0 ip in vbn half_p half_n master_p master_n cml_div2
+xwmp master_p 0 cparasitic c=5f ; wire estimate
+xwmn master_n 0 cparasitic c=5f ; wire estimate
 xwhp half_p 0 cparasitic c=5f ; wire estimate
 xwhn half_n 0 cparasitic c=5f ; wire estimate
-xdiv2 vcc 0 half_p half_n vbn quarter_p quarter_n cml_div2
+* followers on both latches of xdiv1
+xfollow_half_p vcc half_p follow_half_p 0 npn13G2 Nx=1 ; smallest device, least load on the latch
+xfollow_half_n vcc half_n follow_half_n 0 npn13G2 Nx=1 ; smallest device, least load on the latch
+xfollow_master_p vcc master_p follow_master_p 0 npn13G2 Nx=1 ; smallest device, least load on the latch
+xfollow_master_n vcc master_n follow_master_n 0 npn13G2 Nx=1 ; smallest device, least load on the latch
+xfollow_tail_half_p follow_half_p vbn 0 0 sg13_hv_nmos w=24u l=1.5u ng=4 m=2 ad=3.6p as=5.4p pd=14.4u ps=26.4u ; two units, 100 uA, pulls xdiv2's clock down within half a 3.2 GHz cycle
+xfollow_tail_half_n follow_half_n vbn 0 0 sg13_hv_nmos w=24u l=1.5u ng=4 m=2 ad=3.6p as=5.4p pd=14.4u ps=26.4u ; two units, 100 uA, pulls xdiv2's clock down within half a 3.2 GHz cycle
+xfollow_tail_master_p follow_master_p vbn 0 0 sg13_hv_nmos w=24u l=1.5u ng=4 m=2 ad=3.6p as=5.4p pd=14.4u ps=26.4u ; as the slave's follower
+xfollow_tail_master_n follow_master_n vbn 0 0 sg13_hv_nmos w=24u l=1.5u ng=4 m=2 ad=3.6p as=5.4p pd=14.4u ps=26.4u ; as the slave's follower
+xwfhp follow_half_p 0 cparasitic c=5f ; wire estimate
+xwfhn follow_half_n 0 cparasitic c=5f ; wire estimate
+xwfmp follow_master_p 0 cparasitic c=5f ; wire estimate
+xwfmn follow_master_n 0 cparasitic c=5f ; wire estimate
+* passive copy of xdiv2's clock input on the master followers
+xbalance_coupling_p balance_p follow_master_p cap_cmim w=5.6u l=5.6u ; 48 fF, as xdiv2's coupling
+xbalance_coupling_n balance_n follow_master_n cap_cmim w=5.6u l=5.6u ; 48 fF, as xdiv2's coupling
+xbalance_gate_p balance_p 0 cap_cmim w=3.6u l=3.6u ; about 19 fF, xdiv2's two tail gates
+xbalance_gate_n balance_n 0 cap_cmim w=3.6u l=3.6u ; about 19 fF, xdiv2's two tail gates
+xbalance_wire_p balance_p 0 cparasitic c=3f ; wire estimate
+xbalance_wire_n balance_n 0 cparasitic c=3f ; wire estimate
+xbalance_bias_p balance_p 0 0 rppd w=0.5u l=76u ; 40 kohm, as xdiv2's gate bias
+xbalance_bias_n balance_n 0 0 rppd w=0.5u l=76u ; 40 kohm, as xdiv2's gate bias
+xdummy vcc 0 qp qn vbn dummy_p dummy_n dummy_master_p dummy_master_n cml_div2
+xwdp dummy_p 0 cparasitic c=5f ; wire estimate
+xwdn dummy_n 0 cparasitic c=5f ; wire estimate
+xwdmp dummy_master_p 0 cparasitic c=5f ; wire estimate
+xwdmn dummy_master_n 0 cparasitic c=5f ; wire estimate
+xdiv2 vcc 0 follow_half_p follow_half_n vbn quarter_p quarter_n cml_div2_light
 xwqtp quarter_p 0 cparasitic c=5f ; wire estimate
 xwqtn quarter_n 0 cparasitic c=5f ; wire estimate
 xconv vdd 0 quarter_p quarter_n clk cml2cmos

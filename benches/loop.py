@@ -65,7 +65,8 @@ RING_DECK_ONLY = ("xloads.xclock_load_", "xloads.xconv.", "xloads.clk")
 # operating point fail at typical with the shunt and the bias guess, and without them it converged in 2.6 minutes
 # (hand runs of the transistor deck). Starting the ring deck's quieter nodes only, those that swing by less than
 # 30 mV, let the ring drift by 0.04 % in a lock run.
-DIVIDER_PARTS = ("xdiv1.", "xdiv2.", "xdummy.", "half_", "quarter_", "dummy_")
+DIVIDER_PARTS = ("xdiv1.", "xdiv2.", "xdummy.", "xfollow_", "xbalance_", "half_", "quarter_", "dummy_", "master_",
+                 "follow_", "balance_")
 
 # Transistor run
 TRANSISTOR_CYCLES = 10

@@ -15,7 +15,7 @@ Block diagram
                                ^  pump_en    ^ icp[2:0]   ^ hold     |                 | I0 I180    Q90 Q270
                                |                                     |                 +--> doubler (in ring_core) --> fwd_buffer --> fwd_p, fwd_n
                                |                                     |                 +--> quad_buffer x2 --> ser_i*, ser_q*
-    div_out, win <-- tspc_div <-- cml2cmos <----------------------- cml_div2 x2 <------+ I phases (dummy cml_div2 on Q)
+    div_out, win <-- tspc_div <-- cml2cmos <- cml_div2_light <- followers <- cml_div2 <--+ I phases (dummy cml_div2 on Q)
       |              (6, 7, 8)
       +--> logic (ref_in clock): sequencer, band search, lock detect, registers --> en band[4:0] ratio[1:0] icp[2:0] hold pump_en
     bias (PTAT core with start-up) feeds every block

@@ -535,10 +535,10 @@ vbn vbn 0 {levels['vbn']:.6f}
 """
     divider = f"""* divider edge noise at the switching points
 {common}
-* both cml_div2 with their clocks at the crossing, as the ring's divider chain
+* both divide-by-2 stages with their clocks at the crossing, as the ring's divider chain
 vclk clk_mid 0 dc {levels['cm']:.6f} ac 1
-xdiv1 vcc 0 clk_mid clk_mid vbn half_p half_n cml_div2
-xdiv2 vcc 0 clk_mid clk_mid vbn quarter_p quarter_n cml_div2
+xdiv1 vcc 0 clk_mid clk_mid vbn half_p half_n master_p master_n cml_div2
+xdiv2 vcc 0 clk_mid clk_mid vbn quarter_p quarter_n cml_div2_light
 xconv vdd 0 clk_mid clk_mid clk cml2cmos
 xload1 vdd 0 clk logic_input
 xload2 vdd 0 clk logic_input

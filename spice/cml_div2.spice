@@ -1,5 +1,5 @@
 * CML divide-by-2
-.subckt cml_div2 vcc vss clkp clkn vbn outp outn
+.subckt cml_div2 vcc vss clkp clkn vbn outp outn mp mn
 
 * tail bias from vbn
 xmu bp vbn vss vss sg13_hv_nmos w=24u l=1.5u ng=4 ad=3.6p as=5.4p pd=14.4u ps=26.4u ; unit tail, 50 uA

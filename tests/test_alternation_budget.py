@@ -129,7 +129,7 @@ def test_load_sigma_falls_with_parallel_segments():
 def test_divider_swap_takes_one_line():
     loads = budget.LOADS.read_text()
     swapped = budget.swap_divider_clock(loads)
-    assert "xdiv1 vcc_divider vss in ip vbn half_p half_n cml_div2" in swapped
+    assert "xdiv1 vcc_divider vss in ip vbn half_p half_n master_p master_n cml_div2" in swapped
     assert swapped.count("xdummy vcc_divider vss qp qn") == 1
     with pytest.raises(budget.ngspice.SimulationError, match="0 xdiv1"):
         budget.swap_divider_clock(swapped)

@@ -5,7 +5,7 @@ import pytest
 from benches import bias_off
 from synthetic import figures
 
-CELLS = ("bias", "ring_core", "tune_vi", "fwd_buffer", "quad_buffer", "cml_div2")
+CELLS = ("bias", "ring_core", "tune_vi", "fwd_buffer", "quad_buffer", "cml_div2", "cml_div2_light")
 
 
 def raw_text(values):
@@ -120,7 +120,7 @@ def test_blocks_with_every_cell(tmp_path, monkeypatch):
     (tmp_path / "spice" / "ring.spice").write_text("* ring\n")
     monkeypatch.setattr(bias_off, "ROOT", tmp_path)
     lines, used = bias_off.blocks(netlist(tmp_path, CELLS))
-    assert used == ["bias", "ring", "fwd_buffer", "quad_buffer x2", "cml_div2 x3"]
+    assert used == ["bias", "ring", "fwd_buffer", "quad_buffer x2", "cml_div2 x2", "cml_div2_light"]
     assert f".include {tmp_path / 'spice' / 'ring.spice'}" in lines
     assert "vbn ip in qp qn double_p double_n ring" in lines
     assert "xdoubler" not in lines
@@ -132,7 +132,7 @@ def test_blocks_stand_in_for_missing_cells(tmp_path, monkeypatch):
     (tmp_path / "spice" / "ring.spice").write_text("* ring\n")
     monkeypatch.setattr(bias_off, "ROOT", tmp_path)
     lines, used = bias_off.blocks(netlist(tmp_path, [cell for cell in CELLS if cell != "ring_core"]))
-    assert used == ["bias", "fwd_buffer", "quad_buffer x2", "cml_div2 x3"]
+    assert used == ["bias", "fwd_buffer", "quad_buffer x2", "cml_div2 x2", "cml_div2_light"]
     assert bias_off.RING_STANDIN in lines
     assert bias_off.DOUBLER_STANDIN in lines
     assert "xring" not in lines

@@ -31,7 +31,8 @@ def test_deck_holds_the_core_at_band_0_and_the_top_of_the_window():
     assert "vtune vtune 0 0.9" in text
     assert all(f"vb{bit} b{bit} 0 0" in text for bit in range(5))
     assert "xfwd vcc 0 dbl_p dbl_n" in text and "xdiv1 vcc 0 ip in" in text
-    assert all(f"/spice/{block}.spice" in text for block in ("bias", "tune_vi", "fwd_buffer", "quad_buffer", "cml_div2", "cml2cmos"))
+    blocks = ("bias", "tune_vi", "fwd_buffer", "quad_buffer", "cml_div2", "cml_div2_light", "cml2cmos")
+    assert all(f"/spice/{block}.spice" in text for block in blocks)
 
 
 def test_deck_sets_the_bits_of_another_band():

@@ -465,7 +465,9 @@ def test_chip_levels_drop_the_loads_of_the_ring_deck_alone():
 
 
 @pytest.mark.parametrize("node", ["xloads.xdiv1.master_p", "xloads.xdiv2.em_hold", "xloads.xdummy.master_p",
-                                  "xloads.half_p", "xloads.quarter_n", "xloads.dummy_p"])
+                                  "xloads.half_p", "xloads.quarter_n", "xloads.dummy_p", "xloads.master_n",
+                                  "xloads.follow_half_p", "xloads.xfollow_tail_master_n.d", "xloads.balance_p",
+                                  "xloads.xbalance_bias_n.a", "xloads.dummy_master_p"])
 def test_chip_levels_leave_the_dividers_to_the_operating_point(node):
     assert loop.chip_levels({node: 0.75, "xring.xstage1.out": 1.05}) == {"xchip.xring.xstage1.out": 1.05}
 

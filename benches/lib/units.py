@@ -15,7 +15,7 @@ SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.I)
 # The cells whose pairs carry the clock. The bias cell keeps its units: its operating point sets the pump's disabled
 # groups, whose nodes are held only by leakage, and with its units merged the model bench's charge fit at the fast
 # corner moved by 5 fC a cycle and the whole chip found no operating point at typical (doc/design_notes.rst).
-CELLS = ("ring_core", "fwd_buffer", "quad_buffer", "cml_div2")
+CELLS = ("ring_core", "fwd_buffer", "quad_buffer", "cml_div2", "cml_div2_light")
 ENDS = re.compile(r"^\s*\.ends\b", re.I)
 MISMATCH = re.compile(r"^\s*\.lib\s+\S+\s+\w+_mismatch\s*$", re.I | re.M)
 

@@ -45,6 +45,9 @@ SIGMA_COPIES = 200
 SIGMA_SEED = 1
 SIGMA_HZ = 1e9
 
+# runs at a time under the sign-off command, which GURIX_WORKERS lowers as in the other benches
+WORKERS = 4
+
 # Offsets, small enough that the response stays linear
 OFFSETS = {"base": (1e-3, 1e3, "mV"), "load": (0.01, 100, "%"), "bank": (1e-15, 1e15, "fF")}
 
@@ -106,11 +109,27 @@ def header(corner):
     return "\n".join(lines) + "\n"
 
 
-def mismatch_header(corner, seed):
-    """The corner's header with the kit's mismatch sections and a fixed seed, for the spread decks."""
-    text = header(corner).replace(", nominal models", f", mismatch seed {seed}")
-    text = re.sub(r"(\.lib \S+ (?:mos|res|cap|hbt)_\w+)", r"\1_mismatch", text)
+def mismatch_header(text, seed):
+    """A nominal header with the kit's mismatch sections and a fixed seed, for the spread decks."""
+    text, count = re.subn(r"(?m)^(\.lib \S+ (?:mos|res|cap|hbt)_[a-z]+)\s*$", r"\1_mismatch", text)
+    if count != 5 or "_mismatch_mismatch" in text:
+        raise ngspice.SimulationError(f"the header gives {count} of the 5 model sections that have mismatch")
     return text + f".option seed={seed}\n"
+
+
+def setting(corner):
+    """Name, temperature, vcc and nominal header of one of the script's own corners."""
+    values = CORNERS[corner]
+    return {"name": corner, "temp": values["temp"], "vcc": values["vcc"], "header": header(corner)}
+
+
+def signoff_setting():
+    """The same from the sign-off command's corner and header."""
+    found = ngspice.corner()
+    if found["seed"]:
+        raise ngspice.SimulationError("the budget runs on nominal models, and the sign-off command gave a seed")
+    header_path = Path(os.environ["SIGNOFF_HEADER"])
+    return {"name": found["name"], "temp": found["temp"], "vcc": found["vcc"], "header": header_path.read_text()}
 
 
 def cells(extracted=None):
@@ -283,17 +302,17 @@ def settled(name, table):
     return late, frequency
 
 
-def thermal_voltage(corner):
-    return BOLTZMANN_OVER_Q * (CORNERS[corner]["temp"] + 273.15)
+def thermal_voltage(temp):
+    return BOLTZMANN_OVER_Q * (temp + 273.15)
 
 
 def load_size(item):
     return "doubler load" if item[0].startswith("doubler") else "ring load"
 
 
-def pair_sigma(corner, units_a_side):
+def pair_sigma(temp, units_a_side):
     """sigma of a pair's base offset (V) from the npn13G2 area error of each unit."""
-    return thermal_voltage(corner) * HBT_AREA_SIGMA * math.sqrt(2 / units_a_side)
+    return thermal_voltage(temp) * HBT_AREA_SIGMA * math.sqrt(2 / units_a_side)
 
 
 def spread_deck(header_path, copies, sizes):
@@ -319,12 +338,12 @@ def spread_deck(header_path, copies, sizes):
     return "\n".join(rows) + "\n"
 
 
-def passive_spread(folder, corner, sizes, copies=SIGMA_COPIES, seed=SIGMA_SEED):
+def passive_spread(folder, header_text, sizes, copies=SIGMA_COPIES, seed=SIGMA_SEED):
     """{size: (mean, relative sigma)} of the doubler load, the ring load and the bank unit under the kit's
     mismatch models."""
     header_path = Path(folder) / "spread_header.spice"
     header_path.parent.mkdir(parents=True, exist_ok=True)
-    header_path.write_text(mismatch_header(corner, seed))
+    header_path.write_text(mismatch_header(header_text, seed))
     log = ngspice.run(spread_deck(header_path, copies, sizes), folder, "spread")
     prefixes = {size: f"r{tag}" for size, tag in LOAD_TAGS.items()} | {"bank unit": "c"}
     found = ngspice.values(log, [f"{prefix}{copy}" for prefix in prefixes.values() for copy in range(copies)])
@@ -335,12 +354,12 @@ def passive_spread(folder, corner, sizes, copies=SIGMA_COPIES, seed=SIGMA_SEED):
     return spread
 
 
-def sigma_of(item, corner, spread, band, count):
+def sigma_of(item, temp, spread, band, count):
     """(sigma in the offset's own unit, its source) of one item of count devices a side."""
     kind = item[2]
     scale = OFFSETS[kind][1]
     if kind == "base":
-        volts = pair_sigma(corner, count)
+        volts = pair_sigma(temp, count)
         return volts * scale, f"VT x 0.1 x sqrt(2/{count}), npn13G2 area error"
     if kind == "load":
         size = load_size(item)
@@ -381,18 +400,16 @@ def item_name(item):
 
 def search(folder, header_path, netlist_path, corner):
     """Band and vtune that put the ring at TARGET_HZ with the nominal netlist."""
-    values = CORNERS[corner]
     files = (header_path, netlist_path, folder)
-    band, vtune, gain = doubler.start_point(files, {"name": corner, "temp": values["temp"], "vcc": values["vcc"]},
-                                            TARGET_HZ)
+    band, vtune, gain = doubler.start_point(files, corner, TARGET_HZ)
     return band, vtune, gain
 
 
-def budget(folder, corner, workers):
+def budget(folder, corner, workers, text):
+    """Sensitivity, sigma and product of every item, and the systematic terms, at one corner's nominal models."""
     folder.mkdir(parents=True, exist_ok=True)
     header_path = folder / "header.spice"
-    header_path.write_text(header(corner))
-    text = cells()
+    header_path.write_text(corner["header"])
     loads_text = LOADS.read_text()
 
     # write the nominal netlist with its unit sets merged and the full one beside it
@@ -415,13 +432,13 @@ def budget(folder, corner, workers):
 
     # measure the kit spread
     print(f"spread of the loads {sizes['doubler load']} and {sizes['ring load']} and the bank unit "
-          f"{sizes['bank unit']}, {SIGMA_COPIES} copies at {corner}", flush=True)
-    spread = passive_spread(folder / "spread", corner, sizes)
+          f"{sizes['bank unit']}, {SIGMA_COPIES} copies at {corner['name']}", flush=True)
+    spread = passive_spread(folder / "spread", corner["header"], sizes)
     for size, (mean, share) in spread.items():
         print(f"{size}: mean {mean:.5g}, sigma {share * 100:.4f} %", flush=True)
 
     # find the band and vtune once at nominal
-    print(f"searching the band at {corner}", flush=True)
+    print(f"searching the band at {corner['name']}", flush=True)
     band, vtune, gain = search(folder / "search", header_path, nominal_path, corner)
     print(f"band {band}, vtune {vtune:.4f} V", flush=True)
 
@@ -460,7 +477,7 @@ def budget(folder, corner, workers):
         offset, scale, unit = OFFSETS[item[2]]
         up, down = results[f"{item_name(item)}_up"][0], results[f"{item_name(item)}_down"][0]
         sensitivity = (up - down) / (2 * offset * scale)
-        sigma, source = sigma_of(item, corner, spread, band, counts[item_name(item)])
+        sigma, source = sigma_of(item, corner["temp"], spread, band, counts[item_name(item)])
         rows.append({"group": item[0], "item": item[1], "offset": offset * scale, "unit": unit, "up_ps": up,
                      "down_ps": down, "sensitivity_ps": sensitivity, "sigma": sigma,
                      "product_ps": sensitivity * sigma, "source": source})
@@ -469,7 +486,7 @@ def budget(folder, corner, workers):
     systematic = [{"group": "divider loading", "item": "xdiv1 clocked from in and ip, less from ip and in",
                    "product_ps": results["divider_swapped"][0] - nominal}]
     rss = math.sqrt(sum(row["product_ps"] ** 2 for row in rows))
-    return {"corner": corner, "band": band, "vtune_v": vtune, "ring_gain_hz_per_v": gain,
+    return {"corner": corner["name"], "band": band, "vtune_v": vtune, "ring_gain_hz_per_v": gain,
             "fout_ghz": frequency / 1e9, "nominal_ps": nominal, "nominal_units_ps": results["nominal_units"][0],
             "rss_ps": rss, "groups": rows, "systematic": systematic,
             "spread": {size: {"mean": mean, "sigma_share": share} for size, (mean, share) in spread.items()}}
@@ -482,27 +499,39 @@ def main():
     parser.add_argument("--workers", type=int, default=3)
     parser.add_argument("--folder", default="build/alternation_budget")
     arguments = parser.parse_args()
-    folder = Path(arguments.folder).resolve()
     started = time.time()
 
-    # Use the kit's own ngspice start-up file, which loads the PSP and resistor models, because this script runs
-    # outside the sign-off command that would give it one.
-    os.environ["SPICE_USERINIT_DIR"] = str(KIT)
-    os.environ["PDK"] = "ihp-sg13g2"
-    for model in ("cornerHBT.lib", "cornerMOShv.lib", "cornerRES.lib", "cornerCAP.lib"):
-        if not (MODELS / model).is_file():
-            raise ngspice.SimulationError(f"{MODELS / model} does not exist")
+    # Take the corner, header, netlist and folder from the sign-off command when it runs the budget as a bench.
+    if os.environ.get("SIGNOFF_HEADER"):
+        header_path, netlist_path, folder = ngspice.signoff_files()
+        corner, text = signoff_setting(), netlist_path.read_text()
+        workers = int(os.environ.get("GURIX_WORKERS", str(WORKERS)))
+    else:
+        # Use the kit's own ngspice start-up file, which loads the PSP and resistor models, because this script
+        # runs outside the sign-off command that would give it one.
+        os.environ["SPICE_USERINIT_DIR"] = str(KIT)
+        os.environ["PDK"] = "ihp-sg13g2"
+        for model in ("cornerHBT.lib", "cornerMOShv.lib", "cornerRES.lib", "cornerCAP.lib"):
+            if not (MODELS / model).is_file():
+                raise ngspice.SimulationError(f"{MODELS / model} does not exist")
+        corner, text = setting(arguments.corner), cells()
+        folder, workers = Path(arguments.folder).resolve(), arguments.workers
+    print(f"alternation budget at {corner['name']}, {workers} runs at a time", flush=True)
 
-    found = budget(folder, arguments.corner, arguments.workers)
-    text = table_text(found["groups"], found["systematic"], arguments.corner, found["rss_ps"], found["nominal_ps"])
-    (folder / f"table_{arguments.corner}.rst").write_text(text)
+    found = budget(folder, corner, workers, text)
+    text = table_text(found["groups"], found["systematic"], corner["name"], found["rss_ps"], found["nominal_ps"])
+    table = folder / f"table_{corner['name']}.rst"
+    table.write_text(text)
     found["cpu_minutes"] = ngspice.cpu_minutes()
     found["wall_minutes"] = (time.time() - started) / 60
-    (folder / f"budget_{arguments.corner}.json").write_text(json.dumps(found, indent=1) + "\n")
+    (folder / f"budget_{corner['name']}.json").write_text(json.dumps(found, indent=1) + "\n")
     print(text)
-    print(f"rss = {found['rss_ps']:.4f}")
-    print(f"nominal = {found['nominal_ps']:+.4f}")
-    print(f"table written to {folder / f'table_{arguments.corner}.rst'}", flush=True)
+    print(f"table written to {table}", flush=True)
+    print(f"spread_ps = {found['rss_ps']:.4f}")
+    print(f"nominal_ps = {found['nominal_ps']:+.4f}")
+    print(f"divider_swap_ps = {found['systematic'][0]['product_ps']:+.4f}")
+    for row in found["groups"]:
+        print(f"{item_name((row['group'], row['item']))}_ps = {row['product_ps']:+.4f}")
 
 
 if __name__ == "__main__":

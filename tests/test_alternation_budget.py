@@ -120,8 +120,8 @@ def test_devices_are_counted_and_sized_from_the_netlist():
 
 def test_load_sigma_falls_with_parallel_segments():
     spread = {"ring load": (470.0, 0.002)}
-    one, _ = budget.sigma_of(item("ring loads", "xstage_i"), "slow", spread, 4, 1)
-    four, source = budget.sigma_of(item("ring loads", "xstage_i"), "slow", spread, 4, 4)
+    one, _ = budget.sigma_of(item("ring loads", "xstage_i"), 125.0, spread, 4, 1)
+    four, source = budget.sigma_of(item("ring loads", "xstage_i"), 125.0, spread, 4, 4)
     assert four == pytest.approx(one / 2)
     assert "4 parallel" in source
 
@@ -140,20 +140,20 @@ def test_header_holds_the_nominal_sections():
     assert "cornerHBT.lib hbt_wcs\n" in text and "mismatch" not in text
     assert "cornerMOShv.lib mos_ss\n" in text and "cornerRES.lib res_wcs\n" in text
     assert ".temp 125" in text and ".param vdd=1.14" in text and ".param vcc=1.71" in text
-    spread = budget.mismatch_header("slow", 3)
+    spread = budget.mismatch_header(text, 3)
     assert "hbt_wcs_mismatch" in spread and "res_wcs_mismatch" in spread and "cap_wcs_mismatch" in spread
     assert "dio_ss\n" in spread and ".option seed=3" in spread
     assert units.has_mismatch(spread) and not units.has_mismatch(text)
 
 
 def test_pair_sigma_at_125_c():
-    assert budget.pair_sigma("slow", 16) == pytest.approx(0.034310 * 0.1 * math.sqrt(2 / 16), rel=1e-4)
-    assert budget.pair_sigma("slow", 4) == pytest.approx(2 * budget.pair_sigma("slow", 16))
+    assert budget.pair_sigma(125.0, 16) == pytest.approx(0.034310 * 0.1 * math.sqrt(2 / 16), rel=1e-4)
+    assert budget.pair_sigma(125.0, 4) == pytest.approx(2 * budget.pair_sigma(125.0, 16))
 
 
 def test_bank_sigma_scales_with_the_band():
     spread = {"bank unit": (35e-15, 0.002)}
-    sigma, source = budget.sigma_of(item("bank", "xbank_i"), "slow", spread, 4, 31)
+    sigma, source = budget.sigma_of(item("bank", "xbank_i"), 125.0, spread, 4, 31)
     assert sigma == pytest.approx(35 * 0.002 * math.sqrt(8))
     assert "cap_cmim" in source
 
@@ -205,3 +205,23 @@ def test_table_ranks_by_product_and_sums_the_spread():
     for block in text.split("   * - ")[1:]:
         assert sum(line.startswith("     -") for line in block.split("\n")) == 7, block
 
+
+
+def test_mismatch_header_needs_every_section():
+    with pytest.raises(budget.ngspice.SimulationError, match="5 model sections"):
+        budget.mismatch_header(budget.mismatch_header(budget.header("slow"), 1), 2)
+    with pytest.raises(budget.ngspice.SimulationError, match="0 of the 5"):
+        budget.mismatch_header("* no models\n", 1)
+
+
+def test_signoff_setting_refuses_a_mismatch_sample(monkeypatch, tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(budget.header("slow"))
+    for name, value in (("SIGNOFF_CORNER", "slow"), ("SIGNOFF_VDD", "1.14"), ("SIGNOFF_VCC", "1.71"),
+                        ("SIGNOFF_TEMP", "125"), ("SIGNOFF_HEADER", str(header)), ("SIGNOFF_SEED", "")):
+        monkeypatch.setenv(name, value)
+    found = budget.signoff_setting()
+    assert found["name"] == "slow" and found["temp"] == 125.0 and "hbt_wcs" in found["header"]
+    monkeypatch.setenv("SIGNOFF_SEED", "3")
+    with pytest.raises(budget.ngspice.SimulationError, match="seed"):
+        budget.signoff_setting()

@@ -601,7 +601,7 @@ The regenerative loads give 33 to 39 % more 2f at fwd_buffer's input at every co
 Layout of the ring core
 -----------------------
 
-Both ring stages, both capacitor banks and the doubler are drawn as one cell, ring_core, by the klayout.db script layout/ring_core.py. The I half lies above the centre line and the Q half is its mirror image below it, with the doubler on the line between them, so the four phase wires have the same lengths and the same neighbours. Every 16-unit pair is a common-centroid row with a dummy at each end. The cell is 386.4 um by 254.0 um. tune_vi, the bias, the buffers and the divider stay schematic. doc/layout.rst gives the placement, the wiring and the extracted capacitance of each net.
+Both ring stages, both capacitor banks and the doubler are drawn as one cell, ring_core, by the klayout.db script layout/ring_core.py. The I half lies above the centre line and the Q half is its mirror image below it, with the doubler on the line between them, so the four phase wires have the same lengths and the same neighbours. Every ring pair is a common-centroid row of 16 units a side with a dummy at each end, and each doubler pair has 32 units a side in two such rows. The cell is 386.4 um by 349.4 um. tune_vi, the bias, the buffers and the divider stay schematic. doc/layout.rst gives the placement, the wiring and the extracted capacitance of each net.
 
 .. figure:: plots/ring_core_layout.png
    :width: 100%

@@ -15,7 +15,7 @@ One klayout.db script, layout/ring_core.py, draws the cell. It places the kit's 
 .. image:: plots/ring_core_layout.png
    :width: 100%
 
-The cell is 386.4 um wide and 254.0 um high, 98,146 um² (ring_core.area_um2 of the lvs check).
+The cell is 386.4 um wide and 349.4 um high, 135,008 um² (ring_core.area_um2 of the lvs check).
 
 Placement
 ---------
@@ -30,42 +30,49 @@ The I half (stage_i, bank_i and the doubler's I pair) is drawn above the horizon
      - Contents
    * - Centre line
      - 0 um
-     - the doubler's reference line on Metal3, its 25 um hold capacitor and its load at the right end, the four bias resistors at the row ends
+     - the doubler's reference line on Metal3 with its Metal4 feeder, the 25 um hold capacitor centred on the middle over the doubler tails, the reference load at the right end, the four bias resistors at the row ends
    * - Doubler tails
      - 3.6 to 9.6 um
-     - 20 pair tail units, 5 latch tail units and the reference tail (a shorted dummy in the Q half)
+     - 20 pair tail units, 5 latch tail units and the reference tail at the middle (a shorted dummy in the Q half)
    * - Doubler latch row
      - 15.0 um
-     - 4 + 4 latch units between two dummies, the two 200 ohm loads at its ends
-   * - Doubler pair row
-     - 24.0 um
-     - 16 + 16 pair units between two dummies, the 28 um coupling capacitors at both ends
+     - 8 + 8 latch units between two dummies, the two 200 ohm loads at its ends
+   * - Doubler pair rows
+     - 24.0 and 33.0 um
+     - 16 + 16 pair units in each row between two dummies, the 28 um coupling capacitors at both ends
    * - Bank switches
-     - 29.0 to 51.4 um
+     - 38.0 to 60.4 um
      - the ten switches and ten bleed resistors, under the capacitor group of their bit, and the five bit lanes below them
    * - Bank capacitors
-     - 52.0 and 60.3 um
-     - two rows of 31 units of 32 fF (w=l=4.6u), outp nearer the centre and outn outside it
+     - 61.0 and 69.7 um
+     - two rows of 31 units of 38.4 fF (w=l=5.04u), outp nearer the centre and outn outside it
    * - Ring pair row
-     - 68.0 um
+     - 77.9 um
      - 16 + 16 pair units between two dummies
    * - Ring latch row
-     - 77.0 um
-     - 16 + 16 latch units between two dummies, the two 120 ohm loads at its ends
+     - 86.9 um
+     - 16 + 16 latch units between two dummies
+   * - Ring loads
+     - 91.3 to 108.5 um
+     - eight rppd segments of w=8u l=14.4u and two dummy segments over a ptap1 strip, the vcc strip on TopMetal1 over their tops
    * - Ring tails
-     - 85.0 to 124.5 um
-     - 114 tail units in four rows of 32, 12 + 20, 20 + 12 and 18 (pair, latch and tuning tails)
+     - 111.5 to 172.2 um
+     - 174 tail units in six rows of 32, 14 + 4 + 14, 32, 12 + 8 + 12, 32 and 14 (pair, latch and tuning tails)
 
 The npn13G2 rows and the full tail rows are 241.4 um long and share one left edge. The phase spines, supply straps and bias straps stand outside them on both sides.
 
 Rows
 ----
 
-Each npn13G2 row has 34 slots at a pitch of 7.1 um. The 16 units of each side are interleaved in common-centroid order (A B B A, repeated), and a dummy closes each end. A dummy has its collector, base and emitter joined on Metal1 and tied to the substrate tap below the row, so the match drops it. The emitters of a row reach a Metal3 strap through two Via2 on the cell's own Metal2 emitter pad. The collectors go up to two Metal2 lanes above the emitters (1.6 and 3.6 um from the emitter) and the bases down to two lanes below them (1.65 and 3.4 um).
+Each npn13G2 row has 34 slots at a pitch of 7.1 um. The 16 units of each side are interleaved in common-centroid order (A B B A, repeated), and a dummy closes each end. The doubler's pairs have 32 units a side in two such rows, A B B A in the inner row and B A A B in the outer one, so that each pair's centroid is common both along the rows and across them. The doubler's latch row has 18 slots, with 8 units a side between its dummies. A dummy has its collector, base and emitter joined on Metal1 and tied to the substrate tap below the row, so the match drops it. The emitters of a row reach a Metal3 strap through two Via2 on the cell's own Metal2 emitter pad. The collectors go up to two Metal2 lanes above the emitters (1.6 and 3.6 um from the emitter) and the bases down to two lanes below them (1.65 and 3.4 um).
 
 In the ring and doubler rows the two nets of each lane pair trade places at the middle of the row. The first net steps out over the second on Metal3, and the second steps in under it on Metal1. Each net therefore has the inner lane on one half of the row and the outer lane on the other, and both leave the row on the inner lane toward their own side. The lanes are 0.3 um wide and run the whole row, so the two phases of a pair carry the same length of wire.
 
 The tails are sg13_hv_nmos units of w=24u l=1.5u ng=4, abutted at 7.52 um so that neighbours share a source. Their gates are strapped in poly below the fingers and reach the vbn or vtn lane through Metal1. Metal2 lanes over the fingers carry vss and the two drain nets, and Metal4 risers carry the tail currents up to the emitter straps of the pair and latch rows. A ptap1 strip runs beside every row and ties the substrate to vss, so that no n+ region lies more than 20 um from a tie.
+
+A ring stage has 60 pair tail units, 60 latch tail units and 54 tuning tail units, set by PAIR_TAILS, LATCH_TAILS and TUNE_TAILS at the top of the tail placement in layout/ring_core.py. The script fills them in that order into rows of 32 and puts the smaller group of a mixed row in its middle. The risers stand at fixed places (TAIL_RISERS), and the script stops with an error when a row holds a drain net that no riser reaches. You can therefore change the counts in spice/ring_stage.spice and in the script and run ``make layout`` again.
+
+Each ring load is four rppd segments of w=8u l=14.4u in parallel. Both loads of a stage share one row above the latch row, in the order A B B A A B B A at a pitch of 9 um, with a dummy segment at each end. Each segment drops on Metal3 to the latch row's collector lane of its net. Because those lanes trade places at the middle of the row, each net reaches its inner lane from two segments and its outer lane from the other two. A ptap1 strip runs under the row. Each dummy has both ends tied to that strip on Metal1, so all three of its terminals are on vss, and both LVS and scripts/reduce_extracted.py drop it in the same way as the shorted npn13G2 dummies. The tops of the segments take vcc from a 6 um TopMetal1 strip that runs across the cell to the vcc straps on both sides.
 
 The bank's units are grouped by bit on one Metal5 bottom plate for each group. The top plates of a row are joined on TopMetal1 and carried to the spine of their phase. Each group's plate drops on a Metal4 riser to its switch and bleed resistor below, and the bit lanes run under the switches, away from every phase wire.
 
@@ -78,7 +85,9 @@ Each phase has one Metal4 spine that collects its lanes, its bank row and its co
 
 vcc and vss run on 2 um Metal4 straps on both sides, and Metal5 straps across the top and bottom edges join the two sides. vbn, vtn and b0 to b4 have 1 um straps on both sides. Every lane reaches the straps on both sides, so no phase spine has more lanes passing under it than another. Every port is labelled on Metal4 (the doubler outputs dbl_p and dbl_n on their Metal3 emitter straps) in the top cell.
 
-The table gives the extracted capacitance on the main nets. Each figure is the sum of the capacitors on the net in Magic's netlist of the core (build/extracted/magic/ring_core.spice, written by ``make extracted``) from the layout of commit 797d541 (extracted layout, Magic, capacitance only). The capacitance of the devices themselves is in their models and is not in these figures.
+The doubler's reference line is 0.6 um of Metal3 on the centre line, with the four bias resistors at its ends, 140.7 um either side of the middle. The reference tail (the middle unit of the I half's doubler tail row), the reference load at the right end and both tabs of the hold capacitor join a 1 um Metal4 feeder above the line, and one via stack joins the feeder to the line at its middle. The tail and load currents therefore never flow along the line. The hold capacitor is centred on the middle over the doubler tails of both halves, and its bottom plate reaches vss through the tails' source lanes.
+
+The table gives the extracted capacitance on the main nets. Each figure is the sum of the capacitors on the net in Magic's netlist of the core (build/extracted/magic/ring_core.spice), written by ``make extracted`` on the code that follows commit b0d59e7 (extracted layout, Magic, capacitance only). The capacitance of the devices themselves is in their models and is not in these figures.
 
 .. list-table::
    :header-rows: 1
@@ -88,31 +97,58 @@ The table gives the extracted capacitance on the main nets. Each figure is the s
      - To vss
      - To the other phase of its pair
    * - ip, in
-     - 182.1, 181.7 fF
-     - 94.6, 95.8 fF
-     - 36.6 fF
+     - 194.0, 193.2 fF
+     - 103.8, 104.7 fF
+     - 39.3 fF
    * - qp, qn
-     - 183.4, 184.5 fF
-     - 97.2, 97.2 fF
-     - 36.6 fF
+     - 195.3, 196.3 fF
+     - 106.5, 106.3 fF
+     - 39.3 fF
    * - doubler bases (base_ip, base_in, base_qp, base_qn)
-     - 48.4, 49.2, 48.4, 48.2 fF
+     - 79.9, 81.1, 79.9, 80.0 fF
      -
      -
    * - doubler collectors (collector_ip, collector_in, collector_qp, collector_qn)
-     - 48.8, 49.2, 48.8, 49.2 fF
+     - 94.3, 94.6, 94.3, 94.6 fF
      -
      -
    * - doubler outputs (dbl_p, dbl_n)
-     - 91.8, 91.8 fF
+     - 140.6, 140.6 fF
      -
      -
    * - bank plates of bit 0 and bit 4 (bank_i)
-     - 3.7 and 23.5 fF (outp row), 4.7 and 26.9 fF (outn row)
+     - 4.2 and 26.8 fF (outp row), 5.3 and 30.8 fF (outn row)
      -
      -
 
-The floorplan's schematic estimate was 110 fF of wire on each phase and 53 fF of coupling-capacitor plate. The drawn phase carries 182 to 185 fF, and the coupling capacitor's plate now sits on the base. No bit line couples more than 0.06 fF to any phase, and vbn couples 2.5 to 2.6 fF to each of them.
+The floorplan's schematic estimate was 110 fF of wire on each phase and 53 fF of coupling-capacitor plate. The drawn phase carries 193 to 196 fF, and the coupling capacitor's plate sits on the base. No bit line couples more than 0.06 fF to any phase, and vbn couples 0.09 fF to each of them.
+
+Bias line drops
+---------------
+
+Every line that feeds matched devices is listed below with a hand estimate of the DC drop between matched taps. The sheet resistances are those of Magic's extraction deck for the kit (ihp-sg13g2-extract.tech), taken at its high corner: 103 mohm/sq for Metal3 and 21 mohm/sq for TopMetal1. The base current is that of one npn13G2 unit at 15.6 uA of collector current (1 mA of pair tail over 64 units), 59 nA at hbt_wcs and 125 C from a DC operating point in ngspice (model), so 1.9 uA for a side of 32 units.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - Matched taps
+     - Current and resistance
+     - Drop between matched taps
+   * - doubler reference line, Metal3 0.6 um
+     - base_ip against base_in, base_qp against base_qn (bias resistors at the two ends)
+     - 3.8 uA of base current in each half (two sides), 24.2 ohm from the middle to each end (234.5 squares)
+     - 0.092 mV from the middle to each end, the same at both ends, so 0 mV nominal and 0.018 mV for a 20 % difference of the two halves' base currents
+   * - ring vbn and vtn tail gate lines, doubler vbn
+     - the tail units of each stage
+     - no DC current (MOS gates)
+     - 0 mV
+   * - vcc strip of each ring load row, TopMetal1 6 um
+     - the A and B segments of the two loads
+     - 1.09 mA a segment (the 3, 3 and 2.7 mA of the tail comments in spice/ring_stage.spice over eight segments), 0.032 ohm per 9 um pitch
+     - 0.034 mV (one segment's current over one pitch, since A B B A cancels the linear part of the drop and leaves this much of the quadratic part)
+
+Both bases of a side (I and Q) join the same end of the reference line through equal stubs, so they see no difference.
 
 Sign-off
 --------
@@ -125,44 +161,40 @@ signoff/ring_core.toml is the drawn core's own configuration, of kind analog. It
    signoff run signoff/ring_core.toml --only drc
    signoff sim signoff/ring_core.toml core --corner slow
 
-The whole run, ``signoff run signoff/ring_core.toml -j 3`` on the code of commit e1056e4 (2026-12-21, 3 min 17 s), ended with ``SIGNOFF PASS``. The kit's DRC deck found no marker (its density and antenna rules are not run), the layout matched the schematic, the extraction gave 4,878 fF of wiring (ring_core.wiring_fF), and core_reach was met at the three corners. lef and rebuilt do not apply, because no LEF is handed over and no view is committed.
+The whole run, ``signoff run signoff/ring_core.toml -j 3`` on the code that follows commit b0d59e7 (41 s), ended with ``SIGNOFF FAIL``. The kit's DRC deck found no marker (its density and antenna rules are not run), the layout matched the schematic (389 devices and 15 ports), the extraction gave 6,793 fF of wiring (ring_core.wiring_fF), and the planted fault was caught, but core_reach was missed at the slow corner. lef and rebuilt do not apply, because no LEF is handed over and no view is committed.
 
 The core bench (benches/core.py) holds ring_core extracted. tune_vi, the bias and the core's next stages are schematic, and the bench includes them from spice/ itself, so the configuration lists ring_core alone as the bench's cell. The next stages are fwd_buffer with the link input, both quad_buffer with the serializer inputs, and the divider up to the TSPC divider's clock input, as the ring bench loads the ring. It runs band 0 with vtune at 0.9 V and prints the ring frequency, the doubler's output frequency over an even number of periods, and core.fout_high_ghz, twice the ring frequency. A doubler output more than 1 % from twice the ring frequency fails the bench.
 
-The table gives the drawn core's reach beside the schematic of the same deck. The extracted figures come from ``signoff sim signoff/ring_core.toml core --corner CORNER`` on the layout of commit 797d541, and the whole run above gave the same figures. The bare schematic figures come from the same command with ``--schematic``, which has no wire estimates at all. The figures with estimates come from hand runs of that schematic deck with the cap_bank and doubler of commit a410aa5, which still held their bottom-plate, base and output estimates, and with spice/ring.spice's 110 fF on each phase.
+The table gives the drawn core's reach beside the bare schematic of the same deck. The extracted figures come from that run, and the schematic figures from ``signoff sim signoff/ring_core.toml core --corner CORNER --schematic`` on the same code, which has no wire estimates at all.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Extracted
-     - Schematic with estimates
      - Bare schematic
-     - Loss against the estimates
+     - Loss against the bare schematic
    * - slow
-     - 7.314 GHz
-     - 7.634 GHz
-     - 9.907 GHz
-     - 4.2 %
+     - 6.048 GHz
+     - 8.093 GHz
+     - 25.3 %
    * - typ
-     - 9.042 GHz
-     - 9.804 GHz
-     - 12.409 GHz
-     - 7.8 %
+     - 7.387 GHz
+     - 9.927 GHz
+     - 25.6 %
    * - fast
-     - 11.467 GHz
-     - 12.891 GHz
-     - 16.019 GHz
-     - 11.0 %
+     - 9.210 GHz
+     - 12.559 GHz
+     - 26.7 %
 
-core_reach asks for at least 6.4 GHz at every corner, so the slow corner keeps 14 % of margin on the drawn core. The floorplan's 7.75 GHz at the slow corner came from the ring bench's own deck with the estimates, and the core bench's deck gives 7.634 GHz with the same estimates. Each core bench run took 2 min 43 s to 3 min 42 s on the shared machine.
+core_reach asks for at least 6.4 GHz at every corner, so the slow corner misses it by 5.5 %. The loss against the bare schematic is about what it was with 16-unit doubler pairs and 32 fF bank units (26.2 % at slow), so the drawn wire is not what moved. The bare schematic itself fell from 9.907 to 8.093 GHz at the slow corner. Hand runs of the same schematic command with one block at a time put back as it was show where it went: the doubler of 16 units gave 8.137 GHz, the 32 fF bank 8.146 GHz and the w=16u l=7.2u loads 8.048 GHz, while the ring stage of 44, 40 and 30 tail units with its w=16u l=7.2u loads gave 9.645 GHz. With 60 pair and 54 tuning units, a latch tail of 40 units gave 10.919 GHz and one of 60 units 8.093 GHz, so the latch tail sets the loss. Each core bench run took 15 to 40 s.
 
-The planted fault tests/faults/bank_unit_wrong_size.patch draws the bit 0 unit of each bank's outn row 4.6 um by 4.2 um, against the 4.6 um square unit. ``signoff run signoff/ring_core.toml`` catches it in lvs (faults, 1 of 1 items passed, on the code of d69edfd). With the earlier 30 fF unit (4.45 um square, drawn 4.45 by 4.05 um) lvs reported cap_cmim area 19.803 in the schematic against 18.022 in the layout.
+The planted fault tests/faults/bank_unit_wrong_size.patch draws the bit 0 unit of each bank's outn row 5.04 um by 4.6 um, against the 5.04 um square unit. The run above caught it in lvs, which reported cap_cmim area 25.402 in the schematic against 23.184 in the layout.
 
 Reduced netlist
 ---------------
 
-Magic lists every MOS finger as its own device. A ring stage's tails come out as 456 fingers of w=6u where the schematic has three multiplied devices, and each of the 16 shorted npn13G2 dummies adds a thermal node, so the ring bench runs about 2.5 times as long on Magic's netlist as on the schematic. scripts/reduce_extracted.py writes a reduced copy. It merges MOS fingers that share model, size, junction areas and terminals (either channel end first) into one device with m, placed where the first finger stood, and drops every device whose terminals all lie on one net. Every wiring capacitor passes unchanged, and so does every npn13G2, MIM and rppd unit, because the pairs' mismatch averages over their separate units. The kit divides a MOS device's threshold and mobility mismatch by the square root of its m, so a merged tail keeps the spread of its fingers. On the layout of commit 797d541 the 1,180 fingers become 48 devices, and 20 dummies (16 npn13G2 and 4 MOS) are dropped. You write it with:
+Magic lists every MOS finger as its own device. A ring stage's tails come out as 696 fingers of w=6u where the schematic has three multiplied devices, and each of the 20 shorted npn13G2 dummies adds a thermal node, so the ring bench runs about 2.5 times as long on Magic's netlist as on the schematic. scripts/reduce_extracted.py writes a reduced copy. It merges MOS fingers that share model, size, junction areas and terminals (either channel end first) into one device with m, placed where the first finger stood, and drops every device whose terminals all lie on one net. Every wiring capacitor passes unchanged, and so does every npn13G2, MIM and rppd unit, because the pairs' mismatch averages over their separate units. The kit divides a MOS device's threshold and mobility mismatch by the square root of its m, so a merged tail keeps the spread of its fingers. On the layout of commit 797d541 the 1,180 fingers became 48 devices, and 20 dummies (16 npn13G2 and 4 MOS) were dropped. On the present layout the 1,660 fingers become 47 devices, and 28 dummies are dropped (20 npn13G2, the 4 rppd load segments and the 4 fingers of the doubler's dummy tail). You write it with:
 
 .. code-block:: sh
 
@@ -397,3 +429,28 @@ The clean-clone run of 982a4fc (``.ci/run``, extracted ring_core with the other 
      - -15.33 dB
 
 The larger unit slows the slow bands by about 6 % and leaves band 0 nearly where it was, so range_low falls and range_high keeps its 14 % of margin. The held band at the slow corner now keeps only 0.27 % of the fine range after its drift. Alternation grew with the larger bank, to 3.51 ps at the slow corner's sample 6, with 7 of 48 samples above 2 ps.
+
+With the larger ring, doubler and bank
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The present core has 32-unit doubler pairs in two rows, 8-unit doubler latches, ring loads of four w=8u l=14.4u segments, ring tails of 60, 60 and 54 units and a 38.4 fF bank unit. ``GURIX_WORKERS=3 signoff sim signoff/gurix.toml ring --corner slow -j 3`` on the code that follows commit b0d59e7 (extracted ring_core with the other blocks as schematics, 37 s) gives these figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Extracted, slow
+   * - range_low
+     - 2.564 GHz
+   * - range_high
+     - 6.102 GHz, under its 6.4 GHz limit
+   * - band_overlap
+     - 11.05 %
+   * - ring_gain
+     - 16.69 %/V
+   * - hold_drift
+     - 10.59 % (band 2)
+   * - ring_stall, ring_division
+     - 0, 0
+
+range_high misses its limit at the slow corner for the same cause as core_reach (Sign-off above). The typical and fast corners and the other benches have not been run on this core.

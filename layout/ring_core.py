@@ -16,6 +16,9 @@ LAYERS = {
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 CUTS = ["Via1", "Via2", "Via3", "Via4"]
 
+# bank unit, cap_cmim w = l in um
+BANK_UNIT = 6.07
+
 # row pitches
 NPN_PITCH = 7.1
 TAIL_PITCH = 7.52
@@ -333,16 +336,15 @@ def outward(lane, side):
 
 # Ring stage
 
-RING_PAIR_Y = 68.0
-RING_LATCH_Y = 77.0
-RING_TAIL_Y = (85.0, 95.6, 106.2, 116.8)
-RING_TAIL_UNITS = (
-    [("vbn", "pair_tail")] * 32,
-    [("vbn", "pair_tail")] * 12 + [("vbn", "latch_tail")] * 20,
-    [("vbn", "latch_tail")] * 20 + [("vtn", "pair_tail")] * 12,
-    [("vtn", "pair_tail")] * 18,
-)
-RING_LOAD = {"w": "16u", "l": "7.2u", "b": 0}
+RING_PAIR_Y = 77.9
+RING_LATCH_Y = 86.9
+LOAD_TAP_Y = RING_LATCH_Y + 4.4
+LOAD_Y = RING_LATCH_Y + 6.6
+LOAD_WIDTH, LOAD_LENGTH = 8.0, 14.4
+RING_LOAD = {"w": f"{LOAD_WIDTH:g}u", "l": f"{LOAD_LENGTH:g}u", "b": 0}
+LOAD_PITCH = 9.0
+LOAD_TAPS = (2.5, 6.5)
+VCC_STRIP = 6.0
 
 
 def ring_stage(half):
@@ -364,24 +366,95 @@ def ring_stage(half):
             phase_lane(net, *outward(lane, SIDE[net]))
     tap_to_vss(RING_LATCH_Y)
 
-    # loads at the row ends, beside their own spines
-    for net in (outp, outn):
-        side = SIDE[net]
-        x = -18.0 if side < 0 else ROW_WIDTH + 1.6
-        B.pcell("rppd", RING_LOAD, x, RING_LATCH_Y - 2.8)
-        lane_y = RING_LATCH_Y + BASE_LANES[0]
-        top, bottom = RING_LATCH_Y + 4.68, RING_LATCH_Y - 3.08
-        for dx in (4.0, 8.0, 12.0):
-            stack(x + dx, bottom, 1, 2)
-            vline("Metal2", x + dx, bottom, lane_y, 0.4)
-            stack(x + dx, top, 1, 3)
-        to_strap("vcc", x + 4.0 if side < 0 else x + 12.0, top, side, "Metal3", 0.8)
-        hline("Metal3", x + 3.6, x + 12.4, top, 0.8)
+    # loads above the latch, tails above the loads
+    load_row(by_side(outp, outn))
+    ring_tails()
 
-    # tails, with taps between the rows
+
+def load_row(nets):
+    """Both loads in one row of rppd segments above the latch, A B B A A B B A between two dummies.
+
+    Each segment drops onto the latch row's collector lane of its net. The lanes trade places at the middle,
+    so each net reaches the inner lane from two segments and the outer lane from the other two.
+    """
+    first, second = nets
+    order = [None] + [first, second, second, first] * 2 + [None]
+    left = MIDDLE - len(order) * LOAD_PITCH / 2
+    top = LOAD_Y + LOAD_LENGTH + 0.28
+    bottom = LOAD_Y - 0.28
+    tap_strip(left, left + len(order) * LOAD_PITCH, LOAD_TAP_Y)
+    for index, net in enumerate(order):
+        x = left + index * LOAD_PITCH
+        body = x + (LOAD_PITCH - LOAD_WIDTH) / 2
+        B.pcell("rppd", RING_LOAD, body, LOAD_Y)
+        if net is None:
+            # Tie both ends of a dummy to the tap strip below. With all three terminals on vss the match
+            # and scripts/reduce_extracted.py drop it, as they drop the shorted npn13G2 dummies.
+            middle = body + LOAD_WIDTH / 2
+            B.box("Metal1", middle - 0.3, LOAD_TAP_Y + 0.1, middle + 0.3, top)
+            continue
+        for dx in LOAD_TAPS:
+            lane = nets.index(net)
+            if x + dx > MIDDLE:
+                lane = 1 - lane
+            lane_y = RING_LATCH_Y + COLLECTOR_LANES[lane]
+            stack(x + dx, bottom, 1, 3)
+            vline("Metal3", x + dx, lane_y, bottom, 0.4)
+            cut(2, x + dx, lane_y)
+            stack(x + dx, top, 1, 5)
+            top_via(x + dx, top)
+
+    # The segments take vcc from a wide TopMetal1 strip fed at both ends. A narrow strip would drop a
+    # different voltage at the inner and outer segments, which ABBA does not cancel.
+    strip = (top - VCC_STRIP + 1.0, top + 1.0)
+    B.box("TopMetal1", side_x(-1, STRAPS["vcc"]) - 0.82, strip[0], side_x(1, STRAPS["vcc"]) + 0.82, strip[1])
+    for side in (-1, 1):
+        x = side_x(side, STRAPS["vcc"])
+        for y in (strip[0] + 1.2, (strip[0] + strip[1]) / 2, strip[1] - 1.2):
+            top_via(x, y)
+            stack(x, y, 4, 5, pair=True)
+
+
+# tail counts of one stage, in units of sg13_hv_nmos w=24u l=1.5u ng=4
+PAIR_TAILS = 60
+LATCH_TAILS = 45
+TUNE_TAILS = 54
+TAIL_ROW_UNITS = 32
+RING_TAIL_Y = 111.5
+TAIL_ROW_PITCH = 10.6
+TAIL_RISERS = {"pair_tail": (RING_PAIR_Y, (30.0, 60.0, 93.7, 147.7, 181.4, 211.4)),
+               "latch_tail": (RING_LATCH_Y, (111.7, 129.7))}
+
+
+def tail_rows():
+    """The tails filled into rows in order; in a row of two kinds the smaller group sits in the middle."""
+    units = ([("vbn", "pair_tail")] * PAIR_TAILS + [("vbn", "latch_tail")] * LATCH_TAILS
+             + [("vtn", "pair_tail")] * TUNE_TAILS)
+    rows = []
+    for start in range(0, len(units), TAIL_ROW_UNITS):
+        row = units[start:start + TAIL_ROW_UNITS]
+        groups = []
+        for unit in row:
+            if groups and groups[-1][0] == unit:
+                groups[-1][1] += 1
+            else:
+                groups.append([unit, 1])
+        if len(groups) == 2:
+            (small, few), (large, many) = sorted(groups, key=lambda group: group[1])
+            row = [large] * (many // 2) + [small] * few + [large] * (many - many // 2)
+        rows.append(row)
+    return rows
+
+
+TAIL_ROWS = tail_rows()
+TAIL_TOP = RING_TAIL_Y + (len(TAIL_ROWS) - 1) * TAIL_ROW_PITCH
+
+
+def ring_tails():
     tail_lanes = []
-    for y0, units in zip(RING_TAIL_Y, RING_TAIL_UNITS):
-        x0 = (32 - len(units)) * TAIL_PITCH / 2
+    for row, units in enumerate(TAIL_ROWS):
+        y0 = RING_TAIL_Y + row * TAIL_ROW_PITCH
+        x0 = (TAIL_ROW_UNITS - len(units)) * TAIL_PITCH / 2
         lanes = tail_row(y0, units, ("pair_tail", "latch_tail"), ("vbn", "vtn"), x0)
         tail_lanes.append(lanes)
         for net in ("vbn", "vtn"):
@@ -396,15 +469,19 @@ def ring_stage(half):
             cut(1, x, y0 + 7.3)
             to_strap("vss", x, y0 + 7.3, side)
 
-    # tail currents up to the emitter straps
-    risers = {"pair_tail": (RING_PAIR_Y, (30.0, 60.0, 181.4, 211.4)), "latch_tail": (RING_LATCH_Y, (110.0, 131.4))}
-    for net, (strap_y, positions) in risers.items():
+    # tail currents up to the emitter straps, with every row reached
+    for net, (strap_y, positions) in TAIL_RISERS.items():
+        reached = set()
         for x in positions:
             points = [(strap_y, 3)]
-            for lanes in tail_lanes:
+            for row, lanes in enumerate(tail_lanes):
                 if net in lanes and lanes[net][0] <= x - 0.5 and x + 0.5 <= lanes[net][1]:
                     points.append((lanes[net][2], 2))
+                    reached.add(row)
             join_lanes(x, points)
+        missed = [row for row, lanes in enumerate(tail_lanes) if net in lanes and row not in reached]
+        if missed:
+            raise RuntimeError(f"no {net} riser reaches tail rows {missed}: move TAIL_RISERS")
 
 
 def tap_to_vss(yc, first_slot=0, count=SLOTS):
@@ -416,11 +493,11 @@ def tap_to_vss(yc, first_slot=0, count=SLOTS):
 
 # Capacitor bank
 
-BANK_Y = 29.0
-UNIT = {"w": "4.6u", "l": "4.6u"}
-UNIT_PITCH = 5.65
+BANK_Y = 38.0
+UNIT = {"w": f"{BANK_UNIT}u", "l": f"{BANK_UNIT}u"}
+UNIT_PITCH = BANK_UNIT + 1.05
 GROUP_GAP = 1.0
-SWITCHES = {4: ("45.8u", 8), 3: ("22.9u", 4), 2: ("11.4u", 2), 1: ("5.72u", 1), 0: ("2.86u", 1)}
+SWITCHES = {4: ("79.68u", 8), 3: ("39.84u", 4), 2: ("19.92u", 2), 1: ("9.96u", 1), 0: ("4.98u", 1)}
 BLEED = {"w": "0.5u", "l": "20u", "b": 0}
 SWITCH_Y = BANK_Y + 5.6
 BLEED_Y = BANK_Y + 1.8
@@ -477,13 +554,13 @@ def switch(x, params, plate_y, vss_y, gate_y):
 
 def cap_bank(half):
     outp, outn = half["outp"], half["outn"]
-    rows = ((outp, BANK_Y + 23.0), (outn, BANK_Y + 31.3))
+    rows = ((outp, BANK_Y + 23.0), (outn, BANK_Y + 26.7 + BANK_UNIT))
     total = 31 * UNIT_PITCH + 4 * GROUP_GAP
     x = MIDDLE - total / 2 + 0.6
     groups = []
     for bit in (4, 3, 2, 1, 0):
         count = 1 << bit
-        groups.append((bit, x, x + (count - 1) * UNIT_PITCH + 4.6))
+        groups.append((bit, x, x + (count - 1) * UNIT_PITCH + BANK_UNIT))
         x += count * UNIT_PITCH + GROUP_GAP
 
     # units, with the top plates joined on TopMetal1 out to the spine
@@ -492,11 +569,13 @@ def cap_bank(half):
             for index in range(1 << bit):
                 B.pcell("cmim", UNIT, first + index * UNIT_PITCH, y)
         spine = spine_x(net)
-        B.box("TopMetal1", min(spine - 0.82, groups[0][1] + 0.335), y + 0.335,
-              max(spine + 0.82, groups[-1][2] - 0.335), y + 4.265)
-        top_via(spine, y + 2.3)
-        stack(spine, y + 2.3, 4, 5)
-        SPINE_POINTS[net].append(B.transform * pya.DPoint(0, y + 2.3))
+        centre = y + BANK_UNIT / 2
+        plate = cell_boxes("cmim", UNIT, "TopMetal1")[0]
+        B.box("TopMetal1", min(spine - 0.82, groups[0][1] + plate.left), y + plate.bottom,
+              max(spine + 0.82, groups[-1][2] - BANK_UNIT + plate.right), y + plate.top)
+        top_via(spine, centre)
+        stack(spine, centre, 4, 5)
+        SPINE_POINTS[net].append(B.transform * pya.DPoint(0, centre))
 
     # switches and bleed resistors under each group, bits below them
     vss_spans, bit_ends = [], {}
@@ -542,12 +621,18 @@ def cap_bank(half):
 
 DOUBLER_TAIL_Y = 3.6
 DOUBLER_LATCH_Y = 15.0
-DOUBLER_PAIR_Y = 24.0
-DOUBLER_LATCH_SLOT = 12
+DOUBLER_PAIR_Y = (24.0, 33.0)
+DOUBLER_LATCH_SLOTS = 18
+DOUBLER_LATCH_SLOT = (SLOTS - DOUBLER_LATCH_SLOTS) // 2
 COUPLE = {"w": "28u", "l": "28u"}
 COUPLE_Y = 5.0
 DOUBLER_LOAD = {"w": "2u", "l": "1.4u", "b": 0}
 BIAS = {"w": "0.5u", "l": "1.9u", "b": 0}
+REFERENCE_SLOT = 15
+DOUBLER_TAIL_X = MIDDLE - 3.91 - REFERENCE_SLOT * TAIL_PITCH
+EMITTER_RISERS = (15.0, 45.0, 196.4)
+LATCH_RISER = 98.0
+COLLECTOR_RISERS = {0: (70.0, 171.4), 1: (75.0, 166.4)}
 
 
 def doubler(half):
@@ -556,20 +641,25 @@ def doubler(half):
     emitter, latch = half["emitter"], half["latch"]
     phase_p, phase_n = half["inp"], half["inn"]
 
-    # pair row, 16 units a side in ABBA order between dummies
-    pair = [None] + abba((collector_p, base_p), (collector_n, base_n)) + [None]
-    pair_lanes, _ = npn_row(DOUBLER_PAIR_Y, pair, (collector_p, collector_n), (base_p, base_n), twist=True)
-    tap_to_vss(DOUBLER_PAIR_Y)
-    B.label("Metal3", MIDDLE, DOUBLER_PAIR_Y, emitter)
+    # pair in two rows of 16 + 16 between dummies, ABBA in the inner row and BAAB in the outer
+    side_p, side_n = (collector_p, base_p), (collector_n, base_n)
+    pair_lanes = []
+    for y, (first, second) in zip(DOUBLER_PAIR_Y, ((side_p, side_n), (side_n, side_p))):
+        units = [None] + abba(first, second) + [None]
+        lanes, _ = npn_row(y, units, (collector_p, collector_n), (base_p, base_n), twist=True)
+        pair_lanes.append(lanes)
+        tap_to_vss(y)
+    B.label("Metal3", MIDDLE, DOUBLER_PAIR_Y[0], emitter)
 
-    # latch, 4 + 4 units
-    units = [(collector_p, collector_n), (collector_n, collector_p), (collector_n, collector_p), (collector_p, collector_n)]
-    latch_lanes, _ = npn_row(DOUBLER_LATCH_Y, [None] + units + units + [None], (collector_p, collector_n),
+    # latch, 8 + 8 units
+    units = abba((collector_p, collector_n), (collector_n, collector_p), 8)
+    last_slot = DOUBLER_LATCH_SLOT + DOUBLER_LATCH_SLOTS - 1
+    latch_lanes, _ = npn_row(DOUBLER_LATCH_Y, [None] + units + [None], (collector_p, collector_n),
                              (collector_n, collector_p), first_slot=DOUBLER_LATCH_SLOT, twist=True)
-    tap_to_vss(DOUBLER_LATCH_Y, DOUBLER_LATCH_SLOT, 10)
+    tap_to_vss(DOUBLER_LATCH_Y, DOUBLER_LATCH_SLOT, DOUBLER_LATCH_SLOTS)
 
     # loads beside the latch row, each on its collector lane's inner end
-    for net, x, side in ((collector_p, slot_x(DOUBLER_LATCH_SLOT) - 8.8, -1), (collector_n, slot_x(DOUBLER_LATCH_SLOT + 9) + 6.4, 1)):
+    for net, x, side in ((collector_p, slot_x(DOUBLER_LATCH_SLOT) - 8.8, -1), (collector_n, slot_x(last_slot) + 6.4, 1)):
         B.pcell("rppd", DOUBLER_LOAD, x, DOUBLER_LATCH_Y - 0.7)
         end, lane_y = outward(latch_lanes[net][0], side)
         B.box("Metal1", x + 0.85, DOUBLER_LATCH_Y + 0.9, x + 1.15, lane_y)
@@ -578,31 +668,31 @@ def doubler(half):
         stack(x + 1.0, DOUBLER_LATCH_Y - 0.98, 1, 3)
         to_strap("vcc", x + 1.0, DOUBLER_LATCH_Y - 0.98, side, "Metal3", 0.4)
 
-    # tails, with the reference unit above the centre line and a shorted dummy below it
-    units = [("vbn", emitter)] * 20 + [("vbn", latch)] * 5 + [None if half["mirror"] else ("vbn", "reference")]
-    lanes = tail_row(DOUBLER_TAIL_Y, units, (emitter, latch), ("vbn", "vtn"))
+    # tails, with the reference unit at the middle above the centre line and a shorted dummy below it
+    pair_tail, latch_tail = ("vbn", emitter), ("vbn", latch)
+    reference = None if half["mirror"] else ("vbn", "reference")
+    units = [pair_tail] * 10 + [latch_tail] * 5 + [reference] + [pair_tail] * 10
+    lanes = tail_row(DOUBLER_TAIL_Y, units, (emitter, latch), ("vbn", "vtn"), DOUBLER_TAIL_X)
     for side in (-1, 1):
         to_strap("vbn", *outward(lanes["vbn"], side), side)
     for side in (-1, 1):
         to_strap("vss", *outward(lanes["vss"], side), side, width=0.8)
-    hline("Metal2", MIDDLE - 2.5, lanes[latch][0], lanes[latch][2], 0.8)
     if "reference" in lanes:
-        low, high, y, _ = lanes["reference"]
-        x = (low + high) / 2
-        stack(x, y, 2, 4)
-        vline("Metal4", x, 0.0, y, 0.6)
-        stack(x, 0.0, 3, 4)
+        y = lanes["reference"][2]
+        stack(MIDDLE, y, 2, 4)
+        vline("Metal4", MIDDLE, 0.0, y, 0.6)
 
     # risers between the rows
-    for x in (15.0, 45.0, 75.0):
-        join_lanes(x, [(DOUBLER_PAIR_Y, 3), (lanes[emitter][2], 2)])
-    join_lanes(MIDDLE, [(DOUBLER_LATCH_Y, 3), (lanes[latch][2], 2)])
-    for net, positions, lane in ((collector_p, (100.0, 141.4), 0), (collector_n, (105.0, 136.4), 1)):
+    for x in EMITTER_RISERS:
+        join_lanes(x, [(y, 3) for y in DOUBLER_PAIR_Y] + [(lanes[emitter][2], 2)])
+    join_lanes(LATCH_RISER, [(DOUBLER_LATCH_Y, 3), (lanes[latch][2], 2)])
+    for lane, positions in COLLECTOR_RISERS.items():
         for x in positions:
             swapped = int(x > MIDDLE)
-            join_lanes(x, [(DOUBLER_PAIR_Y + COLLECTOR_LANES[lane ^ swapped], 2),
-                           (DOUBLER_LATCH_Y + COLLECTOR_LANES[lane ^ swapped], 2),
-                           (DOUBLER_LATCH_Y + BASE_LANES[1 - lane ^ swapped], 2)])
+            points = [(y + COLLECTOR_LANES[lane ^ swapped], 2) for y in DOUBLER_PAIR_Y]
+            points += [(DOUBLER_LATCH_Y + COLLECTOR_LANES[lane ^ swapped], 2),
+                       (DOUBLER_LATCH_Y + BASE_LANES[1 - lane ^ swapped], 2)]
+            join_lanes(x, points)
 
     # coupling capacitors at the row ends, top plates to the spines
     for phase, base in ((phase_p, base_p), (phase_n, base_n)):
@@ -610,9 +700,10 @@ def doubler(half):
         x = -32.0 if side < 0 else ROW_WIDTH + 4.0
         B.pcell("cmim", COUPLE, x, COUPLE_Y)
         edge = -3.7 if side < 0 else ROW_WIDTH + 3.7
-        end, y = outward(pair_lanes[base][0], side)
-        hline("Metal2", min(edge, end), max(edge, end), y, LANE_WIDTH)
-        stack(edge, y, 2, 5)
+        for lanes in pair_lanes:
+            end, y = outward(lanes[base][0], side)
+            hline("Metal2", min(edge, end), max(edge, end), y, LANE_WIDTH)
+            stack(edge, y, 2, 5)
         spine = spine_x(phase)
         inner = x + 2.5 if side < 0 else x + 25.5
         B.box("TopMetal1", min(spine, inner) - 0.82, 17.0, max(spine, inner) + 0.82, 21.0)
@@ -631,24 +722,42 @@ def doubler(half):
 
 # Centre line: reference, its hold capacitor and load
 
+HOLD_TAB = 15.5
+REFERENCE_LOAD_X = 229.75
+
+
 def centre():
+    """The reference line, fed only at its middle so that the bias resistors at its ends see equal drops.
+
+    The tail, the load and the hold capacitor join a Metal4 feeder over the line, and one via stack at
+    the middle joins the feeder to the line.
+    """
     hline("Metal3", -20.3, ROW_WIDTH + 20.3, 0.0, 0.6)
-    B.pcell("cmim", {"w": "25u", "l": "25u"}, 201.0, -12.5)
-    B.box("TopMetal1", 196.68, -1.0, 204.0, 1.0)
-    top_via(197.5, 0.0)
-    stack(197.5, 0.0, 3, 5)
-    hline("Metal5", 226.0, side_x(1, STRAPS["vss"]) + 1.0, 0.0, 1.0)
-    stack(side_x(1, STRAPS["vss"]), 0.0, 4, 5, pair=True)
-    B.pcell("rppd", {"w": "0.5u", "l": "5.8u", "b": 0}, 229.75, 1.0)
-    stack(230.0, 0.72, 1, 3)
-    vline("Metal3", 230.0, 0.0, 0.72, 0.4)
-    stack(230.0, 7.08, 1, 3)
-    to_strap("vcc", 230.0, 7.08, 1, "Metal3", 0.4)
+    stack(MIDDLE, 0.0, 3, 4, pair=True)
+    hline("Metal4", MIDDLE - HOLD_TAB, REFERENCE_LOAD_X + 0.25, 0.0, 1.0)
+
+    # hold capacitor over the doubler tails, its plate on the tails' source lanes
+    B.pcell("cmim", {"w": "25u", "l": "25u"}, MIDDLE - 12.5, -12.5)
+    for side in (-1, 1):
+        tab = MIDDLE + side * HOLD_TAB
+        B.box("TopMetal1", tab, -1.0, MIDDLE + side * 11.5, 1.0)
+        top_via(tab, 0.0)
+        stack(tab, 0.0, 4, 5)
+        for y in (-1, 1):
+            stack(MIDDLE + side * 8.0, y * (DOUBLER_TAIL_Y + TAIL_LANES["source"]), 2, 5, pair=True)
+
+    # reference load to vcc on the right
+    x = REFERENCE_LOAD_X + 0.25
+    B.pcell("rppd", {"w": "0.5u", "l": "5.8u", "b": 0}, REFERENCE_LOAD_X, 1.4)
+    stack(x, 1.12, 1, 4)
+    vline("Metal4", x, 0.0, 1.12, 0.4)
+    stack(x, 7.48, 1, 3)
+    to_strap("vcc", x, 7.48, 1, "Metal3", 0.4)
 
 
 # Spines, shields and straps
 
-EDGE = 127.0
+EDGE = TAIL_TOP + 10.2
 
 
 def spines_and_straps():

@@ -7,7 +7,7 @@ import pya
 GDS = os.environ.get("RING_CORE_GDS", "build/layout/ring_core.gds")
 PNG = os.environ.get("RING_CORE_PNG", "doc/plots/ring_core_layout.png")
 LAYERS = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
-WIDTH, HEIGHT = 1400, 980
+WIDTH, HEIGHT = 1400, 1270
 
 # Show the device and routing layers only, so the picture stays readable and small
 SHOWN = {(1, 0), (5, 0), (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0), (36, 0), (128, 0), (44, 0)}

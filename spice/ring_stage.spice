@@ -2,8 +2,14 @@
 .subckt ring_stage vcc vss inp inn outp outn vbn vtn
 
 * loads
-xload_p vcc outp vss rppd w=16u l=7.2u ; about 120 ohm, 0.3 V swing at typical, 18 times the area of w=4u to cut its mismatch by 4
-xload_n vcc outn vss rppd w=16u l=7.2u ; matches xload_p
+xload_p_1 vcc outp vss rppd w=8u l=14.4u ; four segments of w=8u l=14.4u in parallel, about 120 ohm, four times the area of one w=16u l=7.2u to halve its mismatch
+xload_p_2 vcc outp vss rppd w=8u l=14.4u
+xload_p_3 vcc outp vss rppd w=8u l=14.4u
+xload_p_4 vcc outp vss rppd w=8u l=14.4u
+xload_n_1 vcc outn vss rppd w=8u l=14.4u ; matches xload_p, interleaved with it in one row
+xload_n_2 vcc outn vss rppd w=8u l=14.4u
+xload_n_3 vcc outn vss rppd w=8u l=14.4u
+xload_n_4 vcc outn vss rppd w=8u l=14.4u
 
 * input pair
 xpair_p_1 outn inp pair_tail vss npn13G2 Nx=1 ; unit device, 16 a side cut the area mismatch by 4
@@ -74,7 +80,7 @@ xlatch_n_15 outp outn latch_tail vss npn13G2 Nx=1
 xlatch_n_16 outp outn latch_tail vss npn13G2 Nx=1
 
 * tails
-xtail_pair pair_tail vbn vss vss sg13_hv_nmos w=24u l=1.5u ng=4 ad=3.6p as=5.4p pd=14.4u ps=26.4u m=44 ; 2.2 mA, sets band 0 above 3.2 GHz at slow
-xtail_latch latch_tail vbn vss vss sg13_hv_nmos w=24u l=1.5u ng=4 ad=3.6p as=5.4p pd=14.4u ps=26.4u m=40 ; 2 mA, the fixed latch share
-xtail_tune pair_tail vtn vss vss sg13_hv_nmos w=24u l=1.5u ng=4 ad=3.6p as=5.4p pd=14.4u ps=26.4u m=30 ; 1.5 mA at vtune = 0.9 V, holds 13.5 %/V at band 0 at slow
+xtail_pair pair_tail vbn vss vss sg13_hv_nmos w=24u l=1.5u ng=4 ad=3.6p as=5.4p pd=14.4u ps=26.4u m=60 ; 3 mA, with the other two tails up to 7.95 mA a stage, for the doubler's base amplitude
+xtail_latch latch_tail vbn vss vss sg13_hv_nmos w=24u l=1.5u ng=4 ad=3.6p as=5.4p pd=14.4u ps=26.4u m=45 ; 2.25 mA, the fixed latch share; 60 units held band 0 under 6.4 GHz at slow
+xtail_tune pair_tail vtn vss vss sg13_hv_nmos w=24u l=1.5u ng=4 ad=3.6p as=5.4p pd=14.4u ps=26.4u m=54 ; 2.7 mA at vtune = 0.9 V, keeps the tuning gain with the larger fixed tails
 .ends ring_stage

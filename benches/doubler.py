@@ -29,23 +29,10 @@ FINAL_STOPS = (13.6e-9, 20e-9)
 WINDOW_AGREEMENT = 0.05e-12
 FIRST_BANDS = (0, 16)
 
-# Band, vtune and ring gain (Hz/V) at 3.2 GHz at each corner's conditions (corner, temp, vcc), with ring_core
-# extracted and the nominal models. The band is the one nearest 3.2 GHz at vdd / 2, as the band search finds it.
-# The corners' own rows come from the ring bench's band table on the code of 23d2afe (32 fF bank unit), and the
-# cold rows from hand runs of this bench's search deck on the 30 fF unit (code of a05e181), moved down one band as
-# the corners' own rows moved. One search run at the recorded point and a step along the recorded gain replace the
-# four-run search, and a sample outside the tuning range there is searched in full.
-STARTS = {
-    ("typ", 25.0, 1.8): (12, 0.55, 870e6),
-    ("slow", 125.0, 1.71): (4, 0.514, 601e6),
-    ("fast", -40.0, 1.89): (22, 0.636, 1229e6),
-    ("typ", -40.0, 1.71): (12, 0.585, 1000e6),
-    ("fast", -40.0, 1.71): (22, 0.66, 1220e6),
-    ("slow", -40.0, 1.71): (5, 0.605, 835e6),
-}
 SEARCH_VTUNE = (0.45, 0.75)
-VTUNE_LIMITS = (0.0, 1.2)
-BAND_MOVES = 2
+# the loop's tuning window, inside which the band search leaves vtune
+VTUNE_LIMITS = (0.3, 0.9)
+BAND_MOVES = 4
 KICK = "pulse(0 200u 20p 10p 10p 60p 1)"
 RETRY_KICK = "pulse(0 150u 40p 10p 10p 60p 1)"
 # Shunt every node with 1 Tohm on a retry. It brought back an operating point that ended in NaN, where more gmin
@@ -203,19 +190,7 @@ def final_run(files, band, vtune, stop):
 
 
 def start_point(files, corner, target):
-    """(band, vtune, gain) for the target: one run at the recorded point of these conditions, then the full
-    search where none is recorded or the step leaves the tuning range."""
-    key = (corner["name"], corner["temp"], corner["vcc"])
-    if key in STARTS:
-        band, recorded, gain = STARTS[key]
-        found = measure_ring(files, [(band, recorded)])[0]
-        vtune = recorded + (target - found) / gain
-        print(f"band {band}: {found / 1e9:.4f} GHz at the recorded {recorded:.4f} V", flush=True)
-        if VTUNE_LIMITS[0] <= vtune <= VTUNE_LIMITS[1]:
-            return band, vtune, gain
-        print(f"band {band} asks {vtune:.3f} V: searching in full", flush=True)
-    else:
-        print(f"no recorded point at {key}: searching in full", flush=True)
+    """(band, vtune, gain) for the target, from the bench's own short runs at these conditions."""
     band = choose_band(files, target)
     return choose_vtune(files, band, target)
 

@@ -57,15 +57,9 @@ def test_choose_point_brings_vtune_into_the_window(monkeypatch):
         return [bowed_ring(band, vtune) for band, vtune in points]
     monkeypatch.setattr(doubler, "measure_ring", measure_ring)
 
-    # The bench's own search alone lands several bands too slow
-    first_band, first_vtune, _ = doubler.start_point(None, CORNER, 3.2e9)
-    assert first_vtune > crossing_runs.WINDOW[1]
-    runs.clear()
-
     band, vtune, gain = crossing_runs.choose_point(None, CORNER, 3.2e9)
-    print(f"bench search: band {first_band} at {first_vtune:.3f} V, crossing search: band {band} at {vtune:.3f} V")
+    print(f"crossing search: band {band} at {vtune:.3f} V")
     assert crossing_runs.WINDOW[0] <= vtune <= crossing_runs.WINDOW[1]
-    assert band < first_band
     assert bowed_ring(band, vtune) == pytest.approx(3.2e9, rel=0.01)
     assert gain > 0
     assert len(runs) <= 12

@@ -209,14 +209,15 @@ def test_choose_vtune_in_band(monkeypatch):
     assert gain == pytest.approx(0.2 * model(8, 0.6), rel=1e-9)
 
 
-@pytest.mark.parametrize("start, target, found", [(17, 3.2e9, 16), (0, 3.1e9, 2)])
+@pytest.mark.parametrize("start, target, found", [(15, 3.2e9, 11), (2, 3.2e9, 4)])
 def test_choose_vtune_moves_band(monkeypatch, start, target, found):
-    """Moves to a faster band from 17 and to a slower band from 0 when the vtune limits miss the target."""
+    """Moves to a faster band from 15 and to a slower band from 2 until vtune lies in the tuning window."""
     model = ring_model()
     fake_measure(monkeypatch, model)
     band, vtune, _ = doubler.choose_vtune(("header", "netlist", "folder"), start, target)
     assert band == found
     assert model(found, vtune) == pytest.approx(target, rel=1e-9)
+    assert doubler.VTUNE_LIMITS[0] <= vtune <= doubler.VTUNE_LIMITS[1]
 
 
 def test_choose_vtune_failures(monkeypatch):
@@ -230,31 +231,16 @@ def test_choose_vtune_failures(monkeypatch):
     windows = fake_measure(monkeypatch, ring_model())
     with pytest.raises(waves.MeasurementError):
         doubler.choose_vtune(files, 20, 2.0e9)
-    assert windows == [20, 21, 22]
+    assert windows == [20, 21, 22, 23, 24]
 
 
-def test_start_point_steps_from_the_recorded_point(monkeypatch):
-    model = ring_model()
-    fake_measure(monkeypatch, model)
-    monkeypatch.setitem(doubler.STARTS, ("nokit_corner", 25.0, 1.8), (8, 0.55, 0.2 * model(8, 0.6)))
-    monkeypatch.setattr(doubler, "choose_band", lambda files, target: pytest.fail("searched in full"))
-    corner = {"name": "nokit_corner", "temp": 25.0, "vcc": 1.8}
-    band, vtune, gain = doubler.start_point(("header", "netlist", "folder"), corner, 3.2e9)
-    assert band == 8
-    assert model(8, vtune) == pytest.approx(3.2e9, rel=1e-9)
-    assert gain == pytest.approx(0.2 * model(8, 0.6))
-
-
-@pytest.mark.parametrize("name, recorded", [("nokit_corner", (0, 0.6, 0.2e9)), ("unrecorded", None)])
-def test_start_point_searches_in_full(monkeypatch, name, recorded):
-    """A step that leaves the tuning range, or conditions with no recorded point, search as before."""
+def test_start_point_searches_from_its_own_runs(monkeypatch):
     model = ring_model()
     windows = fake_measure(monkeypatch, model)
-    if recorded:
-        monkeypatch.setitem(doubler.STARTS, (name, 25.0, 1.8), recorded)
-    corner = {"name": name, "temp": 25.0, "vcc": 1.8}
+    corner = {"name": "nokit_corner", "temp": 25.0, "vcc": 1.8}
     band, vtune, _ = doubler.start_point(("header", "netlist", "folder"), corner, 3.2e9)
     assert band == 8 and windows == [8]
+    assert doubler.VTUNE_LIMITS[0] <= vtune <= doubler.VTUNE_LIMITS[1]
     assert model(8, vtune) == pytest.approx(3.2e9, rel=1e-9)
 
 

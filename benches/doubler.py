@@ -27,7 +27,7 @@ PERIODS = 16
 # before failing.
 FINAL_STOPS = (13.6e-9, 20e-9)
 WINDOW_AGREEMENT = 0.05e-12
-FIRST_BANDS = (0, 16)
+FIRST_BANDS = (0, 8, 16)
 
 SEARCH_VTUNE = (0.45, 0.75)
 # the loop's tuning window, inside which the band search leaves vtune
@@ -93,8 +93,6 @@ xring vcc_ring vdd 0 en vtune b0 b1 b2 b3 b4 vbn ip in qp qn dbl_p dbl_n ring
 xloads vcc_fwd vcc_quad vcc_divider vcc_load vdd 0 ip in qp qn vbn dbl_p dbl_n fwd_p fwd_n ring_loads
 
 .option method=trap{" klu" if klu else ""}{" " + RETRY_OPTIONS if retry else ""}
-* starting guess for the bias, which the operating point of the extracted core needs at some bands
-.nodeset v(vbn)=0.8 v(icp_ref)=0.7
 .control
 set num_threads=1
 set wr_singlescale
@@ -156,14 +154,20 @@ def measure_window(files, band):
 
 
 def choose_band(files, target):
-    """Band nearest the target at mid vtune, from 1/f linear in the band code."""
-    low, high = FIRST_BANDS
-    fast, slow = measure_ring(files, [(low, 0.6), (high, 0.6)])
-    print(f"band {low}: {fast / 1e9:.4f} GHz, band {high}: {slow / 1e9:.4f} GHz at vtune 0.6 V", flush=True)
-    if not fast > slow:
+    """Band nearest the target at mid vtune, from 1/f linear in the band code between the nearest two of
+    FIRST_BANDS. The bank's steps shrink toward band 0, so one line through bands 0 and 16 put the slow corner's
+    band three codes too fast."""
+    found = measure_ring(files, [(band, 0.6) for band in FIRST_BANDS])
+    print(", ".join(f"band {band}: {frequency / 1e9:.4f} GHz" for band, frequency in zip(FIRST_BANDS, found))
+          + " at vtune 0.6 V", flush=True)
+    if not all(faster > slower for faster, slower in zip(found[:-1], found[1:])):
         raise waves.MeasurementError("ring frequency does not fall with band code")
-    slope = (1 / slow - 1 / fast) / (high - low)
-    return min(31, max(0, round(low + (1 / target - 1 / fast) / slope)))
+    periods = [1 / frequency for frequency in found]
+    segment = next((index for index in range(len(periods) - 1) if 1 / target <= periods[index + 1]),
+                   len(periods) - 2)
+    low, high = FIRST_BANDS[segment], FIRST_BANDS[segment + 1]
+    slope = (periods[segment + 1] - periods[segment]) / (high - low)
+    return min(31, max(0, round(low + (1 / target - periods[segment]) / slope)))
 
 
 def choose_vtune(files, band, target):

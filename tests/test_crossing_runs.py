@@ -76,7 +76,7 @@ def test_choose_point_keeps_a_point_inside_the_window(monkeypatch):
     assert crossing_runs.WINDOW[0] <= expected[1] <= crossing_runs.WINDOW[1]
     runs.clear()
     assert crossing_runs.choose_point(None, CORNER, 3.2e9) == expected
-    assert len(runs) == 4
+    assert len(runs) == len(doubler.FIRST_BANDS) + 2
 
 
 def test_choose_point_of_a_dead_ring_fails(monkeypatch):

@@ -255,6 +255,24 @@ Mismatch run with the AC-coupled stage 2
 Alternation on the extracted core
   With ring_core extracted, the doubler bench's 16 samples gave up to 2.96 ps of alternation at the slow corner, 2.82 ps at typical and 2.31 ps at the fast corner, sample 13 each time, with 4 of 48 samples above 2 ps (doc/layout.rst, Schematic against extracted). The budget by group at the slow corner names the ring loads first (1.47 ps worst, 1.10 ps RMS over seeds 13, 6 and 1), then the doubler pairs (0.92 ps) and the ring pairs and latches (0.60 ps), as on the schematic (the budget of one group's mismatch at a time, by hand on the code of commit ea3f320, extracted core). The sensitivity budget that replaced it ranks the doubler Q pair, the ring latches and the doubler I pair above the ring loads at slow (doc/alternation_budget.rst). No fix was tried on the drawn core, and the row stays open. Attempt 3 of Alternation after AC coupling raised the ring loads only together with the doubler pairs, so the ring loads alone are the next change to try, and a larger load area must then be drawn and extracted again.
 
+Alternation read before the couplings settled
+  The doubler bench read alternation from 2.9 to 5.6 ns. Slow sample 6 of the 32 fF bank read 3.60 ps in a window from 2.7 ns, 2.31 ps from 7.7 ns and 2.26 ps from 10 ns (hand run of its deck to 20 ns, extracted core of b0d59e7), because the doubler's 1 kohm and 1.18 pF couplings, its reference and the ring's own common mode settle with a time constant of about 2 ns. Smaller hold capacitance on the doubler's reference and a faster fwd_buffer reference did not shorten it. The bench now runs to 13.6 ns, reads the two windows of 16 periods that end the run and takes its figures from the later one, and it runs once more to 20 ns when the two differ by more than 0.05 ps, failing if they still differ.
+
+Q pair offset turned into more alternation by fwd_buffer
+  One mV on the doubler's Q pair gave 1.07 ps of alternation at slow and one mV on the I pair 0.45 ps, while the doubler's own output moved its rising edges by 0.57 and 0.46 ps/mV. An I offset widens a high pulse of the doubler output and a Q offset a low pulse, and a rising edge of a band-limited buffer comes later after a longer low level, so only the Q offset was amplified on rising edges (falling edges showed the reverse). An .ac of fwd_buffer at slow passed 3.2 GHz 1.92 times as strongly as 6.4 GHz, most of it in stage 1, whose 16 units a side and the 8 bases of stage 2 loaded its 290 ohm collectors. Stage 1's offset stops at the coupling to stage 2 (0.003 ps/mV in the budget), so stage 1 now has 4 units a side and stage 2 2 units a side, and the ratio is 1.42 with a near-linear phase. The two pairs then gave 0.52 and 0.51 ps/mV, and the budget's spread fell from 1.69 to 1.08 ps (``make alternation-budget`` at slow on the code of e84c37c with the earlier core, extracted).
+
+Kickback of the divider's unequally loaded latches
+  The first cml_div2's slave drove the second stage's clock input while its master carried only its wiring, so ip and in saw different kickback through the clock coupling: -0.16 ps of nominal alternation at slow, and +0.28 ps with the divider's clock inputs swapped. A second dummy divider on the master balanced it (+0.04 ps both ways) but stopped the first stage dividing at 5.0 and 6.4 GHz (divider_prescale at slow), and a passive copy of a clock input on the master left 0.06 ps between the two cases. Each latch of the first stage now drives one follower (npn13G2 Nx=1 with a 100 uA tail), the second stage is the half-size cml_div2_light clocked from the slave's followers, the master's followers carry a passive copy of its clock input, and every output of the first stage and of the Q dummy carries the same 5 fF of wire, because a wire on one latch alone moved the alternation by 0.02 ps. The swap then moves the nominal alternation by 0.002 ps (budget bench at slow on the code of 6587f0d, extracted core), for 0.26 mA more.
+
+Base amplitude not raised by the ring current
+  The ring's tails went from 44, 40 and 30 units to 60, 45 and 54 units, to raise the doubler's base amplitude by about 1.4 times. At 3.2 GHz the ring at slow still swings 0.27 V (ring_swing_v, against 0.28 V before), because the faster ring now reaches 3.2 GHz two bands higher, with about 0.33 pF of bank on each phase against 0.13 pF, and the current that would have raised the swing charges that capacitance. The current bought range, which the bank took back, and the doubler pairs' sensitivity stayed at 0.59 and 0.56 ps/mV with 32 units a side. The spread of the budget is 0.82 ps at slow against the 0.68 ps aimed at (budget bench on the code of 6587f0d, extracted core).
+
+Band 0 below 6.4 GHz with a 60-unit latch tail
+  With the tails at 60, 60 and 54 units and the redrawn core, band 0 with vtune at 0.9 V reached only 6.05 GHz of forwarded clock at slow (core_reach), and the schematic core 8.09 GHz against 10.92 GHz with a 40-unit latch. The latch tail is now 45 units. A weaker latch also raised the slowest band, so the bank unit went from 32 to 55.7 fF, which cost band 0 only 0.3 % and brought range_low at fast to 4.07 GHz. The ring bench then gave range_high 7.40 GHz and band_overlap 13.5 % at slow and range_low 4.07 GHz at fast (extracted core of e7e1254).
+
+Band search from recorded points
+  The doubler bench started from a band and vtune recorded for the earlier core and stepped along a recorded gain, which put the redrawn core's samples at vtune 0.11 to 0.38 V and needed a second final run for many of them. It now searches from its own short runs only. The line of 1/f through bands 0 and 16 put the slow corner's band three codes too fast, because the bank's steps shrink toward band 0, so the band comes from the nearest two of bands 0, 8 and 16, and vtune must lie within 0.3 to 0.9 V. The guess of the bias's levels (.nodeset) that the older core needed stopped the operating point of every search run at vtune 0.75 V in bands 3 to 6 and is gone.
+
 Operating point of a search run
   Mismatch sample 12 at the slow corner stopped in its band 3 search run at vtune = 0.75 V with "Transient op failed, timestep too small", so that sample gave no figure. The same failure was met once with the 32-unit doubler pairs. The message comes from the operating point before the transient, where gmin and source stepping both gave up. The bench now runs such a run once more with rshunt = 1e12 (1 Tohm from every node to ground), half the time step and a smaller, later start-up kick, and it prints the first error and the outcome of the second run on lines that begin with "retry". A second failure still fails the sample. With the present circuit the same run of sample 12 passes at the first attempt.
 
@@ -749,6 +767,9 @@ Children dropped from the library
 
 Doubler outputs end inside the core
   The drawn core labels dbl_p and dbl_n at the middle of the doubler's Metal3 emitter straps, so the extraction ends there and the run out to fwd_buffer is not drawn. spice/ring.spice keeps 10 fF of wire estimate on each output for that run (about 100 um from a strap's end past the side straps to fwd_buffer's input). The estimate goes once the core carries the outputs to its edge.
+
+Tail current along the doubler's reference line
+  The 0.6 um Metal3 line that carries the doubler's bias reference to its four 1 kohm bias resistors was fed by the reference tail and load near its right end, so the base current of the left taps ran about 250 um along it, about 0.14 mV between matched taps. The tail is now the middle unit of the doubler's tail row, the hold capacitor is centred over the tails, and a Metal4 feeder meets the line only at its middle, with the bias resistors tapped 140.7 um either side, so the matched taps see equal drops (doc/layout.rst, Bias lines).
 
 Operating point lost on the reduced netlist
   With the MOS fingers merged and the shorted dummies dropped (doc/layout.rst, Reduced netlist), the ring bench's run of band 24 with vtune at 0.9 V at the slow corner found no operating point, and ngspice stopped at the bias cell's npn13G2 xq1_1. The same deck converges on Magic's netlist, and every other run agreed with it within 16 ppm. With the loop bench's starting guess for the bias (.nodeset v(vbn)=0.8 v(icp_ref)=0.7) the same deck converged on the reduced netlist by hand. The ring deck does not carry the guess yet, so the benches keep Magic's netlist.

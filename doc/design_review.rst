@@ -172,11 +172,31 @@ The plan was reviewed before design by reviewers who had only the requirement an
      - high
      - Each bench makes its own fits in its own run folder, and model.shared_fit is gone.
      - no shared folder or lock in benches/; each loop run folder holds its own ring, charge, filter and tune decks.
+   * - X6
+     - The doubler pairs set most of the alternation, and one mV on the Q pair gave 1.08 ps at slow against 0.45 ps on the I pair.
+     - high
+     - The Q pair's excess came from fwd_buffer, which passed 3.2 GHz 1.9 times as strongly as 6.4 GHz, so a widened low pulse delayed the next rising edge (doc/design_notes.rst, Q pair offset turned into more alternation by fwd_buffer). Its stages now have 4 and 2 units a side. The doubler pairs have 32 units a side, the ring loads four interleaved segments of four times the area, and the ring's tails 60, 45 and 54 units.
+     - budget bench at slow (alternation_spread, each group's sensitivity times the kit's spread, the I and Q pairs 0.59 and 0.56 ps/mV); doubler bench (alternation) at every corner.
+   * - X7
+     - The doubler's bias line carried the reference's current past the matched taps of its four bias resistors.
+     - medium
+     - The reference tail, load and hold capacitor meet a feeder that joins the line at its middle, and the bias resistors tap it symmetrically.
+     - the hand estimate of every bias line's drop between matched taps in doc/layout.rst (Bias lines), under 0.05 mV.
+   * - X8
+     - The first divider stage loaded its slave and not its master, so swapping its clock inputs moved the nominal alternation at slow from -0.16 to +0.28 ps.
+     - low
+     - Followers on both latches of the first stage, the half-size cml_div2_light as the second stage on the slave's followers, a passive copy of its clock input on the master's, and the same wire on every output of the first stage and of the Q dummy.
+     - budget bench at slow: divider_swap_ps, the nominal alternation with the clock inputs swapped less that in order (0.002 ps).
    * - X9
      - The transistor run was six cycles from 0.9 ns late at the model's lock vtune, and never in lock.
      - high
      - Ten reference cycles from the vtune at which the transistor ring runs within 0.02 % of 3.2 GHz (lock runs of the ring bench's deck from a warm run's levels), with div_out about 200 ps late, vtune held at that level until pump_en rises, and power read in it.
      - loop bench at every corner: the ten counted periods, the sign of the first vtune step (transistor_count, transistor_sign) and power.
+   * - X10
+     - The doubler bench read its window while the couplings were still settling (3.51 ps against 2.26 ps settled for slow sample 6).
+     - high
+     - The bench runs to 13.6 ns and reads two windows of 16 periods that end the run, runs once more to 20 ns when they differ by more than 0.05 ps, and fails if they still differ.
+     - doubler bench at every corner: alternation_earlier_ps beside alternation_ps for every sample.
    * - Y1
      - A C2 of 0.26 pF would cost 7 to 9 dB of spur, and no filter gives 55 degrees at a 5.7 MHz crossover.
      - high
@@ -187,6 +207,11 @@ The plan was reviewed before design by reviewers who had only the requirement an
      - high
      - Holder tails of 1.25 Icp on each side in groups that follow the code, 2 pF on the dummy, and a compensation capacitor of 4 pF against about 0.2 pF of gate load at code 7.
      - pump bench at every corner: the dummy's largest excursion from vtune in the charge runs at code 7 (and at codes 0 and the table's highest up to the clean-clone run of 301c180), and the kick at code 7 (pump_kick).
+   * - Y3
+     - A spread under 1 ps fails the 2 ps row one seed in two; the budget is a spread of 0.68 ps.
+     - high
+     - The spread is budgeted as each group's sensitivity times the kit's spread and printed beside the worst sample. The ring's extra current bought range rather than base amplitude (doc/design_notes.rst, Base amplitude not raised by the ring current), and the spread stands at 0.82 ps, open.
+     - budget bench at slow (alternation_spread, open in signoff/pending); doubler bench (alternation) at every corner.
    * - Y4
      - The model started from the transistor ring's vtune, where its ring table can be off by 0.13 to 0.17 %, which alone uses up the 20 % of a 200 ps step.
      - medium

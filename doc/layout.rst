@@ -15,12 +15,14 @@ One klayout.db script, layout/ring_core.py, draws the cell. It places the kit's 
 .. image:: plots/ring_core_layout.png
    :width: 100%
 
-The cell is 386.4 um wide and 349.4 um high, 135,008 um² (ring_core.area_um2 of the lvs check).
+The cell is 386.4 um wide and 328.2 um high, 126,820 um² (ring_core.area_um2 of the lvs check).
 
 Placement
 ---------
 
-The I half (stage_i, bank_i and the doubler's I pair) is drawn above the horizontal centre line, and the Q half is its mirror image below it. Both halves use the same script code with a mirrored transform, so every row, lane and via of one half has its twin in the other. The strips of the I half are listed below from the centre line outward, with the height of each row's centre above that line.
+The I half (stage_i, bank_i and the doubler's I pair) is drawn above the horizontal centre line, and the Q half is its mirror image below it. Both halves use the same script code with a mirrored transform, so every row, lane and via of one half has its twin in the other.
+
+Each half is also its own mirror image about the vertical middle line with the two phases of every pair exchanged (ip with in, qp with qn, and the doubler's and the bank's p nets with their n nets). The schematic is symmetric under that exchange, which shifts the ring by half a period, so the forwarded clock must show no period alternation with nominal models. Only the centre line (the reference tail, its feeder and the reference load) and the crossings of the twisted lanes depart from the mirror image. The strips of the I half are listed below from the centre line outward, with the height of each row's centre above that line.
 
 .. list-table::
    :header-rows: 1
@@ -33,7 +35,7 @@ The I half (stage_i, bank_i and the doubler's I pair) is drawn above the horizon
      - the doubler's reference line on Metal3 with its Metal4 feeder, the 25 um hold capacitor centred on the middle over the doubler tails, the reference load at the right end, the four bias resistors at the row ends
    * - Doubler tails
      - 3.6 to 9.6 um
-     - 20 pair tail units, 5 latch tail units and the reference tail at the middle (a shorted dummy in the Q half)
+     - 20 pair tail units, with the 5 latch tail units in the middle between the reference tail on their left and a shorted dummy on their right (two dummies in the Q half)
    * - Doubler latch row
      - 15.0 um
      - 8 + 8 latch units between two dummies, the two 200 ohm loads at its ends
@@ -42,10 +44,10 @@ The I half (stage_i, bank_i and the doubler's I pair) is drawn above the horizon
      - 16 + 16 pair units in each row between two dummies, the 28 um coupling capacitors at both ends
    * - Bank switches
      - 38.0 to 60.4 um
-     - the ten switches and ten bleed resistors, under the capacitor group of their bit, and the five bit lanes below them
+     - the ten switches and ten bleed resistors, each under its own capacitor group, and the five bit lanes below them
    * - Bank capacitors
-     - 61.0 and 69.7 um
-     - two rows of 31 units of 38.4 fF (w=l=5.04u), outp nearer the centre and outn outside it
+     - 64.0 and 73.8 um
+     - two rows of units of w=l=6.07u, each net of the bank on the side of its own spine
    * - Ring pair row
      - 77.9 um
      - 16 + 16 pair units between two dummies
@@ -64,17 +66,21 @@ The npn13G2 rows and the full tail rows are 241.4 um long and share one left edg
 Rows
 ----
 
-Each npn13G2 row has 34 slots at a pitch of 7.1 um. The 16 units of each side are interleaved in common-centroid order (A B B A, repeated), and a dummy closes each end. The doubler's pairs have 32 units a side in two such rows, A B B A in the inner row and B A A B in the outer one, so that each pair's centroid is common both along the rows and across them. The doubler's latch row has 18 slots, with 8 units a side between its dummies. A dummy has its collector, base and emitter joined on Metal1 and tied to the substrate tap below the row, so the match drops it. The emitters of a row reach a Metal3 strap through two Via2 on the cell's own Metal2 emitter pad. The collectors go up to two Metal2 lanes above the emitters (1.6 and 3.6 um from the emitter) and the bases down to two lanes below them (1.65 and 3.4 um).
+Each npn13G2 row has 34 slots at a pitch of 7.1 um. The 16 units of each side are interleaved in common-centroid order, A B B A repeated on the left half of the row and B A A B repeated on the right half, and a dummy closes each end. The row is then its own mirror image with the two sides exchanged, and the centroids of both sides still fall on the middle. The doubler's pairs have 32 units a side in two such rows, starting A B B A in the inner row and B A A B in the outer one, so that each pair's centroid is common both along the rows and across them. The doubler's latch row has 18 slots, with 8 units a side between its dummies. A dummy has its collector, base and emitter joined on Metal1 and tied to the substrate tap below the row, so the match drops it. The emitters of a row reach a Metal3 strap through two Via2 on the cell's own Metal2 emitter pad. The collectors go up to two Metal2 lanes above the emitters (1.6 and 3.6 um from the emitter) and the bases down to two lanes below them (1.65 and 3.4 um).
 
-In the ring and doubler rows the two nets of each lane pair trade places at the middle of the row. The first net steps out over the second on Metal3, and the second steps in under it on Metal1. Each net therefore has the inner lane on one half of the row and the outer lane on the other, and both leave the row on the inner lane toward their own side. The lanes are 0.3 um wide and run the whole row, so the two phases of a pair carry the same length of wire.
+In the ring and doubler rows the two nets of each lane pair trade places at the middle of the row. One net steps out over the other on Metal3, and the other steps in under it on Metal1. Each net therefore has the inner lane on one half of the row and the outer lane on the other, and both leave the row on the inner lane toward their own side. The lanes are 0.3 um wide and run the whole row, so the two phases of a pair carry the same length of wire.
+
+A crossing cannot be its own mirror image, and the net that takes the Metal1 step sees slightly more capacitance to the substrate. The crossing is therefore mirrored in some lane pairs (the flips argument of npn_row), so that every phase, base and collector takes the Metal3 step in as many crossings as the Metal1 step. In the ring stages the base lanes of the pair row and the collector lanes of the latch row are mirrored. In the doubler both lane pairs of the inner pair row are mirrored, while the latch row's collector and base lanes already cross in opposite senses.
 
 The tails are sg13_hv_nmos units of w=24u l=1.5u ng=4, abutted at 7.52 um so that neighbours share a source. Their gates are strapped in poly below the fingers and reach the vbn or vtn lane through Metal1. Metal2 lanes over the fingers carry vss and the two drain nets, and Metal4 risers carry the tail currents up to the emitter straps of the pair and latch rows. A ptap1 strip runs beside every row and ties the substrate to vss, so that no n+ region lies more than 20 um from a tie.
 
-A ring stage has 60 pair tail units, 60 latch tail units and 54 tuning tail units, set by PAIR_TAILS, LATCH_TAILS and TUNE_TAILS at the top of the tail placement in layout/ring_core.py. The script fills them in that order into rows of 32 and puts the smaller group of a mixed row in its middle. The risers stand at fixed places (TAIL_RISERS), and the script stops with an error when a row holds a drain net that no riser reaches. You can therefore change the counts in spice/ring_stage.spice and in the script and run ``make layout`` again.
+A ring stage has 60 pair tail units, 45 latch tail units and 54 tuning tail units, set by PAIR_TAILS, LATCH_TAILS and TUNE_TAILS at the top of the tail placement in layout/ring_core.py. The script fills them in that order into rows of 32 and puts the smaller group of a mixed row in its middle. The risers stand at fixed places (TAIL_RISERS), and the script stops with an error when a row holds a drain net that no riser reaches. You can therefore change the counts in spice/ring_stage.spice and in the script and run ``make layout`` again.
 
-Each ring load is four rppd segments of w=8u l=14.4u in parallel. Both loads of a stage share one row above the latch row, in the order A B B A A B B A at a pitch of 9 um, with a dummy segment at each end. Each segment drops on Metal3 to the latch row's collector lane of its net. Because those lanes trade places at the middle of the row, each net reaches its inner lane from two segments and its outer lane from the other two. A ptap1 strip runs under the row. Each dummy has both ends tied to that strip on Metal1, so all three of its terminals are on vss, and both LVS and scripts/reduce_extracted.py drop it in the same way as the shorted npn13G2 dummies. The tops of the segments take vcc from a 6 um TopMetal1 strip that runs across the cell to the vcc straps on both sides.
+Each ring load is four rppd segments of w=8u l=14.4u in parallel. Both loads of a stage share one row above the latch row, in the order A B B A B A A B at a pitch of 9 um, with a dummy segment at each end. Each segment drops on Metal3 to the latch row's collector lane of its net. Because those lanes trade places at the middle of the row, each net reaches its inner lane from two segments and its outer lane from the other two. A ptap1 strip runs under the row. Each dummy has both ends tied to that strip on Metal1, so all three of its terminals are on vss, and both LVS and scripts/reduce_extracted.py drop it in the same way as the shorted npn13G2 dummies. The tops of the segments take vcc from a 6 um TopMetal1 strip that runs across the cell to the vcc straps on both sides.
 
-The bank's units are grouped by bit on one Metal5 bottom plate for each group. The top plates of a row are joined on TopMetal1 and carried to the spine of their phase. Each group's plate drops on a Metal4 riser to its switch and bleed resistor below, and the bit lanes run under the switches, away from every phase wire.
+Each net of a bank (qp and qn for bank_i, in and ip for bank_q) fills both capacitor rows on the side of its own spine, and the other net's half is its mirror image. From the outer end inward a side holds the groups of bit 4, 3, 2 and 1 in both rows (8, 4, 2 and 1 units a row) and the single unit of bit 0 in the lower row, 31 units a side with a 3 um gap at the middle. The units of a group share one Metal5 bottom plate in each row. The top plates of each row half are joined on TopMetal1 and carried to the spine. Each group's switch and bleed resistor sit below the group, and its Metal4 riser runs up under the lower row's plate to the upper row's, so a riser passes only plates of its own net. The bit lanes run under the switches, away from every phase wire.
+
+Both rows of a side therefore see the same neighbours as the mirrored rows of the other side. Note that a bank whose two nets each take one row is not symmetric, because only the upper row lies next to the ring pair row and its pair tail, which swings at twice the ring frequency.
 
 The doubler's coupling capacitors have their top plate on the ring phase and their bottom plate on the base, so the Metal5 plate's capacitance loads the base and not the ring.
 
@@ -85,9 +91,11 @@ Each phase has one Metal4 spine that collects its lanes, its bank row and its co
 
 vcc and vss run on 2 um Metal4 straps on both sides, and Metal5 straps across the top and bottom edges join the two sides. vbn, vtn and b0 to b4 have 1 um straps on both sides. Every lane reaches the straps on both sides, so no phase spine has more lanes passing under it than another. Every port is labelled on Metal4 (the doubler outputs dbl_p and dbl_n on their Metal3 emitter straps) in the top cell.
 
-The doubler's reference line is 0.6 um of Metal3 on the centre line, with the four bias resistors at its ends, 140.7 um either side of the middle. The reference tail (the middle unit of the I half's doubler tail row), the reference load at the right end and both tabs of the hold capacitor join a 1 um Metal4 feeder above the line, and one via stack joins the feeder to the line at its middle. The tail and load currents therefore never flow along the line. The hold capacitor is centred on the middle over the doubler tails of both halves, and its bottom plate reaches vss through the tails' source lanes.
+The doubler's reference line is 0.6 um of Metal3 on the centre line, with the four bias resistors at its ends, 140.7 um either side of the middle. The reference tail (left of the latch tails in the I half's doubler tail row), the reference load at the right end and both tabs of the hold capacitor join a 1 um Metal4 feeder above the line, and one via stack joins the feeder to the line at its middle. The tail and load currents therefore never flow along the line. The hold capacitor is centred on the middle over the doubler tails of both halves, and its bottom plate reaches vss through the tails' source lanes. The reference load takes vcc on a Metal3 lane that runs under the right coupling capacitor to the right strap, so the same lane is drawn out to the left strap to give the other base plate the same wire below it.
 
-The table gives the extracted capacitance on the main nets. Each figure is the sum of the capacitors on the net in Magic's netlist of the core (build/extracted/magic/ring_core.spice), written by ``make extracted`` on the code that follows commit b0d59e7 (extracted layout, Magic, capacitance only). The capacitance of the devices themselves is in their models and is not in these figures.
+The doubler's tail row is centred on the middle. The pair tail reaches the emitter straps of both pair rows through four Metal4 risers, 30 and 45 um from each end of the rows, and the latch tail reaches the latch row through one riser at the middle. The collector risers stand at 70 and 75 um from each end, the inner lane's riser nearer the end on both sides.
+
+The table gives the extracted capacitance on the main nets. Each figure is the sum of the capacitors on the net in Magic's netlist of the core (build/extracted/magic/ring_core.spice), written by ``make extracted`` on the code that follows commit 6587f0d (extracted layout, Magic, capacitance only). The capacitance of the devices themselves is in their models and is not in these figures.
 
 .. list-table::
    :header-rows: 1
@@ -97,31 +105,38 @@ The table gives the extracted capacitance on the main nets. Each figure is the s
      - To vss
      - To the other phase of its pair
    * - ip, in
-     - 194.0, 193.2 fF
-     - 103.8, 104.7 fF
-     - 39.3 fF
+     - 191.3, 191.3 fF
+     - 106.6, 106.6 fF
+     - 32.0 fF
    * - qp, qn
-     - 195.3, 196.3 fF
-     - 106.5, 106.3 fF
-     - 39.3 fF
+     - 193.9, 193.9 fF
+     - 109.1, 109.0 fF
+     - 32.1 fF
    * - doubler bases (base_ip, base_in, base_qp, base_qn)
-     - 79.9, 81.1, 79.9, 80.0 fF
+     - 81.2, 81.1, 80.1, 80.0 fF
      -
      -
    * - doubler collectors (collector_ip, collector_in, collector_qp, collector_qn)
-     - 94.3, 94.6, 94.3, 94.6 fF
+     - 94.5, 94.6, 94.5, 94.6 fF
      -
      -
    * - doubler outputs (dbl_p, dbl_n)
-     - 140.6, 140.6 fF
+     - 143.7, 143.6 fF
      -
      -
    * - bank plates of bit 0 and bit 4 (bank_i)
-     - 4.2 and 26.8 fF (outp row), 5.3 and 30.8 fF (outn row)
+     - 4.0 and 33.9 fF on both sides
      -
      -
 
-The floorplan's schematic estimate was 110 fF of wire on each phase and 53 fF of coupling-capacitor plate. The drawn phase carries 193 to 196 fF, and the coupling capacitor's plate sits on the base. No bit line couples more than 0.06 fF to any phase, and vbn couples 0.09 fF to each of them.
+The floorplan's schematic estimate was 110 fF of wire on each phase and 53 fF of coupling-capacitor plate. The drawn phase carries 191 to 194 fF, and the coupling capacitor's plate sits on the base. No bit line couples more than 0.05 fF to any phase, and vbn couples 0.09 fF to each of them.
+
+Symmetry
+~~~~~~~~
+
+You can check the symmetry on the reduced netlist (build/extracted/ring_core.reduced.spice). Sum the wiring capacitors between every two nets, fold each floating resistor body into the nets around it, and compare every sum with the sum between the images of its two nets under the exchange. The bank plates are exchanged p with n, and the tails, the latch tails, dbl_p, dbl_n and the supplies are their own images. On the run above, no pair differs from its image by more than 0.10 fF, the largest being each doubler collector to its latch tail (5.95 against 5.84 fF) and the phases to the ring pair tails (0.09 fF). Every pair must match its image within 0.2 fF.
+
+A nominal run of the alternation budget's deck (benches/alternation_budget.py) at the slow corner on that netlist, at the band and vtune that the doubler bench's search finds (band 6, vtune 0.324 V, 6.396 GHz), gives a signed alternation of -0.002 ps on the forwarded clock (extracted layout).
 
 Bias line drops
 ---------------

@@ -167,12 +167,13 @@ def slot_x(slot):
     return (slot + 0.5) * NPN_PITCH
 
 
-def npn_row(yc, units, collector_lanes, base_lanes, first_slot=0, twist=False):
+def npn_row(yc, units, collector_lanes, base_lanes, first_slot=0, twist=False, flips=(False, False)):
     """A row of unit npn13G2, one a slot; units holds (collector, base) nets, or None for a shorted dummy.
 
     Each side of the row has two lanes, the first net's nearer the emitters. With twist the two nets trade
-    lanes at the middle of the row, so both see the same wiring. Returns {net: [(x_left, x_right, y_left,
-    y_right)]} of the lanes drawn, and the emitter strap's span.
+    lanes at the middle of the row, so both see the same wiring, and flips mirrors the crossing of the
+    collector and of the base lanes. Returns {net: [(x_left, x_right, y_left, y_right)]} of the lanes drawn,
+    and the emitter strap's span.
     """
     middle = (slot_x(first_slot) + slot_x(first_slot + len(units) - 1)) / 2
     for index, unit in enumerate(units):
@@ -201,7 +202,7 @@ def npn_row(yc, units, collector_lanes, base_lanes, first_slot=0, twist=False):
     # lanes along the whole row
     found = {}
     low, high = slot_x(first_slot) - 0.3, slot_x(first_slot + len(units) - 1) + 0.3
-    for (first, second), offsets in ((collector_lanes, COLLECTOR_LANES), (base_lanes, BASE_LANES)):
+    for (first, second), offsets, flip in zip((collector_lanes, base_lanes), (COLLECTOR_LANES, BASE_LANES), flips):
         inner, outer = yc + offsets[0], yc + offsets[1]
         if not twist:
             hline("Metal2", low, high, inner, LANE_WIDTH)
@@ -210,19 +211,22 @@ def npn_row(yc, units, collector_lanes, base_lanes, first_slot=0, twist=False):
             found.setdefault(second, []).append((low, high, outer, outer))
             continue
 
-        # The first net steps out over the second on Metal3, the second steps in under it on Metal1.
-        down, up = middle - 1.0, middle + 1.0
-        hline("Metal2", low, down - 0.7, inner, LANE_WIDTH)
-        cut(2, down - 0.7, inner)
-        hline("Metal3", down - 0.7, up, inner, LANE_WIDTH)
+        # One net steps out over the other on Metal3, the other steps in under it on Metal1. Unflipped the
+        # first net takes Metal3; a flipped crossing is the mirror image, where the second net does.
+        sign = -1 if flip else 1
+        start, end = (low, high) if sign > 0 else (high, low)
+        down, up, jump = middle - sign * 1.0, middle + sign * 1.0, middle - sign * 1.7
+        hline("Metal2", start, jump, inner, LANE_WIDTH)
+        cut(2, jump, inner)
+        hline("Metal3", jump, up, inner, LANE_WIDTH)
         vline("Metal3", up, min(inner, outer), max(inner, outer), LANE_WIDTH)
         cut(2, up, outer)
-        hline("Metal2", up, high, outer, LANE_WIDTH)
-        hline("Metal2", low, down, outer, LANE_WIDTH)
+        hline("Metal2", up, end, outer, LANE_WIDTH)
+        hline("Metal2", start, down, outer, LANE_WIDTH)
         cut(1, down, outer)
         vline("Metal1", down, min(inner, outer), max(inner, outer), 0.31)
         cut(1, down, inner)
-        hline("Metal2", down, high, inner, LANE_WIDTH)
+        hline("Metal2", down, end, inner, LANE_WIDTH)
         found.setdefault(first, []).append((low, high, inner, outer))
         found.setdefault(second, []).append((low, high, outer, inner))
     tap_strip(slot_x(first_slot) - 3.2, slot_x(first_slot + len(units) - 1) + 3.2, yc - 4.47)
@@ -235,8 +239,12 @@ def tap_strip(x1, x2, y_bottom, height=0.8):
 
 
 def abba(first, second, count=16):
-    """count units of each side in common-centroid order: A B B A A B B A ..."""
-    return [first, second, second, first] * (count // 2)
+    """count units of each side in common-centroid order, A B B A on the left half and B A A B on the right.
+
+    The row is then its own mirror image with the two sides exchanged, as the twisted lanes are.
+    """
+    repeats = count // 4
+    return [first, second, second, first] * repeats + [second, first, first, second] * repeats
 
 
 # Tail rows of sg13_hv_nmos w=24u l=1.5u ng=4
@@ -352,7 +360,7 @@ def ring_stage(half):
 
     # input pair, 16 units a side in ABBA order between dummies
     pair = [None] + abba((outn, inp), (outp, inn)) + [None]
-    lanes, _ = npn_row(RING_PAIR_Y, pair, by_side(outp, outn), by_side(inp, inn), twist=True)
+    lanes, _ = npn_row(RING_PAIR_Y, pair, by_side(outp, outn), by_side(inp, inn), twist=True, flips=(False, True))
     for net in (outp, outn, inp, inn):
         for lane in lanes[net]:
             phase_lane(net, *outward(lane, SIDE[net]))
@@ -360,7 +368,7 @@ def ring_stage(half):
 
     # latch for the extra phase
     latch = [None] + abba((outn, outp), (outp, outn)) + [None]
-    lanes, _ = npn_row(RING_LATCH_Y, latch, by_side(outp, outn), by_side(outp, outn), twist=True)
+    lanes, _ = npn_row(RING_LATCH_Y, latch, by_side(outp, outn), by_side(outp, outn), twist=True, flips=(True, False))
     for net in (outp, outn):
         for lane in lanes[net]:
             phase_lane(net, *outward(lane, SIDE[net]))
@@ -378,7 +386,7 @@ def load_row(nets):
     so each net reaches the inner lane from two segments and the outer lane from the other two.
     """
     first, second = nets
-    order = [None] + [first, second, second, first] * 2 + [None]
+    order = [None] + abba(first, second, 4) + [None]
     left = MIDDLE - len(order) * LOAD_PITCH / 2
     top = LOAD_Y + LOAD_LENGTH + 0.28
     bottom = LOAD_Y - 0.28
@@ -497,6 +505,7 @@ BANK_Y = 38.0
 UNIT = {"w": f"{BANK_UNIT}u", "l": f"{BANK_UNIT}u"}
 UNIT_PITCH = BANK_UNIT + 1.05
 GROUP_GAP = 1.0
+BANK_MIDDLE_GAP = 3.0
 SWITCHES = {4: ("79.68u", 8), 3: ("39.84u", 4), 2: ("19.92u", 2), 1: ("9.96u", 1), 0: ("4.98u", 1)}
 BLEED = {"w": "0.5u", "l": "20u", "b": 0}
 SWITCH_Y = BANK_Y + 5.6
@@ -553,68 +562,86 @@ def switch(x, params, plate_y, vss_y, gate_y):
 
 
 def cap_bank(half):
-    outp, outn = half["outp"], half["outn"]
-    rows = ((outp, BANK_Y + 23.0), (outn, BANK_Y + 26.7 + BANK_UNIT))
-    total = 31 * UNIT_PITCH + 4 * GROUP_GAP
-    x = MIDDLE - total / 2 + 0.6
-    groups = []
-    for bit in (4, 3, 2, 1, 0):
-        count = 1 << bit
-        groups.append((bit, x, x + (count - 1) * UNIT_PITCH + BANK_UNIT))
-        x += count * UNIT_PITCH + GROUP_GAP
+    """Each net of the bank fills both capacitor rows on its own spine's side, drawn once and mirrored.
 
-    # units, with the top plates joined on TopMetal1 out to the spine
-    for net, y in rows:
-        for bit, first, _ in groups:
-            for index in range(1 << bit):
+    With the two sides mirror images of each other, both plates and both top plates see the same
+    neighbours, as the pair row's twisted lanes and the tail risers above them are mirrored too.
+    """
+    base = B.transform
+    for net in sorted((half["outp"], half["outn"]), key=lambda net: SIDE[net]):
+        if SIDE[net] > 0:
+            B.transform = base * pya.DTrans(pya.DTrans.M90, pya.DVector(ROW_WIDTH, 0))
+        bank_side(net)
+    B.transform = base
+
+
+def bank_side(net):
+    """One net's half of the bank, drawn on the left of the middle."""
+    rows = (BANK_Y + 23.0, BANK_Y + 26.7 + BANK_UNIT)
+
+    # groups from the middle outward, bit 0 in the lower row only
+    x = MIDDLE - BANK_MIDDLE_GAP / 2 - BANK_UNIT
+    groups = []
+    for bit in (0, 1, 2, 3, 4):
+        count = max(1, (1 << bit) // 2)
+        last = x + BANK_UNIT
+        x -= (count - 1) * UNIT_PITCH
+        groups.append((bit, x, last, count))
+        x -= UNIT_PITCH + GROUP_GAP
+    groups.reverse()
+
+    # units, with the top plates of each row joined on TopMetal1 out to the spine
+    spine = side_x(-1, SPINE_OFFSETS[SPINE[net]])
+    plate = cell_boxes("cmim", UNIT, "TopMetal1")[0]
+    for row, y in enumerate(rows):
+        inner = None
+        for bit, first, last, count in groups:
+            if bit == 0 and row:
+                continue
+            for index in range(count):
                 B.pcell("cmim", UNIT, first + index * UNIT_PITCH, y)
-        spine = spine_x(net)
+            inner = last
         centre = y + BANK_UNIT / 2
-        plate = cell_boxes("cmim", UNIT, "TopMetal1")[0]
-        B.box("TopMetal1", min(spine - 0.82, groups[0][1] + plate.left), y + plate.bottom,
-              max(spine + 0.82, groups[-1][2] - BANK_UNIT + plate.right), y + plate.top)
+        B.box("TopMetal1", spine - 0.82, y + plate.bottom, inner - BANK_UNIT + plate.right, y + plate.top)
         top_via(spine, centre)
         stack(spine, centre, 4, 5)
         SPINE_POINTS[net].append(B.transform * pya.DPoint(0, centre))
 
-    # switches and bleed resistors under each group, bits below them
-    vss_spans, bit_ends = [], {}
-    for bit, first, last in groups:
+    # switch and bleed resistor under each group, the plate riser through both rows
+    vss_low, gate_ends = None, {}
+    for bit, first, last, count in groups:
         width_text, fingers = SWITCHES[bit]
         params = {"w": width_text, "l": "0.13u", "ng": fingers}
         height = float(width_text.rstrip("u")) / fingers
         active = cell_boxes("nmos", params, "Activ")
         width = max(box.right for box in active) - min(box.left for box in active)
-        x = (first + last) / 2 - (2 * width + 2 * 0.9 + 3 * 0.8) / 2
-        for net, y in rows:
-            plate_y = height - 0.55
-            low, high, gate_x, width = switch(x, params, plate_y, 0.55, bit_lane(bit))
-            vss_spans += [x, x + width]
-            low_end, high_end = bit_ends.get(bit, (gate_x, gate_x))
-            bit_ends[bit] = (min(low_end, gate_x), max(high_end, gate_x))
-            bleed = x + width + 0.8
-            B.pcell("rppd", BLEED, bleed, BLEED_Y)
-            B.box("Metal1", bleed + 0.02, BANK_Y + 0.3, bleed + 0.48, BLEED_Y - 0.2)
-            riser = bleed + 0.25
-            hline("Metal2", low - 0.2, riser + 0.2, SWITCH_Y + plate_y, 0.5)
-            stack(riser, SWITCH_Y + plate_y, 2, 4)
-            stack(riser, BLEED_Y + 20.28, 1, 4)
-            vline("Metal4", riser, SWITCH_Y + plate_y, y - 0.3, 0.4)
+        x = (first + last) / 2 - (width + 0.8 + 0.5) / 2
+        plate_y = height - 0.55
+        low, high, gate_x, width = switch(x, params, plate_y, 0.55, bit_lane(bit))
+        vss_low = x if vss_low is None else min(vss_low, x)
+        gate_ends[bit] = gate_x
+        bleed = x + width + 0.8
+        B.pcell("rppd", BLEED, bleed, BLEED_Y)
+        B.box("Metal1", bleed + 0.02, BANK_Y + 0.3, bleed + 0.48, BLEED_Y - 0.2)
+        riser = bleed + 0.25
+        hline("Metal2", low - 0.2, riser + 0.2, SWITCH_Y + plate_y, 0.5)
+        stack(riser, SWITCH_Y + plate_y, 2, 4)
+        stack(riser, BLEED_Y + 20.28, 1, 4)
+        reached = rows if bit else rows[:1]
+        vline("Metal4", riser, SWITCH_Y + plate_y, reached[-1] - 0.3, 0.4)
+        for y in reached:
             stack(riser, y - 0.3, 4, 5)
-            x = bleed + 0.9 + 0.8
 
-    # sources and substrate to vss, bits out to their straps
-    low, high = min(vss_spans) - 0.3, max(vss_spans) + 0.3
-    hline("Metal2", low, high, SWITCH_Y + 0.55, 0.5)
+    # sources, substrate and bits out to the strap, each lane meeting its mirror image at the middle
+    low = vss_low - 0.3
+    hline("Metal2", low, MIDDLE, SWITCH_Y + 0.55, 0.5)
     to_strap("vss", low, SWITCH_Y + 0.55, -1)
-    to_strap("vss", high, SWITCH_Y + 0.55, 1)
-    tap_strip(low - 1.0, high + 1.0, BANK_Y)
+    tap_strip(low - 1.0, MIDDLE - 0.5, BANK_Y)
     cut(1, low - 0.7, BANK_Y + 0.4)
     to_strap("vss", low - 0.7, BANK_Y + 0.4, -1)
-    for bit, ends in bit_ends.items():
-        hline("Metal2", ends[0], ends[1], bit_lane(bit), 0.3)
-        for side, end in zip((-1, 1), ends):
-            to_strap(f"b{bit}", end, bit_lane(bit), side, width=0.3)
+    for bit, gate_x in gate_ends.items():
+        hline("Metal2", gate_x, MIDDLE, bit_lane(bit), 0.3)
+        to_strap(f"b{bit}", gate_x, bit_lane(bit), -1, width=0.3)
 
 
 # Doubler
@@ -628,11 +655,12 @@ COUPLE = {"w": "28u", "l": "28u"}
 COUPLE_Y = 5.0
 DOUBLER_LOAD = {"w": "2u", "l": "1.4u", "b": 0}
 BIAS = {"w": "0.5u", "l": "1.9u", "b": 0}
-REFERENCE_SLOT = 15
-DOUBLER_TAIL_X = MIDDLE - 3.91 - REFERENCE_SLOT * TAIL_PITCH
-EMITTER_RISERS = (15.0, 45.0, 196.4)
-LATCH_RISER = 98.0
-COLLECTOR_RISERS = {0: (70.0, 171.4), 1: (75.0, 166.4)}
+DOUBLER_TAIL_UNITS = 27
+DOUBLER_TAIL_X = MIDDLE - 3.91 - (DOUBLER_TAIL_UNITS // 2) * TAIL_PITCH
+REFERENCE_X = MIDDLE - 3 * TAIL_PITCH
+EMITTER_RISERS = (30.0, 45.0, ROW_WIDTH - 45.0, ROW_WIDTH - 30.0)
+LATCH_RISER = MIDDLE
+COLLECTOR_RISERS = {0: (70.0, ROW_WIDTH - 75.0), 1: (75.0, ROW_WIDTH - 70.0)}
 
 
 def doubler(half):
@@ -644,9 +672,9 @@ def doubler(half):
     # pair in two rows of 16 + 16 between dummies, ABBA in the inner row and BAAB in the outer
     side_p, side_n = (collector_p, base_p), (collector_n, base_n)
     pair_lanes = []
-    for y, (first, second) in zip(DOUBLER_PAIR_Y, ((side_p, side_n), (side_n, side_p))):
+    for y, (first, second), flip in zip(DOUBLER_PAIR_Y, ((side_p, side_n), (side_n, side_p)), (True, False)):
         units = [None] + abba(first, second) + [None]
-        lanes, _ = npn_row(y, units, (collector_p, collector_n), (base_p, base_n), twist=True)
+        lanes, _ = npn_row(y, units, (collector_p, collector_n), (base_p, base_n), twist=True, flips=(flip, flip))
         pair_lanes.append(lanes)
         tap_to_vss(y)
     B.label("Metal3", MIDDLE, DOUBLER_PAIR_Y[0], emitter)
@@ -659,7 +687,7 @@ def doubler(half):
     tap_to_vss(DOUBLER_LATCH_Y, DOUBLER_LATCH_SLOT, DOUBLER_LATCH_SLOTS)
 
     # loads beside the latch row, each on its collector lane's inner end
-    for net, x, side in ((collector_p, slot_x(DOUBLER_LATCH_SLOT) - 8.8, -1), (collector_n, slot_x(last_slot) + 6.4, 1)):
+    for net, x, side in ((collector_p, slot_x(DOUBLER_LATCH_SLOT) - 8.8, -1), (collector_n, slot_x(last_slot) + 6.8, 1)):
         B.pcell("rppd", DOUBLER_LOAD, x, DOUBLER_LATCH_Y - 0.7)
         end, lane_y = outward(latch_lanes[net][0], side)
         B.box("Metal1", x + 0.85, DOUBLER_LATCH_Y + 0.9, x + 1.15, lane_y)
@@ -668,10 +696,10 @@ def doubler(half):
         stack(x + 1.0, DOUBLER_LATCH_Y - 0.98, 1, 3)
         to_strap("vcc", x + 1.0, DOUBLER_LATCH_Y - 0.98, side, "Metal3", 0.4)
 
-    # tails, with the reference unit at the middle above the centre line and a shorted dummy below it
+    # tails, the latch's in the middle between the reference unit and a shorted dummy
     pair_tail, latch_tail = ("vbn", emitter), ("vbn", latch)
     reference = None if half["mirror"] else ("vbn", "reference")
-    units = [pair_tail] * 10 + [latch_tail] * 5 + [reference] + [pair_tail] * 10
+    units = [pair_tail] * 10 + [reference] + [latch_tail] * 5 + [None] + [pair_tail] * 10
     lanes = tail_row(DOUBLER_TAIL_Y, units, (emitter, latch), ("vbn", "vtn"), DOUBLER_TAIL_X)
     for side in (-1, 1):
         to_strap("vbn", *outward(lanes["vbn"], side), side)
@@ -679,8 +707,8 @@ def doubler(half):
         to_strap("vss", *outward(lanes["vss"], side), side, width=0.8)
     if "reference" in lanes:
         y = lanes["reference"][2]
-        stack(MIDDLE, y, 2, 4)
-        vline("Metal4", MIDDLE, 0.0, y, 0.6)
+        stack(REFERENCE_X, y, 2, 4)
+        vline("Metal4", REFERENCE_X, 0.0, y, 0.6)
 
     # risers between the rows
     for x in EMITTER_RISERS:
@@ -734,7 +762,7 @@ def centre():
     """
     hline("Metal3", -20.3, ROW_WIDTH + 20.3, 0.0, 0.6)
     stack(MIDDLE, 0.0, 3, 4, pair=True)
-    hline("Metal4", MIDDLE - HOLD_TAB, REFERENCE_LOAD_X + 0.25, 0.0, 1.0)
+    hline("Metal4", REFERENCE_X - 0.3, REFERENCE_LOAD_X + 0.25, 0.0, 1.0)
 
     # hold capacitor over the doubler tails, its plate on the tails' source lanes
     B.pcell("cmim", {"w": "25u", "l": "25u"}, MIDDLE - 12.5, -12.5)
@@ -753,6 +781,10 @@ def centre():
     vline("Metal4", x, 0.0, 1.12, 0.4)
     stack(x, 7.48, 1, 3)
     to_strap("vcc", x, 7.48, 1, "Metal3", 0.4)
+
+    # Draw the same vcc lane out to the left strap as well, so that both coupling capacitors' base plates
+    # have a vcc wire under them.
+    to_strap("vcc", ROW_WIDTH - x, 7.48, -1, "Metal3", 0.4)
 
 
 # Spines, shields and straps

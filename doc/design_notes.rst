@@ -771,6 +771,9 @@ Doubler outputs end inside the core
 Tail current along the doubler's reference line
   The 0.6 um Metal3 line that carries the doubler's bias reference to its four 1 kohm bias resistors was fed by the reference tail and load near its right end, so the base current of the left taps ran about 250 um along it, about 0.14 mV between matched taps. The tail is now the middle unit of the doubler's tail row, the hold capacitor is centred over the tails, and a Metal4 feeder meets the line only at its middle, with the bias resistors tapped 140.7 um either side, so the matched taps see equal drops (doc/layout.rst, Bias lines).
 
+Nominal alternation from unequal wiring
+  With nominal models the redrawn core gave -0.33 ps of signed alternation at slow, and the schematic core -0.003 ps, because the extracted capacitance was not symmetric under the exchange of each phase with its complement. The outn row of each bank sat nearer the pair row, so its plates coupled 3.5, 1.8 and 0.9 fF to the pair tail, which swings at twice the ring frequency, and the outp plates none; a phase coupled to the other stage's plates on one side only; the phases to the pair tails differed by 1.35 fF and the doubler's bases to vcc by 1.26 fF. Each bank net now fills both capacitor rows on its own side, every unit row runs ABBA on its left half and BAAB on its right, the twisted lane crossings are mirrored in chosen rows so each net takes the Metal3 and the Metal1 step equally often, and the doubler's tail row and risers are centred. No pair of mirrored capacitances now differs by more than 0.1 fF, and the nominal alternation is -0.002 ps (hand run of the budget's nominal deck at slow, extracted core of 785e134).
+
 Operating point lost on the reduced netlist
   With the MOS fingers merged and the shorted dummies dropped (doc/layout.rst, Reduced netlist), the ring bench's run of band 24 with vtune at 0.9 V at the slow corner found no operating point, and ngspice stopped at the bias cell's npn13G2 xq1_1. The same deck converges on Magic's netlist, and every other run agreed with it within 16 ppm. With the loop bench's starting guess for the bias (.nodeset v(vbn)=0.8 v(icp_ref)=0.7) the same deck converged on the reduced netlist by hand. The ring deck does not carry the guess yet, so the benches keep Magic's netlist.
 

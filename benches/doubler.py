@@ -27,7 +27,7 @@ PERIODS = 16
 # before failing.
 FINAL_STOPS = (13.6e-9, 20e-9)
 WINDOW_AGREEMENT = 0.05e-12
-FIRST_BANDS = (0, 8, 16)
+FIRST_BANDS = (0, 8, 16, 24)
 
 SEARCH_VTUNE = (0.45, 0.75)
 # the loop's tuning window, inside which the band search leaves vtune
@@ -154,17 +154,19 @@ def measure_window(files, band):
 
 
 def choose_band(files, target):
-    """Band nearest the target at mid vtune, from 1/f linear in the band code between the nearest two of
+    """Band nearest the target at mid vtune, from 1/f linear in the band code between two neighbours of
     FIRST_BANDS. The bank's steps shrink toward band 0, so one line through bands 0 and 16 put the slow corner's
-    band three codes too fast."""
+    band three codes too fast. At the fast corner bands 0 to 4 run faster as the code rises, so the segment is
+    taken from the slow end, the first whose frequency falls across it and brackets the target."""
     found = measure_ring(files, [(band, 0.6) for band in FIRST_BANDS])
     print(", ".join(f"band {band}: {frequency / 1e9:.4f} GHz" for band, frequency in zip(FIRST_BANDS, found))
           + " at vtune 0.6 V", flush=True)
-    if not all(faster > slower for faster, slower in zip(found[:-1], found[1:])):
-        raise waves.MeasurementError("ring frequency does not fall with band code")
     periods = [1 / frequency for frequency in found]
-    segment = next((index for index in range(len(periods) - 1) if 1 / target <= periods[index + 1]),
-                   len(periods) - 2)
+    falling = [index for index in range(len(periods) - 1) if periods[index] < periods[index + 1]]
+    if not falling:
+        raise waves.MeasurementError("ring frequency does not fall with band code")
+    segment = next((index for index in reversed(falling) if periods[index] <= 1 / target <= periods[index + 1]),
+                   falling[-1] if 1 / target > periods[falling[-1] + 1] else falling[0])
     low, high = FIRST_BANDS[segment], FIRST_BANDS[segment + 1]
     slope = (periods[segment + 1] - periods[segment]) / (high - low)
     return min(31, max(0, round(low + (1 / target - periods[segment]) / slope)))

@@ -425,12 +425,12 @@ def load_row(nets):
 
 # tail counts of one stage, in units of sg13_hv_nmos w=24u l=1.5u ng=4
 PAIR_TAILS = 60
-LATCH_TAILS = 45
+LATCH_TAILS = 52
 TUNE_TAILS = 54
 TAIL_ROW_UNITS = 32
 RING_TAIL_Y = 111.5
 TAIL_ROW_PITCH = 10.6
-TAIL_RISERS = {"pair_tail": (RING_PAIR_Y, (30.0, 60.0, 93.7, 147.7, 181.4, 211.4)),
+TAIL_RISERS = {"pair_tail": (RING_PAIR_Y, (30.0, 60.0, 93.7, 120.7, 147.7, 181.4, 211.4)),
                "latch_tail": (RING_LATCH_Y, (111.7, 129.7))}
 
 

@@ -81,6 +81,6 @@ xlatch_n_16 outp outn latch_tail vss npn13G2 Nx=1
 
 * tails
 xtail_pair pair_tail vbn vss vss sg13_hv_nmos w=24u l=1.5u ng=4 ad=3.6p as=5.4p pd=14.4u ps=26.4u m=60 ; 3 mA, with the other two tails up to 7.95 mA a stage, for the doubler's base amplitude
-xtail_latch latch_tail vbn vss vss sg13_hv_nmos w=24u l=1.5u ng=4 ad=3.6p as=5.4p pd=14.4u ps=26.4u m=45 ; 2.25 mA, the fixed latch share; 60 units held band 0 under 6.4 GHz at slow
+xtail_latch latch_tail vbn vss vss sg13_hv_nmos w=24u l=1.5u ng=4 ad=3.6p as=5.4p pd=14.4u ps=26.4u m=52 ; 2.6 mA, the fixed latch share; 45 units left the swing at 3.2 GHz at 0.23 V at slow, 60 held band 0 under 6.4 GHz
 xtail_tune pair_tail vtn vss vss sg13_hv_nmos w=24u l=1.5u ng=4 ad=3.6p as=5.4p pd=14.4u ps=26.4u m=54 ; 2.7 mA at vtune = 0.9 V, keeps the tuning gain with the larger fixed tails
 .ends ring_stage

@@ -415,3 +415,15 @@ def test_chain_deck_probes_the_extracted_core():
     for node in ("xring.xcore.xstage_i_pair_tail", "xring.xcore.xdoubler_latch_q", "xloads.xfwd.tail1"):
         assert f"v({node})" in text
     assert "xring.xstage_i.pair_tail" not in text
+
+
+def test_choose_band_past_low_bands_that_speed_up(monkeypatch):
+    """Bands 0 to 8 run faster as the code rises, as at the fast corner, and the target lies beyond band 16."""
+    model = ring_model()
+
+    def bowed(band, vtune):
+        return model(16, vtune) * (1 + 0.01 * band) if band <= 8 else model(band, vtune) * 1.08
+    fake_measure(monkeypatch, bowed)
+    band = doubler.choose_band(("header", "netlist", "folder"), 2.6e9)
+    assert 16 <= band <= 31
+    assert abs(bowed(band, 0.6) - 2.6e9) <= abs(bowed(band + 1, 0.6) - 2.6e9) + 0.02e9

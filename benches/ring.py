@@ -33,17 +33,17 @@ DIVIDER_CYCLES = 12  # three periods of the second cml_div2, read after its star
 # Rail run length at the slowest expected frequency: a start-up of up to 8 cycles and DIVIDER_CYCLES. Every rail
 # run of the ENDS runs divided from its first cycle after SETTLE.
 RAIL_CYCLES = 20
-END_RANGE = ((7.0e9, 3.4e9), (2.9e9, 1.15e9))
+END_RANGE = ((7.0e9, 3.0e9), (2.9e9, 0.85e9))
 
 # Band 0 and band 31 at both ends of the window at each corner's own conditions (corner, temp, vdd, vcc), from
-# `signoff sim signoff/gurix.toml ring --corner CORNER` on the code of 23d2afe (32 fF bank unit) with ring_core
-# extracted. These time every run of a recorded corner (END_SPAN about the end runs), and conditions with none
+# `signoff sim signoff/gurix.toml ring` timed from END_RANGE alone on the code of 60e6155 (55.7 fF bank unit,
+# 52-unit latch tail) with ring_core extracted. These time every run of a recorded corner (END_SPAN about the end runs), and conditions with none
 # recorded take the whole spread of END_RANGE for their end runs. Record them again when the ring changes, because
 # a run timed from a stale record can end before it holds its cycles.
 ENDS = {
-    ("typ", 25.0, 1.2, 1.8): {(0, 0.3): 4.007e9, (0, 0.9): 4.549e9, (31, 0.3): 1.580e9, (31, 0.9): 1.924e9},
-    ("slow", 125.0, 1.14, 1.71): {(0, 0.3): 3.312e9, (0, 0.9): 3.654e9, (31, 0.3): 1.248e9, (31, 0.9): 1.470e9},
-    ("fast", -40.0, 1.26, 1.89): {(0, 0.3): 4.913e9, (0, 0.9): 5.812e9, (31, 0.3): 2.104e9, (31, 0.9): 2.707e9},
+    ("typ", 25.0, 1.2, 1.8): {(0, 0.3): 3.536e9, (0, 0.9): 4.047e9, (31, 0.3): 1.246e9, (31, 0.9): 1.647e9},
+    ("slow", 125.0, 1.14, 1.71): {(0, 0.3): 2.975e9, (0, 0.9): 3.297e9, (31, 0.3): 0.972e9, (31, 0.9): 1.237e9},
+    ("fast", -40.0, 1.26, 1.89): {(0, 0.3): 4.271e9, (0, 0.9): 5.081e9, (31, 0.3): 1.733e9, (31, 0.9): 2.468e9},
 }
 END_SPAN = (1.1, 0.9)
 # Rail runs against the end of the window on their own side: vtune at 0 V, then at vdd

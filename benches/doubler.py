@@ -27,7 +27,7 @@ PERIODS = 16
 # before failing.
 FINAL_STOPS = (13.6e-9, 20e-9)
 WINDOW_AGREEMENT = 0.05e-12
-FIRST_BANDS = (0, 8, 16, 24)
+FIRST_BANDS = (0, 8, 16)
 
 SEARCH_VTUNE = (0.45, 0.75)
 # the loop's tuning window, inside which the band search leaves vtune

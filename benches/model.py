@@ -93,7 +93,7 @@ WORKERS = int(os.environ.get("GURIX_WORKERS", "6"))
 
 # Expected (fastest, slowest) ring frequency of the fitted bands from 0 V to vdd over every corner, and the
 # span from 0 V to vdd about the frequency at the hold level (0.85 to 1.25 in the fits of every corner)
-RAIL_RANGE = {0: (7.5e9, 3.0e9), 16: (5.5e9, 1.8e9), 31: (4.0e9, 1.2e9)}
+RAIL_RANGE = {0: (7.5e9, 2.4e9), 16: (5.5e9, 1.4e9), 31: (4.0e9, 0.8e9)}
 RAIL_SPAN = (1.3, 0.8)
 SPAN_MARGIN = 0.03
 WINDOW = (0.3, 0.9)

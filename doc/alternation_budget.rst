@@ -1,14 +1,14 @@
 Alternation budget
 ==================
 
-The forwarded clock (v(fwd_p) - v(fwd_n), 6.4 GHz) is made by the doubler from the ring's four phases at 3.2 GHz. The I pair (16 npn13G2 units a side on base_ip and base_in) drives dbl_p, and the Q pair (16 a side on base_qp and base_qn) drives dbl_n. Each base is AC-coupled to its phase through 1.18 pF and biased from one reference through 1 kohm. The pair collectors carry 200 ohm rppd loads (w=2u l=1.4u) and a latch of 4 units a side. fwd_buffer takes dbl_p and dbl_n into a first stage of 16 units a side. The two ring stages each hold a pair and a latch of 16 units a side, loads of rppd w=16u l=7.2u on the phases, and a cap_bank. Any difference between the two halves of a ring cycle makes adjacent periods of the forwarded clock differ, which is the period alternation.
+The forwarded clock (v(fwd_p) - v(fwd_n), 6.4 GHz) is made by the doubler from the ring's four phases at 3.2 GHz. The I pair (32 npn13G2 units a side on base_ip and base_in) drives dbl_p, and the Q pair (32 a side on base_qp and base_qn) drives dbl_n. Each base is AC-coupled to its phase through 1.18 pF and biased from one reference through 1 kohm. The pair collectors carry 200 ohm rppd loads (w=2u l=1.4u) and a latch of 8 units a side. fwd_buffer takes dbl_p and dbl_n into a first stage of 4 units a side. The two ring stages each hold a pair and a latch of 16 units a side, loads of four parallel rppd segments (w=8u l=14.4u) on each phase, and a cap_bank. Any difference between the two halves of a ring cycle makes adjacent periods of the forwarded clock differ, which is the period alternation.
 
 The budget ranks the device groups by how much alternation one sigma of the kit's mismatch gives each of them. It measures the signed alternation's sensitivity to a fixed offset in each group on nominal models, and multiplies it by the kit's spread for that group.
 
 Running the budget
 ------------------
 
-Run ``make alternation-budget``. It runs at the slow corner unless you give ``CORNER=typ`` or ``CORNER=fast``, and it reads build/extracted/ring_core.reduced.spice, which ``make extracted`` writes when it is missing. The script sets SPICE_USERINIT_DIR and PDK itself, because it runs outside the sign-off command. One run at slow takes about 3.5 minutes on three cores (10 CPU-minutes), and prints each run as it ends. It writes these files to build/alternation_budget/:
+The sign-off runs the budget as the bench ``budget`` at the slow corner, where the row alternation_spread holds the root-sum-square of the groups to 0.68 ps. At that spread the worst of 16 mismatch samples stays under the 2 ps of the alternation row nineteen times in twenty. The bench also prints the nominal alternation (nominal_ps) and the divider's swap term (divider_swap_ps) beside it. ``make alternation-budget`` runs the same script outside the sign-off, at the slow corner unless you give ``CORNER=typ`` or ``CORNER=fast``, on build/extracted/ring_core.reduced.spice, which ``make extracted`` writes when it is missing. It then sets SPICE_USERINIT_DIR and PDK itself. One run at slow takes about 12 CPU-minutes, 4 to 5 minutes on three cores, and prints each run as it ends. It writes these files to its run folder (build/alternation_budget/ by hand):
 
 .. list-table::
    :header-rows: 1
@@ -25,7 +25,7 @@ Run ``make alternation-budget``. It runs at the slow corner unless you give ``CO
 Method
 ------
 
-Every run is the doubler bench's chain deck (benches/doubler.py) with the extracted ring core, the other blocks as schematics from spice/, and the kit's nominal model sections at the corner. The slow corner is ss MOS, wcs passives, hbt_wcs, 125 C, vdd 1.14 V and vcc 1.71 V. The band and vtune are searched once on the nominal netlist and kept for every run. Each run lasts 14 ns, because the couplings settle with a time constant of about 2 ns. The signed alternation (benches.lib.waves.signed_alternation, with the rising crossings of v(ip) - v(in) as the ring edges) is read over the last 16 periods of the forwarded clock and over the 16 before them. A run whose two windows differ by more than 0.05 ps fails, and so does the budget.
+Every run is the doubler bench's chain deck (benches/doubler.py) with the extracted ring core, the other blocks as schematics, and the kit's nominal model sections at the corner. The slow corner is ss MOS, wcs passives, hbt_wcs, 125 C, vdd 1.14 V and vcc 1.71 V. The band and vtune are searched once on the nominal netlist, as the doubler bench searches them, and kept for every run. Each run lasts 14 ns, because the couplings settle with a time constant of about 2 ns. The signed alternation (benches.lib.waves.signed_alternation, with the rising crossings of v(ip) - v(in) as the ring edges) is read over the last 16 periods of the forwarded clock and over the 16 before them. A run whose two windows differ by more than 0.05 ps fails, and so does the budget.
 
 Each item is offset once up and once down. The sensitivity is the difference of the two signed alternations over twice the offset, and the step responses in the table show that the response is linear. The offsets are placed as follows:
 
@@ -48,7 +48,7 @@ Each item is offset once up and once down. The sensitivity is the difference of 
      - systematic
      - a copy of benches/loads.spice with xdiv1 clocked from in and ip
 
-The extracted core has no instance names, so the script finds each group's devices by model and by the nets on their terminals. With no mismatch, the npn13G2 units that share all four nets are merged into one instance with m (benches/lib/units.py). Every budget run repeats the nominal deck with every unit drawn, and the two must agree (-0.1528 ps merged against -0.1613 ps unmerged in the run below).
+The extracted core has no instance names, so the script finds each group's devices by model and by the nets on their terminals, and it counts them and reads their sizes from the netlist. With no mismatch, the npn13G2 units that share all four nets are merged into one instance with m (benches/lib/units.py). Every budget run repeats the nominal deck with every unit drawn, and the two must agree (-0.0124 ps merged against -0.0109 ps unmerged in the run below).
 
 The sigma of each item is taken as follows:
 
@@ -59,21 +59,21 @@ The sigma of each item is taken as follows:
      - Sigma
      - Source
    * - npn13G2 pairs and latches, N units a side
-     - VT x 0.1 x sqrt(2/N), 1.213 mV for 16 units and 2.426 mV for 4 at 125 C
+     - VT x 0.1 x sqrt(2/N), 0.858 mV for 32 units, 1.213 mV for 16 and 1.715 mV for 8 at 125 C
      - the 10 % area error (agauss sigma 0.1) that the kit draws for each instance
    * - rppd loads, one side against the other
-     - sqrt(2) times the relative sigma of one load
+     - sqrt(2/n) times the relative sigma of one of the n parallel segments of a side
      - 200 copies of each size at 0.1 V under the kit's mismatch sections (seed 1)
    * - cap_bank, one side against the other
-     - sqrt(2 x band) times the sigma of one 4.6 um unit
+     - sqrt(2 x band) times the sigma of one unit
      - 200 copies of the unit at 1 GHz under the kit's mismatch sections (seed 1)
 
-At slow the Monte Carlo decks gave 236.8 ohm with a sigma of 0.968 % for the doubler load, 135.4 ohm with 0.144 % for the ring load, and 35.7 fF with 0.219 % for the bank unit, which matches the card's 1 % over the square root of the unit's area in um².
+At slow the Monte Carlo decks gave 236.8 ohm with a sigma of 0.968 % for the doubler load, 533 ohm with 0.146 % for a ring load segment, and 61.8 fF with 0.166 % for the 6.07 um bank unit, which matches the card's 1 % over the square root of the unit's area in um².
 
 Results
 -------
 
-The table comes from ``make alternation-budget`` at slow on the extracted core of the working tree based on commit b0d59e7, with every other block as schematic. The search chose band 4 at vtune 0.5215 V, and the forwarded clock ran at 6.391 GHz.
+The table below comes from the budget bench at slow in ``signoff sim signoff/gurix.toml budget --corner slow`` on the code of 60e6155 (extracted ring core, other blocks schematic). The search chose band 0 at vtune 0.7195 V. The bank carries no unit at band 0, so its sigma is zero there.
 
 .. list-table::
    :header-rows: 1
@@ -86,133 +86,133 @@ The table comes from ``make alternation-budget`` at slow on the extracted core o
      - Sigma
      - Sensitivity x sigma (ps)
      - Source of sigma
-   * - doubler Q pair
-     - xqqp units
-     - +/-1 mV
-     - +1.060, -1.072
-     - +1.0658 ps/mV
-     - 1.213 mV
-     - +1.2928
-     - VT x 0.1 x sqrt(2/16), npn13G2 area error
    * - doubler I pair
      - xqip units
      - +/-1 mV
-     - +0.447, -0.457
-     - +0.4520 ps/mV
+     - +0.429, -0.419
+     - +0.4244 ps/mV
+     - 0.8577 mV
+     - +0.3640
+     - VT x 0.1 x sqrt(2/32), npn13G2 area error
+   * - doubler Q pair
+     - xqqp units
+     - +/-1 mV
+     - +0.422, -0.413
+     - +0.4176 ps/mV
+     - 0.8577 mV
+     - +0.3582
+     - VT x 0.1 x sqrt(2/32), npn13G2 area error
+   * - ring pairs
+     - xstage_i, bases on ip
+     - +/-1 mV
+     - +0.181, -0.170
+     - +0.1756 ps/mV
      - 1.213 mV
-     - +0.5483
+     - +0.2131
      - VT x 0.1 x sqrt(2/16), npn13G2 area error
    * - ring latches
      - xstage_i, bases on qp
      - +/-1 mV
-     - -0.440, +0.433
-     - -0.4366 ps/mV
+     - -0.132, +0.140
+     - -0.1361 ps/mV
      - 1.213 mV
-     - -0.5296
-     - VT x 0.1 x sqrt(2/16), npn13G2 area error
-   * - ring latches
-     - xstage_q, bases on in
-     - +/-1 mV
-     - -0.403, +0.402
-     - -0.4023 ps/mV
-     - 1.213 mV
-     - -0.4881
-     - VT x 0.1 x sqrt(2/16), npn13G2 area error
-   * - ring loads
-     - xstage_q, load on ip against in
-     - +/-1 %
-     - -2.131, +2.136
-     - -2.1335 ps/%
-     - 0.2032 %
-     - -0.4335
-     - sqrt(2) x 0.144 %, rppd mismatch Monte Carlo
-   * - ring pairs
-     - xstage_q, bases on qp
-     - +/-1 mV
-     - +0.229, -0.243
-     - +0.2358 ps/mV
-     - 1.213 mV
-     - +0.2860
+     - -0.1651
      - VT x 0.1 x sqrt(2/16), npn13G2 area error
    * - doubler latches and loads
      - Q loads, xload_qp against xload_qn
      - +/-1 %
-     - -0.155, +0.144
-     - -0.1497 ps/%
+     - -0.071, +0.086
+     - -0.0789 ps/%
      - 1.369 %
-     - -0.2050
-     - sqrt(2) x 0.968 %, rppd mismatch Monte Carlo
+     - -0.1080
+     - sqrt(2/1) x 0.968 % of one of 1 parallel rppd, rppd mismatch Monte Carlo
+   * - ring loads
+     - xstage_q, load on ip against in
+     - +/-1 %
+     - -0.981, +0.985
+     - -0.9831 ps/%
+     - 0.1032 %
+     - -0.1014
+     - sqrt(2/4) x 0.146 % of one of 4 parallel rppd, rppd mismatch Monte Carlo
+   * - ring pairs
+     - xstage_q, bases on qp
+     - +/-1 mV
+     - +0.084, -0.076
+     - +0.0803 ps/mV
+     - 1.213 mV
+     - +0.0974
+     - VT x 0.1 x sqrt(2/16), npn13G2 area error
    * - ring loads
      - xstage_i, load on qp against qn
      - +/-1 %
-     - +0.986, -0.980
-     - +0.9829 ps/%
-     - 0.2032 %
-     - +0.1997
-     - sqrt(2) x 0.144 %, rppd mismatch Monte Carlo
-   * - ring pairs
-     - xstage_i, bases on ip
+     - +0.511, -0.501
+     - +0.5061 ps/%
+     - 0.1032 %
+     - +0.0522
+     - sqrt(2/4) x 0.146 % of one of 4 parallel rppd, rppd mismatch Monte Carlo
+   * - doubler latches and loads
+     - I loads, xload_ip against xload_in
+     - +/-1 %
+     - +0.041, -0.026
+     - +0.0333 ps/%
+     - 1.369 %
+     - +0.0456
+     - sqrt(2/1) x 0.968 % of one of 1 parallel rppd, rppd mismatch Monte Carlo
+   * - doubler latches and loads
+     - Q latch, xlatch_qp units
      - +/-1 mV
-     - +0.076, -0.077
-     - +0.0766 ps/mV
+     - -0.013, +0.019
+     - -0.0157 ps/mV
+     - 1.715 mV
+     - -0.0269
+     - VT x 0.1 x sqrt(2/8), npn13G2 area error
+   * - fwd_buffer stage 1 pair
+     - xq1p units
+     - +/-1 mV
+     - +0.004, +0.000
+     - +0.0017 ps/mV
+     - 2.426 mV
+     - +0.0042
+     - VT x 0.1 x sqrt(2/4), npn13G2 area error
+   * - ring latches
+     - xstage_q, bases on in
+     - +/-1 mV
+     - +0.005, -0.001
+     - +0.0031 ps/mV
      - 1.213 mV
-     - +0.0929
+     - +0.0038
      - VT x 0.1 x sqrt(2/16), npn13G2 area error
    * - doubler latches and loads
      - I latch, xlatch_ip units
      - +/-1 mV
-     - -0.020, +0.009
-     - -0.0144 ps/mV
-     - 2.426 mV
-     - -0.0349
-     - VT x 0.1 x sqrt(2/4), npn13G2 area error
-   * - doubler latches and loads
-     - I loads, xload_ip against xload_in
-     - +/-1 %
-     - +0.017, -0.022
-     - +0.0199 ps/%
-     - 1.369 %
-     - +0.0273
-     - sqrt(2) x 0.968 %, rppd mismatch Monte Carlo
-   * - doubler latches and loads
-     - Q latch, xlatch_qp units
-     - +/-1 mV
-     - -0.016, +0.006
-     - -0.0109 ps/mV
-     - 2.426 mV
-     - -0.0264
-     - VT x 0.1 x sqrt(2/4), npn13G2 area error
+     - +0.003, +0.003
+     - -0.0002 ps/mV
+     - 1.715 mV
+     - -0.0003
+     - VT x 0.1 x sqrt(2/8), npn13G2 area error
    * - bank
      - xbank_i, qp against qn
      - +/-1 fF
-     - -0.103, +0.101
-     - -0.1019 ps/fF
-     - 0.221 fF
-     - -0.0225
-     - sqrt(2 x 4) units x 0.219 % of 35.7 fF, cap_cmim mismatch Monte Carlo
+     - -0.025, +0.042
+     - -0.0338 ps/fF
+     - 0 fF
+     - -0.0000
+     - sqrt(2 x 0) units x 0.166 % of 61.8 fF, cap_cmim mismatch Monte Carlo
    * - bank
      - xbank_q, ip against in
      - +/-1 fF
-     - -0.079, +0.079
-     - -0.0792 ps/fF
-     - 0.221 fF
-     - -0.0175
-     - sqrt(2 x 4) units x 0.219 % of 35.7 fF, cap_cmim mismatch Monte Carlo
-   * - fwd_buffer stage 1 pair
-     - xq1p units
-     - +/-1 mV
-     - -0.001, -0.003
-     - +0.0008 ps/mV
-     - 1.213 mV
-     - +0.0009
-     - VT x 0.1 x sqrt(2/16), npn13G2 area error
+     - -0.075, +0.091
+     - -0.0830 ps/fF
+     - 0 fF
+     - -0.0000
+     - sqrt(2 x 0) units x 0.166 % of 61.8 fF, cap_cmim mismatch Monte Carlo
    * - Root-sum-square of the random groups
      -
      -
      -
      -
      -
-     - 1.6895
+     - 0.6087
      - one sigma
    * - Nominal signed alternation
      - every device at its nominal value
@@ -220,7 +220,7 @@ The table comes from ``make alternation-budget`` at slow on the extracted core o
      -
      -
      -
-     - -0.1528
+     - -0.0124
      - systematic
    * - divider loading
      - xdiv1 clocked from in and ip, less from ip and in
@@ -228,69 +228,109 @@ The table comes from ``make alternation-budget`` at slow on the extracted core o
      -
      -
      -
-     - +0.4315
+     - +0.0005
      - systematic
 
-The root-sum-square of all items is 1.69 ps at one sigma. By group it is 1.29 ps for the doubler Q pair, 0.72 ps for the ring latches, 0.55 ps for the doubler I pair, 0.48 ps for the ring loads, 0.30 ps for the ring pairs, 0.21 ps for the doubler latches and loads, 0.03 ps for the bank and 0.001 ps for fwd_buffer's first stage. The nominal signed alternation is -0.15 ps. Clocking xdiv1 from in and ip moves it by +0.43 ps, so the divider's load on ip and in accounts for a systematic term of that size.
-
-The doubler pairs and the ring latches lead, and the Q pair alone carries more than half of the total variance. The ring loads come fourth. They are the most sensitive items, but at w=16u l=7.2u two loads differ by only 0.2 % at one sigma. fwd_buffer's first stage contributes nothing, because it drives the second stage through capacitors and its DC offset does not pass them.
-
-Several groups respond more strongly on one side of the ring than on the other. The Q load of the doubler gives 7.5 times the sensitivity of the I load, and the pair of xstage_q gives 3 times that of xstage_i. Only the doubler pairs were traced, as described below.
-
-I and Q pairs of the doubler
+Before and after each change
 ----------------------------
 
-The Q pair's sensitivity (1.07 ps/mV) is 2.4 times the I pair's (0.45 ps/mV). Both are linear, within 3 % between the step up and the step down. The difference is real, and it comes from fwd_buffer and from the use of rising edges to measure the period. It does not come from the ring phases, the divider, the start-up kick or the doubler.
-
-An offset on one base of a pair moves the two doubler edges that lie in that base's half cycle in opposite directions, so it widens one pulse of the doubler output. At +1 mV on ip, the rising edge of v(dbl_p) - v(dbl_n) at ring phase 0.19 comes 0.26 ps earlier and the falling edge at 0.44 comes 0.30 ps later, so a high pulse is wider. At +1 mV on qp, the falling edge at 0.44 comes 0.26 ps earlier and the rising edge at 0.69 comes 0.30 ps later, so a low pulse is wider. At the doubler output both offsets move the rising edges about alike. fwd_buffer's output edges depend on the neighbouring edges of its input as well as on their own, through its couplings and bandwidth, so the widened low pulse adds to the rising-edge alternation and the widened high pulse does not. Measured on falling edges, the roles swap. The doubler bench's alternation and the budget use rising edges, so the Q pair counts at 2.4 times the I pair. The path inside fwd_buffer was not separated.
-
-The sensitivities below come from the budget's four I and Q runs, with the signed alternation taken over the last 16 rising or falling crossings of each waveform (hand runs of the budget's chain deck at slow, band 4, vtune 0.5215 V, on the extracted core of the working tree based on commit b0d59e7, schematic elsewhere).
+Each column is one budget run at slow on the code named, extracted core, with each group the root-sum-square of its items in picoseconds. The first column is ``make alternation-budget`` on the core before these changes, and the others are ``make alternation-budget`` or the budget bench. The band of each run comes from its own search, and the sensitivities depend on it, because the ring's swing at 3.2 GHz falls with the bank capacitance that the band adds.
 
 .. list-table::
    :header-rows: 1
 
-   * - Edges used
-     - I pair (ps/mV)
-     - Q pair (ps/mV)
-   * - v(dbl_p) - v(dbl_n), rising
-     - +0.461
-     - +0.566
-   * - v(dbl_p) - v(dbl_n), falling
-     - -0.572
-     - +0.462
-   * - v(fwd_p) - v(fwd_n), rising
-     - +0.452
-     - +1.066
-   * - v(fwd_p) - v(fwd_n), falling
-     - +1.071
-     - -0.456
-
-The other causes were ruled out by hand runs of the same deck and operating point, each with nominal, I and Q runs:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Change
-     - I pair (ps/mV)
-     - Q pair (ps/mV)
-     - Nominal (ps)
-   * - none
-     - 0.452
-     - 1.066
+   * - Group
+     - b0d59e7, before
+     - e84c37c, fwd_buffer of 4 and 2 units
+     - 69cff77, divider followers
+     - 6587f0d, core redrawn
+     - 785e134, wiring symmetric
+     - 60e6155, 52-unit latch tail
+   * - doubler I pair
+     - 0.548
+     - 0.635
+     - 0.632
+     - 0.502
+     - 0.602
+     - 0.364
+   * - doubler Q pair
+     - 1.293
+     - 0.619
+     - 0.620
+     - 0.480
+     - 0.590
+     - 0.358
+   * - doubler latches and loads
+     - 0.211
+     - 0.118
+     - 0.118
+     - 0.129
+     - 0.150
+     - 0.120
+   * - ring pairs
+     - 0.301
+     - 0.178
+     - 0.179
+     - 0.166
+     - 0.221
+     - 0.234
+   * - ring latches
+     - 0.720
+     - 0.483
+     - 0.485
+     - 0.348
+     - 0.515
+     - 0.165
+   * - ring loads
+     - 0.477
+     - 0.314
+     - 0.315
+     - 0.147
+     - 0.160
+     - 0.114
+   * - bank
+     - 0.029
+     - 0.017
+     - 0.017
+     - 0.020
+     - 0.026
+     - 0.000
+   * - fwd_buffer stage 1 pair
+     - 0.001
+     - 0.004
+     - 0.010
+     - 0.006
+     - 0.001
+     - 0.004
+   * - root-sum-square, one sigma
+     - 1.690
+     - 1.079
+     - 1.079
+     - 0.818
+     - 1.036
+     - 0.609
+   * - nominal alternation
      - -0.153
-   * - xdiv1 on qp and qn, the dummy cml_div2 on ip and in
-     - 0.452
-     - 1.070
-     - +0.093
-   * - no xdiv1, dummy or later divider stages
-     - 0.422
-     - 1.057
-     - +0.054
-   * - start-up kick into qp in place of ip
-     - 0.452
-     - 1.068
-     - -0.156
+     - -0.374
+     - -0.270
+     - -0.333
+     - -0.003
+     - -0.012
+   * - divider swap, systematic
+     - +0.432
+     - +0.215
+     - -0.001
+     - +0.002
+     - +0.002
+     - +0.001
+   * - band and vtune
+     - 4, 0.52 V
+     - 4, 0.52 V
+     - 4, 0.52 V
+     - 6, about 0.32 V
+     - 9, 0.59 V
+     - 0, 0.72 V
 
-In the nominal run, the four bases swing 0.234 to 0.236 V peak to peak about the same 1.442 V. The doubler's decision signal, the larger I base less the larger Q base, crosses zero rising at 4.68 V/ns in one half of the ring cycle and 4.75 V/ns in the other, and v(dbl_p) - v(dbl_n) at 3.40 and 3.44 V/ns. The phases reach both pairs alike. The 20 % difference that remains at the doubler output was not traced, and the layout wires into the doubler were not run apart.
+The light fwd_buffer removed the Q pair's excess. The redrawn core (32-unit doubler pairs, ring loads of four times the area, ring tails of 60, 45 and 54 units and a 55.7 fF bank unit) cut the ring loads and latches but ran 3.2 GHz at a band with more bank capacitance, so the doubler pairs barely fell. The symmetric wiring removed the nominal alternation, and its run's search landed at band 9, where the swing was lowest. The 52-unit latch tail puts 3.2 GHz at slow at band 0, where the ring swings 0.42 V, and the spread falls to 0.61 ps. The doubler pairs lead, then the ring pairs and latches.
 
-No change to the doubler pairs or fwd_buffer was run.
+Two other changes were tried on the redrawn core by editing the extracted netlist of 6587f0d, and neither is in the design: ring latches of 32 units a side left band 0 at slow under 3.2 GHz at vtune 0.9 V, and doubler pairs of 48 units a side gave a spread of 0.89 ps, because the extra base load lowered the swing.

@@ -265,10 +265,16 @@ Kickback of the divider's unequally loaded latches
   The first cml_div2's slave drove the second stage's clock input while its master carried only its wiring, so ip and in saw different kickback through the clock coupling: -0.16 ps of nominal alternation at slow, and +0.28 ps with the divider's clock inputs swapped. A second dummy divider on the master balanced it (+0.04 ps both ways) but stopped the first stage dividing at 5.0 and 6.4 GHz (divider_prescale at slow), and a passive copy of a clock input on the master left 0.06 ps between the two cases. Each latch of the first stage now drives one follower (npn13G2 Nx=1 with a 100 uA tail), the second stage is the half-size cml_div2_light clocked from the slave's followers, the master's followers carry a passive copy of its clock input, and every output of the first stage and of the Q dummy carries the same 5 fF of wire, because a wire on one latch alone moved the alternation by 0.02 ps. The swap then moves the nominal alternation by 0.002 ps (budget bench at slow on the code of 6587f0d, extracted core), for 0.26 mA more.
 
 Base amplitude not raised by the ring current
-  The ring's tails went from 44, 40 and 30 units to 60, 45 and 54 units, to raise the doubler's base amplitude by about 1.4 times. At 3.2 GHz the ring at slow still swings 0.27 V (ring_swing_v, against 0.28 V before), because the faster ring now reaches 3.2 GHz two bands higher, with about 0.33 pF of bank on each phase against 0.13 pF, and the current that would have raised the swing charges that capacitance. The current bought range, which the bank took back, and the doubler pairs' sensitivity stayed at 0.59 and 0.56 ps/mV with 32 units a side. The spread of the budget is 0.82 ps at slow against the 0.68 ps aimed at (budget bench on the code of 6587f0d, extracted core).
+  The ring's tails went from 44, 40 and 30 units to 60, 45 and 54 units, to raise the doubler's base amplitude by about 1.4 times. At 3.2 GHz the ring at slow then swung only 0.23 to 0.27 V (ring_swing_v, against 0.28 V before), because with the weaker latch the faster ring reached 3.2 GHz at band 9, with about 0.5 pF of bank on each phase, and the current that would have raised the swing charged that capacitance. The doubler pairs' sensitivity rose to 0.70 ps/mV with 32 units a side, the budget's spread was 1.04 ps at slow, and slow sample 13 gave 2.19 ps (doubler and budget benches on the code of 785e134, extracted core). The ring's speed is set by the latch's share: with 48, 50 and 52 latch units 3.2 GHz at slow moved to band 5, 2 and 0, the swing rose to 0.29, 0.36 and 0.42 V, and the I pair's sensitivity fell to 0.56, 0.48 and 0.42 ps/mV (nominal runs of the budget's deck with the extracted netlist's latch tails scaled). The latch tail is now 52 units, and the spread is 0.61 ps (budget bench on the code of 60e6155, extracted core).
 
-Band 0 below 6.4 GHz with a 60-unit latch tail
-  With the tails at 60, 60 and 54 units and the redrawn core, band 0 with vtune at 0.9 V reached only 6.05 GHz of forwarded clock at slow (core_reach), and the schematic core 8.09 GHz against 10.92 GHz with a 40-unit latch. The latch tail is now 45 units. A weaker latch also raised the slowest band, so the bank unit went from 32 to 55.7 fF, which cost band 0 only 0.3 % and brought range_low at fast to 4.07 GHz. The ring bench then gave range_high 7.40 GHz and band_overlap 13.5 % at slow and range_low 4.07 GHz at fast (extracted core of e7e1254).
+Band 0 and the latch tail
+  With the tails at 60, 60 and 54 units and the redrawn core, band 0 with vtune at 0.9 V reached only 6.05 GHz of forwarded clock at slow (core_reach), and the schematic core 8.09 GHz against 10.92 GHz with a 40-unit latch. A 45-unit latch gave 7.25 GHz but too little swing at 3.2 GHz (above), and 52 units give 6.59 GHz, 3 % over the limit. A weaker latch also raised the slowest band, so the bank unit went from 32 to 55.7 fF, which cost band 0 only 0.3 %. The ring bench gives range_high 6.68 GHz, band_overlap 11.8 % and ring_gain 17.1 %/V at slow and range_low 3.47 GHz at fast (on the code of 60e6155, extracted core). Two further attempts at the spread cost range: ring latches of 32 units a side left band 0 at slow under 3.2 GHz at 0.9 V, and doubler pairs of 48 units a side raised the spread from 0.82 to 0.89 ps, because the extra base load lowered the swing (netlist edits of the extracted core of 6587f0d).
+
+Ring bench timed from the earlier core
+  The ring bench times its end runs from band 0 and band 31 frequencies recorded for the earlier core. The redrawn core's band 31 runs about 20 % slower, so its runs ended before the ring had settled ("periods still move" at every corner). The record holds the redrawn core's frequencies now, and the spread for unrecorded conditions reaches down to 0.85 GHz.
+
+Low bands faster at the fast corner
+  At the fast corner, mismatch sample 1, bands 0, 2 and 4 ran at 5.19, 5.34 and 5.42 GHz at vtune 0.6 V and band 8 at 5.26 GHz, so the lowest bands run faster as the code rises. The doubler bench's check that the frequency falls from band 0 to band 8 failed every fast sample. The band search never reaches these bands at the fast corner for any of the three ratios, and the doubler bench now takes its band from the slowest falling segment of bands 0, 8 and 16, extrapolated past band 16. A fourth search band at 24 gave less than two ring cycles in the short search run at slow. The cause, probably the larger switches' junctions on the open plates, is not found yet, and the ring bench measures only bands 0, 4, 12, 20 and 31.
 
 Band search from recorded points
   The doubler bench started from a band and vtune recorded for the earlier core and stepped along a recorded gain, which put the redrawn core's samples at vtune 0.11 to 0.38 V and needed a second final run for many of them. It now searches from its own short runs only. The line of 1/f through bands 0 and 16 put the slow corner's band three codes too fast, because the bank's steps shrink toward band 0, so the band comes from the nearest two of bands 0, 8 and 16, and vtune must lie within 0.3 to 0.9 V. The guess of the bias's levels (.nodeset) that the older core needed stopped the operating point of every search run at vtune 0.75 V in bands 3 to 6 and is gone.

@@ -175,8 +175,8 @@ The plan was reviewed before design by reviewers who had only the requirement an
    * - X6
      - The doubler pairs set most of the alternation, and one mV on the Q pair gave 1.08 ps at slow against 0.45 ps on the I pair.
      - high
-     - The Q pair's excess came from fwd_buffer, which passed 3.2 GHz 1.9 times as strongly as 6.4 GHz, so a widened low pulse delayed the next rising edge (doc/design_notes.rst, Q pair offset turned into more alternation by fwd_buffer). Its stages now have 4 and 2 units a side. The doubler pairs have 32 units a side, the ring loads four interleaved segments of four times the area, and the ring's tails 60, 45 and 54 units.
-     - budget bench at slow (alternation_spread, each group's sensitivity times the kit's spread, the I and Q pairs 0.59 and 0.56 ps/mV); doubler bench (alternation) at every corner.
+     - The Q pair's excess came from fwd_buffer, which passed 3.2 GHz 1.9 times as strongly as 6.4 GHz, so a widened low pulse delayed the next rising edge (doc/design_notes.rst, Q pair offset turned into more alternation by fwd_buffer). Its stages now have 4 and 2 units a side. The doubler pairs have 32 units a side, the ring loads four interleaved segments of four times the area, and the ring's tails 60, 52 and 54 units, the latch share chosen for the swing at 3.2 GHz.
+     - budget bench at slow (alternation_spread, each group's sensitivity times the kit's spread, the I and Q pairs 0.42 ps/mV each); doubler bench (alternation) at every corner.
    * - X7
      - The doubler's bias line carried the reference's current past the matched taps of its four bias resistors.
      - medium
@@ -186,7 +186,7 @@ The plan was reviewed before design by reviewers who had only the requirement an
      - The first divider stage loaded its slave and not its master, so swapping its clock inputs moved the nominal alternation at slow from -0.16 to +0.28 ps.
      - low
      - Followers on both latches of the first stage, the half-size cml_div2_light as the second stage on the slave's followers, a passive copy of its clock input on the master's, and the same wire on every output of the first stage and of the Q dummy.
-     - budget bench at slow: divider_swap_ps, the nominal alternation with the clock inputs swapped less that in order (0.002 ps).
+     - budget bench at slow: divider_swap_ps, the nominal alternation with the clock inputs swapped less that in order (0.001 ps), beside nominal_ps.
    * - X9
      - The transistor run was six cycles from 0.9 ns late at the model's lock vtune, and never in lock.
      - high
@@ -210,8 +210,8 @@ The plan was reviewed before design by reviewers who had only the requirement an
    * - Y3
      - A spread under 1 ps fails the 2 ps row one seed in two; the budget is a spread of 0.68 ps.
      - high
-     - The spread is budgeted as each group's sensitivity times the kit's spread and printed beside the worst sample. The ring's extra current bought range rather than base amplitude (doc/design_notes.rst, Base amplitude not raised by the ring current), and the spread stands at 0.82 ps, open.
-     - budget bench at slow (alternation_spread, open in signoff/pending); doubler bench (alternation) at every corner.
+     - The spread is budgeted as each group's sensitivity times the kit's spread and printed beside the worst sample. The ring's extra current bought range rather than base amplitude until the latch's share was raised (doc/design_notes.rst, Base amplitude not raised by the ring current). The spread is 0.61 ps at slow.
+     - budget bench at slow (alternation_spread); doubler bench (alternation) at every corner.
    * - Y4
      - The model started from the transistor ring's vtune, where its ring table can be off by 0.13 to 0.17 %, which alone uses up the 20 % of a 200 ps step.
      - medium

@@ -59,7 +59,7 @@ Each half is also its own mirror image about the vertical middle line with the t
      - eight rppd segments of w=8u l=14.4u and two dummy segments over a ptap1 strip, the vcc strip on TopMetal1 over their tops
    * - Ring tails
      - 111.5 to 172.2 um
-     - 174 tail units in six rows of 32, 14 + 4 + 14, 32, 12 + 8 + 12, 32 and 14 (pair, latch and tuning tails)
+     - 166 tail units in six rows of 32, 14 + 4 + 14, 32, 16 + 16, 32 and 6 (pair, latch and tuning tails)
 
 The npn13G2 rows and the full tail rows are 241.4 um long and share one left edge. The phase spines, supply straps and bias straps stand outside them on both sides.
 
@@ -74,7 +74,7 @@ A crossing cannot be its own mirror image, and the net that takes the Metal1 ste
 
 The tails are sg13_hv_nmos units of w=24u l=1.5u ng=4, abutted at 7.52 um so that neighbours share a source. Their gates are strapped in poly below the fingers and reach the vbn or vtn lane through Metal1. Metal2 lanes over the fingers carry vss and the two drain nets, and Metal4 risers carry the tail currents up to the emitter straps of the pair and latch rows. A ptap1 strip runs beside every row and ties the substrate to vss, so that no n+ region lies more than 20 um from a tie.
 
-A ring stage has 60 pair tail units, 45 latch tail units and 54 tuning tail units, set by PAIR_TAILS, LATCH_TAILS and TUNE_TAILS at the top of the tail placement in layout/ring_core.py. The script fills them in that order into rows of 32 and puts the smaller group of a mixed row in its middle. The risers stand at fixed places (TAIL_RISERS), and the script stops with an error when a row holds a drain net that no riser reaches. You can therefore change the counts in spice/ring_stage.spice and in the script and run ``make layout`` again.
+A ring stage has 60 pair tail units, 52 latch tail units and 54 tuning tail units, set by PAIR_TAILS, LATCH_TAILS and TUNE_TAILS at the top of the tail placement in layout/ring_core.py. The script fills them in that order into rows of 32 and puts the smaller group of a mixed row in its middle. The risers stand at fixed places (TAIL_RISERS), and the script stops with an error when a row holds a drain net that no riser reaches. You can therefore change the counts in spice/ring_stage.spice and in the script and run ``make layout`` again.
 
 Each ring load is four rppd segments of w=8u l=14.4u in parallel. Both loads of a stage share one row above the latch row, in the order A B B A B A A B at a pitch of 9 um, with a dummy segment at each end. Each segment drops on Metal3 to the latch row's collector lane of its net. Because those lanes trade places at the middle of the row, each net reaches its inner lane from two segments and its outer lane from the other two. A ptap1 strip runs under the row. Each dummy has both ends tied to that strip on Metal1, so all three of its terminals are on vss, and both LVS and scripts/reduce_extracted.py drop it in the same way as the shorted npn13G2 dummies. The tops of the segments take vcc from a 6 um TopMetal1 strip that runs across the cell to the vcc straps on both sides.
 

@@ -422,7 +422,7 @@ def test_choose_band_past_low_bands_that_speed_up(monkeypatch):
     model = ring_model()
 
     def bowed(band, vtune):
-        return model(16, vtune) * (1 + 0.01 * band) if band <= 8 else model(band, vtune) * 1.08
+        return model(8, vtune) * (0.96 + 0.005 * band) if band < 8 else model(band, vtune)
     fake_measure(monkeypatch, bowed)
     band = doubler.choose_band(("header", "netlist", "folder"), 2.6e9)
     assert 16 <= band <= 31

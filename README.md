@@ -96,7 +96,7 @@ The logic is placed and routed by the PDK's stock OpenROAD flow (flow/run.sh, `m
 
 ## Layout of the ring core
 
-The two ring stages, their banks and the doubler are drawn as one cell, ring_core, by layout/ring_core.py (klayout.db, `make layout`), with the I and Q halves mirrored about the doubler and every phase wire of the same length and neighbours. signoff/ring_core.toml signs it off on its own: DRC in the PDK's deck, LVS against spice/ring_core.spice, the extracted capacitance, the core bench (the doubled frequency at band 0 and vtune = 0.9 V, core_reach) and a planted bank unit of the wrong size that LVS must catch. `make extracted` extracts it with Magic and merges the parallel MOS fingers of that netlist (scripts/reduce_extracted.py), and every bench of signoff/gurix.toml simulates that extracted netlist with the other blocks as schematics. doc/layout.rst describes the cell and compares the extracted figures with the schematic ones.
+The two ring stages, their banks and the doubler are drawn as one cell, ring_core, by layout/ring_core.py (klayout.db, `make layout`), with the I and Q halves mirrored about the doubler and every phase wire of the same length and neighbours. Each phase's extracted capacitance to every other net matches that of its complement within 0.1 fF, so the drawn core adds no nominal alternation. signoff/ring_core.toml signs it off on its own: DRC in the PDK's deck, LVS against spice/ring_core.spice, the extracted capacitance, the core bench (the doubled frequency at band 0 and vtune = 0.9 V, core_reach) and a planted bank unit of the wrong size that LVS must catch. `make extracted` extracts it with Magic and merges the parallel MOS fingers of that netlist (scripts/reduce_extracted.py), and every bench of signoff/gurix.toml simulates that extracted netlist with the other blocks as schematics. doc/layout.rst describes the cell and compares the extracted figures with the schematic ones.
 
 ![Ring core layout](doc/plots/ring_core_layout.png)
 
@@ -113,7 +113,7 @@ make test      # the unit tests of the measurement code
 
 Both first run `make setup`, which installs the Python packages that the benches, the model and the tests import (NumPy, pytest and matplotlib).
 
-`make loop`, `make model`, `make ring`, `make pump`, `make filter`, `make doubler`, `make divider`, `make bias` and `make logic` run one bench at one corner (`CORNER=slow` or `CORNER=fast` picks another). `make layout`, `make extracted` and `make layout_plot` draw, extract and plot the ring core. Longer runs are kept out of CI and their results are recorded in doc/: `make alternation-budget` (alternation by device group, doc/alternation_budget.rst), `make crossings` (each block's shortest bench at the crossings of the ranges, doc/crossings.rst), `make jitter` with `make phase_noise` (the jitter budget and its plot, doc/jitter.rst), `make doubler-loads` (the doubler with regenerative and with dynamic loads, doc/datasheet.rst), `make pump-mismatch` (the pump's up and dn match over 8 mismatch samples at typical, doc/pump_mismatch.rst) and `make cold-start-plot` (the model's cold start, doc/datasheet.rst).
+`make loop`, `make model`, `make ring`, `make pump`, `make filter`, `make doubler`, `make divider`, `make bias` and `make logic` run one bench at one corner (`CORNER=slow` or `CORNER=fast` picks another). `make layout`, `make extracted` and `make layout_plot` draw, extract and plot the ring core. `make alternation-budget` runs the budget bench's script outside the sign-off at any corner (doc/alternation_budget.rst). Longer runs are kept out of CI and their results are recorded in doc/: `make crossings` (each block's shortest bench at the crossings of the ranges, doc/crossings.rst), `make jitter` with `make phase_noise` (the jitter budget and its plot, doc/jitter.rst), `make doubler-loads` (the doubler with regenerative and with dynamic loads, doc/datasheet.rst), `make pump-mismatch` (the pump's up and dn match over 8 mismatch samples at typical, doc/pump_mismatch.rst) and `make cold-start-plot` (the model's cold start, doc/datasheet.rst).
 
 ## Layout of the repository
 

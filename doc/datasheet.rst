@@ -89,7 +89,7 @@ Registers
      - read and write
    * - 3
      - pump
-     - pump-current code [2:0], Icp = 12.5 uA x (3 + code), set from the table after each search; a write is refused with the error bit while the loop runs
+     - pump-current code [2:0], Icp = 12.5 uA x (143/56 + code), set from the table after each search; a write is refused with the error bit while the loop runs
      - read and write
    * - 4
      - status
@@ -713,7 +713,7 @@ Design choices
    * - dummy holder of 1.25 Icp by code, 2 pF (earlier pump)
      - a one-sided pulse puts the whole of Icp through the dummy
      - the dummy stays within 123 mV of vtune through pulses of 1.2 ns at code 7 at every corner (pump bench, clean-clone run of 301c180, schematic pump), and up and dn match within 1.13 % at nominal (pump_match); under the kit's mismatch the match spreads to -8.39 % (doc/pump_mismatch.rst)
-   * - pump units of 12.5 uA, Icp = 12.5 uA x (3 + code)
+   * - pump units of 12.5 uA, Icp = 12.5 uA x (143/56 + code)
      - codes 2 and 1.5 times apart left some bands on code 0 with a crossover near 2 MHz
      - every crossover at the kept bands at 3.393 to 4.235 MHz (crossover_low and crossover_high, clean-clone run of 919a792, model fitted to the extracted core), against 2.075 to 4.146 MHz with the earlier pump (clean-clone run of d55348d)
    * - rail-to-rail dummy holder

@@ -7,7 +7,7 @@ localparam real REF_PERIOD = 10e-9;
 localparam real PI = 3.141592653589793;
 
 // Pump current in units of ICP_UNIT, Icp = ICP_UNIT x (PUMP_BASE_UNITS + icp)
-localparam int PUMP_BASE_UNITS = 3;
+localparam real PUMP_BASE_UNITS = 143.0 / 56.0;
 
 // Read the time in seconds
 // $realtime is divided, never multiplied, because Verilator 5.046 rounds it to

@@ -17,7 +17,8 @@ NEAR_LOCK_GAINS = (1.2, 1.4)
 # Pump current in units: a base group of three and code groups of 1, 2 and 4, so adjacent codes are at most 1.33
 # times apart
 PUMP_UNIT_A = 12.5e-6
-PUMP_BASE_UNITS = 3
+# the base group has 17 and seven-eighths source fingers, 7 to a unit, about 31.9 uA
+PUMP_BASE_UNITS = 143 / 56
 PUMP_CODES = range(8)
 
 

@@ -29,9 +29,9 @@ CROSSOVER_FLOOR_HZ = 3.3e6
 
 # (highest band of the group, pump code) for each ratio code, in rising band order
 TABLE = {
-    0: ((17, 3), (26, 2), (31, 1)),
-    1: ((12, 4), (21, 2), (31, 1)),
-    2: ((8, 4), (17, 2), (31, 0)),
+    0: ((23, 1), (31, 0)),
+    1: ((12, 2), (20, 1), (31, 0)),
+    2: ((6, 5), (16, 1), (31, 0)),
 }
 
 
@@ -46,7 +46,7 @@ def code(ratio, band):
 
 
 def current(code_value):
-    """Nominal pump current of a code, Icp = 12.5 uA x (3 + code)."""
+    """Nominal pump current of a code, Icp = 12.5 uA x (143/56 + code)."""
     return loop.PUMP_UNIT_A * loop.pump_units(code_value)
 
 

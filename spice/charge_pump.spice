@@ -1,4 +1,4 @@
-* Current-steering charge pump, Icp = 12.5 uA x (3 + code)
+* Current-steering charge pump, Icp = 12.5 uA x (143/56 + code)
 * Every unit source and sink stays biased at every code: a disabled group only
 * steers its current into the dummy, which the holder keeps at vtune, so a code
 * change moves no charge onto a bias line.
@@ -36,17 +36,17 @@ xmndd dnd dn vss vss sg13_lv_nmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u ;
 * switch gates of the base group
 * The base group passes its gates through the same pass gates as the code
 * groups, held on, so that every group switches with the same delay.
-xmua0n ug0 vdd upa vss sg13_lv_nmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u m=3 ; three units' pass gate
-xmua0p ug0 vss upa vdd sg13_lv_pmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u m=3 ; three units' pass gate
+xmua0n ug0 vdd upa vss sg13_lv_nmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u m=2 ; two units' pass gate
+xmua0p ug0 vss upa vdd sg13_lv_pmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u m=2 ; two units' pass gate
 xmua0o ug0 vdd vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u ; held off, matches the code groups' load
-xmub0n ud0 vdd upd vss sg13_lv_nmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u m=3 ; three units' pass gate
-xmub0p ud0 vss upd vdd sg13_lv_pmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u m=3 ; three units' pass gate
+xmub0n ud0 vdd upd vss sg13_lv_nmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u m=2 ; two units' pass gate
+xmub0p ud0 vss upd vdd sg13_lv_pmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u m=2 ; two units' pass gate
 xmub0o ud0 vss vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u ; held off, matches the code groups' load
-xmda0n dg0 vdd dna vss sg13_lv_nmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u m=3 ; three units' pass gate
-xmda0p dg0 vss dna vdd sg13_lv_pmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u m=3 ; three units' pass gate
+xmda0n dg0 vdd dna vss sg13_lv_nmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u m=2 ; two units' pass gate
+xmda0p dg0 vss dna vdd sg13_lv_pmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u m=2 ; two units' pass gate
 xmda0o dg0 vss vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u ; held off, matches the code groups' load
-xmdb0n dd0 vdd dnd vss sg13_lv_nmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u m=3 ; three units' pass gate
-xmdb0p dd0 vss dnd vdd sg13_lv_pmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u m=3 ; three units' pass gate
+xmdb0n dd0 vdd dnd vss sg13_lv_nmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u m=2 ; two units' pass gate
+xmdb0p dd0 vss dnd vdd sg13_lv_pmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u m=2 ; two units' pass gate
 xmdb0o dd0 vdd vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u ; held off, matches the code groups' load
 
 * switch gates of the code groups
@@ -92,20 +92,23 @@ xmdb3n dd3 c2 dnd vss sg13_lv_nmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1
 xmdb3p dd3 c2b dnd vdd sg13_lv_pmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u m=4 ; four units
 xmdb3o dd3 c2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u ; dummy switch on
 
-* base group, 37.5 uA
-* Three units, so that code 0 keeps the fast corner's crossover at N = 32 under
-* 4.4 MHz and adjacent codes stay within 1.33 times.
+* base group, 31.9 uA
+* 17 source fingers and a seven-eighths one, 143/56 of a unit, so that every
+* tabled crossover lies between 3.3 and 4.4 MHz with 55 degrees with the ring's
+* tuning gain of up to 1.8 GHz/V. Two units left the fast corner at 3.1 MHz at
+* N = 32, three at 4.7 MHz, and 17/7 or 18/7 of a unit left one case each short.
 * While up or dn crosses over, the source charges its drain node, and that
 * charge comes back through the switch over a few hundred ps. A cap on each
 * drain spread it over nanoseconds and cut the charge curve's departure, but
 * held charge for six to seven cycles (design notes, Pump of 12.5 uA units),
 * so the drains carry only their devices.
-xmsp0 p0 icp_ref vdd vdd sg13_lv_pmos w=8u l=3u ad=2.4p as=2.4p pd=16.6u ps=16.6u m=21 ; seven fingers a unit; its drain sits at 0.65 V with vtune at 0.3 V and 0.93 V at 0.9 V (slow, code 7), 0.21 V under 1.14 V and still saturated, so Icp stays within 3 %
-xmup0 vtune ug0 p0 vdd sg13_lv_pmos w=1.5u l=0.13u ad=0.45p as=0.45p pd=3.6u ps=3.6u m=3 ; 1.5u a unit, switch charge small against Icp; on, it follows with 0.35 V across it at vtune 0.3 V and is a 30 mV switch at 0.9 V
-xmud0 dummy ud0 p0 vdd sg13_lv_pmos w=1.5u l=0.13u ad=0.45p as=0.45p pd=3.6u ps=3.6u m=3 ; same as output switch
-xmdn0 vtune dg0 n0 vss sg13_lv_nmos w=1.5u l=0.13u ad=0.45p as=0.45p pd=3.6u ps=3.6u m=3 ; same width as pmos switch; on, a 15 mV switch at vtune 0.3 V, a follower with 0.36 V across it at 0.9 V
-xmdd0 dummy dd0 n0 vss sg13_lv_nmos w=1.5u l=0.13u ad=0.45p as=0.45p pd=3.6u ps=3.6u m=3 ; same as output switch
-xmsn0 n0 vbn_cp vss vss sg13_lv_nmos w=6u l=3u ad=1.8p as=1.8p pd=12.6u ps=12.6u m=3 ; long, loads the dummy less; its drain sits at 0.28 V with vtune at 0.3 V and 0.54 V at 0.9 V (slow, code 7), saturated at both
+xmsp0 p0 icp_ref vdd vdd sg13_lv_pmos w=8u l=3u ad=2.4p as=2.4p pd=16.6u ps=16.6u m=17 ; seven fingers a unit; its drain sits at 0.65 V with vtune at 0.3 V and 0.93 V at 0.9 V (slow, code 7), 0.21 V under 1.14 V and still saturated, so Icp stays within 3 %
+xmsp0b p0 icp_ref vdd vdd sg13_lv_pmos w=7u l=3u ad=2.1p as=2.1p pd=14.6u ps=14.6u ; the seven-eighths finger
+xmup0 vtune ug0 p0 vdd sg13_lv_pmos w=1.915u l=0.13u ad=0.57p as=0.57p pd=4.43u ps=4.43u m=2 ; 1.5u a unit, switch charge small against Icp; on, it follows with 0.35 V across it at vtune 0.3 V and is a 30 mV switch at 0.9 V
+xmud0 dummy ud0 p0 vdd sg13_lv_pmos w=1.915u l=0.13u ad=0.57p as=0.57p pd=4.43u ps=4.43u m=2 ; same as output switch
+xmdn0 vtune dg0 n0 vss sg13_lv_nmos w=1.915u l=0.13u ad=0.57p as=0.57p pd=4.43u ps=4.43u m=2 ; same width as pmos switch; on, a 15 mV switch at vtune 0.3 V, a follower with 0.36 V across it at 0.9 V
+xmdd0 dummy dd0 n0 vss sg13_lv_nmos w=1.915u l=0.13u ad=0.57p as=0.57p pd=4.43u ps=4.43u m=2 ; same as output switch
+xmsn0 n0 vbn_cp vss vss sg13_lv_nmos w=7.66u l=3u ad=2.3p as=2.3p pd=16u ps=16u m=2 ; 143/56 of a unit's w=6u; long, loads the dummy less; its drain sits at 0.28 V with vtune at 0.3 V and 0.54 V at 0.9 V (slow, code 7), saturated at both
 
 * code group c0, 12.5 uA
 xmsp1 p1 icp_ref vdd vdd sg13_lv_pmos w=8u l=3u ad=2.4p as=2.4p pd=16.6u ps=16.6u m=7 ; one unit

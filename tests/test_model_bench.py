@@ -441,7 +441,7 @@ def test_margins_use_the_kept_band_and_the_tabled_code():
 @pytest.mark.parametrize("gain, name", [(1.2, "pm_kd12_deg"), (1.4, "pm_kd14_deg")])
 def test_margins_at_the_ends_of_the_near_lock_fit(gain, name):
     """A fit whose measured Kd is 1.2 or 1.4 Icp gives that end's margin exactly, and the other end differs."""
-    found = model.margins(dict(fitted(), detector_gain_per_amp=gain), {2: 9})[2]
+    found = model.margins(dict(fitted(), detector_gain_per_amp=gain), {2: 4})[2]
     assert found[name] == pytest.approx(found["pm_deg"], abs=1e-9)
     other = "pm_kd14_deg" if name == "pm_kd12_deg" else "pm_kd12_deg"
     assert abs(found[other] - found["pm_deg"]) > 0.1

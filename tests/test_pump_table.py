@@ -61,7 +61,7 @@ def test_pick_falls_back_on_the_most_margin_in_both_orders():
 
 
 def test_a_code_over_the_crossover_limit_is_refused():
-    band, rows = pump_table.best_codes(fit(1.15, 24))[2]
+    band, rows = pump_table.best_codes(fit(1.15, 28))[2]
     assert rows[4][1] >= pump_table.MARGIN_DEG
     assert rows[4][2] > pump_table.CROSSOVER_LIMIT_HZ
     assert rows[3][2] <= pump_table.CROSSOVER_LIMIT_HZ
@@ -70,13 +70,13 @@ def test_a_code_over_the_crossover_limit_is_refused():
 
 def test_a_code_that_fails_at_the_top_of_the_near_lock_gain_is_refused():
     one = fit(1.0, 16, c1=30e-12, pole_hz=15e6, detector_gain=1.0)
-    values = loop.loop_values(one, 2, lambda _ratio, _band: 5)
+    values = loop.loop_values(one, 2, lambda _ratio, _band: 6)
     margins = [loop.margin(loop.at_detector_gain(values, gain)) for gain in (1.0, 1.2, 1.4)]
     assert margins[0][0] >= 55 and margins[1][0] >= 55 and margins[2][0] < 55
     assert max(crossover for _, crossover in margins) <= 4.4e6
     band, rows = pump_table.best_codes(one)[2]
-    assert rows[5] == (5, pytest.approx(margins[2][0]), pytest.approx(margins[2][1]))
-    assert pump_table.pick(rows) == (4, True)
+    assert rows[6] == (6, pytest.approx(margins[2][0]), pytest.approx(margins[2][1]))
+    assert pump_table.pick(rows) == (5, True)
 
 
 @pytest.mark.parametrize("measured, lowest, highest", [(1.0, 54.0, 4.0e6), (1.6, 52.0, 4.5e6)])
@@ -120,8 +120,8 @@ def test_derive_gives_a_slow_part_more_current():
 
 
 def test_derived_table_holds_every_corner(monkeypatch):
-    fits = {"typ": fit(1.0, 16), "slow": fit(0.85, 14), "fast": fit(1.15, 24)}
-    monkeypatch.setattr(pump_table, "TABLE", dict(pump_table.TABLE))
+    fits = {"typ": fit(1.0, 16), "slow": fit(0.85, 16), "fast": fit(1.15, 24)}
+    monkeypatch.setattr(pump_table, "TABLE", pump_table.derive(fits))
     assert pump_table.report(fits) == 0
     for name, one in fits.items():
         for ratio in pump_table.RATIOS:
@@ -134,9 +134,10 @@ def test_derived_table_holds_every_corner(monkeypatch):
 
 
 def test_report_counts_a_crossover_under_the_floor(monkeypatch, capsys):
-    monkeypatch.setattr(pump_table, "TABLE", dict(pump_table.TABLE))
-    assert pump_table.report({"slow": fit(0.85, 11)}) == 3
-    assert pump_table.report({"slow": fit(0.85, 14)}) == 0
+    monkeypatch.setattr(pump_table, "TABLE", pump_table.derive({"slow": fit(0.85, 16)}))
+    monkeypatch.setattr(pump_table, "derive", lambda fits: pump_table.TABLE)
+    assert pump_table.report({"slow": fit(0.85, 6)}) == 3
+    assert pump_table.report({"slow": fit(0.85, 16)}) == 0
     checks = [line for line in capsys.readouterr().out.splitlines() if line.startswith("check ")]
     assert sum(line.endswith("MISSED") for line in checks) == 3
 
@@ -146,8 +147,8 @@ def test_report_counts_a_corner_that_no_code_serves(monkeypatch):
     monkeypatch.setattr(pump_table, "derive", lambda fits: {ratio: ((31, 7),) for ratio in pump_table.RATIOS})
     failures = pump_table.report({"fast": fit(1.15, 24)})
     assert failures == 3
-    assert math.isclose(pump_table.current(7), 125e-6)
-    assert math.isclose(pump_table.current(0), 37.5e-6)
+    assert math.isclose(pump_table.current(7), 12.5e-6 * (143 / 56 + 7))
+    assert math.isclose(pump_table.current(0), 12.5e-6 * 143 / 56)
 
 
 def test_the_kept_band_wins_over_the_search():

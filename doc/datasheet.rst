@@ -601,7 +601,7 @@ The regenerative loads give 33 to 39 % more 2f at fwd_buffer's input at every co
 Layout of the ring core
 -----------------------
 
-Both ring stages, both capacitor banks and the doubler are drawn as one cell, ring_core, by the klayout.db script layout/ring_core.py. The I half lies above the centre line and the Q half is its mirror image below it, with the doubler on the line between them, so the four phase wires have the same lengths and the same neighbours. Every ring pair is a common-centroid row of 16 units a side with a dummy at each end, and each doubler pair has 32 units a side in two such rows. The cell is 386.4 um by 349.4 um. tune_vi, the bias, the buffers and the divider stay schematic. doc/layout.rst gives the placement, the wiring and the extracted capacitance of each net.
+Both ring stages, both capacitor banks and the doubler are drawn as one cell, ring_core, by the klayout.db script layout/ring_core.py. The I half lies above the centre line and the Q half is its mirror image below it, with the doubler on the line between them, so the four phase wires have the same lengths and the same neighbours. Every ring pair is a common-centroid row of 16 units a side with a dummy at each end, and each doubler pair has 32 units a side in two such rows. Every row runs ABBA on its left half and BAAB on its right, the ring loads are four interleaved segments a side between dummies, and each phase's extracted capacitance to every other net matches its complement's within 0.1 fF. The cell is 386.4 um by 349.4 um. tune_vi, the bias, the buffers and the divider stay schematic. doc/layout.rst gives the placement, the wiring and the extracted capacitance of each net.
 
 .. figure:: plots/ring_core_layout.png
    :width: 100%
@@ -693,13 +693,22 @@ Design choices
      - a DC offset between a ring phase pair reaches the doubler's tails and makes alternate humps unequal
      - 1.18 pF coupling with one common bias; alternation at its worst from 3.0 to 8.2 ps (four typical samples, DC coupled, doubler bench runs recorded in doc/design_notes.rst, Alternation under mismatch, schematic) to 2.54 ps (48 samples over three corners, clean-clone run of a8f8a00, schematic)
    * - unit-instance pairs
-     - 16 unit npn13G2 a side cut the area mismatch by 4 against one large device
-     - the doubler pair's offset and the ring's duty error scale with it (sensitivity budget at slow, ``make alternation-budget`` on the working tree based on commit b0d59e7, extracted core, doc/alternation_budget.rst)
+     - unit npn13G2 instances cut the area mismatch as the square root of their count: 32 a side in the doubler pairs, 16 in the ring pairs and latches
+     - the doubler pairs lead the alternation budget; with 32 units a side and the ring's swing at 3.2 GHz raised to 0.42 V at slow, the spread of the budget is 0.61 ps against 1.69 ps before (budget bench at slow on the code of 60e6155, extracted core, doc/alternation_budget.rst); 48 units a side raised it, because the extra base load lowered the swing
+   * - ring latch share
+     - the latch's share of the stage current sets the ring's speed, and with it the band and the swing at 3.2 GHz
+     - 45, 48, 50 and 52 latch units put 3.2 GHz at slow at bands 9, 5, 2 and 0, with 0.23, 0.29, 0.36 and 0.42 V of swing; 60 units held band 0 at 6.05 GHz of forwarded clock at slow, under 6.4 GHz (doc/design_notes.rst, Base amplitude not raised by the ring current)
+   * - light fwd_buffer
+     - a buffer that passes 3.2 GHz more strongly than 6.4 GHz turns a widened low pulse into a later rising edge
+     - with 16 and 8 units a side the Q pair gave 1.07 ps/mV and the I pair 0.45 ps/mV at slow; with 4 and 2 units a side 0.52 and 0.51 ps/mV (doc/design_notes.rst, Q pair offset turned into more alternation by fwd_buffer)
+   * - followers on the first divider stage
+     - both latches of the first cml_div2 must carry the same load, or ip and in see different kickback
+     - the divider's swap term fell from +0.43 to +0.001 ps at slow (budget bench on the code of 60e6155, extracted core) for 0.26 mA
    * - fixed latch tail
      - the latch's loop gain must stay above 1 while the tuning tail moves
      - a 0.5 mA latch ran at 14 to 18 GHz with 25 mV of swing (ring study recorded in doc/design_notes.rst, Weak latch, schematic); with the 2 mA latch the ring oscillates in bands 0 and 31 with vtune at both rails at every corner (ring_stall, clean-clone run of a8f8a00, schematic)
    * - bank unit and bit count
-     - 5 binary bits of a 32 fF unit cover the corner spread with at least 5 % overlap between bands, and put band 31 within the search's reach of 2.4 GHz at the hold level at the fast corner
+     - 5 binary bits of a 55.7 fF unit cover the corner spread with at least 5 % overlap between bands; the unit grew from 32 fF when the ring's current rose, which costs band 0 about 0.3 %
      - 27, 30 and 32 fF units put band 31 at 2.53, 2.28 and 2.07 GHz at the fast corner with vtune at 0.3 V (ring runs recorded in doc/design_notes.rst, Bank unit against the corner spread, schematic); on the extracted core the 30 fF unit left band 31 at 2.562 GHz at the hold level, 6.75 % above 2.4 GHz, so the search failed calibration at N = 24, and the 32 fF unit gives 2.417 GHz there (model bench at fast, clean-clone run of 982a4fc, extracted); range_low 4.207 GHz at fast and range_high 7.308 GHz at slow (clean-clone run of 982a4fc, extracted)
    * - pump replica amplifier (earlier pump)
      - channel-length modulation moved the pump current by 14 % over vtune 0.3 to 0.9 V

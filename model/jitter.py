@@ -37,7 +37,7 @@ RING_LEVEL = ROOT / "spice" / "ring.spice"
 LOADS = ROOT / "benches" / "loads.spice"
 
 TYPICAL_LOOP = {"n": 32, "fref": 100e6, "ring_hz": 3.2e9, "ring_gain_hz_per_v": 6.3e8, "code": 5, "icp_a": 100e-6,
-                "detector_gain": 1.5 * 100e-6, "r1": 10e3, "c1": 40e-12, "c2": 0.64e-12, "band": 8, "vtune": 0.6,
+                "detector_gain": 1.5 * 100e-6, "r1": 10e3, "c1": 48e-12, "c2": 0.64e-12, "band": 8, "vtune": 0.6,
                 "vdd": 1.2, "tune_pole_hz": 29e6}
 # Band 25 puts the ring at 3.2 GHz at the slow corner (3.53 GHz at band 20, 2.84 GHz at band 31, vtune 0.6 V)
 SLOW_LOOP = dict(TYPICAL_LOOP, ring_gain_hz_per_v=5.1e8, code=7, icp_a=125e-6, detector_gain=1.5 * 125e-6, band=25,

@@ -209,9 +209,9 @@ def test_pump_currents_of_the_wrong_sign_fail(monkeypatch, tmp_path, up, dn):
 def test_filter_impedance():
     for frequency in (1e6, 100e6, 10e9):
         s = 2j * math.pi * frequency
-        expected = abs(1 / (1 / (10e3 + 1 / (s * 40e-12)) + s * 0.64e-12))
+        expected = abs(1 / (1 / (10e3 + 1 / (s * 48e-12)) + s * 0.64e-12))
         assert pump.filter_impedance(frequency) == pytest.approx(expected, rel=1e-9)
-    assert pump.filter_impedance(1e3) == pytest.approx(1 / (2 * math.pi * 1e3 * 40.64e-12), rel=1e-3)
+    assert pump.filter_impedance(1e3) == pytest.approx(1 / (2 * math.pi * 1e3 * 48.64e-12), rel=1e-3)
     assert pump.filter_impedance(20e9) == pytest.approx(1 / (2 * math.pi * 20e9 * 0.64e-12), rel=1e-3)
     with pytest.raises(ZeroDivisionError):
         pump.filter_impedance(0.0)

@@ -6,7 +6,7 @@ import numpy
 
 from . import waves
 
-FILTER_NOMINAL = (10e3, 40e-12, 0.64e-12)
+FILTER_NOMINAL = (10e3, 48e-12, 0.64e-12)
 
 # The filter is fitted up to 100 MHz, twenty times the crossover. Above it tune_vi's wide converter gate adds a
 # conductance that rises with frequency, which left 8.5 % of the admittance unfitted at 1 GHz at the slow corner.

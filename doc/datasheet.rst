@@ -737,8 +737,8 @@ Design choices
    * - switch lines that make before they break
      - a unit's drain charged while both of its switches were part off
      - the lock run at slow and 0.6 V carried -0.44 fC a cycle against -4.0 fC, and a code step 2.3 ps against 22.6 ps (hand runs of the pump bench at slow with four base units, schematic pump, doc/design_notes.rst, Pump of 12.5 uA units)
-   * - C1 = 40 pF and the pump-code table for 55 degrees
-     - no code held 55 degrees with C1 = 16 pF
+   * - C1 = 48 pF and the pump-code table for 55 degrees
+     - no code held 55 degrees with C1 = 16 pF, and 40 pF left typical N = 28 at 54.95 degrees with the redrawn ring
      - 57.9 degrees at the worst corner and ratio with the measured detector gain and 55.3 degrees with 1.4 Icp, against 50.24 degrees before (phase_margin and phase_margin_55, clean-clone runs of 301c180 and e375848, model fitted to the extracted core)
    * - detector reset pulse
      - the reset pulse sets the dead zone and the charge that both switches pass each cycle

@@ -279,6 +279,9 @@ Low bands faster at the fast corner
 Pump too strong for the redrawn ring's gain
   The ring's tuning tail of 54 units raised its gain at the tabled bands to 0.98 to 1.17 GHz/V at typical and 1.47 to 1.83 GHz/V at fast, against about 0.87 and 1.23 GHz/V before. With the pump's base group of three units (37.5 uA at code 0) the fast corner's crossover reached 4.99 MHz at N = 24 and 4.66 MHz at N = 32, over 4.4 MHz, and typical lost 55 degrees at its tabled codes (model bench, clean-clone run of 68b69e5). Two units put N = 32 at fast at 3.10 MHz, under the 3.3 MHz floor, and the redrawn ring leaves only 3.3 to about 3.9 MHz with 55 degrees at slow and typical, because tune_vi's pole into the 54 tuning tails sits at 18 to 22 MHz. 17/7 and 18/7 of a unit each left one case short, 3.21 MHz at slow N = 24 and 3.04 MHz at typical N = 28. The base group now has 17 and seven-eighths source fingers, 143/56 of a unit (31.9 uA), with its sink and switches scaled alike, and the table was derived again from the model bench's fits (clean-clone run of 34717a9). The model bench's own fits in the next clean-clone run gave typical N = 28 only 54.95 degrees with Kd at 1.4 Icp, so C1 went from 40 to 48 pF (12 units of 4 pF), which moves the zero from 398 to 332 kHz and gave that case 55.8 degrees in the derivation (the fits of that run with C1 scaled, model).
 
+Loop regressions after the ring redraw
+  The clean-clone run of 736cc85 met every alternation row and the model's margins, and missed three rows that the earlier core met. model_agreement reached 46.35 % at slow, where the loop locks at band 2 with vtune 0.70 V and pump code 5 and the transistor run settles at -13.3 ps while the charge fit crosses zero near -4 ps; the cause is not analysed yet. pump_match reached -7.69 % at fast and code_step_phase 11.98 ps, because the base group of 143/56 of a unit (17 source fingers of 8u and one of 7u, sinks of 2 x 7.66u against the unit's 6u) does not scale its source and sink alike. A base group of whole unit fingers that still lands every tabled crossover between 3.3 and 4.4 MHz with 55 degrees, or a finer code step, is the next step. The three rows stand in signoff/pending.
+
 Band search from recorded points
   The doubler bench started from a band and vtune recorded for the earlier core and stepped along a recorded gain, which put the redrawn core's samples at vtune 0.11 to 0.38 V and needed a second final run for many of them. It now searches from its own short runs only. The line of 1/f through bands 0 and 16 put the slow corner's band three codes too fast, because the bank's steps shrink toward band 0, so the band comes from the nearest two of bands 0, 8 and 16, and vtune must lie within 0.3 to 0.9 V. The guess of the bias's levels (.nodeset) that the older core needed stopped the operating point of every search run at vtune 0.75 V in bands 3 to 6 and is gone.
 

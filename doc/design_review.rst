@@ -165,7 +165,7 @@ The plan was reviewed before design by reviewers who had only the requirement an
    * - X4
      - No pump code gave 55 degrees with C1 = 16 pF, the worst margin being 50.24 degrees at slow.
      - medium
-     - C1 = 40 pF, C2 in all kept at about 0.8 pF, and the pump-code table derived again from the three corners.
+     - C1 = 40 pF, later 48 pF for the redrawn ring's gain, C2 in all kept at about 0.8 pF, and the pump-code table derived again from the three corners.
      - model bench at every corner and ratio (phase_margin, and phase_margin_55 with the detector gain at the measured value and at 1.2 and 1.4 Icp); the planted fault filter_c1_quarter must fail filter_zero, the filter bench's zero of R1 and C1 against the 10 kohm and 40 pF for which the table holds 55 degrees (it failed phase_margin on the model bench until the filter bench took it over, to save the model bench's rerun at every corner).
    * - X5
      - The loop bench read the model bench's fit from a folder of the sign-off command's run tree under a file lock, so it waited behind the model bench and depended on the run tree's layout.

@@ -176,35 +176,25 @@ signoff/ring_core.toml is the drawn core's own configuration, of kind analog. It
    signoff run signoff/ring_core.toml --only drc
    signoff sim signoff/ring_core.toml core --corner slow
 
-The whole run, ``signoff run signoff/ring_core.toml -j 3`` on the code that follows commit b0d59e7 (41 s), ended with ``SIGNOFF FAIL``. The kit's DRC deck found no marker (its density and antenna rules are not run), the layout matched the schematic (389 devices and 15 ports), the extraction gave 6,793 fF of wiring (ring_core.wiring_fF), and the planted fault was caught, but core_reach was missed at the slow corner. lef and rebuilt do not apply, because no LEF is handed over and no view is committed.
+The run of signoff/ring_core.toml in the clean-clone run of 736cc85 ended with ``SIGNOFF PASS``. The kit's DRC deck found no marker (its density and antenna rules are not run), the layout matched the schematic, the extraction gave 6,754 fF of wiring (ring_core.wiring_fF), the cell's area was 135,008 um² and the planted fault was caught. lef and rebuilt do not apply, because no LEF is handed over and no view is committed.
 
 The core bench (benches/core.py) holds ring_core extracted. tune_vi, the bias and the core's next stages are schematic, and the bench includes them from spice/ itself, so the configuration lists ring_core alone as the bench's cell. The next stages are fwd_buffer with the link input, both quad_buffer with the serializer inputs, and the divider up to the TSPC divider's clock input, as the ring bench loads the ring. It runs band 0 with vtune at 0.9 V and prints the ring frequency, the doubler's output frequency over an even number of periods, and core.fout_high_ghz, twice the ring frequency. A doubler output more than 1 % from twice the ring frequency fails the bench.
-
-The table gives the drawn core's reach beside the bare schematic of the same deck. The extracted figures come from that run, and the schematic figures from ``signoff sim signoff/ring_core.toml core --corner CORNER --schematic`` on the same code, which has no wire estimates at all.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Extracted
-     - Bare schematic
-     - Loss against the bare schematic
+     - core_reach, extracted
    * - slow
-     - 6.048 GHz
-     - 8.093 GHz
-     - 25.3 %
+     - 6.584 GHz
    * - typ
-     - 7.387 GHz
-     - 9.927 GHz
-     - 25.6 %
+     - 8.080 GHz
    * - fast
-     - 9.210 GHz
-     - 12.559 GHz
-     - 26.7 %
+     - 10.14 GHz
 
-core_reach asks for at least 6.4 GHz at every corner, so the slow corner misses it by 5.5 %. The loss against the bare schematic is about what it was with 16-unit doubler pairs and 32 fF bank units (26.2 % at slow), so the drawn wire is not what moved. The bare schematic itself fell from 9.907 to 8.093 GHz at the slow corner. Hand runs of the same schematic command with one block at a time put back as it was show where it went: the doubler of 16 units gave 8.137 GHz, the 32 fF bank 8.146 GHz and the w=16u l=7.2u loads 8.048 GHz, while the ring stage of 44, 40 and 30 tail units with its w=16u l=7.2u loads gave 9.645 GHz. With 60 pair and 54 tuning units, a latch tail of 40 units gave 10.919 GHz and one of 60 units 8.093 GHz, so the latch tail sets the loss. Each core bench run took 15 to 40 s.
+core_reach asks for at least 6.4 GHz at every corner, and the slow corner keeps 2.9 %. The latch tail sets it: with 60 pair and 54 tuning units, a 60-unit latch tail held the slow corner at 6.048 GHz, a 45-unit one reached 7.25 GHz, and the 52 units drawn give 6.58 GHz with the swing that the doubler needs at 3.2 GHz (doc/design_notes.rst, Band 0 and the latch tail).
 
-The planted fault tests/faults/bank_unit_wrong_size.patch draws the bit 0 unit of each bank's outn row 5.04 um by 4.6 um, against the 5.04 um square unit. The run above caught it in lvs, which reported cap_cmim area 25.402 in the schematic against 23.184 in the layout.
+The planted fault tests/faults/bank_unit_wrong_size.patch draws the bit 0 unit on the right-hand side of each bank 6.07 um by 4.6 um, against the 6.07 um square unit, and lvs must find the size mismatch.
 
 Reduced netlist
 ---------------
@@ -448,24 +438,4 @@ The larger unit slows the slow bands by about 6 % and leaves band 0 nearly where
 With the larger ring, doubler and bank
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The present core has 32-unit doubler pairs in two rows, 8-unit doubler latches, ring loads of four w=8u l=14.4u segments, ring tails of 60, 60 and 54 units and a 38.4 fF bank unit. ``GURIX_WORKERS=3 signoff sim signoff/gurix.toml ring --corner slow -j 3`` on the code that follows commit b0d59e7 (extracted ring_core with the other blocks as schematics, 37 s) gives these figures.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Row
-     - Extracted, slow
-   * - range_low
-     - 2.564 GHz
-   * - range_high
-     - 6.102 GHz, under its 6.4 GHz limit
-   * - band_overlap
-     - 11.05 %
-   * - ring_gain
-     - 16.69 %/V
-   * - hold_drift
-     - 10.59 % (band 2)
-   * - ring_stall, ring_division
-     - 0, 0
-
-range_high misses its limit at the slow corner for the same cause as core_reach (Sign-off above). The typical and fast corners and the other benches have not been run on this core.
+The present core has 32-unit doubler pairs in two rows, 8-unit doubler latches, ring loads of four w=8u l=14.4u segments, ring tails of 60, 52 and 54 units and a 55.7 fF bank unit. The README gives its figures from the clean-clone run of 736cc85 (extracted ring_core with the other blocks as schematics).

@@ -240,6 +240,88 @@ C2 includes tune_vi's converter gate, which adds about 0.07 pF at typical and 0.
 Derivation of the pump-code table
 ---------------------------------
 
+The present table was derived from the model bench's fits in the clean-clone run of 34717a9 (the redrawn ring core with its 52-unit latch tail and 54-unit tuning tail, extracted), with the pump's base group at 143/56 of a unit (Icp = 12.5 uA x (143/56 + code)) and C1 at 48 pF. That run's fits had C1 at 40 pF, so C1 in them was scaled by 1.2 for the derivation, which is a model figure. The redrawn ring's gain at the tabled bands is 0.77 to 1.18 GHz/V at slow and typical and up to 1.83 GHz/V at fast, and tune_vi's pole into the 54 tuning tails lies at 18 to 26 MHz, so only about 3.3 to 3.9 MHz of crossover keeps 55 degrees at slow and typical. The table is:
+
+.. code-block:: python
+
+   TABLE = {0: ((23, 1), (31, 0)), 1: ((12, 2), (20, 1), (31, 0)), 2: ((6, 5), (16, 1), (31, 0))}
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - N
+     - Band
+     - Code
+     - Crossover at the measured Kd (at 1.4 Icp), MHz
+     - Closed-loop bandwidth, MHz
+     - Worst margin over Kd, deg
+   * - typ
+     - 24
+     - 19
+     - 1
+     - 3.83 (3.97)
+     - 7.41
+     - 56.3
+   * - typ
+     - 28
+     - 16
+     - 1
+     - 4.00 (4.15)
+     - 7.79
+     - 55.8
+   * - typ
+     - 32
+     - 12
+     - 1
+     - 3.33 (3.45)
+     - 6.16
+     - 59.6
+   * - slow
+     - 24
+     - 14
+     - 1
+     - 3.34 (3.34)
+     - 6.38
+     - 58.1
+   * - slow
+     - 28
+     - 9
+     - 2
+     - 3.40 (3.40)
+     - 6.53
+     - 57.2
+   * - slow
+     - 32
+     - 1
+     - 5
+     - 3.64 (3.64)
+     - 7.06
+     - 56.4
+   * - fast
+     - 24
+     - 28
+     - 0
+     - 4.08 (4.46)
+     - 7.83
+     - 56.5
+   * - fast
+     - 28
+     - 24
+     - 0
+     - 3.46 (3.78)
+     - 6.26
+     - 59.8
+   * - fast
+     - 32
+     - 21
+     - 0
+     - 3.81 (4.16)
+     - 7.13
+     - 58.1
+
+At fast N = 24 the crossover with Kd at 1.4 Icp reaches 4.46 MHz, over the derivation's 4.4 MHz, while the crossover at the measured Kd, which the crossover_high row reads, is 4.08 MHz; the code below it would leave 3.0 MHz, under the 3.3 MHz floor. The earlier derivation, on the core before the redraw, follows.
+
 The table below comes from hand runs of the model bench at the three corners on the circuits of commit 5c038ed (the pump of 12.5 uA units, Icp = 12.5 uA x (3 + code)), through ``python3 model/pump_table.py`` with their three fit.json files. The band is the one that the model's search keeps at each corner, the gain is the ring's at the lock, each crossover and margin is the worst over Kd at the measured value and at 1.2 and 1.4 Icp, and the closed-loop bandwidth is at the measured Kd.
 
 .. list-table::

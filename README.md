@@ -86,7 +86,7 @@ The figures below come from one run of `.ci/run` on a clean clone of commit 919a
 
 The doubler bench finds each mismatch sample's band and vtune from its own short runs, with vtune inside 0.3 to 0.9 V, runs the chain for 13.6 ns at 6.4 GHz and reads two windows of 16 periods that end the run. Its figures come from the later window when the two agree within 0.05 ps, and from a 20 ns run when they do not. It also prints the signed alternation and the quadrature error of the serializer clocks (ser_q against ser_i, in degrees and in ps at 3.2 GHz), for which there is no row yet: QUADRATURE_FIGURE. The budget bench measures at slow, with nominal models, each device group's sensitivity of the signed alternation to a fixed offset and multiplies it by the kit's one-sigma spread. The root-sum-square is the alternation_spread row, whose 0.68 ps keeps the worst of 16 samples under 2 ps nineteen times in twenty, and the bench prints the nominal alternation and the divider's swap term beside it (doc/alternation_budget.rst).
 
-tune_vi drives the ring's tuning tails through a cascoded converter, and the model bench measures the pole from vtune to the tails (an .ac of tune_vi into the extracted core's vtn port) and carries it in the loop model, about 8 to 14 degrees at 5 MHz. The loop filter is R1 = 10 kohm in series with C1 = 40 pF, with about 0.8 pF of C2 in all. The pump-code table (model/pump_table.py, rtl/pump_table.svh) is derived from the model bench's fits at the three corners so that every ratio keeps 55 degrees with the detector gain anywhere from 1.2 to 1.4 Icp, with the crossover at or under 4.4 MHz where a code allows it. The specification's 5 MHz is the closed-loop bandwidth, which the model bench prints beside the crossover for each ratio. The charge pump steers each unit current of 12.5 uA either to vtune or to a dummy that a rail-to-rail holder keeps at vtune, with Icp = 12.5 uA x (143/56 + code): the base group of 17 and seven-eighths source fingers, 7 to a unit, keeps every tabled crossover between 3.3 and 4.4 MHz with 55 degrees at the redrawn ring's tuning gain of up to 1.8 GHz/V. A replica amplifier sets the sinks so that up and dn match, and its loop is compensated to one dominant pole. A disabled pump group keeps its source and sink biased and steers them into the dummy, and each pair of switches makes before it breaks. The pump bench locks the detector, pump and filter at vtune 0.3, 0.6 and 0.9 V and reads the spur where it is worst, breaks the replica loop at one gate for an .ac at 0.3, 0.57 and 0.9 V, sweeps the idle holder over the window, steps the code in lock, kicks the idle pump at codes 0, 3 and 7 and measures the charge a cycle against phase error at code 7, and the model and loop benches measure the charge at the tabled code. The loop bench's whole-chip run starts the pump's own nodes at the levels of an idle pump's DC run, without which its operating point failed at the slow corner. The dummy lags vtune's pulses, so about 15 % of a step in the charge arrives over the next five cycles at the slow corner (hand runs of the model bench's charge decks at slow with four base units, schematic pump and filter); the charge fits hold each point 13 cycles and average the last 8 (doc/design_notes.rst, Charge memory of the pump of 12.5 uA units). The logic loads a new pump code with hold high and closes the loop ten reference cycles later, and refuses a pump write while the loop runs. The filter bench fits R1, C1 and C2 to an .ac of the filter and holds its zero to the values for which the table was derived. doc/model.rst gives the derivation, the jitter estimate's sources, its method and its plot are in doc/jitter.rst, the alternation budget by device group in doc/alternation_budget.rst, and the floorplan that set the wire estimates before the layout in doc/floorplan.rst.
+tune_vi drives the ring's tuning tails through a cascoded converter, and the model bench measures the pole from vtune to the tails (an .ac of tune_vi into the extracted core's vtn port) and carries it in the loop model, about 8 to 14 degrees at 5 MHz. The loop filter is R1 = 10 kohm in series with C1 = 48 pF, with about 0.8 pF of C2 in all. The pump-code table (model/pump_table.py, rtl/pump_table.svh) is derived from the model bench's fits at the three corners so that every ratio keeps 55 degrees with the detector gain anywhere from 1.2 to 1.4 Icp, with the crossover at or under 4.4 MHz where a code allows it. The specification's 5 MHz is the closed-loop bandwidth, which the model bench prints beside the crossover for each ratio. The charge pump steers each unit current of 12.5 uA either to vtune or to a dummy that a rail-to-rail holder keeps at vtune, with Icp = 12.5 uA x (143/56 + code): the base group of 17 and seven-eighths source fingers, 7 to a unit, keeps every tabled crossover between 3.3 and 4.4 MHz with 55 degrees at the redrawn ring's tuning gain of up to 1.8 GHz/V. A replica amplifier sets the sinks so that up and dn match, and its loop is compensated to one dominant pole. A disabled pump group keeps its source and sink biased and steers them into the dummy, and each pair of switches makes before it breaks. The pump bench locks the detector, pump and filter at vtune 0.3, 0.6 and 0.9 V and reads the spur where it is worst, breaks the replica loop at one gate for an .ac at 0.3, 0.57 and 0.9 V, sweeps the idle holder over the window, steps the code in lock, kicks the idle pump at codes 0, 3 and 7 and measures the charge a cycle against phase error at code 7, and the model and loop benches measure the charge at the tabled code. The loop bench's whole-chip run starts the pump's own nodes at the levels of an idle pump's DC run, without which its operating point failed at the slow corner. The dummy lags vtune's pulses, so about 15 % of a step in the charge arrives over the next five cycles at the slow corner (hand runs of the model bench's charge decks at slow with four base units, schematic pump and filter); the charge fits hold each point 13 cycles and average the last 8 (doc/design_notes.rst, Charge memory of the pump of 12.5 uA units). The logic loads a new pump code with hold high and closes the loop ten reference cycles later, and refuses a pump write while the loop runs. The filter bench fits R1, C1 and C2 to an .ac of the filter and holds its zero to the values for which the table was derived. doc/model.rst gives the derivation, the jitter estimate's sources, its method and its plot are in doc/jitter.rst, the alternation budget by device group in doc/alternation_budget.rst, and the floorplan that set the wire estimates before the layout in doc/floorplan.rst.
 
 `make plots` (scripts/plots.py) draws the band tuning curves and the settling run at typical from a sign-off run into doc/plots/, `make phase_noise` the phase noise by source from a jitter budget, and `make cold-start-plot` the model's cold start. The committed plots come from the clean-clone run of 982a4fc, which simulated the same circuits with every HBT unit as its own instance (the phase noise is an estimate).
 

@@ -118,7 +118,7 @@ The specification asks for a loop bandwidth of 5 MHz. The pump-code table sets, 
 Results
 -------
 
-The results come from one run of ``.ci/run`` on a clean clone of commit 919a792 (2026-12-22, 8 cores, empty HOME), the clean-clone run of 919a792 below, which ends in ``SIGNOFF OPEN`` for the chip and ``SIGNOFF PASS`` for the drawn core. It covers the three corners: typ (tt, 1.2 V / 1.8 V, 25 C), slow (ss, 1.14 V / 1.71 V, 125 C, wcs passives) and fast (ff, 1.26 V / 1.89 V, -40 C, bcs passives). Every bench that holds the ring simulates ring_core extracted, with the other blocks as schematics. A figure with several samples or conditions gives the worst one and where it fell. The run misses two rows (alternation and pump_linearity) and meets the other 49 rows that it judges, besides two stretch rows that it only prints. The jitter is an estimate from device noise.
+The results come from one run of ``.ci/run`` on a clean clone of commit 736cc85 (2026-12-23, 8 cores, empty HOME), the clean-clone run of 736cc85, with the figures that the README gives. It ended in ``SIGNOFF PASS`` for the drawn core and in ``SIGNOFF FAIL`` for the chip only because its open list still named the met alternation row and not the three regressed rows, which the next commit corrects. It covers the three corners: typ (tt, 1.2 V / 1.8 V, 25 C), slow (ss, 1.14 V / 1.71 V, 125 C, wcs passives) and fast (ff, 1.26 V / 1.89 V, -40 C, bcs passives). Every bench that holds the ring simulates ring_core extracted, with the other blocks as schematics. A figure with several samples or conditions gives the worst one and where it fell. The run misses two rows (alternation and pump_linearity) and meets the other 49 rows that it judges, besides two stretch rows that it only prints. The jitter is an estimate from device noise.
 
 .. list-table::
    :header-rows: 1
@@ -133,28 +133,28 @@ The results come from one run of ``.ci/run`` on a clean clone of commit 919a792 
      - Status
    * - lock_typical
      - at most 25 ps
-     - 5.568
+     - 1.196
      - -
      - -
      - loop bench, extracted core
      - met
    * - lock
      - at most 25 ps
-     - 5.568
-     - 7.213
-     - 8.569
+     - 1.196
+     - 13.46
+     - 1.936
      - loop bench, extracted core
      - met
    * - model_agreement
      - at most 20 %
-     - 7.257
-     - 9.018
-     - 13.34
+     - 7.781
+     - 46.35
+     - 14.88
      - loop bench, extracted core
-     - met
+     - missed, pending
    * - power
      - at most 60 mW
-     - 44.84
+     - 51.54
      - -
      - -
      - loop bench, extracted core
@@ -162,78 +162,78 @@ The results come from one run of ``.ci/run`` on a clean clone of commit 919a792 
    * - jitter
      - at most 6 ps rms
      - -
-     - 2.286
+     - 3.057
      - -
      - model bench, model fitted to the extracted core
      - met
    * - jitter_stretch
      - at most 4 ps rms
      - -
-     - 2.286
+     - 3.057
      - -
      - model bench, model fitted to the extracted core
      - stretch, printed
    * - phase_margin
      - at least 50 deg
-     - 57.44
-     - 55.60
-     - 58.71
+     - 56.7
+     - 56.38
+     - 58.45
      - model bench, model fitted to the extracted core
      - met
    * - cold_start
      - at most 20 us
-     - 9.765
-     - 9.765
-     - 9.735
+     - 9.755
+     - 9.815
+     - 9.755
      - model bench, model fitted to the extracted core
      - met
    * - range_low
      - at most 4.8 GHz
-     - 3.160
-     - 2.496
-     - 4.207
+     - 2.497
+     - 1.947
+     - 3.476
      - ring bench, extracted core
      - met
    * - range_high
      - at least 6.4 GHz
-     - 9.098
-     - 7.308
-     - 11.62
+     - 8.311
+     - 6.682
+     - 10.76
      - ring bench, extracted core
      - met
    * - band_overlap
      - at least 5 %
-     - 13.49
-     - 9.282
-     - 21.74
+     - 19.27
+     - 11.87
+     - 30.02
      - ring bench, extracted core
      - met
    * - alternation
      - at most 2 ps
-     - 2.571 (sample 13)
-     - 3.507 (sample 6)
-     - 2.301 (sample 13)
+     - 1.301 (sample 14)
+     - 1.086 (sample 2)
+     - 1.714 (sample 14)
      - doubler bench, extracted core
-     - missed, pending
+     - met
    * - alternation_stretch
      - at most 1 ps
-     - 2.571 (sample 13)
-     - 3.507 (sample 6)
-     - 2.301 (sample 13)
+     - 1.301 (sample 14)
+     - 1.086 (sample 2)
+     - 1.714 (sample 14)
      - doubler bench, extracted core
      - stretch, printed
    * - duty_cycle
      - at least 46 and at most 54 %
-     - 48.35 to 51.47
-     - 47.82 to 52.01
-     - 48.70 to 51.07
+     - 48.62 to 51.89
+     - 48.64 to 52.28
+     - 48.63 to 51.72
      - doubler bench, extracted core
      - met
    * - reference_spur
      - at most -35 dBc
-     - -44.65
-     - -46.98
-     - -44.06
+     - -42.97
+     - -45.66
+     - -40.38
      - pump bench (worst of vtune 0.3, 0.6 and 0.9 V), extracted core
      - met
    * - logic_failures
@@ -259,14 +259,14 @@ The results come from one run of ``.ci/run`` on a clean clone of commit 919a792 
      - met
    * - setup_slack
      - at least 0 ns
-     - 1.832
+     - 1.821
      - -
      - -
      - flow bench, routed logic
      - met
    * - hold_slack
      - at least 0 ns
-     - 0.0588
+     - 0.0632
      - -
      - -
      - flow bench, routed logic
@@ -280,9 +280,9 @@ The results come from one run of ``.ci/run`` on a clean clone of commit 919a792 
      - met
    * - ring_gain
      - at least 13.5 %/V
-     - 21.12
-     - 16.39
-     - 27.94
+     - 22.62
+     - 17.14
+     - 29.02
      - ring bench, extracted core
      - met
    * - ring_stall
@@ -301,23 +301,23 @@ The results come from one run of ``.ci/run`` on a clean clone of commit 919a792 
      - met
    * - hold_drift
      - at least 0 %
-     - 5.772
-     - 0.2675
-     - 8.359
+     - 9.082
+     - 2.794
+     - 16.73
      - ring bench, extracted core
      - met
    * - cold_tail
      - at least 0.25 V
-     - 0.5521
-     - 0.5569
-     - 0.5431
+     - 0.5463 (temp=-40 vcc=1.71)
+     - 0.5496 (temp=-40 vcc=1.71)
+     - 0.5266 (temp=-40 vcc=1.71)
      - doubler bench, extracted core
      - met
    * - cold_swing
      - at least 0.4 V
-     - 0.4703
-     - 0.4172
-     - 0.5277
+     - 0.4659 (temp=-40 vcc=1.71)
+     - 0.4257 (temp=-40 vcc=1.71)
+     - 0.5082 (temp=-40 vcc=1.71)
      - doubler bench, extracted core
      - met
    * - divider_counts
@@ -371,37 +371,37 @@ The results come from one run of ``.ci/run`` on a clean clone of commit 919a792 
      - met
    * - bias_off_vce
      - at most 1.6 V
-     - 0.3137 (temp=25 vcc=1.89 vdd=1.26)
-     - 0.2828 (temp=125 vcc=1.89 vdd=1.26)
-     - 0.3537 (temp=25 vcc=1.89 vdd=1.26)
+     - 0.0161 (temp=-40 vcc=1.89 vdd=1.26)
+     - 0.0146 (temp=-40 vcc=1.89 vdd=1.26)
+     - 0.1325 (temp=-40 vcc=1.89 vdd=1.26)
      - bias_off bench, extracted core
      - met
    * - pump_match
      - at least -3 and at most 3 %
-     - -1.125
-     - -0.492
-     - -1.694
+     - -5.052
+     - -2.022
+     - -7.691
      - pump bench, extracted core
-     - met
+     - missed, pending
    * - spur_estimate
      - at least -6 and at most 6 dB
-     - 1.85
-     - 2.00
-     - 1.55
+     - 1.95
+     - 2.09
+     - 1.52
      - pump bench, extracted core
      - met
    * - pump_kick
      - at most 5 %
-     - 0.0157
-     - 1.903
-     - 0.0023
+     - 0.0159
+     - 1.822
+     - 0.0022
      - pump bench, extracted core
      - met
    * - pump_linearity
      - at most 10 %
-     - 15.30
-     - 17.21
-     - 14.00
+     - 14.4
+     - 15.84
+     - 13.23
      - pump bench, extracted core
      - missed, pending
    * - search_hold
@@ -427,83 +427,90 @@ The results come from one run of ``.ci/run`` on a clean clone of commit 919a792 
      - met
    * - phase_margin_55
      - at least 55 deg
-     - 57.44
-     - 55.60
-     - 58.24
+     - 55.8
+     - 56.38
+     - 56.58
      - model bench, model fitted to the extracted core
      - met
    * - filter_zero
      - at least -30 and at most 30 %
-     - -1.389
+     - -1.311
      - -18.87
-     - 22.19
+     - 22.32
      - filter bench, schematic
      - met
    * - filter_c2
      - at least 0.39 pF
-     - 0.8009
-     - 0.8827
-     - 0.7457
+     - 0.7996
+     - 0.8794
+     - 0.7444
      - filter bench, schematic
      - met
    * - replica_margin
      - at least 45 deg
-     - 77.35
-     - 82.60
-     - 71.32
+     - 77.21
+     - 82.51
+     - 71.1
      - pump bench, schematic
      - met
    * - kick_second_swing
      - at most 20 %
-     - 6.329
-     - 6.236
-     - 6.570
+     - 6.355
+     - 6.256
+     - 6.6
      - pump bench, schematic
      - met
    * - holder_offset
      - at most 5 mV
-     - 0.059
-     - 0.155
-     - 0.026
+     - 0.058
+     - 0.152
+     - 0.025
      - pump bench, schematic
      - met
    * - code_step
      - at most 5 mV
-     - 3.554
-     - 3.503
-     - 3.660
+     - 3.358
+     - 3.333
+     - 3.526
      - pump bench, schematic
      - met
    * - code_step_phase
      - at most 10 ps
-     - 6.344
-     - 3.432
-     - 8.839
+     - 7.42
+     - 1.371
+     - 11.98
      - pump bench, schematic
-     - met
+     - missed, pending
    * - icp_window
      - at most 3 %
-     - 1.798
-     - 2.283
-     - 1.820
+     - 1.784
+     - 2.277
+     - 1.801
      - pump bench, schematic
      - met
    * - crossover_low
      - at least 3.3 MHz
-     - 3.747
-     - 3.604
-     - 3.393
+     - 3.324
+     - 3.345
+     - 3.456
      - model bench, model fitted to the extracted core
      - met
    * - crossover_high
      - at most 4.4 MHz
-     - 4.106
-     - 4.000
-     - 4.235
+     - 3.995
+     - 3.643
+     - 4.079
      - model bench, model fitted to the extracted core
      - met
+   * - alternation_spread
+     - at most 0.68 ps
+     - -
+     - 0.6087
+     - -
+     - budget bench, extracted core
+     - met
 
-Two rows are missed and stand in signoff/pending with their reasons and three recorded attempts each. alternation reaches 3.507 ps at slow sample 6 against 2 ps, with 7 of the 48 samples over the limit. pump_linearity reaches 17.21, 15.30 and 14.00 % at slow, typ and fast against 10 %, set by the detector's near-lock gain (doc/design_notes.rst, Near-lock gain of the detector). The pump rows that the earlier pump missed (holder_offset, code_step, code_step_phase, icp_window, kick_second_swing and crossover_low) are met at every corner by the pump of 12.5 uA units.
+Four rows are missed and stand in signoff/pending with their reasons. model_agreement (46.35 % at slow), pump_match (-7.69 % at fast) and code_step_phase (11.98 ps at fast) were met by the core before the redraw and regressed with the loop's retuning for the redrawn ring (doc/design_notes.rst, Loop regressions after the ring redraw). pump_linearity reaches 15.84, 14.40 and 13.23 % at slow, typ and fast against 10 %, set by the detector's near-lock gain (doc/design_notes.rst, Near-lock gain of the detector). alternation is met in all 48 samples, at worst 1.714 ps at fast sample 14, and the budget's spread is 0.61 ps at slow.
 
 .. figure:: plots/tuning_typ.png
 

@@ -26,37 +26,37 @@ The logic (rtl/, SystemVerilog) brings the chip up, searches the band for the ch
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 919a792 (2026-12-22, 8 cores, empty HOME, `SIGNOFF OPEN` for the chip and `SIGNOFF PASS` for the drawn core), called the clean-clone run of 919a792 below. Every bench that holds the ring simulates the drawn ring_core extracted, with the other blocks as schematics, and the model is fitted to that netlist. signoff's own table labels these rows "on the schematic", although the netlist that it hands the benches holds ring_core extracted. A figure with several samples or conditions gives the worst one. The corners are typ (tt, 1.2 V and 1.8 V, 25 C), slow (ss with wcs passives, 1.14 V and 1.71 V, 125 C) and fast (ff with bcs passives, 1.26 V and 1.89 V, -40 C). The run met 49 of the 51 rows that it judges, besides the two stretch rows that it prints. Two rows are missed and stand in `signoff/pending` with their best figures and reasons: alternation and pump_linearity. The jitter is an estimate.
+The figures below come from one run of `.ci/run` on a clean clone of commit 736cc85 (2026-12-23, 8 cores, empty HOME, `SIGNOFF PASS` for the drawn core), called the clean-clone run of 736cc85 below. That run ended in `SIGNOFF FAIL` for the chip, because three rows regressed and the met alternation row still stood in `signoff/pending`; the next commit lists the three rows and drops the alternation row, and its own clean-clone run is named in the CI section below with the same figures. Every bench that holds the ring simulates the drawn ring_core extracted, with the other blocks as schematics, and the model is fitted to that netlist. signoff's own table labels these rows "on the schematic", although the netlist that it hands the benches holds ring_core extracted. A figure with several samples or conditions gives the worst one. The corners are typ (tt, 1.2 V and 1.8 V, 25 C), slow (ss with wcs passives, 1.14 V and 1.71 V, 125 C) and fast (ff with bcs passives, 1.26 V and 1.89 V, -40 C). Four rows are missed and stand in `signoff/pending` with their figures and reasons: model_agreement, pump_match and code_step_phase, which the core before the redraw met and which regressed with the loop's retuning, and pump_linearity. The jitter is an estimate.
 
 | Row | Limit | typ | slow | fast | View | Status |
 |---|---|---|---|---|---|---|
-| lock_typical | at most 25 ps | 5.568 | - | - | loop bench, extracted core | met |
-| lock | at most 25 ps | 5.568 | 7.213 | 8.569 | loop bench, extracted core | met |
-| model_agreement | at most 20 % | 7.257 | 9.018 | 13.34 | loop bench, extracted core | met |
-| power | at most 60 mW | 44.84 | - | - | loop bench, extracted core | met |
-| jitter | at most 6 ps rms | - | 2.286 | - | model bench, model fitted to the extracted core | met |
-| jitter_stretch | at most 4 ps rms | - | 2.286 | - | model bench, model fitted to the extracted core | stretch, printed |
-| phase_margin | at least 50 deg | 57.44 | 55.60 | 58.71 | model bench, model fitted to the extracted core | met |
-| cold_start | at most 20 us | 9.765 | 9.765 | 9.735 | model bench, model fitted to the extracted core | met |
-| range_low | at most 4.8 GHz | 3.160 | 2.496 | 4.207 | ring bench, extracted core | met |
-| range_high | at least 6.4 GHz | 9.098 | 7.308 | 11.62 | ring bench, extracted core | met |
-| band_overlap | at least 5 % | 13.49 | 9.282 | 21.74 | ring bench, extracted core | met |
-| alternation | at most 2 ps | 2.571 (sample 13) | 3.507 (sample 6) | 2.301 (sample 13) | doubler bench, extracted core | missed, pending |
-| alternation_stretch | at most 1 ps | 2.571 (sample 13) | 3.507 (sample 6) | 2.301 (sample 13) | doubler bench, extracted core | stretch, printed |
-| duty_cycle | at least 46 and at most 54 % | 48.35 to 51.47 | 47.82 to 52.01 | 48.70 to 51.07 | doubler bench, extracted core | met |
-| reference_spur | at most -35 dBc | -44.65 | -46.98 | -44.06 | pump bench (worst of vtune 0.3, 0.6 and 0.9 V), extracted core | met |
+| lock_typical | at most 25 ps | 1.196 | - | - | loop bench, extracted core | met |
+| lock | at most 25 ps | 1.196 | 13.46 | 1.936 | loop bench, extracted core | met |
+| model_agreement | at most 20 % | 7.781 | 46.35 | 14.88 | loop bench, extracted core | missed, pending |
+| power | at most 60 mW | 51.54 | - | - | loop bench, extracted core | met |
+| jitter | at most 6 ps rms | - | 3.057 | - | model bench, model fitted to the extracted core | met |
+| jitter_stretch | at most 4 ps rms | - | 3.057 | - | model bench, model fitted to the extracted core | stretch, printed |
+| phase_margin | at least 50 deg | 56.7 | 56.38 | 58.45 | model bench, model fitted to the extracted core | met |
+| cold_start | at most 20 us | 9.755 | 9.815 | 9.755 | model bench, model fitted to the extracted core | met |
+| range_low | at most 4.8 GHz | 2.497 | 1.947 | 3.476 | ring bench, extracted core | met |
+| range_high | at least 6.4 GHz | 8.311 | 6.682 | 10.76 | ring bench, extracted core | met |
+| band_overlap | at least 5 % | 19.27 | 11.87 | 30.02 | ring bench, extracted core | met |
+| alternation | at most 2 ps | 1.301 (sample 14) | 1.086 (sample 2) | 1.714 (sample 14) | doubler bench, extracted core | met |
+| alternation_stretch | at most 1 ps | 1.301 (sample 14) | 1.086 (sample 2) | 1.714 (sample 14) | doubler bench, extracted core | stretch, printed |
+| duty_cycle | at least 46 and at most 54 % | 48.62 to 51.89 | 48.64 to 52.28 | 48.63 to 51.72 | doubler bench, extracted core | met |
+| reference_spur | at most -35 dBc | -42.97 | -45.66 | -40.38 | pump bench (worst of vtune 0.3, 0.6 and 0.9 V), extracted core | met |
 | logic_failures | at most 0 | 0 | - | - | logic bench, RTL in the model | met |
 | logic_cases | at least 6 | 42 | - | - | logic bench, RTL in the model | met |
 | reset_unknowns | at most 0 | 0 | - | - | logic bench, RTL in the model | met |
-| setup_slack | at least 0 ns | 1.832 | - | - | flow bench, routed logic | met |
-| hold_slack | at least 0 ns | 0.0588 | - | - | flow bench, routed logic | met |
+| setup_slack | at least 0 ns | 1.821 | - | - | flow bench, routed logic | met |
+| hold_slack | at least 0 ns | 0.0632 | - | - | flow bench, routed logic | met |
 | route_violations | at most 0 | 0 | - | - | flow bench, routed logic | met |
-| ring_gain | at least 13.5 %/V | 21.12 | 16.39 | 27.94 | ring bench, extracted core | met |
+| ring_gain | at least 13.5 %/V | 22.62 | 17.14 | 29.02 | ring bench, extracted core | met |
 | ring_stall | at most 0 | 0 | 0 | 0 | ring bench, extracted core | met |
 | ring_division | at most 0 | 0 | 0 | 0 | ring bench, extracted core | met |
-| hold_drift | at least 0 % | 5.772 | 0.2675 | 8.359 | ring bench, extracted core | met |
-| cold_tail | at least 0.25 V | 0.5521 | 0.5569 | 0.5431 | doubler bench, extracted core | met |
-| cold_swing | at least 0.4 V | 0.4703 | 0.4172 | 0.5277 | doubler bench, extracted core | met |
+| hold_drift | at least 0 % | 9.082 | 2.794 | 16.73 | ring bench, extracted core | met |
+| cold_tail | at least 0.25 V | 0.5463 (temp=-40 vcc=1.71) | 0.5496 (temp=-40 vcc=1.71) | 0.5266 (temp=-40 vcc=1.71) | doubler bench, extracted core | met |
+| cold_swing | at least 0.4 V | 0.4659 (temp=-40 vcc=1.71) | 0.4257 (temp=-40 vcc=1.71) | 0.5082 (temp=-40 vcc=1.71) | doubler bench, extracted core | met |
 | divider_counts | at most 0 | 0 | 0 | 0 | divider bench, schematic | met |
 | divider_prescale | at most 0 | 0 | 0 | 0 | divider bench, schematic | met |
 | bias_start | at least 1 | 1 | 1 | 1 | bias bench, schematic | met |
@@ -64,27 +64,28 @@ The figures below come from one run of `.ci/run` on a clean clone of commit 919a
 | bias_tail_share | at least 90 % | 95.62 | 93.92 | 95.84 | bias bench, schematic | met |
 | ring_off | at most 20 uA | 0.452 (temp=-40 vcc=1.89 vdd=1.26) | 0.397 (temp=-40 vcc=1.89 vdd=1.26) | 0.509 (temp=-40 vcc=1.89 vdd=1.26) | bias_off bench, extracted core | met |
 | bias_off_lv | at most 1.32 V | 1.26 (temp=-40 vcc=1.89 vdd=1.26) | 1.26 (temp=-40 vcc=1.89 vdd=1.26) | 1.26 (temp=-40 vcc=1.89 vdd=1.26) | bias_off bench, extracted core | met |
-| bias_off_vce | at most 1.6 V | 0.3137 (temp=25 vcc=1.89 vdd=1.26) | 0.2828 (temp=125 vcc=1.89 vdd=1.26) | 0.3537 (temp=25 vcc=1.89 vdd=1.26) | bias_off bench, extracted core | met |
-| pump_match | at least -3 and at most 3 % | -1.125 | -0.492 | -1.694 | pump bench, extracted core | met |
-| spur_estimate | at least -6 and at most 6 dB | 1.85 | 2.00 | 1.55 | pump bench, extracted core | met |
-| pump_kick | at most 5 % | 0.0157 | 1.903 | 0.0023 | pump bench, extracted core | met |
-| pump_linearity | at most 10 % | 15.30 | 17.21 | 14.00 | pump bench, extracted core | missed, pending |
+| bias_off_vce | at most 1.6 V | 0.0161 (temp=-40 vcc=1.89 vdd=1.26) | 0.0146 (temp=-40 vcc=1.89 vdd=1.26) | 0.1325 (temp=-40 vcc=1.89 vdd=1.26) | bias_off bench, extracted core | met |
+| pump_match | at least -3 and at most 3 % | -5.052 | -2.022 | -7.691 | pump bench, extracted core | missed, pending |
+| spur_estimate | at least -6 and at most 6 dB | 1.95 | 2.09 | 1.52 | pump bench, extracted core | met |
+| pump_kick | at most 5 % | 0.0159 | 1.822 | 0.0022 | pump bench, extracted core | met |
+| pump_linearity | at most 10 % | 14.4 | 15.84 | 13.23 | pump bench, extracted core | missed, pending |
 | search_hold | at most 10 mV | 0 | 0 | 0 | pump bench, extracted core | met |
 | transistor_count | at most 0 | 0 | 0 | 0 | loop bench, extracted core | met |
 | transistor_sign | at least 1 | 1 | 1 | 1 | loop bench, extracted core | met |
-| phase_margin_55 | at least 55 deg | 57.44 | 55.60 | 58.24 | model bench, model fitted to the extracted core | met |
-| filter_zero | at least -30 and at most 30 % | -1.389 | -18.87 | 22.19 | filter bench, schematic | met |
-| filter_c2 | at least 0.39 pF | 0.8009 | 0.8827 | 0.7457 | filter bench, schematic | met |
-| replica_margin | at least 45 deg | 77.35 | 82.60 | 71.32 | pump bench, schematic | met |
-| kick_second_swing | at most 20 % | 6.329 | 6.236 | 6.570 | pump bench, schematic | met |
-| holder_offset | at most 5 mV | 0.059 | 0.155 | 0.026 | pump bench, schematic | met |
-| code_step | at most 5 mV | 3.554 | 3.503 | 3.660 | pump bench, schematic | met |
-| code_step_phase | at most 10 ps | 6.344 | 3.432 | 8.839 | pump bench, schematic | met |
-| icp_window | at most 3 % | 1.798 | 2.283 | 1.820 | pump bench, schematic | met |
-| crossover_low | at least 3.3 MHz | 3.747 | 3.604 | 3.393 | model bench, model fitted to the extracted core | met |
-| crossover_high | at most 4.4 MHz | 4.106 | 4.000 | 4.235 | model bench, model fitted to the extracted core | met |
+| phase_margin_55 | at least 55 deg | 55.8 | 56.38 | 56.58 | model bench, model fitted to the extracted core | met |
+| filter_zero | at least -30 and at most 30 % | -1.311 | -18.87 | 22.32 | filter bench, schematic | met |
+| filter_c2 | at least 0.39 pF | 0.7996 | 0.8794 | 0.7444 | filter bench, schematic | met |
+| replica_margin | at least 45 deg | 77.21 | 82.51 | 71.1 | pump bench, schematic | met |
+| kick_second_swing | at most 20 % | 6.355 | 6.256 | 6.6 | pump bench, schematic | met |
+| holder_offset | at most 5 mV | 0.058 | 0.152 | 0.025 | pump bench, schematic | met |
+| code_step | at most 5 mV | 3.358 | 3.333 | 3.526 | pump bench, schematic | met |
+| code_step_phase | at most 10 ps | 7.42 | 1.371 | 11.98 | pump bench, schematic | missed, pending |
+| icp_window | at most 3 % | 1.784 | 2.277 | 1.801 | pump bench, schematic | met |
+| crossover_low | at least 3.3 MHz | 3.324 | 3.345 | 3.456 | model bench, model fitted to the extracted core | met |
+| crossover_high | at most 4.4 MHz | 3.995 | 3.643 | 4.079 | model bench, model fitted to the extracted core | met |
+| alternation_spread | at most 0.68 ps | - | 0.6087 | - | budget bench, extracted core | met |
 
-The doubler bench finds each mismatch sample's band and vtune from its own short runs, with vtune inside 0.3 to 0.9 V, runs the chain for 13.6 ns at 6.4 GHz and reads two windows of 16 periods that end the run. Its figures come from the later window when the two agree within 0.05 ps, and from a 20 ns run when they do not. It also prints the signed alternation and the quadrature error of the serializer clocks (ser_q against ser_i, in degrees and in ps at 3.2 GHz), for which there is no row yet: QUADRATURE_FIGURE. The budget bench measures at slow, with nominal models, each device group's sensitivity of the signed alternation to a fixed offset and multiplies it by the kit's one-sigma spread. The root-sum-square is the alternation_spread row, whose 0.68 ps keeps the worst of 16 samples under 2 ps nineteen times in twenty, and the bench prints the nominal alternation and the divider's swap term beside it (doc/alternation_budget.rst).
+The doubler bench finds each mismatch sample's band and vtune from its own short runs, with vtune inside 0.3 to 0.9 V, runs the chain for 13.6 ns at 6.4 GHz and reads two windows of 16 periods that end the run. Its figures come from the later window when the two agree within 0.05 ps, and from a 20 ns run when they do not. It also prints the signed alternation and the quadrature error of the serializer clocks (ser_q against ser_i, in degrees and in ps at 3.2 GHz), for which there is no row yet: the worst sample is -3.53 degrees at fast (sample 7), -3.26 degrees at typ and -2.19 degrees at slow, so the serializer's quadrature needs the trim that the specification names as coming later. The budget bench measures at slow, with nominal models, each device group's sensitivity of the signed alternation to a fixed offset and multiplies it by the kit's one-sigma spread. The root-sum-square is the alternation_spread row, whose 0.68 ps keeps the worst of 16 samples under 2 ps nineteen times in twenty, and the bench prints the nominal alternation and the divider's swap term beside it (doc/alternation_budget.rst).
 
 tune_vi drives the ring's tuning tails through a cascoded converter, and the model bench measures the pole from vtune to the tails (an .ac of tune_vi into the extracted core's vtn port) and carries it in the loop model, about 8 to 14 degrees at 5 MHz. The loop filter is R1 = 10 kohm in series with C1 = 48 pF, with about 0.8 pF of C2 in all. The pump-code table (model/pump_table.py, rtl/pump_table.svh) is derived from the model bench's fits at the three corners so that every ratio keeps 55 degrees with the detector gain anywhere from 1.2 to 1.4 Icp, with the crossover at or under 4.4 MHz where a code allows it. The specification's 5 MHz is the closed-loop bandwidth, which the model bench prints beside the crossover for each ratio. The charge pump steers each unit current of 12.5 uA either to vtune or to a dummy that a rail-to-rail holder keeps at vtune, with Icp = 12.5 uA x (143/56 + code): the base group of 17 and seven-eighths source fingers, 7 to a unit, keeps every tabled crossover between 3.3 and 4.4 MHz with 55 degrees at the redrawn ring's tuning gain of up to 1.8 GHz/V. A replica amplifier sets the sinks so that up and dn match, and its loop is compensated to one dominant pole. A disabled pump group keeps its source and sink biased and steers them into the dummy, and each pair of switches makes before it breaks. The pump bench locks the detector, pump and filter at vtune 0.3, 0.6 and 0.9 V and reads the spur where it is worst, breaks the replica loop at one gate for an .ac at 0.3, 0.57 and 0.9 V, sweeps the idle holder over the window, steps the code in lock, kicks the idle pump at codes 0, 3 and 7 and measures the charge a cycle against phase error at code 7, and the model and loop benches measure the charge at the tabled code. The loop bench's whole-chip run starts the pump's own nodes at the levels of an idle pump's DC run, without which its operating point failed at the slow corner. The dummy lags vtune's pulses, so about 15 % of a step in the charge arrives over the next five cycles at the slow corner (hand runs of the model bench's charge decks at slow with four base units, schematic pump and filter); the charge fits hold each point 13 cycles and average the last 8 (doc/design_notes.rst, Charge memory of the pump of 12.5 uA units). The logic loads a new pump code with hold high and closes the loop ten reference cycles later, and refuses a pump write while the loop runs. The filter bench fits R1, C1 and C2 to an .ac of the filter and holds its zero to the values for which the table was derived. doc/model.rst gives the derivation, the jitter estimate's sources, its method and its plot are in doc/jitter.rst, the alternation budget by device group in doc/alternation_budget.rst, and the floorplan that set the wire estimates before the layout in doc/floorplan.rst.
 
@@ -136,7 +137,7 @@ Both first run `make setup`, which installs the Python packages that the benches
 
 .ci/run installs what it uses, runs the unit tests and then `make signoff`, which runs `signoff run signoff/ring_core.toml` (the drawn core) beside `signoff run signoff/gurix.toml` (the chip), and fails unless the last line of each is `SIGNOFF PASS` or `SIGNOFF OPEN`. The benches off the loop bench's path run their simulators at a raised niceness, so that the loop bench's chain of whole-chip runs keeps whole cores while signoff runs eight benches at once.
 
-The clean-clone run of 919a792 took 24.3 minutes of wall time and 169 CPU-minutes (user 10078 s plus system 81 s, /usr/bin/time) on 8 cores, against the budget of 60 minutes and 250 CPU-minutes. The chip's rows took 20.5 minutes (1232 s) and its planted faults 2.5 minutes (148 s). Each bench prints its own CPU time, that of its simulator runs included, as `cpu_minutes` on its last line. A clean clone of fe5f0e4, which changes the loop bench's start of the pump and the documents, gave the same figures for every row in 24.6 minutes and 171 CPU-minutes. The clean-clone run of abd9d62 took 52.2 minutes and about 320 CPU-minutes on another machine, so these figures hold for the machine that ran them.
+The clean-clone run of 736cc85 took 34.4 minutes of wall time and 246.6 CPU-minutes (user 14695 s plus system 104 s, /usr/bin/time) on 8 cores, against the budget of 60 minutes and 250 CPU-minutes. Its benches took, in CPU-minutes at typ, slow and fast: loop 23.9, 23.9, 25.8; model 9.7, 11.2, 10.2; pump 13.1, 11.1, 12.8; doubler 19.9, 20.1, 26.2 (16 samples and a cold run a corner); budget 12.8 at slow; divider 3.0, 3.1, 3.6; ring 1.8, 1.9, 2.3; bias, bias_off and filter under 1.5 in all. The table below is from the earlier clean-clone run of 919a792. The clean-clone run of 919a792 took 24.3 minutes of wall time and 169 CPU-minutes (user 10078 s plus system 81 s, /usr/bin/time) on 8 cores, against the budget of 60 minutes and 250 CPU-minutes. The chip's rows took 20.5 minutes (1232 s) and its planted faults 2.5 minutes (148 s). Each bench prints its own CPU time, that of its simulator runs included, as `cpu_minutes` on its last line. A clean clone of fe5f0e4, which changes the loop bench's start of the pump and the documents, gave the same figures for every row in 24.6 minutes and 171 CPU-minutes. The clean-clone run of abd9d62 took 52.2 minutes and about 320 CPU-minutes on another machine, so these figures hold for the machine that ran them.
 
 | Bench | Runs | CPU-minutes at typ, slow and fast in the clean-clone run of 919a792 |
 |---|---|---|

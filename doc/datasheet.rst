@@ -118,7 +118,7 @@ The specification asks for a loop bandwidth of 5 MHz. The pump-code table sets, 
 Results
 -------
 
-The results come from one run of ``.ci/run`` on a clean clone of commit 736cc85 (2026-12-23, 8 cores, empty HOME), the clean-clone run of 736cc85, with the figures that the README gives. It ended in ``SIGNOFF PASS`` for the drawn core and in ``SIGNOFF FAIL`` for the chip only because its open list still named the met alternation row and not the three regressed rows, which the next commit corrects. It covers the three corners: typ (tt, 1.2 V / 1.8 V, 25 C), slow (ss, 1.14 V / 1.71 V, 125 C, wcs passives) and fast (ff, 1.26 V / 1.89 V, -40 C, bcs passives). Every bench that holds the ring simulates ring_core extracted, with the other blocks as schematics. A figure with several samples or conditions gives the worst one and where it fell. The run misses two rows (alternation and pump_linearity) and meets the other 49 rows that it judges, besides two stretch rows that it only prints. The jitter is an estimate from device noise.
+The results come from one run of ``.ci/run`` on a clean clone of commit 736cc85 (2026-12-23, 8 cores, empty HOME), the clean-clone run of 736cc85, with the figures that the README gives. It ended in ``SIGNOFF PASS`` for the drawn core and in ``SIGNOFF FAIL`` for the chip only because its open list still named the met alternation row and not the three regressed rows, which the next commit corrects. It covers the three corners: typ (tt, 1.2 V / 1.8 V, 25 C), slow (ss, 1.14 V / 1.71 V, 125 C, wcs passives) and fast (ff, 1.26 V / 1.89 V, -40 C, bcs passives). Every bench that holds the ring simulates ring_core extracted, with the other blocks as schematics. A figure with several samples or conditions gives the worst one and where it fell. The run misses four rows (model_agreement, pump_match, code_step_phase and pump_linearity) and meets the other 48 that it judges, besides two stretch rows that it only prints. The jitter is an estimate from device noise.
 
 .. list-table::
    :header-rows: 1

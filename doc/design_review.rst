@@ -247,3 +247,8 @@ The plan was reviewed before design by reviewers who had only the requirement an
      - medium
      - The chip's pump is Icp = 12.5 uA x (143/56 + code), adjacent codes at most 1.4 times apart; with four base units the fast corner's N = 32 could not get under 4.4 MHz at code 0, and with the redrawn ring's higher gain neither could three. The table was derived again from the model bench's fits at the three corners, and crossover_low and crossover_high are rows of the model bench (README, results table, with each ratio's crossover and closed-loop bandwidth in doc/datasheet.rst).
      - model bench at every corner (phase_margin_55, and each ratio's crossover and closed-loop bandwidth printed); model/pump_table.py counts a tabled crossover under 3.3 MHz as a miss.
+   * - D1
+     - doc/logic.rst called band 0 the fastest and gave the earlier pump's Icp; the datasheet named two missed rows where its table marks four.
+     - low
+     - Each statement now says what the ring, pump and run do.
+     - reading, no bench

@@ -243,7 +243,7 @@ After reset the sequencer holds en low for one cycle, then raises en and waits 6
      -
      - hold falls, pump_en rises, busy falls, calibrated rises and lock detection starts, all on one edge
 
-At the target frequency div_out runs at f_ring / N = fref, so a trial counts 64 edges in 64 reference cycles. A count above 64 means the ring is fast, and a set bit adds bank capacitance, so the bit is kept. Where the frequency falls with the code, the search ends at the highest code whose ring is still fast, and its neighbour one code up is the first slow one. Near band 0 it does not fall (bands 1 to 4 can run faster than band 0), so at the top of the range the kept band can be a code or two from the nearest. The nearer of the two to 128 counts is kept.
+At the target frequency div_out runs at f_ring / N = fref, so a trial counts 64 edges in 64 reference cycles. A count above 64 means the ring is fast, and a set bit adds bank capacitance, so the bit is kept. Where the frequency falls with the code, the search ends at the highest code whose ring is still fast, and its neighbour one code up is the first slow one. The nearer of the two to 128 counts is kept. Near band 0 it does not fall (bands 1 to 4 can run faster than band 0), so at the top of the range the kept band can be a code or two from the nearest.
 
 The reach is the fine span from vdd/2 to the edge of the 0.3 to 0.9 V tuning window at the lowest ring gain of 13.5 %/V, which is 4.05 %, or 5.2 counts of 128. A final error of 5 counts or more sets calibration failed. Because a count of 128 cycles is exact to one count, a ring up to 3.1 % off always passes, and one that passes is never more than 3.9 % off. The sequencer then stops with en and hold high and pump_en low, and lock never rises. Such a search skips the pump wait, and busy falls in the cycle in which calibration failed rises.
 
